@@ -1,0 +1,34 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlist test calibrate clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem fails now and then where HOME has no .xschem, so make it first
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) -N $(@F) $<
+	@grep -q '^\.subckt $*\b' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+-include rtl/rtl.mk
+
+test: netlist
+	python3 -m pytest -q tests
+
+CAL_RUN := build/signoff/lift.sim.calibration/spec/calibration/typ
+
+# the whole channel calibrating at the typical corner, with a plot of vout and the votes
+calibrate: netlist logic-model
+	signoff sim signoff/lift.toml calibration --corner typ
+	python3 scripts/plot_calibration.py $(CAL_RUN) doc/calibration_typ.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,140 @@
+"""Figures from ngspice wrdata files: AC response, THD, edge times and averages."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_columns(path, columns):
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number row: {line.strip()[:60]}")
+            if len(values) != columns or not all(math.isfinite(value) for value in values):
+                raise MeasureError(f"{path}:{number}: expected {columns} finite numbers, got {len(values)}")
+            rows.append(values)
+    if len(rows) < 3:
+        raise MeasureError(f"{path}: only {len(rows)} rows")
+    return np.array(rows)
+
+
+def read_ac(path):
+    data = read_columns(path, 3)
+    freq = data[:, 0]
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError(f"{path}: frequencies do not rise")
+    return freq, data[:, 1] + 1j * data[:, 2]
+
+
+def read_wave(path, signals=1):
+    # wrdata repeats the time column before every vector
+    data = read_columns(path, 2 * signals)
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return time, [data[:, 2 * index + 1] for index in range(signals)]
+
+
+def log_interpolate(freq, values, level, index):
+    # crossing between points index and index + 1, linear in log frequency
+    x0, x1 = math.log10(freq[index]), math.log10(freq[index + 1])
+    y0, y1 = values[index], values[index + 1]
+    return 10 ** (x0 + (level - y0) * (x1 - x0) / (y1 - y0))
+
+
+def first_fall_through(freq, values, level):
+    below = np.nonzero((values[:-1] > level) & (values[1:] <= level))[0]
+    if len(below) == 0:
+        raise MeasureError(f"response never falls through {level:.3g}")
+    return log_interpolate(freq, values, level, below[0])
+
+
+def ac_figures(freq, response):
+    """f0 is the first 90 degree lag; f3db is the first point 3 dB under the lowest frequency's gain."""
+    if abs(response[0]) == 0:
+        raise MeasureError("no response at the lowest frequency")
+    phase = np.degrees(np.unwrap(np.angle(response)))
+    phase -= 360.0 * round(phase[0] / 360.0)
+    gain_db = 20 * np.log10(np.abs(response))
+    dc_gain_db = gain_db[0]
+    f0 = first_fall_through(freq, phase, -90.0)
+    f3db = first_fall_through(freq, gain_db, dc_gain_db - 3.0)
+    return {
+        "f0": f0,
+        "f3db": f3db,
+        "f3db_ratio": f3db / f0,
+        "dc_gain_db": dc_gain_db,
+        "peaking_db": float(np.max(gain_db) - dc_gain_db),
+    }
+
+
+def thd_percent(time, value, frequency, periods, harmonics=10):
+    """THD of the last whole periods, resampled evenly; harmonics 2 to 10 against the fundamental."""
+    period = 1.0 / frequency
+    stop = time[-1]
+    start = stop - periods * period
+    if start < time[0]:
+        raise MeasureError(f"record of {time[-1] - time[0]:.3g} s is shorter than {periods} periods")
+    points = 64 * harmonics * periods
+    grid = start + np.arange(points) * (periods * period / points)
+    samples = np.interp(grid, time, value)
+    spectrum = np.fft.rfft(samples - samples.mean())
+    fundamental = abs(spectrum[periods])
+    if fundamental == 0:
+        raise MeasureError("no fundamental")
+    rest = [abs(spectrum[periods * order]) for order in range(2, harmonics + 1)]
+    return 100.0 * math.sqrt(sum(part ** 2 for part in rest)) / fundamental
+
+
+def crossing_time(time, value, level, rising=True, after=0.0):
+    if rising:
+        hits = np.nonzero((value[:-1] < level) & (value[1:] >= level) & (time[1:] > after))[0]
+    else:
+        hits = np.nonzero((value[:-1] > level) & (value[1:] <= level) & (time[1:] > after))[0]
+    if len(hits) == 0:
+        edge = "rise" if rising else "fall"
+        raise MeasureError(f"no {edge} through {level:.3g} after {after:.3g} s")
+    index = hits[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def mean_between(time, value, start, stop):
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.3g} to {stop:.3g} s is outside the record")
+    grid = np.linspace(start, stop, 2001)
+    return float(np.mean(np.interp(grid, time, value)))
+
+
+def figure(name, value):
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")
+
+
+def main(argv, handlers):
+    if len(argv) != 2 or argv[1] not in handlers:
+        print(f"usage: {argv[0]} {'|'.join(sorted(handlers))}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        handlers[argv[1]](folder)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0

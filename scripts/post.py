@@ -1,0 +1,118 @@
+"""Figures of the LIFT benches, from the files each deck writes into its run folder."""
+
+import glob
+import os
+import re
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from measure import (MeasureError, ac_figures, crossing_time, figure, main,
+                     mean_between, read_ac, read_wave, thd_percent)
+
+TARGET_F0 = 1.0e6
+CODE_BITS = 7
+
+# per-sample limits of the mismatch row
+PEAKING_MIN_DB = 0.0
+PEAKING_MAX_DB = 3.0
+DC_ERROR_MAX_MV = 60.0
+OFFSET_MAX_MV = 6.0
+
+
+def code_from_levels(levels, vdd):
+    code = 0
+    for level in levels:
+        if abs(level - vdd / 2) < 0.2 * vdd:
+            raise MeasureError(f"code bit at {level:.3f} V is neither low nor high")
+        code = 2 * code + (1 if level > vdd / 2 else 0)
+    return code
+
+
+def ac_code_files(folder, stem):
+    found = {}
+    for path in glob.glob(os.path.join(folder, f"{stem}_*.txt")):
+        match = re.fullmatch(rf"{stem}_(\d+)\.txt", os.path.basename(path))
+        if match:
+            found[int(match.group(1))] = path
+    return found
+
+
+def nearest_code(f0_by_code, target):
+    if not f0_by_code:
+        raise MeasureError("no AC run at a fixed code")
+    return min(sorted(f0_by_code), key=lambda code: abs(f0_by_code[code] - target))
+
+
+def calibration(folder):
+    signals = ["en", "done", "vdd", "isupply"] + [f"code{bit}" for bit in range(CODE_BITS - 1, -1, -1)]
+    time, waves = read_wave(os.path.join(folder, "cal_wave.txt"), len(signals))
+    wave = dict(zip(signals, waves))
+    vdd = wave["vdd"][-1]
+    t_en = crossing_time(time, wave["en"], vdd / 2, rising=True)
+    t_done = crossing_time(time, wave["done"], vdd / 2, rising=True, after=t_en)
+    window = 3e-6
+    if time[-1] - window < t_done:
+        raise MeasureError("the record ends less than 3 us after done")
+    power = mean_between(time, wave["vdd"] * wave["isupply"], time[-1] - window, time[-1])
+    levels = [wave[f"code{bit}"][-1] for bit in range(CODE_BITS - 1, -1, -1)]
+    code_loop = code_from_levels(levels, vdd)
+
+    settled = ac_figures(*read_ac(os.path.join(folder, "ac_cal.txt")))
+    f0_by_code = {code: ac_figures(*read_ac(path))["f0"]
+                  for code, path in ac_code_files(folder, "ac_code").items()}
+    code_ac = nearest_code(f0_by_code, TARGET_F0)
+
+    figure("f0_cal_mhz", settled["f0"] / 1e6)
+    figure("f3db_ratio", settled["f3db_ratio"])
+    figure("cal_time_us", (t_done - t_en) * 1e6)
+    figure("power_mw", power * 1e3)
+    figure("code_loop", code_loop)
+    figure("code_ac", code_ac)
+    figure("code_error_lsb", code_loop - code_ac)
+    for code in sorted(f0_by_code):
+        figure(f"f0_code{code}_mhz", f0_by_code[code] / 1e6)
+
+
+def tuning(folder):
+    f0_by_code = {code: ac_figures(*read_ac(path))["f0"]
+                  for code, path in ac_code_files(folder, "ac_code").items()}
+    for code in (0, 127):
+        if code not in f0_by_code:
+            raise MeasureError(f"no AC run at code {code}")
+    for code in sorted(f0_by_code):
+        figure(f"f0_code{code}_mhz", f0_by_code[code] / 1e6)
+    figure("code_ac", nearest_code(f0_by_code, TARGET_F0))
+
+
+def thd(folder):
+    time, (vout,) = read_wave(os.path.join(folder, "thd_wave.txt"), 1)
+    figure("thd_pct", thd_percent(time, vout, 100e3, periods=2))
+
+
+def first_decision_offset(time, inp, inm, outp, vdd):
+    t_flip = crossing_time(time, outp, vdd / 2, rising=True)
+    return float(inp[time <= t_flip][-1] - inm[time <= t_flip][-1])
+
+
+def mismatch(folder):
+    response = ac_figures(*read_ac(os.path.join(folder, "mm_ac.txt")))
+    signals = ["vin", "vout", "inp", "inm", "outp", "vdd"]
+    time, waves = read_wave(os.path.join(folder, "mm_wave.txt"), len(signals))
+    wave = dict(zip(signals, waves))
+    vdd = wave["vdd"][-1]
+    dc_error = wave["vout"][0] - wave["vin"][0]
+    offset = first_decision_offset(time, wave["inp"], wave["inm"], wave["outp"], vdd)
+    peaking = response["peaking_db"]
+    passed = (PEAKING_MIN_DB <= peaking <= PEAKING_MAX_DB
+              and abs(dc_error) * 1e3 <= DC_ERROR_MAX_MV
+              and abs(offset) * 1e3 <= OFFSET_MAX_MV)
+    figure("peaking_db", peaking)
+    figure("dc_error_mv", dc_error * 1e3)
+    figure("offset_mv", offset * 1e3)
+    figure("pass", 1 if passed else 0)
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv, {"calibration": calibration, "tuning": tuning, "thd": thd,
+                             "mismatch": mismatch}))

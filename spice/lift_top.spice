@@ -1,0 +1,46 @@
+* lift_channel: every analog block of one channel with the kit cells at its logic crossings
+* lift_top: lift_channel with lift_control in d_cosim
+
+.subckt lift_channel vdd vss vin vout iref
++ cal_l settle_l tone_l strobe_l done_l c6_l c5_l c4_l c3_l c2_l c1_l c0_l cmp_l
++ done code6 code5 code4 code3 code2 code1 code0
+
+* logic to analog
+xbcal cal cal_l vdd vss sg13g2_buf_2
+xbset settle settle_l vdd vss sg13g2_buf_2
+xbtone tone tone_l vdd vss sg13g2_buf_2
+xbstb strobe strobe_l vdd vss sg13g2_buf_2
+xbdone done done_l vdd vss sg13g2_buf_2
+xbc6 code6 c6_l vdd vss sg13g2_buf_2
+xbc5 code5 c5_l vdd vss sg13g2_buf_2
+xbc4 code4 c4_l vdd vss sg13g2_buf_2
+xbc3 code3 c3_l vdd vss sg13g2_buf_2
+xbc2 code2 c2_l vdd vss sg13g2_buf_2
+xbc1 code1 c1_l vdd vss sg13g2_buf_2
+xbc0 code0 c0_l vdd vss sg13g2_buf_2
+
+* analog to logic
+xbcmp cmp_l cmp vdd vss sg13g2_buf_2
+
+xbias vdd vss iref ib_dac ib_q1 ib_q2 ib_out ib_in ib_cmp lift_bias
+xdac vdd vss ib_dac code6 code5 code4 code3 code2 code1 code0 done i0a i0b lift_dac
+xtaps vdd vss cal tap_hi tap_mid tap_lo vmid lift_taps
+xinput vdd vss vin tap_hi tap_mid tap_lo vmid cal settle tone ib_in u lift_input
+xcore vdd vss u i0a i0b ib_q1 ib_q2 ib_out vmid v1 v2 vout lift_biquad
+xavg vdd vss vout settle mean lift_averager
+xcmp vdd vss vout mean strobe cal ib_cmp cmp lift_comparator
+
+* estimated wire loads between blocks
+cw_u u vss 15f
+cw_i0a i0a vss 10f
+cw_i0b i0b vss 10f
+cw_vmid vmid vss 20f
+cw_vout vout vss 15f
+cw_mean mean vss 10f
+cw_taphi tap_hi vss 10f
+cw_tapmid tap_mid vss 10f
+cw_taplo tap_lo vss 10f
+cw_cal cal vss 15f
+cw_strobe strobe vss 5f
+cw_cmp cmp vss 5f
+.ends lift_channel

@@ -1,0 +1,201 @@
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+
+import measure
+import post
+from measure import MeasureError
+
+
+def lowpass(freq, f0, q, sign=1.0):
+    s = 2j * math.pi * freq
+    w0 = 2 * math.pi * f0
+    return sign * w0 ** 2 / (s ** 2 + s * w0 / q + w0 ** 2)
+
+
+def write_ac(path, freq, response):
+    with open(path, "w") as handle:
+        for f, h in zip(freq, response):
+            handle.write(f" {f:.8e}  {h.real:.8e} {h.imag:.8e} \n")
+
+
+def write_wave(path, time, signals):
+    with open(path, "w") as handle:
+        for index, t in enumerate(time):
+            handle.write("".join(f" {t:.8e}  {signal[index]:.8e} " for signal in signals) + "\n")
+
+
+FREQ = np.logspace(3, 8, 401)
+
+
+def test_ac_figures_of_a_q1_biquad():
+    result = measure.ac_figures(FREQ, lowpass(FREQ, 1e6, 1.0))
+    assert result["f0"] == pytest.approx(1e6, rel=2e-3)
+    assert result["f3db_ratio"] == pytest.approx(1.272, rel=3e-3)
+    assert result["peaking_db"] == pytest.approx(1.249, abs=0.02)
+    assert result["dc_gain_db"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_ac_figures_follow_f0_and_q():
+    assert measure.ac_figures(FREQ, lowpass(FREQ, 2e6, 1.0))["f0"] == pytest.approx(2e6, rel=2e-3)
+    low_q = measure.ac_figures(FREQ, lowpass(FREQ, 1e6, 0.5))
+    assert low_q["peaking_db"] == pytest.approx(0.0, abs=1e-3)
+    assert low_q["f3db_ratio"] == pytest.approx(0.644, rel=5e-3)
+
+
+def test_ac_figures_refuse_an_inverted_output():
+    with pytest.raises(MeasureError):
+        measure.ac_figures(FREQ, lowpass(FREQ, 1e6, 1.0, sign=-1.0))
+
+
+def test_ac_figures_refuse_a_response_that_never_lags_90_degrees():
+    first_order = 1 / (1 + 1j * FREQ / 1e6)
+    with pytest.raises(MeasureError):
+        measure.ac_figures(FREQ, first_order)
+
+
+def test_thd_of_known_harmonics():
+    time = np.linspace(0, 40e-6, 40001)
+    base = 0.05 * np.sin(2 * math.pi * 100e3 * time)
+    for share in (0.01, 0.02):
+        wave = 0.6 + base + share * 0.05 * np.sin(2 * math.pi * 300e3 * time + 0.3)
+        assert measure.thd_percent(time, wave, 100e3, periods=2) == pytest.approx(100 * share, rel=1e-2)
+
+
+def test_thd_of_two_harmonics_adds_in_power():
+    time = np.linspace(0, 20e-6, 20001)
+    wave = (np.sin(2 * math.pi * 100e3 * time) + 0.03 * np.sin(2 * math.pi * 200e3 * time)
+            + 0.04 * np.sin(2 * math.pi * 500e3 * time))
+    assert measure.thd_percent(time, wave, 100e3, periods=2) == pytest.approx(5.0, rel=1e-2)
+
+
+def test_thd_refuses_a_short_record():
+    time = np.linspace(0, 15e-6, 1001)
+    with pytest.raises(MeasureError):
+        measure.thd_percent(time, np.sin(2 * math.pi * 100e3 * time), 100e3, periods=2)
+
+
+def test_crossing_time_tells_the_edges_apart():
+    time = np.linspace(0, 4e-6, 4001)
+    square = np.where((time > 1e-6) & (time < 3e-6), 1.2, 0.0)
+    assert measure.crossing_time(time, square, 0.6, rising=True) == pytest.approx(1e-6, abs=2e-9)
+    assert measure.crossing_time(time, square, 0.6, rising=False) == pytest.approx(3e-6, abs=2e-9)
+    with pytest.raises(MeasureError):
+        measure.crossing_time(time, square, 0.6, rising=True, after=2e-6)
+
+
+def test_read_columns_refuses_missing_and_garbled_files(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_columns(str(tmp_path / "absent.txt"), 3)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(" 1e3 1 0\n 2e3 1 0\n Error: no such vector\n 3e3 1 0\n")
+    with pytest.raises(MeasureError):
+        measure.read_columns(str(garbled), 3)
+    short = tmp_path / "short.txt"
+    short.write_text(" 1e3 1\n 2e3 1\n 3e3 1\n")
+    with pytest.raises(MeasureError):
+        measure.read_columns(str(short), 3)
+    nan = tmp_path / "nan.txt"
+    nan.write_text(" 1e3 1 0\n 2e3 nan 0\n 3e3 1 0\n")
+    with pytest.raises(MeasureError):
+        measure.read_columns(str(nan), 3)
+
+
+def test_code_from_levels():
+    assert post.code_from_levels([1.2, 0, 0, 0, 0, 0, 1.2], 1.2) == 65
+    assert post.code_from_levels([0, 0, 0, 0, 0, 0, 1.2], 1.2) == 1
+    with pytest.raises(MeasureError):
+        post.code_from_levels([1.2, 0.6, 0, 0, 0, 0, 0], 1.2)
+
+
+def test_nearest_code_in_either_order():
+    assert post.nearest_code({30: 0.97e6, 31: 1.01e6}, 1e6) == 31
+    assert post.nearest_code({30: 1.01e6, 31: 0.97e6}, 1e6) == 30
+    with pytest.raises(MeasureError):
+        post.nearest_code({}, 1e6)
+
+
+def test_first_decision_offset_of_a_ramp():
+    time = np.linspace(0, 10e-6, 10001)
+    inp = 0.6 - 0.01 + 0.002 * time / 1e-6
+    inm = np.full_like(time, 0.6)
+    outp = np.where(inp - inm > 0.003, 1.2, 0.0)
+    assert post.first_decision_offset(time, inp, inm, outp, 1.2) == pytest.approx(0.003, abs=5e-6)
+    outp_low = np.where(inp - inm > -0.004, 1.2, 0.0)
+    assert post.first_decision_offset(time, inp, inm, outp_low, 1.2) == pytest.approx(-0.004, abs=5e-6)
+
+
+def run_post(bench, folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "post.py"), bench],
+                          env=env, capture_output=True, text=True)
+
+
+def figures(stdout):
+    return {name.strip(): float(value) for name, value in
+            (line.split("=") for line in stdout.splitlines() if "=" in line)}
+
+
+def test_calibration_post_on_a_known_folder(tmp_path):
+    time = np.linspace(0, 40e-6, 4001)
+    vdd = np.full_like(time, 1.2)
+    en = np.where(time > 1e-6, 1.2, 0.0)
+    done = np.where(time > 33.5e-6, 1.2, 0.0)
+    isupply = np.where(time > 33.5e-6, 200e-6, 400e-6)
+    bits = [1.2 if bit == "1" else 0.0 for bit in format(37, "07b")]
+    codes = [np.full_like(time, level) for level in bits]
+    write_wave(tmp_path / "cal_wave.txt", time, [en, done, vdd, isupply] + codes)
+    write_ac(tmp_path / "ac_cal.txt", FREQ, lowpass(FREQ, 1.01e6, 1.0))
+    for code, f0 in ((36, 0.98e6), (37, 1.004e6), (38, 1.03e6)):
+        write_ac(tmp_path / f"ac_code_{code}.txt", FREQ, lowpass(FREQ, f0, 1.0))
+    result = run_post("calibration", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["f0_cal_mhz"] == pytest.approx(1.01, rel=2e-3)
+    assert values["cal_time_us"] == pytest.approx(32.5, abs=0.02)
+    assert values["power_mw"] == pytest.approx(0.24, rel=1e-3)
+    assert values["code_loop"] == 37
+    assert values["code_ac"] == 37
+    assert values["code_error_lsb"] == 0
+
+
+def test_calibration_post_fails_without_its_ac_run(tmp_path):
+    time = np.linspace(0, 40e-6, 401)
+    flat = np.zeros_like(time)
+    write_wave(tmp_path / "cal_wave.txt", time, [flat] * 11)
+    result = run_post("calibration", tmp_path)
+    assert result.returncode != 0
+
+
+def test_mismatch_post_judges_each_limit(tmp_path):
+    time = np.linspace(0, 10e-6, 10001)
+    vin = np.full_like(time, 0.6)
+    inm = np.full_like(time, 0.6)
+    inp = 0.59 + 0.002 * time / 1e-6
+    vdd = np.full_like(time, 1.2)
+    write_ac(tmp_path / "mm_ac.txt", FREQ, lowpass(FREQ, 1e6, 1.0))
+    for vout_dc, offset, expected in ((0.62, 0.002, 1), (0.67, 0.002, 0), (0.62, 0.007, 0), (0.53, -0.002, 0)):
+        vout = np.full_like(time, vout_dc)
+        outp = np.where(inp - inm > offset, 1.2, 0.0)
+        write_wave(tmp_path / "mm_wave.txt", time, [vin, vout, inp, inm, outp, vdd])
+        result = run_post("mismatch", tmp_path)
+        assert result.returncode == 0, result.stderr
+        values = figures(result.stdout)
+        assert values["pass"] == expected
+        assert values["dc_error_mv"] == pytest.approx(1e3 * (vout_dc - 0.6), abs=1e-3)
+
+
+def test_thd_post_fails_on_a_garbled_record(tmp_path):
+    (tmp_path / "thd_wave.txt").write_text(" 0 0.6\n 1e-6 0.61\n warning: timestep too small\n")
+    assert run_post("thd", tmp_path).returncode != 0
+
+
+def test_post_refuses_an_unknown_bench(tmp_path):
+    assert run_post("nobench", tmp_path).returncode == 2
