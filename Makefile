@@ -26,7 +26,7 @@ test: netlist
 CAL_RUN := build/signoff/lift.sim.calibration/spec/calibration/typ
 
 # the whole channel calibrating at the typical corner, with a plot of vout and the votes
-calibrate: netlist logic-model
+calibrate: netlist cosim-model
 	signoff sim signoff/lift.toml calibration --corner typ
 	python3 scripts/plot_calibration.py $(CAL_RUN) doc/calibration_typ.png
 

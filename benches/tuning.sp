@@ -27,15 +27,16 @@ set num_threads=1
 save vout vdd
 op
 let vddv = v(vdd)
+set vddvar = $&vddv
 foreach code 0 16 32 48 64 80 96 112 127
   let c = $code
-  let l6 = vddv*(floor(c/64)%2)
-  let l5 = vddv*(floor(c/32)%2)
-  let l4 = vddv*(floor(c/16)%2)
-  let l3 = vddv*(floor(c/8)%2)
-  let l2 = vddv*(floor(c/4)%2)
-  let l1 = vddv*(floor(c/2)%2)
-  let l0 = vddv*(c%2)
+  let l6 = $vddvar*(floor(c/64)%2)
+  let l5 = $vddvar*(floor(c/32)%2)
+  let l4 = $vddvar*(floor(c/16)%2)
+  let l3 = $vddvar*(floor(c/8)%2)
+  let l2 = $vddvar*(floor(c/4)%2)
+  let l1 = $vddvar*(floor(c/2)%2)
+  let l0 = $vddvar*(c%2)
   alter vc6 dc = $&l6
   alter vc5 dc = $&l5
   alter vc4 dc = $&l4

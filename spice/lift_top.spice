@@ -1,5 +1,6 @@
 * lift_channel: every analog block of one channel with the kit cells at its logic crossings
 * lift_top: lift_channel with lift_control in d_cosim
+.include $ROOT/spice/lift_biquad.spice
 
 .subckt lift_channel vdd vss vin vout iref
 + cal_l settle_l tone_l strobe_l done_l c6_l c5_l c4_l c3_l c2_l c1_l c0_l cmp_l
@@ -44,3 +45,24 @@ cw_cal cal vss 15f
 cw_strobe strobe vss 5f
 cw_cmp cmp vss 5f
 .ends lift_channel
+
+.subckt lift_top vdd vss vin vout iref clk en done code6 code5 code4 code3 code2 code1 code0
+
+* analog to logic
+xbclk clk_a clk vdd vss sg13g2_buf_2
+xben en_a en vdd vss sg13g2_buf_2
+aclk [clk_a en_a cmp_l] [clk_d en_d cmp_d] to_logic
+.model to_logic adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p)
+
+* lift_control, one input and one output vector, most significant bit first
+alogic [cmp_d en_d clk_d] [cal_d settle_d tone_d strobe_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d done_d] control
+.model control d_cosim(simulation="$ROOT/build/cosim/lift_control.so")
+
+* logic to analog
+ato [cal_d settle_d tone_d strobe_d done_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d]
++ [cal_l settle_l tone_l strobe_l done_l c6_l c5_l c4_l c3_l c2_l c1_l c0_l] to_analog
+.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
+
+xch vdd vss vin vout iref cal_l settle_l tone_l strobe_l done_l c6_l c5_l c4_l c3_l c2_l c1_l c0_l cmp_l
++ done code6 code5 code4 code3 code2 code1 code0 lift_channel
+.ends lift_top

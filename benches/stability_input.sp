@@ -1,0 +1,47 @@
+lift_input loop gain from the closed-loop response
+
+.options method=gear reltol=1e-4
+
+Vdd vdd 0 {vdd}
+Iref vdd iref {iref}
+Rref vdd iref 100meg
+Xbias vdd 0 iref ib_dac ib_q1 ib_q2 ib_out ib_in ib_cmp lift_bias
+Xtaps vdd 0 0 tap_hi tap_mid tap_lo vmid lift_taps
+Vin vin_src 0 {vdd/2}
+Rin vin_src vin 1k
+
+* the ac probe sits in vmid, which enters the same pair side as the fed-back u
+Vprobe vmid_in vmid dc 0 ac 1
+Xdut vdd 0 vin tap_hi tap_mid tap_lo vmid_in 0 0 0 ib_in u lift_input
+
+* geomean p-input gates
+XLu1 vdd u 0 0 sg13_lv_nmos w=1u l=2u
+XLu2 vdd u 0 0 sg13_lv_nmos w=1u l=2u
+XLu3 vdd u 0 0 sg13_lv_nmos w=1u l=2u
+XLu4 vdd u 0 0 sg13_lv_nmos w=1u l=2u
+CLu u 0 40f
+
+* other bias outputs into their receivers
+XRdac ib_dac ib_dac 0 0 sg13_lv_nmos w=2u l=2u
+XRq1 ib_q1 ib_q1 0 0 sg13_lv_nmos w=2u l=2u
+XRq2 ib_q2 ib_q2 0 0 sg13_lv_nmos w=2u l=2u
+XRout ib_out ib_out 0 0 sg13_lv_nmos w=2u l=2u
+XRcmp ib_cmp ib_cmp 0 0 sg13_lv_nmos w=2u l=2u
+
+.control
+set num_threads=1
+save u vmid_in vmid
+op
+ac dec 40 10k 2g
+let t = v(u)/(v(vmid_in)-v(vmid))
+let loop = -t/(1+t)
+let lmag = mag(loop)
+let lph = 180/pi*cph(loop)
+meas ac ugf_hz when lmag=1 fall=1
+meas ac ph_ugf find lph when lmag=1 fall=1
+let pm = 180 + ph_ugf
+echo "phase_margin_deg = $&pm"
+let ugf_mhz = ugf_hz/1e6
+echo "ugf_mhz = $&ugf_mhz"
+.endc
+.end

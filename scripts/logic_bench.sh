@@ -1,0 +1,30 @@
+#!/bin/sh
+# Run from the project root. Prints failures and unknown_outputs, and exits
+# non-zero when either cannot be produced.
+set -u
+
+fail() {
+    echo "logic bench: $*" >&2
+    exit 1
+}
+
+make -s build/logic/lift_logic_bench build/logic/test_measure build/logic/reset_test.vvp build/logic/reset_stub.vvp >&2 \
+    || fail "build failed"
+
+# the bench's own measurements first
+build/logic/test_measure >&2 || fail "measurement tests failed"
+
+stub=$(vvp -n build/logic/reset_stub.vvp) || fail "reset stub crashed"
+echo "$stub" | grep -qx 'unknown_outputs = 2' || fail "reset count misread its known answer"
+
+bench=$(build/logic/lift_logic_bench) || fail "logic bench crashed"
+echo "$bench" | grep -v '^failures = ' >&2
+failures=$(echo "$bench" | sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' | tail -n 1)
+[ -n "$failures" ] || fail "logic bench printed no failures line"
+
+reset=$(vvp -n build/logic/reset_test.vvp) || fail "reset test crashed"
+unknown=$(echo "$reset" | sed -n 's/^unknown_outputs = \([0-9][0-9]*\)$/\1/p' | tail -n 1)
+[ -n "$unknown" ] || fail "reset test printed no unknown_outputs line"
+
+echo "failures = $failures"
+echo "unknown_outputs = $unknown"

@@ -1,0 +1,24 @@
+* state equations: equation 19 of the reference paper "1V Square-Root Domain Low-Pass Filter
+* using Translinear Loop Technology in Biomedical Engineering", Section 2, with Q = 1
+.subckt lift_biquad vdd vss u i0a i0b ib_q1 ib_q2 ib_out vmid v1 v2 vout
+
+* node 1 gets sqrt(I0 IU) - sqrt(I0 I2)
+xcell1 vdd vss i0a u v2 ib_q1 v1 lift_geomean
+
+* node 2 gets sqrt(I0 I1) - sqrt(I0 I2)
+xcell2 vdd vss i0b v1 v2 ib_q2 v2 lift_geomean
+
+* state capacitors, 2.0 pF each
+xc1 v1 vss cap_cmim w=36.5e-6 l=36.5e-6 m=1
+xc2 v2 vss cap_cmim w=36.5e-6 l=36.5e-6 m=1
+
+xout vdd vss v2 vmid ib_out vout vout lift_output
+
+* wire loads
+cw_v1 v1 vss 15f
+cw_v2 v2 vss 20f
+cw_u u vss 10f
+cw_i0a i0a vss 10f
+cw_i0b i0b vss 10f
+cw_vout vout vss 10f
+.ends lift_biquad

@@ -1,0 +1,45 @@
+# lift_bias
+
+lift_bias sinks the reference current iref (5 uA +-10 %) and sources scaled copies of it from vdd into the bias inputs of the other blocks. Every copy scales with iref, so the whole chip tracks one reference.
+
+## Circuit
+
+iref flows into four stacked nmos units connected as a diode. Two more stacked units mirror half of it (2.5 uA) out of a pmos diode of two units, and the pmos outputs are repeated units of that diode.
+
+A stacked unit is a W=8u L=2u device above a W=1u L=8u device, both gates on the same node. The lower device carries the current and the upper one holds its drain near 0.2 V, so the copy is flat to within 0.5 % from 0.3 V to 1.0 V on the drain. A single W=2u L=4u device gave copies 11 % high at typical (5 % at slow, 16 % at fast) because the diode sits at 0.32 V while the copy's drain sits at 0.7 V, and the kit's lv nmos has a large output conductance at moderate inversion even at L=4u.
+
+The pmos units are W=4u L=4u at 1.25 uA (Vov about 0.17 V).
+
+| Port | Direction | Current at nominal iref |
+|---|---|---|
+| iref | in | 5 uA sunk |
+| ib_dac | out | 5 uA sourced (4 units) |
+| ib_q1, ib_q2, ib_out, ib_in, ib_cmp | out | 2.5 uA sourced each (2 units) |
+
+Each output expects an nmos diode at 0.3 to 0.8 V. The block draws 20.3 uA from vdd at typical (2.5 uA in the pmos diode and 17.5 uA of outputs). iref itself comes from the receiver's supply.
+
+## Operating point
+
+Vds against Vdsat (V) with 2.5 uA receivers (W=2u L=2u diodes), from the schematic. typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -20 C; fast is ff, 1.32 V, 85 C.
+
+| Device | typ Vds | typ Vdsat | slow Vds | slow Vdsat | fast Vds | fast Vdsat |
+|---|---|---|---|---|---|---|
+| MN_ref1t (diode, upper) | 0.233 | 0.116 | 0.295 | 0.098 | 0.164 | 0.138 |
+| MN_ref1b (diode, lower) | 0.221 | 0.235 | 0.188 | 0.199 | 0.265 | 0.282 |
+| MN_mir1t | 0.465 | 0.114 | 0.335 | 0.098 | 0.598 | 0.135 |
+| MN_mir1b | 0.228 | 0.235 | 0.189 | 0.199 | 0.278 | 0.282 |
+| MP_ref1 (diode) | 0.507 | 0.180 | 0.556 | 0.156 | 0.445 | 0.207 |
+| MP_ib_dac1 | 0.802 | 0.180 | 0.639 | 0.156 | 0.966 | 0.207 |
+| MP_ib_q11 | 0.860 | 0.180 | 0.687 | 0.156 | 1.035 | 0.207 |
+
+The lower device of each stack runs at the edge of saturation by design, and both stacks of a pair see the same Vds, so the pair matches. The pmos outputs keep at least 0.48 V above Vdsat at slow with the receiver at 0.4 V. With a receiver at 0.8 V at slow the margin is 0.12 V, which is above the 50 mV budget.
+
+The output copies come out 1.2 % above 2.5 uA at typical (1.265 uA a unit against 1.25 uA), from the pmos output conductance between the diode at 0.5 V and outputs at 0.8 V.
+
+## Bench figures
+
+lift_bias has no bench of its own. It drives lift_dac in benches/dac.sp, where the bias supply current is read, and feeds lift_input in benches/input.sp. Figures are from the schematic.
+
+| Figure (benches/dac.sp) | typ | slow | fast |
+|---|---|---|---|
+| bias_supply_ua | 20.26 | 18.09 | 22.43 |
