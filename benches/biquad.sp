@@ -1,9 +1,10 @@
-lift_biquad small-signal response and dc levels
+lift_biquad small-signal response, dc levels and supply current
 
 .include $ROOT/spice/lift_biquad.spice
-.param i0scale=0.4
+.param i0scale=0.76
 
 vsup vdd 0 {vdd}
+vcore vddq 0 {vdd}
 vgnd vss 0 0
 
 * bias stand-in for lift_bias: half of iref into each ib port
@@ -27,14 +28,16 @@ xrm1 vdd vmid vss rppd w=0.5e-6 l=192e-6 m=1 b=0
 xrm2 vmid vss vss rppd w=0.5e-6 l=192e-6 m=1 b=0
 cmid vmid vss 2p
 
-* state level from a unit replica at 1.5 iref, as lift_output makes vrep
-irep vdd vsr {1.5*iref}
-xrep vsr vsr vss vss sg13_lv_nmos w=1u l=2u ng=1 m=1
+* state level from a unit replica at I_rep = 0.76 iref, as lift_input makes it
+* 1 kOhm and 7.8 pF (with the u load) put a 20 MHz pole ahead of u, the lag of lift_input
+irep vdd vsr {0.76*iref}
+xrep vsr vsr vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
 esrc us 0 vsr 0 1
 vin uin us dc 0 ac 1
 rsrc uin u 1k
+cpole u vss 7.8p
 
-xbq vdd vss u i0a i0b ib_q1 ib_q2 ib_out vmid v1 v2 vout lift_biquad
+xbq vddq vss u i0a i0b ib_q1 ib_q2 ib_out vmid v1 v2 vout lift_biquad
 
 * next stages: 1 pF pin, averager input section, comparator gate
 cload vout vss 1p
@@ -44,14 +47,18 @@ xcmp cmpd vout cmps vss sg13_lv_nmos w=6u l=2u ng=1 m=1
 vcmpd cmpd 0 {vdd}
 icmp cmps vss 1u
 
-.save v(u) v(v1) v(v2) v(vout) v(vmid) v(xbq.xout.vrep) i(vsup)
+* start the operating point near v1 = v2 = u. At the top of the I0 range the averagers
+* saturate when v1 starts near 0, and the solver can settle on a false state there.
+.nodeset v(v1)=0.52 v(v2)=0.52
+
+.save v(uin) v(u) v(v1) v(v2) v(vout) v(vmid) v(xbq.xout.vrep) i(vcore)
 .control
 set num_threads=1
 op
 let vrep = v(xbq.xout.vrep)
-let vout_error_mv = 1000*(v(vout) - v(vmid) - v(u) + vrep)
-print v(u) v(v1) v(v2) v(vout) v(vmid) vrep vout_error_mv
-let supply_ua = -1e6*i(vsup)
+let vout_error_mv = 1000*(v(vout) - v(vmid) - v(v2) + vrep)
+let biquad_supply_ua = -1e6*i(vcore)
+echo "biquad_supply_ua = $&biquad_supply_ua"
 echo "v1_dc = $&v(v1)"
 echo "v2_dc = $&v(v2)"
 echo "vout_dc = $&v(vout)"
@@ -61,11 +68,11 @@ echo "vrep_dc = $&vrep"
 echo "vout_error_mv = $&vout_error_mv"
 
 ac dec 40 10k 100meg
-let hv2 = v(v2)/v(u)
-let hout = v(vout)/v(u)
+let hout = v(vout)/v(uin)
 let mag = db(hout)
 let ph = 180/pi*cph(hout)
-meas ac dc_gain_db find vdb(v2) at=10k
+let hv2 = db(v(v2)/v(u))
+meas ac dc_gain_db find hv2 at=10k
 meas ac dc_out_db find mag at=10k
 meas ac f0 when ph=-90
 meas ac peak max mag
@@ -78,18 +85,18 @@ echo "f0_mhz = $&f0_mhz"
 echo "f3db_ratio = $&f3db_ratio"
 echo "peaking_db = $&peaking_db"
 
-alterparam i0scale=0.08
+alterparam i0scale=0.16
 reset
 ac dec 40 10k 100meg
-let ph = 180/pi*cph(v(vout)/v(u))
+let ph = 180/pi*cph(v(vout)/v(uin))
 meas ac f0lo when ph=-90
 let f0_low_mhz = f0lo/1e6
 echo "f0_low_mhz = $&f0_low_mhz"
 
-alterparam i0scale=1.66
+alterparam i0scale=3.34
 reset
 ac dec 40 10k 100meg
-let ph = 180/pi*cph(v(vout)/v(u))
+let ph = 180/pi*cph(v(vout)/v(uin))
 meas ac f0hi when ph=-90
 let f0_high_mhz = f0hi/1e6
 echo "f0_high_mhz = $&f0_high_mhz"

@@ -14,8 +14,8 @@ xbg ib_g irefn vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
 xrm1 vdd vmid vss rppd w=0.5e-6 l=192e-6 m=1 b=0
 xrm2 vmid vss vss rppd w=0.5e-6 l=192e-6 m=1 b=0
 cmid vmid vss 2p
-irep vdd vsr {1.5*iref}
-xrep vsr vsr vss vss sg13_lv_nmos w=1u l=2u ng=1 m=1
+irep vdd vsr {0.76*iref}
+xrep vsr vsr vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
 est vsb 0 vsr 0 1
 rst vsb v2 1k
 cst v2 vss 2p
@@ -32,8 +32,8 @@ xcmp cmpd vout cmps vss sg13_lv_nmos w=6u l=2u ng=1 m=1
 vcmpd cmpd 0 {vdd}
 icmp cmps vss 1u
 
-* geomean at I0 = 2 uA with an ac current on ix and an ac voltage on vp
-ii0 i0n vss {0.4*iref}
+* geomean at I0 = 0.76 iref with an ac current on ix and an ac voltage on vp
+ii0 i0n vss {0.76*iref}
 xi0d i0n i0n vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1
 xi0o ix i0n vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1
 cdac ix vss 0.3p

@@ -56,12 +56,12 @@ aclk [clk_a en_a cmp_l] [clk_d en_d cmp_d] to_logic
 
 * lift_control, one input and one output vector, most significant bit first
 alogic [cmp_d en_d clk_d] [cal_d settle_d tone_d strobe_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d done_d] control
-.model control d_cosim(simulation="$ROOT/build/cosim/lift_control.so")
+.model control d_cosim(simulation="$ROOT/build/cosim/lift_control.so" delay=10p)
 
 * logic to analog
 ato [cal_d settle_d tone_d strobe_d done_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d]
 + [cal_l settle_l tone_l strobe_l done_l c6_l c5_l c4_l c3_l c2_l c1_l c0_l] to_analog
-.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
+.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
 
 xch vdd vss vin vout iref cal_l settle_l tone_l strobe_l done_l c6_l c5_l c4_l c3_l c2_l c1_l c0_l cmp_l
 + done code6 code5 code4 code3 code2 code1 code0 lift_channel

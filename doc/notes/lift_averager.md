@@ -44,10 +44,8 @@ benches/averager.sp drives the cell with a 1 MHz, 200 mVpp square wave around VD
 | ripple_pp_mv | 4.4 | 4.7 | 5.5 |
 | settle_end_error_mv | 0.00 | 0.00 | 0.00 |
 
-The slow and fast figures were made with the comparator load before its last change (input pair 32 um wide instead of 24 um). The typical figures with the final load are lower than with the old one (0.89 mV ripple), so the slow and fast rows are on the safe side.
-
 ## Notes from the design
 
-- Ripple read exactly at the square wave's edge gave 2.7 mV. The comparator's preamplifier couples part of its inp input through its tail node and the inm device's Cgs into out, in phase with vout. That part is zero where vout crosses its mean, so out is read as the average of 5 ns before and after the edge.
+- Ripple read exactly at the square wave's edge gave 2.7 mV at typical, with an earlier comparator whose input pair was 32 um wide. The comparator's preamplifier couples part of its inp input through its tail node and the inm device's Cgs into out, in phase with vout. That part is zero where vout crosses its mean, so out is read as the average of 5 ns before and after the edge.
 - A square wave that starts with a full half period gives the averager a net step of about 25 mV us, which left several mV at the MSB votes. Starting the tone in the middle of a low half period removes the step to first order.
 - Two passive poles cannot reach exactly 180 degrees of phase (about 163 degrees at omega tau = 10), so a ripple residue of a few tenths of a mV stays at the strobe. It only shrinks with a longer tau, which would slow the settling.

@@ -2,72 +2,93 @@
 
 lift_geomean is the geometric-mean cell of the biquad. It contains two current-mode square-root circuits of the reference paper "1V Square-Root Domain Low-Pass Filter using Translinear Loop Technology in Biomedical Engineering" (Section 3.2), one for the P input and one for the N input, which share one X input. The output current is
 
-iout = ((IXY_P - IP) - (IXY_N - IN)) / 2 = sqrt(I0 IP) - sqrt(I0 IN) = sqrt(beta I0) (vp - vn)
+iout = (IXY_P - IP/2) - (IXY_N - IN/2) = sqrt(I0 IP) - sqrt(I0 IN) = sqrt(beta I0) (vp - vn)
 
-and is sourced into the capacitor node on iout. The X terms of the two halves cancel, so no X device current is subtracted.
+and is sourced into the capacitor node on iout. The square-law unit is sg13_lv_nmos W = 1 um, L = 4 um (beta = 41.1 uA/V^2 at typ, 53.1 at slow, 29.9 at fast, from benches/geomean.sp). At I0 = 3.8 uA the X device sits at VT + 0.30 V, the same overdrive as the state devices, so the averagers are balanced at DC and see only the signal.
 
 ## Ports
 
-| Port | Direction | DC level (typ) | Function |
+| Port | Direction | DC level (typ, slow, fast) | Function |
 |---|---|---|---|
-| vdd, vss | supply | 1.2 V, 0 V | |
-| ix | input | 0.32 V (0.37 slow, 0.26 fast) | I0 from lift_dac, sourced into the pin |
+| vdd, vss | supply | | |
+| ix | input | 0.32, 0.27, 0.39 V at I0 = 0.76 iref | I0 from lift_dac, sourced into the pin |
 | vp, vn | input | VT + 0.30 V | state gate voltages |
-| ibias | input | 0.30 V | 2.5 uA sunk from lift_bias |
+| ibias | input | | 2.5 uA sunk from lift_bias |
 | iout | output | state level | output current into the capacitor node |
 
 ## Circuit
 
-The X input is a current-mode flipped voltage follower (Section 3.1). I0 enters the drain of the unit device Mx, and the common-gate device Mfx drives its gate (vx) so that Mx carries I0 while ix stays near 0.3 V. Mfx carries 1.25 uA from a pmos source, and a matched nmos sink returns that current at ix. Cfx (0.5 pF) is the loop's dominant pole, because the DAC output capacitance makes the ix pole low.
+### X input
 
-Each of the four averagers (P main, P replica, N main, N replica) is four matched weak-inversion devices (W = 8 um, L = 0.5 um) in two source-coupled pairs with 1.25 uA tails. A pmos mirror copies the current of the VX device into the VXY device of the other pair, which forces VXY = (VX + VY) / 2 (equations 27 to 31 of the paper). The VXY device drives the gate of an nmos follower (Mf) whose source is the averager output. The follower lifts the drain of the VXY device by one VGS, so it keeps Vds above 100 mV at fast and 85 C, where its own VGS is only 80 mV. A resistor lift fed by a separate current was tried first and was dropped (see the failures below).
+I0 enters the drain of the unit device Mx. Mfx (W = 16 um, L = 0.5 um, 1.25 uA, weak inversion) is diode connected from vx to ix, so ix sits one weak-inversion VGS below vx. That VGS stays below the VT of Mx at every corner, which keeps Mx saturated over the whole DAC range (ix follows vx up to 0.61 V at I0 = 16.7 uA). A pmos pair sources the Mfx current into vx and one nmos returns it at ix. Cfx (0.5 pF on ix) is the dominant pole of this loop. The first cut used a common-gate FVF with a fixed gate bias, and that version failed at the top of the range (see the failures below).
 
-The main averager drives the translinear device (four unit devices, beta_xy = 4 beta). The replica averager has both inputs at VY and drives one unit device plus two dummy unit devices with drain and source at vss, so it carries the same gate load as the main averager and both paths share the averager's pole.
+### Averagers
 
-Node na collects IXY_P + IN and node nb collects IXY_N + IP. Each feeds a cascoded pmos diode of two units. One pmos unit sources half of na into iout. One pmos unit copies half of nb into a wide-swing cascoded nmos mirror that sinks it from iout. The cascodes are needed because the lv nmos at L = 2 um has about 3 uS of output conductance at 12 uA, which alone would leave the integrator with a DC gain error of tens of percent. The cascode biases come from a diode at the cascode current density in series with an rhigh resistor, so the mirror Vds tracks the corner.
+Each of the four averagers (P main, P replica, N main, N replica) is four matched weak-inversion devices (W = 16 um, L = 1 um) in two source-coupled pairs with 1.25 uA tails. A pmos mirror (W = 2 um, L = 4 um) copies the current of the VX device into the VXY device of the other pair, which forces VXY = (VX + VY) / 2 (equations 27 to 31 of the paper). The VXY device is diode connected and its drain is the averager output, so no follower is needed above it and the mirror output keeps 0.26 V or more at the slow crest. A 0.22 pF cap_cmim on each output sets the averager pole. The four caps are equal, so the main and replica paths share that pole although their device loads differ.
+
+The tails use W = 2 um, L = 8 um devices and the mirror uses L = 4 um. Both ratios must be accurate because a swing of 0.2 V between VX and VY leaves the light device of a pair with about 0.07 uA, and an error of a few percent in the tail or mirror current moves VXY by tens of mV.
+
+### Translinear devices and output
+
+The XY device is two unit devices (beta_xy = 2 beta) and each Y replica is two unit devices in series (beta / 2), so
+
+IXY - IY/2 = beta (VovX + VovY)^2 / 2 - beta VovY^2 / 2 = I0/2 + sqrt(I0 IY)
+
+and the X terms cancel between the halves. The output mirrors are therefore 1:1 and carry half the current of the first cut. Node na collects IXY_P and the N replica, node nb collects IXY_N and the P replica. Each feeds a cascoded pmos diode (W = 16 um, L = 2 um). One pmos copy of na sources into iout. One pmos copy of nb feeds a wide-swing cascoded nmos mirror that sinks from iout. The cascode biases come from a diode at the cascode current density in series with an rhigh resistor, so the mirror Vds tracks the corner. An ideal-averager check at typ showed the series replica and the parallel XY pair give the same transfer as the four-unit version within 1 %.
 
 ## Operating point
 
-The operating point at typ, 1.2 V (gmdev bring-up deck, I0 = 2 uA, vp = vn = 0.527 V) is given below. The full per-device tables at the two supply ends were not produced.
+Node voltages in the biquad at I0 = 0.76 iref, with u from a bench replica at 0.76 iref (cell 1, op deck in the development run, schematic).
 
-| Node | Voltage |
-|---|---|
-| vx | 0.396 V (0.448 slow, 0.343 fast) |
-| xyp (main averager) | 0.461 V |
-| yp (replica) | 0.521 V |
-| na, nb | 0.653 V |
-| nmos mirror bottoms (nds, nos) | 0.174 V, 0.182 V |
-| pmos mirror bottoms (naa0, noa) | 0.971 V, 0.970 V |
+| Node | typ 1.2 V 27 C | slow 1.08 V -20 C | fast 1.32 V 85 C |
+|---|---|---|---|
+| ix | 0.320 | 0.265 | 0.389 |
+| vx | 0.528 | 0.549 | 0.514 |
+| xyp | 0.527 | 0.545 | 0.518 |
+| na, nb | 0.681 | 0.517 | 0.855 |
+| pmos mirror bottoms (naa, noa) | 0.973 | 0.833 | 1.137 |
+| pmos cascode gate vcp | 0.414 | 0.228 | 0.643 |
+| nmos mirror bottoms (nds, nos) | 0.162, 0.171 | 0.180, 0.187 | 0.130, 0.149 |
+| nmos cascode gate vcn | 0.388 | 0.466 | 0.294 |
+| averager sources (s1, s3, main P) | 0.362, 0.354 | 0.301, 0.298 | 0.440, 0.426 |
 
-The cell draws 102 uA from vdd at typ with I0 = 2 uA (I0 not included). That is above the 65 uA budget. The output mirrors carry 48 uA in na and nb and 24 uA in the output branches, and the averagers with their followers take 15 uA.
+The per-device table of Vds against Vdsat at the supply ends, with v1 at VT + 0.12 V and VT + 0.50 V, was not produced. The levels above are at rest only. At slow the XY devices keep 0.26 V over their Vov at rest, and their margin at the crest (Vov 0.40 V) is not yet shown. The diode-connected VXY device has a Vds equal to its own VGS, which is about 50 mV at fast, below the 100 mV asked of weak-inversion devices. The main and replica averagers share that error, so it cancels between the halves at DC.
+
+The cell draws 54.1 uA from vdd at typ with I0 = 0.76 iref (I0 not included), 46.2 uA at slow and 62.0 uA at fast (benches/geomean.sp). The output mirrors take about 38 uA of it and the averagers 10 uA.
 
 ## Bench figures
 
-These are schematic figures from benches/geomean.sp (I0 = 2 uA, vp - vn swept over +-0.2 V around VT + 0.30 V). gm_ratio is the slope at vp = vn over sqrt(beta I0), with beta measured on a unit device in the same run.
+These are schematic figures from benches/geomean.sp (I0 = 0.76 iref, vp - vn swept over +-0.2 V around the state level from a unit replica at 0.76 iref). gm_ratio is the slope at vp = vn over sqrt(beta I0), with beta measured on a unit device in the same run. The linearity error is the largest deviation from the tangent at vp = vn over the sweep, relative to the current at 0.2 V.
 
-| Corner | beta (uA/V^2) | gm_ratio | linearity error | offset |
-|---|---|---|---|---|
-| typ | 79.1 | 1.084 | 2.9 % | -80 nA |
-| slow | 99.0 | 0.984 | 39 % | -53 nA |
-| fast | 58.5 | 1.178 | 5.3 % | -388 nA |
+| Corner | beta (uA/V^2) | gm_ratio | linearity error | offset | cell current |
+|---|---|---|---|---|---|
+| typ | 41.1 | 1.078 | 11.2 % | -64 nA | 54.1 uA |
+| slow | 53.1 | 1.034 | 14.9 % | -41 nA | 46.2 uA |
+| fast | 29.9 | 1.126 | 10.9 % | -326 nA | 62.0 uA |
 
-At slow the error comes from the +0.2 V end (Vov 0.45 V), where the replica follower pushes the mirror output within 30 mV of vdd and the mirror collapses. The inner loops are covered by benches/stability.sp, where the margin is estimated from closed-loop peaking (vx for the FVF, xyp and yp for the averagers).
+The error peaks at the low end of the sweep (Vov 0.10 V), below the VT + 0.12 V trough of the tone. At typ it is 7.9 % at Vov 0.12 V and 2.6 % at Vov 0.18 V.
 
-| Corner | FVF margin | main averager margin | replica averager margin |
+The inner loops are covered by benches/stability.sp, where the margin is estimated from closed-loop peaking (vx for the X loop, xyp and yp for the averagers).
+
+| Corner | X loop | main averager | replica averager |
 |---|---|---|---|
-| typ | 61.7 deg | 44.4 deg | 42.2 deg |
-| slow | 61.0 deg | 46.7 deg | 44.8 deg |
-| fast | 63.1 deg | 43.4 deg | 40.0 deg |
+| typ | no peaking | 57.2 deg | 64.5 deg |
+| slow | no peaking | 58.1 deg | 64.9 deg |
+| fast | no peaking | 56.5 deg | 64.2 deg |
+
+A response without peaking is reported as 65.5 degrees, which is the bench's floor for this method.
 
 ## Open items
 
-- Averager margin is below 45 degrees at typ and fast. A 73 fF compensation capacitor (Cc 7 um) gives 47.8 to 53.7 degrees, but the slower averager raises the biquad's f3db_ratio to 1.6, so the 37.5 fF value was kept.
-- The replica averager saturates at slow for the tone crest.
-- Power is 102 uA against 65 uA.
-- The DC operating-point tables at 1.08 V slow -20 C and 1.32 V fast 85 C are still to be produced.
+- The output offset is -326 nA at fast, which gives -25 mV at v2 and a u to v2 gain of -0.58 dB in the biquad. Its source is not yet isolated. The mismatch of the na and nb output paths is the first suspect, because a ratio error between them reaches the gain of the cell about three times.
+- The linearity error is 11 to 15 % at the end of the sweep. The VXY device runs at a lower Vds than the VX device of the other pair, and the resulting DIBL difference moves the replica averager output by 7 mV over the sweep.
+- At the top of the DAC range (I0 = 3.34 iref) the averagers see VX about 0.35 V above VY, and the biquad operating point can settle on a false state (see lift_biquad).
+- The Vds against Vdsat tables at the supply ends, with the tone extremes, are still to be produced.
 
 ## Design failures met
 
-- Resistor lift at the VXY device drain. The lift current was sourced by a pmos and returned by an nmos. Their difference adds to the VXY device current, which falls to about 0.1 uA when VX and VY are far apart, so the averager error reached 65 mV. The resistor was replaced by the follower.
-- Wide-swing nmos mirror with the diode-side cascode in triode. The cascode bias left 27 mV across the diode-side cascode and the mirror ratio was off by 3 %, which gave a 0.4 dB DC gain error in the biquad. Rcn was cut from 240 kOhm to 112 kOhm.
-- Cascodes at L = 1 um. Drain-induced barrier lowering moved the cascode sources by 33 mV between the diode side and the output, which gave a 17 mV offset at the state node. The cascodes were moved to L = 2 um.
+- Power. The four-unit XY device with a 2:1 output mirror drew 57 uA in the output paths alone at I0 = 3.8 uA. The XY device was cut to two units with a series replica, and the mirrors became 1:1.
+- Follower at the VXY device. At slow the replica averager's follower left the pmos mirror within 30 mV of vdd at the tone crest. The VXY device is now diode connected.
+- Tail and mirror accuracy. With L = 2 um tails and an L = 2 um pmos mirror the linearity error was 20 % at typ, because the light pair device carries only tens of nA at the sweep ends. L = 8 um tails and an L = 4 um mirror brought it to 11 %.
+- Fixed-bias FVF at the X input. With the common-gate device biased from two stacked diodes, ix stayed near 0.35 V, and Mx entered triode above about 6 uA. The gate of Mfx was tied to vx.
+- Averager margin. Without an added output cap the main averager had 41 degrees at typ, because the mirror pole sits close to the output pole. 0.22 pF on every output gives 56 to 58 degrees.
