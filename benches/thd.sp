@@ -1,5 +1,6 @@
 LIFT THD, 100 mVpp at 100 kHz at the code nearest 1 MHz
 .include $ROOT/spice/lift_top.spice
+.options reltol=1e-4
 
 vsupply vdd 0 {vdd}
 iref vdd iref {iref}

@@ -100,6 +100,28 @@ def thd_percent(time, value, frequency, periods, harmonics=10):
     return 100.0 * math.sqrt(sum(part ** 2 for part in rest)) / fundamental
 
 
+def tone_response(time, vin, vout, tones, start, stop):
+    """Complex gain of vout over vin at each tone, from an even grid over a window of whole periods."""
+    span = stop - start
+    for tone in tones:
+        cycles = tone * span
+        if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
+            raise MeasureError(f"{tone:.6g} Hz does not fit a whole number of periods in {span:.6g} s")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:.3g} to {stop:.3g} s is outside the record")
+    points = 8192
+    grid = start + np.arange(points) * (span / points)
+    spectrum_in = np.fft.rfft(np.interp(grid, time, vin))
+    spectrum_out = np.fft.rfft(np.interp(grid, time, vout))
+    gains = []
+    for tone in tones:
+        index = int(round(tone * span))
+        if abs(spectrum_in[index]) < 1e-9 * points:
+            raise MeasureError(f"no input at {tone:.6g} Hz")
+        gains.append(spectrum_out[index] / spectrum_in[index])
+    return np.array(gains)
+
+
 def crossing_time(time, value, level, rising=True, after=0.0):
     if rising:
         hits = np.nonzero((value[:-1] < level) & (value[1:] >= level) & (time[1:] > after))[0]

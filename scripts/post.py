@@ -5,13 +5,21 @@ import os
 import re
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from measure import (MeasureError, ac_figures, crossing_time, figure, main,
-                     mean_between, read_ac, read_wave, thd_percent)
+                     mean_between, read_ac, read_wave, thd_percent, tone_response)
 
 TARGET_F0 = 1.0e6
 CODE_BITS = 7
+
+# tones at vin after calibration: odd multiples of 50 kHz, so that no second-order product
+# lands on a tone; the first is the low-frequency reference for the -3 dB point
+TONES = [50e3, 750e3, 850e3, 950e3, 1.05e6, 1.15e6, 1.25e6, 1.35e6, 1.45e6, 1.55e6]
+TONE_WINDOW = 20e-6
+SETTLE_AFTER_DONE = 3e-6
 
 # per-sample limits of the mismatch row
 PEAKING_MIN_DB = 0.0
@@ -58,20 +66,18 @@ def calibration(folder):
     levels = [wave[f"code{bit}"][-1] for bit in range(CODE_BITS - 1, -1, -1)]
     code_loop = code_from_levels(levels, vdd)
 
-    settled = ac_figures(*read_ac(os.path.join(folder, "ac_cal.txt")))
-    f0_by_code = {code: ac_figures(*read_ac(path))["f0"]
-                  for code, path in ac_code_files(folder, "ac_code").items()}
-    code_ac = nearest_code(f0_by_code, TARGET_F0)
+    tone_time, (vin, vout) = read_wave(os.path.join(folder, "cal_tones.txt"), 2)
+    stop = tone_time[-1]
+    start = stop - TONE_WINDOW
+    if start < t_done + SETTLE_AFTER_DONE:
+        raise MeasureError("done came too late to leave a settled tone window")
+    settled = ac_figures(np.array(TONES), tone_response(tone_time, vin, vout, TONES, start, stop))
 
     figure("f0_cal_mhz", settled["f0"] / 1e6)
     figure("f3db_ratio", settled["f3db_ratio"])
     figure("cal_time_us", (t_done - t_en) * 1e6)
     figure("power_mw", power * 1e3)
     figure("code_loop", code_loop)
-    figure("code_ac", code_ac)
-    figure("code_error_lsb", code_loop - code_ac)
-    for code in sorted(f0_by_code):
-        figure(f"f0_code{code}_mhz", f0_by_code[code] / 1e6)
 
 
 def tuning(folder):

@@ -143,27 +143,70 @@ def figures(stdout):
             (line.split("=") for line in stdout.splitlines() if "=" in line)}
 
 
+def tone_record(time, f0, q, delay=0.0):
+    vin = np.full_like(time, 0.6)
+    vout = np.full_like(time, 0.6)
+    for index, tone in enumerate(post.TONES):
+        gain = lowpass(np.array([tone]), f0, q)[0]
+        phase = 0.7 * index
+        vin += 0.006 * np.sin(2 * math.pi * tone * time + phase)
+        vout += 0.006 * abs(gain) * np.sin(2 * math.pi * tone * (time - delay) + phase + np.angle(gain))
+    return vin, vout
+
+
+def test_tone_response_recovers_a_known_biquad():
+    time = np.linspace(38e-6, 58e-6, 20001)
+    for f0 in (1.0e6, 1.1e6):
+        vin, vout = tone_record(time, f0, 1.0)
+        gains = measure.tone_response(time, vin, vout, post.TONES, 38e-6, 58e-6)
+        result = measure.ac_figures(np.array(post.TONES), gains)
+        assert result["f0"] == pytest.approx(f0, rel=5e-3)
+        assert result["f3db_ratio"] == pytest.approx(1.272, rel=1e-2)
+
+
+def test_tone_response_refuses_swapped_signals_and_broken_windows():
+    time = np.linspace(38e-6, 58e-6, 20001)
+    vin, vout = tone_record(time, 1.0e6, 1.0)
+    with pytest.raises(MeasureError):
+        measure.ac_figures(np.array(post.TONES),
+                           measure.tone_response(time, vout, vin, post.TONES, 38e-6, 58e-6))
+    with pytest.raises(MeasureError):
+        measure.tone_response(time, vin, vout, post.TONES, 38e-6, 57.7e-6)
+    with pytest.raises(MeasureError):
+        measure.tone_response(time, vin, vout, post.TONES, 30e-6, 50e-6)
+
+
 def test_calibration_post_on_a_known_folder(tmp_path):
-    time = np.linspace(0, 40e-6, 4001)
+    time = np.linspace(0, 58e-6, 58001)
     vdd = np.full_like(time, 1.2)
-    en = np.where(time > 1e-6, 1.2, 0.0)
-    done = np.where(time > 33.5e-6, 1.2, 0.0)
-    isupply = np.where(time > 33.5e-6, 200e-6, 400e-6)
+    en = np.where(time > 2e-6, 1.2, 0.0)
+    done = np.where(time > 34.5e-6, 1.2, 0.0)
+    isupply = np.where(time > 34.5e-6, 200e-6, 400e-6)
     bits = [1.2 if bit == "1" else 0.0 for bit in format(37, "07b")]
     codes = [np.full_like(time, level) for level in bits]
     write_wave(tmp_path / "cal_wave.txt", time, [en, done, vdd, isupply] + codes)
-    write_ac(tmp_path / "ac_cal.txt", FREQ, lowpass(FREQ, 1.01e6, 1.0))
-    for code, f0 in ((36, 0.98e6), (37, 1.004e6), (38, 1.03e6)):
-        write_ac(tmp_path / f"ac_code_{code}.txt", FREQ, lowpass(FREQ, f0, 1.0))
+    vin, vout = tone_record(time, 1.02e6, 1.0)
+    write_wave(tmp_path / "cal_tones.txt", time, [vin, vout])
     result = run_post("calibration", tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    assert values["f0_cal_mhz"] == pytest.approx(1.01, rel=2e-3)
+    assert values["f0_cal_mhz"] == pytest.approx(1.02, rel=5e-3)
+    assert values["f3db_ratio"] == pytest.approx(1.272, rel=1e-2)
     assert values["cal_time_us"] == pytest.approx(32.5, abs=0.02)
     assert values["power_mw"] == pytest.approx(0.24, rel=1e-3)
     assert values["code_loop"] == 37
-    assert values["code_ac"] == 37
-    assert values["code_error_lsb"] == 0
+
+
+def test_calibration_post_fails_when_done_comes_too_late(tmp_path):
+    time = np.linspace(0, 58e-6, 5801)
+    vdd = np.full_like(time, 1.2)
+    en = np.where(time > 2e-6, 1.2, 0.0)
+    done = np.where(time > 40e-6, 1.2, 0.0)
+    codes = [np.zeros_like(time)] * 7
+    write_wave(tmp_path / "cal_wave.txt", time, [en, done, vdd, np.full_like(time, 1e-4)] + codes)
+    vin, vout = tone_record(time, 1.0e6, 1.0)
+    write_wave(tmp_path / "cal_tones.txt", time, [vin, vout])
+    assert run_post("calibration", tmp_path).returncode != 0
 
 
 def test_calibration_post_fails_without_its_ac_run(tmp_path):
