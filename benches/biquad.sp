@@ -47,10 +47,6 @@ xcmp cmpd vout cmps vss sg13_lv_nmos w=6u l=2u ng=1 m=1
 vcmpd cmpd 0 {vdd}
 icmp cmps vss 1u
 
-* start the operating point near v1 = v2 = u. At the top of the I0 range the averagers
-* saturate when v1 starts near 0, and the solver can settle on a false state there.
-.nodeset v(v1)=0.52 v(v2)=0.52
-
 .save v(uin) v(u) v(v1) v(v2) v(vout) v(vmid) v(xbq.xout.vrep) i(vcore)
 .control
 set num_threads=1
@@ -87,6 +83,11 @@ echo "peaking_db = $&peaking_db"
 
 alterparam i0scale=0.16
 reset
+op
+let v1_low_mv = 1000*(v(v1) - v(u))
+let v2_low_mv = 1000*(v(v2) - v(u))
+echo "v1_low_mv = $&v1_low_mv"
+echo "v2_low_mv = $&v2_low_mv"
 ac dec 40 10k 100meg
 let ph = 180/pi*cph(v(vout)/v(uin))
 meas ac f0lo when ph=-90
@@ -95,6 +96,11 @@ echo "f0_low_mhz = $&f0_low_mhz"
 
 alterparam i0scale=3.34
 reset
+op
+let v1_high_mv = 1000*(v(v1) - v(u))
+let v2_high_mv = 1000*(v(v2) - v(u))
+echo "v1_high_mv = $&v1_high_mv"
+echo "v2_high_mv = $&v2_high_mv"
 ac dec 40 10k 100meg
 let ph = 180/pi*cph(v(vout)/v(uin))
 meas ac f0hi when ph=-90

@@ -12,7 +12,8 @@ Xbias vdd_bias 0 iref ib_dac ib_q1 ib_q2 ib_out ib_in ib_cmp lift_bias
 Xdut vdd_dac 0 ib_dac code6 code5 code4 code3 code2 code1 code0 done i0a i0b lift_dac
 
 * code sequence: 0, 64, 127, 32, then 32 with done
-* the done step is read 8 us later because pref carries some 20 pF of gate
+* the done step is read 14 us later because pref settles through the gates of
+* some 600 array units (time constant near 1.3 us)
 .param tr=2n
 Vs6 s6 0 pwl(0 0 3u 0 {3u+tr} {vdd} 6u {vdd} {6u+tr} {vdd} 9u {vdd} {9u+tr} 0)
 Vs5 s5 0 pwl(0 0 6u 0 {6u+tr} {vdd} 9u {vdd} {9u+tr} {vdd})
@@ -39,11 +40,11 @@ Xb1 code1 a1 vdd 0 sg13g2_buf_2
 Xb0 code0 a0 vdd 0 sg13g2_buf_2
 Xbd done ad vdd 0 sg13g2_buf_2
 
-* geomean x inputs: unit devices as diodes, which sit above the real flipped follower
+* geomean x inputs: diodes at 0.22 to 0.45 V, at or above the real flipped follower
 Va i0a xa 0
 Vb i0b xb 0
-XXa xa xa 0 0 sg13_lv_nmos w=1u l=2u
-XXb xb xb 0 0 sg13_lv_nmos w=1u l=2u
+XXa xa xa 0 0 sg13_lv_nmos w=4u l=1u
+XXb xb xb 0 0 sg13_lv_nmos w=4u l=1u
 
 * other bias outputs into their receivers
 XRq1 ib_q1 ib_q1 0 0 sg13_lv_nmos w=2u l=2u
@@ -55,13 +56,13 @@ XRcmp ib_cmp ib_cmp 0 0 sg13_lv_nmos w=2u l=2u
 * unit state device for beta over temperature
 Ib1 vdd g1 2u
 Ib2 vdd g2 8u
-XU1 g1 g1 0 0 sg13_lv_nmos w=1u l=2u
-XU2 g2 g2 0 0 sg13_lv_nmos w=1u l=2u
+XU1 g1 g1 0 0 sg13_lv_nmos w=1u l=4u
+XU2 g2 g2 0 0 sg13_lv_nmos w=1u l=4u
 
 .control
 set num_threads=1
 save i(va) i(vb) i(vdac) i(vbias) i(vir) xa g1 g2
-tran 2n 20u
+tran 2n 26u
 
 meas tran ia0 avg i(va) from=2.5u to=3u
 meas tran ia64 avg i(va) from=5.5u to=6u
@@ -69,11 +70,11 @@ meas tran ib64 avg i(vb) from=5.5u to=6u
 meas tran ia127 avg i(va) from=8.5u to=9u
 meas tran ib127 avg i(vb) from=8.5u to=9u
 meas tran ia32 avg i(va) from=11.5u to=12u
-meas tran ia32d avg i(va) from=19.5u to=20u
-meas tran idac avg i(vdac) from=19.5u to=20u
-meas tran ibias avg i(vbias) from=19.5u to=20u
+meas tran ia32d avg i(va) from=25.5u to=26u
+meas tran idac avg i(vdac) from=25.5u to=26u
+meas tran ibias avg i(vbias) from=25.5u to=26u
 meas tran vx127 avg v(xa) from=8.5u to=9u
-meas tran iref_now avg i(vir) from=19u to=20u
+meas tran iref_now avg i(vir) from=25u to=26u
 
 * settling of the 0 to 64 step to half an lsb
 let lsb = (ia127 - ia0)/127

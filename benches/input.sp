@@ -28,10 +28,10 @@ Xbtone tone atone vdd 0 sg13g2_buf_2
 Xdut vdd_in 0 vin tap_hi tap_mid tap_lo vmid cal settle tone ib_in u lift_input
 
 * geomean p-input gates
-XLu1 vdd u 0 0 sg13_lv_nmos w=1u l=2u
-XLu2 vdd u 0 0 sg13_lv_nmos w=1u l=2u
-XLu3 vdd u 0 0 sg13_lv_nmos w=1u l=2u
-XLu4 vdd u 0 0 sg13_lv_nmos w=1u l=2u
+XLu1 vdd u 0 0 sg13_lv_nmos w=1u l=4u
+XLu2 vdd u 0 0 sg13_lv_nmos w=1u l=4u
+XLu3 vdd u 0 0 sg13_lv_nmos w=1u l=4u
+XLu4 vdd u 0 0 sg13_lv_nmos w=1u l=4u
 CLu u 0 40f
 
 * other bias outputs into their receivers

@@ -62,7 +62,7 @@ foreach bit 64 32 16 8 4 2 1
   alter vc1 dc = $&l1
   alter vc0 dc = $&l0
   set trialvar = $&trial
-  ac dec 20 300k 4meg
+  ac dec 20 30k 30meg
   meas ac f0_trial when vp(vout)=-1.5707963 fall=1
   if f0_trial <= 1e6
     set codevar = $trialvar
@@ -83,7 +83,7 @@ alter vc3 dc = $&l3
 alter vc2 dc = $&l2
 alter vc1 dc = $&l1
 alter vc0 dc = $&l0
-ac dec 20 300k 4meg
+ac dec 20 30k 30meg
 meas ac f0_low when vp(vout)=-1.5707963 fall=1
 let miss_low = abs(f0_low - 1e6)
 set misslowvar = $&miss_low
@@ -104,7 +104,7 @@ if $codevar < 127
   alter vc1 dc = $&l1
   alter vc0 dc = $&l0
   set trialvar = $&trial
-  ac dec 20 300k 4meg
+  ac dec 20 30k 30meg
   meas ac f0_high when vp(vout)=-1.5707963 fall=1
   if abs(f0_high - 1e6) < $misslowvar
     set codevar = $trialvar

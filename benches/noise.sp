@@ -23,7 +23,6 @@ xch vdd 0 vin vout iref cal_l settle_l tone_l strobe_l done_l c6_l c5_l c4_l c3_
 
 .control
 set num_threads=1
-save vout vdd
 * code nearest 1 MHz by AC, bit by bit from the MSB, then the nearer of two neighbours
 op
 let vddv = v(vdd)
@@ -46,7 +45,7 @@ foreach bit 64 32 16 8 4 2 1
   alter vc1 dc = $&l1
   alter vc0 dc = $&l0
   set trialvar = $&trial
-  ac dec 20 300k 4meg
+  ac dec 20 30k 30meg
   meas ac f0_trial when vp(vout)=-1.5707963 fall=1
   if f0_trial <= 1e6
     set codevar = $trialvar
@@ -67,7 +66,7 @@ alter vc3 dc = $&l3
 alter vc2 dc = $&l2
 alter vc1 dc = $&l1
 alter vc0 dc = $&l0
-ac dec 20 300k 4meg
+ac dec 20 30k 30meg
 meas ac f0_low when vp(vout)=-1.5707963 fall=1
 let miss_low = abs(f0_low - 1e6)
 set misslowvar = $&miss_low
@@ -88,7 +87,7 @@ if $codevar < 127
   alter vc1 dc = $&l1
   alter vc0 dc = $&l0
   set trialvar = $&trial
-  ac dec 20 300k 4meg
+  ac dec 20 30k 30meg
   meas ac f0_high when vp(vout)=-1.5707963 fall=1
   if abs(f0_high - 1e6) < $misslowvar
     set codevar = $trialvar
@@ -111,7 +110,6 @@ alter vc1 dc = $&l1
 alter vc0 dc = $&l0
 echo "code_ac = $codevar"
 noise v(vout) vsrc dec 20 1k 1meg
-setplot noise2
 let noise_uvrms = onoise_total*1e6
 print noise_uvrms
 .endc

@@ -15,10 +15,10 @@ Vprobe vmid_in vmid dc 0 ac 1
 Xdut vdd 0 vin tap_hi tap_mid tap_lo vmid_in 0 0 0 ib_in u lift_input
 
 * geomean p-input gates
-XLu1 vdd u 0 0 sg13_lv_nmos w=1u l=2u
-XLu2 vdd u 0 0 sg13_lv_nmos w=1u l=2u
-XLu3 vdd u 0 0 sg13_lv_nmos w=1u l=2u
-XLu4 vdd u 0 0 sg13_lv_nmos w=1u l=2u
+XLu1 vdd u 0 0 sg13_lv_nmos w=1u l=4u
+XLu2 vdd u 0 0 sg13_lv_nmos w=1u l=4u
+XLu3 vdd u 0 0 sg13_lv_nmos w=1u l=4u
+XLu4 vdd u 0 0 sg13_lv_nmos w=1u l=4u
 CLu u 0 40f
 
 * other bias outputs into their receivers
@@ -28,9 +28,14 @@ XRq2 ib_q2 ib_q2 0 0 sg13_lv_nmos w=2u l=2u
 XRout ib_out ib_out 0 0 sg13_lv_nmos w=2u l=2u
 XRcmp ib_cmp ib_cmp 0 0 sg13_lv_nmos w=2u l=2u
 
+* replica loop: ac currents into its only two nodes, one at a time. With the
+* impedances zij that they give, the loop gain is -z12 z21/(z11 z22).
+Ind 0 xdut.nd dc 0 ac 0
+Irep 0 xdut.vrep dc 0 ac 0
+
 .control
 set num_threads=1
-save u vmid_in vmid
+save u vmid_in vmid xdut.nd xdut.vrep
 op
 ac dec 40 10k 2g
 let t = v(u)/(v(vmid_in)-v(vmid))
@@ -43,5 +48,26 @@ let pm = 180 + ph_ugf
 echo "phase_margin_deg = $&pm"
 let ugf_mhz = ugf_hz/1e6
 echo "ugf_mhz = $&ugf_mhz"
+
+* replica loop
+alter vprobe acmag=0
+alter ind acmag=1
+ac dec 40 10k 2g
+let z11 = v(xdut.nd)
+let z21 = v(xdut.vrep)
+alter ind acmag=0
+alter irep acmag=1
+ac dec 40 10k 2g
+let trep = -v(xdut.nd)*ac2.z21/(ac2.z11*v(xdut.vrep))
+let rmag = mag(trep)
+let rph = 180/pi*cph(trep)
+meas ac rep_ugf_hz when rmag=1 fall=1
+meas ac rep_ph_ugf find rph when rmag=1 fall=1
+let replica_pm_deg = 180 + rep_ph_ugf
+let replica_ugf_mhz = rep_ugf_hz/1e6
+let replica_dc_db = db(rmag[0])
+echo "replica_pm_deg = $&replica_pm_deg"
+echo "replica_ugf_mhz = $&replica_ugf_mhz"
+echo "replica_dc_db = $&replica_dc_db"
 .endc
 .end
