@@ -20,7 +20,8 @@ build/netlist/%.spice: cells/%.sch
 
 -include rtl/rtl.mk
 
-test: netlist
+test: netlist cosim-model
+	sh scripts/logic_bench.sh
 	python3 -m pytest -q tests
 
 CAL_RUN := build/signoff/lift.sim.calibration/spec/calibration/typ

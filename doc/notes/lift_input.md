@@ -10,7 +10,7 @@ where vrep = VT + Vov0 is the gate voltage of a replica state device biased at V
 
 ### Mux
 
-Four transmission gates (nmos W=1u, pmos W=2u, both L=0.13u) connect vin, tap_mid, tap_hi or tap_lo to the internal node vsel. Every gate has the same size, so the vin path and the calibration path see the same on-resistance and capacitance. The selects come from local CMOS gates:
+Four transmission gates (nmos W=4u, pmos W=8u, both L=0.13u) connect vin, tap_mid, tap_hi or tap_lo to the internal node vsel. Every gate has the same size, so the vin path and the calibration path see the same on-resistance and capacitance. The gates are wide because at slow (1.08 V, -20 C) both devices of a gate at mid-rail are barely on. The selects come from local CMOS gates:
 
 | cal | settle | tone | vsel |
 |---|---|---|---|
@@ -21,15 +21,17 @@ Four transmission gates (nmos W=1u, pmos W=2u, both L=0.13u) connect vin, tap_mi
 
 ### Replica
 
-The replica is one unit state device (sg13_lv_nmos W=1u L=2u) fed with I_rep into its drain nd. An nmos source follower (W=20u L=0.5u, in weak inversion, 1.25 uA) from nd drives its gate, which is vrep, so the loop holds the unit device at exactly I_rep. This is the current-mode flipped voltage follower of the reference paper "1V Square-Root Domain Low-Pass Filter using Translinear Loop Technology in Biomedical Engineering", Section 3.1, with an nmos follower. A pmos follower would put nd below vrep by a pmos Vsg, which leaves the unit device in the linear region at slow (nd near 0.15 V against Vdsat of 0.22 V). The nmos follower puts nd 0.1 to 0.3 V above vrep instead. A 0.2 pF cap_cmim on nd makes it the dominant pole of that loop.
+The replica is one unit state device (sg13_lv_nmos W=1u L=4u) fed with I_rep into its drain nd. An nmos source follower (W=20u L=0.5u, in weak inversion, 1.25 uA) from nd drives its gate, which is vrep, so the loop holds the unit device at exactly I_rep. This is the current-mode flipped voltage follower of the reference paper "1V Square-Root Domain Low-Pass Filter using Translinear Loop Technology in Biomedical Engineering", Section 3.1, with an nmos follower. A pmos follower would put nd below vrep by a pmos Vsg, which leaves the unit device in the linear region at slow. The nmos follower puts nd 0.1 to 0.3 V above vrep instead. A 0.2 pF cap_cmim on nd makes it the dominant pole of that loop.
 
-I_rep comes from a pmos mirror of 4 to 23 units (W=1u L=4u) whose diode is fed 1.25 uA from the ibias diode. The nominal ratio gives 7.19 uA, but the nmos sink that feeds the pmos diode sits at 0.7 V against 0.37 V on the ibias diode and copies 7.6 % high, so I_rep is 7.7 uA at typical and vrep is 0.532 V. lift_output must use the same replica circuit for vout to track vin.
+I_rep comes from a pmos mirror of 6 to 17 units (W=1u L=4u) whose diode is fed from one nmos unit beside the ibias diode. That nmos unit sits at 0.73 V against 0.37 V on the ibias diode and copies about 8 % high (1.35 uA), and the ratio of 17 to 6 is chosen with that error included, so I_rep is 3.83 uA at typical and Vov0 is 0.30 V (vrep = 0.515 V). lift_output must use the same replica circuit for vout to track vin.
 
 ### Level shift
 
-A differential difference amplifier forces u - vrep = vsel - vmid. Two matched nmos pairs (W=4u L=2u, 0.63 uA a device, weak to moderate inversion) share one pmos mirror load (W=4u L=1u). vsel and vrep drive the devices on the output side of the mirror, vmid and u the devices on its diode side, so the fed-back u closes a negative loop. A pmos common-source stage (four load units, 5 uA) drives u, and a Miller capacitor of 96 fF (cap_cmim) in series with about 46 kOhm of rppd compensates the loop. The series resistor moves the Miller zero into the left half plane near the output pole.
+A differential difference amplifier forces u - vrep = vsel - vmid. Two matched nmos pairs (W=4u L=2u, 1.25 uA a device, weak to moderate inversion) share one pmos mirror load (W=2u L=0.5u). vsel and vrep drive the devices on the output side of the mirror, vmid and u the devices on its diode side, so the fed-back u closes a negative loop. A pmos common-source stage (three load units, 7.5 uA) drives u, and a Miller capacitor of 84 fF (cap_cmim) in series with about 42 kOhm of rppd compensates the loop. The series resistor moves the Miller zero into the left half plane near the output pole. Each tail is two nmos units (2.5 uA), and the output stage's sink is six.
 
-When the pairs match, the amplifier forces the same differential input on both, so the gain is one whatever their law. The pairs sit at different common modes (vmid against vrep, up to 0.14 V apart at fast), and the body effect then gives a gain error of 1 to 2 % and a third-order term of about 0.1 % at 50 mV amplitude (from a DC sweep at typical, 0.095 % HD3).
+The lag of u behind vin at 1 MHz is about 57 degrees times f/fu for this unity-gain loop, so it is set by the crossover fu. The short mirror and output devices keep the capacitance on x and y small, which moves the output pole up far enough for a crossover near 45 MHz.
+
+When the pairs match, the amplifier forces the same differential input on both, so the gain is one whatever their law. The pairs sit at different common modes (vmid against vrep, up to 0.15 V apart at fast), and the body effect then gives a gain error of up to 2 %.
 
 All nmos current sources are W=2u L=8u units at 1.25 uA (Vdsat about 0.19 V), chosen for a low Vdsat under the pairs' tails at slow.
 
@@ -44,61 +46,71 @@ All nmos current sources are W=2u L=8u units at 1.25 uA (Vdsat about 0.19 V), ch
 
 ## Operating point
 
-Vds against Vdsat (V) at vin = vmid, cal low. All devices listed are meant to be saturated. The pair devices are in weak to moderate inversion, where Vdsat is the model's value.
+Vds against Vdsat (V) at vin = vmid, cal low, with u loaded by one unit gate. All devices listed are meant to be saturated. The pair devices are in weak to moderate inversion, where Vdsat is the model's value.
 
 | Device | typ Vds | typ Vdsat | slow Vds | slow Vdsat | fast Vds | fast Vdsat |
 |---|---|---|---|---|---|---|
 | MN_bias1 (diode) | 0.369 | 0.185 | 0.405 | 0.156 | 0.333 | 0.223 |
-| MN_pref | 0.698 | 0.185 | 0.529 | 0.156 | 0.881 | 0.223 |
-| MP_prep1 (diode) | 0.502 | 0.179 | 0.551 | 0.153 | 0.439 | 0.207 |
-| MP_rep1 | 0.472 | 0.179 | 0.237 | 0.153 | 0.708 | 0.207 |
-| MN_rep (unit state device) | 0.728 | 0.266 | 0.843 | 0.218 | 0.612 | 0.327 |
-| MN_fol | 0.668 | 0.111 | 0.529 | 0.093 | 0.798 | 0.131 |
-| MN_folsink | 0.532 | 0.185 | 0.551 | 0.156 | 0.522 | 0.223 |
-| MN_taila1 | 0.345 | 0.185 | 0.228 | 0.156 | 0.470 | 0.223 |
-| MN_tailb1 | 0.286 | 0.185 | 0.237 | 0.156 | 0.349 | 0.223 |
-| MN_a1 | 0.441 | 0.114 | 0.375 | 0.097 | 0.514 | 0.136 |
-| MN_b1 | 0.502 | 0.114 | 0.370 | 0.097 | 0.634 | 0.135 |
-| MP_lx (diode) | 0.412 | 0.131 | 0.473 | 0.111 | 0.337 | 0.153 |
-| MP_out1 | 0.668 | 0.131 | 0.529 | 0.112 | 0.798 | 0.153 |
-| MN_out1 | 0.532 | 0.185 | 0.551 | 0.156 | 0.522 | 0.223 |
+| MN_pref | 0.733 | 0.185 | 0.559 | 0.156 | 0.921 | 0.223 |
+| MP_prep1 (diode) | 0.467 | 0.160 | 0.521 | 0.137 | 0.399 | 0.186 |
+| MP_rep1 | 0.491 | 0.160 | 0.261 | 0.137 | 0.723 | 0.186 |
+| MN_rep (unit state device) | 0.709 | 0.265 | 0.819 | 0.218 | 0.597 | 0.327 |
+| MN_fol | 0.685 | 0.111 | 0.550 | 0.093 | 0.812 | 0.131 |
+| MN_folsink | 0.515 | 0.185 | 0.530 | 0.156 | 0.508 | 0.223 |
+| MN_taila1 | 0.317 | 0.185 | 0.205 | 0.156 | 0.436 | 0.223 |
+| MN_tailb1 | 0.244 | 0.185 | 0.196 | 0.156 | 0.304 | 0.223 |
+| MN_a1 | 0.415 | 0.121 | 0.349 | 0.102 | 0.489 | 0.144 |
+| MN_b1 | 0.490 | 0.120 | 0.363 | 0.102 | 0.619 | 0.143 |
+| MP_lx (diode) | 0.467 | 0.152 | 0.521 | 0.129 | 0.397 | 0.178 |
+| MP_out1 | 0.685 | 0.153 | 0.550 | 0.132 | 0.812 | 0.177 |
+| MN_out1 | 0.515 | 0.185 | 0.530 | 0.156 | 0.508 | 0.223 |
 
-The tightest devices are the tails with vsel 100 mV below vmid (0.207 V against 0.156 V at slow, 51 mV of margin) and the I_rep source at slow (84 mV of margin). With vsel 100 mV above vmid, the output sink has the least room at fast (0.418 V against 0.223 V).
+I_rep is 3.83 uA at typical, 3.27 uA at slow and 4.36 uA at fast, and vrep is 0.515 V, 0.530 V and 0.508 V.
+
+The tightest devices are the tails with vsel 100 mV below vmid, which is beyond the lowest tap at slow (89 mV below). There the tails keep 0.172 to 0.181 V against 0.156 V at slow (16 mV of margin). The I_rep source keeps 124 mV of margin at slow. With vsel 100 mV above vmid, the output sink has the least room at fast (0.611 V against 0.223 V), and the output pmos at slow (0.450 V against 0.133 V).
 
 ## Bench figures
 
-benches/input.sp runs lift_bias, lift_taps and lift_input together. vin comes from a source through 1 kOhm at vdd/2 (30 mV above it in the transient), cal, settle and tone come through kit buffers, and u is loaded by four unit nmos gates and 40 fF (about 100 fF with wiring). Figures are from the schematic.
+benches/input.sp runs lift_bias, lift_taps and lift_input together. vin comes from a source through 1 kOhm at vdd/2 (30 mV above it in the transient), cal, settle and tone come through kit buffers, and u is loaded by four unit nmos gates (W=1u L=4u) and 40 fF. Figures are from the schematic.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| vrep_v | 0.532 | 0.551 | 0.522 |
-| u_minus_vrep_mv (error at vin = vmid) | -0.10 | -0.25 | 0.09 |
-| u_error_max_mv (vin = vmid +-50 mV) | 0.82 | 0.46 | 1.06 |
-| gain (vin to u, DC) | 1.014 | 0.996 | 1.020 |
-| lag_1mhz_deg | 2.79 | 3.99 | 2.68 |
-| sel_vin_mv (u - vrep, vin at +30 mV) | 30.24 | 29.65 | 30.62 |
-| sel_mid_mv (cal, settle) | 0.76 | 0.59 | 1.11 |
-| sel_hi_mv (cal, tone high) | 103.39 | 89.50 | 115.25 |
-| sel_lo_mv (cal, tone low) | -102.41 | -88.32 | -113.63 |
-| u_settle_ns (tap step of 2 VDD/12, to 2 mV) | 51 | 88 | 75 |
-| input_supply_ua (cal low) | 18.2 | 15.8 | 20.5 |
+| vrep_v | 0.515 | 0.530 | 0.508 |
+| u_minus_vrep_mv (error at vin = vmid) | -0.13 | -0.40 | 0.17 |
+| u_error_max_mv (vin = vmid +-50 mV) | 0.97 | 0.51 | 1.20 |
+| gain (vin to u, DC) | 1.016 | 1.002 | 1.021 |
+| lag_1mhz_deg | 1.48 | 1.81 | 1.46 |
+| sel_vin_mv (u - vrep, vin at +30 mV) | 30.27 | 29.62 | 30.79 |
+| sel_mid_mv (cal, settle) | 0.72 | 0.44 | 1.20 |
+| sel_hi_mv (cal, tone high) | 103.1 | 90.2 | 114.6 |
+| sel_lo_mv (cal, tone low) | -102.2 | -89.7 | -112.7 |
+| u_settle_ns (tap step of 2 VDD/12, to 2 mV) | 102 | 82 | 107 |
+| input_supply_ua (cal low) | 19.4 | 16.9 | 21.8 |
 
-sel_mid_mv carries the centre tap's own 0.8 mV offset against vmid (see lift_taps).
+sel_mid_mv carries the centre tap's own 0.8 mV offset against vmid (see lift_taps). Of the lag at slow, about 0.4 degrees comes from the mux, the rest from the amplifier. The supply current stays under the 20 uA budget at typical.
 
 ### Stability
 
 The feedback from u to its pair is inside the cell, so benches/stability_input.sp takes the loop gain from the closed-loop response. It injects an AC probe in series with the vmid input, which drives the pair side that also takes u. If T is the response from vmid to u, the loop gain is -T/(1 + T). This holds when the vmid and u devices match, and a gain error of 1 to 2 % between the pairs only corrupts it at low frequency, far below the crossover.
 
+The replica loop passes through only two nodes, nd and vrep. The same bench drives an AC current into each of them in turn (through sources tied to the cell's internal nodes) and reads both node voltages each time. With the impedances zij so found, the loop gain is -z12 z21/(z11 z22).
+
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| phase_margin_deg | 58.1 | 67.0 | 51.7 |
-| ugf_mhz | 21.5 | 20.0 | 20.8 |
+| phase_margin_deg | 57.2 | 62.8 | 51.4 |
+| ugf_mhz | 44.5 | 46.2 | 41.0 |
+| replica_pm_deg | 82.1 | 83.4 | 81.3 |
+| replica_ugf_mhz | 12.9 | 12.4 | 12.8 |
+| replica_dc_db | 31.3 | 30.2 | 30.3 |
 
-The replica's own loop is not opened by any bench, so its phase margin is not shown. By design, its pole on nd (0.2 pF against a high impedance) sits far below the follower's pole on vrep.
+The load on u is a stand-in while the geomean cell is reworked. With 100 fF more on u, a schematic run of the same two decks outside signoff (same models and corners) gave a lag of 1.50, 1.83 and 1.49 degrees and a phase margin of 51.4, 57.2 and 45.6 degrees (typ, slow, fast).
 
 ## Design notes
 
 - The DDA was first built with W=10u L=1u pairs on W=4u L=4u tails. The error of u was -8 to +5 mV at +-110 mV, largely cubic (0.15 % HD3 at 50 mV amplitude), because the two tails sat at different voltages and copied different currents. Tails at W=2u L=8u and pairs at W=4u L=2u brought the cubic term to 0.095 %.
-- The first follower in the replica (W=4u L=0.5u) put nd at 0.94 V at slow, which left the I_rep source in the linear region. W=20u brings nd to 0.84 V with 84 mV of margin on the source.
-- Wider pmos loads (W=8u L=2u) for more gain cut the phase margin to 32 degrees at fast, through the larger capacitance on the mirror and on the output stage's gate. The loads stayed at W=4u L=1u. The Miller capacitor went from 150 fF to 96 fF for a faster crossover, and the series resistor from 20 kOhm to 46 kOhm, which gave 52 degrees at fast with the crossover near 20 MHz.
+- The first follower in the replica (W=4u L=0.5u) put nd at 0.94 V at slow, which left the I_rep source in the linear region. W=20u brings nd to 0.82 V.
+- Wider pmos loads (W=8u L=2u) for more gain cut the phase margin to 32 degrees at fast, through the larger capacitance on the mirror and on the output stage's gate.
+- With the L=4u unit on u, the first amplifier (one-unit tails, four output units of W=4u L=1u, 96 fF and 46 kOhm) lagged 2.8 degrees at typical and 4.0 degrees at slow, of which 1.2 degrees came from the mux gates of W=1u and W=2u. Its phase margin fell to 44 degrees at fast. Two-unit tails with six sink units raised the crossover, but with the W=4u L=1u loads the phase margin fell to 35 to 41 degrees whatever the Miller network. Loads of W=2u L=0.5u (the same W/L at a quarter of the area) moved the output pole up and restored it. The Miller network was then swept, and 84 fF with 42 kOhm gave the lag and margin above.
+- Wider pairs (W=8u) gave a little more gain bandwidth but cost 5 to 7 degrees of phase margin and added load on vsel, so the pairs stayed at W=4u.
+- The settling of a tap step grew from 51 to 88 ns to 82 to 107 ns with these changes. Its cause was not isolated. It is well inside the 250 ns from a tone edge to the strobe.
 - The DC gain that the closed-loop method reads is about 40 dB and is not the amplifier's gain, because the 1 to 2 % gain error between the pairs dominates -T/(1 + T) at low frequency. The bench does not print it.

@@ -1,0 +1,43 @@
+# LIFT
+
+LIFT is one channel of a self-tuning, second-order, square-root-domain low-pass filter for the baseband of a 2.4 GHz receiver on IHP SG13G2, running from one 1.2 V rail (1.08 to 1.32 V, -20 to 85 C). The filter is a Q = 1 biquad synthesised in the state space on the MOSFET square law: each state variable is the gate voltage of a square-law transistor on a 2 pF cap_cmim capacitor, and each capacitor is charged by a geometric-mean cell whose output is sqrt(I0 IP) - sqrt(I0 IN) = sqrt(beta I0) (vp - vn). Each cell averages gate voltages with matched weak-inversion transistors and takes its X input through a flipped voltage follower, after the reference paper "1V Square-Root Domain Low-Pass Filter using Translinear Loop Technology in Biomedical Engineering" (Sections 2 and 3). The natural frequency f0 = sqrt(beta I0) / (2 pi C) is set by a 7-bit current DAC. At enable, a successive-approximation loop in SystemVerilog, run inside ngspice through d_cosim with Verilator, sets the code so that the filter lags a 1 MHz square wave by 90 degrees at the comparator's strobe.
+
+## Block diagram
+
+```
+          cal, settle, tone                    code[6:0], done
+   +----------------------- lift_control (SV, d_cosim) <--------------------+
+   |                            | strobe                                     | cmp
+   v                            v                                            |
+ lift_taps --tap_hi/mid/lo--> lift_input --u--> lift_biquad --vout--+--> lift_comparator
+ (rppd,  --vmid------------->  (mux, DDA       (2 lift_geomean,    |     (preamp, StrongARM)
+  vmid)  --vmid---------------------------->   C1, C2, lift_output)|         ^ inm
+ iref --> lift_bias --> lift_dac --i0a, i0b--> lift_biquad          +--> lift_averager
+                   \--> ibias of each block                              (rhigh, cmim)
+```
+
+Leaf cells are xschem schematics in cells/. lift_biquad (spice/lift_biquad.spice) and lift_channel and lift_top (spice/lift_top.spice) are hand-written SPICE above them. Every crossing between the logic and the analog blocks passes through a kit cell (sg13g2_buf_2) at transistor level. The design notes are in doc/notes/, one for each block, and doc/design_review.rst keeps the review's findings with the bench that covers each.
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+The main job runs the whole channel from power-up at the typical corner, prints the code, cal_time_us and f0_cal_mhz, and writes doc/calibration_typ.png with vout, the averager's mean, the comparator's votes and the code:
+
+    make calibrate
+
+The tests (the control logic's bench and reset test, the bench's own measurement tests, and the measurement scripts' tests) run with:
+
+    make test
+
+.ci/run builds every netlist and the Verilator model from source, runs `make test`, runs `signoff run` on each configuration in signoff/, and prints signoff/pending.
+
+## Sign-off
+
+The project needs the `signoff` command, which judges what the project builds and builds nothing itself. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which names each row, block and planted fault that is not met or not built yet, with its reason. signoff/lift.toml (kind models) judges the schematic channel against every row of the specification, and signoff/lift_core.toml (kind analog) will judge the drawn core. Both include unchanged copies of the locked limits files.
+
+## Tools
+
+ngspice 45 with the kit's OSDI models, xschem, Verilator and ngspice's vlnggen, Icarus Verilog, GNU make, Python 3 with numpy (and matplotlib for the plot), the IHP SG13G2 kit under PDK_ROOT, and `signoff`. .ci/run installs the Python packages it uses.
