@@ -82,7 +82,9 @@ A response without peaking is reported as 65.5 degrees, which is the bench's flo
 
 - The output offset is -326 nA at fast, which gives -25 mV at v2 and a u to v2 gain of -0.58 dB in the biquad. Its source is not yet isolated. The mismatch of the na and nb output paths is the first suspect, because a ratio error between them reaches the gain of the cell about three times.
 - The linearity error is 11 to 15 % at the end of the sweep. The VXY device runs at a lower Vds than the VX device of the other pair, and the resulting DIBL difference moves the replica averager output by 7 mV over the sweep.
-- At the top of the DAC range (I0 = 3.34 iref) the averagers see VX about 0.35 V above VY, and the biquad operating point can settle on a false state (see lift_biquad).
+- At the top of the DAC range (I0 = 3.34 iref) the output is not monotonic in vp, and the biquad settles on a false state at typ and fast (see lift_biquad). VX sits 0.32 V (typ) to 0.40 V (fast) above the state level, so the X device of the main averager carries 99 % of its tail and the pmos mirror copies nearly the whole tail into the VXY diode. Any excess of that copy over the second tail cannot flow, and xyp sticks (0.684 V at typ for every vp below 0.48 V) instead of following (VX + vp) / 2, so iout rises as vp falls. The X device of the averager is also in triode there (drain 0.618 V, source 0.595 V at typ). These levels are from a DC sweep of vp with vn at the state level, in a development run, schematic.
+- At I0 = 0.16 iref and fast the slope at vp = vn is 12.5 uA/V against sqrt(beta I0) = 5.1 uA/V (same sweep), which is why f0 at the lowest code is high. VX is 0.19 V below VY, so the averager mirror carries only a few nA and its pmos diode falls below 100 mV of VSG. The mirror ratio then grows with vp, and the main averager's slope is 0.62 instead of 0.5 (the replica's is 0.98). The error reaches the cell gain multiplied by (VovX + VovY) / VovX. In addition Mfxn is in triode (ix at 0.17 V typ and 0.21 V fast), so Mx carries 128 nA (typ) and 213 nA (fast) more than I0 at this code.
+- The output also falls with vp above about 0.85 V at every I0, where the XY devices leave saturation (na below 0.45 V). This is above the tone crest.
 - The Vds against Vdsat tables at the supply ends, with the tone extremes, are still to be produced.
 
 ## Design failures met
@@ -91,4 +93,8 @@ A response without peaking is reported as 65.5 degrees, which is the bench's flo
 - Follower at the VXY device. At slow the replica averager's follower left the pmos mirror within 30 mV of vdd at the tone crest. The VXY device is now diode connected.
 - Tail and mirror accuracy. With L = 2 um tails and an L = 2 um pmos mirror the linearity error was 20 % at typ, because the light pair device carries only tens of nA at the sweep ends. L = 8 um tails and an L = 4 um mirror brought it to 11 %.
 - Fixed-bias FVF at the X input. With the common-gate device biased from two stacked diodes, ix stayed near 0.35 V, and Mx entered triode above about 6 uA. The gate of Mfx was tied to vx.
+- Unbalanced averager tails. A second tail 10 % wider than the first (W = 2.2 um) makes the mirrored current always smaller than the second tail, so xyp clamps to vy instead of sticking. This removed the false state at every corner, but the biquad then peaked 4.1 dB (typ) and 7.3 dB (slow) at the top code, because the clamped averager's slope is near 1 there, and f3db_ratio at fast rose to 1.349. With 2.5 % (W = 2.05 um) the false state stayed at fast. Neither was kept.
+- Four unit X devices. With Mx as four units, a four-unit XY device and a unit Y replica, VovX halves and the top code leaves the averagers balanced. The slope at vp = vn then matched sqrt(beta I0) within 5 % at the top code at every corner, but at the lowest code it was 29 % high at typ and 6.7 times too high at fast, and the biquad drew 161 uA and peaked 9 dB at I0 = 0.76 iref. It was not kept.
+- Low-Vdsat return for Mfx. Mfxn as a W = 16 um, L = 4 um weak-inversion copy of its own diode cut the excess Mx current at the lowest code to 5 nA at typ, but at typ the DIBL difference between the diode and Mfxn took 134 nA (I0 = 0.76 iref) and 381 nA (I0 = 3.34 iref) from Mx instead. It was not kept.
+- Servo tail on the second pair. The drain of the VY device was fed by a pmos copy of the current of the VXY-gated device of the first pair, and that node drove the second tail through an nmos follower with 0.625 uA. The second pair then carries the first pair's currents in the same ratio whatever the mirror and tail errors, so the averager no longer sticks. With a W = 2 um, L = 1 um follower the DC sweep was monotonic over the whole rail at I0 = 0.16 and 0.76 iref at every corner, and at I0 = 3.34 iref the slope at vp = vn was 24 uA/V (typ) and 25 uA/V (slow). That follower held the servo node near 0.52 V at fast, so the biquad runs used a W = 0.5 um, L = 8 um follower with a W = 8 um, L = 8 um second tail, which left a dip of -1.1 uA/V in the sweep at slow and I0 = 0.16 iref. In the biquad the operating point at I0 = 3.34 iref came within 7 mV of u at typ and slow and 32 mV at fast, and f0_low was 0.634 MHz at fast. It was not kept. At fast the servo node still sits near 0.60 V, so the VY device enters triode once vy passes about 0.5 V. The biquad found a false state at I0 = 0.16 iref at slow (v1 517 mV above u), and with 96 fF on each servo node one at I0 = 3.34 iref instead. At the top code the lag at typ stayed below 55 degrees up to 4 MHz, so f0_high could not be read. f3db_ratio at I0 = 0.76 iref fell to 1.18 to 1.24, because the lead resistors of lift_biquad were sized for the old averager lag. The VXY diode kept only 36 mV of Vds at fast and I0 = 0.16 iref, so the main averager's slope was 0.57 and part of the low-code gain error remained.
 - Averager margin. Without an added output cap the main averager had 41 degrees at typ, because the mirror pole sits close to the output pole. 0.22 pF on every output gives 56 to 58 degrees.
