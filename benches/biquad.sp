@@ -37,7 +37,7 @@ vin uin us dc 0 ac 1
 rsrc uin u 1k
 cpole u vss 7.8p
 
-xbq vddq vss u i0a i0b ib_q1 ib_q2 ib_out vmid v1 v2 vout lift_biquad
+xbq vddq vss u i0a i0b ib_q1 ib_q2 ib_out vmid vss v1 v2 vout lift_biquad
 
 * next stages: 1 pF pin, averager input section, comparator gate
 cload vout vss 1p

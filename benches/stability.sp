@@ -1,4 +1,5 @@
-lift_output loop gain and lift_geomean inner loops
+LIFT stability: every feedback loop of the core and of the input stage
+.options reltol=1e-4
 
 vsup vdd 0 {vdd}
 vgnd vss 0 0
@@ -44,63 +45,76 @@ rvn vsb vn 100
 xg vdd vss ix vp vn ib_g gout lift_geomean
 vgo gout vsb 0
 
-.save v(vout) v(vfb) v(xg.vx) v(xg.xyp) v(xg.yp) v(vp)
+
+* lift_input with its own supply, bias and taps
+
+Vdd_i vddi 0 {vdd}
+Iref_i vddi irefi {iref}
+Rref_i vddi irefi 100meg
+Xbias_i vddi 0 irefi ibi_dac ibi_q1 ibi_q2 ibi_out ibi_in ibi_cmp lift_bias
+Xtaps_i vddi 0 0 tapi_hi tapi_mid tapi_lo vmidi lift_taps
+Vin_i vini_src 0 {vdd/2}
+Rin_i vini_src vini 1k
+
+* the ac probe sits in vmid, which enters the same pair side as the fed-back u
+Vprobe_i vmidi_in vmidi dc 0 ac 1
+Xdut_i vddi 0 vini tapi_hi tapi_mid tapi_lo vmidi_in 0 0 0 ibi_in ui lift_input
+
+* geomean p-input gates
+XLu1_i vddi ui 0 0 sg13_lv_nmos w=1u l=4u
+XLu2_i vddi ui 0 0 sg13_lv_nmos w=1u l=4u
+XLu3_i vddi ui 0 0 sg13_lv_nmos w=1u l=4u
+XLu4_i vddi ui 0 0 sg13_lv_nmos w=1u l=4u
+CLu_i ui 0 40f
+
+* other bias outputs into their receivers
+XRdac_i ibi_dac ibi_dac 0 0 sg13_lv_nmos w=2u l=2u
+XRq1_i ibi_q1 ibi_q1 0 0 sg13_lv_nmos w=2u l=2u
+XRq2_i ibi_q2 ibi_q2 0 0 sg13_lv_nmos w=2u l=2u
+XRout_i ibi_out ibi_out 0 0 sg13_lv_nmos w=2u l=2u
+XRcmp_i ibi_cmp ibi_cmp 0 0 sg13_lv_nmos w=2u l=2u
+
+* replica loop: ac currents into its only two nodes, one at a time. With the
+* impedances zij that they give, the loop gain is -z12 z21/(z11 z22).
+Ind_i 0 xdut_i.nd dc 0 ac 0
+Irep_i 0 xdut_i.vrep dc 0 ac 0
+
+
 .control
 set num_threads=1
+save vout vfb xg.vx xg.xyp xg.yp ui vmidi_in vmidi xdut_i.nd xdut_i.vrep
+op
 ac dec 50 1k 1g
 
-* output loop: T = -vout/vfb
-let t = -v(vout)/v(vfb)
-let tmag = db(t)
-let tph = 180/pi*cph(t)
-meas ac fu when tmag=0 fall=1
-meas ac phase_u find tph at=fu
-let output_pm = 180 + phase_u
-let output_pm_deg = output_pm - 360*floor(output_pm/360)
-let fu_mhz = fu/1e6
-echo "output_ugf_mhz = $&fu_mhz"
-echo "output_loop_pm_deg = $&output_pm_deg"
+* lift_output opened at vfb
+let t_out = -v(vout)/v(vfb)
+wrdata st_out.txt t_out
 
-* closed-loop peaking to margin, second-order relation; no peaking is taken as zeta = 0.707
-let hx = mag(v(xg.vx))/mag(v(xg.vx)[0])
-let hm = mag(v(xg.xyp))/mag(v(xg.xyp)[0])
-let hr = mag(v(xg.yp))/mag(v(xg.yp)[0])
-meas ac peak_fvf max hx
-meas ac peak_avg max hm
-meas ac peak_rep max hr
-let mp = vector(3)
-let mp[0] = peak_fvf
-let mp[1] = peak_avg
-let mp[2] = peak_rep
-let margin = vector(3)
-let k = 0
-while k < 3
-  let m = mp[k]
-  if m > 1.0001
-    let z2 = (1 - sqrt(1 - 1/(m*m)))/2
-  else
-    let z2 = 0.5
-  end
-  let z = sqrt(z2)
-  let margin[k] = 180/pi*atan(2*z/sqrt(sqrt(1 + 4*z2*z2) - 2*z2))
-  let k = k + 1
-end
-let fvf_pm = margin[0]
-let avg_pm = margin[1]
-let rep_pm = margin[2]
-echo "fvf_loop_pm_deg = $&fvf_pm"
-echo "averager_loop_pm_deg = $&avg_pm"
-echo "replica_averager_pm_deg = $&rep_pm"
-let worst = output_pm_deg
-if fvf_pm < worst
-  let worst = fvf_pm
-end
-if avg_pm < worst
-  let worst = avg_pm
-end
-if rep_pm < worst
-  let worst = rep_pm
-end
-echo "phase_margin_deg = $&worst"
+* loops inside lift_geomean, seen from their closed-loop response
+let h_fvf = v(xg.vx)/v(xg.vx)[0]
+let h_avg = v(xg.xyp)/v(xg.xyp)[0]
+let h_rep = v(xg.yp)/v(xg.yp)[0]
+wrdata st_fvf.txt h_fvf
+wrdata st_avg.txt h_avg
+wrdata st_rep.txt h_rep
+
+* lift_input's loop is closed inside the cell, so it is seen from u's response to the probe in vmid
+let h_in = v(ui)/(v(vmidi_in)-v(vmidi))
+wrdata st_in.txt h_in
+
+* lift_input's replica loop: ac currents into its two nodes in turn; T = -z12 z21/(z11 z22)
+alter vprobe_i acmag=0
+alter vinj acmag=0
+alter iac acmag=0
+alter vpac acmag=0
+alter ind_i acmag=1
+ac dec 50 1k 1g
+let z11 = v(xdut_i.nd)
+let z21 = v(xdut_i.vrep)
+alter ind_i acmag=0
+alter irep_i acmag=1
+ac dec 50 1k 1g
+let t_repl = -v(xdut_i.nd)*ac2.z21/(ac2.z11*v(xdut_i.vrep))
+wrdata st_replica.txt t_repl
 .endc
 .end

@@ -82,6 +82,34 @@ def ac_figures(freq, response):
     }
 
 
+def loop_margin(freq, loop):
+    """Phase margin of a negative-feedback loop gain T at its first fall through unity."""
+    gain_db = 20 * np.log10(np.abs(loop))
+    if gain_db[0] <= 0:
+        raise MeasureError("loop gain is below unity at the lowest frequency")
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    phase -= 360.0 * round(phase[0] / 360.0)
+    if abs(phase[0]) > 45:
+        raise MeasureError(f"loop phase starts at {phase[0]:.0f} degrees, so the loop is not negative feedback")
+    crossing = np.nonzero((gain_db[:-1] > 0) & (gain_db[1:] <= 0))[0]
+    if len(crossing) == 0:
+        raise MeasureError("loop gain never falls through unity")
+    index = crossing[0]
+    unity = log_interpolate(freq, gain_db, 0.0, index)
+    share = (math.log10(unity) - math.log10(freq[index])) / (math.log10(freq[index + 1]) - math.log10(freq[index]))
+    phase_at_unity = phase[index] + share * (phase[index + 1] - phase[index])
+    return 180.0 + phase_at_unity, unity
+
+
+def peaking_margin(freq, response):
+    """Phase margin of a loop seen only from its closed-loop peaking, by the second-order relation.
+    With no peaking the loop is at least as damped as zeta = 0.707, and 65.5 degrees is returned as a floor."""
+    peak = float(np.max(np.abs(response)) / abs(response[0]))
+    zeta_squared = (1 - math.sqrt(1 - 1 / peak ** 2)) / 2 if peak > 1.0001 else 0.5
+    zeta = math.sqrt(zeta_squared)
+    return math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta_squared ** 2) - 2 * zeta_squared)))
+
+
 def thd_percent(time, value, frequency, periods, harmonics=10):
     """THD of the last whole periods, resampled evenly; harmonics 2 to 10 against the fundamental."""
     period = 1.0 / frequency

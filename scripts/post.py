@@ -10,7 +10,8 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from measure import (MeasureError, ac_figures, crossing_time, figure, main,
-                     mean_between, read_ac, read_wave, thd_percent, tone_response)
+                     loop_margin, mean_between, peaking_margin, read_ac, read_wave,
+                     thd_percent, tone_response)
 
 TARGET_F0 = 1.0e6
 CODE_BITS = 7
@@ -119,6 +120,20 @@ def mismatch(folder):
     figure("pass", 1 if passed else 0)
 
 
+def stability(folder):
+    margins = {}
+    for name, stem in (("output_loop_pm_deg", "st_out"), ("input_replica_pm_deg", "st_replica")):
+        margins[name], unity = loop_margin(*read_ac(os.path.join(folder, f"{stem}.txt")))
+        figure(name.replace("pm_deg", "ugf_mhz"), unity / 1e6)
+    # loops closed inside a cell, judged from their closed-loop peaking
+    for name, stem in (("fvf_loop_pm_deg", "st_fvf"), ("averager_loop_pm_deg", "st_avg"),
+                       ("replica_averager_pm_deg", "st_rep"), ("input_loop_pm_deg", "st_in")):
+        margins[name] = peaking_margin(*read_ac(os.path.join(folder, f"{stem}.txt")))
+    for name in sorted(margins):
+        figure(name, margins[name])
+    figure("phase_margin_deg", min(margins.values()))
+
+
 if __name__ == "__main__":
     sys.exit(main(sys.argv, {"calibration": calibration, "tuning": tuning, "thd": thd,
-                             "mismatch": mismatch}))
+                             "mismatch": mismatch, "stability": stability}))

@@ -27,7 +27,7 @@ xbias vdd vss iref ib_dac ib_q1 ib_q2 ib_out ib_in ib_cmp lift_bias
 xdac vdd vss ib_dac code6 code5 code4 code3 code2 code1 code0 done i0a i0b lift_dac
 xtaps vdd vss cal tap_hi tap_mid tap_lo vmid lift_taps
 xinput vdd vss vin tap_hi tap_mid tap_lo vmid cal settle tone ib_in u lift_input
-xcore vdd vss u i0a i0b ib_q1 ib_q2 ib_out vmid v1 v2 vout lift_biquad
+xcore vdd vss u i0a i0b ib_q1 ib_q2 ib_out vmid settle v1 v2 vout lift_biquad
 xavg vdd vss vout settle mean lift_averager
 xcmp vdd vss vout mean strobe cal ib_cmp cmp lift_comparator
 

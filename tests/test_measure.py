@@ -242,3 +242,56 @@ def test_thd_post_fails_on_a_garbled_record(tmp_path):
 
 def test_post_refuses_an_unknown_bench(tmp_path):
     assert run_post("nobench", tmp_path).returncode == 2
+
+
+def brute_margin(loop_of_s, low=1e2, high=1e11):
+    # unity crossing by bisection on |T|, independent of the code under test
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(loop_of_s(2j * math.pi * middle)) > 1:
+            low = middle
+        else:
+            high = middle
+    return 180 + math.degrees(np.angle(loop_of_s(2j * math.pi * low)))
+
+
+def two_pole_loop(s):
+    return 1000 / ((1 + s / (2 * math.pi * 10e3)) * (1 + s / (2 * math.pi * 15e6)))
+
+
+def test_loop_margin_of_a_two_pole_loop():
+    freq = np.logspace(2, 10, 1601)
+    loop = two_pole_loop(2j * math.pi * freq)
+    margin, unity = measure.loop_margin(freq, loop)
+    assert margin == pytest.approx(brute_margin(two_pole_loop), abs=0.3)
+    assert 8.3e6 < unity < 9.0e6
+    third = loop / (1 + 2j * math.pi * freq / (2 * math.pi * 20e6))
+    assert measure.loop_margin(freq, third)[0] < margin - 20
+
+
+def test_loop_margin_refuses_positive_feedback_and_a_weak_loop():
+    freq = np.logspace(2, 10, 801)
+    loop = two_pole_loop(2j * math.pi * freq)
+    with pytest.raises(MeasureError):
+        measure.loop_margin(freq, -loop)
+    with pytest.raises(MeasureError):
+        measure.loop_margin(freq, loop / 2000)
+
+
+def test_peaking_margin_matches_the_loop_it_closes():
+    freq = np.logspace(4, 9, 2001)
+    for zeta in (0.25, 0.4, 0.6):
+        w0 = 2 * math.pi * 5e6
+
+        def loop_of_s(s):
+            return w0 ** 2 / (s * (s + 2 * zeta * w0))
+
+        s = 2j * math.pi * freq
+        closed = loop_of_s(s) / (1 + loop_of_s(s))
+        assert measure.peaking_margin(freq, closed) == pytest.approx(brute_margin(loop_of_s), abs=0.5)
+
+
+def test_peaking_margin_without_peaking_is_the_floor():
+    freq = np.logspace(4, 9, 501)
+    single_pole = 1 / (1 + 1j * freq / 1e7)
+    assert measure.peaking_margin(freq, single_pole) == pytest.approx(65.5, abs=0.1)
