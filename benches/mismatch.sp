@@ -41,6 +41,7 @@ xcmpc vdd 0 inp inm stb vdd ib_cmp_c outp lift_comparator
 set num_threads=1
 save vout vdd vin inp inm outp
 * code nearest 1 MHz by AC, bit by bit from the MSB, then the nearer of two neighbours
+* A response with no 90 degree point in the sweep counts as f0 too high, so that bit is cleared.
 op
 let vddv = v(vdd)
 set vddvar = $&vddv
@@ -63,6 +64,7 @@ foreach bit 64 32 16 8 4 2 1
   alter vc0 dc = $&l0
   set trialvar = $&trial
   ac dec 20 30k 30meg
+  let f0_trial = 1e9
   meas ac f0_trial when vp(vout)=-1.5707963 fall=1
   if f0_trial <= 1e6
     set codevar = $trialvar
@@ -84,6 +86,7 @@ alter vc2 dc = $&l2
 alter vc1 dc = $&l1
 alter vc0 dc = $&l0
 ac dec 20 30k 30meg
+let f0_low = 1e9
 meas ac f0_low when vp(vout)=-1.5707963 fall=1
 let miss_low = abs(f0_low - 1e6)
 set misslowvar = $&miss_low
@@ -105,6 +108,7 @@ if $codevar < 127
   alter vc0 dc = $&l0
   set trialvar = $&trial
   ac dec 20 30k 30meg
+  let f0_high = 1e9
   meas ac f0_high when vp(vout)=-1.5707963 fall=1
   if abs(f0_high - 1e6) < $misslowvar
     set codevar = $trialvar
@@ -128,6 +132,10 @@ alter vc0 dc = $&l0
 echo "code_ac = $codevar"
 ac dec 40 10k 30meg
 wrdata mm_ac.txt v(vout)
+let f0_code = 1e9
+meas ac f0_code when vp(vout)=-1.5707963 fall=1
+let f0_code_mhz = f0_code/1e6
+echo "f0_code_mhz = $&f0_code_mhz"
 tran 5n 8u
 wrdata mm_wave.txt v(vin) v(vout) v(inp) v(inm) v(outp) v(vdd)
 .endc

@@ -24,6 +24,7 @@ xch vdd 0 vin vout iref cal_l settle_l tone_l strobe_l done_l c6_l c5_l c4_l c3_
 .control
 set num_threads=1
 * code nearest 1 MHz by AC, bit by bit from the MSB, then the nearer of two neighbours
+* A response with no 90 degree point in the sweep counts as f0 too high, so that bit is cleared.
 op
 let vddv = v(vdd)
 set vddvar = $&vddv
@@ -46,6 +47,7 @@ foreach bit 64 32 16 8 4 2 1
   alter vc0 dc = $&l0
   set trialvar = $&trial
   ac dec 20 30k 30meg
+  let f0_trial = 1e9
   meas ac f0_trial when vp(vout)=-1.5707963 fall=1
   if f0_trial <= 1e6
     set codevar = $trialvar
@@ -67,6 +69,7 @@ alter vc2 dc = $&l2
 alter vc1 dc = $&l1
 alter vc0 dc = $&l0
 ac dec 20 30k 30meg
+let f0_low = 1e9
 meas ac f0_low when vp(vout)=-1.5707963 fall=1
 let miss_low = abs(f0_low - 1e6)
 set misslowvar = $&miss_low
@@ -88,6 +91,7 @@ if $codevar < 127
   alter vc0 dc = $&l0
   set trialvar = $&trial
   ac dec 20 30k 30meg
+  let f0_high = 1e9
   meas ac f0_high when vp(vout)=-1.5707963 fall=1
   if abs(f0_high - 1e6) < $misslowvar
     set codevar = $trialvar

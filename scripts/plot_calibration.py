@@ -31,7 +31,7 @@ def main(folder, picture):
     plot_names = ["vout", "mean", "tone", "strobe", "cmp", "cal"]
     time, waves = read_wave(os.path.join(folder, "cal_plot.txt"), len(plot_names))
     wave = dict(zip(plot_names, waves))
-    wave_names = ["en", "done", "vdd", "isupply"] + [f"code{bit}" for bit in range(6, -1, -1)]
+    wave_names = ["en", "done", "vdd", "isupply", "vmid"] + [f"code{bit}" for bit in range(6, -1, -1)]
     code_time, code_waves = read_wave(os.path.join(folder, "cal_wave.txt"), len(wave_names))
     vdd = code_waves[2][-1]
 
@@ -46,7 +46,7 @@ def main(folder, picture):
     middle.set_yticks([0, 1], ["vout below mean", "vout above mean"])
     middle.set_ylim(-0.5, 1.5)
 
-    bottom.step(code_time * 1e6, code_trace(code_waves[4:], vdd), where="post")
+    bottom.step(code_time * 1e6, code_trace(code_waves[5:], vdd), where="post")
     bottom.set_ylabel("code")
     bottom.set_xlabel("time (us)")
     figure.suptitle("LIFT calibration at typical, schematic")

@@ -54,7 +54,7 @@ def nearest_code(f0_by_code, target):
 
 
 def calibration(folder):
-    signals = ["en", "done", "vdd", "isupply"] + [f"code{bit}" for bit in range(CODE_BITS - 1, -1, -1)]
+    signals = ["en", "done", "vdd", "isupply", "vmid"] + [f"code{bit}" for bit in range(CODE_BITS - 1, -1, -1)]
     time, waves = read_wave(os.path.join(folder, "cal_wave.txt"), len(signals))
     wave = dict(zip(signals, waves))
     vdd = wave["vdd"][-1]
@@ -64,21 +64,32 @@ def calibration(folder):
     if time[-1] - window < t_done:
         raise MeasureError("the record ends less than 3 us after done")
     power = mean_between(time, wave["vdd"] * wave["isupply"], time[-1] - window, time[-1])
+    vmid_error = mean_between(time, wave["vmid"] - wave["vdd"] / 2, time[-1] - window, time[-1])
     levels = [wave[f"code{bit}"][-1] for bit in range(CODE_BITS - 1, -1, -1)]
     code_loop = code_from_levels(levels, vdd)
+
+    figure("cal_time_us", (t_done - t_en) * 1e6)
+    figure("power_mw", power * 1e3)
+    figure("vmid_error_mv", vmid_error * 1e3)
+    figure("code_loop", code_loop)
 
     tone_time, (vin, vout) = read_wave(os.path.join(folder, "cal_tones.txt"), 2)
     stop = tone_time[-1]
     start = stop - TONE_WINDOW
     if start < t_done + SETTLE_AFTER_DONE:
         raise MeasureError("done came too late to leave a settled tone window")
-    settled = ac_figures(np.array(TONES), tone_response(tone_time, vin, vout, TONES, start, stop))
-
+    gains = tone_response(tone_time, vin, vout, TONES, start, stop)
+    try:
+        settled = ac_figures(np.array(TONES), gains)
+    except MeasureError as error:
+        # a filter that no longer lags 90 degrees in the tone band has no f0 to print;
+        # its rows then fail as not measured, and the cause is logged here
+        gain_text = ", ".join(f"{tone / 1e6:.2f} MHz {abs(gain):.3g} {np.degrees(np.angle(gain)):.0f} deg"
+                              for tone, gain in zip(TONES, gains))
+        print(f"measure: no f0 after calibration ({error}); gains: {gain_text}", file=sys.stderr)
+        return
     figure("f0_cal_mhz", settled["f0"] / 1e6)
     figure("f3db_ratio", settled["f3db_ratio"])
-    figure("cal_time_us", (t_done - t_en) * 1e6)
-    figure("power_mw", power * 1e3)
-    figure("code_loop", code_loop)
 
 
 def tuning(folder):

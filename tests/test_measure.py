@@ -184,7 +184,8 @@ def test_calibration_post_on_a_known_folder(tmp_path):
     isupply = np.where(time > 34.5e-6, 200e-6, 400e-6)
     bits = [1.2 if bit == "1" else 0.0 for bit in format(37, "07b")]
     codes = [np.full_like(time, level) for level in bits]
-    write_wave(tmp_path / "cal_wave.txt", time, [en, done, vdd, isupply] + codes)
+    vmid = np.full_like(time, 0.603)
+    write_wave(tmp_path / "cal_wave.txt", time, [en, done, vdd, isupply, vmid] + codes)
     vin, vout = tone_record(time, 1.02e6, 1.0)
     write_wave(tmp_path / "cal_tones.txt", time, [vin, vout])
     result = run_post("calibration", tmp_path)
@@ -195,6 +196,24 @@ def test_calibration_post_on_a_known_folder(tmp_path):
     assert values["cal_time_us"] == pytest.approx(32.5, abs=0.02)
     assert values["power_mw"] == pytest.approx(0.24, rel=1e-3)
     assert values["code_loop"] == 37
+    assert values["vmid_error_mv"] == pytest.approx(3.0, abs=1e-3)
+
+
+def test_calibration_post_gives_no_f0_for_a_filter_that_never_lags_90_degrees(tmp_path):
+    time = np.linspace(0, 58e-6, 58001)
+    vdd = np.full_like(time, 1.2)
+    en = np.where(time > 2e-6, 1.2, 0.0)
+    done = np.where(time > 34.5e-6, 1.2, 0.0)
+    codes = [np.full_like(time, 1.2)] * 7
+    write_wave(tmp_path / "cal_wave.txt", time, [en, done, vdd, np.full_like(time, 2e-4), vdd / 2] + codes)
+    vin, vout = tone_record(time, 20e6, 1.0)
+    write_wave(tmp_path / "cal_tones.txt", time, [vin, vout])
+    result = run_post("calibration", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert "f0_cal_mhz" not in values and "f3db_ratio" not in values
+    assert values["code_loop"] == 127
+    assert "no f0 after calibration" in result.stderr
 
 
 def test_calibration_post_fails_when_done_comes_too_late(tmp_path):
@@ -203,7 +222,7 @@ def test_calibration_post_fails_when_done_comes_too_late(tmp_path):
     en = np.where(time > 2e-6, 1.2, 0.0)
     done = np.where(time > 40e-6, 1.2, 0.0)
     codes = [np.zeros_like(time)] * 7
-    write_wave(tmp_path / "cal_wave.txt", time, [en, done, vdd, np.full_like(time, 1e-4)] + codes)
+    write_wave(tmp_path / "cal_wave.txt", time, [en, done, vdd, np.full_like(time, 1e-4), vdd / 2] + codes)
     vin, vout = tone_record(time, 1.0e6, 1.0)
     write_wave(tmp_path / "cal_tones.txt", time, [vin, vout])
     assert run_post("calibration", tmp_path).returncode != 0
@@ -212,7 +231,7 @@ def test_calibration_post_fails_when_done_comes_too_late(tmp_path):
 def test_calibration_post_fails_without_its_ac_run(tmp_path):
     time = np.linspace(0, 40e-6, 401)
     flat = np.zeros_like(time)
-    write_wave(tmp_path / "cal_wave.txt", time, [flat] * 11)
+    write_wave(tmp_path / "cal_wave.txt", time, [flat] * 12)
     result = run_post("calibration", tmp_path)
     assert result.returncode != 0
 
