@@ -1,4 +1,4 @@
-lift_geomean transconductance against sqrt(beta I0) over +-0.2 V
+lift_geomean transconductance against sqrt(beta I0) over the dac range
 
 .param i0scale=0.76
 
@@ -12,10 +12,11 @@ xbref irefn irefn vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
 xbref2 irefn irefn vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
 xbout ib irefn vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
 
-* dac stand-in at I0 = 0.76 iref
+* dac stand-in, I0 = i0scale x iref
 ii0 i0n vss {i0scale*iref}
 xi0d i0n i0n vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1
-xi0o ix i0n vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1
+xi0o i0o i0n vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1
+vix i0o ix 0
 cdac ix vss 0.3p
 
 * state level from a unit replica at I_rep = 0.76 iref, driven through 100 ohm
@@ -36,6 +37,7 @@ vbd bd 0 0.6
 vbg bg 0 0.5
 xbeta bd bg vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
 
+.save i(vcell) i(vix) i(vo) i(vbd) v(vp) v(vn) v(ix) v(xg.vx)
 .control
 set num_threads=1
 op
@@ -54,12 +56,17 @@ let beta_ua = 1e6*sqrt_beta^2
 echo "beta_ua_v2 = $&beta_ua"
 set sbeta = $&sqrt_beta
 
+* slope and linearity at the middle of the range
+op
+let i0_mid = i(vix)
+set i0 = $&i0_mid
 dc vd -0.2 0.2 0.005
 let io = i(vo)
 let gm = deriv(io)
-let gref = $sbeta*sqrt(0.76*@iref[dc])
+let gref = $sbeta*sqrt($i0)
 let ratio = gm/gref
 meas dc gm_ratio find ratio at=0
+meas dc gm_min_ratio_mid min ratio
 meas dc io_offset find io at=0
 let err = abs(io - io[40] - gm[40]*(v(vp)-v(vn)))/(gm[40]*0.2)
 meas dc linearity_error max err
@@ -68,5 +75,26 @@ let linearity_error_pct = 100*linearity_error
 echo "gm_ratio = $&gm_ratio"
 echo "linearity_error_pct = $&linearity_error_pct"
 echo "offset_na = $&offset_na"
+
+* both ends of the dac range, I0(0) and I0(127)
+alterparam i0scale=0.16
+reset
+op
+let i0_low = i(vix)
+set i0 = $&i0_low
+dc vd -0.2 0.2 0.005
+let ratio = deriv(i(vo))/($sbeta*sqrt($i0))
+meas dc gm_ratio_low find ratio at=0
+meas dc gm_min_ratio_low min ratio
+
+alterparam i0scale=3.34
+reset
+op
+let i0_high = i(vix)
+set i0 = $&i0_high
+dc vd -0.2 0.2 0.005
+let ratio = deriv(i(vo))/($sbeta*sqrt($i0))
+meas dc gm_ratio_high find ratio at=0
+meas dc gm_min_ratio_high min ratio
 .endc
 .end

@@ -32,16 +32,17 @@ the block notes, each with the run that made it.
      - No cancellation is claimed. A tie keeps the bit, which works against the negative harmonic
        error. Systematic offset is budgeted at 1 mV; random offset is left to the model's
        calibration-yield histogram.
-     - calibration bench, code_loop against code_ac; logic bench (tie cases); the model's yield
-       histogram is not built yet and stands in signoff/pending
+     - calibration bench, code_loop, against the thd bench's code_ac (the AC code nearest 1 MHz
+       at the same corner); logic bench (tie cases); the model's yield histogram is not built yet
+       and stands in signoff/pending
    * - R3
      - high
      - The search truncates, so its error is 0 to -1 LSB with the same sign as the -1.5 %
        harmonic term; worst case about -5.7 % at the fastest crossing.
      - After done the DAC adds half an LSB and a fixed ratio that removes the phase detector's
        systematic part.
-     - calibration bench at every corner, f0_cal_mhz and code_error_lsb; tuning bench (LSB size);
-       dac bench, i0_done_ua
+     - calibration bench at every corner, f0_cal_mhz and code_loop against the thd bench's
+       code_ac; tuning bench (LSB size); dac bench, i0_done_ua
    * - R4
      - high
      - Inside each square-root circuit the averaged signal sees the averager's pole but the
@@ -49,7 +50,9 @@ the block notes, each with the run that made it.
        1 + b/a and f3db_ratio leaves 1.21 to 1.33.
      - The Y replica is driven through a copy of the averager with both inputs at VY, loaded like
        the main one, so both paths share the pole.
-     - calibration bench, f3db_ratio; biquad bench, f3db_ratio; mismatch bench, dc_error_mv
+     - calibration bench, f3db_ratio; biquad bench, f3db_ratio; mismatch bench, dc_error_mv.
+       The averager pairs were later given source degeneration, because weak-inversion pairs
+       alone steered fully when VX and VY were far apart at high codes
    * - R5
      - high
      - The state gate needs VT + Vov0 = 0.58 to 0.65 V at 1.08 V, slow, -20 C, above vin's
@@ -73,7 +76,7 @@ the block notes, each with the run that made it.
        phase differs from the small-signal f0 by +1.5 to +4 %.
      - Vov0 of about 0.30 V; the residue is measured as the loop's code against the AC code and
        goes into the fixed correction of R3.
-     - calibration bench, code_loop, code_ac and code_error_lsb
+     - calibration bench, code_loop, against the thd bench's code_ac at the same corner
    * - R8
      - medium
      - beta scales as T^-2.42, so over the crossings f0 at a fixed code spans 0.68 to 1.46 of
@@ -101,8 +104,8 @@ the block notes, each with the run that made it.
        off, and lift_biquad had no port for the reference.
      - vmid is a separate always-on rppd divider in lift_taps, routed to lift_input and to a
        vmid port of lift_biquad (lift_output); its current is in the power budget.
-     - calibration bench, power_mw and the AC after done (f0_cal_mhz); tuning bench, which runs
-       with the taps off
+     - the project row vmid_after_done (calibration bench, vmid_error_mv after done); the tones
+       after done in the same run (f0_cal_mhz); tuning bench, which runs with the taps off
    * - S2
      - medium
      - A mismatch bench at mid code sees a smaller output offset than the filter has at its
@@ -110,4 +113,4 @@ the block notes, each with the run that made it.
        that grows as I0 falls.
      - Every mismatch sample runs at its own code nearest 1 MHz, found by AC in that sample
        (frequency is trimmed, offsets are not).
-     - mismatch bench, code_ac of each sample
+     - the project row mismatch_trimmed (mismatch bench, f0_code_mhz of each sample)

@@ -13,13 +13,12 @@ from measure import (MeasureError, ac_figures, crossing_time, figure, main,
                      loop_margin, mean_between, peaking_margin, read_ac, read_wave,
                      thd_percent, tone_response)
 
-TARGET_F0 = 1.0e6
 CODE_BITS = 7
 
-# tones at vin after calibration: odd multiples of 50 kHz, so that no second-order product
+# tones at vin after calibration: odd multiples of 100 kHz, so that no second-order product
 # lands on a tone; the first is the low-frequency reference for the -3 dB point
-TONES = [50e3, 750e3, 850e3, 950e3, 1.05e6, 1.15e6, 1.25e6, 1.35e6, 1.45e6, 1.55e6]
-TONE_WINDOW = 20e-6
+TONES = [100e3, 700e3, 900e3, 1.1e6, 1.3e6, 1.5e6, 1.7e6]
+TONE_WINDOW = 10e-6
 SETTLE_AFTER_DONE = 3e-6
 
 # per-sample limits of the mismatch row
@@ -45,12 +44,6 @@ def ac_code_files(folder, stem):
         if match:
             found[int(match.group(1))] = path
     return found
-
-
-def nearest_code(f0_by_code, target):
-    if not f0_by_code:
-        raise MeasureError("no AC run at a fixed code")
-    return min(sorted(f0_by_code), key=lambda code: abs(f0_by_code[code] - target))
 
 
 def calibration(folder):
@@ -100,7 +93,6 @@ def tuning(folder):
             raise MeasureError(f"no AC run at code {code}")
     for code in sorted(f0_by_code):
         figure(f"f0_code{code}_mhz", f0_by_code[code] / 1e6)
-    figure("code_ac", nearest_code(f0_by_code, TARGET_F0))
 
 
 def thd(folder):

@@ -115,13 +115,6 @@ def test_code_from_levels():
         post.code_from_levels([1.2, 0.6, 0, 0, 0, 0, 0], 1.2)
 
 
-def test_nearest_code_in_either_order():
-    assert post.nearest_code({30: 0.97e6, 31: 1.01e6}, 1e6) == 31
-    assert post.nearest_code({30: 1.01e6, 31: 0.97e6}, 1e6) == 30
-    with pytest.raises(MeasureError):
-        post.nearest_code({}, 1e6)
-
-
 def test_first_decision_offset_of_a_ramp():
     time = np.linspace(0, 10e-6, 10001)
     inp = 0.6 - 0.01 + 0.002 * time / 1e-6
@@ -220,7 +213,7 @@ def test_calibration_post_fails_when_done_comes_too_late(tmp_path):
     time = np.linspace(0, 58e-6, 5801)
     vdd = np.full_like(time, 1.2)
     en = np.where(time > 2e-6, 1.2, 0.0)
-    done = np.where(time > 40e-6, 1.2, 0.0)
+    done = np.where(time > 46e-6, 1.2, 0.0)
     codes = [np.zeros_like(time)] * 7
     write_wave(tmp_path / "cal_wave.txt", time, [en, done, vdd, np.full_like(time, 1e-4), vdd / 2] + codes)
     vin, vout = tone_record(time, 1.0e6, 1.0)

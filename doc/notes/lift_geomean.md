@@ -4,14 +4,14 @@ lift_geomean is the geometric-mean cell of the biquad. It contains two current-m
 
 iout = (IXY_P - IP/2) - (IXY_N - IN/2) = sqrt(I0 IP) - sqrt(I0 IN) = sqrt(beta I0) (vp - vn)
 
-and is sourced into the capacitor node on iout. The square-law unit is sg13_lv_nmos W = 1 um, L = 4 um (beta = 41.1 uA/V^2 at typ, 53.1 at slow, 29.9 at fast, from benches/geomean.sp). At I0 = 3.8 uA the X device sits at VT + 0.30 V, the same overdrive as the state devices, so the averagers are balanced at DC and see only the signal.
+and is sourced into the capacitor node on iout. The square-law unit is sg13_lv_nmos W = 1 um, L = 4 um (beta = 41.1 uA/V^2 at typ, 53.1 at slow, 29.9 at fast, from benches/geomean.sp). At I0 = 3.8 uA the X device sits at VT + 0.30 V, the same overdrive as the state devices. Across the DAC range (I0 = 0.8 to 16.7 uA) VX moves from about 0.15 V below the state level to 0.33 V above it at typ, and the averagers must follow (VX + VY) / 2 over that whole span with the tone on top.
 
 ## Ports
 
-| Port | Direction | DC level (typ, slow, fast) | Function |
+| Port | Direction | DC level at I0 = 0.76 iref (typ, slow, fast) | Function |
 |---|---|---|---|
 | vdd, vss | supply | | |
-| ix | input | 0.32, 0.27, 0.39 V at I0 = 0.76 iref | I0 from lift_dac, sourced into the pin |
+| ix | input | 0.354, 0.297, 0.424 V | I0 from lift_dac, sourced into the pin |
 | vp, vn | input | VT + 0.30 V | state gate voltages |
 | ibias | input | | 2.5 uA sunk from lift_bias |
 | iout | output | state level | output current into the capacitor node |
@@ -20,13 +20,15 @@ and is sourced into the capacitor node on iout. The square-law unit is sg13_lv_n
 
 ### X input
 
-I0 enters the drain of the unit device Mx. Mfx (W = 16 um, L = 0.5 um, 1.25 uA, weak inversion) is diode connected from vx to ix, so ix sits one weak-inversion VGS below vx. That VGS stays below the VT of Mx at every corner, which keeps Mx saturated over the whole DAC range (ix follows vx up to 0.61 V at I0 = 16.7 uA). A pmos pair sources the Mfx current into vx and one nmos returns it at ix. Cfx (0.5 pF on ix) is the dominant pole of this loop. The first cut used a common-gate FVF with a fixed gate bias, and that version failed at the top of the range (see the failures below).
+I0 enters the drain of the unit device Mx. Mfx (W = 16 um, L = 0.5 um, weak inversion) is diode connected from vx to ix, so ix sits one weak-inversion VGS below vx. That VGS stays below the VT of Mx at every corner, which keeps Mx saturated over the whole DAC range (ix reaches 0.65 V at I0 = 16.7 uA at typ). Mfx runs at about 0.33 uA from one W = 2 um, L = 4 um pmos copy of pbias (Mfxp0). An identical copy (Mfrp0) feeds a W = 4 um, L = 16 um diode (Mfrd), and Mfxn, of the same size, returns the Mfx current at ix. Because the two pmos copies match and the return runs at low density, Mfxn stays saturated down to the lowest ix, and Mx carries I0 within 13 nA (typ, I0 = 0.76 iref). Cfx (0.5 pF on ix) is the dominant pole of this loop.
 
 ### Averagers
 
-Each of the four averagers (P main, P replica, N main, N replica) is four matched weak-inversion devices (W = 16 um, L = 1 um) in two source-coupled pairs with 1.25 uA tails. A pmos mirror (W = 2 um, L = 4 um) copies the current of the VX device into the VXY device of the other pair, which forces VXY = (VX + VY) / 2 (equations 27 to 31 of the paper). The VXY device is diode connected and its drain is the averager output, so no follower is needed above it and the mirror output keeps 0.26 V or more at the slow crest. A 0.22 pF cap_cmim on each output sets the averager pole. The four caps are equal, so the main and replica paths share that pole although their device loads differ.
+Each of the four averagers (P main, P replica, N main, N replica) is two source-coupled pairs of matched devices (W = 4 um, L = 1 um). A pmos mirror (W = 2 um, L = 4 um) copies the current of the VX device into the VXY device of the other pair, which forces VXY = (VX + VY) / 2 (equations 27 to 31 of the paper). The VXY device is diode connected and its drain is the averager output.
 
-The tails use W = 2 um, L = 8 um devices and the mirror uses L = 4 um. Both ratios must be accurate because a swing of 0.2 V between VX and VY leaves the light device of a pair with about 0.07 uA, and an error of a few percent in the tail or mirror current moves VXY by tens of mV.
+Every pair is degenerated. Each device has its own tail (W = 1 um, L = 8 um, 0.625 uA from the ibias gate), and an rhigh resistor of 240 kOhm (W = 0.5 um, L = 88 um) joins the two sources. The averaging stays exact because both pairs have the same characteristic, while the resistor widens the input range of each pair to about +-0.3 V. This covers half of the VX - VY span of the DAC range plus half of the tone, so no pair steers fully at any code. The tails must be the same size as each other. At slow they keep 0.23 V of Vds against a Vdsat of 0.15 V at rest, and the tail of the VX device falls to about 0.12 V at the lowest code.
+
+The degeneration lowers the transconductance of each pair to about a third, so the output node carries no added capacitor. With the W = 4 um devices, which keep the gate load of the output small, f3db_ratio of lift_biquad stays inside its limits with the lead resistors at their present length. Wider devices add lag that raises f3db_ratio (see the failures below).
 
 ### Translinear devices and output
 
@@ -34,67 +36,69 @@ The XY device is two unit devices (beta_xy = 2 beta) and each Y replica is two u
 
 IXY - IY/2 = beta (VovX + VovY)^2 / 2 - beta VovY^2 / 2 = I0/2 + sqrt(I0 IY)
 
-and the X terms cancel between the halves. The output mirrors are therefore 1:1 and carry half the current of the first cut. Node na collects IXY_P and the N replica, node nb collects IXY_N and the P replica. Each feeds a cascoded pmos diode (W = 16 um, L = 2 um). One pmos copy of na sources into iout. One pmos copy of nb feeds a wide-swing cascoded nmos mirror that sinks from iout. The cascode biases come from a diode at the cascode current density in series with an rhigh resistor, so the mirror Vds tracks the corner. An ideal-averager check at typ showed the series replica and the parallel XY pair give the same transfer as the four-unit version within 1 %.
+and the X terms cancel between the halves. Node na collects IXY_P and the N replica, node nb collects IXY_N and the P replica. Each feeds a cascoded pmos diode (W = 16 um, L = 2 um). One pmos copy of na sources into iout. One pmos copy of nb feeds a wide-swing cascoded nmos mirror that sinks from iout. The pmos cascode bias vcp is a diode at the cascode current density under an rhigh resistor of 480 kOhm (L = 177 um), which leaves about 0.3 V across the mirror devices at the design current. That drop is needed at the top code, where the mirrors carry 20 uA and the diode-side cascode takes more VSG than its bias diode. The nmos cascode bias vcn is built the same way with 112 kOhm.
 
 ## Operating point
 
-Node voltages in the biquad at I0 = 0.76 iref, with u from a bench replica at 0.76 iref (cell 1, op deck in the development run, schematic).
+Device levels of cell 1 in the biquad at I0 = 0.76 iref, with u from a bench replica at 0.76 iref (op deck in the development run, the circuit of benches/biquad.sp, schematic). Vds is given against Vdsat for the saturated devices, and as Vds alone for the weak-inversion devices.
 
-| Node | typ 1.2 V 27 C | slow 1.08 V -20 C | fast 1.32 V 85 C |
+| Device | typ 1.2 V 27 C | slow 1.08 V -20 C | fast 1.32 V 85 C |
 |---|---|---|---|
-| ix | 0.320 | 0.265 | 0.389 |
-| vx | 0.528 | 0.549 | 0.514 |
-| xyp | 0.527 | 0.545 | 0.518 |
-| na, nb | 0.681 | 0.517 | 0.855 |
-| pmos mirror bottoms (naa, noa) | 0.973 | 0.833 | 1.137 |
-| pmos cascode gate vcp | 0.414 | 0.228 | 0.643 |
-| nmos mirror bottoms (nds, nos) | 0.162, 0.171 | 0.180, 0.187 | 0.130, 0.149 |
-| nmos cascode gate vcn | 0.388 | 0.466 | 0.294 |
-| averager sources (s1, s3, main P) | 0.362, 0.354 | 0.301, 0.298 | 0.440, 0.426 |
+| Mx | 0.354 / 0.271 | 0.297 / 0.230 | 0.424 / 0.325 |
+| Mfxn | 0.354 / 0.137 | 0.297 / 0.114 | 0.424 / 0.165 |
+| Mfx (weak inversion) | 0.169 | 0.252 | 0.082 |
+| Ma1_pm, VX device (weak inversion) | 0.423 | 0.307 | 0.538 |
+| Ma3_pm, VXY diode (weak inversion) | 0.245 | 0.313 | 0.171 |
+| averager tails Mt1 to Mt4 | 0.28 to 0.30 / 0.183 | 0.23 to 0.24 / 0.152 | 0.34 to 0.36 / 0.223 |
+| averager mirror output Mm3_pm | 0.675 / 0.172 | 0.535 / 0.146 | 0.807 / 0.200 |
+| XY devices | 0.683 / 0.272 | 0.518 / 0.228 | 0.862 / 0.331 |
+| pmos mirror Mab, Moab | 0.329 / 0.183 | 0.340 / 0.156 | 0.266 / 0.211 |
+| pmos cascode, diode side Mac | 0.188 / 0.189 | 0.222 / 0.161 | 0.192 / 0.218 |
+| pmos cascode, output Moac | 0.351 / 0.187 | 0.199 / 0.161 | 0.547 / 0.214 |
+| nmos mirror Mndb, Monb | 0.162, 0.171 / 0.136 | 0.180, 0.187 / 0.114 | 0.130, 0.150 / 0.163 |
+| nmos cascode, diode side Mndc | 0.095 / 0.125 | 0.133 / 0.105 | 0.066 / 0.152 |
 
-The per-device table of Vds against Vdsat at the supply ends, with v1 at VT + 0.12 V and VT + 0.50 V, was not produced. The levels above are at rest only. At slow the XY devices keep 0.26 V over their Vov at rest, and their margin at the crest (Vov 0.40 V) is not yet shown. The diode-connected VXY device has a Vds equal to its own VGS, which is about 50 mV at fast, below the 100 mV asked of weak-inversion devices. The main and replica averagers share that error, so it cancels between the halves at DC.
+At the top code (I0 = 3.34 iref) the XY devices keep 0.601 V against 0.381 V at typ and 0.448 V against 0.317 V at slow. The pmos mirror devices (Mab, Moab) carry 22 uA there at fast and keep 0.19 V against 0.28 V, which is where the tuning curve flattens at fast. The VX device of the main averager falls to 0.111 V (typ) and 0.054 V (slow) of Vds there, because its drain is held one pmos VSG below vdd while its source follows VX.
 
-The cell draws 54.1 uA from vdd at typ with I0 = 0.76 iref (I0 not included), 46.2 uA at slow and 62.0 uA at fast (benches/geomean.sp). The output mirrors take about 38 uA of it and the averagers 10 uA.
+The cell draws 52.6 uA from vdd at typ with I0 = 0.76 iref (I0 not included), 44.6 uA at slow and 60.3 uA at fast (benches/geomean.sp). The output mirrors take about 38 uA of it and the averagers 10 uA.
 
 ## Bench figures
 
-These are schematic figures from benches/geomean.sp (I0 = 0.76 iref, vp - vn swept over +-0.2 V around the state level from a unit replica at 0.76 iref). gm_ratio is the slope at vp = vn over sqrt(beta I0), with beta measured on a unit device in the same run. The linearity error is the largest deviation from the tangent at vp = vn over the sweep, relative to the current at 0.2 V.
+These are schematic figures from benches/geomean.sp. vp - vn is swept over +-0.2 V around the state level from a unit replica at 0.76 iref. gm_ratio is the slope at vp = vn over sqrt(beta I0), with beta measured on a unit device and I0 measured at ix in the same run. It is given at I0 = 0.16, 0.76 and 3.34 iref (0.80, 3.8 and 16.7 uA at typ). The smallest slope over the sweep shows that the output is monotonic. The linearity error is the largest deviation from the tangent at vp = vn over the sweep, relative to the current at 0.2 V, at 0.76 iref.
 
-| Corner | beta (uA/V^2) | gm_ratio | linearity error | offset | cell current |
-|---|---|---|---|---|---|
-| typ | 41.1 | 1.078 | 11.2 % | -64 nA | 54.1 uA |
-| slow | 53.1 | 1.034 | 14.9 % | -41 nA | 46.2 uA |
-| fast | 29.9 | 1.126 | 10.9 % | -326 nA | 62.0 uA |
-
-The error peaks at the low end of the sweep (Vov 0.10 V), below the VT + 0.12 V trough of the tone. At typ it is 7.9 % at Vov 0.12 V and 2.6 % at Vov 0.18 V.
+| Corner | beta (uA/V^2) | gm_ratio at 0.16, 0.76, 3.34 iref | smallest slope ratio at 0.16, 0.76, 3.34 iref | linearity error | offset | cell current |
+|---|---|---|---|---|---|---|
+| typ | 41.1 | 0.918, 0.966, 0.903 | 0.571, 0.802, 0.679 | 2.6 % | -63 nA | 52.6 uA |
+| slow | 53.1 | 0.788, 0.918, 0.907 | 0.430, 0.642, 0.585 | 5.0 % | -41 nA | 44.6 uA |
+| fast | 29.9 | 1.019, 0.992, 0.872 | 0.743, 0.916, 0.384 | 1.1 % | -313 nA | 60.3 uA |
 
 The inner loops are covered by benches/stability.sp, where the margin is estimated from closed-loop peaking (vx for the X loop, xyp and yp for the averagers).
 
 | Corner | X loop | main averager | replica averager |
 |---|---|---|---|
-| typ | no peaking | 57.2 deg | 64.5 deg |
-| slow | no peaking | 58.1 deg | 64.9 deg |
-| fast | no peaking | 56.5 deg | 64.2 deg |
+| typ | no peaking | 61.0 deg | no peaking |
+| slow | no peaking | 65.0 deg | no peaking |
+| fast | no peaking | 55.4 deg | 62.8 deg |
 
 A response without peaking is reported as 65.5 degrees, which is the bench's floor for this method.
 
 ## Open items
 
-- The output offset is -326 nA at fast, which gives -25 mV at v2 and a u to v2 gain of -0.58 dB in the biquad. Its source is not yet isolated. The mismatch of the na and nb output paths is the first suspect, because a ratio error between them reaches the gain of the cell about three times.
-- The linearity error is 11 to 15 % at the end of the sweep. The VXY device runs at a lower Vds than the VX device of the other pair, and the resulting DIBL difference moves the replica averager output by 7 mV over the sweep.
-- At the top of the DAC range (I0 = 3.34 iref) the output is not monotonic in vp, and the biquad settles on a false state at typ and fast (see lift_biquad). VX sits 0.32 V (typ) to 0.40 V (fast) above the state level, so the X device of the main averager carries 99 % of its tail and the pmos mirror copies nearly the whole tail into the VXY diode. Any excess of that copy over the second tail cannot flow, and xyp sticks (0.684 V at typ for every vp below 0.48 V) instead of following (VX + vp) / 2, so iout rises as vp falls. The X device of the averager is also in triode there (drain 0.618 V, source 0.595 V at typ). These levels are from a DC sweep of vp with vn at the state level, in a development run, schematic.
-- At I0 = 0.16 iref and fast the slope at vp = vn is 12.5 uA/V against sqrt(beta I0) = 5.1 uA/V (same sweep), which is why f0 at the lowest code is high. VX is 0.19 V below VY, so the averager mirror carries only a few nA and its pmos diode falls below 100 mV of VSG. The mirror ratio then grows with vp, and the main averager's slope is 0.62 instead of 0.5 (the replica's is 0.98). The error reaches the cell gain multiplied by (VovX + VovY) / VovX. In addition Mfxn is in triode (ix at 0.17 V typ and 0.21 V fast), so Mx carries 128 nA (typ) and 213 nA (fast) more than I0 at this code.
-- The output also falls with vp above about 0.85 V at every I0, where the XY devices leave saturation (na below 0.45 V). This is above the tone crest.
-- The Vds against Vdsat tables at the supply ends, with the tone extremes, are still to be produced.
+- gm_ratio at the lowest code is 0.788 at slow, outside the 15 % band. There xyp sits 3.5 mV below (VX + VY) / 2, and the slopes of xyp and yp against vp are 0.488 and 0.976 instead of 0.5 and 1 (development run, slow, schematic). Every averager error reaches the cell gain multiplied by (VovX + VovY) / VovX, which is about 3 there, and with the square law these errors account for about 8 %. The rest comes from Mx itself, which runs at an overdrive of about 0.12 V at slow, where the square law starts to fail.
+- The output offset is -313 nA at fast, and it gives the -0.67 dB DC gain of lift_biquad at fast. Its source is not yet isolated. At fast the diode-side nmos cascode Mndc has only 66 mV of Vds against 152 mV of Vdsat, and the Vds of Mndb and Monb differ by 20 mV. A longer Rcn (60 and 80 um instead of 41 um) moved the offset to -306 and -373 nA (development run, fast), so the nmos mirror is not its only source.
+- At slow the output cascode Moac keeps 0.20 V of Vds at rest with Rcp at 480 kOhm, so a tone crest of +0.17 V on v1 leaves it near 30 mV. The large-signal effect of this on the calibration at slow has not been simulated.
+- The VX device of the main averager is near triode at the top code at slow (54 mV of Vds). The slope and the tuning curve are still monotonic there, but a pmos mirror with a lower VSG would give more margin.
+- The output falls with vp above about 0.85 V at every I0, where the XY devices leave saturation. This is above the tone crest.
 
 ## Design failures met
 
 - Power. The four-unit XY device with a 2:1 output mirror drew 57 uA in the output paths alone at I0 = 3.8 uA. The XY device was cut to two units with a series replica, and the mirrors became 1:1.
 - Follower at the VXY device. At slow the replica averager's follower left the pmos mirror within 30 mV of vdd at the tone crest. The VXY device is now diode connected.
-- Tail and mirror accuracy. With L = 2 um tails and an L = 2 um pmos mirror the linearity error was 20 % at typ, because the light pair device carries only tens of nA at the sweep ends. L = 8 um tails and an L = 4 um mirror brought it to 11 %.
 - Fixed-bias FVF at the X input. With the common-gate device biased from two stacked diodes, ix stayed near 0.35 V, and Mx entered triode above about 6 uA. The gate of Mfx was tied to vx.
-- Unbalanced averager tails. A second tail 10 % wider than the first (W = 2.2 um) makes the mirrored current always smaller than the second tail, so xyp clamps to vy instead of sticking. This removed the false state at every corner, but the biquad then peaked 4.1 dB (typ) and 7.3 dB (slow) at the top code, because the clamped averager's slope is near 1 there, and f3db_ratio at fast rose to 1.349. With 2.5 % (W = 2.05 um) the false state stayed at fast. Neither was kept.
-- Four unit X devices. With Mx as four units, a four-unit XY device and a unit Y replica, VovX halves and the top code leaves the averagers balanced. The slope at vp = vn then matched sqrt(beta I0) within 5 % at the top code at every corner, but at the lowest code it was 29 % high at typ and 6.7 times too high at fast, and the biquad drew 161 uA and peaked 9 dB at I0 = 0.76 iref. It was not kept.
-- Low-Vdsat return for Mfx. Mfxn as a W = 16 um, L = 4 um weak-inversion copy of its own diode cut the excess Mx current at the lowest code to 5 nA at typ, but at typ the DIBL difference between the diode and Mfxn took 134 nA (I0 = 0.76 iref) and 381 nA (I0 = 3.34 iref) from Mx instead. It was not kept.
-- Servo tail on the second pair. The drain of the VY device was fed by a pmos copy of the current of the VXY-gated device of the first pair, and that node drove the second tail through an nmos follower with 0.625 uA. The second pair then carries the first pair's currents in the same ratio whatever the mirror and tail errors, so the averager no longer sticks. With a W = 2 um, L = 1 um follower the DC sweep was monotonic over the whole rail at I0 = 0.16 and 0.76 iref at every corner, and at I0 = 3.34 iref the slope at vp = vn was 24 uA/V (typ) and 25 uA/V (slow). That follower held the servo node near 0.52 V at fast, so the biquad runs used a W = 0.5 um, L = 8 um follower with a W = 8 um, L = 8 um second tail, which left a dip of -1.1 uA/V in the sweep at slow and I0 = 0.16 iref. In the biquad the operating point at I0 = 3.34 iref came within 7 mV of u at typ and slow and 32 mV at fast, and f0_low was 0.634 MHz at fast. It was not kept. At fast the servo node still sits near 0.60 V, so the VY device enters triode once vy passes about 0.5 V. The biquad found a false state at I0 = 0.16 iref at slow (v1 517 mV above u), and with 96 fF on each servo node one at I0 = 3.34 iref instead. At the top code the lag at typ stayed below 55 degrees up to 4 MHz, so f0_high could not be read. f3db_ratio at I0 = 0.76 iref fell to 1.18 to 1.24, because the lead resistors of lift_biquad were sized for the old averager lag. The VXY diode kept only 36 mV of Vds at fast and I0 = 0.16 iref, so the main averager's slope was 0.57 and part of the low-code gain error remained.
-- Averager margin. Without an added output cap the main averager had 41 degrees at typ, because the mirror pole sits close to the output pole. 0.22 pF on every output gives 56 to 58 degrees.
+- Undegenerated averagers. With plain weak-inversion pairs (W = 16 um, L = 1 um, 1.25 uA tails) each pair steered fully once VX - VY passed about 0.16 V. At the top code the X device of the main averager carried 99 % of its tail, xyp stuck near 0.68 V at typ for every vp below 0.48 V, and the cell output rose as vp fell. gm_ratio at 3.34 iref was 0.037 at typ and 0.54 at slow, and the channel found false states from code 80 upward. Narrower devices, unbalanced tails (W = 2.05 and 2.2 um), four unit X devices and a servo tail on the second pair all failed to cure this (each left a false state or pushed f3db_ratio or the low-code gain out of range). Source degeneration was kept.
+- Averager capacitor with degeneration. With the 0.22 pF output capacitors kept and 320 kOhm of degeneration, the biquad peaked 7.8 dB and f3db_ratio was 1.64 at typ. The capacitors were removed.
+- Degeneration and device width. With W = 16 um devices, 240 kOhm and no capacitor, f3db_ratio was 1.355 (typ) and 1.392 (slow). W = 8 um gave 1.327 at slow. With W = 4 um, 320 kOhm gave 1.342 at typ. W = 4 um with 240 kOhm was kept.
+- Pmos mirror headroom at the top code. With Rcp at 320 kOhm the mirror device Mab kept only 0.107 V of Vds at fast and 3.34 iref (the diode-side cascode needs more VSG at 20 uA than its bias diode), na fell to 0.654 V and the XY devices left saturation. f0 of the channel at fast then peaked at 1.42 MHz at code 96 and fell to 1.38 MHz at code 127 (benches/tuning.sp). 400 kOhm left a 0.5 % dip at the top code. 480 kOhm gives a monotonic curve.
+- Low-Vdsat averager tails. W = 8 um, L = 8 um tails biased from their own diode kept every tail saturated at slow, but gm_ratio at the lowest code at slow fell from 0.82 to 0.71, so the tails were left at W = 1 um, L = 8 um on the ibias gate.
+- Return of the Mfx current. With Mfxn as a W = 2 um, L = 8 um copy of the ibias diode it was in triode at the lowest code, and Mx carried up to 213 nA (fast) more than I0. With the undegenerated averagers the low-density return alone made the biquad unstable at the lowest code and fast, because vx moved further below the state level and the averager mirror current fell to a few nA. With degeneration that mirror current stays near its tail value, and the low-density return took gm_ratio at the lowest code at fast from 1.14 to 1.02.
+- Averager margin. Without an added output cap the undegenerated main averager had 41 degrees at typ, because the mirror pole sat close to the output pole. The degenerated version has 55 degrees or more without a capacitor.

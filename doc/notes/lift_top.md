@@ -21,11 +21,15 @@ Every signal between lift_control and the analog blocks passes through a kit cel
 
 ## Calibration bench
 
-benches/calibration.sp runs the whole channel from power-up: vdd and iref ramp from 0 over 1 us, so every capacitor, the averager's included, starts at 0 V. clk runs from the start through 1 kOhm with 1 ns edges, and en rises at 2 us through 1 kOhm. vin carries ten tones of 6 mV each (50 kHz and 0.75 to 1.55 MHz in 100 kHz steps, all odd multiples of 50 kHz) on VDD/2 from the start. The mux passes them to the filter only after done, so they do not disturb the search. After done, the last 20 us of vin and vout give the gain at each tone, and scripts/post.py takes f0 as the 90 degree point of the phase and f3db as the point 3 dB below the 50 kHz gain, both interpolated in log frequency. The same run gives cal_time_us (en rising to done rising), power_mw (vdd times the supply current over the last 3 us) and code_loop. The AC code nearest 1 MHz, against which the loop's code is compared, comes from the tuning bench at the same corner.
+benches/calibration.sp runs the whole channel from power-up: vdd and iref ramp from 0 over 1 us, so every capacitor, the averager's included, starts at 0 V. clk runs from the start through 1 kOhm with 1 ns edges, and en rises at 2 us through 1 kOhm. vin carries seven tones of 6 mV each (100 kHz and 0.7 to 1.7 MHz in 200 kHz steps, all odd multiples of 100 kHz, so no second-order product lands on a tone) on VDD/2 from the start. The mux passes them to the filter only after done, so they do not disturb the search. After done, the last 10 us of vin and vout give the gain at each tone, and scripts/post.py takes f0 as the 90 degree point of the phase and f3db as the point 3 dB below the 100 kHz gain, both interpolated in log frequency. The 100 kHz reference sits 0.04 dB above the DC gain of a Q = 1 response, which moves f3db by about 0.3 %. The same run gives cal_time_us (en rising to done rising), power_mw (vdd times the supply current over the last 3 us), vmid_error_mv over the same window, and code_loop. The AC code nearest 1 MHz, against which the loop's code is compared, is code_ac of the thd bench at the same corner, found by a search over AC runs.
+
+lift_biquad ties v1 and v2 to u through two nmos switches while settle is high. From power-up, or after a large disturbance, the biquad can otherwise stall with v1 near the rail and v2 near 0 V, where cell 2's averagers are out of range and its output current is almost zero, and v2 then recovers at only about 6 mV/us.
 
 ## Design failures met
 
 - An AC analysis after the transient does not keep the logic's state. The operating point that ngspice computes for AC starts the time-dependent sources at their t = 0 values and d_cosim again from reset, so code fell to 0 and cal to 0. f0 after calibration is therefore measured in the same transient, from the tones.
 - A second, unpowered copy of lift_channel in the same deck for AC at fixed codes tripled the transient's device-evaluation time. It was removed in favour of the tones.
 - `tran 2n 42u` capped the step at 2 ns, because ngspice limits the step to the print step when no maximum is given, so the run took about 14 s of CPU per microsecond. A print step of 10 ns with a 25 ns maximum, and the default reltol of 1e-3 with gear integration, brought the 58 us run to about 6 minutes at typical.
-- With the first core, the channel came out of power-up with vout near 0.45 V during the settle phase, and at code 105 the operating point put v1 at 0.17 V with v2 above u. The averager's mean started far from the tone's mean, the votes tied and the search climbed to code 105. The false state of the core at high I0 is the cause; see lift_biquad.
+- With the first core, the channel came out of power-up with vout near 0.45 V during the settle phase (v1 at 1.14 V, v2 near 0.05 V), the averager's mean started far from the tone's mean, the votes tied and the search climbed to code 105. The settle-phase preset of v1 and v2 fixed the start.
+- With the preset in place, the search still climbed to code 105 (weak-inversion averager pairs) and to code 117 (narrower, moderate-inversion pairs). At code 64 vout sat 50 mV below its mean a quarter period after each rising tone edge, a lag about 28 degrees beyond the small-signal response, and the tuning curve fell after code 48 into false states. The cause was the averagers of lift_geomean, which steered fully once VX and VY were 0.16 V apart; degenerated averager pairs fixed it (see lift_geomean), and the loop then settled at code 34 at typ.
+- The loop settles 3 to 5 LSB above the AC code nearest 1 MHz at every corner, so f0_cal sits 3 to 4 % high. The DAC's fixed correction after done was sized for the opposite sign and adds +1.5 %; it stands in signoff/pending.
