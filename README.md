@@ -20,7 +20,28 @@ Leaf cells are xschem schematics in cells/. lift_biquad (spice/lift_biquad.spice
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (leaf netlists with junction areas and estimated wire loads, no layout yet), from one `signoff run signoff/lift.toml` of this version; typ is tt, 1.2 V, 27 C, slow is ss, 1.08 V, -20 C with resistors and capacitors at wcs and iref 4.5 uA, fast is ff, 1.32 V, 85 C at bcs with iref 5.5 uA.
+
+| Row | Limit | typ | slow | fast | Status |
+|---|---|---|---|---|---|
+| calibrated f0 (calibration bench, whole channel with the logic from power-up) | 0.95 to 1.05 MHz | 1.033 | 1.044 | 1.044 | met |
+| f3db over f0 after calibration | 1.21 to 1.33 | 1.286 | 1.356 | 1.218 | missed at slow |
+| enable to done | at most 40 us | 32.50 | 32.50 | 32.50 | met |
+| power after calibration | at most 0.3 mW at typ | 0.240 | 0.194 | 0.291 | met |
+| f0 at code 0 (tuning bench) | at most 0.75 MHz | 0.420 | 0.350 | 0.480 | met |
+| f0 at code 127 (tuning bench) | at least 1.3 MHz | 1.627 | 1.545 | 1.579 | met |
+| THD, 100 mVpp at 100 kHz (thd bench, schematic; the row asks for the extracted core) | at most 2 % (0.7 % stretch at typ) | 0.40 | 0.47 | 0.64 | met on the schematic |
+| mismatch yield, 40 samples (mismatch bench) | at least 38 of 40 | | 37 of 40 | | missed |
+| worst loop phase margin (stability bench) | at least 45 deg | 52.8 | 57.4 | 49.3 | met |
+| output noise to 1 MHz, from .noise (stretch) | at most 300 uVrms | 984 to 1267 over the corners | | | missed |
+| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met |
+| model f0, OpenROAD flow | | | | | not built |
+
+The loop settles on code 34 (typ), 44 (slow) and 28 (fast), 3 to 5 LSB above the AC code nearest 1 MHz found by the thd bench (31, 39 and 25). The three mismatch samples that fail do so on comparator offset (6.1, 7.4 and 8.1 mV, sigma 3.5 mV over the 40 samples); output DC error has a sigma of 23 mV and peaking stays within 0.36 to 1.96 dB. signoff/pending lists every row and part that is open, with its reason.
+
+![calibration at typical](doc/calibration_typ.png)
+
+The plot is from `make calibrate` (calibration bench at typ, schematic): vout and the averager's mean, the comparator's decision at each strobe, and the code.
 
 ## Use
 

@@ -63,5 +63,5 @@ The curve flattens above code 96 at fast, where the pmos output mirrors of lift_
 ## Open items
 
 - The DC gain of u to v2 is -0.18 dB at typ, -0.20 dB at slow and -0.67 dB at fast, against 0.1 dB. v2 sits 51 mV below u at I0 = 0.16 iref at fast. Both follow the output offset of cell 1 (-313 nA at fast in benches/geomean.sp), whose source is not yet isolated (see lift_geomean).
-- In the calibration bench (benches/calibration.sp, schematic) the loop settles on code 34 at typ, 44 at slow and 28 at fast, with f0 at 1.029, 1.038 and 1.045 MHz. f3db_ratio of the calibrated channel is 1.292 at typ but 1.365 at slow and 1.190 at fast, outside the 1.21 to 1.33 limits at both ends. The spread between the corners is much wider in the channel than in this bench (1.240 to 1.293), so the lead resistors cannot fix it. A longer lead resistor lowers every corner by about 0.007 per um and a shorter one raises it. The lag of the channel at slow against fast must be matched first.
+- In the calibration bench (benches/calibration.sp, schematic) the loop settles on code 34 at typ, 44 at slow and 28 at fast, with f0 at 1.029, 1.038 and 1.045 MHz. f3db_ratio of the calibrated channel is 1.292 at typ but 1.365 at slow and 1.190 at fast, outside the 1.21 to 1.33 limits at both ends. The spread between the corners is much wider in the channel than in this bench (1.240 to 1.293), so the phase-lead resistors cannot fix it. A longer lead resistor lowers every corner by about 0.007 per um and a shorter one raises it. The lag of the channel at slow against fast must be matched first.
 - The transient from power-up at the highest codes has not been run.

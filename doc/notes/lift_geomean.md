@@ -28,7 +28,7 @@ Each of the four averagers (P main, P replica, N main, N replica) is two source-
 
 Every pair is degenerated. Each device has its own tail (W = 1 um, L = 8 um, 0.625 uA from the ibias gate), and an rhigh resistor of 240 kOhm (W = 0.5 um, L = 88 um) joins the two sources. The averaging stays exact because both pairs have the same characteristic, while the resistor widens the input range of each pair to about +-0.3 V. This covers half of the VX - VY span of the DAC range plus half of the tone, so no pair steers fully at any code. The tails must be the same size as each other. At slow they keep 0.23 V of Vds against a Vdsat of 0.15 V at rest, and the tail of the VX device falls to about 0.12 V at the lowest code.
 
-The degeneration lowers the transconductance of each pair to about a third, so the output node carries no added capacitor. With the W = 4 um devices, which keep the gate load of the output small, f3db_ratio of lift_biquad stays inside its limits with the lead resistors at their present length. Wider devices add lag that raises f3db_ratio (see the failures below).
+The degeneration lowers the transconductance of each pair to about a third, so the output node carries no added capacitor. With the W = 4 um devices, which keep the gate load of the output small, f3db_ratio of lift_biquad stays inside its limits with the phase-lead resistors at their present length. Wider devices add lag that raises f3db_ratio (see the failures below).
 
 ### Translinear devices and output
 

@@ -50,7 +50,7 @@ These are schematic figures. The loop margin is from benches/stability.sp, with 
 
 - The match of vrep against the replica in lift_input has not been run in one deck. The two circuits are the same, so it rests on their bias pins sitting at the same level.
 - The state replica loop has no margin figure of its own here. An ac current on ibias was tried as the stimulus, but the output loop coupled into vrep through the shared bias and gave no usable figure.
-- The lag of the closed stage at 1 MHz was not measured on its own. It is outside the biquad loop, so it is calibrated out, but it raises f3db_ratio, which the lead resistors in lift_biquad offset.
+- The lag of the closed stage at 1 MHz was not measured on its own. It is outside the biquad loop, so it is calibrated out, but it raises f3db_ratio, which the phase-lead resistors in lift_biquad offset.
 
 ## Design failures met
 
