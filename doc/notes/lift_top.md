@@ -25,11 +25,18 @@ benches/calibration.sp runs the whole channel from power-up: vdd and iref ramp f
 
 lift_biquad ties v1 and v2 to u through two nmos switches while settle is high. From power-up, or after a large disturbance, the biquad can otherwise stall with v1 near the rail and v2 near 0 V, where cell 2's averagers are out of range and its output current is almost zero, and v2 then recovers at only about 6 mV/us.
 
+## Stability bench
+
+benches/stability.sp holds every feedback loop of the core and of the input stage in one deck, and scripts/post.py computes each margin. lift_output's loop is opened at vfb (inductor and capacitor break, real load on vout), and lift_input's replica loop is taken from the impedances at its two nodes. Loops closed inside a cell (the X-input FVF and the averagers of lift_geomean, lift_input's DDA) are judged from their closed-loop peaking by the second-order relation, and a loop that shows no peaking reports the 65.5 degree floor of that relation rather than a measured margin. In the sign-off run of this version (schematic) the worst loop is lift_output's, 52.8, 57.4 and 49.3 degrees at typ, slow and fast.
+
 ## Design failures met
+
+The figures below come from `signoff sim signoff/lift.toml calibration --corner typ` on the schematic at each stage, unless another bench is named.
+
 
 - An AC analysis after the transient does not keep the logic's state. The operating point that ngspice computes for AC starts the time-dependent sources at their t = 0 values and d_cosim again from reset, so code fell to 0 and cal to 0. f0 after calibration is therefore measured in the same transient, from the tones.
 - A second, unpowered copy of lift_channel in the same deck for AC at fixed codes tripled the transient's device-evaluation time. It was removed in favour of the tones.
-- `tran 2n 42u` capped the step at 2 ns, because ngspice limits the step to the print step when no maximum is given, so the run took about 14 s of CPU per microsecond. A print step of 10 ns with a 25 ns maximum, and the default reltol of 1e-3 with gear integration, brought the 58 us run to about 6 minutes at typical.
+- `tran 2n 42u` capped the step at 2 ns, because ngspice limits the step to the print step when no maximum is given, so the run took about 14 s of CPU per microsecond. A print step of 10 ns with a 25 ns maximum, and the default reltol of 1e-3 with gear integration, brought the run to about 6 minutes at typical. Seven tones over a 10 us window, with the transient ending at 48 us, later brought it to 5 minutes.
 - With the first core, the channel came out of power-up with vout near 0.45 V during the settle phase (v1 at 1.14 V, v2 near 0.05 V), the averager's mean started far from the tone's mean, the votes tied and the search climbed to code 105. The settle-phase preset of v1 and v2 fixed the start.
-- With the preset in place, the search still climbed to code 105 (weak-inversion averager pairs) and to code 117 (narrower, moderate-inversion pairs). At code 64 vout sat 50 mV below its mean a quarter period after each rising tone edge, a lag about 28 degrees beyond the small-signal response, and the tuning curve fell after code 48 into false states. The cause was the averagers of lift_geomean, which steered fully once VX and VY were 0.16 V apart; degenerated averager pairs fixed it (see lift_geomean), and the loop then settled at code 34 at typ.
-- The loop settles 3 to 5 LSB above the AC code nearest 1 MHz at every corner, so f0_cal sits 3 to 4 % high. The DAC's fixed correction after done was sized for the opposite sign and adds +1.5 %; it stands in signoff/pending.
+- With the preset in place, the search still climbed to code 105 (weak-inversion averager pairs) and to code 117 (narrower, moderate-inversion pairs). At code 64 vout sat 50 mV below its mean a quarter period after each rising tone edge, a lag about 28 degrees beyond the small-signal response, and the tuning curve (tuning bench, typ) fell after code 48 into false states. The cause was the averagers of lift_geomean, which steered fully once VX and VY were 0.16 V apart; degenerated averager pairs fixed it (see lift_geomean), and the loop then settled at code 34 at typ.
+- In the sign-off run of this version the loop settles 3 to 5 LSB above the AC code nearest 1 MHz (calibration bench against the thd bench's search, at every corner), so f0_cal sits 3 to 4 % high. The DAC's fixed correction after done was sized for the opposite sign and adds +1.5 %; it stands in signoff/pending.
