@@ -9,15 +9,15 @@ vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 124n 250n)
 rclk clk_src clk 1k
 ven en_src 0 pwl(0 0 2u 0 2.001u {vdd})
 ren en_src en 1k
-* vin carries seven small tones from the start; the mux passes them only after done
+* vin carries seven 2 mV tones from the start; the mux passes them only after done
 vsrc src 0 pwl(0 0 1u {vdd/2})
-vt01 src t01 sin(0 6m 100k)
-vt07 t01 t07 sin(0 6m 700k)
-vt09 t07 t09 sin(0 6m 900k)
-vt11 t09 t11 sin(0 6m 1.1meg)
-vt13 t11 t13 sin(0 6m 1.3meg)
-vt15 t13 t15 sin(0 6m 1.5meg)
-vt17 t15 t17 sin(0 6m 1.7meg)
+vt01 src t01 sin(0 2m 100k)
+vt07 t01 t07 sin(0 2m 700k)
+vt09 t07 t09 sin(0 2m 900k)
+vt11 t09 t11 sin(0 2m 1.1meg)
+vt13 t11 t13 sin(0 2m 1.3meg)
+vt15 t13 t15 sin(0 2m 1.5meg)
+vt17 t15 t17 sin(0 2m 1.7meg)
 rsrc t17 vin 1k
 cload vout 0 1p
 xtop vdd 0 vin vout iref clk en done code6 code5 code4 code3 code2 code1 code0 lift_top
@@ -26,7 +26,7 @@ xtop vdd 0 vin vout iref clk en done code6 code5 code4 code3 code2 code1 code0 l
 set num_threads=1
 save vdd en done xtop.xch.vmid code6 code5 code4 code3 code2 code1 code0 vin vout vsupply#branch
 + xtop.xch.mean xtop.xch.tone xtop.xch.strobe xtop.xch.cmp xtop.xch.cal
-tran 10n 48u 0 25n
+tran 10n 48u 0 2.5n
 let isupply = -i(vsupply)
 wrdata cal_wave.txt v(en) v(done) v(vdd) isupply v(xtop.xch.vmid) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 wrdata cal_plot.txt v(vout) v(xtop.xch.mean) v(xtop.xch.tone) v(xtop.xch.strobe) v(xtop.xch.cmp) v(xtop.xch.cal)
