@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist test calibrate clean
+.PHONY: all netlist test calibrate crossings clean
 
 all: netlist
 
@@ -30,6 +30,19 @@ CAL_RUN := build/signoff/lift.sim.calibration/spec/calibration/typ
 calibrate: netlist cosim-model
 	signoff sim signoff/lift.toml calibration --corner typ
 	python3 scripts/plot_calibration.py $(CAL_RUN) doc/calibration_typ.png
+
+CROSSINGS := build/crossings
+CROSSING_JOBS ?= 2
+
+# every crossing of the box on the schematic, outside CI; doc/crossings.md is written from the logs
+crossings: netlist cosim-model
+	@mkdir -p $(CROSSINGS)
+	python3 scripts/crossings.py config > $(CROSSINGS)/crossings.toml
+	-signoff sim $(CROSSINGS)/crossings.toml tuning -j $(CROSSING_JOBS) --out $(CROSSINGS)/tuning \
+		--corner $$(python3 scripts/crossings.py corners tuning) > $(CROSSINGS)/tuning.log 2>&1
+	-signoff sim $(CROSSINGS)/crossings.toml calibration -j $(CROSSING_JOBS) --out $(CROSSINGS)/calibration \
+		--corner $$(python3 scripts/crossings.py corners calibration) > $(CROSSINGS)/calibration.log 2>&1
+	python3 scripts/crossings.py report "make crossings" $(CROSSINGS)/tuning.log $(CROSSINGS)/calibration.log > doc/crossings.md
 
 clean:
 	rm -rf build

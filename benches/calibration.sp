@@ -22,13 +22,14 @@ rsrc t17 vin 1k
 cload vout 0 1p
 xtop vdd 0 vin vout iref clk en done code6 code5 code4 code3 code2 code1 code0 lift_top
 
+* I0 is read as the drain current of cell 1's X device, which carries the DAC's output
 .control
 set num_threads=1
-save vdd en done xtop.xch.vmid code6 code5 code4 code3 code2 code1 code0 vin vout vsupply#branch
+save vdd en done xtop.xch.vmid @n.xtop.xch.xcore.xcell1.xmx.nsg13_lv_nmos[ids] code6 code5 code4 code3 code2 code1 code0 vin vout vsupply#branch
 + xtop.xch.mean xtop.xch.tone xtop.xch.strobe xtop.xch.cmp xtop.xch.cal
 tran 10n 48u 0 2.5n
 let isupply = -i(vsupply)
-wrdata cal_wave.txt v(en) v(done) v(vdd) isupply v(xtop.xch.vmid) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+wrdata cal_wave.txt v(en) v(done) v(vdd) isupply v(xtop.xch.vmid) @n.xtop.xch.xcore.xcell1.xmx.nsg13_lv_nmos[ids] v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 wrdata cal_plot.txt v(vout) v(xtop.xch.mean) v(xtop.xch.tone) v(xtop.xch.strobe) v(xtop.xch.cmp) v(xtop.xch.cal)
 wrdata cal_tones.txt v(vin) v(vout)
 .endc

@@ -11,7 +11,7 @@ vcal cal_l 0 0
 vsettle settle_l 0 0
 vtone tone_l 0 0
 vstrobe strobe_l 0 0
-vdone done_l 0 0
+vdone done_l 0 {vdd}
 vc6 c6_l 0 0
 vc5 c5_l 0 0
 vc4 c4_l 0 0

@@ -49,6 +49,22 @@ def read_wave(path, signals=1):
     return time, [data[:, 2 * index + 1] for index in range(signals)]
 
 
+def read_op(path, signals):
+    """One operating point written by wrdata: the plot's scale, then each value, in pairs."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    rows = [line.split() for line in open(path) if line.strip()]
+    if len(rows) != 1 or len(rows[0]) != 2 * signals:
+        raise MeasureError(f"{path}: expected one row of {2 * signals} numbers")
+    try:
+        values = [float(field) for field in rows[0]]
+    except ValueError:
+        raise MeasureError(f"{path}: not a number row: {' '.join(rows[0])[:60]}")
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"{path}: values are not finite")
+    return values[1::2]
+
+
 def log_interpolate(freq, values, level, index):
     # crossing between points index and index + 1, linear in log frequency
     x0, x1 = math.log10(freq[index]), math.log10(freq[index + 1])
@@ -162,6 +178,21 @@ def crossing_time(time, value, level, rising=True, after=0.0):
     t0, t1 = time[index], time[index + 1]
     v0, v1 = value[index], value[index + 1]
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def settling_time(time, value, tolerance, after):
+    """First instant after which value stays within a relative tolerance of its last microsecond's mean.
+    The value must then stay there for 2 us at least, or it is still drifting."""
+    final = mean_between(time, value, time[-1] - 1e-6, time[-1])
+    if final == 0:
+        raise MeasureError("the final value is zero")
+    outside = np.nonzero((np.abs(value - final) > tolerance * abs(final)) & (time >= after))[0]
+    if len(outside) == 0:
+        return after
+    index = outside[-1]
+    if index + 1 >= len(time) or time[-1] - time[index] < 2e-6:
+        raise MeasureError("the value does not settle within the record")
+    return float(time[index + 1])
 
 
 def mean_between(time, value, start, stop):

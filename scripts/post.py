@@ -10,8 +10,8 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from measure import (MeasureError, ac_figures, crossing_time, figure, main,
-                     loop_margin, mean_between, peaking_margin, read_ac, read_wave,
-                     thd_percent, tone_response)
+                     loop_margin, mean_between, peaking_margin, read_ac, read_op, read_wave,
+                     settling_time, thd_percent, tone_response)
 
 CODE_BITS = 7
 
@@ -19,7 +19,9 @@ CODE_BITS = 7
 # lands on a tone; the first is the low-frequency reference for the -3 dB point
 TONES = [100e3, 700e3, 900e3, 1.1e6, 1.3e6, 1.5e6, 1.7e6]
 TONE_WINDOW = 10e-6
-SETTLE_AFTER_DONE = 3e-6
+
+# calibration is complete once I0 stays within 0.5 % of its final value
+I0_TOLERANCE = 0.005
 
 # per-sample limits of the mismatch row
 PEAKING_MIN_DB = 0.0
@@ -47,30 +49,36 @@ def ac_code_files(folder, stem):
 
 
 def calibration(folder):
-    signals = ["en", "done", "vdd", "isupply", "vmid"] + [f"code{bit}" for bit in range(CODE_BITS - 1, -1, -1)]
+    signals = (["en", "done", "vdd", "isupply", "vmid", "i0"]
+               + [f"code{bit}" for bit in range(CODE_BITS - 1, -1, -1)])
     time, waves = read_wave(os.path.join(folder, "cal_wave.txt"), len(signals))
     wave = dict(zip(signals, waves))
     vdd = wave["vdd"][-1]
     t_en = crossing_time(time, wave["en"], vdd / 2, rising=True)
     t_done = crossing_time(time, wave["done"], vdd / 2, rising=True, after=t_en)
+    t_final = settling_time(time, wave["i0"], I0_TOLERANCE, after=t_done)
     window = 3e-6
-    if time[-1] - window < t_done:
-        raise MeasureError("the record ends less than 3 us after done")
+    if time[-1] - window < t_final:
+        raise MeasureError("the record ends less than 3 us after I0 settled")
     power = mean_between(time, wave["vdd"] * wave["isupply"], time[-1] - window, time[-1])
     vmid_error = mean_between(time, wave["vmid"] - wave["vdd"] / 2, time[-1] - window, time[-1])
     levels = [wave[f"code{bit}"][-1] for bit in range(CODE_BITS - 1, -1, -1)]
-    code_loop = code_from_levels(levels, vdd)
+    result = {"code_loop": code_from_levels(levels, vdd)}
 
-    figure("cal_time_us", (t_done - t_en) * 1e6)
+    figure("cal_time_us", (t_final - t_en) * 1e6)
+    figure("done_time_us", (t_done - t_en) * 1e6)
     figure("power_mw", power * 1e3)
     figure("vmid_error_mv", vmid_error * 1e3)
-    figure("code_loop", code_loop)
+    figure("code_loop", result["code_loop"])
 
     tone_time, (vin, vout) = read_wave(os.path.join(folder, "cal_tones.txt"), 2)
     stop = tone_time[-1]
     start = stop - TONE_WINDOW
-    if start < t_done + SETTLE_AFTER_DONE:
-        raise MeasureError("done came too late to leave a settled tone window")
+    if start < t_final:
+        # the f0 rows then fail as not measured, and the cause is logged here
+        print(f"measure: no f0 after calibration, because I0 settled {(t_final - start) * 1e6:.2f} us "
+              "after the tone window opened", file=sys.stderr)
+        return result
     gains = tone_response(tone_time, vin, vout, TONES, start, stop)
     try:
         settled = ac_figures(np.array(TONES), gains)
@@ -80,9 +88,23 @@ def calibration(folder):
         gain_text = ", ".join(f"{tone / 1e6:.2f} MHz {abs(gain):.3g} {np.degrees(np.angle(gain)):.0f} deg"
                               for tone, gain in zip(TONES, gains))
         print(f"measure: no f0 after calibration ({error}); gains: {gain_text}", file=sys.stderr)
-        return
+        return result
     figure("f0_cal_mhz", settled["f0"] / 1e6)
     figure("f3db_ratio", settled["f3db_ratio"])
+    result["f0"] = settled["f0"]
+    return result
+
+
+def code_ac(folder, code):
+    """f0 by AC at a fixed code, after checking that the channel saw that code with done high."""
+    values = read_op(os.path.join(folder, "code_op.txt"), 2 + CODE_BITS)
+    vdd, done, levels = values[0], values[1], values[2:]
+    if done < 0.8 * vdd:
+        raise MeasureError("done is not high in the AC run")
+    seen = code_from_levels(levels, vdd)
+    if seen != code:
+        raise MeasureError(f"the AC run set code {seen}, not {code}")
+    return ac_figures(*read_ac(os.path.join(folder, "code_ac.txt")))["f0"]
 
 
 def tuning(folder):
@@ -100,19 +122,58 @@ def thd(folder):
     figure("thd_pct", thd_percent(time, vout, 100e3, periods=2))
 
 
-def first_decision_offset(time, inp, inm, outp, vdd):
-    t_flip = crossing_time(time, outp, vdd / 2, rising=True)
-    return float(inp[time <= t_flip][-1] - inm[time <= t_flip][-1])
+STROBE_PERIOD = 250e-9
+DECISION_HOLD = 100e-9
+DECISION_DELAY = 20e-9
+
+
+def decisions(time, strobe, outp, vdd):
+    """Strobe instants and the decision after each: 1 or 0 where outp holds that level for 100 ns, else None."""
+    edges = np.nonzero((strobe[:-1] < vdd / 2) & (strobe[1:] >= vdd / 2))[0]
+    instants, states = [], []
+    for index in edges:
+        start = time[index + 1] + DECISION_DELAY
+        stop = start + DECISION_HOLD
+        if stop > time[-1]:
+            break
+        inside = (time >= start) & (time <= stop)
+        high = outp[inside] > vdd / 2
+        instants.append(float(time[index]))
+        states.append(1 if high.all() else 0 if not high.any() else None)
+    if len(instants) < 3:
+        raise MeasureError(f"only {len(instants)} strobes in the record")
+    return instants, states
+
+
+def ramp_offset(time, inp, inm, strobe, outp, vdd):
+    """Offset from a rising input ramp: the midpoint of inp - inm at the last low decision and the first
+    high one that every later decision keeps. Inputs are read just before each strobe, ahead of its kick."""
+    instants, states = decisions(time, strobe, outp, vdd)
+    if states[-1] != 1:
+        raise MeasureError("the ramp ends without a high decision, so the offset is above its range")
+    first = len(states) - 1
+    while first > 0 and states[first - 1] == 1:
+        first -= 1
+    if first == 0:
+        raise MeasureError("the first decision is already high, so the offset is below the ramp's range")
+    if states[first - 1] != 0:
+        raise MeasureError("no held low decision before the switching point")
+
+    def difference(instant):
+        before = instant - 1e-9
+        return float(np.interp(before, time, inp) - np.interp(before, time, inm))
+
+    return (difference(instants[first - 1]) + difference(instants[first])) / 2
 
 
 def mismatch(folder):
-    response = ac_figures(*read_ac(os.path.join(folder, "mm_ac.txt")))
-    signals = ["vin", "vout", "inp", "inm", "outp", "vdd"]
+    response = ac_figures(*read_ac(os.path.join(folder, "code_ac.txt")))
+    signals = ["vin", "vout", "inp", "inm", "strobe", "outp", "vdd"]
     time, waves = read_wave(os.path.join(folder, "mm_wave.txt"), len(signals))
     wave = dict(zip(signals, waves))
     vdd = wave["vdd"][-1]
     dc_error = wave["vout"][0] - wave["vin"][0]
-    offset = first_decision_offset(time, wave["inp"], wave["inm"], wave["outp"], vdd)
+    offset = ramp_offset(time, wave["inp"], wave["inm"], wave["strobe"], wave["outp"], vdd)
     peaking = response["peaking_db"]
     passed = (PEAKING_MIN_DB <= peaking <= PEAKING_MAX_DB
               and abs(dc_error) * 1e3 <= DC_ERROR_MAX_MV

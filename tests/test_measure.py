@@ -115,14 +115,56 @@ def test_code_from_levels():
         post.code_from_levels([1.2, 0.6, 0, 0, 0, 0, 0], 1.2)
 
 
-def test_first_decision_offset_of_a_ramp():
-    time = np.linspace(0, 10e-6, 10001)
-    inp = 0.6 - 0.01 + 0.002 * time / 1e-6
+def comparator_record(offset, time=None, kick=0.0, glitch_at=None):
+    """A rising ramp on inp against a fixed inm, strobed every 250 ns; the latch holds its decision."""
+    if time is None:
+        time = np.arange(0, 12e-6, 1e-9)
     inm = np.full_like(time, 0.6)
-    outp = np.where(inp - inm > 0.003, 1.2, 0.0)
-    assert post.first_decision_offset(time, inp, inm, outp, 1.2) == pytest.approx(0.003, abs=5e-6)
-    outp_low = np.where(inp - inm > -0.004, 1.2, 0.0)
-    assert post.first_decision_offset(time, inp, inm, outp_low, 1.2) == pytest.approx(-0.004, abs=5e-6)
+    inp = 0.6 - 0.012 + 0.002 * time / 1e-6
+    strobe = np.where((time % 250e-9) >= 125e-9, 1.2, 0.0)
+    edges = np.nonzero((strobe[:-1] < 0.6) & (strobe[1:] >= 0.6))[0] + 1
+    outp = np.zeros_like(time)
+    for number, index in enumerate(edges):
+        stop = edges[number + 1] if number + 1 < len(edges) else len(time)
+        decided = inp[index - 2] - inm[index - 2] > offset
+        outp[index + 2:stop + 2] = 1.2 if decided else 0.0
+        # kickback: the latch pulls inp for 5 ns after each strobe
+        inp[index:index + 5] += kick
+    if glitch_at is not None:
+        outp[(time > glitch_at) & (time < glitch_at + 1e-9)] = 1.2
+    return time, inp, inm, strobe, outp
+
+
+def test_ramp_offset_recovers_a_known_offset_of_either_sign():
+    for offset in (0.003, -0.0042, 0.0):
+        time, inp, inm, strobe, outp = comparator_record(offset)
+        # the ramp moves 0.5 mV a strobe, so the midpoint is within 0.25 mV
+        assert post.ramp_offset(time, inp, inm, strobe, outp, 1.2) == pytest.approx(offset, abs=2.6e-4)
+
+
+def test_ramp_offset_ignores_kickback_at_the_strobe():
+    time, inp, inm, strobe, outp = comparator_record(0.003, kick=-0.004)
+    assert post.ramp_offset(time, inp, inm, strobe, outp, 1.2) == pytest.approx(0.003, abs=2.6e-4)
+
+
+def test_ramp_offset_ignores_a_glitch_before_the_decision():
+    time, inp, inm, strobe, outp = comparator_record(0.003, glitch_at=2.3e-6)
+    assert post.ramp_offset(time, inp, inm, strobe, outp, 1.2) == pytest.approx(0.003, abs=2.6e-4)
+
+
+def test_ramp_offset_ignores_an_early_flip_that_does_not_last():
+    time, inp, inm, strobe, outp = comparator_record(0.003)
+    # one held high decision at an early strobe, then low again, as noise or a kick could give
+    early = (time > 2.26e-6) & (time < 2.5e-6)
+    outp[early] = 1.2
+    assert post.ramp_offset(time, inp, inm, strobe, outp, 1.2) == pytest.approx(0.003, abs=2.6e-4)
+
+
+def test_ramp_offset_refuses_an_offset_outside_the_ramp():
+    for offset in (0.02, -0.02):
+        time, inp, inm, strobe, outp = comparator_record(offset)
+        with pytest.raises(MeasureError):
+            post.ramp_offset(time, inp, inm, strobe, outp, 1.2)
 
 
 def run_post(bench, folder):
@@ -169,38 +211,72 @@ def test_tone_response_refuses_swapped_signals_and_broken_windows():
         measure.tone_response(time, vin, vout, post.TONES, 30e-6, 50e-6)
 
 
-def test_calibration_post_on_a_known_folder(tmp_path):
-    time = np.linspace(0, 58e-6, 58001)
+def i0_record(time, t_done, final=3.8e-6, step=-0.02, tau=0.4e-6):
+    # I0 steps by 2 % at done and settles exponentially
+    i0 = np.full_like(time, final * (1 - step))
+    after = time >= t_done
+    i0[after] = final - final * step * np.exp(-(time[after] - t_done) / tau)
+    return i0
+
+
+def calibration_folder(folder, time, t_done=34.5e-6, code=37, f0=1.02e6, i0=None):
     vdd = np.full_like(time, 1.2)
     en = np.where(time > 2e-6, 1.2, 0.0)
-    done = np.where(time > 34.5e-6, 1.2, 0.0)
-    isupply = np.where(time > 34.5e-6, 200e-6, 400e-6)
-    bits = [1.2 if bit == "1" else 0.0 for bit in format(37, "07b")]
+    done = np.where(time > t_done, 1.2, 0.0)
+    isupply = np.where(time > t_done, 200e-6, 400e-6)
+    bits = [1.2 if bit == "1" else 0.0 for bit in format(code, "07b")]
     codes = [np.full_like(time, level) for level in bits]
     vmid = np.full_like(time, 0.603)
-    write_wave(tmp_path / "cal_wave.txt", time, [en, done, vdd, isupply, vmid] + codes)
-    vin, vout = tone_record(time, 1.02e6, 1.0)
-    write_wave(tmp_path / "cal_tones.txt", time, [vin, vout])
+    if i0 is None:
+        i0 = i0_record(time, t_done)
+    write_wave(folder / "cal_wave.txt", time, [en, done, vdd, isupply, vmid, i0] + codes)
+    vin, vout = tone_record(time, f0, 1.0)
+    write_wave(folder / "cal_tones.txt", time, [vin, vout])
+
+
+def test_calibration_post_on_a_known_folder(tmp_path):
+    time = np.linspace(0, 58e-6, 58001)
+    calibration_folder(tmp_path, time)
     result = run_post("calibration", tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert values["f0_cal_mhz"] == pytest.approx(1.02, rel=5e-3)
     assert values["f3db_ratio"] == pytest.approx(1.272, rel=1e-2)
-    assert values["cal_time_us"] == pytest.approx(32.5, abs=0.02)
+    # 2 % settling to 0.5 % with a 0.4 us time constant takes 0.4 ln 4 = 0.555 us
+    assert values["cal_time_us"] == pytest.approx(32.5 + 0.555, abs=0.01)
+    assert values["done_time_us"] == pytest.approx(32.5, abs=0.01)
     assert values["power_mw"] == pytest.approx(0.24, rel=1e-3)
     assert values["code_loop"] == 37
     assert values["vmid_error_mv"] == pytest.approx(3.0, abs=1e-3)
 
 
+def test_calibration_time_follows_i0_not_done(tmp_path):
+    time = np.linspace(0, 58e-6, 58001)
+    slow = i0_record(time, 34.5e-6, step=0.05, tau=1.0e-6)
+    calibration_folder(tmp_path, time, i0=slow)
+    values = figures(run_post("calibration", tmp_path).stdout)
+    # 5 % to 0.5 % with 1 us: ln 10 = 2.30 us after done, whichever way I0 steps
+    assert values["cal_time_us"] == pytest.approx(32.5 + 2.303, abs=0.01)
+    calibration_folder(tmp_path, time, i0=i0_record(time, 34.5e-6, step=-0.05, tau=1.0e-6))
+    assert figures(run_post("calibration", tmp_path).stdout)["cal_time_us"] == pytest.approx(34.803, abs=0.01)
+
+
+def test_calibration_post_gives_no_f0_when_i0_settles_inside_the_tone_window(tmp_path):
+    time = np.linspace(0, 58e-6, 58001)
+    late = i0_record(time, 34.5e-6, step=0.3, tau=4e-6)
+    calibration_folder(tmp_path, time, i0=late)
+    result = run_post("calibration", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert "f0_cal_mhz" not in values and "f3db_ratio" not in values
+    # the band is taken about the record's last microsecond, still 0.8 % short of the true final value
+    assert values["cal_time_us"] == pytest.approx(32.5 + 4 * math.log(60), abs=1.0)
+    assert "after the tone window opened" in result.stderr
+
+
 def test_calibration_post_gives_no_f0_for_a_filter_that_never_lags_90_degrees(tmp_path):
     time = np.linspace(0, 58e-6, 58001)
-    vdd = np.full_like(time, 1.2)
-    en = np.where(time > 2e-6, 1.2, 0.0)
-    done = np.where(time > 34.5e-6, 1.2, 0.0)
-    codes = [np.full_like(time, 1.2)] * 7
-    write_wave(tmp_path / "cal_wave.txt", time, [en, done, vdd, np.full_like(time, 2e-4), vdd / 2] + codes)
-    vin, vout = tone_record(time, 20e6, 1.0)
-    write_wave(tmp_path / "cal_tones.txt", time, [vin, vout])
+    calibration_folder(tmp_path, time, code=127, f0=20e6)
     result = run_post("calibration", tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
@@ -210,41 +286,85 @@ def test_calibration_post_gives_no_f0_for_a_filter_that_never_lags_90_degrees(tm
 
 
 def test_calibration_post_fails_when_done_comes_too_late(tmp_path):
-    time = np.linspace(0, 58e-6, 5801)
-    vdd = np.full_like(time, 1.2)
-    en = np.where(time > 2e-6, 1.2, 0.0)
-    done = np.where(time > 46e-6, 1.2, 0.0)
-    codes = [np.zeros_like(time)] * 7
-    write_wave(tmp_path / "cal_wave.txt", time, [en, done, vdd, np.full_like(time, 1e-4), vdd / 2] + codes)
-    vin, vout = tone_record(time, 1.0e6, 1.0)
-    write_wave(tmp_path / "cal_tones.txt", time, [vin, vout])
+    time = np.linspace(0, 48e-6, 4801)
+    calibration_folder(tmp_path, time, t_done=46e-6, code=0)
     assert run_post("calibration", tmp_path).returncode != 0
 
 
-def test_calibration_post_fails_without_its_ac_run(tmp_path):
+def test_calibration_post_fails_without_its_tone_record(tmp_path):
     time = np.linspace(0, 40e-6, 401)
     flat = np.zeros_like(time)
-    write_wave(tmp_path / "cal_wave.txt", time, [flat] * 12)
+    write_wave(tmp_path / "cal_wave.txt", time, [flat] * 13)
     result = run_post("calibration", tmp_path)
     assert result.returncode != 0
 
 
+def test_settling_time_of_a_known_step():
+    time = np.linspace(0, 20e-6, 20001)
+    value = 1.0 + 0.1 * np.exp(-np.maximum(time - 5e-6, 0) / 1e-6)
+    # 10 % to 0.5 %: ln 20 = 2.996 us after the step
+    assert measure.settling_time(time, value, 0.005, after=5e-6) == pytest.approx(7.996e-6, abs=2e-9)
+    assert measure.settling_time(time, 2 - value, 0.005, after=5e-6) == pytest.approx(7.996e-6, abs=2e-9)
+    # a looser band settles sooner
+    assert measure.settling_time(time, value, 0.01, after=5e-6) == pytest.approx(7.3e-6, abs=2e-8)
+
+
+def test_settling_time_refuses_a_value_that_never_settles():
+    time = np.linspace(0, 20e-6, 20001)
+    ramp = 1.0 + 0.01 * time / 1e-6
+    with pytest.raises(MeasureError):
+        measure.settling_time(time, ramp, 0.005, after=5e-6)
+
+
+def test_read_op_takes_every_second_column(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text(" 1.2e+00  1.2e+00  1.2e+00  0.0e+00  1.2e+00  0.6e+00 \n")
+    assert measure.read_op(str(path), 3) == [1.2, 0.0, 0.6]
+    with pytest.raises(MeasureError):
+        measure.read_op(str(path), 2)
+    path.write_text(" 1.2  nan  1.2  0.0 \n")
+    with pytest.raises(MeasureError):
+        measure.read_op(str(path), 2)
+    with pytest.raises(MeasureError):
+        measure.read_op(str(tmp_path / "missing.txt"), 2)
+
+
+def code_ac_folder(folder, code, done=1.2, f0=1.0e6):
+    bits = [1.2 if bit == "1" else 0.0 for bit in format(code, "07b")]
+    values = [1.2, done] + bits
+    (folder / "code_op.txt").write_text("".join(f" 1.2 {value}" for value in values) + "\n")
+    write_ac(folder / "code_ac.txt", FREQ, lowpass(FREQ, f0, 1.0))
+
+
+def test_code_ac_reads_f0_at_the_code_it_was_given(tmp_path):
+    code_ac_folder(tmp_path, 37, f0=1.03e6)
+    assert post.code_ac(str(tmp_path), 37) == pytest.approx(1.03e6, rel=2e-3)
+
+
+def test_code_ac_refuses_another_code_or_done_low(tmp_path):
+    code_ac_folder(tmp_path, 37)
+    with pytest.raises(MeasureError):
+        post.code_ac(str(tmp_path), 38)
+    code_ac_folder(tmp_path, 37, done=0.0)
+    with pytest.raises(MeasureError):
+        post.code_ac(str(tmp_path), 37)
+
+
 def test_mismatch_post_judges_each_limit(tmp_path):
-    time = np.linspace(0, 10e-6, 10001)
-    vin = np.full_like(time, 0.6)
-    inm = np.full_like(time, 0.6)
-    inp = 0.59 + 0.002 * time / 1e-6
-    vdd = np.full_like(time, 1.2)
-    write_ac(tmp_path / "mm_ac.txt", FREQ, lowpass(FREQ, 1e6, 1.0))
-    for vout_dc, offset, expected in ((0.62, 0.002, 1), (0.67, 0.002, 0), (0.62, 0.007, 0), (0.53, -0.002, 0)):
+    write_ac(tmp_path / "code_ac.txt", FREQ, lowpass(FREQ, 1e6, 1.0))
+    for vout_dc, offset, expected in ((0.62, 0.002, 1), (0.67, 0.002, 0), (0.62, 0.007, 0), (0.53, -0.002, 0),
+                                      (0.62, -0.0065, 0)):
+        time, inp, inm, strobe, outp = comparator_record(offset)
+        vin = np.full_like(time, 0.6)
         vout = np.full_like(time, vout_dc)
-        outp = np.where(inp - inm > offset, 1.2, 0.0)
-        write_wave(tmp_path / "mm_wave.txt", time, [vin, vout, inp, inm, outp, vdd])
+        vdd = np.full_like(time, 1.2)
+        write_wave(tmp_path / "mm_wave.txt", time, [vin, vout, inp, inm, strobe, outp, vdd])
         result = run_post("mismatch", tmp_path)
         assert result.returncode == 0, result.stderr
         values = figures(result.stdout)
         assert values["pass"] == expected
         assert values["dc_error_mv"] == pytest.approx(1e3 * (vout_dc - 0.6), abs=1e-3)
+        assert values["offset_mv"] == pytest.approx(1e3 * offset, abs=0.26)
 
 
 def test_thd_post_fails_on_a_garbled_record(tmp_path):

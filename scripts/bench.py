@@ -1,0 +1,121 @@
+"""Command benches of the channel: each runs its decks at one corner through signoff and prints its figures.
+
+    python3 scripts/bench.py calibration|thd|noise|mismatch
+"""
+
+import functools
+import os
+import re
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import post
+from deck import compose, simulate
+from measure import MeasureError, ac_figures, figure, read_ac
+from search import nearest_code
+
+CODE_AC_DECK = "benches/code_ac.sp"
+
+
+class Corner:
+    """The run folder, header and netlist that signoff gives a command bench."""
+
+    def __init__(self, folder, header, netlist):
+        self.folder, self.header, self.netlist = folder, header, netlist
+
+    def run(self, name, deck, **params):
+        simulate(self.folder, name, compose(deck, self.header, self.netlist, params))
+
+
+def f0_or_none(path):
+    # a response with no 90 degree point in the sweep counts as f0 too high
+    try:
+        return ac_figures(*read_ac(path))["f0"]
+    except MeasureError as error:
+        if "never falls through -90" in str(error):
+            return None
+        raise
+
+
+def search(corner, deck, **params):
+    """Code nearest 1 MHz by AC, with the deck run at each trial code; prints code_ac and its f0."""
+
+    @functools.lru_cache(maxsize=None)
+    def f0_at(code):
+        corner.run(f"search_{code}", deck, code=code, final=0, **params)
+        return f0_or_none(os.path.join(corner.folder, "code_ac.txt"))
+
+    code, f0 = nearest_code(f0_at)
+    if f0 is None:
+        raise MeasureError(f"code {code} has no 90 degree point")
+    figure("code_ac", code)
+    figure("f0_code_mhz", f0 / 1e6)
+    return code
+
+
+def calibration(corner):
+    corner.run("calibration", "benches/calibration.sp")
+    loop = post.calibration(corner.folder)
+    corner.run("code_ac", CODE_AC_DECK, code=loop["code_loop"], final=0)
+    f0_ac = post.code_ac(corner.folder, loop["code_loop"])
+    figure("f0_ac_mhz", f0_ac / 1e6)
+    if "f0" in loop:
+        figure("tone_error_pct", 100.0 * (loop["f0"] / f0_ac - 1.0))
+
+
+def thd(corner):
+    code = search(corner, CODE_AC_DECK)
+    corner.run("thd", "benches/thd.sp", code=code)
+    post.thd(corner.folder)
+
+
+def noise(corner):
+    code = search(corner, CODE_AC_DECK)
+    corner.run("noise", "benches/noise.sp", code=code)
+    figure("noise_uvrms", read_printed(os.path.join(corner.folder, "noise_total.txt"), "noise_uvrms"))
+
+
+def mismatch(corner):
+    # every run of the sample's deck has the same devices in the same order, so the same draws
+    code = search(corner, "benches/mismatch.sp")
+    corner.run("mismatch", "benches/mismatch.sp", code=code, final=1)
+    post.mismatch(corner.folder)
+
+
+def read_printed(path, name):
+    """A value that ngspice's print wrote to a file as 'name = number'."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    pattern = re.compile(rf"^\s*{name}\s*=\s*(\S+)\s*$")
+    values = [match.group(1) for match in map(pattern.match, open(path)) if match]
+    if len(values) != 1:
+        raise MeasureError(f"{path}: expected one line '{name} = value', found {len(values)}")
+    try:
+        return float(values[0])
+    except ValueError:
+        raise MeasureError(f"{path}: {name} is not a number: {values[0]}")
+
+
+BENCHES = {"calibration": calibration, "thd": thd, "noise": noise, "mismatch": mismatch}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: {argv[0]} {'|'.join(sorted(BENCHES))}", file=sys.stderr)
+        return 2
+    try:
+        corner = Corner(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    except KeyError as missing:
+        print(f"bench: {missing} is not set; run this through signoff", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]](corner)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

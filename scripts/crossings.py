@@ -1,0 +1,171 @@
+"""Crossings of the specification's box, run outside CI by `make crossings`.
+
+    python3 scripts/crossings.py config            the configuration with every crossing as a corner
+    python3 scripts/crossings.py corners BENCH     the crossings that BENCH runs at, with commas
+    python3 scripts/crossings.py report COMMAND LOG...  doc/crossings.md from the logs of signoff sim
+"""
+
+import itertools
+import re
+import sys
+
+PROCESSES = ("ss", "ff")
+TEMPERATURES = (-20, 85)
+SUPPLIES = (1.08, 1.32)
+OWN_PASSIVES = {"ss": "wcs", "ff": "bcs"}
+OTHER_PASSIVES = {"ss": "bcs", "ff": "wcs"}
+
+# iref at the end that hurts each tuning row: low for code 127, high for code 0
+IREF_LOW = 4.5e-6
+IREF_HIGH = 5.5e-6
+
+# the calibration runs where the X path has the least headroom and where the tone's trough is least square law
+CALIBRATION = ("ss_85C_1v08_wcs_4u5", "ff_85C_1v08_wcs_4u5", "ff_85C_1v32_bcs_5u5", "ff_m20C_1v32_bcs_5u5")
+
+ROWS = {
+    "f0_code0_mhz": ("tuning", "at most", 0.75, IREF_HIGH),
+    "f0_code127_mhz": ("tuning", "at least", 1.3, IREF_LOW),
+    "f0_cal_mhz": ("calibration", "between", (0.95, 1.05), None),
+    "f3db_ratio": ("calibration", "between", (1.21, 1.33), None),
+    "cal_time_us": ("calibration", "at most", 40.0, None),
+}
+
+
+def corner_name(process, temp, vdd, passives, iref):
+    temp_text = f"m{-temp}C" if temp < 0 else f"{temp}C"
+    return f"{process}_{temp_text}_{str(vdd).replace('.', 'v')}_{passives}_{iref * 1e6:.1f}".replace(".", "u")
+
+
+def crossings():
+    for process, temp, vdd, iref in itertools.product(PROCESSES, TEMPERATURES, SUPPLIES, (IREF_LOW, IREF_HIGH)):
+        for passives in (OWN_PASSIVES[process], OTHER_PASSIVES[process]):
+            yield corner_name(process, temp, vdd, passives, iref), process, temp, vdd, passives, iref
+
+
+def config():
+    lines = ['include = "signoff/lift.toml"', 'name = "crossings"', ""]
+    for name, process, temp, vdd, passives, iref in crossings():
+        lines += ["[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}", f"temp = {temp}",
+                  f'res = "{passives}"', f'cap = "{passives}"', f'hbt = "{passives}"',
+                  f"params = {{ iref = {iref:.1e} }}", ""]
+    return "\n".join(lines)
+
+
+def corners(bench):
+    if bench == "calibration":
+        return ",".join(CALIBRATION)
+    return ",".join(name for name, *_ in crossings())
+
+
+FIGURES = re.compile(r"^(\w+) (\w+): (.*)$")
+
+
+class ReportError(Exception):
+    pass
+
+
+def read_figures(lines):
+    """Figures from the summary lines of signoff sim, 'BENCH CORNER: name=value, ...', by (bench, corner)."""
+    found = {}
+    for line in lines:
+        match = FIGURES.match(line.strip())
+        if not match or "=" not in match.group(3):
+            continue
+        bench, corner, text = match.groups()
+        values = {}
+        for part in text.split(", "):
+            name, _, value = part.partition("=")
+            if not name or not value:
+                raise ReportError(f"unreadable figure '{part}' in: {line.strip()[:80]}")
+            try:
+                values[name] = float(value)
+            except ValueError:
+                raise ReportError(f"{bench} {corner}: {name} is not a number: {value}")
+        found[bench, corner] = values
+    return found
+
+
+def judge(kind, limit, value):
+    if kind == "at most":
+        return value <= limit
+    if kind == "at least":
+        return value >= limit
+    return limit[0] <= value <= limit[1]
+
+
+def report(paths):
+    lines = []
+    for path in paths:
+        with open(path) as handle:
+            lines += handle.readlines()
+    figures = read_figures(lines)
+    failed = [line.strip() for line in lines if re.match(r"^\w+ \w+: the (command|deck) of bench", line.strip())]
+    table = ["| Crossing | Row | Figure | Limit | Status |", "|---|---|---|---|---|"]
+    misses = 0
+    for name, process, temp, vdd, passives, iref in crossings():
+        for figure, (bench, kind, limit, row_iref) in ROWS.items():
+            if (bench, name) not in figures and bench == "calibration":
+                continue
+            if row_iref is not None and abs(iref - row_iref) > 1e-9:
+                continue
+            value = figures.get((bench, name), {}).get(figure)
+            limit_text = f"{kind} {limit}" if kind != "between" else f"{limit[0]} to {limit[1]}"
+            if value is None:
+                status = "not measured"
+                misses += 1
+                value_text = ""
+            else:
+                status = "met" if judge(kind, limit, value) else "missed"
+                misses += status == "missed"
+                value_text = f"{value:.4g}"
+            table.append(f"| {name} | {figure} | {value_text} | {limit_text} | {status} |")
+    return table, failed, misses
+
+
+INTRODUCTION = """# Crossings of the box
+
+This file is written by `make crossings` (scripts/crossings.py) from the logs of the runs it lists, on the
+schematic. Each crossing is a process corner (ss, ff) at a temperature end (-20, 85 C) and a supply end (1.08,
+1.32 V), with resistors, capacitors and HBTs at the transistors' own end (wcs with ss, bcs with ff) and at the
+other, and iref at 4.5 uA or 5.5 uA. The tuning rows are judged at the iref that hurts them (4.5 uA for code
+127, 5.5 uA for code 0). The calibration bench runs at the four crossings named in the script, where the X path
+has the least headroom and the tone's trough is least square law."""
+
+
+def main(argv):
+    if len(argv) >= 2 and argv[1] == "config":
+        print(config())
+    elif len(argv) == 3 and argv[1] == "corners":
+        print(corners(argv[2]))
+    elif len(argv) >= 4 and argv[1] == "report":
+        command, paths = argv[2], argv[3:]
+        try:
+            table, failed, misses = report(paths)
+        except (OSError, ReportError) as error:
+            print(f"crossings: {error}", file=sys.stderr)
+            return 1
+        print(INTRODUCTION)
+        print()
+        print("## Command")
+        print()
+        print(f"    {command}")
+        print()
+        print("## Rows at each crossing")
+        print()
+        print("\n".join(table))
+        print()
+        print(f"Rows missed or not measured: {misses}.")
+        if failed:
+            print()
+            print("## Runs that failed")
+            print()
+            for line in failed:
+                print(f"- {line}")
+    else:
+        print(__doc__, file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

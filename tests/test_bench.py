@@ -1,0 +1,70 @@
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+
+import bench
+import deck
+from measure import MeasureError
+
+
+def test_compose_inlines_the_channel_and_leaves_supplied_cells_out(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt lift_geomean vdd vss ix vp vn ibias iout\n.ends\n"
+                       ".subckt LIFT_BIQUAD vdd vss\n.ends\n")
+    lines = deck.compose(bench.CODE_AC_DECK, "/h/header.spice", str(netlist), {"code": 37})
+    text = "".join(lines)
+    assert lines[0].startswith("LIFT")
+    assert lines[1:4] == [".include /h/header.spice\n", f".include {netlist}\n", ".param code=37\n"]
+    assert ".subckt lift_channel" in text and ".subckt lift_top" in text
+    assert ".subckt lift_biquad" not in text.lower()
+    assert "$ROOT" not in text and os.path.join(ROOT, "build/cosim/lift_control.so") in text
+
+
+def test_compose_keeps_the_biquad_when_signoff_does_not_supply_it(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt lift_geomean vdd vss ix vp vn ibias iout\n.ends\n")
+    text = "".join(deck.compose(bench.CODE_AC_DECK, "h", str(netlist), {"code": 1}))
+    assert text.count(".subckt lift_biquad") == 1
+    assert text.count(".ends lift_biquad") == 1
+
+
+def test_simulate_fails_on_an_ngspice_error(tmp_path):
+    lines = ["broken deck\n", "r1 a 0\n", ".end\n"]
+    with pytest.raises(MeasureError):
+        deck.simulate(str(tmp_path), "broken", lines)
+
+
+def test_simulate_passes_a_clean_deck(tmp_path):
+    lines = ["divider\n", "v1 a 0 1\n", "r1 a b 1k\n", "r2 b 0 1k\n",
+             ".control\n", "op\n", "wrdata b.txt v(b)\n", ".endc\n", ".end\n"]
+    deck.simulate(str(tmp_path), "clean", lines)
+    assert (tmp_path / "b.txt").exists()
+
+
+def test_read_printed_takes_one_named_value(tmp_path):
+    path = tmp_path / "total.txt"
+    path.write_text("noise_uvrms = 1.925820e+00\n")
+    assert bench.read_printed(str(path), "noise_uvrms") == pytest.approx(1.92582)
+    path.write_text("noise_uvrms = 1.9\nnoise_uvrms = 2.0\n")
+    with pytest.raises(MeasureError):
+        bench.read_printed(str(path), "noise_uvrms")
+    path.write_text("noise_uvrms = nan-ish\n")
+    with pytest.raises(MeasureError):
+        bench.read_printed(str(path), "noise_uvrms")
+    with pytest.raises(MeasureError):
+        bench.read_printed(str(tmp_path / "missing.txt"), "noise_uvrms")
+
+
+def test_f0_or_none_tells_no_lag_from_a_broken_file(tmp_path):
+    freq = [1e4 * 1.1 ** index for index in range(120)]
+    path = tmp_path / "ac.txt"
+    path.write_text("".join(f" {f:.6e} {1 / (1 + (f / 1e6) ** 2):.6e} {-(f / 1e6) / (1 + (f / 1e6) ** 2):.6e}\n"
+                            for f in freq))
+    assert bench.f0_or_none(str(path)) is None
+    path.write_text(" 1e4 1 0\n garbled\n")
+    with pytest.raises(MeasureError):
+        bench.f0_or_none(str(path))

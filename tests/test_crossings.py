@@ -1,0 +1,54 @@
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+
+import crossings
+
+
+def test_every_crossing_of_the_box_is_a_corner():
+    names = [name for name, *_ in crossings.crossings()]
+    assert len(names) == len(set(names)) == 32
+    assert "ss_85C_1v08_wcs_4u5" in names and "ff_m20C_1v32_bcs_5u5" in names and "ss_m20C_1v32_bcs_5u5" in names
+    assert set(crossings.CALIBRATION) <= set(names)
+    text = crossings.config()
+    assert text.count("[[corner]]") == 32
+    assert 'name = "ff_85C_1v08_wcs_4u5"' in text and "params = { iref = 4.5e-06 }" in text
+
+
+def test_read_figures_of_the_summary_lines():
+    lines = ["tuning ss_85C_1v08_wcs_4u5: f0_code0_mhz=0.35, f0_code127_mhz=1.29\n",
+             "row f0_lowest_code, met on the schematic: 0.35 MHz (at most 0.75) at ss\n",
+             "Not a sign-off. Schematic of lift_dac\n"]
+    found = crossings.read_figures(lines)
+    assert found == {("tuning", "ss_85C_1v08_wcs_4u5"): {"f0_code0_mhz": 0.35, "f0_code127_mhz": 1.29}}
+
+
+def test_read_figures_refuses_a_garbled_figure():
+    with pytest.raises(crossings.ReportError):
+        crossings.read_figures(["tuning ss_85C_1v08_wcs_4u5: f0_code0_mhz=abc\n"])
+
+
+def test_report_judges_each_row_at_its_own_iref(tmp_path):
+    log = tmp_path / "tuning.log"
+    log.write_text("tuning ss_85C_1v08_wcs_4u5: f0_code0_mhz=0.35, f0_code127_mhz=1.29\n"
+                   "tuning ss_85C_1v08_wcs_5u5: f0_code0_mhz=0.80, f0_code127_mhz=1.45\n")
+    table, failed, misses = crossings.report([str(log)])
+    rows = {(line.split(" | ")[0][2:], line.split(" | ")[1]): line.split(" | ")[4] for line in table[2:]}
+    # code 127 is judged at 4.5 uA and code 0 at 5.5 uA, so 1.29 and 0.80 both miss
+    assert rows["ss_85C_1v08_wcs_4u5", "f0_code127_mhz"] == "missed |"
+    assert rows["ss_85C_1v08_wcs_5u5", "f0_code0_mhz"] == "missed |"
+    assert ("ss_85C_1v08_wcs_4u5", "f0_code0_mhz") not in rows
+    # every other crossing has no run, so it stands as not measured
+    assert rows["ff_85C_1v32_bcs_5u5", "f0_code0_mhz"] == "not measured |"
+    assert misses == 2 + 30
+
+
+def test_judge_in_both_orders():
+    assert crossings.judge("at most", 0.75, 0.74) and not crossings.judge("at most", 0.75, 0.76)
+    assert crossings.judge("at least", 1.3, 1.31) and not crossings.judge("at least", 1.3, 1.29)
+    assert crossings.judge("between", (0.95, 1.05), 1.0)
+    assert not crossings.judge("between", (0.95, 1.05), 1.06) and not crossings.judge("between", (0.95, 1.05), 0.94)
