@@ -21,7 +21,13 @@ Every signal between lift_control and the analog blocks passes through a kit cel
 
 ## Calibration bench
 
-benches/calibration.sp runs the whole channel from power-up: vdd and iref ramp from 0 over 1 us, so every capacitor, the averager's included, starts at 0 V. clk runs from the start through 1 kOhm with 1 ns edges, and en rises at 2 us through 1 kOhm. vin carries seven tones of 6 mV each (100 kHz and 0.7 to 1.7 MHz in 200 kHz steps, all odd multiples of 100 kHz, so no second-order product lands on a tone) on VDD/2 from the start. The mux passes them to the filter only after done, so they do not disturb the search. After done, the last 10 us of vin and vout give the gain at each tone, and scripts/post.py takes f0 as the 90 degree point of the phase and f3db as the point 3 dB below the 100 kHz gain, both interpolated in log frequency. The 100 kHz reference sits 0.04 dB above the DC gain of a Q = 1 response, which moves f3db by about 0.3 %. The same run gives cal_time_us (en rising to done rising), power_mw (vdd times the supply current over the last 3 us), vmid_error_mv over the same window, and code_loop. The AC code nearest 1 MHz, against which the loop's code is compared, is code_ac of the thd bench at the same corner, found by a search over AC runs.
+The calibration bench is a command bench (scripts/bench.py calibration) that runs two decks at the corner. benches/calibration.sp runs the whole channel from power-up: vdd and iref ramp from 0 over 1 us, so every capacitor, the averager's included, starts at 0 V. clk runs from the start through 1 kOhm with 1 ns edges, and en rises at 2 us through 1 kOhm. vin carries seven tones of 2 mV each (100 kHz and 0.7 to 1.7 MHz in 200 kHz steps, all odd multiples of 100 kHz, so no second-order product lands on a tone) on VDD/2 from the start. The mux passes them to the filter only after done, so they do not disturb the search. The transient runs at a maximum step of 2.5 ns, because the mean crossing that the comparator samples moved by about 1 LSB between 25 ns and 2.5 ns.
+
+I0 is read in the same run as the drain current of cell 1's X device. cal_time_us runs from en rising to the instant after which I0 stays within 0.5 % of its value over the last microsecond (f0 within 0.25 %), and done_time_us to done rising. The tone window is the last 10 us of the run and must open after that instant, or no f0 is printed and the f0 rows fail as not measured. From the window, scripts/post.py takes the gain at each tone, f0 as the 90 degree point of the phase and f3db as the point 3 dB below the 100 kHz gain, both interpolated in log frequency. The 100 kHz reference sits 0.04 dB above the DC gain of a Q = 1 response, which moves f3db by about 0.3 %. The same run gives power_mw (vdd times the supply current over the last 3 us), vmid_error_mv over the same window, and code_loop.
+
+benches/code_ac.sp then runs the channel by AC at code_loop with done high, as the filter runs after calibration, and checks from its operating point that the channel saw that code. f0_ac_mhz is its 90 degree point, and tone_error_pct compares the tone reading with it (project row tone_reading, within 0.2 %).
+
+The thd, noise and mismatch benches are command benches too. Each finds the code nearest 1 MHz by AC, bit by bit from the MSB and then the nearer of two neighbours (scripts/search.py), with done high, and runs its own deck at that code. A mismatch sample runs the same deck for every trial, so every run of a sample has the same devices in the same order and the same mismatch draws.
 
 lift_biquad ties v1 and v2 to u through two nmos switches while settle is high. From power-up, or after a large disturbance, the biquad can otherwise stall with v1 near the rail and v2 near 0 V, where cell 2's averagers are out of range and its output current is almost zero, and v2 then recovers at only about 6 mV/us.
 
