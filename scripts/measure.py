@@ -195,6 +195,27 @@ def settling_time(time, value, tolerance, after):
     return float(time[index + 1])
 
 
+def crossing_delays(time, tone, signal, reference, level, start, stop):
+    """Delay from each tone edge in the window to the first crossing of signal through reference in the same
+    direction: (delays after rising edges, delays after falling edges)."""
+    difference = signal - reference
+    delays = ([], [])
+    for rising in (True, False):
+        if rising:
+            edges = np.nonzero((tone[:-1] < level) & (tone[1:] >= level))[0]
+        else:
+            edges = np.nonzero((tone[:-1] > level) & (tone[1:] <= level))[0]
+        for index in edges:
+            edge = time[index + 1]
+            if not start <= edge <= stop:
+                continue
+            cross = crossing_time(time, difference, 0.0, rising=rising, after=edge)
+            delays[0 if rising else 1].append(cross - edge)
+    if not delays[0] or not delays[1]:
+        raise MeasureError(f"no rising and falling tone edges between {start:.3g} and {stop:.3g} s")
+    return delays
+
+
 def mean_between(time, value, start, stop):
     if not time[0] <= start < stop <= time[-1]:
         raise MeasureError(f"window {start:.3g} to {stop:.3g} s is outside the record")

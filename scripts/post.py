@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from measure import (MeasureError, ac_figures, crossing_time, figure, main,
+from measure import (MeasureError, ac_figures, crossing_delays, crossing_time, figure, main,
                      loop_margin, mean_between, peaking_margin, read_ac, read_op, read_wave,
                      settling_time, thd_percent, tone_response)
 
@@ -70,6 +70,11 @@ def calibration(folder):
     figure("power_mw", power * 1e3)
     figure("vmid_error_mv", vmid_error * 1e3)
     figure("code_loop", result["code_loop"])
+
+    # vout against its mean over the last two tone periods before done, at the last bit's code
+    plot_time, (vout, mean, tone, *_) = read_wave(os.path.join(folder, "cal_plot.txt"), 6)
+    after_rise, after_fall = crossing_delays(plot_time, tone, vout, mean, vdd / 2, t_done - 2e-6, t_done)
+    figure("crossing_asymmetry_ns", (np.mean(after_rise) - np.mean(after_fall)) * 1e9)
 
     tone_time, (vin, vout) = read_wave(os.path.join(folder, "cal_tones.txt"), 2)
     stop = tone_time[-1]

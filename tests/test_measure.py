@@ -219,6 +219,37 @@ def i0_record(time, t_done, final=3.8e-6, step=-0.02, tau=0.4e-6):
     return i0
 
 
+def lagging_record(time, after_rise, after_fall, period=1e-6):
+    """A tone and a vout whose difference from its mean crosses zero after_rise past each rising tone edge
+    and after_fall past each falling one."""
+    phase = time % period
+    tone = np.where(phase < period / 2, 1.2, 0.0)
+    rising_half = phase < period / 2
+    difference = np.where(rising_half, phase - after_rise, -(phase - period / 2 - after_fall))
+    mean = np.full_like(time, 0.6)
+    return tone, mean + 1e3 * difference, mean
+
+
+def test_crossing_delays_tell_rising_from_falling_edges():
+    time = np.arange(0, 10e-6, 1e-10)
+    tone, vout, mean = lagging_record(time, 250e-9, 240e-9)
+    after_rise, after_fall = measure.crossing_delays(time, tone, vout, mean, 0.6, 5e-6, 9.5e-6)
+    assert len(after_rise) == len(after_fall) == 5
+    assert np.mean(after_rise) == pytest.approx(250e-9, abs=1e-10)
+    assert np.mean(after_fall) == pytest.approx(240e-9, abs=1e-10)
+    # the other way round gives the other sign
+    tone, vout, mean = lagging_record(time, 240e-9, 250e-9)
+    after_rise, after_fall = measure.crossing_delays(time, tone, vout, mean, 0.6, 5e-6, 9.5e-6)
+    assert np.mean(after_rise) - np.mean(after_fall) == pytest.approx(-10e-9, abs=2e-10)
+
+
+def test_crossing_delays_need_both_edges_in_the_window():
+    time = np.arange(0, 10e-6, 1e-10)
+    tone, vout, mean = lagging_record(time, 250e-9, 240e-9)
+    with pytest.raises(MeasureError):
+        measure.crossing_delays(time, tone, vout, mean, 0.6, 5.1e-6, 5.3e-6)
+
+
 def calibration_folder(folder, time, t_done=34.5e-6, code=37, f0=1.02e6, i0=None):
     vdd = np.full_like(time, 1.2)
     en = np.where(time > 2e-6, 1.2, 0.0)
@@ -230,6 +261,8 @@ def calibration_folder(folder, time, t_done=34.5e-6, code=37, f0=1.02e6, i0=None
     if i0 is None:
         i0 = i0_record(time, t_done)
     write_wave(folder / "cal_wave.txt", time, [en, done, vdd, isupply, vmid, i0] + codes)
+    tone, vout, mean = lagging_record(time, 252e-9, 249e-9)
+    write_wave(folder / "cal_plot.txt", time, [vout, mean, tone, tone, tone, done])
     vin, vout = tone_record(time, f0, 1.0)
     write_wave(folder / "cal_tones.txt", time, [vin, vout])
 
@@ -248,6 +281,7 @@ def test_calibration_post_on_a_known_folder(tmp_path):
     assert values["power_mw"] == pytest.approx(0.24, rel=1e-3)
     assert values["code_loop"] == 37
     assert values["vmid_error_mv"] == pytest.approx(3.0, abs=1e-3)
+    assert values["crossing_asymmetry_ns"] == pytest.approx(3.0, abs=0.1)
 
 
 def test_calibration_time_follows_i0_not_done(tmp_path):
