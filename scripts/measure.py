@@ -180,6 +180,25 @@ def crossing_time(time, value, level, rising=True, after=0.0):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def entry_time(time, value, target, band, start, stop):
+    """Instant in start to stop after which value stays within band of target; start if it never leaves."""
+    inside = (time >= start) & (time <= stop)
+    outside = np.nonzero(inside & (np.abs(value - target) > band))[0]
+    if len(outside) == 0:
+        return start
+    index = outside[-1]
+    if index + 1 >= len(time) or time[index + 1] > stop:
+        raise MeasureError(f"the value is still outside the band at {stop:.3g} s")
+    return float(time[index + 1])
+
+
+def extreme_between(time, value, start, stop, highest):
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.3g} to {stop:.3g} s is outside the record")
+    inside = value[(time >= start) & (time <= stop)]
+    return float(inside.max() if highest else inside.min())
+
+
 def settling_time(time, value, tolerance, after):
     """First instant after which value stays within a relative tolerance of its last microsecond's mean.
     The value must then stay there for 2 us at least, or it is still drifting."""

@@ -9,9 +9,9 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from measure import (MeasureError, ac_figures, crossing_delays, crossing_time, figure, main,
-                     loop_margin, mean_between, peaking_margin, read_ac, read_op, read_wave,
-                     settling_time, thd_percent, tone_response)
+from measure import (MeasureError, ac_figures, crossing_delays, crossing_time, entry_time,
+                     extreme_between, figure, main, loop_margin, mean_between, peaking_margin, read_ac,
+                     read_op, read_wave, settling_time, thd_percent, tone_response)
 
 CODE_BITS = 7
 
@@ -189,6 +189,32 @@ def mismatch(folder):
     figure("pass", 1 if passed else 0)
 
 
+def taps(folder):
+    # cal is low to 2 us, high with the centre tap selected to 4 us, then the tone runs to 8 us
+    signals = ["tap_hi", "tap_mid", "tap_lo", "vmid", "isupply", "ifoot"]
+    time, waves = read_wave(os.path.join(folder, "taps_wave.txt"), len(signals))
+    wave = dict(zip(signals, waves))
+    level = {name: mean_between(time, wave[name], 3.5e-6, 4e-6) for name in ("tap_hi", "tap_mid", "tap_lo", "vmid")}
+    settled = max(entry_time(time, wave[name], level[name], 1e-3, 2e-6, 4e-6) for name in ("tap_hi", "tap_mid", "tap_lo"))
+    # the supply source's current flows out of its positive node, so it reads negative
+    supply_off = -mean_between(time, wave["isupply"], 1e-6, 2e-6)
+    foot_off = mean_between(time, wave["ifoot"], 1e-6, 2e-6)
+
+    figure("tap_hi_v", level["tap_hi"])
+    figure("tap_mid_v", level["tap_mid"])
+    figure("tap_lo_v", level["tap_lo"])
+    figure("vmid_v", level["vmid"])
+    figure("tap_spacing_mv", 1e3 * (level["tap_hi"] - level["tap_lo"]) / 2)
+    figure("tap_mid_error_mv", 1e3 * (level["tap_mid"] - level["vmid"]))
+    figure("settle_us", (settled - 2e-6) * 1e6)
+    figure("taps_on_ua", -1e6 * mean_between(time, wave["isupply"], 3.5e-6, 4e-6))
+    figure("supply_cal_low_ua", 1e6 * supply_off)
+    figure("tap_chain_off_na", 1e9 * foot_off)
+    figure("vmid_divider_ua", 1e6 * (supply_off - foot_off))
+    figure("tap_hi_dip_mv", 1e3 * (level["tap_hi"] - extreme_between(time, wave["tap_hi"], 6e-6, 8e-6, highest=False)))
+    figure("tap_lo_kick_mv", 1e3 * (extreme_between(time, wave["tap_lo"], 6e-6, 8e-6, highest=True) - level["tap_lo"]))
+
+
 def stability(folder):
     margins = {}
     for name, stem in (("output_loop_pm_deg", "st_out"), ("input_replica_pm_deg", "st_replica")):
@@ -205,4 +231,4 @@ def stability(folder):
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv, {"calibration": calibration, "tuning": tuning, "thd": thd,
-                             "mismatch": mismatch, "stability": stability}))
+                             "mismatch": mismatch, "stability": stability, "taps": taps}))

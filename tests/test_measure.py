@@ -461,3 +461,51 @@ def test_peaking_margin_without_peaking_is_the_floor():
     freq = np.logspace(4, 9, 501)
     single_pole = 1 / (1 + 1j * freq / 1e7)
     assert measure.peaking_margin(freq, single_pole) == pytest.approx(65.5, abs=0.1)
+
+
+def taps_record(time, hi=0.7, mid=0.6, lo=0.5, vmid=0.6004, tau=0.1e-6, dip=0.003):
+    on = time >= 2e-6
+    rise = np.where(on, 1 - np.exp(-np.maximum(time - 2e-6, 0) / tau), 0.0)
+    tap_hi, tap_mid, tap_lo = hi * rise, mid * rise, lo * rise
+    tap_hi = tap_hi - np.where((time > 6.5e-6) & (time < 6.6e-6), dip, 0.0)
+    tap_lo = tap_lo + np.where((time > 7.5e-6) & (time < 7.6e-6), dip / 2, 0.0)
+    vmid_wave = np.full_like(time, vmid)
+    # the foot switch turns on through a kit buffer, a few ns after cal's source
+    switched = time >= 2.01e-6
+    isupply = -np.where(switched, 28e-6, 2.6e-6)
+    ifoot = np.where(switched, 25.4e-6, 1e-10)
+    return [tap_hi, tap_mid, tap_lo, vmid_wave, isupply, ifoot]
+
+
+def test_taps_post_of_a_known_record(tmp_path):
+    time = np.arange(0, 10e-6, 2e-9)
+    write_wave(tmp_path / "taps_wave.txt", time, taps_record(time))
+    result = run_post("taps", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["tap_spacing_mv"] == pytest.approx(100.0, abs=0.01)
+    assert values["tap_mid_error_mv"] == pytest.approx(-0.4, abs=0.01)
+    # the highest tap takes longest to come within 1 mV: 0.1 us ln(700)
+    assert values["settle_us"] == pytest.approx(0.1 * math.log(700), abs=0.005)
+    assert values["taps_on_ua"] == pytest.approx(28.0, rel=1e-3)
+    assert values["supply_cal_low_ua"] == pytest.approx(2.6, rel=1e-3)
+    assert values["vmid_divider_ua"] == pytest.approx(2.6, rel=1e-3)
+    assert values["tap_hi_dip_mv"] == pytest.approx(3.0, abs=0.01)
+    assert values["tap_lo_kick_mv"] == pytest.approx(1.5, abs=0.01)
+
+
+def test_taps_post_refuses_a_short_record(tmp_path):
+    time = np.arange(0, 5e-6, 2e-9)
+    write_wave(tmp_path / "taps_wave.txt", time, taps_record(time))
+    assert run_post("taps", tmp_path).returncode != 0
+
+
+def test_entry_time_and_extremes():
+    time = np.linspace(0, 10e-6, 10001)
+    value = np.exp(-time / 1e-6)
+    assert measure.entry_time(time, value, 0.0, 0.01, 0.0, 9e-6) == pytest.approx(math.log(100) * 1e-6, abs=2e-9)
+    assert measure.entry_time(time, -value, 0.0, 0.01, 0.0, 9e-6) == pytest.approx(math.log(100) * 1e-6, abs=2e-9)
+    with pytest.raises(MeasureError):
+        measure.entry_time(time, value, 0.0, 0.01, 0.0, 3e-6)
+    assert measure.extreme_between(time, value, 1e-6, 2e-6, highest=True) == pytest.approx(math.exp(-1), rel=1e-3)
+    assert measure.extreme_between(time, value, 1e-6, 2e-6, highest=False) == pytest.approx(math.exp(-2), rel=3e-3)

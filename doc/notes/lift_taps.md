@@ -24,7 +24,7 @@ The string and the divider are resistive. The foot switch is the only transistor
 
 ## Bench figures
 
-benches/taps.sp pulses cal (high from 2 us to 8 us) through a kit buffer, holds settle high until 4 us and then runs the 1 MHz tone, with lift_input and its load on the taps as the real load. Figures are from the schematic.
+benches/taps.sp pulses cal (high from 2 us to 8 us) through a kit buffer, holds settle high until 4 us and then runs the 1 MHz tone, with lift_input and its load on the taps as the real load. scripts/post.py takes the figures from the waveforms (tested in tests/test_measure.py), and the bench runs in sign-off. The figures are from `signoff sim signoff/lift.toml taps` on the schematic of this version.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
@@ -34,12 +34,12 @@ benches/taps.sp pulses cal (high from 2 us to 8 us) through a kit buffer, holds 
 | vmid_v | 0.6000 | 0.5400 | 0.6600 |
 | tap_spacing_mv (half of tap_hi - tap_lo) | 99.86 | 89.86 | 109.83 |
 | tap_mid_error_mv (tap_mid - vmid) | 0.84 | 0.84 | 1.03 |
-| settle_us (every tap to 1 mV after cal rises) | 0.50 | 0.59 | 0.42 |
+| settle_us (every tap to 1 mV after cal rises) | 0.52 | 0.61 | 0.43 |
 | taps_on_ua (supply, cal high) | 12.8 | 10.1 | 16.8 |
-| supply_cal_low_ua | 2.64 | 1.71 | 4.46 |
+| supply_cal_low_ua | 2.64 | 1.71 | 4.49 |
 | tap_chain_off_na (foot switch, cal low) | 0.13 | 0.0002 | 8.6 |
-| vmid_divider_ua | 2.64 | 1.71 | 4.45 |
-| tap_hi_dip_mv (at tone edges) | 7.6 | 5.2 | 9.8 |
-| tap_lo_kick_mv | 6.7 | 4.6 | 8.4 |
+| vmid_divider_ua | 2.64 | 1.71 | 4.48 |
+| tap_hi_dip_mv (at tone edges) | 15.3 | 10.8 | 20.0 |
+| tap_lo_kick_mv | 11.6 | 9.0 | 13.7 |
 
-The taps are 200 mV apart at 1.2 V within 0.2 %, and settle within 0.6 us of cal at every corner. With cal low, the block draws only the vmid divider's current.
+The taps are 200 mV apart at 1.2 V within 0.2 %, and settle within 0.61 us of cal at every corner. The dip and kick at the tone edges doubled against the first bench run, because the reworked lift_input's mux loads the taps harder; they recover before the strobe, 250 ns after each edge (calibration bench). With cal low, the block draws only the vmid divider's current.
