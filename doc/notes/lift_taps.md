@@ -42,4 +42,4 @@ benches/taps.sp pulses cal (high from 2 us to 8 us) through a kit buffer, holds 
 | tap_hi_dip_mv (at tone edges) | 15.3 | 10.8 | 20.0 |
 | tap_lo_kick_mv | 11.6 | 9.0 | 13.7 |
 
-The taps are 200 mV apart at 1.2 V within 0.2 %, and settle within 0.61 us of cal at every corner. The dip and kick at the tone edges doubled against the first bench run, because the reworked lift_input's mux loads the taps harder; they recover before the strobe, 250 ns after each edge (calibration bench). With cal low, the block draws only the vmid divider's current.
+The taps are 200 mV apart at 1.2 V within 0.2 %, and settle within 0.61 us of cal at every corner. The dip and kick at the tone edges are about twice those of the first bench run. lift_input, the taps' load, was reworked since, and the cause was not isolated. With cal low, the block draws only the vmid divider's current.
