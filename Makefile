@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist test calibrate clean
+.PHONY: all netlist layout test calibrate clean
 
 all: netlist
 
@@ -19,6 +19,7 @@ build/netlist/%.spice: cells/%.sch
 	@grep -q '^\.subckt $*\b' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 
 -include rtl/rtl.mk
+-include layout/layout.mk
 
 test: netlist cosim-model
 	sh scripts/logic_bench.sh

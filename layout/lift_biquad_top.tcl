@@ -1,0 +1,64 @@
+# lift_biquad: state capacitors on the left, then the trunks, both geomean cells and lift_output
+# side by side, and above them the port channel and the lead resistors with the preset switches
+
+set ports {vdd vss u i0a i0b ib_q1 ib_q2 ib_out vmid settle v1 v2 vout}
+set nets [concat $ports c1 c2]
+
+# the lead resistors follow the netlist's material, which is to become rhigh like the degeneration
+set lead rppd
+
+begin_cell lift_biquad
+
+# C1 below C2, each four 18.25 um units in parallel (one 36.5 um square in the netlist)
+set side 18.25
+set unit [expr {$side + 1.2}]
+set xcap 1.0
+foreach {name net ybase} [list c1 c1 1.0 c2 c2 [expr {1.0 + 2 * $unit + 6.0}]] {
+    foreach {column row} {0 0 1 0 0 1 1 1} {
+        mim x${name}_$column$row $side [expr {$xcap + ($column + 0.5) * $unit}] [expr {$ybase + ($row + 0.5) * $unit}]
+    }
+    set xplate [expr {$xcap + 2 * $unit}]
+    rect metal6 [expr {$xcap + 0.8}] [expr {$ybase + 0.8}] [expr {$xplate - 0.8}] [expr {$ybase + 2 * $unit - 0.8}]
+    rect metal5 [expr {$xplate - 0.5}] [expr {$ybase + 1.0}] [expr {$xplate + 0.5}] [expr {$ybase + 2.0}]
+    strap vss [expr {$ybase + 1.5}] $xplate
+    set ystrap [expr {$ybase + 2 * $unit - 3.0}]
+    top_plate_strap [expr {$xplate - 2.0}] [expr {$xplate + 3.0}] $ystrap
+    strap $net $ystrap [expr {$xplate + 1.5}]
+}
+
+# subcells in a row from the right of the trunks
+set xtrunk [expr {$xcap + 2 * $unit + 5.0}]
+set xcells [expr {$xtrunk + [llength $nets] * $pitch + 2.0}]
+set placements [list \
+    xcell1 lift_geomean $geomean_ports $geomean_top $geomean_right {vdd vdd vss vss ix i0a vp u vn v2 ibias ib_q1 iout v1} \
+    xcell2 lift_geomean $geomean_ports $geomean_top $geomean_right {vdd vdd vss vss ix i0b vp v1 vn v2 ibias ib_q2 iout v2} \
+    xout lift_output $output_ports $output_top $output_right {vdd vdd vss vss v2 v2 vmid vmid ibias ib_out vfb vout vout vout}]
+set x $xcells
+set highest 0
+foreach {name cellname trunkxs top right connections} $placements {
+    place $name $cellname $x 0
+    foreach {port net} $connections {
+        terminal $net [expr {$x + [dict get $trunkxs $port]}] $top port
+    }
+    set x [expr {$x + $right + 2.0}]
+    set highest [expr {max($highest, $top)}]
+}
+set xend $x
+
+# subcell ports meet their nets in one channel over the cells
+set y [channel [expr {$highest + 1.0}] 1 port metal4 via3]
+
+# lead resistors over the geomean cells' degeneration, preset switches beside them
+set xring $xcells
+set xrow [expr {$xcells + 1.5}]
+set presets [list \
+    [list xrl1 $lead 1 32.5 v1 c1] \
+    [list xrl2 $lead 1 32.5 v2 c2] \
+    {xsw1 sg13_lv_nmos 2 0.13 v1 settle u} \
+    {xsw2 sg13_lv_nmos 2 0.13 v2 settle u}]
+set xright [expr {$xrow + [row_width 2.0 $presets] + 1.5}]
+set y [band p [expr {$y + 1.0}] $presets 2.0]
+
+set top [expr {$y + 1.0}]
+trunks $xtrunk $nets $ports $top
+save lift_biquad

@@ -1,0 +1,153 @@
+# lift_geomean: bands from the bottom up, the FVF capacitor and the trunks on the left
+# dummies (all terminals on the tap net) close every matched row
+
+set ports {vdd vss ix vp vn ibias iout}
+
+# output sinks, the X follower and its wide device
+set sinks {
+    {xdn0 sg13_lv_nmos 16 2 vss vss vss}
+    {xmndb sg13_lv_nmos 16 2 nds nd vss}
+    {xmonb sg13_lv_nmos 16 2 nos nd vss}
+    {xdn1 sg13_lv_nmos 16 2 vss vss vss}
+    {xmndc sg13_lv_nmos 32 2 nd vcn nds}
+    {xmonc sg13_lv_nmos 32 2 iout vcn nos}
+    {xmfx sg13_lv_nmos 16 0.5 vx vx ix}
+}
+
+# bias mirrors and replicas
+set biases {
+    {xmbias0 sg13_lv_nmos 2 8 ibias ibias vss}
+    {xmbias1 sg13_lv_nmos 2 8 ibias ibias vss}
+    {xmpb sg13_lv_nmos 1 8 pbias ibias vss}
+    {xmcpn sg13_lv_nmos 1 8 vcp ibias vss}
+    {xmcnb sg13_lv_nmos 1 1.2 vcn vcn rcn}
+    {xmx sg13_lv_nmos 1 4 ix vx vss}
+    {xmfrd sg13_lv_nmos 4 16 vfr vfr vss}
+    {xmfxn sg13_lv_nmos 4 16 ix vfr vss}
+}
+
+# averager inputs: the four averagers interleaved about one centre
+proc averager_row {kind w l} {
+    set order {pm 1 pr 1 pm 2 pr 2 nm 1 nr 1 nm 2 nr 2 nr 3 nm 3 nr 4 nm 4 pr 3 pm 3 pr 4 pm 4}
+    set gates {pm {vx xyp xyp vp} pr {vp yp yp vp} nm {vx xyn xyn vn} nr {vn yn yn vn}}
+    set drains {pm {d1_pm vdd xyp vdd} pr {d1_pr vdd yp vdd} nm {d1_nm vdd xyn vdd} nr {d1_nr vdd yn vdd}}
+    set entries [list [list x${kind}d0 sg13_lv_nmos $w $l vss vss vss]]
+    foreach {path index} $order {
+        set source s${index}_$path
+        if {$kind eq "a"} {
+            set drain [lindex [dict get $drains $path] [expr {$index - 1}]]
+            set gate [lindex [dict get $gates $path] [expr {$index - 1}]]
+        } else {
+            set drain $source
+            set source vss
+            set gate ibias
+        }
+        lappend entries [list xm${kind}${index}_$path sg13_lv_nmos $w $l $drain $gate $source]
+    }
+    lappend entries [list x${kind}d1 sg13_lv_nmos $w $l vss vss vss]
+    return $entries
+}
+set inputs [averager_row a 4 1]
+set tails [averager_row t 1 8]
+
+# translinear units: XY against Y, common centroid
+set translinear {
+    {xtd0 sg13_lv_nmos 1 4 vss vss vss}
+    {xmxyp0 sg13_lv_nmos 1 4 na xyp vss}
+    {xmyn0 sg13_lv_nmos 1 4 na yn myn}
+    {xmxyn0 sg13_lv_nmos 1 4 nb xyn vss}
+    {xmyp0 sg13_lv_nmos 1 4 nb yp myp}
+    {xmyp1 sg13_lv_nmos 1 4 myp yp vss}
+    {xmxyn1 sg13_lv_nmos 1 4 nb xyn vss}
+    {xmyn1 sg13_lv_nmos 1 4 myn yn vss}
+    {xmxyp1 sg13_lv_nmos 1 4 na xyp vss}
+    {xtd1 sg13_lv_nmos 1 4 vss vss vss}
+}
+
+# degeneration beside each other in the averager order, then the cascode bias resistors
+set resistors {}
+foreach path {pm pr nm nr} {
+    lappend resistors [list xrd1_$path rhigh 0.5 88 s1_$path s2_$path]
+    lappend resistors [list xrd2_$path rhigh 0.5 88 s3_$path s4_$path]
+}
+lappend resistors {xrcp0 rhigh 0.5 88.5 vdd rcpm}
+lappend resistors {xrcp1 rhigh 0.5 88.5 rcpm rcp}
+lappend resistors {xrcn rhigh 0.5 41 rcn vss}
+
+# averager loads, matched, then the pmos biases
+set loads {
+    {xld0 sg13_lv_pmos 2 4 vdd vdd vdd}
+    {xmm1_pm sg13_lv_pmos 2 4 d1_pm d1_pm vdd}
+    {xmm1_pr sg13_lv_pmos 2 4 d1_pr d1_pr vdd}
+    {xmm1_nm sg13_lv_pmos 2 4 d1_nm d1_nm vdd}
+    {xmm1_nr sg13_lv_pmos 2 4 d1_nr d1_nr vdd}
+    {xmm3_nr sg13_lv_pmos 2 4 yn d1_nr vdd}
+    {xmm3_nm sg13_lv_pmos 2 4 xyn d1_nm vdd}
+    {xmm3_pr sg13_lv_pmos 2 4 yp d1_pr vdd}
+    {xmm3_pm sg13_lv_pmos 2 4 xyp d1_pm vdd}
+    {xld1 sg13_lv_pmos 2 4 vdd vdd vdd}
+    {xmfxp0 sg13_lv_pmos 2 4 vx pbias vdd}
+    {xmfrp0 sg13_lv_pmos 2 4 vfr pbias vdd}
+    {xmpbd sg13_lv_pmos 2 2 pbias pbias vdd}
+    {xmcnp sg13_lv_pmos 2 2 vcn pbias vdd}
+    {xmcpb sg13_lv_pmos 1 2.4 vcp vcp rcp}
+}
+
+# output mirror 2:1 with cascodes, common centroid
+set mirror {
+    {xmd0 sg13_lv_pmos 16 2 vdd vdd vdd}
+    {xmab sg13_lv_pmos 16 2 naa na vdd}
+    {xmbb sg13_lv_pmos 16 2 nbb nb vdd}
+    {xmobb sg13_lv_pmos 16 2 nob nb vdd}
+    {xmoab sg13_lv_pmos 16 2 noa na vdd}
+    {xmoac sg13_lv_pmos 16 2 iout vcp noa}
+    {xmobc sg13_lv_pmos 16 2 nd vcp nob}
+    {xmbc sg13_lv_pmos 16 2 nb vcp nbb}
+    {xmac sg13_lv_pmos 16 2 na vcp naa}
+    {xmd1 sg13_lv_pmos 16 2 vdd vdd vdd}
+}
+
+begin_cell lift_geomean
+
+# FVF capacitor left of the trunks
+set side 18
+set xcap 1.0
+set ycap 1.0
+mim xcfx $side [expr {$xcap + $side / 2.0 + 0.6}] [expr {$ycap + $side / 2.0 + 0.6}]
+set xplate [expr {$xcap + $side + 1.2}]
+rect metal5 [expr {$xplate - 0.5}] [expr {$ycap + 1.0}] [expr {$xplate + 0.5}] [expr {$ycap + 2.0}]
+strap vss [expr {$ycap + 1.5}] $xplate
+top_plate_strap [expr {$xcap + $side / 2.0}] [expr {$xplate + 3.0}] [expr {$ycap + $side - 2.0}]
+strap ix [expr {$ycap + $side - 2.0}] [expr {$xplate + 1.5}]
+
+set nets {vdd vss ix vp vn ibias iout vx vfr vcp vcn rcp rcpm rcn pbias na nb naa nbb noa nob nd nds nos
+    myp myn xyp xyn yp yn d1_pm d1_pr d1_nm d1_nr
+    s1_pm s2_pm s3_pm s4_pm s1_pr s2_pr s3_pr s4_pr s1_nm s2_nm s3_nm s4_nm s1_nr s2_nr s3_nr s4_nr}
+set xtrunk [expr {$xplate + 4.0}]
+set xring [expr {$xtrunk + [llength $nets] * $pitch + 1.0}]
+set xrow [expr {$xring + 1.5}]
+set widest 0
+foreach group [list $sinks $biases $inputs $tails $translinear $mirror $loads] {
+    set widest [expr {max($widest, [row_width 0.6 $group])}]
+}
+set widest [expr {max($widest, [row_width 1.5 $resistors])}]
+set xright [expr {$xrow + $widest + 1.5}]
+
+set y 0
+set y [band p $y $sinks]
+set y [band p $y $biases]
+set y [band p $y $tails]
+set y [band p $y $inputs]
+set y [band p $y $translinear]
+set y [expr {$y + 1.5}]
+set y [band n $y $loads]
+set y [band n $y $mirror]
+set y [expr {$y + 1.5}]
+set y [band p $y $resistors 1.5]
+
+set top [expr {$y + 1.0}]
+trunks $xtrunk $nets $ports $top
+set geomean_ports [array get trunkx]
+set geomean_top $top
+set geomean_right [expr {$xright + 1.0}]
+save lift_geomean

@@ -1,0 +1,307 @@
+# placement and wiring procedures shared by the cells of lift_biquad
+#
+# Every device stands upright with one contact per terminal. Drain, source and a resistor's first
+# end leave upwards on metal2 into the channel above their row, gates and a resistor's second end
+# leave downwards into the channel below. Each channel holds one metal3 track per net, and the
+# tracks of a net meet on its own metal4 trunk at the left of the cell, where the ports are
+# labelled. Metal5 and the top metal carry only the capacitors and their straps.
+
+set pitch 0.7
+set wire 0.3
+set stub 0.2
+
+proc snap {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    paint $layer
+}
+
+proc hwire {layer y x1 x2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    if {$x1 > $x2} { lassign [list $x1 $x2] x2 x1 }
+    rect $layer [expr {$x1 - $half}] [expr {$y - $half}] [expr {$x2 + $half}] [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    if {$y1 > $y2} { lassign [list $y1 $y2] y2 y1 }
+    rect $layer [expr {$x - $half}] [expr {$y1 - $half}] [expr {$x + $half}] [expr {$y2 + $half}]
+}
+
+proc via {type x y {size 0.3}} {
+    set half [expr {$size / 2.0}]
+    rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# start a cell with empty net tables
+proc begin_cell {name} {
+    global cell terms trackpoints devices trunkx straps
+    load $name
+    box 0 0 0 0
+    select top cell
+    set cell $name
+    array unset terms
+    array unset trackpoints
+    array unset trunkx
+    array unset straps
+    set devices {}
+}
+
+# kit device cells are generated once for each size and then placed by their origin
+proc device_cell {type args} {
+    global devcache
+    set key "$type $args"
+    if {![info exists devcache($key)]} {
+        box 0 0 0 0
+        magic::gencell sg13g2::$type scratch_instance {*}$args
+        select cell scratch_instance
+        set devcache($key) [lindex [cellname list self] 0]
+        delete
+    }
+    return $devcache($key)
+}
+
+proc place {name cellname x y} {
+    getcell $cellname child 0 0 parent [snap $x]um [snap $y]um
+    identify $name
+    select clear
+}
+
+proc terminal {net x y tag} {
+    global terms
+    lappend terms($net) [list [snap $x] [snap $y] $tag]
+}
+
+# a transistor centred at x y; nets are drain gate source
+proc mos {name type w l x y drain gate source} {
+    set cellname [device_cell $type w $w l $l nf 1 topc 0 botc 1]
+    place $name $cellname $x $y
+    set offset [expr {$l / 2.0 + 0.19}]
+    terminal $drain [expr {$x - $offset}] $y up
+    terminal $source [expr {$x + $offset}] $y up
+    terminal $gate $x [expr {$y - $w / 2.0 - 0.125}] down
+}
+
+# a poly resistor centred at x y; first end on top
+proc res {name type w l x y top bottom} {
+    set cellname [device_cell $type w $w l $l bar 0 guard 0]
+    place $name $cellname $x $y
+    terminal $top $x [expr {$y + $l / 2.0 + 0.28}] up
+    terminal $bottom $x [expr {$y - $l / 2.0 - 0.28}] down
+}
+
+proc half_width {type l} {
+    switch -glob $type {
+        *pmos { return [expr {$l / 2.0 + 0.65}] }
+        *nmos { return [expr {$l / 2.0 + 0.34}] }
+        default { return 0.25 }
+    }
+}
+
+# a row of equal-height devices from x0, centred on y; returns the x after the row
+# each entry is: name type w l net net net (mos: drain gate source, resistor: top bottom)
+proc row {x0 y gap entries} {
+    global devices
+    set x $x0
+    foreach entry $entries {
+        lassign $entry name type w l
+        set nets [lrange $entry 4 end]
+        set half [half_width $type $l]
+        set x [expr {$x + $half}]
+        if {[string match *mos $type]} {
+            mos $name $type $w $l $x $y {*}$nets
+        } else {
+            res $name $type $w $l $x $y {*}$nets
+        }
+        lappend devices [list $name $x $y]
+        set x [expr {$x + $half + $gap}]
+    }
+    return [expr {$x - $gap}]
+}
+
+# a channel of tracks stepping away from y0 (direction 1 up, -1 down); every pending terminal
+# with the given tag is wired (metal2 and via2 unless told) to the track of its net and consumed
+proc channel {y0 direction tag {layer metal2} {cut via2}} {
+    global terms trackpoints pitch stub
+    set nets [lsort [array names terms]]
+    set index 0
+    set top $y0
+    foreach net $nets {
+        set keep {}
+        set used {}
+        foreach point $terms($net) {
+            if {[lindex $point 2] eq $tag} { lappend used $point } else { lappend keep $point }
+        }
+        if {[llength $used] == 0} continue
+        set ytrack [snap [expr {$y0 + $direction * (0.5 + $index * $pitch)}]]
+        set xmax -1e9
+        foreach point $used {
+            lassign $point x y
+            vwire $layer $x $y $ytrack $stub
+            via $cut $x $ytrack
+            if {$x > $xmax} { set xmax $x }
+        }
+        lappend trackpoints($net) [list $ytrack $xmax]
+        if {[llength $keep]} { set terms($net) $keep } else { unset terms($net) }
+        incr index
+        set top $ytrack
+    }
+    return [snap [expr {$top + $direction * 0.5}]]
+}
+
+proc channel_height {count} {
+    global pitch
+    return [expr {$count * $pitch + 0.5}]
+}
+
+# one metal4 trunk for each net, left to right in the given order, tracks run in from the right
+# straps on metal5 (a capacitor plate) join a trunk at their own y through via4
+proc trunks {x0 order {ports {}} {top 0}} {
+    global trackpoints pitch trunkx straps
+    set x $x0
+    foreach net $order {
+        set trunkx($net) [snap $x]
+        set ys {}
+        if {[info exists trackpoints($net)]} {
+            foreach point $trackpoints($net) {
+                lassign $point ytrack xmax
+                hwire metal3 $ytrack $x $xmax
+                via via3 $x $ytrack
+                lappend ys $ytrack
+            }
+        }
+        if {[info exists straps($net)]} {
+            foreach point $straps($net) {
+                lassign $point ystrap xfrom
+                hwire metal5 $ystrap $xfrom $x
+                via via4 $x $ystrap
+                lappend ys $ystrap
+            }
+        }
+        if {[lsearch $ports $net] >= 0} { lappend ys $top }
+        set ys [lsort -real $ys]
+        if {[llength $ys]} {
+            set low [lindex $ys 0]
+            set high [expr {max([lindex $ys end], $low + 0.5)}]
+            vwire metal4 $x $low $high
+        }
+        if {[lsearch $ports $net] >= 0} {
+            box [snap [expr {$x - 0.15}]]um [snap [expr {$top - 0.3}]]um [snap [expr {$x + 0.15}]]um [snap $top]um
+            label $net FreeSans 0.2 0 0 0 c metal4
+            port make
+        }
+        set x [expr {$x + $pitch}]
+    }
+    return [snap [expr {$x - $pitch}]]
+}
+
+# tap diffusion with its contacts 0.1 inside
+proc tap {type x1 y1 x2 y2} {
+    set diffusion [dict get {psc psd nsc nsd} $type]
+    rect $diffusion $x1 $y1 $x2 $y2
+    rect $type [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+}
+
+# substrate tap strip along y from x1 to x2, tied to net at its left end through a metal2 stub
+proc tap_strip {type x1 x2 y net} {
+    tap $type $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect metal1 $x1 $y [expr {$x1 + 0.5}] [expr {$y + 0.9}]
+    via via1 [expr {$x1 + 0.25}] [expr {$y + 0.6}]
+    terminal $net [expr {$x1 + 0.25}] [expr {$y + 0.6}] down
+}
+
+# a cap_cmim unit centred at x y with side s; its top plate is joined later by the caller
+proc mim {name side x y} {
+    set cellname [device_cell cap_cmim w $side l $side]
+    place $name $cellname $x $y
+}
+
+# top plate out through the top metal and down to metal5 at x2 - 1.5, y
+proc top_plate_strap {x1 x2 y} {
+    set xvia [expr {$x2 - 1.5}]
+    rect metal6 $x1 [expr {$y - 1.5}] $x2 [expr {$y + 1.5}]
+    rect metal5 [expr {$xvia - 0.8}] [expr {$y - 0.8}] [expr {$xvia + 0.8}] [expr {$y + 0.8}]
+    rect via5 [expr {$xvia - 0.6}] [expr {$y - 0.6}] [expr {$xvia + 0.6}] [expr {$y + 0.6}]
+}
+
+proc strap {net y xfrom} {
+    global straps
+    lappend straps($net) [list [snap $y] [snap $xfrom]]
+}
+
+proc row_width {gap entries} {
+    set width 0
+    foreach entry $entries {
+        lassign $entry name type w l
+        set width [expr {$width + 2 * [half_width $type $l] + $gap}]
+    }
+    return [expr {$width - $gap}]
+}
+
+# how far devices reach above and below their centre line
+proc reach {entries} {
+    set up 0
+    set down 0
+    foreach entry $entries {
+        lassign $entry name type w l
+        if {[string match *mos $type]} {
+            set up [expr {max($up, $w / 2.0 + 0.45)}]
+            set down [expr {max($down, $w / 2.0 + 0.45)}]
+        } else {
+            set up [expr {max($up, $l / 2.0 + 0.5)}]
+            set down [expr {max($down, $l / 2.0 + 0.5)}]
+        }
+    }
+    return [list $up $down]
+}
+
+proc net_count {entries side} {
+    set nets {}
+    foreach entry $entries {
+        lassign $entry name type
+        set pins [lrange $entry 4 end]
+        if {[string match *mos $type]} {
+            if {$side eq "up"} { lappend nets [lindex $pins 0] [lindex $pins 2] } else { lappend nets [lindex $pins 1] }
+        } else {
+            if {$side eq "up"} { lappend nets [lindex $pins 0] } else { lappend nets [lindex $pins 1] }
+        }
+    }
+    return [llength [lsort -unique $nets]]
+}
+
+# one band from y upwards: a tap ring around a row with its gate channel below and its
+# drain channel above; an n-type band sits in its own nwell with an ntap ring tied to vdd
+proc band {well y entries {gap 0.6}} {
+    global xring xright pitch xrow
+    if {$well eq "p"} {
+        set tap psc
+        set tapnet vss
+    } else {
+        set tap nsc
+        set tapnet vdd
+    }
+    lassign [reach $entries] up down
+    set ybottom [expr {$y + 0.25}]
+    tap_strip $tap $xring $xright $ybottom $tapnet
+
+    set below [expr {[net_count $entries down] + 1}]
+    set ygates [expr {$ybottom + 1.4 + $below * $pitch}]
+    set yrow [expr {$ygates + 0.6 + $down}]
+    row $xrow $yrow $gap $entries
+    channel $ygates -1 down
+
+    set ydrains [expr {$yrow + $up + 0.3}]
+    set ytop [channel $ydrains 1 up]
+    set ytopstrip [expr {$ytop + 0.6}]
+    tap $tap $xring [expr {$ytopstrip - 0.25}] $xright [expr {$ytopstrip + 0.25}]
+    tap $tap $xring [expr {$ybottom - 0.25}] [expr {$xring + 0.5}] [expr {$ytopstrip + 0.25}]
+    tap $tap [expr {$xright - 0.5}] [expr {$ybottom - 0.25}] $xright [expr {$ytopstrip + 0.25}]
+    if {$well eq "n"} {
+        rect nwell [expr {$xring - 1.0}] [expr {$ybottom - 1.25}] [expr {$xright + 1.0}] [expr {$ytopstrip + 1.25}]
+        return [expr {$ytopstrip + 1.25}]
+    }
+    return [expr {$ytopstrip + 0.25}]
+}
