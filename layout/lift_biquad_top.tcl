@@ -1,5 +1,5 @@
-# lift_biquad: state capacitors on the left, then the trunks, both geomean cells and lift_output
-# side by side, and above them the port channel and the lead resistors with the preset switches
+# lift_biquad: state capacitors on the left, then the trunks, lift_output and both geomean cells
+# side by side, the lead resistors and preset switches over lift_output, and the port channel on top
 
 set ports {vdd vss u i0a i0b ib_q1 ib_q2 ib_out vmid settle v1 v2 vout}
 set nets [concat $ports c1 c2]
@@ -26,16 +26,17 @@ foreach {name net ybase} [list c1 c1 1.0 c2 c2 [expr {1.0 + 2 * $unit + 6.0}]] {
     strap $net $ystrap [expr {$xplate + 1.5}]
 }
 
-# subcells in a row from the right of the trunks
+# subcells in a row from the right of the trunks, lift_output first
 set xtrunk [expr {$xcap + 2 * $unit + 5.0}]
 set xcells [expr {$xtrunk + [llength $nets] * $pitch + 2.0}]
 set placements [list \
+    xout lift_output $output_ports $output_top $output_right {vdd vdd vss vss v2 v2 vmid vmid ibias ib_out vfb vout vout vout} \
     xcell1 lift_geomean $geomean_ports $geomean_top $geomean_right {vdd vdd vss vss ix i0a vp u vn v2 ibias ib_q1 iout v1} \
-    xcell2 lift_geomean $geomean_ports $geomean_top $geomean_right {vdd vdd vss vss ix i0b vp v1 vn v2 ibias ib_q2 iout v2} \
-    xout lift_output $output_ports $output_top $output_right {vdd vdd vss vss v2 v2 vmid vmid ibias ib_out vfb vout vout vout}]
+    xcell2 lift_geomean $geomean_ports $geomean_top $geomean_right {vdd vdd vss vss ix i0b vp v1 vn v2 ibias ib_q2 iout v2}]
 set x $xcells
 set highest 0
 foreach {name cellname trunkxs top right connections} $placements {
+    set origin($name) $x
     place $name $cellname $x 0
     foreach {port net} $connections {
         terminal $net [expr {$x + [dict get $trunkxs $port]}] $top port
@@ -43,21 +44,21 @@ foreach {name cellname trunkxs top right connections} $placements {
     set x [expr {$x + $right + 2.0}]
     set highest [expr {max($highest, $top)}]
 }
-set xend $x
+
+# over lift_output, the lead resistors level with the degeneration of cell 1 and close to it,
+# the preset switches beside them; lift_output's port wires pass over on metal4
+set presets [list \
+    {xsw1 sg13_lv_nmos 2 0.13 v1 settle u} \
+    {xsw2 sg13_lv_nmos 2 0.13 v2 settle u} \
+    [list xrl1 $lead 1 32.5 v1 c1] \
+    [list xrl2 $lead 1 32.5 v2 c2]]
+set xright [expr {$origin(xcell1) - 1.0}]
+set xrow [expr {$xright - 1.5 - [row_width 2.0 $presets]}]
+set xring [expr {$xrow - 1.5}]
+set ytop [band p [expr {$geomean_resistor_y - [band_offset $presets]}] $presets 2.0]
 
 # subcell ports meet their nets in one channel over the cells
-set y [channel [expr {$highest + 1.0}] 1 port metal4 via3]
-
-# lead resistors over the geomean cells' degeneration, preset switches beside them
-set xring $xcells
-set xrow [expr {$xcells + 1.5}]
-set presets [list \
-    [list xrl1 $lead 1 32.5 v1 c1] \
-    [list xrl2 $lead 1 32.5 v2 c2] \
-    {xsw1 sg13_lv_nmos 2 0.13 v1 settle u} \
-    {xsw2 sg13_lv_nmos 2 0.13 v2 settle u}]
-set xright [expr {$xrow + [row_width 2.0 $presets] + 1.5}]
-set y [band p [expr {$y + 1.0}] $presets 2.0]
+set y [channel [expr {max($highest, $ytop) + 1.0}] 1 port metal4 via3]
 
 set top [expr {$y + 1.0}]
 trunks $xtrunk $nets $ports $top

@@ -26,12 +26,11 @@ set biases {
     {xmfxn sg13_lv_nmos 4 16 ix vfr vss}
 }
 
-# averager inputs: the four averagers interleaved about one centre
-proc averager_row {kind w l} {
-    set order {pm 1 pr 1 pm 2 pr 2 nm 1 nr 1 nm 2 nr 2 nr 3 nm 3 nr 4 nm 4 pr 3 pm 3 pr 4 pm 4}
+# averager inputs and tails: the four averagers interleaved about one centre
+proc averager_row {kind w l order {dummies {0 1}}} {
     set gates {pm {vx xyp xyp vp} pr {vp yp yp vp} nm {vx xyn xyn vn} nr {vn yn yn vn}}
     set drains {pm {d1_pm vdd xyp vdd} pr {d1_pr vdd yp vdd} nm {d1_nm vdd xyn vdd} nr {d1_nr vdd yn vdd}}
-    set entries [list [list x${kind}d0 sg13_lv_nmos $w $l vss vss vss]]
+    set entries [list [list x${kind}d[lindex $dummies 0] sg13_lv_nmos $w $l vss vss vss]]
     foreach {path index} $order {
         set source s${index}_$path
         if {$kind eq "a"} {
@@ -44,11 +43,12 @@ proc averager_row {kind w l} {
         }
         lappend entries [list xm${kind}${index}_$path sg13_lv_nmos $w $l $drain $gate $source]
     }
-    lappend entries [list x${kind}d1 sg13_lv_nmos $w $l vss vss vss]
+    lappend entries [list x${kind}d[lindex $dummies 1] sg13_lv_nmos $w $l vss vss vss]
     return $entries
 }
-set inputs [averager_row a 4 1]
-set tails [averager_row t 1 8]
+set inputs [averager_row a 4 1 {pm 1 pr 1 pm 2 pr 2 nm 1 nr 1 nm 2 nr 2 nr 3 nm 3 nr 4 nm 4 pr 3 pm 3 pr 4 pm 4}]
+set tails12 [averager_row t 1 8 {pm 1 pr 1 nm 1 nr 1 nr 2 nm 2 pr 2 pm 2}]
+set tails34 [averager_row t 1 8 {pm 3 pr 3 nm 3 nr 3 nr 4 nm 4 pr 4 pm 4} {2 3}]
 
 # translinear units: XY against Y, common centroid
 set translinear {
@@ -127,7 +127,7 @@ set xtrunk [expr {$xplate + 4.0}]
 set xring [expr {$xtrunk + [llength $nets] * $pitch + 1.0}]
 set xrow [expr {$xring + 1.5}]
 set widest 0
-foreach group [list $sinks $biases $inputs $tails $translinear $mirror $loads] {
+foreach group [list $sinks $biases $inputs $tails12 $tails34 $translinear $mirror $loads] {
     set widest [expr {max($widest, [row_width 0.6 $group])}]
 }
 set widest [expr {max($widest, [row_width 1.5 $resistors])}]
@@ -136,7 +136,8 @@ set xright [expr {$xrow + $widest + 1.5}]
 set y 0
 set y [band p $y $sinks]
 set y [band p $y $biases]
-set y [band p $y $tails]
+set y [band p $y $tails12]
+set y [band p $y $tails34]
 set y [band p $y $inputs]
 set y [band p $y $translinear]
 set y [expr {$y + 1.5}]
@@ -144,6 +145,7 @@ set y [band n $y $loads]
 set y [band n $y $mirror]
 set y [expr {$y + 1.5}]
 set y [band p $y $resistors 1.5]
+set geomean_resistor_y $row_y
 
 set top [expr {$y + 1.0}]
 trunks $xtrunk $nets $ports $top

@@ -272,10 +272,18 @@ proc net_count {entries side} {
     return [llength [lsort -unique $nets]]
 }
 
+# height of a band's row centre above its base
+proc band_offset {entries} {
+    global pitch
+    lassign [reach $entries] up down
+    set below [expr {[net_count $entries down] + 1}]
+    return [expr {0.25 + 1.4 + $below * $pitch + 0.6 + $down}]
+}
+
 # one band from y upwards: a tap ring around a row with its gate channel below and its
 # drain channel above; an n-type band sits in its own nwell with an ntap ring tied to vdd
 proc band {well y entries {gap 0.6}} {
-    global xring xright pitch xrow
+    global xring xright pitch xrow row_y
     if {$well eq "p"} {
         set tap psc
         set tapnet vss
@@ -291,6 +299,7 @@ proc band {well y entries {gap 0.6}} {
     set ygates [expr {$ybottom + 1.4 + $below * $pitch}]
     set yrow [expr {$ygates + 0.6 + $down}]
     row $xrow $yrow $gap $entries
+    set row_y $yrow
     channel $ygates -1 down
 
     set ydrains [expr {$yrow + $up + 0.3}]
