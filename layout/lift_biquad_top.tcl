@@ -2,7 +2,7 @@
 # side by side, the lead resistors and preset switches over lift_output, and the port channel on top
 
 set ports {vdd vss u i0a i0b ib_q1 ib_q2 ib_out vmid settle v1 v2 vout}
-set nets [concat $ports c1 c2]
+set nets {vdd vss i0a i0b ib_q1 ib_q2 ib_out vmid settle u - v1 - v2 - vout c1 c2}
 
 # the lead resistors follow the netlist's material, which is to become rhigh like the degeneration
 set lead rppd
@@ -58,7 +58,8 @@ set xring [expr {$xrow - 1.5}]
 set ytop [band p [expr {$geomean_resistor_y - [band_offset $presets]}] $presets 2.0]
 
 # subcell ports meet their nets in one channel over the cells
-set y [channel [expr {max($highest, $ytop) + 1.0}] 1 port metal4 via3]
+set y [channel [expr {max($highest, $ytop) + 1.0}] 1 port metal4 via3 \
+    {vdd vss i0a i0b ib_q1 ib_q2 ib_out vmid settle u - v1 - v2 - vout}]
 
 set top [expr {$y + 1.0}]
 trunks $xtrunk $nets $ports $top

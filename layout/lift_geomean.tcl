@@ -108,6 +108,7 @@ set mirror {
 }
 
 begin_cell lift_geomean
+set channel_order {xyp - yp - xyn - yn -}
 
 # FVF capacitor left of the trunks
 set side 18
@@ -120,9 +121,11 @@ strap vss [expr {$ycap + 1.5}] $xplate
 top_plate_strap [expr {$xcap + $side / 2.0}] [expr {$xplate + 3.0}] [expr {$ycap + $side - 2.0}]
 strap ix [expr {$ycap + $side - 2.0}] [expr {$xplate + 1.5}]
 
-set nets {vdd vss ix vp vn ibias iout vx vfr vcp vcn rcp rcpm rcn pbias na nb naa nbb noa nob nd nds nos
-    myp myn xyp xyn yp yn d1_pm d1_pr d1_nm d1_nr
-    s1_pm s2_pm s3_pm s4_pm s1_pr s2_pr s3_pr s4_pr s1_nm s2_nm s3_nm s4_nm s1_nr s2_nr s3_nr s4_nr}
+# the averager outputs set the lag of the cell, so their trunks stand nearest the rows
+set nets {ibias ix vdd vp vss vn - iout - vx vfr vcp vcn rcp rcpm rcn pbias na nb naa nbb noa nob nd nds nos
+    myp myn d1_pm d1_pr d1_nm d1_nr
+    s1_pm s2_pm s3_pm s4_pm s1_pr s2_pr s3_pr s4_pr s1_nm s2_nm s3_nm s4_nm s1_nr s2_nr s3_nr s4_nr
+    - - xyp - - yp - - xyn - - yn}
 set xtrunk [expr {$xplate + 4.0}]
 set xring [expr {$xtrunk + [llength $nets] * $pitch + 1.0}]
 set xrow [expr {$xring + 1.5}]

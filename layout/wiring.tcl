@@ -6,7 +6,7 @@
 # tracks of a net meet on its own metal4 trunk at the left of the cell, where the ports are
 # labelled. Metal5 and the top metal carry only the capacitors and their straps.
 
-set pitch 0.7
+set pitch 1.0
 set wire 0.3
 set stub 0.2
 
@@ -38,7 +38,7 @@ proc via {type x y {size 0.3}} {
 
 # start a cell with empty net tables
 proc begin_cell {name} {
-    global cell terms trackpoints devices trunkx straps
+    global cell terms trackpoints devices trunkx straps channel_order
     load $name
     box 0 0 0 0
     select top cell
@@ -47,6 +47,7 @@ proc begin_cell {name} {
     array unset trackpoints
     array unset trunkx
     array unset straps
+    set channel_order {}
     set devices {}
 }
 
@@ -123,13 +124,22 @@ proc row {x0 y gap entries} {
 }
 
 # a channel of tracks stepping away from y0 (direction 1 up, -1 down); every pending terminal
-# with the given tag is wired (metal2 and via2 unless told) to the track of its net and consumed
-proc channel {y0 direction tag {layer metal2} {cut via2}} {
+# with the given tag is wired (metal2 and via2 unless told); nets listed in order come first,
+# and a "-" there leaves one track empty between neighbours that must not couple to the track of its net and consumed
+proc channel {y0 direction tag {layer metal2} {cut via2} {order {}}} {
     global terms trackpoints pitch stub
-    set nets [lsort [array names terms]]
+    set nets $order
+    foreach net [lsort [array names terms]] {
+        if {[lsearch $order $net] < 0} { lappend nets $net }
+    }
     set index 0
     set top $y0
     foreach net $nets {
+        if {$net eq "-"} {
+            incr index
+            continue
+        }
+        if {![info exists terms($net)]} continue
         set keep {}
         set used {}
         foreach point $terms($net) {
@@ -157,18 +167,23 @@ proc channel_height {count} {
     return [expr {$count * $pitch + 0.5}]
 }
 
-# one metal4 trunk for each net, left to right in the given order, tracks run in from the right
+# one metal4 trunk for each net, left to right in the given order ("-" leaves a gap), tracks
+# run in from the right
 # straps on metal5 (a capacitor plate) join a trunk at their own y through via4
 proc trunks {x0 order {ports {}} {top 0}} {
     global trackpoints pitch trunkx straps
     set x $x0
     foreach net $order {
+        if {$net eq "-"} {
+            set x [expr {$x + $pitch}]
+            continue
+        }
         set trunkx($net) [snap $x]
         set ys {}
         if {[info exists trackpoints($net)]} {
             foreach point $trackpoints($net) {
                 lassign $point ytrack xmax
-                hwire metal3 $ytrack $x $xmax
+                hwire metal3 $ytrack $x $xmax 0.2
                 via via3 $x $ytrack
                 lappend ys $ytrack
             }
@@ -283,7 +298,7 @@ proc band_offset {entries} {
 # one band from y upwards: a tap ring around a row with its gate channel below and its
 # drain channel above; an n-type band sits in its own nwell with an ntap ring tied to vdd
 proc band {well y entries {gap 0.6}} {
-    global xring xright pitch xrow row_y
+    global xring xright pitch xrow row_y channel_order
     if {$well eq "p"} {
         set tap psc
         set tapnet vss
@@ -300,10 +315,10 @@ proc band {well y entries {gap 0.6}} {
     set yrow [expr {$ygates + 0.6 + $down}]
     row $xrow $yrow $gap $entries
     set row_y $yrow
-    channel $ygates -1 down
+    channel $ygates -1 down metal2 via2 $channel_order
 
     set ydrains [expr {$yrow + $up + 0.3}]
-    set ytop [channel $ydrains 1 up]
+    set ytop [channel $ydrains 1 up metal2 via2 $channel_order]
     set ytopstrip [expr {$ytop + 0.6}]
     tap $tap $xring [expr {$ytopstrip - 0.25}] $xright [expr {$ytopstrip + 0.25}]
     tap $tap $xring [expr {$ybottom - 0.25}] [expr {$xring + 0.5}] [expr {$ytopstrip + 0.25}]
