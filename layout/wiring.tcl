@@ -134,11 +134,14 @@ proc channel {y0 direction tag {layer metal2} {cut via2} {order {}}} {
     }
     set index 0
     set top $y0
+    set drawn 0
     foreach net $nets {
         if {$net eq "-"} {
-            incr index
+            if {$drawn} { incr index }
+            set drawn 0
             continue
         }
+        set drawn 0
         if {![info exists terms($net)]} continue
         set keep {}
         set used {}
@@ -155,6 +158,7 @@ proc channel {y0 direction tag {layer metal2} {cut via2} {order {}}} {
             if {$x > $xmax} { set xmax $x }
         }
         lappend trackpoints($net) [list $ytrack $xmax]
+        set drawn 1
         if {[llength $keep]} { set terms($net) $keep } else { unset terms($net) }
         incr index
         set top $ytrack
@@ -183,7 +187,7 @@ proc trunks {x0 order {ports {}} {top 0}} {
         if {[info exists trackpoints($net)]} {
             foreach point $trackpoints($net) {
                 lassign $point ytrack xmax
-                hwire metal3 $ytrack $x $xmax 0.2
+                hwire metal3 $ytrack $x $xmax
                 via via3 $x $ytrack
                 lappend ys $ytrack
             }
@@ -273,7 +277,7 @@ proc reach {entries} {
     return [list $up $down]
 }
 
-proc net_count {entries side} {
+proc band_nets {entries side} {
     set nets {}
     foreach entry $entries {
         lassign $entry name type
@@ -284,7 +288,20 @@ proc net_count {entries side} {
             if {$side eq "up"} { lappend nets [lindex $pins 0] } else { lappend nets [lindex $pins 1] }
         }
     }
-    return [llength [lsort -unique $nets]]
+    return [lsort -unique $nets]
+}
+
+# tracks a channel needs: one for each net, and one for each gap after a listed net that is present
+proc net_count {entries side} {
+    global channel_order
+    set nets [band_nets $entries $side]
+    set count [llength $nets]
+    set previous ""
+    foreach net $channel_order {
+        if {$net eq "-" && [lsearch $nets $previous] >= 0} { incr count }
+        set previous $net
+    }
+    return $count
 }
 
 # height of a band's row centre above its base
