@@ -6,7 +6,7 @@
 # tracks of a net meet on its own metal4 trunk at the left of the cell, where the ports are
 # labelled. Metal5 and the top metal carry only the capacitors and their straps.
 
-set pitch 1.0
+set pitch 0.7
 set wire 0.3
 set stub 0.2
 
