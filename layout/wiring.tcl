@@ -1,13 +1,8 @@
 # placement and wiring procedures shared by the cells of lift_biquad
-#
-# Every device stands upright with one contact per terminal. Drain, source and a resistor's first
-# end leave upwards on metal2 into the channel above their row, gates and a resistor's second end
-# leave downwards into the channel below. Each channel holds one metal3 track per net, and the
-# tracks of a net meet on its own metal4 trunk at the left of the cell, where the ports are
-# labelled. Metal5 and the top metal carry only the capacitors and their straps.
+# Terminals never meet on metal2: each one runs to the metal3 track of its net in the channel
+# next to its row, and the tracks of a net meet only on its metal4 trunk at the left of the cell.
 
 set pitch 0.7
-set wire 0.3
 set stub 0.2
 
 proc snap {value} {
@@ -38,17 +33,15 @@ proc via {type x y {size 0.3}} {
 
 # start a cell with empty net tables
 proc begin_cell {name} {
-    global cell terms trackpoints devices trunkx straps channel_order
+    global terms trackpoints trunkx straps channel_order
     load $name
     box 0 0 0 0
     select top cell
-    set cell $name
     array unset terms
     array unset trackpoints
     array unset trunkx
     array unset straps
     set channel_order {}
-    set devices {}
 }
 
 # kit device cells are generated once for each size and then placed by their origin
@@ -102,10 +95,9 @@ proc half_width {type l} {
     }
 }
 
-# a row of equal-height devices from x0, centred on y; returns the x after the row
+# a row of devices from x0, centred on y; returns the x after the row
 # each entry is: name type w l net net net (mos: drain gate source, resistor: top bottom)
 proc row {x0 y gap entries} {
-    global devices
     set x $x0
     foreach entry $entries {
         lassign $entry name type w l
@@ -117,15 +109,14 @@ proc row {x0 y gap entries} {
         } else {
             res $name $type $w $l $x $y {*}$nets
         }
-        lappend devices [list $name $x $y]
         set x [expr {$x + $half + $gap}]
     }
     return [expr {$x - $gap}]
 }
 
-# a channel of tracks stepping away from y0 (direction 1 up, -1 down); every pending terminal
-# with the given tag is wired (metal2 and via2 unless told); nets listed in order come first,
-# and a "-" there leaves one track empty between neighbours that must not couple to the track of its net and consumed
+# a channel of tracks stepping away from y0 (direction 1 up, -1 down): every pending terminal
+# with the given tag is wired to the track of its net (on metal2 and via2 unless told) and consumed
+# nets listed in order come first, and a "-" after one that is present leaves a track empty
 proc channel {y0 direction tag {layer metal2} {cut via2} {order {}}} {
     global terms trackpoints pitch stub
     set nets $order
@@ -164,11 +155,6 @@ proc channel {y0 direction tag {layer metal2} {cut via2} {order {}}} {
         set top $ytrack
     }
     return [snap [expr {$top + $direction * 0.5}]]
-}
-
-proc channel_height {count} {
-    global pitch
-    return [expr {$count * $pitch + 0.5}]
 }
 
 # one metal4 trunk for each net, left to right in the given order ("-" leaves a gap), tracks
