@@ -1,5 +1,5 @@
-# lift_biquad: state capacitors on the left, then the trunks, lift_output and both geomean cells
-# side by side, the lead resistors and preset switches over lift_output, and the port channel on top
+# lift_biquad: the trunks on the left, then lift_output and both geomean cells side by side, the state
+# capacitors, lead resistors and preset switches over lift_output, and the port channel on top
 
 set ports {vdd vss u i0a i0b ib_q1 ib_q2 ib_out vmid settle v1 v2 vout}
 set nets {vdd vss i0a i0b ib_q1 ib_q2 ib_out vmid settle u - v1 - v2 - vout c1 c2}
@@ -9,25 +9,8 @@ set lead rppd
 
 begin_cell lift_biquad
 
-# C1 below C2, each four 18.25 um units in parallel (one 36.5 um square in the netlist)
-set side 18.25
-set unit [expr {$side + 1.2}]
-set xcap 1.0
-foreach {name net ybase} [list c1 c1 1.0 c2 c2 [expr {1.0 + 2 * $unit + 6.0}]] {
-    foreach {column row} {0 0 1 0 0 1 1 1} {
-        mim x${name}_$column$row $side [expr {$xcap + ($column + 0.5) * $unit}] [expr {$ybase + ($row + 0.5) * $unit}]
-    }
-    set xplate [expr {$xcap + 2 * $unit}]
-    rect metal6 [expr {$xcap + 0.8}] [expr {$ybase + 0.8}] [expr {$xplate - 0.8}] [expr {$ybase + 2 * $unit - 0.8}]
-    rect metal5 [expr {$xplate - 0.5}] [expr {$ybase + 1.0}] [expr {$xplate + 0.5}] [expr {$ybase + 2.0}]
-    strap vss [expr {$ybase + 1.5}] $xplate
-    set ystrap [expr {$ybase + 2 * $unit - 3.0}]
-    top_plate_strap [expr {$xplate - 2.0}] [expr {$xplate + 3.0}] $ystrap
-    strap $net $ystrap [expr {$xplate + 1.5}]
-}
-
 # subcells in a row from the right of the trunks, lift_output first
-set xtrunk [expr {$xcap + 2 * $unit + 5.0}]
+set xtrunk 1.0
 set xcells [expr {$xtrunk + [llength $nets] * $pitch + 2.0}]
 set placements [list \
     xout lift_output $output_ports $output_top $output_right {vdd vdd vss vss v2 v2 vmid vmid ibias ib_out vfb vout vout vout} \
@@ -43,6 +26,23 @@ foreach {name cellname trunkxs top right connections} $placements {
     }
     set x [expr {$x + $right + 2.0}]
     set highest [expr {max($highest, $top)}]
+}
+
+# C1 below C2 over lift_output, clear of its trunks, each four 18.25 um units in parallel (one
+# 36.5 um square in the netlist); their straps run left on metal5 to the trunks
+set side 18.25
+set unit [expr {$side + 1.2}]
+set xbase [expr {$origin(xout) + 50.0}]
+foreach {name net ybase} [list c1 c1 [expr {$output_top + 4.0}] c2 c2 [expr {$output_top + 4.0 + 2 * $unit + 6.0}]] {
+    foreach {column row} {0 0 1 0 0 1 1 1} {
+        mim x${name}_$column$row $side [expr {$xbase + ($column + 0.5) * $unit}] [expr {$ybase + ($row + 0.5) * $unit}]
+    }
+    rect metal6 [expr {$xbase + 0.8}] [expr {$ybase + 0.8}] [expr {$xbase + 2 * $unit - 0.8}] [expr {$ybase + 2 * $unit - 0.8}]
+    rect metal5 [expr {$xbase - 0.5}] [expr {$ybase + 1.0}] [expr {$xbase + 0.5}] [expr {$ybase + 2.0}]
+    strap vss [expr {$ybase + 1.5}] $xbase
+    set ystrap [expr {$ybase + 2 * $unit - 3.0}]
+    top_plate_strap [expr {$xbase + 2.0}] [expr {$xbase - 3.0}] $ystrap
+    strap $net $ystrap [expr {$xbase - 1.5}]
 }
 
 # over lift_output, the lead resistors level with the degeneration of cell 1 and close to it,

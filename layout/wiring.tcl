@@ -224,9 +224,9 @@ proc mim {name side x y} {
     place $name $cellname $x $y
 }
 
-# top plate out through the top metal and down to metal5 at x2 - 1.5, y
+# top plate out through the top metal from x1 to x2, and down to metal5 1.5 um short of x2
 proc top_plate_strap {x1 x2 y} {
-    set xvia [expr {$x2 - 1.5}]
+    set xvia [expr {$x2 > $x1 ? $x2 - 1.5 : $x2 + 1.5}]
     rect metal6 $x1 [expr {$y - 1.5}] $x2 [expr {$y + 1.5}]
     rect metal5 [expr {$xvia - 0.8}] [expr {$y - 0.8}] [expr {$xvia + 0.8}] [expr {$y + 0.8}]
     rect via5 [expr {$xvia - 0.6}] [expr {$y - 0.6}] [expr {$xvia + 0.6}] [expr {$y + 0.6}]
