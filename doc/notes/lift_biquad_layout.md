@@ -1,6 +1,6 @@
 # lift_biquad layout
 
-The layout of lift_biquad is drawn by Magic Tcl scripts in layout/, with the kit's device generators for every transistor, resistor and capacitor. `make layout` runs them under the kit's magicrc and writes build/layout/lift_geomean, lift_output and lift_biquad (.mag and GDS), adds the resistor layers that Magic leaves out (layout/fix_gds.py), builds the LVS reference build/netlist/lift_biquad.spice and draws doc/lift_biquad_layout.png. lift_geomean is drawn once and placed twice in the same orientation, so both cells are alike. lift_output is the third subcell. The capacitors, lead resistors and preset switches are drawn in the top cell.
+The layout of lift_biquad is drawn by Magic Tcl scripts in layout/, with the kit's device generators for every transistor, resistor and capacitor. `make layout` runs them under the kit's magicrc and writes build/layout/lift_geomean, lift_output and lift_biquad (.mag and GDS), adds the resistor layers that Magic leaves out (layout/fix_gds.py), builds the LVS reference build/netlist/lift_biquad.spice and draws doc/lift_biquad_layout.png. lift_geomean is drawn once and placed twice in the same orientation, so both cells are alike. lift_output is the third subcell. The state capacitors, lead resistors and preset switches are drawn in the top cell.
 
 ![lift_biquad layout](../lift_biquad_layout.png)
 
@@ -14,13 +14,13 @@ nmos bands sit in the substrate inside a ptap ring tied to vss. pmos bands sit i
 
 ## Floorplan
 
-From left to right, lift_biquad contains the two capacitor arrays (C1 below C2), the top-level trunks, lift_output, and the two lift_geomean cells. The lead resistors and the preset switches are placed in one band over lift_output, at the height of the degeneration resistors of cell 1 and next to its left edge. The port channel runs along the top.
+From left to right, lift_biquad contains the top-level trunks, lift_output and the two lift_geomean cells. Over lift_output and clear of its trunks stand the capacitor arrays (C1 below C2), whose straps run left on metal5 to the trunks, and above them one band with the lead resistors and the preset switches, at the height of the degeneration resistors of cell 1 and next to its left edge. The port channel runs along the top.
 
 lift_geomean is built from the bottom up: output sinks and the X follower, bias mirrors, the averager tails (two rows), the averager inputs, the translinear units, the averager loads with the pmos biases, the output mirror, and the degeneration and cascode-bias resistors on top. Cfx is on its left. lift_output is built from the bottom up: two rows of output sinks with the tail and bias mirrors, the DDA input quad with the replica follower and Rz, the DDA loads with the output source, and the replica current source. Cnd and Cc are on its left.
 
 | Block | Size (um) | Matching |
 |---|---|---|
-| lift_biquad | 575.7 x 329.7 | both geomean cells from one drawing, same orientation |
+| lift_biquad | 531.9 x 329.7 | both geomean cells from one drawing, same orientation |
 | lift_geomean (twice) | 162.4 x 316.9 | see the rows below |
 | averager inputs (16 and 2 dummies) | one row | the four averagers interleaved about one centre (pm 1, pr 1, pm 2, pr 2, nm 1, nr 1, nm 2, nr 2, then mirrored) |
 | averager tails (16 and 4 dummies) | two rows | each row common centroid for the four averagers (pm, pr, nm, nr, nr, nm, pr, pm) |
@@ -32,7 +32,7 @@ lift_geomean is built from the bottom up: output sinks and the X follower, bias 
 | C1, C2 | 38.9 x 38.9 each | four 18.25 um cap_cmim units in parallel for each, same orientation, bottom plates on vss |
 | lead resistors and preset switches | one band | lead resistors side by side, in the same orientation as the degeneration |
 
-The area of lift_biquad is 189,797 um2 (lift_biquad.area_um2 of `signoff run signoff/lift_core.toml`).
+The area of lift_biquad is 175,373 um2 (lift_biquad.area_um2 of `signoff run signoff/lift_core.toml`).
 
 Each state capacitor is one 36.5 um square unit in the netlist (2.0 pF), larger than the 30 um that the generator draws, so it is drawn as four units of 18.25 um whose total area is the same. LVS merges the parallel units.
 
@@ -50,7 +50,7 @@ All figures below are from `signoff run signoff/lift_core.toml` of this version 
 |---|---|
 | DRC, the kit's KLayout deck | 0 errors (density is not run on the block, antenna rules are not run) |
 | LVS, Magic extraction and netgen | match |
-| pex | 4962 fF of wiring in the extracted netlist (lift_biquad.wiring_fF) |
+| pex | 4949 fF of wiring in the extracted netlist (lift_biquad.wiring_fF) |
 | planted fault preset_lead_end | caught by lvs |
 
 The planted fault (tests/faults/preset_lead_end.patch) wires the first preset switch to c1, the capacitor end of the lead resistor, instead of v1.
@@ -61,7 +61,7 @@ benches/thd_core.sp drives lift_biquad alone on its extracted netlist. u comes f
 
 | Netlist | typ | slow | fast | Run |
 |---|---|---|---|---|
-| extracted layout | 0.445 % | 0.579 % | 0.618 % | `signoff run signoff/lift_core.toml` |
+| extracted layout | 0.445 % | 0.578 % | 0.618 % | `signoff run signoff/lift_core.toml` |
 | schematic, no wire loads | 0.431 % | 0.600 % | 0.590 % | `signoff sim signoff/lift_core.toml thd --corner CORNER --schematic` |
 
 The limit is 2.0 % at every corner.
@@ -72,11 +72,11 @@ These figures are from benches/biquad.sp with `signoff sim` on a configuration e
 
 | Figure | typ schematic | typ extracted | slow schematic | slow extracted | fast schematic | fast extracted |
 |---|---|---|---|---|---|---|
-| f0_mhz | 0.906 | 0.847 | 0.834 | 0.792 | 0.971 | 0.896 |
-| f3db_ratio | 1.253 | 1.276 | 1.274 | 1.312 | 1.224 | 1.227 |
-| peaking_db | 0.73 | 1.01 | 0.78 | 1.13 | 0.56 | 0.74 |
-| f0_low_mhz | 0.422 | 0.394 | 0.358 | 0.340 | 0.474 | 0.438 |
-| f0_high_mhz | 1.601 | 1.502 | 1.529 | 1.446 | 1.546 | 1.418 |
+| f0_mhz | 0.906 | 0.849 | 0.834 | 0.793 | 0.971 | 0.897 |
+| f3db_ratio | 1.253 | 1.280 | 1.274 | 1.316 | 1.224 | 1.231 |
+| peaking_db | 0.73 | 1.01 | 0.78 | 1.13 | 0.56 | 0.75 |
+| f0_low_mhz | 0.422 | 0.395 | 0.358 | 0.340 | 0.474 | 0.439 |
+| f0_high_mhz | 1.601 | 1.506 | 1.529 | 1.449 | 1.546 | 1.422 |
 
 The layout lowers f0 by 5 to 8 %, which the calibration absorbs. The extracted wiring on the main nets is listed below against the schematic's estimates (from build/extracted/lift_biquad.spice of `signoff extract signoff/lift_core.toml lift_biquad`).
 
@@ -86,6 +86,7 @@ The layout lowers f0 by 5 to 8 %, which the calibration absorbs. The extracted w
 | v2 | 20 fF | 280 fF |
 | u | 10 fF | 140 fF |
 | vout | 10 fF | 135 fF |
+| c1, c2 (between lead resistor and capacitor) | none | 57, 68 fF |
 | i0a, i0b | 10 fF | 155, 169 fF |
 | averager outputs xyp, yp, xyn, yn | 5 fF | 27 to 29 fF |
 | na, nb | 10 fF | 64 fF |
@@ -99,6 +100,7 @@ The layout lowers f0 by 5 to 8 %, which the calibration absorbs. The extracted w
 - DRC TV1.d (TopMetal1 enclosure of TopVia1): the top-plate strap was 2 um wide around a 1.4 um via. The strap is 3 um wide with a 1.2 um via in its middle.
 - LVS found no rhigh and no rppd: Magic writes them without EXTBlock (111/0), and rhigh without nSD (7/0). layout/fix_gds.py adds both over the resistor's poly grown by 0.18 um.
 - LVS of lift_biquad still found no resistor inside the subcells: in a hierarchy Magic writes pSD in the parent cell, and a resistor cell read back without it is no resistor. layout/fix_gds.py adds pSD to the resistor cells too.
-- f3db_ratio of the extracted core was 1.453 at typ (peaking 2.23 dB) with the tracks and trunks in alphabetical order, against 1.253 on the schematic. Lowering the wiring of groups of nets in copies of the extracted netlist showed that the averager outputs set it (about 50 fF each, against 5 fF estimated). v1, v2 and u were spaced apart first (1.418, with a 1.0 um pitch). The averager outputs' trunks were then moved next to the rows (1.365), spaced apart (1.361), and spaced apart in every channel too, which gave 27 to 29 fF on each and 1.296. The pitch is back at 0.7 um with these gaps (1.276).
+- f3db_ratio of the extracted core was 1.453 at typ (peaking 2.23 dB) with the tracks and trunks in alphabetical order, against 1.253 on the schematic. Lowering the wiring of groups of nets in copies of the extracted netlist showed that the averager outputs set it (about 50 fF each, against 5 fF estimated). v1, v2 and u were spaced apart first (1.418, with a 1.0 um pitch). The averager outputs' trunks were then moved next to the rows (1.365), spaced apart (1.361), and spaced apart in every channel too, which gave 27 to 29 fF on each and 1.296. The pitch is back at 0.7 um with these gaps (1.276, and 1.280 in the final floorplan).
 - DRC M3.b after the gaps in the channels: a band counted no tracks for the gaps, so its gate channel ran into the band below. The band now counts them.
 - DRC LU.a after that fix: gaps were counted in every band, which made some channels taller and put the middle of the 16 um pmos rows more than 20 um from their ntap. A gap is now counted and left only after a net that the channel holds.
+- LVS shorted C2 to vss when the two arrays stood side by side over lift_output: the straps of the right-hand array crossed the bottom plate of the other on metal5. The arrays are stacked, so every strap runs left clear of the other array.
