@@ -21,6 +21,9 @@ build/netlist/%.spice: cells/%.sch
 -include rtl/rtl.mk
 -include layout/layout.mk
 
+# lift_biquad drawn in Magic, its LVS netlist and its picture
+layout: $(LAYOUT_GDS) build/netlist/lift_biquad.spice doc/lift_biquad_layout.png
+
 test: netlist cosim-model
 	sh scripts/logic_bench.sh
 	python3 -m pytest -q tests

@@ -4,10 +4,6 @@ LAYOUT_CELLS := lift_geomean lift_output lift_biquad
 LAYOUT_GDS := $(LAYOUT_CELLS:%=build/layout/%.gds)
 LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
 
-.PHONY: layout
-
-layout: $(LAYOUT_GDS) build/netlist/lift_biquad.spice doc/lift_biquad_layout.png
-
 # Magic reads a cell from its working folder before it generates one, so the folder starts empty
 $(LAYOUT_GDS) &: $(LAYOUT_SCRIPTS) layout/fix_gds.py
 	rm -rf build/layout && mkdir -p build/layout
