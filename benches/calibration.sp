@@ -22,14 +22,16 @@ rsrc t17 vin 1k
 cload vout 0 1p
 xtop vdd 0 vin vout iref clk en done code6 code5 code4 code3 code2 code1 code0 lift_top
 
-* I0 is read as the drain current of cell 1's X device, which carries the DAC's output
+* I0 is the sum of the drain currents of every switch that feeds i0a, so the drawn core needs no probe
 .control
 set num_threads=1
-save vdd en done xtop.xch.vmid @n.xtop.xch.xcore.xcell1.xmx.nsg13_lv_nmos[ids] code6 code5 code4 code3 code2 code1 code0 vin vout vsupply#branch
+save @n.xtop.xch.xdac.xms_a6o.nsg13_lv_pmos[ids] @n.xtop.xch.xdac.xms_a5o.nsg13_lv_pmos[ids] @n.xtop.xch.xdac.xms_a4o.nsg13_lv_pmos[ids] @n.xtop.xch.xdac.xms_a3o.nsg13_lv_pmos[ids] @n.xtop.xch.xdac.xms_a2o.nsg13_lv_pmos[ids] @n.xtop.xch.xdac.xms_a1o.nsg13_lv_pmos[ids] @n.xtop.xch.xdac.xms_a0o.nsg13_lv_pmos[ids] @n.xtop.xch.xdac.xms_abase.nsg13_lv_pmos[ids] @n.xtop.xch.xdac.xms_aroundo.nsg13_lv_pmos[ids] @n.xtop.xch.xdac.xms_acorro.nsg13_lv_pmos[ids]
+save vdd en done xtop.xch.vmid code6 code5 code4 code3 code2 code1 code0 vin vout vsupply#branch
 + xtop.xch.mean xtop.xch.tone xtop.xch.strobe xtop.xch.cmp xtop.xch.cal
 tran 10n 48u 0 2.5n
 let isupply = -i(vsupply)
-wrdata cal_wave.txt v(en) v(done) v(vdd) isupply v(xtop.xch.vmid) @n.xtop.xch.xcore.xcell1.xmx.nsg13_lv_nmos[ids] v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+wrdata cal_wave.txt v(en) v(done) v(vdd) isupply v(xtop.xch.vmid) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+wrdata cal_i0.txt @n.xtop.xch.xdac.xms_a6o.nsg13_lv_pmos[ids] @n.xtop.xch.xdac.xms_a5o.nsg13_lv_pmos[ids] @n.xtop.xch.xdac.xms_a4o.nsg13_lv_pmos[ids] @n.xtop.xch.xdac.xms_a3o.nsg13_lv_pmos[ids] @n.xtop.xch.xdac.xms_a2o.nsg13_lv_pmos[ids] @n.xtop.xch.xdac.xms_a1o.nsg13_lv_pmos[ids] @n.xtop.xch.xdac.xms_a0o.nsg13_lv_pmos[ids] @n.xtop.xch.xdac.xms_abase.nsg13_lv_pmos[ids] @n.xtop.xch.xdac.xms_aroundo.nsg13_lv_pmos[ids] @n.xtop.xch.xdac.xms_acorro.nsg13_lv_pmos[ids]
 wrdata cal_plot.txt v(vout) v(xtop.xch.mean) v(xtop.xch.tone) v(xtop.xch.strobe) v(xtop.xch.cmp) v(xtop.xch.cal)
 wrdata cal_tones.txt v(vin) v(vout)
 .endc

@@ -48,11 +48,22 @@ def ac_code_files(folder, stem):
     return found
 
 
+I0_SWITCHES = 10
+
+
+def i0_from_switches(folder, time):
+    """I0 as the sum of the currents of every DAC switch that feeds i0a, on the time base of cal_wave.txt."""
+    switch_time, currents = read_wave(os.path.join(folder, "cal_i0.txt"), I0_SWITCHES)
+    if len(switch_time) != len(time) or np.any(switch_time != time):
+        raise MeasureError("cal_i0.txt and cal_wave.txt have different time bases")
+    return np.abs(np.sum(currents, axis=0))
+
+
 def calibration(folder):
-    signals = (["en", "done", "vdd", "isupply", "vmid", "i0"]
-               + [f"code{bit}" for bit in range(CODE_BITS - 1, -1, -1)])
+    signals = ["en", "done", "vdd", "isupply", "vmid"] + [f"code{bit}" for bit in range(CODE_BITS - 1, -1, -1)]
     time, waves = read_wave(os.path.join(folder, "cal_wave.txt"), len(signals))
     wave = dict(zip(signals, waves))
+    wave["i0"] = i0_from_switches(folder, time)
     vdd = wave["vdd"][-1]
     t_en = crossing_time(time, wave["en"], vdd / 2, rising=True)
     t_done = crossing_time(time, wave["done"], vdd / 2, rising=True, after=t_en)

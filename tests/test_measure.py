@@ -260,7 +260,10 @@ def calibration_folder(folder, time, t_done=34.5e-6, code=37, f0=1.02e6, i0=None
     vmid = np.full_like(time, 0.603)
     if i0 is None:
         i0 = i0_record(time, t_done)
-    write_wave(folder / "cal_wave.txt", time, [en, done, vdd, isupply, vmid, i0] + codes)
+    write_wave(folder / "cal_wave.txt", time, [en, done, vdd, isupply, vmid] + codes)
+    # pmos drain currents are negative; the base cell carries a fifth of I0 and the bit cells the rest
+    switches = [-0.2 * i0] + [-0.8 * i0 / 9] * 9
+    write_wave(folder / "cal_i0.txt", time, switches)
     tone, vout, mean = lagging_record(time, 252e-9, 249e-9)
     write_wave(folder / "cal_plot.txt", time, [vout, mean, tone, tone, tone, done])
     vin, vout = tone_record(time, f0, 1.0)
@@ -308,6 +311,14 @@ def test_calibration_post_gives_no_f0_when_i0_settles_inside_the_tone_window(tmp
     assert "after the tone window opened" in result.stderr
 
 
+def test_calibration_post_refuses_switch_currents_on_another_time_base(tmp_path):
+    time = np.linspace(0, 58e-6, 58001)
+    calibration_folder(tmp_path, time)
+    shorter = np.linspace(0, 58e-6, 29001)
+    write_wave(tmp_path / "cal_i0.txt", shorter, [np.full_like(shorter, -1e-6)] * 10)
+    assert run_post("calibration", tmp_path).returncode != 0
+
+
 def test_calibration_post_gives_no_f0_for_a_filter_that_never_lags_90_degrees(tmp_path):
     time = np.linspace(0, 58e-6, 58001)
     calibration_folder(tmp_path, time, code=127, f0=20e6)
@@ -328,7 +339,8 @@ def test_calibration_post_fails_when_done_comes_too_late(tmp_path):
 def test_calibration_post_fails_without_its_tone_record(tmp_path):
     time = np.linspace(0, 40e-6, 401)
     flat = np.zeros_like(time)
-    write_wave(tmp_path / "cal_wave.txt", time, [flat] * 13)
+    write_wave(tmp_path / "cal_wave.txt", time, [flat] * 12)
+    write_wave(tmp_path / "cal_i0.txt", time, [flat] * 10)
     result = run_post("calibration", tmp_path)
     assert result.returncode != 0
 
