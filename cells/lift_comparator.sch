@@ -42,18 +42,12 @@ C {lab_pin.sym} 1180 400 0 0 {name=l18 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1220 430 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 400 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {mirror unit: 2.5 ua} 1240 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 400 0 0 {name=M6 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 400 0 0 {name=M6 l=2u w=4u ng=1 m=24 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 370 0 1 {name=l21 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1480 400 0 0 {name=l22 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1520 430 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 400 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {tail, copy 1 of 2} 1540 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=M7 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 370 0 1 {name=l25 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1780 400 0 0 {name=l26 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 1820 430 0 1 {name=l27 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1820 400 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {tail, copy 2 of 2} 1840 440 0 0 0.2 0.2 {}
+T {tail: 24 units, 60 ua for a fast preamplifier} 1540 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 400 0 0 {name=M8 l=1u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 370 0 1 {name=l29 sig_type=std_logic lab=ap}
 C {lab_pin.sym} 2080 400 0 0 {name=l30 sig_type=std_logic lab=inp}
@@ -66,32 +60,32 @@ C {lab_pin.sym} -20 700 0 0 {name=l34 sig_type=std_logic lab=inm}
 C {lab_pin.sym} 20 730 0 1 {name=l35 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 700 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {wl=24: 1.1 mv pair sigma} 40 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 300 700 0 0 {name=R1 w=1e-6 l=113e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 300 700 0 0 {name=R1 w=2e-6 l=20e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 670 0 1 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 300 730 0 1 {name=l38 sig_type=std_logic lab=ap}
-T {160k: gain about 10} 340 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 600 700 0 0 {name=R2 w=1e-6 l=113e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {14k: 0.4 ns with the latch input} 340 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 600 700 0 0 {name=R2 w=2e-6 l=20e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 670 0 1 {name=l39 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 600 730 0 1 {name=l40 sig_type=std_logic lab=am}
-T {160k: gain about 10} 640 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 700 0 0 {name=M10 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {14k: 0.4 ns with the latch input} 640 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 700 0 0 {name=M10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 670 0 1 {name=l41 sig_type=std_logic lab=sa_tail}
 C {lab_pin.sym} 880 700 0 0 {name=l42 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 920 730 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 700 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {fast evaluate} 940 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 700 0 0 {name=M11 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {slow tail edge: less kickback} 940 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 700 0 0 {name=M11 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 670 0 1 {name=l45 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 1180 700 0 0 {name=l46 sig_type=std_logic lab=ap}
 C {lab_pin.sym} 1220 730 0 1 {name=l47 sig_type=std_logic lab=sa_tail}
 C {lab_pin.sym} 1220 700 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {w=1u: small kickback into ap} 1240 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 700 0 0 {name=M12 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {w=2u: offset against kickback} 1240 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 700 0 0 {name=M12 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 670 0 1 {name=l49 sig_type=std_logic lab=dm}
 C {lab_pin.sym} 1480 700 0 0 {name=l50 sig_type=std_logic lab=am}
 C {lab_pin.sym} 1520 730 0 1 {name=l51 sig_type=std_logic lab=sa_tail}
 C {lab_pin.sym} 1520 700 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {w=1u: small kickback into am} 1540 740 0 0 0.2 0.2 {}
+T {w=2u: offset against kickback} 1540 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 700 0 0 {name=M13 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 670 0 1 {name=l53 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 1780 700 0 0 {name=l54 sig_type=std_logic lab=xm}

@@ -1,6 +1,7 @@
 """Figures of the LIFT benches, from the files each deck writes into its run folder."""
 
 import glob
+import math
 import os
 import re
 import sys
@@ -20,6 +21,7 @@ CODE_BITS = 7
 TONES = [100e3, 700e3, 900e3, 1.1e6, 1.3e6, 1.5e6, 1.7e6]
 TONE_WINDOW = 10e-6
 SETTLE_AFTER_DONE = 3e-6
+LAST_BIT = 4e-6
 
 # per-sample limits of the mismatch row
 PEAKING_MIN_DB = 0.0
@@ -46,6 +48,22 @@ def ac_code_files(folder, stem):
     return found
 
 
+def crossing_skew(time, vout, mean, tone, vdd, start, stop, limit=500e-9):
+    """Delay of vout's crossing of its mean after rising tone edges, less that after falling ones,
+    from every tone edge in the window."""
+    difference = vout - mean
+    delays = {True: [], False: []}
+    for rising in (True, False):
+        for edge in crossings(time, tone, vdd / 2, rising, start, stop):
+            found = crossings(time, difference, 0.0, rising, edge, edge + limit)
+            if not found:
+                raise MeasureError(f"vout does not cross its mean within {limit * 1e9:.0f} ns of the tone edge at {edge:.4g} s")
+            delays[rising].append(found[0] - edge)
+    if not delays[True] or not delays[False]:
+        raise MeasureError("no rising and falling tone edges in the window")
+    return float(np.mean(delays[True]) - np.mean(delays[False]))
+
+
 def calibration(folder):
     signals = ["en", "done", "vdd", "isupply", "vmid"] + [f"code{bit}" for bit in range(CODE_BITS - 1, -1, -1)]
     time, waves = read_wave(os.path.join(folder, "cal_wave.txt"), len(signals))
@@ -65,6 +83,13 @@ def calibration(folder):
     figure("power_mw", power * 1e3)
     figure("vmid_error_mv", vmid_error * 1e3)
     figure("code_loop", code_loop)
+
+    # rising against falling mean crossings over the last bit's four tone periods; the deck always
+    # writes cal_plot.txt, and folders made without it by older decks are still read for the rows
+    plot_path = os.path.join(folder, "cal_plot.txt")
+    if os.path.exists(plot_path):
+        plot_time, (vout, mean, tone, _, _, _) = read_wave(plot_path, 6)
+        figure("crossing_skew_ns", crossing_skew(plot_time, vout, mean, tone, vdd, t_done - LAST_BIT, t_done) * 1e9)
 
     tone_time, (vin, vout) = read_wave(os.path.join(folder, "cal_tones.txt"), 2)
     stop = tone_time[-1]
@@ -137,6 +162,208 @@ def stability(folder):
     figure("phase_margin_deg", min(margins.values()))
 
 
+# schedule of benches/comparator.sp (s)
+COMPARATOR_RAMP = (2.5e-6, 42.5e-6)
+COMPARATOR_STEP_UP = 43.501e-6
+COMPARATOR_STEP_DOWN = 44.001e-6
+COMPARATOR_STROBES = (2.0e-6, 45.0e-6)
+COMPARATOR_DELAY_RISE = (46.9e-6, 47.6e-6)
+COMPARATOR_DELAY_FALL = (47.9e-6, 48.6e-6)
+COMPARATOR_ON = (10e-6, 12e-6)
+COMPARATOR_OFF = (50e-6, 52e-6)
+KICK_BEFORE = 2e-9
+KICK_AFTER = 20e-9
+
+
+def crossings(time, value, level, rising, start, stop):
+    if rising:
+        hits = np.nonzero((value[:-1] < level) & (value[1:] >= level))[0]
+    else:
+        hits = np.nonzero((value[:-1] > level) & (value[1:] <= level))[0]
+    found = []
+    for index in hits:
+        t0, t1 = time[index], time[index + 1]
+        v0, v1 = value[index], value[index + 1]
+        t = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        if start <= t <= stop:
+            found.append(float(t))
+    return found
+
+
+def value_at(time, value, t):
+    if not time[0] <= t <= time[-1]:
+        raise MeasureError(f"{t:.4g} s is outside the record")
+    return float(np.interp(t, time, value))
+
+
+def strobe_offset(time, difference, strobe, outp, vdd, start, stop, hold=100e-9):
+    """inp - inm between the last strobe that decides low and the first that decides high on a rising ramp.
+    A decision counts only when outp holds its level from 20 ns after the strobe for hold seconds."""
+    previous = None
+    for t in crossings(time, strobe, vdd / 2, True, start, stop):
+        grid = np.linspace(t + 20e-9, t + 20e-9 + hold, 21)
+        levels = np.interp(grid, time, outp) > vdd / 2
+        if levels.all() != levels.any():
+            continue
+        if levels.all():
+            if previous is None:
+                raise MeasureError("the ramp's first decision is already high")
+            return (value_at(time, difference, previous) + value_at(time, difference, t)) / 2
+        previous = t
+    raise MeasureError("the ramp never flips the decision")
+
+
+def decision_time(time, strobe, outp, vdd, after, rising):
+    strobes = crossings(time, strobe, vdd / 2, True, after, after + 1e-6)
+    if not strobes:
+        raise MeasureError(f"no strobe after {after:.4g} s")
+    flips = crossings(time, outp, vdd / 2, rising, strobes[0], strobes[0] + 250e-9)
+    if not flips:
+        raise MeasureError(f"outp does not flip within 250 ns of the strobe at {strobes[0]:.4g} s")
+    return flips[0] - strobes[0]
+
+
+def crossing_lag(time, reference, delayed, rising, start, stop):
+    """Time from the reference's first zero crossing in the window to the delayed signal's, same direction."""
+    first = crossings(time, reference, 0.0, rising, start, stop)
+    second = crossings(time, delayed, 0.0, rising, start, stop)
+    if not first or not second:
+        raise MeasureError(f"no zero crossing of both signals between {start:.4g} and {stop:.4g} s")
+    return second[0] - first[0]
+
+
+def worst_shift(time, moved, reference, edges, before, after):
+    if not edges:
+        raise MeasureError("no strobe edges")
+    worst = 0.0
+    for t in edges:
+        inside = (time >= t - before) & (time <= t + after)
+        if not inside.any():
+            raise MeasureError(f"no samples near the strobe at {t:.4g} s")
+        worst = max(worst, float(np.max(np.abs(moved[inside] - reference[inside]))))
+    return worst
+
+
+def comparator(folder):
+    signals = ["vdd", "inp", "inm", "inm_ref", "strobe", "outp", "ap", "am", "idd"]
+    time, waves = read_wave(os.path.join(folder, "cmp_wave.txt"), len(signals))
+    wave = dict(zip(signals, waves))
+    vdd = float(np.median(wave["vdd"]))
+    difference = wave["inp"] - wave["inm"]
+    preamp = wave["am"] - wave["ap"]
+
+    offset = strobe_offset(time, difference, wave["strobe"], wave["outp"], vdd, *COMPARATOR_RAMP)
+    decision_rise = decision_time(time, wave["strobe"], wave["outp"], vdd, COMPARATOR_STEP_UP, rising=True)
+    decision_fall = decision_time(time, wave["strobe"], wave["outp"], vdd, COMPARATOR_STEP_DOWN, rising=False)
+    delay_rise = crossing_lag(time, difference, preamp, True, *COMPARATOR_DELAY_RISE)
+    delay_fall = crossing_lag(time, difference, preamp, False, *COMPARATOR_DELAY_FALL)
+    edges = crossings(time, wave["strobe"], vdd / 2, True, *COMPARATOR_STROBES)
+    shift = worst_shift(time, wave["inm"], wave["inm_ref"], edges, KICK_BEFORE, KICK_AFTER)
+
+    figure("offset_mv", offset * 1e3)
+    figure("decision_rise_ns", decision_rise * 1e9)
+    figure("decision_fall_ns", decision_fall * 1e9)
+    figure("decision_ns", max(decision_rise, decision_fall) * 1e9)
+    figure("preamp_delay_rise_ns", delay_rise * 1e9)
+    figure("preamp_delay_fall_ns", delay_fall * 1e9)
+    # the mean of both directions, so that the preamplifier's own offset cancels
+    figure("preamp_delay_ns", (delay_rise + delay_fall) / 2 * 1e9)
+    figure("mean_shift_mv", shift * 1e3)
+    figure("idd_on_ua", mean_between(time, wave["idd"], *COMPARATOR_ON) * 1e6)
+    figure("idd_off_ua", mean_between(time, wave["idd"], *COMPARATOR_OFF) * 1e6)
+
+
+# schedule of benches/dac.sp (s): code 0, 64, 127, 32, then done at code 32
+DAC_CODE0 = (2.5e-6, 3e-6)
+DAC_CODE64 = (5.5e-6, 6e-6)
+DAC_CODE127 = (8.5e-6, 9e-6)
+DAC_CODE32 = (11.5e-6, 12e-6)
+DAC_FINAL = (25.5e-6, 26e-6)
+DAC_STEP64 = 3e-6
+DAC_STEP64_END = 5.9e-6
+DAC_SETTLE_BAND = 0.005
+DAC_PREF_WINDOW = 5e-6
+# the spread of iref and of the state capacitor at the range ends
+IREF_NOMINAL = 5e-6
+IREF_SPREAD = 0.1
+CAP_NOMINAL = 2e-12
+CAP_SPREAD = 0.1
+BETA_CURRENTS = (2e-6, 8e-6)
+
+
+def last_outside(time, value, centre, tolerance, start, stop):
+    """Last instant in the window at which value is more than tolerance away from centre, or start if never."""
+    inside = (time >= start) & (time <= stop)
+    outside = np.nonzero(inside & (np.abs(value - centre) > tolerance))[0]
+    if len(outside) == 0:
+        return start
+    index = outside[-1]
+    if index + 1 >= len(time) or time[index + 1] > stop:
+        raise MeasureError(f"still outside the band at {time[index]:.4g} s, the end of the window")
+    # interpolate to the band's edge on the side that the signal is on
+    edge = centre + np.sign(value[index] - centre) * tolerance
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (edge - v0) * (t1 - t0) / (v1 - v0)
+
+
+def unit_beta(v_low, v_high, currents=BETA_CURRENTS):
+    """beta of a square-law diode from its gate voltage at two currents."""
+    difference = np.asarray(v_high) - np.asarray(v_low)
+    if np.any(difference <= 0):
+        raise MeasureError("the diode's gate voltage does not rise with its current")
+    return ((math.sqrt(currents[1]) - math.sqrt(currents[0])) / difference) ** 2
+
+
+def dac(folder):
+    signals = ["ia", "ib", "idac", "ibias", "iref", "vx", "done", "pref"]
+    time, waves = read_wave(os.path.join(folder, "dac_wave.txt"), len(signals))
+    wave = dict(zip(signals, waves))
+    ia = {name: mean_between(time, wave["ia"], *window) for name, window in
+          (("0", DAC_CODE0), ("64", DAC_CODE64), ("127", DAC_CODE127), ("32", DAC_CODE32), ("final", DAC_FINAL))}
+    ib = {name: mean_between(time, wave["ib"], *window) for name, window in (("64", DAC_CODE64), ("127", DAC_CODE127))}
+    lsb = (ia["127"] - ia["0"]) / 127
+    if lsb <= 0:
+        raise MeasureError("I0 does not rise with the code")
+    vdd = float(np.max(wave["done"]))
+    t_done = crossing_time(time, wave["done"], vdd / 2, rising=True)
+
+    settle = last_outside(time, wave["ia"], ia["64"], lsb / 2, DAC_STEP64, DAC_STEP64_END) - DAC_STEP64
+    i0_settle = last_outside(time, wave["ia"], ia["final"], DAC_SETTLE_BAND * ia["final"], t_done, DAC_FINAL[0]) - t_done
+    pref_before = mean_between(time, wave["pref"], t_done - 1e-6, t_done - 20e-9)
+    after = (time >= t_done) & (time <= t_done + DAC_PREF_WINDOW)
+    pref_step = float(np.max(np.abs(wave["pref"][after] - pref_before)))
+
+    figure("i0_code0_ua", ia["0"] * 1e6)
+    figure("i0_code64_ua", ia["64"] * 1e6)
+    figure("i0_code127_ua", ia["127"] * 1e6)
+    figure("i0_code32_ua", ia["32"] * 1e6)
+    figure("i0_done_ua", ia["final"] * 1e6)
+    figure("ilsb_ua", lsb * 1e6)
+    figure("done_step_lsb", (ia["final"] - ia["32"]) / lsb)
+    figure("done_change_pct", 100 * (ia["final"] / ia["32"] - 1))
+    figure("mismatch_ab_pct", 100 * (ia["127"] - ib["127"]) / ib["127"])
+    figure("mismatch_ab64_pct", 100 * (ia["64"] - ib["64"]) / ib["64"])
+    figure("settle_ns", settle * 1e9)
+    figure("pref_step_mv", pref_step * 1e3)
+    figure("i0_settle_ns", i0_settle * 1e9)
+    figure("dac_supply_ua", mean_between(time, wave["idac"], *DAC_FINAL) * 1e6)
+    figure("bias_supply_ua", mean_between(time, wave["ibias"], *DAC_FINAL) * 1e6)
+    figure("vx_code127_v", mean_between(time, wave["vx"], *DAC_CODE127))
+
+    # f0 at the range ends, with iref and the capacitor at their far ends
+    temperature, (g_low, g_high) = read_wave(os.path.join(folder, "dac_beta.txt"), 2)
+    beta = unit_beta(g_low, g_high)
+    iref = mean_between(time, wave["iref"], 25e-6, 26e-6)
+    i0_low = ia["0"] * IREF_NOMINAL * (1 + IREF_SPREAD) / iref
+    i0_high = ia["127"] * IREF_NOMINAL * (1 - IREF_SPREAD) / iref
+    figure("beta_max_ua", float(np.max(beta)) * 1e6)
+    figure("beta_min_ua", float(np.min(beta)) * 1e6)
+    figure("f0_code0_max_mhz", math.sqrt(np.max(beta) * i0_low) / (2 * math.pi * CAP_NOMINAL * (1 - CAP_SPREAD)) / 1e6)
+    figure("f0_code127_min_mhz", math.sqrt(np.min(beta) * i0_high) / (2 * math.pi * CAP_NOMINAL * (1 + CAP_SPREAD)) / 1e6)
+
+
 if __name__ == "__main__":
     sys.exit(main(sys.argv, {"calibration": calibration, "tuning": tuning, "thd": thd,
-                             "mismatch": mismatch, "stability": stability}))
+                             "mismatch": mismatch, "stability": stability,
+                             "comparator": comparator, "dac": dac}))
