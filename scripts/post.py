@@ -363,7 +363,47 @@ def dac(folder):
     figure("f0_code127_min_mhz", math.sqrt(np.min(beta) * i0_high) / (2 * math.pi * CAP_NOMINAL * (1 + CAP_SPREAD)) / 1e6)
 
 
+# schedule of benches/averager.sp (s): settle falls at 2 us, square-wave edges every 0.5 us from 2.25 us
+AVERAGER_SETTLE_END = 1.99e-6
+AVERAGER_VOTE_EDGES = (6.25e-6, 6.75e-6, 7.25e-6, 7.75e-6)
+AVERAGER_PP = (7.25e-6, 8.25e-6)
+STROBE_SPAN = 5e-9
+
+
+def period_mean(time, value, start, period, points=2000):
+    if not (time[0] <= start and start + period <= time[-1]):
+        raise MeasureError(f"period from {start:.4g} s is outside the record")
+    return float(np.mean(np.interp(np.linspace(start, start + period, points, endpoint=False), time, value)))
+
+
+def averager(folder):
+    time, (vin, vout) = read_wave(os.path.join(folder, "avg_wave.txt"), 2)
+    figure("settle_end_error_mv", (value_at(time, vout, AVERAGER_SETTLE_END) - value_at(time, vin, AVERAGER_SETTLE_END)) * 1e3)
+
+    # The strobe sits where the input crosses its own mean. The comparator's gate load feeds a little
+    # of the input through to out in phase with it, so out is read as the average either side.
+    worst_ripple = 0.0
+    worst_settle = 0.0
+    for edge in AVERAGER_VOTE_EDGES:
+        in_mean = period_mean(time, vin, edge - 0.5e-6, 1e-6)
+        out_mean = period_mean(time, vout, edge - 0.5e-6, 1e-6)
+        rising = value_at(time, vin, edge + 0.25e-6) > in_mean
+        found = crossings(time, vin, in_mean, rising, edge, edge + 0.25e-6)
+        if not found:
+            raise MeasureError(f"the input does not cross its mean after the edge at {edge:.4g} s")
+        at = (value_at(time, vout, found[0] - STROBE_SPAN) + value_at(time, vout, found[0] + STROBE_SPAN)) / 2
+        worst_ripple = max(worst_ripple, abs(at - out_mean))
+        worst_settle = max(worst_settle, abs(out_mean - in_mean))
+    figure("ripple_strobe_mv", worst_ripple * 1e3)
+    figure("settle_error_mv", worst_settle * 1e3)
+    inside = (time >= AVERAGER_PP[0]) & (time <= AVERAGER_PP[1])
+    if not inside.any():
+        raise MeasureError("the record ends before the ripple window")
+    figure("ripple_pp_mv", float(np.ptp(vout[inside])) * 1e3)
+
+
 if __name__ == "__main__":
     sys.exit(main(sys.argv, {"calibration": calibration, "tuning": tuning, "thd": thd,
                              "mismatch": mismatch, "stability": stability,
-                             "comparator": comparator, "dac": dac}))
+                             "comparator": comparator, "dac": dac,
+                             "averager": averager}))

@@ -279,3 +279,43 @@ def test_crossing_skew_refuses_a_missing_crossing():
     time, vout, mean, tone = tone_record(245e-9, 241e-9)
     with pytest.raises(MeasureError):
         post.crossing_skew(time, np.zeros_like(vout) + 0.1, mean, tone, VDD, 1e-6, 7.9e-6)
+
+
+# averager ripple at the strobe instants
+
+def averager_record(ripple=0.5e-3, error=0.2e-3, lag=30e-9):
+    time = np.arange(0, 8.5e-6, 1e-9)
+    phase = 2 * math.pi * 1e6 * (time - 2.25e-6 - lag)
+    vin = 0.6 + 0.1 * np.tanh(20 * np.sin(phase))
+    # ripple in quadrature with the input's fundamental, so that it peaks at the input's mean crossing
+    vout = 0.6 + error + ripple * np.cos(phase)
+    return time, vin, vout
+
+
+def test_averager_reads_ripple_and_settling(tmp_path, capsys):
+    time, vin, vout = averager_record()
+    write_wave(tmp_path / "avg_wave.txt", time, [vin, vout])
+    post.averager(str(tmp_path))
+    result = figures_of(capsys)
+    assert result["ripple_strobe_mv"] == pytest.approx(0.5, abs=0.02)
+    assert result["settle_error_mv"] == pytest.approx(0.2, abs=0.01)
+    assert result["ripple_pp_mv"] == pytest.approx(1.0, abs=0.02)
+
+
+def test_averager_ripple_doubles_with_the_record(tmp_path, capsys):
+    time, vin, vout = averager_record(ripple=1e-3, error=-0.4e-3)
+    write_wave(tmp_path / "avg_wave.txt", time, [vin, vout])
+    post.averager(str(tmp_path))
+    result = figures_of(capsys)
+    assert result["ripple_strobe_mv"] == pytest.approx(1.0, abs=0.02)
+    assert result["settle_error_mv"] == pytest.approx(0.4, abs=0.01)
+
+
+def test_averager_refuses_a_missing_or_short_record(tmp_path):
+    with pytest.raises(MeasureError):
+        post.averager(str(tmp_path))
+    time, vin, vout = averager_record()
+    short = time < 5e-6
+    write_wave(tmp_path / "avg_wave.txt", time[short], [vin[short], vout[short]])
+    with pytest.raises(MeasureError):
+        post.averager(str(tmp_path))
