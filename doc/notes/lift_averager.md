@@ -35,14 +35,18 @@ At the slow corner the bypass time constant is about 11 ns against a settle phas
 
 ## Results
 
-benches/averager.sp drives the cell with a 1 MHz, 200 mVpp square wave around VDD/2 through 1 kOhm (a stand-in for the output stage), with settle high for the first 2 us and the real lift_comparator as the load. The square wave starts in the middle of a low half period, as the tone does (see doc/notes/lift_control.md). The strobe instants are taken at the square wave's edges, where its fundamental crosses the mean, and are read at the MSB votes (4.25 to 5.75 us after settle falls). ripple_strobe_mv is the deviation of out from its one-period mean there, settle_error_mv is the worst one-period mean against VDD/2 over the same votes. All figures are schematic figures.
+benches/averager.sp drives the cell from the real lift_output stage with its 1 pF pin load. The stage's v2 input is held while settle is high for the first 2 us and then carries a 1 MHz, 200 mVpp square wave through 1 kOhm, which starts in the middle of a low half period, as the tone does (see doc/notes/lift_control.md). The real lift_comparator, powered and idle, is the load on out. The deck writes in and out, and scripts/post.py (averager) computes the figures, with tests in tests/test_loop_measures.py. The strobe instants are taken where vout crosses its own one-period mean after each edge, at the MSB votes (4.25 to 5.75 us after settle falls). ripple_strobe_mv is the deviation of out from its one-period mean there, read as the average of 5 ns before and after the instant. settle_error_mv is the worst difference between the one-period means of out and of vout over the same votes. settle_end_error_mv is out against vout at the end of the settle phase.
+
+Figures from `signoff sim signoff/lift.toml averager` at each corner (schematic):
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| ripple_strobe_mv | 0.56 | 0.76 | 0.97 |
-| settle_error_mv | 0.21 | 0.52 | 0.12 |
-| ripple_pp_mv | 4.4 | 4.7 | 5.5 |
+| ripple_strobe_mv | 0.01 | 0.19 | 0.71 |
+| settle_error_mv | 1.17 | 2.84 | 1.02 |
+| ripple_pp_mv | 6.0 | 5.6 | 6.4 |
 | settle_end_error_mv | 0.00 | 0.00 | 0.00 |
+
+The settle error is not the averager's. vout's mean under the tone differs from its level during settle (at fast, 670.1 mV against 671.9 mV, from the same run), because the output stage does not swing symmetrically by 100 mV each way, and the two poles of 1.6 us are still following that step at the MSB votes. The ideal square wave of the earlier bench had no such step and read 0.12 to 0.52 mV. A step of a few mV at the MSB votes can only turn decisions whose trial code lies within about 1 % of f0 of the target, and the search then ends on that trial code, within the same 1 %.
 
 ## Notes from the design
 

@@ -2,21 +2,20 @@
 
 lift_dac sets the bias I0 of both geometric-mean cells, and with it the filter's natural frequency (f0 follows sqrt(I0)). It is a 7-bit binary-weighted pmos current-steering DAC with two matched outputs.
 
-I0 = I0(0) + code x ILSB, with ILSB = 0.125 uA and I0(0) = 6.5 ILSB = 0.81 uA at 5 uA of ibias. Both scale with ibias. The range is sized for the square-law unit device sg13_lv_nmos W=1u L=4u (beta about 42 uA/V^2 at typical), which needs I0 of about 3.8 uA for 1 MHz with 2 pF.
+During the search I0 = I0(0) + code x ILSB, with ILSB = 0.125 uA (two units of 62.5 nA) and I0(0) = 13 + N units, where N is the size of the correction cell (N = 2, so I0(0) = 0.94 uA at 5 uA of ibias). After done, I0 = (14 + 2 code) units: the rounding unit joins each output and the N correction units leave it. Every current scales with ibias.
 
 ## Circuit
 
 ibias (5 uA from lift_bias) flows into five stacked nmos units of 1 uA (see lift_bias for the stacked unit). Four more stacked units pull 4 uA out of a pmos reference diode of 64 unit devices, so each unit carries 62.5 nA. The unit device is pmos W=0.5u L=16u (Vov about 0.2 V), long so that its current hardly moves with Vds.
 
-Each output has its own array, and one LSB is two units. Bit k is one kit device with m=2^(k+1), the base current is 13 units (6.5 LSB) and the rounding cell is one unit (half an LSB). Every cell is the same unit device as the reference, so the ratios hold without any width or length scaling. Every cell steers its current through a pmos pair (W=2u L=0.5u) either to the output or to a common dump node. The code bits arrive from kit buffers, and each bit is inverted twice inside the cell so that both switch gates swing rail to rail with matched edges. In the upper bits the output switch carries enough current to saturate, and it then works as a cascode on the cell.
+Each output has its own array. Bit k is one kit device with m=2^(k+1), the base current is 13 units, the rounding cell is one unit (half an LSB) and the correction cell is N units. Every cell is the same unit device as the reference, so the ratios hold without any width or length scaling. Every cell steers its current through a pmos pair (W=2u L=0.5u) either to the output or to a common dump node, which an always-on nmos switch ties to vss. The code bits and done arrive from kit buffers, and each is inverted twice inside the cell so that both switch gates swing rail to rail with matched edges. In the upper bits the output switch carries enough current to saturate, and it then works as a cascode on the cell.
 
-While done is low the dump node is held at vss by an nmos switch, so the array draws its full current and the reference sees a constant load during the search. Once done rises:
+Every unit conducts at all times, into its output or into the dump, so the reference diode sees the same load during the search and after it. When done rises:
 
 - the rounding cell switches from the dump to the output (+0.5 ILSB),
-- unit 64 of the reference diode is disconnected by a transmission gate, so the remaining 63 units carry the 4 uA and every output cell grows by 64/63 (k = +1.59 % nominal, +1.4 to +1.5 % measured),
-- the dump switch opens, so cells whose bit is low stop conducting. This saves 8 to 16 uA per output after calibration.
+- the correction cell switches from the output to the dump (-N/2 ILSB).
 
-The correction k is the ratio of the reference, so it scales I0 at every code. If the calibration bench calls for a different k, the number of units in the reference diode is the knob (one unit of 66 gives +1.54 %).
+Only the drains of N + 1 units per output move, and pref does not, so I0 is final as soon as the switches have turned over.
 
 | Port | Direction | Level |
 |---|---|---|
@@ -25,64 +24,63 @@ The correction k is the ratio of the reference, so it scales I0 at every code. I
 | done | in | CMOS, high after calibration |
 | i0a, i0b | out | I0 sourced into the X input of each geomean cell (0.26 to 0.40 V) |
 
-The pref node carries the gates of about 600 unit devices. Code steps settle in a few nanoseconds because pref hardly moves, but the done step turns off every unused cell at once and disturbs pref through their gate charge. pref then recovers with a time constant near 1.3 us, and I0 comes within 0.1 % of its final value 8 us after done (typical).
+## Correction at done
 
-The reference draws 4 uA from vdd besides the two outputs, so lift_dac takes 4 uA plus twice I0 after calibration (14.1 uA at code 32, typical). With lift_bias (20.3 uA, which includes the 5 uA of ibias and the bias of the other blocks) this is 24 uA plus twice I0, as in the previous scale. The reference current was not raised for the doubled LSB, because the LSB was doubled by using two units per LSB instead.
+The loop settles where its own phase detector sees 90 degrees, which differs from the filter's f0 by a systematic part (tone harmonics, the tone's large-signal residue, the preamplifier's delay and the tie rule). The correction removes the mean of that part with a fixed number of units. Near the calibrated code I0 is 2 pi f0 C Vov_x, 4.4 to 5.3 uA over the corners, so one unit is 1.1 to 1.4 % of I0 (0.53 to 0.78 % of f0) and a fixed count works as a fixed ratio there. It also scales with iref, which spreads the correction by +-10 % of itself.
 
-## Operating point
+The size is one number: m of MP_acorr and of MP_bcorr, which must be equal. A negative correction (raising f0) is made by swapping the gates of the cell's two switches, as in the rounding cell.
 
-Vds against Vdsat (V) at code 127, done low, outputs into the bench's stand-in diodes (0.39 V typical, 0.44 V slow, 0.35 V fast). Switches that are on and in the linear region by design are not listed.
+The reference diode was not used for the correction. Adding units to it at done would move pref by about 3 mV by design, and pref carries the gates of some 600 units (about 34 pF), so it would settle with a time constant near 1 us and I0 would not be final at done.
 
-| Device | typ Vds | typ Vdsat | slow Vds | slow Vdsat | fast Vds | fast Vdsat |
+### Sizing runs
+
+The calibration bench at a 2.5 ns maximum step (`signoff sim signoff/lift.toml calibration --corner ...`) gives code_loop and f0_cal_mhz. The thd bench gives code_ac, the AC code nearest 1 MHz, with done low, that is with I0 = (13 + N + 2 code) units. The loop's final I0 is (14 + 2 code_loop) units. Every run below is schematic, with the comparator of doc/notes/lift_comparator.md.
+
+| Corner | N | code_loop | code_ac | final units, loop against AC | f0_cal_mhz | crossing_skew_ns |
 |---|---|---|---|---|---|---|
-| MN_in1t (diode, upper) | 0.223 | 0.114 | 0.287 | 0.097 | 0.152 | 0.136 |
-| MN_sink1t | 0.453 | 0.113 | 0.321 | 0.096 | 0.590 | 0.134 |
-| MN_sink1b | 0.212 | 0.218 | 0.175 | 0.185 | 0.259 | 0.262 |
-| MP_ref1 (diode) | 0.535 | 0.200 | 0.584 | 0.173 | 0.471 | 0.230 |
-| MP_a6 (128 units) | 0.526 | 0.200 | 0.388 | 0.173 | 0.675 | 0.230 |
-| MS_a6o (switch, saturated) | 0.280 | 0.225 | 0.250 | 0.194 | 0.300 | 0.259 |
-| MP_a0 | 0.751 | 0.200 | 0.582 | 0.173 | 0.929 | 0.230 |
-| MP_abase | 0.685 | 0.200 | 0.525 | 0.173 | 0.857 | 0.230 |
+| typ | 2 | 30 | 30 | 74 against 75 | 0.9922 | 1.96 |
+| slow | 2 | 40 | 38 | 94 against 91 | 1.0116 | 0.98 |
+| fast | 2 | 25 | CODE_AC_FAST | 64 against UNITS_AC_FAST | 1.0092 | 16.4 |
 
-The worst source device is the MSB at slow, 0.21 V above Vdsat, and its switch keeps 56 mV above its own Vdsat. The lower device of each nmos stack sits at the edge of saturation by design (see lift_bias).
+The residual error in units of the correction is -1.2 (typ), +2.2 (slow) and +1.2 (fast), read from f0_cal and the unit's share of f0 at each corner. N = 2 gives the smallest worst case over the three corners (+1.16 % at slow). N = 3 would take slow and fast to +0.63 and +0.14 % but typ to -1.46 %. The spread between the corners comes from the core (the tone's large-signal residue and, at fast, the tie rule against a 16 ns rising/falling skew of vout's mean crossing), not from the correction, and any change of the core moves it. The sizing is then repeated with the same runs and only N is changed.
+
+Before this change the reference lost one of 65 units at done (+1.5 % of I0) on top of the rounding, and the typ run gave code_loop 32 and f0_cal 1.0197 MHz (calibration bench at 2.5 ns, the earlier comparator with a 3.5 ns preamplifier delay, schematic).
 
 ## Bench figures
 
-benches/dac.sp drives lift_bias into lift_dac, with the code bits and done from kit buffers (sg13g2_buf_2) fed through 1 kOhm with 2 ns edges. Each output goes into an nmos diode (W=4u L=1u) that sits at 0.22 to 0.45 V over the code range and the corners, at or above the real flipped-follower input. The done step is read 14 us after done. Figures are from the schematic.
+benches/dac.sp drives lift_bias into lift_dac, with the code bits and done from kit buffers (sg13g2_buf_2) fed through 1 kOhm with 2 ns edges. The code runs 0, 64, 127 and 32, and done rises at code 32. Each output goes into an nmos diode (W=4u L=1u) that sits at 0.22 to 0.45 V over the code range and the corners, at or above the real flipped-follower input. The deck writes its waves and the temperature sweep, and scripts/post.py (dac) computes every figure, with tests in tests/test_loop_measures.py. pref_step_mv is the largest move of pref within 5 us of done against its mean over the microsecond before. i0_settle_ns is the time from done to the last instant at which I0 is outside 0.5 % of its final value (read 13.5 us after done). Figures are from `signoff sim signoff/lift.toml dac` (schematic).
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| i0_code0_ua | 0.827 | 0.734 | 0.919 |
-| i0_code64_ua | 8.954 | 7.943 | 9.953 |
-| i0_code127_ua | 16.96 | 15.05 | 18.85 |
+| i0_code0_ua (done low) | 0.954 | 0.847 | 1.060 |
+| i0_code127_ua (done low) | 17.09 | 15.16 | 18.99 |
 | ilsb_ua | 0.1270 | 0.1127 | 0.1412 |
-| i0_code32_ua (done low) | 4.893 | 4.342 | 5.439 |
-| i0_done_ua (code 32, done high) | 5.030 | 4.466 | 5.585 |
-| done_step_lsb | 1.07 | 1.10 | 1.04 |
-| done_ratio_pct (against code 32 + 0.5 ILSB) | 1.47 | 1.54 | 1.37 |
-| mismatch_ab_pct (code 127, no mismatch run) | 0 | 0 | 0 |
-| settle_ns (0 to 64, to 0.5 ILSB) | 3.1 | 4.0 | 3.1 |
-| vx_code127_v (stand-in X input) | 0.394 | 0.442 | 0.346 |
-| dac_supply_ua (code 32, done high) | 14.13 | 12.55 | 15.74 |
+| done_step_lsb (code 32) | -0.50 | -0.50 | -0.50 |
+| pref_step_mv | 0.007 | 0.007 | 0.007 |
+| i0_settle_ns | 1.3 | 1.6 | 1.1 |
+| settle_ns (0 to 64, to 0.5 ILSB) | 3.1 | 4.1 | 3.1 |
+| vx_code127_v (stand-in X input) | 0.395 | 0.443 | 0.346 |
+| dac_supply_ua (code 32, done high) | 38.4 | 34.1 | 42.7 |
 
-At typical, I0(0) is 3.3 % and ILSB 1.6 % above nominal (the wider spread between corners is iref's own +-10 %). The mismatch of i0a against i0b is zero in these runs because they are nominal. A mismatch run (`--samples`) gives its spread.
+The array draws its full current, 268 units a side and the 4 uA reference, at every code after done (38.4 uA at typ). That is 24 uA more than with the dump opened at done, and the channel's power after calibration is 0.262 mW at typ (calibration bench, schematic) against 0.3 mW. The mismatch of i0a against i0b is zero in these runs because they are nominal.
 
 ## Tuning range
 
-The same bench sweeps one unit state device (sg13_lv_nmos W=1u L=4u, diode-connected at 2 uA and 8 uA) from -20 to 85 C at the corner's process and takes beta from the two points. It then combines the largest beta with I0(0) scaled to iref +10 % and C = 1.8 pF, and the smallest beta with I0(127) scaled to iref -10 % and C = 2.2 pF.
+The same bench sweeps one unit state device (sg13_lv_nmos W=1u L=4u, diode-connected at 2 uA and 8 uA) from -20 to 85 C at the corner's process and takes beta from the two points. It then combines the largest beta with I0(0) scaled to iref +10 % and C = 1.8 pF, and the smallest beta with I0(127) scaled to iref -10 % and C = 2.2 pF. I0 is taken with done low, so I0(0) includes the correction cell.
 
 | Figure | typ (tt) | slow (ss) | fast (ff) |
 |---|---|---|---|
 | beta_max_ua (uA/V^2, over -20 to 85 C) | 56.2 | 54.1 | 58.4 |
 | beta_min_ua | 29.5 | 28.6 | 30.5 |
-| f0_code0_max_mhz | 0.632 | 0.616 | 0.647 |
-| f0_code127_min_mhz | 1.535 | 1.499 | 1.569 |
+| f0_code0_max_mhz | 0.678 | 0.661 | 0.695 |
+| f0_code127_min_mhz | 1.540 | 1.505 | 1.575 |
 
-The specification's limits (code 0 at most 0.75 MHz, code 127 at least 1.3 MHz) hold with at least 14 % and 13 % margin in this estimate. The DAC ratio itself is taken at the corner's own temperature only. The rows are judged on the whole filter by the tuning bench.
+The specification's limits (code 0 at most 0.75 MHz, code 127 at least 1.3 MHz) hold in this estimate. The rows are judged on the whole filter by the tuning bench.
 
 ## Design notes
 
 - The first nmos mirror used plain W=2u L=4u devices and gave 11 % too much current at typical, from the Vds difference between the diode (0.32 V) and the sink (0.7 V). Stacked units fixed it.
-- The done step first read only +0.64 % of ratio, because it was measured 2.5 us after done while pref was still settling. At the present scale, with about 600 units on pref, the reading 8 us after done was still 0.1 % short (1.37 % against 1.47 % settled, typical), and 2 us after done I0 is 9 % low. The bench now reads it 14 us after done, where it has settled at every corner.
-- The earlier scale used a half unit of L=32u for the base and the rounding cell. Doubling the LSB to two units removed it, so every cell is now a whole number of identical units.
-- A diode-connected unit state device as the output load would sit near 0.85 V at code 127 with the L=4u unit (square-law estimate), far above the real X input. The bench now uses a W=4u L=1u diode in the 0.26 to 0.40 V range of the real input.
+- With the dump opened at done, every unused cell stopped conducting at once and disturbed pref through its gate charge. The review of the first cut read a 30 mV move of pref that recovered in about 1.25 us, and I0 came within 0.1 % only 8 us after done (dac bench, schematic). Keeping the dump on removed the step (7 uV at typ) at the cost of 24 uA.
+- The earlier correction took one of 64 reference units out at done (+1.5 % of I0), which raised f0 while the loop already settled 3 to 5 LSB above the AC code nearest 1 MHz. The correction now lowers I0.
+- The earlier scale used a half unit of L=32u for the base and the rounding cell. Doubling the LSB to two units removed it, so every cell is a whole number of identical units.
+- A diode-connected unit state device as the output load would sit near 0.85 V at code 127 with the L=4u unit (square-law estimate), far above the real X input. The bench uses a W=4u L=1u diode in the 0.26 to 0.40 V range of the real input.
