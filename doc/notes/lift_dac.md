@@ -40,7 +40,7 @@ The calibration bench at a 2.5 ns maximum step (`signoff sim signoff/lift.toml c
 |---|---|---|---|---|---|---|
 | typ | 2 | 30 | 30 | 74 against 75 | 0.9922 | 1.96 |
 | slow | 2 | 40 | 38 | 94 against 91 | 1.0116 | 0.98 |
-| fast | 2 | 25 | CODE_AC_FAST | 64 against UNITS_AC_FAST | 1.0092 | 16.4 |
+| fast | 2 | 25 | 24 | 64 against 63 | 1.0092 | 16.4 |
 
 The residual error in units of the correction is -1.2 (typ), +2.2 (slow) and +1.2 (fast), read from f0_cal and the unit's share of f0 at each corner. N = 2 gives the smallest worst case over the three corners (+1.16 % at slow). N = 3 would take slow and fast to +0.63 and +0.14 % but typ to -1.46 %. The spread between the corners comes from the core (the tone's large-signal residue and, at fast, the tie rule against a 16 ns rising/falling skew of vout's mean crossing), not from the correction, and any change of the core moves it. The sizing is then repeated with the same runs and only N is changed.
 
