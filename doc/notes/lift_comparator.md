@@ -69,7 +69,7 @@ The preamplifier's delay is at most 0.6 ns (row preamp_delay) and the mean's dis
 
 ## Offset
 
-The random offset was estimated with the kit's mismatch libraries (mos_ss_mismatch) on the cell alone at slow: 20 seeds, inp ramped by 24 mV over 4 us with a strobe every 20 ns, offset read at the last flip (development runs, schematic). The earlier preamplifier (160 kOhm loads, 5 uA tail, 1/0.5 um latch pair) gave a sigma of 1.39 mV with the same seeds. The present sizes with a 2/0.5 um latch pair and the wide tail switch gave 1.43 mV, and with a 4/0.5 um latch pair 1.31 mV. The mismatch bench at slow gives the figure that the row judges.
+The random offset was estimated with the kit's mismatch libraries (mos_ss_mismatch) on the cell alone at slow: 20 seeds, inp ramped by 24 mV over 4 us with a strobe every 20 ns, offset read at the last flip (development runs, schematic). The earlier preamplifier (160 kOhm loads, 5 uA tail, 1/0.5 um latch pair) gave a sigma of 1.39 mV with the same seeds. The present sizes gave 1.39 mV (largest sample 3.2 mV). A 4/0.5 um latch pair gave 1.31 mV but kicked the mean too hard (see below). The mismatch bench at slow gives the figure that the row judges.
 
 ## Notes from the design
 
