@@ -33,7 +33,7 @@ A count k of clk periods starts at 0 on the first gated clock edge after en is s
 
 The tone is high for k mod 4 = 0 and 1 and low for 2 and 3. strobe is high for every odd k from 9 to 127, so it rises one clk period after each tone edge and falls with the next one. cmp is sampled at the clock edge that ends each strobe, when the SR latch in the comparator has held the decision for most of a clk period. Votes come from the strobes at bit cycles 9, 11, 13 and 15 (the last two tone periods). After a rising tone edge a high cmp votes to clear the trial bit, after a falling edge a low cmp does. Three or four clear votes clear the bit, and a 2:2 tie keeps it. Calibration takes 128 clk periods after cal rises, and 130 to 131 after en rises, which is 32.5 to 32.75 us.
 
-When vout crosses its mean later after rising tone edges than after falling ones, there is a band of codes in which the two kinds of vote disagree and every bit ties 2:2. A tie keeps the bit, so the search ends at the upper edge of that band, where the later (rising) crossing reaches the strobe. The band is the skew in time, and 1 ns of it is about 0.32 % of f0. The calibration bench prints the skew over the last bit's four tone periods as crossing_skew_ns (scripts/post.py, crossing_skew): 1.96 ns at typ, 0.98 ns at slow and 16.4 ns at fast (calibration bench at a 2.5 ns step, schematic). The skew at fast follows the tone's trough on v1, where the state device leaves strong inversion, and the vote rule is unchanged. A rule that lands in the middle of the band would need the crossing time itself, which four binary votes at one strobe instant do not carry.
+When vout crosses its mean later after rising tone edges than after falling ones, there is a band of codes in which the two kinds of vote disagree and every bit ties 2:2. A tie keeps the bit, so the search ends at the upper edge of that band, where the later (rising) crossing reaches the strobe. The band is the skew in time, and 1 ns of it is about 0.32 % of f0. The calibration bench prints the skew over the last bit's four tone periods as crossing_skew_ns (scripts/post.py, crossing_skew): 1.92 ns at typ, 0.98 ns at slow and 16.4 ns at fast (calibration bench at a 2.5 ns step, schematic). The skew at fast follows the tone's trough on v1, where the state device leaves strong inversion, and the vote rule is unchanged. A rule that lands in the middle of the band would need the crossing time itself, which four binary votes at one strobe instant do not carry.
 
 Settle lasts 7 clk periods, not 8, so the tone starts in the middle of a low half period. The running integral of the tone about its mean is then a zero-mean triangle from the first edge on, and the averager sees no net step when settle falls. A start on a full half period left several mV of error on the mean at the MSB votes.
 

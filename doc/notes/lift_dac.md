@@ -38,7 +38,7 @@ The calibration bench at a 2.5 ns maximum step (`signoff sim signoff/lift.toml c
 
 | Corner | N | code_loop | code_ac | final units, loop against AC | f0_cal_mhz | crossing_skew_ns |
 |---|---|---|---|---|---|---|
-| typ | 2 | 30 | 30 | 74 against 75 | 0.9922 | 1.96 |
+| typ | 2 | 30 | 30 | 74 against 75 | 0.9922 | 1.92 |
 | slow | 2 | 40 | 38 | 94 against 91 | 1.0116 | 0.98 |
 | fast | 2 | 25 | 24 | 64 against 63 | 1.0092 | 16.4 |
 
