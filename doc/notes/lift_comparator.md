@@ -74,6 +74,6 @@ The random offset was estimated with the kit's mismatch libraries (mos_ss_mismat
 ## Notes from the design
 
 - With the NAND SR latch on xp and xm directly, the ramp found 1.37 mV of offset with no mismatch. The NAND inputs' gate charge depends on the latch state, which gives the StrongARM a memory of the last decision. Inverters between the StrongARM and the SR latch removed it.
-- The first preamplifier (160 kOhm loads, 5 uA tail) lagged vout's mean crossing by 3.5 ns at typ (1 MHz sine at the cell, schematic), 1.1 % of f0 in the calibration path only. Loads of 14 kOhm with a 30 uA tail gave 0.41 to 0.62 ns over the corners, still over 0.6 ns at slow. A 60 uA tail brought slow to 0.48 ns, because the pair's gm then also shortens the pole formed with its own drain capacitance.
+- The first preamplifier (160 kOhm loads, 5 uA tail) lagged vout's mean crossing by 3.5 ns at typ (1 MHz sine at the cell, schematic), 1.1 % of f0 in the calibration path only. Loads of 14 kOhm with a 30 uA tail gave 0.41 to 0.62 ns over the corners, still over 0.6 ns at slow. A 60 uA tail brought slow to 0.48 ns in the bench.
 - A 4/0.5 um latch input pair, chosen for offset, kicked the mean by 1.14 mV at the strobe's edge at typ. The kick is carried by the latch's Cgs into ap and am and then by the Cgd of M9 into inm, and it returns within a few ns. A 2/0.5 um pair with a 0.5/0.13 um tail brought it to 0.48 mV at typ and 0.70 mV at fast.
 - The first run stopped with 'timestep too small' on inp, which had only 1 kOhm and no capacitance. The 1 pF pin load of the output stage cured it.

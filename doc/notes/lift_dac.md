@@ -24,6 +24,23 @@ Only the drains of N + 1 units per output move, and pref does not, so I0 is fina
 | done | in | CMOS, high after calibration |
 | i0a, i0b | out | I0 sourced into the X input of each geomean cell (0.26 to 0.40 V) |
 
+## Operating point
+
+Vds against Vdsat (V) at code 127, done low, outputs into the bench's stand-in diodes (0.39 V typical, 0.44 V slow, 0.35 V fast). Switches that are on and in the linear region by design are not listed.
+
+| Device | typ Vds | typ Vdsat | slow Vds | slow Vdsat | fast Vds | fast Vdsat |
+|---|---|---|---|---|---|---|
+| MN_in1t (diode, upper) | 0.223 | 0.114 | 0.287 | 0.097 | 0.152 | 0.136 |
+| MN_sink1t | 0.453 | 0.113 | 0.321 | 0.096 | 0.590 | 0.134 |
+| MN_sink1b | 0.212 | 0.218 | 0.175 | 0.185 | 0.259 | 0.262 |
+| MP_ref1 (diode) | 0.535 | 0.200 | 0.584 | 0.173 | 0.471 | 0.230 |
+| MP_a6 (128 units) | 0.526 | 0.200 | 0.388 | 0.173 | 0.675 | 0.230 |
+| MS_a6o (switch, saturated) | 0.280 | 0.225 | 0.250 | 0.194 | 0.300 | 0.259 |
+| MP_a0 | 0.751 | 0.200 | 0.582 | 0.173 | 0.929 | 0.230 |
+| MP_abase | 0.685 | 0.200 | 0.525 | 0.173 | 0.857 | 0.230 |
+
+These were read before the correction cell was added, which adds two units to each output with done low. The worst source device is the MSB at slow, 0.21 V above Vdsat, and its switch keeps 56 mV above its own Vdsat. The lower device of each nmos stack sits at the edge of saturation by design (see lift_bias).
+
 ## Correction at done
 
 The loop settles where its own phase detector sees 90 degrees, which differs from the filter's f0 by a systematic part (tone harmonics, the tone's large-signal residue, the preamplifier's delay and the tie rule). The correction removes the mean of that part with a fixed number of units. Near the calibrated code I0 is 2 pi f0 C Vov_x, 4.4 to 5.3 uA over the corners, so one unit is 1.1 to 1.4 % of I0 (0.53 to 0.78 % of f0) and a fixed count works as a fixed ratio there. It also scales with iref, which spreads the correction by +-10 % of itself.
