@@ -180,16 +180,20 @@ def crossing_time(time, value, level, rising=True, after=0.0):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def entry_time(time, value, target, band, start, stop):
-    """Instant in start to stop after which value stays within band of target; start if it never leaves."""
+def last_outside(time, value, centre, tolerance, start, stop):
+    """Last instant in the window at which value is more than tolerance away from centre, or start if never."""
     inside = (time >= start) & (time <= stop)
-    outside = np.nonzero(inside & (np.abs(value - target) > band))[0]
+    outside = np.nonzero(inside & (np.abs(value - centre) > tolerance))[0]
     if len(outside) == 0:
         return start
     index = outside[-1]
     if index + 1 >= len(time) or time[index + 1] > stop:
-        raise MeasureError(f"the value is still outside the band at {stop:.3g} s")
-    return float(time[index + 1])
+        raise MeasureError(f"still outside the band at {time[index]:.4g} s, the end of the window")
+    # interpolate to the band's edge on the side that the signal is on
+    edge = centre + np.sign(value[index] - centre) * tolerance
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (edge - v0) * (t1 - t0) / (v1 - v0)
 
 
 def extreme_between(time, value, start, stop, highest):
@@ -214,9 +218,9 @@ def settling_time(time, value, tolerance, after):
     return float(time[index + 1])
 
 
-def crossing_delays(time, tone, signal, reference, level, start, stop):
+def crossing_delays(time, tone, signal, reference, level, start, stop, limit=400e-9):
     """Delay from each tone edge in the window to the first crossing of signal through reference in the same
-    direction: (delays after rising edges, delays after falling edges)."""
+    direction, which must come within limit: (delays after rising edges, delays after falling edges)."""
     difference = signal - reference
     delays = ([], [])
     for rising in (True, False):
@@ -229,6 +233,8 @@ def crossing_delays(time, tone, signal, reference, level, start, stop):
             if not start <= edge <= stop:
                 continue
             cross = crossing_time(time, difference, 0.0, rising=rising, after=edge)
+            if cross - edge > limit:
+                raise MeasureError(f"no crossing within {limit * 1e9:.0f} ns of the tone edge at {edge:.4g} s")
             delays[0 if rising else 1].append(cross - edge)
     if not delays[0] or not delays[1]:
         raise MeasureError(f"no rising and falling tone edges between {start:.3g} and {stop:.3g} s")

@@ -512,12 +512,12 @@ def test_taps_post_refuses_a_short_record(tmp_path):
     assert run_post("taps", tmp_path).returncode != 0
 
 
-def test_entry_time_and_extremes():
+def test_last_outside_and_extremes():
     time = np.linspace(0, 10e-6, 10001)
     value = np.exp(-time / 1e-6)
-    assert measure.entry_time(time, value, 0.0, 0.01, 0.0, 9e-6) == pytest.approx(math.log(100) * 1e-6, abs=2e-9)
-    assert measure.entry_time(time, -value, 0.0, 0.01, 0.0, 9e-6) == pytest.approx(math.log(100) * 1e-6, abs=2e-9)
+    assert measure.last_outside(time, value, 0.0, 0.01, 0.0, 9e-6) == pytest.approx(math.log(100) * 1e-6, abs=2e-9)
+    assert measure.last_outside(time, -value, 0.0, 0.01, 0.0, 9e-6) == pytest.approx(math.log(100) * 1e-6, abs=2e-9)
     with pytest.raises(MeasureError):
-        measure.entry_time(time, value, 0.0, 0.01, 0.0, 3e-6)
+        measure.last_outside(time, value, 0.0, 0.01, 0.0, 3e-6)
     assert measure.extreme_between(time, value, 1e-6, 2e-6, highest=True) == pytest.approx(math.exp(-1), rel=1e-3)
     assert measure.extreme_between(time, value, 1e-6, 2e-6, highest=False) == pytest.approx(math.exp(-2), rel=3e-3)
