@@ -34,32 +34,24 @@ C {lab_pin.sym} 880 0 0 0 {name=l14 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 920 -30 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
 T {pmos bias diode} 860 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=Mcpb w=1u l=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=Mcpb w=0.5u l=6.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 1 {name=l17 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 1220 -30 0 1 {name=l19 sig_type=std_logic lab=rcp}
+C {lab_pin.sym} 1220 -30 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {density of the pmos cascodes} 1160 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1500 0 0 0 {name=Rcp w=0.5e-6 l=177e-6 body=vss model=rhigh spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 -30 0 1 {name=l21 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1500 30 0 1 {name=l22 sig_type=std_logic lab=rcp}
-T {480k: mirror saturated at the top code} 1460 50 0 0 0.2 0.2 {}
+T {wide-swing diode: cascode VSG plus the mirror vdsat} 1160 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=Mcpn w=1u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l23 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 1780 0 0 0 {name=l24 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1820 30 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 0 0 1 {name=l26 sig_type=std_logic lab=vss}
 T {0.625 uA} 1760 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=Mcnb w=1u l=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=Mcnb w=0.5u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 1 {name=l27 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 2080 0 0 0 {name=l28 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 2120 30 0 1 {name=l29 sig_type=std_logic lab=rcn}
+C {lab_pin.sym} 2120 30 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 0 0 1 {name=l30 sig_type=std_logic lab=vss}
-T {density of the nmos cascodes} 2060 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 0 260 0 0 {name=Rcn w=0.5e-6 l=41e-6 body=vss model=rhigh spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 230 0 1 {name=l31 sig_type=std_logic lab=rcn}
-C {lab_pin.sym} 0 290 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {112k: diode side cascode saturated} -40 310 0 0 0.2 0.2 {}
+T {wide-swing diode: cascode VGS plus the mirror vdsat} 2060 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 260 0 0 {name=Mcnp w=2u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 290 0 1 {name=l33 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 280 260 0 0 {name=l34 sig_type=std_logic lab=pbias}
@@ -377,19 +369,19 @@ C {lab_pin.sym} 20 2310 0 1 {name=l267 sig_type=std_logic lab=myn}
 C {lab_pin.sym} -20 2340 0 0 {name=l268 sig_type=std_logic lab=yn}
 C {lab_pin.sym} 20 2370 0 1 {name=l269 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 2340 0 1 {name=l270 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 2340 0 0 {name=Mab w=16u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2340 0 0 {name=Mab w=32u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 2370 0 1 {name=l271 sig_type=std_logic lab=naa}
 C {lab_pin.sym} 280 2340 0 0 {name=l272 sig_type=std_logic lab=na}
 C {lab_pin.sym} 320 2310 0 1 {name=l273 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 2340 0 1 {name=l274 sig_type=std_logic lab=vdd}
-T {w=16u: low vdsat at 20 uA} 260 2390 0 0 0.2 0.2 {}
+T {w/l=32: low vdsat at 20 uA, same gate area} 260 2390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 2340 0 0 {name=Mac w=16u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 2370 0 1 {name=l275 sig_type=std_logic lab=na}
 C {lab_pin.sym} 580 2340 0 0 {name=l276 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 620 2310 0 1 {name=l277 sig_type=std_logic lab=naa}
 C {lab_pin.sym} 620 2340 0 1 {name=l278 sig_type=std_logic lab=vdd}
 T {cascode: mirror ratio sets dc gain} 560 2390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 2340 0 0 {name=Mbb w=16u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2340 0 0 {name=Mbb w=32u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 2370 0 1 {name=l279 sig_type=std_logic lab=nbb}
 C {lab_pin.sym} 880 2340 0 0 {name=l280 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 920 2310 0 1 {name=l281 sig_type=std_logic lab=vdd}
@@ -399,7 +391,7 @@ C {lab_pin.sym} 1220 2370 0 1 {name=l283 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1180 2340 0 0 {name=l284 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 1220 2310 0 1 {name=l285 sig_type=std_logic lab=nbb}
 C {lab_pin.sym} 1220 2340 0 1 {name=l286 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2340 0 0 {name=Moab w=16u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2340 0 0 {name=Moab w=32u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 2370 0 1 {name=l287 sig_type=std_logic lab=noa}
 C {lab_pin.sym} 1480 2340 0 0 {name=l288 sig_type=std_logic lab=na}
 C {lab_pin.sym} 1520 2310 0 1 {name=l289 sig_type=std_logic lab=vdd}
@@ -409,7 +401,7 @@ C {lab_pin.sym} 1820 2370 0 1 {name=l291 sig_type=std_logic lab=iout}
 C {lab_pin.sym} 1780 2340 0 0 {name=l292 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 1820 2310 0 1 {name=l293 sig_type=std_logic lab=noa}
 C {lab_pin.sym} 1820 2340 0 1 {name=l294 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 2340 0 0 {name=Mobb w=16u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 2340 0 0 {name=Mobb w=32u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 2370 0 1 {name=l295 sig_type=std_logic lab=nob}
 C {lab_pin.sym} 2080 2340 0 0 {name=l296 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 2120 2310 0 1 {name=l297 sig_type=std_logic lab=vdd}
@@ -419,24 +411,24 @@ C {lab_pin.sym} 20 2630 0 1 {name=l299 sig_type=std_logic lab=nd}
 C {lab_pin.sym} -20 2600 0 0 {name=l300 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 20 2570 0 1 {name=l301 sig_type=std_logic lab=nob}
 C {lab_pin.sym} 20 2600 0 1 {name=l302 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 2600 0 0 {name=Mndb w=16u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2600 0 0 {name=Mndb w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 2570 0 1 {name=l303 sig_type=std_logic lab=nds}
 C {lab_pin.sym} 280 2600 0 0 {name=l304 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 320 2630 0 1 {name=l305 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 2600 0 1 {name=l306 sig_type=std_logic lab=vss}
-T {wide swing cascode mirror} 260 2650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2600 0 0 {name=Mndc w=32u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {w=2u: strong inversion, so the stack fits under VGS} 260 2650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2600 0 0 {name=Mndc w=32u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 2570 0 1 {name=l307 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 580 2600 0 0 {name=l308 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 620 2630 0 1 {name=l309 sig_type=std_logic lab=nds}
 C {lab_pin.sym} 620 2600 0 1 {name=l310 sig_type=std_logic lab=vss}
-T {w=32u: low vgs at the cascode} 560 2650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 2600 0 0 {name=Monb w=16u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {l=1u: low vdsat above the mirror} 560 2650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2600 0 0 {name=Monb w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 2570 0 1 {name=l311 sig_type=std_logic lab=nos}
 C {lab_pin.sym} 880 2600 0 0 {name=l312 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 920 2630 0 1 {name=l313 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 2600 0 1 {name=l314 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2600 0 0 {name=Monc w=32u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2600 0 0 {name=Monc w=32u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 2570 0 1 {name=l315 sig_type=std_logic lab=iout}
 C {lab_pin.sym} 1180 2600 0 0 {name=l316 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1220 2630 0 1 {name=l317 sig_type=std_logic lab=nos}
@@ -465,3 +457,15 @@ C {lab_pin.sym} 900 2890 0 1 {name=l332 sig_type=std_logic lab=vss}
 C {capa.sym} 1200 2860 0 0 {name=Cw_nd m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1200 2830 0 1 {name=l333 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 1200 2890 0 1 {name=l334 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1500 2860 0 0 {name=Ccp model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 2830 0 1 {name=l335 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1500 2890 0 1 {name=l336 sig_type=std_logic lab=vcp}
+T {holds vcp against the tone} 1460 2910 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 2860 0 0 {name=Ccn model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 2830 0 1 {name=l337 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 1800 2890 0 1 {name=l338 sig_type=std_logic lab=vss}
+T {holds vcn against the tone} 1760 2910 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 2860 0 0 {name=Cib model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2100 2830 0 1 {name=l339 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 2100 2890 0 1 {name=l340 sig_type=std_logic lab=vss}
+T {holds the tails gate against the tone} 2060 2910 0 0 0.2 0.2 {}
