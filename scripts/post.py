@@ -137,6 +137,74 @@ def stability(folder):
     figure("phase_margin_deg", min(margins.values()))
 
 
+# device probes as ngspice names them, for example @n.xcore.xcell1.xmab.nsg13_lv_pmos[vds]
+PROBE = re.compile(r"@n\.(?P<device>[\w.]+)\.nsg13_lv_[np]mos\[(?P<quantity>vds|vdss)\]$")
+
+# the tone's first periods ring up from the operating point and are not judged
+HEADROOM_SKIP = 4e-6
+
+
+def read_probes(path):
+    """Columns of a wrdata file written with wr_vecnames and wr_singlescale, by device and quantity."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        names = handle.readline().split()
+        rows = [line.split() for line in handle if line.strip()]
+    if len(names) < 2:
+        raise MeasureError(f"{path}: no vector names on the first line")
+    if len(rows) < 3:
+        raise MeasureError(f"{path}: only {len(rows)} rows")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError:
+        raise MeasureError(f"{path}: rows of unequal length or not numbers")
+    if data.ndim != 2 or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: expected {len(names)} finite numbers a row")
+    devices = {}
+    for index, name in enumerate(names[1:], 1):
+        match = PROBE.match(name)
+        if not match:
+            raise MeasureError(f"{path}: {name} is not a device probe")
+        devices.setdefault(match["device"], {})[match["quantity"]] = np.abs(data[:, index])
+    return data[:, 0], devices
+
+
+def worst_margins(devices):
+    """Worst Vds - Vdsat over the devices that have both, and worst Vds over those probed for Vds alone.
+    Each is returned with the device that sets it."""
+    saturated = {}
+    weak = {}
+    for device, values in devices.items():
+        if "vds" not in values:
+            raise MeasureError(f"{device} has no vds")
+        if "vdss" in values:
+            saturated[device] = float(np.min(values["vds"] - values["vdss"]))
+        else:
+            weak[device] = float(np.min(values["vds"]))
+    if not saturated or not weak:
+        raise MeasureError("the probes name no saturated device or no weak-inversion device")
+    sat_device = min(saturated, key=saturated.get)
+    weak_device = min(weak, key=weak.get)
+    return (saturated[sat_device], sat_device), (weak[weak_device], weak_device)
+
+
+def headroom(folder):
+    for stem, suffix in (("hr_code", ""), ("hr_top", "_top")):
+        time, devices = read_probes(os.path.join(folder, f"{stem}.txt"))
+        if time[-1] <= HEADROOM_SKIP:
+            raise MeasureError(f"{stem}: the record ends before the tone has settled")
+        keep = time >= HEADROOM_SKIP
+        window = {device: {quantity: values[keep] for quantity, values in quantities.items()}
+                  for device, quantities in devices.items()}
+        (sat, sat_device), (weak, weak_device) = worst_margins(window)
+        print(f"measure: {stem} worst saturation margin at {sat_device}, lowest weak-inversion vds at {weak_device}",
+              file=sys.stderr)
+        figure(f"sat_margin{suffix}_mv", sat * 1e3)
+        figure(f"wi_vds{suffix}_mv", weak * 1e3)
+
+
 if __name__ == "__main__":
     sys.exit(main(sys.argv, {"calibration": calibration, "tuning": tuning, "thd": thd,
-                             "mismatch": mismatch, "stability": stability}))
+                             "mismatch": mismatch, "stability": stability,
+                             "headroom": headroom}))

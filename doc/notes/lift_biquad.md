@@ -2,7 +2,7 @@
 
 lift_biquad is the Q = 1 square-root-domain biquad. It implements equation 19 of the reference paper "1V Square-Root Domain Low-Pass Filter using Translinear Loop Technology in Biomedical Engineering" (Section 2). Node v1 gets sqrt(I0 IU) - sqrt(I0 I2) from geomean cell 1 (vp = u, vn = v2) and node v2 gets sqrt(I0 I1) - sqrt(I0 I2) from geomean cell 2 (vp = v1, vn = v2). C1 and C2 are 2.0 pF cap_cmim (36.5 um square). lift_output maps v2 to vout with vfb tied to vout. At DC, v1 = v2 = u.
 
-Each capacitor is connected to its node through an rppd resistor of about 8.5 kOhm (W = 1 um, L = 32.5 um). It puts a zero near 10 MHz into each integrator, whose lead at 1 MHz cancels the lag of the averagers, lift_output and lift_input. Without it f3db_ratio was 1.46 at typ. Wire loads of 10 to 20 fF are placed on the nets between instances.
+Each capacitor is connected to its node through an rhigh resistor of about 7.6 kOhm (W = 1 um, L = 5.6 um). It puts a zero near 10 MHz into each integrator, whose lead at 1 MHz cancels the lag of the averagers, lift_output and lift_input. Without it f3db_ratio was 1.46 at typ. The resistor is rhigh because the lag it cancels comes mostly from the averagers, whose degeneration is rhigh (-2300 ppm/K). With an rppd lead (+170 ppm/K) the lead did not follow that lag, and f3db_ratio of the calibrated channel was 1.356 at slow. Wire loads of 10 to 20 fF are placed on the nets between instances.
 
 ## Ports
 
