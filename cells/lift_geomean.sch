@@ -16,13 +16,13 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {l=8u: 1.25 uA unit, high rout} -40 50 0 0 0.2 0.2 {}
+T {0.625 uA unit at the tails density} -40 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=Mbias1 w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 320 30 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=Mpb w=1u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=Mpb w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 620 30 0 1 {name=l11 sig_type=std_logic lab=vss}
@@ -40,7 +40,7 @@ C {lab_pin.sym} 1180 0 0 0 {name=l18 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 1220 -30 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
 T {wide-swing diode: cascode VSG plus the mirror vdsat} 1160 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=Mcpn w=1u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=Mcpn w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l23 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 1780 0 0 0 {name=l24 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1820 30 0 1 {name=l25 sig_type=std_logic lab=vss}
@@ -127,23 +127,23 @@ T {240k: pair range past 0.3 V} 1460 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1800 520 0 0 {name=Rd2_pm w=0.5e-6 l=88e-6 body=vss model=rhigh spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 490 0 1 {name=l81 sig_type=std_logic lab=s3_pm}
 C {lab_pin.sym} 1800 550 0 1 {name=l82 sig_type=std_logic lab=s4_pm}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 520 0 0 {name=Mt1_pm w=1u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 520 0 0 {name=Mt1_pm w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 490 0 1 {name=l83 sig_type=std_logic lab=s1_pm}
 C {lab_pin.sym} 2080 520 0 0 {name=l84 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 2120 550 0 1 {name=l85 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 520 0 1 {name=l86 sig_type=std_logic lab=vss}
-T {l=8u: split tails must match} 2060 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=Mt2_pm w=1u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {w=2u: lower vdsat under the tone, tails matched} 2060 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=Mt2_pm w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l87 sig_type=std_logic lab=s2_pm}
 C {lab_pin.sym} -20 780 0 0 {name=l88 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 810 0 1 {name=l89 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 780 0 1 {name=l90 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 780 0 0 {name=Mt3_pm w=1u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 780 0 0 {name=Mt3_pm w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 750 0 1 {name=l91 sig_type=std_logic lab=s3_pm}
 C {lab_pin.sym} 280 780 0 0 {name=l92 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 320 810 0 1 {name=l93 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 780 0 1 {name=l94 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 780 0 0 {name=Mt4_pm w=1u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 780 0 0 {name=Mt4_pm w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 750 0 1 {name=l95 sig_type=std_logic lab=s4_pm}
 C {lab_pin.sym} 580 780 0 0 {name=l96 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 620 810 0 1 {name=l97 sig_type=std_logic lab=vss}
@@ -185,22 +185,22 @@ C {lab_pin.sym} 300 1070 0 1 {name=l124 sig_type=std_logic lab=s2_pr}
 C {sg13g2_pr/rhigh.sym} 600 1040 0 0 {name=Rd2_pr w=0.5e-6 l=88e-6 body=vss model=rhigh spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 1010 0 1 {name=l125 sig_type=std_logic lab=s3_pr}
 C {lab_pin.sym} 600 1070 0 1 {name=l126 sig_type=std_logic lab=s4_pr}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1040 0 0 {name=Mt1_pr w=1u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1040 0 0 {name=Mt1_pr w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1010 0 1 {name=l127 sig_type=std_logic lab=s1_pr}
 C {lab_pin.sym} 880 1040 0 0 {name=l128 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 920 1070 0 1 {name=l129 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 1040 0 1 {name=l130 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1040 0 0 {name=Mt2_pr w=1u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1040 0 0 {name=Mt2_pr w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1010 0 1 {name=l131 sig_type=std_logic lab=s2_pr}
 C {lab_pin.sym} 1180 1040 0 0 {name=l132 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1220 1070 0 1 {name=l133 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 1040 0 1 {name=l134 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1040 0 0 {name=Mt3_pr w=1u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1040 0 0 {name=Mt3_pr w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1010 0 1 {name=l135 sig_type=std_logic lab=s3_pr}
 C {lab_pin.sym} 1480 1040 0 0 {name=l136 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1520 1070 0 1 {name=l137 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 1040 0 1 {name=l138 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1040 0 0 {name=Mt4_pr w=1u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1040 0 0 {name=Mt4_pr w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 1010 0 1 {name=l139 sig_type=std_logic lab=s4_pr}
 C {lab_pin.sym} 1780 1040 0 0 {name=l140 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1820 1070 0 1 {name=l141 sig_type=std_logic lab=vss}
@@ -241,22 +241,22 @@ C {lab_pin.sym} 1500 1330 0 1 {name=l168 sig_type=std_logic lab=s2_nm}
 C {sg13g2_pr/rhigh.sym} 1800 1300 0 0 {name=Rd2_nm w=0.5e-6 l=88e-6 body=vss model=rhigh spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 1270 0 1 {name=l169 sig_type=std_logic lab=s3_nm}
 C {lab_pin.sym} 1800 1330 0 1 {name=l170 sig_type=std_logic lab=s4_nm}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1300 0 0 {name=Mt1_nm w=1u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1300 0 0 {name=Mt1_nm w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 1270 0 1 {name=l171 sig_type=std_logic lab=s1_nm}
 C {lab_pin.sym} 2080 1300 0 0 {name=l172 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 2120 1330 0 1 {name=l173 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 1300 0 1 {name=l174 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1560 0 0 {name=Mt2_nm w=1u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1560 0 0 {name=Mt2_nm w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1530 0 1 {name=l175 sig_type=std_logic lab=s2_nm}
 C {lab_pin.sym} -20 1560 0 0 {name=l176 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 1590 0 1 {name=l177 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1560 0 1 {name=l178 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1560 0 0 {name=Mt3_nm w=1u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1560 0 0 {name=Mt3_nm w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1530 0 1 {name=l179 sig_type=std_logic lab=s3_nm}
 C {lab_pin.sym} 280 1560 0 0 {name=l180 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 320 1590 0 1 {name=l181 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 1560 0 1 {name=l182 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1560 0 0 {name=Mt4_nm w=1u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1560 0 0 {name=Mt4_nm w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1530 0 1 {name=l183 sig_type=std_logic lab=s4_nm}
 C {lab_pin.sym} 580 1560 0 0 {name=l184 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 620 1590 0 1 {name=l185 sig_type=std_logic lab=vss}
@@ -297,22 +297,22 @@ C {lab_pin.sym} 300 1850 0 1 {name=l212 sig_type=std_logic lab=s2_nr}
 C {sg13g2_pr/rhigh.sym} 600 1820 0 0 {name=Rd2_nr w=0.5e-6 l=88e-6 body=vss model=rhigh spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 1790 0 1 {name=l213 sig_type=std_logic lab=s3_nr}
 C {lab_pin.sym} 600 1850 0 1 {name=l214 sig_type=std_logic lab=s4_nr}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1820 0 0 {name=Mt1_nr w=1u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1820 0 0 {name=Mt1_nr w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1790 0 1 {name=l215 sig_type=std_logic lab=s1_nr}
 C {lab_pin.sym} 880 1820 0 0 {name=l216 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 920 1850 0 1 {name=l217 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 1820 0 1 {name=l218 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1820 0 0 {name=Mt2_nr w=1u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1820 0 0 {name=Mt2_nr w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1790 0 1 {name=l219 sig_type=std_logic lab=s2_nr}
 C {lab_pin.sym} 1180 1820 0 0 {name=l220 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1220 1850 0 1 {name=l221 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 1820 0 1 {name=l222 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1820 0 0 {name=Mt3_nr w=1u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1820 0 0 {name=Mt3_nr w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1790 0 1 {name=l223 sig_type=std_logic lab=s3_nr}
 C {lab_pin.sym} 1480 1820 0 0 {name=l224 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1520 1850 0 1 {name=l225 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 1820 0 1 {name=l226 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1820 0 0 {name=Mt4_nr w=1u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1820 0 0 {name=Mt4_nr w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 1790 0 1 {name=l227 sig_type=std_logic lab=s4_nr}
 C {lab_pin.sym} 1780 1820 0 0 {name=l228 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1820 1850 0 1 {name=l229 sig_type=std_logic lab=vss}
@@ -469,3 +469,15 @@ C {sg13g2_pr/cap_cmim.sym} 2100 2860 0 0 {name=Cib model=cap_cmim w=18e-6 l=18e-
 C {lab_pin.sym} 2100 2830 0 1 {name=l339 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 2100 2890 0 1 {name=l340 sig_type=std_logic lab=vss}
 T {holds the tails gate against the tone} 2060 2910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2860 0 0 {name=Mbias2 w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 2830 0 1 {name=l341 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 2380 2860 0 0 {name=l342 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 2420 2890 0 1 {name=l343 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2420 2860 0 1 {name=l344 sig_type=std_logic lab=vss}
+T {0.625 uA unit} 2360 2910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 2860 0 0 {name=Mbias3 w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 2830 0 1 {name=l345 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 2680 2860 0 0 {name=l346 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 2720 2890 0 1 {name=l347 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2720 2860 0 1 {name=l348 sig_type=std_logic lab=vss}
+T {0.625 uA unit} 2660 2910 0 0 0.2 0.2 {}
