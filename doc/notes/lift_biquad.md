@@ -23,19 +23,46 @@ These are schematic figures from benches/biquad.sp. u is driven from a unit repl
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| biquad_supply_ua | 129.2 | 110.4 | 144.7 |
-| f0_mhz | 0.896 | 0.825 | 0.959 |
-| f3db_ratio | 1.271 | 1.293 | 1.240 |
-| peaking_db | 0.78 | 0.84 | 0.60 |
-| dc_gain_db (u to v2) | -0.179 | -0.203 | -0.668 |
-| f0_low_mhz | 0.417 | 0.354 | 0.468 |
-| f0_high_mhz | 1.582 | 1.512 | 1.527 |
-| v1 - u at I0 = 0.16 iref (mV) | -0.27 | -0.13 | -1.29 |
-| v2 - u at I0 = 0.16 iref (mV) | -12.5 | -6.1 | -51.2 |
-| v1 - u at I0 = 3.34 iref (mV) | -0.21 | -0.04 | -3.05 |
-| v2 - u at I0 = 3.34 iref (mV) | -7.3 | -2.6 | -30.4 |
+| biquad_supply_ua | 131.2 | 112.9 | 148.9 |
+| f0_mhz | 0.872 | 0.810 | 0.908 |
+| f3db_ratio | 1.257 | 1.231 | 1.274 |
+| peaking_db | 0.75 | 0.68 | 0.79 |
+| dc_gain_db (u to v2) | -0.085 | -0.075 | -0.087 |
+| f0_low_mhz | 0.394 | 0.336 | 0.440 |
+| f0_high_mhz | 1.541 | 1.500 | 1.483 |
+| v1 - u at I0 = 0.16 iref (mV) | -0.03 | -0.02 | -0.10 |
+| v2 - u at I0 = 0.16 iref (mV) | -1.7 | -1.4 | -5.2 |
+| v1 - u at I0 = 3.34 iref (mV) | 0.19 | 0.10 | 0.39 |
+| v2 - u at I0 = 3.34 iref (mV) | 4.0 | 2.6 | 6.4 |
 | vrep (V) | 0.515 | 0.530 | 0.507 |
-| vout error (mV) | -0.16 | -0.31 | 0.74 |
+| vout error (mV) | -0.24 | -0.32 | 0.05 |
+
+These are from `signoff sim` of benches/biquad.sp at each corner. With the rppd lead resistors and the first-cut bias of lift_geomean the same bench gave f3db_ratio 1.271, 1.293 and 1.240 and a DC gain of -0.18, -0.20 and -0.67 dB. With rhigh leads alone it gave 1.271, 1.235 and 1.291.
+
+## Operating point
+
+The least Vds - Vdsat of the saturated devices of each block at rest, and the least Vds of the weak-inversion averager devices, with the device that sets it. vin is selected at VDD/2 and lift_dac sits at the code nearest below 1 MHz (38, 88, 28 and 10), from the operating point of benches/headroom.sp (schematic runs of `signoff sim signoff/lift.toml headroom` with `--corner slow`, `--corner slow --at temp=85`, `--corner fast` and `--corner fast --at temp=-20`). Mfx, a diode in weak inversion, is left out (see lift_geomean, which lists every device).
+
+| Least margin at rest (mV) | 1.08 V, slow, -20 C | 1.08 V, ss, 85 C | 1.32 V, fast, 85 C | 1.32 V, ff, -20 C |
+|---|---|---|---|---|
+| cell 1, saturated devices | 17 (Mndb) | -26 (Monb) | 11 (Mndc) | 45 (Mndb) |
+| cell 1, averager Vds | 247 (Ma1_nm) | 26 (Ma1_pm) | 171 (Ma3_nr) | 232 (Ma3_pm) |
+| cell 2, saturated devices | 17 (Mndb) | -26 (Monb) | 11 (Mndc) | 45 (Mndb) |
+| cell 2, averager Vds | 247 (Ma1_nm) | 26 (Ma1_pm) | 171 (Ma3_nr) | 232 (Ma3_pm) |
+| lift_output, saturated devices | 124 (Mrep0) | 101 (Ma1) | 110 (Mbias0) | 151 (Mta) |
+
+## Calibrated channel
+
+benches/calibration.sp, whole channel with the logic from power-up, schematic, `signoff sim signoff/lift.toml calibration --corner CORNER`:
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| code_loop | 34 | 43 | 29 |
+| f0_cal_mhz | 1.019 | 1.041 | 1.001 |
+| f3db_ratio | 1.271 | 1.266 | 1.267 |
+| power_mw | 0.242 | 0.195 | 0.297 |
+
+With rhigh leads and the first-cut lift_geomean the slow corner gave code 40, f0_cal 1.039 MHz, f3db_ratio 1.274 and 0.188 mW. The wide-swing biases alone (averager tails still at W = 1 um) gave code 32, 1.015 MHz, 1.260 and 0.237 mW at typ, code 40, 1.036 MHz, 1.258 and 0.189 mW at slow and code 28, 1.002 MHz, 1.261 and 0.294 mW at fast.
 
 ## Tuning range
 
@@ -43,25 +70,39 @@ f0 of the whole channel (vin to vout) against the DAC code, from benches/tuning.
 
 | Code | typ (MHz) | slow (MHz) | fast (MHz) |
 |---|---|---|---|
-| 0 | 0.420 | 0.350 | 0.480 |
-| 16 | 0.793 | 0.719 | 0.865 |
-| 32 | 1.010 | 0.928 | 1.091 |
-| 48 | 1.170 | 1.082 | 1.254 |
-| 64 | 1.297 | 1.204 | 1.378 |
-| 80 | 1.403 | 1.307 | 1.472 |
-| 96 | 1.492 | 1.395 | 1.538 |
-| 112 | 1.567 | 1.474 | 1.574 |
-| 127 | 1.627 | 1.545 | 1.579 |
+| 0 | 0.398 | 0.338 | 0.447 |
+| 16 | 0.769 | 0.703 | 0.814 |
+| 32 | 0.987 | 0.918 | 1.026 |
+| 48 | 1.147 | 1.078 | 1.180 |
+| 64 | 1.274 | 1.205 | 1.300 |
+| 80 | 1.378 | 1.311 | 1.392 |
+| 96 | 1.463 | 1.400 | 1.462 |
+| 112 | 1.533 | 1.478 | 1.507 |
+| 127 | 1.587 | 1.547 | 1.525 |
 
-The curve flattens above code 96 at fast, where the pmos output mirrors of lift_geomean run below their Vdsat at 22 uA (see lift_geomean).
+The curve still flattens above code 96 at fast, where the pmos output mirrors of lift_geomean leave saturation at 20 uA and more (see lift_geomean). The tuning bench holds done low, so these codes carry neither the half-LSB rounding nor the fixed ratio.
+
+## Crossings of the box
+
+The two crossings of the tuning rows were run on this version (`signoff sim signoff/lift.toml tuning`, schematic, iref is each corner's own):
+
+| Crossing | Command | f0 at code 0 (MHz) | f0 at code 127 (MHz) | Row |
+|---|---|---|---|---|
+| ss, 1.08 V, 85 C, wcs, iref 4.5 uA | `--corner slow --at temp=85` | 0.275 | 1.049 | f0_highest_code missed (1.3 MHz) |
+| ff, 1.32 V, -20 C, bcs, iref 5.5 uA | `--corner fast --at temp=-20` | 0.581 | 2.276 | f0_lowest_code met (0.75 MHz) |
+
+At ss and 85 C f0 is 0.874, 0.959, 1.016, 1.040 and 1.049 MHz at codes 64, 80, 96, 112 and 127, so it stops following sqrt(I0) above code 96, as in the first cut (1.065 MHz at code 127 there with the wide-swing biases and the first-cut tails). The cause is the span of Vov_x. At that crossing the loop's code near 1 MHz is 88 (benches/headroom.sp), where I0 is about 0.9 (0.81 + 88 x 0.125) = 10.6 uA and Vov_x = I0 / (2 pi f0 C) is about 0.77 V with C = 2.2 pF. vx then sits so high that the VX device of each main averager keeps 26 mV of Vds at rest and 7 mV at code 127 (wi_vds_top_mv), and the cell leaves its square law. More I0 cannot help there. If the square law held, 1.3 MHz would need I0 = 7.9 uA x (1.3 / 0.874)^2 = 17.5 uA at iref 4.5 uA (from code 64), which is I0(127) = 19.5 uA at the nominal 5 uA against 16.7 uA now, and Vov_x would be 0.97 V, which cannot fit under 1.08 V.
+
+The lever is beta_Y against C (the averaged Y device and the XY device against the state capacitors), because Vov_x at 1 MHz is proportional to C / beta_Y whatever the DAC does. Doubling beta_Y and beta_XY (four-unit XY devices and unit Y replicas) would halve Vov_x to about 0.49 V at 1.3 MHz at that crossing, and the DAC would then need I0 at code 127 of at least 9.7 uA and I0 at code 0 of at most 0.67 uA at the nominal 5 uA of iref (an ILSB of about 0.071 uA), because f0 at code 0 at ff and -20 C would rise by sqrt(2) to about 0.82 MHz with the present I0(0). These numbers are square-law estimates from the runs above and were not simulated. The change doubles the output mirrors' current and was not made here.
 
 ## Design failures met
 
+- Lead resistor material. The rppd lead resistors (L = 32.5 um) gave f3db_ratio 1.286, 1.356 and 1.218 in the calibrated channel at typ, slow and fast, because rppd (+170 ppm/K) does not follow the averagers' rhigh degeneration (-2300 ppm/K). rhigh leads of W = 1 um, L = 5.6 um gave 1.274 at slow with the first-cut lift_geomean, and 1.271, 1.266 and 1.267 with the present one (calibrated channel above).
 - Lead resistors. With L = 30 um (about 8 kOhm) f3db_ratio was 1.331 at fast, over the 1.33 limit, and 1.244 at slow. L = 32.5 um moved every corner down by 0.015 to 0.018. L = 33 um gave 1.248, 1.223 and 1.313. These figures are from the earlier averagers. With the degenerated averagers L = 32.5 um leaves 0.037 of margin at slow and 0.030 at fast.
 - False states at the top code. With undegenerated averagers in lift_geomean the operating point at I0 = 3.34 iref settled with v1 343 mV (typ) and 259 mV (fast) below u, and the channel's f0 went 7.2, 1.96, 0.75 and 0.57 MHz at codes 80 to 127 at typ. A .nodeset of v1 and v2 near the state level did not move the solver off that state. The averagers were degenerated (see lift_geomean), and the operating point at the top code now stays within 31 mV of u at every corner.
 
 ## Open items
 
-- The DC gain of u to v2 is -0.18 dB at typ, -0.20 dB at slow and -0.67 dB at fast, against 0.1 dB. v2 sits 51 mV below u at I0 = 0.16 iref at fast. Both follow the output offset of cell 1 (-313 nA at fast in benches/geomean.sp), whose source is not yet isolated (see lift_geomean).
-- In the calibration bench (benches/calibration.sp, schematic) the loop settles on code 34 at typ, 44 at slow and 28 at fast, with f0 at 1.029, 1.038 and 1.045 MHz. f3db_ratio of the calibrated channel is 1.292 at typ but 1.365 at slow and 1.190 at fast, outside the 1.21 to 1.33 limits at both ends. The spread between the corners is much wider in the channel than in this bench (1.240 to 1.293), so the phase-lead resistors cannot fix it. A longer lead resistor lowers every corner by about 0.007 per um and a shorter one raises it. The lag of the channel at slow against fast must be matched first.
+- f0_highest_code is missed at ss, 1.08 V, 85 C with wcs passives and iref 4.5 uA (1.049 MHz against 1.3 MHz, see the crossings).
+- Rows core_sat_margin and core_wi_vds are missed (see lift_geomean).
 - The transient from power-up at the highest codes has not been run.

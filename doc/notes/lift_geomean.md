@@ -26,7 +26,7 @@ I0 enters the drain of the unit device Mx. Mfx (W = 16 um, L = 0.5 um, weak inve
 
 Each of the four averagers (P main, P replica, N main, N replica) is two source-coupled pairs of matched devices (W = 4 um, L = 1 um). A pmos mirror (W = 2 um, L = 4 um) copies the current of the VX device into the VXY device of the other pair, which forces VXY = (VX + VY) / 2 (equations 27 to 31 of the paper). The VXY device is diode connected and its drain is the averager output.
 
-Every pair is degenerated. Each device has its own tail (W = 1 um, L = 8 um, 0.625 uA from the ibias gate), and an rhigh resistor of 240 kOhm (W = 0.5 um, L = 88 um) joins the two sources. The averaging stays exact because both pairs have the same characteristic, while the resistor widens the input range of each pair to about +-0.3 V. This covers half of the VX - VY span of the DAC range plus half of the tone, so no pair steers fully at any code. The tails must be the same size as each other. At slow they keep 0.23 V of Vds against a Vdsat of 0.15 V at rest, and the tail of the VX device falls to about 0.12 V at the lowest code.
+Every pair is degenerated. Each device has its own tail (W = 2 um, L = 8 um, 0.625 uA from the ibias gate), and an rhigh resistor of 240 kOhm (W = 0.5 um, L = 88 um) joins the two sources. The averaging stays exact because both pairs have the same characteristic, while the resistor widens the input range of each pair to about +-0.3 V. This covers half of the VX - VY span of the DAC range plus half of the tone, so no pair steers fully at any code. The tails must be the same size as each other. They run at half the current density of the W = 1 um tails of the first cut, so their Vdsat is about 30 mV lower, and ibias is taken by four diodes of the same size (Mbias0 to Mbias3). A 0.49 pF cap_cmim (Cib) holds the tails' gate against the tone, which reaches it through the tails' drain capacitance.
 
 The degeneration lowers the transconductance of each pair to about a third, so the output node carries no added capacitor. With the W = 4 um devices, which keep the gate load of the output small, f3db_ratio of lift_biquad stays inside its limits with the phase-lead resistors at their present length. Wider devices add lag that raises f3db_ratio (see the failures below).
 
@@ -36,31 +36,103 @@ The XY device is two unit devices (beta_xy = 2 beta) and each Y replica is two u
 
 IXY - IY/2 = beta (VovX + VovY)^2 / 2 - beta VovY^2 / 2 = I0/2 + sqrt(I0 IY)
 
-and the X terms cancel between the halves. Node na collects IXY_P and the N replica, node nb collects IXY_N and the P replica. Each feeds a cascoded pmos diode (W = 16 um, L = 2 um). One pmos copy of na sources into iout. One pmos copy of nb feeds a wide-swing cascoded nmos mirror that sinks from iout. The pmos cascode bias vcp is a diode at the cascode current density under an rhigh resistor of 480 kOhm (L = 177 um), which leaves about 0.3 V across the mirror devices at the design current. That drop is needed at the top code, where the mirrors carry 20 uA and the diode-side cascode takes more VSG than its bias diode. The nmos cascode bias vcn is built the same way with 112 kOhm.
+and the X terms cancel between the halves. Node na collects IXY_P and the N replica, node nb collects IXY_N and the P replica. Each feeds a cascoded pmos diode. One pmos copy of na sources into iout. One pmos copy of nb feeds a wide-swing cascoded nmos mirror that sinks from iout. The cascode biases are wide-swing diodes at 0.625 uA, each a device replica of its cascode at a higher current density, so that VDD - vcp is the cascode's VSG plus about the mirror's Vdsat and vcn is the cascode's VGS plus the same. The pmos diode Mcpb is W = 0.5 um, L = 6.5 um and the nmos diode Mcnb is W = 0.5 um, L = 10 um. Both diode voltages grow hot with the Vdsat they stand for, where an IR drop on rhigh shrinks. Each bias node has a 0.49 pF cap_cmim (Ccp from vcp to vdd, Ccn from vcn to vss), because in the first cut the tone moved the undecoupled vcp by 113 mVpp at slow through the cascodes' gate capacitance. The pmos mirror devices (Mab, Mbb, Moab, Mobb) are W = 32 um, L = 1 um, which keeps the gate area of W = 16 um, L = 2 um, and so the pole at na and nb, but has four times the W/L and so about half the Vdsat, because they carry up to 20 uA at the top code. In the wide-swing nmos mirror the diode side must fit both devices under the VGS of Mndb, so Mndb and Monb are W = 2 um, L = 2 um in strong inversion and the cascodes Mndc and Monc are W = 32 um, L = 1 um.
 
 ## Operating point
 
-Device levels of cell 1 in the biquad at I0 = 0.76 iref, with u from a bench replica at 0.76 iref (op deck in the development run, the circuit of benches/biquad.sp, schematic). Vds is given against Vdsat for the saturated devices, and as Vds alone for the weak-inversion devices.
+Vds against Vdsat (V) of cell 1 at rest, with vin selected at VDD/2, from the operating point of benches/headroom.sp (lift_bias, lift_dac at the code nearest below 1 MHz with done high, lift_input, lift_biquad with its real loads). The code is 38, 88, 28 and 10 at the four crossings. Weak-inversion averager devices (Ma1 to Ma4 of each averager) are given as Vds alone, and Vdsat is the model's value for every other device. Schematic runs of `signoff sim signoff/lift.toml headroom`, with `--corner slow`, `--corner slow --at temp=85`, `--corner fast` and `--corner fast --at temp=-20` (passives at the transistors' own end, iref 4.5 uA at slow and 5.5 uA at fast). Cell 2 differs by a few mV.
 
-| Device | typ 1.2 V 27 C | slow 1.08 V -20 C | fast 1.32 V 85 C |
-|---|---|---|---|
-| Mx | 0.354 / 0.271 | 0.297 / 0.230 | 0.424 / 0.325 |
-| Mfxn | 0.354 / 0.137 | 0.297 / 0.114 | 0.424 / 0.165 |
-| Mfx (weak inversion) | 0.169 | 0.252 | 0.082 |
-| Ma1_pm, VX device (weak inversion) | 0.423 | 0.307 | 0.538 |
-| Ma3_pm, VXY diode (weak inversion) | 0.245 | 0.313 | 0.171 |
-| averager tails Mt1 to Mt4 | 0.28 to 0.30 / 0.183 | 0.23 to 0.24 / 0.152 | 0.34 to 0.36 / 0.223 |
-| averager mirror output Mm3_pm | 0.675 / 0.172 | 0.535 / 0.146 | 0.807 / 0.200 |
-| XY devices | 0.683 / 0.272 | 0.518 / 0.228 | 0.862 / 0.331 |
-| pmos mirror Mab, Moab | 0.329 / 0.183 | 0.340 / 0.156 | 0.266 / 0.211 |
-| pmos cascode, diode side Mac | 0.188 / 0.189 | 0.222 / 0.161 | 0.192 / 0.218 |
-| pmos cascode, output Moac | 0.351 / 0.187 | 0.199 / 0.161 | 0.547 / 0.214 |
-| nmos mirror Mndb, Monb | 0.162, 0.171 / 0.136 | 0.180, 0.187 / 0.114 | 0.130, 0.150 / 0.163 |
-| nmos cascode, diode side Mndc | 0.095 / 0.125 | 0.133 / 0.105 | 0.066 / 0.152 |
+| Device | 1.08 V, slow, -20 C | 1.08 V, ss, 85 C | 1.32 V, fast, 85 C | 1.32 V, ff, -20 C |
+|---|---|---|---|---|
+| Mbias0 | 0.357 / 0.130 | 0.314 / 0.179 | 0.263 / 0.186 | 0.301 / 0.136 |
+| Mpb | 0.570 / 0.130 | 0.614 / 0.179 | 0.933 / 0.186 | 0.889 / 0.136 |
+| Mpbd | 0.510 / 0.130 | 0.466 / 0.170 | 0.387 / 0.177 | 0.431 / 0.138 |
+| Mcpb | 0.766 / 0.293 | 0.788 / 0.364 | 0.738 / 0.402 | 0.714 / 0.331 |
+| Mcpn | 0.314 / 0.130 | 0.292 / 0.179 | 0.582 / 0.186 | 0.606 / 0.136 |
+| Mcnb | 0.511 / 0.219 | 0.520 / 0.296 | 0.475 / 0.321 | 0.458 / 0.239 |
+| Mcnp | 0.569 / 0.130 | 0.560 / 0.170 | 0.845 / 0.177 | 0.862 / 0.138 |
+| Mx | 0.345 / 0.268 | 0.646 / 0.492 | 0.452 / 0.347 | 0.251 / 0.199 |
+| Mfx | 0.260 / 0.093 | 0.183 / 0.128 | 0.086 / 0.131 | 0.168 / 0.096 |
+| Mfxp0 | 0.476 / 0.131 | 0.251 / 0.171 | 0.782 / 0.178 | 0.901 / 0.140 |
+| Mfrp0 | 0.781 / 0.131 | 0.836 / 0.171 | 1.113 / 0.178 | 1.063 / 0.140 |
+| Mfrd | 0.299 / 0.116 | 0.244 / 0.160 | 0.207 / 0.167 | 0.257 / 0.122 |
+| Mfxn | 0.345 / 0.116 | 0.646 / 0.160 | 0.452 / 0.167 | 0.251 / 0.122 |
+| Mt1_pm | 0.277 / 0.130 | 0.498 / 0.179 | 0.376 / 0.186 | 0.202 / 0.136 |
+| Mt2_pm | 0.262 / 0.130 | 0.439 / 0.179 | 0.380 / 0.186 | 0.233 / 0.136 |
+| Mt3_pm | 0.246 / 0.130 | 0.399 / 0.179 | 0.357 / 0.186 | 0.225 / 0.136 |
+| Mt4_pm | 0.230 / 0.130 | 0.336 / 0.179 | 0.359 / 0.186 | 0.255 / 0.136 |
+| Mm1_pm | 0.556 / 0.156 | 0.556 / 0.217 | 0.440 / 0.205 | 0.451 / 0.151 |
+| Mm3_pm | 0.513 / 0.156 | 0.412 / 0.217 | 0.788 / 0.205 | 0.863 / 0.151 |
+| Mt1_pr | 0.216 / 0.130 | 0.306 / 0.179 | 0.353 / 0.186 | 0.253 / 0.136 |
+| Mt2_pr | 0.226 / 0.130 | 0.319 / 0.179 | 0.365 / 0.186 | 0.264 / 0.136 |
+| Mt3_pr | 0.216 / 0.130 | 0.306 / 0.179 | 0.346 / 0.186 | 0.249 / 0.136 |
+| Mt4_pr | 0.226 / 0.130 | 0.318 / 0.179 | 0.357 / 0.186 | 0.258 / 0.136 |
+| Mm1_pr | 0.545 / 0.150 | 0.513 / 0.193 | 0.432 / 0.201 | 0.465 / 0.159 |
+| Mm3_pr | 0.550 / 0.150 | 0.532 / 0.193 | 0.802 / 0.201 | 0.831 / 0.159 |
+| Mt1_nm | 0.277 / 0.130 | 0.499 / 0.179 | 0.376 / 0.186 | 0.202 / 0.136 |
+| Mt2_nm | 0.262 / 0.130 | 0.439 / 0.179 | 0.380 / 0.186 | 0.233 / 0.136 |
+| Mt3_nm | 0.246 / 0.130 | 0.399 / 0.179 | 0.356 / 0.186 | 0.224 / 0.136 |
+| Mt4_nm | 0.229 / 0.130 | 0.337 / 0.179 | 0.359 / 0.186 | 0.254 / 0.136 |
+| Mm1_nm | 0.556 / 0.156 | 0.556 / 0.217 | 0.440 / 0.205 | 0.452 / 0.151 |
+| Mm3_nm | 0.513 / 0.156 | 0.412 / 0.217 | 0.788 / 0.205 | 0.864 / 0.151 |
+| Mt1_nr | 0.216 / 0.130 | 0.307 / 0.179 | 0.352 / 0.186 | 0.253 / 0.136 |
+| Mt2_nr | 0.226 / 0.130 | 0.319 / 0.179 | 0.364 / 0.186 | 0.264 / 0.136 |
+| Mt3_nr | 0.216 / 0.130 | 0.306 / 0.179 | 0.345 / 0.186 | 0.249 / 0.136 |
+| Mt4_nr | 0.226 / 0.130 | 0.319 / 0.179 | 0.356 / 0.186 | 0.257 / 0.136 |
+| Mm1_nr | 0.545 / 0.150 | 0.513 / 0.193 | 0.432 / 0.201 | 0.465 / 0.159 |
+| Mm3_nr | 0.550 / 0.150 | 0.531 / 0.193 | 0.803 / 0.201 | 0.832 / 0.159 |
+| Mxyp0 | 0.481 / 0.243 | 0.507 / 0.380 | 0.858 / 0.343 | 0.822 / 0.224 |
+| Mxyn0 | 0.481 / 0.243 | 0.507 / 0.380 | 0.858 / 0.343 | 0.822 / 0.223 |
+| Myp0 | 0.416 / 0.172 | 0.417 / 0.237 | 0.753 / 0.258 | 0.745 / 0.189 |
+| Myn0 | 0.416 / 0.172 | 0.417 / 0.237 | 0.754 / 0.257 | 0.745 / 0.189 |
+| Mab | 0.165 / 0.118 | 0.176 / 0.164 | 0.223 / 0.160 | 0.202 / 0.117 |
+| Mac | 0.434 / 0.164 | 0.397 / 0.230 | 0.239 / 0.223 | 0.296 / 0.164 |
+| Mbb | 0.165 / 0.118 | 0.176 / 0.164 | 0.223 / 0.160 | 0.202 / 0.117 |
+| Mbc | 0.434 / 0.164 | 0.397 / 0.230 | 0.239 / 0.223 | 0.296 / 0.164 |
+| Moab | 0.165 / 0.118 | 0.176 / 0.164 | 0.226 / 0.160 | 0.204 / 0.117 |
+| Moac | 0.385 / 0.164 | 0.357 / 0.230 | 0.586 / 0.221 | 0.635 / 0.162 |
+| Mobb | 0.165 / 0.118 | 0.175 / 0.164 | 0.226 / 0.160 | 0.204 / 0.117 |
+| Mobc | 0.392 / 0.164 | 0.326 / 0.230 | 0.624 / 0.220 | 0.684 / 0.162 |
+| Mndb | 0.222 / 0.205 | 0.286 / 0.310 | 0.318 / 0.293 | 0.245 / 0.200 |
+| Mndc | 0.301 / 0.099 | 0.293 / 0.139 | 0.152 / 0.140 | 0.188 / 0.100 |
+| Monb | 0.222 / 0.205 | 0.285 / 0.310 | 0.320 / 0.293 | 0.246 / 0.200 |
+| Monc | 0.308 / 0.099 | 0.263 / 0.139 | 0.188 / 0.140 | 0.235 / 0.100 |
+| Ma1_pm | 0.247 | 0.026 | 0.505 | 0.666 |
+| Ma2_pm | 0.818 | 0.641 | 0.940 | 1.087 |
+| Ma3_pm | 0.321 | 0.269 | 0.176 | 0.232 |
+| Ma4_pm | 0.850 | 0.744 | 0.961 | 1.065 |
+| Ma1_pr | 0.319 | 0.261 | 0.535 | 0.602 |
+| Ma2_pr | 0.854 | 0.761 | 0.955 | 1.056 |
+| Ma3_pr | 0.314 | 0.242 | 0.172 | 0.240 |
+| Ma4_pr | 0.854 | 0.762 | 0.963 | 1.062 |
+| Ma1_nm | 0.247 | 0.026 | 0.504 | 0.666 |
+| Ma2_nm | 0.818 | 0.641 | 0.940 | 1.087 |
+| Ma3_nm | 0.321 | 0.269 | 0.176 | 0.232 |
+| Ma4_nm | 0.851 | 0.743 | 0.961 | 1.066 |
+| Ma1_nr | 0.319 | 0.261 | 0.536 | 0.603 |
+| Ma2_nr | 0.854 | 0.761 | 0.956 | 1.056 |
+| Ma3_nr | 0.314 | 0.242 | 0.171 | 0.240 |
+| Ma4_nr | 0.854 | 0.761 | 0.964 | 1.063 |
 
-At the top code (I0 = 3.34 iref) the XY devices keep 0.601 V against 0.381 V at typ and 0.448 V against 0.317 V at slow. The pmos mirror devices (Mab, Moab) carry 22 uA there at fast and keep 0.19 V against 0.28 V, which is where the tuning curve flattens at fast. The VX device of the main averager falls to 0.111 V (typ) and 0.054 V (slow) of Vds there, because its drain is held one pmos VSG below vdd while its source follows VX.
+At rest every device meant to be saturated is saturated at these codes except Mfx at fast (86 mV against 131 mV), which is diode-connected in weak inversion, where the model's Vdsat overstates what the device needs, and the nmos mirror devices Mndb and Monb at ss and 85 C (0.286 against 0.310 V), where code 88 puts about 12 uA into them. The output mirrors keep saturation at rest at 1.08 V slow and at both 1.32 V crossings, with 11 to 48 mV of margin, which is below the 50 mV rule. At ss and 85 C the VX device of the main averager (Ma1_pm, Ma1_nm) has 26 mV of Vds, because the code there puts vx far above the state level (see the headroom section).
 
-The cell draws 52.6 uA from vdd at typ with I0 = 0.76 iref (I0 not included), 44.6 uA at slow and 60.3 uA at fast (benches/geomean.sp). The output mirrors take about 38 uA of it and the averagers 10 uA.
+## Headroom under the calibration tone
+
+benches/headroom.sp runs the core with the calibration tone (the taps' 200 mVpp square wave at 1 MHz through lift_input with cal high) at the code nearest below 1 MHz, and again at code 127. It prints the worst Vds - Vdsat over the tone of every saturated device of lift_geomean, lift_output and the state replica in lift_input (sat_margin_mv), and the lowest Vds of every weak-inversion averager device (wi_vds_mv), over 4 us after 4 us of settling. Rows core_sat_margin (at least 50 mV) and core_wi_vds (at least 100 mV) hold them. The figures below are schematic runs of `signoff sim signoff/lift.toml headroom` at each corner and crossing, for the first cut and for this version.
+
+| Crossing | code | sat_margin_mv, first cut | sat_margin_mv | worst device | wi_vds_mv | sat_margin_top_mv (code 127) | wi_vds_top_mv |
+|---|---|---|---|---|---|---|---|
+| typ (tt, 1.2 V, 27 C) | 32 | -98.9 | -34.4 | Mndb of cell 2 | 211.4 | -159.1 | 84.9 |
+| slow (ss, 1.08 V, -20 C) | 38 | -85.9 | -32.4 | tails of the replica averager of cell 2 | 198.3 | -124.0 | 37.7 |
+| ss, 1.08 V, 85 C, wcs | 88 | -92.1 | -75.4 | Mndb, Monb | 22.6 | -83.1 | 6.9 |
+| fast (ff, 1.32 V, 85 C) | 28 | -115.6 | -108.1 | Monc of cell 1 at the trough of v1 | 119.1 | -183.9 | 116.6 |
+| ff, 1.32 V, -20 C, bcs | 10 | -128.2 | -57.3 | Monc of cell 1 | 195.5 | -339.0 | 195.6 |
+
+Both rows are missed. The margins over the tone improved by 8 to 71 mV, and the output mirrors are saturated at rest (see the operating point), but three limits remain:
+
+- The nmos output cascode Monc needs Monb's Vds plus its own Vdsat below iout, and iout is the state node, which falls to VT + Vov0 - 1.7 VDD/12 at the tone's trough on v1. At fast that leaves 36 mV against 144 mV. It is the same node that the state replica sets, so it moves with Vov0 (lift_input).
+- The pmos mirror carries 20 uA or more at code 127, where its Vdsat (0.22 to 0.37 V) is far above what a fixed vcp leaves it. A vcp that tracks the mirror current would need a replica of the mirror current, which was not tried.
+- At ss and 85 C the code near 1 MHz is 88 and vx sits high, so the VX device of the main averager has 7 to 23 mV of Vds. This is the span of Vov_x of lift_biquad's crossings (see lift_biquad).
 
 ## Bench figures
 
@@ -68,9 +140,11 @@ These are schematic figures from benches/geomean.sp. vp - vn is swept over +-0.2
 
 | Corner | beta (uA/V^2) | gm_ratio at 0.16, 0.76, 3.34 iref | smallest slope ratio at 0.16, 0.76, 3.34 iref | linearity error | offset | cell current |
 |---|---|---|---|---|---|---|
-| typ | 41.1 | 0.918, 0.966, 0.903 | 0.571, 0.802, 0.679 | 2.6 % | -63 nA | 52.6 uA |
-| slow | 53.1 | 0.788, 0.918, 0.907 | 0.430, 0.642, 0.585 | 5.0 % | -41 nA | 44.6 uA |
-| fast | 29.9 | 1.019, 0.992, 0.872 | 0.743, 0.916, 0.384 | 1.1 % | -313 nA | 60.3 uA |
+| typ | 41.1 | 0.872, 0.954, 0.921 | 0.662, 0.874, 0.739 | 0.5 % | -6 nA | 53.2 uA |
+| slow | 53.1 | 0.756, 0.897, 0.906 | 0.452, 0.701, 0.676 | 1.8 % | -4 nA | 45.6 uA |
+| fast | 29.9 | 0.997, 1.006, 0.903 | 0.884, 0.973, 0.330 | 1.5 % | -9 nA | 60.6 uA |
+
+These are from `signoff sim` of benches/geomean.sp at typ, slow and fast, schematic. The first cut gave an offset of -63, -41 and -313 nA. Most of it came from the nmos output mirror, whose diode-side cascode was out of saturation, and it is gone with the wide-swing biases.
 
 The inner loops are covered by benches/stability.sp, where the margin is estimated from closed-loop peaking (vx for the X loop, xyp and yp for the averagers).
 
@@ -84,13 +158,18 @@ A response without peaking is reported as 65.5 degrees, which is the bench's flo
 
 ## Open items
 
-- gm_ratio at the lowest code is 0.788 at slow, outside the 15 % band. There xyp sits 3.5 mV below (VX + VY) / 2, and the slopes of xyp and yp against vp are 0.488 and 0.976 instead of 0.5 and 1 (development run, slow, schematic). Every averager error reaches the cell gain multiplied by (VovX + VovY) / VovX, which is about 3 there, and with the square law these errors account for about 8 %. The rest comes from Mx itself, which runs at an overdrive of about 0.12 V at slow, where the square law starts to fail.
-- The output offset is -313 nA at fast, and it gives the -0.67 dB DC gain of lift_biquad at fast. Its source is not yet isolated. At fast the diode-side nmos cascode Mndc has only 66 mV of Vds against 152 mV of Vdsat, and the Vds of Mndb and Monb differ by 20 mV. A longer Rcn (60 and 80 um instead of 41 um) moved the offset to -306 and -373 nA (development run, fast), so the nmos mirror is not its only source.
-- At slow the output cascode Moac keeps 0.20 V of Vds at rest with Rcp at 480 kOhm, so a tone crest of +0.17 V on v1 leaves it near 30 mV. The large-signal effect of this on the calibration at slow has not been simulated.
-- The VX device of the main averager is near triode at the top code at slow (54 mV of Vds). The slope and the tuning curve are still monotonic there, but a pmos mirror with a lower VSG would give more margin.
+- Rows core_sat_margin and core_wi_vds are missed at every corner and crossing (see the headroom section). The worst devices are the nmos output cascode at the trough of v1 (fast), the nmos mirror at the high codes that ss and 85 C needs, and the replica-averager tails of cell 2 (slow, ff and -20 C).
+- gm_ratio at the lowest code is 0.756 at slow, outside the 15 % band (0.788 in the first cut). Every averager error reaches the cell gain multiplied by (VovX + VovY) / VovX, which is about 3 there, and Mx runs at an overdrive of about 0.12 V, where the square law starts to fail.
+- The pmos mirror leaves saturation at code 127 under the tone at every corner (sat_margin_top_mv -83 to -339 mV), because vcp is fixed while the mirror current grows about fourfold over the DAC range.
+- The VX device of the main averager has 7 to 26 mV of Vds at ss, 1.08 V and 85 C at the codes that crossing needs, because Vov_x is highest there (lift_biquad, crossings).
 - The output falls with vp above about 0.85 V at every I0, where the XY devices leave saturation. This is above the tone crest.
 
 ## Design failures met
+
+- IR-drop cascode biases. vcp was a diode under 480 kOhm of rhigh and vcn a diode over 112 kOhm. The drops shrink hot while Vdsat grows, and at fast the diode-side nmos cascode Mndc kept 45 to 69 mV against 151 mV of Vdsat, DC gain of lift_biquad fell to -0.67 dB and vout sat 25 mV low. The resistors were replaced by wide-swing diodes (W = 0.5 um, L = 6.5 um pmos and L = 10 um nmos), and DC gain is now -0.05 to -0.09 dB.
+- Wide-swing diodes at the cascodes' own density. A first sizing with the pmos diode W = 1 um, L = 2.4 um and the mirror devices at W = 32 um, L = 1 um put the diode at nearly the cascode's current density, because all of them run in weak to moderate inversion at fast. VDD - vcp then equalled the cascode's VSG, the mirror devices Mab and Moab sat at 5 to 10 mV of Vds, and gm_ratio at 0.76 iref fell to 0.70 at fast. The diodes were lengthened until both stacks balance at 0.76 iref (development runs of the cell bench at the five crossings).
+- Cascode width against lag. Widening the pmos cascodes to W = 32 um, with the pmos diode at L = 12 um, left Mac in triode at fast and raised f3db_ratio of benches/biquad.sp at fast to 1.34. Cascodes at W = 16 um with the diode at L = 6.5 to 8 um brought it to 1.27 to 1.31.
+- nmos mirror at W = 16 um. With Mndb in weak inversion its VGS (0.20 V at fast) is below the sum of the two Vdsat (0.32 V), so no vcn keeps both devices of the diode side saturated. W = 2 um, L = 2 um raises VGS by more than Vdsat.
 
 - Power. The four-unit XY device with a 2:1 output mirror drew 57 uA in the output paths alone at I0 = 3.8 uA. The XY device was cut to two units with a series replica, and the mirrors became 1:1.
 - Follower at the VXY device. At slow the replica averager's follower left the pmos mirror within 30 mV of vdd at the tone crest. The VXY device is now diode connected.

@@ -25,6 +25,25 @@ The replica is one unit state device (sg13_lv_nmos W=1u L=4u) fed with I_rep int
 
 I_rep comes from a pmos mirror of 6 to 17 units (W=1u L=4u) whose diode is fed from one nmos unit beside the ibias diode. That nmos unit sits at 0.73 V against 0.37 V on the ibias diode and copies about 8 % high (1.35 uA), and the ratio of 17 to 6 is chosen with that error included, so I_rep is 3.83 uA at typical and Vov0 is 0.30 V (vrep = 0.515 V). lift_output must use the same replica circuit for vout to track vin.
 
+The state replica at the four crossings of the box, Vds against Vdsat (V), from the operating point of benches/headroom.sp (schematic runs of `signoff sim signoff/lift.toml headroom` with `--corner slow`, `--corner slow --at temp=85`, `--corner fast` and `--corner fast --at temp=-20`, cal low and vin at VDD/2):
+
+| Device | 1.08 V, slow, -20 C | 1.08 V, ss, 85 C | 1.32 V, fast, 85 C | 1.32 V, ff, -20 C |
+|---|---|---|---|---|
+| MN_pref | 0.559 / 0.156 | 0.599 / 0.213 | 0.921 / 0.223 | 0.882 / 0.163 |
+| MP_prep1 | 0.521 / 0.137 | 0.481 / 0.178 | 0.399 / 0.186 | 0.438 / 0.146 |
+| MP_rep1 | 0.261 / 0.137 | 0.345 / 0.178 | 0.723 / 0.186 | 0.648 / 0.146 |
+| MN_rep | 0.819 / 0.218 | 0.735 / 0.300 | 0.597 / 0.327 | 0.672 / 0.240 |
+| MN_fol | 0.550 / 0.093 | 0.532 / 0.128 | 0.812 / 0.131 | 0.839 / 0.096 |
+| MN_folsink | 0.530 / 0.156 | 0.548 / 0.213 | 0.508 / 0.223 | 0.481 / 0.163 |
+
+Over the calibration tone no replica device is the worst device of the core at any crossing, and the least replica margin is MP_rep1 at 1.08 V and -20 C (124 mV at rest).
+
+### Reference of Vov0
+
+Vov0 is set by I_rep, a copy of ibias, which lift_bias mirrors from iref. iref is the receiver's 5 uA reference (a bandgap voltage over rppd, untrimmed), with a tolerance of +-10 %, so I_rep carries the same +-10 % and Vov0 = sqrt(2 I_rep / beta) moves +-5 % with it. Vov0 does not track beta, so it follows the state device's beta over process and temperature: 0.243 V at slow, 0.300 V at typ and 0.375 V at fast.
+
+The tone swings v1 by +-1.7 VDD/12 around the state level (+-153 mV at 1.08 V, +-187 mV at 1.32 V). For the trough to stay at an overdrive of 0.12 V and the crest under 0.50 V, Vov0 must lie within 0.273 to 0.347 V at 1.08 V and within 0.307 to 0.313 V at 1.32 V. With the present reference the trough is 0.090 V at slow, 0.130 V at typ and 0.188 V at fast, and the crest at fast is 0.562 V, so the window is missed at slow (trough) and at fast (crest). A reference that holds Vov0 within +-3 mV at 1.32 V must track beta to about 2 % and scale with VDD, which a current from iref cannot. It needs a self-biased loop (a replica of the state device servoed to an overdrive taken from a VDD divider), with its own start-up circuit, start-up runs at both temperature ends and a loop margin. That circuit has not been built, so finding F8 stays open. The stage's replica loop and lift_output's are unchanged, so vout still equals vin at DC.
+
 ### Level shift
 
 A differential difference amplifier forces u - vrep = vsel - vmid. Two matched nmos pairs (W=4u L=2u, 1.25 uA a device, weak to moderate inversion) share one pmos mirror load (W=2u L=0.5u). vsel and vrep drive the devices on the output side of the mirror, vmid and u the devices on its diode side, so the fed-back u closes a negative loop. A pmos common-source stage (three load units, 7.5 uA) drives u, and a Miller capacitor of 84 fF (cap_cmim) in series with about 42 kOhm of rppd compensates the loop. The series resistor moves the Miller zero into the left half plane near the output pole. Each tail is two nmos units (2.5 uA), and the output stage's sink is six.

@@ -34,7 +34,29 @@ Node voltages in the biquad at rest (op deck in the development run, schematic).
 | nl (gain stage gate) | 0.746 | 0.570 | 0.936 |
 | vout | 0.591 | 0.542 | 0.622 |
 
-The per-device table of Vds against Vdsat at the supply ends, with v2 at its trough and crest, was not produced. At rest the tail under the v2 pair keeps 0.29 V at slow.
+Vds against Vdsat (V) of every device at rest, with vin selected at VDD/2, from the operating point of benches/headroom.sp at the code nearest below 1 MHz (38, 88, 28 and 10). Schematic runs of `signoff sim signoff/lift.toml headroom` with `--corner slow`, `--corner slow --at temp=85`, `--corner fast` and `--corner fast --at temp=-20`. Of each group of repeated devices one is listed (Mbias0, Mprep0, Mrep0, Mo0, Mos0). The pairs run in weak to moderate inversion, where Vdsat is the model's value.
+
+| Device | 1.08 V, slow, -20 C | 1.08 V, ss, 85 C | 1.32 V, fast, 85 C | 1.32 V, ff, -20 C |
+|---|---|---|---|---|
+| Mbias0 | 0.405 / 0.156 | 0.381 / 0.213 | 0.333 / 0.223 | 0.351 / 0.163 |
+| Mpref | 0.559 / 0.156 | 0.599 / 0.213 | 0.921 / 0.223 | 0.882 / 0.163 |
+| Mprep0 | 0.521 / 0.137 | 0.481 / 0.178 | 0.399 / 0.186 | 0.438 / 0.146 |
+| Mrep0 | 0.261 / 0.137 | 0.345 / 0.178 | 0.723 / 0.186 | 0.648 / 0.146 |
+| Mrep | 0.819 / 0.218 | 0.735 / 0.300 | 0.597 / 0.327 | 0.672 / 0.240 |
+| Mfol | 0.550 / 0.093 | 0.532 / 0.128 | 0.812 / 0.131 | 0.839 / 0.096 |
+| Mfolsink | 0.530 / 0.156 | 0.548 / 0.213 | 0.508 / 0.223 | 0.481 / 0.163 |
+| Ma1 | 0.289 / 0.092 | 0.229 / 0.128 | 0.507 / 0.129 | 0.576 / 0.094 |
+| Ma2 | 0.293 / 0.092 | 0.231 / 0.128 | 0.508 / 0.129 | 0.579 / 0.094 |
+| Mb1 | 0.280 / 0.092 | 0.236 / 0.128 | 0.374 / 0.130 | 0.418 / 0.094 |
+| Mb2 | 0.284 / 0.092 | 0.238 / 0.128 | 0.375 / 0.130 | 0.421 / 0.094 |
+| Mta | 0.281 / 0.156 | 0.385 / 0.213 | 0.428 / 0.223 | 0.314 / 0.163 |
+| Mtb | 0.289 / 0.156 | 0.378 / 0.213 | 0.561 / 0.223 | 0.473 / 0.163 |
+| Ml1 | 0.510 / 0.128 | 0.466 / 0.168 | 0.385 / 0.175 | 0.429 / 0.135 |
+| Ml2 | 0.506 / 0.128 | 0.464 / 0.168 | 0.384 / 0.175 | 0.427 / 0.135 |
+| Mo0 | 0.541 / 0.130 | 0.540 / 0.169 | 0.661 / 0.175 | 0.661 / 0.136 |
+| Mos0 | 0.539 / 0.156 | 0.540 / 0.213 | 0.659 / 0.223 | 0.659 / 0.163 |
+
+Over the calibration tone the least margin in lift_output is 142 mV at typ (Mta), 109 mV at slow (Mta), 110 mV at fast (Mbias0) and 134 mV at ff and -20 C (Mta). At ss and 85 C the v2 pair device Ma1 falls to 19 mV, because the pairs' tails sit at 0.23 V there and v2 swings below vrep with the tone (benches/headroom.sp, same runs). This stage is not the worst device at any crossing (see lift_geomean).
 
 ## Bench figures
 
