@@ -26,7 +26,7 @@ I0 enters the drain of the unit device Mx. Mfx (W = 16 um, L = 0.5 um, weak inve
 
 Each of the four averagers (P main, P replica, N main, N replica) is two source-coupled pairs of matched devices (W = 4 um, L = 1 um). A pmos mirror (W = 2 um, L = 4 um) copies the current of the VX device into the VXY device of the other pair, which forces VXY = (VX + VY) / 2 (equations 27 to 31 of the paper). The VXY device is diode connected and its drain is the averager output.
 
-Every pair is degenerated. Each device has its own tail (W = 2 um, L = 8 um, 0.625 uA from the ibias gate), and an rhigh resistor of 240 kOhm (W = 0.5 um, L = 88 um) joins the two sources. The averaging stays exact because both pairs have the same characteristic, while the resistor widens the input range of each pair to about +-0.3 V. This covers half of the VX - VY span of the DAC range plus half of the tone, so no pair steers fully at any code. The tails must be the same size as each other. They run at half the current density of the W = 1 um tails of the first cut, so their Vdsat is about 30 mV lower, and ibias is taken by four diodes of the same size (Mbias0 to Mbias3). A 0.49 pF cap_cmim (Cib) holds the tails' gate against the tone, which reaches it through the tails' drain capacitance.
+Every pair is degenerated. Each device has its own tail (W = 2 um, L = 8 um, 0.625 uA from the ibias gate), and an rhigh resistor of 240 kOhm (W = 0.5 um, L = 88 um) joins the two sources. The averaging stays exact because both pairs have the same characteristic, while the resistor widens the input range of each pair to about +-0.3 V. This covers half of the VX - VY span of the DAC range plus half of the tone, so no pair steers fully at any code. The tails must be the same size as each other. They run at half the current density of the W = 1 um tails of the first cut, so their Vdsat is 20 to 30 mV lower, and ibias is taken by four diodes of the same size (Mbias0 to Mbias3). A 0.49 pF cap_cmim (Cib) holds the tails' gate against the tone, which reaches it through the tails' drain capacitance.
 
 The degeneration lowers the transconductance of each pair to about a third, so the output node carries no added capacitor. With the W = 4 um devices, which keep the gate load of the output small, f3db_ratio of lift_biquad stays inside its limits with the phase-lead resistors at their present length. Wider devices add lag that raises f3db_ratio (see the failures below).
 
@@ -150,11 +150,11 @@ The inner loops are covered by benches/stability.sp, where the margin is estimat
 
 | Corner | X loop | main averager | replica averager |
 |---|---|---|---|
-| typ | no peaking | 61.0 deg | no peaking |
-| slow | no peaking | 65.0 deg | no peaking |
-| fast | no peaking | 55.4 deg | 62.8 deg |
+| typ | no peaking | 61.6 deg | no peaking |
+| slow | no peaking | no peaking | no peaking |
+| fast | no peaking | 55.7 deg | 62.8 deg |
 
-A response without peaking is reported as 65.5 degrees, which is the bench's floor for this method.
+A response without peaking is reported as 65.5 degrees, which is the bench's floor for this method. The figures are from `signoff sim signoff/lift.toml stability --corner typ,slow,fast` on this version, schematic.
 
 ## Open items
 
