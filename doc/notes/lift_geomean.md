@@ -162,6 +162,7 @@ A response without peaking is reported as 65.5 degrees, which is the bench's flo
 - gm_ratio at the lowest code is 0.756 at slow, outside the 15 % band (0.788 in the first cut). Every averager error reaches the cell gain multiplied by (VovX + VovY) / VovX, which is about 3 there, and Mx runs at an overdrive of about 0.12 V, where the square law starts to fail.
 - The pmos mirror leaves saturation at code 127 under the tone at every corner (sat_margin_top_mv -83 to -339 mV), because vcp is fixed while the mirror current grows about fourfold over the DAC range.
 - The VX device of the main averager has 7 to 26 mV of Vds at ss, 1.08 V and 85 C at the codes that crossing needs, because Vov_x is highest there (lift_biquad, crossings).
+- Mndb and Monb at W = 2 um, L = 2 um have an eighth of the first cut's gate area, so their mismatch reaches the output DC more strongly. Six samples of the mismatch bench at slow (`signoff sim signoff/lift.toml mismatch --corner slow --samples 6`, schematic) gave dc_error_mv from -22.1 to 14.0 mV (sigma 14.2 mV) and peaking from 0.48 to 0.99 dB. The 40-sample row was not rerun.
 - The output falls with vp above about 0.85 V at every I0, where the XY devices leave saturation. This is above the tone crest.
 
 ## Design failures met
