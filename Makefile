@@ -10,7 +10,14 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 all: netlist
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/netlist/lift_biquad_schematic.spice
+
+# the core's schematic under its own name, for benches that probe its devices while the channel
+# simulates the drawn core
+build/netlist/lift_biquad_schematic.spice: spice/lift_biquad.spice
+	@mkdir -p $(@D)
+	sed -e 's/^\.subckt lift_biquad /.subckt lift_biquad_schematic /' -e 's/^\.ends lift_biquad$$/.ends lift_biquad_schematic/' $< > $@
+	@grep -q '^\.subckt lift_biquad_schematic ' $@ && grep -q '^\.ends lift_biquad_schematic$$' $@
 
 # xschem fails now and then where HOME has no .xschem, so make it first
 build/netlist/%.spice: cells/%.sch

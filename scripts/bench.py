@@ -1,6 +1,6 @@
 """Command benches of the channel: each runs its decks at one corner through signoff and prints its figures.
 
-    python3 scripts/bench.py calibration|thd|noise|mismatch
+    python3 scripts/bench.py calibration|thd|noise|mismatch|headroom
 """
 
 import functools
@@ -83,6 +83,13 @@ def mismatch(corner):
     post.mismatch(corner.folder)
 
 
+def headroom(corner):
+    # device probes need the schematic's instance names, so this bench runs a schematic copy of the core
+    code = search(corner, "benches/headroom.sp")
+    corner.run("headroom", "benches/headroom.sp", code=code, final=1)
+    post.headroom(corner.folder)
+
+
 def read_printed(path, name):
     """A value that ngspice's print wrote to a file as 'name = number'."""
     if not os.path.isfile(path):
@@ -97,7 +104,7 @@ def read_printed(path, name):
         raise MeasureError(f"{path}: {name} is not a number: {values[0]}")
 
 
-BENCHES = {"calibration": calibration, "thd": thd, "noise": noise, "mismatch": mismatch}
+BENCHES = {"calibration": calibration, "thd": thd, "noise": noise, "mismatch": mismatch, "headroom": headroom}
 
 
 def main(argv):
