@@ -114,3 +114,146 @@ the block notes, each with the run that made it.
      - Every mismatch sample runs at its own code nearest 1 MHz, found by AC in that sample
        (frequency is trimmed, offsets are not).
      - the project row mismatch_trimmed (mismatch bench, f0_code_mhz of each sample)
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read as a design review, with short simulations of one block or the whole
+channel at one corner and runs at crossings of the box that CI does not run (F1 to F12). The revised
+plan was then read by hand against the specification (P1 to P5). The figures in the last column come
+from the runs named in the README and the block notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - high
+     - The calibration bench read f0 1.1 to 1.4 % low (25 ns maximum step, 6 mV tones, a tone
+       window that opened while the DAC still recovered from done), so f0_cal passed at slow and
+       fast while AC at the loop's code did not.
+     - A 2.5 ns maximum step, seven 2 mV tones, and a tone window that must open after I0 has
+       settled, or no f0 is printed. AC at the loop's own code with done high runs in the same
+       bench.
+     - calibration bench: f0_cal_mhz, the project rows f0_cal_by_ac (f0_ac_mhz) and tone_reading
+       (tone_error_pct, within 0.2 %); tests of the tone window in tests/test_measure.py
+   * - F2
+     - high
+     - The loop's code moved by about 1 LSB with the simulator step, and the correction after done
+       raised f0 by 1.2 %, the wrong sign.
+     - The correction is a cell of N units per output that feeds the output during the search and
+       leaves it at done, so it lowers I0 by N/2 LSB, with the half-LSB rounding kept. N = 2 was
+       sized from calibration runs at 2.5 ns (lift_dac note).
+     - calibration bench at every corner, code_loop, f0_cal_mhz and f0_ac_mhz
+   * - F3
+     - high
+     - The mismatch bench read comparator offset at the latch's first flip, where a 1 ns glitch
+       or the kick of a 10 kOhm source moved the reading; three samples failed on it.
+     - The offset is the midpoint of inp - inm at the last low and the first high strobe of a
+       rising ramp, read just before each strobe, where a decision counts only when it holds for
+       100 ns and every later decision stays high. inp comes through 1 kOhm and 1 pF.
+     - mismatch bench, offset_mv and pass; tests with a kick, a glitch, an early flip and an
+       offset of each sign (tests/test_measure.py); the comparator bench reads its offset the
+       same way
+   * - F4
+     - high
+     - f3db_ratio was 1.356 at slow, because the lead resistors (rppd, +170 ppm/K) did not track
+       the averagers' degeneration (rhigh, -2300 ppm/K).
+     - The lead resistors are rhigh, w = 1 um, l = 5.6 um.
+     - calibration bench, f3db_ratio at every corner
+   * - F5
+     - high
+     - At ss, 85 C, 1.08 V with the passives at wcs the X path runs out of headroom and f0 stops
+       rising near 1.05 MHz, so f0 at code 127 misses 1.3 MHz there.
+     - Not fixed. Vov_x at the 1 MHz code is about 0.77 V there; a larger DAC alone cannot reach
+       1.3 MHz. The lever is beta_Y against C (lift_geomean note); it was estimated, not built.
+     - make crossings (doc/crossings.md); listed in signoff/pending
+   * - F6
+     - medium
+     - lift_geomean's output mirrors left saturation at DC, and the cascode biases were IR drops on
+       rhigh that shrank hot.
+     - Cascode biases from wide-swing diodes, resized mirrors, decoupled bias nodes. At rest the
+       mirrors are saturated at the slow and fast corners and at ff, -20 C, 1.32 V, with 11 to
+       48 mV of margin, but not at ss, 85 C, and not under the tone.
+     - headroom bench, the project row core_sat_margin (missed, in signoff/pending); DC tables in
+       the notes of lift_geomean, lift_output and lift_biquad
+   * - F7
+     - medium
+     - At slow the tone drove cell 2's replica-averager tails and the cascode out of saturation, and
+       vcp swung 113 mVpp.
+     - vcp, vcn and the tails' gate are decoupled with cap_cmim, and the tails run at half the
+       current density. The tails are still the worst devices at slow.
+     - headroom bench, core_sat_margin and core_wi_vds
+   * - F8
+     - medium
+     - Vov0 follows iref, 0.243 / 0.300 / 0.375 V at slow / typ / fast, so the tone's trough reaches
+       moderate inversion at slow and the large-signal residue doubles.
+     - Not fixed. A Vov0 that tracks beta needs a self-biased reference with start-up and stability
+       runs (P5).
+     - calibration bench, code_loop against code_ac; listed in signoff/pending
+   * - F9
+     - medium
+     - done kicked the DAC's reference by 30 mV, so I0 was final only 8 us after done, and
+       cal_time was a count of clock periods.
+     - The dump path stays on after done, so the reference keeps its load. cal_time runs from en
+       to the instant after which I0 (the sum of the DAC's output switch currents) stays within
+       0.5 % of its final value.
+     - dac bench, the project rows dac_reference_step and dac_final_at_done; calibration bench,
+       cal_time_us; the planted fault dac_dump_at_done
+   * - F10
+     - medium
+     - The preamplifier lagged vout's mean crossing by 3.7 to 4.9 ns, and at fast vout crossed its
+       mean 17 to 20 ns earlier after falling tone edges than after rising ones.
+     - A faster preamplifier (14 kOhm rhigh loads, 60 uA tail while cal is high). The skew is P3.
+     - comparator bench, the project rows preamp_delay and mean_kickback
+   * - F11
+     - medium (stretch row)
+     - Output noise is 1.15 mVrms at typ; the averagers' pmos mirrors and tails give two thirds of
+       the noise power.
+     - Not addressed. The noise row is a stretch row.
+     - noise bench, noise_uvrms
+   * - F12
+     - low
+     - Block benches used stand-in sources and loads and held done low, and the figures that cover
+       R1 were not printed in CI.
+     - The comparator and averager benches are driven by the real output stage, the channel benches
+       hold done high, and the covering figures have project rows. The measures of the comparator,
+       DAC, averager and taps benches are computed and tested in scripts/post.py.
+     - the project rows above; tests/test_loop_measures.py and tests/test_measure.py
+   * - P1
+     - high
+     - The calibrated code needs I0 = 2 pi f0 C Vov_x, twice the old design point, so the old full
+       scale missed code 127 at slow.
+     - The DAC keeps its range (I0(127) about 17 uA at 5 uA of iref); the crossings run the tuning
+       bench at codes 0 and 127 with iref at the end that hurts each row.
+     - make crossings; the miss at ss, 85 C is F5
+   * - P2
+     - medium
+     - The error table summed to its total exactly and left out terms it named.
+     - The correction is sized from runs at every corner, and each run prints f0 by AC at the
+       loop's code beside f0_cal.
+     - calibration bench, f0_cal_mhz and f0_ac_mhz at every corner
+   * - P3
+     - medium
+     - The tie rule works against the rising/falling asymmetry of vout's mean crossing, which is
+       worst at fast.
+     - Measured in the calibration run. No vote rule was changed, because four votes at one strobe
+       instant say nothing about where the code sits in the band of tied votes. Holding the trough
+       in strong inversion (F8) is the remaining fix.
+     - calibration bench, the project row crossing_asymmetry (missed, in signoff/pending)
+   * - P4
+     - medium
+     - Under the tie rule random offset is one-sided.
+     - Left to the model's calibration-yield histogram.
+     - not built yet; the model stands in signoff/pending
+   * - P5
+     - medium
+     - R7's trough and crest limits leave Vov0 a window of +-3 mV at 1.32 V, and a beta-tracking
+       current needs a named reference.
+     - Not fixed, with F8.
+     - listed in signoff/pending
