@@ -77,9 +77,11 @@ def noise(corner):
 
 
 def mismatch(corner):
-    # every run of the sample's deck has the same devices in the same order, so the same draws
+    # every run of the sample's channel deck has the same devices in the same order, so the same draws;
+    # the comparator is drawn in a deck of its own with the sample's seed
     code = search(corner, "benches/mismatch.sp")
-    corner.run("mismatch", "benches/mismatch.sp", code=code, final=1)
+    corner.run("mismatch", "benches/mismatch.sp", code=code)
+    corner.run("mismatch_comparator", "benches/mismatch_comparator.sp")
     post.mismatch(corner.folder)
 
 

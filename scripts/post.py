@@ -188,11 +188,11 @@ def ramp_offset(time, inp, inm, strobe, outp, vdd):
 
 def mismatch(folder):
     response = ac_figures(*read_ac(os.path.join(folder, "code_ac.txt")))
-    signals = ["vin", "vout", "inp", "inm", "strobe", "outp", "vdd"]
+    vdd, vin, vout = read_op(os.path.join(folder, "mm_op.txt"), 3)
+    dc_error = vout - vin
+    signals = ["inp", "inm", "strobe", "outp", "vdd"]
     time, waves = read_wave(os.path.join(folder, "mm_wave.txt"), len(signals))
     wave = dict(zip(signals, waves))
-    vdd = wave["vdd"][-1]
-    dc_error = wave["vout"][0] - wave["vin"][0]
     offset = ramp_offset(time, wave["inp"], wave["inm"], wave["strobe"], wave["outp"], vdd)
     peaking = response["peaking_db"]
     passed = (PEAKING_MIN_DB <= peaking <= PEAKING_MAX_DB

@@ -401,10 +401,8 @@ def test_mismatch_post_judges_each_limit(tmp_path):
     for vout_dc, offset, expected in ((0.62, 0.002, 1), (0.67, 0.002, 0), (0.62, 0.007, 0), (0.53, -0.002, 0),
                                       (0.62, -0.0065, 0)):
         time, inp, inm, strobe, outp = comparator_record(offset)
-        vin = np.full_like(time, 0.6)
-        vout = np.full_like(time, vout_dc)
-        vdd = np.full_like(time, 1.2)
-        write_wave(tmp_path / "mm_wave.txt", time, [vin, vout, inp, inm, strobe, outp, vdd])
+        (tmp_path / "mm_op.txt").write_text(f" 1.2 1.2 1.2 0.6 1.2 {vout_dc}\n")
+        write_wave(tmp_path / "mm_wave.txt", time, [inp, inm, strobe, outp, np.full_like(time, 1.2)])
         result = run_post("mismatch", tmp_path)
         assert result.returncode == 0, result.stderr
         values = figures(result.stdout)

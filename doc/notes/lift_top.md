@@ -27,7 +27,7 @@ I0 is read in the same run as the drain current of cell 1's X device. cal_time_u
 
 benches/code_ac.sp then runs the channel by AC at code_loop with done high, as the filter runs after calibration, and checks from its operating point that the channel saw that code. f0_ac_mhz is its 90 degree point, and tone_error_pct compares the tone reading with it (project row tone_reading, within 0.2 %).
 
-The thd, noise and mismatch benches are command benches too. Each finds the code nearest 1 MHz by AC, bit by bit from the MSB and then the nearer of two neighbours (scripts/search.py), with done high, and runs its own deck at that code. A mismatch sample runs the same deck for every trial, so every run of a sample has the same devices in the same order and the same mismatch draws.
+The thd, noise and mismatch benches are command benches too. Each finds the code nearest 1 MHz by AC, bit by bit from the MSB and then the nearer of two neighbours (scripts/search.py), with done high, and runs its own deck at that code. A mismatch sample runs the same channel deck for every trial, so every run of a sample has the same devices in the same order and the same mismatch draws (the search's f0 at the final code and the final run's agree to the last digit printed). The sample's comparator is drawn in a deck of its own (benches/mismatch_comparator.sp) with the sample's seed, because ramping it across its offset takes a 12 us transient that the whole channel need not run. Its offset is the midpoint of inp - inm at the last low and the first high strobe of a ramp of 0.5 mV a strobe, read just before each strobe.
 
 lift_biquad ties v1 and v2 to u through two nmos switches while settle is high. From power-up, or after a large disturbance, the biquad can otherwise stall with v1 near the rail and v2 near 0 V, where cell 2's averagers are out of range and its output current is almost zero, and v2 then recovers at only about 6 mV/us.
 
