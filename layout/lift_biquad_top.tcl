@@ -4,8 +4,8 @@
 set ports {vdd vss u i0a i0b ib_q1 ib_q2 ib_out vmid settle v1 v2 vout}
 set nets {vdd vss i0a i0b ib_q1 ib_q2 ib_out vmid settle u - v1 - v2 - vout c1 c2}
 
-# the lead resistors follow the netlist's material, which is to become rhigh like the degeneration
-set lead rppd
+# the lead resistors are rhigh like the degeneration, whose lag they track
+set lead rhigh
 
 begin_cell lift_biquad
 
@@ -50,8 +50,8 @@ foreach {name net ybase} [list c1 c1 [expr {$output_top + 4.0}] c2 c2 [expr {$ou
 set presets [list \
     {xsw1 sg13_lv_nmos 2 0.13 v1 settle u} \
     {xsw2 sg13_lv_nmos 2 0.13 v2 settle u} \
-    [list xrl1 $lead 1 32.5 v1 c1] \
-    [list xrl2 $lead 1 32.5 v2 c2]]
+    [list xrl1 $lead 1 5.6 v1 c1] \
+    [list xrl2 $lead 1 5.6 v2 c2]]
 set xright [expr {$origin(xcell1) - 1.0}]
 set xrow [expr {$xright - 1.5 - [row_width 2.0 $presets]}]
 set xring [expr {$xrow - 1.5}]

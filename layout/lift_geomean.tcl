@@ -5,12 +5,12 @@ set ports {vdd vss ix vp vn ibias iout}
 
 # output sinks, the X follower and its wide device
 set sinks {
-    {xdn0 sg13_lv_nmos 16 2 vss vss vss}
-    {xmndb sg13_lv_nmos 16 2 nds nd vss}
-    {xmonb sg13_lv_nmos 16 2 nos nd vss}
-    {xdn1 sg13_lv_nmos 16 2 vss vss vss}
-    {xmndc sg13_lv_nmos 32 2 nd vcn nds}
-    {xmonc sg13_lv_nmos 32 2 iout vcn nos}
+    {xdn0 sg13_lv_nmos 2 2 vss vss vss}
+    {xmndb sg13_lv_nmos 2 2 nds nd vss}
+    {xmonb sg13_lv_nmos 2 2 nos nd vss}
+    {xdn1 sg13_lv_nmos 2 2 vss vss vss}
+    {xmndc sg13_lv_nmos 32 1 nd vcn nds}
+    {xmonc sg13_lv_nmos 32 1 iout vcn nos}
     {xmfx sg13_lv_nmos 16 0.5 vx vx ix}
 }
 
@@ -20,7 +20,7 @@ set biases {
     {xmbias1 sg13_lv_nmos 2 8 ibias ibias vss}
     {xmpb sg13_lv_nmos 1 8 pbias ibias vss}
     {xmcpn sg13_lv_nmos 1 8 vcp ibias vss}
-    {xmcnb sg13_lv_nmos 1 1.2 vcn vcn rcn}
+    {xmcnb sg13_lv_nmos 0.5 10 vcn vcn vss}
     {xmx sg13_lv_nmos 1 4 ix vx vss}
     {xmfrd sg13_lv_nmos 4 16 vfr vfr vss}
     {xmfxn sg13_lv_nmos 4 16 ix vfr vss}
@@ -64,15 +64,12 @@ set translinear {
     {xtd1 sg13_lv_nmos 1 4 vss vss vss}
 }
 
-# degeneration beside each other in the averager order, then the cascode bias resistors
+# degeneration beside each other in the averager order
 set resistors {}
 foreach path {pm pr nm nr} {
     lappend resistors [list xrd1_$path rhigh 0.5 88 s1_$path s2_$path]
     lappend resistors [list xrd2_$path rhigh 0.5 88 s3_$path s4_$path]
 }
-lappend resistors {xrcp0 rhigh 0.5 88.5 vdd rcpm}
-lappend resistors {xrcp1 rhigh 0.5 88.5 rcpm rcp}
-lappend resistors {xrcn rhigh 0.5 41 rcn vss}
 
 # averager loads, matched, then the pmos biases
 set loads {
@@ -90,39 +87,39 @@ set loads {
     {xmfrp0 sg13_lv_pmos 2 4 vfr pbias vdd}
     {xmpbd sg13_lv_pmos 2 2 pbias pbias vdd}
     {xmcnp sg13_lv_pmos 2 2 vcn pbias vdd}
-    {xmcpb sg13_lv_pmos 1 2.4 vcp vcp rcp}
+    {xmcpb sg13_lv_pmos 0.5 6.5 vcp vcp vdd}
 }
 
-# output mirror 2:1 with cascodes, common centroid
+# output mirror with cascodes, common centroid
+# Each 32 um mirror device is two 16 um halves in parallel, because one 32 um finger would put the middle
+# of its channel out of latch-up distance from the ntap ring.
 set mirror {
-    {xmd0 sg13_lv_pmos 16 2 vdd vdd vdd}
-    {xmab sg13_lv_pmos 16 2 naa na vdd}
-    {xmbb sg13_lv_pmos 16 2 nbb nb vdd}
-    {xmobb sg13_lv_pmos 16 2 nob nb vdd}
-    {xmoab sg13_lv_pmos 16 2 noa na vdd}
+    {xmd0 sg13_lv_pmos 16 1 vdd vdd vdd}
+    {xmab0 sg13_lv_pmos 16 1 naa na vdd}
+    {xmbb0 sg13_lv_pmos 16 1 nbb nb vdd}
+    {xmobb0 sg13_lv_pmos 16 1 nob nb vdd}
+    {xmoab0 sg13_lv_pmos 16 1 noa na vdd}
     {xmoac sg13_lv_pmos 16 2 iout vcp noa}
     {xmobc sg13_lv_pmos 16 2 nd vcp nob}
     {xmbc sg13_lv_pmos 16 2 nb vcp nbb}
     {xmac sg13_lv_pmos 16 2 na vcp naa}
-    {xmd1 sg13_lv_pmos 16 2 vdd vdd vdd}
+    {xmoab1 sg13_lv_pmos 16 1 noa na vdd}
+    {xmobb1 sg13_lv_pmos 16 1 nob nb vdd}
+    {xmbb1 sg13_lv_pmos 16 1 nbb nb vdd}
+    {xmab1 sg13_lv_pmos 16 1 naa na vdd}
+    {xmd1 sg13_lv_pmos 16 1 vdd vdd vdd}
 }
 
 begin_cell lift_geomean
 set channel_order {xyp - yp - xyn - yn -}
 
-# FVF capacitor left of the trunks
+# capacitors left of the trunks, each level with the devices of its node
 set side 18
 set xcap 1.0
-set ycap 1.0
-mim xcfx $side [expr {$xcap + $side / 2.0 + 0.6}] [expr {$ycap + $side / 2.0 + 0.6}]
 set xplate [expr {$xcap + $side + 1.2}]
-rect metal5 [expr {$xplate - 0.5}] [expr {$ycap + 1.0}] [expr {$xplate + 0.5}] [expr {$ycap + 2.0}]
-strap vss [expr {$ycap + 1.5}] $xplate
-top_plate_strap [expr {$xcap + $side / 2.0}] [expr {$xplate + 3.0}] [expr {$ycap + $side - 2.0}]
-strap ix [expr {$ycap + $side - 2.0}] [expr {$xplate + 1.5}]
 
 # the averager outputs set the lag of the cell, so their trunks stand nearest the rows
-set nets {ibias ix vdd vp vss vn - iout - vx vfr vcp vcn rcp rcpm rcn pbias na nb naa nbb noa nob nd nds nos
+set nets {ibias ix vdd vp vss vn - iout - vx vfr vcp vcn pbias na nb naa nbb noa nob nd nds nos
     myp myn d1_pm d1_pr d1_nm d1_nr
     s1_pm s2_pm s3_pm s4_pm s1_pr s2_pr s3_pr s4_pr s1_nm s2_nm s3_nm s4_nm s1_nr s2_nr s3_nr s4_nr
     - - xyp - - yp - - xyn - - yn}
@@ -139,16 +136,29 @@ set xright [expr {$xrow + $widest + 1.5}]
 set y 0
 set y [band p $y $sinks]
 set y [band p $y $biases]
+set ybiases $row_y
 set y [band p $y $tails12]
+set ytails $y
 set y [band p $y $tails34]
 set y [band p $y $inputs]
 set y [band p $y $translinear]
 set y [expr {$y + 1.5}]
 set y [band n $y $loads]
 set y [band n $y $mirror]
+set ymirror $row_y
 set y [expr {$y + 1.5}]
 set y [band p $y $resistors 1.5]
 set geomean_resistor_y $row_y
+
+# Cfx at the foot by the X follower, Ccn by the nmos cascodes and their bias, Cib between the two rows
+# of tails, Ccp by the pmos cascodes
+set ycfx 1.0
+set yccn [expr {max($ycfx + $side + 2.0, $ybiases - $side / 2.0)}]
+set ycib [expr {max($yccn + $side + 2.0, $ytails - $side / 2.0)}]
+decap xcfx $side $xcap $ycfx ix vss
+decap xccn $side $xcap $yccn vcn vss
+decap xcib $side $xcap $ycib ibias vss
+decap xccp $side $xcap [expr {$ymirror - $side / 2.0}] vdd vcp
 
 set top [expr {$y + 1.0}]
 trunks $xtrunk $nets $ports $top

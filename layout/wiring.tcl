@@ -224,6 +224,18 @@ proc mim {name side x y} {
     place $name $cellname $x $y
 }
 
+# a square cap_cmim with its lower left corner at x y: the bottom plate joins its trunk through a metal5
+# strap at the foot, the top plate through the top metal and a metal5 strap near the head
+proc decap {name side x y top bottom} {
+    mim $name $side [expr {$x + $side / 2.0 + 0.6}] [expr {$y + $side / 2.0 + 0.6}]
+    set xplate [expr {$x + $side + 1.2}]
+    rect metal5 [expr {$xplate - 0.5}] [expr {$y + 1.0}] [expr {$xplate + 0.5}] [expr {$y + 2.0}]
+    strap $bottom [expr {$y + 1.5}] $xplate
+    top_plate_strap [expr {$x + $side / 2.0}] [expr {$xplate + 3.0}] [expr {$y + $side - 2.0}]
+    strap $top [expr {$y + $side - 2.0}] [expr {$xplate + 1.5}]
+    return $xplate
+}
+
 # top plate out through the top metal from x1 to x2, and down to metal5 1.5 um short of x2
 proc top_plate_strap {x1 x2 y} {
     set xvia [expr {$x2 > $x1 ? $x2 - 1.5 : $x2 + 1.5}]
