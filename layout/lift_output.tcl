@@ -80,7 +80,7 @@ strap nl 21.5 $xplate
 top_plate_strap [expr {$xcap + 8.5}] [expr {$xplate + 3.0}] 34.0
 strap cz 34.0 [expr {$xplate + 1.5}]
 
-set nets {vdd vss v2 vmid ibias vfb vout nd vrep prep ta tb nl nr cz}
+set nets {vdd vss - - v2 - - vmid ibias - - vfb vout - - nd vrep prep ta tb nl nr cz}
 set xtrunk [expr {$xcap + 23.0}]
 set xring [expr {$xtrunk + [llength $nets] * $pitch + 1.0}]
 set xrow [expr {$xring + 1.5}]

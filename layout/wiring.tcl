@@ -116,7 +116,7 @@ proc row {x0 y gap entries} {
 
 # a channel of tracks stepping away from y0 (direction 1 up, -1 down): every pending terminal
 # with the given tag is wired to the track of its net (on metal2 and via2 unless told) and consumed
-# nets listed in order come first, and a "-" after one that is present leaves a track empty
+# nets listed in order come first, and each "-" after one that is present leaves a track empty
 proc channel {y0 direction tag {layer metal2} {cut via2} {order {}}} {
     global terms trackpoints pitch stub
     set nets $order
@@ -129,7 +129,6 @@ proc channel {y0 direction tag {layer metal2} {cut via2} {order {}}} {
     foreach net $nets {
         if {$net eq "-"} {
             if {$drawn} { incr index }
-            set drawn 0
             continue
         }
         set drawn 0
@@ -142,13 +141,15 @@ proc channel {y0 direction tag {layer metal2} {cut via2} {order {}}} {
         if {[llength $used] == 0} continue
         set ytrack [snap [expr {$y0 + $direction * (0.5 + $index * $pitch)}]]
         set xmax -1e9
+        set xmin 1e9
         foreach point $used {
             lassign $point x y
             vwire $layer $x $y $ytrack $stub
             via $cut $x $ytrack
-            if {$x > $xmax} { set xmax $x }
+            set xmax [expr {max($xmax, $x)}]
+            set xmin [expr {min($xmin, $x)}]
         }
-        lappend trackpoints($net) [list $ytrack $xmax]
+        lappend trackpoints($net) [list $ytrack $xmax $xmin]
         set drawn 1
         if {[llength $keep]} { set terms($net) $keep } else { unset terms($net) }
         incr index
@@ -157,8 +158,8 @@ proc channel {y0 direction tag {layer metal2} {cut via2} {order {}}} {
     return [snap [expr {$top + $direction * 0.5}]]
 }
 
-# one metal4 trunk for each net, left to right in the given order ("-" leaves a gap), tracks
-# run in from the right
+# one metal4 trunk for each net, left to right in the given order ("-" leaves a gap), each track
+# drawn from the trunk to its farthest terminal
 # straps on metal5 (a capacitor plate) join a trunk at their own y through via4
 proc trunks {x0 order {ports {}} {top 0}} {
     global trackpoints pitch trunkx straps
@@ -172,8 +173,8 @@ proc trunks {x0 order {ports {}} {top 0}} {
         set ys {}
         if {[info exists trackpoints($net)]} {
             foreach point $trackpoints($net) {
-                lassign $point ytrack xmax
-                hwire metal3 $ytrack $x $xmax
+                lassign $point ytrack xmax xmin
+                hwire metal3 $ytrack [expr {min($x, $xmin)}] [expr {max($x, $xmax)}]
                 via via3 $x $ytrack
                 lappend ys $ytrack
             }
@@ -296,8 +297,11 @@ proc net_count {entries side} {
     set count [llength $nets]
     set previous ""
     foreach net $channel_order {
-        if {$net eq "-" && [lsearch $nets $previous] >= 0} { incr count }
-        set previous $net
+        if {$net ne "-"} {
+            set previous $net
+        } elseif {[lsearch $nets $previous] >= 0} {
+            incr count
+        }
     }
     return $count
 }
