@@ -18,8 +18,10 @@ set sinks {
 set biases {
     {xmbias0 sg13_lv_nmos 2 8 ibias ibias vss}
     {xmbias1 sg13_lv_nmos 2 8 ibias ibias vss}
-    {xmpb sg13_lv_nmos 1 8 pbias ibias vss}
-    {xmcpn sg13_lv_nmos 1 8 vcp ibias vss}
+    {xmbias2 sg13_lv_nmos 2 8 ibias ibias vss}
+    {xmbias3 sg13_lv_nmos 2 8 ibias ibias vss}
+    {xmpb sg13_lv_nmos 2 8 pbias ibias vss}
+    {xmcpn sg13_lv_nmos 2 8 vcp ibias vss}
     {xmcnb sg13_lv_nmos 0.5 10 vcn vcn vss}
     {xmx sg13_lv_nmos 1 4 ix vx vss}
     {xmfrd sg13_lv_nmos 4 16 vfr vfr vss}
@@ -47,8 +49,8 @@ proc averager_row {kind w l order {dummies {0 1}}} {
     return $entries
 }
 set inputs [averager_row a 4 1 {pm 1 pr 1 pm 2 pr 2 nm 1 nr 1 nm 2 nr 2 nr 3 nm 3 nr 4 nm 4 pr 3 pm 3 pr 4 pm 4}]
-set tails12 [averager_row t 1 8 {pm 1 pr 1 nm 1 nr 1 nr 2 nm 2 pr 2 pm 2}]
-set tails34 [averager_row t 1 8 {pm 3 pr 3 nm 3 nr 3 nr 4 nm 4 pr 4 pm 4} {2 3}]
+set tails12 [averager_row t 2 8 {pm 1 pr 1 nm 1 nr 1 nr 2 nm 2 pr 2 pm 2}]
+set tails34 [averager_row t 2 8 {pm 3 pr 3 nm 3 nr 3 nr 4 nm 4 pr 4 pm 4} {2 3}]
 
 # translinear units: XY against Y, common centroid
 set translinear {
