@@ -174,7 +174,7 @@ proc trunks {x0 order {ports {}} {top 0}} {
         if {[info exists trackpoints($net)]} {
             foreach point $trackpoints($net) {
                 lassign $point ytrack xmax xmin
-                hwire metal3 $ytrack [expr {min($x, $xmin)}] [expr {max($x, $xmax)}]
+                hwire metal3 $ytrack [expr {min($x, $xmin)}] [expr {max($x, $xmax)}] 0.2
                 via via3 $x $ytrack
                 lappend ys $ytrack
             }
