@@ -6,37 +6,41 @@ The layout of lift_biquad is drawn by Magic Tcl scripts in layout/, with the kit
 
 ## Drawing method
 
-Every cell is a stack of bands. A band is one row of upright devices inside its own tap ring, with a channel of metal3 tracks below the row for the gates (and a resistor's lower end) and a channel above it for drains and sources (and a resistor's upper end). Each terminal leaves its device on metal2 and meets the track of its net through via2. The tracks of one net meet on that net's metal4 trunk at the left of the cell, and the ports are labelled on the trunks at the top edge. Metal5 and TopMetal1 carry only the MIM capacitors and their straps, which join their trunks through via4. In the top cell the subcells' port trunks continue on metal4 into one channel over the cells.
+Every cell is a stack of bands. A band is one row of upright devices inside its own tap ring, with a channel of metal3 tracks below the row for the gates (and a resistor's lower end) and a channel above it for drains and sources (and a resistor's upper end). Each terminal leaves its device on metal2 and meets the track of its net through via2. The tracks of one net meet on that net's metal4 trunk, and the ports are labelled on the trunks at the top edge. Metal5 and TopMetal1 carry only the MIM capacitors and their straps, which join their trunks through via4. In the top cell the subcells' port trunks continue on metal4 into one channel over the cells.
 
-The order of the trunks, and of the tracks in a channel, is given in each script. A "-" there leaves one pitch empty. The averager outputs (xyp, yp, xyn, yn) have the trunks nearest the rows and are kept one pitch apart from each other, and v1, v2 and u are separated in the top cell the same way. The track and trunk pitch is 0.7 um.
+The order of the trunks, and of the tracks in a channel, is given in each script. Each "-" there leaves one pitch empty. The pitch is 0.7 um. Tracks are drawn at the minimum metal3 width (0.2 um) and trunks 0.3 um wide. The averager outputs (xyp, yp, xyn, yn) have the trunks nearest the rows, with two empty pitches between them in the trunks and in every channel. The state nets are spaced the same way: vp, vn and iout of lift_geomean, v2 and vout of lift_output, and u, v1, v2 and vout in the top cell.
 
 nmos bands sit in the substrate inside a ptap ring tied to vss. pmos bands sit in one nwell for each band with an ntap ring tied to vdd. vss is the only net that taps the substrate, and every well is tied inside the block, as a LEF CLASS BLOCK needs.
 
 ## Floorplan
 
-From left to right, lift_biquad contains the top-level trunks, lift_output and the two lift_geomean cells. Over lift_output and clear of its trunks stand the capacitor arrays (C1 below C2), whose straps run left on metal5 to the trunks, and above them one band with the lead resistors and the preset switches, at the height of the degeneration resistors of cell 1 and next to its left edge. The port channel runs along the top.
+From left to right, lift_biquad contains the trunks of the supply, bias and output nets, lift_output and the two lift_geomean cells. Over lift_output stand the capacitor arrays (C1 below C2), clear of lift_output's port wires, and above them one band with the preset switches and the lead resistors. That band is at the height of the degeneration resistors of cell 1 and next to its left edge. The state nets (settle, u, v1, v2, c1, c2) have their own trunks just left of this band, so their tracks stay short. The top plates' straps run right on metal5 to the c1 and c2 trunks, the bottom plates' straps left to vss. The port channel runs along the top.
 
-lift_geomean is built from the bottom up: output sinks and the X follower, bias mirrors, the averager tails (two rows), the averager inputs, the translinear units, the averager loads with the pmos biases, the output mirror, and the degeneration and cascode-bias resistors on top. Cfx is on its left. lift_output is built from the bottom up: two rows of output sinks with the tail and bias mirrors, the DDA input quad with the replica follower and Rz, the DDA loads with the output source, and the replica current source. Cnd and Cc are on its left.
+lift_geomean is built from the bottom up: output sinks and the X follower, bias mirrors with the cascode-bias diodes, the averager tails (two rows), the averager inputs, the translinear units, the averager loads with the pmos biases, the output mirror, and the degeneration resistors on top. Its four capacitors stand left of the trunks, each level with the devices of its node: Cfx at the foot by the X follower, Ccn by the nmos cascodes and their bias diode, Cib between the two rows of tails, and Ccp by the pmos cascodes. lift_output is built from the bottom up: two rows of output sinks with the tail and bias mirrors, the DDA input quad with the replica follower and Rz, the DDA loads with the output source, and the replica current source. Cnd and Cc are on its left.
 
 | Block | Size (um) | Matching |
 |---|---|---|
-| lift_biquad | 531.9 x 329.7 | both geomean cells from one drawing, same orientation |
-| lift_geomean (twice) | 162.4 x 316.9 | see the rows below |
+| lift_biquad | 567.7 x 340.3 | both geomean cells from one drawing, same orientation |
+| lift_geomean (twice) | 179.9 x 324.0 | see the rows below |
 | averager inputs (16 and 2 dummies) | one row | the four averagers interleaved about one centre (pm 1, pr 1, pm 2, pr 2, nm 1, nr 1, nm 2, nr 2, then mirrored) |
 | averager tails (16 and 4 dummies) | two rows | each row common centroid for the four averagers (pm, pr, nm, nr, nr, nm, pr, pm) |
+| bias diodes (4) | one row | side by side with the pbias and vcp copies of the same size |
 | translinear units (8 and 2 dummies) | one row | common centroid: xyp0 yn0 xyn0 yp0 yp1 xyn1 yn1 xyp1 |
 | averager loads (8 and 2 dummies) | one row | mirror pairs about the row centre |
-| output mirror (8 and 2 dummies) | one row | mirrors ab bb obb oab and cascodes oac obc bc ac, each group common centroid |
-| degeneration rhigh (8), Rcp, Rcn | one row | side by side in the averager order; Rcp is two 88.5 um halves in series |
-| lift_output | 185.4 x 88.9 | DDA quad common centroid (a1 b1 b2 a2) with dummies, replica diodes spread among the 17 source units |
+| output mirror (8 halves, 4 cascodes and 2 dummies) | one row | halves ab bb obb oab, cascodes oac obc bc ac, halves oab obb bb ab, so both groups are common centroid |
+| output sinks (2 and 2 dummies) | one row | Mndb and Monb between dummies of their size, the cascodes beside them |
+| degeneration rhigh (8) | one row | side by side in the averager order |
+| lift_output | 191.0 x 88.9 | DDA quad common centroid (a1 b1 b2 a2) with dummies, replica diodes spread among the 17 source units |
 | C1, C2 | 38.9 x 38.9 each | four 18.25 um cap_cmim units in parallel for each, same orientation, bottom plates on vss |
 | lead resistors and preset switches | one band | lead resistors side by side, in the same orientation as the degeneration |
 
-The area of lift_biquad is 175,373 um2 (lift_biquad.area_um2 of `signoff run signoff/lift_core.toml`).
+The area of lift_biquad is 193,160 um2 (lift_biquad.area_um2 of `signoff run signoff/lift_core.toml`).
+
+Each mirror device of the output mirror (W = 32 um, L = 1 um) is drawn as two halves of 16 um in parallel, which LVS merges. One 32 um finger would make the pmos row twice as tall and put the middle of its channel beyond the latch-up distance to the ntap ring. The nmos cascodes (W = 32 um, L = 1 um) are single fingers, because an nmos row of that height passes.
 
 Each state capacitor is one 36.5 um square unit in the netlist (2.0 pF), larger than the 30 um that the generator draws, so it is drawn as four units of 18.25 um whose total area is the same. LVS merges the parallel units.
 
-The lead resistors are drawn as rppd of W = 1 um and L = 32.5 um, because that is what spice/lift_biquad.spice holds, and LVS compares against it. The architecture asks for the same material as the degeneration (rhigh), which tracks the averagers' lag over temperature. The material is one variable (lead) in layout/lift_biquad_top.tcl.
+The lead resistors are rhigh (W = 1 um, L = 5.6 um), the material of the degeneration, whose lag they track.
 
 ## LVS reference
 
@@ -50,7 +54,7 @@ All figures below are from `signoff run signoff/lift_core.toml` of this version 
 |---|---|
 | DRC, the kit's KLayout deck | 0 errors (density is not run on the block, antenna rules are not run) |
 | LVS, Magic extraction and netgen | match |
-| pex | 4949 fF of wiring in the extracted netlist (lift_biquad.wiring_fF) |
+| pex | 4277 fF of wiring in the extracted netlist (lift_biquad.wiring_fF) |
 | planted fault preset_lead_end | caught by lvs |
 
 The planted fault (tests/faults/preset_lead_end.patch) wires the first preset switch to c1, the capacitor end of the lead resistor, instead of v1.
@@ -61,8 +65,8 @@ benches/thd_core.sp drives lift_biquad alone on its extracted netlist. u comes f
 
 | Netlist | typ | slow | fast | Run |
 |---|---|---|---|---|
-| extracted layout | 0.445 % | 0.578 % | 0.618 % | `signoff run signoff/lift_core.toml` |
-| schematic, no wire loads | 0.431 % | 0.600 % | 0.590 % | `signoff sim signoff/lift_core.toml thd --corner CORNER --schematic` |
+| extracted layout | 0.392 % | 0.630 % | 0.284 % | `signoff run signoff/lift_core.toml` |
+| schematic, no wire loads | 0.393 % | 0.672 % | 0.273 % | `signoff sim signoff/lift_core.toml thd --corner CORNER --schematic` |
 
 The limit is 2.0 % at every corner.
 
@@ -72,25 +76,43 @@ These figures are from benches/biquad.sp with `signoff sim` on a configuration e
 
 | Figure | typ schematic | typ extracted | slow schematic | slow extracted | fast schematic | fast extracted |
 |---|---|---|---|---|---|---|
-| f0_mhz | 0.906 | 0.849 | 0.834 | 0.793 | 0.971 | 0.897 |
-| f3db_ratio | 1.253 | 1.280 | 1.274 | 1.316 | 1.224 | 1.231 |
-| peaking_db | 0.73 | 1.01 | 0.78 | 1.13 | 0.56 | 0.75 |
-| f0_low_mhz | 0.422 | 0.395 | 0.358 | 0.340 | 0.474 | 0.439 |
-| f0_high_mhz | 1.601 | 1.506 | 1.529 | 1.449 | 1.546 | 1.422 |
+| f0_mhz | 0.882 | 0.890 | 0.819 | 0.841 | 0.918 | 0.906 |
+| f3db_ratio | 1.241 | 1.256 | 1.213 | 1.232 | 1.261 | 1.282 |
+| peaking_db | 0.70 | 0.84 | 0.63 | 0.79 | 0.75 | 0.89 |
+| f0_low_mhz | 0.398 | 0.406 | 0.339 | 0.353 | 0.444 | 0.443 |
+| f0_high_mhz | 1.559 | 1.572 | 1.519 | 1.551 | 1.499 | 1.489 |
 
-The layout lowers f0 by 5 to 8 %, which the calibration absorbs. The extracted wiring on the main nets is listed below against the schematic's estimates (from build/extracted/lift_biquad.spice of `signoff extract signoff/lift_core.toml lift_biquad`).
+f0 of the extracted core is within 3 % of the schematic (higher at typ and slow, lower at fast), and f3db_ratio is 0.015 to 0.021 higher. The capacitance of a net does not move these figures the same way everywhere. Copies of the extracted netlist with the wiring of one group of nets removed (typ) showed the following.
+
+| Wiring removed | f0_mhz | f3db_ratio |
+|---|---|---|
+| none | 0.897 | 1.277 |
+| v1 | 0.923 | 1.297 |
+| v2 | 0.931 | 1.265 |
+| v1 to v2 coupling tripled | 0.889 | 1.263 |
+| u | 0.899 | 1.283 |
+| vout | 0.898 | 1.275 |
+| c1 and c2 | 0.905 | 1.281 |
+| averager outputs of both cells | 0.918 | 1.215 |
+| averager outputs of cell 2 | 0.904 | 1.245 |
+
+These copies were made from the layout before the tails were widened and before the tracks were narrowed. Wiring on v1 and the coupling between v1 and v2 lower f3db_ratio, and wiring on v2 raises it, as Q of the loop grows with the square root of the ratio of the capacitance on v2 to that on v1. The averager outputs set f3db_ratio most.
+
+The extracted wiring on the main nets is listed below against the schematic's estimates (from build/extracted/lift_biquad.spice of `signoff extract signoff/lift_core.toml lift_biquad`).
 
 | Net | Estimate | Extracted |
 |---|---|---|
-| v1 | 15 fF | 211 fF (54 fF of it to v2) |
-| v2 | 20 fF | 280 fF |
-| u | 10 fF | 140 fF |
-| vout | 10 fF | 135 fF |
-| c1, c2 (between lead resistor and capacitor) | none | 57, 68 fF |
-| i0a, i0b | 10 fF | 155, 169 fF |
-| averager outputs xyp, yp, xyn, yn | 5 fF | 27 to 29 fF |
-| na, nb | 10 fF | 64 fF |
-| vx | 5 fF | 86 fF |
+| v1 | 15 fF | 103 fF (20 fF of it to v2) |
+| v2 | 20 fF | 154 fF |
+| u | 10 fF | 49 fF |
+| vout | 10 fF | 97 fF |
+| c1, c2 (between lead resistor and capacitor) | none | 24, 22 fF |
+| i0a, i0b | 10 fF | 144, 159 fF |
+| averager outputs xyp, yp, xyn, yn | 5 fF | 25 fF each |
+| na, nb | 10 fF | 61 fF |
+| vx | 5 fF | 79 fF |
+
+In the first drawing of this netlist, with the state nets' trunks at the left edge and one empty pitch between them, v1 had 207 fF, v2 274 fF, u 135 fF and vout 134 fF.
 
 ## Failures met
 
@@ -100,7 +122,12 @@ The layout lowers f0 by 5 to 8 %, which the calibration absorbs. The extracted w
 - DRC TV1.d (TopMetal1 enclosure of TopVia1): the top-plate strap was 2 um wide around a 1.4 um via. The strap is 3 um wide with a 1.2 um via in its middle.
 - LVS found no rhigh and no rppd: Magic writes them without EXTBlock (111/0), and rhigh without nSD (7/0). layout/fix_gds.py adds both over the resistor's poly grown by 0.18 um.
 - LVS of lift_biquad still found no resistor inside the subcells: in a hierarchy Magic writes pSD in the parent cell, and a resistor cell read back without it is no resistor. layout/fix_gds.py adds pSD to the resistor cells too.
-- f3db_ratio of the extracted core was 1.453 at typ (peaking 2.23 dB) with the tracks and trunks in alphabetical order, against 1.253 on the schematic. Lowering the wiring of groups of nets in copies of the extracted netlist showed that the averager outputs set it (about 50 fF each, against 5 fF estimated). v1, v2 and u were spaced apart first (1.418, with a 1.0 um pitch). The averager outputs' trunks were then moved next to the rows (1.365), spaced apart (1.361), and spaced apart in every channel too, which gave 27 to 29 fF on each and 1.296. The pitch is back at 0.7 um with these gaps (1.276, and 1.280 in the final floorplan).
+- f3db_ratio of the extracted core was 1.453 at typ (peaking 2.23 dB) with the tracks and trunks in alphabetical order, against 1.253 on the schematic. Lowering the wiring of groups of nets in copies of the extracted netlist showed that the averager outputs set it (about 50 fF each, against 5 fF estimated). v1, v2 and u were spaced apart first (1.418, with a 1.0 um pitch). The averager outputs' trunks were then moved next to the rows (1.365), spaced apart (1.361), and spaced apart in every channel too, which gave 27 to 29 fF on each and 1.296. The pitch is back at 0.7 um with these gaps (1.276, and 1.280 in the final floorplan of the first netlist).
 - DRC M3.b after the gaps in the channels: a band counted no tracks for the gaps, so its gate channel ran into the band below. The band now counts them.
 - DRC LU.a after that fix: gaps were counted in every band, which made some channels taller and put the middle of the 16 um pmos rows more than 20 um from their ntap. A gap is now counted and left only after a net that the channel holds.
-- LVS shorted C2 to vss when the two arrays stood side by side over lift_output: the straps of the right-hand array crossed the bottom plate of the other on metal5. The arrays are stacked, so every strap runs left clear of the other array.
+- LVS shorted C2 to vss when the two arrays stood side by side over lift_output: the straps of the right-hand array crossed the bottom plate of the other on metal5. The arrays are stacked, so no strap crosses the other array.
+- The planted fault applied only with fuzz after the lead resistors' length changed next to the patched line. The patch was made again against the current script.
+- f0 of the extracted core was 4.7 % below the schematic at typ (0.857 against 0.899 MHz) in the first drawing of the reworked circuit, with 207 fF on v1 and 274 fF on v2. Two empty pitches around vp, vn and iout in lift_geomean, around v2 in lift_output and around the state nets in the top cell gave 0.881 MHz (f3db_ratio 1.249). The state nets then got their own trunks beside the preset band, which took v1 to 110 fF and v2 to 159 fF and f0 to 0.897 MHz.
+- f3db_ratio rose from 1.249 to 1.277 at typ with that move, because v1 lost more wiring than v2 and the coupling between them fell from 50 to 25 fF (see the table of removed wiring). A second empty pitch in the channels around the averager outputs gave 1.272. Tracks at the minimum metal3 width took the averager outputs from 26.4 to 25.2 fF, which gave 1.256 (after the tails were widened to W = 2 um, 1.271 before the change).
+- A second "-" in a channel order left no second empty track, because a gap cleared the channel's record of the last net. Every "-" after a net that is present now leaves a track.
+- Trunks at the minimum metal4 width removed another 205 fF of wiring, but raised f3db_ratio at typ from 1.256 to 1.267 and lowered f0 by 1.3 %. The averager source nodes (s1 to s4, about 60 fF each) lost 8 fF each, and that capacitance across the degeneration resistors gives the pairs a lead near f0. The trunks are kept 0.3 um wide.
