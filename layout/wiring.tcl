@@ -1,9 +1,13 @@
 # placement and wiring procedures shared by the cells of lift_biquad
 # Terminals never meet on metal2: each one runs to the metal3 track of its net in the channel
-# next to its row, and the tracks of a net meet only on its metal4 trunk at the left of the cell.
+# next to its row, and the tracks of a net meet only on its metal4 trunk.
 
 set pitch 0.7
 set stub 0.2
+
+# Trunks of the averager outputs and the state nets are drawn at the minimum width. The others stay
+# 0.3 um wide, because less capacitance on the averager sources takes away a lead that the pairs need.
+set narrow {xyp yp xyn yn vp vn iout u v1 v2 vout}
 
 proc snap {value} {
     return [format %.3f [expr {round($value * 200.0) / 200.0}]]
@@ -162,7 +166,7 @@ proc channel {y0 direction tag {layer metal2} {cut via2} {order {}}} {
 # drawn from the trunk to its farthest terminal
 # straps on metal5 (a capacitor plate) join a trunk at their own y through via4
 proc trunks {x0 order {ports {}} {top 0}} {
-    global trackpoints pitch trunkx straps
+    global trackpoints pitch trunkx straps narrow
     set x $x0
     foreach net $order {
         if {$net eq "-"} {
@@ -192,7 +196,8 @@ proc trunks {x0 order {ports {}} {top 0}} {
         if {[llength $ys]} {
             set low [lindex $ys 0]
             set high [expr {max([lindex $ys end], $low + 0.5)}]
-            vwire metal4 $x $low $high
+            if {[lsearch $narrow $net] >= 0} { set width 0.2 } else { set width 0.3 }
+            vwire metal4 $x $low $high $width
         }
         if {[lsearch $ports $net] >= 0} {
             box [snap [expr {$x - 0.15}]]um [snap [expr {$top - 0.3}]]um [snap [expr {$x + 0.15}]]um [snap $top]um
