@@ -36,7 +36,7 @@ lift_geomean is built from the bottom up: output sinks and the X follower, bias 
 
 The area of lift_biquad is 193,160 um2 (lift_biquad.area_um2 of `signoff run signoff/lift_core.toml`).
 
-Each mirror device of the output mirror (W = 32 um, L = 1 um) is drawn as two halves of 16 um in parallel, which LVS merges. One 32 um finger would make the pmos row twice as tall and put the middle of its channel beyond the latch-up distance to the ntap ring. The nmos cascodes (W = 32 um, L = 1 um) are single fingers, because an nmos row of that height passes.
+Each mirror device of the output mirror (W = 32 um, L = 1 um) is drawn as two halves of 16 um in parallel, which LVS merges. The nmos cascodes (W = 32 um, L = 1 um) are single fingers, because an nmos row of that height passes.
 
 Each state capacitor is one 36.5 um square unit in the netlist (2.0 pF), larger than the 30 um that the generator draws, so it is drawn as four units of 18.25 um whose total area is the same. LVS merges the parallel units.
 
@@ -126,6 +126,7 @@ In the first drawing of this netlist, with the state nets' trunks at the left ed
 - DRC M3.b after the gaps in the channels: a band counted no tracks for the gaps, so its gate channel ran into the band below. The band now counts them.
 - DRC LU.a after that fix: gaps were counted in every band, which made some channels taller and put the middle of the 16 um pmos rows more than 20 um from their ntap. A gap is now counted and left only after a net that the channel holds.
 - LVS shorted C2 to vss when the two arrays stood side by side over lift_output: the straps of the right-hand array crossed the bottom plate of the other on metal5. The arrays are stacked, so no strap crosses the other array.
+- DRC LU.a in 8 places with the pmos mirror devices of the reworked circuit (W = 32 um) drawn as single fingers: the middle of the row was more than 20 um from the ntap ring. Each is drawn as two 16 um halves in parallel.
 - The planted fault applied only with fuzz after the lead resistors' length changed next to the patched line. The patch was made again against the current script.
 - f0 of the extracted core was 4.7 % below the schematic at typ (0.857 against 0.899 MHz) in the first drawing of the reworked circuit, with 207 fF on v1 and 274 fF on v2. Two empty pitches around vp, vn and iout in lift_geomean, around v2 in lift_output and around the state nets in the top cell gave 0.881 MHz (f3db_ratio 1.249). The state nets then got their own trunks beside the preset band, which took v1 to 110 fF and v2 to 159 fF and f0 to 0.897 MHz.
 - f3db_ratio rose from 1.249 to 1.277 at typ with that move, because v1 lost more wiring than v2 and the coupling between them fell from 50 to 25 fF (see the table of removed wiring). A second empty pitch in the channels around the averager outputs gave 1.272. Tracks at the minimum metal3 width took the averager outputs from 26.4 to 25.2 fF, which gave 1.256 (after the tails were widened to W = 2 um, 1.271 before the change).
