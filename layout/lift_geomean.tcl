@@ -114,6 +114,7 @@ set mirror {
 
 begin_cell lift_geomean
 set channel_order {xyp - - yp - - xyn - - yn - -}
+set diode_nets {xyp yp xyn yn}
 
 # capacitors left of the trunks, each level with the devices of its node
 set side 18

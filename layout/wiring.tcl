@@ -37,7 +37,7 @@ proc via {type x y {size 0.3}} {
 
 # start a cell with empty net tables
 proc begin_cell {name} {
-    global terms trackpoints trunkx straps channel_order
+    global terms trackpoints trunkx straps channel_order diode_nets
     load $name
     box 0 0 0 0
     select top cell
@@ -46,6 +46,7 @@ proc begin_cell {name} {
     array unset trunkx
     array unset straps
     set channel_order {}
+    set diode_nets {}
 }
 
 # kit device cells are generated once for each size and then placed by their origin
@@ -74,13 +75,29 @@ proc terminal {net x y tag} {
 }
 
 # a transistor centred at x y; nets are drain gate source
+# A diode on one of the diode_nets joins its drain to its own gate on metal3 just below the device,
+# so that net needs no track above the row.
 proc mos {name type w l x y drain gate source} {
     set cellname [device_cell $type w $w l $l nf 1 topc 0 botc 1]
     place $name $cellname $x $y
     set offset [expr {$l / 2.0 + 0.19}]
-    terminal $drain [expr {$x - $offset}] $y up
+    set xdrain [expr {$x - $offset}]
+    if {[is_diode $drain $gate]} {
+        set yjoin [expr {$y - $w / 2.0 - 0.3}]
+        via via2 $xdrain $y
+        vwire metal3 $xdrain $y $yjoin 0.2
+        hwire metal3 $yjoin $xdrain $x 0.2
+        via via2 $x $yjoin
+    } else {
+        terminal $drain $xdrain $y up
+    }
     terminal $source [expr {$x + $offset}] $y up
     terminal $gate $x [expr {$y - $w / 2.0 - 0.125}] down
+}
+
+proc is_diode {drain gate} {
+    global diode_nets
+    return [expr {$drain eq $gate && [lsearch $diode_nets $drain] >= 0}]
 }
 
 # a poly resistor centred at x y; first end on top
@@ -287,7 +304,13 @@ proc band_nets {entries side} {
         lassign $entry name type
         set pins [lrange $entry 4 end]
         if {[string match *mos $type]} {
-            if {$side eq "up"} { lappend nets [lindex $pins 0] [lindex $pins 2] } else { lappend nets [lindex $pins 1] }
+            lassign $pins drain gate source
+            if {$side eq "down"} {
+                lappend nets $gate
+            } else {
+                if {![is_diode $drain $gate]} { lappend nets $drain }
+                lappend nets $source
+            }
         } else {
             if {$side eq "up"} { lappend nets [lindex $pins 0] } else { lappend nets [lindex $pins 1] }
         }
