@@ -27,7 +27,7 @@ lift_geomean is built from the bottom up: output sinks and the X follower, bias 
 | bias diodes (4) | one row | side by side with the pbias and vcp copies of the same size |
 | translinear units (8 and 2 dummies) | one row | common centroid: xyp0 yn0 xyn0 yp0 yp1 xyn1 yn1 xyp1 |
 | averager loads (8 and 2 dummies) | one row | mirror pairs about the row centre |
-| output mirror (8 halves, 4 cascodes and 2 dummies) | one row | halves ab bb obb oab, cascodes oac obc bc ac, halves oab obb bb ab, so both groups are common centroid |
+| output mirror (8 halves, 4 cascodes and 2 dummies) | one row | halves ab bb obb oab, cascodes oac obc bc ac, halves oab obb bb ab, so the mirror halves are common centroid about the cascodes |
 | output sinks (2 and 2 dummies) | one row | Mndb and Monb between dummies of their size, the cascodes beside them |
 | degeneration rhigh (8) | one row | side by side in the averager order |
 | lift_output | 191.0 x 88.9 | DDA quad common centroid (a1 b1 b2 a2) with dummies, replica diodes spread among the 17 source units |
@@ -36,7 +36,7 @@ lift_geomean is built from the bottom up: output sinks and the X follower, bias 
 
 The area of lift_biquad is 188,392 um2 (lift_biquad.area_um2 of `signoff run signoff/lift_core.toml`).
 
-Each mirror device of the output mirror (W = 32 um, L = 1 um) is drawn as two halves of 16 um in parallel, which LVS merges. The nmos cascodes (W = 32 um, L = 1 um) are single fingers, because an nmos row of that height passes.
+Each mirror device of the output mirror (W = 32 um, L = 1 um) is drawn as two halves of 16 um in parallel, which LVS merges. The nmos cascodes (W = 32 um, L = 1 um) are single fingers, because the latch-up rule (LU.a) bears only on P+ diffusion in an nwell.
 
 Each state capacitor is one 36.5 um square unit in the netlist (2.0 pF), larger than the 30 um that the generator draws, so it is drawn as four units of 18.25 um whose total area is the same. LVS merges the parallel units.
 
