@@ -2,7 +2,7 @@
 # capacitors, lead resistors and preset switches over lift_output, and the port channel on top
 
 set ports {vdd vss u i0a i0b ib_q1 ib_q2 ib_out vmid settle v1 v2 vout}
-set nets {vdd vss i0a i0b ib_q1 ib_q2 ib_out vmid - - vout}
+set nets {vdd vss - i0a - - i0b - - ib_q1 - ib_q2 - ib_out vmid - - vout}
 
 # the state nets get their own trunks beside the preset band, which keeps their tracks short
 set state_nets {settle - u - - v1 - - v2 - - c1 - - c2}
@@ -67,7 +67,7 @@ set ytop [band p [expr {$geomean_resistor_y - [band_offset $presets]}] $presets 
 
 # subcell ports meet their nets in one channel over the cells
 set y [channel [expr {max($highest, $ytop) + 1.0}] 1 port metal4 via3 \
-    {vdd vss i0a i0b ib_q1 ib_q2 ib_out vmid - - vout - - settle - u - - v1 - - v2}]
+    {vdd vss - i0a - - i0b - - ib_q1 - ib_q2 - ib_out vmid - - vout - - settle - u - - v1 - - v2}]
 
 set top [expr {$y + 1.0}]
 trunks $xtrunk $nets $ports $top

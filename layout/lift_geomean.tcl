@@ -122,7 +122,7 @@ set xcap 1.0
 set xplate [expr {$xcap + $side + 1.2}]
 
 # the averager outputs set the lag of the cell, so their trunks stand nearest the rows
-set nets {ibias ix vdd - - vp - - vss - - vn - - iout - - vx vfr vcp vcn pbias na nb naa nbb noa nob nd nds nos
+set nets {ibias - - ix - - vdd - - vp - - vss - - vn - - iout - - vx vfr vcp vcn pbias na nb naa nbb noa nob nd nds nos
     myp myn d1_pm d1_pr d1_nm d1_nr
     s1_pm s2_pm s3_pm s4_pm s1_pr s2_pr s3_pr s4_pr s1_nm s2_nm s3_nm s4_nm s1_nr s2_nr s3_nr s4_nr
     - - xyp - - yp - - xyn - - yn}
