@@ -8,7 +8,7 @@ The layout of lift_biquad is drawn by Magic Tcl scripts in layout/, with the kit
 
 Every cell is a stack of bands. A band is one row of upright devices inside its own tap ring, with a channel of metal3 tracks below the row for the gates (and a resistor's lower end) and a channel above it for drains and sources (and a resistor's upper end). Each terminal leaves its device on metal2 and meets the track of its net through via2. The tracks of one net meet on that net's metal4 trunk, and the ports are labelled on the trunks at the top edge. Metal5 and TopMetal1 carry only the MIM capacitors and their straps, which join their trunks through via4. In the top cell the subcells' port trunks continue on metal4 into one channel over the cells.
 
-The order of the trunks, and of the tracks in a channel, is given in each script. Each "-" there leaves one pitch empty. The pitch is 0.7 um. Tracks are drawn at the minimum metal3 width (0.2 um). Trunks are 0.3 um wide, except those of the averager outputs and the state nets, which are 0.2 um. The diode-connected averager devices (Ma3) join their drain to their own gate on metal3 just below the device, so the averager outputs need no track in the channel above the input row. The averager outputs (xyp, yp, xyn, yn) have the trunks nearest the rows, with two empty pitches between them in the trunks and in every channel. The state nets are spaced the same way: vp, vn and iout of lift_geomean, v2 and vout of lift_output, and u, v1, v2 and vout in the top cell.
+The order of the trunks, and of the tracks in a channel, is given in each script. Each "-" there leaves one pitch empty. The pitch is 0.7 um. Tracks are drawn at the minimum metal3 width (0.2 um). Trunks are 0.3 um wide, except those of the averager outputs and the state nets, which are 0.2 um. The diode-connected averager devices (Ma3) join their drain to their own gate on metal3 just below the device, so the averager outputs need no track in the channel above the input row. The averager outputs (xyp, yp, xyn, yn) have the trunks nearest the rows, with two empty pitches between them in the trunks and in every channel. The state nets are spaced the same way: vp, vn and iout of lift_geomean, v2 and vout of lift_output, and u, v1, v2 and vout in the top cell. ix and ibias of lift_geomean, and i0a, i0b, ib_q1 and ib_q2 in the top cell, have empty pitches between them too, because ix (i0a, i0b) carries the dominant pole of the X follower loop.
 
 nmos bands sit in the substrate inside a ptap ring tied to vss. pmos bands sit in one nwell for each band with an ntap ring tied to vdd. vss is the only net that taps the substrate, and every well is tied inside the block, as a LEF CLASS BLOCK needs.
 
@@ -20,8 +20,8 @@ lift_geomean is built from the bottom up: output sinks and the X follower, bias 
 
 | Block | Size (um) | Matching |
 |---|---|---|
-| lift_biquad | 567.7 x 331.9 | both geomean cells from one drawing, same orientation |
-| lift_geomean (twice) | 179.9 x 315.6 | see the rows below |
+| lift_biquad | 578.2 x 336.8 | both geomean cells from one drawing, same orientation |
+| lift_geomean (twice) | 182.7 x 315.6 | see the rows below |
 | averager inputs (16 and 2 dummies) | one row | the four averagers interleaved about one centre (pm 1, pr 1, pm 2, pr 2, nm 1, nr 1, nm 2, nr 2, then mirrored) |
 | averager tails (16 and 4 dummies) | two rows | each row common centroid for the four averagers (pm, pr, nm, nr, nr, nm, pr, pm) |
 | bias diodes (4) | one row | side by side with the pbias and vcp copies of the same size |
@@ -34,7 +34,7 @@ lift_geomean is built from the bottom up: output sinks and the X follower, bias 
 | C1, C2 | 38.9 x 38.9 each | four 18.25 um cap_cmim units in parallel for each, same orientation, bottom plates on vss |
 | lead resistors and preset switches | one band | lead resistors side by side, in the same orientation as the degeneration |
 
-The area of lift_biquad is 188,392 um2 (lift_biquad.area_um2 of `signoff run signoff/lift_core.toml`).
+The area of lift_biquad is 194,709 um2 (lift_biquad.area_um2 of `signoff run signoff/lift_core.toml`).
 
 Each mirror device of the output mirror (W = 32 um, L = 1 um) is drawn as two halves of 16 um in parallel, which LVS merges. The nmos cascodes (W = 32 um, L = 1 um) are single fingers, because the latch-up rule (LU.a) bears only on P+ diffusion in an nwell.
 
@@ -54,7 +54,7 @@ All figures below are from `signoff run signoff/lift_core.toml` of this version 
 |---|---|
 | DRC, the kit's KLayout deck | 0 errors (density is not run on the block, antenna rules are not run) |
 | LVS, Magic extraction and netgen | match |
-| pex | 4167 fF of wiring in the extracted netlist (lift_biquad.wiring_fF) |
+| pex | 4048 fF of wiring in the extracted netlist (lift_biquad.wiring_fF) |
 | planted fault preset_lead_end | caught by lvs |
 
 The planted fault (tests/faults/preset_lead_end.patch) wires the first preset switch to c1, the capacitor end of the lead resistor, instead of v1.
@@ -76,11 +76,11 @@ These figures are from benches/biquad.sp with `signoff sim` on a configuration e
 
 | Figure | typ schematic | typ extracted | slow schematic | slow extracted | fast schematic | fast extracted |
 |---|---|---|---|---|---|---|
-| f0_mhz | 0.882 | 0.888 | 0.819 | 0.839 | 0.918 | 0.905 |
+| f0_mhz | 0.882 | 0.887 | 0.819 | 0.838 | 0.918 | 0.904 |
 | f3db_ratio | 1.241 | 1.252 | 1.213 | 1.228 | 1.261 | 1.278 |
 | peaking_db | 0.70 | 0.83 | 0.63 | 0.78 | 0.75 | 0.88 |
-| f0_low_mhz | 0.398 | 0.405 | 0.339 | 0.351 | 0.444 | 0.442 |
-| f0_high_mhz | 1.559 | 1.570 | 1.519 | 1.549 | 1.499 | 1.488 |
+| f0_low_mhz | 0.398 | 0.404 | 0.339 | 0.351 | 0.444 | 0.442 |
+| f0_high_mhz | 1.559 | 1.569 | 1.519 | 1.548 | 1.499 | 1.487 |
 
 f0 of the extracted core is within 2.5 % of the schematic (higher at typ and slow, lower at fast), and f3db_ratio is 0.011 to 0.017 higher. The capacitance of a net does not move these figures the same way everywhere. Copies of the extracted netlist with the wiring of one group of nets removed (typ) showed the following.
 
@@ -102,17 +102,17 @@ The extracted wiring on the main nets is listed below against the schematic's es
 
 | Net | Estimate | Extracted |
 |---|---|---|
-| v1 | 15 fF | 100 fF (20 fF of it to v2) |
-| v2 | 20 fF | 150 fF |
-| u | 10 fF | 47 fF |
-| vout | 10 fF | 96 fF |
+| v1 | 15 fF | 102 fF (20 fF of it to v2) |
+| v2 | 20 fF | 152 fF |
+| u | 10 fF | 48 fF |
+| vout | 10 fF | 97 fF |
 | c1, c2 (between lead resistor and capacitor) | none | 23, 21 fF |
-| i0a, i0b | 10 fF | 143, 157 fF |
+| i0a, i0b | 10 fF | 76, 84 fF |
 | averager outputs xyp, yp, xyn, yn | 5 fF | 21 to 22 fF |
 | na, nb | 10 fF | 61 fF |
 | vx | 5 fF | 78 fF |
 
-In the first drawing of this netlist, with the state nets' trunks at the left edge and one empty pitch between them, v1 had 207 fF, v2 274 fF, u 135 fF and vout 134 fF.
+In the first drawing of this netlist, with the state nets' trunks at the left edge and one empty pitch between them, v1 had 207 fF, v2 274 fF, u 135 fF, vout 134 fF and each averager output 27 to 29 fF.
 
 ## Failures met
 
@@ -133,3 +133,4 @@ In the first drawing of this netlist, with the state nets' trunks at the left ed
 - f3db_ratio rose from 1.249 to 1.277 at typ with that move, because v1 lost more wiring than v2 and the coupling between them fell from 50 to 25 fF (see the table of removed wiring). A second empty pitch in the channels around the averager outputs gave 1.272. Tracks at the minimum metal3 width took the averager outputs from 26.4 to 25.2 fF, which gave 1.256 (after the tails were widened to W = 2 um, 1.271 before the change).
 - Every trunk at the minimum metal4 width removed another 205 fF of wiring, but raised f3db_ratio at typ from 1.256 to 1.267 and lowered f0 by 1.3 %. The averager source nodes (s1 to s4, about 60 fF each) lost 8 fF each, and that capacitance across the degeneration resistors gives the pairs a lead near f0. Only the trunks of the averager outputs and the state nets are narrow.
 - Trunks of 0.2 um for the averager outputs and the state nets, and the diode joint of Ma3, took the averager outputs to 21 to 22 fF and f3db_ratio at typ to 1.252.
+- i0a and i0b carried 143 and 157 fF, 40 fF of it to ib_q1 and ib_q2 next to them, on top of the 0.5 pF of Cfx that sets the X follower's loop. Empty pitches between ix and ibias in lift_geomean and between the I0 and bias nets in the top cell took them to 76 and 84 fF. f0 and f3db_ratio did not move.
