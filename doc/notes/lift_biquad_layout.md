@@ -82,7 +82,7 @@ These figures are from benches/biquad.sp with `signoff sim` on a configuration e
 | f0_low_mhz | 0.398 | 0.404 | 0.339 | 0.351 | 0.444 | 0.442 |
 | f0_high_mhz | 1.559 | 1.569 | 1.519 | 1.548 | 1.499 | 1.487 |
 
-f0 of the extracted core is within 2.5 % of the schematic (higher at typ and slow, lower at fast), and f3db_ratio is 0.011 to 0.017 higher. The capacitance of a net does not move these figures the same way everywhere. Copies of the extracted netlist with the wiring of one group of nets removed (typ) showed the following.
+f0 of the extracted core is within 2.5 % of the schematic (higher at typ and slow, lower at fast), and f3db_ratio is 0.011 to 0.017 higher. Wiring raises f3db_ratio on some nets and lowers it on others. Copies of the extracted netlist with the wiring of one group of nets removed (typ) showed the following.
 
 | Wiring removed | f0_mhz | f3db_ratio |
 |---|---|---|
@@ -96,7 +96,7 @@ f0 of the extracted core is within 2.5 % of the schematic (higher at typ and slo
 | averager outputs of both cells | 0.918 | 1.215 |
 | averager outputs of cell 2 | 0.904 | 1.245 |
 
-These copies were made from the layout before the tails were widened and before the tracks were narrowed. Wiring on v1 and the coupling between v1 and v2 lower f3db_ratio, and wiring on v2 raises it, as Q of the loop grows with the square root of the ratio of the capacitance on v2 to that on v1. The averager outputs set f3db_ratio most.
+These copies were made from the layout before the tails were widened and before the tracks were narrowed. Wiring on v1 and the coupling between v1 and v2 lower f3db_ratio, and wiring on v2 raises it, as Q of the loop grows with the square root of the ratio of the capacitance on v2 to that on v1. The averager outputs set f3db_ratio most. With their 21 to 22 fF removed from the extraction of the layout before the I0 nets were spaced, f3db_ratio at typ is 1.203, below the schematic, because the wiring on the averager sources lowers it.
 
 The extracted wiring on the main nets is listed below against the schematic's estimates (from build/extracted/lift_biquad.spice of `signoff extract signoff/lift_core.toml lift_biquad`).
 
