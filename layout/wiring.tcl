@@ -1,9 +1,13 @@
 # placement and wiring procedures shared by the cells of lift_biquad
 # Terminals never meet on metal2: each one runs to the metal3 track of its net in the channel
-# next to its row, and the tracks of a net meet only on its metal4 trunk at the left of the cell.
+# next to its row, and the tracks of a net meet only on its metal4 trunk.
 
 set pitch 0.7
 set stub 0.2
+
+# Trunks of the averager outputs and the state nets are drawn at the minimum width. The others stay
+# 0.3 um wide, because less capacitance on the averager sources takes away a lead that the pairs need.
+set narrow {xyp yp xyn yn vp vn iout u v1 v2 vout}
 
 proc snap {value} {
     return [format %.3f [expr {round($value * 200.0) / 200.0}]]
@@ -33,7 +37,7 @@ proc via {type x y {size 0.3}} {
 
 # start a cell with empty net tables
 proc begin_cell {name} {
-    global terms trackpoints trunkx straps channel_order
+    global terms trackpoints trunkx straps channel_order diode_nets
     load $name
     box 0 0 0 0
     select top cell
@@ -42,6 +46,7 @@ proc begin_cell {name} {
     array unset trunkx
     array unset straps
     set channel_order {}
+    set diode_nets {}
 }
 
 # kit device cells are generated once for each size and then placed by their origin
@@ -70,13 +75,29 @@ proc terminal {net x y tag} {
 }
 
 # a transistor centred at x y; nets are drain gate source
+# A diode on one of the diode_nets joins its drain to its own gate on metal3 just below the device,
+# so that net needs no track above the row.
 proc mos {name type w l x y drain gate source} {
     set cellname [device_cell $type w $w l $l nf 1 topc 0 botc 1]
     place $name $cellname $x $y
     set offset [expr {$l / 2.0 + 0.19}]
-    terminal $drain [expr {$x - $offset}] $y up
+    set xdrain [expr {$x - $offset}]
+    if {[is_diode $drain $gate]} {
+        set yjoin [expr {$y - $w / 2.0 - 0.3}]
+        via via2 $xdrain $y
+        vwire metal3 $xdrain $y $yjoin 0.2
+        hwire metal3 $yjoin $xdrain $x 0.2
+        via via2 $x $yjoin
+    } else {
+        terminal $drain $xdrain $y up
+    }
     terminal $source [expr {$x + $offset}] $y up
     terminal $gate $x [expr {$y - $w / 2.0 - 0.125}] down
+}
+
+proc is_diode {drain gate} {
+    global diode_nets
+    return [expr {$drain eq $gate && [lsearch $diode_nets $drain] >= 0}]
 }
 
 # a poly resistor centred at x y; first end on top
@@ -116,7 +137,7 @@ proc row {x0 y gap entries} {
 
 # a channel of tracks stepping away from y0 (direction 1 up, -1 down): every pending terminal
 # with the given tag is wired to the track of its net (on metal2 and via2 unless told) and consumed
-# nets listed in order come first, and a "-" after one that is present leaves a track empty
+# nets listed in order come first, and each "-" after one that is present leaves a track empty
 proc channel {y0 direction tag {layer metal2} {cut via2} {order {}}} {
     global terms trackpoints pitch stub
     set nets $order
@@ -129,7 +150,6 @@ proc channel {y0 direction tag {layer metal2} {cut via2} {order {}}} {
     foreach net $nets {
         if {$net eq "-"} {
             if {$drawn} { incr index }
-            set drawn 0
             continue
         }
         set drawn 0
@@ -142,13 +162,15 @@ proc channel {y0 direction tag {layer metal2} {cut via2} {order {}}} {
         if {[llength $used] == 0} continue
         set ytrack [snap [expr {$y0 + $direction * (0.5 + $index * $pitch)}]]
         set xmax -1e9
+        set xmin 1e9
         foreach point $used {
             lassign $point x y
             vwire $layer $x $y $ytrack $stub
             via $cut $x $ytrack
-            if {$x > $xmax} { set xmax $x }
+            set xmax [expr {max($xmax, $x)}]
+            set xmin [expr {min($xmin, $x)}]
         }
-        lappend trackpoints($net) [list $ytrack $xmax]
+        lappend trackpoints($net) [list $ytrack $xmax $xmin]
         set drawn 1
         if {[llength $keep]} { set terms($net) $keep } else { unset terms($net) }
         incr index
@@ -157,11 +179,11 @@ proc channel {y0 direction tag {layer metal2} {cut via2} {order {}}} {
     return [snap [expr {$top + $direction * 0.5}]]
 }
 
-# one metal4 trunk for each net, left to right in the given order ("-" leaves a gap), tracks
-# run in from the right
+# one metal4 trunk for each net, left to right in the given order ("-" leaves a gap), each track
+# drawn from the trunk to its farthest terminal
 # straps on metal5 (a capacitor plate) join a trunk at their own y through via4
 proc trunks {x0 order {ports {}} {top 0}} {
-    global trackpoints pitch trunkx straps
+    global trackpoints pitch trunkx straps narrow
     set x $x0
     foreach net $order {
         if {$net eq "-"} {
@@ -172,8 +194,8 @@ proc trunks {x0 order {ports {}} {top 0}} {
         set ys {}
         if {[info exists trackpoints($net)]} {
             foreach point $trackpoints($net) {
-                lassign $point ytrack xmax
-                hwire metal3 $ytrack $x $xmax
+                lassign $point ytrack xmax xmin
+                hwire metal3 $ytrack [expr {min($x, $xmin)}] [expr {max($x, $xmax)}] 0.2
                 via via3 $x $ytrack
                 lappend ys $ytrack
             }
@@ -191,7 +213,8 @@ proc trunks {x0 order {ports {}} {top 0}} {
         if {[llength $ys]} {
             set low [lindex $ys 0]
             set high [expr {max([lindex $ys end], $low + 0.5)}]
-            vwire metal4 $x $low $high
+            if {[lsearch $narrow $net] >= 0} { set width 0.2 } else { set width 0.3 }
+            vwire metal4 $x $low $high $width
         }
         if {[lsearch $ports $net] >= 0} {
             box [snap [expr {$x - 0.15}]]um [snap [expr {$top - 0.3}]]um [snap [expr {$x + 0.15}]]um [snap $top]um
@@ -222,6 +245,18 @@ proc tap_strip {type x1 x2 y net} {
 proc mim {name side x y} {
     set cellname [device_cell cap_cmim w $side l $side]
     place $name $cellname $x $y
+}
+
+# a square cap_cmim with its lower left corner at x y: the bottom plate joins its trunk through a metal5
+# strap at the foot, the top plate through the top metal and a metal5 strap near the head
+proc decap {name side x y top bottom} {
+    mim $name $side [expr {$x + $side / 2.0 + 0.6}] [expr {$y + $side / 2.0 + 0.6}]
+    set xplate [expr {$x + $side + 1.2}]
+    rect metal5 [expr {$xplate - 0.5}] [expr {$y + 1.0}] [expr {$xplate + 0.5}] [expr {$y + 2.0}]
+    strap $bottom [expr {$y + 1.5}] $xplate
+    top_plate_strap [expr {$x + $side / 2.0}] [expr {$xplate + 3.0}] [expr {$y + $side - 2.0}]
+    strap $top [expr {$y + $side - 2.0}] [expr {$xplate + 1.5}]
+    return $xplate
 }
 
 # top plate out through the top metal from x1 to x2, and down to metal5 1.5 um short of x2
@@ -269,7 +304,13 @@ proc band_nets {entries side} {
         lassign $entry name type
         set pins [lrange $entry 4 end]
         if {[string match *mos $type]} {
-            if {$side eq "up"} { lappend nets [lindex $pins 0] [lindex $pins 2] } else { lappend nets [lindex $pins 1] }
+            lassign $pins drain gate source
+            if {$side eq "down"} {
+                lappend nets $gate
+            } else {
+                if {![is_diode $drain $gate]} { lappend nets $drain }
+                lappend nets $source
+            }
         } else {
             if {$side eq "up"} { lappend nets [lindex $pins 0] } else { lappend nets [lindex $pins 1] }
         }
@@ -284,8 +325,11 @@ proc net_count {entries side} {
     set count [llength $nets]
     set previous ""
     foreach net $channel_order {
-        if {$net eq "-" && [lsearch $nets $previous] >= 0} { incr count }
-        set previous $net
+        if {$net ne "-"} {
+            set previous $net
+        } elseif {[lsearch $nets $previous] >= 0} {
+            incr count
+        }
     }
     return $count
 }
