@@ -49,7 +49,7 @@ def main(folder, picture):
     bottom.step(code_time * 1e6, code_trace(code_waves[5:], vdd), where="post")
     bottom.set_ylabel("code")
     bottom.set_xlabel("time (us)")
-    figure.suptitle("LIFT calibration at typical, schematic")
+    figure.suptitle("LIFT calibration at typical, drawn core extracted")
     figure.tight_layout()
     figure.savefig(picture, dpi=90)
 

@@ -61,6 +61,17 @@ The calibration bench at a 2.5 ns maximum step (`signoff sim signoff/lift.toml c
 
 The residual error in units of the correction is -1.2 (typ), +2.2 (slow) and +1.2 (fast), read from f0_cal and the unit's share of f0 at each corner. N = 2 gives the smallest worst case over the three corners (+1.16 % at slow). N = 3 would take slow and fast to +0.63 and +0.14 % but typ to -1.46 %. The spread between the corners comes from the core (the tone's large-signal residue and, at fast, the tie rule against a 16 ns rising/falling skew of vout's mean crossing), not from the correction, and any change of the core moves it. The sizing is then repeated with the same runs and only N is changed.
 
+With the reworked core drawn and extracted, the same bench (command bench with AC at the loop's code, extracted core, this version) gives the rows below. f0_ac_mhz is AC at the loop's own code with done high. The final I0 is (14 + 2 code_loop) units whatever N is, because N only sets where the search lands. N = 1 moved the typ run one code up and left slow and fast on the same codes, so the worst case stays at fast, 2.7 % under 1 MHz, against the 2.5 % aimed for. N stays 2 in this version, whose crossing runs (doc/crossings.md) were made with it.
+
+| Corner | N | code_loop | f0_cal_mhz | f0_ac_mhz | crossing_asymmetry_ns |
+|---|---|---|---|---|---|
+| typ | 2 | 30 | 0.9876 | 0.9874 | 1.39 |
+| slow | 2 | 37 | 1.0087 | 1.0094 | 0.86 |
+| fast | 2 | 27 | 0.9731 | 0.9727 | 0.73 |
+| typ | 1 | 31 | 0.9991 | 0.9992 | 1.44 |
+| slow | 1 | 37 | 1.0087 | 1.0094 | 1.04 |
+| fast | 1 | 27 | 0.9731 | 0.9727 | 0.16 |
+
 Before this change the reference lost one of 65 units at done (+1.5 % of I0) on top of the rounding, and the typ run gave code_loop 32 and f0_cal 1.0197 MHz (calibration bench at 2.5 ns, the earlier comparator with a 3.5 ns preamplifier delay, schematic).
 
 ## Bench figures
