@@ -28,6 +28,9 @@ ROWS = {
     "f0_cal_mhz": ("calibration", "between", (0.95, 1.05), None),
     "f3db_ratio": ("calibration", "between", (1.21, 1.33), None),
     "cal_time_us": ("calibration", "at most", 40.0, None),
+    "f0_ac_mhz": ("calibration", "between", (0.95, 1.05), None),
+    "tone_error_pct": ("calibration", "between", (-0.2, 0.2), None),
+    "crossing_asymmetry_ns": ("calibration", "between", (-2.0, 2.0), None),
 }
 
 
@@ -124,8 +127,9 @@ def report(paths):
 
 INTRODUCTION = """# Crossings of the box
 
-This file is written by `make crossings` (scripts/crossings.py) from the logs of the runs it lists, on the
-schematic. Each crossing is a process corner (ss, ff) at a temperature end (-20, 85 C) and a supply end (1.08,
+This file is written by `make crossings` (scripts/crossings.py) from the logs of the runs it lists, with the
+drawn core on its extraction and the other blocks on their schematics, as signoff/lift.toml simulates them.
+The limits are those of the specification's rows and of the project's rows for the same figures. Each crossing is a process corner (ss, ff) at a temperature end (-20, 85 C) and a supply end (1.08,
 1.32 V), with resistors, capacitors and HBTs at the transistors' own end (wcs with ss, bcs with ff) and at the
 other, and iref at 4.5 uA or 5.5 uA. The tuning rows are judged at the iref that hurts them (4.5 uA for code
 127, 5.5 uA for code 0). The calibration bench runs at the four crossings named in the script, where the X path

@@ -16,32 +16,23 @@ LIFT is one channel of a self-tuning, second-order, square-root-domain low-pass 
                    \--> ibias of each block                              (rhigh, cmim)
 ```
 
-Leaf cells are xschem schematics in cells/. lift_biquad (spice/lift_biquad.spice) and lift_channel and lift_top (spice/lift_top.spice) are hand-written SPICE above them. Every crossing between the logic and the analog blocks passes through a kit cell (sg13g2_buf_2) at transistor level. The design notes are in doc/notes/, one for each block, and doc/design_review.rst keeps the review's findings with the bench that covers each.
+Leaf cells are xschem schematics in cells/. lift_biquad (spice/lift_biquad.spice) and lift_channel and lift_top (spice/lift_top.spice) are hand-written SPICE above them, and lift_biquad is drawn in Magic by the scripts in layout/. Every crossing between the logic and the analog blocks passes through a kit cell (sg13g2_buf_2) at transistor level. The design notes are in doc/notes/, one for each block, and doc/design_review.rst keeps the review's findings with the bench that covers each.
 
 ## Results
 
-Every figure below is from the schematic (leaf netlists with junction areas and estimated wire loads, no layout yet), from one `signoff run signoff/lift.toml` of this version; typ is tt, 1.2 V, 27 C, slow is ss, 1.08 V, -20 C with resistors and capacitors at wcs and iref 4.5 uA, fast is ff, 1.32 V, 85 C at bcs with iref 5.5 uA.
+The channel is judged with the drawn core (lift_biquad, both geomean cells, lift_output, the state capacitors and lead resistors) on its extracted layout, capacitance only, and every other block on its schematic with junction areas and estimated wire loads. Unless a row says otherwise, every figure below is from the `signoff run signoff/lift.toml` that .ci/run makes of this version; typ is tt, 1.2 V, 27 C, slow is ss, 1.08 V, -20 C with resistors and capacitors at wcs and iref 4.5 uA, fast is ff, 1.32 V, 85 C at bcs with iref 5.5 uA.
 
-| Row | Limit | typ | slow | fast | Status |
-|---|---|---|---|---|---|
-| calibrated f0 (calibration bench, whole channel with the logic from power-up) | 0.95 to 1.05 MHz | 1.033 | 1.044 | 1.044 | met |
-| f3db over f0 after calibration | 1.21 to 1.33 | 1.286 | 1.356 | 1.218 | missed at slow |
-| enable to done | at most 40 us | 32.50 | 32.50 | 32.50 | met |
-| power after calibration | at most 0.3 mW at typ | 0.240 | 0.194 | 0.291 | met |
-| f0 at code 0 (tuning bench) | at most 0.75 MHz | 0.420 | 0.350 | 0.480 | met |
-| f0 at code 127 (tuning bench) | at least 1.3 MHz | 1.627 | 1.545 | 1.579 | met |
-| THD, 100 mVpp at 100 kHz (thd bench, schematic; the row asks for the extracted core) | at most 2 % (0.7 % stretch at typ) | 0.40 | 0.47 | 0.64 | met on the schematic |
-| mismatch yield, 40 samples (mismatch bench) | at least 38 of 40 | | 37 of 40 | | missed |
-| worst loop phase margin (stability bench) | at least 45 deg | 52.8 | 57.4 | 49.3 | met |
-| output noise to 1 MHz, from .noise (stretch) | at most 300 uVrms | 984 to 1267 over the corners | | | missed |
-| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met |
-| model f0, OpenROAD flow | | | | | not built |
+RESULTS_TABLE
 
-The loop settles on code 34 (typ), 44 (slow) and 28 (fast), 3 to 5 LSB above the AC code nearest 1 MHz found by the thd bench (31, 39 and 25). The three mismatch samples that fail do so on comparator offset (6.1, 7.4 and 8.1 mV, sigma 3.5 mV over the 40 samples); output DC error has a sigma of 23 mV and peaking stays within 0.36 to 1.96 dB. signoff/pending lists every row and part that is open, with its reason.
+signoff/pending lists every row and part that is open, with its reason. The drawn core passes `signoff run signoff/lift_core.toml` (SIGNOFF PASS): zero DRC errors in the kit's KLayout deck, an LVS match of 246 devices and 13 ports, and THD of 0.39, 0.63 and 0.28 % (typ, slow, fast) on its extraction. Its layout, 194,709 um2, is described in doc/notes/lift_biquad_layout.md.
+
+![lift_biquad layout](doc/lift_biquad_layout.png)
+
+At the crossings of the specification's box (`make crossings`, outside CI, recorded in doc/crossings.md) calibrated f0 stays within 5 % and the code-0 row holds everywhere. f0 at code 127 misses 1.3 MHz at the six hot crossings with iref at 4.5 uA (review findings F5 and P1), and f3db_ratio leaves 1.21 to 1.33 at three of the four crossings where the calibration bench runs (1.56 and 1.44 hot with the passives at wcs, 1.10 cold at ff, 1.32 V, bcs).
 
 ![calibration at typical](doc/calibration_typ.png)
 
-The plot is from `make calibrate` (calibration bench at typ, schematic): vout and the averager's mean, the comparator's decision at each strobe, and the code.
+The plot is from the calibration bench at typ (drawn core extracted, scripts/plot_calibration.py on the run of `make calibrate`): vout and the averager's mean, the comparator's decision at each strobe, and the code.
 
 ## Use
 
@@ -53,12 +44,20 @@ The tests (the control logic's bench and reset test, the bench's own measurement
 
     make test
 
-.ci/run builds every netlist and the Verilator model from source, runs `make test`, runs `signoff run` on each configuration in signoff/, and prints signoff/pending.
+The layout of the core is drawn by Magic Tcl scripts in layout/ and written to build/layout/ with a PNG in doc/:
+
+    make layout
+
+The crossings of the box run outside CI (about 15 minutes on 4 cores) and rewrite doc/crossings.md:
+
+    make crossings
+
+.ci/run builds every netlist, the Verilator model and the layout from source, runs `make test`, runs `signoff run` on each configuration in signoff/, and prints signoff/pending.
 
 ## Sign-off
 
-The project needs the `signoff` command, which judges what the project builds and builds nothing itself. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which names each row, block and planted fault that is not met or not built yet, with its reason. signoff/lift.toml (kind models) judges the schematic channel against every row of the specification, and signoff/lift_core.toml (kind analog) will judge the drawn core. Both include unchanged copies of the locked limits files.
+The project needs the `signoff` command, which judges what the project builds and builds nothing itself. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which names each row, block and planted fault that is not met or not built yet, with its reason. signoff/lift.toml (kind models) judges the channel, with the drawn core extracted, against every row of the specification and the project's own rows, and signoff/lift_core.toml (kind analog) judges the drawn core alone: DRC, LVS and THD on its extraction. Both include unchanged copies of the locked limits files.
 
 ## Tools
 
-ngspice 45 with the kit's OSDI models, xschem, Verilator and ngspice's vlnggen, Icarus Verilog, GNU make, Python 3 with numpy (and matplotlib for the plot), the IHP SG13G2 kit under PDK_ROOT, and `signoff`. .ci/run installs the Python packages it uses.
+ngspice 45 with the kit's OSDI models, xschem, Magic, Netgen and KLayout (with its Python module), Verilator and ngspice's vlnggen, Icarus Verilog, GNU make, Python 3 with numpy (and matplotlib for the plot), the IHP SG13G2 kit under PDK_ROOT, and `signoff`. .ci/run installs the Python packages it uses.

@@ -45,4 +45,6 @@ The figures below come from `signoff sim signoff/lift.toml calibration --corner 
 - `tran 2n 42u` capped the step at 2 ns, because ngspice limits the step to the print step when no maximum is given, so the run took about 14 s of CPU per microsecond. A print step of 10 ns with a 25 ns maximum, and the default reltol of 1e-3 with gear integration, brought the run to about 6 minutes at typical. Seven tones over a 10 us window, with the transient ending at 48 us, later brought it to 5 minutes.
 - With the first core, the channel came out of power-up with vout near 0.45 V during the settle phase (v1 at 1.14 V, v2 near 0.05 V), the averager's mean started far from the tone's mean, the votes tied and the search climbed to code 105. The settle-phase preset of v1 and v2 fixed the start.
 - With the preset in place, the search still climbed to code 105 (weak-inversion averager pairs) and to code 117 (narrower, moderate-inversion pairs). At code 64 vout sat 50 mV below its mean a quarter period after each rising tone edge, a lag about 28 degrees beyond the small-signal response, and the tuning curve (tuning bench, typ) fell after code 48 into false states. The cause was the averagers of lift_geomean, which steered fully once VX and VY were 0.16 V apart; degenerated averager pairs fixed it (see lift_geomean), and the loop then settled at code 34 at typ.
-- In the sign-off run of this version the loop settles 3 to 5 LSB above the AC code nearest 1 MHz (calibration bench against the thd bench's search, at every corner), so f0_cal sits 3 to 4 % high. The DAC's fixed correction after done was sized for the opposite sign and adds +1.5 %; it stands in signoff/pending.
+- The first cut's loop settled 3 to 5 LSB above the AC code nearest 1 MHz, because the correction at done raised I0 and the 25 ns step moved the sampled crossing. With the 2.5 ns step and the correction that lowers I0 (lift_dac), f0 by AC at the loop's code is 0.987, 1.009 and 0.973 MHz at typ, slow and fast (`signoff sim signoff/lift.toml calibration`, drawn core extracted).
+- With the 2.5 ns step and the I0-based calibration time, the first runs printed no f0: done kicked the DAC's reference and I0 settled 5.7 us after done, inside the tone window (typ, schematic). The dump path now stays on, and I0 is final within 2 ns of done.
+- Against the schematic with its estimated wire loads, the first drawing of the core lowered f0 at code 127 by about 5 % and raised f3db_ratio of the calibrated channel to 1.321 at typ (old core, extracted). The reworked core's drawing spaces the state, averager-output and I0 nets (doc/notes/lift_biquad_layout.md), and f3db_ratio of the calibrated channel is 1.254 to 1.267 over the corners.
