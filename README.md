@@ -22,7 +22,32 @@ Leaf cells are xschem schematics in cells/. lift_biquad (spice/lift_biquad.spice
 
 The channel is judged with the drawn core (lift_biquad, both geomean cells, lift_output, the state capacitors and lead resistors) on its extracted layout, capacitance only, and every other block on its schematic with junction areas and estimated wire loads. Unless a row says otherwise, every figure below is from the `signoff run signoff/lift.toml` that .ci/run makes of this version; typ is tt, 1.2 V, 27 C, slow is ss, 1.08 V, -20 C with resistors and capacitors at wcs and iref 4.5 uA, fast is ff, 1.32 V, 85 C at bcs with iref 5.5 uA.
 
-RESULTS_TABLE
+| Row | Limit | typ | slow | fast | Status |
+|---|---|---|---|---|---|
+| calibrated f0, from the tones after calibration (whole channel with the logic from power-up) | 0.95 to 1.05 MHz | 0.988 | 1.009 | 0.973 | met |
+| f0 by AC at the loop's code, done high (project row f0_cal_by_ac) | 0.95 to 1.05 MHz | 0.987 | 1.009 | 0.973 | met |
+| tone reading against AC at the same code (project row tone_reading) | within 0.2 % | 0.01 | -0.07 | 0.05 | met |
+| f3db over f0 after calibration | 1.21 to 1.33 | 1.254 | 1.267 | 1.259 | met |
+| enable to I0 within 0.5 % of final | at most 40 us | 33.13 | 33.13 | 33.50 | met |
+| power after calibration | at most 0.3 mW at typ | 0.266 | | | met |
+| f0 at code 0 (tuning bench, done high) | at most 0.75 MHz | 0.426 | 0.371 | 0.468 | met |
+| f0 at code 127 (tuning bench, done high) | at least 1.3 MHz | 1.616 | 1.594 | 1.529 | met |
+| THD, 100 mVpp at 100 kHz, channel at the code nearest 1 MHz | at most 2 % (0.7 % stretch at typ) | 0.35 | 0.47 | 0.28 | met |
+| mismatch yield, 40 samples, untrimmed offsets (mismatch bench) | at least 38 of 40 | | 39 of 40 | | met |
+| f0 of each mismatch sample at its own code (project row mismatch_trimmed) | 0.95 to 1.05 MHz | | 0.995 to 1.005 | | met |
+| worst loop phase margin (stability bench, the cells' schematics) | at least 45 deg | 52.8 | 57.4 | 49.3 | met |
+| rising less falling delay of vout's mean crossing (project row crossing_asymmetry) | within 2 ns | 1.39 | 0.86 | 0.73 | met |
+| preamplifier delay (comparator bench) | at most 0.6 ns | 0.38 | 0.48 | 0.30 | met |
+| the mean's kick at a strobe (comparator bench) | at most 1 mV | 0.48 | 0.23 | 0.70 | met |
+| DAC reference step at done, I0 final after done (dac bench) | at most 1 mV, 100 ns | 0.007, 1.3 | 0.008, 1.6 | 0.007, 1.1 | met |
+| vmid against VDD/2 after done (project row vmid_after_done) | within 10 mV | 0.005 | 0.006 | 0.004 | met |
+| worst saturation margin of the core under the tone (headroom bench, schematic core) | at least 50 mV | -35 | -32 | -108 | missed |
+| lowest Vds of the weak-inversion averager devices (headroom bench, schematic core) | at least 100 mV | 212 | 198 | 120 | met |
+| output noise to 1 MHz, from .noise (stretch) | at most 300 uVrms | 1240 | 1371 | 1116 | missed |
+| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met |
+| model f0, OpenROAD flow violations and slack | | | | | not built |
+
+In the mismatch run the one failing sample fails on output DC error (69 mV against 60 mV); DC error has a sigma of 29 mV and comparator offset a sigma of 1.44 mV over the 40 samples. The planted faults vote_edge (logic) and dac_dump_at_done (DAC) are caught.
 
 signoff/pending lists every row and part that is open, with its reason. The drawn core passes `signoff run signoff/lift_core.toml` (SIGNOFF PASS): zero DRC errors in the kit's KLayout deck, an LVS match of 246 devices and 13 ports, and THD of 0.39, 0.63 and 0.28 % (typ, slow, fast) on its extraction. Its layout, 194,709 um2, is described in doc/notes/lift_biquad_layout.md.
 
@@ -32,7 +57,7 @@ At the crossings of the specification's box (`make crossings`, outside CI, recor
 
 ![calibration at typical](doc/calibration_typ.png)
 
-The plot is from the calibration bench at typ (drawn core extracted, scripts/plot_calibration.py on the run of `make calibrate`): vout and the averager's mean, the comparator's decision at each strobe, and the code.
+The plot is from the calibration bench at typ (`signoff sim signoff/lift.toml calibration` of this version, drawn core extracted), drawn by scripts/plot_calibration.py as `make calibrate` does: vout and the averager's mean, the comparator's decision at each strobe, and the code.
 
 ## Use
 

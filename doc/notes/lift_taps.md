@@ -24,7 +24,7 @@ The string and the divider are resistive. The foot switch is the only transistor
 
 ## Bench figures
 
-benches/taps.sp pulses cal (high from 2 us to 8 us) through a kit buffer, holds settle high until 4 us and then runs the 1 MHz tone, with lift_input and its load on the taps as the real load. scripts/post.py takes the figures from the waveforms (tested in tests/test_measure.py), and the bench runs in sign-off. The figures are from `signoff sim signoff/lift.toml taps` on the schematic of this version.
+benches/taps.sp pulses cal (high from 2 us to 8 us) through a kit buffer, holds settle high until 4 us and then runs the 1 MHz tone, with lift_input and its load on the taps as the real load. scripts/post.py takes the figures from the waveforms (tested in tests/test_measure.py). The bench is listed in signoff/lift.toml, but no row uses its figures, so `signoff run` does not run it. The figures are from `signoff sim signoff/lift.toml taps` on the schematic of this version.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
