@@ -13,6 +13,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import post
 from deck import compose, simulate
 from measure import MeasureError, ac_figures, figure, read_ac
+from measure import main as measure_main
 from search import nearest_code
 
 CODE_AC_DECK = "benches/code_ac.sp"
@@ -110,20 +111,13 @@ BENCHES = {"calibration": calibration, "thd": thd, "noise": noise, "mismatch": m
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: {argv[0]} {'|'.join(sorted(BENCHES))}", file=sys.stderr)
-        return 2
     try:
-        corner = Corner(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     except KeyError as missing:
         print(f"bench: {missing} is not set; run this through signoff", file=sys.stderr)
         return 2
-    try:
-        BENCHES[argv[1]](corner)
-    except MeasureError as error:
-        print(f"measure: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return measure_main(argv, {name: (lambda folder, bench=bench: bench(Corner(folder, header, netlist)))
+                               for name, bench in BENCHES.items()})
 
 
 if __name__ == "__main__":
