@@ -118,7 +118,7 @@ At rest every device meant to be saturated is saturated at these codes except Mf
 
 ## Headroom under the calibration tone
 
-benches/headroom.sp runs the core with the calibration tone (the taps' 200 mVpp square wave at 1 MHz through lift_input with cal high) at the code nearest below 1 MHz, and again at code 127. It prints the worst Vds - Vdsat over the tone of every saturated device of lift_geomean, lift_output and the state replica in lift_input (sat_margin_mv), and the lowest Vds of every weak-inversion averager device (wi_vds_mv), over 4 us after 4 us of settling. Rows core_sat_margin (at least 50 mV) and core_wi_vds (at least 100 mV) hold them. The figures below are schematic runs of `signoff sim signoff/lift.toml headroom` at each corner and crossing, for the first cut and for this version.
+benches/headroom.sp runs the core with the calibration tone (the taps' 200 mVpp square wave at 1 MHz through lift_input with cal high) at the code nearest 1 MHz, and again at code 127. It is a command bench (scripts/bench.py headroom), which finds that code by AC on the same deck and runs the core as its schematic copy, lift_biquad_schematic, because the device probes need the schematic's instance names. The tables in this note were made by an earlier form of the bench, which took the code nearest below 1 MHz. It prints the worst Vds - Vdsat over the tone of every saturated device of lift_geomean, lift_output and the state replica in lift_input (sat_margin_mv), and the lowest Vds of every weak-inversion averager device (wi_vds_mv), over 4 us after 4 us of settling. Rows core_sat_margin (at least 50 mV) and core_wi_vds (at least 100 mV) hold them. The figures below are schematic runs of `signoff sim signoff/lift.toml headroom` at each corner and crossing, for the first cut and for this version.
 
 | Crossing | code | sat_margin_mv, first cut | sat_margin_mv | worst device | wi_vds_mv | sat_margin_top_mv (code 127) | wi_vds_top_mv |
 |---|---|---|---|---|---|---|---|
