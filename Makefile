@@ -53,7 +53,10 @@ crossings: netlist cosim-model
 		--corner $$(python3 scripts/crossings.py corners tuning) > $(CROSSINGS)/tuning.log 2>&1
 	-signoff sim $(CROSSINGS)/crossings.toml calibration -j $(CROSSING_JOBS) --out $(CROSSINGS)/calibration \
 		--corner $$(python3 scripts/crossings.py corners calibration) > $(CROSSINGS)/calibration.log 2>&1
-	python3 scripts/crossings.py report "make crossings" $(CROSSINGS)/tuning.log $(CROSSINGS)/calibration.log > doc/crossings.md
+	-signoff sim $(CROSSINGS)/crossings.toml stability comparator dac headroom -j $(CROSSING_JOBS) --out $(CROSSINGS)/blocks \
+		--corner $$(python3 scripts/crossings.py corners blocks) > $(CROSSINGS)/blocks.log 2>&1
+	python3 scripts/crossings.py report "make crossings" $(CROSSINGS)/tuning.log $(CROSSINGS)/calibration.log \
+		$(CROSSINGS)/blocks.log > doc/crossings.md
 
 clean:
 	rm -rf build

@@ -31,7 +31,17 @@ ROWS = {
     "f0_ac_mhz": ("calibration", "between", (0.95, 1.05), None),
     "tone_error_pct": ("calibration", "between", (-0.2, 0.2), None),
     "crossing_asymmetry_ns": ("calibration", "between", (-2.0, 2.0), None),
+    "phase_margin_deg": ("stability", "at least", 45.0, IREF_LOW),
+    "preamp_delay_ns": ("comparator", "at most", 0.6, IREF_LOW),
+    "mean_shift_mv": ("comparator", "at most", 1.0, IREF_LOW),
+    "pref_step_mv": ("dac", "at most", 1.0, IREF_LOW),
+    "i0_settle_ns": ("dac", "at most", 100.0, IREF_LOW),
+    "sat_margin_mv": ("headroom", "at least", 50.0, IREF_LOW),
+    "wi_vds_mv": ("headroom", "at least", 100.0, IREF_LOW),
 }
+
+# the block benches run at the crossings with iref at 4.5 uA
+BLOCK_BENCHES = ("stability", "comparator", "dac", "headroom")
 
 
 def corner_name(process, temp, vdd, passives, iref):
@@ -57,6 +67,8 @@ def config():
 def corners(bench):
     if bench == "calibration":
         return ",".join(CALIBRATION)
+    if bench == "blocks":
+        return ",".join(name for name, *_, iref in crossings() if abs(iref - IREF_LOW) < 1e-9)
     return ",".join(name for name, *_ in crossings())
 
 
@@ -107,7 +119,7 @@ def report(paths):
     misses = 0
     for name, process, temp, vdd, passives, iref in crossings():
         for figure, (bench, kind, limit, row_iref) in ROWS.items():
-            if (bench, name) not in figures and bench == "calibration":
+            if (bench, name) not in figures and bench not in ("tuning",) + BLOCK_BENCHES:
                 continue
             if row_iref is not None and abs(iref - row_iref) > 1e-9:
                 continue
@@ -133,7 +145,8 @@ The limits are those of the specification's rows and of the project's rows for t
 1.32 V), with resistors, capacitors and HBTs at the transistors' own end (wcs with ss, bcs with ff) and at the
 other, and iref at 4.5 uA or 5.5 uA. The tuning rows are judged at the iref that hurts them (4.5 uA for code
 127, 5.5 uA for code 0). The calibration bench runs at the four crossings named in the script, where the X path
-has the least headroom and the tone's trough is least square law."""
+has the least headroom and the tone's trough is least square law. The block benches with rows of their own
+(stability, comparator, dac, headroom) run at the sixteen crossings with iref at 4.5 uA."""
 
 
 def main(argv):

@@ -42,9 +42,17 @@ def test_report_judges_each_row_at_its_own_iref(tmp_path):
     assert rows["ss_85C_1v08_wcs_4u5", "f0_code127_mhz"] == "missed |"
     assert rows["ss_85C_1v08_wcs_5u5", "f0_code0_mhz"] == "missed |"
     assert ("ss_85C_1v08_wcs_4u5", "f0_code0_mhz") not in rows
-    # every other crossing has no run, so it stands as not measured
+    # every other crossing has no run, so it stands as not measured, and the block rows stand at 4.5 uA only
     assert rows["ff_85C_1v32_bcs_5u5", "f0_code0_mhz"] == "not measured |"
-    assert misses == 2 + 30
+    assert rows["ff_85C_1v32_bcs_4u5", "preamp_delay_ns"] == "not measured |"
+    assert ("ff_85C_1v32_bcs_5u5", "preamp_delay_ns") not in rows
+    block_rows = sum(1 for bench, *_ in crossings.ROWS.values() if bench in crossings.BLOCK_BENCHES)
+    assert misses == 2 + 30 + 16 * block_rows
+
+
+def test_block_benches_run_at_the_low_iref_crossings():
+    names = crossings.corners("blocks").split(",")
+    assert len(names) == 16 and all(name.endswith("_4u5") for name in names)
 
 
 def test_judge_in_both_orders():

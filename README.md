@@ -53,7 +53,7 @@ signoff/pending lists every row and part that is open, with its reason. The draw
 
 ![lift_biquad layout](doc/lift_biquad_layout.png)
 
-At the crossings of the specification's box (`make crossings`, outside CI, recorded in doc/crossings.md) calibrated f0 stays within 5 % and the code-0 row holds everywhere. f0 at code 127 misses 1.3 MHz at the six hot crossings with iref at 4.5 uA (review findings F5 and P1), and f3db_ratio leaves 1.21 to 1.33 at three of the four crossings where the calibration bench runs (1.56 and 1.44 hot with the passives at wcs, 1.10 cold at ff, 1.32 V, bcs).
+At the crossings of the specification's box (`make crossings`, outside CI, recorded in doc/crossings.md) calibrated f0 stays within 5 % and the code-0 row holds everywhere. f0 at code 127 misses 1.3 MHz at the six hot crossings with iref at 4.5 uA (review findings F5 and P1), and f3db_ratio leaves 1.21 to 1.33 at three of the four crossings where the calibration bench runs (1.56 and 1.44 hot with the passives at wcs, 1.10 cold at ff, 1.32 V, bcs). The stability, comparator and DAC rows hold at the sixteen crossings with iref at 4.5 uA where those benches run; the core's saturation margin under the tone is missed at every crossing, and its weak-inversion devices miss 100 mV at ss, 85 C, 1.08 V.
 
 ![calibration at typical](doc/calibration_typ.png)
 
