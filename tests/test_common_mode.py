@@ -1,0 +1,71 @@
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "scripts"))
+
+from common_mode import SHIFTS_MV, holding_range, read_figures, read_runs, record, shift_name
+from measure import MeasureError
+
+
+def test_range_stops_at_first_failure_each_side():
+    results = {-150: True, -100: False, -50: True, 0: True, 50: True, 100: True, 150: False}
+    assert holding_range(results) == (-50, 100)
+
+
+def test_range_is_not_fooled_by_order_of_the_table():
+    results = {150: False, 100: True, 50: True, 0: True, -50: True, -100: False, -150: True}
+    assert holding_range(results) == (-50, 100)
+
+
+def test_range_of_a_lone_centre():
+    assert holding_range({-50: False, 0: True, 50: False}) == (0, 0)
+
+
+def test_failing_centre_fails():
+    with pytest.raises(MeasureError):
+        holding_range({-50: True, 0: False, 50: True})
+
+
+def test_missing_centre_fails():
+    with pytest.raises(MeasureError):
+        holding_range({-50: True, 50: True})
+
+
+def test_shift_names_keep_their_sign():
+    assert shift_name(-100) == "m100"
+    assert shift_name(100) == "p100"
+    assert shift_name(0) == "p0"
+
+
+def test_figures_are_read_and_a_failed_run_fails():
+    figures = read_figures(["code_ac = 31\n", "f0_p0_mhz = 0.999\n", "note from ngspice\n"])
+    assert figures == {"code_ac": 31.0, "f0_p0_mhz": 0.999}
+    with pytest.raises(MeasureError):
+        read_figures(["code_ac = 31\n", "measure: no f0\n"])
+    with pytest.raises(MeasureError):
+        read_figures(["f0_p0_mhz = abc\n"])
+    with pytest.raises(MeasureError):
+        read_figures([])
+
+
+def test_record_names_each_shift_and_a_missing_figure_fails():
+    figures = {"cm_low_mv": -20.0, "cm_high_mv": 40.0}
+    for shift in SHIFTS_MV:
+        key = shift_name(shift)
+        figures.update({f"f0_{key}_mhz": 1.0, f"thd_{key}_pct": 0.5, f"dc_error_{key}_mv": -1.0})
+    text = record({"typ": figures}, "make common-mode")
+    assert "from -20 to +40 mV" in text
+    assert text.count("| 1.000 | 0.50 | -1.0 |") == len(SHIFTS_MV)
+    del figures["thd_p20_pct"]
+    with pytest.raises(MeasureError):
+        record({"typ": figures}, "make common-mode")
+
+
+def test_missing_run_folder_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        read_runs(str(tmp_path / "absent"))
+    (tmp_path / "typ").mkdir()
+    with pytest.raises(MeasureError):
+        read_runs(str(tmp_path))
