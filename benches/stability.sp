@@ -85,36 +85,19 @@ set num_threads=1
 save vout vfb xg.vx xg.xyp xg.yp ui vmidi_in vmidi xdut_i.nd xdut_i.vrep
 op
 ac dec 50 1k 1g
+wrdata st_nodes.txt v(vout) v(vfb) v(xg.vx) v(xg.xyp) v(xg.yp) v(ui) v(vmidi_in) v(vmidi)
 
-* lift_output opened at vfb
-let t_out = -v(vout)/v(vfb)
-wrdata st_out.txt t_out
-
-* loops inside lift_geomean, seen from their closed-loop response
-let h_fvf = v(xg.vx)/v(xg.vx)[0]
-let h_avg = v(xg.xyp)/v(xg.xyp)[0]
-let h_rep = v(xg.yp)/v(xg.yp)[0]
-wrdata st_fvf.txt h_fvf
-wrdata st_avg.txt h_avg
-wrdata st_rep.txt h_rep
-
-* lift_input's loop is closed inside the cell, so it is seen from u's response to the probe in vmid
-let h_in = v(ui)/(v(vmidi_in)-v(vmidi))
-wrdata st_in.txt h_in
-
-* lift_input's replica loop: ac currents into its two nodes in turn; T = -z12 z21/(z11 z22)
+* lift_input's replica loop: ac currents into its two nodes in turn
 alter vprobe_i acmag=0
 alter vinj acmag=0
 alter iac acmag=0
 alter vpac acmag=0
 alter ind_i acmag=1
 ac dec 50 1k 1g
-let z11 = v(xdut_i.nd)
-let z21 = v(xdut_i.vrep)
+wrdata st_replica_nd.txt v(xdut_i.nd) v(xdut_i.vrep)
 alter ind_i acmag=0
 alter irep_i acmag=1
 ac dec 50 1k 1g
-let t_repl = -v(xdut_i.nd)*ac2.z21/(ac2.z11*v(xdut_i.vrep))
-wrdata st_replica.txt t_repl
+wrdata st_replica_rep.txt v(xdut_i.nd) v(xdut_i.vrep)
 .endc
 .end

@@ -11,8 +11,8 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from measure import (MeasureError, ac_figures, crossing_delays, crossing_time, extreme_between, figure,
-                     last_outside, loop_margin, main, mean_between, peaking_margin, read_ac, read_op,
-                     read_wave, settling_time, thd_percent, tone_response)
+                     last_outside, loop_margin, main, mean_between, peaking_margin, read_ac, read_columns,
+                     read_op, read_wave, settling_time, thd_percent, tone_response)
 
 CODE_BITS = 7
 
@@ -230,15 +230,58 @@ def taps(folder):
     figure("tap_lo_kick_mv", 1e3 * (extreme_between(time, wave["tap_lo"], 6e-6, 8e-6, highest=True) - level["tap_lo"]))
 
 
+def read_ac_vectors(path, count):
+    """Frequency and complex vectors of one AC wrdata file, which repeats the frequency before each vector."""
+    data = read_columns(path, 3 * count)
+    freq = data[:, 0]
+    for index in range(1, count):
+        if not np.allclose(data[:, 3 * index], freq, rtol=1e-9):
+            raise MeasureError(f"{path}: vector {index + 1} is on another frequency grid")
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError(f"{path}: frequencies do not rise")
+    return freq, [data[:, 3 * index + 1] + 1j * data[:, 3 * index + 2] for index in range(count)]
+
+
+def loop_gains(nodes, replica_nd, replica_rep):
+    """Loop gains and closed-loop responses of the stability bench from its node voltages.
+    nodes: vout, vfb, vx, xyp, yp, ui, vmidi_in, vmidi of the probed run; replica_nd and replica_rep:
+    (nd, vrep) with the ac current into nd, then into vrep."""
+    vout, vfb, vx, xyp, yp, ui, vmid_in, vmid = nodes
+    z11, z21 = replica_nd
+    z12, z22 = replica_rep
+    return {
+        # lift_output opened at vfb
+        "output": -vout / vfb,
+        # loops inside lift_geomean and lift_input, seen from their closed-loop response
+        "fvf": vx / vx[0],
+        "averager": xyp / xyp[0],
+        "replica_averager": yp / yp[0],
+        "input": ui / (vmid_in - vmid),
+        # lift_input's replica loop from the impedances at its two nodes, T = -z12 z21 / (z11 z22)
+        "input_replica": -z12 * z21 / (z11 * z22),
+    }
+
+
 def stability(folder):
+    freq, nodes = read_ac_vectors(os.path.join(folder, "st_nodes.txt"), 8)
+    grids = []
+    replica = []
+    for stem in ("st_replica_nd", "st_replica_rep"):
+        grid, vectors = read_ac_vectors(os.path.join(folder, f"{stem}.txt"), 2)
+        grids.append(grid)
+        replica.append(vectors)
+    if any(len(grid) != len(freq) or not np.allclose(grid, freq, rtol=1e-9) for grid in grids):
+        raise MeasureError("the replica runs are on another frequency grid")
+    gains = loop_gains(nodes, *replica)
+
     margins = {}
-    for name, stem in (("output_loop_pm_deg", "st_out"), ("input_replica_pm_deg", "st_replica")):
-        margins[name], unity = loop_margin(*read_ac(os.path.join(folder, f"{stem}.txt")))
-        figure(name.replace("pm_deg", "ugf_mhz"), unity / 1e6)
+    for name, key in (("output_loop", "output"), ("input_replica", "input_replica")):
+        margins[f"{name}_pm_deg"], unity = loop_margin(freq, gains[key])
+        figure(f"{name}_ugf_mhz", unity / 1e6)
     # loops closed inside a cell, judged from their closed-loop peaking
-    for name, stem in (("fvf_loop_pm_deg", "st_fvf"), ("averager_loop_pm_deg", "st_avg"),
-                       ("replica_averager_pm_deg", "st_rep"), ("input_loop_pm_deg", "st_in")):
-        margins[name] = peaking_margin(*read_ac(os.path.join(folder, f"{stem}.txt")))
+    for name, key in (("fvf_loop_pm_deg", "fvf"), ("averager_loop_pm_deg", "averager"),
+                      ("replica_averager_pm_deg", "replica_averager"), ("input_loop_pm_deg", "input")):
+        margins[name] = peaking_margin(freq, gains[key])
     for name in sorted(margins):
         figure(name, margins[name])
     figure("phase_margin_deg", min(margins.values()))
