@@ -41,60 +41,30 @@ xbeta bd bg vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
 .control
 set num_threads=1
 op
-let cell_ua = -1e6*i(vcell)
-let ix_v = v(ix)
-let vx_v = v(xg.vx)
-echo "cell_supply_ua = $&cell_ua"
-echo "ix_v = $&ix_v"
-echo "vx_v = $&vx_v"
+wrdata gm_op.txt i(vcell) v(ix) v(xg.vx)
 
+* unit device for beta
 dc vbg 0.2 1.0 0.005
-let root = sqrt(-i(vbd))
-let slope = deriv(root)
-meas dc sqrt_beta find slope at=0.6
-let beta_ua = 1e6*sqrt_beta^2
-echo "beta_ua_v2 = $&beta_ua"
-set sbeta = $&sqrt_beta
+wrdata gm_beta.txt i(vbd)
 
-* slope and linearity at the middle of the range
+* transfer at the middle of the range, then at both ends of the dac range, I0(0) and I0(127)
 op
-let i0_mid = i(vix)
-set i0 = $&i0_mid
+wrdata gm_i0_mid.txt i(vix)
 dc vd -0.2 0.2 0.005
-let io = i(vo)
-let gm = deriv(io)
-let gref = $sbeta*sqrt($i0)
-let ratio = gm/gref
-meas dc gm_ratio find ratio at=0
-meas dc gm_min_ratio_mid min ratio
-meas dc io_offset find io at=0
-let err = abs(io - io[40] - gm[40]*(v(vp)-v(vn)))/(gm[40]*0.2)
-meas dc linearity_error max err
-let offset_na = io_offset*1e9
-let linearity_error_pct = 100*linearity_error
-echo "gm_ratio = $&gm_ratio"
-echo "linearity_error_pct = $&linearity_error_pct"
-echo "offset_na = $&offset_na"
+wrdata gm_mid.txt i(vo) v(vp) v(vn)
 
-* both ends of the dac range, I0(0) and I0(127)
 alterparam i0scale=0.16
 reset
 op
-let i0_low = i(vix)
-set i0 = $&i0_low
+wrdata gm_i0_low.txt i(vix)
 dc vd -0.2 0.2 0.005
-let ratio = deriv(i(vo))/($sbeta*sqrt($i0))
-meas dc gm_ratio_low find ratio at=0
-meas dc gm_min_ratio_low min ratio
+wrdata gm_low.txt i(vo) v(vp) v(vn)
 
 alterparam i0scale=3.34
 reset
 op
-let i0_high = i(vix)
-set i0 = $&i0_high
+wrdata gm_i0_high.txt i(vix)
 dc vd -0.2 0.2 0.005
-let ratio = deriv(i(vo))/($sbeta*sqrt($i0))
-meas dc gm_ratio_high find ratio at=0
-meas dc gm_min_ratio_high min ratio
+wrdata gm_high.txt i(vo) v(vp) v(vn)
 .endc
 .end

@@ -287,6 +287,53 @@ def stability(folder):
     figure("phase_margin_deg", min(margins.values()))
 
 
+# the unit device's beta is read at this gate voltage in benches/geomean.sp
+BETA_VGS = 0.6
+
+
+def sqrt_beta_at(vgs, current, at=BETA_VGS):
+    """Slope of sqrt(I) against vgs at one gate voltage, sqrt(beta) of a square-law device."""
+    if not vgs[0] < at < vgs[-1]:
+        raise MeasureError(f"the beta sweep does not reach {at} V")
+    return float(np.interp(at, vgs, np.gradient(np.sqrt(np.abs(current)), vgs)))
+
+
+def transfer_figures(vd, iout, vp, vn, i0, sqrt_beta):
+    """Slope of a geomean cell's output current against vp - vn over sqrt(beta I0), at vp = vn and its
+    lowest over the sweep, the output offset at vp = vn, and the largest departure from the straight line
+    through vp = vn over the sweep, against the straight line's current at the sweep's end."""
+    if not vd[0] < 0 < vd[-1]:
+        raise MeasureError("the transfer sweep does not cross vp = vn")
+    if i0 <= 0:
+        raise MeasureError(f"I0 of {i0:.3g} A is not a current into the cell")
+    gm = np.gradient(iout, vd)
+    ratio = gm / (sqrt_beta * np.sqrt(i0))
+    centre = int(np.argmin(np.abs(vd)))
+    straight = iout[centre] + gm[centre] * (vp - vn)
+    return {"gm_ratio": float(np.interp(0.0, vd, ratio)), "gm_min_ratio": float(ratio.min()),
+            "offset_na": 1e9 * float(np.interp(0.0, vd, iout)),
+            "linearity_error_pct": 100 * float(np.max(np.abs(iout - straight)) / (gm[centre] * vd[-1]))}
+
+
+def geomean(folder):
+    supply, ix, vx = read_op(os.path.join(folder, "gm_op.txt"), 3)
+    figure("cell_supply_ua", -1e6 * supply)
+    figure("ix_v", ix)
+    figure("vx_v", vx)
+    vgs, (current,) = read_wave(os.path.join(folder, "gm_beta.txt"), 1)
+    sqrt_beta = sqrt_beta_at(vgs, current)
+    figure("beta_ua_v2", 1e6 * sqrt_beta ** 2)
+    for name, suffix in (("mid", ""), ("low", "_low"), ("high", "_high")):
+        (i0,) = read_op(os.path.join(folder, f"gm_i0_{name}.txt"), 1)
+        vd, (iout, vp, vn) = read_wave(os.path.join(folder, f"gm_{name}.txt"), 3)
+        found = transfer_figures(vd, iout, vp, vn, i0, sqrt_beta)
+        figure(f"gm_ratio{suffix}", found["gm_ratio"])
+        figure(f"gm_min_ratio_{name}", found["gm_min_ratio"])
+        if name == "mid":
+            figure("offset_na", found["offset_na"])
+            figure("linearity_error_pct", found["linearity_error_pct"])
+
+
 # schedule of benches/comparator.sp (s)
 COMPARATOR_RAMP = (2.5e-6, 42.5e-6)
 COMPARATOR_STEP_UP = 43.501e-6
@@ -564,4 +611,4 @@ if __name__ == "__main__":
     sys.exit(main(sys.argv, {"calibration": calibration, "tuning": tuning, "thd": thd,
                              "mismatch": mismatch, "stability": stability, "taps": taps,
                              "comparator": comparator, "dac": dac, "averager": averager,
-                             "headroom": headroom}))
+                             "headroom": headroom, "geomean": geomean}))

@@ -69,3 +69,32 @@ def test_loop_gains_from_known_nodes():
     # the input loop is u over the probe across the two vmid nodes, so its sign follows their order
     assert np.allclose(gains["input"], 0.5 * closed)
     assert np.allclose(gains["input_replica"], 4 / (1 + s))
+
+
+def test_beta_of_a_square_law_sweep():
+    from post import sqrt_beta_at
+    vgs = np.linspace(0.2, 1.0, 161)
+    current = 0.5 * 40e-6 * np.clip(vgs - 0.35, 0, None) ** 2
+    assert sqrt_beta_at(vgs, current) ** 2 == pytest.approx(20e-6, rel=1e-3)
+    with pytest.raises(MeasureError):
+        sqrt_beta_at(np.linspace(0.7, 1.0, 31), current[:31])
+
+
+def test_transfer_of_an_ideal_cell_and_its_faults():
+    from post import transfer_figures
+    vd = np.linspace(-0.2, 0.2, 81)
+    sqrt_beta, i0 = np.sqrt(40e-6), 4e-6
+    gm = sqrt_beta * np.sqrt(i0)
+    ideal = transfer_figures(vd, gm * vd + 5e-9, vd / 2, -vd / 2, i0, sqrt_beta)
+    assert ideal["gm_ratio"] == pytest.approx(1.0, rel=1e-6)
+    assert ideal["offset_na"] == pytest.approx(5.0, rel=1e-6)
+    assert ideal["linearity_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    # a cubic bend of 2 % at the ends and a reversed output
+    bent = transfer_figures(vd, gm * (vd - 0.5 * vd ** 3), vd / 2, -vd / 2, i0, sqrt_beta)
+    assert bent["linearity_error_pct"] == pytest.approx(2.0, rel=0.01)
+    assert bent["gm_min_ratio"] == pytest.approx(1 - 1.5 * 0.04, rel=0.01)
+    assert transfer_figures(vd, -gm * vd, vd / 2, -vd / 2, i0, sqrt_beta)["gm_ratio"] == pytest.approx(-1.0)
+    with pytest.raises(MeasureError):
+        transfer_figures(vd, gm * vd, vd / 2, -vd / 2, -i0, sqrt_beta)
+    with pytest.raises(MeasureError):
+        transfer_figures(vd[50:], gm * vd[50:], vd[50:] / 2, -vd[50:] / 2, i0, sqrt_beta)

@@ -140,11 +140,11 @@ These are schematic figures from benches/geomean.sp. vp - vn is swept over +-0.2
 
 | Corner | beta (uA/V^2) | gm_ratio at 0.16, 0.76, 3.34 iref | smallest slope ratio at 0.16, 0.76, 3.34 iref | linearity error | offset | cell current |
 |---|---|---|---|---|---|---|
-| typ | 41.1 | 0.872, 0.954, 0.921 | 0.662, 0.874, 0.739 | 0.5 % | -6 nA | 53.2 uA |
-| slow | 53.1 | 0.756, 0.897, 0.906 | 0.452, 0.701, 0.676 | 1.8 % | -4 nA | 45.6 uA |
-| fast | 29.9 | 0.997, 1.006, 0.903 | 0.884, 0.973, 0.330 | 1.5 % | -9 nA | 60.6 uA |
+| typ | 41.1 | 0.872, 0.954, 0.921 | 0.670, 0.883, 0.750 | 0.5 % | -6 nA | 53.2 uA |
+| slow | 53.1 | 0.756, 0.897, 0.906 | 0.458, 0.717, 0.696 | 1.8 % | -4 nA | 45.6 uA |
+| fast | 29.9 | 0.997, 1.006, 0.903 | 0.892, 0.975, 0.351 | 1.5 % | -9 nA | 60.6 uA |
 
-These are from `signoff sim` of benches/geomean.sp at typ, slow and fast, schematic. The first cut gave an offset of -63, -41 and -313 nA. Most of it came from the nmos output mirror, whose diode-side cascode was out of saturation, and it is gone with the wide-swing biases.
+These are from `signoff sim signoff/lift.toml geomean --corner typ,slow,fast` of this version, schematic, with the figures computed by scripts/post.py (geomean). The slope is taken with numpy's gradient, whose one-sided ends read the smallest slope 0.01 to 0.02 above ngspice's deriv. The first cut gave an offset of -63, -41 and -313 nA. Most of it came from the nmos output mirror, whose diode-side cascode was out of saturation, and it is gone with the wide-swing biases.
 
 The inner loops are covered by benches/stability.sp, where the margin is estimated from closed-loop peaking (vx for the X loop, xyp and yp for the averagers).
 
