@@ -1,18 +1,14 @@
 import dataclasses
 
-import numpy as np
+from .response import Rational
 
 
 @dataclasses.dataclass(frozen=True)
 class Averager:
-    """The mean of vout for the comparator: two rhigh and cap_cmim sections, 1 / (1 + a1 s + a2 s^2)."""
-    a1_us: float
-    a2_us2: float
+    """The mean of vout for the comparator: two rhigh and cap_cmim sections, fitted as one rational response.
+    offset_mv is the mean's DC error against vout and ripple_mv the residue of the mean at the strobe at the
+    calibrated code."""
+    response: Rational
     offset_mv: float
     sigma_mv: float
     ripple_mv: float
-
-    def response(self, s):
-        a1 = self.a1_us * 1e-6
-        a2 = self.a2_us2 * 1e-12
-        return 1.0 / (1.0 + a1 * s + a2 * s * s)

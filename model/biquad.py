@@ -2,27 +2,23 @@ import dataclasses
 
 import numpy as np
 
+from .response import Rational
+
 
 @dataclasses.dataclass(frozen=True)
 class Biquad:
-    """The state capacitors with their lead resistors, and the stages at either end of the core."""
+    """The state capacitors with their lead resistors and the cells' own output admittance, and the stages
+    at either end of the core."""
     c_f: float
     r_lead_ohm: float
     c_node_f: float
-    input_gain: float
-    input_tau_ns: float
-    output_gain: float
-    output_tau_ns: float
+    g_node_s: float
+    input_stage: Rational
+    output_stage: Rational
 
     def branch(self, s):
-        """Admittance of one state node: C behind its lead resistor, and the node's own capacitance."""
-        return s * self.c_f / (1.0 + s * self.r_lead_ohm * self.c_f) + s * self.c_node_f
-
-    def input_stage(self, s):
-        return self.input_gain / (1.0 + s * self.input_tau_ns * 1e-9)
-
-    def output_stage(self, s):
-        return self.output_gain / (1.0 + s * self.output_tau_ns * 1e-9)
+        """Admittance of one state node: C behind its lead resistor, and the cell's output admittance."""
+        return s * self.c_f / (1.0 + s * self.r_lead_ohm * self.c_f) + s * self.c_node_f + self.g_node_s
 
 
 def core_response(branch, cell1, cell2):

@@ -60,7 +60,7 @@ class Channel:
         return float(abs(self.response(code, f0, done)) / abs(self.response(code, 1.0, done)))
 
     def dc_error_v(self):
-        return -self.biquad.output_gain * self.cell_offset_v[0]
+        return -self.biquad.output_stage.gain * self.cell_offset_v[0]
 
     def transient(self, code, time_s, vin_v, done=True, step_s=5e-9):
         """vout from the large-signal state equations in the square-root domain, with the cells' fitted
@@ -77,12 +77,13 @@ class Channel:
         i0b = self.dac.i0(code, done, "b")
         offset1, offset2 = self.cell_offset_v
         c_total = stages.c_f + stages.c_node_f
+        gain = stages.input_stage.gain
+        output_gain = stages.output_stage.gain
 
         gm_a = float(cell.gm(i0a))
         gm_b = float(cell.gm(i0b))
         k2, k3 = cell.shape
         level = cell.state_v
-        gain = stages.input_gain
 
         def root(v):
             dv = v - level
@@ -93,10 +94,10 @@ class Channel:
             low = root(v2)
             return gm_a * (root(u - offset1) - low) / c_total, gm_b * (root(v1 - offset2) - low) / c_total
 
-        v2 = cell.state_v + stages.input_gain * (vin_v[0] - mid) - offset1
+        v2 = cell.state_v + gain * (vin_v[0] - mid) - offset1
         v1 = v2 + offset2
         out = np.empty_like(time_s)
-        out[0] = mid + stages.output_gain * (v2 - cell.state_v)
+        out[0] = mid + output_gain * (v2 - cell.state_v)
         for index in range(1, len(time_s)):
             t0, t1 = time_s[index - 1], time_s[index]
             count = max(1, int(np.ceil((t1 - t0) / step_s)))
@@ -111,5 +112,5 @@ class Channel:
                 d1d, d2d = derivative(v1 + step * d1c, v2 + step * d2c, c)
                 v1 += step / 6.0 * (d1a + 2 * d1b + 2 * d1c + d1d)
                 v2 += step / 6.0 * (d2a + 2 * d2b + 2 * d2c + d2d)
-            out[index] = mid + stages.output_gain * (v2 - cell.state_v)
+            out[index] = mid + output_gain * (v2 - cell.state_v)
         return out

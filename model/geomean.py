@@ -2,30 +2,43 @@ import dataclasses
 
 import numpy as np
 
+from .response import Rational
+
 
 @dataclasses.dataclass(frozen=True)
 class Geomean:
-    """sqrt(I0 IP) - sqrt(I0 IN) of one cell: small-signal gm against I0, its lag, and the departure
-    from square law over the state's swing as a polynomial in (v - state level)."""
+    """sqrt(I0 IP) - sqrt(I0 IN) of one cell. Its transconductance is fitted at several I0 as a rational
+    response, and its departure from square law over the state's swing as a polynomial in (v - state level)."""
     i0_ua: np.ndarray
-    gm_us: np.ndarray
-    tau_ns: float
+    responses: tuple
     shape: tuple
     state_v: float
     offset_mv: float
     sigma_mv: float
 
-    def gm(self, i0_ua):
-        """gm in siemens, interpolated in log-log between the fitted points and extended by the end slopes."""
+    def _at(self, i0_ua):
+        point = float(np.log(i0_ua))
         x = np.log(self.i0_ua)
-        y = np.log(self.gm_us)
-        point = np.log(np.asarray(i0_ua, float))
-        low = (y[1] - y[0]) / (x[1] - x[0])
-        high = (y[-1] - y[-2]) / (x[-1] - x[-2])
-        inside = np.interp(point, x, y)
-        value = np.where(point < x[0], y[0] + low * (point - x[0]),
-                         np.where(point > x[-1], y[-1] + high * (point - x[-1]), inside))
-        return 1e-6 * np.exp(value)
+        gains = np.log([response.gain for response in self.responses])
+        if point <= x[0] or point >= x[-1]:
+            # past the ends the gain follows the end slope and the lags hold
+            end = 0 if point <= x[0] else -1
+            other = 1 if end == 0 else -2
+            slope = (gains[end] - gains[other]) / (x[end] - x[other])
+            gain = np.exp(gains[end] + slope * (point - x[end]))
+            response = self.responses[end]
+            return Rational(gain, response.zero, response.lag, response.lag2)
+        return Rational(float(np.exp(np.interp(point, x, gains))),
+                        float(np.interp(point, x, [response.zero for response in self.responses])),
+                        float(np.interp(point, x, [response.lag for response in self.responses])),
+                        float(np.interp(point, x, [response.lag2 for response in self.responses])))
+
+    def gm(self, i0_ua):
+        """Low-frequency gm in siemens."""
+        return self._at(i0_ua).gain
+
+    def admittance(self, s, i0_ua):
+        return self._at(i0_ua)(s)
 
     def root(self, v, i0_ua):
         """sqrt(I0 I(v)) less its value at the state level, with the fitted departure from square law."""
@@ -37,6 +50,3 @@ class Geomean:
         dv = np.asarray(v, float) - self.state_v
         k2, k3 = self.shape
         return self.gm(i0_ua) * (1.0 + 2.0 * k2 * dv + 3.0 * k3 * dv * dv)
-
-    def admittance(self, s, i0_ua):
-        return self.gm(i0_ua) / (1.0 + s * self.tau_ns * 1e-9)

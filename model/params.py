@@ -11,6 +11,7 @@ from .comparator import Comparator
 from .dac import CODES, Dac
 from .geomean import Geomean
 from .noise import Noise
+from .response import Rational
 from .tone import Tone
 
 
@@ -56,32 +57,48 @@ def positive(params, key):
     return value
 
 
+def rational(params, key):
+    """A fitted response stored as gain, zero_ns, lag_ns and lag2_ns2."""
+    return Rational(gain=number(params, f"{key}.gain"), zero=1e-9 * number(params, f"{key}.zero_ns"),
+                    lag=1e-9 * number(params, f"{key}.lag_ns"), lag2=1e-18 * number(params, f"{key}.lag2_ns2"))
+
+
+def rational_entry(response):
+    return {"gain": response.gain, "zero_ns": 1e9 * response.zero, "lag_ns": 1e9 * response.lag,
+            "lag2_ns2": 1e18 * response.lag2}
+
+
 def channel_from(params):
     dac = Dac(i0_ua=numbers(params, "dac.i0_ua", CODES), i0_cal_ua=numbers(params, "dac.i0_cal_ua", CODES),
               sigma_unit=number(params, "dac.sigma_unit"), unit_ua=positive(params, "dac.unit_ua"),
-              correction_units=int(number(params, "dac.correction_units")))
+              correction_units=int(round(number(params, "dac.correction_units"))))
     if np.any(dac.i0_ua <= 0) or np.any(dac.i0_cal_ua <= 0):
         raise ParamsError("dac currents must be positive")
+
     i0_points = numbers(params, "geomean.i0_ua")
-    gm_points = numbers(params, "geomean.gm_us", len(i0_points))
-    if len(i0_points) < 2 or np.any(np.diff(i0_points) <= 0) or np.any(gm_points <= 0):
+    count = len(i0_points)
+    gm_points = numbers(params, "geomean.gm_us", count)
+    if count < 2 or np.any(np.diff(i0_points) <= 0) or np.any(gm_points <= 0):
         raise ParamsError("geomean.i0_ua must rise over two points at least, with positive geomean.gm_us")
+    zeros = numbers(params, "geomean.zero_ns", count)
+    lags = numbers(params, "geomean.lag_ns", count)
+    lags2 = numbers(params, "geomean.lag2_ns2", count)
+    responses = tuple(Rational(1e-6 * gm, 1e-9 * zero, 1e-9 * lag, 1e-18 * lag2)
+                      for gm, zero, lag, lag2 in zip(gm_points, zeros, lags, lags2))
     shape = numbers(params, "geomean.shape", 2)
-    geomean = Geomean(i0_ua=i0_points, gm_us=gm_points, tau_ns=number(params, "geomean.tau_ns"),
-                      shape=(float(shape[0]), float(shape[1])), state_v=positive(params, "geomean.state_v"),
-                      offset_mv=number(params, "geomean.offset_mv"), sigma_mv=number(params, "geomean.sigma_mv"))
+    geomean = Geomean(i0_ua=i0_points, responses=responses, shape=(float(shape[0]), float(shape[1])),
+                      state_v=positive(params, "geomean.state_v"), offset_mv=number(params, "geomean.offset_mv"),
+                      sigma_mv=number(params, "geomean.sigma_mv"))
+
     biquad = Biquad(c_f=positive(params, "biquad.c_f"), r_lead_ohm=number(params, "biquad.r_lead_ohm"),
-                    c_node_f=number(params, "biquad.c_node_f"), input_gain=positive(params, "biquad.input_gain"),
-                    input_tau_ns=number(params, "biquad.input_tau_ns"),
-                    output_gain=positive(params, "biquad.output_gain"),
-                    output_tau_ns=number(params, "biquad.output_tau_ns"))
+                    c_node_f=number(params, "biquad.c_node_f"), g_node_s=1e-6 * number(params, "biquad.g_node_us"),
+                    input_stage=rational(params, "biquad.input"), output_stage=rational(params, "biquad.output"))
     tone = Tone(half_step_v=positive(params, "tone.half_step_v"), period_s=positive(params, "tone.period_s"))
     comparator = Comparator(offset_mv=number(params, "comparator.offset_mv"),
                             sigma_mv=number(params, "comparator.sigma_mv"),
                             delay_ns=number(params, "comparator.delay_ns"))
-    averager = Averager(a1_us=positive(params, "averager.a1_us"), a2_us2=number(params, "averager.a2_us2"),
-                        offset_mv=number(params, "averager.offset_mv"), sigma_mv=number(params, "averager.sigma_mv"),
-                        ripple_mv=number(params, "averager.ripple_mv"))
+    averager = Averager(response=rational(params, "averager.response"), offset_mv=number(params, "averager.offset_mv"),
+                        sigma_mv=number(params, "averager.sigma_mv"), ripple_mv=number(params, "averager.ripple_mv"))
     noise = Noise(uvrms=number(params, "noise.uvrms"))
     corner = _get(params, "corner")
     if not isinstance(corner, str):

@@ -1,6 +1,6 @@
 """Command benches of the channel: each runs its decks at one corner through signoff and prints its figures.
 
-    python3 scripts/bench.py calibration|thd|noise|mismatch|headroom
+    python3 scripts/bench.py calibration|thd|noise|mismatch|headroom|model
 """
 
 import functools
@@ -9,7 +9,9 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
+import model_fit
 import post
 from deck import compose, simulate
 from measure import MeasureError, ac_figures, figure, read_ac
@@ -107,7 +109,27 @@ def read_printed(path, name):
         raise MeasureError(f"{path}: {name} is not a number: {values[0]}")
 
 
-BENCHES = {"calibration": calibration, "thd": thd, "noise": noise, "mismatch": mismatch, "headroom": headroom}
+def model(corner):
+    # block runs in order: the channel's DC and its AC at code 64, the blocks at the rest level that the
+    # channel run found, the comparator, the random draws, then the noise at the model's own code
+    corner.run("model_channel", "benches/model_channel.sp")
+    state = model_fit.rest_level(corner.folder)
+    corner.run("model_blocks", "benches/model_blocks.sp", state=state)
+    corner.run("model_comparator", "benches/model_comparator.sp", state=state)
+    mismatch_header = model_fit.mismatch_header(corner.header, corner.folder)
+    simulate(corner.folder, "model_mismatch", compose("benches/model_mismatch.sp", mismatch_header, corner.netlist,
+                                                      {"state": state}))
+    simulate(corner.folder, "model_mismatch_comparator",
+             compose("benches/model_mismatch_comparator.sp", mismatch_header, corner.netlist, {}))
+    params = model_fit.fit(corner.folder, os.environ.get("SIGNOFF_CORNER", "unnamed"))
+    code = params["loop"]["code"]
+    corner.run("model_noise", "benches/noise.sp", code=code)
+    params["noise"] = {"uvrms": read_printed(os.path.join(corner.folder, "noise_total.txt"), "noise_uvrms")}
+    model_fit.report(corner.folder, params)
+
+
+BENCHES = {"calibration": calibration, "thd": thd, "noise": noise, "mismatch": mismatch, "headroom": headroom,
+           "model": model}
 
 
 def main(argv):

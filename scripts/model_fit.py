@@ -1,0 +1,241 @@
+"""The model bench's fit: block runs read from the run folder, fitted into params.json, and the figures."""
+
+import json
+import math
+import os
+import re
+
+import numpy as np
+
+from measure import MeasureError, ac_figures, figure, read_ac, read_columns, read_op, read_wave
+import model
+from model import fit as fitting
+from model.dac import CODES
+from model.params import channel_from, rational_entry
+from model.response import fit_rational
+from model.tone import steady_state
+
+# codes of the channel run's operating points, done low then high, and of the blocks run's cell fits
+CHANNEL_CODES = [0, 64, 127]
+CELL_CODES = [0, 16, 32, 64, 96, 127]
+CELL_FREQUENCIES = 21
+REST_CODE = 64
+MISMATCH_COPIES = 8
+COMPARE_CODE = 64
+
+# the cell's square-law departure is fitted over the states' swing under the tone, about 1.7 half steps
+SHAPE_SPAN = 0.2
+
+# windows of benches/model_comparator.sp (s)
+COMPARATOR_RAMP = (2.5e-6, 10.5e-6)
+COMPARATOR_DELAY_RISE = (11.9e-6, 12.6e-6)
+COMPARATOR_DELAY_FALL = (12.65e-6, 13.4e-6)
+
+TONE_PERIOD = 1e-6
+TARGET_HZ = 1e6
+
+MISMATCH_SECTIONS = re.compile(r"^(\.lib\s+\S*corner(?:MOSlv|MOShv|RES|CAP|HBT)\.lib\s+)(\w+?)\s*$", re.I | re.M)
+MISMATCH_SEED = 7
+
+
+def rows(path, values):
+    """Rows written by wrdata with appendwrite: a scale column before every value."""
+    return read_columns(path, 2 * values)[:, 1::2]
+
+
+def complex_rows(path, vectors):
+    """AC rows: frequency, then real and imaginary part, for every vector."""
+    data = read_columns(path, 3 * vectors)
+    return data[:, 0], [data[:, 3 * index + 1] + 1j * data[:, 3 * index + 2] for index in range(vectors)]
+
+
+def channel_points(folder):
+    data = rows(os.path.join(folder, "model_i0.txt"), 7)
+    if len(data) != 2 * len(CHANNEL_CODES):
+        raise MeasureError(f"model_i0.txt: expected {2 * len(CHANNEL_CODES)} operating points, got {len(data)}")
+    return data
+
+
+def rest_level(folder):
+    """v2 at rest at the code nearest the middle of the loop's range, done high."""
+    data = channel_points(folder)
+    return float(data[len(CHANNEL_CODES) + CHANNEL_CODES.index(REST_CODE), 4])
+
+
+def mismatch_header(header, folder):
+    """The corner's header with the kit's mismatch sections in place of the nominal ones and a fixed seed."""
+    with open(header) as handle:
+        text = handle.read()
+    text, count = MISMATCH_SECTIONS.subn(lambda match: match.group(1) + match.group(2) + "_mismatch", text)
+    if count == 0 or "mos_" not in text:
+        raise MeasureError(f"{header}: no MOS corner section to turn into its mismatch section")
+    text, seeds = re.subn(r"seed=\d+", f"seed={MISMATCH_SEED}", text)
+    if seeds == 0:
+        text += f".option seed={MISMATCH_SEED}\n"
+    path = os.path.join(folder, "header_mismatch.spice")
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
+def comparator_figures(folder):
+    import post
+    signals = ["vdd", "inp", "inm", "strobe", "outp", "ap", "am"]
+    time, waves = read_wave(os.path.join(folder, "model_cmp.txt"), len(signals))
+    wave = dict(zip(signals, waves))
+    vdd = float(np.median(wave["vdd"]))
+    ramp = (time >= COMPARATOR_RAMP[0]) & (time <= COMPARATOR_RAMP[1])
+    threshold = post.ramp_offset(time[ramp], wave["inp"][ramp], wave["inm"][ramp], wave["strobe"][ramp],
+                                 wave["outp"][ramp], vdd)
+    difference = wave["inp"] - wave["inm"]
+    preamp = wave["am"] - wave["ap"]
+    rise = post.crossing_lag(time, difference, preamp, True, *COMPARATOR_DELAY_RISE)
+    fall = post.crossing_lag(time, difference, preamp, False, *COMPARATOR_DELAY_FALL)
+    return threshold, (rise + fall) / 2
+
+
+def preamp_offsets(folder):
+    """Input-referred offset of each preamplifier copy: inp at which its outputs cross, against inm."""
+    data = read_columns(os.path.join(folder, "model_mm_pre.txt"), 2 * (1 + 2 * MISMATCH_COPIES))[:, 1::2]
+    inp = data[:, 0]
+    inm = 0.5 * (inp[0] + inp[-1])
+    offsets = []
+    for index in range(MISMATCH_COPIES):
+        difference = data[:, 2 + 2 * index] - data[:, 1 + 2 * index]
+        crossing = np.nonzero((difference[:-1] < 0) != (difference[1:] < 0))[0]
+        if len(crossing) != 1:
+            raise MeasureError(f"model_mm_pre.txt: preamplifier {index} does not cross once in the sweep")
+        at = crossing[0]
+        x0, x1 = inp[at], inp[at + 1]
+        y0, y1 = difference[at], difference[at + 1]
+        offsets.append(x0 - y0 * (x1 - x0) / (y1 - y0) - inm)
+    return np.array(offsets)
+
+
+def fit(folder, corner_name):
+    """Every parameter of the model from the block runs in the folder."""
+    # DAC: I0 into the core at four codes, done low and high
+    data = channel_points(folder)
+    count = len(CHANNEL_CODES)
+    i0_low = 1e6 * 0.5 * (data[:count, 0] + data[:count, 1])
+    i0_high = 1e6 * 0.5 * (data[count:, 0] + data[count:, 1])
+    dac = fitting.dac_tables(CHANNEL_CODES, i0_low, i0_high)
+    taps = read_op(os.path.join(folder, "model_taps.txt"), 5)
+    tap_hi, tap_mid, tap_lo, vmid, vdd = taps
+    half_step = (tap_hi - tap_lo) / 2
+
+    # cell: operating points and AC at six codes
+    cell_op = rows(os.path.join(folder, "model_gm_op.txt"), 9)
+    if len(cell_op) != len(CELL_CODES):
+        raise MeasureError(f"model_gm_op.txt: expected {len(CELL_CODES)} operating points, got {len(cell_op)}")
+    freq, (iout, u, vin, vout, v2, mean, ibranch) = complex_rows(os.path.join(folder, "model_gm_ac.txt"), 7)
+    if len(freq) != len(CELL_CODES) * CELL_FREQUENCIES:
+        raise MeasureError(f"model_gm_ac.txt: expected {len(CELL_CODES) * CELL_FREQUENCIES} rows, got {len(freq)}")
+    shape = (len(CELL_CODES), CELL_FREQUENCIES)
+    freq = freq.reshape(shape)[0]
+    gm_rows = (-iout / u).reshape(shape)
+    cells = fitting.cell_responses(freq, gm_rows)
+    i0_cells = 1e6 * cell_op[:, 0]
+    order = np.argsort(i0_cells)
+    rest = CELL_CODES.index(REST_CODE)
+    input_stage = fit_rational(freq, (u / vin).reshape(shape)[rest])
+    output_stage = fit_rational(freq, (vout / v2).reshape(shape)[rest])
+    averager = fit_rational(freq, (mean / vout).reshape(shape)[rest])
+    c_f, r_lead = fitting.branch(freq, -ibranch.reshape(shape)[rest])
+
+    # the cell's output admittance and the state level
+    y_freq, (y_out, _) = complex_rows(os.path.join(folder, "model_cell_y.txt"), 2)
+    g_node, c_node = fitting.node(y_freq, y_out)
+    u_rest, vn_rest = cell_op[rest, 3], cell_op[rest, 4]
+    gm_rest = cells[rest].gain
+    cell_offset = u_rest - vn_rest + cell_op[rest, 1] / gm_rest
+    mean_offset = float(np.mean(cell_op[:, 6] - cell_op[:, 5]))
+
+    # the cell over the state's swing
+    sweep = read_columns(os.path.join(folder, "model_gm_dc.txt"), 6)
+    current, u_sweep, vn_sweep = -sweep[:, 1], sweep[:, 3], sweep[:, 5]
+    k2, k3, _ = fitting.square_law_shape(u_sweep - vn_sweep, current - np.interp(0.0, u_sweep - vn_sweep, current),
+                                         SHAPE_SPAN)
+
+    # comparator
+    threshold, delay = comparator_figures(folder)
+
+    # random draws
+    draws = read_op(os.path.join(folder, "model_mm_op.txt"), 1 + 5 * MISMATCH_COPIES)
+    average_in = draws[0]
+    copies = np.array(draws[1:]).reshape(MISMATCH_COPIES, 5)
+    ratio = copies[:, 0] / copies[:, 1] - 1
+    units = dac["base_units"] + dac["correction_units"] + 2 * REST_CODE
+    _, ratio_sigma = fitting.spread(ratio, "DAC output ratio")
+    cell_draws = np.concatenate([copies[:, 2], copies[:, 3]]) / gm_rest
+    _, cell_sigma = fitting.spread(cell_draws, "cell offsets")
+    _, mean_sigma = fitting.spread(copies[:, 4] - average_in, "averager offsets")
+    _, comparator_sigma = fitting.spread(preamp_offsets(folder), "preamplifier offsets")
+
+    params = {
+        "corner": corner_name,
+        "vdd": float(vdd),
+        "temp": float(os.environ.get("SIGNOFF_TEMP", "nan")),
+        "dac": dict(dac, sigma_unit=float(ratio_sigma * math.sqrt(units / 2))),
+        "geomean": {
+            "i0_ua": [float(i0_cells[index]) for index in order],
+            "gm_us": [1e6 * cells[index].gain for index in order],
+            "zero_ns": [1e9 * cells[index].zero for index in order],
+            "lag_ns": [1e9 * cells[index].lag for index in order],
+            "lag2_ns2": [1e18 * cells[index].lag2 for index in order],
+            "shape": [float(k2), float(k3)],
+            "state_v": float(vn_rest),
+            "offset_mv": 1e3 * float(cell_offset),
+            "sigma_mv": 1e3 * cell_sigma,
+        },
+        "biquad": {
+            "c_f": c_f, "r_lead_ohm": r_lead, "c_node_f": c_node, "g_node_us": 1e6 * g_node,
+            "input": rational_entry(input_stage), "output": rational_entry(output_stage),
+        },
+        "tone": {"half_step_v": float(half_step), "period_s": TONE_PERIOD, "vmid_v": float(vmid),
+                 "tap_mid_v": float(tap_mid)},
+        "comparator": {"offset_mv": -1e3 * threshold, "sigma_mv": 1e3 * comparator_sigma, "delay_ns": 1e9 * delay},
+        "averager": {"response": rational_entry(averager), "offset_mv": 1e3 * mean_offset, "sigma_mv": 1e3 * mean_sigma,
+                     "ripple_mv": 0.0},
+        "noise": {"uvrms": 0.0},
+    }
+
+    # the model's own tables, its calibrated code, and the mean's ripple at that code's strobe
+    channel = channel_from(params)
+    params["biquad"]["f0_hz"] = [channel.f0_hz(code) for code in range(CODES)]
+    params["biquad"]["q"] = [channel.q(code) for code in range(CODES)]
+    code, f0_cal = model.loop.calibrate(channel)
+    tone = channel.tone
+    freqs = tone.frequencies()
+    gains = channel.response(code, freqs, done=False) * channel.averager.response(2j * np.pi * freqs)
+    params["averager"]["ripple_mv"] = 1e3 * float(steady_state(tone, gains, [tone.period_s / 4])[0])
+    params["loop"] = {"code": int(code), "f0_hz": float(f0_cal)}
+    return params
+
+
+def report(folder, params):
+    """params.json, then the model against the transistors at code 64 and the model's own figures."""
+    with open(os.path.join(folder, "params.json"), "w") as handle:
+        json.dump(params, handle, indent=1)
+    channel = model.load(os.path.join(folder, "params.json"))
+    f0_ac = ac_figures(*read_ac(os.path.join(folder, "model_ac_64.txt")))["f0"]
+    f0_model = channel.f0_hz(COMPARE_CODE)
+    error = 100.0 * (f0_model - f0_ac) / f0_ac
+    figure("f0_model_mhz", f0_model / 1e6)
+    figure("f0_ac_mhz", f0_ac / 1e6)
+    figure("f0_error_signed_pct", error)
+    # the row holds a lone max, so it is given the size of the error, which holds it to +-3 %
+    figure("f0_error_pct", abs(error))
+    figure("q_model", channel.q(COMPARE_CODE))
+    figure("code_model", params["loop"]["code"])
+    figure("f0_cal_model_mhz", params["loop"]["f0_hz"] / 1e6)
+    figure("gm_us_code64", channel.geomean.gm(channel.dac.i0(COMPARE_CODE)) * 1e6)
+    figure("c_pf", channel.biquad.c_f * 1e12)
+    figure("ilsb_ua", params["dac"]["lsb_ua"])
+    figure("half_step_mv", 1e3 * channel.tone.half_step_v)
+    figure("comparator_offset_mv", channel.comparator.offset_mv)
+    figure("comparator_sigma_mv", channel.comparator.sigma_mv)
+    figure("comparator_delay_ns", channel.comparator.delay_ns)
+    figure("cell_sigma_mv", channel.geomean.sigma_mv)
+    figure("ripple_mv", channel.averager.ripple_mv)
+    figure("noise_model_uvrms", channel.noise.uvrms)

@@ -1,0 +1,235 @@
+import json
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+
+import model
+import model_fit
+from measure import MeasureError
+from model import fit
+from model.fit import FitError
+from model.response import Rational, fit_rational
+
+CASES = os.path.join(ROOT, "tests", "cases", "model")
+ROUGH = os.path.join(CASES, "params_rough.json")
+
+
+# block fits
+
+def read_cell_case():
+    rows = np.loadtxt(os.path.join(CASES, "cell_ac.txt"), comments="*")
+    return rows[:, 0], [rows[:, 1] + 1j * rows[:, 2], rows[:, 3] + 1j * rows[:, 4]]
+
+
+def test_cell_fit_recovers_gm_and_lags_of_the_synthetic_case():
+    freq, gm_rows = read_cell_case()
+    low, high = fit.cell_responses(freq, gm_rows)
+    assert low.gain == pytest.approx(12e-6, rel=1e-6)
+    assert low.zero == pytest.approx(10e-9, rel=1e-4)
+    assert low.lag == pytest.approx(20e-9, rel=1e-4)
+    assert low.lag2 == pytest.approx(300e-18, rel=1e-4)
+    assert high.gain == pytest.approx(24e-6, rel=1e-6)
+    assert high.lag == pytest.approx(15e-9, rel=1e-4)
+
+
+def test_rational_fit_tells_a_lead_from_a_lag():
+    freq = np.geomspace(1e3, 1e7, 21)
+    s = 2j * math.pi * freq
+    for zero in (30e-9, -30e-9):
+        fitted = fit_rational(freq, Rational(0.98, zero, 10e-9, 100e-18)(s))
+        assert fitted.zero == pytest.approx(zero, rel=1e-4)
+        assert fitted.gain == pytest.approx(0.98, rel=1e-6)
+
+
+def test_cell_fit_refuses_a_negative_gm_and_a_short_row():
+    freq, gm_rows = read_cell_case()
+    with pytest.raises(FitError, match="not positive"):
+        fit.cell_responses(freq, [-gm_rows[0]])
+    with pytest.raises(FitError, match="does not match"):
+        fit.cell_responses(freq, [gm_rows[0][:-1]])
+
+
+def test_dac_tables_recover_unit_correction_and_rounding():
+    unit = 0.0625
+    codes = [0, 32, 64, 127]
+    low = [(15 + 2 * code) * unit for code in codes]
+    high = [(14 + 2 * code) * unit for code in codes]
+    tables = fit.dac_tables(codes, low, high)
+    assert tables["unit_ua"] == pytest.approx(unit)
+    assert tables["correction_units"] == pytest.approx(2.0)
+    assert tables["done_step_lsb"] == pytest.approx(-0.5)
+    assert tables["i0_ua"][64] == pytest.approx(142 * unit)
+    assert tables["i0_cal_ua"][0] == pytest.approx(15 * unit)
+    # low and high swapped turns the step at done round
+    swapped = fit.dac_tables(codes, high, low)
+    assert swapped["done_step_lsb"] == pytest.approx(0.5)
+
+
+def test_dac_tables_refuse_garbled_points():
+    with pytest.raises(FitError, match="not finite"):
+        fit.dac_tables([0, 32, 64], [1.0, float("nan"), 9.0], [1.0, 5.0, 9.0])
+    with pytest.raises(FitError, match="expected 3"):
+        fit.dac_tables([0, 32, 64], [1.0, 5.0], [1.0, 5.0, 9.0])
+    with pytest.raises(FitError, match="not a number"):
+        fit.dac_tables([0, 32, 64], ["a", 5.0, 9.0], [1.0, 5.0, 9.0])
+    with pytest.raises(FitError, match="does not rise"):
+        fit.dac_tables([0, 32, 64], [9.0, 5.0, 1.0], [9.0, 5.0, 1.0])
+
+
+def test_square_law_shape_recovers_its_terms_and_refuses_a_falling_curve():
+    dv = np.linspace(-0.3, 0.3, 121)
+    current = 14e-6 * dv * (1 + 0.4 * dv - 0.8 * dv * dv)
+    k2, k3, gm = fit.square_law_shape(dv, current, 0.2)
+    assert (k2, k3, gm) == pytest.approx((0.4, -0.8, 14e-6), rel=1e-6)
+    with pytest.raises(FitError, match="does not rise"):
+        fit.square_law_shape(dv, -current, 0.2)
+    with pytest.raises(FitError, match="does not cover"):
+        fit.square_law_shape(dv[:50], current[:50], 0.2)
+
+
+def test_branch_and_node_fits():
+    freq = np.array([1e5, 1e6, 3e6])
+    s = 2j * math.pi * freq
+    admittance = s * 2e-12 / (1 + s * 8400 * 2e-12)
+    assert fit.branch(freq, admittance) == pytest.approx((2e-12, 8400), rel=1e-9)
+    assert fit.node(freq, 0.2e-6 + s * 48e-15) == pytest.approx((0.2e-6, 48e-15), rel=1e-9)
+    with pytest.raises(FitError, match="not capacitive"):
+        fit.branch(freq, -admittance)
+
+
+def test_spread_needs_its_draws():
+    mean, sigma = fit.spread([1.0, 2.0, 3.0, 4.0], "draws")
+    assert (mean, sigma) == pytest.approx((2.5, math.sqrt(5 / 3)))
+    with pytest.raises(FitError, match="needs 4"):
+        fit.spread([1.0, 2.0], "draws")
+
+
+# the bench's readers
+
+def test_mismatch_header_selects_the_mismatch_sections(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* slow\n.lib /kit/cornerMOSlv.lib mos_ss\n.lib /kit/cornerRES.lib res_wcs\n"
+                      ".lib /kit/cornerDIO.lib dio_ss\n.option seed=1 method=gear\n")
+    text = open(model_fit.mismatch_header(str(header), str(tmp_path))).read()
+    assert "mos_ss_mismatch" in text and "res_wcs_mismatch" in text
+    assert "dio_ss\n" in text and "seed=7" in text
+    header.write_text("* nothing\n.temp 27\n")
+    with pytest.raises(MeasureError, match="no MOS corner section"):
+        model_fit.mismatch_header(str(header), str(tmp_path))
+
+
+def test_preamp_offsets_read_known_crossings_with_their_sign(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_fit, "MISMATCH_COPIES", 2)
+    inp = np.linspace(0.595, 0.605, 21)
+    # copy 0 crosses 1 mV above inm, copy 1 crosses 2 mV below
+    columns = [inp]
+    for offset in (1e-3, -2e-3):
+        ap = 0.8 - 3 * (inp - 0.6 - offset)
+        am = 0.8 + 3 * (inp - 0.6 - offset)
+        columns += [ap, am]
+    with open(tmp_path / "model_mm_pre.txt", "w") as handle:
+        for row in range(len(inp)):
+            handle.write(" ".join(f"{inp[row]:.10e} {column[row]:.10e}" for column in columns) + "\n")
+    assert model_fit.preamp_offsets(str(tmp_path)) == pytest.approx([1e-3, -2e-3], abs=1e-9)
+
+
+def test_a_missing_or_garbled_block_run_fails_plainly(tmp_path):
+    with pytest.raises(MeasureError, match="model_i0.txt: no such file"):
+        model_fit.fit(str(tmp_path), "typ")
+    (tmp_path / "model_i0.txt").write_text("1 2 3\nnot numbers\n")
+    with pytest.raises(MeasureError, match="expected 14 finite numbers"):
+        model_fit.rest_level(str(tmp_path))
+
+
+# the model
+
+def ideal_channel():
+    channel = model.load(ROUGH)
+    biquad = channel.biquad
+    cells = tuple(Rational(response.gain) for response in channel.geomean.responses)
+    import dataclasses
+    return dataclasses.replace(
+        channel,
+        cell_offset_v=(0.0, 0.0),
+        geomean=dataclasses.replace(channel.geomean, responses=cells, shape=(0.0, 0.0)),
+        biquad=dataclasses.replace(biquad, r_lead_ohm=0.0, c_node_f=0.0, g_node_s=0.0,
+                                   input_stage=Rational(1.0), output_stage=Rational(1.0)))
+
+
+def test_ideal_biquad_has_f0_of_gm_over_c_and_q_of_one():
+    channel = ideal_channel()
+    gm = channel.geomean.gm(channel.dac.i0(64))
+    assert channel.f0_hz(64) == pytest.approx(gm / (2 * math.pi * channel.biquad.c_f), rel=1e-4)
+    assert channel.q(64) == pytest.approx(1.0, rel=1e-3)
+
+
+def test_transient_settles_to_the_input_step_with_unity_gain():
+    channel = ideal_channel()
+    mid = channel.vdd / 2
+    time = np.linspace(0, 20e-6, 2001)
+    vin = np.where(time > 1e-6, mid + 0.05, mid)
+    vout = channel.transient(64, time, vin)
+    assert vout[0] == pytest.approx(mid, abs=1e-6)
+    assert vout[-1] == pytest.approx(mid + 0.05, abs=1e-4)
+    # a Q = 1 step overshoots by exp(-pi / sqrt(3)), 16 %
+    assert (vout.max() - mid) / 0.05 == pytest.approx(1.163, abs=0.01)
+    with pytest.raises(ValueError):
+        channel.transient(64, time[::-1], vin)
+
+
+def test_search_lands_where_a_scan_of_the_votes_turns():
+    channel = ideal_channel()
+    code, f0 = model.loop.calibrate(channel)
+    # the votes clear every code above the one found and keep it
+    assert model.loop.votes(channel, code) < 3
+    assert model.loop.votes(channel, code + 1) >= 3
+    assert f0 == pytest.approx(channel.f0_hz(code))
+
+
+def test_comparator_offset_moves_the_code_by_its_sign():
+    import dataclasses
+    channel = ideal_channel()
+    code, _ = model.loop.calibrate(channel)
+    # a positive offset raises the comparator's output, so more clear votes after rising edges
+    # and fewer after falling ones: a tie, which keeps bits and raises the code
+    high = dataclasses.replace(channel, comparator=dataclasses.replace(channel.comparator, offset_mv=200.0))
+    assert model.loop.calibrate(high)[0] == 127
+    assert code < 127
+
+
+def test_mismatch_draws_are_fixed_by_the_seed_and_move_the_code():
+    channel = model.load(ROUGH)
+    first = [model.loop.calibrate(model.mismatch.draw(channel, np.random.default_rng(5)))[0] for _ in range(3)]
+    assert len(set(first)) == 1
+    codes = {model.loop.calibrate(model.mismatch.draw(channel, np.random.default_rng(seed)))[0] for seed in range(20)}
+    assert len(codes) > 1
+
+
+def test_load_refuses_missing_and_garbled_params(tmp_path):
+    with pytest.raises(model.ParamsError, match="no such file"):
+        model.load(str(tmp_path / "params.json"))
+    (tmp_path / "params.json").write_text("{not json")
+    with pytest.raises(model.ParamsError, match="not JSON"):
+        model.load(str(tmp_path / "params.json"))
+    params = json.load(open(ROUGH))
+    del params["comparator"]["offset_mv"]
+    (tmp_path / "params.json").write_text(json.dumps(params))
+    with pytest.raises(model.ParamsError, match="no comparator.offset_mv"):
+        model.load(str(tmp_path / "params.json"))
+    params = json.load(open(ROUGH))
+    params["dac"]["i0_ua"] = params["dac"]["i0_ua"][:100]
+    (tmp_path / "params.json").write_text(json.dumps(params))
+    with pytest.raises(model.ParamsError, match="has 100 values, expected 128"):
+        model.load(str(tmp_path / "params.json"))
+    params = json.load(open(ROUGH))
+    params["tone"]["half_step_v"] = 0
+    (tmp_path / "params.json").write_text(json.dumps(params))
+    with pytest.raises(model.ParamsError, match="must be positive"):
+        model.load(str(tmp_path / "params.json"))
