@@ -39,7 +39,7 @@ xinput vdd 0 vin tap_hi tap_mid tap_lo vmid cal settle tone ib_in u lift_input
 cw_u u 0 15f
 
 * cell 1: P input at u, N input and output held at the rest level; the output source reads the current
-vnsrc nsrc 0 {state}
+vnsrc nsrc 0 dc {state} ac 0
 rn nsrc vn 1k
 vhold hold 0 {state} ac 0
 vout1 hold out1 0
@@ -95,21 +95,25 @@ foreach value 0 16 32 64 96 127
   wrdata model_gm_ac.txt i(vout1) v(u) v(vin) v(vout) v(v2) v(mean) i(vbranch)
 end
 
-* output admittance of cell 1 and input admittance of its N side at code 64, with only the held output moved
+* at code 64 with only the N input moved, then only the held output
 let high = $supply
 alter vc6 dc = $&high
 alter vc5 dc = 0
 alter vc4 dc = 0
-alter vc0 dc = 0
-alter vc1 dc = 0
-alter vc2 dc = 0
 alter vc3 dc = 0
+alter vc2 dc = 0
+alter vc1 dc = 0
+alter vc0 dc = 0
 alter @vsrc[acmag] = 0
 alter @vv2[acmag] = 0
 alter @vbranch[acmag] = 0
+alter @vnsrc[acmag] = 1
+ac dec 5 1k 10meg
+wrdata model_cell_n.txt i(vout1) v(vn)
+alter @vnsrc[acmag] = 0
 alter @vhold[acmag] = 1
-ac lin 3 0.1meg 2.1meg
-wrdata model_cell_y.txt i(vout1) i(vnsrc)
+ac dec 5 1k 10meg
+wrdata model_cell_y.txt i(vout1)
 unset appendwrite
 
 * the cell over the state's swing at code 64: vin swept 0.3 V each way

@@ -7,23 +7,33 @@ from .response import Rational
 
 @dataclasses.dataclass(frozen=True)
 class Biquad:
-    """The state capacitors with their lead resistors and the cells' own output admittance, and the stages
-    at either end of the core."""
+    """The state capacitors with their lead resistors, the cells' own output admittance and the core's wiring
+    on each state node, and the stages at either end of the core."""
     c_f: float
     r_lead_ohm: float
     c_node_f: float
     g_node_s: float
+    wire_f: tuple
     input_stage: Rational
     output_stage: Rational
 
-    def branch(self, s):
-        """Admittance of one state node: C behind its lead resistor, and the cell's output admittance."""
-        return s * self.c_f / (1.0 + s * self.r_lead_ohm * self.c_f) + s * self.c_node_f + self.g_node_s
+    def branch(self, s, node):
+        """Admittance of state node 1 or 2: C behind its lead resistor with the wiring on the capacitor's side,
+        the cell's output admittance and the wiring on the node."""
+        node_wire, capacitor_wire = self.wire_f[2 * (node - 1):2 * node]
+        capacitor = self.c_f + capacitor_wire
+        return (s * capacitor / (1.0 + s * self.r_lead_ohm * capacitor) + s * (self.c_node_f + node_wire)
+                + self.g_node_s)
+
+    @property
+    def total_f(self):
+        return self.c_f + self.c_node_f + 0.5 * sum(self.wire_f)
 
 
-def core_response(branch, cell1, cell2):
-    """v2 over u from the state equations: Y v1 = y1 (u - v2) and Y v2 = y2 (v1 - v2)."""
-    return cell1 * cell2 / (branch * branch + branch * cell2 + cell1 * cell2)
+def core_response(branch1, branch2, p1, n1, p2, n2):
+    """v2 over u from the state equations Y1 v1 = p1 u - n1 v2 and Y2 v2 = p2 v1 - n2 v2, where p and n are
+    each cell's transconductance from its P and N inputs."""
+    return p1 * p2 / (branch1 * branch2 + branch1 * n2 + n1 * p2)
 
 
 def phase_crossing(freq, response, level_deg=-90.0):

@@ -28,31 +28,41 @@ class Channel:
     # input-referred offsets of cell 1 and cell 2 in V, from a mismatch draw
     cell_offset_v: tuple = (0.0, 0.0)
 
-    def cell_admittances(self, code, s, done=True):
-        # cell 1's offset moves both states, and both cells then work at that level of their curve
-        shift = -self.cell_offset_v[0]
-        level = self.geomean.state_v + shift
-        i0a = self.dac.i0(code, done, "a")
-        i0b = self.dac.i0(code, done, "b")
-        scale_a = self.geomean.slope(level, i0a) / self.geomean.gm(i0a)
-        scale_b = self.geomean.slope(level, i0b) / self.geomean.gm(i0b)
-        return self.geomean.admittance(s, i0a) * scale_a, self.geomean.admittance(s, i0b) * scale_b
+    def currents(self, code, done=True):
+        return self.dac.i0(code, done, "a"), self.dac.i0(code, done, "b")
 
-    def response(self, code, freq_hz, done=True):
-        """Complex gain of vout over vin at a code, from the state equations and the fitted blocks."""
+    def cell_admittances(self, currents, s):
+        # cell 1's offset moves both states, and both cells then work at that level of their curve
+        level = self.geomean.state_v - self.cell_offset_v[0]
+        cell = self.geomean
+        result = []
+        for i0 in currents:
+            scale = cell.slope(level, i0) / cell.gm(i0)
+            result += [cell.admittance(s, i0) * scale, cell.admittance_n(s, i0) * scale]
+        return result
+
+    def response_at(self, currents, freq_hz):
+        """Complex gain of vout over vin with the cells at the given I0 (uA), from the state equations and
+        the fitted blocks."""
         s = 2j * np.pi * np.asarray(freq_hz, float)
-        cell1, cell2 = self.cell_admittances(code, s, done)
-        core = core_response(self.biquad.branch(s), cell1, cell2)
+        core = core_response(self.biquad.branch(s, 1), self.biquad.branch(s, 2), *self.cell_admittances(currents, s))
         return self.biquad.input_stage(s) * core * self.biquad.output_stage(s)
 
-    def f0_hz(self, code, done=True):
+    def response(self, code, freq_hz, done=True):
+        """Complex gain of vout over vin at a code."""
+        return self.response_at(self.currents(code, done), freq_hz)
+
+    def f0_at(self, currents):
         """First 90 degree lag of the response, or nan where the sweep has none."""
-        coarse = phase_crossing(SWEEP_HZ, self.response(code, SWEEP_HZ, done))
+        coarse = phase_crossing(SWEEP_HZ, self.response_at(currents, SWEEP_HZ))
         if coarse is None:
             return float("nan")
         fine = np.geomspace(coarse / 1.02, coarse * 1.02, 201)
-        found = phase_crossing(fine, self.response(code, fine, done))
+        found = phase_crossing(fine, self.response_at(currents, fine))
         return coarse if found is None else found
+
+    def f0_hz(self, code, done=True):
+        return self.f0_at(self.currents(code, done))
 
     def q(self, code, done=True):
         """Gain at f0 over the gain at DC, which is Q for a second-order low-pass."""
@@ -66,6 +76,9 @@ class Channel:
         """vout from the large-signal state equations in the square-root domain, with the cells' fitted
         departure from square law, from rest at vin's first value. The input and output stages are taken
         at their DC gain, because their poles lie far above the tone."""
+        return self.transient_at(self.currents(code, done), time_s, vin_v, step_s)
+
+    def transient_at(self, currents, time_s, vin_v, step_s=5e-9):
         time_s = np.asarray(time_s, float)
         vin_v = np.asarray(vin_v, float)
         if time_s.shape != vin_v.shape or len(time_s) < 2 or np.any(np.diff(time_s) <= 0):
@@ -73,10 +86,9 @@ class Channel:
         cell = self.geomean
         stages = self.biquad
         mid = self.vdd / 2
-        i0a = self.dac.i0(code, done, "a")
-        i0b = self.dac.i0(code, done, "b")
+        i0a, i0b = currents
         offset1, offset2 = self.cell_offset_v
-        c_total = stages.c_f + stages.c_node_f
+        c_total = stages.total_f
         gain = stages.input_stage.gain
         output_gain = stages.output_stage.gain
 

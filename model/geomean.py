@@ -7,10 +7,12 @@ from .response import Rational
 
 @dataclasses.dataclass(frozen=True)
 class Geomean:
-    """sqrt(I0 IP) - sqrt(I0 IN) of one cell. Its transconductance is fitted at several I0 as a rational
-    response, and its departure from square law over the state's swing as a polynomial in (v - state level)."""
+    """sqrt(I0 IP) - sqrt(I0 IN) of one cell. Its transconductance from the P input is fitted at several I0 as
+    a rational response, the N input's as a ratio to it, and the departure from square law over the state's
+    swing as a polynomial in (v - state level)."""
     i0_ua: np.ndarray
     responses: tuple
+    n_over_p: Rational
     shape: tuple
     state_v: float
     offset_mv: float
@@ -38,7 +40,12 @@ class Geomean:
         return self._at(i0_ua).gain
 
     def admittance(self, s, i0_ua):
+        """Transconductance from the P input."""
         return self._at(i0_ua)(s)
+
+    def admittance_n(self, s, i0_ua):
+        """Transconductance from the N input, whose path differs from the P input's at high frequency."""
+        return self._at(i0_ua)(s) * self.n_over_p(s)
 
     def root(self, v, i0_ua):
         """sqrt(I0 I(v)) less its value at the state level, with the fitted departure from square law."""

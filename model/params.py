@@ -86,12 +86,14 @@ def channel_from(params):
     responses = tuple(Rational(1e-6 * gm, 1e-9 * zero, 1e-9 * lag, 1e-18 * lag2)
                       for gm, zero, lag, lag2 in zip(gm_points, zeros, lags, lags2))
     shape = numbers(params, "geomean.shape", 2)
-    geomean = Geomean(i0_ua=i0_points, responses=responses, shape=(float(shape[0]), float(shape[1])),
+    geomean = Geomean(i0_ua=i0_points, responses=responses, n_over_p=rational(params, "geomean.n_over_p"),
+                      shape=(float(shape[0]), float(shape[1])),
                       state_v=positive(params, "geomean.state_v"), offset_mv=number(params, "geomean.offset_mv"),
                       sigma_mv=number(params, "geomean.sigma_mv"))
 
     biquad = Biquad(c_f=positive(params, "biquad.c_f"), r_lead_ohm=number(params, "biquad.r_lead_ohm"),
                     c_node_f=number(params, "biquad.c_node_f"), g_node_s=1e-6 * number(params, "biquad.g_node_us"),
+                    wire_f=tuple(numbers(params, "biquad.wire_f", 4)),
                     input_stage=rational(params, "biquad.input"), output_stage=rational(params, "biquad.output"))
     tone = Tone(half_step_v=positive(params, "tone.half_step_v"), period_s=positive(params, "tone.period_s"))
     comparator = Comparator(offset_mv=number(params, "comparator.offset_mv"),

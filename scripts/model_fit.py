@@ -78,6 +78,45 @@ def mismatch_header(header, folder):
     return path
 
 
+SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumk])?$", re.I)
+SCALE = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+STATE_NETS = ("v1", "c1", "v2", "c2")
+
+
+def spice_number(text):
+    match = SPICE_NUMBER.match(text)
+    if not match:
+        raise MeasureError(f"not a SPICE number: {text}")
+    return float(match.group(1)) * SCALE[match.group(2).lower() if match.group(2) else None]
+
+
+def core_wiring(netlist):
+    """Capacitance of the core's wiring on v1, c1, v2 and c2 (F), each summed over the capacitors in
+    lift_biquad that touch the net, drawn or estimated, whatever is at their other end."""
+    if not os.path.isfile(netlist):
+        raise MeasureError(f"{netlist}: no such file")
+    totals = dict.fromkeys(STATE_NETS, 0.0)
+    inside = found = False
+    with open(netlist) as handle:
+        for line in handle:
+            fields = line.split()
+            if not fields:
+                continue
+            keyword = fields[0].lower()
+            if keyword == ".subckt" and len(fields) > 1 and fields[1].lower() == "lift_biquad":
+                inside = found = True
+            elif keyword.startswith(".ends"):
+                inside = False
+            elif inside and keyword.startswith("c") and len(fields) >= 4:
+                nets = {fields[1].lower(), fields[2].lower()}
+                for net in STATE_NETS:
+                    if net in nets:
+                        totals[net] += spice_number(fields[3])
+    if not found:
+        raise MeasureError(f"{netlist}: no lift_biquad")
+    return [totals[net] for net in STATE_NETS]
+
+
 def comparator_figures(folder):
     import post
     signals = ["vdd", "inp", "inm", "strobe", "outp", "ap", "am"]
@@ -112,7 +151,7 @@ def preamp_offsets(folder):
     return np.array(offsets)
 
 
-def fit(folder, corner_name):
+def fit(folder, corner_name, netlist):
     """Every parameter of the model from the block runs in the folder."""
     # DAC: I0 into the core at four codes, done low and high
     data = channel_points(folder)
@@ -143,9 +182,13 @@ def fit(folder, corner_name):
     averager = fit_rational(freq, (mean / vout).reshape(shape)[rest])
     c_f, r_lead = fitting.branch(freq, -ibranch.reshape(shape)[rest])
 
-    # the cell's output admittance and the state level
-    y_freq, (y_out, _) = complex_rows(os.path.join(folder, "model_cell_y.txt"), 2)
-    g_node, c_node = fitting.node(y_freq, y_out)
+    # the cell's N input against its P input, its output admittance, and the state level
+    n_freq, (i_n, v_n) = complex_rows(os.path.join(folder, "model_cell_n.txt"), 2)
+    if len(n_freq) != CELL_FREQUENCIES or np.any(n_freq != freq):
+        raise MeasureError("model_cell_n.txt: frequencies differ from the cell's own AC")
+    n_over_p = fit_rational(freq, (i_n / v_n) / gm_rows[rest])
+    y_freq, (y_out,) = complex_rows(os.path.join(folder, "model_cell_y.txt"), 1)
+    g_node, c_node = fitting.node(y_freq[y_freq <= 2e6], y_out[y_freq <= 2e6])
     u_rest, vn_rest = cell_op[rest, 3], cell_op[rest, 4]
     gm_rest = cells[rest].gain
     cell_offset = u_rest - vn_rest + cell_op[rest, 1] / gm_rest
@@ -183,6 +226,7 @@ def fit(folder, corner_name):
             "zero_ns": [1e9 * cells[index].zero for index in order],
             "lag_ns": [1e9 * cells[index].lag for index in order],
             "lag2_ns2": [1e18 * cells[index].lag2 for index in order],
+            "n_over_p": rational_entry(n_over_p),
             "shape": [float(k2), float(k3)],
             "state_v": float(vn_rest),
             "offset_mv": 1e3 * float(cell_offset),
@@ -190,6 +234,7 @@ def fit(folder, corner_name):
         },
         "biquad": {
             "c_f": c_f, "r_lead_ohm": r_lead, "c_node_f": c_node, "g_node_us": 1e6 * g_node,
+            "wire_f": core_wiring(netlist),
             "input": rational_entry(input_stage), "output": rational_entry(output_stage),
         },
         "tone": {"half_step_v": float(half_step), "period_s": TONE_PERIOD, "vmid_v": float(vmid),

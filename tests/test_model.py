@@ -142,7 +142,7 @@ def test_preamp_offsets_read_known_crossings_with_their_sign(tmp_path, monkeypat
 
 def test_a_missing_or_garbled_block_run_fails_plainly(tmp_path):
     with pytest.raises(MeasureError, match="model_i0.txt: no such file"):
-        model_fit.fit(str(tmp_path), "typ")
+        model_fit.fit(str(tmp_path), "typ", str(tmp_path / "cells.spice"))
     (tmp_path / "model_i0.txt").write_text("1 2 3\nnot numbers\n")
     with pytest.raises(MeasureError, match="expected 14 finite numbers"):
         model_fit.rest_level(str(tmp_path))
@@ -159,7 +159,7 @@ def ideal_channel():
         channel,
         cell_offset_v=(0.0, 0.0),
         geomean=dataclasses.replace(channel.geomean, responses=cells, shape=(0.0, 0.0)),
-        biquad=dataclasses.replace(biquad, r_lead_ohm=0.0, c_node_f=0.0, g_node_s=0.0,
+        biquad=dataclasses.replace(biquad, r_lead_ohm=0.0, c_node_f=0.0, g_node_s=0.0, wire_f=(0.0, 0.0, 0.0, 0.0),
                                    input_stage=Rational(1.0), output_stage=Rational(1.0)))
 
 
