@@ -69,7 +69,7 @@ xcb bmid 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1
 
 .control
 set num_threads=1
-save i(vsense_x) i(vout1) i(vout2) i(vnsrc) i(vbranch) vin u vn v2 vout mean vmid vdd tap_hi tap_mid tap_lo
+save i(vsense_x) i(vout1) i(vout2) i(vnsrc) i(vbranch) i(vv2) vin u vn v2 vout mean vmid vdd tap_hi tap_mid tap_lo
 
 * cell 1 against I0 at six codes, with the input and output stages and the branch at each; one
 * operating point and one short AC a row, appended to model_gm_op.txt and model_gm_ac.txt
@@ -92,7 +92,7 @@ foreach value 0 16 32 64 96 127
   op
   wrdata model_gm_op.txt i(vsense_x) i(vout1) i(vout2) v(u) v(vn) v(vout) v(mean) v(vmid) v(v2)
   ac dec 5 1k 10meg
-  wrdata model_gm_ac.txt i(vout1) v(u) v(vin) v(vout) v(v2) v(mean) i(vbranch)
+  wrdata model_gm_ac.txt i(vout1) v(u) v(vin) v(vout) v(v2) v(mean) i(vbranch) i(vv2)
 end
 
 * at code 64 with only the N input moved, then only the held output

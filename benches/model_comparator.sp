@@ -20,10 +20,12 @@ vmid vmid_src 0 {vdd/2}
 rmid vmid_src vmid 10k
 cmid vmid 0 2p
 
-* vout from the real output stage with its 1 pF pin load: a slow ramp of 8 mV over 32 strobes, then with the
-* strobes stopped, ramps of 1 mV/ns each way, the slope of vout at its mean crossing
-vv2p v2p_src 0 pwl(0 {state-4m} 2.5u {state-4m} 10.5u {state+4m} 11u {state+4m} 11.5u {state-100m}
-+ 12u {state-100m} 12.2u {state+100m} 12.7u {state+100m} 12.9u {state-100m} 13.5u {state-100m})
+* vout from the real output stage with its 1 pF pin load: a ramp of 32 mV over 48 strobes, 0.125 mV a strobe
+* within 2 mV of the centre and 1.75 mV a strobe outside, then with the strobes stopped, ramps of 1 mV/ns each
+* way, the slope of vout at its mean crossing
+vv2p v2p_src 0 pwl(0 {state-16m} 2.5u {state-16m} 4.5u {state-2m} 12.5u {state+2m} 14.5u {state+16m}
++ 15u {state+16m} 15.5u {state-100m} 16u {state-100m} 16.2u {state+100m} 16.7u {state+100m} 16.9u {state-100m}
++ 17.5u {state-100m})
 rv2p v2p_src v2p 1k
 xout_p vdd 0 v2p vmid ib_out inp inp lift_output
 cpin inp 0 1p
@@ -42,7 +44,7 @@ xbuf_settle settle settle_drv vdd 0 sg13g2_buf_2
 ven en_src 0 pwl(0 0 0.2u 0 0.201u {vdd})
 ren en_src en_drv 1k
 xbuf_en en en_drv vdd 0 sg13g2_buf_2
-vstrobe strobe_src 0 pulse(0 {vdd} 2.375u 1n 1n 124n 250n 33)
+vstrobe strobe_src 0 pulse(0 {vdd} 2.375u 1n 1n 124n 250n 49)
 rstrobe strobe_src strobe_drv 1k
 xbuf_strobe strobe strobe_drv vdd 0 sg13g2_buf_2
 
@@ -52,7 +54,7 @@ xload outp_buf outp vdd 0 sg13g2_buf_2
 .control
 set num_threads=1
 save v(vdd) v(inp) v(inm) v(strobe) v(outp) v(xcmp.ap) v(xcmp.am)
-tran 2n 13.5u
+tran 2n 17.5u
 wrdata model_cmp.txt v(vdd) v(inp) v(inm) v(strobe) v(outp) v(xcmp.ap) v(xcmp.am)
 .endc
 .end

@@ -7,27 +7,28 @@ from .response import Rational
 
 @dataclasses.dataclass(frozen=True)
 class Biquad:
-    """The state capacitors with their lead resistors, the cells' own output admittance and the core's wiring
-    on each state node, and the stages at either end of the core."""
+    """The state capacitors with their lead resistors, the cells' own output admittance, the output stage's
+    input on node 2, and the stages at either end of the core."""
     c_f: float
     r_lead_ohm: float
     c_node_f: float
     g_node_s: float
-    wire_f: tuple
+    load2_s: float
+    load2_f: float
     input_stage: Rational
     output_stage: Rational
 
     def branch(self, s, node):
-        """Admittance of state node 1 or 2: C behind its lead resistor with the wiring on the capacitor's side,
-        the cell's output admittance and the wiring on the node."""
-        node_wire, capacitor_wire = self.wire_f[2 * (node - 1):2 * node]
-        capacitor = self.c_f + capacitor_wire
-        return (s * capacitor / (1.0 + s * self.r_lead_ohm * capacitor) + s * (self.c_node_f + node_wire)
-                + self.g_node_s)
+        """Admittance of state node 1 or 2: C behind its lead resistor and the cell's output admittance.
+        Node 2 also carries the output stage's input."""
+        admittance = (s * self.c_f / (1.0 + s * self.r_lead_ohm * self.c_f) + s * self.c_node_f + self.g_node_s)
+        if node == 2:
+            admittance = admittance + self.load2_s + s * self.load2_f
+        return admittance
 
     @property
     def total_f(self):
-        return self.c_f + self.c_node_f + 0.5 * sum(self.wire_f)
+        return self.c_f + self.c_node_f + 0.5 * self.load2_f
 
 
 def core_response(branch1, branch2, p1, n1, p2, n2):

@@ -93,7 +93,8 @@ def channel_from(params):
 
     biquad = Biquad(c_f=positive(params, "biquad.c_f"), r_lead_ohm=number(params, "biquad.r_lead_ohm"),
                     c_node_f=number(params, "biquad.c_node_f"), g_node_s=1e-6 * number(params, "biquad.g_node_us"),
-                    wire_f=tuple(numbers(params, "biquad.wire_f", 4)),
+                    load2_s=1e-6 * number(params, "biquad.load2_us"),
+                    load2_f=number(params, "biquad.load2_f"),
                     input_stage=rational(params, "biquad.input"), output_stage=rational(params, "biquad.output"))
     tone = Tone(half_step_v=positive(params, "tone.half_step_v"), period_s=positive(params, "tone.period_s"))
     comparator = Comparator(offset_mv=number(params, "comparator.offset_mv"),

@@ -121,7 +121,7 @@ def model(corner):
                                                       {"state": state}))
     simulate(corner.folder, "model_mismatch_comparator",
              compose("benches/model_mismatch_comparator.sp", mismatch_header, corner.netlist, {}))
-    params = model_fit.fit(corner.folder, os.environ.get("SIGNOFF_CORNER", "unnamed"), corner.netlist)
+    params = model_fit.fit(corner.folder, os.environ.get("SIGNOFF_CORNER", "unnamed"))
     code = params["loop"]["code"]
     corner.run("model_noise", "benches/noise.sp", code=code)
     params["noise"] = {"uvrms": read_printed(os.path.join(corner.folder, "noise_total.txt"), "noise_uvrms")}

@@ -1,5 +1,6 @@
 """The model bench's fit: block runs read from the run folder, fitted into params.json, and the figures."""
 
+import dataclasses
 import json
 import math
 import os
@@ -10,6 +11,7 @@ import numpy as np
 from measure import MeasureError, ac_figures, figure, read_ac, read_columns, read_op, read_wave
 import model
 from model import fit as fitting
+from model.budget import budget
 from model.dac import CODES
 from model.params import channel_from, rational_entry
 from model.response import fit_rational
@@ -27,9 +29,9 @@ COMPARE_CODE = 64
 SHAPE_SPAN = 0.2
 
 # windows of benches/model_comparator.sp (s)
-COMPARATOR_RAMP = (2.5e-6, 10.5e-6)
-COMPARATOR_DELAY_RISE = (11.9e-6, 12.6e-6)
-COMPARATOR_DELAY_FALL = (12.65e-6, 13.4e-6)
+COMPARATOR_RAMP = (2.5e-6, 14.5e-6)
+COMPARATOR_DELAY_RISE = (15.9e-6, 16.6e-6)
+COMPARATOR_DELAY_FALL = (16.65e-6, 17.4e-6)
 
 TONE_PERIOD = 1e-6
 TARGET_HZ = 1e6
@@ -78,45 +80,6 @@ def mismatch_header(header, folder):
     return path
 
 
-SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumk])?$", re.I)
-SCALE = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-STATE_NETS = ("v1", "c1", "v2", "c2")
-
-
-def spice_number(text):
-    match = SPICE_NUMBER.match(text)
-    if not match:
-        raise MeasureError(f"not a SPICE number: {text}")
-    return float(match.group(1)) * SCALE[match.group(2).lower() if match.group(2) else None]
-
-
-def core_wiring(netlist):
-    """Capacitance of the core's wiring on v1, c1, v2 and c2 (F), each summed over the capacitors in
-    lift_biquad that touch the net, drawn or estimated, whatever is at their other end."""
-    if not os.path.isfile(netlist):
-        raise MeasureError(f"{netlist}: no such file")
-    totals = dict.fromkeys(STATE_NETS, 0.0)
-    inside = found = False
-    with open(netlist) as handle:
-        for line in handle:
-            fields = line.split()
-            if not fields:
-                continue
-            keyword = fields[0].lower()
-            if keyword == ".subckt" and len(fields) > 1 and fields[1].lower() == "lift_biquad":
-                inside = found = True
-            elif keyword.startswith(".ends"):
-                inside = False
-            elif inside and keyword.startswith("c") and len(fields) >= 4:
-                nets = {fields[1].lower(), fields[2].lower()}
-                for net in STATE_NETS:
-                    if net in nets:
-                        totals[net] += spice_number(fields[3])
-    if not found:
-        raise MeasureError(f"{netlist}: no lift_biquad")
-    return [totals[net] for net in STATE_NETS]
-
-
 def comparator_figures(folder):
     import post
     signals = ["vdd", "inp", "inm", "strobe", "outp", "ap", "am"]
@@ -151,7 +114,7 @@ def preamp_offsets(folder):
     return np.array(offsets)
 
 
-def fit(folder, corner_name, netlist):
+def fit(folder, corner_name):
     """Every parameter of the model from the block runs in the folder."""
     # DAC: I0 into the core at four codes, done low and high
     data = channel_points(folder)
@@ -167,7 +130,7 @@ def fit(folder, corner_name, netlist):
     cell_op = rows(os.path.join(folder, "model_gm_op.txt"), 9)
     if len(cell_op) != len(CELL_CODES):
         raise MeasureError(f"model_gm_op.txt: expected {len(CELL_CODES)} operating points, got {len(cell_op)}")
-    freq, (iout, u, vin, vout, v2, mean, ibranch) = complex_rows(os.path.join(folder, "model_gm_ac.txt"), 7)
+    freq, (iout, u, vin, vout, v2, mean, ibranch, iv2) = complex_rows(os.path.join(folder, "model_gm_ac.txt"), 8)
     if len(freq) != len(CELL_CODES) * CELL_FREQUENCIES:
         raise MeasureError(f"model_gm_ac.txt: expected {len(CELL_CODES) * CELL_FREQUENCIES} rows, got {len(freq)}")
     shape = (len(CELL_CODES), CELL_FREQUENCIES)
@@ -181,6 +144,8 @@ def fit(folder, corner_name, netlist):
     output_stage = fit_rational(freq, (vout / v2).reshape(shape)[rest])
     averager = fit_rational(freq, (mean / vout).reshape(shape)[rest])
     c_f, r_lead = fitting.branch(freq, -ibranch.reshape(shape)[rest])
+    low_band = freq <= 2e6
+    g_load, c_load = fitting.node(freq[low_band], (-iv2 / v2).reshape(shape)[rest][low_band])
 
     # the cell's N input against its P input, its output admittance, and the state level
     n_freq, (i_n, v_n) = complex_rows(os.path.join(folder, "model_cell_n.txt"), 2)
@@ -234,7 +199,7 @@ def fit(folder, corner_name, netlist):
         },
         "biquad": {
             "c_f": c_f, "r_lead_ohm": r_lead, "c_node_f": c_node, "g_node_us": 1e6 * g_node,
-            "wire_f": core_wiring(netlist),
+            "load2_us": 1e6 * g_load, "load2_f": c_load,
             "input": rational_entry(input_stage), "output": rational_entry(output_stage),
         },
         "tone": {"half_step_v": float(half_step), "period_s": TONE_PERIOD, "vmid_v": float(vmid),
@@ -259,10 +224,14 @@ def fit(folder, corner_name, netlist):
 
 
 def report(folder, params):
-    """params.json, then the model against the transistors at code 64 and the model's own figures."""
-    with open(os.path.join(folder, "params.json"), "w") as handle:
+    """params.json with the model's error budget of calibrated f0, then the model against the transistors
+    at code 64 and the model's own figures."""
+    path = os.path.join(folder, "params.json")
+    terms = budget(channel_from(params))
+    params["budget"] = dict(dataclasses.asdict(terms), systematic_pct=terms.systematic_pct)
+    with open(path, "w") as handle:
         json.dump(params, handle, indent=1)
-    channel = model.load(os.path.join(folder, "params.json"))
+    channel = model.load(path)
     f0_ac = ac_figures(*read_ac(os.path.join(folder, "model_ac_64.txt")))["f0"]
     f0_model = channel.f0_hz(COMPARE_CODE)
     error = 100.0 * (f0_model - f0_ac) / f0_ac
@@ -284,3 +253,6 @@ def report(folder, params):
     figure("cell_sigma_mv", channel.geomean.sigma_mv)
     figure("ripple_mv", channel.averager.ripple_mv)
     figure("noise_model_uvrms", channel.noise.uvrms)
+    for name, value in params["budget"].items():
+        if name.endswith("_pct"):
+            figure(f"budget_{name}", value)

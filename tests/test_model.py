@@ -142,7 +142,7 @@ def test_preamp_offsets_read_known_crossings_with_their_sign(tmp_path, monkeypat
 
 def test_a_missing_or_garbled_block_run_fails_plainly(tmp_path):
     with pytest.raises(MeasureError, match="model_i0.txt: no such file"):
-        model_fit.fit(str(tmp_path), "typ", str(tmp_path / "cells.spice"))
+        model_fit.fit(str(tmp_path), "typ")
     (tmp_path / "model_i0.txt").write_text("1 2 3\nnot numbers\n")
     with pytest.raises(MeasureError, match="expected 14 finite numbers"):
         model_fit.rest_level(str(tmp_path))
@@ -159,7 +159,7 @@ def ideal_channel():
         channel,
         cell_offset_v=(0.0, 0.0),
         geomean=dataclasses.replace(channel.geomean, responses=cells, shape=(0.0, 0.0)),
-        biquad=dataclasses.replace(biquad, r_lead_ohm=0.0, c_node_f=0.0, g_node_s=0.0, wire_f=(0.0, 0.0, 0.0, 0.0),
+        biquad=dataclasses.replace(biquad, r_lead_ohm=0.0, c_node_f=0.0, g_node_s=0.0, load2_f=0.0,
                                    input_stage=Rational(1.0), output_stage=Rational(1.0)))
 
 
@@ -233,3 +233,19 @@ def test_load_refuses_missing_and_garbled_params(tmp_path):
     (tmp_path / "params.json").write_text(json.dumps(params))
     with pytest.raises(model.ParamsError, match="must be positive"):
         model.load(str(tmp_path / "params.json"))
+
+
+def test_budget_of_an_ideal_biquad_matches_the_known_terms():
+    import dataclasses
+    from model.budget import budget
+    channel = ideal_channel()
+    channel = dataclasses.replace(
+        channel, comparator=dataclasses.replace(channel.comparator, delay_ns=1.0, offset_mv=0.0),
+        averager=dataclasses.replace(channel.averager, offset_mv=0.0))
+    terms = budget(channel)
+    # square-wave harmonics at the strobe, -S / (2 Q^2) with S = 0.031, and 1 ns of lag is 0.32 %
+    assert terms.harmonics_pct == pytest.approx(-1.5, abs=0.05)
+    assert terms.delay_pct == pytest.approx(0.32, abs=0.03)
+    assert abs(terms.large_signal_pct) < 0.01
+    assert terms.random_p95_pct > terms.random_mean_pct > 0
+    assert terms.slope_mv_per_pct > 0
