@@ -51,6 +51,9 @@ xbuf_strobe strobe strobe_drv vdd 0 sg13g2_buf_2
 xcmp vdd 0 inp inm strobe en ib_cmp outp lift_comparator
 xload outp_buf outp vdd 0 sg13g2_buf_2
 
+* the strobe edges near the end of the ramp stopped the run with 'timestep too small' at the default reltol
+.options reltol=1e-4
+
 .control
 set num_threads=1
 save v(vdd) v(inp) v(inm) v(strobe) v(outp) v(xcmp.ap) v(xcmp.am)

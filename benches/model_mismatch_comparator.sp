@@ -87,9 +87,9 @@ xcmp7 vdd 0 inp inm low high ib_cmp7 outp7 lift_comparator
 .control
 set num_threads=1
 save inp xcmp0.ap xcmp0.am xcmp1.ap xcmp1.am xcmp2.ap xcmp2.am xcmp3.ap xcmp3.am xcmp4.ap xcmp4.am xcmp5.ap xcmp5.am xcmp6.ap xcmp6.am xcmp7.ap xcmp7.am
-* the preamplifiers' outputs against inp, 5 mV each way, with the latch held in reset
-let bottom = rail/2 - 0.005
-let top = rail/2 + 0.005
+* the preamplifiers' outputs against inp, 20 mV each way, with the latch held in reset
+let bottom = rail/2 - 0.02
+let top = rail/2 + 0.02
 set bottom = $&bottom
 set top = $&top
 dc vinp $bottom $top 0.0005
