@@ -1,7 +1,7 @@
 """Model of one LIFT channel, fitted to the block runs of the model bench at one corner."""
 
-from . import loop, mismatch
+from . import budget, loop, mismatch
 from .channel import Channel
 from .params import ParamsError, load
 
-__all__ = ["Channel", "ParamsError", "load", "loop", "mismatch"]
+__all__ = ["Channel", "ParamsError", "budget", "load", "loop", "mismatch"]

@@ -17,9 +17,6 @@ class Rational:
     def __call__(self, s):
         return self.gain * (1.0 + self.zero * s) / (1.0 + self.lag * s + self.lag2 * s * s)
 
-    def as_list(self):
-        return [self.gain, self.zero, self.lag, self.lag2]
-
 
 def fit_rational(freq_hz, response):
     """Least-squares fit of the rational form to complex response points, linear in

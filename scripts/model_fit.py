@@ -10,6 +10,7 @@ import numpy as np
 
 from measure import MeasureError, ac_figures, figure, read_ac, read_columns, read_op, read_wave
 import model
+import post
 from model import fit as fitting
 from model.budget import budget
 from model.dac import CODES
@@ -34,7 +35,6 @@ COMPARATOR_DELAY_RISE = (15.9e-6, 16.6e-6)
 COMPARATOR_DELAY_FALL = (16.65e-6, 17.4e-6)
 
 TONE_PERIOD = 1e-6
-TARGET_HZ = 1e6
 
 MISMATCH_SECTIONS = re.compile(r"^(\.lib\s+\S*corner(?:MOSlv|MOShv|RES|CAP|HBT)\.lib\s+)(\w+?)\s*$", re.I | re.M)
 MISMATCH_SEED = 7
@@ -81,7 +81,6 @@ def mismatch_header(header, folder):
 
 
 def comparator_figures(folder):
-    import post
     signals = ["vdd", "inp", "inm", "strobe", "outp", "ap", "am"]
     time, waves = read_wave(os.path.join(folder, "model_cmp.txt"), len(signals))
     wave = dict(zip(signals, waves))

@@ -249,3 +249,14 @@ def test_budget_of_an_ideal_biquad_matches_the_known_terms():
     assert abs(terms.large_signal_pct) < 0.01
     assert terms.random_p95_pct > terms.random_mean_pct > 0
     assert terms.slope_mv_per_pct > 0
+
+
+def test_dac_draws_have_the_spread_of_their_units():
+    import dataclasses
+    from model.dac import draw_errors
+    dac = dataclasses.replace(model.load(ROUGH).dac, sigma_unit=0.01, unit_ua=0.0625, correction_units=2)
+    rng = np.random.default_rng(11)
+    draws = np.array([draw_errors(dac, rng)[0] for _ in range(4000)])
+    # done high at code 127: 13 base, 254 bit and 1 rounding units; done low at code 0: 13 base and 2 correction
+    assert np.std(draws[:, 1, 127]) == pytest.approx(0.01 * 0.0625 * math.sqrt(268), rel=0.05)
+    assert np.std(draws[:, 0, 0]) == pytest.approx(0.01 * 0.0625 * math.sqrt(15), rel=0.05)

@@ -22,7 +22,7 @@ and the channel's response is that of lift_input (vin to u) times v2 / u times t
 
 The large-signal transient (`Channel.transient`) integrates C dv1/dt = G(u - os1) - G(v2) and C dv2/dt = G(v1 - os2) - G(v2) with a fourth-order Runge-Kutta step of 5 ns or less, with u and vout taken through the DC gains of lift_input and lift_output.
 
-The DAC gives I0 = (13 + N + 2 code) units while the loop searches (done low) and (14 + 2 code) units after done, so done rounds by half an LSB and removes the correction of N units. The model uses the fitted straight lines of I0 against code with done low and high. In a mismatch draw every cell of the DAC (the base, each bit, the rounding and the correction cell) gets a relative error of sigma_unit / sqrt(units), each output its own.
+The DAC gives I0 = (13 + N + 2 code) units while the loop searches (done low) and (14 + 2 code) units after done, so done rounds by half an LSB and removes the correction of N units. The model uses the fitted straight lines of I0 against code with done low and high. In a mismatch draw every cell of the DAC (the base, each bit, the rounding and the correction cell) gets an error of sigma_unit times the unit current times sqrt(units), each output its own.
 
 The tone is a square wave of half step h at vin, so vout at the strobe is the sum of its odd harmonics through the response, (4 h / pi k) |H(k f)| sin(2 pi k f t + arg H(k f)), for 64 harmonics. This is computed from the transfer function, not fitted. The comparator sees vout a quarter tone period after each edge, less its preamplifier's delay, against the mean, which is vout's DC plus the averager's offset plus its ripple. The ripple is the same harmonic sum through the response times the averager's response, which is fitted as a rational response of lift_averager driven by lift_output. cmp is high when vout - mean + offset > 0. After a rising edge a high cmp votes to clear the trial bit and after a falling edge a low cmp does. Three or four clear votes of the four strobes of the last two tone periods clear the bit, and a 2:2 tie keeps it. A bit is therefore cleared only where both edges' votes agree, which makes every offset one-sided: the search ends where vout - mean at the strobe reaches the ripple plus the size of the offsets.
 
@@ -65,7 +65,7 @@ The random draws are eight copies of each block in one operating point (sixteen 
 | model.mismatch.draw(channel, rng) | a Channel with one mismatch draw of the DAC, the cells, the mean and the comparator |
 | model.budget.budget(channel) | the terms of calibrated f0's error |
 
-params.json holds corner, vdd and temp, and the tables dac, geomean, biquad (with f0_hz and q at every code), tone, comparator, averager, noise, loop (the model's calibrated code and f0) and budget. The model's sign of comparator.offset_mv is that of the decision rule above, so it is the negative of the threshold that the comparator bench prints as offset_mv.
+params.json holds corner, vdd and temp, and the tables dac, geomean, biquad (with f0_hz and q at every code), tone, comparator, averager, noise, loop (the model's calibrated code and f0) and budget. The averager table is lift_averager, the mean of vout that the comparator sees. The offsets of the cells' own voltage averagers, which reach the output DC multiplied by about 2(1 + b/a), are held as geomean.offset_mv and geomean.sigma_mv, referred to the cell's input, where they were measured. The model's sign of comparator.offset_mv is that of the decision rule above, so it is the negative of the threshold that the comparator bench prints as offset_mv.
 
 ## Results
 
