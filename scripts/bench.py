@@ -16,6 +16,8 @@ import post
 from deck import compose, simulate
 from measure import MeasureError, ac_figures, figure, read_ac
 from measure import main as measure_main
+from model import ParamsError
+from model.fit import FitError
 from search import nearest_code
 
 CODE_AC_DECK = "benches/code_ac.sp"
@@ -121,11 +123,14 @@ def model(corner):
                                                       {"state": state}))
     simulate(corner.folder, "model_mismatch_comparator",
              compose("benches/model_mismatch_comparator.sp", mismatch_header, corner.netlist, {}))
-    params = model_fit.fit(corner.folder, os.environ.get("SIGNOFF_CORNER", "unnamed"))
-    code = params["loop"]["code"]
-    corner.run("model_noise", "benches/noise.sp", code=code)
-    params["noise"] = {"uvrms": read_printed(os.path.join(corner.folder, "noise_total.txt"), "noise_uvrms")}
-    model_fit.report(corner.folder, params)
+    try:
+        params = model_fit.fit(corner.folder, os.environ.get("SIGNOFF_CORNER", "unnamed"))
+        code = params["loop"]["code"]
+        corner.run("model_noise", "benches/noise.sp", code=code)
+        params["noise"] = {"uvrms": read_printed(os.path.join(corner.folder, "noise_total.txt"), "noise_uvrms")}
+        model_fit.report(corner.folder, params)
+    except (FitError, ParamsError, ValueError) as error:
+        raise MeasureError(f"model fit: {error}")
 
 
 BENCHES = {"calibration": calibration, "thd": thd, "noise": noise, "mismatch": mismatch, "headroom": headroom,

@@ -40,12 +40,12 @@ Every parameter comes from the block runs of the bench at the same corner, throu
 | geomean.n_over_p | the same deck at code 64 with only the N input moved | rational fit of the ratio |
 | geomean.shape (k2, k3) | the same deck, vin swept 0.3 V each way at code 64 | cubic fit of iout against vp - vn within 0.2 V |
 | geomean.offset_mv, geomean.sigma_mv | operating point of cell 1 at rest, and sixteen cells in benches/model_mismatch.sp with both inputs at the rest level | iout / gm, input-referred |
-| biquad.c_f, biquad.r_lead_ohm | a branch of rhigh and cap_cmim as drawn in lift_biquad, AC | from its impedance |
+| biquad.c_f, biquad.r_lead_ohm | a branch of rhigh and cap_cmim with the sizes of lift_biquad's schematic, AC | from its impedance |
 | biquad.c_node_f, biquad.g_node_us, biquad.load2_f, biquad.load2_us | cell 1's output admittance with its inputs held, and lift_output's input admittance, AC | g + s C below 2 MHz |
 | biquad.input, biquad.output | lift_input into cell 1, lift_output into lift_averager, an idle lift_comparator and 1 pF, at code 64 | rational fit |
 | tone.half_step_v | lift_taps with cal high (operating point) | (tap_hi - tap_lo) / 2 |
 | comparator.offset_mv, comparator.delay_ns | benches/model_comparator.sp: lift_comparator with inp from lift_output and inm from lift_averager behind a matched lift_output, strobes every 250 ns through kit buffers | offset from a ramp across the mean (the mean of inp - inm at the last low and the first held high decision, negated for the model's sign), delay of the preamplifier at 1 mV/ns, both as in the comparator bench |
-| comparator.sigma_mv | benches/model_mismatch_comparator.sp: eight comparators with the kit's mismatch sections, inp swept 5 mV each way against inm | sigma of the inputs at which the preamplifiers' outputs cross |
+| comparator.sigma_mv | benches/model_mismatch_comparator.sp: eight comparators with the kit's mismatch sections, inp swept 20 mV each way against inm | sigma of the inputs at which the preamplifiers' outputs cross |
 | averager.response, averager.offset_mv | the averager of benches/model_blocks.sp, AC and operating point | rational fit, mean against vout at DC |
 | averager.sigma_mv | eight copies of lift_averager in benches/model_mismatch.sp | sigma of out against in |
 | averager.ripple_mv | computed from the fitted responses at the model's calibrated code | mean's ripple at the strobe after a rising edge |
@@ -69,7 +69,7 @@ params.json holds corner, vdd and temp, and the tables dac, geomean, biquad (wit
 
 ## Results
 
-The figures below are from `signoff sim signoff/lift.toml model --corner CORNER` of this version: the AC at code 64 on the extracted core, and the blocks on their schematics. typ is tt, 1.2 V, 27 C, slow is ss, 1.08 V, -20 C with the passives at wcs and iref 4.5 uA, and fast is ff, 1.32 V, 85 C with the passives at bcs and iref 5.5 uA. The bench takes 2 min 0 s at typ and 2 min 35 s at fast on one thread (fast run alone).
+The figures below are from `signoff sim signoff/lift.toml model --corner CORNER` of this version: the AC at code 64 on the extracted core, and the blocks on their schematics. typ is tt, 1.2 V, 27 C, slow is ss, 1.08 V, -20 C with the passives at wcs and iref 4.5 uA, and fast is ff, 1.32 V, 85 C with the passives at bcs and iref 5.5 uA. The bench takes 2 min 35 s at fast on one thread when run alone, and 2 min 0 s to 2 min 42 s beside one other run.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
@@ -120,7 +120,7 @@ The terms are computed by model.budget from the model's own transfer function, i
 | strobe level's slope (mV per %) | 2.04 | 1.83 | 2.17 |
 
 
-The harmonics term is -2.4 % at each corner, larger than the -1.5 % of an ideal Q = 1 biquad (the test of model.budget checks that case), because the stages' and cells' lags change the response at the tone's harmonics. The large-signal residue is largest at slow, where the cells' curve bends most (k3 = -0.66 /V^2). The rising/falling asymmetry is largest at fast. The random offset's mean and 95th percentile are those of the error table (+0.4 % and +1.0 % at 2.6 mV per %), here at 1.8 to 2.2 mV per %.
+The harmonics term is -2.4 % at each corner, larger than the -1.5 % of an ideal Q = 1 biquad (the test of model.budget checks that case), because the stages' and cells' lags change the response at the tone's harmonics. The large-signal residue is largest at slow, where the cells' curve bends most (k3 = -0.66 /V^2). The rising/falling asymmetry is largest at fast. The random offset's mean and 95th percentile are close to the error table's estimate (+0.4 % and +1.0 % at 2.6 mV per %). The model's strobe level moves by 1.8 to 2.2 mV per %, so the same offset moves f0 a little more.
 
 ## Attempts at model_f0
 
@@ -132,15 +132,15 @@ The row was met with the first fit and missed at fast with the second. Each atte
 | 1, against the schematic core | | +1.01 | |
 | 2. the N input's own response added (Yn / Yp of 0.986 at DC at typ) | +1.13 | | +3.25 |
 | 2, against the schematic core | +1.99 | | +2.36 |
-| 3. lift_output's input admittance on node 2 (35 fF) added, and the drawn core's wiring on v1, c1, v2 and c2 read from the extracted netlist (103, 23, 152 and 21 fF at fast) | -5.3 | | -4.57 |
+| 3. lift_output's input admittance on node 2 (35 fF) added, and the drawn core's wiring on v1, c1, v2 and c2 read from the extracted netlist (103, 23, 152 and 21 fF at fast); typ is computed from attempt 2's params.json with the wiring added | -5.3 | | -4.57 |
 | 4. as 3 without the drawn wiring (this version) | +0.42 | -1.19 | +2.45 |
 | 4, against the schematic core | | | +1.55 |
 
-The drawn wiring moves the model the wrong way, although the extracted core's nodes do carry it. The cells are fitted on their schematics, where every kit device is simulated with pre_layout=1, which adds the kit's estimate of the layout's overlap capacitance, while the extracted devices are simulated with pre_layout=0 beside their drawn wiring. With both the estimate and the wiring the parasitics count twice, so the model keeps the estimate and leaves the drawn wiring out. The extracted core is then 1.9 % faster than the schematic core at slow and 1.1 % slower at fast at code 64 (1.2465 against 1.2238 MHz and 1.3026 against 1.3175 MHz), which the model, fitted to schematic cells, cannot follow. That difference is most of the remaining error at fast.
+The drawn wiring moves the model the wrong way, although the extracted core's nodes do carry it. The cells are fitted on their schematics, where every kit device is simulated with pre_layout=1, which adds the kit's estimate of the layout's overlap capacitance, while the extracted devices are simulated with pre_layout=0 beside their drawn wiring. With both the estimate and the wiring the parasitics count twice, so the model keeps the estimate and leaves the drawn wiring out. At code 64 the extracted core is 1.9 % faster than the schematic core at slow and 1.1 % slower at fast (1.2465 against 1.2238 MHz and 1.3026 against 1.3175 MHz), which a model fitted to schematic cells cannot follow. At fast the model is 1.55 % above the schematic core, and the extraction adds about 0.9 %.
 
 ## Planted fault
 
-tests/faults/comparator_pair_width.patch draws M9, the inm device of the comparator's input pair, 20 um wide against 24 um for M8. The project row comparator_offset holds the model bench's comparator.offset_mv within 0.78 mV, which is 0.3 % of f0 at 2.6 mV per %, the share of the error table's line for the comparator's systematic offset, the averager's ripple and the strobe timing.
+tests/faults/comparator_pair_width.patch draws M9, the inm device of the comparator's input pair, 22 um wide against 24 um for M8. The project row comparator_offset holds the model bench's comparator.offset_mv within 0.78 mV, which is 0.3 % of f0 at 2.6 mV per %, the share of the error table's line for the comparator's systematic offset, the averager's ripple and the strobe timing.
 
 The fault was applied to a copy of this version (`patch -p1`, `make netlist`) and run with `signoff sim signoff/lift.toml model --corner CORNER`. It fails the row at every corner and moves the model's calibrated code and f0 with it, through the offset's one-sided share under the tie rule.
 
@@ -162,3 +162,4 @@ The fault was applied to a copy of this version (`patch -p1`, `make netlist`) an
 - The tone's half step was first read as a quarter of tap_hi - tap_lo. The tone switches between tap_hi and tap_lo, so it is half of it (99.9 mV at typ).
 - With the planted fault the comparator's threshold lay beyond the first ramp of 8 mV, and beyond the mismatch sweep of 5 mV each way, and the bench stopped with no figure. The ramp now covers 16 mV each way with fine steps within 2 mV of the centre, and the mismatch sweep 20 mV each way.
 - With M9 drawn at 20 um the threshold was about 15 mV, past every ramp. The fault draws it at 22 um.
+- The comparator deck stopped at typ with 'timestep too small' on iref at a strobe edge near the end of the wider ramp, with a 2 ns step. reltol = 1e-4 in the deck cured it, as the kit's MOS models often need.
