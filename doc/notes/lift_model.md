@@ -103,7 +103,7 @@ The model's own search lands on code_model with f0_cal_model_mhz after done. The
 
 ## Error budget of calibrated f0
 
-The terms are computed by model.budget from the model's own transfer function, its large-signal transient and its search, at each corner's params.json of the runs above, and the bench prints them as budget_*. Each term is the move of f0 that it adds to the ones before it, in the order of the architecture's error table. The harmonics term is the strobe's zero against the sine's 90 degrees. The large-signal residue and the tie rule compare the strobe levels of the model's transient under the 200 mVpp tone (at 1.2 V) with one of a twentieth of its size, so the transient's own lack of the stages' lags cancels. Under the tie rule the search ends where the later of the two edges' votes turns, so the tie term is the mean of the rising and falling levels less the smaller one. The offsets and ripple take the search to where the level reaches the ripple plus the size of the offsets. Quantization is the search's code against that point, with done low, and the correction is done high against done low at the same code. The random term draws the comparator's and the mean's random offsets (4000 draws, fixed seed) about the systematic offset, one-sided under the tie rule. The strobe is taken at exactly a quarter tone period after each edge, so the strobe-timing part of the error table's line is not in the model; the delay of the strobe's kit buffers is common to both edges and is left out.
+The terms are computed by model.budget from the model's own transfer function, its large-signal transient and its search, at each corner's params.json of the runs above, and the bench prints them as budget_*. Each term is the move of f0 that it adds to the ones before it, in the order of the architecture's error table. The harmonics term is the strobe's zero against the sine's 90 degrees. The large-signal residue and the tie rule compare the strobe levels of the model's transient under the 200 mVpp tone (at 1.2 V) with one of a twentieth of its size, so the transient's own lack of the stages' lags cancels. Under the tie rule the search ends where the later of the two edges' votes turns, so the tie term is the mean of the rising and falling levels less the smaller one. The offsets and ripple take the search to where the level reaches the ripple plus the size of the offsets. Quantization is the search's code against that point, with done low, and the correction is done high against done low at the same code. The random term draws the comparator's and the mean's random offsets (4000 draws, fixed seed) about the systematic offset, one-sided under the tie rule. The strobe is taken at exactly a quarter tone period after each edge, so the strobe-timing part of the error table's line is not in the model; the tone and the strobe both leave the logic through kit buffers, whose delays are taken as equal.
 
 | Term (%) | typ | slow | fast |
 |---|---|---|---|
