@@ -44,10 +44,14 @@ rn nsrc vn 1k
 vhold hold 0 {state} ac 0
 vout1 hold out1 0
 vsense_x i0a_dac i0a 0
-xcell1 vdd 0 i0a u vn ib_q1 out1 lift_geomean
+* the P input's own current is read at vsense_p, the N input's at vnsrc
+vsense_p u up 0
+xcell1 vdd 0 i0a up vn ib_q1 out1 lift_geomean
 
-* cell 2 as the load of the DAC's second output, with both inputs at the rest level
-xcell2 vdd 0 i0b vn vn ib_q2 out2 lift_geomean
+* cell 2 as the load of the DAC's second output, with both inputs at the rest level from a source of its own
+vq2src q2src 0 {state}
+rq2 q2src q2 1k
+xcell2 vdd 0 i0b q2 q2 ib_q2 out2 lift_geomean
 vout2 hold out2 0
 
 * output stage from a source at v2's rest level, into the averager, an idle comparator and 1 pF
@@ -69,7 +73,7 @@ xcb bmid 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1
 
 .control
 set num_threads=1
-save i(vsense_x) i(vout1) i(vout2) i(vnsrc) i(vbranch) i(vv2) vin u vn v2 vout mean vmid vdd tap_hi tap_mid tap_lo
+save i(vsense_x) i(vsense_p) i(vout1) i(vout2) i(vnsrc) i(vbranch) i(vv2) vin u vn v2 vout mean vmid vdd tap_hi tap_mid tap_lo
 
 * cell 1 against I0 at six codes, with the input and output stages and the branch at each; one
 * operating point and one short AC a row, appended to model_gm_op.txt and model_gm_ac.txt
@@ -92,7 +96,7 @@ foreach value 0 16 32 64 96 127
   op
   wrdata model_gm_op.txt i(vsense_x) i(vout1) i(vout2) v(u) v(vn) v(vout) v(mean) v(vmid) v(v2)
   ac dec 5 1k 10meg
-  wrdata model_gm_ac.txt i(vout1) v(u) v(vin) v(vout) v(v2) v(mean) i(vbranch) i(vv2)
+  wrdata model_gm_ac.txt i(vout1) v(u) v(vin) v(vout) v(v2) v(mean) i(vbranch) i(vv2) i(vsense_p)
 end
 
 * at code 64 with only the N input moved, then only the held output
@@ -109,7 +113,7 @@ alter @vv2[acmag] = 0
 alter @vbranch[acmag] = 0
 alter @vnsrc[acmag] = 1
 ac dec 5 1k 10meg
-wrdata model_cell_n.txt i(vout1) v(vn)
+wrdata model_cell_n.txt i(vout1) v(vn) i(vnsrc)
 alter @vnsrc[acmag] = 0
 alter @vhold[acmag] = 1
 ac dec 5 1k 10meg

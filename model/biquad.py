@@ -7,28 +7,30 @@ from .response import Rational
 
 @dataclasses.dataclass(frozen=True)
 class Biquad:
-    """The state capacitors with their lead resistors, the cells' own output admittance, the output stage's
-    input on node 2, and the stages at either end of the core."""
+    """The state capacitors with their lead resistors, the cells' own output admittance, the inputs that load
+    each state node (cell 2's P input on node 1, both N inputs and lift_output on node 2), and the stages at
+    either end of the core."""
     c_f: float
     r_lead_ohm: float
     c_node_f: float
     g_node_s: float
+    load1_s: float
+    load1_f: float
     load2_s: float
     load2_f: float
     input_stage: Rational
     output_stage: Rational
 
     def branch(self, s, node):
-        """Admittance of state node 1 or 2: C behind its lead resistor and the cell's output admittance.
-        Node 2 also carries the output stage's input."""
-        admittance = (s * self.c_f / (1.0 + s * self.r_lead_ohm * self.c_f) + s * self.c_node_f + self.g_node_s)
-        if node == 2:
-            admittance = admittance + self.load2_s + s * self.load2_f
-        return admittance
+        """Admittance of state node 1 or 2: C behind its lead resistor, the cell's output admittance and the
+        inputs on the node."""
+        load_s, load_f = (self.load1_s, self.load1_f) if node == 1 else (self.load2_s, self.load2_f)
+        return (s * self.c_f / (1.0 + s * self.r_lead_ohm * self.c_f) + s * (self.c_node_f + load_f)
+                + self.g_node_s + load_s)
 
     @property
     def total_f(self):
-        return self.c_f + self.c_node_f + 0.5 * self.load2_f
+        return self.c_f + self.c_node_f + 0.5 * (self.load1_f + self.load2_f)
 
 
 def core_response(branch1, branch2, p1, n1, p2, n2):

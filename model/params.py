@@ -93,6 +93,7 @@ def channel_from(params):
 
     biquad = Biquad(c_f=positive(params, "biquad.c_f"), r_lead_ohm=number(params, "biquad.r_lead_ohm"),
                     c_node_f=number(params, "biquad.c_node_f"), g_node_s=1e-6 * number(params, "biquad.g_node_us"),
+                    load1_s=1e-6 * number(params, "biquad.load1_us"), load1_f=number(params, "biquad.load1_f"),
                     load2_s=1e-6 * number(params, "biquad.load2_us"),
                     load2_f=number(params, "biquad.load2_f"),
                     input_stage=rational(params, "biquad.input"), output_stage=rational(params, "biquad.output"))

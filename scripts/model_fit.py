@@ -129,7 +129,7 @@ def fit(folder, corner_name):
     cell_op = rows(os.path.join(folder, "model_gm_op.txt"), 9)
     if len(cell_op) != len(CELL_CODES):
         raise MeasureError(f"model_gm_op.txt: expected {len(CELL_CODES)} operating points, got {len(cell_op)}")
-    freq, (iout, u, vin, vout, v2, mean, ibranch, iv2) = complex_rows(os.path.join(folder, "model_gm_ac.txt"), 8)
+    freq, (iout, u, vin, vout, v2, mean, ibranch, iv2, ip) = complex_rows(os.path.join(folder, "model_gm_ac.txt"), 9)
     if len(freq) != len(CELL_CODES) * CELL_FREQUENCIES:
         raise MeasureError(f"model_gm_ac.txt: expected {len(CELL_CODES) * CELL_FREQUENCIES} rows, got {len(freq)}")
     shape = (len(CELL_CODES), CELL_FREQUENCIES)
@@ -145,12 +145,14 @@ def fit(folder, corner_name):
     c_f, r_lead = fitting.branch(freq, -ibranch.reshape(shape)[rest])
     low_band = freq <= 2e6
     g_load, c_load = fitting.node(freq[low_band], (-iv2 / v2).reshape(shape)[rest][low_band])
+    g_p, c_p = fitting.node(freq[low_band], (ip / u).reshape(shape)[rest][low_band])
 
     # the cell's N input against its P input, its output admittance, and the state level
-    n_freq, (i_n, v_n) = complex_rows(os.path.join(folder, "model_cell_n.txt"), 2)
+    n_freq, (i_n, v_n, i_nsrc) = complex_rows(os.path.join(folder, "model_cell_n.txt"), 3)
     if len(n_freq) != CELL_FREQUENCIES or np.any(n_freq != freq):
         raise MeasureError("model_cell_n.txt: frequencies differ from the cell's own AC")
     n_over_p = fit_rational(freq, (i_n / v_n) / gm_rows[rest])
+    g_n, c_n = fitting.node(freq[low_band], (-i_nsrc / v_n)[low_band])
     y_freq, (y_out,) = complex_rows(os.path.join(folder, "model_cell_y.txt"), 1)
     g_node, c_node = fitting.node(y_freq[y_freq <= 2e6], y_out[y_freq <= 2e6])
     u_rest, vn_rest = cell_op[rest, 3], cell_op[rest, 4]
@@ -198,7 +200,8 @@ def fit(folder, corner_name):
         },
         "biquad": {
             "c_f": c_f, "r_lead_ohm": r_lead, "c_node_f": c_node, "g_node_us": 1e6 * g_node,
-            "load2_us": 1e6 * g_load, "load2_f": c_load,
+            "load1_us": 1e6 * g_p, "load1_f": c_p,
+            "load2_us": 1e6 * (g_load + 2 * g_n), "load2_f": c_load + 2 * c_n,
             "input": rational_entry(input_stage), "output": rational_entry(output_stage),
         },
         "tone": {"half_step_v": float(half_step), "period_s": TONE_PERIOD, "vmid_v": float(vmid),

@@ -159,7 +159,7 @@ def ideal_channel():
         channel,
         cell_offset_v=(0.0, 0.0),
         geomean=dataclasses.replace(channel.geomean, responses=cells, shape=(0.0, 0.0)),
-        biquad=dataclasses.replace(biquad, r_lead_ohm=0.0, c_node_f=0.0, g_node_s=0.0, load2_f=0.0,
+        biquad=dataclasses.replace(biquad, r_lead_ohm=0.0, c_node_f=0.0, g_node_s=0.0, load1_f=0.0, load2_f=0.0,
                                    input_stage=Rational(1.0), output_stage=Rational(1.0)))
 
 
