@@ -14,7 +14,7 @@ Small-signal, each cell is a transconductance from its P input, p(s) = gm(I0) (1
 
 Y(s) = s C / (1 + s R C) + s Cout + gout
 
-of the capacitor C behind its lead resistor R and of the cell's output, and node 2 also carries the input admittance of lift_output. The state equations Y1 v1 = p1 u - n1 v2 and Y2 v2 = p2 v1 - n2 v2 give
+of the capacitor C behind its lead resistor R and of the cell's output, and each node carries the inputs on it: cell 2's P input on node 1, and both cells' N inputs and lift_output's input on node 2. The state equations Y1 v1 = p1 u - n1 v2 and Y2 v2 = p2 v1 - n2 v2 give
 
 v2 / u = p1 p2 / (Y1 Y2 + Y1 n2 + n1 p2)
 
@@ -41,7 +41,9 @@ Every parameter comes from the block runs of the bench at the same corner, throu
 | geomean.shape (k2, k3) | the same deck, vin swept 0.3 V each way at code 64 | cubic fit of iout against vp - vn within 0.2 V |
 | geomean.offset_mv, geomean.sigma_mv | operating point of cell 1 at rest, and sixteen cells in benches/model_mismatch.sp with both inputs at the rest level | iout / gm, input-referred |
 | biquad.c_f, biquad.r_lead_ohm | a branch of rhigh and cap_cmim with the sizes of lift_biquad's schematic, AC | from its impedance |
-| biquad.c_node_f, biquad.g_node_us, biquad.load2_f, biquad.load2_us | cell 1's output admittance with its inputs held, and lift_output's input admittance, AC | g + s C below 2 MHz |
+| biquad.c_node_f, biquad.g_node_us | cell 1's output admittance with its inputs held, AC | g + s C below 2 MHz |
+| biquad.load1_f, biquad.load1_us | cell 1's P input, read at its own sense source while the N input is held, AC | g + s C below 2 MHz |
+| biquad.load2_f, biquad.load2_us | lift_output's input, and twice cell 1's N input read while the P input is held, AC | g + s C below 2 MHz |
 | biquad.input, biquad.output | lift_input into cell 1, lift_output into lift_averager, an idle lift_comparator and 1 pF, at code 64 | rational fit |
 | tone.half_step_v | lift_taps with cal high (operating point) | (tap_hi - tap_lo) / 2 |
 | comparator.offset_mv, comparator.delay_ns | benches/model_comparator.sp: lift_comparator with inp from lift_output and inm from lift_averager behind a matched lift_output, strobes every 250 ns through kit buffers | offset from a ramp across the mean (the mean of inp - inm at the last low and the first held high decision, negated for the model's sign), delay of the preamplifier at 1 mV/ns, both as in the comparator bench |
@@ -69,16 +71,16 @@ params.json holds corner, vdd and temp, and the tables dac, geomean, biquad (wit
 
 ## Results
 
-The figures below are from `signoff sim signoff/lift.toml model --corner CORNER` of this version: the AC at code 64 on the extracted core, and the blocks on their schematics. typ is tt, 1.2 V, 27 C, slow is ss, 1.08 V, -20 C with the passives at wcs and iref 4.5 uA, and fast is ff, 1.32 V, 85 C with the passives at bcs and iref 5.5 uA. The bench takes 2 min 35 s at fast on one thread when run alone, and 2 min 0 s to 2 min 42 s beside one other run.
+The figures below are from `signoff sim signoff/lift.toml model --corner CORNER` of this version: the AC at code 64 on the extracted core, and the blocks on their schematics. typ is tt, 1.2 V, 27 C, slow is ss, 1.08 V, -20 C with the passives at wcs and iref 4.5 uA, and fast is ff, 1.32 V, 85 C with the passives at bcs and iref 5.5 uA. The bench takes 2 min 2 s at typ and 2 min 35 s at fast on one thread when run alone.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
 | f0_ac_mhz, code 64, done high (extracted core) | 1.2989 | 1.2465 | 1.3026 |
-| f0_model_mhz, code 64 | 1.3043 | 1.2317 | 1.3345 |
-| f0_error_signed_pct | +0.42 | -1.19 | +2.45 |
-| q_model, code 64 | 0.998 | 0.956 | 1.030 |
-| code_model (the model's search) | 28 | 35 | 24 |
-| f0_cal_model_mhz | 0.9651 | 0.9718 | 0.9632 |
+| f0_model_mhz, code 64 | 1.2848 | 1.2147 | 1.3124 |
+| f0_error_signed_pct | -1.08 | -2.55 | +0.75 |
+| q_model, code 64 | 1.005 | 0.965 | 1.037 |
+| code_model (the model's search) | 29 | 36 | 25 |
+| f0_cal_model_mhz | 0.9620 | 0.9683 | 0.9587 |
 | dac.unit_ua | 0.0634 | 0.0563 | 0.0703 |
 | dac.correction_units | 2.06 | 2.01 | 2.12 |
 | dac.linearity_pct | 0.16 | 0.14 | 0.44 |
@@ -89,17 +91,19 @@ The figures below are from `signoff sim signoff/lift.toml model --corner CORNER`
 | geomean.state_v | 0.5154 | 0.5303 | 0.5086 |
 | geomean.offset_mv, sigma_mv | -0.41, 23.4 | -0.31, 26.2 | -0.56, 21.4 |
 | biquad.c_f (pF), r_lead_ohm | 2.0051, 8434 | 2.2045, 11687 | 1.8057, 5561 |
-| biquad.c_node_f (fF), load2_f (fF) | 49.7, 34.7 | 49.7, 34.6 | 50.4, 35.0 |
+| biquad.c_node_f, load1_f, load2_f (fF) | 49.7, 22.6, 79.9 | 49.7, 22.2, 79.0 | 50.4, 23.1, 81.1 |
 | tone.half_step_v | 0.0999 | 0.0899 | 0.1098 |
 | comparator.offset_mv, sigma_mv | -0.013, 1.26 | -0.109, 1.05 | 0.007, 1.55 |
 | comparator.delay_ns | 0.384 | 0.476 | 0.303 |
 | averager.offset_mv, sigma_mv | 0.0065, 0.00001 | 0.0011, 0.00000 | 0.0682, 0.00013 |
-| averager.ripple_mv | -0.283 | -0.062 | -1.105 |
-| noise.uvrms (estimate) | 1261 | 1378 | 1147 |
+| averager.ripple_mv | -0.281 | -0.060 | -1.093 |
+| noise.uvrms (estimate) | 1254 | 1371 | 1140 |
 
-f0_error_pct = |100 (f0_model(64) - f0_ac(64)) / f0_ac(64)| is printed as a size, because the locked row model_f0 has a lone maximum of 3 % and would let any negative error pass. The signed figure is printed beside it as f0_error_signed_pct, positive where the model's f0 is the higher. The row is met at the three corners. gm / sqrt(I0) against the code is the square-law residue over the code range, which the model takes from the six fitted codes.
+f0_error_pct = |100 (f0_model(64) - f0_ac(64)) / f0_ac(64)| is printed as a size, because the locked row model_f0 has a lone maximum of 3 % and would let any negative error pass. The signed figure is printed beside it as f0_error_signed_pct, positive where the model's f0 is the higher. The row is met at the three corners, with the least margin at slow. gm / sqrt(I0) against the code is the square-law residue over the code range, which the model takes from the six fitted codes.
 
-The model's own search lands on code_model with f0_cal_model_mhz after done. The calibration bench of this version (README, `signoff run` with the extracted core) gives 0.988, 1.009 and 0.973 MHz on the transistors. The model's search is linear, so the large-signal residue and the tie rule of the budget below are not in its result. With them it predicts 0.969, 0.983 and 0.970 MHz.
+Against the core on its schematic (`--schematic`) the same model is within 0.3 % at every corner: -0.25 % at typ (1.2896 against 1.2928 MHz), -0.26 % at slow (1.2207 against 1.2238 MHz) and -0.13 % at fast (1.3157 against 1.3175 MHz). The rest of the error against the extracted core is the extraction's own move of f0 at code 64, +0.5 % at typ, +1.9 % at slow and -1.1 % at fast, which a model fitted to schematic cells does not see (see the attempts below).
+
+The model's own search lands on code_model with f0_cal_model_mhz after done. The calibration bench of this version (README, `signoff run` with the extracted core) gives 0.988, 1.009 and 0.973 MHz on the transistors. The model's search is linear, so the large-signal residue and the tie rule of the budget below are not in its result. With them it predicts 0.966, 0.979 and 0.966 MHz.
 
 ## Error budget of calibrated f0
 
@@ -107,24 +111,23 @@ The terms are computed by model.budget from the model's own transfer function, i
 
 | Term (%) | typ | slow | fast |
 |---|---|---|---|
-| square-wave harmonics at the strobe | -2.36 | -2.44 | -2.40 |
-| large-signal residue of the tone | +0.29 | +1.08 | +0.35 |
+| square-wave harmonics at the strobe | -2.34 | -2.42 | -2.37 |
+| large-signal residue of the tone | +0.29 | +1.07 | +0.35 |
 | preamplifier delay | +0.13 | +0.16 | +0.10 |
-| tie rule against the rising/falling asymmetry | +0.10 | +0.01 | +0.42 |
-| comparator and averager offsets, averager ripple | -0.13 | +0.03 | -0.49 |
-| quantization of the search | -0.51 | -0.03 | -0.27 |
-| rounding and correction at done | -0.64 | -0.54 | -0.66 |
-| sum of the systematic terms | -3.13 | -1.73 | -2.95 |
-| random offset, mean | +0.48 | +0.40 | +0.54 |
-| random offset, 95th percentile | +1.20 | +1.08 | +1.37 |
-| strobe level's slope (mV per %) | 2.04 | 1.83 | 2.17 |
+| tie rule against the rising/falling asymmetry | +0.10 | +0.01 | +0.40 |
+| comparator and averager offsets, averager ripple | -0.13 | +0.03 | -0.48 |
+| quantization of the search | -0.87 | -0.42 | -0.79 |
+| rounding and correction at done | -0.62 | -0.53 | -0.64 |
+| sum of the systematic terms | -3.45 | -2.11 | -3.44 |
+| random offset, mean | +0.47 | +0.39 | +0.53 |
+| random offset, 95th percentile | +1.17 | +1.05 | +1.33 |
+| strobe level's slope (mV per %) | 2.09 | 1.87 | 2.23 |
 
-
-The harmonics term is -2.4 % at each corner, larger than the -1.5 % of an ideal Q = 1 biquad (the test of model.budget checks that case), because the stages' and cells' lags change the response at the tone's harmonics. The large-signal residue is largest at slow, where the cells' curve bends most (k3 = -0.66 /V^2). The rising/falling asymmetry is largest at fast. The random offset's mean and 95th percentile are close to the error table's estimate (+0.4 % and +1.0 % at 2.6 mV per %). The model's strobe level moves by 1.8 to 2.2 mV per %, so the same offset moves f0 a little more.
+The harmonics term is -2.4 % at each corner, larger than the -1.5 % of an ideal Q = 1 biquad (the test of model.budget checks that case), because the stages' and cells' lags change the response at the tone's harmonics. The large-signal residue is largest at slow, where the cells' curve bends most (k3 = -0.66 /V^2). The rising/falling asymmetry is largest at fast. The random offset's mean and 95th percentile are close to the error table's estimate (+0.4 % and +1.0 % at 2.6 mV per %). The model's strobe level moves by 1.9 to 2.2 mV per %, so the same offset moves f0 a little more.
 
 ## Attempts at model_f0
 
-The row was met with the first fit and missed at fast with the second. Each attempt is f0_error_signed_pct from `signoff sim signoff/lift.toml model --corner CORNER` against the extracted core, unless it says schematic (`--schematic`, the core on its schematic too).
+The row was met with the first fit, missed at fast with the second, and met again with the fourth and fifth. Each attempt is f0_error_signed_pct from `signoff sim signoff/lift.toml model --corner CORNER` against the extracted core, unless it says schematic (`--schematic`, the core on its schematic too).
 
 | Attempt | typ | slow | fast |
 |---|---|---|---|
@@ -133,10 +136,14 @@ The row was met with the first fit and missed at fast with the second. Each atte
 | 2. the N input's own response added (Yn / Yp of 0.986 at DC at typ) | +1.13 | | +3.25 |
 | 2, against the schematic core | +1.99 | | +2.36 |
 | 3. lift_output's input admittance on node 2 (35 fF) added, and the drawn core's wiring on v1, c1, v2 and c2 read from the extracted netlist (103, 23, 152 and 21 fF at fast); typ is computed from attempt 2's params.json with the wiring added | -5.3 | | -4.57 |
-| 4. as 3 without the drawn wiring (this version) | +0.42 | -1.19 | +2.45 |
+| 4. as 3 without the drawn wiring | +0.42 | -1.19 | +2.45 |
 | 4, against the schematic core | | | +1.55 |
+| 5. the cells' P and N inputs as loads on the state nodes (this version) | -1.08 | -2.55 | +0.75 |
+| 5, against the schematic core | -0.25 | -0.26 | -0.13 |
 
-The drawn wiring moves the model the wrong way, although the extracted core's nodes do carry it. The cells are fitted on their schematics, where every kit device is simulated with pre_layout=1, which adds the kit's estimate of the layout's overlap capacitance, while the extracted devices are simulated with pre_layout=0 beside their drawn wiring. With both the estimate and the wiring the parasitics count twice, so the model keeps the estimate and leaves the drawn wiring out. At code 64 the extracted core is 1.9 % faster than the schematic core at slow and 1.1 % slower at fast (1.2465 against 1.2238 MHz and 1.3026 against 1.3175 MHz), which a model fitted to schematic cells cannot follow. At fast the model is 1.55 % above the schematic core, and the extraction adds about 0.9 %.
+The state nodes of attempts 1 to 4 carried no input of the cells. The N input had been read with cell 2's two inputs on the same node, which moves them together, so their gates were bootstrapped and read about 6 fF. Each input is now read at a sense source of its own with the other input held, as the state equations drive it, and gives 22 fF for a P input and 22 fF for an N input at typ. With them the model follows the schematic core within 0.3 %.
+
+The drawn wiring moves the model the wrong way, although the extracted core's nodes do carry it. The cells are fitted on their schematics, where every kit device is simulated with pre_layout=1, which adds the kit's estimate of the layout's overlap capacitance, while the extracted devices are simulated with pre_layout=0 beside their drawn wiring. With both the estimate and the wiring the parasitics count twice, so the model keeps the estimate and leaves the drawn wiring out. The extraction then moves f0 at code 64 by +0.5 %, +1.9 % and -1.1 % (typ, slow, fast) against the schematic core, and that is the model's remaining error against the extracted core.
 
 ## Planted fault
 
