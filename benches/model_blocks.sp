@@ -75,8 +75,6 @@ xcb bmid 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1
 set num_threads=1
 save i(vsense_x) i(vsense_p) i(vout1) i(vout2) i(vnsrc) i(vbranch) i(vv2) vin u vn v2 vout mean vmid vdd tap_hi tap_mid tap_lo
 
-* cell 1 against I0 at six codes, with the input and output stages and the branch at each; one
-* operating point and one short AC a row, appended to model_gm_op.txt and model_gm_ac.txt
 * the taps with cal high, then cal low for the rest of the run
 op
 wrdata model_taps.txt v(tap_hi) v(tap_mid) v(tap_lo) v(vmid) v(vdd)
@@ -84,6 +82,8 @@ let rail = v(vdd)
 set supply = $&rail
 alter vcal dc = 0
 
+* cell 1 against I0 at six codes, with the input and output stages and the branch at each; one
+* operating point and one short AC a row, appended to model_gm_op.txt and model_gm_ac.txt
 set appendwrite
 foreach value 0 16 32 64 96 127
   let rest = $value
