@@ -71,7 +71,7 @@ params.json holds corner, vdd and temp, and the tables dac, geomean, biquad (wit
 
 ## Results
 
-The figures below are from `signoff sim signoff/lift.toml model --corner CORNER` of this version: the AC at code 64 on the extracted core, and the blocks on their schematics. typ is tt, 1.2 V, 27 C, slow is ss, 1.08 V, -20 C with the passives at wcs and iref 4.5 uA, and fast is ff, 1.32 V, 85 C with the passives at bcs and iref 5.5 uA. The bench takes 2 min 12 s at typ and 2 min 35 s at fast on one thread when run alone.
+The figures below are from `signoff sim signoff/lift.toml model --corner CORNER` of this version: the AC at code 64 on the extracted core, and the blocks on their schematics. typ is tt, 1.2 V, 27 C, slow is ss, 1.08 V, -20 C with the passives at wcs and iref 4.5 uA, and fast is ff, 1.32 V, 85 C with the passives at bcs and iref 5.5 uA. The bench takes 2 to 3 minutes a corner on one thread (2 min 12 s at typ when run alone).
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
