@@ -334,6 +334,41 @@ def geomean(folder):
             figure("linearity_error_pct", found["linearity_error_pct"])
 
 
+def biquad_levels(values):
+    """Supply current and dc levels of benches/biquad.sp's operating point, in its wrdata order."""
+    supply, u, v1, v2, vout, vmid, vrep = values
+    return {"biquad_supply_ua": -1e6 * supply, "u_dc": u, "v1_dc": v1, "v2_dc": v2, "vout_dc": vout,
+            "vmid_dc": vmid, "vrep_dc": vrep, "v1_mv": 1e3 * (v1 - u), "v2_mv": 1e3 * (v2 - u),
+            # lift_output maps v2 back to vmid through its replica
+            "vout_error_mv": 1e3 * (vout - vmid - v2 + vrep)}
+
+
+def biquad_response(freq, vectors):
+    """Response from the ac source in series with the state level to vout, and v2 over u at dc."""
+    vout, v2, u, source_high, source_low = vectors
+    found = ac_figures(freq, vout / (source_high - source_low))
+    found["state_gain_db"] = float(20 * np.log10(abs(v2[0] / u[0])))
+    return found
+
+
+def biquad(folder):
+    levels = biquad_levels(read_op(os.path.join(folder, "bq_op.txt"), 7))
+    for name in ("biquad_supply_ua", "u_dc", "v1_dc", "v2_dc", "vout_dc", "vmid_dc", "vrep_dc", "vout_error_mv"):
+        figure(name, levels[name])
+    found = biquad_response(*read_ac_vectors(os.path.join(folder, "bq_ac.txt"), 5))
+    figure("dc_gain_db", found["state_gain_db"])
+    figure("dc_out_db", found["dc_gain_db"])
+    figure("f0_mhz", found["f0"] / 1e6)
+    figure("f3db_ratio", found["f3db_ratio"])
+    figure("peaking_db", found["peaking_db"])
+    for name in ("low", "high"):
+        levels = biquad_levels(read_op(os.path.join(folder, f"bq_op_{name}.txt"), 7))
+        figure(f"v1_{name}_mv", levels["v1_mv"])
+        figure(f"v2_{name}_mv", levels["v2_mv"])
+        found = biquad_response(*read_ac_vectors(os.path.join(folder, f"bq_ac_{name}.txt"), 5))
+        figure(f"f0_{name}_mhz", found["f0"] / 1e6)
+
+
 # schedule of benches/comparator.sp (s)
 COMPARATOR_RAMP = (2.5e-6, 42.5e-6)
 COMPARATOR_STEP_UP = 43.501e-6
@@ -611,4 +646,4 @@ if __name__ == "__main__":
     sys.exit(main(sys.argv, {"calibration": calibration, "tuning": tuning, "thd": thd,
                              "mismatch": mismatch, "stability": stability, "taps": taps,
                              "comparator": comparator, "dac": dac, "averager": averager,
-                             "headroom": headroom, "geomean": geomean}))
+                             "headroom": headroom, "geomean": geomean, "biquad": biquad}))

@@ -98,3 +98,30 @@ def test_transfer_of_an_ideal_cell_and_its_faults():
         transfer_figures(vd, gm * vd, vd / 2, -vd / 2, -i0, sqrt_beta)
     with pytest.raises(MeasureError):
         transfer_figures(vd[50:], gm * vd[50:], vd[50:] / 2, -vd[50:] / 2, i0, sqrt_beta)
+
+
+def test_biquad_levels_in_wrdata_order():
+    from post import biquad_levels
+    levels = biquad_levels([-131e-6, 0.50, 0.501, 0.504, 0.61, 0.60, 0.52])
+    assert levels["biquad_supply_ua"] == pytest.approx(131.0)
+    assert levels["v1_mv"] == pytest.approx(1.0) and levels["v2_mv"] == pytest.approx(4.0)
+    # vout - vmid - v2 + vrep
+    assert levels["vout_error_mv"] == pytest.approx(1e3 * (0.61 - 0.60 - 0.504 + 0.52))
+
+
+def test_biquad_response_is_taken_from_the_source():
+    from post import biquad_response
+    freq = np.logspace(4, 8, 161)
+    s = 1j * freq / 1e6
+    q1 = 1 / (1 + s + s * s)
+    source_low = 0.5 + 0.1 / (1 + s)
+    source_high = source_low + 1
+    u = 0.95 * np.ones_like(s)
+    found = biquad_response(freq, [q1, 0.9 * u, u, source_high, source_low])
+    assert found["f0"] == pytest.approx(1e6, rel=2e-3)
+    assert found["f3db_ratio"] == pytest.approx(1.272, rel=3e-3)
+    assert found["state_gain_db"] == pytest.approx(20 * np.log10(0.9), abs=1e-6)
+    # halving the source's swing doubles the gain and leaves f0 where it is
+    halved = biquad_response(freq, [q1, u, u, source_low + 0.5, source_low])
+    assert halved["dc_gain_db"] == pytest.approx(found["dc_gain_db"] + 6.02, abs=0.01)
+    assert halved["f0"] == pytest.approx(found["f0"], rel=1e-6)

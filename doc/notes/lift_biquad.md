@@ -19,25 +19,25 @@ Each capacitor is connected to its node through an rhigh resistor of about 7.6 k
 
 ## Bench figures
 
-These are schematic figures from benches/biquad.sp. u is driven from a unit replica at 0.76 iref through 1 kOhm, with 7.8 pF at u, which gives the 20 MHz pole that stands for the lag of lift_input (about 3 degrees at 1 MHz). The response is taken from the source ahead of that pole. I0 comes from pmos mirror outputs with 0.3 pF each at 0.76 iref (3.8 uA at typ). vmid comes from an rppd divider and settle is held low. vout carries 1 pF, the averager's first section and a comparator gate. f0 is the frequency of 90 degrees lag of vout against the source. f0_low and f0_high are at I0 = 0.16 iref and 3.34 iref (0.80 uA and 16.7 uA at typ), where the operating point of v1 and v2 against u is printed as well. The supply current is that of lift_biquad alone, I0 not included.
+These are figures of benches/biquad.sp, computed by scripts/post.py (biquad). u is driven from eight unit replicas in parallel at 0.76 iref each, which sit at the state level as lift_input's replica does. The ac source is in series with the replicas' diode node and reaches u through 1 kOhm of rppd, with 1.3 pF of cap_cmim at u. With the replicas' 5 kOhm this gives the 20 MHz pole that stands for the lag of lift_input (about 3 degrees at 1 MHz). The response is taken from the ac source. I0 comes from pmos mirror outputs with 0.3 pF each at 0.76 iref (3.8 uA at typ). vmid comes from an rppd divider and settle is held low. vout carries 1 pF, the averager's first section and a comparator gate. f0 is the frequency of 90 degrees lag of vout against the source. f0_low and f0_high are at I0 = 0.16 iref and 3.34 iref (0.80 uA and 16.7 uA at typ), where the operating point of v1 and v2 against u is printed as well. The supply current is that of lift_biquad alone, I0 not included.
 
-| Figure | typ | slow | fast |
-|---|---|---|---|
-| biquad_supply_ua | 131.2 | 112.9 | 148.9 |
-| f0_mhz | 0.872 | 0.810 | 0.908 |
-| f3db_ratio | 1.257 | 1.231 | 1.274 |
-| peaking_db | 0.75 | 0.68 | 0.79 |
-| dc_gain_db (u to v2) | -0.085 | -0.075 | -0.087 |
-| f0_low_mhz | 0.394 | 0.336 | 0.440 |
-| f0_high_mhz | 1.541 | 1.500 | 1.483 |
-| v1 - u at I0 = 0.16 iref (mV) | -0.03 | -0.02 | -0.10 |
-| v2 - u at I0 = 0.16 iref (mV) | -1.7 | -1.4 | -5.2 |
-| v1 - u at I0 = 3.34 iref (mV) | 0.19 | 0.10 | 0.39 |
-| v2 - u at I0 = 3.34 iref (mV) | 4.0 | 2.6 | 6.4 |
-| vrep (V) | 0.515 | 0.530 | 0.507 |
-| vout error (mV) | -0.24 | -0.32 | 0.05 |
+| Figure | typ | slow | fast | typ, extracted | slow, extracted | fast, extracted |
+|---|---|---|---|---|---|---|
+| biquad_supply_ua | 131.2 | 112.9 | 148.9 | 132.3 | 114.1 | 149.9 |
+| f0_mhz | 0.880 | 0.816 | 0.917 | 0.885 | 0.835 | 0.903 |
+| f3db_ratio | 1.242 | 1.216 | 1.261 | 1.254 | 1.231 | 1.279 |
+| peaking_db | 0.70 | 0.63 | 0.75 | 0.83 | 0.78 | 0.88 |
+| dc_gain_db (u to v2) | -0.085 | -0.075 | -0.087 | -0.084 | -0.075 | -0.089 |
+| f0_low_mhz | 0.398 | 0.339 | 0.444 | 0.404 | 0.351 | 0.442 |
+| f0_high_mhz | 1.555 | 1.512 | 1.498 | 1.564 | 1.541 | 1.485 |
+| v1 - u at I0 = 0.16 iref (mV) | -0.03 | -0.02 | -0.10 | -0.03 | -0.02 | -0.09 |
+| v2 - u at I0 = 0.16 iref (mV) | -1.7 | -1.4 | -5.2 | -1.6 | -1.3 | -4.9 |
+| v1 - u at I0 = 3.34 iref (mV) | 0.19 | 0.10 | 0.39 | 0.20 | 0.11 | 0.41 |
+| v2 - u at I0 = 3.34 iref (mV) | 4.0 | 2.6 | 6.4 | 4.2 | 2.8 | 6.7 |
+| vrep (V) | 0.515 | 0.530 | 0.507 | 0.515 | 0.530 | 0.507 |
+| vout error (mV) | -0.24 | -0.32 | 0.05 | -0.24 | -0.32 | 0.05 |
 
-These are from `signoff sim` of benches/biquad.sp at each corner. With the rppd lead resistors and the first-cut bias of lift_geomean the same bench gave f3db_ratio 1.271, 1.293 and 1.240 and a DC gain of -0.18, -0.20 and -0.67 dB. With rhigh leads alone it gave 1.271, 1.235 and 1.291.
+The schematic columns are from `signoff sim signoff/lift.toml biquad --corner typ,slow,fast --schematic`, the extracted ones from the same command without `--schematic`, which simulates the drawn core's extraction (capacitance only), both of this version. An earlier version of the bench made the state level with a voltage-controlled source from one replica and 7.8 pF at u. It gave f0 0.887 MHz and f3db_ratio 1.252 at typ on the extraction, against 0.885 MHz and 1.254 with the replicas. With the rppd lead resistors and the first-cut bias of lift_geomean the bench gave f3db_ratio 1.271, 1.293 and 1.240 and a DC gain of -0.18, -0.20 and -0.67 dB. With rhigh leads alone it gave 1.271, 1.235 and 1.291.
 
 ## Operating point
 
