@@ -62,34 +62,8 @@ xload_done done_load done vdd vss sg13g2_inv_1
 .control
 set num_threads=1
 run
-
-let vhalf = mean(v(en)) / 2
-meas tran t_en when v(en)=$&vhalf rise=1
-meas tran t_done when v(done)=$&vhalf rise=1
-let cal_time_us = (t_done - t_en) * 1e6
-print cal_time_us
-
-* tone and strobe in the fourth bit, well clear of the start
-meas tran t_tone_rise when v(tone)=$&vhalf rise=1 from=16u
-meas tran t_tone_next when v(tone)=$&vhalf rise=2 from=16u
-meas tran t_tone_fall when v(tone)=$&vhalf fall=1 from=16u
-meas tran t_strobe_rise when v(strobe)=$&vhalf rise=1 from=$&t_tone_rise
-meas tran t_strobe_fall when v(strobe)=$&vhalf rise=1 from=$&t_tone_fall
-let tone_period_ns = (t_tone_next - t_tone_rise) * 1e9
-let strobe_delay_rise_ns = (t_strobe_rise - t_tone_rise) * 1e9
-let strobe_delay_fall_ns = (t_strobe_fall - t_tone_fall) * 1e9
-print tone_period_ns strobe_delay_rise_ns strobe_delay_fall_ns
-
-let code = 0
-let weight = 64
-foreach bit 6 5 4 3 2 1 0
-  meas tran level find v(code$bit) at=39u
-  if level > vhalf
-    let code = code + weight
-  end
-  let weight = weight / 2
-end
-print code
+wrdata cs_wave.txt v(en) v(done) v(tone) v(strobe) v(code6) v(code5) v(code4) v(code3) v(code2)
++ v(code1) v(code0)
 .endc
 
 .end

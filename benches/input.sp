@@ -43,54 +43,22 @@ XRcmp ib_cmp ib_cmp 0 0 sg13_lv_nmos w=2u l=2u
 
 .control
 set num_threads=1
-save u vin vmid xdut.vrep i(vinp)
+save u vin vin_src vmid xdut.vrep i(vinp)
 
 * dc: vin path, cal low
 op
-let u_minus_vrep_mv = 1000*(v(u) - v(xdut.vrep) - (v(vin) - v(vmid)))
-let vrep_v = v(xdut.vrep)
-echo "vrep_v = $&vrep_v"
-echo "u_minus_vrep_mv = $&u_minus_vrep_mv"
+wrdata in_op.txt v(u) v(xdut.vrep) v(vin) v(vmid)
 let lo = v(vmid) - 0.05
 let hi = v(vmid) + 0.0501
 dc Vin $&lo $&hi 0.005
-let e = 1000*((v(u) - v(xdut.vrep)) - (v(vin) - v(vmid)))
-let u_error_max_mv = vecmax(abs(e))
-let n = length(e) - 1
-let gain = (v(u)[n] - v(u)[0])/(v(vin)[n] - v(vin)[0])
-echo "u_error_max_mv = $&u_error_max_mv"
-echo "gain = $&gain"
+wrdata in_dc.txt v(u) v(xdut.vrep) v(vin) v(vmid)
 
 * ac: lag of u behind vin at 1 MHz
 ac dec 20 10k 100meg
-let ph = 180/pi*cph(v(u))
-meas ac lag_1mhz find ph at=1meg
-meas ac gain_1mhz_db find vdb(u) at=1meg
-let lag_1mhz_deg = -lag_1mhz
-echo "lag_1mhz_deg = $&lag_1mhz_deg"
+wrdata in_ac.txt v(u) v(vin_src)
 
 * transient: every mux state
 tran 1n 8u
-let d = 1000*(v(u) - v(xdut.vrep) - (v(vin) - v(vmid)))
-let dt = 1000*(v(u) - v(xdut.vrep))
-meas tran sel_vin avg dt from=1.5u to=2u
-meas tran sel_mid avg dt from=3.5u to=4u
-meas tran sel_hi avg dt from=6.3u to=6.5u
-meas tran sel_lo avg dt from=6.8u to=7u
-meas tran iin avg i(vinp) from=1.5u to=2u
-let es = abs(dt - sel_lo)
-meas tran t_settle when es=2 fall=last from=6.5u to=7u
-let u_settle_ns = (t_settle - 6.5u)*1e9
-let sel_vin_mv = sel_vin
-let sel_mid_mv = sel_mid
-let sel_hi_mv = sel_hi
-let sel_lo_mv = sel_lo
-let input_supply_ua = -iin*1e6
-echo "sel_vin_mv = $&sel_vin_mv"
-echo "sel_mid_mv = $&sel_mid_mv"
-echo "sel_hi_mv = $&sel_hi_mv"
-echo "sel_lo_mv = $&sel_lo_mv"
-echo "u_settle_ns = $&u_settle_ns"
-echo "input_supply_ua = $&input_supply_ua"
+wrdata in_wave.txt v(u) v(xdut.vrep) v(vin) v(vmid) i(vinp)
 .endc
 .end

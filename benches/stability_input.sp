@@ -38,36 +38,16 @@ set num_threads=1
 save u vmid_in vmid xdut.nd xdut.vrep
 op
 ac dec 40 10k 2g
-let t = v(u)/(v(vmid_in)-v(vmid))
-let loop = -t/(1+t)
-let lmag = mag(loop)
-let lph = 180/pi*cph(loop)
-meas ac ugf_hz when lmag=1 fall=1
-meas ac ph_ugf find lph when lmag=1 fall=1
-let pm = 180 + ph_ugf
-echo "phase_margin_deg = $&pm"
-let ugf_mhz = ugf_hz/1e6
-echo "ugf_mhz = $&ugf_mhz"
+wrdata si_loop.txt v(u) v(vmid_in) v(vmid)
 
-* replica loop
+* replica loop: ac currents into its two nodes in turn
 alter vprobe acmag=0
 alter ind acmag=1
 ac dec 40 10k 2g
-let z11 = v(xdut.nd)
-let z21 = v(xdut.vrep)
+wrdata si_replica_nd.txt v(xdut.nd) v(xdut.vrep)
 alter ind acmag=0
 alter irep acmag=1
 ac dec 40 10k 2g
-let trep = -v(xdut.nd)*ac2.z21/(ac2.z11*v(xdut.vrep))
-let rmag = mag(trep)
-let rph = 180/pi*cph(trep)
-meas ac rep_ugf_hz when rmag=1 fall=1
-meas ac rep_ph_ugf find rph when rmag=1 fall=1
-let replica_pm_deg = 180 + rep_ph_ugf
-let replica_ugf_mhz = rep_ugf_hz/1e6
-let replica_dc_db = db(rmag[0])
-echo "replica_pm_deg = $&replica_pm_deg"
-echo "replica_ugf_mhz = $&replica_ugf_mhz"
-echo "replica_dc_db = $&replica_dc_db"
+wrdata si_replica_rep.txt v(xdut.nd) v(xdut.vrep)
 .endc
 .end

@@ -11,8 +11,8 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from measure import (MeasureError, ac_figures, crossing_delays, crossing_time, extreme_between, figure,
-                     last_outside, loop_margin, main, mean_between, peaking_margin, read_ac, read_columns,
-                     read_op, read_wave, settling_time, thd_percent, tone_response)
+                     last_outside, log_interpolate, loop_margin, main, mean_between, peaking_margin, read_ac,
+                     read_columns, read_op, read_wave, settling_time, thd_percent, tone_response)
 
 CODE_BITS = 7
 
@@ -369,6 +369,109 @@ def biquad(folder):
         figure(f"f0_{name}_mhz", found["f0"] / 1e6)
 
 
+# windows of benches/input.sp's transient, one for each state of the mux (s)
+INPUT_SELECT = {"vin": (1.5e-6, 2.0e-6), "mid": (3.5e-6, 4.0e-6), "hi": (6.3e-6, 6.5e-6), "lo": (6.8e-6, 7.0e-6)}
+INPUT_LAST_EDGE = 6.5e-6
+INPUT_SETTLE_MV = 2.0
+
+
+def value_at_frequency(freq, values, at):
+    if not freq[0] <= at <= freq[-1]:
+        raise MeasureError(f"the sweep does not reach {at:.3g} Hz")
+    return float(np.interp(np.log10(at), np.log10(freq), values))
+
+
+def input_stage(folder):
+    u, vrep, vin, vmid = read_op(os.path.join(folder, "in_op.txt"), 4)
+    figure("vrep_v", vrep)
+    figure("u_minus_vrep_mv", 1e3 * (u - vrep - (vin - vmid)))
+
+    _, (u, vrep, vin, vmid) = read_wave(os.path.join(folder, "in_dc.txt"), 4)
+    figure("u_error_max_mv", 1e3 * float(np.max(np.abs(u - vrep - (vin - vmid)))))
+    figure("gain", (u[-1] - u[0]) / (vin[-1] - vin[0]))
+
+    freq, (u, source) = read_ac_vectors(os.path.join(folder, "in_ac.txt"), 2)
+    response = u / source
+    phase = np.degrees(np.unwrap(np.angle(response)))
+    figure("lag_1mhz_deg", -value_at_frequency(freq, phase, 1e6))
+    figure("gain_1mhz_db", value_at_frequency(freq, 20 * np.log10(np.abs(response)), 1e6))
+
+    time, (u, vrep, vin, vmid, supply) = read_wave(os.path.join(folder, "in_wave.txt"), 5)
+    shift = 1e3 * (u - vrep)
+    levels = {name: mean_between(time, shift, *window) for name, window in INPUT_SELECT.items()}
+    for name in ("vin", "mid", "hi", "lo"):
+        figure(f"sel_{name}_mv", levels[name])
+    settled = last_outside(time, shift, levels["lo"], INPUT_SETTLE_MV, INPUT_LAST_EDGE, INPUT_SELECT["lo"][1])
+    figure("u_settle_ns", 1e9 * (settled - INPUT_LAST_EDGE))
+    figure("input_supply_ua", -1e6 * mean_between(time, supply, *INPUT_SELECT["vin"]))
+
+
+def closed_to_loop(response):
+    """Loop gain L of a follower whose closed-loop response to a probe in its reference is -L / (1 + L)."""
+    return -response / (1 + response)
+
+
+def unity_phase_margin(freq, loop):
+    """180 degrees plus the phase of L where |L| first falls through 1, with the phase taken in (-360, 0].
+    The phase is read at the crossing alone because lift_input's closed-loop gain of about 1.012 turns the
+    sign of L derived by closed_to_loop at low frequency, where |L| is large and the margin is not read."""
+    gain_db = 20 * np.log10(np.abs(loop))
+    if gain_db[0] <= 0:
+        raise MeasureError("loop gain is below unity at the lowest frequency")
+    crossing = np.nonzero((gain_db[:-1] > 0) & (gain_db[1:] <= 0))[0]
+    if len(crossing) == 0:
+        raise MeasureError("loop gain never falls through unity")
+    index = crossing[0]
+    unity = log_interpolate(freq, gain_db, 0.0, index)
+    share = (np.log10(unity) - np.log10(freq[index])) / (np.log10(freq[index + 1]) - np.log10(freq[index]))
+    step = np.angle(loop[index + 1] / loop[index])
+    phase = np.degrees(np.angle(loop[index]) + share * step)
+    phase = (phase % 360.0) - 360.0 if phase % 360.0 else 0.0
+    return 180.0 + phase, unity
+
+
+def stability_input(folder):
+    freq, (u, probe_high, probe_low) = read_ac_vectors(os.path.join(folder, "si_loop.txt"), 3)
+    margin, unity = unity_phase_margin(freq, closed_to_loop(u / (probe_high - probe_low)))
+    figure("phase_margin_deg", margin)
+    figure("ugf_mhz", unity / 1e6)
+    grid_nd, replica_nd = read_ac_vectors(os.path.join(folder, "si_replica_nd.txt"), 2)
+    grid_rep, replica_rep = read_ac_vectors(os.path.join(folder, "si_replica_rep.txt"), 2)
+    if len(grid_nd) != len(grid_rep) or not np.allclose(grid_nd, grid_rep, rtol=1e-9):
+        raise MeasureError("the replica runs are on two frequency grids")
+    (z11, z21), (z12, z22) = replica_nd, replica_rep
+    loop = -z12 * z21 / (z11 * z22)
+    margin, unity = loop_margin(grid_nd, loop)
+    figure("replica_pm_deg", margin)
+    figure("replica_ugf_mhz", unity / 1e6)
+    figure("replica_dc_db", float(20 * np.log10(abs(loop[0]))))
+
+
+# instants of benches/cosim.sp (s): the fourth bit, well clear of the start, and the code's read-out
+COSIM_TONE_AFTER = 16e-6
+COSIM_CODE_AT = 39e-6
+
+
+def cosim(folder):
+    time, waves = read_wave(os.path.join(folder, "cs_wave.txt"), 4 + CODE_BITS)
+    en, done, tone, strobe, bits = waves[0], waves[1], waves[2], waves[3], waves[4:]
+    level = float(np.max(en)) / 2
+    if level < 0.3:
+        raise MeasureError("en never rises")
+    t_en = crossing_time(time, en, level)
+    figure("cal_time_us", 1e6 * (crossing_time(time, done, level) - t_en))
+    rises = crossings(time, tone, level, True, COSIM_TONE_AFTER, time[-1])
+    if len(rises) < 2:
+        raise MeasureError("fewer than two tone periods after the fourth bit starts")
+    tone_rise, tone_next = rises[0], rises[1]
+    tone_fall = crossing_time(time, tone, level, rising=False, after=COSIM_TONE_AFTER)
+    figure("tone_period_ns", 1e9 * (tone_next - tone_rise))
+    figure("strobe_delay_rise_ns", 1e9 * (crossing_time(time, strobe, level, after=tone_rise) - tone_rise))
+    figure("strobe_delay_fall_ns", 1e9 * (crossing_time(time, strobe, level, after=tone_fall) - tone_fall))
+    levels = [float(np.interp(COSIM_CODE_AT, time, bit)) for bit in bits]
+    figure("code", code_from_levels(levels, 2 * level))
+
+
 # schedule of benches/comparator.sp (s)
 COMPARATOR_RAMP = (2.5e-6, 42.5e-6)
 COMPARATOR_STEP_UP = 43.501e-6
@@ -646,4 +749,5 @@ if __name__ == "__main__":
     sys.exit(main(sys.argv, {"calibration": calibration, "tuning": tuning, "thd": thd,
                              "mismatch": mismatch, "stability": stability, "taps": taps,
                              "comparator": comparator, "dac": dac, "averager": averager,
-                             "headroom": headroom, "geomean": geomean, "biquad": biquad}))
+                             "headroom": headroom, "geomean": geomean, "biquad": biquad,
+                             "input": input_stage, "stability_input": stability_input, "cosim": cosim}))

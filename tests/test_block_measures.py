@@ -125,3 +125,118 @@ def test_biquad_response_is_taken_from_the_source():
     halved = biquad_response(freq, [q1, u, u, source_low + 0.5, source_low])
     assert halved["dc_gain_db"] == pytest.approx(found["dc_gain_db"] + 6.02, abs=0.01)
     assert halved["f0"] == pytest.approx(found["f0"], rel=1e-6)
+
+
+def test_phase_margin_at_unity_of_a_two_pole_loop():
+    from post import unity_phase_margin
+    freq = np.logspace(4, 9, 501)
+    s = 1j * freq / 1e6
+    loop = 100 / ((1 + s / 0.1) * (1 + s / 100))
+    margin, unity = unity_phase_margin(freq, loop)
+    # unity near 10 MHz, where the second pole at 100 MHz takes about 5.7 degrees
+    assert unity == pytest.approx(9.95e6, rel=0.02)
+    assert margin == pytest.approx(180 - 89.4 - 5.7, abs=0.5)
+    # the sign of L at low frequency does not move the reading at unity
+    flipped = loop.copy()
+    flipped[:100] = -flipped[:100]
+    assert unity_phase_margin(freq, flipped)[0] == pytest.approx(margin, abs=1e-9)
+    with pytest.raises(MeasureError):
+        unity_phase_margin(freq, 0.5 * np.ones_like(s))
+    with pytest.raises(MeasureError):
+        unity_phase_margin(freq, 10 * np.ones_like(s))
+
+
+def test_loop_from_a_follower_response():
+    from post import closed_to_loop
+    loop = np.array([1000.0, 10.0, 1.0 + 1.0j])
+    assert np.allclose(closed_to_loop(-loop / (1 + loop)), loop)
+
+
+def test_value_at_frequency_interpolates_in_log_frequency():
+    from post import value_at_frequency
+    freq = np.array([1e5, 1e7])
+    assert value_at_frequency(freq, np.array([0.0, 2.0]), 1e6) == pytest.approx(1.0)
+    with pytest.raises(MeasureError):
+        value_at_frequency(freq, np.array([0.0, 2.0]), 1e8)
+
+
+def write_cosim(path, tone_period=1e-6, strobe_delay=250e-9, code=95, done_at=33.5e-6):
+    time = np.arange(0, 40e-6, 5e-9)
+    vdd = 1.2
+    en = np.where(time > 1e-6, vdd, 0.0)
+    done = np.where(time > done_at, vdd, 0.0)
+    phase = (time % tone_period) / tone_period
+    tone = np.where(phase < 0.5, vdd, 0.0)
+    edges = (time % (tone_period / 2))
+    strobe = np.where((edges >= strobe_delay) & (edges < strobe_delay + 100e-9), vdd, 0.0)
+    bits = [np.full_like(time, vdd if code >> bit & 1 else 0.0) for bit in range(6, -1, -1)]
+    columns = []
+    for wave in [en, done, tone, strobe] + bits:
+        columns += [time, wave]
+    np.savetxt(path, np.array(columns).T)
+
+
+def test_cosim_reads_timing_and_code(tmp_path, capsys):
+    from post import cosim
+    write_cosim(tmp_path / "cs_wave.txt")
+    cosim(str(tmp_path))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    assert float(printed["cal_time_us"]) == pytest.approx(32.5, abs=0.01)
+    assert float(printed["tone_period_ns"]) == pytest.approx(1000, abs=1)
+    assert float(printed["strobe_delay_rise_ns"]) == pytest.approx(250, abs=6)
+    assert float(printed["strobe_delay_fall_ns"]) == pytest.approx(250, abs=6)
+    assert int(float(printed["code"])) == 95
+
+
+def test_cosim_tells_a_doubled_period_and_another_code(tmp_path, capsys):
+    from post import cosim
+    write_cosim(tmp_path / "cs_wave.txt", tone_period=2e-6, code=42)
+    cosim(str(tmp_path))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    assert float(printed["tone_period_ns"]) == pytest.approx(2000, abs=1)
+    assert int(float(printed["code"])) == 42
+
+
+def test_cosim_without_en_or_file_fails(tmp_path):
+    from post import cosim
+    with pytest.raises(MeasureError):
+        cosim(str(tmp_path))
+    write_cosim(tmp_path / "cs_wave.txt")
+    data = np.loadtxt(tmp_path / "cs_wave.txt")
+    data[:, 1] = 0.0
+    np.savetxt(tmp_path / "cs_wave.txt", data)
+    with pytest.raises(MeasureError):
+        cosim(str(tmp_path))
+
+
+def write_input_wave(path, lo_level=-100.0, settle=100e-9):
+    time = np.arange(0, 8e-6, 1e-9)
+    shift = np.select([time < 3e-6, time < 6e-6, time < 6.5e-6],
+                      [30.0, 0.7, 103.0], lo_level + 50 * np.exp(-(time - 6.5e-6) / (settle / 3.2)))
+    vrep = np.full_like(time, 0.515)
+    u = vrep + shift / 1e3
+    columns = []
+    for wave in (u, vrep, np.full_like(time, 0.63), np.full_like(time, 0.6), np.full_like(time, -19.4e-6)):
+        columns += [time, wave]
+    np.savetxt(path, np.array(columns).T)
+
+
+def test_input_stage_reads_every_mux_state(tmp_path, capsys):
+    from post import input_stage
+    (tmp_path / "in_op.txt").write_text("0 0.53 0 0.515 0 0.615 0 0.6\n")
+    vin = np.linspace(0.55, 0.65, 21)
+    dc = np.array([vin, 0.515 + 1.01 * (vin - 0.6), vin, 0.515 + 0 * vin, vin, vin, vin, 0.6 + 0 * vin]).T
+    np.savetxt(tmp_path / "in_dc.txt", dc)
+    freq = np.logspace(4, 8, 81)
+    response = 1 / (1 + 1j * freq / 40e6)
+    write_vectors(tmp_path / "in_ac.txt", freq, [response, np.ones_like(response)])
+    write_input_wave(tmp_path / "in_wave.txt")
+    input_stage(str(tmp_path))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    assert float(printed["u_minus_vrep_mv"]) == pytest.approx(0.0, abs=1e-6)
+    assert float(printed["gain"]) == pytest.approx(1.01, rel=1e-6)
+    assert float(printed["lag_1mhz_deg"]) == pytest.approx(np.degrees(np.arctan(1 / 40)), rel=1e-2)
+    assert float(printed["sel_hi_mv"]) == pytest.approx(103.0, abs=1.0)
+    assert float(printed["sel_lo_mv"]) == pytest.approx(-100.0, abs=0.1)
+    assert float(printed["u_settle_ns"]) == pytest.approx(100, abs=10)
+    assert float(printed["input_supply_ua"]) == pytest.approx(19.4)

@@ -90,7 +90,7 @@ The tightest devices are the tails with vsel 100 mV below vmid, which is beyond 
 
 ## Bench figures
 
-benches/input.sp runs lift_bias, lift_taps and lift_input together. vin comes from a source through 1 kOhm at vdd/2 (30 mV above it in the transient), cal, settle and tone come through kit buffers, and u is loaded by four unit nmos gates (W=1u L=4u) and 40 fF. Figures are from the schematic.
+benches/input.sp runs lift_bias, lift_taps and lift_input together. vin comes from a source through 1 kOhm at vdd/2 (30 mV above it in the transient), cal, settle and tone come through kit buffers, and u is loaded by four unit nmos gates (W=1u L=4u) and 40 fF. The figures are from `signoff sim signoff/lift.toml input --corner typ,slow,fast` of this version, schematic, computed by scripts/post.py (input_stage) from the vectors that the deck writes.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
@@ -114,10 +114,12 @@ The feedback from u to its pair is inside the cell, so benches/stability_input.s
 
 The replica loop passes through only two nodes, nd and vrep. The same bench drives an AC current into each of them in turn (through sources tied to the cell's internal nodes) and reads both node voltages each time. With the impedances zij so found, the loop gain is -z12 z21/(z11 z22).
 
+The figures below are from `signoff sim signoff/lift.toml stability_input --corner typ,slow,fast` of this version, schematic, computed by scripts/post.py (stability_input). Because the closed-loop gain is about 1.012 rather than 1, -T/(1 + T) comes out negative at low frequency, so the margin is read from the phase at the unity crossing alone, taken between -360 and 0 degrees.
+
 | Figure | typ | slow | fast |
 |---|---|---|---|
 | phase_margin_deg | 57.2 | 62.8 | 51.4 |
-| ugf_mhz | 44.5 | 46.2 | 41.0 |
+| ugf_mhz | 44.5 | 46.1 | 40.9 |
 | replica_pm_deg | 82.1 | 83.4 | 81.3 |
 | replica_ugf_mhz | 12.9 | 12.4 | 12.8 |
 | replica_dc_db | 31.3 | 30.2 | 30.3 |
