@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist layout test calibrate crossings clean
+.PHONY: all netlist layout test calibrate crossings flow clean
 
 all: netlist
 
@@ -41,6 +41,10 @@ CAL_RUN := build/signoff/lift.sim.calibration/spec/calibration/typ
 calibrate: netlist cosim-model
 	signoff sim signoff/lift.toml calibration --corner typ
 	python3 scripts/plot_calibration.py $(CAL_RUN) doc/calibration_typ.png
+
+# lift_control through the stock OpenROAD flow into build/flow, with its violations and slack
+flow:
+	python3 scripts/flow.py
 
 CROSSINGS := build/crossings
 CROSSING_JOBS ?= 2
