@@ -1,5 +1,6 @@
-// Known answer for the reset test: one output unknown and one floating, so
-// the count must read exactly 2.
+// Known answer for the reset test: one output unknown and one floating at
+// every sample, and one more unknown at time zero alone, so the count must
+// read exactly twice the samples plus one.
 module reset_stub (
     input  logic       clk,
     input  logic       en,
@@ -14,9 +15,13 @@ module reset_stub (
 
     assign cal = 1'bx;
     assign settle = 1'bz;
-    assign tone = 1'b0;
     assign strobe = 1'b0;
     assign code = 7'd0;
     assign done = 1'b0;
+
+    initial begin
+        tone = 1'bx;
+        #0.5 tone = 1'b0;
+    end
 
 endmodule
