@@ -22,14 +22,14 @@ build/cosim/lift_control.so: $(RTL_SOURCES) rtl/lift_control_cosim.sv
 	mv build/cosim/.so $@
 	mv build/cosim/_obj_dir build/cosim/lift_control_obj
 
-build/logic/lift_logic_bench: $(RTL_SOURCES) $(LOGIC_TESTS)/bench.cpp $(LOGIC_TESTS)/measure.h $(LOGIC_TESTS)/loop_model.h
+build/logic/lift_logic_bench: $(RTL_SOURCES) $(LOGIC_TESTS)/bench.cpp $(LOGIC_TESTS)/measure.h $(LOGIC_TESTS)/loop_model.h $(LOGIC_TESTS)/loop_params.h
 	@mkdir -p build/logic
 	verilator --cc --exe --build -j $(VERILATOR_JOBS) -Wall -Wno-fatal --Mdir build/logic/obj \
 		--top-module lift_control -CFLAGS "-std=c++17 -I$(abspath $(LOGIC_TESTS))" \
 		$(RTL_SOURCES) $(LOGIC_TESTS)/bench.cpp -o lift_logic_bench > build/logic/verilator.log 2>&1
 	cp build/logic/obj/lift_logic_bench $@
 
-build/logic/test_measure: $(LOGIC_TESTS)/test_measure.cpp $(LOGIC_TESTS)/measure.h $(LOGIC_TESTS)/loop_model.h
+build/logic/test_measure: $(LOGIC_TESTS)/test_measure.cpp $(LOGIC_TESTS)/measure.h $(LOGIC_TESTS)/loop_model.h $(LOGIC_TESTS)/loop_params.h
 	@mkdir -p build/logic
 	g++ -std=c++17 -O1 -Wall -o $@ $<
 

@@ -193,10 +193,6 @@ int calibrate(Harness& harness, const LoopModel& model, const std::string& name,
     return code;
 }
 
-LoopModel model_at(double code, double offset_mv) {
-    return LoopModel{LoopModel::scale_for(code), offset_mv};
-}
-
 void restart(Harness& harness) {
     harness.set_en(false);
     harness.run_for(1000000 + 37000);
@@ -208,7 +204,7 @@ int main(int argc, char** argv) {
     Verilated::commandArgs(argc, argv);
 
     try {
-        Harness harness(model_at(64.0, 0.0));
+        Harness harness(LoopModel::at_code(64.0, 0.0));
         harness.run_for(1000000 + 37000);
 
         // code found against the expected code
@@ -216,22 +212,23 @@ int main(int argc, char** argv) {
         const double offsets[] = {0.0, 3.0, -3.0};
         for (double target : targets) {
             for (double offset : offsets) {
-                LoopModel model = model_at(target, offset);
+                LoopModel model = LoopModel::at_code(target, offset);
                 std::string name = "target " + std::to_string(target) + " offset " + std::to_string(offset);
-                int code = calibrate(harness, model, name);
-                if (offset == 0.0 && code > 0 && code < 127) {
-                    check(model.f0_hz(code) <= 1.000001e6 && model.f0_hz(code + 1) >= 0.999999e6,
-                          name + ": f0 below 1 MHz within one LSB");
-                }
+                calibrate(harness, model, name);
                 restart(harness);
             }
         }
+
+        // the fitted channel itself, against the Python model's own search
+        check(calibrate(harness, LoopModel{}, "fitted channel") == loop_params::model_code,
+              "fitted channel: the Python model's code " + std::to_string(loop_params::model_code));
+        restart(harness);
 
         // tie rule: an offset above every signal splits each bit 2:2, which keeps it
         for (double offset : {200.0, -200.0}) {
             std::vector<int> votes;
             std::string name = "tie offset " + std::to_string(offset);
-            int code = calibrate(harness, model_at(64.0, offset), name, &votes);
+            int code = calibrate(harness, LoopModel::at_code(64.0, offset), name, &votes);
             check(code == 127, name + ": every bit kept");
             bool all_ties = votes.size() == static_cast<size_t>(bits);
             for (int count : votes) all_ties = all_ties && count == 2;
@@ -240,7 +237,7 @@ int main(int argc, char** argv) {
         }
 
         // en low in the middle of a calibration resets at once
-        LoopModel model = model_at(50.3, 0.0);
+        LoopModel model = LoopModel::at_code(50.3, 0.0);
         harness.set_en(true);
         harness.run_for(15310000);
         check(harness.top().cal && !harness.top().done, "abort: calibration running");
@@ -267,7 +264,7 @@ int main(int argc, char** argv) {
         harness.set_en(false);
         check(!top.done && !top.cal && top.code == 0, "recalibration: en low clears done at once");
         harness.run_for(1000000);
-        LoopModel moved = model_at(90.2, 0.0);
+        LoopModel moved = LoopModel::at_code(90.2, 0.0);
         int code = calibrate(harness, moved, "recalibration");
         check(code == moved.expected_code() && code != model.expected_code(), "recalibration: new code");
     } catch (const std::exception& error) {

@@ -1,54 +1,132 @@
 #pragma once
 
+#include <algorithm>
 #include <cmath>
+#include <complex>
+#include <utility>
 
-// Behavioural stand-in for the filter and the comparator. I0 follows the
-// DAC code, f0 follows sqrt(I0), and the tone is a 200 mVpp square wave.
+#include "loop_params.h"
+
+// The loop around lift_control, on the equations of the Python model
+// (model/channel.py, model/loop.py) and its fitted values in loop_params.h.
+// vout is the steady-state response to the tone, summed over its odd
+// harmonics, with the DAC's I0 while done is low.
 struct LoopModel {
-    double f0_per_sqrt_ua;
-    double offset_mv;
+    using Complex = std::complex<double>;
 
-    static constexpr double tone_hz = 1.0e6;
-    static constexpr double tone_half_step_mv = 100.0;
-    static constexpr double q = 1.0;
+    // the filter's frequencies multiplied, as a process spread that moves the target code
+    double frequency_scale = 1.0;
+    // added to the comparator's fitted offset
+    double offset_mv = 0.0;
 
-    double f0_hz(int code) const {
-        double i0_ua = 0.40 + 0.0625 * code;
-        return f0_per_sqrt_ua * std::sqrt(i0_ua);
+    static double gm_s(double i0_ua) {
+        using namespace loop_params;
+        double point = std::log(i0_ua);
+        auto x = [](int index) { return std::log(gm_i0_ua[index]); };
+        auto y = [](int index) { return std::log(gm_us[index]); };
+        int last = gm_points - 1;
+        double value;
+        if (point <= x(0)) {
+            value = y(0) + (y(1) - y(0)) / (x(1) - x(0)) * (point - x(0));
+        } else if (point >= x(last)) {
+            value = y(last) + (y(last) - y(last - 1)) / (x(last) - x(last - 1)) * (point - x(last));
+        } else {
+            int index = 0;
+            while (point > x(index + 1)) ++index;
+            value = y(index) + (y(index + 1) - y(index)) / (x(index + 1) - x(index)) * (point - x(index));
+        }
+        return 1e-6 * std::exp(value);
     }
 
-    // vout minus its mean a quarter period after a rising tone edge, from
-    // the fundamental of the square wave through the Q = 1 low-pass
-    double signal_after_rising_mv(int code) const {
-        double ratio = tone_hz / f0_hz(code);
-        double real = 1.0 - ratio * ratio;
-        double imag = ratio / q;
-        double magnitude = 1.0 / std::hypot(real, imag);
-        double lag = std::atan2(imag, real);
-        return 4.0 / M_PI * tone_half_step_mv * magnitude * std::cos(lag);
+    // vout over vin: input stage, the core's state equations, output stage
+    Complex response(int code, double freq_hz) const {
+        using namespace loop_params;
+        Complex s(0.0, 2.0 * M_PI * freq_hz / frequency_scale);
+        Complex branch = s * c_f / (1.0 + s * r_lead_ohm * c_f) + s * c_node_f;
+        double shift = -cell1_offset_v;
+        double scale = 1.0 + 2.0 * cell_k2 * shift + 3.0 * cell_k3 * shift * shift;
+        Complex cell = gm_s(i0_cal_ua[code]) * scale / (1.0 + s * cell_tau_ns * 1e-9);
+        Complex core = cell * cell / (branch * branch + branch * cell + cell * cell);
+        return input_gain / (1.0 + s * input_tau_ns * 1e-9) * core * output_gain / (1.0 + s * output_tau_ns * 1e-9);
+    }
+
+    static Complex averager(double freq_hz) {
+        using namespace loop_params;
+        Complex s(0.0, 2.0 * M_PI * freq_hz);
+        return 1.0 / (1.0 + averager_a1_us * 1e-6 * s + averager_a2_us2 * 1e-12 * s * s);
+    }
+
+    // vout less the mean at the strobes after a rising and a falling edge, in V; the comparator
+    // sees vout its own delay earlier, and the mean carries the averager's ripple and offset
+    std::pair<double, double> strobe_levels(int code) const {
+        using namespace loop_params;
+        double omega = 2.0 * M_PI / tone_period_s;
+        double strobe = tone_period_s / 4.0;
+        double seen = strobe - comparator_delay_ns * 1e-9;
+        double half = tone_period_s / 2.0;
+        double rising = 0.0;
+        double falling = 0.0;
+        for (int index = 0; index < harmonics; ++index) {
+            int order = 2 * index + 1;
+            double freq = order / tone_period_s;
+            Complex gain = response(code, freq);
+            Complex ripple = gain * averager(freq);
+            double weight = 4.0 * tone_half_step_v / (M_PI * order);
+            auto at = [&](Complex g, double t) { return weight * std::imag(g * std::exp(Complex(0.0, omega * order * t))); };
+            rising += at(gain, seen) - at(ripple, strobe);
+            falling += at(gain, seen + half) - at(ripple, strobe + half);
+        }
+        double offset = 1e-3 * averager_offset_mv;
+        return {rising - offset, falling - offset};
     }
 
     bool comparator(int code, bool after_rising) const {
-        double signal = signal_after_rising_mv(code);
-        if (!after_rising) signal = -signal;
-        return signal + offset_mv > 0.0;
+        auto levels = strobe_levels(code);
+        double level = after_rising ? levels.first : levels.second;
+        return level + 1e-3 * (loop_params::comparator_offset_mv + offset_mv) > 0.0;
+    }
+
+    // clear votes of one trial code over the last two tone periods
+    int clear_votes(int code) const {
+        int rising = comparator(code, true) ? 1 : 0;
+        int falling = comparator(code, false) ? 0 : 1;
+        return 2 * (rising + falling);
     }
 
     // Largest code whose bit would be kept, found by a plain scan, since the
     // search keeps a bit unless three of its four votes clear it.
     int expected_code() const {
         int found = 0;
-        for (int code = 1; code < 128; ++code) {
-            int clear = 0;
-            clear += 2 * (comparator(code, true) ? 1 : 0);
-            clear += 2 * (comparator(code, false) ? 0 : 1);
-            if (clear < 3) found = code;
-        }
+        for (int code = 1; code < loop_params::codes; ++code)
+            if (clear_votes(code) < 3) found = code;
         return found;
     }
 
-    // scale that puts f0 = 1 MHz at a given fractional code
-    static double scale_for(double code) {
-        return tone_hz / std::sqrt(0.40 + 0.0625 * code);
+    // first 90 degree lag of the response, by bisection in log frequency
+    double f0_hz(int code) const {
+        double low = 30e3;
+        double high = low;
+        while (std::arg(response(code, high)) > -M_PI / 2.0) {
+            low = high;
+            high *= 1.02;
+            if (high > 30e6) return NAN;
+        }
+        for (int step = 0; step < 60; ++step) {
+            double middle = std::sqrt(low * high);
+            if (std::arg(response(code, middle)) > -M_PI / 2.0) low = middle;
+            else high = middle;
+        }
+        return std::sqrt(low * high);
+    }
+
+    // the frequency scale that puts f0 at 1 MHz at a fractional code, extended past the ends
+    static LoopModel at_code(double target, double offset_mv) {
+        LoopModel nominal;
+        int last = loop_params::codes - 1;
+        int below = std::min(std::max(static_cast<int>(std::floor(target)), 0), last - 1);
+        double f_below = std::log(nominal.f0_hz(below));
+        double f_above = std::log(nominal.f0_hz(below + 1));
+        double f0 = std::exp(f_below + (f_above - f_below) * (target - below));
+        return LoopModel{1.0e6 / f0, offset_mv};
     }
 };

@@ -1,3 +1,4 @@
+#include <cmath>
 #include <cstdio>
 #include <functional>
 #include <stdexcept>
@@ -93,13 +94,27 @@ int main() {
                  "time that does not advance fails");
     expect_throw([] { bit_cleared(5); }, "five votes fail");
 
-    // loop model: f0 = 1 MHz between codes 40 and 41 with no offset
-    LoopModel model{LoopModel::scale_for(40.5), 0.0};
-    expect(model.signal_after_rising_mv(41) > 0.0 && model.signal_after_rising_mv(40) < 0.0,
-           "vout above its mean after a rising edge when f0 is high");
-    expect(model.expected_code() == 40, "expected code 40");
-    expect(LoopModel{LoopModel::scale_for(40.5), 500.0}.expected_code() == 127, "large offset keeps every bit");
-    expect(LoopModel{LoopModel::scale_for(-5.0), 0.0}.expected_code() == 0, "f0 always high gives code 0");
+    // loop model against the Python model's own answers in loop_params.h
+    LoopModel nominal;
+    bool levels_agree = true;
+    for (int index = 0; index < loop_params::reference_count; ++index) {
+        auto levels = nominal.strobe_levels(loop_params::reference_codes[index]);
+        levels_agree = levels_agree && std::fabs(levels.first - loop_params::reference_rising_v[index]) < 1e-6 &&
+                       std::fabs(levels.second - loop_params::reference_falling_v[index]) < 1e-6;
+    }
+    expect(levels_agree, "strobe levels within 1 uV of the Python model's");
+    expect(nominal.expected_code() == loop_params::model_code,
+           "expected code " + std::to_string(nominal.expected_code()) + " is the Python model's " +
+               std::to_string(loop_params::model_code));
+    int code = loop_params::model_code;
+    expect(!nominal.comparator(code, true) && nominal.comparator(code + 1, true) &&
+               nominal.comparator(code, false) && !nominal.comparator(code + 1, false),
+           "vout above its mean after a rising edge when f0 is high, below after a falling one");
+
+    LoopModel shifted = LoopModel::at_code(40.5, 0.0);
+    expect(shifted.f0_hz(40) < 1.0e6 && shifted.f0_hz(41) > 1.0e6, "f0 crosses 1 MHz between codes 40 and 41");
+    expect(LoopModel::at_code(40.5, 500.0).expected_code() == 127, "large offset keeps every bit");
+    expect(LoopModel::at_code(-5.0, 0.0).expected_code() == 0, "f0 always high gives code 0");
 
     std::printf("measure_failures = %d\n", failures);
     return failures == 0 ? 0 : 1;
