@@ -48,12 +48,62 @@ The logic bench (scripts/logic_bench.sh, make logic-bench) builds and runs three
 | Part | Tool | What it checks |
 |---|---|---|
 | tests/logic/test_measure.cpp | g++ | the bench's own measurements: strobe extraction, timing and vote count against known traces, including a pattern whose count changes from 3 to 1 if the edges are swapped, and refusal of empty or garbled input |
-| tests/logic/bench.cpp | Verilator | lift_control around a loop model (f0 from the DAC law, a Q = 1 response at the strobe, an offset option): 27 cases of target code and offset, the tie rule with offsets of +-200 mV, en low in mid-calibration, a 20 ns runt on en, recalibration with f0 moved, strobe delay and width, calibration time, and quiet outputs after done |
-| tests/logic/reset_test.sv | Icarus Verilog | en held low with cmp unknown, counts output bits that are X or Z; the same harness on tests/logic/reset_stub.sv must read exactly 2 |
+| tests/logic/bench.cpp | Verilator | lift_control around the loop model below: the fitted channel against the Python model's own code, 27 cases of target code and offset, the tie rule with offsets of +-200 mV, en low in mid-calibration, a 20 ns runt on en, recalibration with f0 moved, strobe delay and width, calibration time, and quiet outputs after done |
+| tests/logic/reset_test.sv | Icarus Verilog | every output bit while en is low and cmp unknown, from time zero, and again after en falls in the middle of a calibration: at each clk edge (1 ps after it) and every 10 ns in between; unknown_outputs counts the samples of bits that are X or Z. The same harness on tests/logic/reset_stub.sv, which has two bad outputs throughout and a third at time zero, must read exactly twice its samples plus one |
 
-The expected code is found by scanning every code of the model with the vote rule, apart from the RTL's search. The code is also rebuilt from the votes seen on the pins and compared. Results (make logic-bench): failures = 0 in 402 checks, unknown_outputs = 0.
+The expected code is found by scanning every code of the model with the vote rule, apart from the RTL's search. The code is also rebuilt from the votes seen on the pins and compared. Results (make logic-bench): failures = 0 in 409 checks, unknown_outputs = 0 in 425 samples. With tests/faults/vote_edge.patch applied the bench counts 65 failures.
+
+### Loop model
+
+tests/logic/loop_model.h is the loop of the Python model (model/channel.py and model/loop.py) written again in C++. vout is the steady-state response to the 200 mV square wave, summed over its first 64 odd harmonics through the channel's transfer function at the code, with I0 taken with done low: input stage, the core's state equations (both geomean cells with their gm against I0 and their lag, the state capacitors behind their lead resistors) and output stage. The comparator sees vout its own delay before the strobe, a quarter tone period after each edge, against the mean, which carries the averager's ripple (vout through the averager's second-order response) and offset. cmp is high when that difference plus the comparator's offset is positive, and the tie rule is that of the RTL. The target codes of the bench are reached by scaling every frequency of the filter, as a process spread would, and each case adds its own offset to the comparator's.
+
+The fitted values are in tests/logic/loop_params.h, written by scripts/loop_header.py from a params.json, whose name is on the header's first line. The header also carries the Python model's own answers for the nominal channel (its search's code and the strobe levels at seven codes), and test_measure.cpp holds the C++ model to them within 1 uV. The present header is generated from tests/cases/model/params_rough.json, the model's rough starting values, because no model bench run at typ was available. Its fitted channel calibrates to code 29 (f0 0.971 MHz with done high, in the Python model).
 
 benches/cosim.sp runs the same RTL in ngspice through d_cosim, with clk, en and a cmp pattern entering through sg13g2_buf_2 and adc_bridge, and every output leaving through dac_bridge and sg13g2_buf_2 into a sg13g2_inv_1 load. At the typical corner it gives cal_time_us = 32.5, tone_period_ns = 1000 and a strobe delay of 250 ns after both tone edges (schematic buffers, RTL logic).
+
+## Physical design
+
+rtl/lift_control.sv goes through the stock OpenROAD-flow-scripts flow in $FLOW_HOME on the platform ihp-sg13g2 (sg13g2_stdcell), with Yosys reading the SystemVerilog through read_slang. flow/config.mk, flow/lift_control.sdc and two small Tcl hooks are the design's own files, and scripts/flow.py runs the flow's Makefile with WORK_HOME set to build/flow, on two cores, so nothing is written under $FLOW_HOME. `make flow` and `signoff sim signoff/lift.toml flow` both run it, in about 1.5 minutes.
+
+| Item | Setting |
+|---|---|
+| die, core | 140 x 140 um, core from (20.16, 22.68) to (120.0, 117.18) um, 25 rows of 208 sites, room for the platform's power ring |
+| placement density | 0.60 |
+| repair corners | slow and fast Liberty (CORNERS), hold margin 0.1 ns |
+| clock tree | CTS_CLUSTER_SIZE 8 and CTS_BUF_DISTANCE 100 um, because Liberty's fanout limit of 8 binds the tree too |
+| tracks | 0.48 um in x and 0.42 um in y on Metal1 to Metal5, global routing layer adjustment 0.3 |
+| fillers | sg13g2_fill_1 to fill_8 without decaps, placed ahead of detailed routing so that its violation count covers them |
+
+### Constraints
+
+| Port | Constraint |
+|---|---|
+| clk | 250 ns (4 MHz), uncertainty 0.25 ns setup and 0.05 ns hold, driven by sg13g2_buf_2 |
+| cmp | input delay 1 to 10 ns after clk: strobe's flop and buffer, the comparator's decision (1.5 ns at slow) and SR latch, the input buffer |
+| en | asynchronous, on the reset pins of the synchroniser only: bounded to 10 ns, removal not checked |
+| outputs | within 3 ns of clk, into 12.6 fF (a sg13g2_buf_2 input and 10 fF of wire) |
+
+Every cell and net is derated by 5 % (early 0.95, late 1.05). The gated clock gclk has no generated clock of its own. Its enable comes from a latch, so OpenSTA traces the latency through the and gate's clock pin and times the latch's output at the gate as a clock gating check, which a generated clock on the gate's output would cut.
+
+### Results
+
+scripts/flow.py times the routed netlist with the flow's own final SPEF (OpenRCX with the platform's rules) in OpenSTA, one session for each corner with only that corner's Liberty loaded. check_setup and the slew, capacitance and fanout checks must come out clean, or the bench fails. Violations are the detailed router's count (its DRC report and its log must agree) plus the nets that its last antenna check flags.
+
+| Figure | Value |
+|---|---|
+| cells (without fillers) | 190, of which 25 sequential (24 flip-flops and the gate's latch), 13 clock buffers and 27 timing repair buffers |
+| cell area | 2787 um2, 30 % of the core |
+| routing and antenna violations | 0 |
+| setup slack, slow Liberty (1.08 V, 125 C) | 1.293 ns, at the done output |
+| hold slack, fast Liberty (1.32 V, -40 C) | 0.133 ns, the clock gating hold check at the and gate |
+| setup slack at fast, hold slack at slow | 2.139 ns, 0.386 ns |
+
+The figures are from `signoff sim signoff/lift.toml flow` of this version (reports in build/flow/sta).
+
+## Design failures met
+
+- The first constraints put a combinational generated clock on the and gate's output. OpenSTA then found no path from the latch to the gate, so the clock gating check went untimed, while the latency to the gclk flip-flops was the same as without it (0.718 ns late at count[4], slow). The generated clock was removed.
+- In the first reset test en took its low value in its declaration, which Icarus does not treat as an edge, so the edge-triggered asynchronous reset never ran and every output was unknown until the first clk edge (14 samples). en now falls at time zero after every process waits on it, as a driver coming out of power-up does.
 
 ## Building the co-simulation model
 
