@@ -2,7 +2,7 @@ RTL_SOURCES := rtl/lift_control.sv
 LOGIC_TESTS := tests/logic
 VERILATOR_JOBS := 1
 
-.PHONY: cosim-model logic-bench reset-test
+.PHONY: cosim-model logic-bench reset-test loop-params
 
 cosim-model: build/cosim/lift_control.so
 
@@ -11,6 +11,12 @@ logic-bench: build/logic/lift_logic_bench build/logic/test_measure build/logic/r
 
 reset-test: build/logic/reset_test.vvp
 	vvp -n $<
+
+MODEL_PARAMS ?= build/signoff/lift.sim.model/spec/model/typ/params.json
+
+# the loop model's fitted values, from a model bench run at typ
+loop-params:
+	python3 scripts/loop_header.py $(MODEL_PARAMS)
 
 # vlnggen names its output after the last argument ending in .v, which a .sv
 # file is not, so it writes .so and _obj_dir; both are renamed here.

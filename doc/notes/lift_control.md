@@ -100,6 +100,8 @@ scripts/flow.py times the routed netlist with the flow's own final SPEF (OpenRCX
 
 The figures are from `signoff sim signoff/lift.toml flow` of this version (reports in build/flow/sta).
 
+The kit's minimal KLayout deck, run on the final GDS by the flow's own `make drc` outside the bench, flags 15 items, all of them density and fill rules (M1.j/k to M5.j/k, M1Fil.h/k to M5Fil.h/k, AFil.g, GFil.g, TM1.c/d and TM2.c/d). These rules apply to the chip after its fill, not to a block of this size.
+
 ## Design failures met
 
 - The first constraints put a combinational generated clock on the and gate's output. OpenSTA then found no path from the latch to the gate, so the clock gating check went untimed, while the latency to the gclk flip-flops was the same as without it (0.718 ns late at count[4], slow). The generated clock was removed.
