@@ -14,8 +14,9 @@ from model import loop
 from model.dac import CODES
 from model.tone import HARMONICS
 
-# codes at which the bench checks its own strobe levels against the Python model's
-REFERENCE_CODES = (0, 17, 29, 30, 64, 101, 127)
+# codes at which the bench checks its own strobe levels against the Python model's, with the
+# model's own code and its neighbours
+REFERENCE_CODES = (0, 17, 64, 101, 127)
 
 
 def array(values, per_line=4):
@@ -28,7 +29,8 @@ def header(channel, source):
     if channel.dac.error_a is not None or channel.dac.error_b is not None:
         raise ValueError("the header takes a nominal channel, without a mismatch draw")
     code, f0 = loop.calibrate(channel)
-    levels = np.array([loop.strobe_levels(channel, reference) for reference in REFERENCE_CODES])
+    references = sorted({*REFERENCE_CODES, *(c for c in (code - 1, code, code + 1) if 0 <= c < CODES)})
+    levels = np.array([loop.strobe_levels(channel, reference) for reference in references])
     cell = channel.geomean
     stages = channel.biquad
     scalars = [
@@ -36,17 +38,11 @@ def header(channel, source):
         ("tone_half_step_v", channel.tone.half_step_v),
         ("comparator_offset_mv", channel.comparator.offset_mv),
         ("comparator_delay_ns", channel.comparator.delay_ns),
-        ("averager_a1_us", channel.averager.a1_us),
-        ("averager_a2_us2", channel.averager.a2_us2),
         ("averager_offset_mv", channel.averager.offset_mv),
         ("c_f", stages.c_f),
         ("r_lead_ohm", stages.r_lead_ohm),
         ("c_node_f", stages.c_node_f),
-        ("input_gain", stages.input_gain),
-        ("input_tau_ns", stages.input_tau_ns),
-        ("output_gain", stages.output_gain),
-        ("output_tau_ns", stages.output_tau_ns),
-        ("cell_tau_ns", cell.tau_ns),
+        ("g_node_s", stages.g_node_s),
         ("cell_k2", cell.shape[0]),
         ("cell_k3", cell.shape[1]),
         ("cell1_offset_v", channel.cell_offset_v[0]),
@@ -65,18 +61,25 @@ def header(channel, source):
     lines += [f"constexpr double {name} = {float(value)!r};" for name, value in scalars]
     lines += [
         "",
-        "// geomean gm against I0, interpolated in log-log",
-        f"constexpr int gm_points = {len(cell.i0_ua)};",
-        f"constexpr double gm_i0_ua[gm_points] = {array(cell.i0_ua)};",
-        f"constexpr double gm_us[gm_points] = {array(cell.gm_us)};",
+        "// fitted responses as {gain, zero, lag, lag2}: gain (1 + zero s) / (1 + lag s + lag2 s^2)",
+        f"constexpr double input_stage[4] = {array(stages.input_stage.as_list())};",
+        f"constexpr double output_stage[4] = {array(stages.output_stage.as_list())};",
+        f"constexpr double averager[4] = {array(channel.averager.response.as_list())};",
+        "",
+        "// the geomean cell's transconductance at each fitted I0",
+        f"constexpr int cell_points = {len(cell.i0_ua)};",
+        f"constexpr double cell_i0_ua[cell_points] = {array(cell.i0_ua)};",
+        f"constexpr double cell_response[cell_points][4] = {{\n    "
+        + ",\n    ".join(array(response.as_list()).replace("\n    ", " ").replace("\n", " ")
+                         for response in cell.responses) + "\n};",
         "",
         "// I0 at each code with done low, as the search sees it",
         f"constexpr double i0_cal_ua[codes] = {array(channel.dac.i0_cal_ua)};",
         "",
         "// the Python model's own answers: its search, and vout less the mean at the rising and falling strobes",
         f"constexpr int model_code = {code};",
-        f"constexpr int reference_count = {len(REFERENCE_CODES)};",
-        f"constexpr int reference_codes[reference_count] = {{{', '.join(str(c) for c in REFERENCE_CODES)}}};",
+        f"constexpr int reference_count = {len(references)};",
+        f"constexpr int reference_codes[reference_count] = {{{', '.join(str(c) for c in references)}}};",
         f"constexpr double reference_rising_v[reference_count] = {array(levels[:, 0])};",
         f"constexpr double reference_falling_v[reference_count] = {array(levels[:, 1])};",
         "",

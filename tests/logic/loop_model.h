@@ -19,41 +19,51 @@ struct LoopModel {
     // added to the comparator's fitted offset
     double offset_mv = 0.0;
 
-    static double gm_s(double i0_ua) {
+    // gain (1 + zero s) / (1 + lag s + lag2 s^2), as {gain, zero, lag, lag2}
+    static Complex rational(const double (&block)[4], Complex s) {
+        return block[0] * (1.0 + block[1] * s) / (1.0 + block[2] * s + block[3] * s * s);
+    }
+
+    // the cell's response at an I0: gain in log-log and the other terms in log I0 between the fitted
+    // points; past the ends the gain follows the end slope and the other terms hold
+    static Complex cell(double i0_ua, Complex s) {
         using namespace loop_params;
         double point = std::log(i0_ua);
-        auto x = [](int index) { return std::log(gm_i0_ua[index]); };
-        auto y = [](int index) { return std::log(gm_us[index]); };
-        int last = gm_points - 1;
-        double value;
-        if (point <= x(0)) {
-            value = y(0) + (y(1) - y(0)) / (x(1) - x(0)) * (point - x(0));
-        } else if (point >= x(last)) {
-            value = y(last) + (y(last) - y(last - 1)) / (x(last) - x(last - 1)) * (point - x(last));
+        auto x = [](int index) { return std::log(cell_i0_ua[index]); };
+        auto gain = [](int index) { return std::log(cell_response[index][0]); };
+        int last = cell_points - 1;
+        double block[4];
+        if (point <= x(0) || point >= x(last)) {
+            int end = point <= x(0) ? 0 : last;
+            int other = end == 0 ? 1 : last - 1;
+            double slope = (gain(end) - gain(other)) / (x(end) - x(other));
+            block[0] = std::exp(gain(end) + slope * (point - x(end)));
+            for (int term = 1; term < 4; ++term) block[term] = cell_response[end][term];
         } else {
             int index = 0;
             while (point > x(index + 1)) ++index;
-            value = y(index) + (y(index + 1) - y(index)) / (x(index + 1) - x(index)) * (point - x(index));
+            double fraction = (point - x(index)) / (x(index + 1) - x(index));
+            block[0] = std::exp(gain(index) + fraction * (gain(index + 1) - gain(index)));
+            for (int term = 1; term < 4; ++term)
+                block[term] = cell_response[index][term] + fraction * (cell_response[index + 1][term] - cell_response[index][term]);
         }
-        return 1e-6 * std::exp(value);
+        return rational(block, s);
     }
 
     // vout over vin: input stage, the core's state equations, output stage
     Complex response(int code, double freq_hz) const {
         using namespace loop_params;
         Complex s(0.0, 2.0 * M_PI * freq_hz / frequency_scale);
-        Complex branch = s * c_f / (1.0 + s * r_lead_ohm * c_f) + s * c_node_f;
+        Complex branch = s * c_f / (1.0 + s * r_lead_ohm * c_f) + s * c_node_f + g_node_s;
         double shift = -cell1_offset_v;
         double scale = 1.0 + 2.0 * cell_k2 * shift + 3.0 * cell_k3 * shift * shift;
-        Complex cell = gm_s(i0_cal_ua[code]) * scale / (1.0 + s * cell_tau_ns * 1e-9);
-        Complex core = cell * cell / (branch * branch + branch * cell + cell * cell);
-        return input_gain / (1.0 + s * input_tau_ns * 1e-9) * core * output_gain / (1.0 + s * output_tau_ns * 1e-9);
+        Complex gm = cell(i0_cal_ua[code], s) * scale;
+        Complex core = gm * gm / (branch * branch + branch * gm + gm * gm);
+        return rational(input_stage, s) * core * rational(output_stage, s);
     }
 
-    static Complex averager(double freq_hz) {
-        using namespace loop_params;
-        Complex s(0.0, 2.0 * M_PI * freq_hz);
-        return 1.0 / (1.0 + averager_a1_us * 1e-6 * s + averager_a2_us2 * 1e-12 * s * s);
+    static Complex mean(double freq_hz) {
+        return rational(loop_params::averager, Complex(0.0, 2.0 * M_PI * freq_hz));
     }
 
     // vout less the mean at the strobes after a rising and a falling edge, in V; the comparator
@@ -70,7 +80,7 @@ struct LoopModel {
             int order = 2 * index + 1;
             double freq = order / tone_period_s;
             Complex gain = response(code, freq);
-            Complex ripple = gain * averager(freq);
+            Complex ripple = gain * mean(freq);
             double weight = 4.0 * tone_half_step_v / (M_PI * order);
             auto at = [&](Complex g, double t) { return weight * std::imag(g * std::exp(Complex(0.0, omega * order * t))); };
             rising += at(gain, seen) - at(ripple, strobe);

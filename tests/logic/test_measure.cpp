@@ -106,9 +106,8 @@ int main() {
     expect(nominal.expected_code() == loop_params::model_code,
            "expected code " + std::to_string(nominal.expected_code()) + " is the Python model's " +
                std::to_string(loop_params::model_code));
-    int code = loop_params::model_code;
-    expect(!nominal.comparator(code, true) && nominal.comparator(code + 1, true) &&
-               nominal.comparator(code, false) && !nominal.comparator(code + 1, false),
+    expect(!nominal.comparator(0, true) && nominal.comparator(127, true) && nominal.comparator(0, false) &&
+               !nominal.comparator(127, false),
            "vout above its mean after a rising edge when f0 is high, below after a falling one");
 
     LoopModel shifted = LoopModel::at_code(40.5, 0.0);
