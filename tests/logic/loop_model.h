@@ -50,15 +50,26 @@ struct LoopModel {
         return rational(block, s);
     }
 
-    // vout over vin: input stage, the core's state equations, output stage
+    // admittance of state node 1 or 2: the capacitor behind its lead resistor, the cell's output and the wiring
+    static Complex branch(Complex s, int node) {
+        using namespace loop_params;
+        double node_wire = wire_f[2 * (node - 1)];
+        double capacitor = c_f + wire_f[2 * (node - 1) + 1];
+        return s * capacitor / (1.0 + s * r_lead_ohm * capacitor) + s * (c_node_f + node_wire) + g_node_s;
+    }
+
+    // vout over vin: input stage, the core's state equations Y1 v1 = p1 u - n1 v2 and
+    // Y2 v2 = p2 v1 - n2 v2, output stage
     Complex response(int code, double freq_hz) const {
         using namespace loop_params;
         Complex s(0.0, 2.0 * M_PI * freq_hz / frequency_scale);
-        Complex branch = s * c_f / (1.0 + s * r_lead_ohm * c_f) + s * c_node_f + g_node_s;
         double shift = -cell1_offset_v;
         double scale = 1.0 + 2.0 * cell_k2 * shift + 3.0 * cell_k3 * shift * shift;
-        Complex gm = cell(i0_cal_ua[code], s) * scale;
-        Complex core = gm * gm / (branch * branch + branch * gm + gm * gm);
+        Complex p = cell(i0_cal_ua[code], s) * scale;
+        Complex n = p * rational(cell_n_over_p, s);
+        Complex y1 = branch(s, 1);
+        Complex y2 = branch(s, 2);
+        Complex core = p * p / (y1 * y2 + y1 * n + n * p);
         return rational(input_stage, s) * core * rational(output_stage, s);
     }
 

@@ -13,12 +13,12 @@ constexpr double comparator_delay_ns = 0.3844991312204604;
 constexpr double averager_offset_mv = 0.006512851666640174;
 constexpr double c_f = 2.0051275683248057e-12;
 constexpr double r_lead_ohm = 8434.287346308045;
-constexpr double c_node_f = 4.970148798698792e-14;
-constexpr double g_node_s = 3.923590789266667e-07;
+constexpr double c_node_f = 4.9668019177051425e-14;
+constexpr double g_node_s = 3.9228471336176466e-07;
 constexpr double cell_k2 = 0.024040604105436455;
 constexpr double cell_k3 = -0.14300499086137078;
 constexpr double cell1_offset_v = -0.000406104670196094;
-constexpr double model_f0_hz = 968403.583871237;
+constexpr double model_f0_hz = 964080.8937854465;
 
 // fitted responses as {gain, zero, lag, lag2}: gain (1 + zero s) / (1 + lag s + lag2 s^2)
 constexpr double input_stage[4] = {
@@ -29,6 +29,14 @@ constexpr double output_stage[4] = {
 };
 constexpr double averager[4] = {
     0.9998850298537543, 2.272858723231619e-08, 5.451761893513416e-06, 3.3547172299618066e-12
+};
+constexpr double cell_n_over_p[4] = {
+    0.9861142270955043, 2.1064989988737496e-08, 2.439137956651575e-08, 4.1478680175060304e-17
+};
+
+// wiring on state node 1, on capacitor 1's side, then the same for node 2
+constexpr double wire_f[4] = {
+    1.02282e-13, 2.343209e-14, 1.5153688000000009e-13, 2.120328e-14
 };
 
 // the geomean cell's transconductance at each fitted I0
@@ -83,16 +91,16 @@ constexpr double i0_cal_ua[codes] = {
 };
 
 // the Python model's own answers: its search, and vout less the mean at the rising and falling strobes
-constexpr int model_code = 28;
+constexpr int model_code = 33;
 constexpr int reference_count = 8;
-constexpr int reference_codes[reference_count] = {0, 17, 27, 28, 29, 64, 101, 127};
+constexpr int reference_codes[reference_count] = {0, 17, 32, 33, 34, 64, 101, 127};
 constexpr double reference_rising_v[reference_count] = {
-    -0.016728128441760196, -0.022962201111661945, -0.002572631721991456, -0.00018237560437921765,
-    0.002229871058086848, 0.0673176432728359, 0.09828070991514389, 0.111108252032004
+    -0.01583304061233655, -0.0303041494146689, -0.0038882675068752748, -0.0016375703928904386,
+    0.0006292474171863789, 0.05945566111498536, 0.09624023240881634, 0.1112224212365878
 };
 constexpr double reference_falling_v[reference_count] = {
-    0.016715102738426905, 0.02294917540832863, 0.0025596060186581244, 0.0001693499010458832,
-    -0.0022428967614201846, -0.06733066897616923, -0.09829373561847721, -0.11112127773533731
+    0.015820014909003262, 0.030291123711335584, 0.0038752418035419333, 0.0016245446895571014,
+    -0.000642273120519718, -0.05946868681831872, -0.09625325811214966, -0.11123544693992113
 };
 
 }  // namespace loop_params
