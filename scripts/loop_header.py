@@ -25,6 +25,18 @@ def array(values, per_line=4):
     return "{\n    " + ",\n    ".join(lines) + "\n}"
 
 
+def state_nodes(stages):
+    """C, R, C_node and G_node of each state node, checked against the model's own admittance."""
+    nodes = [(stages.c_f, stages.r_lead_ohm, stages.c_node_f, stages.g_node_s),
+             (stages.c_f, stages.r_lead_ohm, stages.c_node_f + stages.load2_f, stages.g_node_s + stages.load2_s)]
+    s = 2j * np.pi * np.geomspace(1e3, 1e9, 13)
+    for number, (capacitor, resistor, node, conductance) in enumerate(nodes, start=1):
+        form = s * capacitor / (1.0 + s * resistor * capacitor) + s * node + conductance
+        if not np.allclose(form, stages.branch(s, number), rtol=1e-12, atol=0.0):
+            raise ValueError(f"state node {number} of the model no longer has the header's form")
+    return nodes
+
+
 def header(channel, source):
     if channel.dac.error_a is not None or channel.dac.error_b is not None:
         raise ValueError("the header takes a nominal channel, without a mismatch draw")
@@ -33,16 +45,13 @@ def header(channel, source):
     levels = np.array([loop.strobe_levels(channel, reference) for reference in references])
     cell = channel.geomean
     stages = channel.biquad
+    nodes = state_nodes(stages)
     scalars = [
         ("tone_period_s", channel.tone.period_s),
         ("tone_half_step_v", channel.tone.half_step_v),
         ("comparator_offset_mv", channel.comparator.offset_mv),
         ("comparator_delay_ns", channel.comparator.delay_ns),
         ("averager_offset_mv", channel.averager.offset_mv),
-        ("c_f", stages.c_f),
-        ("r_lead_ohm", stages.r_lead_ohm),
-        ("c_node_f", stages.c_node_f),
-        ("g_node_s", stages.g_node_s),
         ("cell_k2", cell.shape[0]),
         ("cell_k3", cell.shape[1]),
         ("cell1_offset_v", channel.cell_offset_v[0]),
@@ -67,8 +76,11 @@ def header(channel, source):
         f"constexpr double averager[4] = {array(channel.averager.response.as_list())};",
         f"constexpr double cell_n_over_p[4] = {array(cell.n_over_p.as_list())};",
         "",
-        "// wiring on state node 1, on capacitor 1's side, then the same for node 2",
-        f"constexpr double wire_f[4] = {array(stages.wire_f)};",
+        "// state nodes 1 and 2: s C / (1 + s R C) + s C_node + G_node",
+        f"constexpr double node_c_f[2] = {array([node[0] for node in nodes])};",
+        f"constexpr double node_r_ohm[2] = {array([node[1] for node in nodes])};",
+        f"constexpr double node_c_node_f[2] = {array([node[2] for node in nodes])};",
+        f"constexpr double node_g_s[2] = {array([node[3] for node in nodes])};",
         "",
         "// the geomean cell's transconductance at each fitted I0",
         f"constexpr int cell_points = {len(cell.i0_ua)};",

@@ -2,6 +2,8 @@ import os
 import re
 import sys
 
+import pytest
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 sys.path.insert(0, ROOT)
@@ -45,3 +47,18 @@ def test_missing_or_garbled_params_fail(tmp_path):
     garbled = tmp_path / "garbled.json"
     garbled.write_text('{"corner": "typ", "vdd": 1.2')
     assert generate(garbled, tmp_path)[0] == 1
+
+
+def test_state_nodes_of_another_form_fail():
+    stages = model.load(ROUGH).biquad
+
+    class Wired:
+        def __getattr__(self, name):
+            return getattr(stages, name)
+
+        def branch(self, s, node):
+            return stages.branch(s, node) + s * 1e-15
+
+    assert len(loop_header.state_nodes(stages)) == 2
+    with pytest.raises(ValueError):
+        loop_header.state_nodes(Wired())

@@ -50,12 +50,12 @@ struct LoopModel {
         return rational(block, s);
     }
 
-    // admittance of state node 1 or 2: the capacitor behind its lead resistor, the cell's output and the wiring
+    // admittance of state node 1 or 2: the capacitor behind its lead resistor, and the node's own load
     static Complex branch(Complex s, int node) {
         using namespace loop_params;
-        double node_wire = wire_f[2 * (node - 1)];
-        double capacitor = c_f + wire_f[2 * (node - 1) + 1];
-        return s * capacitor / (1.0 + s * r_lead_ohm * capacitor) + s * (c_node_f + node_wire) + g_node_s;
+        int index = node - 1;
+        double capacitor = node_c_f[index];
+        return s * capacitor / (1.0 + s * node_r_ohm[index] * capacitor) + s * node_c_node_f[index] + node_g_s[index];
     }
 
     // vout over vin: input stage, the core's state equations Y1 v1 = p1 u - n1 v2 and
