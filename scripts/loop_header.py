@@ -25,10 +25,14 @@ def array(values, per_line=4):
     return "{\n    " + ",\n    ".join(lines) + "\n}"
 
 
+def terms(response):
+    return [response.gain, response.zero, response.lag, response.lag2]
+
+
 def state_nodes(stages):
     """C, R, C_node and G_node of each state node, checked against the model's own admittance."""
-    nodes = [(stages.c_f, stages.r_lead_ohm, stages.c_node_f, stages.g_node_s),
-             (stages.c_f, stages.r_lead_ohm, stages.c_node_f + stages.load2_f, stages.g_node_s + stages.load2_s)]
+    nodes = [(stages.c_f, stages.r_lead_ohm, stages.c_node_f + getattr(stages, f"load{node}_f", 0.0),
+              stages.g_node_s + getattr(stages, f"load{node}_s", 0.0)) for node in (1, 2)]
     s = 2j * np.pi * np.geomspace(1e3, 1e9, 13)
     for number, (capacitor, resistor, node, conductance) in enumerate(nodes, start=1):
         form = s * capacitor / (1.0 + s * resistor * capacitor) + s * node + conductance
@@ -71,10 +75,10 @@ def header(channel, source):
     lines += [
         "",
         "// fitted responses as {gain, zero, lag, lag2}: gain (1 + zero s) / (1 + lag s + lag2 s^2)",
-        f"constexpr double input_stage[4] = {array(stages.input_stage.as_list())};",
-        f"constexpr double output_stage[4] = {array(stages.output_stage.as_list())};",
-        f"constexpr double averager[4] = {array(channel.averager.response.as_list())};",
-        f"constexpr double cell_n_over_p[4] = {array(cell.n_over_p.as_list())};",
+        f"constexpr double input_stage[4] = {array(terms(stages.input_stage))};",
+        f"constexpr double output_stage[4] = {array(terms(stages.output_stage))};",
+        f"constexpr double averager[4] = {array(terms(channel.averager.response))};",
+        f"constexpr double cell_n_over_p[4] = {array(terms(cell.n_over_p))};",
         "",
         "// state nodes 1 and 2: s C / (1 + s R C) + s C_node + G_node",
         f"constexpr double node_c_f[2] = {array([node[0] for node in nodes])};",
@@ -86,7 +90,7 @@ def header(channel, source):
         f"constexpr int cell_points = {len(cell.i0_ua)};",
         f"constexpr double cell_i0_ua[cell_points] = {array(cell.i0_ua)};",
         f"constexpr double cell_response[cell_points][4] = {{\n    "
-        + ",\n    ".join(array(response.as_list()).replace("\n    ", " ").replace("\n", " ")
+        + ",\n    ".join(array(terms(response)).replace("\n    ", " ").replace("\n", " ")
                          for response in cell.responses) + "\n};",
         "",
         "// I0 at each code with done low, as the search sees it",
