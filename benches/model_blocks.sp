@@ -48,11 +48,12 @@ vsense_x i0a_dac i0a 0
 vsense_p u up 0
 xcell1 vdd 0 i0a up vn ib_q1 out1 lift_geomean
 
-* cell 2 as the load of the DAC's second output, with both inputs at the rest level from a source of its own
+* cell 2 as the load of the DAC's second output, with its inputs and output at the rest level from a source
+* of its own
 vq2src q2src 0 {state}
 rq2 q2src q2 1k
 xcell2 vdd 0 i0b q2 q2 ib_q2 out2 lift_geomean
-vout2 hold out2 0
+vout2 q2src out2 0
 
 * output stage from a source at v2's rest level, into the averager, an idle comparator and 1 pF
 vv2 v2src 0 {state} ac 1
@@ -123,5 +124,16 @@ unset appendwrite
 * the cell over the state's swing at code 64: vin swept 0.3 V each way
 dc vsrc 0.3 0.9 0.01
 wrdata model_gm_dc.txt i(vout1) v(u) v(vn)
+
+* cell 2's output current with its inputs and output moved together, at code 32
+let high = $supply
+alter vc6 dc = 0
+alter vc5 dc = $&high
+dc vq2src 0.3 0.75 0.01
+wrdata model_cell_e.txt i(vout2)
+
+* the output stage over the state's swing
+dc vv2 0.3 0.75 0.01
+wrdata model_out_dc.txt v(vout)
 .endc
 .end

@@ -1,4 +1,4 @@
-LIFT model bench: the DAC's I0 into the core over the codes, and vin to vout by AC at code 64
+LIFT model bench: the DAC's I0 into the core over the codes, and vin to vout by AC at codes 0, 32, 64 and 127
 .include $ROOT/spice/lift_top.spice
 
 .param code=0
@@ -78,6 +78,19 @@ foreach level 0 1
     op
     wrdata model_i0.txt i(vsense_a) i(vsense_b) v(u) v(v1) v(v2) v(vout) v(vmid)
   end
+end
+
+* the extraction's move of f0 at three codes with done high, one AC a row of model_ac_codes.txt
+foreach value 0 32 127
+  let rest = $value
+  foreach source vc0 vc1 vc2 vc3 vc4 vc5 vc6
+    let bit = rest - 2*floor(rest/2)
+    let rest = floor(rest/2)
+    let high = $supply*bit
+    alter $source dc = $&high
+  end
+  ac dec 40 100k 5meg
+  wrdata model_ac_codes.txt v(vout)
 end
 unset appendwrite
 

@@ -20,6 +20,9 @@ class Biquad:
     load2_f: float
     input_stage: Rational
     output_stage: Rational
+    # second- and third-order terms of each stage's DC curve, over its linear term (1/V, 1/V^2)
+    input_shape: tuple = (0.0, 0.0)
+    output_shape: tuple = (0.0, 0.0)
 
     def branch(self, s, node):
         """Admittance of state node 1 or 2: C behind its lead resistor, the cell's output admittance and the

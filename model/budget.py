@@ -105,15 +105,24 @@ def budget(channel):
              / (100 * np.log(channel.f0_at((up, up)) / channel.f0_at((down, down)))))
 
     # offsets and ripple: under the tie rule a bit clears only when both edges' votes agree, so the
-    # search ends where the level reaches the ripple plus the offsets' size
+    # search ends where the level reaches the ripple plus the offsets' size. The transistors' residue under
+    # the tone, where the table has one, is part of the search's level, and the later edge decides.
     offset = 1e-3 * (channel.comparator.offset_mv - channel.averager.offset_mv)
-    settled = solve(lambda i0: strobe_level(channel, i0) - ripple(channel, i0) - abs(offset), low, high)
+    residue_rising, residue_falling = channel.tone.residue_v
+    later = min(residue_rising, -residue_falling)
+    moved = solve(lambda i0: strobe_level(channel, i0) + later, low, high)
+    settled = solve(lambda i0: strobe_level(channel, i0) + later - ripple(channel, i0) - abs(offset), low, high)
+    f0_moved = channel.f0_at((moved, moved))
     f0_settled = channel.f0_at((settled, settled))
 
-    # the large-signal levels at the settled I0 against those of a tone a twentieth of the size, because
-    # the transient leaves out the stages' lags that the linear level has
-    rising, falling = large_signal_levels(channel, settled)
-    linear = np.mean(large_signal_levels(channel, settled, SMALL))
+    if residue_rising or residue_falling:
+        rising, falling = residue_rising, -residue_falling
+        linear = 0.0
+    else:
+        # the large-signal levels at the settled I0 against those of a tone a twentieth of the size, because
+        # the transient leaves out the stages' lags that the linear level has
+        rising, falling = large_signal_levels(channel, settled)
+        linear = np.mean(large_signal_levels(channel, settled, SMALL))
     mean = 0.5 * (rising + falling)
     large_signal = -1e3 * (mean - linear) / slope
     tie = 1e3 * (mean - min(rising, falling)) / slope
@@ -132,7 +141,7 @@ def budget(channel):
         large_signal_pct=float(large_signal),
         delay_pct=100 * (f0_delayed / f0_square - 1),
         tie_pct=float(tie),
-        offsets_ripple_pct=100 * (f0_settled / f0_delayed - 1),
+        offsets_ripple_pct=100 * (f0_settled / f0_moved - 1),
         quantization_pct=100 * (f0_code / f0_settled - 1),
         correction_pct=100 * (f0_loop / f0_code - 1),
         random_mean_pct=float(np.mean(shift)),

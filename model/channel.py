@@ -74,8 +74,8 @@ class Channel:
 
     def transient(self, code, time_s, vin_v, done=True, step_s=5e-9):
         """vout from the large-signal state equations in the square-root domain, with the cells' fitted
-        departure from square law, from rest at vin's first value. The input and output stages are taken
-        at their DC gain, because their poles lie far above the tone."""
+        departure from square law and their output current against the level, from rest at vin's first value. The input and output stages are taken
+        at their DC curves, because their poles lie far above the tone."""
         return self.transient_at(self.currents(code, done), time_s, vin_v, step_s)
 
     def transient_at(self, currents, time_s, vin_v, step_s=5e-9):
@@ -101,15 +101,24 @@ class Channel:
             dv = v - level
             return dv * (1.0 + k2 * dv + k3 * dv * dv)
 
+        a2, a3 = stages.input_shape
+        b2, b3 = stages.output_shape
+
+        def output(v2):
+            dv = v2 - level
+            return mid + output_gain * dv * (1.0 + dv * (b2 + dv * b3))
+
         def derivative(v1, v2, vin):
-            u = level + gain * (vin - mid)
+            dv = vin - mid
+            u = level + gain * dv * (1.0 + dv * (a2 + dv * a3))
             low = root(v2)
-            return gm_a * (root(u - offset1) - low) / c_total, gm_b * (root(v1 - offset2) - low) / c_total
+            return ((gm_a * (root(u - offset1) - low) + cell.output(v1)) / c_total,
+                    (gm_b * (root(v1 - offset2) - low) + cell.output(v2)) / c_total)
 
         v2 = cell.state_v + gain * (vin_v[0] - mid) - offset1
         v1 = v2 + offset2
         out = np.empty_like(time_s)
-        out[0] = mid + output_gain * (v2 - cell.state_v)
+        out[0] = output(v2)
         for index in range(1, len(time_s)):
             t0, t1 = time_s[index - 1], time_s[index]
             count = max(1, int(np.ceil((t1 - t0) / step_s)))
@@ -124,5 +133,5 @@ class Channel:
                 d1d, d2d = derivative(v1 + step * d1c, v2 + step * d2c, c)
                 v1 += step / 6.0 * (d1a + 2 * d1b + 2 * d1c + d1d)
                 v2 += step / 6.0 * (d2a + 2 * d2b + 2 * d2c + d2d)
-            out[index] = mid + output_gain * (v2 - cell.state_v)
+            out[index] = output(v2)
         return out

@@ -17,8 +17,23 @@ class Geomean:
     state_v: float
     offset_mv: float
     sigma_mv: float
+    # the extracted core's f0 over the schematic cells' at a few I0, carried as a scale of gm
+    extraction_i0_ua: np.ndarray = None
+    extraction_scale: np.ndarray = None
+    # output current against the level of all three pins together, less its value at the state level, as
+    # coefficients of dv, dv^2 and dv^3 in A
+    output_current: tuple = (0.0, 0.0, 0.0)
+
+    def scale(self, i0_ua):
+        if self.extraction_scale is None:
+            return 1.0
+        return float(np.interp(np.log(i0_ua), np.log(self.extraction_i0_ua), self.extraction_scale))
 
     def _at(self, i0_ua):
+        response = self._schematic(i0_ua)
+        return Rational(response.gain * self.scale(i0_ua), response.zero, response.lag, response.lag2)
+
+    def _schematic(self, i0_ua):
         point = float(np.log(i0_ua))
         x = np.log(self.i0_ua)
         gains = np.log([response.gain for response in self.responses])
@@ -52,6 +67,12 @@ class Geomean:
         dv = np.asarray(v, float) - self.state_v
         k2, k3 = self.shape
         return self.gm(i0_ua) * dv * (1.0 + k2 * dv + k3 * dv * dv)
+
+    def output(self, v):
+        """Output current in A with the P, N and output pins all at v, less its value at the state level."""
+        dv = np.asarray(v, float) - self.state_v
+        e1, e2, e3 = self.output_current
+        return dv * (e1 + dv * (e2 + dv * e3))
 
     def slope(self, v, i0_ua):
         dv = np.asarray(v, float) - self.state_v

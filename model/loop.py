@@ -11,7 +11,7 @@ VOTE_PERIODS = 2
 def strobe_levels(channel, code):
     """vout against the mean at the strobes after a rising and after a falling tone edge, in V, with the
     loop's I0 (done low). Each strobe is a quarter tone period after its edge, and the comparator sees vout
-    its own delay earlier."""
+    its own delay earlier. The transistors' residue under the tone is added to the linear levels."""
     tone = channel.tone
     freqs = tone.frequencies()
     gains = channel.response(code, freqs, done=False)
@@ -21,7 +21,7 @@ def strobe_levels(channel, code):
     ripple = steady_state(tone, gains * channel.averager.response(2j * np.pi * freqs),
                           [strobe, strobe + tone.period_s / 2])
     offset = 1e-3 * channel.averager.offset_mv
-    return signal - ripple - offset
+    return signal + np.array(tone.residue_v) - ripple - offset
 
 
 def votes(channel, code, rng=None):

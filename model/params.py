@@ -68,6 +68,38 @@ def rational_entry(response):
             "lag2_ns2": 1e18 * response.lag2}
 
 
+def extraction(params):
+    """The extracted core's gm scale, optional: a table without it is the schematic cells alone."""
+    if "extraction_i0_ua" not in params.get("geomean", {}):
+        return {}
+    i0_points = numbers(params, "geomean.extraction_i0_ua")
+    scale = numbers(params, "geomean.extraction_scale", len(i0_points))
+    if np.any(np.diff(i0_points) <= 0) or np.any(i0_points <= 0) or np.any(scale <= 0):
+        raise ParamsError("geomean.extraction_i0_ua must rise and be positive, with positive geomean.extraction_scale")
+    return {"extraction_i0_ua": i0_points, "extraction_scale": scale}
+
+
+def output_current(params):
+    if "output_current_ua" not in params.get("geomean", {}):
+        return {}
+    return {"output_current": tuple(1e-6 * float(value) for value in numbers(params, "geomean.output_current_ua", 3))}
+
+
+def stage_shapes(params):
+    shapes = {}
+    for name in ("input_shape", "output_shape"):
+        if name in params.get("biquad", {}):
+            shapes[name] = tuple(float(value) for value in numbers(params, f"biquad.{name}", 2))
+    return shapes
+
+
+def residue(params):
+    if "residue_rising_mv" not in params.get("tone", {}):
+        return {}
+    return {"residue_v": (1e-3 * number(params, "tone.residue_rising_mv"),
+                          1e-3 * number(params, "tone.residue_falling_mv"))}
+
+
 def channel_from(params):
     dac = Dac(i0_ua=numbers(params, "dac.i0_ua", CODES), i0_cal_ua=numbers(params, "dac.i0_cal_ua", CODES),
               sigma_unit=number(params, "dac.sigma_unit"), unit_ua=positive(params, "dac.unit_ua"),
@@ -89,15 +121,17 @@ def channel_from(params):
     geomean = Geomean(i0_ua=i0_points, responses=responses, n_over_p=rational(params, "geomean.n_over_p"),
                       shape=(float(shape[0]), float(shape[1])),
                       state_v=positive(params, "geomean.state_v"), offset_mv=number(params, "geomean.offset_mv"),
-                      sigma_mv=number(params, "geomean.sigma_mv"))
+                      sigma_mv=number(params, "geomean.sigma_mv"), **extraction(params), **output_current(params))
 
     biquad = Biquad(c_f=positive(params, "biquad.c_f"), r_lead_ohm=number(params, "biquad.r_lead_ohm"),
                     c_node_f=number(params, "biquad.c_node_f"), g_node_s=1e-6 * number(params, "biquad.g_node_us"),
                     load1_s=1e-6 * number(params, "biquad.load1_us"), load1_f=number(params, "biquad.load1_f"),
                     load2_s=1e-6 * number(params, "biquad.load2_us"),
                     load2_f=number(params, "biquad.load2_f"),
-                    input_stage=rational(params, "biquad.input"), output_stage=rational(params, "biquad.output"))
-    tone = Tone(half_step_v=positive(params, "tone.half_step_v"), period_s=positive(params, "tone.period_s"))
+                    input_stage=rational(params, "biquad.input"), output_stage=rational(params, "biquad.output"),
+                    **stage_shapes(params))
+    tone = Tone(half_step_v=positive(params, "tone.half_step_v"), period_s=positive(params, "tone.period_s"),
+                **residue(params))
     comparator = Comparator(offset_mv=number(params, "comparator.offset_mv"),
                             sigma_mv=number(params, "comparator.sigma_mv"),
                             delay_ns=number(params, "comparator.delay_ns"))

@@ -9,6 +9,9 @@ HARMONICS = 64
 class Tone:
     half_step_v: float
     period_s: float = 1e-6
+    # the transistors' vout at the strobes after a rising and a falling edge under the tone, less the
+    # linear response's, read at one code
+    residue_v: tuple = (0.0, 0.0)
 
     def orders(self, count=HARMONICS):
         return 2 * np.arange(count) + 1

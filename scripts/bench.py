@@ -112,12 +112,14 @@ def read_printed(path, name):
 
 
 def model(corner):
-    # block runs in order: the channel's DC and its AC at code 64, the blocks at the rest level that the
-    # channel run found, the comparator, the random draws, then the noise at the model's own code
+    # block runs in order: the channel's DC and its AC at four codes, the blocks at the rest level that the
+    # channel run found, the comparator, the channel under the tone, the random draws, then the noise at
+    # the model's own code
     corner.run("model_channel", "benches/model_channel.sp")
     state = model_fit.rest_level(corner.folder)
     corner.run("model_blocks", "benches/model_blocks.sp", state=state)
     corner.run("model_comparator", "benches/model_comparator.sp", state=state)
+    corner.run("model_tone", "benches/model_tone.sp", code=model_fit.TONE_CODE)
     mismatch_header = model_fit.mismatch_header(corner.header, corner.folder)
     simulate(corner.folder, "model_mismatch", compose("benches/model_mismatch.sp", mismatch_header, corner.netlist,
                                                       {"state": state}))

@@ -20,6 +20,8 @@ from model.tone import steady_state
 
 # codes of the channel run's operating points, done low then high, and of the blocks run's cell fits
 CHANNEL_CODES = [0, 64, 127]
+EXTRACTION_CODES = [0, 32, 127]
+EXTRACTION_PASSES = 4
 CELL_CODES = [0, 16, 32, 64, 96, 127]
 CELL_FREQUENCIES = 21
 REST_CODE = 64
@@ -28,6 +30,9 @@ COMPARE_CODE = 64
 
 # the cell's square-law departure is fitted over the states' swing under the tone, about 1.7 half steps
 SHAPE_SPAN = 0.2
+OUTPUT_SPAN = 0.15
+# the stages' curves are fitted over vin's swing about vmid with a DC offset of 50 mV either way
+STAGE_SPAN = 0.1
 
 # windows of benches/model_comparator.sp (s)
 COMPARATOR_RAMP = (2.5e-6, 14.5e-6)
@@ -35,6 +40,12 @@ COMPARATOR_DELAY_RISE = (15.9e-6, 16.6e-6)
 COMPARATOR_DELAY_FALL = (16.65e-6, 17.4e-6)
 
 TONE_PERIOD = 1e-6
+
+# benches/model_tone.sp: first rising tone edge, and the tone periods read after the filter and the mean
+# have settled
+TONE_CODE = 32
+TONE_FIRST_EDGE = 0.25e-6
+TONE_READ_PERIODS = [3, 4]
 
 MISMATCH_SECTIONS = re.compile(r"^(\.lib\s+\S*corner(?:MOSlv|MOShv|RES|CAP|HBT)\.lib\s+)(\w+?)\s*$", re.I | re.M)
 MISMATCH_SEED = 7
@@ -62,6 +73,85 @@ def rest_level(folder):
     """v2 at rest at the code nearest the middle of the loop's range, done high."""
     data = channel_points(folder)
     return float(data[len(CHANNEL_CODES) + CHANNEL_CODES.index(REST_CODE), 4])
+
+
+def extraction_f0(folder):
+    """f0 of the channel on the extracted core at EXTRACTION_CODES, done high."""
+    data = read_columns(os.path.join(folder, "model_ac_codes.txt"), 3)
+    if len(data) % len(EXTRACTION_CODES):
+        raise MeasureError(f"model_ac_codes.txt: {len(data)} rows do not split into {len(EXTRACTION_CODES)} sweeps")
+    result = []
+    for block in np.split(data, len(EXTRACTION_CODES)):
+        f0 = ac_figures(block[:, 0], block[:, 1] + 1j * block[:, 2])["f0"]
+        if f0 is None or not math.isfinite(f0):
+            raise MeasureError("model_ac_codes.txt: a sweep has no 90 degree lag")
+        result.append(f0)
+    return np.array(result)
+
+
+def output_current_shape(level, current, state, span):
+    """Cubic of the output current against the level, less its value at the state level, within span."""
+    dv = level - state
+    inside = np.abs(dv) <= span
+    if np.count_nonzero(inside) < 6:
+        raise MeasureError("the output current's sweep has too few points about the state level")
+    rest = np.interp(state, level, current)
+    basis = np.stack([dv[inside], dv[inside] ** 2, dv[inside] ** 3], axis=1)
+    solution, *_ = np.linalg.lstsq(basis, current[inside] - rest, rcond=None)
+    return [float(value) for value in solution]
+
+
+def tone_levels(folder):
+    """vout against its own mean over the period at the strobes a quarter period after the rising and the
+    falling edges of the tone, averaged over the periods read."""
+    time, (vout, _) = read_wave(os.path.join(folder, "model_tone.txt"), 2)
+    levels = []
+    for period in TONE_READ_PERIODS:
+        start = TONE_FIRST_EDGE + period * TONE_PERIOD
+        if time[-1] < start + TONE_PERIOD:
+            raise MeasureError("model_tone.txt ends before the periods read")
+        grid = np.linspace(start, start + TONE_PERIOD, 2001)[:-1]
+        mean = np.mean(np.interp(grid, time, vout))
+        strobes = start + np.array([0.25, 0.75]) * TONE_PERIOD
+        levels.append(np.interp(strobes, time, vout) - mean)
+    return np.mean(levels, axis=0)
+
+
+def tone_residue(params, levels):
+    """The transistors' strobe levels less the model's linear ones at TONE_CODE, done low, in mV."""
+    channel = channel_from(params)
+    tone = channel.tone
+    gains = channel.response(TONE_CODE, tone.frequencies(), done=False)
+    linear = steady_state(tone, gains, [tone.period_s / 4, 3 * tone.period_s / 4])
+    rising, falling = 1e3 * (levels - linear)
+    params["tone"].update(residue_code=TONE_CODE, residue_rising_mv=float(rising), residue_falling_mv=float(falling))
+
+
+def stage_shape(x, y, centre, span):
+    """Second- and third-order terms of a stage's DC curve about centre, each over the linear term."""
+    inside = np.abs(x - centre) <= span
+    if np.count_nonzero(inside) < 6:
+        raise MeasureError("a stage's DC sweep has too few points about its centre")
+    cubic, square, linear, _ = np.polyfit(x[inside] - centre, y[inside], 3)
+    if linear <= 0:
+        raise MeasureError("a stage's DC curve does not rise")
+    return [float(square / linear), float(cubic / linear)]
+
+
+def extraction_scale(params, f0_ac):
+    """gm scale at each code of EXTRACTION_CODES that brings the schematic cells' f0 to the extracted core's."""
+    channel = channel_from(params)
+    i0_points = [float(channel.dac.i0(code)) for code in EXTRACTION_CODES]
+    scale = np.ones(len(EXTRACTION_CODES))
+    params["geomean"]["extraction_i0_ua"] = i0_points
+    for _ in range(EXTRACTION_PASSES):
+        params["geomean"]["extraction_scale"] = [float(value) for value in scale]
+        channel = channel_from(params)
+        f0 = np.array([channel.f0_hz(code) for code in EXTRACTION_CODES])
+        if not np.all(np.isfinite(f0)):
+            raise MeasureError("the model has no f0 at a code of the extraction's fit")
+        scale = scale * f0_ac / f0
+    params["geomean"]["extraction_scale"] = [float(value) for value in scale]
 
 
 def mismatch_header(header, folder):
@@ -166,6 +256,16 @@ def fit(folder, corner_name):
     k2, k3, _ = fitting.square_law_shape(u_sweep - vn_sweep, current - np.interp(0.0, u_sweep - vn_sweep, current),
                                          SHAPE_SPAN)
 
+    # the stages' DC curves
+    vin_sweep = sweep[:, 0]
+    input_shape = stage_shape(vin_sweep, u_sweep, vmid, STAGE_SPAN)
+    stage = read_columns(os.path.join(folder, "model_out_dc.txt"), 2)
+    output_stage_shape = stage_shape(stage[:, 0], stage[:, 1], vn_rest, STAGE_SPAN)
+
+    # cell 2's output current with all its pins at one level
+    sweep = read_columns(os.path.join(folder, "model_cell_e.txt"), 2)
+    output_current = output_current_shape(sweep[:, 0], -sweep[:, 1], vn_rest, OUTPUT_SPAN)
+
     # comparator
     threshold, delay = comparator_figures(folder)
 
@@ -194,6 +294,7 @@ def fit(folder, corner_name):
             "lag2_ns2": [1e18 * cells[index].lag2 for index in order],
             "n_over_p": rational_entry(n_over_p),
             "shape": [float(k2), float(k3)],
+            "output_current_ua": [1e6 * value for value in output_current],
             "state_v": float(vn_rest),
             "offset_mv": 1e3 * float(cell_offset),
             "sigma_mv": 1e3 * cell_sigma,
@@ -203,6 +304,7 @@ def fit(folder, corner_name):
             "load1_us": 1e6 * g_p, "load1_f": c_p,
             "load2_us": 1e6 * (g_load + 2 * g_n), "load2_f": c_load + 2 * c_n,
             "input": rational_entry(input_stage), "output": rational_entry(output_stage),
+            "input_shape": input_shape, "output_shape": output_stage_shape,
         },
         "tone": {"half_step_v": float(half_step), "period_s": TONE_PERIOD, "vmid_v": float(vmid),
                  "tap_mid_v": float(tap_mid)},
@@ -212,7 +314,10 @@ def fit(folder, corner_name):
         "noise": {"uvrms": 0.0},
     }
 
-    # the model's own tables, its calibrated code, and the mean's ripple at that code's strobe
+    # the extraction's move of f0, then the model's own tables, its calibrated code, and the mean's ripple at
+    # that code's strobe
+    extraction_scale(params, extraction_f0(folder))
+    tone_residue(params, tone_levels(folder))
     channel = channel_from(params)
     params["biquad"]["f0_hz"] = [channel.f0_hz(code) for code in range(CODES)]
     params["biquad"]["q"] = [channel.q(code) for code in range(CODES)]

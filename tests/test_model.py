@@ -260,3 +260,131 @@ def test_dac_draws_have_the_spread_of_their_units():
     # done high at code 127: 13 base, 254 bit and 1 rounding units; done low at code 0: 13 base and 2 correction
     assert np.std(draws[:, 1, 127]) == pytest.approx(0.01 * 0.0625 * math.sqrt(268), rel=0.05)
     assert np.std(draws[:, 0, 0]) == pytest.approx(0.01 * 0.0625 * math.sqrt(15), rel=0.05)
+
+
+# terms carried from the transistors
+
+def write_rows(path, columns):
+    with open(path, "w") as handle:
+        for row in zip(*columns):
+            handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+
+
+def test_tone_levels_read_both_strobes_against_the_period_mean(tmp_path):
+    time = np.arange(0.0, 5.3e-6, 1e-9)
+    phase = ((time - model_fit.TONE_FIRST_EDGE) % 1e-6) / 1e-6
+    # a sine that lags the tone by a little under 90 degrees, on a 3 mV offset, with unequal strobe levels
+    vout = 0.6 + 3e-3 + 0.1 * np.sin(2 * np.pi * phase - 2 * np.pi * 0.22) + 1e-3 * (phase > 0.5)
+    write_rows(tmp_path / "model_tone.txt", [time, vout, time, vout])
+    rising, falling = model_fit.tone_levels(str(tmp_path))
+    assert rising == pytest.approx(0.1 * math.sin(2 * math.pi * 0.03) - 0.5e-3, abs=2e-5)
+    assert falling == pytest.approx(-0.1 * math.sin(2 * math.pi * 0.03) + 0.5e-3, abs=2e-5)
+    assert rising > 0 > falling
+
+
+def test_tone_levels_refuse_a_short_or_missing_run(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        model_fit.tone_levels(str(tmp_path))
+    time = np.arange(0.0, 3e-6, 1e-9)
+    write_rows(tmp_path / "model_tone.txt", [time, time, time, time])
+    with pytest.raises(MeasureError, match="ends before"):
+        model_fit.tone_levels(str(tmp_path))
+
+
+def test_tone_residue_is_the_transistors_less_the_model():
+    params = json.load(open(ROUGH))
+    channel = model.load(ROUGH)
+    tone = channel.tone
+    gains = channel.response(model_fit.TONE_CODE, tone.frequencies(), done=False)
+    linear = model.tone.steady_state(tone, gains, [tone.period_s / 4, 3 * tone.period_s / 4])
+    model_fit.tone_residue(params, linear + np.array([-5e-3, 2e-3]))
+    assert params["tone"]["residue_rising_mv"] == pytest.approx(-5.0, abs=1e-6)
+    assert params["tone"]["residue_falling_mv"] == pytest.approx(2.0, abs=1e-6)
+
+
+def test_a_negative_residue_raises_the_code():
+    import dataclasses
+    channel = ideal_channel()
+    code, _ = model.loop.calibrate(channel)
+    lower = dataclasses.replace(channel, tone=dataclasses.replace(channel.tone, residue_v=(-6e-3, 6e-3)))
+    higher = dataclasses.replace(channel, tone=dataclasses.replace(channel.tone, residue_v=(6e-3, -6e-3)))
+    assert model.loop.calibrate(lower)[0] > code > model.loop.calibrate(higher)[0]
+
+
+def test_output_current_and_stage_shapes_recover_their_terms():
+    level = np.linspace(0.3, 0.75, 46)
+    dv = level - 0.52
+    current = -2e-9 + dv * (-1e-7 + dv * (-1e-6 + dv * -5e-6))
+    assert model_fit.output_current_shape(level, current, 0.52, 0.15) == pytest.approx([-1e-7, -1e-6, -5e-6],
+                                                                                      rel=1e-6)
+    vin = np.linspace(0.3, 0.9, 61)
+    x = vin - 0.6
+    u = 0.515 + 1.01 * x * (1 - 0.035 * x + 2 * x * x)
+    assert model_fit.stage_shape(vin, u, 0.6, 0.1) == pytest.approx([-0.035, 2.0], rel=1e-6)
+    with pytest.raises(MeasureError, match="does not rise"):
+        model_fit.stage_shape(vin, -u, 0.6, 0.1)
+    with pytest.raises(MeasureError, match="too few points"):
+        model_fit.output_current_shape(level, current, 1.2, 0.15)
+
+
+def test_extraction_f0_splits_the_sweeps_and_refuses_a_short_file(tmp_path):
+    freq = np.geomspace(1e5, 5e6, 69)
+    s = 2j * np.pi * freq
+    rows = []
+    for f0 in (0.4e6, 1.0e6, 1.6e6):
+        w = 2 * np.pi * f0
+        response = w * w / (s * s + w * s + w * w)
+        rows.append(np.stack([freq, response.real, response.imag], axis=1))
+    data = np.concatenate(rows)
+    write_rows(tmp_path / "model_ac_codes.txt", data.T)
+    assert model_fit.extraction_f0(str(tmp_path)) == pytest.approx([0.4e6, 1.0e6, 1.6e6], rel=2e-3)
+    write_rows(tmp_path / "model_ac_codes.txt", data[:-1].T)
+    with pytest.raises(MeasureError, match="do not split"):
+        model_fit.extraction_f0(str(tmp_path))
+
+
+def test_extraction_scale_brings_the_model_to_the_transistors():
+    params = json.load(open(ROUGH))
+    channel = model.load(ROUGH)
+    target = np.array([channel.f0_hz(code) for code in model_fit.EXTRACTION_CODES]) * np.array([1.02, 0.98, 1.01])
+    model_fit.extraction_scale(params, target)
+    scaled = model.params.channel_from(params)
+    assert [scaled.f0_hz(code) for code in model_fit.EXTRACTION_CODES] == pytest.approx(target, rel=2e-4)
+    assert params["geomean"]["extraction_scale"][0] > 1 > params["geomean"]["extraction_scale"][1]
+
+
+def test_output_current_moves_the_transient_dc_by_its_sign():
+    import dataclasses
+    channel = ideal_channel()
+    mid = channel.vdd / 2
+    time = np.linspace(0, 20e-6, 401)
+    vin = np.full_like(time, mid + 0.05)
+    plain = channel.transient(64, time, vin)[-1]
+    # a current out of the cell that grows with the level holds v1 and v2 above the input
+    bent = dataclasses.replace(channel, geomean=dataclasses.replace(channel.geomean, output_current=(0.0, 4e-6, 0.0)))
+    moved = bent.transient(64, time, vin)[-1]
+    gm = channel.geomean.gm(channel.dac.i0(64))
+    # at rest cell 1 balances gm (u - v2) + E(v1) = 0, so v2 = u + E / gm
+    assert moved - plain == pytest.approx(4e-6 * 0.05 ** 2 / gm, rel=0.05)
+
+
+def test_new_keys_load_and_refuse_garbled_values(tmp_path):
+    params = json.load(open(ROUGH))
+    params["geomean"].update(extraction_i0_ua=[1.0, 5.0, 17.0], extraction_scale=[1.0, 1.02, 0.99],
+                             output_current_ua=[-0.1, -1.0, -5.0])
+    params["biquad"].update(input_shape=[-0.03, 2.0], output_shape=[0.01, -1.0])
+    params["tone"].update(residue_code=32, residue_rising_mv=-4.9, residue_falling_mv=4.8)
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(params))
+    channel = model.load(str(path))
+    assert channel.geomean.scale(5.0) == pytest.approx(1.02)
+    assert channel.tone.residue_v == pytest.approx((-4.9e-3, 4.8e-3))
+    assert channel.biquad.input_shape == pytest.approx((-0.03, 2.0))
+    params["geomean"]["extraction_scale"] = [1.0, 1.02]
+    path.write_text(json.dumps(params))
+    with pytest.raises(model.ParamsError, match="extraction_scale has 2 values"):
+        model.load(str(path))
+    params["geomean"]["extraction_scale"] = [1.0, -1.0, 1.0]
+    path.write_text(json.dumps(params))
+    with pytest.raises(model.ParamsError, match="positive"):
+        model.load(str(path))
