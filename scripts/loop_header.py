@@ -50,6 +50,10 @@ def header(channel, source):
     cell = channel.geomean
     stages = channel.biquad
     nodes = state_nodes(stages)
+    if cell.extraction_scale is None:
+        extraction_i0, extraction_scale = [1.0], [1.0]
+    else:
+        extraction_i0, extraction_scale = cell.extraction_i0_ua, cell.extraction_scale
     scalars = [
         ("tone_period_s", channel.tone.period_s),
         ("tone_half_step_v", channel.tone.half_step_v),
@@ -59,6 +63,8 @@ def header(channel, source):
         ("cell_k2", cell.shape[0]),
         ("cell_k3", cell.shape[1]),
         ("cell1_offset_v", channel.cell_offset_v[0]),
+        ("residue_rising_v", channel.tone.residue_v[0]),
+        ("residue_falling_v", channel.tone.residue_v[1]),
         ("model_f0_hz", f0),
     ]
     lines = [
@@ -92,6 +98,11 @@ def header(channel, source):
         f"constexpr double cell_response[cell_points][4] = {{\n    "
         + ",\n    ".join(array(terms(response)).replace("\n    ", " ").replace("\n", " ")
                          for response in cell.responses) + "\n};",
+        "",
+        "// the extracted core's scale of gm at a few I0, interpolated in log I0 and held past the ends",
+        f"constexpr int extraction_points = {len(extraction_i0)};",
+        f"constexpr double extraction_i0_ua[extraction_points] = {array(extraction_i0)};",
+        f"constexpr double extraction_scale[extraction_points] = {array(extraction_scale)};",
         "",
         "// I0 at each code with done low, as the search sees it",
         f"constexpr double i0_cal_ua[codes] = {array(channel.dac.i0_cal_ua)};",

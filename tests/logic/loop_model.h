@@ -47,7 +47,21 @@ struct LoopModel {
             for (int term = 1; term < 4; ++term)
                 block[term] = cell_response[index][term] + fraction * (cell_response[index + 1][term] - cell_response[index][term]);
         }
-        return rational(block, s);
+        return rational(block, s) * extraction(i0_ua);
+    }
+
+    // the extracted core's scale of gm, held past the ends of its table
+    static double extraction(double i0_ua) {
+        using namespace loop_params;
+        double point = std::log(i0_ua);
+        auto x = [](int index) { return std::log(extraction_i0_ua[index]); };
+        int last = extraction_points - 1;
+        if (point <= x(0)) return extraction_scale[0];
+        if (point >= x(last)) return extraction_scale[last];
+        int index = 0;
+        while (point > x(index + 1)) ++index;
+        double fraction = (point - x(index)) / (x(index + 1) - x(index));
+        return extraction_scale[index] + fraction * (extraction_scale[index + 1] - extraction_scale[index]);
     }
 
     // admittance of state node 1 or 2: the capacitor behind its lead resistor, and the node's own load
@@ -78,7 +92,8 @@ struct LoopModel {
     }
 
     // vout less the mean at the strobes after a rising and a falling edge, in V; the comparator
-    // sees vout its own delay earlier, and the mean carries the averager's ripple and offset
+    // sees vout its own delay earlier, the transistors' residue under the tone is added, and the
+    // mean carries the averager's ripple and offset
     std::pair<double, double> strobe_levels(int code) const {
         using namespace loop_params;
         double omega = 2.0 * M_PI / tone_period_s;
@@ -98,7 +113,7 @@ struct LoopModel {
             falling += at(gain, seen + half) - at(ripple, strobe + half);
         }
         double offset = 1e-3 * averager_offset_mv;
-        return {rising - offset, falling - offset};
+        return {rising + residue_rising_v - offset, falling + residue_falling_v - offset};
     }
 
     bool comparator(int code, bool after_rising) const {
