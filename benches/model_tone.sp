@@ -1,9 +1,8 @@
-LIFT model bench: the channel under the calibration tone at one code, done low
+LIFT model bench: the channel under the calibration tone at two codes, done low
 .include $ROOT/spice/lift_top.spice
 
-* the code comes from the bench, as .param code
-
 vsupply vdd 0 {vdd}
+.csparam rail={vdd}
 iref vdd iref {iref}
 vsrc src 0 dc {vdd/2}
 rsrc src vin 1k
@@ -16,20 +15,33 @@ vsettle settle_l 0 pulse({vdd} 0 0.2u 1n 1n 10u 20u)
 vtone tone_l 0 pulse(0 {vdd} 0.25u 1n 1n 0.499u 1u)
 vstrobe strobe_l 0 0
 vdone done_l 0 0
-vc6 c6_l 0 {vdd*(floor(code/64)-2*floor(code/128))}
-vc5 c5_l 0 {vdd*(floor(code/32)-2*floor(code/64))}
-vc4 c4_l 0 {vdd*(floor(code/16)-2*floor(code/32))}
-vc3 c3_l 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vc2 c2_l 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vc1 c1_l 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vc0 c0_l 0 {vdd*(code-2*floor(code/2))}
+vc6 c6_l 0 0
+vc5 c5_l 0 0
+vc4 c4_l 0 0
+vc3 c3_l 0 0
+vc2 c2_l 0 0
+vc1 c1_l 0 0
+vc0 c0_l 0 0
 xch vdd 0 vin vout iref cal_l settle_l tone_l strobe_l done_l c6_l c5_l c4_l c3_l c2_l c1_l c0_l cmp_l
 + done code6 code5 code4 code3 code2 code1 code0 lift_channel
 
 .control
 set num_threads=1
 save vout xch.mean
-tran 1n 5.25u 0 2n
-wrdata model_tone.txt v(vout) v(xch.mean)
+set supply = $&rail
+
+* one transient a code, appended to model_tone.txt
+set appendwrite
+foreach value 24 40
+  let rest = $value
+  foreach source vc0 vc1 vc2 vc3 vc4 vc5 vc6
+    let bit = rest - 2*floor(rest/2)
+    let rest = floor(rest/2)
+    let high = $supply*bit
+    alter $source dc = $&high
+  end
+  tran 1n 4.25u 0 2n
+  wrdata model_tone.txt v(vout) v(xch.mean)
+end
 .endc
 .end

@@ -108,7 +108,7 @@ def budget(channel):
     # search ends where the level reaches the ripple plus the offsets' size. The transistors' residue under
     # the tone, where the table has one, is part of the search's level, and the later edge decides.
     offset = 1e-3 * (channel.comparator.offset_mv - channel.averager.offset_mv)
-    residue_rising, residue_falling = channel.tone.residue_v
+    residue_rising, residue_falling = channel.tone.residue(calibrate(channel)[0])
     later = min(residue_rising, -residue_falling)
     moved = solve(lambda i0: strobe_level(channel, i0) + later, low, high)
     settled = solve(lambda i0: strobe_level(channel, i0) + later - ripple(channel, i0) - abs(offset), low, high)

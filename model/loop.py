@@ -21,7 +21,7 @@ def strobe_levels(channel, code):
     ripple = steady_state(tone, gains * channel.averager.response(2j * np.pi * freqs),
                           [strobe, strobe + tone.period_s / 2])
     offset = 1e-3 * channel.averager.offset_mv
-    return signal + np.array(tone.residue_v) - ripple - offset
+    return signal + np.array(tone.residue(code)) - ripple - offset
 
 
 def votes(channel, code, rng=None):

@@ -94,10 +94,14 @@ def stage_shapes(params):
 
 
 def residue(params):
-    if "residue_rising_mv" not in params.get("tone", {}):
+    if "residue_codes" not in params.get("tone", {}):
         return {}
-    return {"residue_v": (1e-3 * number(params, "tone.residue_rising_mv"),
-                          1e-3 * number(params, "tone.residue_falling_mv"))}
+    codes = numbers(params, "tone.residue_codes")
+    if np.any(np.diff(codes) <= 0):
+        raise ParamsError("tone.residue_codes must rise")
+    return {"residue_codes": tuple(codes),
+            "residue_rising_v": tuple(1e-3 * numbers(params, "tone.residue_rising_mv", len(codes))),
+            "residue_falling_v": tuple(1e-3 * numbers(params, "tone.residue_falling_mv", len(codes)))}
 
 
 def channel_from(params):

@@ -10,8 +10,18 @@ class Tone:
     half_step_v: float
     period_s: float = 1e-6
     # the transistors' vout at the strobes after a rising and a falling edge under the tone, less the
-    # linear response's, read at one code
-    residue_v: tuple = (0.0, 0.0)
+    # linear response's, read at a few codes
+    residue_codes: tuple = ()
+    residue_rising_v: tuple = ()
+    residue_falling_v: tuple = ()
+
+    def residue(self, code):
+        """Residue at the strobes after a rising and a falling edge, linear in the code between the codes
+        read and held past them."""
+        if not self.residue_codes:
+            return 0.0, 0.0
+        return (float(np.interp(code, self.residue_codes, self.residue_rising_v)),
+                float(np.interp(code, self.residue_codes, self.residue_falling_v)))
 
     def orders(self, count=HARMONICS):
         return 2 * np.arange(count) + 1

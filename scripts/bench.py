@@ -119,7 +119,7 @@ def model(corner):
     state = model_fit.rest_level(corner.folder)
     corner.run("model_blocks", "benches/model_blocks.sp", state=state)
     corner.run("model_comparator", "benches/model_comparator.sp", state=state)
-    corner.run("model_tone", "benches/model_tone.sp", code=model_fit.TONE_CODE)
+    corner.run("model_tone", "benches/model_tone.sp")
     mismatch_header = model_fit.mismatch_header(corner.header, corner.folder)
     simulate(corner.folder, "model_mismatch", compose("benches/model_mismatch.sp", mismatch_header, corner.netlist,
                                                       {"state": state}))

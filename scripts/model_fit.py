@@ -41,11 +41,11 @@ COMPARATOR_DELAY_FALL = (16.65e-6, 17.4e-6)
 
 TONE_PERIOD = 1e-6
 
-# benches/model_tone.sp: first rising tone edge, and the tone periods read after the filter and the mean
-# have settled
-TONE_CODE = 32
+# benches/model_tone.sp: its codes, the first rising tone edge, and the tone periods read after the filter
+# has settled
+TONE_CODES = [24, 40]
 TONE_FIRST_EDGE = 0.25e-6
-TONE_READ_PERIODS = [3, 4]
+TONE_READ_PERIODS = [2, 3]
 
 MISMATCH_SECTIONS = re.compile(r"^(\.lib\s+\S*corner(?:MOSlv|MOShv|RES|CAP|HBT)\.lib\s+)(\w+?)\s*$", re.I | re.M)
 MISMATCH_SEED = 7
@@ -103,28 +103,39 @@ def output_current_shape(level, current, state, span):
 
 def tone_levels(folder):
     """vout against its own mean over the period at the strobes a quarter period after the rising and the
-    falling edges of the tone, averaged over the periods read."""
-    time, (vout, _) = read_wave(os.path.join(folder, "model_tone.txt"), 2)
-    levels = []
-    for period in TONE_READ_PERIODS:
-        start = TONE_FIRST_EDGE + period * TONE_PERIOD
-        if time[-1] < start + TONE_PERIOD:
-            raise MeasureError("model_tone.txt ends before the periods read")
-        grid = np.linspace(start, start + TONE_PERIOD, 2001)[:-1]
-        mean = np.mean(np.interp(grid, time, vout))
-        strobes = start + np.array([0.25, 0.75]) * TONE_PERIOD
-        levels.append(np.interp(strobes, time, vout) - mean)
-    return np.mean(levels, axis=0)
+    falling edges of the tone, averaged over the periods read: one row for each of TONE_CODES."""
+    data = read_columns(os.path.join(folder, "model_tone.txt"), 4)
+    runs = np.split(data, np.nonzero(np.diff(data[:, 0]) < 0)[0] + 1)
+    if len(runs) != len(TONE_CODES):
+        raise MeasureError(f"model_tone.txt: expected {len(TONE_CODES)} transients, got {len(runs)}")
+    result = []
+    for run in runs:
+        time, vout = run[:, 0], run[:, 1]
+        levels = []
+        for period in TONE_READ_PERIODS:
+            start = TONE_FIRST_EDGE + period * TONE_PERIOD
+            if time[-1] < start + 0.999 * TONE_PERIOD:
+                raise MeasureError("model_tone.txt ends before the periods read")
+            grid = np.linspace(start, start + TONE_PERIOD, 2001)[:-1]
+            mean = np.mean(np.interp(grid, time, vout))
+            strobes = start + np.array([0.25, 0.75]) * TONE_PERIOD
+            levels.append(np.interp(strobes, time, vout) - mean)
+        result.append(np.mean(levels, axis=0))
+    return np.array(result)
 
 
 def tone_residue(params, levels):
-    """The transistors' strobe levels less the model's linear ones at TONE_CODE, done low, in mV."""
+    """The transistors' strobe levels less the model's linear ones at TONE_CODES, done low, in mV."""
     channel = channel_from(params)
     tone = channel.tone
-    gains = channel.response(TONE_CODE, tone.frequencies(), done=False)
-    linear = steady_state(tone, gains, [tone.period_s / 4, 3 * tone.period_s / 4])
-    rising, falling = 1e3 * (levels - linear)
-    params["tone"].update(residue_code=TONE_CODE, residue_rising_mv=float(rising), residue_falling_mv=float(falling))
+    residues = []
+    for code, level in zip(TONE_CODES, levels):
+        gains = channel.response(code, tone.frequencies(), done=False)
+        linear = steady_state(tone, gains, [tone.period_s / 4, 3 * tone.period_s / 4])
+        residues.append(1e3 * (level - linear))
+    residues = np.array(residues)
+    params["tone"].update(residue_codes=list(TONE_CODES), residue_rising_mv=[float(value) for value in residues[:, 0]],
+                          residue_falling_mv=[float(value) for value in residues[:, 1]])
 
 
 def stage_shape(x, y, centre, span):

@@ -270,23 +270,37 @@ def write_rows(path, columns):
             handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
 
 
-def test_tone_levels_read_both_strobes_against_the_period_mean(tmp_path):
-    time = np.arange(0.0, 5.3e-6, 1e-9)
+def tone_wave(offset, lag, step):
+    time = np.arange(0.0, 4.25e-6, 1e-9)
     phase = ((time - model_fit.TONE_FIRST_EDGE) % 1e-6) / 1e-6
-    # a sine that lags the tone by a little under 90 degrees, on a 3 mV offset, with unequal strobe levels
-    vout = 0.6 + 3e-3 + 0.1 * np.sin(2 * np.pi * phase - 2 * np.pi * 0.22) + 1e-3 * (phase > 0.5)
-    write_rows(tmp_path / "model_tone.txt", [time, vout, time, vout])
-    rising, falling = model_fit.tone_levels(str(tmp_path))
+    return time, 0.6 + offset + 0.1 * np.sin(2 * np.pi * (phase - lag)) + step * (phase > 0.5)
+
+
+def test_tone_levels_read_both_strobes_against_the_period_mean(tmp_path):
+    # sines that lag the tone by a little under and a little over 90 degrees, on an offset, with a step
+    # that makes the two strobes unequal
+    rows = []
+    for offset, lag, step in ((3e-3, 0.22, 1e-3), (-2e-3, 0.27, 0.0)):
+        time, vout = tone_wave(offset, lag, step)
+        rows.append(np.stack([time, vout, time, vout], axis=1))
+    write_rows(tmp_path / "model_tone.txt", np.concatenate(rows).T)
+    (rising, falling), (late_rising, late_falling) = model_fit.tone_levels(str(tmp_path))
     assert rising == pytest.approx(0.1 * math.sin(2 * math.pi * 0.03) - 0.5e-3, abs=2e-5)
     assert falling == pytest.approx(-0.1 * math.sin(2 * math.pi * 0.03) + 0.5e-3, abs=2e-5)
-    assert rising > 0 > falling
+    assert late_rising == pytest.approx(-0.1 * math.sin(2 * math.pi * 0.02), abs=2e-5)
+    assert late_falling == pytest.approx(0.1 * math.sin(2 * math.pi * 0.02), abs=2e-5)
 
 
 def test_tone_levels_refuse_a_short_or_missing_run(tmp_path):
     with pytest.raises(MeasureError, match="no such file"):
         model_fit.tone_levels(str(tmp_path))
-    time = np.arange(0.0, 3e-6, 1e-9)
-    write_rows(tmp_path / "model_tone.txt", [time, time, time, time])
+    time, vout = tone_wave(0.0, 0.25, 0.0)
+    write_rows(tmp_path / "model_tone.txt", [time, vout, time, vout])
+    with pytest.raises(MeasureError, match="expected 2 transients, got 1"):
+        model_fit.tone_levels(str(tmp_path))
+    short = time < 3e-6
+    columns = [np.concatenate([time, time[short]]), np.concatenate([vout, vout[short]])]
+    write_rows(tmp_path / "model_tone.txt", columns + columns)
     with pytest.raises(MeasureError, match="ends before"):
         model_fit.tone_levels(str(tmp_path))
 
@@ -295,19 +309,28 @@ def test_tone_residue_is_the_transistors_less_the_model():
     params = json.load(open(ROUGH))
     channel = model.load(ROUGH)
     tone = channel.tone
-    gains = channel.response(model_fit.TONE_CODE, tone.frequencies(), done=False)
-    linear = model.tone.steady_state(tone, gains, [tone.period_s / 4, 3 * tone.period_s / 4])
-    model_fit.tone_residue(params, linear + np.array([-5e-3, 2e-3]))
-    assert params["tone"]["residue_rising_mv"] == pytest.approx(-5.0, abs=1e-6)
-    assert params["tone"]["residue_falling_mv"] == pytest.approx(2.0, abs=1e-6)
+    levels = []
+    for code, residue in zip(model_fit.TONE_CODES, ([-5e-3, 2e-3], [-1e-3, 3e-3])):
+        gains = channel.response(code, tone.frequencies(), done=False)
+        levels.append(model.tone.steady_state(tone, gains, [tone.period_s / 4, 3 * tone.period_s / 4]) + residue)
+    model_fit.tone_residue(params, np.array(levels))
+    assert params["tone"]["residue_rising_mv"] == pytest.approx([-5.0, -1.0], abs=1e-6)
+    assert params["tone"]["residue_falling_mv"] == pytest.approx([2.0, 3.0], abs=1e-6)
+    scaled = model.params.channel_from(params)
+    assert scaled.tone.residue(32) == pytest.approx((-3e-3, 2.5e-3))
+    assert scaled.tone.residue(0) == pytest.approx((-5e-3, 2e-3))
 
 
 def test_a_negative_residue_raises_the_code():
     import dataclasses
     channel = ideal_channel()
     code, _ = model.loop.calibrate(channel)
-    lower = dataclasses.replace(channel, tone=dataclasses.replace(channel.tone, residue_v=(-6e-3, 6e-3)))
-    higher = dataclasses.replace(channel, tone=dataclasses.replace(channel.tone, residue_v=(6e-3, -6e-3)))
+    def moved(rising, falling):
+        tone = dataclasses.replace(channel.tone, residue_codes=(0.0, 127.0), residue_rising_v=(rising, rising),
+                                   residue_falling_v=(falling, falling))
+        return dataclasses.replace(channel, tone=tone)
+
+    lower, higher = moved(-6e-3, 6e-3), moved(6e-3, -6e-3)
     assert model.loop.calibrate(lower)[0] > code > model.loop.calibrate(higher)[0]
 
 
@@ -373,12 +396,12 @@ def test_new_keys_load_and_refuse_garbled_values(tmp_path):
     params["geomean"].update(extraction_i0_ua=[1.0, 5.0, 17.0], extraction_scale=[1.0, 1.02, 0.99],
                              output_current_ua=[-0.1, -1.0, -5.0])
     params["biquad"].update(input_shape=[-0.03, 2.0], output_shape=[0.01, -1.0])
-    params["tone"].update(residue_code=32, residue_rising_mv=-4.9, residue_falling_mv=4.8)
+    params["tone"].update(residue_codes=[24, 40], residue_rising_mv=[-4.9, -3.0], residue_falling_mv=[4.8, 3.0])
     path = tmp_path / "params.json"
     path.write_text(json.dumps(params))
     channel = model.load(str(path))
     assert channel.geomean.scale(5.0) == pytest.approx(1.02)
-    assert channel.tone.residue_v == pytest.approx((-4.9e-3, 4.8e-3))
+    assert channel.tone.residue(24) == pytest.approx((-4.9e-3, 4.8e-3))
     assert channel.biquad.input_shape == pytest.approx((-0.03, 2.0))
     params["geomean"]["extraction_scale"] = [1.0, 1.02]
     path.write_text(json.dumps(params))
@@ -387,4 +410,9 @@ def test_new_keys_load_and_refuse_garbled_values(tmp_path):
     params["geomean"]["extraction_scale"] = [1.0, -1.0, 1.0]
     path.write_text(json.dumps(params))
     with pytest.raises(model.ParamsError, match="positive"):
+        model.load(str(path))
+    params["geomean"]["extraction_scale"] = [1.0, 1.0, 1.0]
+    params["tone"]["residue_codes"] = [40, 24]
+    path.write_text(json.dumps(params))
+    with pytest.raises(model.ParamsError, match="residue_codes must rise"):
         model.load(str(path))
