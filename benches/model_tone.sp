@@ -1,4 +1,4 @@
-LIFT model bench: the channel under the calibration tone at two codes, done low
+LIFT model bench: the channel under the calibration tone at three codes, done low
 .include $ROOT/spice/lift_top.spice
 
 vsupply vdd 0 {vdd}
@@ -32,7 +32,7 @@ set supply = $&rail
 
 * one transient a code, appended to model_tone.txt
 set appendwrite
-foreach value 24 40
+foreach value 24 32 40
   let rest = $value
   foreach source vc0 vc1 vc2 vc3 vc4 vc5 vc6
     let bit = rest - 2*floor(rest/2)
@@ -40,7 +40,7 @@ foreach value 24 40
     let high = $supply*bit
     alter $source dc = $&high
   end
-  tran 1n 4.25u 0 2n
+  tran 1n 3.25u 0 2n
   wrdata model_tone.txt v(vout) v(xch.mean)
 end
 .endc

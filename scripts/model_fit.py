@@ -43,9 +43,9 @@ TONE_PERIOD = 1e-6
 
 # benches/model_tone.sp: its codes, the first rising tone edge, and the tone periods read after the filter
 # has settled
-TONE_CODES = [24, 40]
+TONE_CODES = [24, 32, 40]
 TONE_FIRST_EDGE = 0.25e-6
-TONE_READ_PERIODS = [2, 3]
+TONE_READ_PERIODS = [2]
 
 MISMATCH_SECTIONS = re.compile(r"^(\.lib\s+\S*corner(?:MOSlv|MOShv|RES|CAP|HBT)\.lib\s+)(\w+?)\s*$", re.I | re.M)
 MISMATCH_SEED = 7

@@ -271,7 +271,7 @@ def write_rows(path, columns):
 
 
 def tone_wave(offset, lag, step):
-    time = np.arange(0.0, 4.25e-6, 1e-9)
+    time = np.arange(0.0, 3.25e-6, 1e-9)
     phase = ((time - model_fit.TONE_FIRST_EDGE) % 1e-6) / 1e-6
     return time, 0.6 + offset + 0.1 * np.sin(2 * np.pi * (phase - lag)) + step * (phase > 0.5)
 
@@ -280,11 +280,12 @@ def test_tone_levels_read_both_strobes_against_the_period_mean(tmp_path):
     # sines that lag the tone by a little under and a little over 90 degrees, on an offset, with a step
     # that makes the two strobes unequal
     rows = []
-    for offset, lag, step in ((3e-3, 0.22, 1e-3), (-2e-3, 0.27, 0.0)):
+    for offset, lag, step in ((3e-3, 0.22, 1e-3), (-2e-3, 0.27, 0.0), (0.0, 0.25, 0.0)):
         time, vout = tone_wave(offset, lag, step)
         rows.append(np.stack([time, vout, time, vout], axis=1))
     write_rows(tmp_path / "model_tone.txt", np.concatenate(rows).T)
-    (rising, falling), (late_rising, late_falling) = model_fit.tone_levels(str(tmp_path))
+    (rising, falling), (late_rising, late_falling), centre = model_fit.tone_levels(str(tmp_path))
+    assert centre == pytest.approx([0.0, 0.0], abs=2e-5)
     assert rising == pytest.approx(0.1 * math.sin(2 * math.pi * 0.03) - 0.5e-3, abs=2e-5)
     assert falling == pytest.approx(-0.1 * math.sin(2 * math.pi * 0.03) + 0.5e-3, abs=2e-5)
     assert late_rising == pytest.approx(-0.1 * math.sin(2 * math.pi * 0.02), abs=2e-5)
@@ -296,10 +297,10 @@ def test_tone_levels_refuse_a_short_or_missing_run(tmp_path):
         model_fit.tone_levels(str(tmp_path))
     time, vout = tone_wave(0.0, 0.25, 0.0)
     write_rows(tmp_path / "model_tone.txt", [time, vout, time, vout])
-    with pytest.raises(MeasureError, match="expected 2 transients, got 1"):
+    with pytest.raises(MeasureError, match="expected 3 transients, got 1"):
         model_fit.tone_levels(str(tmp_path))
     short = time < 3e-6
-    columns = [np.concatenate([time, time[short]]), np.concatenate([vout, vout[short]])]
+    columns = [np.concatenate([time, time, time[short]]), np.concatenate([vout, vout, vout[short]])]
     write_rows(tmp_path / "model_tone.txt", columns + columns)
     with pytest.raises(MeasureError, match="ends before"):
         model_fit.tone_levels(str(tmp_path))
@@ -310,14 +311,14 @@ def test_tone_residue_is_the_transistors_less_the_model():
     channel = model.load(ROUGH)
     tone = channel.tone
     levels = []
-    for code, residue in zip(model_fit.TONE_CODES, ([-5e-3, 2e-3], [-1e-3, 3e-3])):
+    for code, residue in zip(model_fit.TONE_CODES, ([-5e-3, 2e-3], [-4e-3, 2e-3], [-1e-3, 3e-3])):
         gains = channel.response(code, tone.frequencies(), done=False)
         levels.append(model.tone.steady_state(tone, gains, [tone.period_s / 4, 3 * tone.period_s / 4]) + residue)
     model_fit.tone_residue(params, np.array(levels))
-    assert params["tone"]["residue_rising_mv"] == pytest.approx([-5.0, -1.0], abs=1e-6)
-    assert params["tone"]["residue_falling_mv"] == pytest.approx([2.0, 3.0], abs=1e-6)
+    assert params["tone"]["residue_rising_mv"] == pytest.approx([-5.0, -4.0, -1.0], abs=1e-6)
+    assert params["tone"]["residue_falling_mv"] == pytest.approx([2.0, 2.0, 3.0], abs=1e-6)
     scaled = model.params.channel_from(params)
-    assert scaled.tone.residue(32) == pytest.approx((-3e-3, 2.5e-3))
+    assert scaled.tone.residue(36) == pytest.approx((-2.5e-3, 2.5e-3))
     assert scaled.tone.residue(0) == pytest.approx((-5e-3, 2e-3))
 
 
