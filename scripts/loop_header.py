@@ -50,6 +50,11 @@ def header(channel, source):
     cell = channel.geomean
     stages = channel.biquad
     nodes = state_nodes(stages)
+    tone = channel.tone
+    if tone.residue_codes:
+        residue_codes, residue_rising, residue_falling = tone.residue_codes, tone.residue_rising_v, tone.residue_falling_v
+    else:
+        residue_codes, residue_rising, residue_falling = [0.0], [0.0], [0.0]
     if cell.extraction_scale is None:
         extraction_i0, extraction_scale = [1.0], [1.0]
     else:
@@ -63,8 +68,6 @@ def header(channel, source):
         ("cell_k2", cell.shape[0]),
         ("cell_k3", cell.shape[1]),
         ("cell1_offset_v", channel.cell_offset_v[0]),
-        ("residue_rising_v", channel.tone.residue_v[0]),
-        ("residue_falling_v", channel.tone.residue_v[1]),
         ("model_f0_hz", f0),
     ]
     lines = [
@@ -103,6 +106,12 @@ def header(channel, source):
         f"constexpr int extraction_points = {len(extraction_i0)};",
         f"constexpr double extraction_i0_ua[extraction_points] = {array(extraction_i0)};",
         f"constexpr double extraction_scale[extraction_points] = {array(extraction_scale)};",
+        "",
+        "// the transistors' residue at the rising and falling strobes, linear in the code and held past the ends",
+        f"constexpr int residue_points = {len(residue_codes)};",
+        f"constexpr double residue_codes[residue_points] = {array(residue_codes)};",
+        f"constexpr double residue_rising_v[residue_points] = {array(residue_rising)};",
+        f"constexpr double residue_falling_v[residue_points] = {array(residue_falling)};",
         "",
         "// I0 at each code with done low, as the search sees it",
         f"constexpr double i0_cal_ua[codes] = {array(channel.dac.i0_cal_ua)};",

@@ -50,6 +50,18 @@ struct LoopModel {
         return rational(block, s) * extraction(i0_ua);
     }
 
+    // the transistors' residue under the tone, linear in the code and held past the ends of its table
+    static double residue(int code, const double (&level)[loop_params::residue_points]) {
+        using namespace loop_params;
+        int last = residue_points - 1;
+        if (code <= residue_codes[0]) return level[0];
+        if (code >= residue_codes[last]) return level[last];
+        int index = 0;
+        while (code > residue_codes[index + 1]) ++index;
+        double fraction = (code - residue_codes[index]) / (residue_codes[index + 1] - residue_codes[index]);
+        return level[index] + fraction * (level[index + 1] - level[index]);
+    }
+
     // the extracted core's scale of gm, held past the ends of its table
     static double extraction(double i0_ua) {
         using namespace loop_params;
@@ -113,7 +125,7 @@ struct LoopModel {
             falling += at(gain, seen + half) - at(ripple, strobe + half);
         }
         double offset = 1e-3 * averager_offset_mv;
-        return {rising + residue_rising_v - offset, falling + residue_falling_v - offset};
+        return {rising + residue(code, residue_rising_v) - offset, falling + residue(code, residue_falling_v) - offset};
     }
 
     bool comparator(int code, bool after_rising) const {

@@ -14,8 +14,6 @@ constexpr double averager_offset_mv = 0.006512853333325482;
 constexpr double cell_k2 = 0.024038763358754277;
 constexpr double cell_k3 = -0.14300617333799784;
 constexpr double cell1_offset_v = -0.0004061054068700276;
-constexpr double residue_rising_v = -0.004906595141924975;
-constexpr double residue_falling_v = 0.004822017241780053;
 constexpr double model_f0_hz = 986234.8959708819;
 
 // fitted responses as {gain, zero, lag, lag2}: gain (1 + zero s) / (1 + lag s + lag2 s^2)
@@ -70,6 +68,18 @@ constexpr double extraction_scale[extraction_points] = {
     0.9888324680249262, 1.0140358094217146, 0.9941126416314032
 };
 
+// the transistors' residue at the rising and falling strobes, linear in the code and held past the ends
+constexpr int residue_points = 3;
+constexpr double residue_codes[residue_points] = {
+    24.0, 32.0, 40.0
+};
+constexpr double residue_rising_v[residue_points] = {
+    -0.012489108543762065, -0.00489492170095911, 0.0048370522110195505
+};
+constexpr double residue_falling_v[residue_points] = {
+    0.006828569256709438, 0.004830105798076745, 0.0005539322682378625
+};
+
 // I0 at each code with done low, as the search sees it
 constexpr double i0_cal_ua[codes] = {
     0.9540255490653615, 1.0807299141900941, 1.2074342793148267, 1.3341386444395593,
@@ -111,12 +121,12 @@ constexpr int model_code = 30;
 constexpr int reference_count = 8;
 constexpr int reference_codes[reference_count] = {0, 17, 29, 30, 31, 64, 101, 127};
 constexpr double reference_rising_v[reference_count] = {
-    -0.021421754714624118, -0.030972538888451723, -0.004131168354963037, -0.0014402799918676592,
-    0.0012652026878875212, 0.06468397409854752, 0.09713858083994695, 0.11058590095635586
+    -0.02900426811646121, -0.03855505229028882, -0.006967314980048281, -0.0033271532616025337,
+    0.0003276027735030165, 0.07442762145149204, 0.10688222819289146, 0.12032954830930039
 };
 constexpr double reference_falling_v[reference_count] = {
-    0.02132415110781255, 0.03087493528164014, 0.004033564748151455, 0.0013426763850560757,
-    -0.0013628062946991065, -0.0647815777053591, -0.0972361844467585, -0.11068350456316743
+    0.023330703122741936, 0.03288148729656953, 0.0047910771014354064, 0.0018503808060109407,
+    -0.0011049098060733282, -0.06904966267890128, -0.10150426942030068, -0.11495158953670963
 };
 
 }  // namespace loop_params

@@ -55,9 +55,9 @@ The expected code is found by scanning every code of the model with the vote rul
 
 ### Loop model
 
-tests/logic/loop_model.h is the loop of the Python model (model/channel.py and model/loop.py) written again in C++. vout is the steady-state response to the tone's square wave, summed over its first 64 odd harmonics through the channel's transfer function at the code, with I0 taken with done low. The transfer function is that of the model's state equations: the fitted input and output stages, both geomean cells with their transconductance from the P input interpolated between the I0 points of the fit (scaled to the extracted core) and that from the N input as a fitted ratio to it, and each state node's capacitor behind its lead resistor with the node's own capacitance, conductance and wiring. The transistors' residue at the strobes under the tone, read by the model bench at one code, is added to vout. The comparator sees vout its own delay before the strobe, a quarter tone period after each edge, against the mean, which carries the averager's ripple (vout through the averager's fitted response) and offset. cmp is high when that difference plus the comparator's offset is positive, and the tie rule is that of the RTL. The target codes of the bench are reached by scaling every frequency of the filter, as a process spread would, and each case adds its own offset to the comparator's.
+tests/logic/loop_model.h is the loop of the Python model (model/channel.py and model/loop.py) written again in C++. vout is the steady-state response to the tone's square wave, summed over its first 64 odd harmonics through the channel's transfer function at the code, with I0 taken with done low. The transfer function is that of the model's state equations: the fitted input and output stages, both geomean cells with their transconductance from the P input interpolated between the I0 points of the fit (scaled to the extracted core) and that from the N input as a fitted ratio to it, and each state node's capacitor behind its lead resistor with the node's own capacitance, conductance and wiring. The transistors' residue at the strobes under the tone, read by the model bench at a few codes and interpolated in the code, is added to vout. The comparator sees vout its own delay before the strobe, a quarter tone period after each edge, against the mean, which carries the averager's ripple (vout through the averager's fitted response) and offset. cmp is high when that difference plus the comparator's offset is positive, and the tie rule is that of the RTL. The target codes of the bench are reached by scaling every frequency of the filter, as a process spread would, and each case adds its own offset to the comparator's.
 
-The fitted values are in tests/logic/loop_params.h, written by scripts/loop_header.py (`make loop-params`) from a params.json, whose name is on the header's first line. The header also carries the Python model's own answers for the nominal channel (its search's code and the strobe levels at eight codes around it and across the range), and test_measure.cpp holds the C++ model to them within 1 uV. tests/cases/logic/params_typ.json is the params.json of `signoff sim signoff/lift.toml model --corner typ` after branch model's commit 084f43f was merged, kept so that the header can be checked against its source (tests/test_loop_header.py). In that run the fitted channel calibrates to code 30, 0.986 MHz with done high in the Python model, and the RTL in the bench finds the same code.
+The fitted values are in tests/logic/loop_params.h, written by scripts/loop_header.py (`make loop-params`) from a params.json, whose name is on the header's first line. The header also carries the Python model's own answers for the nominal channel (its search's code and the strobe levels at eight codes around it and across the range), and test_measure.cpp holds the C++ model to them within 1 uV. tests/cases/logic/params_typ.json is the params.json of `signoff sim signoff/lift.toml model --corner typ` after branch model's commit d973288 was merged, kept so that the header can be checked against its source (tests/test_loop_header.py). In that run the fitted channel calibrates to code 30, 0.986 MHz with done high in the Python model, and the RTL in the bench finds the same code.
 
 benches/cosim.sp runs the same RTL in ngspice through d_cosim, with clk, en and a cmp pattern entering through sg13g2_buf_2 and adc_bridge, and every output leaving through dac_bridge and sg13g2_buf_2 into a sg13g2_inv_1 load. At the typical corner it gives cal_time_us = 32.5, tone_period_ns = 1000 and a strobe delay of 250 ns after both tone edges (schematic buffers, RTL logic).
 
