@@ -38,6 +38,10 @@ IXY - IY/2 = beta (VovX + VovY)^2 / 2 - beta VovY^2 / 2 = I0/2 + sqrt(I0 IY)
 
 and the X terms cancel between the halves. Node na collects IXY_P and the N replica, node nb collects IXY_N and the P replica. Each feeds a cascoded pmos diode. One pmos copy of na sources into iout. One pmos copy of nb feeds a wide-swing cascoded nmos mirror that sinks from iout. The cascode biases are wide-swing diodes at 0.625 uA, each a device replica of its cascode at a higher current density, so that VDD - vcp is the cascode's VSG plus about the mirror's Vdsat and vcn is the cascode's VGS plus the same. The pmos diode Mcpb is W = 0.5 um, L = 6.5 um and the nmos diode Mcnb is W = 0.5 um, L = 10 um. Both diode voltages grow hot with the Vdsat they stand for, where an IR drop on rhigh shrinks. Each bias node has a 0.49 pF cap_cmim (Ccp from vcp to vdd, Ccn from vcn to vss), because in the first cut the tone moved the undecoupled vcp by 113 mVpp at slow through the cascodes' gate capacitance. The pmos mirror devices (Mab, Mbb, Moab, Mobb) are W = 32 um, L = 1 um, which keeps the gate area of W = 16 um, L = 2 um, and so the pole at na and nb, but has four times the W/L and so about half the Vdsat, because they carry up to 20 uA at the top code. In the wide-swing nmos mirror the diode side must fit both devices under the VGS of Mndb, so Mndb and Monb are W = 2 um, L = 2 um in strong inversion and the cascodes Mndc and Monc are W = 32 um, L = 1 um.
 
+### Schematic
+
+cells/lift_geomean.sch is drawn in signal-flow order. The X input is on the left, the four averagers are stacked in the middle (P main, N replica, N main, P replica, so that each sits beside the translinear devices that it drives), the XY and Y devices are to their right, and the output mirrors are at the top right with iout at the right edge. The bias generator is at the top left. Mirror halves, the pairs of each averager and the XY devices are drawn side by side. Labels are used only for the ports, the supplies and the bias lines (ibias, pbias, vcp, vcn), and every other connection is a wire. The redraw changed no instance, size or connection: netgen finds the netlists before and after it equal (circuits match uniquely).
+
 ## Operating point
 
 Vds against Vdsat (V) of cell 1 at rest, with vin selected at VDD/2, from the operating point of benches/headroom.sp (lift_bias, lift_dac at the code nearest below 1 MHz with done high, lift_input, lift_biquad with its real loads). The code is 38, 88, 28 and 10 at the four crossings. Weak-inversion averager devices (Ma1 to Ma4 of each averager) are given as Vds alone, and Vdsat is the model's value for every other device. Schematic runs of `signoff sim signoff/lift.toml headroom`, with `--corner slow`, `--corner slow --at temp=85`, `--corner fast` and `--corner fast --at temp=-20` (passives at the transistors' own end, iref 4.5 uA at slow and 5.5 uA at fast). Cell 2 differs by a few mV.
