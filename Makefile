@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist layout test calibrate crossings clean
+.PHONY: all netlist layout test calibrate crossings records-model thd-records yield model-crossings clean
 
 all: netlist
 
@@ -57,6 +57,34 @@ crossings: netlist cosim-model
 		--corner $$(python3 scripts/crossings.py corners blocks) > $(CROSSINGS)/blocks.log 2>&1
 	python3 scripts/crossings.py report "make crossings" $(CROSSINGS)/tuning.log $(CROSSINGS)/calibration.log \
 		$(CROSSINGS)/blocks.log > doc/crossings.md
+
+RECORDS := build/records
+RECORD_JOBS ?= 2
+MODEL_RUNS := build/signoff/lift.sim.model/spec/model
+
+# the long records of the model, outside CI; each writes doc/records/NAME.md and a PNG in doc/, failures
+# included, and a failed run leaves its record to say so
+records-model: netlist cosim-model $(LAYOUT_GDS)
+	@mkdir -p $(RECORDS)
+	-signoff sim signoff/lift.toml model --corner typ,slow,fast -j $(RECORD_JOBS) > $(RECORDS)/model.log 2>&1
+
+thd-records: records-model
+	-signoff sim signoff/lift.toml thd --corner typ,slow,fast -j $(RECORD_JOBS) > $(RECORDS)/thd.log 2>&1
+	python3 scripts/records.py thd --command "make thd-records" --runs $(MODEL_RUNS) --log $(RECORDS)/thd.log \
+		--doc doc/records/thd.md --png doc/thd_records.png
+
+yield: records-model
+	python3 scripts/records.py yield --command "make yield" --runs $(MODEL_RUNS) \
+		--doc doc/records/yield.md --png doc/yield.png
+
+model-crossings: netlist cosim-model $(LAYOUT_GDS)
+	@mkdir -p $(CROSSINGS)
+	python3 scripts/crossings.py config > $(CROSSINGS)/crossings.toml
+	-signoff sim $(CROSSINGS)/crossings.toml model -j $(RECORD_JOBS) --out $(CROSSINGS)/model \
+		--corner $$(python3 scripts/crossings.py corners model) > $(CROSSINGS)/model.log 2>&1
+	python3 scripts/records.py crossings --command "make model-crossings" --runs $(CROSSINGS)/model/spec/model \
+		--log $(CROSSINGS)/model.log --transistors doc/crossings.md --doc doc/records/model_crossings.md \
+		--png doc/model_crossings.png
 
 clean:
 	rm -rf build

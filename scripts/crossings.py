@@ -40,6 +40,12 @@ ROWS = {
     "wi_vds_mv": ("headroom", "at least", 100.0, IREF_LOW),
 }
 
+# the model bench runs where the transistors' calibration runs and where the X path has the least room
+MODEL = CALIBRATION + tuple(name for name in ("ss_85C_1v08_wcs_4u5", "ss_85C_1v08_bcs_4u5", "ss_85C_1v32_wcs_4u5",
+                                              "ss_85C_1v32_bcs_4u5", "ff_85C_1v08_wcs_4u5", "ff_85C_1v08_bcs_4u5",
+                                              "ff_85C_1v32_wcs_4u5", "ff_85C_1v32_bcs_4u5")
+                            if name not in CALIBRATION)
+
 # the block benches run at the crossings with iref at 4.5 uA
 BLOCK_BENCHES = ("stability", "comparator", "dac", "headroom")
 
@@ -67,6 +73,8 @@ def config():
 def corners(bench):
     if bench == "calibration":
         return ",".join(CALIBRATION)
+    if bench == "model":
+        return ",".join(MODEL)
     if bench == "blocks":
         return ",".join(name for name, *_, iref in crossings() if abs(iref - IREF_LOW) < 1e-9)
     return ",".join(name for name, *_ in crossings())
