@@ -40,7 +40,7 @@ and the X terms cancel between the halves. Node na collects IXY_P and the N repl
 
 ### Schematic
 
-cells/lift_geomean.sch is drawn in signal-flow order. The X input is on the left, the four averagers are stacked in the middle (P main, N replica, N main, P replica, so that each sits beside the translinear devices that it drives), the XY and Y devices are to their right, and the output mirrors are at the top right with iout at the right edge. The bias generator is at the top left. Mirror halves, the pairs of each averager and the XY devices are drawn side by side. Labels are used only for the ports, the supplies and the bias lines (ibias, pbias, vcp, vcn), and every other connection is a wire. The redraw changed no instance, size or connection: netgen finds the netlists before and after it equal (circuits match uniquely).
+cells/lift_geomean.sch is drawn in signal-flow order. The X input is on the left, the four averagers are stacked in the middle (P main, N replica, N main, P replica, so that each sits beside the translinear devices that it drives), the XY and Y devices are to their right, and the output mirrors are at the top right with iout at the right edge. The bias generator is at the top left. Mirror halves, the pairs of each averager and the XY devices are drawn side by side. Labels are used only for the ports, the supplies and the bias lines (ibias, pbias, vcp, vcn), and every other connection is a wire. The redraw changed no instance, size or connection: netgen finds the netlists before and after it equal (circuits match uniquely). After the redraw the drawn core still passes LVS (`signoff run signoff/lift_core.toml --only lvs`), and the stability bench, which simulates these schematics, gives the same 52.8 degrees at typ (`signoff sim signoff/lift.toml stability --corner typ`).
 
 ## Operating point
 

@@ -21,7 +21,7 @@ The two nmos pairs (W = 16 um, L = 1 um, 1.25 uA tails) share one pmos mirror lo
 
 The cell draws about 24 uA at typ, estimated as the biquad total less two cells at their current in benches/geomean.sp.
 
-cells/lift_output.sch is drawn in two bands. The upper band holds the bias diodes and the state replica, with the replica mirror's six diodes and seventeen outputs in one row and the follower loop at its right end. The lower band runs from v2 on the left through the difference amplifier and the gain stage to vout on the right, with the Miller network drawn upward from vout to the gate line. Labels are used only for the ports, the supplies, ibias and vrep, which joins the two bands. The redraw changed no instance, size or connection: netgen finds the netlists before and after it equal (circuits match uniquely).
+cells/lift_output.sch is drawn in two bands. The upper band holds the bias diodes and the state replica, with the replica mirror's six diodes and seventeen outputs in one row and the follower loop at its right end. The lower band runs from v2 on the left through the difference amplifier and the gain stage to vout on the right, with the Miller network drawn upward from vout to the gate line. Labels are used only for the ports, the supplies, ibias and vrep, which joins the two bands. The redraw changed no instance, size or connection: netgen finds the netlists before and after it equal (circuits match uniquely). After the redraw the drawn core still passes LVS (`signoff run signoff/lift_core.toml --only lvs`), and the stability bench, which simulates these schematics, gives the same 52.8 degrees at typ (`signoff sim signoff/lift.toml stability --corner typ`).
 
 ## Operating point
 
