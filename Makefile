@@ -61,6 +61,8 @@ crossings: netlist cosim-model
 RECORDS := build/records
 RECORD_JOBS ?= 2
 MODEL_RUNS := build/signoff/lift.sim.model/spec/model
+# model_short runs the ten crossings where the calibration bench runs or the X path has the least room
+MODEL_CROSSINGS ?= model
 
 # the long records of the model, outside CI; each writes doc/records/NAME.md and a PNG in doc/, failures
 # included, and a failed run leaves its record to say so
@@ -81,7 +83,7 @@ model-crossings: netlist cosim-model $(LAYOUT_GDS)
 	@mkdir -p $(CROSSINGS)
 	python3 scripts/crossings.py config > $(CROSSINGS)/crossings.toml
 	-signoff sim $(CROSSINGS)/crossings.toml model -j $(RECORD_JOBS) --out $(CROSSINGS)/model \
-		--corner $$(python3 scripts/crossings.py corners model) > $(CROSSINGS)/model.log 2>&1
+		--corner $$(python3 scripts/crossings.py corners $(MODEL_CROSSINGS)) > $(CROSSINGS)/model.log 2>&1
 	python3 scripts/records.py crossings --command "make model-crossings" --runs $(CROSSINGS)/model/spec/model \
 		--log $(CROSSINGS)/model.log --transistors doc/crossings.md --doc doc/records/model_crossings.md \
 		--png doc/model_crossings.png

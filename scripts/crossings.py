@@ -40,8 +40,9 @@ ROWS = {
     "wi_vds_mv": ("headroom", "at least", 100.0, IREF_LOW),
 }
 
-# the model bench runs where the transistors' calibration runs and where the X path has the least room
-MODEL = CALIBRATION + tuple(name for name in ("ss_85C_1v08_wcs_4u5", "ss_85C_1v08_bcs_4u5", "ss_85C_1v32_wcs_4u5",
+# a shorter set for the model bench where the time is short: where the transistors' calibration runs and
+# where the X path has the least room
+MODEL_SHORT = CALIBRATION + tuple(name for name in ("ss_85C_1v08_wcs_4u5", "ss_85C_1v08_bcs_4u5", "ss_85C_1v32_wcs_4u5",
                                               "ss_85C_1v32_bcs_4u5", "ff_85C_1v08_wcs_4u5", "ff_85C_1v08_bcs_4u5",
                                               "ff_85C_1v32_wcs_4u5", "ff_85C_1v32_bcs_4u5")
                             if name not in CALIBRATION)
@@ -73,8 +74,8 @@ def config():
 def corners(bench):
     if bench == "calibration":
         return ",".join(CALIBRATION)
-    if bench == "model":
-        return ",".join(MODEL)
+    if bench == "model_short":
+        return ",".join(MODEL_SHORT)
     if bench == "blocks":
         return ",".join(name for name, *_, iref in crossings() if abs(iref - IREF_LOW) < 1e-9)
     return ",".join(name for name, *_ in crossings())

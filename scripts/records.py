@@ -35,6 +35,8 @@ FREQUENCIES_KHZ = (10, 20, 30, 50, 70, 100, 150, 200, 300)
 SPEC_POINT = (100, 100)
 THD_LIMIT_PCT = 2.0
 THD_STRETCH_PCT = 0.7
+# the model's THD agrees with the transistors' when within this factor of it either way
+THD_AGREEMENT = 2.0
 
 DRAWS = 10000
 SEED = 20251
@@ -80,6 +82,14 @@ def model_thd(channel, code, vpp_mv, freq_hz, periods=RECORD_PERIODS):
     if vout.shape != time.shape:
         raise RecordError(f"the model's transient returned {vout.shape} values for {time.shape} times")
     return thd_percent(vout[SETTLE_PERIODS * SAMPLES_PER_PERIOD:count], periods)
+
+
+def thd_agreement(model_pct, transistor_pct):
+    """Ratio of the model's THD to the transistors' and whether it lies within THD_AGREEMENT either way."""
+    if not transistor_pct > 0 or not model_pct >= 0:
+        raise RecordError(f"THD of {model_pct} against {transistor_pct} cannot be compared")
+    ratio = model_pct / transistor_pct
+    return ratio, 1 / THD_AGREEMENT <= ratio <= THD_AGREEMENT
 
 
 def nearest_code(channel):
@@ -219,14 +229,16 @@ def thd_record(args):
               "The transistors' figures are from `signoff sim signoff/lift.toml thd` at each corner (the whole "
               "channel with the drawn core extracted and the other blocks on their schematics, 2 periods, "
               f"log {args.log}). The model is run at the transistors' own code for this row.", "",
-              "| Corner | Code | Transistors, extracted core (%) | Model (%) | Model less transistors (points of %) | "
-              f"Transistors against {THD_LIMIT_PCT:g} % ({THD_STRETCH_PCT:g} % stretch at typ) |", "|---|---|---|---|---|---|"]
+              "| Corner | Code | Transistors, extracted core (%) | Model (%) | Model over transistors | "
+              f"Agreement (within a factor of {THD_AGREEMENT:g}) | "
+              f"Transistors against {THD_LIMIT_PCT:g} % ({THD_STRETCH_PCT:g} % stretch at typ) |", "|---|---|---|---|---|---|---|"]
     misses = []
+    points = {}
     for corner in CORNERS:
         measured = transistor.get(("thd", corner), {}).get("thd_pct")
         if corner not in point or measured is None:
             lines.append(f"| {corner} | | {'' if measured is None else f'{measured:.3f}'} | "
-                         f"{'' if corner not in point else f'{point[corner][1]:.3f}'} | | not compared |")
+                         f"{'' if corner not in point else f'{point[corner][1]:.3f}'} | | not compared | |")
             failures.append(f"{corner}: no comparison at the specification's point "
                             f"({'no transistor figure' if measured is None else 'no model figure'})")
             continue
@@ -235,7 +247,14 @@ def thd_record(args):
         status = "met" if measured <= limit else "missed"
         if status == "missed":
             misses.append(f"{corner}: the transistors' THD is above {limit:g} % at the specification's point")
-        lines.append(f"| {corner} | {code} | {measured:.3f} | {value:.3f} | {value - measured:+.3f} | {status} |")
+        ratio, agrees = thd_agreement(value, measured)
+        if not agrees:
+            misses.append(f"{corner}: the model's THD is {ratio:.3g} times the transistors' at the specification's "
+                          "point, outside a factor of 2, so the model's THD figures do not stand for the transistors "
+                          "at this corner")
+        points[corner] = measured
+        lines.append(f"| {corner} | {code} | {measured:.3f} | {value:.3f} | {ratio:.3g} | "
+                     f"{'agrees' if agrees else 'disagrees'} | {status} |")
 
     over = []
     for corner in CORNERS:
@@ -250,7 +269,7 @@ def thd_record(args):
     entries = misses + failures
     lines += [f"- {entry}" for entry in entries] if entries else ["None."]
     write(args.doc, lines)
-    plot_thd(args.png, amplitude, frequency)
+    plot_thd(args.png, amplitude, frequency, points)
     return 1 if failures else 0
 
 
@@ -401,20 +420,26 @@ def figure_axes(columns):
     return plt, figure, np.atleast_1d(axes)
 
 
-def plot_thd(path, amplitude, frequency):
+def plot_thd(path, amplitude, frequency, points):
     plt, figure, axes = figure_axes(2)
-    for corner in CORNERS:
+    for index, corner in enumerate(CORNERS):
+        color = f"C{index}"
         if corner in amplitude:
-            axes[0].plot(AMPLITUDES_MVPP, amplitude[corner], marker="o", label=corner)
+            axes[0].plot(AMPLITUDES_MVPP, amplitude[corner], marker="o", markersize=3, color=color,
+                         label=f"{corner}, model")
         if corner in frequency:
-            axes[1].plot(FREQUENCIES_KHZ, frequency[corner], marker="o", label=corner)
-    axes[0].set(xlabel="amplitude (mVpp) at 100 kHz", ylabel="THD (%), model")
-    axes[1].set(xlabel="frequency (kHz) at 100 mVpp", ylabel="THD (%), model", xscale="log")
+            axes[1].plot(FREQUENCIES_KHZ, frequency[corner], marker="o", markersize=3, color=color,
+                         label=f"{corner}, model")
+        if corner in points:
+            axes[0].plot(SPEC_POINT[0], points[corner], "x", color=color, label=f"{corner}, extracted core")
+            axes[1].plot(SPEC_POINT[1], points[corner], "x", color=color)
+    axes[0].set(xlabel="amplitude (mVpp) at 100 kHz", ylabel="THD (%)", xscale="log", yscale="log")
+    axes[1].set(xlabel="frequency (kHz) at 100 mVpp", ylabel="THD (%)", xscale="log", yscale="log")
     for axis in axes:
         axis.axhline(THD_LIMIT_PCT, color="grey", linestyle="--", linewidth=0.8)
         axis.grid(True, linewidth=0.3)
         if axis.get_legend_handles_labels()[0]:
-            axis.legend(fontsize=8)
+            axis.legend(fontsize=6)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
@@ -429,7 +454,7 @@ def plot_yield(path, f0_by_corner):
     for band in BANDS_PCT:
         for sign in (-1, 1):
             axes[0].axvline(sign * band, color="grey", linestyle="--" if band == 5 else ":", linewidth=0.8)
-    axes[0].set(xlabel="calibrated f0 less 1 MHz (%), model", ylabel="draws")
+    axes[0].set(xlabel="calibrated f0 less 1 MHz (%), model, noise at the strobes", ylabel="draws")
     if f0_by_corner:
         axes[0].legend(fontsize=8)
     figure.tight_layout()

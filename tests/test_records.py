@@ -73,6 +73,14 @@ def test_model_thd_through_the_record_window():
     assert records.model_thd(SquareLaw(0.4), 31, 200, 100e3, periods=4) == pytest.approx(2.0, rel=1e-6)
 
 
+def test_thd_agreement_within_a_factor_of_two_either_way():
+    assert records.thd_agreement(0.6, 0.3) == (pytest.approx(2.0), True)
+    assert records.thd_agreement(0.3, 0.6) == (pytest.approx(0.5), True)
+    assert not records.thd_agreement(0.61, 0.3)[1] and not records.thd_agreement(0.3, 0.61)[1]
+    with pytest.raises(records.RecordError):
+        records.thd_agreement(0.3, 0.0)
+
+
 # yield
 
 def errors_to_f0(errors_pct):
@@ -167,8 +175,9 @@ def test_read_crossings_table_refuses_a_garbled_figure(tmp_path):
         records.read_crossings_table(str(tmp_path / "none.md"))
 
 
-def test_model_crossings_are_the_calibration_and_hot_low_iref_crossings():
-    names = crossings.corners("model").split(",")
+def test_model_runs_at_every_crossing_or_at_the_short_set():
+    assert len(crossings.corners("model").split(",")) == 32
+    names = crossings.corners("model_short").split(",")
     assert set(crossings.CALIBRATION) <= set(names)
     hot = [name for name, process, temp, vdd, passives, iref in crossings.crossings()
            if temp == 85 and abs(iref - crossings.IREF_LOW) < 1e-9]
