@@ -1,5 +1,6 @@
 """The model bench's fit: block runs read from the run folder, fitted into params.json, and the figures."""
 
+import dataclasses
 import json
 import math
 import os
@@ -9,7 +10,9 @@ import numpy as np
 
 from measure import MeasureError, ac_figures, figure, read_ac, read_columns, read_op, read_wave
 import model
+import post
 from model import fit as fitting
+from model.budget import budget
 from model.dac import CODES
 from model.params import channel_from, rational_entry
 from model.response import fit_rational
@@ -27,12 +30,11 @@ COMPARE_CODE = 64
 SHAPE_SPAN = 0.2
 
 # windows of benches/model_comparator.sp (s)
-COMPARATOR_RAMP = (2.5e-6, 10.5e-6)
-COMPARATOR_DELAY_RISE = (11.9e-6, 12.6e-6)
-COMPARATOR_DELAY_FALL = (12.65e-6, 13.4e-6)
+COMPARATOR_RAMP = (2.5e-6, 14.5e-6)
+COMPARATOR_DELAY_RISE = (15.9e-6, 16.6e-6)
+COMPARATOR_DELAY_FALL = (16.65e-6, 17.4e-6)
 
 TONE_PERIOD = 1e-6
-TARGET_HZ = 1e6
 
 MISMATCH_SECTIONS = re.compile(r"^(\.lib\s+\S*corner(?:MOSlv|MOShv|RES|CAP|HBT)\.lib\s+)(\w+?)\s*$", re.I | re.M)
 MISMATCH_SEED = 7
@@ -79,7 +81,6 @@ def mismatch_header(header, folder):
 
 
 def comparator_figures(folder):
-    import post
     signals = ["vdd", "inp", "inm", "strobe", "outp", "ap", "am"]
     time, waves = read_wave(os.path.join(folder, "model_cmp.txt"), len(signals))
     wave = dict(zip(signals, waves))
@@ -128,7 +129,7 @@ def fit(folder, corner_name):
     cell_op = rows(os.path.join(folder, "model_gm_op.txt"), 9)
     if len(cell_op) != len(CELL_CODES):
         raise MeasureError(f"model_gm_op.txt: expected {len(CELL_CODES)} operating points, got {len(cell_op)}")
-    freq, (iout, u, vin, vout, v2, mean, ibranch) = complex_rows(os.path.join(folder, "model_gm_ac.txt"), 7)
+    freq, (iout, u, vin, vout, v2, mean, ibranch, iv2) = complex_rows(os.path.join(folder, "model_gm_ac.txt"), 8)
     if len(freq) != len(CELL_CODES) * CELL_FREQUENCIES:
         raise MeasureError(f"model_gm_ac.txt: expected {len(CELL_CODES) * CELL_FREQUENCIES} rows, got {len(freq)}")
     shape = (len(CELL_CODES), CELL_FREQUENCIES)
@@ -142,10 +143,16 @@ def fit(folder, corner_name):
     output_stage = fit_rational(freq, (vout / v2).reshape(shape)[rest])
     averager = fit_rational(freq, (mean / vout).reshape(shape)[rest])
     c_f, r_lead = fitting.branch(freq, -ibranch.reshape(shape)[rest])
+    low_band = freq <= 2e6
+    g_load, c_load = fitting.node(freq[low_band], (-iv2 / v2).reshape(shape)[rest][low_band])
 
-    # the cell's output admittance and the state level
-    y_freq, (y_out, _) = complex_rows(os.path.join(folder, "model_cell_y.txt"), 2)
-    g_node, c_node = fitting.node(y_freq, y_out)
+    # the cell's N input against its P input, its output admittance, and the state level
+    n_freq, (i_n, v_n) = complex_rows(os.path.join(folder, "model_cell_n.txt"), 2)
+    if len(n_freq) != CELL_FREQUENCIES or np.any(n_freq != freq):
+        raise MeasureError("model_cell_n.txt: frequencies differ from the cell's own AC")
+    n_over_p = fit_rational(freq, (i_n / v_n) / gm_rows[rest])
+    y_freq, (y_out,) = complex_rows(os.path.join(folder, "model_cell_y.txt"), 1)
+    g_node, c_node = fitting.node(y_freq[y_freq <= 2e6], y_out[y_freq <= 2e6])
     u_rest, vn_rest = cell_op[rest, 3], cell_op[rest, 4]
     gm_rest = cells[rest].gain
     cell_offset = u_rest - vn_rest + cell_op[rest, 1] / gm_rest
@@ -183,6 +190,7 @@ def fit(folder, corner_name):
             "zero_ns": [1e9 * cells[index].zero for index in order],
             "lag_ns": [1e9 * cells[index].lag for index in order],
             "lag2_ns2": [1e18 * cells[index].lag2 for index in order],
+            "n_over_p": rational_entry(n_over_p),
             "shape": [float(k2), float(k3)],
             "state_v": float(vn_rest),
             "offset_mv": 1e3 * float(cell_offset),
@@ -190,6 +198,7 @@ def fit(folder, corner_name):
         },
         "biquad": {
             "c_f": c_f, "r_lead_ohm": r_lead, "c_node_f": c_node, "g_node_us": 1e6 * g_node,
+            "load2_us": 1e6 * g_load, "load2_f": c_load,
             "input": rational_entry(input_stage), "output": rational_entry(output_stage),
         },
         "tone": {"half_step_v": float(half_step), "period_s": TONE_PERIOD, "vmid_v": float(vmid),
@@ -214,10 +223,14 @@ def fit(folder, corner_name):
 
 
 def report(folder, params):
-    """params.json, then the model against the transistors at code 64 and the model's own figures."""
-    with open(os.path.join(folder, "params.json"), "w") as handle:
+    """params.json with the model's error budget of calibrated f0, then the model against the transistors
+    at code 64 and the model's own figures."""
+    path = os.path.join(folder, "params.json")
+    terms = budget(channel_from(params))
+    params["budget"] = dict(dataclasses.asdict(terms), systematic_pct=terms.systematic_pct)
+    with open(path, "w") as handle:
         json.dump(params, handle, indent=1)
-    channel = model.load(os.path.join(folder, "params.json"))
+    channel = model.load(path)
     f0_ac = ac_figures(*read_ac(os.path.join(folder, "model_ac_64.txt")))["f0"]
     f0_model = channel.f0_hz(COMPARE_CODE)
     error = 100.0 * (f0_model - f0_ac) / f0_ac
@@ -239,3 +252,6 @@ def report(folder, params):
     figure("cell_sigma_mv", channel.geomean.sigma_mv)
     figure("ripple_mv", channel.averager.ripple_mv)
     figure("noise_model_uvrms", channel.noise.uvrms)
+    for name, value in params["budget"].items():
+        if name.endswith("_pct"):
+            figure(f"budget_{name}", value)

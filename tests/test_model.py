@@ -159,7 +159,7 @@ def ideal_channel():
         channel,
         cell_offset_v=(0.0, 0.0),
         geomean=dataclasses.replace(channel.geomean, responses=cells, shape=(0.0, 0.0)),
-        biquad=dataclasses.replace(biquad, r_lead_ohm=0.0, c_node_f=0.0, g_node_s=0.0,
+        biquad=dataclasses.replace(biquad, r_lead_ohm=0.0, c_node_f=0.0, g_node_s=0.0, load2_f=0.0,
                                    input_stage=Rational(1.0), output_stage=Rational(1.0)))
 
 
@@ -233,3 +233,30 @@ def test_load_refuses_missing_and_garbled_params(tmp_path):
     (tmp_path / "params.json").write_text(json.dumps(params))
     with pytest.raises(model.ParamsError, match="must be positive"):
         model.load(str(tmp_path / "params.json"))
+
+
+def test_budget_of_an_ideal_biquad_matches_the_known_terms():
+    import dataclasses
+    from model.budget import budget
+    channel = ideal_channel()
+    channel = dataclasses.replace(
+        channel, comparator=dataclasses.replace(channel.comparator, delay_ns=1.0, offset_mv=0.0),
+        averager=dataclasses.replace(channel.averager, offset_mv=0.0))
+    terms = budget(channel)
+    # square-wave harmonics at the strobe, -S / (2 Q^2) with S = 0.031, and 1 ns of lag is 0.32 %
+    assert terms.harmonics_pct == pytest.approx(-1.5, abs=0.05)
+    assert terms.delay_pct == pytest.approx(0.32, abs=0.03)
+    assert abs(terms.large_signal_pct) < 0.01
+    assert terms.random_p95_pct > terms.random_mean_pct > 0
+    assert terms.slope_mv_per_pct > 0
+
+
+def test_dac_draws_have_the_spread_of_their_units():
+    import dataclasses
+    from model.dac import draw_errors
+    dac = dataclasses.replace(model.load(ROUGH).dac, sigma_unit=0.01, unit_ua=0.0625, correction_units=2)
+    rng = np.random.default_rng(11)
+    draws = np.array([draw_errors(dac, rng)[0] for _ in range(4000)])
+    # done high at code 127: 13 base, 254 bit and 1 rounding units; done low at code 0: 13 base and 2 correction
+    assert np.std(draws[:, 1, 127]) == pytest.approx(0.01 * 0.0625 * math.sqrt(268), rel=0.05)
+    assert np.std(draws[:, 0, 0]) == pytest.approx(0.01 * 0.0625 * math.sqrt(15), rel=0.05)
