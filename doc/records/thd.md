@@ -8,9 +8,9 @@ THD is computed from the model's large-signal state equations in the square-root
 
 | Corner | Code nearest 1 MHz (model) | Model f0 at that code (MHz) |
 |---|---|---|
-| typ | 31 | 1.0043 |
-| slow | 38 | 1.0041 |
-| fast | 27 | 1.0052 |
+| typ | 31 | 1.0014 |
+| slow | 38 | 1.0029 |
+| fast | 27 | 1.0006 |
 
 ## THD against amplitude at 100 kHz (model, %)
 
@@ -19,12 +19,12 @@ THD is computed from the model's large-signal state equations in the square-root
 | 10 | 0.001 | 0.000 | 0.005 |
 | 20 | 0.002 | 0.001 | 0.011 |
 | 50 | 0.006 | 0.004 | 0.027 |
-| 100 | 0.013 | 0.013 | 0.054 |
-| 150 | 0.020 | 0.030 | 0.082 |
-| 200 | 0.027 | 0.053 | 0.109 |
-| 250 | 0.036 | 0.084 | 0.138 |
-| 300 | 0.046 | 0.122 | 0.167 |
-| 400 | 0.069 | 0.224 | 0.227 |
+| 100 | 0.013 | 0.014 | 0.055 |
+| 150 | 0.020 | 0.030 | 0.083 |
+| 200 | 0.027 | 0.054 | 0.111 |
+| 250 | 0.036 | 0.085 | 0.139 |
+| 300 | 0.046 | 0.123 | 0.169 |
+| 400 | 0.070 | 0.226 | 0.230 |
 
 ## THD against frequency at 100 mVpp (model, %)
 
@@ -32,13 +32,13 @@ THD is computed from the model's large-signal state equations in the square-root
 |---|---|---|---|
 | 10 | 0.001 | 0.001 | 0.005 |
 | 20 | 0.002 | 0.002 | 0.010 |
-| 30 | 0.004 | 0.004 | 0.015 |
+| 30 | 0.004 | 0.004 | 0.016 |
 | 50 | 0.006 | 0.006 | 0.026 |
 | 70 | 0.009 | 0.009 | 0.037 |
-| 100 | 0.013 | 0.013 | 0.054 |
-| 150 | 0.020 | 0.023 | 0.087 |
-| 200 | 0.030 | 0.035 | 0.127 |
-| 300 | 0.055 | 0.064 | 0.236 |
+| 100 | 0.013 | 0.014 | 0.055 |
+| 150 | 0.020 | 0.023 | 0.088 |
+| 200 | 0.030 | 0.035 | 0.129 |
+| 300 | 0.055 | 0.064 | 0.239 |
 
 ## Model against the transistors at 100 mVpp and 100 kHz
 
@@ -46,12 +46,12 @@ The transistors' figures are from `signoff sim signoff/lift.toml thd` at each co
 
 | Corner | Code | Transistors, extracted core (%) | Model (%) | Model over transistors | Agreement (within a factor of 2) | Transistors against 2 % (0.7 % stretch at typ) |
 |---|---|---|---|---|---|---|
-| typ | 31 | 0.346 | 0.013 | 0.0363 | disagrees | met |
-| slow | 36 | 0.473 | 0.014 | 0.0291 | disagrees | met |
-| fast | 29 | 0.284 | 0.053 | 0.185 | disagrees | met |
+| typ | 31 | 0.346 | 0.013 | 0.0367 | disagrees | met |
+| slow | 36 | 0.473 | 0.014 | 0.0293 | disagrees | met |
+| fast | 29 | 0.284 | 0.053 | 0.187 | disagrees | met |
 
 ## Misses and failures
 
-- typ: the model's THD is 0.0363 times the transistors' at the specification's point, outside a factor of 2, so the model's THD figures do not stand for the transistors at this corner
-- slow: the model's THD is 0.0291 times the transistors' at the specification's point, outside a factor of 2, so the model's THD figures do not stand for the transistors at this corner
-- fast: the model's THD is 0.185 times the transistors' at the specification's point, outside a factor of 2, so the model's THD figures do not stand for the transistors at this corner
+- typ: the model's THD is 0.0367 times the transistors' at the specification's point, outside a factor of 2, so the model's THD figures do not stand for the transistors at this corner
+- slow: the model's THD is 0.0293 times the transistors' at the specification's point, outside a factor of 2, so the model's THD figures do not stand for the transistors at this corner
+- fast: the model's THD is 0.187 times the transistors' at the specification's point, outside a factor of 2, so the model's THD figures do not stand for the transistors at this corner

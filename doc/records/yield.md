@@ -6,18 +6,18 @@ Each corner's channel is loaded from the params.json of its model bench run (bui
 
 | Corner | Noise at the strobes | Draws | Within 5 % | Within 2 % | 99.7th percentile of abs error (%) | Mean error (%) | Sigma (%) | Draws without f0 | Nominal code, f0 (MHz) |
 |---|---|---|---|---|---|---|---|---|---|
-| typ | yes | 10000 | 99.83 % | 2.30 % | 4.91 | -3.33 | 0.63 | 0 | 28, 0.9684 |
-| typ | no | 10000 | 100.00 % | 2.02 % | 4.43 | -3.18 | 0.53 | 0 | 28, 0.9684 |
-| slow | yes | 10000 | 99.99 % | 5.11 % | 4.67 | -3.06 | 0.62 | 0 | 34, 0.9628 |
-| slow | no | 10000 | 100.00 % | 4.15 % | 3.95 | -2.93 | 0.49 | 0 | 34, 0.9628 |
-| fast | yes | 10000 | 97.60 % | 0.60 % | 5.34 | -3.78 | 0.66 | 0 | 23, 0.9555 |
-| fast | no | 10000 | 99.62 % | 0.67 % | 5.04 | -3.62 | 0.61 | 0 | 23, 0.9555 |
+| typ | yes | 10000 | 99.87 % | 2.04 % | 4.86 | -3.27 | 0.60 | 0 | 28, 0.9651 |
+| typ | no | 10000 | 100.00 % | 2.07 % | 4.32 | -3.14 | 0.53 | 0 | 28, 0.9651 |
+| slow | yes | 10000 | 99.96 % | 4.64 % | 4.58 | -3.04 | 0.59 | 0 | 35, 0.9718 |
+| slow | no | 10000 | 100.00 % | 3.36 % | 3.94 | -2.93 | 0.46 | 0 | 35, 0.9718 |
+| fast | yes | 10000 | 98.31 % | 0.73 % | 5.35 | -3.70 | 0.63 | 0 | 24, 0.9632 |
+| fast | no | 10000 | 99.73 % | 0.67 % | 4.99 | -3.55 | 0.57 | 0 | 24, 0.9632 |
 
 ![calibrated f0 over the mismatch draws](../yield.png)
 
 ## Misses and failures
 
-- typ (with noise): 17 of 10000 draws calibrate outside 5 %
-- slow (with noise): 1 of 10000 draws calibrate outside 5 %
-- fast (with noise): 240 of 10000 draws calibrate outside 5 %
-- fast (without noise): 38 of 10000 draws calibrate outside 5 %
+- typ (with noise): 13 of 10000 draws calibrate outside 5 %
+- slow (with noise): 4 of 10000 draws calibrate outside 5 %
+- fast (with noise): 169 of 10000 draws calibrate outside 5 %
+- fast (without noise): 27 of 10000 draws calibrate outside 5 %
