@@ -694,6 +694,7 @@ C {lab_wire.sym} 1950 1860 0 0 {name=w37 sig_type=std_logic lab=yp}
 T {holds the tails gate against the tone} 20 -270 0 0 0.2 0.2 {}
 T {0.625 uA unit at the tails density} 160 -240 0 0 0.2 0.2 {}
 T {0.625 uA unit} 440 -240 0 0 0.2 0.2 {}
+T {0.625 uA unit} 580 -240 0 0 0.2 0.2 {}
 T {0.625 uA into the pmos diode} 830 -255 0 0 0.2 0.2 {}
 T {pmos bias diode} 830 -562 0 0 0.2 0.2 {}
 T {wide-swing diode: cascode VSG plus the mirror vdsat} 1030 -562 0 0 0.2 0.2 {}
