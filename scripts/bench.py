@@ -16,6 +16,8 @@ import post
 from deck import compose, simulate
 from measure import MeasureError, ac_figures, figure, read_ac
 from measure import main as measure_main
+from model import ParamsError
+from model.fit import FitError
 from search import nearest_code
 
 CODE_AC_DECK = "benches/code_ac.sp"
@@ -110,22 +112,27 @@ def read_printed(path, name):
 
 
 def model(corner):
-    # block runs in order: the channel's DC and its AC at code 64, the blocks at the rest level that the
-    # channel run found, the comparator, the random draws, then the noise at the model's own code
+    # block runs in order: the channel's DC and its AC at four codes, the blocks at the rest level that the
+    # channel run found, the comparator, the channel under the tone, the random draws, then the noise at
+    # the model's own code
     corner.run("model_channel", "benches/model_channel.sp")
     state = model_fit.rest_level(corner.folder)
     corner.run("model_blocks", "benches/model_blocks.sp", state=state)
     corner.run("model_comparator", "benches/model_comparator.sp", state=state)
+    corner.run("model_tone", "benches/model_tone.sp", code=model_fit.TONE_CODE)
     mismatch_header = model_fit.mismatch_header(corner.header, corner.folder)
     simulate(corner.folder, "model_mismatch", compose("benches/model_mismatch.sp", mismatch_header, corner.netlist,
                                                       {"state": state}))
     simulate(corner.folder, "model_mismatch_comparator",
              compose("benches/model_mismatch_comparator.sp", mismatch_header, corner.netlist, {}))
-    params = model_fit.fit(corner.folder, os.environ.get("SIGNOFF_CORNER", "unnamed"))
-    code = params["loop"]["code"]
-    corner.run("model_noise", "benches/noise.sp", code=code)
-    params["noise"] = {"uvrms": read_printed(os.path.join(corner.folder, "noise_total.txt"), "noise_uvrms")}
-    model_fit.report(corner.folder, params)
+    try:
+        params = model_fit.fit(corner.folder, os.environ.get("SIGNOFF_CORNER", "unnamed"))
+        code = params["loop"]["code"]
+        corner.run("model_noise", "benches/noise.sp", code=code)
+        params["noise"] = {"uvrms": read_printed(os.path.join(corner.folder, "noise_total.txt"), "noise_uvrms")}
+        model_fit.report(corner.folder, params)
+    except (FitError, ParamsError, ValueError) as error:
+        raise MeasureError(f"model fit: {error}")
 
 
 BENCHES = {"calibration": calibration, "thd": thd, "noise": noise, "mismatch": mismatch, "headroom": headroom,
