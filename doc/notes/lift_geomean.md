@@ -186,4 +186,4 @@ A response without peaking is reported as 65.5 degrees, which is the bench's flo
 - Low-Vdsat averager tails. W = 8 um, L = 8 um tails biased from their own diode kept every tail saturated at slow, but gm_ratio at the lowest code at slow fell from 0.82 to 0.71, so the tails were left at W = 1 um, L = 8 um on the ibias gate.
 - Return of the Mfx current. With Mfxn as a W = 2 um, L = 8 um copy of the ibias diode it was in triode at the lowest code, and Mx carried up to 213 nA (fast) more than I0. With the undegenerated averagers the low-density return alone made the biquad unstable at the lowest code and fast, because vx moved further below the state level and the averager mirror current fell to a few nA. With degeneration that mirror current stays near its tail value, and the low-density return took gm_ratio at the lowest code at fast from 1.14 to 1.02.
 - Averager margin. Without an added output cap the undegenerated main averager had 41 degrees at typ, because the mirror pole sat close to the output pole. The degenerated version has 55 degrees or more without a capacitor.
-- Inner nets unnamed after the redraw. A wire without a label gets a generated name (net1, net2) from xschem, so the first redrawn netlist named s2 of every averager and ix by number, and the benches that probe xg.vx, xg.xyp and xg.yp would have lost their nodes. Every inner net now carries its old name as a wire label (lab_wire), and the netlist is the same line for line.
+- Connections lost in the redraw. In the first redrawn netlist ix was split in two, because the ix input wire crossed the wire from Mfx to Mx without a junction (xschem joins wires only at an end point), and s2 of every averager had a generated name, because its wire label sat 5 units off the wire. Both were caught by comparing the netlists line for line. The input wire now ends on the junction, every inner net carries its old name as a wire label (lab_wire) on the grid, and the netlist is the same line for line.

@@ -81,4 +81,4 @@ These are schematic figures. The loop margin is from benches/stability.sp, with 
 - Mirror diode on the wrong side. With the diode on the v2 and vmid side, the feedback through the pmos gain stage is positive. The diode was moved to the vrep and vfb side.
 - Systematic offset. A gain stage of W = 40 um, L = 0.5 um against a W = 4 um, L = 2 um load left vout 17 to 35 mV off. The gain stage is now made of copies of the load device at the load's density.
 - Margin. Four gain-stage copies (5 uA) with 0.15 pF gave 11 degrees, because the output pole on 1 pF sat below the unity-gain frequency. Twelve copies with 0.43 pF give 49 to 57 degrees.
-- Inner nets unnamed after the redraw. The first redrawn netlist named vrep and cz by number (net1, net2), because a wire without a label gets a generated name. Every inner net now carries its old name as a wire label, and the netlist is the same line for line.
+- Connections lost in the redraw. The first redrawn netlist left the gate of Mrep off vrep, because its wire stopped 20 units short of the follower's source line, and the Miller network's middle node open, because Rz and Cc did not touch. Both were caught by comparing the netlists line for line, and the netlist is now the same line for line.
