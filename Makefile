@@ -82,9 +82,11 @@ yield: records-model
 model-crossings: netlist cosim-model $(LAYOUT_GDS)
 	@mkdir -p $(CROSSINGS)
 	python3 scripts/crossings.py config > $(CROSSINGS)/crossings.toml
+	rm -rf $(CROSSINGS)/model
 	-signoff sim $(CROSSINGS)/crossings.toml model -j $(RECORD_JOBS) --out $(CROSSINGS)/model \
 		--corner $$(python3 scripts/crossings.py corners $(MODEL_CROSSINGS)) > $(CROSSINGS)/model.log 2>&1
-	python3 scripts/records.py crossings --command "make model-crossings" --runs $(CROSSINGS)/model/spec/model \
+	python3 scripts/records.py crossings --command "make model-crossings MODEL_CROSSINGS=$(MODEL_CROSSINGS)" \
+		--runs $(CROSSINGS)/model/spec/model \
 		--log $(CROSSINGS)/model.log --transistors doc/crossings.md --doc doc/records/model_crossings.md \
 		--png doc/model_crossings.png
 

@@ -311,11 +311,9 @@ def yield_record(args):
         "votes at the strobes of the last two periods, three or four clear votes clear the bit, a 2:2 tie keeps "
         "it), and its f0 is the model's f0 at the final code with done high. The first rows add the output "
         f"noise of the noise bench's .noise estimate to each strobe (seed {NOISE_SEED}); the second rows leave it "
-        "out, as the transistors' noiseless runs do. Every figure here comes from the model. Note that the model's "
-        "search is linear and leaves out the tone's large-signal residue and the tie rule against the rising and "
-        "falling asymmetry (doc/notes/lift_model.md), so the histogram is the spread from mismatch about the "
-        "model's own systematic error. model_crossings.md compares the model's calibrated f0 with the transistors' "
-        "where both exist.", "",
+        "out, as the transistors' noiseless runs do. Every figure here comes from the model. How the model forms "
+        "the levels at the strobes is described in doc/notes/lift_model.md, and model_crossings.md compares the "
+        "model's calibrated f0 with the transistors' where both exist.", "",
         "| Corner | Noise at the strobes | Draws | Within 5 % | Within 2 % | 99.7th percentile of abs error (%) | "
         "Mean error (%) | Sigma (%) | Draws without f0 | Nominal code, f0 (MHz) |",
         "|---|---|---|---|---|---|---|---|---|---|"]
