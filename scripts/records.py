@@ -468,7 +468,8 @@ def plot_yield(path, f0_by_corner):
     for band in BANDS_PCT:
         for sign in (-1, 1):
             axes[0].axvline(sign * band, color="grey", linestyle="--" if band == 5 else ":", linewidth=0.8)
-    axes[0].set(xlabel="calibrated f0 less 1 MHz (%), model, noise at the strobes", ylabel="draws")
+    axes[0].set(xlabel="calibrated f0 less 1 MHz (%), model", ylabel="draws")
+    axes[0].set_title("mismatch draws, noise at the strobes", fontsize=9)
     if f0_by_corner:
         axes[0].legend(fontsize=8)
     figure.tight_layout()
