@@ -38,6 +38,10 @@ IXY - IY/2 = beta (VovX + VovY)^2 / 2 - beta VovY^2 / 2 = I0/2 + sqrt(I0 IY)
 
 and the X terms cancel between the halves. Node na collects IXY_P and the N replica, node nb collects IXY_N and the P replica. Each feeds a cascoded pmos diode. One pmos copy of na sources into iout. One pmos copy of nb feeds a wide-swing cascoded nmos mirror that sinks from iout. The cascode biases are wide-swing diodes at 0.625 uA, each a device replica of its cascode at a higher current density, so that VDD - vcp is the cascode's VSG plus about the mirror's Vdsat and vcn is the cascode's VGS plus the same. The pmos diode Mcpb is W = 0.5 um, L = 6.5 um and the nmos diode Mcnb is W = 0.5 um, L = 10 um. Both diode voltages grow hot with the Vdsat they stand for, where an IR drop on rhigh shrinks. Each bias node has a 0.49 pF cap_cmim (Ccp from vcp to vdd, Ccn from vcn to vss), because in the first cut the tone moved the undecoupled vcp by 113 mVpp at slow through the cascodes' gate capacitance. The pmos mirror devices (Mab, Mbb, Moab, Mobb) are W = 32 um, L = 1 um, which keeps the gate area of W = 16 um, L = 2 um, and so the pole at na and nb, but has four times the W/L and so about half the Vdsat, because they carry up to 20 uA at the top code. In the wide-swing nmos mirror the diode side must fit both devices under the VGS of Mndb, so Mndb and Monb are W = 2 um, L = 2 um in strong inversion and the cascodes Mndc and Monc are W = 32 um, L = 1 um.
 
+### Schematic
+
+cells/lift_geomean.sch is drawn in signal-flow order. The X input is on the left, the four averagers are stacked in the middle (P main, N replica, N main, P replica, so that each sits beside the translinear devices that it drives), the XY and Y devices are to their right, and the output mirrors are at the top right with iout at the right edge. The bias generator is at the top left. Mirror halves, the pairs of each averager and the XY devices are drawn side by side. Labels are used only for the ports, the supplies and the bias lines (ibias, pbias, vcp, vcn), and every other connection is a wire. The redraw changed no instance, size or connection: netgen finds the netlists before and after it equal (circuits match uniquely). After the redraw the drawn core still passes LVS (`signoff run signoff/lift_core.toml --only lvs`), and the stability bench, which simulates these schematics, gives the same 52.8 degrees at typ (`signoff sim signoff/lift.toml stability --corner typ`).
+
 ## Operating point
 
 Vds against Vdsat (V) of cell 1 at rest, with vin selected at VDD/2, from the operating point of benches/headroom.sp (lift_bias, lift_dac at the code nearest below 1 MHz with done high, lift_input, lift_biquad with its real loads). The code is 38, 88, 28 and 10 at the four crossings. Weak-inversion averager devices (Ma1 to Ma4 of each averager) are given as Vds alone, and Vdsat is the model's value for every other device. Schematic runs of `signoff sim signoff/lift.toml headroom`, with `--corner slow`, `--corner slow --at temp=85`, `--corner fast` and `--corner fast --at temp=-20` (passives at the transistors' own end, iref 4.5 uA at slow and 5.5 uA at fast). Cell 2 differs by a few mV.
@@ -182,3 +186,4 @@ A response without peaking is reported as 65.5 degrees, which is the bench's flo
 - Low-Vdsat averager tails. W = 8 um, L = 8 um tails biased from their own diode kept every tail saturated at slow, but gm_ratio at the lowest code at slow fell from 0.82 to 0.71, so the tails were left at W = 1 um, L = 8 um on the ibias gate.
 - Return of the Mfx current. With Mfxn as a W = 2 um, L = 8 um copy of the ibias diode it was in triode at the lowest code, and Mx carried up to 213 nA (fast) more than I0. With the undegenerated averagers the low-density return alone made the biquad unstable at the lowest code and fast, because vx moved further below the state level and the averager mirror current fell to a few nA. With degeneration that mirror current stays near its tail value, and the low-density return took gm_ratio at the lowest code at fast from 1.14 to 1.02.
 - Averager margin. Without an added output cap the undegenerated main averager had 41 degrees at typ, because the mirror pole sat close to the output pole. The degenerated version has 55 degrees or more without a capacitor.
+- Connections lost in the redraw. In the first redrawn netlist ix was split in two, because the ix input wire crossed the wire from Mfx to Mx without a junction (xschem joins wires only at an end point), and s2 of every averager had a generated name, because its wire label sat 5 units off the wire. Both were caught by comparing the netlists line for line. The input wire now ends on the junction, every inner net carries its old name as a wire label (lab_wire) on the grid, and the netlist is the same line for line.

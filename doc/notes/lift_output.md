@@ -21,6 +21,8 @@ The two nmos pairs (W = 16 um, L = 1 um, 1.25 uA tails) share one pmos mirror lo
 
 The cell draws about 24 uA at typ, estimated as the biquad total less two cells at their current in benches/geomean.sp.
 
+cells/lift_output.sch is drawn in two bands. The upper band holds the bias diodes and the state replica, with the replica mirror's six diodes and seventeen outputs in one row and the follower loop at its right end. The lower band runs from v2 on the left through the difference amplifier and the gain stage to vout on the right, with the Miller network drawn upward from vout to the gate line. Labels are used only for the ports, the supplies, ibias and vrep, which joins the two bands. The redraw changed no instance, size or connection: netgen finds the netlists before and after it equal (circuits match uniquely). After the redraw the drawn core still passes LVS (`signoff run signoff/lift_core.toml --only lvs`), and the stability bench, which simulates these schematics, gives the same 52.8 degrees at typ (`signoff sim signoff/lift.toml stability --corner typ`).
+
 ## Operating point
 
 Node voltages in the biquad at rest (op deck in the development run, schematic).
@@ -79,3 +81,4 @@ These are schematic figures. The loop margin is from benches/stability.sp, with 
 - Mirror diode on the wrong side. With the diode on the v2 and vmid side, the feedback through the pmos gain stage is positive. The diode was moved to the vrep and vfb side.
 - Systematic offset. A gain stage of W = 40 um, L = 0.5 um against a W = 4 um, L = 2 um load left vout 17 to 35 mV off. The gain stage is now made of copies of the load device at the load's density.
 - Margin. Four gain-stage copies (5 uA) with 0.15 pF gave 11 degrees, because the output pole on 1 pF sat below the unity-gain frequency. Twelve copies with 0.43 pF give 49 to 57 degrees.
+- Connections lost in the redraw. The first redrawn netlist left the gate of Mrep off vrep, because its wire stopped 20 units short of the follower's source line, and the Miller network's middle node open, because Rz and Cc did not touch. Both were caught by comparing the netlists line for line, and the netlist is now the same line for line.
