@@ -13,6 +13,7 @@ import model
 import post
 from model import fit as fitting
 from model.budget import budget
+from model.distortion import channel_thd_pct
 from model.dac import CODES
 from model.params import channel_from, rational_entry
 from model.response import fit_rational
@@ -361,6 +362,10 @@ def report(folder, params):
     figure("q_model", channel.q(COMPARE_CODE))
     figure("code_model", params["loop"]["code"])
     figure("f0_cal_model_mhz", params["loop"]["f0_hz"] / 1e6)
+    # THD at the code nearest 1 MHz, as the thd bench picks it
+    nearest = int(np.argmin(np.abs(np.array(params["biquad"]["f0_hz"]) - 1e6)))
+    figure("thd_code_model", nearest)
+    figure("thd_model_pct", channel_thd_pct(channel, nearest))
     figure("gm_us_code64", channel.geomean.gm(channel.dac.i0(COMPARE_CODE)) * 1e6)
     figure("c_pf", channel.biquad.c_f * 1e12)
     figure("ilsb_ua", params["dac"]["lsb_ua"])

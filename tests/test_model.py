@@ -417,3 +417,25 @@ def test_new_keys_load_and_refuse_garbled_values(tmp_path):
     path.write_text(json.dumps(params))
     with pytest.raises(model.ParamsError, match="residue_codes must rise"):
         model.load(str(path))
+
+
+def test_thd_reads_a_known_second_and_third_harmonic():
+    from model.distortion import thd_pct
+    phase = 2 * np.pi * np.arange(1000) / 100
+    wave = np.sin(phase) + 0.02 * np.sin(2 * phase + 0.3) + 0.01 * np.cos(3 * phase)
+    assert thd_pct(wave, 10) == pytest.approx(100 * math.hypot(0.02, 0.01), rel=1e-6)
+    assert thd_pct(np.sin(phase), 10) < 1e-9
+    with pytest.raises(ValueError):
+        thd_pct(wave[:20], 10)
+    with pytest.raises(ValueError):
+        thd_pct(np.full(1000, np.nan), 10)
+
+
+def test_channel_thd_rises_with_the_output_current_bend():
+    import dataclasses
+    from model.distortion import channel_thd_pct
+    channel = ideal_channel()
+    straight = channel_thd_pct(channel, 64)
+    bent = dataclasses.replace(channel, geomean=dataclasses.replace(channel.geomean, output_current=(0.0, -1e-6, 0.0)))
+    assert straight < 0.01
+    assert channel_thd_pct(bent, 64) > 10 * straight
