@@ -20,7 +20,7 @@ v2 / u = p1 p2 / (Y1 Y2 + Y1 n2 + n1 p2)
 
 and the channel's response is that of lift_input (vin to u) times v2 / u times that of lift_output (v2 to vout), each a fitted rational response of the same form. f0 is the first 90 degree lag of this response and Q is its gain at f0 over its DC gain. An offset os1 at the input of cell 1 moves both states by -os1, which reaches the output DC one for one, and both cells then work at that level of their curve G.
 
-The cells are fitted on their schematics, and the extracted core moves f0 by a few tenths of a percent to about 2 % against them, by an amount that changes with the code and the corner. The model carries this as a scale s(I0) of both cells' transconductance, interpolated in log I0 between three codes (0, 32 and 127) at which the scale brings the model's f0 to that of the whole channel on the extracted core by AC. Codes 16, 48 and 64 are not fitted, so they check the interpolation.
+The cells are fitted on their schematics, and the extracted core moves f0 against them by an amount that changes with the code and the corner (up to 6 % at code 0 and 3 % near the calibrated codes). The model carries this as a scale s(I0) of both cells' transconductance, interpolated in log I0 between three codes (0, 32 and 127) at which the scale brings the model's f0 to that of the whole channel on the extracted core by AC. Codes 16, 48 and 64 are not fitted, so they check the interpolation.
 
 The large-signal transient (`Channel.transient`) integrates
 
@@ -30,7 +30,7 @@ with a fourth-order Runge-Kutta step of 5 ns or less. E(v) is the current that a
 
 The DAC gives I0 = (13 + N + 2 code) units while the loop searches (done low) and (14 + 2 code) units after done, so done rounds by half an LSB and removes the correction of N units. The model uses the fitted straight lines of I0 against code with done low and high. In a mismatch draw every cell of the DAC (the base, each bit, the rounding and the correction cell) gets an error of sigma_unit times the unit current times sqrt(units), each output its own.
 
-The tone is a square wave of half step h at vin, so vout at the strobe is the sum of its odd harmonics through the response, (4 h / pi k) |H(k f)| sin(2 pi k f t + arg H(k f)), for 64 harmonics. This is computed from the transfer function, not fitted. The comparator sees vout a quarter tone period after each edge, less its preamplifier's delay, against the mean, which is vout's DC plus the averager's offset plus its ripple. To the linear level at each strobe the search adds the residue of the transistors under the tone: vout at the strobes of the whole channel on the extracted core, driven by the tone at codes 24, 32 and 40 (done low), against vout's own mean over the period, less the model's linear level at the same code. The residue is linear in the code between the codes read and held beyond them. The ripple is the same harmonic sum through the response times the averager's response, which is fitted as a rational response of lift_averager driven by lift_output. cmp is high when vout - mean + offset > 0. After a rising edge a high cmp votes to clear the trial bit and after a falling edge a low cmp does. Three or four clear votes of the four strobes of the last two tone periods clear the bit, and a 2:2 tie keeps it. A bit is therefore cleared only where both edges' votes agree, which makes every offset one-sided: the search ends where vout - mean at the strobe reaches the ripple plus the size of the offsets.
+The tone is a square wave of half step h at vin, so vout at the strobe is the sum of its odd harmonics through the response, (4 h / pi k) |H(k f)| sin(2 pi k f t + arg H(k f)), for 64 harmonics. This is computed from the transfer function, not fitted. The comparator sees vout a quarter tone period after each edge, less its preamplifier's delay, against the mean, which is vout's DC plus the averager's offset plus its ripple. The ripple is the same harmonic sum through the response times the averager's response, which is fitted as a rational response of lift_averager driven by lift_output. To the linear level at each strobe the search adds the residue of the transistors under the tone: vout at the strobes of the whole channel on the extracted core, driven by the tone at codes 24, 32 and 40 (done low), against vout's own mean over the period, less the model's linear level at the same code. The residue is linear in the code between the codes read and held beyond them. cmp is high when vout - mean + offset > 0. After a rising edge a high cmp votes to clear the trial bit and after a falling edge a low cmp does. Three or four clear votes of the four strobes of the last two tone periods clear the bit, and a 2:2 tie keeps it. A bit is therefore cleared only where both edges' votes agree, which makes every offset one-sided: the search ends where vout - mean at the strobe reaches the ripple plus the size of the offsets.
 
 Output noise is taken from .noise of the channel at the model's calibrated code (benches/noise.sp, 1 kHz to 1 MHz). ngspice has no periodic noise analysis, so for the clocked comparator path this is an estimate. `loop.calibrate` with an rng adds it as a random sample at each strobe.
 
@@ -77,6 +77,7 @@ The random draws are eight copies of each block in one operating point (sixteen 
 | model.loop.calibrate(channel, rng=None) | (code, f0 at that code with done high) |
 | model.mismatch.draw(channel, rng) | a Channel with one mismatch draw of the DAC, the cells, the mean and the comparator |
 | model.budget.budget(channel) | the terms of calibrated f0's error |
+| model.distortion.channel_thd_pct(channel, code, amplitude_v=0.05, freq_hz=1e5, offset_v=0.0) | THD in % of the transient with a sine at vin, done high |
 
 params.json holds corner, vdd and temp, and the tables dac, geomean, biquad (with f0_hz and q at every code), tone, comparator, averager, noise, loop (the model's calibrated code and f0) and budget. The keys below were added in this version. Each is optional in `model.load`, so a table without them is read as before (no extraction scale, no output current, straight stages and no residue).
 
