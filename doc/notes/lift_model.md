@@ -220,9 +220,9 @@ The fault was applied to a copy of this version (`patch -p1`, `make netlist`) an
 | comparator.offset_mv, this version | -0.013 | -0.109 | 0.007 |
 | comparator.offset_mv, with the fault | 6.39 | 6.27 | 8.28 |
 | comparator.delay_ns, with the fault | 0.473 | 0.564 | 0.403 |
-| budget offsets and ripple (%), with the fault | +2.81 | +3.23 | +2.99 |
-| code_model, with the fault (this version) | 32 (29) | 39 (36) | 28 (25) |
-| f0_cal_model_mhz, with the fault (this version) | 0.9973 (0.9620) | 0.9987 (0.9683) | 0.9948 (0.9587) |
+| budget offsets and ripple (%), with the fault | +2.66 | +3.05 | +2.91 |
+| code_model, with the fault (this version) | 32 (30) | 39 (37) | 29 (27) |
+| f0_cal_model_mhz, with the fault (this version) | 1.0105 (0.9862) | 1.0261 (1.0062) | 0.9947 (0.9700) |
 
 ## Failures met
 
