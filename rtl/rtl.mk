@@ -12,9 +12,9 @@ logic-bench: build/logic/lift_logic_bench build/logic/test_measure build/logic/r
 reset-test: build/logic/reset_test.vvp
 	vvp -n $<
 
-MODEL_PARAMS ?= build/signoff/lift.sim.model/spec/model/typ/params.json
+MODEL_PARAMS ?= tests/cases/logic/params_typ.json
 
-# the loop model's fitted values, from a model bench run at typ
+# the loop model's fitted values, from a copy of a model bench run's params.json at typ
 loop-params:
 	python3 scripts/loop_header.py $(MODEL_PARAMS)
 
