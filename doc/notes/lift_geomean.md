@@ -134,6 +134,29 @@ Both rows are missed. The margins over the tone improved by 8 to 71 mV, and the 
 - The pmos mirror carries 20 uA or more at code 127, where its Vdsat (0.22 to 0.37 V) is far above what a fixed vcp leaves it. A vcp that tracks the mirror current would need a replica of the mirror current, which was not tried.
 - At ss and 85 C the code near 1 MHz is 88 and vx sits high, so the VX device of the main averager has 7 to 23 mV of Vds. This is the span of Vov_x of lift_biquad's crossings (see lift_biquad).
 
+### Attempts at core_sat_margin
+
+The row has had three attempts. Each figure is sat_margin_mv from `signoff sim signoff/lift.toml headroom --corner CORNER`, schematic, where typ is tt, 1.2 V and 27 C, slow is ss, 1.08 V and -20 C, and fast is ff, 1.32 V and 85 C. Attempts 1 and 2 are the first cut and this version, from the table above. Attempt 3 was run as four trial changes to the schematic (3a to 3d), none of which is kept in cells/lift_geomean.sch, because the drawn core must match it in LVS.
+
+| Attempt | Change | typ | slow | fast | Worst device |
+|---|---|---|---|---|---|
+| 1 | first cut: IR-drop cascode biases | -98.9 | -85.9 | -115.6 | Monc of cell 1 (fast) |
+| 2 | this version: wide-swing cascode biases, Mndb and Monb W = 2 um, L = 2 um | -34.4 | -32.4 | -108.1 | Monc of cell 1 at the trough of v1 (fast) |
+| 3a | Mndb and Monb W = 6 um, Mcnb L = 7 um, and every device on the ibias gate (Mbias0 to Mbias3, the sixteen tails, Mpb, Mcpn) W = 4 um | not run | -26.2 | -126.6 | Mndc (fast), Mab of cell 2 (slow) |
+| 3b | Mndb and Monb back at W = 2 um, Mcnb L = 7 um, the W = 4 um ibias devices of 3a | -72.0 | -60.0 | -85.0 | Mndb and Monb of cell 2, then Monc of cell 1 at -80.2 (fast) |
+| 3c | the W = 4 um ibias devices of 3a alone, Mcnb L = 10 um | -35.8 | -28.2 | -112.9 | Monc of cell 1 (fast), Mndb of cell 2 (typ, slow) |
+| 3d | 3b with Mndc and Monc W = 64 um, L = 1 um | not run | -28.7 | -103.8 | Monc of cell 1 (fast), pmos mirror of cell 2 (slow) |
+
+This version, rerun on the present bench, gives -108.0 mV at fast (code 29) and -32.4 mV at slow (code 39), so the bench's change of code does not move attempt 2. The best figure at the worst corner is -85.0 mV at fast (3b), against -108.1 mV for this version. 3b costs 38 mV at typ and 28 mV at slow, so no attempt is better at every corner. On 3b the loops hold (`signoff sim signoff/lift.toml stability --corner fast`, schematic: 49.3 degrees worst, the output loop, with the main averager at 56.2 and the replica averager at 62.8 degrees). On 3c the tuning range holds and stays monotonic (`signoff sim signoff/lift.toml tuning --corner fast --schematic`: 0.454 MHz at code 0, 1.518 MHz at code 127).
+
+What is left is set by the output stack under v1's trough. At fast, v1 falls to about 0.33 V at the trough (Monb plus Monc Vds of cell 1 in 3b, 0.269 + 0.060 V). A cascoded nmos mirror needs Vdsat(Monb) + Vdsat(Monc) + 100 mV there. The model's Vdsat of Monc is 0.14 V at W = 32 um, L = 1 um, which is the weak-inversion floor at 85 C (Mndc and Mfx read the same), and Monb reads 0.34 V at the crest current at W = 2 um and 0.23 V at W = 6 um. The stack therefore needs 0.58 or 0.47 V under 0.33 V, and vcn only moves the shortfall between Monb and Monc. 3b puts both near -80 mV, which is the balance point at fast. Doubling Monc and Mndc to W = 64 um (3d) moves their Vdsat only to 0.137 V, and the lower VGS of the wider cascode moves about 45 mV of Vds from Monc to Monb at the same vcn (Monb of cell 1 at -26.8 mV, Monc at -103.8 mV).
+
+Monb cannot be widened further. The diode side needs VGS(Mndb) of at least Vdsat(Mndb) + Vdsat(Mndc) + 100 mV, and widening Mndb lowers its VGS faster than its Vdsat. At W = 6 um the VGS was 0.28 V against 0.23 V of Vdsat, and Mndc fell to -127 mV (3a). W = 2 um is close to the widest Mndb that keeps the diode side saturated.
+
+One vcn cannot serve every corner. Lowering it (Mcnb L = 10 to 7 um) takes fast from -112.9 to -85.0 mV but typ from -35.8 to -72.0 mV and slow from -28.2 to -60.0 mV (3c against 3b), where Monb and Mndb are the tighter pair. The wider ibias devices lower the tails' Vdsat at slow only from 0.130 to 0.114 V, which is the floor at -20 C. The replica tails of cell 2 move from -32 to -17 mV (3a, 3b), and slow is then set by Mndb and the pmos mirror of cell 2 (-28.2 and -26.2 mV at the trough, 3c).
+
+The row is out of reach at fast with a cascoded nmos output. Even at the model's floor of about 0.13 V per device, two devices need 0.36 V with their margins, and v1's trough is 0.33 V. A regulated cascode or a level-shifted diode side would cure the diode side but not the output stack. A lower Vov0 lowers the trough and makes Monc worse. Raising the trough by the 140 to 250 mV needed is not possible, because the crest must stay under 0.50 V and the tone is 1.7 VDD/12 on v1. The remaining way is a single wide nmos output device in weak inversion (about 0.18 V with its margin), at the cost of its output conductance on v1 and v2, which turns both cells into lossy integrators, moves Q and DC gain, and needs lift_biquad and the model refitted and the core redrawn. That was not tried.
+
 ## Bench figures
 
 These are schematic figures from benches/geomean.sp. vp - vn is swept over +-0.2 V around the state level from a unit replica at 0.76 iref. gm_ratio is the slope at vp = vn over sqrt(beta I0), with beta measured on a unit device and I0 measured at ix in the same run. It is given at I0 = 0.16, 0.76 and 3.34 iref (0.80, 3.8 and 16.7 uA at typ). The smallest slope over the sweep shows that the output is monotonic. The linearity error is the largest deviation from the tangent at vp = vn over the sweep, relative to the current at 0.2 V, at 0.76 iref.
@@ -158,7 +181,7 @@ A response without peaking is reported as 65.5 degrees, which is the bench's flo
 
 ## Open items
 
-- Rows core_sat_margin and core_wi_vds are missed at every corner and crossing (see the headroom section). The worst devices are the nmos output cascode at the trough of v1 (fast), the nmos mirror at the high codes that ss and 85 C needs, and the replica-averager tails of cell 2 (slow, ff and -20 C).
+- Rows core_sat_margin and core_wi_vds are missed at every corner and crossing (see the headroom section). The worst devices are the nmos output cascode at the trough of v1 (fast), the nmos mirror at the high codes that ss and 85 C needs, and the replica-averager tails of cell 2 (slow, ff and -20 C). core_sat_margin has had three attempts (see Attempts at core_sat_margin). The best figure at fast is -85.0 mV, and the row is out of reach at fast with a cascoded nmos output.
 - gm_ratio at the lowest code is 0.756 at slow, outside the 15 % band (0.788 in the first cut). Every averager error reaches the cell gain multiplied by (VovX + VovY) / VovX, which is about 3 there, and Mx runs at an overdrive of about 0.12 V, where the square law starts to fail.
 - The pmos mirror leaves saturation at code 127 under the tone at every corner (sat_margin_top_mv -83 to -339 mV), because vcp is fixed while the mirror current grows about fourfold over the DAC range.
 - The VX device of the main averager has 7 to 26 mV of Vds at ss, 1.08 V and 85 C at the codes that crossing needs, because Vov_x is highest there (lift_biquad, crossings).
@@ -181,4 +204,6 @@ A response without peaking is reported as 65.5 degrees, which is the bench's flo
 - Pmos mirror headroom at the top code. With Rcp at 320 kOhm the mirror device Mab kept only 0.107 V of Vds at fast and 3.34 iref (the diode-side cascode needs more VSG at 20 uA than its bias diode), na fell to 0.654 V and the XY devices left saturation. f0 of the channel at fast then peaked at 1.42 MHz at code 96 and fell to 1.38 MHz at code 127 (benches/tuning.sp). 400 kOhm left a 0.5 % dip at the top code. 480 kOhm gives a monotonic curve.
 - Low-Vdsat averager tails. W = 8 um, L = 8 um tails biased from their own diode kept every tail saturated at slow, but gm_ratio at the lowest code at slow fell from 0.82 to 0.71, so the tails were left at W = 1 um, L = 8 um on the ibias gate.
 - Return of the Mfx current. With Mfxn as a W = 2 um, L = 8 um copy of the ibias diode it was in triode at the lowest code, and Mx carried up to 213 nA (fast) more than I0. With the undegenerated averagers the low-density return alone made the biquad unstable at the lowest code and fast, because vx moved further below the state level and the averager mirror current fell to a few nA. With degeneration that mirror current stays near its tail value, and the low-density return took gm_ratio at the lowest code at fast from 1.14 to 1.02.
+- Shared ibias gate. Widening the ibias diodes and the tails to W = 4 um while Mpb and Mcpn stayed at W = 2 um halved the current of pbias, vcp and vcn. In the first run of attempt 3a the pmos mirror (Mab, Moab) fell to -197 mV at fast and -252 mV at slow under the tone (headroom bench, schematic). Every device on the ibias gate must be scaled together.
+- Wide nmos mirror under a self-biased diode side. Mndb and Monb at W = 6 um, L = 2 um lowered their Vdsat at the crest current at fast from 0.34 to 0.23 V, but the VGS of Mndb fell to 0.28 V, so Mndc kept 22 mV of Vds against 148 mV of Vdsat (-126.6 mV, headroom bench at fast, schematic). They were left at W = 2 um.
 - Averager margin. Without an added output cap the undegenerated main averager had 41 degrees at typ, because the mirror pole sat close to the output pole. The degenerated version has 55 degrees or more without a capacitor.
