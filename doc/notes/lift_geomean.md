@@ -147,7 +147,7 @@ The row has had three attempts. Each figure is sat_margin_mv from `signoff sim s
 | 3c | the W = 4 um ibias devices of 3a alone, Mcnb L = 10 um | -35.8 | -28.2 | -112.9 | Monc of cell 1 (fast), Mndb of cell 2 (typ, slow) |
 | 3d | 3b with Mndc and Monc W = 64 um, L = 1 um | not run | -28.7 | -103.8 | Monc of cell 1 (fast), pmos mirror of cell 2 (slow) |
 
-This version, rerun on the present bench, gives -108.0 mV at fast (code 29) and -32.4 mV at slow (code 39), so the bench's change of code does not move attempt 2. The best figure at the worst corner is -85.0 mV at fast (3b), against -108.1 mV for this version. 3b costs 38 mV at typ and 28 mV at slow, so no attempt is better at every corner. On 3b the loops hold (`signoff sim signoff/lift.toml stability --corner fast`, schematic: 49.3 degrees worst, the output loop, with the main averager at 56.2 and the replica averager at 62.8 degrees). On 3c the tuning range holds and stays monotonic (`signoff sim signoff/lift.toml tuning --corner fast --schematic`: 0.454 MHz at code 0, 1.518 MHz at code 127).
+This version, rerun on the present bench, gives -108.0 mV at fast (code 29) and -32.4 mV at slow (code 39), so the bench's change of code does not move attempt 2. The best figure at the worst corner is -85.0 mV at fast (3b), against -108.1 mV for this version. 3b costs 38 mV at typ and 28 mV at slow, so no attempt is better at every corner. On 3b the loops hold (`signoff sim signoff/lift.toml stability --corner fast` and `--corner slow`, schematic: 49.3 and 57.4 degrees worst, both the output loop, with the main averager at 56.2 and the replica averager at 62.8 degrees at fast and no peaking at slow). The tuning range holds and stays monotonic (`signoff sim signoff/lift.toml tuning --corner fast --schematic`: 0.456 MHz at code 0 and 1.519 MHz at code 127 on 3b, 0.454 and 1.518 MHz on 3c).
 
 What is left is set by the output stack under v1's trough. At fast, v1 falls to about 0.33 V at the trough (Monb plus Monc Vds of cell 1 in 3b, 0.269 + 0.060 V). A cascoded nmos mirror needs Vdsat(Monb) + Vdsat(Monc) + 100 mV there. The model's Vdsat of Monc is 0.14 V at W = 32 um, L = 1 um, which is the weak-inversion floor at 85 C (Mndc and Mfx read the same), and Monb reads 0.34 V at the crest current at W = 2 um and 0.23 V at W = 6 um. The stack therefore needs 0.58 or 0.47 V under 0.33 V, and vcn only moves the shortfall between Monb and Monc. 3b puts both near -80 mV, which is the balance point at fast. Doubling Monc and Mndc to W = 64 um (3d) moves their Vdsat only to 0.137 V, and the lower VGS of the wider cascode moves about 45 mV of Vds from Monc to Monb at the same vcn (Monb of cell 1 at -26.8 mV, Monc at -103.8 mV).
 
