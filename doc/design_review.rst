@@ -257,3 +257,95 @@ from the runs named in the README and the block notes.
        current needs a named reference.
      - Not fixed, with F8.
      - listed in signoff/pending
+
+Review of the model, the control logic's flow and the records
+-------------------------------------------------------------
+
+The model, its block runs, the control logic's place and route and the long records were read as a
+design review against the transistors, with the runs named in the last column (M1 to M8). Figures
+stand in the README, the datasheet and the notes of lift_model, lift_control and lift_input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - M1
+     - high
+     - vin's DC reaches the state devices one for one, so the channel holds its rows only close to
+       VDD/2. Moving vin's DC by 40 mV lowers f0 by 2 to 7 % and raises THD to 1.1 to 2.5 % at
+       100 mVpp. At slow every row holds only from -20 to +20 mV about VDD/2.
+     - Not changed in this version. The datasheet gives the measured range as an operating
+       condition, so the receiver must hold vin's common mode to the channel's VDD/2. An input stage
+       that takes vin against its own mean (a common-mode servo ahead of lift_input) is the lever,
+       at the cost of the DC path.
+     - make common-mode (doc/records/common_mode.md, drawn core extracted)
+   * - M2
+     - high
+     - The model fitted to the cells' schematics alone put its calibrated f0 2.5 to 4 % under the
+       transistors', so its first yield histogram was centred 3 to 4 % low. The extraction moves f0
+       by up to 6 % at code 0 and about 3 % near the calibrated codes, and the tone's large-signal
+       residue at the strobe (5.8 mV at code 32, typ) is not in the state equations.
+     - The model bench also runs the extracted channel by AC at codes 0, 32 and 127 (a scale on the
+       cells' gm) and under the tone at codes 24, 32 and 40 (the residue at the strobe), as block
+       runs at the same corner. The model's search then lands on the loop's own code at every corner.
+       Code 64, where the row model_f0 compares, is not a fitted code. The residue is read rather
+       than derived, so the model predicts calibration only where the bench has run.
+     - row model_f0 (model bench); the comparison with the calibration bench and the tuning curves in
+       doc/notes/lift_model.md
+   * - M3
+     - medium
+     - The first model's THD was 0.03 to 0.19 times the extracted core's, because the state equations
+       held only the cells' square-law gm.
+     - The cell's output current with its inputs and output at one level bends by about 1 uA/V^2, and
+       the input and output stages have curved DC transfers. All three are read from block runs and
+       carried in the transient. The model's THD is now within a factor of 2 of the transistors', and
+       still under them.
+     - make thd-records (doc/records/thd.md, the thd bench's extracted figure beside each corner)
+   * - M4
+     - medium
+     - The comparator's systematic offset had no row. A slip in its input pair moves calibrated f0 by
+       about 0.4 % per mV and was seen only in the mismatch run, at one corner.
+     - The model bench prints the comparator's offset at every corner, with a project row of
+       +-0.78 mV (0.3 % of f0 at 2.6 mV per %). The planted fault comparator_pair_width draws one
+       input device at 22 um instead of 24 um and fails the row at every corner.
+     - row comparator_offset; fault comparator_pair_width
+   * - M5
+     - medium
+     - Five block benches computed their figures inside ngspice with no tests, and could not be run
+       from the configuration. The stability bench formed its loop gains in ngspice, and the biquad
+       bench made the state level with a controlled source.
+     - The decks write their vectors, and scripts/post.py computes every figure, with tests. Each
+       bench has a [[bench]] entry. The biquad bench drives u from eight unit replicas through rppd.
+       The stability bench's figures are unchanged to the printed digits at typ, slow and fast.
+     - tests/test_block_measures.py; `signoff sim signoff/lift.toml BENCH`
+   * - M6
+     - medium
+     - A generated clock on the output of the clock gate's AND cell stops OpenSTA from timing the
+       latch-to-gate check, while the gated flops' latency stays the same.
+     - The SDC puts no generated clock there, so the gate is timed as a clock-gating check. It is the
+       worst hold path (0.133 ns at the fast Liberty corner with 5 % derate).
+     - flow bench (rows flow_violations, setup_slack, hold_slack)
+   * - M7
+     - low
+     - In Icarus, en taking its low value in its declaration is no edge, so the asynchronous reset
+       never ran and every output was unknown until the first clk edge.
+     - The reset test drives en low with an edge at time zero, as a driver out of power-up does, and
+       samples every output at every clk edge and every 10 ns between while en is low. The RTL is
+       unchanged.
+     - row logic_reset
+   * - M8
+     - medium
+     - Over 10,000 mismatch draws of the model every corner calibrates within 5 %, but at fast only
+       3 % of the draws land within 2 %. The fast corner's calibrated f0 sits 3 % low (0.970 MHz in
+       the model, 0.973 MHz on the transistors), because the tone's large-signal residue, which offsets
+       the -2.4 % of the square wave's harmonics at typ and slow (+2.9 and +4.1 %), is only +0.7 % at
+       fast, while the correction at done is one fixed ratio.
+     - Not changed. The specification's 5 % holds with 0.6 % to spare at fast (99.7th percentile of the
+       error 4.4 %). A correction that follows the residue needs the trough held in strong inversion
+       (F8 and P5), which would also shrink the residue itself.
+     - make yield (doc/records/yield.md); make model-crossings (doc/records/model_crossings.md)
