@@ -176,7 +176,7 @@ report_worst_slack -min -digits 3
 
 
 def timing(corner):
-    """One OpenSTA session with only this corner's Liberty loaded, on the routed netlist and its SPEF."""
+    """One OpenSTA run with only this corner's Liberty loaded, on the routed netlist and its SPEF."""
     results = stage_dir("results")
     netlist, spef = results / "6_final.v", results / "6_final.spef"
     for path in (netlist, spef):

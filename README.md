@@ -45,15 +45,19 @@ The channel is judged with the drawn core (lift_biquad, both geomean cells, lift
 | lowest Vds of the weak-inversion averager devices (headroom bench, schematic core) | at least 100 mV | 212 | 198 | 120 | met |
 | output noise to 1 MHz, from .noise (stretch) | at most 300 uVrms | 1240 | 1371 | 1116 | missed |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met |
-| model f0, OpenROAD flow violations and slack | | | | | not built |
+| model f0 at code 64 against the extracted channel's AC (model bench, size of the error) | at most 3 % | 0.68 | 0.66 | 0.83 | met |
+| comparator systematic offset (model bench, project row comparator_offset) | within 0.78 mV | -0.013 | -0.109 | 0.007 | met |
+| lift_control through OpenROAD on sg13g2_stdcell: violations, setup slack (slow, 5 % derate), hold slack (fast, 5 % derate) | 0, at least 0 ns, at least 0 ns | 0, 1.293, 0.133 | | | met |
 
-In the mismatch run the one failing sample fails on output DC error (69 mV against 60 mV); DC error has a sigma of 29 mV and comparator offset a sigma of 1.44 mV over the 40 samples. The planted faults vote_edge (logic) and dac_dump_at_done (DAC) are caught.
+In the mismatch run the one failing sample fails on output DC error (69 mV against 60 mV); DC error has a sigma of 28.5 mV and comparator offset a sigma of 1.42 mV over the 40 samples. The model's calibrated f0 lands on the loop's own code at every corner and within 0.32 % of f0 by AC there (doc/notes/lift_model.md). The planted faults vote_edge (logic), dac_dump_at_done (DAC) and comparator_pair_width (the comparator's input pair, caught by comparator_offset at every corner) are caught, and so is the layout fault preset_lead_end of signoff/lift_core.toml.
 
-signoff/pending lists every row and part that is open, with its reason. The drawn core passes `signoff run signoff/lift_core.toml` (SIGNOFF PASS): zero DRC errors in the kit's KLayout deck, an LVS match of 246 devices and 13 ports, and THD of 0.39, 0.63 and 0.28 % (typ, slow, fast) on its extraction. Its layout, 194,709 um2, is described in doc/notes/lift_biquad_layout.md.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every parameter with its corner range and the run behind it. signoff/pending lists every row and part that is open, with its reason. The drawn core passes `signoff run signoff/lift_core.toml` (SIGNOFF PASS): zero DRC errors in the kit's KLayout deck, an LVS match of 246 devices and 13 ports, and THD of 0.39, 0.63 and 0.28 % (typ, slow, fast) on its extraction. Its layout, 194,709 um2, is described in doc/notes/lift_biquad_layout.md.
 
 ![lift_biquad layout](doc/lift_biquad_layout.png)
 
 At the crossings of the specification's box (`make crossings`, outside CI, recorded in doc/crossings.md) calibrated f0 stays within 5 % and the code-0 row holds everywhere. f0 at code 127 misses 1.3 MHz at the six hot crossings with iref at 4.5 uA (review findings F5 and P1), and f3db_ratio leaves 1.21 to 1.33 at three of the four crossings where the calibration bench runs (1.56 and 1.44 hot with the passives at wcs, 1.10 cold at ff, 1.32 V, bcs). The stability, comparator and DAC rows hold at the sixteen crossings with iref at 4.5 uA where those benches run; the core's saturation margin under the tone is missed at every crossing, and its weak-inversion devices miss 100 mV at ss, 85 C, 1.08 V.
+
+The model carries the records that are too long for CI. They are make targets, recorded in doc/records/ with their failures, and each says that its figures come from the model. Over 10,000 mismatch draws a corner the model calibrates every draw within 5 % of 1 MHz, and 99.65 %, 99.74 % and 2.99 % of them within 2 % at typ, slow and fast (99.7th percentile of the error 2.01, 1.96 and 4.36 %, `make yield`). Its THD at 100 mVpp and 100 kHz is 0.57 to 0.76 times the extracted core's and passes 2 % only above 300 mVpp (`make thd-records`). Moving vin's DC about VDD/2 keeps every row only within -20 to +20 mV at slow (`make common-mode`, on transistors), which the datasheet gives as an operating condition.
 
 ![calibration at typical](doc/calibration_typ.png)
 
@@ -77,6 +81,12 @@ The crossings of the box run outside CI (about 15 minutes on 4 cores) and rewrit
 
     make crossings
 
+lift_control goes through the kit's stock OpenROAD flow into build/flow/ (about a minute on 2 cores):
+
+    make flow
+
+The records outside CI rewrite their files in doc/records/ and their plots in doc/: the tuning curves on transistors (`make curves`), the input common-mode range on transistors (`make common-mode`, about 12 minutes a corner), and the model's THD records, yield histogram and crossings (`make thd-records`, `make yield`, `make model-crossings`).
+
 .ci/run builds every netlist, the Verilator model and the layout from source, runs `make test`, runs `signoff run` on each configuration in signoff/, and prints signoff/pending.
 
 ## Sign-off
@@ -85,4 +95,4 @@ The project needs the `signoff` command, which judges what the project builds an
 
 ## Tools
 
-ngspice 45 with the kit's OSDI models, xschem, Magic, Netgen and KLayout (with its Python module), Verilator and ngspice's vlnggen, Icarus Verilog, GNU make, Python 3 with numpy (and matplotlib for the plot), the IHP SG13G2 kit under PDK_ROOT, and `signoff`. .ci/run installs the Python packages it uses.
+ngspice 45 with the kit's OSDI models, xschem, Magic, Netgen and KLayout (with its Python module), Verilator and ngspice's vlnggen, Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, GNU make, Python 3 with numpy and matplotlib, the IHP SG13G2 kit under PDK_ROOT, and `signoff`. .ci/run installs the Python packages it uses.

@@ -87,7 +87,7 @@ Every cell and net is derated by 5 % (early 0.95, late 1.05). The gated clock gc
 
 ### Results
 
-scripts/flow.py times the routed netlist with the flow's own final SPEF (OpenRCX with the platform's rules) in OpenSTA, one session for each corner with only that corner's Liberty loaded. check_setup and the slew, capacitance and fanout checks must come out clean, or the bench fails. Violations are the detailed router's count (its DRC report and its log must agree) plus the nets that its last antenna check flags.
+scripts/flow.py times the routed netlist with the flow's own final SPEF (OpenRCX with the platform's rules) in OpenSTA, one run for each corner with only that corner's Liberty loaded. check_setup and the slew, capacitance and fanout checks must come out clean, or the bench fails. Violations are the detailed router's count (its DRC report and its log must agree) plus the nets that its last antenna check flags.
 
 | Figure | Value |
 |---|---|

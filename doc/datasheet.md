@@ -1,0 +1,158 @@
+# LIFT: self-tuning 1 MHz square-root-domain low-pass filter channel
+
+LIFT is one channel of a second-order (Q = 1) low-pass filter for the baseband of a 2.4 GHz receiver on IHP SG13G2. It runs from one 1.2 V rail. The filter is synthesised in the state space on the MOSFET square law, after "1V Square-Root Domain Low-Pass Filter using Translinear Loop Technology in Biomedical Engineering" (Sections 2 and 3): each state is the gate voltage of a square-law transistor on a 2 pF cap_cmim capacitor, charged by geometric-mean cells. Its natural frequency f0 = sqrt(beta I0) / (2 pi C) is set by a 7-bit current DAC, and a successive-approximation loop trims it to 1.0 MHz at enable against a 1 MHz square wave made from the 4 MHz clock. Only frequency is trimmed. Offsets are not.
+
+## Features
+
+- Q = 1 biquad, f0 calibrated to 1.0 MHz within 5 % at every corner, -3 dB point at 1.27 f0
+- one 1.2 V rail (1.08 to 1.32 V), -20 to 85 C
+- 0.27 mW after calibration at typ, with the calibration circuits off
+- calibration against the 4 MHz clock alone, complete within 33.5 us of enable
+- f0 tunable from below 0.5 MHz to above 1.5 MHz by code
+- THD 0.35 % at 100 mVpp and 100 kHz (typ, drawn core extracted)
+- no op-amps and no trimmed capacitor banks, one 0.195 mm2 core
+
+## Block diagram
+
+```
+          cal, settle, tone                    code[6:0], done
+   +----------------------- lift_control (SystemVerilog) <------------------+
+   |                            | strobe                                     | cmp
+   v                            v                                            |
+ lift_taps --tap_hi/mid/lo--> lift_input --u--> lift_biquad --vout--+--> lift_comparator
+ (rppd,  --vmid------------->  (mux, V-to-I)    (2 lift_geomean,    |     (preamp, StrongARM)
+  vmid)  --vmid---------------------------->    C1, C2, lift_output)|         ^ inm
+ iref --> lift_bias --> lift_dac --i0a, i0b--> lift_biquad          +--> lift_averager
+                   \--> ibias of each block                              (rhigh, cmim)
+```
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V | one rail for analog and logic |
+| vin | input | VDD/2 common mode | signal input, DC gain 1 to vout |
+| vout | output | VDD/2 | filtered output, drives 1 pF |
+| iref | input | 5 uA +-10 % into the pin | reference current from the receiver's bias block |
+| clk | input | 4 MHz CMOS | calibration clock |
+| en | input | CMOS, asynchronous | rising edge starts calibration, low holds the logic in reset |
+| done | output | CMOS | high once the code is settled |
+| code[6:0] | output | CMOS | settled code, for test |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| supply vdd | 1.08 | 1.2 | 1.32 | V |
+| temperature | -20 | 27 | 85 | C |
+| iref | 4.5 | 5.0 | 5.5 | uA |
+| clk frequency | | 4.0 | | MHz |
+| input common mode, vin's DC against VDD/2 | -20 | 0 | +20 | mV |
+| input amplitude for THD at most 2 % (max from the model) | | 100 | 300 | mVpp |
+| load on vout | | | 1 | pF |
+
+The input common-mode range is measured (`make common-mode`, doc/records/common_mode.md, drawn core extracted): it is the range of vin's DC about VDD/2 over which, at the code nearest 1 MHz found at VDD/2, f0 by AC stays within 0.95 to 1.05 MHz, THD of 100 mVpp at 100 kHz stays at most 2 % and vout follows vin's DC within 60 mV, at typ, slow and fast. The state devices take vin's DC one for one, so the range is narrow, and vin must be referred to the same VDD/2 as the channel (the vmid of the receiver's mixer).
+
+## Electrical characteristics
+
+The corners are those of the sign-off: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -20 C with resistors and capacitors at wcs and iref 4.5 uA; fast is ff, 1.32 V, 85 C at bcs with iref 5.5 uA. Min and max are over those three corners. "Extracted" is the channel with lift_biquad on its extracted layout (capacitance only) and the other blocks on their schematics with junction areas and estimated wire loads. "CI" is the `signoff run signoff/lift.toml` that .ci/run makes of this version.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Calibrated f0, read from tones after calibration | whole channel with the logic, from power-up | 0.973 | 0.988 | 1.009 | MHz | CI calibration, extracted |
+| f0 by AC at the loop's code | done high | 0.973 | 0.987 | 1.009 | MHz | CI calibration, extracted |
+| -3 dB frequency over f0, after calibration | | 1.254 | 1.254 | 1.267 | | CI calibration, extracted |
+| Enable to I0 within 0.5 % of final | | 33.13 | 33.13 | 33.50 | us | CI calibration, extracted |
+| Settled code | | 27 | 30 | 37 | | CI calibration, extracted |
+| Supply power after calibration | typ | | 0.266 | | mW | CI calibration, extracted |
+| f0 at code 0 | done high | 0.371 | 0.426 | 0.468 | MHz | CI tuning, extracted |
+| f0 at code 127 | done high | 1.529 | 1.616 | 1.616 | MHz | CI tuning, extracted |
+| Pass-band gain, vin to vout | 10 kHz, code 32 | -0.146 | -0.118 | -0.083 | dB | `make curves`, extracted |
+| Peaking | code 32 | 0.82 | 0.85 | 0.90 | dB | `make curves`, extracted |
+| THD | 100 mVpp, 100 kHz, code nearest 1 MHz | 0.28 | 0.35 | 0.47 | % | CI thd, extracted |
+| THD | 400 mVpp, 100 kHz | 1.53 | 3.60 | 3.60 | % | `make thd-records`, model |
+| Output noise, 1 kHz to 1 MHz | estimate from .noise | 1116 | 1240 | 1371 | uVrms | CI noise, extracted |
+| Worst loop phase margin | every flipped-voltage-follower loop | 49.3 | 52.8 | 57.4 | deg | CI stability, cells' schematics |
+| Rising less falling delay of vout's mean crossing | last bit of the search | 0.73 | 1.39 | 1.39 | ns | CI calibration, extracted |
+| Comparator preamplifier delay | | 0.30 | 0.38 | 0.48 | ns | CI comparator, schematic |
+| Comparator systematic offset | | -0.109 | -0.013 | 0.007 | mV | CI model bench, schematic |
+| DAC reference step at done, I0 final after done | | 0.007, 1.1 | 0.007, 1.3 | 0.007, 1.6 | mV, ns | CI dac, schematic |
+| vmid against VDD/2 after done | | 0.004 | 0.005 | 0.006 | mV | CI calibration, extracted |
+| Mismatch: samples meeting peaking 0 to 3 dB, DC within 60 mV, offset within 6 mV | slow, 40 samples, untrimmed | | 39 of 40 | | | CI mismatch, schematic |
+| Mismatch: output DC error | slow, 40 samples | -53.8 | sigma 28.5 | 69.2 | mV | CI mismatch, schematic |
+| Mismatch: comparator offset | slow, 40 samples | -2.94 | sigma 1.42 | 3.47 | mV | CI mismatch, schematic |
+| Mismatch: peaking | slow, 40 samples | 0.21 | 0.78 (mean) | 1.70 | dB | CI mismatch, schematic |
+| Mismatch: f0 of each sample at its own code | slow, 40 samples | 0.995 | | 1.005 | MHz | CI mismatch, schematic |
+| Calibrated f0 within 5 % of 1 MHz | 10,000 mismatch draws a corner | 100.00 | 100.00 | 100.00 | % of draws | `make yield`, model |
+| Calibrated f0, 99.7th percentile of the error | 10,000 mismatch draws a corner | 1.96 | 2.01 | 4.36 | % | `make yield`, model |
+| Model f0 at code 64 against the transistors | | -0.83 | -0.68 | -0.66 | % | CI model bench, extracted channel |
+| Model's calibrated f0 against the transistors' | | -0.32 | -0.12 | -0.12 | % | CI model bench against the calibration bench, extracted |
+| Control logic: routing and antenna violations | OpenROAD, sg13g2_stdcell | | 0 | | | CI flow |
+| Control logic: setup slack | slow Liberty, 1.08 V, 125 C, 5 % derate | | 1.293 | | ns | CI flow |
+| Control logic: hold slack | fast Liberty, 1.32 V, -40 C, 5 % derate | | 0.133 | | ns | CI flow |
+| Control logic: cells, area | without fillers | | 190, 2787 | | um2 | CI flow |
+
+## Calibration sequence
+
+The calibration starts when en rises and is synchronised to clk. All outputs are registered, and the clock of the counter and the search registers is gated off after done.
+
+| clk periods after the synchroniser | Phase | What happens |
+|---|---|---|
+| 0 to 6 | settle | cal and settle high, taps on, the mux feeds the centre tap, the averager's resistors are bypassed and the states are preset to u |
+| 7 | tone start | settle falls, the tone starts in the middle of a low half period |
+| 8 to 15 | warm-up | two tone periods, strobes without votes |
+| 16 to 127 | search | bits 6 to 0, 16 clk periods (four tone periods) each; the trial bit is set at the start, and the strobes of the last two tone periods vote |
+| 128 | done | done high, cal, tone and strobe low, the correction and the half-LSB rounding applied |
+
+The comparator is strobed one clk period (250 ns, a quarter tone period) after each tone edge. After a rising edge, vout above its mean means the lag is less than 90 degrees, so f0 is too high and the trial bit is cleared; after a falling edge the sense is inverted. Three or four clear votes clear the bit and a 2:2 tie keeps it. Calibration takes 130 to 131 clk periods from en (32.5 to 32.75 us); I0 is final within 0.5 % of its settled value by 33.5 us after en at every corner (CI). en low returns every output to zero at once and the mux to vin.
+
+![calibration at typical](calibration_typ.png)
+
+The calibration waveform is from the calibration bench at typ (`make calibrate`, extracted): vout and the averager's mean, the comparator's decision at each strobe, and the code.
+
+## Typical performance curves
+
+![frequency response at several codes, typ](response_typ.png)
+
+Frequency response from vin to vout at codes 0, 32, 64, 96 and 127 at typ, done high (`make curves`, tuning bench, extracted).
+
+![f0 against code](f0_code.png)
+
+f0 against code at typ, slow and fast (`make curves`, tuning bench, extracted; table in doc/records/f0_code.md). The dashed lines are the limits at codes 0 and 127.
+
+![THD against amplitude and frequency, model](thd_records.png)
+
+THD against amplitude (10 to 400 mVpp at 100 kHz) and against frequency (10 to 300 kHz at 100 mVpp) at the code nearest 1 MHz, from the model's large-signal state equations with 32-period coherent records (`make thd-records`, doc/records/thd.md). At 100 mVpp and 100 kHz the model gives 0.261, 0.271 and 0.214 % at typ, slow and fast, against 0.346, 0.473 and 0.284 % from the thd bench on the extracted core, so the model reads 0.57 to 0.76 times the transistors there. THD passes 2 % between 300 and 400 mVpp at typ and fast (model).
+
+![calibrated f0 over 10,000 mismatch draws at each corner, model](yield.png)
+
+Calibrated f0 over 10,000 mismatch draws of the model at each corner, with the search and vote rule of lift_control and the output noise of the .noise estimate at each strobe (`make yield`, doc/records/yield.md).
+
+| Corner | Within 5 % | Within 2 % | 99.7th percentile of the error | Mean error |
+|---|---|---|---|---|
+| typ | 100.00 % | 99.65 % | 2.01 % | -0.76 % |
+| slow | 100.00 % | 99.74 % | 1.96 % | +0.60 % |
+| fast | 100.00 % | 2.99 % | 4.36 % | -3.05 % |
+
+The model's calibrated f0 at the ten crossings where it has run lies within 1.9 % of the transistors' calibration at the four crossings where the calibration bench runs (`make model-crossings MODEL_CROSSINGS=model_short`, doc/records/model_crossings.md).
+
+## Layout
+
+![lift_biquad layout](lift_biquad_layout.png)
+
+The core, lift_biquad, is 578.2 x 336.8 um (194,709 um2), drawn by the Magic Tcl scripts in layout/ (doc/notes/lift_biquad_layout.md). It is clean in the kit's DRC deck and matches its schematic in LVS (246 devices), and `signoff run signoff/lift_core.toml` ends in SIGNOFF PASS. The other blocks are not drawn yet. lift_control is placed and routed by OpenROAD on sg13g2_stdcell (doc/notes/lift_control.md).
+
+## Limitations
+
+Every item below stands in signoff/pending or in the design review (doc/design_review.rst) with the runs behind it.
+
+- **Input common mode.** vin's DC reaches the state devices one for one. Every row holds only within -20 to +20 mV of VDD/2 at slow (-20 to +40 mV at typ, -40 to +60 mV at fast). Beyond that f0 falls and THD rises on both sides (doc/records/common_mode.md). The receiver must hold vin's common mode to the channel's VDD/2.
+- **Saturation margin under the calibration tone.** The design rule of 50 mV of Vds - Vdsat for every saturated device of the core under the tone is missed at every corner (-34, -32 and -108 mV at typ, slow and fast, schematic core). At fast the nmos output cascode leaves saturation at the tone's trough on v1. Three attempts are recorded in doc/notes/lift_geomean.md, and the row stays open. The channel still calibrates and meets its rows at these corners.
+- **Corners of the box outside CI.** At the six crossings at 85 C with iref at 4.5 uA, f0 at code 127 reaches only 1.06 to 1.27 MHz against 1.3 MHz. At three of the four crossings where calibration was run, f3db over f0 leaves 1.21 to 1.33, and at ff, -20 C the rising and falling mean crossings differ by 5.2 ns. The weak-inversion averager devices keep only 22 and 93 mV of Vds at ss, 85 C, 1.08 V (doc/crossings.md).
+- **Bias of the state level.** Vov0 follows iref, not beta, so the tone's trough reaches moderate inversion at slow and its crest passes 0.50 V at fast. A beta-tracking reference is not built.
+- **Calibrated f0 at fast.** The calibration lands 2.7 % under 1 MHz at fast (0.973 MHz), so only 3 % of the model's mismatch draws there fall within 2 %, although all fall within 5 %.
+- **Noise.** Output noise to 1 MHz is 1.1 to 1.4 mVrms, an estimate from .noise because ngspice has no periodic noise analysis, against the 300 uVrms aimed for. The averagers' mirror loads and tails set it.
+- **Figures judged on the core's schematic.** The headroom rows and the loop phase margins are taken on the cells' schematics, because their probes need the schematic's instance names or open a loop inside the drawn core.
+- **The model.** The model takes the extraction's shift of f0 and the tone's large-signal residue at the strobe from runs of the extracted channel at the same corner, so it predicts calibration only where those runs exist. Its THD reads 0.57 to 0.76 times the transistors'. It has been run at MODEL_CROSSINGS of the 32 crossings of the box.
+- **Layout.** Only lift_biquad is drawn. The other blocks are simulated on their schematics with estimated wire loads, and lift_control is placed and routed on its own by OpenROAD. The kit's KLayout deck flags 15 density and fill rules on the logic's block-level layout, which apply after chip fill.
+- **Scope.** This is the I channel alone, with one range. The Q channel and a second range for a wider channel mode are not built.
