@@ -98,21 +98,28 @@ def ac_figures(freq, response):
     }
 
 
-def loop_margin(freq, loop):
-    """Phase margin of a negative-feedback loop gain T at its first fall through unity."""
+def unity_crossing(freq, loop):
+    """First fall of |T| through unity: the point before it, the frequency, and its share of that step in
+    log frequency."""
     gain_db = 20 * np.log10(np.abs(loop))
     if gain_db[0] <= 0:
         raise MeasureError("loop gain is below unity at the lowest frequency")
-    phase = np.degrees(np.unwrap(np.angle(loop)))
-    phase -= 360.0 * round(phase[0] / 360.0)
-    if abs(phase[0]) > 45:
-        raise MeasureError(f"loop phase starts at {phase[0]:.0f} degrees, so the loop is not negative feedback")
     crossing = np.nonzero((gain_db[:-1] > 0) & (gain_db[1:] <= 0))[0]
     if len(crossing) == 0:
         raise MeasureError("loop gain never falls through unity")
     index = crossing[0]
     unity = log_interpolate(freq, gain_db, 0.0, index)
     share = (math.log10(unity) - math.log10(freq[index])) / (math.log10(freq[index + 1]) - math.log10(freq[index]))
+    return index, unity, share
+
+
+def loop_margin(freq, loop):
+    """Phase margin of a negative-feedback loop gain T at its first fall through unity."""
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    phase -= 360.0 * round(phase[0] / 360.0)
+    index, unity, share = unity_crossing(freq, loop)
+    if abs(phase[0]) > 45:
+        raise MeasureError(f"loop phase starts at {phase[0]:.0f} degrees, so the loop is not negative feedback")
     phase_at_unity = phase[index] + share * (phase[index + 1] - phase[index])
     return 180.0 + phase_at_unity, unity
 

@@ -11,8 +11,9 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from measure import (MeasureError, ac_figures, crossing_delays, crossing_time, extreme_between, figure,
-                     last_outside, log_interpolate, loop_margin, main, mean_between, peaking_margin, read_ac,
-                     read_columns, read_op, read_wave, settling_time, thd_percent, tone_response)
+                     last_outside, loop_margin, main, mean_between, peaking_margin, read_ac,
+                     read_columns, read_op, read_wave, settling_time, thd_percent, tone_response,
+                     unity_crossing)
 
 CODE_BITS = 7
 
@@ -415,15 +416,7 @@ def unity_phase_margin(freq, loop):
     """180 degrees plus the phase of L where |L| first falls through 1, with the phase taken in (-360, 0].
     The phase is read at the crossing alone because lift_input's closed-loop gain of about 1.012 turns the
     sign of L derived by closed_to_loop at low frequency, where |L| is large and the margin is not read."""
-    gain_db = 20 * np.log10(np.abs(loop))
-    if gain_db[0] <= 0:
-        raise MeasureError("loop gain is below unity at the lowest frequency")
-    crossing = np.nonzero((gain_db[:-1] > 0) & (gain_db[1:] <= 0))[0]
-    if len(crossing) == 0:
-        raise MeasureError("loop gain never falls through unity")
-    index = crossing[0]
-    unity = log_interpolate(freq, gain_db, 0.0, index)
-    share = (np.log10(unity) - np.log10(freq[index])) / (np.log10(freq[index + 1]) - np.log10(freq[index]))
+    index, unity, share = unity_crossing(freq, loop)
     step = np.angle(loop[index + 1] / loop[index])
     phase = np.degrees(np.angle(loop[index]) + share * step)
     phase = (phase % 360.0) - 360.0 if phase % 360.0 else 0.0
