@@ -134,7 +134,9 @@ Calibrated f0 over 10,000 mismatch draws of the model at each corner, with the s
 | slow | 100.00 % | 99.74 % | 1.96 % | +0.60 % |
 | fast | 100.00 % | 2.99 % | 4.36 % | -3.05 % |
 
-The model's calibrated f0 at the ten crossings where it has run lies within 1.9 % of the transistors' calibration at the four crossings where the calibration bench runs (`make model-crossings MODEL_CROSSINGS=model_short`, doc/records/model_crossings.md).
+The model has run at all 32 crossings of the box (`make model-crossings MODEL_CROSSINGS=model`, doc/records/model_crossings.md). Its f0 at codes 0 and 127 lies within 0.08 % of the transistors' AC at the 32 crossings where the transistors give one of them, and its calibrated f0 within 1.91 % of the transistors' calibration at the four crossings where the calibration bench runs (drawn core extracted, other blocks on their schematics). Every comparison is within the 3 % bound.
+
+![the model against the transistors at the crossings of the box](model_crossings.png)
 
 ## Layout
 
@@ -153,6 +155,6 @@ Every item below stands in signoff/pending or in the design review (doc/design_r
 - **Calibrated f0 at fast.** The calibration lands 2.7 % under 1 MHz at fast (0.973 MHz), so only 3 % of the model's mismatch draws there fall within 2 %, although all fall within 5 %.
 - **Noise.** Output noise to 1 MHz is 1.1 to 1.4 mVrms, an estimate from .noise because ngspice has no periodic noise analysis, against the 300 uVrms aimed for. The averagers' mirror loads and tails set it.
 - **Figures judged on the core's schematic.** The headroom rows and the loop phase margins are taken on the cells' schematics, because their probes need the schematic's instance names or open a loop inside the drawn core.
-- **The model.** The model takes the extraction's shift of f0 and the tone's large-signal residue at the strobe from runs of the extracted channel at the same corner, so it predicts calibration only where those runs exist. Its THD reads 0.57 to 0.76 times the transistors'. It has been run at MODEL_CROSSINGS of the 32 crossings of the box.
+- **The model.** The model takes the extraction's shift of f0 and the tone's large-signal residue at the strobe from runs of the extracted channel at the same corner, so it predicts calibration only where those runs exist. Its THD reads 0.57 to 0.76 times the transistors'. It has been run at all 32 crossings of the box, but compared with a transistor calibration at only four of them.
 - **Layout.** Only lift_biquad is drawn. The other blocks are simulated on their schematics with estimated wire loads, and lift_control is placed and routed on its own by OpenROAD. The kit's KLayout deck flags 15 density and fill rules on the logic's block-level layout, which apply after chip fill.
 - **Scope.** This is the I channel alone, with one range. The Q channel and a second range for a wider channel mode are not built.
