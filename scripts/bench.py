@@ -6,6 +6,7 @@
 import functools
 import os
 import re
+import shutil
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -29,8 +30,8 @@ class Corner:
     def __init__(self, folder, header, netlist):
         self.folder, self.header, self.netlist = folder, header, netlist
 
-    def run(self, name, deck, **params):
-        simulate(self.folder, name, compose(deck, self.header, self.netlist, params))
+    def run(self, name, deck, drop=(), **params):
+        simulate(self.folder, name, compose(deck, self.header, self.netlist, params, drop))
 
 
 def f0_or_none(path):
@@ -43,13 +44,16 @@ def f0_or_none(path):
         raise
 
 
-def search(corner, deck, **params):
-    """Code nearest 1 MHz by AC, with the deck run at each trial code; prints code_ac and its f0."""
+def search(corner, deck, drop=(), **params):
+    """Code nearest 1 MHz by AC, with the deck run at each trial code; prints code_ac and its f0. Each
+    trial's response is kept as search_CODE_ac.txt."""
 
     @functools.lru_cache(maxsize=None)
     def f0_at(code):
-        corner.run(f"search_{code}", deck, code=code, final=0, **params)
-        return f0_or_none(os.path.join(corner.folder, "code_ac.txt"))
+        corner.run(f"search_{code}", deck, drop, code=code, final=0, **params)
+        kept = os.path.join(corner.folder, f"search_{code}_ac.txt")
+        os.replace(os.path.join(corner.folder, "code_ac.txt"), kept)
+        return f0_or_none(kept)
 
     code, f0 = nearest_code(f0_at)
     if f0 is None:
@@ -70,22 +74,24 @@ def calibration(corner):
 
 
 def thd(corner):
-    code = search(corner, CODE_AC_DECK)
+    code = search(corner, CODE_AC_DECK, drop=("op",))
     corner.run("thd", "benches/thd.sp", code=code)
     post.thd(corner.folder)
 
 
 def noise(corner):
-    code = search(corner, CODE_AC_DECK)
+    code = search(corner, CODE_AC_DECK, drop=("op",))
     corner.run("noise", "benches/noise.sp", code=code)
     figure("noise_uvrms", read_printed(os.path.join(corner.folder, "noise_total.txt"), "noise_uvrms"))
 
 
 def mismatch(corner):
-    # every run of the sample's channel deck has the same devices in the same order, so the same draws;
-    # the comparator is drawn in a deck of its own with the sample's seed
-    code = search(corner, "benches/mismatch.sp")
-    corner.run("mismatch", "benches/mismatch.sp", code=code)
+    # every run of the sample's channel deck has the same devices in the same order, so the same draws, and
+    # the last run takes its response from the search; the comparator is drawn in a deck of its own with the
+    # sample's seed
+    code = search(corner, "benches/mismatch.sp", drop=("op",))
+    corner.run("mismatch", "benches/mismatch.sp", drop=("ac",), code=code)
+    shutil.copyfile(os.path.join(corner.folder, f"search_{code}_ac.txt"), os.path.join(corner.folder, "code_ac.txt"))
     corner.run("mismatch_comparator", "benches/mismatch_comparator.sp")
     post.mismatch(corner.folder)
 

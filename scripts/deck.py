@@ -40,12 +40,33 @@ def expand(path, supplied):
     return lines
 
 
-def compose(path, header, netlist, params):
+ANALYSES = {"op", "ac", "dc", "tran", "noise"}
+
+
+def without(lines, analyses):
+    """The deck with the named analyses of its control block left out, each with the lines that follow it
+    up to the next analysis."""
+    kept = []
+    inside = dropping = False
+    for line in lines:
+        word = line.split()[0].lower() if line.split() else ""
+        if word == ".control":
+            inside = True
+        elif word == ".endc":
+            inside = dropping = False
+        elif inside and word in ANALYSES:
+            dropping = word in analyses
+        if not dropping:
+            kept.append(line)
+    return kept
+
+
+def compose(path, header, netlist, params, drop=()):
     """A runnable deck: the bench's title, the corner's header and netlist, then the bench."""
     supplied = defined_subcircuits(netlist)
     title, *body = expand(path, supplied)
     params = [f".param {name}={value}\n" for name, value in params.items()]
-    return [title, f".include {header}\n", f".include {netlist}\n"] + params + body
+    return without([title, f".include {header}\n", f".include {netlist}\n"] + params + body, drop)
 
 
 def simulate(folder, name, lines):

@@ -68,3 +68,20 @@ def test_f0_or_none_tells_no_lag_from_a_broken_file(tmp_path):
     path.write_text(" 1e4 1 0\n garbled\n")
     with pytest.raises(MeasureError):
         bench.f0_or_none(str(path))
+
+
+def test_without_leaves_out_an_analysis_with_its_own_lines():
+    lines = ["title\n", "op\n", ".control\n", "save vout\n", "op\n", "wrdata op.txt v(vout)\n",
+             "ac dec 40 10k 30meg\n", "wrdata ac.txt v(vout)\n", ".endc\n", ".end\n"]
+    assert deck.without(lines, ("op",)) == ["title\n", "op\n", ".control\n", "save vout\n",
+                                            "ac dec 40 10k 30meg\n", "wrdata ac.txt v(vout)\n", ".endc\n", ".end\n"]
+    assert deck.without(lines, ("ac",)) == lines[:6] + [".endc\n", ".end\n"]
+    assert deck.without(lines, ()) == lines
+
+
+def test_search_trials_of_the_mismatch_deck_keep_its_ac_and_drop_its_op(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    text = "".join(deck.compose("benches/mismatch.sp", "h", str(netlist), {"code": 5}, ("op",)))
+    assert "wrdata code_ac.txt" in text and "mm_op.txt" not in text
+    assert "\nop\n" not in text and "\nac dec" in text
