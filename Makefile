@@ -48,19 +48,26 @@ flow:
 
 CROSSINGS := build/crossings
 CROSSING_JOBS ?= 2
+# one or more crossings by name, with commas, to run a part of the set; the report then goes to build/crossings
+CROSSING_ONLY ?=
+CROSSINGS_DOC := $(if $(CROSSING_ONLY),$(CROSSINGS)/crossings.md,doc/crossings.md)
+CROSSING_NAMES = $$(python3 scripts/crossings.py corners $(1) $(CROSSING_ONLY))
 
-# every crossing of the box on the schematic, outside CI; doc/crossings.md is written from the logs
-crossings: netlist cosim-model
+# the box's crossings outside CI, drawn core extracted; doc/crossings.md is written from the logs
+crossings: netlist cosim-model $(LAYOUT_GDS)
 	@mkdir -p $(CROSSINGS)
 	python3 scripts/crossings.py config > $(CROSSINGS)/crossings.toml
 	-signoff sim $(CROSSINGS)/crossings.toml tuning -j $(CROSSING_JOBS) --out $(CROSSINGS)/tuning \
-		--corner $$(python3 scripts/crossings.py corners tuning) > $(CROSSINGS)/tuning.log 2>&1
-	-signoff sim $(CROSSINGS)/crossings.toml calibration -j $(CROSSING_JOBS) --out $(CROSSINGS)/calibration \
-		--corner $$(python3 scripts/crossings.py corners calibration) > $(CROSSINGS)/calibration.log 2>&1
-	-signoff sim $(CROSSINGS)/crossings.toml stability comparator dac headroom -j $(CROSSING_JOBS) --out $(CROSSINGS)/blocks \
-		--corner $$(python3 scripts/crossings.py corners blocks) > $(CROSSINGS)/blocks.log 2>&1
-	python3 scripts/crossings.py report "make crossings" $(CROSSINGS)/tuning.log $(CROSSINGS)/calibration.log \
-		$(CROSSINGS)/blocks.log > doc/crossings.md
+		--corner $(call CROSSING_NAMES,tuning) > $(CROSSINGS)/tuning.log 2>&1
+	-signoff sim $(CROSSINGS)/crossings.toml stability comparator dac headroom taps -j $(CROSSING_JOBS) \
+		--out $(CROSSINGS)/blocks --corner $(call CROSSING_NAMES,blocks) > $(CROSSINGS)/blocks.log 2>&1
+	-if [ -n "$(call CROSSING_NAMES,calibration)" ]; then \
+		signoff sim $(CROSSINGS)/crossings.toml calibration -j $(CROSSING_JOBS) --out $(CROSSINGS)/calibration \
+		--corner $(call CROSSING_NAMES,calibration); else echo "no calibration crossing"; fi \
+		> $(CROSSINGS)/calibration.log 2>&1
+	python3 scripts/crossings.py report $(if $(CROSSING_ONLY),--only $(CROSSING_ONLY)) \
+		"make crossings$(if $(CROSSING_ONLY), CROSSING_ONLY=$(CROSSING_ONLY))" $(CROSSINGS)/tuning.log \
+		$(CROSSINGS)/blocks.log $(CROSSINGS)/calibration.log > $(CROSSINGS_DOC)
 
 RECORDS := build/records
 RECORD_JOBS ?= 2

@@ -60,3 +60,35 @@ def test_judge_in_both_orders():
     assert crossings.judge("at least", 1.3, 1.31) and not crossings.judge("at least", 1.3, 1.29)
     assert crossings.judge("between", (0.95, 1.05), 1.0)
     assert not crossings.judge("between", (0.95, 1.05), 1.06) and not crossings.judge("between", (0.95, 1.05), 0.94)
+
+
+def test_calibration_runs_at_the_tightest_crossings_that_ci_leaves_out():
+    locked = {"ss_m20C_1v08_wcs_4u5", "ff_85C_1v32_bcs_5u5", "ss_85C_1v08_wcs_4u5", "ff_m20C_1v32_bcs_5u5"}
+    names = crossings.corners("calibration").split(",")
+    assert len(names) == 4 and not locked & set(names)
+    assert "ff_85C_1v08_wcs_4u5" in names
+
+
+def test_corners_keep_only_the_named_crossings():
+    assert crossings.corners("blocks", "ff_85C_1v08_wcs_4u5,ff_85C_1v08_wcs_5u5") == "ff_85C_1v08_wcs_4u5"
+    assert crossings.corners("tuning", "ff_85C_1v08_wcs_5u5,ff_85C_1v08_wcs_4u5") == \
+        "ff_85C_1v08_wcs_4u5,ff_85C_1v08_wcs_5u5"
+    assert crossings.corners("calibration", "ss_m20C_1v08_wcs_4u5") == ""
+    with pytest.raises(crossings.ReportError):
+        crossings.corners("tuning", "ss_m20C_1v08_wcs_4u6")
+
+
+def test_report_of_one_crossing_with_its_summary(tmp_path):
+    log = tmp_path / "blocks.log"
+    log.write_text("stability ff_85C_1v08_wcs_4u5: phase_margin_deg=44.0\n"
+                   "taps ff_85C_1v08_wcs_4u5: tap_spacing_mv=101.2, tap_mid_error_mv=0.3\n"
+                   "headroom ff_85C_1v08_wcs_4u5: the command of bench headroom failed\n")
+    table, failed, misses = crossings.report([str(log)], "ff_85C_1v08_wcs_4u5")
+    assert {line.split(" | ")[0][2:] for line in table[2:]} == {"ff_85C_1v08_wcs_4u5"}
+    rows = {line.split(" | ")[1]: line.split(" | ")[4] for line in table[2:]}
+    assert rows["phase_margin_deg"] == "missed |" and rows["tap_spacing_mv"] == "printed |"
+    assert rows["sat_margin_mv"] == "not measured |"
+    assert failed == ["headroom ff_85C_1v08_wcs_4u5: the command of bench headroom failed"]
+    # one missed margin, the code 127 row and six more block rows not measured; the taps' figures count for nothing
+    assert misses == 1 + 1 + 6
+    assert crossings.summary(table)[2:] == ["| ff_85C_1v08_wcs_4u5 | 8 | 1 | 7 |"]
