@@ -77,7 +77,7 @@ The layout of the core is drawn by Magic Tcl scripts in layout/ and written to b
 
     make layout
 
-The crossings of the box run outside CI (about 15 minutes on 4 cores) and rewrite doc/crossings.md:
+The crossings of the box run outside CI (about 140 CPU-minutes, a little over an hour at the default of two jobs) and rewrite doc/crossings.md:
 
     make crossings
 

@@ -27,13 +27,69 @@ I0 is read in the same run as the drain current of cell 1's X device. cal_time_u
 
 benches/code_ac.sp then runs the channel by AC at code_loop with done high, as the filter runs after calibration, and checks from its operating point that the channel saw that code. f0_ac_mhz is its 90 degree point, and tone_error_pct compares the tone reading with it (project row tone_reading, within 0.2 %).
 
-The thd, noise and mismatch benches are command benches too. Each finds the code nearest 1 MHz by AC, bit by bit from the MSB and then the nearer of two neighbours (scripts/search.py), with done high, and runs its own deck at that code. A mismatch sample runs the same channel deck for every trial, so every run of a sample has the same devices in the same order and the same mismatch draws (the search's f0 at the final code and the final run's agree to the last digit printed). The sample's comparator is drawn in a deck of its own (benches/mismatch_comparator.sp) with the sample's seed, because ramping it across its offset takes a 12 us transient that the whole channel need not run. Its offset is the midpoint of inp - inm at the last low and the first high strobe of a ramp of 0.5 mV a strobe, read just before each strobe.
+The thd, noise and mismatch benches are command benches too. Each finds the code nearest 1 MHz by AC with done high (scripts/search.py) and runs its own deck at that code. The search first tries code 64, as the loop decides code[6], and then looks for the last code at or below 1 MHz within the range that bit selects. Because f0 squared is close to linear in the code, each further trial is the code that a straight line through the two nearest known points of f0 squared predicts, and the search ends at the nearer of that code and the one above it. Within each range f0 must rise with the code, as the loop's own binary search assumes, and the result is then that of a bit-by-bit search from the MSB in 4 or 5 trials instead of 7 or 8 (tests/test_search.py compares both over a square-root curve and a curve with a range switch). The trials run the AC analysis alone, because the operating point that a separate op computes is the one that the AC analysis computes again. A mismatch sample runs the same channel deck for every trial, so every run of a sample has the same devices in the same order and the same mismatch draws. Its last run therefore computes only the operating point for the output's DC error and takes the response of the search's trial at the final code. The sample's comparator is drawn in a deck of its own (benches/mismatch_comparator.sp) with the sample's seed, because ramping it across its offset takes a 12 us transient that the whole channel need not run. Its offset is the midpoint of inp - inm at the last low and the first high strobe of a ramp of 0.5 mV a strobe, read just before each strobe.
 
 lift_biquad ties v1 and v2 to u through two nmos switches while settle is high. From power-up, or after a large disturbance, the biquad can otherwise stall with v1 near the rail and v2 near 0 V, where cell 2's averagers are out of range and its output current is almost zero, and v2 then recovers at only about 6 mV/us.
 
 ## Stability bench
 
 benches/stability.sp holds every feedback loop of the core and of the input stage in one deck, and scripts/post.py computes each margin. lift_output's loop is opened at vfb (inductor and capacitor break, real load on vout), and lift_input's replica loop is taken from the impedances at its two nodes. Loops closed inside a cell (the X-input FVF and the averagers of lift_geomean, lift_input's DDA) are judged from their closed-loop peaking by the second-order relation, and a loop that shows no peaking reports the 65.5 degree floor of that relation rather than a measured margin. In the sign-off run of this version (schematic) the worst loop is lift_output's, 52.8, 57.4 and 49.3 degrees at typ, slow and fast.
+
+## Simulation time
+
+CI runs every bench that a row of signoff/lift.toml uses at each of the five corners, the 40 mismatch samples at slow, and each planted fault's bench again at every corner, and signoff/lift_core.toml runs the core's THD bench at the five corners. All of it must fit in about 200 core-minutes, so that a 2-core machine finishes within 120 minutes, and in 30 minutes on 8 cores. The target for the calibration bench is 6 minutes a corner, for one mismatch sample 1 minute, and for every other bench 3 minutes.
+
+Each time below is the CPU time (user and system) of one `signoff sim signoff/lift.toml BENCH --corner CORNER -j 1` run, with no other run of the same bench beside it. It includes the extraction of the core that signoff makes first, about 5 s. The mismatch time is half that of `signoff sim signoff/lift.toml mismatch --corner slow --samples 2 -j 1`, because signoff refuses a single sample. The THD bench of the core is `signoff sim signoff/lift_core.toml thd --corner typ -j 1`. Every run simulates the drawn core on its extraction, except the headroom bench, which uses the core's schematic. The machine was shared with other simulations, and a rerun of an unchanged deck took up to a quarter longer.
+
+| Bench | Corner | Before (min) | After (min) | Runs in CI | Before (core-min) | After (core-min) |
+|---|---|---|---|---|---|---|
+| calibration | typ | 7.80 | 7.80 | 3 | 23.4 | 23.4 |
+| calibration | slow_hot | 8.83 | 8.83 | 2 | 17.7 | 17.7 |
+| mismatch, one sample | slow | 1.94 | 0.91 | 40 | 77.6 | 36.2 |
+| model | typ | 3.31 | 3.31 | 10 (5 with the fault comparator_pair_width) | 33.1 | 33.1 |
+| comparator | typ | 2.37 | 2.37 | 5 | 11.9 | 11.9 |
+| headroom | typ | 2.26 | 1.84 | 5 | 11.3 | 9.2 |
+| thd | typ | 1.84 | 1.30 | 5 | 9.2 | 6.5 |
+| noise | typ | 1.09 | 0.69 | 5 | 5.5 | 3.5 |
+| dac | typ | 0.66 | 0.66 | 10 (5 with the fault dac_dump_at_done) | 6.6 | 6.6 |
+| tuning | typ | 0.56 | 0.56 | 5 | 2.8 | 2.8 |
+| stability | typ | 0.10 | 0.10 | 5 | 0.5 | 0.5 |
+| logic | none | 0.27 | 0.27 | 2 (1 with the fault vote_edge) | 0.5 | 0.5 |
+| thd of lift_core.toml | typ | 0.49 | 0.49 | 5 | 2.5 | 2.5 |
+| Total | | | | | 202.6 | 154.4 |
+
+Of the calibration bench's corners, slow is counted at the slow_hot figure and fast and fast_cold at the typ figure, and every other bench is counted at its typ figure at each corner. The flow bench, which runs once on two cores, was not timed here. The benches with no row (biquad, geomean, input, stability_input, cosim, taps, averager, common_mode) are not run by `signoff run`. On 8 cores the longest chain is one calibration run (about 9 minutes at slow_hot) and the 40 mismatch samples, which take about 36 core-minutes spread over the free cores.
+
+### Search
+
+The thd, noise, headroom and mismatch benches spent most of their time in the code search, 7 or 8 runs of the channel by AC, each about 8 s at typ. ngspice's own accounting (rusage) of one such run, the deck search_64.sp of the thd run at typ run again alone, showed 1.9 s of netlist expansion and parsing and 7.0 s of analysis, of which the AC sweep took 0.08 s. The rest was two operating points of about 960 Newton iterations each, most of them in dynamic gmin stepping: one from the op command, and one that the AC analysis computed again. The search now skips the op command in its trials and needs 4 or 5 trials (4 for thd and noise at typ, 5 for headroom and for each mismatch sample, against 7 before), and the mismatch sample's last run computes only the operating point. Every figure came out the same to the digits printed.
+
+| Run | Figure | Before | After |
+|---|---|---|---|
+| `signoff sim signoff/lift.toml thd --corner typ` | code_ac, f0_code_mhz, thd_pct | 31, 0.99921, 0.34589 | 31, 0.99921, 0.34589 |
+| `signoff sim signoff/lift.toml noise --corner typ` | code_ac, noise_uvrms | 31, 1240.5 | 31, 1240.5 |
+| `signoff sim signoff/lift.toml headroom --corner typ` | code_ac, f0_code_mhz, sat_margin_mv, wi_vds_mv | 33, 1.0039, -34.978, 211.72 | 33, 1.0039, -34.978, 211.72 |
+| `signoff sim signoff/lift.toml mismatch --corner slow --samples 2` | f0_code_mhz of samples 1 and 2 | 0.995403, 0.998418 | 0.995403, 0.998418 |
+| same | code_ac, peaking_db, dc_error_mv, offset_mv over both samples | 36 to 40, 0.636 to 0.951, -27.18 to 13.08, 0.519 to 1.007 | the same |
+
+At the crossing ff_85C_1v08_wcs_4u5 (`make crossings CROSSING_ONLY=ff_85C_1v08_wcs_4u5,ff_85C_1v08_wcs_5u5`) the headroom bench with the new search gave sat_margin_mv of -86.74, as the earlier record in doc/crossings.md did.
+
+### Calibration bench
+
+The calibration bench is still 7.8 minutes at typ and 8.8 minutes at slow_hot, above its 6 minutes. The first 10 us of its deck at typ, run alone in ngspice with rusage, took 6,836 accepted and 1,009 rejected time points and 24,553 iterations. Device evaluation (matrix load) took 94.2 s of 110.7 s and factoring 10.6 s. Over the whole run about 33,400 points are accepted. Away from the clock edges the step is the 2.5 ns maximum, and each clk edge adds about 20 points, where the input buffer switches and XSPICE backs up to its events, so the clock keeps costing after done. The transient cannot be shorter than power-up, the 32.5 us search, I0 settling and the 10 us window of the 100 kHz tone.
+
+| Attempt | Run | Result |
+|---|---|---|
+| KLU in place of the default sparse solver | the 10 us prefix at typ | factoring 10.6 s to 4.9 s, iterations and points the same, 112.6 s to 107.1 s of CPU |
+| trtol of 20, then itl4 of 30 and of 100, with KLU | the 10 us prefix at typ | the same points and iterations as KLU alone, so neither truncation error nor the iteration limit sets the step here |
+| trapezoidal integration with KLU | the 10 us prefix at typ | 6,185 accepted and 782 rejected points, 22,985 iterations (7 % fewer); not taken, because the project keeps gear against 'timestep too small' on this kit |
+| KLU with the run ending at 46.5 us in place of 48 us | `signoff sim signoff/lift.toml calibration --corner typ` and `--corner slow_hot` | 511 s at typ and 482 s at slow_hot against 468 s and 530 s, no gain beyond the machine's spread. The tone window then opens 2 us after done, and f0_cal_mhz moved from 0.98755 to 0.98699 MHz (-0.057 %) and f3db_ratio from 1.2543 to 1.2518 at typ (code 30 and f0_ac_mhz 0.98741 unchanged), so the change was withdrawn |
+
+The calibration bench's limit is missed after these attempts, with 7.8 minutes at typ as its best figure.
+
+### Model bench
+
+The model bench stays at 3.3 minutes at typ, above its 3 minutes. Its decks took about 31 s (channel operating points and AC), 38 s (blocks), 44 s (comparator ramp at reltol 1e-4), 63 s (the channel under the tone at three codes), 13 s (mismatch draws) and 6 s (the rest) in `signoff sim signoff/lift.toml model --corner typ`. KLU in the comparator and tone decks gave 207.5 s of CPU against 198.8 s, within the machine's spread, with comparator_offset_mv at -0.012751 against -0.012746 mV and every other figure unchanged, so it was withdrawn.
 
 ## Design failures met
 
