@@ -55,10 +55,11 @@ Each time below is the CPU time (user and system) of one `signoff sim signoff/li
 | tuning | typ | 0.56 | 0.56 | 5 | 2.8 | 2.8 |
 | stability | typ | 0.10 | 0.10 | 5 | 0.5 | 0.5 |
 | logic | none | 0.27 | 0.27 | 2 (1 with the fault vote_edge) | 0.5 | 0.5 |
+| flow | none | 1.48 | 1.48 | 1 | 1.5 | 1.5 |
 | thd of lift_core.toml | typ | 0.49 | 0.49 | 5 | 2.5 | 2.5 |
-| Total | | | | | 202.6 | 154.4 |
+| Total | | | | | 204.1 | 155.9 |
 
-Of the calibration bench's corners, slow is counted at the slow_hot figure and fast and fast_cold at the typ figure, and every other bench is counted at its typ figure at each corner. The flow bench, which runs once on two cores, was not timed here. The benches with no row (biquad, geomean, input, stability_input, cosim, taps, averager, common_mode) are not run by `signoff run`. On 8 cores the longest chain is one calibration run (about 9 minutes at slow_hot) and the 40 mismatch samples, which take about 36 core-minutes spread over the free cores.
+Of the calibration bench's corners, slow is counted at the slow_hot figure and fast and fast_cold at the typ figure, and every other bench is counted at its typ figure at each corner. The flow bench runs OpenROAD on two cores, 74 s of wall time. The benches with no row (biquad, geomean, input, stability_input, cosim, taps, averager, common_mode) are not run by `signoff run`. On 8 cores the longest chain is one calibration run (about 9 minutes at slow_hot) and the 40 mismatch samples, which take about 36 core-minutes spread over the free cores.
 
 ### Search
 
