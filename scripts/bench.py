@@ -80,7 +80,7 @@ def thd(corner):
 
 
 def noise(corner):
-    code = search(corner, CODE_AC_DECK, drop=("op",))
+    code = search(corner, CODE_AC_DECK)
     corner.run("noise", "benches/noise.sp", code=code)
     figure("noise_uvrms", read_printed(os.path.join(corner.folder, "noise_total.txt"), "noise_uvrms"))
 

@@ -27,7 +27,7 @@ I0 is read in the same run as the drain current of cell 1's X device. cal_time_u
 
 benches/code_ac.sp then runs the channel by AC at code_loop with done high, as the filter runs after calibration, and checks from its operating point that the channel saw that code. f0_ac_mhz is its 90 degree point, and tone_error_pct compares the tone reading with it (project row tone_reading, within 0.2 %).
 
-The thd, noise and mismatch benches are command benches too. Each finds the code nearest 1 MHz by AC with done high (scripts/search.py) and runs its own deck at that code. The search first tries code 64, as the loop decides code[6], and then looks for the last code at or below 1 MHz within the range that bit selects. Because f0 squared is close to linear in the code, each further trial is the code that a straight line through the two nearest known points of f0 squared predicts, and the search ends at the nearer of that code and the one above it. Within each range f0 must rise with the code, as the loop's own binary search assumes, and the result is then that of a bit-by-bit search from the MSB in 4 or 5 trials instead of 7 or 8 (tests/test_search.py compares both over a square-root curve and a curve with a range switch). The trials run the AC analysis alone, because the operating point that a separate op computes is the one that the AC analysis computes again. A mismatch sample runs the same channel deck for every trial, so every run of a sample has the same devices in the same order and the same mismatch draws. Its last run therefore computes only the operating point for the output's DC error and takes the response of the search's trial at the final code. The sample's comparator is drawn in a deck of its own (benches/mismatch_comparator.sp) with the sample's seed, because ramping it across its offset takes a 12 us transient that the whole channel need not run. Its offset is the midpoint of inp - inm at the last low and the first high strobe of a ramp of 0.5 mV a strobe, read just before each strobe.
+The thd, noise and mismatch benches are command benches too. Each finds the code nearest 1 MHz by AC with done high (scripts/search.py) and runs its own deck at that code. The search first tries code 64, as the loop decides code[6], and then looks for the last code at or below 1 MHz within the range that bit selects. Because f0 squared is close to linear in the code, each further trial is the code that a straight line through the two nearest known points of f0 squared predicts, and the search ends at the nearer of that code and the one above it. Within each range f0 must rise with the code, as the loop's own binary search assumes, and the result is then that of a bit-by-bit search from the MSB in 4 or 5 trials instead of 7 or 8 (tests/test_search.py compares both over a square-root curve and a curve with a range switch). The thd and mismatch trials run the AC analysis alone, because the operating point that a separate op computes is the one that the AC analysis computes again. A mismatch sample runs the same channel deck for every trial, so every run of a sample has the same devices in the same order and the same mismatch draws. Its last run therefore computes only the operating point for the output's DC error and takes the response of the search's trial at the final code. The sample's comparator is drawn in a deck of its own (benches/mismatch_comparator.sp) with the sample's seed, because ramping it across its offset takes a 12 us transient that the whole channel need not run. Its offset is the midpoint of inp - inm at the last low and the first high strobe of a ramp of 0.5 mV a strobe, read just before each strobe.
 
 lift_biquad ties v1 and v2 to u through two nmos switches while settle is high. From power-up, or after a large disturbance, the biquad can otherwise stall with v1 near the rail and v2 near 0 V, where cell 2's averagers are out of range and its output current is almost zero, and v2 then recovers at only about 6 mV/us.
 
@@ -50,20 +50,20 @@ Each time below is the CPU time (user and system) of one `signoff sim signoff/li
 | comparator | typ | 2.37 | 2.37 | 5 | 11.9 | 11.9 |
 | headroom | typ | 2.26 | 1.84 | 5 | 11.3 | 9.2 |
 | thd | typ | 1.84 | 1.30 | 5 | 9.2 | 6.5 |
-| noise | typ | 1.09 | 0.69 | 5 | 5.5 | 3.5 |
+| noise | typ | 1.09 | 0.67 | 5 | 5.5 | 3.4 |
 | dac | typ | 0.66 | 0.66 | 10 (5 with the fault dac_dump_at_done) | 6.6 | 6.6 |
 | tuning | typ | 0.56 | 0.56 | 5 | 2.8 | 2.8 |
 | stability | typ | 0.10 | 0.10 | 5 | 0.5 | 0.5 |
 | logic | none | 0.27 | 0.27 | 2 (1 with the fault vote_edge) | 0.5 | 0.5 |
 | flow | none | 1.48 | 1.48 | 1 | 1.5 | 1.5 |
 | thd of lift_core.toml | typ | 0.49 | 0.49 | 5 | 2.5 | 2.5 |
-| Total | | | | | 204.1 | 155.9 |
+| Total | | | | | 204.1 | 155.8 |
 
 Of the calibration bench's corners, slow is counted at the slow_hot figure and fast and fast_cold at the typ figure, and every other bench is counted at its typ figure at each corner. The flow bench runs OpenROAD on two cores, 74 s of wall time. The benches with no row (biquad, geomean, input, stability_input, cosim, taps, averager, common_mode) are not run by `signoff run`. On 8 cores the longest chain is one calibration run (about 9 minutes at slow_hot) and the 40 mismatch samples, which take about 36 core-minutes spread over the free cores.
 
 ### Search
 
-The thd, noise, headroom and mismatch benches spent most of their time in the code search, 7 or 8 runs of the channel by AC, each about 8 s at typ. ngspice's own accounting (rusage) of one such run, the deck search_64.sp of the thd run at typ run again alone, showed 1.9 s of netlist expansion and parsing and 7.0 s of analysis, of which the AC sweep took 0.08 s. The rest was two operating points of about 960 Newton iterations each, most of them in dynamic gmin stepping: one from the op command, and one that the AC analysis computed again. The search now skips the op command in its trials and needs 4 or 5 trials (4 for thd and noise at typ, 5 for headroom and for each mismatch sample, against 7 before), and the mismatch sample's last run computes only the operating point. Every figure came out the same to the digits printed.
+The thd, noise, headroom and mismatch benches spent most of their time in the code search, 7 or 8 runs of the channel by AC, each about 8 s at typ. ngspice's own accounting (rusage) of one such run, the deck search_64.sp of the thd run at typ run again alone, showed 1.9 s of netlist expansion and parsing and 7.0 s of analysis, of which the AC sweep took 0.08 s. The rest was two operating points of about 960 Newton iterations each, most of them in dynamic gmin stepping: one from the op command, and one that the AC analysis computed again. The search now needs 4 or 5 trials (4 for thd and noise at typ, 5 for headroom and for each mismatch sample, against 7 before). The thd and mismatch benches run their trials without the op command, and the mismatch sample's last run computes only the operating point. Every figure came out the same to the digits printed.
 
 | Run | Figure | Before | After |
 |---|---|---|---|
