@@ -349,3 +349,96 @@ stand in the README, the datasheet and the notes of lift_model, lift_control and
        error 4.4 %). A correction that follows the residue needs the trough held in strong inversion
        (F8 and P5), which would also shrink the residue itself.
      - make yield (doc/records/yield.md); make model-crossings (doc/records/model_crossings.md)
+
+Review of the first version and of the second version's plan
+------------------------------------------------------------
+
+The first version (the drawn core, the model, the logic through OpenROAD, the datasheet) was read as
+a design review by three readers, each on one part, with single runs of their own and runs against
+cases outside its benches (K1 to K5). The plan of the second version was then read by hand against
+the specification and the first version's measurements (V1 to V5). Two corners were added to the
+locked limits, slow_hot (ss, 1.08 V, 85 C, wcs, iref 4.5 uA) and fast_cold (ff, 1.32 V, -20 C, bcs,
+iref 5.5 uA), and the first version was measured there before any change. The last column names the
+run; each trial that is not in the product is described, with its figures, in the block's note.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - K1
+     - high
+     - core_sat_margin is missed at every corner (-35 to -108 mV): the cascoded nmos output mirror
+       needs 0.47 to 0.58 V under the state node, and the tone's trough puts v1 near 0.33 V at
+       fast.
+     - Not fixed in the product. A folded output with one long sink under the state node was
+       built and run (attempts 4 to 13 in lift_geomean's note): the sink is no longer the limit and
+       the worst margin rose to -44 mV, but the channel's mean crossings then split by 22 to 32 ns
+       and f3db over f0 left its window at typ and fast, so the cell was not taken.
+     - headroom bench at the five corners (row core_sat_margin, pending); calibration bench
+       (crossing_asymmetry, f3db_ratio) on the trial
+   * - K2
+     - high
+     - At slow_hot code 127 reaches 1.056 MHz and f3db over f0 is 1.56 after calibration; at
+       fast_cold f3db over f0 is 1.10. The averager's X device falls into triode hot at 1.08 V.
+     - Not fixed. The corners are locked and measured; the range switch of V5 is not built.
+     - tuning and calibration benches at slow_hot and fast_cold (rows f0_highest_code,
+       f3db_ratio, tone_reading, crossing_asymmetry, core_wi_vds, pending)
+   * - K3
+     - medium
+     - Output noise is 1.12 to 1.37 mVrms, about 80 % of its power from the main averagers.
+     - Not fixed. The averagers are not resized against noise.
+     - noise bench at the five corners (stretch row noise, pending)
+   * - K4
+     - high
+     - The layout's wiring procedure is a channel router, and the core is 194,709 um2.
+     - Not fixed. The core is still drawn by the table-driven scripts.
+     - signoff/lift_core.toml (area); listed in signoff/pending
+   * - K5
+     - low
+     - Notes contradict the netlist in places (tail sizes, Mndb's headroom at ss, 85 C).
+     - Not fixed. The note of the netlist in the product is unchanged, and the folded trial is
+       described in a section of its own.
+     - reading
+   * - V1
+     - high
+     - The power table left out the DAC's full scale kept in the dump after done (38.4 uA) and
+       lift_bias's 20.3 uA, so a fold and more averager current pass 0.3 mW.
+     - Not fixed. The product stays at 0.266 mW at typ; the trial input side cut lift_bias to
+       17.7 uA.
+     - calibration bench at typ (row power)
+   * - V2
+     - high
+     - With vin's DC at VDD/2 - 50 mV the core runs away from its calibrated level: f0 -8 % and THD
+       2.2 % at typ.
+     - Not fixed. The beta-tracking reference of the trial input side does not widen the window
+       (f0 0.937 MHz and THD 2.00 % at -50 mV at typ).
+     - make common-mode (record of the first version at three corners); listed in signoff/pending
+   * - V3
+     - high
+     - A folded output with a small bias slews on falling tone edges, so the rising and falling
+       votes split.
+     - The trial fold carries 10.6 uA at typ, above 1.3 times the peak sink current at code 64
+       at fast_cold, and still split the crossings by 22 to 32 ns. The cause is a 1.2 % current
+       error between the fold's two sinks, whose drains sit 0.15 V apart, not slewing
+       (lift_geomean's note).
+     - calibration bench (row crossing_asymmetry) on the trial
+   * - V4
+     - medium
+     - A tone that scales with VDD leaves no square-law trough at 1.32 V.
+     - Not fixed in the product. Current-fed taps at vmid +- 100 mV (tone 190 to 206 mV over the
+       corners) and a beta-tracking Vov0 (0.277 to 0.334 V) were built; the channel then missed
+       crossing_asymmetry at slow and fast and f0_cal_by_ac at fast_cold, so they were not taken.
+     - taps and input benches at the five corners, calibration bench, on the trial (lift_input's
+       note); row crossing_asymmetry at fast_cold (pending)
+   * - V5
+     - high
+     - No beta_Y against C fits the Vov_x window over the box in one range (5.2 to 1 needed, 3.3 to
+       1 available).
+     - Not built. The code searches of the thd, noise, headroom and mismatch benches already decide
+       code[6] first, as the loop does, so they serve a range switch unchanged.
+     - listed in signoff/pending (range_switch)

@@ -20,34 +20,36 @@ Leaf cells are xschem schematics in cells/. lift_biquad (spice/lift_biquad.spice
 
 ## Results
 
-The channel is judged with the drawn core (lift_biquad, both geomean cells, lift_output, the state capacitors and lead resistors) on its extracted layout, capacitance only, and every other block on its schematic with junction areas and estimated wire loads. Unless a row says otherwise, every figure below is from the `signoff run signoff/lift.toml` that .ci/run makes of this version; typ is tt, 1.2 V, 27 C, slow is ss, 1.08 V, -20 C with resistors and capacitors at wcs and iref 4.5 uA, fast is ff, 1.32 V, 85 C at bcs with iref 5.5 uA.
+The channel is judged with the drawn core (lift_biquad, both geomean cells, lift_output, the state capacitors and lead resistors) on its extracted layout, capacitance only, and every other block on its schematic with junction areas and estimated wire loads. Every figure below is from the `signoff run signoff/lift.toml` that .ci/run makes of this version, at the five locked corners: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -20 C with resistors and capacitors at wcs and iref 4.5 uA; fast is ff, 1.32 V, 85 C at bcs with iref 5.5 uA; slow_hot is ss, 1.08 V, 85 C at wcs with iref 4.5 uA; fast_cold is ff, 1.32 V, -20 C at bcs with iref 5.5 uA. The filter core is still the first version, which was designed for the first three corners, and the rows that it misses at slow_hot and fast_cold stand in signoff/pending.
 
-| Row | Limit | typ | slow | fast | Status |
-|---|---|---|---|---|---|
-| calibrated f0, from the tones after calibration (whole channel with the logic from power-up) | 0.95 to 1.05 MHz | 0.988 | 1.009 | 0.973 | met |
-| f0 by AC at the loop's code, done high (project row f0_cal_by_ac) | 0.95 to 1.05 MHz | 0.987 | 1.009 | 0.973 | met |
-| tone reading against AC at the same code (project row tone_reading) | within 0.2 % | 0.01 | -0.07 | 0.05 | met |
-| f3db over f0 after calibration | 1.21 to 1.33 | 1.254 | 1.267 | 1.259 | met |
-| enable to I0 within 0.5 % of final | at most 40 us | 33.13 | 33.13 | 33.50 | met |
-| power after calibration | at most 0.3 mW at typ | 0.266 | | | met |
-| f0 at code 0 (tuning bench, done high) | at most 0.75 MHz | 0.426 | 0.371 | 0.468 | met |
-| f0 at code 127 (tuning bench, done high) | at least 1.3 MHz | 1.616 | 1.594 | 1.529 | met |
-| THD, 100 mVpp at 100 kHz, channel at the code nearest 1 MHz | at most 2 % (0.7 % stretch at typ) | 0.35 | 0.47 | 0.28 | met |
-| mismatch yield, 40 samples, untrimmed offsets (mismatch bench) | at least 38 of 40 | | 39 of 40 | | met |
-| f0 of each mismatch sample at its own code (project row mismatch_trimmed) | 0.95 to 1.05 MHz | | 0.995 to 1.005 | | met |
-| worst loop phase margin (stability bench, the cells' schematics) | at least 45 deg | 52.8 | 57.4 | 49.3 | met |
-| rising less falling delay of vout's mean crossing (project row crossing_asymmetry) | within 2 ns | 1.39 | 0.86 | 0.73 | met |
-| preamplifier delay (comparator bench) | at most 0.6 ns | 0.38 | 0.48 | 0.30 | met |
-| the mean's kick at a strobe (comparator bench) | at most 1 mV | 0.48 | 0.23 | 0.70 | met |
-| DAC reference step at done, I0 final after done (dac bench) | at most 1 mV, 100 ns | 0.007, 1.3 | 0.008, 1.6 | 0.007, 1.1 | met |
-| vmid against VDD/2 after done (project row vmid_after_done) | within 10 mV | 0.005 | 0.006 | 0.004 | met |
-| worst saturation margin of the core under the tone (headroom bench, schematic core) | at least 50 mV | -35 | -32 | -108 | missed |
-| lowest Vds of the weak-inversion averager devices (headroom bench, schematic core) | at least 100 mV | 212 | 198 | 120 | met |
-| output noise to 1 MHz, from .noise (stretch) | at most 300 uVrms | 1240 | 1371 | 1116 | missed |
-| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met |
-| model f0 at code 64 against the extracted channel's AC (model bench, size of the error) | at most 3 % | 0.68 | 0.66 | 0.83 | met |
-| comparator systematic offset (model bench, project row comparator_offset) | within 0.78 mV | -0.013 | -0.109 | 0.007 | met |
-| lift_control through OpenROAD on sg13g2_stdcell: violations, setup slack (slow, 5 % derate), hold slack (fast, 5 % derate) | 0, at least 0 ns, at least 0 ns | 0, 1.293, 0.133 | | | met |
+| Row | Limit | typ | slow | fast | slow_hot | fast_cold | Status |
+|---|---|---|---|---|---|---|---|
+| calibrated f0, from the tones after calibration (whole channel with the logic from power-up) | 0.95 to 1.05 MHz | 0.988 | 1.009 | 0.973 | 1.035 | 0.977 | met |
+| f0 by AC at the loop's code, done high (project row f0_cal_by_ac) | 0.95 to 1.05 MHz | 0.987 | 1.009 | 0.973 | 1.040 | 0.974 | met |
+| tone reading against AC at the same code (project row tone_reading) | within 0.2 % | 0.01 | -0.07 | 0.05 | -0.49 | 0.30 | missed at slow_hot and fast_cold |
+| f3db over f0 after calibration | 1.21 to 1.33 | 1.254 | 1.267 | 1.259 | 1.562 | 1.101 | missed at slow_hot and fast_cold |
+| enable to I0 within 0.5 % of final | at most 40 us | 33.13 | 33.13 | 33.50 | 33.25 | 33.25 | met |
+| power after calibration | at most 0.3 mW at typ | 0.266 | | | | | met |
+| f0 at code 0 (tuning bench, done high) | at most 0.75 MHz | 0.426 | 0.371 | 0.468 | 0.290 | 0.630 | met |
+| f0 at code 127 (tuning bench, done high) | at least 1.3 MHz | 1.616 | 1.594 | 1.529 | 1.056 | 2.325 | missed at slow_hot |
+| THD, 100 mVpp at 100 kHz, channel at the code nearest 1 MHz | at most 2 % (0.7 % stretch at typ) | 0.35 | 0.47 | 0.28 | 0.36 | 0.48 | met |
+| mismatch yield, 40 samples, untrimmed offsets (mismatch bench) | at least 38 of 40 | | 39 of 40 | | | | met |
+| f0 of each mismatch sample at its own code (project row mismatch_trimmed) | 0.95 to 1.05 MHz | | 0.995 to 1.005 | | | | met |
+| worst loop phase margin (stability bench, the cells' schematics) | at least 45 deg | 52.8 | 57.4 | 49.3 | 59.6 | 45.2 | met |
+| rising less falling delay of vout's mean crossing (project row crossing_asymmetry) | within 2 ns | 1.39 | 0.86 | 0.73 | 0.56 | 5.20 | missed at fast_cold |
+| preamplifier delay (comparator bench) | at most 0.6 ns | 0.38 | 0.48 | 0.30 | 0.44 | 0.32 | met |
+| the mean's kick at a strobe (comparator bench) | at most 1 mV | 0.48 | 0.23 | 0.70 | 0.27 | 0.74 | met |
+| DAC reference step at done, I0 final after done (dac bench) | at most 1 mV, 100 ns | 0.007, 1.3 | 0.008, 1.6 | 0.007, 1.1 | 0.006, 1.7 | 0.008, 1.0 | met |
+| vmid against VDD/2 after done (project row vmid_after_done) | within 10 mV | 0.005 | 0.006 | 0.004 | 0.005 | 0.005 | met |
+| worst saturation margin of the core under the tone (headroom bench, schematic core) | at least 50 mV | -35 | -32 | -108 | -76 | -57 | missed |
+| lowest Vds of the weak-inversion averager devices (headroom bench, schematic core) | at least 100 mV | 212 | 198 | 120 | 22 | 195 | missed at slow_hot |
+| output noise to 1 MHz, from .noise (stretch) | at most 300 uVrms | 1240 | 1371 | 1116 | 1228 | 1218 | missed |
+| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | | met |
+| model f0 at code 64 against the extracted channel's AC (model bench, size of the error) | at most 3 % | 0.68 | 0.66 | 0.83 | 0.51 | 0.65 | met |
+| comparator systematic offset (model bench, project row comparator_offset) | within 0.78 mV | -0.013 | -0.109 | 0.007 | -0.025 | -0.034 | met |
+| lift_control through OpenROAD on sg13g2_stdcell: violations, setup slack (slow, 5 % derate), hold slack (fast, 5 % derate) | 0, at least 0 ns, at least 0 ns | 0, 1.293, 0.133 | | | | | met |
+
+A second version of the core's cell (a folded output) and of the input side (a beta-tracking Vov0 with current-fed taps) was built and run at the five corners. Neither is in this version, because with either one the whole channel missed rows that the first version meets (doc/notes/lift_geomean.md and doc/notes/lift_input.md give the figures). The range switch on code[6], the common-mode fix, the power cuts and the hand-wired layout of that version are not built yet, and signoff/pending lists each of them.
 
 In the mismatch run the one failing sample fails on output DC error (69 mV against 60 mV); DC error has a sigma of 28.5 mV and comparator offset a sigma of 1.42 mV over the 40 samples. The model's calibrated f0 lands on the loop's own code at every corner and within 0.32 % of f0 by AC there (doc/notes/lift_model.md). The planted faults vote_edge (logic), dac_dump_at_done (DAC) and comparator_pair_width (the comparator's input pair, caught by comparator_offset at every corner) are caught, and so is the layout fault preset_lead_end of signoff/lift_core.toml.
 

@@ -150,7 +150,7 @@ Every item below stands in signoff/pending or in the design review (doc/design_r
 
 - **Input common mode.** vin's DC reaches the state devices one for one. Every row holds only within -20 to +20 mV of VDD/2 at slow (-20 to +40 mV at typ, -40 to +60 mV at fast). Beyond that f0 falls and THD rises on both sides (doc/records/common_mode.md). The receiver must hold vin's common mode to the channel's VDD/2.
 - **Saturation margin under the calibration tone.** The design rule of 50 mV of Vds - Vdsat for every saturated device of the core under the tone is missed at every corner (-34, -32 and -108 mV at typ, slow and fast, schematic core). At fast the nmos output cascode leaves saturation at the tone's trough on v1. Three attempts are recorded in doc/notes/lift_geomean.md, and the row stays open. The channel still calibrates and meets its rows at these corners.
-- **Corners of the box outside CI.** At the six crossings at 85 C with iref at 4.5 uA, f0 at code 127 reaches only 1.06 to 1.27 MHz against 1.3 MHz. At three of the four crossings where calibration was run, f3db over f0 leaves 1.21 to 1.33, and at ff, -20 C the rising and falling mean crossings differ by 5.2 ns. The weak-inversion averager devices keep only 22 and 93 mV of Vds at ss, 85 C, 1.08 V (doc/crossings.md).
+- **The two added corners.** The sign-off now runs five corners. At slow_hot (ss, 1.08 V, 85 C, wcs, iref 4.5 uA) f0 at code 127 reaches only 1.056 MHz against 1.3 MHz, f3db over f0 is 1.562 after calibration, the tone reading is 0.49 % off AC and the weak-inversion averager devices keep 22 mV of Vds. At fast_cold (ff, 1.32 V, -20 C, bcs, iref 5.5 uA) f3db over f0 is 1.101, the tone reading is 0.30 % off AC and the rising and falling mean crossings differ by 5.2 ns. Calibrated f0 stays within 5 % at both (1.035 and 0.977 MHz). These are `signoff sim signoff/lift.toml calibration`, `tuning` and `headroom` runs at those corners, drawn core extracted (headroom on the schematic core), and the rows stand in signoff/pending. The electrical characteristics above are over the first three corners. At the other crossings of the box (doc/crossings.md, first version) f0 at code 127 reaches 1.06 to 1.27 MHz at the six crossings at 85 C with iref at 4.5 uA.
 - **Bias of the state level.** Vov0 follows iref, not beta, so the tone's trough reaches moderate inversion at slow and its crest passes 0.50 V at fast. A beta-tracking reference is not built.
 - **Calibrated f0 at fast.** The calibration lands 2.7 % under 1 MHz at fast (0.973 MHz), so only 3 % of the model's mismatch draws there fall within 2 %, although all fall within 5 %.
 - **Noise.** Output noise to 1 MHz is 1.1 to 1.4 mVrms, an estimate from .noise because ngspice has no periodic noise analysis, against the 300 uVrms aimed for. The averagers' mirror loads and tails set it.

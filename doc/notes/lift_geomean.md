@@ -161,6 +161,38 @@ One vcn cannot serve every corner. Lowering it (Mcnb L = 10 to 7 um) takes fast 
 
 The row is out of reach at fast with a cascoded nmos output. Even at the model's floor of about 0.13 V per device, two devices need 0.36 V with their margins, and v1's trough is 0.33 V. A regulated cascode or a level-shifted diode side would cure the diode side but not the output stack. A lower Vov0 lowers the trough and makes Monc worse. Raising the trough by the 140 to 250 mV needed is not possible, because the crest must stay under 0.50 V and the tone is 1.7 VDD/12 on v1. The remaining way is a single wide nmos output device in weak inversion (about 0.18 V with its margin), at the cost of its output conductance on v1 and v2, which turns both cells into lossy integrators, moves Q and DC gain, and needs lift_biquad and the model refitted and the core redrawn. That was not tried.
 
+### Folded output stage, tried and not kept
+
+The folded output puts one device under iout. The N half's current is copied into na by a pmos copy of nb, a long nmos sink (Mfold) draws a fold current If from na, and a matched sink (Msink) is the only device under the state node, so the net current into iout is still Ia - Ib. By the mirror ratio If is 6.25 uA at typ, against 1.3 times the 4.6 uA that the state node must sink at code 64 at fast_cold (10.6 uA measured at Msink, see below). Attempts 4 to 13 below are schematic changes of that stage, each figure sat_margin_mv of `signoff sim signoff/lift.toml headroom --corner CORNER --schematic` at the five locked corners. Every attempt keeps the changes above it unless it says otherwise.
+
+| Attempt | Change | typ | slow | fast | slow_hot | fast_cold | Worst devices |
+|---|---|---|---|---|---|---|---|
+| 4 | fold at na, Mfold and Msink W = 20 um, L = 8 um on the ibias gate, pmos cascodes W = 16 um, L = 2 um, Mcpb L = 6.5 um | 6.1 | not run | -47.1 | -33.7 | -2.8 | Mab (typ), Mfx (fast), Mbb and Mobb (slow_hot), Mt3_pr (fast_cold) |
+| 5 | pmos cascodes L = 0.5 um | not run | not run | -58.7 | -33.6 | not run | Mac (fast), Moac (slow_hot) |
+| 6 | Mcpb L = 3 um | not run | not run | -47.6 | -34.7 | not run | Mfx (fast), Mbb (slow_hot) |
+| 7 | Mcpb L = 4.5 um, Mbc and Mobc W = 32 um | not run | not run | -47.6 | -63.6 | not run | Mfx (fast), Mbb (slow_hot) |
+| 8 | Mbc and Mobc back at W = 16 um | 12.8 | -10.4 | -47.1 | 17.5 | not run | Mt3_pr of cell 2 (typ, slow, slow_hot), Mfx (fast) |
+| 9 | every device on the ibias gate W = 4 um, Mfold and Msink W = 40 um | 30.4 | 7.6 | -44.3 | 28.8 | 14.8 | Mab (typ), Moab (slow), Mfx (fast), Mobb (slow_hot), Mt3_pr (fast_cold) |
+| 10 | Mfold and Msink W = 10 um, L = 32 um on their own diode | not run | not run | -44.9 | not run | -14.1 | Mfx and Msink (fast), Mt3_pr (fast_cold) |
+| 11 | Mfold and Msink W = 20 um, L = 32 um, lead resistors of lift_biquad L = 3.2 um | 3.7 | -19.0 | -44.4 | -14.1 | -14.7 | Mt3_pr of cell 2 (typ, slow, fast_cold), Mfx (fast), Moac at the crest of v1 (slow_hot) |
+| 12 | 11 with every averager input device W = 8 um | 33.4 | 6.9 | not run | -30.8 | 10.3 | code 127 needed at slow_hot |
+| 13 | 12 with the lead resistors at L = 4.0 um | not run | not run | not run | -30.8 | not run | as 12 |
+
+Msink is no longer the limit (16 mV or more of margin at fast, 100 mV or more elsewhere, where the first version's Monc gave -108 mV), so the stage does what it was meant to. What is left is the replica averagers' tails, which hang under the state node at the tone's trough, and Mx with Mfx at fast, which share VX and are 58 mV short of two margins together. The sinks at L = 8 um (attempt 9) sit in weak inversion, where DIBL gives each about 1.9 uS, and made both integrators lossy (benches/biquad.sp: f3db over f0 1.04 and DC gain -2.6 dB at typ), so attempt 9 is not a design. Attempt 11 holds the small-signal figures (benches/biquad.sp, schematic: f3db over f0 1.265 to 1.277 and DC gain -0.48 to -0.56 dB at the five corners; loop margin at least 45.2 degrees; f0 at code 0 at most 0.638 MHz and at code 127 at least 1.519 MHz except 1.045 MHz at slow_hot).
+
+Attempt 11 is not in the product, because the whole channel misses rows that the first version meets. `signoff sim signoff/lift.toml calibration --corner typ,fast -j 2` with attempt 11 drawn and extracted gave:
+
+| Figure (limit) | first version typ / fast | attempt 11 typ / fast |
+|---|---|---|
+| crossing_asymmetry_ns (within 2) | 1.39 / 0.73 | -22.3 / -32.2 |
+| f3db_ratio (1.21 to 1.33) | 1.254 / 1.259 | 1.378 / 1.348 |
+| tone_error_pct (within 0.2) | 0.01 / 0.05 | -0.24 / -0.19 |
+| f0_cal_mhz (0.95 to 1.05) | 0.988 / 0.973 | 1.043 / 1.044 |
+
+The mean crossings after rising and falling tone edges split by 22 to 32 ns, although the biquad bench's small-signal ratio is 1.27. The cause is the fold's pair of sinks, not the diode of na, which carries 7.2 to 14.2 uA over the tone and never comes near zero. Mfold's drain sits at na (0.665 V at typ) and Msink's at the state level (0.515 V), so Mfold carries about 1.2 % more current, and the cell's offset (124 nA at typ) lifts v2 by 12 mV. These are schematic runs at typ and code 33 of the headroom bench's tone transient with more nodes saved, where the split of the mean crossings (rising less falling delay) is -17.0 ns with the folded cell and -2.2 ns with the first version. With both sinks replaced by ideal current sources (a diagnostic only) it is -4.4 ns, and with Msink alone replaced -19.5 ns. The split moves by about 12 ns for 1 % of mismatch between the two sinks, and the offset changes sign over the corners (-74, 268, 336 and -16 nA at slow, fast, fast_cold and slow_hot, geomean bench), so no fixed trim serves. The fold current measured at Msink is 10.6 uA at typ, not the 6.25 uA of the mirror ratio; 12.6 uA gave -13.3 ns and 6.4 uA -19.8 ns, and doubling it would pass 0.3 mW at typ. An nmos cascode on Mfold that held its drain at 0.64 V changed nothing (-17.5 ns). Mfold must see the state level at its drain, through a level shift, or the sinking side must return to a high-impedance mirror with one device under iout. The cell's DC gain also fell by 0.4 dB.
+
+The trial's schematic, layout tables and notes are kept in the history of this file's repository (branch merge "lift_geomean: folded output stage, tried") for that work.
+
 ## Bench figures
 
 These are schematic figures from benches/geomean.sp. vp - vn is swept over +-0.2 V around the state level from a unit replica at 0.76 iref. gm_ratio is the slope at vp = vn over sqrt(beta I0), with beta measured on a unit device and I0 measured at ix in the same run. It is given at I0 = 0.16, 0.76 and 3.34 iref (0.80, 3.8 and 16.7 uA at typ). The smallest slope over the sweep shows that the output is monotonic. The linearity error is the largest deviation from the tangent at vp = vn over the sweep, relative to the current at 0.2 V, at 0.76 iref.

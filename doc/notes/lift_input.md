@@ -63,6 +63,23 @@ All nmos current sources are W=2u L=8u units at 1.25 uA (Vdsat about 0.19 V), ch
 | ibias | in | 2.5 uA sunk, pin at 0.37 V typ |
 | u | out | vrep + (vsel - vmid), drives the P gates of one geomean cell |
 
+## Beta-tracking Vov0 and current-fed taps, tried and not kept
+
+A second version of the input side was built and run, and is not in the product. Its reference for Vov0 is the rppd drop of a 1.25 uA copy of iref (eight rppd segments, about 215 kOhm) over a near-VT diode of 16 unit state devices in parallel. The top of that resistor drives one unit state device, whose current is mirrored 1:1 into the replica, so I_rep follows beta. No loop sets it, so it needs no start-up circuit. The taps of lift_taps sit 100 mV either side of vmid across two rppd resistors of about 39 kOhm, carried by a 2.5 uA copy of iref that lift_input sources and sinks while cal is high, and lift_bias fell from 20.3 to 17.7 uA at typ.
+
+| Figure | typ | slow | fast | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| Vov0 (V), input bench | 0.309 | 0.277 | 0.334 | 0.288 | 0.326 |
+| trough of v1 (V), input bench | 0.134 | 0.119 | 0.151 | 0.120 | 0.142 |
+| crest of v1 (V), input bench | 0.483 | 0.435 | 0.517 | 0.455 | 0.511 |
+| tone (mV), taps bench | 200.5 | 189.8 | 206.0 | 194.7 | 203.9 |
+
+These are schematic runs of `signoff sim signoff/lift.toml input` and `taps` at each corner. The first version's reference gives 0.243 / 0.300 / 0.375 V of Vov0 at slow / typ / fast, so the spread shrank from 132 to 57 mV, but the window (trough at least 0.12 V, crest at most 0.50 V) is still missed by a few mV at slow, fast and fast_cold.
+
+The whole channel with this input side, drawn core extracted (`signoff run signoff/lift.toml`, stopped after the calibration, stability, thd, noise and model benches had run), met every row at typ (f0_cal 1.001 MHz, f3db over f0 1.263, crossing asymmetry 0.73 ns, power 0.279 mW), but the mean crossings' asymmetry grew to 3.31 ns at slow and -2.14 ns at fast against 2 ns (0.86 and 0.73 ns with the first version), and f0 by AC at the loop's code fell to 0.948 MHz at fast_cold against 0.95 MHz (0.974 MHz with the first version). Those rows are met by the first version, so the trial is not in the product. With the core's schematic the asymmetry at typ was -3.05 ns with the taps and lift_bias alone and -11.5 ns once the reference was added, so the reference moves the tone's trough where the cells' rising and falling edges differ. Its schematics, benches and notes are kept in the history of this repository (branch merge "input side: beta-tracking Vov0 and current-fed taps, tried").
+
+Moving vin's DC by -50 and +50 mV at typ (`signoff sim signoff/lift.toml common_mode --corner typ --schematic`) gave f0 0.937 and 0.962 MHz and THD 2.00 and 1.96 % with the trial, against 0.936 and 0.961 MHz and 2.05 and 2.01 % with the first version, so the common-mode window is not widened by the reference. It needs the core to run at its calibrated level whatever vin's DC is (vin's own slow DC subtracted in lift_input and added back in lift_output), which is not built.
+
 ## Operating point
 
 Vds against Vdsat (V) at vin = vmid, cal low, with u loaded by one unit gate. All devices listed are meant to be saturated. The pair devices are in weak to moderate inversion, where Vdsat is the model's value.
