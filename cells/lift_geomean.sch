@@ -88,8 +88,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2840 -500 0 0 {name=Moab w=32u l=1u ng=1 m=1 mode
 C {sg13g2_pr/sg13_lv_pmos.sym} 2840 -340 0 0 {name=Moac w=16u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3280 -500 0 0 {name=Mobb w=32u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3280 -340 0 0 {name=Mobc w=16u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3280 460 0 0 {name=Mfold w=40u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2880 460 0 1 {name=Msink w=40u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3280 460 0 0 {name=Mfold w=20u l=32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2880 460 0 1 {name=Msink w=20u l=32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {capa.sym} 760 190 0 0 {name=Cw_vx m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {capa.sym} 2700 100 0 0 {name=Cw_na m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {capa.sym} 3140 1000 0 0 {name=Cw_nb m=1 value=10f footprint=1206 device="ceramic capacitor"}
@@ -551,10 +551,20 @@ N 2860 200 2860 430 {lab=iout}
 N 3300 400 3300 430 {lab=na}
 C {lab_pin.sym} 3300 70 0 1 {name=l76 sig_type=std_logic lab=na}
 C {lab_pin.sym} 3300 400 0 1 {name=l77 sig_type=std_logic lab=na}
-C {lab_pin.sym} 3260 460 0 0 {name=l78 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 2900 460 0 1 {name=l79 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 3260 460 0 0 {name=l78 sig_type=std_logic lab=vfold}
+C {lab_pin.sym} 2900 460 0 1 {name=l79 sig_type=std_logic lab=vfold}
 T {fold sink at na: its current sets how hard iout can sink} 3310 505 0 0 0.2 0.2 {}
 T {only device under iout, matched to mfold} 2500 505 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 400 0 0 {name=Mfp w=2u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 370 0 1 {name=l80 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3620 400 0 1 {name=l81 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3580 400 0 0 {name=l82 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 3620 430 0 1 {name=l83 sig_type=std_logic lab=vfold}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 600 0 0 {name=Mfd w=2u l=32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 570 0 1 {name=l84 sig_type=std_logic lab=vfold}
+C {lab_pin.sym} 3580 600 0 0 {name=l85 sig_type=std_logic lab=vfold}
+C {lab_pin.sym} 3620 630 0 1 {name=l86 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3620 600 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 -300 0 0 {name=l1 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 80 -220 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 900 -410 0 1 {name=l4 sig_type=std_logic lab=pbias}

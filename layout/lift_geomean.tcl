@@ -3,17 +3,13 @@
 
 set ports {vdd vss ix vp vn ibias iout}
 
-# fold and output sinks in quarters, interleaved, then the X follower
+# fold and output sinks in halves, interleaved, then the X follower
 set sinks {
     {xdn0 sg13_lv_nmos 10 8 vss vss vss}
-    {xmfold0 sg13_lv_nmos 10 8 na ibias vss}
-    {xmsink0 sg13_lv_nmos 10 8 iout ibias vss}
-    {xmsink1 sg13_lv_nmos 10 8 iout ibias vss}
-    {xmfold1 sg13_lv_nmos 10 8 na ibias vss}
-    {xmfold2 sg13_lv_nmos 10 8 na ibias vss}
-    {xmsink2 sg13_lv_nmos 10 8 iout ibias vss}
-    {xmsink3 sg13_lv_nmos 10 8 iout ibias vss}
-    {xmfold3 sg13_lv_nmos 10 8 na ibias vss}
+    {xmfold0 sg13_lv_nmos 10 32 na vfold vss}
+    {xmsink0 sg13_lv_nmos 10 32 iout vfold vss}
+    {xmsink1 sg13_lv_nmos 10 32 iout vfold vss}
+    {xmfold1 sg13_lv_nmos 10 32 na vfold vss}
     {xdn1 sg13_lv_nmos 10 8 vss vss vss}
     {xmfx sg13_lv_nmos 16 0.5 vx vx ix}
 }
@@ -29,6 +25,7 @@ set biases {
     {xmx sg13_lv_nmos 1 4 ix vx vss}
     {xmfrd sg13_lv_nmos 4 16 vfr vfr vss}
     {xmfxn sg13_lv_nmos 4 16 ix vfr vss}
+    {xmfd sg13_lv_nmos 2 32 vfold vfold vss}
 }
 
 # averager inputs and tails: the four averagers interleaved about one centre
@@ -91,6 +88,7 @@ set loads {
     {xmfxp0 sg13_lv_pmos 2 4 vx pbias vdd}
     {xmfrp0 sg13_lv_pmos 2 4 vfr pbias vdd}
     {xmpbd sg13_lv_pmos 2 2 pbias pbias vdd}
+    {xmfp sg13_lv_pmos 2 2 vfold pbias vdd}
     {xmcpb sg13_lv_pmos 0.5 4.5 vcp vcp vdd}
 }
 
@@ -124,7 +122,7 @@ set xcap 1.0
 set xplate [expr {$xcap + $side + 1.2}]
 
 # the averager outputs set the lag of the cell, so their trunks stand nearest the rows
-set nets {ibias - - ix - - vdd - - vp - - vss - - vn - - iout - - vx vfr vcp pbias na nb naa nbb noa nob
+set nets {ibias - - ix - - vdd - - vp - - vss - - vn - - iout - - vx vfr vfold vcp pbias na nb naa nbb noa nob
     myp myn d1_pm d1_pr d1_nm d1_nr
     s1_pm s2_pm s3_pm s4_pm s1_pr s2_pr s3_pr s4_pr s1_nm s2_nm s3_nm s4_nm s1_nr s2_nr s3_nr s4_nr
     - - xyp - - yp - - xyn - - yn}
