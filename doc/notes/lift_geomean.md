@@ -173,8 +173,12 @@ The folded output (attempts 4 to 11) puts one device under iout. Each figure is 
 | 9 | every device on the ibias gate W = 4 um, Mfold and Msink W = 40 um | 30.4 | 7.6 | -44.3 | 28.8 | 14.8 | Mab (typ), Moab (slow), Mfx (fast), Mobb (slow_hot), Mt3_pr (fast_cold) |
 | 10 | Mfold and Msink W = 10 um, L = 32 um on their own diode | not run | not run | -44.9 | not run | -14.1 | Mfx and Msink at -44.7 (fast), Mt3_pr (fast_cold) |
 | 11 | Mfold and Msink W = 20 um, L = 32 um, lead resistors of lift_biquad L = 3.2 um (kept) | 3.7 | -19.0 | -44.4 | -14.1 | -14.7 | see the table above |
+| 12 | 11 with the averager devices (Ma1 to Ma4 of all four averagers) W = 8 um, L = 1 um | 33.4 | 6.9 | not run | -30.8 | 10.3 | code 127 needed at slow_hot, averager Vds 3.1 mV there |
+| 13 | 12 with the lead resistors at L = 4.0 um | not run | not run | not run | -30.8 | not run | as 12 |
 
 Attempt 9 gives the best margins, but its sinks at L = 8 um made both integrators lossy (benches/biquad.sp, `signoff sim signoff/lift.toml biquad --corner CORNER --schematic`: f3db over f0 1.04 and DC gain -2.6 dB at typ, 1.14 and -2.4 dB at fast), so it is not kept. Attempt 10 brought f3db over f0 to 1.207 at typ (DC gain -0.29 dB) with Msink at -44.7 mV at fast, because its Vdsat reached 0.41 V. Attempt 11 trades 0.1 uS of sink conductance for 0.13 V of Vdsat. Its codes are higher than those of attempt 9 (33 against 26 at typ, 94 against 86 at slow_hot), because the shorter lead moves f0 at a given code down by about 7 %, and the higher I0 takes 25 to 40 mV from the replica averagers' tails. The best figure at the worst corner is -44.3 mV at fast (attempt 9), set by Mfx, which no attempt on the output stage moves.
+
+Wider averager devices (attempt 12) lower the pairs' VGS, which raises the replica tails' Vds by about 30 mV at typ, slow and fast_cold and also lowers the averagers' noise, but their gate load adds lag. f3db over f0 rose to 1.30 at typ (1.28 at fast), and f0 at code 127 at slow_hot fell from 1.045 to 0.993 MHz, so the code nearest 1 MHz there became 127. With the lead at L = 4.0 um (attempt 13) f3db over f0 is 1.27 at typ and at fast, but code 127 gives only 1.008 MHz at slow_hot (`signoff sim signoff/lift.toml tuning --corner slow_hot --schematic`), which leaves the calibration at slow_hot no room. Attempts 12 and 13 are not kept. They become the better choice once the range switch gives slow_hot a second range.
 
 ## Bench figures
 
