@@ -224,6 +224,7 @@ f0_code127 misses 1.3 MHz at slow_hot, where the curve flattens from code 96 up 
 
 - Rows core_sat_margin and core_wi_vds are missed at every corner (3.7, -19.0, -44.4, -14.1 and -14.7 mV, and 18.6 mV of averager Vds at slow_hot). core_sat_margin has had eleven recorded attempts, the last eight on the folded output, and its best figure at the worst corner is -44.3 mV at fast (Mfx, attempt 9). The replica averagers' tails need a higher source node under the tone's trough (wider averager devices, which also help noise, or less degeneration drop), Mfx and Mx need a lower Vov_x at fast, and the slow_hot figures need the Vov_x window.
 - The Vov_x window, the range switch on code[6] with its overlap row and planted fault, the noise sizing and its shares by device group, and the power of lift_dac after done were not done in this version.
+- Output noise of the channel with the folded cell is 1203 uVrms to 1 MHz at typ (`signoff sim signoff/lift.toml noise --corner typ --schematic`), against about 600 uVrms aimed at. The devices' shares were not printed.
 - The cell's offset is 124, -74, 268, -16 and 336 nA at typ, slow, fast, slow_hot and fast_cold (geomean bench), against under 10 nA in the first version. The mismatch bench was not rerun on the folded cell.
 - The fold sinks add conductance on both state nodes. DC gain of lift_biquad is -0.48 to -0.56 dB (against -0.08 dB in the first version), and Q is restored by the lead resistors (see lift_biquad).
 - The pmos stacks leave saturation at code 127 under the tone (sat_margin_top_mv -21 to -50 mV).
