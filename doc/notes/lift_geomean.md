@@ -38,7 +38,7 @@ IXY - IY/2 = beta (VovX + VovY)^2 / 2 - beta VovY^2 / 2 = I0/2 + sqrt(I0 IY)
 
 and the X terms cancel between the halves. Node na collects IXY_P and the N replica (Ia), node nb collects IXY_N and the P replica (Ib). Each node is a cascoded pmos diode. The N half is folded into na: a pmos copy of nb (Mobb, Mobc) sources Ib into na, and a long nmos sink (Mfold) draws the fold current If from na. The diode of na therefore carries Ia - Ib + If, and its pmos copy (Moab, Moac) sources that into iout, where a matched sink (Msink) draws If. The net current into iout is Ia - Ib, and Msink is the only device under the state node.
 
-The state node can sink at most If, which flows through Msink when the pmos copy shuts off. If is 6.25 uA at typ (5.6 and 6.9 uA at iref 4.5 and 5.5 uA), against 1.3 times 4.6 uA (6.0 uA), the peak that the state node must sink on a falling tone edge at code 64 at fast_cold. The pmos stacks of na and iout carry If plus the signal current, not the full Ia of the first version, so their Vdsat no longer grows with the code.
+The state node can sink at most If, which flows through Msink when the pmos copy shuts off. If is 6.25 uA at typ by the ratio of Mfd to Mfold (5.6 and 6.9 uA at iref 4.5 and 5.5 uA), and Msink reads 10.6 uA in the headroom deck at typ. Either is above 1.3 times 4.6 uA (6.0 uA), the peak that the state node must sink on a falling tone edge at code 64 at fast_cold. The pmos stacks of na and iout carry If plus the signal current, not the full Ia of the first version, so their Vdsat no longer grows with the code.
 
 Mfold and Msink are W = 20 um, L = 32 um on their own gate (vfold), set by a diode Mfd (W = 2 um, L = 32 um) at 0.625 uA from a pmos copy of pbias (Mfp). The length is set by the state node's conductance, not by matching. A sink on the ibias gate at W = 20 um, L = 8 um sits in weak inversion, where DIBL gives it about 1.9 uS at 6.9 uA (typ model, Vds 0.5 V). Two of them (one on each state node) made both integrators lossy: f3db over f0 fell to 1.04 and the DC gain to -2.6 dB at typ (benches/biquad.sp). At W = 20 um, L = 32 um the sink is in strong inversion with about 0.7 uS and a Vdsat of 0.28 V at fast, which still fits under the tone's trough. The loss left lowers Q, which the shorter lead resistors of lift_biquad restore.
 
@@ -220,11 +220,33 @@ benches/tuning.sp (AC of vin to vout at fixed codes, done high), `signoff sim si
 
 f0_code127 misses 1.3 MHz at slow_hot, where the curve flattens from code 96 up because the averagers' VX device leaves its range (the Vov_x window). The range switch on code[6] that the architecture gives for this was not built.
 
+### Crossing asymmetry and the fold offset
+
+With the folded cell the calibration bench on the extracted core gives crossing_asymmetry_ns of -22.3 ns at typ and -32.2 ns at fast, f3db_ratio of 1.378 and 1.348, tone_error_pct of -0.24 and -0.19 % and f0_cal_mhz of 1.043 and 1.044 (`signoff sim signoff/lift.toml calibration --corner typ,fast -j 2`, after `make netlist cosim-model layout`). The first version gave 1.39 and 0.73 ns, 1.254 and 1.259, 0.01 and 0.05 % and 0.988 and 0.973 MHz. The folded channel therefore misses rows that the first version met, and the folded cell is not ready for the product.
+
+The cause was found on the deck of `signoff sim signoff/lift.toml headroom --corner typ --schematic` (code 33), rerun with its tone transient alone and with vout, v1, v2, na and the currents of Mab, Moab, Mbb and Msink written out. The asymmetry is taken as the mean delay from the tone's rising edges to the next crossing of a node through its own mean over whole periods, less the same for the falling edges, over 4 us after 4 us of settling. This is not the calibration bench's figure, which uses lift_averager's mean and the last bit's code, but it reproduces the split. Each variant below changes only the copy of the netlist in that deck.
+
+| Variant | vout asymmetry (ns) | v2 asymmetry (ns) | v2 mean (V) | na diode current (uA) |
+|---|---|---|---|---|
+| folded cell as committed | -17.0 | -4.1 | 0.5268 | 7.2 to 14.2 |
+| first version, lead resistors L = 5.6 um | -2.2 | -6.2 | 0.5148 | |
+| Mfold and Msink W = 40 um, L = 64 um (If 12.6 uA) | -13.3 | -3.3 | 0.5246 | 9.2 to 16.2 |
+| Mfd W = 3.4 um (If 6.4 uA) | -19.8 | -5.1 | 0.5281 | 2.9 to 10.1 |
+| Mfold and Msink replaced by ideal 10.62 uA sinks (diagnostic only) | -4.4 | -5.6 | 0.5168 | |
+| Msink alone replaced by an ideal 10.62 uA sink (diagnostic only) | -19.5 | -5.6 | 0.5278 | |
+| Mfold W = 19.76 um | -2.2 | -4.1 | 0.5156 | |
+| Mfold W = 19.6 um | +7.6 | -4.1 | 0.5081 | |
+
+The fold current is 10.6 uA at typ in this run (the current of Msink), not the 6.25 uA that the ratio of Mfd to Mfold gives. The na diode carries 7.2 to 14.2 uA over the tone, so it never comes near zero, and a larger or smaller If moves the split only by a few ns. The split follows Mfold instead. Mfold stands at na (0.665 V) and Msink at the state level (0.515 V), and the 0.15 V of extra Vds makes Mfold carry about 1.2 % more than Msink. That difference is the cell's offset (124 nA at typ), which moves v2 about 12 mV above u and vout 10 mV above vmid, and vout then crosses its mean 17 ns later after a falling edge than after a rising one. The output conductance of Msink on the state node is not the cause (the ideal Msink leaves -19.5 ns).
+
+The split moves by about 12 ns for each 1 % of mismatch between Mfold and Msink, so the row needs the two within about 0.15 % (about 15 nA at typ), close to the first version's offset of under 10 nA. A narrower Mfold meets that at typ (W = 19.76 um), but the offset is -74 nA at slow, 268 nA at fast and 336 nA at fast_cold (geomean bench), so no fixed trim serves every corner, and none was committed. The fold sink must instead see the drain voltage of Msink, for example through an nmos cascode on Mfold whose gate tracks the state level plus its own VGS, or the sinking side must return to a high-impedance cascoded mirror. Either change adds devices and nets to the layout and was not made in this version. The f3db_ratio and f0_cal rows were not rerun, and their move from the small-signal 1.27 of benches/biquad.sp is expected to follow the same offset, because the tones are read about the shifted operating point.
+
 ## Open items
 
 - Rows core_sat_margin and core_wi_vds are missed at every corner (3.7, -19.0, -44.4, -14.1 and -14.7 mV, and 18.6 mV of averager Vds at slow_hot). core_sat_margin has had eleven recorded attempts, the last eight on the folded output, and its best figure at the worst corner is -44.3 mV at fast (Mfx, attempt 9). The replica averagers' tails need a higher source node under the tone's trough (wider averager devices, which also help noise, or less degeneration drop), Mfx and Mx need a lower Vov_x at fast, and the slow_hot figures need the Vov_x window.
 - The Vov_x window, the range switch on code[6] with its overlap row and planted fault, the noise sizing and its shares by device group, and the power of lift_dac after done were not done in this version.
 - Output noise of the channel with the folded cell is 1203 uVrms to 1 MHz at typ (`signoff sim signoff/lift.toml noise --corner typ --schematic`), against about 600 uVrms aimed at. The devices' shares were not printed.
+- The channel misses crossing_asymmetry, f3db_ratio, tone_reading and f0_cal at typ and fast, which the first version met (see Crossing asymmetry and the fold offset). The cause is the offset between Mfold and Msink, and the fix needs the fold sink at the drain voltage of Msink.
 - The cell's offset is 124, -74, 268, -16 and 336 nA at typ, slow, fast, slow_hot and fast_cold (geomean bench), against under 10 nA in the first version. The mismatch bench was not rerun on the folded cell.
 - The fold sinks add conductance on both state nodes. DC gain of lift_biquad is -0.48 to -0.56 dB (against -0.08 dB in the first version), and Q is restored by the lead resistors (see lift_biquad).
 - The pmos stacks leave saturation at code 127 under the tone (sat_margin_top_mv -21 to -50 mV).
