@@ -236,10 +236,11 @@ The cause was found on the deck of `signoff sim signoff/lift.toml headroom --cor
 | Msink alone replaced by an ideal 10.62 uA sink (diagnostic only) | -19.5 | -5.6 | 0.5278 | |
 | Mfold W = 19.76 um | -2.2 | -4.1 | 0.5156 | |
 | Mfold W = 19.6 um | +7.6 | -4.1 | 0.5081 | |
+| Mfold under an nmos cascode (W = 20 um, L = 1 um) whose gate is vn plus the VSG of a pmos follower (W = 2 um, L = 2 um) at 0.625 uA | -17.5 | -7.1 | 0.5253 | |
 
 The fold current is 10.6 uA at typ in this run (the current of Msink), not the 6.25 uA that the ratio of Mfd to Mfold gives. The na diode carries 7.2 to 14.2 uA over the tone, so it never comes near zero, and a larger or smaller If moves the split only by a few ns. The split follows Mfold instead. Mfold stands at na (0.665 V) and Msink at the state level (0.515 V), and the 0.15 V of extra Vds makes Mfold carry about 1.2 % more than Msink. That difference is the cell's offset (124 nA at typ), which moves v2 about 12 mV above u and vout 10 mV above vmid, and vout then crosses its mean 17 ns later after a falling edge than after a rising one. The output conductance of Msink on the state node is not the cause (the ideal Msink leaves -19.5 ns).
 
-The split moves by about 12 ns for each 1 % of mismatch between Mfold and Msink, so the row needs the two within about 0.15 % (about 15 nA at typ), close to the first version's offset of under 10 nA. A narrower Mfold meets that at typ (W = 19.76 um), but the offset is -74 nA at slow, 268 nA at fast and 336 nA at fast_cold (geomean bench), so no fixed trim serves every corner, and none was committed. The fold sink must instead see the drain voltage of Msink, for example through an nmos cascode on Mfold whose gate tracks the state level plus its own VGS, or the sinking side must return to a high-impedance cascoded mirror. Either change adds devices and nets to the layout and was not made in this version. The f3db_ratio and f0_cal rows were not rerun, and their move from the small-signal 1.27 of benches/biquad.sp is expected to follow the same offset, because the tones are read about the shifted operating point.
+The split moves by about 12 ns for each 1 % of mismatch between Mfold and Msink, so the row needs the two within about 0.15 % (about 15 nA at typ), close to the first version's offset of under 10 nA. A narrower Mfold meets that at typ (W = 19.76 um), but the offset is -74 nA at slow, 268 nA at fast and 336 nA at fast_cold (geomean bench), so no fixed trim serves every corner, and none was committed. The fold sink must instead see the drain voltage of Msink, for example through an nmos cascode on Mfold whose gate tracks the state level plus its own VGS, or the sinking side must return to a high-impedance cascoded mirror. The one cascode tried held the drain of Mfold at 0.64 V instead of the state level, because the follower's VSG exceeds the cascode's VGS by about 0.12 V, so it changed nothing. A working level shift and its layout were not done in this version. The f3db_ratio and f0_cal rows were not rerun, and their move from the small-signal 1.27 of benches/biquad.sp is expected to follow the same offset, because the tones are read about the shifted operating point.
 
 ## Open items
 
