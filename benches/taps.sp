@@ -21,7 +21,7 @@ Xbcal cal acal vdd 0 sg13g2_buf_2
 Xbset settle aset vdd 0 sg13g2_buf_2
 Xbtone tone atone vdd 0 sg13g2_buf_2
 
-* the taps' load is the input stage's mux
+* the input stage carries the tone's current and loads the taps with its mux
 Vin vin_src 0 {vdd/2}
 Rin vin_src vin 1k
 Xin vdd 0 vin tap_hi tap_mid tap_lo vmid cal settle tone ib_in u lift_input
@@ -40,8 +40,8 @@ XRcmp ib_cmp ib_cmp 0 0 sg13_lv_nmos w=2u l=2u
 
 .control
 set num_threads=1
-save tap_hi tap_mid tap_lo vmid i(vtaps) @n.xdut.xmn_foot.nsg13_lv_nmos[ids]
+save tap_hi tap_mid tap_lo vmid i(vtaps) @n.xin.xmn_tfoot.nsg13_lv_nmos[ids]
 tran 2n 10u
-wrdata taps_wave.txt v(tap_hi) v(tap_mid) v(tap_lo) v(vmid) i(vtaps) @n.xdut.xmn_foot.nsg13_lv_nmos[ids]
+wrdata taps_wave.txt v(tap_hi) v(tap_mid) v(tap_lo) v(vmid) i(vtaps) @n.xin.xmn_tfoot.nsg13_lv_nmos[ids]
 .endc
 .end

@@ -60,34 +60,19 @@ C {lab_pin.sym} 20 230 0 1 {name=l33 sig_type=std_logic lab=pref}
 C {lab_pin.sym} -20 260 0 0 {name=l34 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 20 290 0 1 {name=l35 sig_type=std_logic lab=s_mir1}
 C {lab_pin.sym} 20 260 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {half of iref} 40 300 0 0 0.2 0.2 {}
+T {a quarter of iref: one pmos diode unit} 40 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 260 0 0 {name=MN_mir1b l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 230 0 1 {name=l37 sig_type=std_logic lab=s_mir1}
 C {lab_pin.sym} 300 260 0 0 {name=l38 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 340 290 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 340 260 0 1 {name=l40 sig_type=std_logic lab=vss}
 T {w/l 1/8 under 4: flat to 0.3 V} 360 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 260 0 0 {name=MN_mir2t l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 230 0 1 {name=l41 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 620 260 0 0 {name=l42 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 660 290 0 1 {name=l43 sig_type=std_logic lab=s_mir2}
-C {lab_pin.sym} 660 260 0 1 {name=l44 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 260 0 0 {name=MN_mir2b l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 230 0 1 {name=l45 sig_type=std_logic lab=s_mir2}
-C {lab_pin.sym} 940 260 0 0 {name=l46 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 980 290 0 1 {name=l47 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 980 260 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 260 0 0 {name=MP_ref1 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 230 0 1 {name=l49 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1260 260 0 0 {name=l50 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 1300 290 0 1 {name=l51 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 1300 260 0 1 {name=l52 sig_type=std_logic lab=vdd}
 T {unit 1.25 uA, vov 0.17} 1320 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 260 0 0 {name=MP_ref2 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 230 0 1 {name=l53 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 260 0 0 {name=l54 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 1620 290 0 1 {name=l55 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 1620 260 0 1 {name=l56 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1920 260 0 0 {name=MP_ib_dac1 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 230 0 1 {name=l57 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1900 260 0 0 {name=l58 sig_type=std_logic lab=pref}
@@ -147,12 +132,7 @@ C {lab_pin.sym} 20 750 0 1 {name=l97 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 780 0 0 {name=l98 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 20 810 0 1 {name=l99 sig_type=std_logic lab=ib_in}
 C {lab_pin.sym} 20 780 0 1 {name=l100 sig_type=std_logic lab=vdd}
-T {2 units} 40 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 780 0 0 {name=MP_ib_in2 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 750 0 1 {name=l101 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 300 780 0 0 {name=l102 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 340 810 0 1 {name=l103 sig_type=std_logic lab=ib_in}
-C {lab_pin.sym} 340 780 0 1 {name=l104 sig_type=std_logic lab=vdd}
+T {1 unit: lift_input takes 1.25 uA} 40 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 780 0 0 {name=MP_ib_cmp1 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 750 0 1 {name=l105 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 780 0 0 {name=l106 sig_type=std_logic lab=pref}

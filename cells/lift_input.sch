@@ -7,9 +7,9 @@ E {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -340 0 0 {name=p3 lab=vin}
-C {ipin.sym} -400 -310 0 0 {name=p4 lab=tap_hi}
+C {iopin.sym} -400 -310 0 0 {name=p4 lab=tap_hi}
 C {ipin.sym} -400 -280 0 0 {name=p5 lab=tap_mid}
-C {ipin.sym} -400 -250 0 0 {name=p6 lab=tap_lo}
+C {iopin.sym} -400 -250 0 0 {name=p6 lab=tap_lo}
 C {ipin.sym} -400 -220 0 0 {name=p7 lab=vmid}
 C {ipin.sym} -400 -190 0 0 {name=p8 lab=cal}
 C {ipin.sym} -400 -160 0 0 {name=p9 lab=settle}
@@ -202,12 +202,7 @@ C {lab_pin.sym} 1300 1010 0 1 {name=l145 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1260 1040 0 0 {name=l146 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1300 1070 0 1 {name=l147 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1300 1040 0 1 {name=l148 sig_type=std_logic lab=vss}
-T {unit 1.25 uA} 1320 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1040 0 0 {name=MN_bias2 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 1010 0 1 {name=l149 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 1580 1040 0 0 {name=l150 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 1620 1070 0 1 {name=l151 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1620 1040 0 1 {name=l152 sig_type=std_logic lab=vss}
+T {one unit: ibias is 1.25 uA} 1320 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1040 0 0 {name=MN_pref l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 1010 0 1 {name=l153 sig_type=std_logic lab=prep}
 C {lab_pin.sym} 1900 1040 0 0 {name=l154 sig_type=std_logic lab=ibias}
@@ -478,3 +473,55 @@ C {lab_pin.sym} 960 2890 0 1 {name=l352 sig_type=std_logic lab=vss}
 C {capa.sym} 1280 2860 0 0 {name=Cw_y m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1280 2830 0 1 {name=l353 sig_type=std_logic lab=y}
 C {lab_pin.sym} 1280 2890 0 1 {name=l354 sig_type=std_logic lab=vss}
+T {tone current for lift_taps, 2.5 uA while cal is high} 0 3080 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3200 0 0 {name=MN_tfeed l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3170 0 1 {name=l355 sig_type=std_logic lab=nfeed}
+C {lab_pin.sym} -20 3200 0 0 {name=l356 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 20 3230 0 1 {name=l357 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 3200 0 1 {name=l358 sig_type=std_logic lab=vss}
+T {unit feeds the pmos diode} 40 3240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 3200 0 0 {name=MN_tfeedsw l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 3170 0 1 {name=l359 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 300 3200 0 0 {name=l360 sig_type=std_logic lab=cal}
+C {lab_pin.sym} 340 3230 0 1 {name=l361 sig_type=std_logic lab=nfeed}
+C {lab_pin.sym} 340 3200 0 1 {name=l362 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 3200 0 0 {name=MP_toff l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 3170 0 1 {name=l363 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 3200 0 0 {name=l364 sig_type=std_logic lab=cal}
+C {lab_pin.sym} 660 3230 0 1 {name=l365 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 660 3200 0 1 {name=l366 sig_type=std_logic lab=vdd}
+T {holds the source off} 680 3240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 3200 0 0 {name=MP_tdiode l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 3170 0 1 {name=l367 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 940 3200 0 0 {name=l368 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 980 3230 0 1 {name=l369 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 980 3200 0 1 {name=l370 sig_type=std_logic lab=vdd}
+T {1.25 uA} 1000 3240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 3200 0 0 {name=MP_tsrc1 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1300 3170 0 1 {name=l371 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1260 3200 0 0 {name=l372 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 1300 3230 0 1 {name=l373 sig_type=std_logic lab=tap_hi}
+C {lab_pin.sym} 1300 3200 0 1 {name=l374 sig_type=std_logic lab=vdd}
+T {two units: 2.5 uA into tap_hi} 1320 3240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 3200 0 0 {name=MP_tsrc2 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 3170 0 1 {name=l375 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 3200 0 0 {name=l376 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 1620 3230 0 1 {name=l377 sig_type=std_logic lab=tap_hi}
+C {lab_pin.sym} 1620 3200 0 1 {name=l378 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 3200 0 0 {name=MN_tfoot l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1940 3170 0 1 {name=l379 sig_type=std_logic lab=tap_lo}
+C {lab_pin.sym} 1900 3200 0 0 {name=l380 sig_type=std_logic lab=cal}
+C {lab_pin.sym} 1940 3230 0 1 {name=l381 sig_type=std_logic lab=nsink}
+C {lab_pin.sym} 1940 3200 0 1 {name=l382 sig_type=std_logic lab=vss}
+T {foot switch} 1960 3240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 3200 0 0 {name=MN_tsink1 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2260 3170 0 1 {name=l383 sig_type=std_logic lab=nsink}
+C {lab_pin.sym} 2220 3200 0 0 {name=l384 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 2260 3230 0 1 {name=l385 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2260 3200 0 1 {name=l386 sig_type=std_logic lab=vss}
+T {two units: 2.5 uA out of tap_lo} 2280 3240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 3200 0 0 {name=MN_tsink2 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2580 3170 0 1 {name=l387 sig_type=std_logic lab=nsink}
+C {lab_pin.sym} 2540 3200 0 0 {name=l388 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 2580 3230 0 1 {name=l389 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2580 3200 0 1 {name=l390 sig_type=std_logic lab=vss}

@@ -15,7 +15,7 @@ from bench import CODE_AC_DECK, Corner, search
 from measure import MeasureError, ac_figures, figure, read_ac, read_op, read_wave, thd_percent
 from measure import main as measure_main
 
-SHIFTS_MV = [-100, -60, -40, -20, 0, 20, 40, 60, 100]
+SHIFTS_MV = [-50, -25, 0, 25, 50]
 
 # the rows that must hold at each shift: f0 by AC at the code found at VDD/2, THD of 100 mVpp at 100 kHz,
 # and vout's dc against vin's

@@ -212,23 +212,33 @@ def taps(folder):
     wave = dict(zip(signals, waves))
     level = {name: mean_between(time, wave[name], 3.5e-6, 4e-6) for name in ("tap_hi", "tap_mid", "tap_lo", "vmid")}
     settled = max(last_outside(time, wave[name], level[name], 1e-3, 2e-6, 4e-6) for name in ("tap_hi", "tap_mid", "tap_lo"))
-    # the supply source's current flows out of its positive node, so it reads negative
-    supply_off = -mean_between(time, wave["isupply"], 1e-6, 2e-6)
-    foot_off = mean_between(time, wave["ifoot"], 1e-6, 2e-6)
+    vmid_idle = mean_between(time, wave["vmid"], 1e-6, 2e-6)
+    vmid_high = extreme_between(time, wave["vmid"], 6e-6, 8e-6, highest=True)
+    vmid_low = extreme_between(time, wave["vmid"], 6e-6, 8e-6, highest=False)
 
     figure("tap_hi_v", level["tap_hi"])
     figure("tap_mid_v", level["tap_mid"])
     figure("tap_lo_v", level["tap_lo"])
     figure("vmid_v", level["vmid"])
+    figure("tone_mv", 1e3 * (level["tap_hi"] - level["tap_lo"]))
     figure("tap_spacing_mv", 1e3 * (level["tap_hi"] - level["tap_lo"]) / 2)
     figure("tap_mid_error_mv", 1e3 * (level["tap_mid"] - level["vmid"]))
     figure("settle_us", (settled - 2e-6) * 1e6)
-    figure("taps_on_ua", -1e6 * mean_between(time, wave["isupply"], 3.5e-6, 4e-6))
-    figure("supply_cal_low_ua", 1e6 * supply_off)
-    figure("tap_chain_off_na", 1e9 * foot_off)
-    figure("vmid_divider_ua", 1e6 * (supply_off - foot_off))
+    figure("tone_current_ua", 1e6 * mean_between(time, wave["ifoot"], 3.5e-6, 4e-6))
+    figure("tap_chain_off_na", 1e9 * mean_between(time, wave["ifoot"], 1e-6, 2e-6))
+    # the supply source's current flows out of its positive node, so it reads negative
+    figure("vmid_divider_ua", -1e6 * mean_between(time, wave["isupply"], 1e-6, 2e-6))
+    figure("vmid_cal_shift_mv", 1e3 * (level["vmid"] - vmid_idle))
+    figure("vmid_ripple_mv", 1e3 * (vmid_high - vmid_low))
     figure("tap_hi_dip_mv", 1e3 * (level["tap_hi"] - extreme_between(time, wave["tap_hi"], 6e-6, 8e-6, highest=False)))
     figure("tap_lo_kick_mv", 1e3 * (extreme_between(time, wave["tap_lo"], 6e-6, 8e-6, highest=True) - level["tap_lo"]))
+
+    # each tap against vmid at the strobe, a quarter period after the edge that selects it, against its
+    # level just before that edge
+    for name, edge in (("hi", 7e-6), ("lo", 7.5e-6)):
+        tone = wave[f"tap_{name}"] - wave["vmid"]
+        before = mean_between(time, tone, edge - 0.1e-6, edge)
+        figure(f"strobe_error_{name}_mv", 1e3 * (float(np.interp(edge + 0.25e-6, time, tone)) - before))
 
 
 def read_ac_vectors(path, count):

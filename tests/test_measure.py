@@ -476,14 +476,16 @@ def test_peaking_margin_without_peaking_is_the_floor():
 def taps_record(time, hi=0.7, mid=0.6, lo=0.5, vmid=0.6004, tau=0.1e-6, dip=0.003):
     on = time >= 2e-6
     rise = np.where(on, 1 - np.exp(-np.maximum(time - 2e-6, 0) / tau), 0.0)
-    tap_hi, tap_mid, tap_lo = hi * rise, mid * rise, lo * rise
-    tap_hi = tap_hi - np.where((time > 6.5e-6) & (time < 6.6e-6), dip, 0.0)
-    tap_lo = tap_lo + np.where((time > 7.5e-6) & (time < 7.6e-6), dip / 2, 0.0)
-    vmid_wave = np.full_like(time, vmid)
+    tap_hi = vmid + (hi - vmid) * rise
+    tap_mid = vmid + (mid - vmid) * rise
+    tap_lo = vmid + (lo - vmid) * rise
+    tap_hi = tap_hi - np.where((time > 7.2e-6) & (time < 7.3e-6), dip, 0.0)
+    tap_lo = tap_lo + np.where((time > 7.7e-6) & (time < 7.8e-6), dip / 2, 0.0)
+    # vmid moves 2 mV while cal is high and carries a 1 mV step at one tone edge
+    vmid_wave = vmid + np.where(on, 0.002, 0.0) + np.where((time > 7e-6) & (time < 7.2e-6), 0.001, 0.0)
+    isupply = np.full_like(time, -1.8e-6)
     # the foot switch turns on through a kit buffer, a few ns after cal's source
-    switched = time >= 2.01e-6
-    isupply = -np.where(switched, 28e-6, 2.6e-6)
-    ifoot = np.where(switched, 25.4e-6, 1e-10)
+    ifoot = np.where(time >= 2.01e-6, 2.5e-6, 1e-10)
     return [tap_hi, tap_mid, tap_lo, vmid_wave, isupply, ifoot]
 
 
@@ -493,15 +495,27 @@ def test_taps_post_of_a_known_record(tmp_path):
     result = run_post("taps", tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
+    assert values["tone_mv"] == pytest.approx(200.0, abs=0.01)
     assert values["tap_spacing_mv"] == pytest.approx(100.0, abs=0.01)
-    assert values["tap_mid_error_mv"] == pytest.approx(-0.4, abs=0.01)
-    # the highest tap takes longest to come within 1 mV: 0.1 us ln(700)
-    assert values["settle_us"] == pytest.approx(0.1 * math.log(700), abs=0.005)
-    assert values["taps_on_ua"] == pytest.approx(28.0, rel=1e-3)
-    assert values["supply_cal_low_ua"] == pytest.approx(2.6, rel=1e-3)
-    assert values["vmid_divider_ua"] == pytest.approx(2.6, rel=1e-3)
+    assert values["tap_mid_error_mv"] == pytest.approx(-2.4, abs=0.01)
+    # the highest tap takes longest to come within 1 mV: 0.1 us ln(99.6)
+    assert values["settle_us"] == pytest.approx(0.1 * math.log(99.6), abs=0.005)
+    assert values["tone_current_ua"] == pytest.approx(2.5, rel=1e-3)
+    assert values["tap_chain_off_na"] == pytest.approx(0.1, rel=1e-3)
+    assert values["vmid_divider_ua"] == pytest.approx(1.8, rel=1e-3)
+    assert values["vmid_cal_shift_mv"] == pytest.approx(2.0, abs=0.01)
+    assert values["vmid_ripple_mv"] == pytest.approx(1.0, abs=0.01)
     assert values["tap_hi_dip_mv"] == pytest.approx(3.0, abs=0.01)
     assert values["tap_lo_kick_mv"] == pytest.approx(1.5, abs=0.01)
+    assert values["strobe_error_hi_mv"] == pytest.approx(-3.0, abs=0.05)
+    assert values["strobe_error_lo_mv"] == pytest.approx(1.5, abs=0.05)
+
+
+def test_taps_post_reads_a_low_tone_with_its_sign(tmp_path):
+    time = np.arange(0, 10e-6, 2e-9)
+    write_wave(tmp_path / "taps_wave.txt", time, taps_record(time, hi=0.5, lo=0.7))
+    values = figures(run_post("taps", tmp_path).stdout)
+    assert values["tone_mv"] == pytest.approx(-200.0, abs=0.01)
 
 
 def test_taps_post_refuses_a_short_record(tmp_path):
