@@ -43,11 +43,12 @@ XRcmp ib_cmp ib_cmp 0 0 sg13_lv_nmos w=2u l=2u
 
 .control
 set num_threads=1
-save u vin vin_src vmid xdut.vrep i(vinp)
+save u vin vin_src vmid xdut.vrep i(vinp) @n.xdut.xmn_rep.nsg13_lv_nmos[vth] @n.xdut.xmn_rep.nsg13_lv_nmos[ids]
 
 * dc: vin path, cal low
 op
 wrdata in_op.txt v(u) v(xdut.vrep) v(vin) v(vmid)
+wrdata in_vov.txt v(xdut.vrep) @n.xdut.xmn_rep.nsg13_lv_nmos[vth] @n.xdut.xmn_rep.nsg13_lv_nmos[ids]
 let lo = v(vmid) - 0.05
 let hi = v(vmid) + 0.0501
 dc Vin $&lo $&hi 0.005

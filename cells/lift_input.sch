@@ -203,128 +203,6 @@ C {lab_pin.sym} 1260 1040 0 0 {name=l146 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1300 1070 0 1 {name=l147 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1300 1040 0 1 {name=l148 sig_type=std_logic lab=vss}
 T {one unit: ibias is 1.25 uA} 1320 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1040 0 0 {name=MN_pref l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1940 1010 0 1 {name=l153 sig_type=std_logic lab=prep}
-C {lab_pin.sym} 1900 1040 0 0 {name=l154 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 1940 1070 0 1 {name=l155 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1940 1040 0 1 {name=l156 sig_type=std_logic lab=vss}
-T {unit, copies 8 % high at 0.73 V} 1960 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1040 0 0 {name=MP_prep1 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2260 1010 0 1 {name=l157 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2220 1040 0 0 {name=l158 sig_type=std_logic lab=prep}
-C {lab_pin.sym} 2260 1070 0 1 {name=l159 sig_type=std_logic lab=prep}
-C {lab_pin.sym} 2260 1040 0 1 {name=l160 sig_type=std_logic lab=vdd}
-T {6 to 17: 3.8 uA} 2280 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=MP_prep2 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1270 0 1 {name=l161 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 1300 0 0 {name=l162 sig_type=std_logic lab=prep}
-C {lab_pin.sym} 20 1330 0 1 {name=l163 sig_type=std_logic lab=prep}
-C {lab_pin.sym} 20 1300 0 1 {name=l164 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 1300 0 0 {name=MP_prep3 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 1270 0 1 {name=l165 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 300 1300 0 0 {name=l166 sig_type=std_logic lab=prep}
-C {lab_pin.sym} 340 1330 0 1 {name=l167 sig_type=std_logic lab=prep}
-C {lab_pin.sym} 340 1300 0 1 {name=l168 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 1300 0 0 {name=MP_prep4 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 1270 0 1 {name=l169 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 620 1300 0 0 {name=l170 sig_type=std_logic lab=prep}
-C {lab_pin.sym} 660 1330 0 1 {name=l171 sig_type=std_logic lab=prep}
-C {lab_pin.sym} 660 1300 0 1 {name=l172 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1300 0 0 {name=MP_prep5 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 1270 0 1 {name=l173 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 940 1300 0 0 {name=l174 sig_type=std_logic lab=prep}
-C {lab_pin.sym} 980 1330 0 1 {name=l175 sig_type=std_logic lab=prep}
-C {lab_pin.sym} 980 1300 0 1 {name=l176 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1300 0 0 {name=MP_prep6 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 1270 0 1 {name=l177 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1260 1300 0 0 {name=l178 sig_type=std_logic lab=prep}
-C {lab_pin.sym} 1300 1330 0 1 {name=l179 sig_type=std_logic lab=prep}
-C {lab_pin.sym} 1300 1300 0 1 {name=l180 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1300 0 0 {name=MP_rep1 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 1270 0 1 {name=l181 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 1300 0 0 {name=l182 sig_type=std_logic lab=prep}
-C {lab_pin.sym} 1620 1330 0 1 {name=l183 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 1620 1300 0 1 {name=l184 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 1300 0 0 {name=MP_rep2 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1940 1270 0 1 {name=l185 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1900 1300 0 0 {name=l186 sig_type=std_logic lab=prep}
-C {lab_pin.sym} 1940 1330 0 1 {name=l187 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 1940 1300 0 1 {name=l188 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1300 0 0 {name=MP_rep3 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2260 1270 0 1 {name=l189 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2220 1300 0 0 {name=l190 sig_type=std_logic lab=prep}
-C {lab_pin.sym} 2260 1330 0 1 {name=l191 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 2260 1300 0 1 {name=l192 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1560 0 0 {name=MP_rep4 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1530 0 1 {name=l193 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 1560 0 0 {name=l194 sig_type=std_logic lab=prep}
-C {lab_pin.sym} 20 1590 0 1 {name=l195 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 20 1560 0 1 {name=l196 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 1560 0 0 {name=MP_rep5 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 1530 0 1 {name=l197 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 300 1560 0 0 {name=l198 sig_type=std_logic lab=prep}
-C {lab_pin.sym} 340 1590 0 1 {name=l199 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 340 1560 0 1 {name=l200 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 1560 0 0 {name=MP_rep6 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 1530 0 1 {name=l201 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 620 1560 0 0 {name=l202 sig_type=std_logic lab=prep}
-C {lab_pin.sym} 660 1590 0 1 {name=l203 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 660 1560 0 1 {name=l204 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1560 0 0 {name=MP_rep7 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 1530 0 1 {name=l205 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 940 1560 0 0 {name=l206 sig_type=std_logic lab=prep}
-C {lab_pin.sym} 980 1590 0 1 {name=l207 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 980 1560 0 1 {name=l208 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1560 0 0 {name=MP_rep8 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 1530 0 1 {name=l209 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1260 1560 0 0 {name=l210 sig_type=std_logic lab=prep}
-C {lab_pin.sym} 1300 1590 0 1 {name=l211 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 1300 1560 0 1 {name=l212 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1560 0 0 {name=MP_rep9 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 1530 0 1 {name=l213 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 1560 0 0 {name=l214 sig_type=std_logic lab=prep}
-C {lab_pin.sym} 1620 1590 0 1 {name=l215 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 1620 1560 0 1 {name=l216 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 1560 0 0 {name=MP_rep10 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1940 1530 0 1 {name=l217 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1900 1560 0 0 {name=l218 sig_type=std_logic lab=prep}
-C {lab_pin.sym} 1940 1590 0 1 {name=l219 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 1940 1560 0 1 {name=l220 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1560 0 0 {name=MP_rep11 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2260 1530 0 1 {name=l221 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2220 1560 0 0 {name=l222 sig_type=std_logic lab=prep}
-C {lab_pin.sym} 2260 1590 0 1 {name=l223 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 2260 1560 0 1 {name=l224 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1820 0 0 {name=MP_rep12 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1790 0 1 {name=l225 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 1820 0 0 {name=l226 sig_type=std_logic lab=prep}
-C {lab_pin.sym} 20 1850 0 1 {name=l227 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 20 1820 0 1 {name=l228 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 1820 0 0 {name=MP_rep13 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 1790 0 1 {name=l229 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 300 1820 0 0 {name=l230 sig_type=std_logic lab=prep}
-C {lab_pin.sym} 340 1850 0 1 {name=l231 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 340 1820 0 1 {name=l232 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 1820 0 0 {name=MP_rep14 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 1790 0 1 {name=l233 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 620 1820 0 0 {name=l234 sig_type=std_logic lab=prep}
-C {lab_pin.sym} 660 1850 0 1 {name=l235 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 660 1820 0 1 {name=l236 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1820 0 0 {name=MP_rep15 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 1790 0 1 {name=l237 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 940 1820 0 0 {name=l238 sig_type=std_logic lab=prep}
-C {lab_pin.sym} 980 1850 0 1 {name=l239 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 980 1820 0 1 {name=l240 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1820 0 0 {name=MP_rep16 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 1790 0 1 {name=l241 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1260 1820 0 0 {name=l242 sig_type=std_logic lab=prep}
-C {lab_pin.sym} 1300 1850 0 1 {name=l243 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 1300 1820 0 1 {name=l244 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1820 0 0 {name=MP_rep17 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 1790 0 1 {name=l245 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 1820 0 0 {name=l246 sig_type=std_logic lab=prep}
-C {lab_pin.sym} 1620 1850 0 1 {name=l247 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 1620 1820 0 1 {name=l248 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1820 0 0 {name=MN_rep l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 1790 0 1 {name=l249 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 1900 1820 0 0 {name=l250 sig_type=std_logic lab=vrep}
@@ -525,3 +403,153 @@ C {lab_pin.sym} 2580 3170 0 1 {name=l387 sig_type=std_logic lab=nsink}
 C {lab_pin.sym} 2540 3200 0 0 {name=l388 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 2580 3230 0 1 {name=l389 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2580 3200 0 1 {name=l390 sig_type=std_logic lab=vss}
+T {Vov0 reference: vrep sits one rppd drop (a copy of iref) above a weak-inversion diode at VT} 0 3480 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3600 0 0 {name=MN_vfeed l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3570 0 1 {name=l391 sig_type=std_logic lab=pv}
+C {lab_pin.sym} -20 3600 0 0 {name=l392 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 20 3630 0 1 {name=l393 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 3600 0 1 {name=l394 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 3600 0 0 {name=MP_vdiode l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 3570 0 1 {name=l395 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 300 3600 0 0 {name=l396 sig_type=std_logic lab=pv}
+C {lab_pin.sym} 340 3630 0 1 {name=l397 sig_type=std_logic lab=pv}
+C {lab_pin.sym} 340 3600 0 1 {name=l398 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 3600 0 0 {name=MP_vsrc l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 3570 0 1 {name=l399 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 3600 0 0 {name=l400 sig_type=std_logic lab=pv}
+C {lab_pin.sym} 660 3630 0 1 {name=l401 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 660 3600 0 1 {name=l402 sig_type=std_logic lab=vdd}
+T {1.25 uA into the level shift} 680 3640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3600 0 0 {name=MN_vb l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 3570 0 1 {name=l409 sig_type=std_logic lab=prep}
+C {lab_pin.sym} 1580 3600 0 0 {name=l410 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1620 3630 0 1 {name=l411 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 3600 0 1 {name=l412 sig_type=std_logic lab=vss}
+T {state unit at VT + Vov0} 1640 3640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 3600 0 0 {name=MP_prep1 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1940 3570 0 1 {name=l413 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1900 3600 0 0 {name=l414 sig_type=std_logic lab=prep}
+C {lab_pin.sym} 1940 3630 0 1 {name=l415 sig_type=std_logic lab=prep}
+C {lab_pin.sym} 1940 3600 0 1 {name=l416 sig_type=std_logic lab=vdd}
+T {1:1 to the replica} 1960 3640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 3600 0 0 {name=MP_prep2 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2260 3570 0 1 {name=l417 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2220 3600 0 0 {name=l418 sig_type=std_logic lab=prep}
+C {lab_pin.sym} 2260 3630 0 1 {name=l419 sig_type=std_logic lab=prep}
+C {lab_pin.sym} 2260 3600 0 1 {name=l420 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2560 3600 0 0 {name=MP_rep1 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2580 3570 0 1 {name=l421 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2540 3600 0 0 {name=l422 sig_type=std_logic lab=prep}
+C {lab_pin.sym} 2580 3630 0 1 {name=l423 sig_type=std_logic lab=nd}
+C {lab_pin.sym} 2580 3600 0 1 {name=l424 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2880 3600 0 0 {name=MP_rep2 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2900 3570 0 1 {name=l425 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2860 3600 0 0 {name=l426 sig_type=std_logic lab=prep}
+C {lab_pin.sym} 2900 3630 0 1 {name=l427 sig_type=std_logic lab=nd}
+C {lab_pin.sym} 2900 3600 0 1 {name=l428 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/rppd.sym} 0 3900 0 0 {name=R_vov1 w=0.5u l=56u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 3870 0 1 {name=l429 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 0 3930 0 1 {name=l430 sig_type=std_logic lab=nr1}
+T {eight segments, 0.27 V at 1.25 uA} 40 3940 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 3900 0 0 {name=R_vov2 w=0.5u l=56u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 320 3870 0 1 {name=l431 sig_type=std_logic lab=nr1}
+C {lab_pin.sym} 320 3930 0 1 {name=l432 sig_type=std_logic lab=nr2}
+C {sg13g2_pr/rppd.sym} 640 3900 0 0 {name=R_vov3 w=0.5u l=56u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 640 3870 0 1 {name=l433 sig_type=std_logic lab=nr2}
+C {lab_pin.sym} 640 3930 0 1 {name=l434 sig_type=std_logic lab=nr3}
+C {sg13g2_pr/rppd.sym} 960 3900 0 0 {name=R_vov4 w=0.5u l=56u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 960 3870 0 1 {name=l435 sig_type=std_logic lab=nr3}
+C {lab_pin.sym} 960 3930 0 1 {name=l436 sig_type=std_logic lab=nr4}
+C {sg13g2_pr/rppd.sym} 1280 3900 0 0 {name=R_vov5 w=0.5u l=56u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1280 3870 0 1 {name=l437 sig_type=std_logic lab=nr4}
+C {lab_pin.sym} 1280 3930 0 1 {name=l438 sig_type=std_logic lab=nr5}
+C {sg13g2_pr/rppd.sym} 1600 3900 0 0 {name=R_vov6 w=0.5u l=56u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 3870 0 1 {name=l439 sig_type=std_logic lab=nr5}
+C {lab_pin.sym} 1600 3930 0 1 {name=l440 sig_type=std_logic lab=nr6}
+C {sg13g2_pr/rppd.sym} 1920 3900 0 0 {name=R_vov7 w=0.5u l=56u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1920 3870 0 1 {name=l441 sig_type=std_logic lab=nr6}
+C {lab_pin.sym} 1920 3930 0 1 {name=l442 sig_type=std_logic lab=nr7}
+C {sg13g2_pr/rppd.sym} 2240 3900 0 0 {name=R_vov8 w=0.5u l=56u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2240 3870 0 1 {name=l443 sig_type=std_logic lab=nr7}
+C {lab_pin.sym} 2240 3930 0 1 {name=l444 sig_type=std_logic lab=na}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4160 0 0 {name=MN_va1 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 4130 0 1 {name=l445 sig_type=std_logic lab=na}
+C {lab_pin.sym} -20 4160 0 0 {name=l446 sig_type=std_logic lab=na}
+C {lab_pin.sym} 20 4190 0 1 {name=l447 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 4160 0 1 {name=l448 sig_type=std_logic lab=vss}
+T {16 state units in parallel: near VT at 1.25 uA} 40 4200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 4160 0 0 {name=MN_va2 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 4130 0 1 {name=l449 sig_type=std_logic lab=na}
+C {lab_pin.sym} 300 4160 0 0 {name=l450 sig_type=std_logic lab=na}
+C {lab_pin.sym} 340 4190 0 1 {name=l451 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 4160 0 1 {name=l452 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 4160 0 0 {name=MN_va3 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 4130 0 1 {name=l453 sig_type=std_logic lab=na}
+C {lab_pin.sym} 620 4160 0 0 {name=l454 sig_type=std_logic lab=na}
+C {lab_pin.sym} 660 4190 0 1 {name=l455 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 660 4160 0 1 {name=l456 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 4160 0 0 {name=MN_va4 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 4130 0 1 {name=l457 sig_type=std_logic lab=na}
+C {lab_pin.sym} 940 4160 0 0 {name=l458 sig_type=std_logic lab=na}
+C {lab_pin.sym} 980 4190 0 1 {name=l459 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 4160 0 1 {name=l460 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 4160 0 0 {name=MN_va5 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 4130 0 1 {name=l461 sig_type=std_logic lab=na}
+C {lab_pin.sym} 1260 4160 0 0 {name=l462 sig_type=std_logic lab=na}
+C {lab_pin.sym} 1300 4190 0 1 {name=l463 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1300 4160 0 1 {name=l464 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 4160 0 0 {name=MN_va6 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 4130 0 1 {name=l465 sig_type=std_logic lab=na}
+C {lab_pin.sym} 1580 4160 0 0 {name=l466 sig_type=std_logic lab=na}
+C {lab_pin.sym} 1620 4190 0 1 {name=l467 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 4160 0 1 {name=l468 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 4160 0 0 {name=MN_va7 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1940 4130 0 1 {name=l469 sig_type=std_logic lab=na}
+C {lab_pin.sym} 1900 4160 0 0 {name=l470 sig_type=std_logic lab=na}
+C {lab_pin.sym} 1940 4190 0 1 {name=l471 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1940 4160 0 1 {name=l472 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 4160 0 0 {name=MN_va8 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2260 4130 0 1 {name=l473 sig_type=std_logic lab=na}
+C {lab_pin.sym} 2220 4160 0 0 {name=l474 sig_type=std_logic lab=na}
+C {lab_pin.sym} 2260 4190 0 1 {name=l475 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2260 4160 0 1 {name=l476 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 4160 0 0 {name=MN_va9 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2580 4130 0 1 {name=l477 sig_type=std_logic lab=na}
+C {lab_pin.sym} 2540 4160 0 0 {name=l478 sig_type=std_logic lab=na}
+C {lab_pin.sym} 2580 4190 0 1 {name=l479 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2580 4160 0 1 {name=l480 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2880 4160 0 0 {name=MN_va10 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2900 4130 0 1 {name=l481 sig_type=std_logic lab=na}
+C {lab_pin.sym} 2860 4160 0 0 {name=l482 sig_type=std_logic lab=na}
+C {lab_pin.sym} 2900 4190 0 1 {name=l483 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2900 4160 0 1 {name=l484 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 4160 0 0 {name=MN_va11 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 4130 0 1 {name=l485 sig_type=std_logic lab=na}
+C {lab_pin.sym} 3180 4160 0 0 {name=l486 sig_type=std_logic lab=na}
+C {lab_pin.sym} 3220 4190 0 1 {name=l487 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3220 4160 0 1 {name=l488 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3520 4160 0 0 {name=MN_va12 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3540 4130 0 1 {name=l489 sig_type=std_logic lab=na}
+C {lab_pin.sym} 3500 4160 0 0 {name=l490 sig_type=std_logic lab=na}
+C {lab_pin.sym} 3540 4190 0 1 {name=l491 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3540 4160 0 1 {name=l492 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3840 4160 0 0 {name=MN_va13 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3860 4130 0 1 {name=l493 sig_type=std_logic lab=na}
+C {lab_pin.sym} 3820 4160 0 0 {name=l494 sig_type=std_logic lab=na}
+C {lab_pin.sym} 3860 4190 0 1 {name=l495 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3860 4160 0 1 {name=l496 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4160 4160 0 0 {name=MN_va14 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4180 4130 0 1 {name=l497 sig_type=std_logic lab=na}
+C {lab_pin.sym} 4140 4160 0 0 {name=l498 sig_type=std_logic lab=na}
+C {lab_pin.sym} 4180 4190 0 1 {name=l499 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4180 4160 0 1 {name=l500 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4480 4160 0 0 {name=MN_va15 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4500 4130 0 1 {name=l501 sig_type=std_logic lab=na}
+C {lab_pin.sym} 4460 4160 0 0 {name=l502 sig_type=std_logic lab=na}
+C {lab_pin.sym} 4500 4190 0 1 {name=l503 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4500 4160 0 1 {name=l504 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 4160 0 0 {name=MN_va16 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4820 4130 0 1 {name=l505 sig_type=std_logic lab=na}
+C {lab_pin.sym} 4780 4160 0 0 {name=l506 sig_type=std_logic lab=na}
+C {lab_pin.sym} 4820 4190 0 1 {name=l507 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4820 4160 0 1 {name=l508 sig_type=std_logic lab=vss}

@@ -11,36 +11,6 @@ C {ipin.sym} 940 1300 0 0 {name=p4 lab=vmid}
 C {ipin.sym} -40 400 0 0 {name=p5 lab=ibias}
 C {ipin.sym} 700 1300 0 0 {name=p6 lab=vfb}
 C {opin.sym} 3080 1260 0 0 {name=p7 lab=vout}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 460 0 0 {name=Mbias0 w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 460 0 0 {name=Mbias1 w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 460 0 0 {name=Mpref w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 200 0 0 {name=Mprep0 w=1u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 200 0 0 {name=Mprep1 w=1u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 200 0 0 {name=Mprep2 w=1u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 860 200 0 0 {name=Mprep3 w=1u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 980 200 0 0 {name=Mprep4 w=1u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 200 0 0 {name=Mprep5 w=1u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 200 0 0 {name=Mrep0 w=1u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1380 200 0 0 {name=Mrep1 w=1u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 200 0 0 {name=Mrep2 w=1u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1620 200 0 0 {name=Mrep3 w=1u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1740 200 0 0 {name=Mrep4 w=1u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1860 200 0 0 {name=Mrep5 w=1u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1980 200 0 0 {name=Mrep6 w=1u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 200 0 0 {name=Mrep7 w=1u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2220 200 0 0 {name=Mrep8 w=1u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2340 200 0 0 {name=Mrep9 w=1u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2460 200 0 0 {name=Mrep10 w=1u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2580 200 0 0 {name=Mrep11 w=1u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 200 0 0 {name=Mrep12 w=1u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2820 200 0 0 {name=Mrep13 w=1u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2940 200 0 0 {name=Mrep14 w=1u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3060 200 0 0 {name=Mrep15 w=1u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3180 200 0 0 {name=Mrep16 w=1u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3480 560 0 0 {name=Mrep w=1u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3920 400 0 0 {name=Mfol w=20u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3920 560 0 0 {name=Mfolsink w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3630 330 0 0 {name=Cnd model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1300 0 0 {name=Ma1 w=16u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 1300 0 0 {name=Ma2 w=16u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 1300 0 0 {name=Mb1 w=16u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -76,244 +46,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2620 1440 0 0 {name=Mos11 w=2u l=8u ng=1 m=1 mode
 C {sg13g2_pr/rppd.sym} 2880 1200 2 1 {name=Rz w=0.5e-6 l=10e-6 body=vss model=rppd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 2880 1090 2 1 {name=Cc model=cap_cmim w=17e-6 l=17e-6 m=1 spiceprefix=X}
 C {capa.sym} 1080 1260 0 0 {name=Cw_nl m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {capa.sym} 4100 500 0 0 {name=Cw_vrep m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {capa.sym} 3780 330 0 0 {name=Cw_nd m=1 value=5f footprint=1206 device="ceramic capacitor"}
-N 80 460 80 490 {lab=vss}
-N 80 430 80 400 {lab=ibias}
-N 40 460 30 460 {lab=ibias}
-N 30 460 30 400 {lab=ibias}
-N 80 490 80 680 {lab=vss}
-N 220 460 220 490 {lab=vss}
-N 220 430 220 400 {lab=ibias}
-N 180 460 170 460 {lab=ibias}
-N 170 460 170 400 {lab=ibias}
-N 220 490 220 680 {lab=vss}
-N 380 460 380 490 {lab=vss}
-N 340 460 330 460 {lab=ibias}
-N 330 460 330 400 {lab=ibias}
-N -40 400 30 400 {lab=ibias}
-N 30 400 80 400 {lab=ibias}
-N 80 400 170 400 {lab=ibias}
-N 170 400 220 400 {lab=ibias}
-N 220 400 330 400 {lab=ibias}
-N 380 430 380 260 {lab=prep}
-N 380 490 380 680 {lab=vss}
-N 520 200 520 170 {lab=vdd}
-N 520 170 520 140 {lab=vdd}
-N 520 230 520 260 {lab=prep}
-N 480 200 470 200 {lab=prep}
-N 470 200 470 260 {lab=prep}
-N 640 200 640 170 {lab=vdd}
-N 640 170 640 140 {lab=vdd}
-N 640 230 640 260 {lab=prep}
-N 600 200 590 200 {lab=prep}
-N 590 200 590 260 {lab=prep}
-N 760 200 760 170 {lab=vdd}
-N 760 170 760 140 {lab=vdd}
-N 760 230 760 260 {lab=prep}
-N 720 200 710 200 {lab=prep}
-N 710 200 710 260 {lab=prep}
-N 880 200 880 170 {lab=vdd}
-N 880 170 880 140 {lab=vdd}
-N 880 230 880 260 {lab=prep}
-N 840 200 830 200 {lab=prep}
-N 830 200 830 260 {lab=prep}
-N 1000 200 1000 170 {lab=vdd}
-N 1000 170 1000 140 {lab=vdd}
-N 1000 230 1000 260 {lab=prep}
-N 960 200 950 200 {lab=prep}
-N 950 200 950 260 {lab=prep}
-N 1120 200 1120 170 {lab=vdd}
-N 1120 170 1120 140 {lab=vdd}
-N 1120 230 1120 260 {lab=prep}
-N 1080 200 1070 200 {lab=prep}
-N 1070 200 1070 260 {lab=prep}
-N 520 140 640 140 {lab=vdd}
-N 640 140 760 140 {lab=vdd}
-N 760 140 880 140 {lab=vdd}
-N 880 140 1000 140 {lab=vdd}
-N 1000 140 1120 140 {lab=vdd}
-N 520 260 590 260 {lab=prep}
-N 590 260 640 260 {lab=prep}
-N 640 260 710 260 {lab=prep}
-N 710 260 760 260 {lab=prep}
-N 760 260 830 260 {lab=prep}
-N 830 260 880 260 {lab=prep}
-N 880 260 950 260 {lab=prep}
-N 950 260 1000 260 {lab=prep}
-N 1000 260 1070 260 {lab=prep}
-N 1070 260 1120 260 {lab=prep}
-N 470 260 520 260 {lab=prep}
-N 520 260 590 260 {lab=prep}
-N 590 260 640 260 {lab=prep}
-N 640 260 710 260 {lab=prep}
-N 710 260 760 260 {lab=prep}
-N 760 260 830 260 {lab=prep}
-N 830 260 880 260 {lab=prep}
-N 880 260 950 260 {lab=prep}
-N 950 260 1000 260 {lab=prep}
-N 1000 260 1070 260 {lab=prep}
-N 1070 260 1120 260 {lab=prep}
-N 1280 200 1280 170 {lab=vdd}
-N 1280 170 1280 140 {lab=vdd}
-N 1280 230 1280 300 {lab=nd}
-N 1240 200 1230 200 {lab=prep}
-N 1230 200 1230 260 {lab=prep}
-N 1400 200 1400 170 {lab=vdd}
-N 1400 170 1400 140 {lab=vdd}
-N 1400 230 1400 300 {lab=nd}
-N 1360 200 1350 200 {lab=prep}
-N 1350 200 1350 260 {lab=prep}
-N 1520 200 1520 170 {lab=vdd}
-N 1520 170 1520 140 {lab=vdd}
-N 1520 230 1520 300 {lab=nd}
-N 1480 200 1470 200 {lab=prep}
-N 1470 200 1470 260 {lab=prep}
-N 1640 200 1640 170 {lab=vdd}
-N 1640 170 1640 140 {lab=vdd}
-N 1640 230 1640 300 {lab=nd}
-N 1600 200 1590 200 {lab=prep}
-N 1590 200 1590 260 {lab=prep}
-N 1760 200 1760 170 {lab=vdd}
-N 1760 170 1760 140 {lab=vdd}
-N 1760 230 1760 300 {lab=nd}
-N 1720 200 1710 200 {lab=prep}
-N 1710 200 1710 260 {lab=prep}
-N 1880 200 1880 170 {lab=vdd}
-N 1880 170 1880 140 {lab=vdd}
-N 1880 230 1880 300 {lab=nd}
-N 1840 200 1830 200 {lab=prep}
-N 1830 200 1830 260 {lab=prep}
-N 2000 200 2000 170 {lab=vdd}
-N 2000 170 2000 140 {lab=vdd}
-N 2000 230 2000 300 {lab=nd}
-N 1960 200 1950 200 {lab=prep}
-N 1950 200 1950 260 {lab=prep}
-N 2120 200 2120 170 {lab=vdd}
-N 2120 170 2120 140 {lab=vdd}
-N 2120 230 2120 300 {lab=nd}
-N 2080 200 2070 200 {lab=prep}
-N 2070 200 2070 260 {lab=prep}
-N 2240 200 2240 170 {lab=vdd}
-N 2240 170 2240 140 {lab=vdd}
-N 2240 230 2240 300 {lab=nd}
-N 2200 200 2190 200 {lab=prep}
-N 2190 200 2190 260 {lab=prep}
-N 2360 200 2360 170 {lab=vdd}
-N 2360 170 2360 140 {lab=vdd}
-N 2360 230 2360 300 {lab=nd}
-N 2320 200 2310 200 {lab=prep}
-N 2310 200 2310 260 {lab=prep}
-N 2480 200 2480 170 {lab=vdd}
-N 2480 170 2480 140 {lab=vdd}
-N 2480 230 2480 300 {lab=nd}
-N 2440 200 2430 200 {lab=prep}
-N 2430 200 2430 260 {lab=prep}
-N 2600 200 2600 170 {lab=vdd}
-N 2600 170 2600 140 {lab=vdd}
-N 2600 230 2600 300 {lab=nd}
-N 2560 200 2550 200 {lab=prep}
-N 2550 200 2550 260 {lab=prep}
-N 2720 200 2720 170 {lab=vdd}
-N 2720 170 2720 140 {lab=vdd}
-N 2720 230 2720 300 {lab=nd}
-N 2680 200 2670 200 {lab=prep}
-N 2670 200 2670 260 {lab=prep}
-N 2840 200 2840 170 {lab=vdd}
-N 2840 170 2840 140 {lab=vdd}
-N 2840 230 2840 300 {lab=nd}
-N 2800 200 2790 200 {lab=prep}
-N 2790 200 2790 260 {lab=prep}
-N 2960 200 2960 170 {lab=vdd}
-N 2960 170 2960 140 {lab=vdd}
-N 2960 230 2960 300 {lab=nd}
-N 2920 200 2910 200 {lab=prep}
-N 2910 200 2910 260 {lab=prep}
-N 3080 200 3080 170 {lab=vdd}
-N 3080 170 3080 140 {lab=vdd}
-N 3080 230 3080 300 {lab=nd}
-N 3040 200 3030 200 {lab=prep}
-N 3030 200 3030 260 {lab=prep}
-N 3200 200 3200 170 {lab=vdd}
-N 3200 170 3200 140 {lab=vdd}
-N 3200 230 3200 300 {lab=nd}
-N 3160 200 3150 200 {lab=prep}
-N 3150 200 3150 260 {lab=prep}
-N 1280 140 1400 140 {lab=vdd}
-N 1400 140 1520 140 {lab=vdd}
-N 1520 140 1640 140 {lab=vdd}
-N 1640 140 1760 140 {lab=vdd}
-N 1760 140 1880 140 {lab=vdd}
-N 1880 140 2000 140 {lab=vdd}
-N 2000 140 2120 140 {lab=vdd}
-N 2120 140 2240 140 {lab=vdd}
-N 2240 140 2360 140 {lab=vdd}
-N 2360 140 2480 140 {lab=vdd}
-N 2480 140 2600 140 {lab=vdd}
-N 2600 140 2720 140 {lab=vdd}
-N 2720 140 2840 140 {lab=vdd}
-N 2840 140 2960 140 {lab=vdd}
-N 2960 140 3080 140 {lab=vdd}
-N 3080 140 3200 140 {lab=vdd}
-N 1280 300 1400 300 {lab=nd}
-N 1400 300 1520 300 {lab=nd}
-N 1520 300 1640 300 {lab=nd}
-N 1640 300 1760 300 {lab=nd}
-N 1760 300 1880 300 {lab=nd}
-N 1880 300 2000 300 {lab=nd}
-N 2000 300 2120 300 {lab=nd}
-N 2120 300 2240 300 {lab=nd}
-N 2240 300 2360 300 {lab=nd}
-N 2360 300 2480 300 {lab=nd}
-N 2480 300 2600 300 {lab=nd}
-N 2600 300 2720 300 {lab=nd}
-N 2720 300 2840 300 {lab=nd}
-N 2840 300 2960 300 {lab=nd}
-N 2960 300 3080 300 {lab=nd}
-N 3080 300 3200 300 {lab=nd}
-N 1230 260 1350 260 {lab=prep}
-N 1350 260 1470 260 {lab=prep}
-N 1470 260 1590 260 {lab=prep}
-N 1590 260 1710 260 {lab=prep}
-N 1710 260 1830 260 {lab=prep}
-N 1830 260 1950 260 {lab=prep}
-N 1950 260 2070 260 {lab=prep}
-N 2070 260 2190 260 {lab=prep}
-N 2190 260 2310 260 {lab=prep}
-N 2310 260 2430 260 {lab=prep}
-N 2430 260 2550 260 {lab=prep}
-N 2550 260 2670 260 {lab=prep}
-N 2670 260 2790 260 {lab=prep}
-N 2790 260 2910 260 {lab=prep}
-N 2910 260 3030 260 {lab=prep}
-N 3030 260 3150 260 {lab=prep}
-N 380 260 470 260 {lab=prep}
-N 1120 260 1230 260 {lab=prep}
-N 1120 140 1280 140 {lab=vdd}
-N 40 140 520 140 {lab=vdd}
-N 3500 560 3500 590 {lab=vss}
-N 3200 300 3500 300 {lab=nd}
-N 3500 300 3630 300 {lab=nd}
-N 3630 300 3780 300 {lab=nd}
-N 3500 530 3500 400 {lab=nd}
-N 3500 400 3500 300 {lab=nd}
-N 3500 590 3500 680 {lab=vss}
-N 3460 560 3440 560 {lab=vrep}
-N 3440 560 3440 470 {lab=vrep}
-N 3440 470 3940 470 {lab=vrep}
-N 3900 400 3500 400 {lab=nd}
-N 3940 370 3940 140 {lab=vdd}
-N 3940 140 3200 140 {lab=vdd}
-N 3940 430 3940 470 {lab=vrep}
-N 3940 470 3940 530 {lab=vrep}
-N 3940 560 3940 590 {lab=vss}
-N 3940 590 3940 680 {lab=vss}
-N 3940 470 4100 470 {lab=vrep}
-N 4100 470 4200 470 {lab=vrep}
-N 80 680 220 680 {lab=vss}
-N 220 680 380 680 {lab=vss}
-N 380 680 3500 680 {lab=vss}
-N 3500 680 3940 680 {lab=vss}
 N 220 1330 220 1360 {lab=ta}
 N 220 1270 220 1200 {lab=nl}
 N 460 1330 460 1360 {lab=ta}
@@ -575,12 +307,6 @@ N 2680 1030 2880 1030 {lab=nl}
 N 2880 1030 2880 1060 {lab=nl}
 N 2640 1260 2880 1260 {lab=vout}
 N 2880 1260 3080 1260 {lab=vout}
-C {lab_pin.sym} 3630 360 0 1 {name=l1 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3780 360 0 1 {name=l2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3940 400 0 1 {name=l3 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3900 560 0 0 {name=l4 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 4100 530 0 1 {name=l5 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4200 470 0 1 {name=l6 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 220 1300 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 460 1300 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 1300 0 1 {name=l9 sig_type=std_logic lab=vss}
@@ -593,20 +319,10 @@ C {lab_pin.sym} 1270 1500 0 0 {name=l15 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 40 1020 0 0 {name=l16 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 100 1540 0 0 {name=l17 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 2880 1140 0 0 {name=w1 sig_type=std_logic lab=cz}
-C {lab_wire.sym} 2240 300 0 0 {name=w2 sig_type=std_logic lab=nd}
 C {lab_wire.sym} 1930 1160 0 0 {name=w3 sig_type=std_logic lab=nl}
 C {lab_wire.sym} 600 1240 0 0 {name=w4 sig_type=std_logic lab=nr}
-C {lab_wire.sym} 2190 260 0 0 {name=w5 sig_type=std_logic lab=prep}
 C {lab_wire.sym} 340 1360 0 0 {name=w6 sig_type=std_logic lab=ta}
 C {lab_wire.sym} 860 1360 0 0 {name=w7 sig_type=std_logic lab=tb}
-T {l=8u: 1.25 uA unit} 20 530 0 0 0.2 0.2 {}
-T {feeds the replica mirror} 320 530 0 0 0.2 0.2 {}
-T {6 to 17 as in lift_input: I_rep 3.8 uA} 470 40 0 0 0.2 0.2 {}
-T {l=4u: copies of lift_input} 1230 40 0 0 0.2 0.2 {}
-T {unit state device} 3510 605 0 0 0.2 0.2 {}
-T {dominant pole of the replica loop} 3650 375 0 0 0.2 0.2 {}
-T {weak inversion: nd above vrep} 3950 445 0 0 0.2 0.2 {}
-T {follower current} 3950 605 0 0 0.2 0.2 {}
 T {w=16u: low vgs at the v2 trough} -30 1240 0 0 0.2 0.2 {}
 T {1.25 uA tails} 350 1485 0 0 0.2 0.2 {}
 T {mirror load, density of the gain stage} 340 1050 0 0 0.2 0.2 {}
@@ -614,3 +330,187 @@ T {12 x 1.25 uA} 1260 940 0 0 0.2 0.2 {}
 T {sink of the gain stage} 1260 1580 0 0 0.2 0.2 {}
 T {nulling zero} 3030 1195 0 0 0.2 0.2 {}
 T {miller compensation} 2980 1055 0 0 0.2 0.2 {}
+T {state replica and its Vov0 reference, the same circuit as lift_input's} 0 120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=Mbias0 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 270 0 1 {name=l18 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} -20 300 0 0 {name=l19 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 20 330 0 1 {name=l20 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 300 0 1 {name=l21 sig_type=std_logic lab=vss}
+T {one unit: ibias is 1.25 uA} 40 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 300 0 0 {name=Mvfeed l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 270 0 1 {name=l22 sig_type=std_logic lab=pv}
+C {lab_pin.sym} 300 300 0 0 {name=l23 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 340 330 0 1 {name=l24 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 300 0 1 {name=l25 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 300 0 0 {name=Mvdiode l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 270 0 1 {name=l26 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 300 0 0 {name=l27 sig_type=std_logic lab=pv}
+C {lab_pin.sym} 660 330 0 1 {name=l28 sig_type=std_logic lab=pv}
+C {lab_pin.sym} 660 300 0 1 {name=l29 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 300 0 0 {name=Mvsrc l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 270 0 1 {name=l30 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 940 300 0 0 {name=l31 sig_type=std_logic lab=pv}
+C {lab_pin.sym} 980 330 0 1 {name=l32 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 980 300 0 1 {name=l33 sig_type=std_logic lab=vdd}
+T {1.25 uA into the level shift} 1000 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 300 0 0 {name=Mvb l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1940 270 0 1 {name=l40 sig_type=std_logic lab=prep}
+C {lab_pin.sym} 1900 300 0 0 {name=l41 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1940 330 0 1 {name=l42 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1940 300 0 1 {name=l43 sig_type=std_logic lab=vss}
+T {state unit at VT + Vov0} 1960 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 300 0 0 {name=Mprep0 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2260 270 0 1 {name=l44 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2220 300 0 0 {name=l45 sig_type=std_logic lab=prep}
+C {lab_pin.sym} 2260 330 0 1 {name=l46 sig_type=std_logic lab=prep}
+C {lab_pin.sym} 2260 300 0 1 {name=l47 sig_type=std_logic lab=vdd}
+T {1:1 to the replica} 2280 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2560 300 0 0 {name=Mprep1 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2580 270 0 1 {name=l48 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2540 300 0 0 {name=l49 sig_type=std_logic lab=prep}
+C {lab_pin.sym} 2580 330 0 1 {name=l50 sig_type=std_logic lab=prep}
+C {lab_pin.sym} 2580 300 0 1 {name=l51 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2880 300 0 0 {name=Mrep0 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2900 270 0 1 {name=l52 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2860 300 0 0 {name=l53 sig_type=std_logic lab=prep}
+C {lab_pin.sym} 2900 330 0 1 {name=l54 sig_type=std_logic lab=nd}
+C {lab_pin.sym} 2900 300 0 1 {name=l55 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 300 0 0 {name=Mrep1 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 270 0 1 {name=l56 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3180 300 0 0 {name=l57 sig_type=std_logic lab=prep}
+C {lab_pin.sym} 3220 330 0 1 {name=l58 sig_type=std_logic lab=nd}
+C {lab_pin.sym} 3220 300 0 1 {name=l59 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 620 0 0 {name=Mrep l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 590 0 1 {name=l60 sig_type=std_logic lab=nd}
+C {lab_pin.sym} -20 620 0 0 {name=l61 sig_type=std_logic lab=vrep}
+C {lab_pin.sym} 20 650 0 1 {name=l62 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 620 0 1 {name=l63 sig_type=std_logic lab=vss}
+T {unit state device} 40 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 620 0 0 {name=Mfol l=0.5u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 590 0 1 {name=l64 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 300 620 0 0 {name=l65 sig_type=std_logic lab=nd}
+C {lab_pin.sym} 340 650 0 1 {name=l66 sig_type=std_logic lab=vrep}
+C {lab_pin.sym} 340 620 0 1 {name=l67 sig_type=std_logic lab=vss}
+T {weak inversion: nd above vrep} 360 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 620 0 0 {name=Mfolsink l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 590 0 1 {name=l68 sig_type=std_logic lab=vrep}
+C {lab_pin.sym} 620 620 0 0 {name=l69 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 660 650 0 1 {name=l70 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 660 620 0 1 {name=l71 sig_type=std_logic lab=vss}
+T {follower current} 680 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 960 620 0 0 {name=Cnd model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 960 590 0 1 {name=l72 sig_type=std_logic lab=nd}
+C {lab_pin.sym} 960 650 0 1 {name=l73 sig_type=std_logic lab=vss}
+T {dominant pole of the replica loop} 1000 660 0 0 0.2 0.2 {}
+C {capa.sym} 1280 620 0 0 {name=Cw_nd m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1280 590 0 1 {name=l74 sig_type=std_logic lab=nd}
+C {lab_pin.sym} 1280 650 0 1 {name=l75 sig_type=std_logic lab=vss}
+C {capa.sym} 1600 620 0 0 {name=Cw_vrep m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1600 590 0 1 {name=l76 sig_type=std_logic lab=vrep}
+C {lab_pin.sym} 1600 650 0 1 {name=l77 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=Rvov1 w=0.5u l=56u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -430 0 1 {name=l78 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 0 -370 0 1 {name=l79 sig_type=std_logic lab=nr1}
+T {eight segments, 0.27 V at 1.25 uA} 40 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 -400 0 0 {name=Rvov2 w=0.5u l=56u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 320 -430 0 1 {name=l80 sig_type=std_logic lab=nr1}
+C {lab_pin.sym} 320 -370 0 1 {name=l81 sig_type=std_logic lab=nr2}
+C {sg13g2_pr/rppd.sym} 640 -400 0 0 {name=Rvov3 w=0.5u l=56u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 640 -430 0 1 {name=l82 sig_type=std_logic lab=nr2}
+C {lab_pin.sym} 640 -370 0 1 {name=l83 sig_type=std_logic lab=nr3}
+C {sg13g2_pr/rppd.sym} 960 -400 0 0 {name=Rvov4 w=0.5u l=56u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 960 -430 0 1 {name=l84 sig_type=std_logic lab=nr3}
+C {lab_pin.sym} 960 -370 0 1 {name=l85 sig_type=std_logic lab=nr4}
+C {sg13g2_pr/rppd.sym} 1280 -400 0 0 {name=Rvov5 w=0.5u l=56u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1280 -430 0 1 {name=l86 sig_type=std_logic lab=nr4}
+C {lab_pin.sym} 1280 -370 0 1 {name=l87 sig_type=std_logic lab=nr5}
+C {sg13g2_pr/rppd.sym} 1600 -400 0 0 {name=Rvov6 w=0.5u l=56u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 -430 0 1 {name=l88 sig_type=std_logic lab=nr5}
+C {lab_pin.sym} 1600 -370 0 1 {name=l89 sig_type=std_logic lab=nr6}
+C {sg13g2_pr/rppd.sym} 1920 -400 0 0 {name=Rvov7 w=0.5u l=56u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1920 -430 0 1 {name=l90 sig_type=std_logic lab=nr6}
+C {lab_pin.sym} 1920 -370 0 1 {name=l91 sig_type=std_logic lab=nr7}
+C {sg13g2_pr/rppd.sym} 2240 -400 0 0 {name=Rvov8 w=0.5u l=56u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2240 -430 0 1 {name=l92 sig_type=std_logic lab=nr7}
+C {lab_pin.sym} 2240 -370 0 1 {name=l93 sig_type=std_logic lab=na}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -140 0 0 {name=Mva1 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -170 0 1 {name=l94 sig_type=std_logic lab=na}
+C {lab_pin.sym} -20 -140 0 0 {name=l95 sig_type=std_logic lab=na}
+C {lab_pin.sym} 20 -110 0 1 {name=l96 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 -140 0 1 {name=l97 sig_type=std_logic lab=vss}
+T {16 state units in parallel: near VT at 1.25 uA} 40 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 -140 0 0 {name=Mva2 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 -170 0 1 {name=l98 sig_type=std_logic lab=na}
+C {lab_pin.sym} 300 -140 0 0 {name=l99 sig_type=std_logic lab=na}
+C {lab_pin.sym} 340 -110 0 1 {name=l100 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 -140 0 1 {name=l101 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 -140 0 0 {name=Mva3 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 -170 0 1 {name=l102 sig_type=std_logic lab=na}
+C {lab_pin.sym} 620 -140 0 0 {name=l103 sig_type=std_logic lab=na}
+C {lab_pin.sym} 660 -110 0 1 {name=l104 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 660 -140 0 1 {name=l105 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 -140 0 0 {name=Mva4 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 -170 0 1 {name=l106 sig_type=std_logic lab=na}
+C {lab_pin.sym} 940 -140 0 0 {name=l107 sig_type=std_logic lab=na}
+C {lab_pin.sym} 980 -110 0 1 {name=l108 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 -140 0 1 {name=l109 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -140 0 0 {name=Mva5 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 -170 0 1 {name=l110 sig_type=std_logic lab=na}
+C {lab_pin.sym} 1260 -140 0 0 {name=l111 sig_type=std_logic lab=na}
+C {lab_pin.sym} 1300 -110 0 1 {name=l112 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1300 -140 0 1 {name=l113 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -140 0 0 {name=Mva6 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -170 0 1 {name=l114 sig_type=std_logic lab=na}
+C {lab_pin.sym} 1580 -140 0 0 {name=l115 sig_type=std_logic lab=na}
+C {lab_pin.sym} 1620 -110 0 1 {name=l116 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 -140 0 1 {name=l117 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 -140 0 0 {name=Mva7 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1940 -170 0 1 {name=l118 sig_type=std_logic lab=na}
+C {lab_pin.sym} 1900 -140 0 0 {name=l119 sig_type=std_logic lab=na}
+C {lab_pin.sym} 1940 -110 0 1 {name=l120 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1940 -140 0 1 {name=l121 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 -140 0 0 {name=Mva8 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2260 -170 0 1 {name=l122 sig_type=std_logic lab=na}
+C {lab_pin.sym} 2220 -140 0 0 {name=l123 sig_type=std_logic lab=na}
+C {lab_pin.sym} 2260 -110 0 1 {name=l124 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2260 -140 0 1 {name=l125 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 -140 0 0 {name=Mva9 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2580 -170 0 1 {name=l126 sig_type=std_logic lab=na}
+C {lab_pin.sym} 2540 -140 0 0 {name=l127 sig_type=std_logic lab=na}
+C {lab_pin.sym} 2580 -110 0 1 {name=l128 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2580 -140 0 1 {name=l129 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2880 -140 0 0 {name=Mva10 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2900 -170 0 1 {name=l130 sig_type=std_logic lab=na}
+C {lab_pin.sym} 2860 -140 0 0 {name=l131 sig_type=std_logic lab=na}
+C {lab_pin.sym} 2900 -110 0 1 {name=l132 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2900 -140 0 1 {name=l133 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -140 0 0 {name=Mva11 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 -170 0 1 {name=l134 sig_type=std_logic lab=na}
+C {lab_pin.sym} 3180 -140 0 0 {name=l135 sig_type=std_logic lab=na}
+C {lab_pin.sym} 3220 -110 0 1 {name=l136 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3220 -140 0 1 {name=l137 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3520 -140 0 0 {name=Mva12 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3540 -170 0 1 {name=l138 sig_type=std_logic lab=na}
+C {lab_pin.sym} 3500 -140 0 0 {name=l139 sig_type=std_logic lab=na}
+C {lab_pin.sym} 3540 -110 0 1 {name=l140 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3540 -140 0 1 {name=l141 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3840 -140 0 0 {name=Mva13 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3860 -170 0 1 {name=l142 sig_type=std_logic lab=na}
+C {lab_pin.sym} 3820 -140 0 0 {name=l143 sig_type=std_logic lab=na}
+C {lab_pin.sym} 3860 -110 0 1 {name=l144 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3860 -140 0 1 {name=l145 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4160 -140 0 0 {name=Mva14 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4180 -170 0 1 {name=l146 sig_type=std_logic lab=na}
+C {lab_pin.sym} 4140 -140 0 0 {name=l147 sig_type=std_logic lab=na}
+C {lab_pin.sym} 4180 -110 0 1 {name=l148 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4180 -140 0 1 {name=l149 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4480 -140 0 0 {name=Mva15 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4500 -170 0 1 {name=l150 sig_type=std_logic lab=na}
+C {lab_pin.sym} 4460 -140 0 0 {name=l151 sig_type=std_logic lab=na}
+C {lab_pin.sym} 4500 -110 0 1 {name=l152 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4500 -140 0 1 {name=l153 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -140 0 0 {name=Mva16 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4820 -170 0 1 {name=l154 sig_type=std_logic lab=na}
+C {lab_pin.sym} 4780 -140 0 0 {name=l155 sig_type=std_logic lab=na}
+C {lab_pin.sym} 4820 -110 0 1 {name=l156 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4820 -140 0 1 {name=l157 sig_type=std_logic lab=vss}

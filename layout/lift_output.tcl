@@ -17,13 +17,13 @@ set sinks [concat \
     {{xmbias0 sg13_lv_nmos 2 8 ibias ibias vss}
      {xmta sg13_lv_nmos 2 8 ta ibias vss}
      {xmtb sg13_lv_nmos 2 8 tb ibias vss}
-     {xmbias1 sg13_lv_nmos 2 8 ibias ibias vss}} \
+     {xsd4 sg13_lv_nmos 2 8 vss vss vss}} \
     [numbered xmos 4 7 sg13_lv_nmos 2 8 vout ibias vss] \
     {{xsd1 sg13_lv_nmos 2 8 vss vss vss}}]
 set sinks2 [concat \
     {{xsd2 sg13_lv_nmos 2 8 vss vss vss}} \
     [numbered xmos 8 9 sg13_lv_nmos 2 8 vout ibias vss] \
-    {{xmpref sg13_lv_nmos 2 8 prep ibias vss}
+    {{xmvfeed sg13_lv_nmos 2 8 pv ibias vss}
      {xmfolsink sg13_lv_nmos 2 8 vrep ibias vss}} \
     [numbered xmos 10 11 sg13_lv_nmos 2 8 vout ibias vss] \
     {{xsd3 sg13_lv_nmos 2 8 vss vss vss}}]
@@ -50,17 +50,38 @@ set sources [concat \
     [numbered xmo 6 11 sg13_lv_pmos 4 2 vout nl vdd] \
     {{xld1 sg13_lv_pmos 4 2 vdd vdd vdd}}]
 
-# replica current source, 6 diode units among the 17 output units
-set replica {{xrd0 sg13_lv_pmos 1 4 vdd vdd vdd}}
-set unit 0
-foreach group {3 3 3 3 3 2} diode {0 1 2 3 4 5} {
-    for {set count 0} {$count < $group} {incr count} {
-        lappend replica [list xmrep$unit sg13_lv_pmos 1 4 nd prep vdd]
-        incr unit
-    }
-    lappend replica [list xmprep$diode sg13_lv_pmos 1 4 prep prep vdd]
+# replica current source 1:1, with the Vov0 level shift's source
+set replica {
+    {xrd0 sg13_lv_pmos 4 4 vdd vdd vdd}
+    {xmvdiode sg13_lv_pmos 2 4 pv pv vdd}
+    {xmprep0 sg13_lv_pmos 4 4 prep prep vdd}
+    {xmrep0 sg13_lv_pmos 4 4 nd prep vdd}
+    {xmrep1 sg13_lv_pmos 4 4 nd prep vdd}
+    {xmprep1 sg13_lv_pmos 4 4 prep prep vdd}
+    {xmvsrc sg13_lv_pmos 2 4 nb pv vdd}
+    {xrd1 sg13_lv_pmos 4 4 vdd vdd vdd}
 }
-lappend replica {xrd1 sg13_lv_pmos 1 4 vdd vdd vdd}
+
+# Vov0 reference: the 16 near-VT units around the beta-tracking unit, then the level-shift segments,
+# turned end for end so that each joint stays in one channel
+set reference [list {xvd0 sg13_lv_nmos 1 4 vss vss vss}]
+for {set unit 1} {$unit <= 8} {incr unit} {
+    lappend reference [list xmva$unit sg13_lv_nmos 1 4 na na vss]
+}
+lappend reference {xmvb sg13_lv_nmos 1 4 prep nb vss}
+for {set unit 9} {$unit <= 16} {incr unit} {
+    lappend reference [list xmva$unit sg13_lv_nmos 1 4 na na vss]
+}
+lappend reference {xvd1 sg13_lv_nmos 1 4 vss vss vss}
+set joints {nb nr1 nr2 nr3 nr4 nr5 nr6 nr7 na}
+for {set segment 1} {$segment <= 8} {incr segment} {
+    set upper [lindex $joints [expr {$segment - 1}]]
+    set lower [lindex $joints $segment]
+    if {$segment % 2 == 0} {
+        lassign [list $lower $upper] upper lower
+    }
+    lappend reference [list xrvov$segment rppd 0.5 56 $upper $lower]
+}
 
 begin_cell lift_output
 
@@ -80,17 +101,18 @@ strap nl 21.5 $xplate
 top_plate_strap [expr {$xcap + 8.5}] [expr {$xplate + 3.0}] 34.0
 strap cz 34.0 [expr {$xplate + 1.5}]
 
-set nets {vdd vss - - v2 - - vmid ibias - - vfb vout - - nd vrep prep ta tb nl nr cz}
+set nets {vdd vss - - v2 - - vmid ibias - - vfb vout - - nd vrep prep ta tb nl nr cz pv nb na nr1 nr2 nr3 nr4 nr5 nr6 nr7}
 set xtrunk [expr {$xcap + 23.0}]
 set xring [expr {$xtrunk + [llength $nets] * $pitch + 1.0}]
 set xrow [expr {$xring + 1.5}]
 set widest 0
-foreach group [list $sinks $sinks2 $quad $sources $replica] {
+foreach group [list $reference $sinks $sinks2 $quad $sources $replica] {
     set widest [expr {max($widest, [row_width 0.6 $group])}]
 }
 set xright [expr {$xrow + $widest + 1.5}]
 
 set y 0
+set y [band p $y $reference]
 set y [band p $y $sinks]
 set y [band p $y $sinks2]
 set y [band p $y $quad]

@@ -384,6 +384,8 @@ def biquad(folder):
 INPUT_SELECT = {"vin": (1.5e-6, 2.0e-6), "mid": (3.5e-6, 4.0e-6), "hi": (6.3e-6, 6.5e-6), "lo": (6.8e-6, 7.0e-6)}
 INPUT_LAST_EDGE = 6.5e-6
 INPUT_SETTLE_MV = 2.0
+# v1 swings 1.7 times the tone's half amplitude about the state level at f0 (ideal Q = 1 biquad)
+V1_SWING_PER_TONE = 1.7
 
 
 def value_at_frequency(freq, values, at):
@@ -415,6 +417,14 @@ def input_stage(folder):
     settled = last_outside(time, shift, levels["lo"], INPUT_SETTLE_MV, INPUT_LAST_EDGE, INPUT_SELECT["lo"][1])
     figure("u_settle_ns", 1e9 * (settled - INPUT_LAST_EDGE))
     figure("input_supply_ua", -1e6 * mean_between(time, supply, *INPUT_SELECT["vin"]))
+
+    vrep, threshold, current = read_op(os.path.join(folder, "in_vov.txt"), 3)
+    vov0 = vrep - threshold
+    swing = V1_SWING_PER_TONE * (levels["hi"] - levels["lo"]) / 2e3
+    figure("vov0_v", vov0)
+    figure("i_rep_ua", 1e6 * current)
+    figure("v1_trough_v", vov0 - swing)
+    figure("v1_crest_v", vov0 + swing)
 
 
 def closed_to_loop(response):

@@ -231,6 +231,7 @@ def test_input_stage_reads_every_mux_state(tmp_path, capsys):
     response = 1 / (1 + 1j * freq / 40e6)
     write_vectors(tmp_path / "in_ac.txt", freq, [response, np.ones_like(response)])
     write_input_wave(tmp_path / "in_wave.txt")
+    (tmp_path / "in_vov.txt").write_text("0 0.515 0 0.2 0 4.2e-6\n")
     input_stage(str(tmp_path))
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
     assert float(printed["u_minus_vrep_mv"]) == pytest.approx(0.0, abs=1e-6)
@@ -240,3 +241,21 @@ def test_input_stage_reads_every_mux_state(tmp_path, capsys):
     assert float(printed["sel_lo_mv"]) == pytest.approx(-100.0, abs=0.1)
     assert float(printed["u_settle_ns"]) == pytest.approx(100, abs=10)
     assert float(printed["input_supply_ua"]) == pytest.approx(19.4)
+    assert float(printed["vov0_v"]) == pytest.approx(0.315, abs=1e-6)
+    assert float(printed["i_rep_ua"]) == pytest.approx(4.2, rel=1e-6)
+    # the tone of 203 mV at u swings v1 by 1.7 x 101.5 mV about Vov0
+    assert float(printed["v1_trough_v"]) == pytest.approx(0.315 - 0.17255, abs=2e-3)
+    assert float(printed["v1_crest_v"]) == pytest.approx(0.315 + 0.17255, abs=2e-3)
+
+
+def test_input_stage_without_its_replica_record_fails(tmp_path):
+    from post import input_stage
+    (tmp_path / "in_op.txt").write_text("0 0.53 0 0.515 0 0.615 0 0.6\n")
+    vin = np.linspace(0.55, 0.65, 21)
+    dc = np.array([vin, 0.515 + (vin - 0.6), vin, 0.515 + 0 * vin, vin, vin, vin, 0.6 + 0 * vin]).T
+    np.savetxt(tmp_path / "in_dc.txt", dc)
+    freq = np.logspace(4, 8, 81)
+    write_vectors(tmp_path / "in_ac.txt", freq, [1 / (1 + 1j * freq / 40e6), np.ones(81)])
+    write_input_wave(tmp_path / "in_wave.txt")
+    with pytest.raises(MeasureError):
+        input_stage(str(tmp_path))
