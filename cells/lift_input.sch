@@ -426,23 +426,23 @@ C {lab_pin.sym} 1580 3600 0 0 {name=l410 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1620 3630 0 1 {name=l411 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 3600 0 1 {name=l412 sig_type=std_logic lab=vss}
 T {state unit at VT + Vov0} 1640 3640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 3600 0 0 {name=MP_prep1 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 3600 0 0 {name=MP_prep1 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 3570 0 1 {name=l413 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1900 3600 0 0 {name=l414 sig_type=std_logic lab=prep}
 C {lab_pin.sym} 1940 3630 0 1 {name=l415 sig_type=std_logic lab=prep}
 C {lab_pin.sym} 1940 3600 0 1 {name=l416 sig_type=std_logic lab=vdd}
-T {1:1 to the replica} 1960 3640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 3600 0 0 {name=MP_prep2 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1:1 to the replica, wide for headroom at nd} 1960 3640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 3600 0 0 {name=MP_prep2 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2260 3570 0 1 {name=l417 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2220 3600 0 0 {name=l418 sig_type=std_logic lab=prep}
 C {lab_pin.sym} 2260 3630 0 1 {name=l419 sig_type=std_logic lab=prep}
 C {lab_pin.sym} 2260 3600 0 1 {name=l420 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2560 3600 0 0 {name=MP_rep1 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2560 3600 0 0 {name=MP_rep1 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2580 3570 0 1 {name=l421 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2540 3600 0 0 {name=l422 sig_type=std_logic lab=prep}
 C {lab_pin.sym} 2580 3630 0 1 {name=l423 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 2580 3600 0 1 {name=l424 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2880 3600 0 0 {name=MP_rep2 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2880 3600 0 0 {name=MP_rep2 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2900 3570 0 1 {name=l425 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2860 3600 0 0 {name=l426 sig_type=std_logic lab=prep}
 C {lab_pin.sym} 2900 3630 0 1 {name=l427 sig_type=std_logic lab=nd}

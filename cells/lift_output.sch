@@ -359,23 +359,23 @@ C {lab_pin.sym} 1900 300 0 0 {name=l41 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1940 330 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1940 300 0 1 {name=l43 sig_type=std_logic lab=vss}
 T {state unit at VT + Vov0} 1960 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 300 0 0 {name=Mprep0 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 300 0 0 {name=Mprep0 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2260 270 0 1 {name=l44 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2220 300 0 0 {name=l45 sig_type=std_logic lab=prep}
 C {lab_pin.sym} 2260 330 0 1 {name=l46 sig_type=std_logic lab=prep}
 C {lab_pin.sym} 2260 300 0 1 {name=l47 sig_type=std_logic lab=vdd}
-T {1:1 to the replica} 2280 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2560 300 0 0 {name=Mprep1 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1:1 to the replica, wide for headroom at nd} 2280 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2560 300 0 0 {name=Mprep1 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2580 270 0 1 {name=l48 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2540 300 0 0 {name=l49 sig_type=std_logic lab=prep}
 C {lab_pin.sym} 2580 330 0 1 {name=l50 sig_type=std_logic lab=prep}
 C {lab_pin.sym} 2580 300 0 1 {name=l51 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2880 300 0 0 {name=Mrep0 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2880 300 0 0 {name=Mrep0 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2900 270 0 1 {name=l52 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2860 300 0 0 {name=l53 sig_type=std_logic lab=prep}
 C {lab_pin.sym} 2900 330 0 1 {name=l54 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 2900 300 0 1 {name=l55 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 300 0 0 {name=Mrep1 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 300 0 0 {name=Mrep1 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3220 270 0 1 {name=l56 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3180 300 0 0 {name=l57 sig_type=std_logic lab=prep}
 C {lab_pin.sym} 3220 330 0 1 {name=l58 sig_type=std_logic lab=nd}

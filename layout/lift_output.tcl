@@ -52,17 +52,17 @@ set sources [concat \
 
 # replica current source 1:1, with the Vov0 level shift's source
 set replica {
-    {xrd0 sg13_lv_pmos 4 4 vdd vdd vdd}
+    {xrd0 sg13_lv_pmos 8 4 vdd vdd vdd}
     {xmvdiode sg13_lv_pmos 2 4 pv pv vdd}
-    {xmprep0 sg13_lv_pmos 4 4 prep prep vdd}
-    {xmrep0 sg13_lv_pmos 4 4 nd prep vdd}
-    {xmrep1 sg13_lv_pmos 4 4 nd prep vdd}
-    {xmprep1 sg13_lv_pmos 4 4 prep prep vdd}
+    {xmprep0 sg13_lv_pmos 8 4 prep prep vdd}
+    {xmrep0 sg13_lv_pmos 8 4 nd prep vdd}
+    {xmrep1 sg13_lv_pmos 8 4 nd prep vdd}
+    {xmprep1 sg13_lv_pmos 8 4 prep prep vdd}
     {xmvsrc sg13_lv_pmos 2 4 nb pv vdd}
-    {xrd1 sg13_lv_pmos 4 4 vdd vdd vdd}
+    {xrd1 sg13_lv_pmos 8 4 vdd vdd vdd}
 }
 
-# Vov0 reference: the 16 near-VT units around the beta-tracking unit, then the level-shift segments,
+# Vov0 reference: the 16 near-VT units around the beta-tracking unit, and the level-shift segments
 # turned end for end so that each joint stays in one channel
 set reference [list {xvd0 sg13_lv_nmos 1 4 vss vss vss}]
 for {set unit 1} {$unit <= 8} {incr unit} {
@@ -73,6 +73,8 @@ for {set unit 9} {$unit <= 16} {incr unit} {
     lappend reference [list xmva$unit sg13_lv_nmos 1 4 na na vss]
 }
 lappend reference {xvd1 sg13_lv_nmos 1 4 vss vss vss}
+# the segments get a band of their own, so no device sits farther than the latch-up rule allows from a tap
+set segments {}
 set joints {nb nr1 nr2 nr3 nr4 nr5 nr6 nr7 na}
 for {set segment 1} {$segment <= 8} {incr segment} {
     set upper [lindex $joints [expr {$segment - 1}]]
@@ -80,7 +82,7 @@ for {set segment 1} {$segment <= 8} {incr segment} {
     if {$segment % 2 == 0} {
         lassign [list $lower $upper] upper lower
     }
-    lappend reference [list xrvov$segment rppd 0.5 56 $upper $lower]
+    lappend segments [list xrvov$segment rppd 0.5 56 $upper $lower]
 }
 
 begin_cell lift_output
@@ -106,12 +108,13 @@ set xtrunk [expr {$xcap + 23.0}]
 set xring [expr {$xtrunk + [llength $nets] * $pitch + 1.0}]
 set xrow [expr {$xring + 1.5}]
 set widest 0
-foreach group [list $reference $sinks $sinks2 $quad $sources $replica] {
+foreach group [list $segments $reference $sinks $sinks2 $quad $sources $replica] {
     set widest [expr {max($widest, [row_width 0.6 $group])}]
 }
 set xright [expr {$xrow + $widest + 1.5}]
 
 set y 0
+set y [band p $y $segments 1.2]
 set y [band p $y $reference]
 set y [band p $y $sinks]
 set y [band p $y $sinks2]

@@ -384,6 +384,11 @@ def biquad(folder):
 INPUT_SELECT = {"vin": (1.5e-6, 2.0e-6), "mid": (3.5e-6, 4.0e-6), "hi": (6.3e-6, 6.5e-6), "lo": (6.8e-6, 7.0e-6)}
 INPUT_LAST_EDGE = 6.5e-6
 INPUT_SETTLE_MV = 2.0
+# devices that benches/input.sp writes to in_margin.txt, vds then vdsat of each
+INPUT_DEVICES = ["mn_bias1", "mn_vfeed", "mp_vdiode", "mp_vsrc", "mn_va1", "mn_vb", "mp_prep1", "mp_rep1", "mn_rep",
+                 "mn_fol", "mn_folsink", "mn_taila1", "mn_tailb1", "mn_a1", "mn_b1", "mp_lx", "mp_out1", "mn_out1"]
+# a diode is saturated whatever the model's vdsat says in weak inversion
+INPUT_DIODES = {"mn_bias1", "mp_vdiode", "mn_va1", "mp_prep1", "mp_lx"}
 # v1 swings 1.7 times the tone's half amplitude about the state level at f0 (ideal Q = 1 biquad)
 V1_SWING_PER_TONE = 1.7
 
@@ -417,6 +422,10 @@ def input_stage(folder):
     settled = last_outside(time, shift, levels["lo"], INPUT_SETTLE_MV, INPUT_LAST_EDGE, INPUT_SELECT["lo"][1])
     figure("u_settle_ns", 1e9 * (settled - INPUT_LAST_EDGE))
     figure("input_supply_ua", -1e6 * mean_between(time, supply, *INPUT_SELECT["vin"]))
+
+    pairs = read_op(os.path.join(folder, "in_margin.txt"), 2 * len(INPUT_DEVICES))
+    margins = [pairs[2 * index] - pairs[2 * index + 1] for index, name in enumerate(INPUT_DEVICES) if name not in INPUT_DIODES]
+    figure("sat_margin_mv", 1e3 * min(margins))
 
     vrep, threshold, current = read_op(os.path.join(folder, "in_vov.txt"), 3)
     vov0 = vrep - threshold

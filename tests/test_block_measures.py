@@ -232,6 +232,10 @@ def test_input_stage_reads_every_mux_state(tmp_path, capsys):
     write_vectors(tmp_path / "in_ac.txt", freq, [response, np.ones_like(response)])
     write_input_wave(tmp_path / "in_wave.txt")
     (tmp_path / "in_vov.txt").write_text("0 0.515 0 0.2 0 4.2e-6\n")
+    # every device at 0.4 V against 0.2 V but one at 0.3 V against 0.25 V, and a diode in weak inversion
+    # (the fifth, mn_va1) below the model's vdsat, which does not count
+    pairs = ["0.4 0.2"] * 4 + ["0.14 0.15"] + ["0.4 0.2"] * 12 + ["0.3 0.25"]
+    (tmp_path / "in_margin.txt").write_text(" ".join(f"0 {pair.split()[0]} 0 {pair.split()[1]}" for pair in pairs) + "\n")
     input_stage(str(tmp_path))
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
     assert float(printed["u_minus_vrep_mv"]) == pytest.approx(0.0, abs=1e-6)
@@ -241,6 +245,7 @@ def test_input_stage_reads_every_mux_state(tmp_path, capsys):
     assert float(printed["sel_lo_mv"]) == pytest.approx(-100.0, abs=0.1)
     assert float(printed["u_settle_ns"]) == pytest.approx(100, abs=10)
     assert float(printed["input_supply_ua"]) == pytest.approx(19.4)
+    assert float(printed["sat_margin_mv"]) == pytest.approx(50.0, abs=1e-6)
     assert float(printed["vov0_v"]) == pytest.approx(0.315, abs=1e-6)
     assert float(printed["i_rep_ua"]) == pytest.approx(4.2, rel=1e-6)
     # the tone of 203 mV at u swings v1 by 1.7 x 101.5 mV about Vov0
