@@ -44,13 +44,13 @@ XRcmp ib_cmp ib_cmp 0 0 sg13_lv_nmos w=2u l=2u
 .control
 set num_threads=1
 save u vin vin_src vmid xdut.vrep i(vinp) @n.xdut.xmn_rep.nsg13_lv_nmos[vth] @n.xdut.xmn_rep.nsg13_lv_nmos[ids]
-save @n.xdut.xmn_bias1.nsg13_lv_nmos[vds] @n.xdut.xmn_bias1.nsg13_lv_nmos[vdss] @n.xdut.xmn_vfeed.nsg13_lv_nmos[vds] @n.xdut.xmn_vfeed.nsg13_lv_nmos[vdss] @n.xdut.xmp_vdiode.nsg13_lv_pmos[vds] @n.xdut.xmp_vdiode.nsg13_lv_pmos[vdss] @n.xdut.xmp_vsrc.nsg13_lv_pmos[vds] @n.xdut.xmp_vsrc.nsg13_lv_pmos[vdss] @n.xdut.xmn_va1.nsg13_lv_nmos[vds] @n.xdut.xmn_va1.nsg13_lv_nmos[vdss] @n.xdut.xmn_vb.nsg13_lv_nmos[vds] @n.xdut.xmn_vb.nsg13_lv_nmos[vdss] @n.xdut.xmp_prep1.nsg13_lv_pmos[vds] @n.xdut.xmp_prep1.nsg13_lv_pmos[vdss] @n.xdut.xmp_rep1.nsg13_lv_pmos[vds] @n.xdut.xmp_rep1.nsg13_lv_pmos[vdss] @n.xdut.xmn_rep.nsg13_lv_nmos[vds] @n.xdut.xmn_rep.nsg13_lv_nmos[vdss] @n.xdut.xmn_fol.nsg13_lv_nmos[vds] @n.xdut.xmn_fol.nsg13_lv_nmos[vdss] @n.xdut.xmn_folsink.nsg13_lv_nmos[vds] @n.xdut.xmn_folsink.nsg13_lv_nmos[vdss] @n.xdut.xmn_taila1.nsg13_lv_nmos[vds] @n.xdut.xmn_taila1.nsg13_lv_nmos[vdss] @n.xdut.xmn_tailb1.nsg13_lv_nmos[vds] @n.xdut.xmn_tailb1.nsg13_lv_nmos[vdss] @n.xdut.xmn_a1.nsg13_lv_nmos[vds] @n.xdut.xmn_a1.nsg13_lv_nmos[vdss] @n.xdut.xmn_b1.nsg13_lv_nmos[vds] @n.xdut.xmn_b1.nsg13_lv_nmos[vdss] @n.xdut.xmp_lx.nsg13_lv_pmos[vds] @n.xdut.xmp_lx.nsg13_lv_pmos[vdss] @n.xdut.xmp_out1.nsg13_lv_pmos[vds] @n.xdut.xmp_out1.nsg13_lv_pmos[vdss] @n.xdut.xmn_out1.nsg13_lv_nmos[vds] @n.xdut.xmn_out1.nsg13_lv_nmos[vdss]
+save @n.xdut.xmn_bias1.nsg13_lv_nmos[vds] @n.xdut.xmn_bias1.nsg13_lv_nmos[vdss] @n.xdut.xmn_vfeed.nsg13_lv_nmos[vds] @n.xdut.xmn_vfeed.nsg13_lv_nmos[vdss] @n.xdut.xmp_vdiode.nsg13_lv_pmos[vds] @n.xdut.xmp_vdiode.nsg13_lv_pmos[vdss] @n.xdut.xmp_vsrc.nsg13_lv_pmos[vds] @n.xdut.xmp_vsrc.nsg13_lv_pmos[vdss] @n.xdut.xmn_va1.nsg13_lv_nmos[vds] @n.xdut.xmn_va1.nsg13_lv_nmos[vdss] @n.xdut.xmn_pref.nsg13_lv_nmos[vds] @n.xdut.xmn_pref.nsg13_lv_nmos[vdss] @n.xdut.xmp_prep1.nsg13_lv_pmos[vds] @n.xdut.xmp_prep1.nsg13_lv_pmos[vdss] @n.xdut.xmp_rep1.nsg13_lv_pmos[vds] @n.xdut.xmp_rep1.nsg13_lv_pmos[vdss] @n.xdut.xmn_rep.nsg13_lv_nmos[vds] @n.xdut.xmn_rep.nsg13_lv_nmos[vdss] @n.xdut.xmn_fol.nsg13_lv_nmos[vds] @n.xdut.xmn_fol.nsg13_lv_nmos[vdss] @n.xdut.xmn_folsink.nsg13_lv_nmos[vds] @n.xdut.xmn_folsink.nsg13_lv_nmos[vdss] @n.xdut.xmn_taila1.nsg13_lv_nmos[vds] @n.xdut.xmn_taila1.nsg13_lv_nmos[vdss] @n.xdut.xmn_tailb1.nsg13_lv_nmos[vds] @n.xdut.xmn_tailb1.nsg13_lv_nmos[vdss] @n.xdut.xmn_a1.nsg13_lv_nmos[vds] @n.xdut.xmn_a1.nsg13_lv_nmos[vdss] @n.xdut.xmn_b1.nsg13_lv_nmos[vds] @n.xdut.xmn_b1.nsg13_lv_nmos[vdss] @n.xdut.xmp_lx.nsg13_lv_pmos[vds] @n.xdut.xmp_lx.nsg13_lv_pmos[vdss] @n.xdut.xmp_out1.nsg13_lv_pmos[vds] @n.xdut.xmp_out1.nsg13_lv_pmos[vdss] @n.xdut.xmn_out1.nsg13_lv_nmos[vds] @n.xdut.xmn_out1.nsg13_lv_nmos[vdss]
 
 * dc: vin path, cal low
 op
 wrdata in_op.txt v(u) v(xdut.vrep) v(vin) v(vmid)
 * operating point of every saturated device, vds and vdsat in pairs, for the note's tables
-wrdata in_margin.txt @n.xdut.xmn_bias1.nsg13_lv_nmos[vds] @n.xdut.xmn_bias1.nsg13_lv_nmos[vdss] @n.xdut.xmn_vfeed.nsg13_lv_nmos[vds] @n.xdut.xmn_vfeed.nsg13_lv_nmos[vdss] @n.xdut.xmp_vdiode.nsg13_lv_pmos[vds] @n.xdut.xmp_vdiode.nsg13_lv_pmos[vdss] @n.xdut.xmp_vsrc.nsg13_lv_pmos[vds] @n.xdut.xmp_vsrc.nsg13_lv_pmos[vdss] @n.xdut.xmn_va1.nsg13_lv_nmos[vds] @n.xdut.xmn_va1.nsg13_lv_nmos[vdss] @n.xdut.xmn_vb.nsg13_lv_nmos[vds] @n.xdut.xmn_vb.nsg13_lv_nmos[vdss] @n.xdut.xmp_prep1.nsg13_lv_pmos[vds] @n.xdut.xmp_prep1.nsg13_lv_pmos[vdss] @n.xdut.xmp_rep1.nsg13_lv_pmos[vds] @n.xdut.xmp_rep1.nsg13_lv_pmos[vdss] @n.xdut.xmn_rep.nsg13_lv_nmos[vds] @n.xdut.xmn_rep.nsg13_lv_nmos[vdss] @n.xdut.xmn_fol.nsg13_lv_nmos[vds] @n.xdut.xmn_fol.nsg13_lv_nmos[vdss] @n.xdut.xmn_folsink.nsg13_lv_nmos[vds] @n.xdut.xmn_folsink.nsg13_lv_nmos[vdss] @n.xdut.xmn_taila1.nsg13_lv_nmos[vds] @n.xdut.xmn_taila1.nsg13_lv_nmos[vdss] @n.xdut.xmn_tailb1.nsg13_lv_nmos[vds] @n.xdut.xmn_tailb1.nsg13_lv_nmos[vdss] @n.xdut.xmn_a1.nsg13_lv_nmos[vds] @n.xdut.xmn_a1.nsg13_lv_nmos[vdss] @n.xdut.xmn_b1.nsg13_lv_nmos[vds] @n.xdut.xmn_b1.nsg13_lv_nmos[vdss] @n.xdut.xmp_lx.nsg13_lv_pmos[vds] @n.xdut.xmp_lx.nsg13_lv_pmos[vdss] @n.xdut.xmp_out1.nsg13_lv_pmos[vds] @n.xdut.xmp_out1.nsg13_lv_pmos[vdss] @n.xdut.xmn_out1.nsg13_lv_nmos[vds] @n.xdut.xmn_out1.nsg13_lv_nmos[vdss]
+wrdata in_margin.txt @n.xdut.xmn_bias1.nsg13_lv_nmos[vds] @n.xdut.xmn_bias1.nsg13_lv_nmos[vdss] @n.xdut.xmn_vfeed.nsg13_lv_nmos[vds] @n.xdut.xmn_vfeed.nsg13_lv_nmos[vdss] @n.xdut.xmp_vdiode.nsg13_lv_pmos[vds] @n.xdut.xmp_vdiode.nsg13_lv_pmos[vdss] @n.xdut.xmp_vsrc.nsg13_lv_pmos[vds] @n.xdut.xmp_vsrc.nsg13_lv_pmos[vdss] @n.xdut.xmn_va1.nsg13_lv_nmos[vds] @n.xdut.xmn_va1.nsg13_lv_nmos[vdss] @n.xdut.xmn_pref.nsg13_lv_nmos[vds] @n.xdut.xmn_pref.nsg13_lv_nmos[vdss] @n.xdut.xmp_prep1.nsg13_lv_pmos[vds] @n.xdut.xmp_prep1.nsg13_lv_pmos[vdss] @n.xdut.xmp_rep1.nsg13_lv_pmos[vds] @n.xdut.xmp_rep1.nsg13_lv_pmos[vdss] @n.xdut.xmn_rep.nsg13_lv_nmos[vds] @n.xdut.xmn_rep.nsg13_lv_nmos[vdss] @n.xdut.xmn_fol.nsg13_lv_nmos[vds] @n.xdut.xmn_fol.nsg13_lv_nmos[vdss] @n.xdut.xmn_folsink.nsg13_lv_nmos[vds] @n.xdut.xmn_folsink.nsg13_lv_nmos[vdss] @n.xdut.xmn_taila1.nsg13_lv_nmos[vds] @n.xdut.xmn_taila1.nsg13_lv_nmos[vdss] @n.xdut.xmn_tailb1.nsg13_lv_nmos[vds] @n.xdut.xmn_tailb1.nsg13_lv_nmos[vdss] @n.xdut.xmn_a1.nsg13_lv_nmos[vds] @n.xdut.xmn_a1.nsg13_lv_nmos[vdss] @n.xdut.xmn_b1.nsg13_lv_nmos[vds] @n.xdut.xmn_b1.nsg13_lv_nmos[vdss] @n.xdut.xmp_lx.nsg13_lv_pmos[vds] @n.xdut.xmp_lx.nsg13_lv_pmos[vdss] @n.xdut.xmp_out1.nsg13_lv_pmos[vds] @n.xdut.xmp_out1.nsg13_lv_pmos[vdss] @n.xdut.xmn_out1.nsg13_lv_nmos[vds] @n.xdut.xmn_out1.nsg13_lv_nmos[vdss]
 wrdata in_vov.txt v(xdut.vrep) @n.xdut.xmn_rep.nsg13_lv_nmos[vth] @n.xdut.xmn_rep.nsg13_lv_nmos[ids]
 let lo = v(vmid) - 0.05
 let hi = v(vmid) + 0.0501

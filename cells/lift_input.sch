@@ -420,7 +420,7 @@ C {lab_pin.sym} 620 3600 0 0 {name=l400 sig_type=std_logic lab=pv}
 C {lab_pin.sym} 660 3630 0 1 {name=l401 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 660 3600 0 1 {name=l402 sig_type=std_logic lab=vdd}
 T {1.25 uA into the level shift} 680 3640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3600 0 0 {name=MN_vb l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3600 0 0 {name=MN_pref l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 3570 0 1 {name=l409 sig_type=std_logic lab=prep}
 C {lab_pin.sym} 1580 3600 0 0 {name=l410 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1620 3630 0 1 {name=l411 sig_type=std_logic lab=vss}

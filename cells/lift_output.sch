@@ -353,7 +353,7 @@ C {lab_pin.sym} 940 300 0 0 {name=l31 sig_type=std_logic lab=pv}
 C {lab_pin.sym} 980 330 0 1 {name=l32 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 980 300 0 1 {name=l33 sig_type=std_logic lab=vdd}
 T {1.25 uA into the level shift} 1000 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 300 0 0 {name=Mvb l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 300 0 0 {name=Mpref l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 270 0 1 {name=l40 sig_type=std_logic lab=prep}
 C {lab_pin.sym} 1900 300 0 0 {name=l41 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1940 330 0 1 {name=l42 sig_type=std_logic lab=vss}

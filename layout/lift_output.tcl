@@ -68,7 +68,7 @@ set reference [list {xvd0 sg13_lv_nmos 1 4 vss vss vss}]
 for {set unit 1} {$unit <= 8} {incr unit} {
     lappend reference [list xmva$unit sg13_lv_nmos 1 4 na na vss]
 }
-lappend reference {xmvb sg13_lv_nmos 1 4 prep nb vss}
+lappend reference {xmpref sg13_lv_nmos 1 4 prep nb vss}
 for {set unit 9} {$unit <= 16} {incr unit} {
     lappend reference [list xmva$unit sg13_lv_nmos 1 4 na na vss]
 }

@@ -66,7 +66,7 @@ def common_mode(corner):
 
 
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
-CORNER_ORDER = ["typ", "slow", "fast"]
+CORNER_ORDER = ["typ", "slow", "fast", "slow_hot", "fast_cold"]
 
 
 def read_figures(lines):

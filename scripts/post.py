@@ -385,7 +385,7 @@ INPUT_SELECT = {"vin": (1.5e-6, 2.0e-6), "mid": (3.5e-6, 4.0e-6), "hi": (6.3e-6,
 INPUT_LAST_EDGE = 6.5e-6
 INPUT_SETTLE_MV = 2.0
 # devices that benches/input.sp writes to in_margin.txt, vds then vdsat of each
-INPUT_DEVICES = ["mn_bias1", "mn_vfeed", "mp_vdiode", "mp_vsrc", "mn_va1", "mn_vb", "mp_prep1", "mp_rep1", "mn_rep",
+INPUT_DEVICES = ["mn_bias1", "mn_vfeed", "mp_vdiode", "mp_vsrc", "mn_va1", "mn_pref", "mp_prep1", "mp_rep1", "mn_rep",
                  "mn_fol", "mn_folsink", "mn_taila1", "mn_tailb1", "mn_a1", "mn_b1", "mp_lx", "mp_out1", "mn_out1"]
 # a diode is saturated whatever the model's vdsat says in weak inversion
 INPUT_DIODES = {"mn_bias1", "mp_vdiode", "mn_va1", "mp_prep1", "mp_lx"}

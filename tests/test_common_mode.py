@@ -58,7 +58,7 @@ def test_record_names_each_shift_and_a_missing_figure_fails():
     text = record({"typ": figures}, "make common-mode")
     assert "from -20 to +40 mV" in text
     assert text.count("| 1.000 | 0.50 | -1.0 |") == len(SHIFTS_MV)
-    del figures["thd_p20_pct"]
+    del figures[f"thd_{shift_name(SHIFTS_MV[-1])}_pct"]
     with pytest.raises(MeasureError):
         record({"typ": figures}, "make common-mode")
 

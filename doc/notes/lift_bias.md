@@ -4,23 +4,42 @@ lift_bias sinks the reference current iref (5 uA +-10 %) and sources scaled copi
 
 ## Circuit
 
-iref flows into four stacked nmos units connected as a diode. Two more stacked units mirror half of it (2.5 uA) out of a pmos diode of two units, and the pmos outputs are repeated units of that diode.
+iref flows into four stacked nmos units connected as a diode. One more stacked unit mirrors a quarter of it (1.25 uA) out of a pmos diode of one unit, and the pmos outputs are repeated units of that diode.
 
 A stacked unit is a W=8u L=2u device above a W=1u L=8u device, both gates on the same node. The lower device carries the current and the upper one holds its drain near 0.2 V, so the copy is flat to within 0.5 % from 0.3 V to 1.0 V on the drain. A single W=2u L=4u device gave copies 11 % high at typical (5 % at slow, 16 % at fast) because the diode sits at 0.32 V while the copy's drain sits at 0.7 V, and the kit's lv nmos has a large output conductance at moderate inversion even at L=4u.
 
 The pmos units are W=4u L=4u at 1.25 uA (Vov about 0.17 V).
 
-| Port | Direction | Current at nominal iref |
-|---|---|---|
-| iref | in | 5 uA sunk |
-| ib_dac | out | 5 uA sourced (4 units) |
-| ib_q1, ib_q2, ib_out, ib_in, ib_cmp | out | 2.5 uA sourced each (2 units) |
+| Port | Direction | Units | Current at nominal iref |
+|---|---|---|---|
+| iref | in | | 5 uA sunk |
+| ib_dac | out | 4 | 5 uA |
+| ib_q1, ib_q2 | out | 2 each | 2.5 uA each |
+| ib_cmp | out | 2 | 2.5 uA |
+| ib_out | out | 1 | 1.25 uA |
+| ib_in | out | 1 | 1.25 uA |
 
-Each output expects an nmos diode at 0.3 to 0.8 V. The block draws 20.3 uA from vdd at typical (2.5 uA in the pmos diode and 17.5 uA of outputs). iref itself comes from the receiver's supply.
+Each output expects an nmos diode at 0.3 to 0.8 V. iref itself comes from the receiver's supply.
+
+## Supply current
+
+The block draws 1.25 uA in its pmos diode and 15 uA of outputs, 16.25 uA at nominal iref. The first version drew 20.3 uA: its pmos diode took 2.5 uA, and lift_input and lift_output each took 2.5 uA into two diode units. Both of those blocks now take one unit (1.25 uA) into a single diode, and every device they mirror from it keeps its unit current, so neither block changes its operating point.
+
+| Block | ibias, first version | ibias, this version |
+|---|---|---|
+| lift_bias (own pmos diode) | 2.5 uA | 1.25 uA |
+| lift_dac | 5 uA | 5 uA |
+| lift_geomean, each cell | 2.5 uA | 2.5 uA |
+| lift_comparator | 2.5 uA | 2.5 uA |
+| lift_output | 2.5 uA | 1.25 uA |
+| lift_input | 2.5 uA | 1.25 uA |
+| Total from vdd | 20.0 uA (20.3 measured) | 16.25 uA |
+
+The budget of 15 uA is missed by 1.25 uA. It is reached only if one of lift_dac or lift_comparator takes one unit less, and that is a change to those blocks.
 
 ## Operating point
 
-Vds against Vdsat (V) with 2.5 uA receivers (W=2u L=2u diodes), from the schematic. typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -20 C; fast is ff, 1.32 V, 85 C.
+Vds against Vdsat (V) with 2.5 uA receivers (W=2u L=2u diodes), from the schematic of the first version. typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -20 C; fast is ff, 1.32 V, 85 C. The devices and their currents are unchanged in this version, so the table was not rerun.
 
 | Device | typ Vds | typ Vdsat | slow Vds | slow Vdsat | fast Vds | fast Vdsat |
 |---|---|---|---|---|---|---|
@@ -34,12 +53,12 @@ Vds against Vdsat (V) with 2.5 uA receivers (W=2u L=2u diodes), from the schemat
 
 The lower device of each stack runs at the edge of saturation by design, and both stacks of a pair see the same Vds, so the pair matches. The pmos outputs keep at least 0.48 V above Vdsat at slow with the receiver at 0.4 V. With a receiver at 0.8 V at slow the margin is 0.12 V, which is above the 50 mV budget.
 
-The output copies come out 1.2 % above 2.5 uA at typical (1.265 uA a unit against 1.25 uA), from the pmos output conductance between the diode at 0.5 V and outputs at 0.8 V.
-
 ## Bench figures
 
-lift_bias has no bench of its own. It drives lift_dac in benches/dac.sp, where the bias supply current is read, and feeds lift_input in benches/input.sp. Figures are from the schematic.
+lift_bias has no bench of its own. It drives lift_dac in benches/dac.sp, where the bias supply current is read, and feeds lift_input in benches/input.sp. The figures are schematic, from `signoff sim signoff/lift.toml dac --corner typ,slow,fast,slow_hot,fast_cold -j 1`. The first version read 20.26 uA at typ in the same bench.
 
-| Figure (benches/dac.sp) | typ | slow | fast |
-|---|---|---|---|
-| bias_supply_ua | 20.26 | 18.09 | 22.43 |
+| Figure (benches/dac.sp) | typ | slow | fast | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| bias_supply_ua | 16.47 | 14.70 | 18.23 | 14.73 | 18.23 |
+
+The current follows iref (4.5 uA at slow and slow_hot, 5.5 uA at fast and fast_cold). It is 16.47 uA at typ, 1.3 % above the sum of the units, from the pmos output conductance between the diode and the receivers.

@@ -9,19 +9,25 @@ lift_output maps the state voltage back to the signal level so that vout = vmid 
 | vdd, vss | supply | 1.2 V, 0 V | |
 | v2 | input | VT + 0.30 V | state node |
 | vmid | input | VDD/2 | reference from lift_taps |
-| ibias | input | 2.5 uA sunk | bias from lift_bias |
+| ibias | input | 1.25 uA sunk | bias from lift_bias |
 | vfb | input | vout | feedback input |
 | vout | output | VDD/2 | drives 1 pF, the averager and the comparator |
 
 ## Circuit
 
-The replica is a unit state device (W = 1 um, L = 4 um) fed with I_rep into its drain nd, with an nmos source follower (W = 20 um, L = 0.5 um, 1.25 uA) from nd to its gate. This is the current-mode flipped voltage follower of the reference paper "1V Square-Root Domain Low-Pass Filter using Translinear Loop Technology in Biomedical Engineering" (Section 3.1). I_rep comes from a pmos mirror of 6 to 17 units (W = 1 um, L = 4 um) whose diode is fed 1.25 uA from the ibias diode, and a 0.22 pF cap_cmim on nd is the replica loop's dominant pole. Every device and ratio is the same as in lift_input, because any difference between the two replicas reaches vout as DC error.
+The replica is a unit state device (W = 1 um, L = 4 um) fed with I_rep into its drain nd, with an nmos source follower (W = 20 um, L = 0.5 um, 1.25 uA) from nd to its gate. This is the current-mode flipped voltage follower of the reference paper "1V Square-Root Domain Low-Pass Filter using Translinear Loop Technology in Biomedical Engineering" (Section 3.1). I_rep comes from the Vov0 reference described in lift_input's note: a copy of ibias across eight rppd segments (Rvov1 to Rvov8) above a near-VT diode of 16 unit devices (Mva1 to Mva16) drives one unit state device (Mpref), whose current is mirrored 1:1 into nd by pmos units of W = 8 um, L = 4 um. A 0.22 pF cap_cmim on nd is the replica loop's dominant pole. Every device and ratio is the same as in lift_input, because any difference between the two replicas reaches vout as DC error.
 
 The two nmos pairs (W = 16 um, L = 1 um, 1.25 uA tails) share one pmos mirror load (W = 4 um, L = 2 um). The wide pairs keep a low VGS, so the tail under the v2 pair stays saturated at the v2 trough at slow. The mirror diode is on the side of vrep and vfb, so that the output node is on the side of v2 and vmid and the feedback is negative. The gain stage is twelve copies of the load device at 1.25 uA each, so its gate sits at the same current density as the load diode and the amplifier has no systematic offset. A 0.43 pF cap_cmim in series with about 5 kOhm of rppd is the Miller compensation.
 
-The cell draws about 24 uA at typ, estimated as the biquad total less two cells at their current in benches/geomean.sp.
+ibias is 1.25 uA into one unit diode (Mbias0). The first version took 2.5 uA into two units; every mirror keeps its unit current. The reference adds about 5.6 uA at typ (the feed, the level shift and Mpref, with I_rep 4.1 uA against 3.8 uA before), so the cell draws about 30 uA at typ, estimated from the first version's 24 uA and lift_input's measured change.
 
-cells/lift_output.sch is drawn in two bands. The upper band holds the bias diodes and the state replica, with the replica mirror's six diodes and seventeen outputs in one row and the follower loop at its right end. The lower band runs from v2 on the left through the difference amplifier and the gain stage to vout on the right, with the Miller network drawn upward from vout to the gate line. Labels are used only for the ports, the supplies, ibias and vrep, which joins the two bands. The redraw changed no instance, size or connection: netgen finds the netlists before and after it equal (circuits match uniquely). After the redraw the drawn core still passes LVS (`signoff run signoff/lift_core.toml --only lvs`), and the stability bench, which simulates these schematics, gives the same 52.8 degrees at typ (`signoff sim signoff/lift.toml stability --corner typ`).
+cells/lift_output.sch is drawn in two bands. The lower band runs from v2 on the left through the difference amplifier and the gain stage to vout on the right, with the Miller network drawn upward from vout to the gate line, wired as drawn wires. The upper band holds the bias diode, the Vov0 reference and the state replica, joined by labels as in lift_input. Labels in the lower band are used only for the ports, the supplies, ibias and vrep. When the reference replaced the upper band, the netlist was compared line for line with the previous one: it differs only in the devices of the reference and in Mbias1, which is gone.
+
+## Layout
+
+layout/lift_output.tcl places the cell's devices in bands from its device tables, and layout/wiring.tcl wires them. For this version the tables follow the schematic: Mbias1 became a dummy (xsd4), Mpref (now the reference's unit at VT + Vov0) sits in the translinear reference band with the 16 near-VT units and two dummies, the eight level-shift segments get a band of their own, and the replica row holds the two diodes and two outputs at W = 8 um with the level shift's pmos diode and source. Each segment is turned end for end from its neighbour, so each joint between two segments has its terminals in one channel. The cell grew from 191.0 x 88.9 um to 180.4 x 176.2 um (31,786 um2), mostly for the 56 um segments. lift_biquad measures 567.6 x 336.8 um (191,146 um2, from the GDS that `make layout` writes).
+
+`signoff extract signoff/lift_core.toml lift_biquad` matches the schematic, and `signoff run signoff/lift_core.toml --only drc` passes.
 
 ## Operating point
 
@@ -77,6 +83,10 @@ These are schematic figures. The loop margin is from benches/stability.sp, with 
 - The lag of the closed stage at 1 MHz was not measured on its own. It is outside the biquad loop, so it is calibrated out, but it raises f3db_ratio, which the phase-lead resistors in lift_biquad offset.
 
 ## Design failures met
+
+- Latch-up spacing. With the level-shift segments in the same band as the reference's devices, the band was as tall as a segment, and 15 devices sat more than 20 um from a substrate tie (DRC LU.b). The segments now have a band of their own, which holds no active area.
+- Resistor spacing. At the default gap of 0.6 um the EXTBlock layers that layout/fix_gds.py adds around each rppd segment were 0.31 um apart at most (DRC EXTB.b). The segments' band uses a gap of 1.2 um.
+- Unconnected joints. The first layout left the joints between segments open, because a net gets its channel tracks joined only through its trunk. Every joint (nr1 to nr7) and the reference's nets (pv, nb, na) have trunks.
 
 - Mirror diode on the wrong side. With the diode on the v2 and vmid side, the feedback through the pmos gain stage is positive. The diode was moved to the vrep and vfb side.
 - Systematic offset. A gain stage of W = 40 um, L = 0.5 um against a W = 4 um, L = 2 um load left vout 17 to 35 mV off. The gain stage is now made of copies of the load device at the load's density.
