@@ -121,7 +121,12 @@ C {lab_pin.sym} 1940 490 0 1 {name=l89 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1900 520 0 0 {name=l90 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 1940 550 0 1 {name=l91 sig_type=std_logic lab=ib_out}
 C {lab_pin.sym} 1940 520 0 1 {name=l92 sig_type=std_logic lab=vdd}
-T {1 unit: lift_output takes 1.25 uA} 1960 560 0 0 0.2 0.2 {}
+T {2 units} 1960 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 520 0 0 {name=MP_ib_out2 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2260 490 0 1 {name=l93 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2220 520 0 0 {name=l94 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 2260 550 0 1 {name=l95 sig_type=std_logic lab=ib_out}
+C {lab_pin.sym} 2260 520 0 1 {name=l96 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=MP_ib_in1 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l97 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 780 0 0 {name=l98 sig_type=std_logic lab=pref}

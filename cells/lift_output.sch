@@ -336,7 +336,7 @@ C {lab_pin.sym} 20 270 0 1 {name=l18 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -20 300 0 0 {name=l19 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 330 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 300 0 1 {name=l21 sig_type=std_logic lab=vss}
-T {one unit: ibias is 1.25 uA} 40 340 0 0 0.2 0.2 {}
+T {unit 1.25 uA} 40 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 300 0 0 {name=Mvfeed l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 270 0 1 {name=l22 sig_type=std_logic lab=pv}
 C {lab_pin.sym} 300 300 0 0 {name=l23 sig_type=std_logic lab=ibias}
@@ -514,3 +514,9 @@ C {lab_pin.sym} 4820 -170 0 1 {name=l154 sig_type=std_logic lab=na}
 C {lab_pin.sym} 4780 -140 0 0 {name=l155 sig_type=std_logic lab=na}
 C {lab_pin.sym} 4820 -110 0 1 {name=l156 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4820 -140 0 1 {name=l157 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3520 300 0 0 {name=Mbias1 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3540 270 0 1 {name=l158 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 3500 300 0 0 {name=l159 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 3540 330 0 1 {name=l160 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3540 300 0 1 {name=l161 sig_type=std_logic lab=vss}
+T {second unit: ibias is 2.5 uA} 3560 340 0 0 0.2 0.2 {}

@@ -17,7 +17,7 @@ set sinks [concat \
     {{xmbias0 sg13_lv_nmos 2 8 ibias ibias vss}
      {xmta sg13_lv_nmos 2 8 ta ibias vss}
      {xmtb sg13_lv_nmos 2 8 tb ibias vss}
-     {xsd4 sg13_lv_nmos 2 8 vss vss vss}} \
+     {xmbias1 sg13_lv_nmos 2 8 ibias ibias vss}} \
     [numbered xmos 4 7 sg13_lv_nmos 2 8 vout ibias vss] \
     {{xsd1 sg13_lv_nmos 2 8 vss vss vss}}]
 set sinks2 [concat \

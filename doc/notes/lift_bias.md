@@ -15,15 +15,14 @@ The pmos units are W=4u L=4u at 1.25 uA (Vov about 0.17 V).
 | iref | in | | 5 uA sunk |
 | ib_dac | out | 4 | 5 uA |
 | ib_q1, ib_q2 | out | 2 each | 2.5 uA each |
-| ib_cmp | out | 2 | 2.5 uA |
-| ib_out | out | 1 | 1.25 uA |
+| ib_cmp, ib_out | out | 2 each | 2.5 uA each |
 | ib_in | out | 1 | 1.25 uA |
 
 Each output expects an nmos diode at 0.3 to 0.8 V. iref itself comes from the receiver's supply.
 
 ## Supply current
 
-The block draws 1.25 uA in its pmos diode and 15 uA of outputs, 16.25 uA at nominal iref. The first version drew 20.3 uA: its pmos diode took 2.5 uA, and lift_input and lift_output each took 2.5 uA into two diode units. Both of those blocks now take one unit (1.25 uA) into a single diode, and every device they mirror from it keeps its unit current, so neither block changes its operating point.
+The block draws 1.25 uA in its pmos diode and 16.25 uA of outputs, 17.5 uA at nominal iref. The first version drew 20.3 uA: its pmos diode took 2.5 uA, and lift_input took 2.5 uA into two diode units. lift_input now takes one unit (1.25 uA) into a single diode, and every device it mirrors from it keeps its unit current, so its operating point is unchanged.
 
 | Block | ibias, first version | ibias, this version |
 |---|---|---|
@@ -31,11 +30,11 @@ The block draws 1.25 uA in its pmos diode and 15 uA of outputs, 16.25 uA at nomi
 | lift_dac | 5 uA | 5 uA |
 | lift_geomean, each cell | 2.5 uA | 2.5 uA |
 | lift_comparator | 2.5 uA | 2.5 uA |
-| lift_output | 2.5 uA | 1.25 uA |
+| lift_output | 2.5 uA | 2.5 uA |
 | lift_input | 2.5 uA | 1.25 uA |
-| Total from vdd | 20.0 uA (20.3 measured) | 16.25 uA |
+| Total from vdd | 20.0 uA (20.3 measured) | 17.5 uA (17.7 measured) |
 
-The budget of 15 uA is missed by 1.25 uA. It is reached only if one of lift_dac or lift_comparator takes one unit less, and that is a change to those blocks.
+The budget of 15 uA is missed by 2.7 uA. lift_output could take 1.25 uA into one diode in the same way, which was built and then taken back: benches/averager.sp, biquad.sp, comparator.sp, stability.sp and thd_core.sp feed lift_output from a stand-in of 2.5 uA, and with one diode the Vov0 reference's level shift then doubles, vrep rises to 0.77 V and the output loop opens (stability bench at typ, loop gain below unity at every frequency). With those stand-ins at 1.25 uA it saves 1.25 uA more. The last 1.25 uA needs lift_dac or lift_comparator to take one unit less.
 
 ## Operating point
 
@@ -59,6 +58,6 @@ lift_bias has no bench of its own. It drives lift_dac in benches/dac.sp, where t
 
 | Figure (benches/dac.sp) | typ | slow | fast | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| bias_supply_ua | 16.47 | 14.70 | 18.23 | 14.73 | 18.23 |
+| bias_supply_ua | 17.74 | 15.83 | 19.64 | 15.86 | 19.64 |
 
-The current follows iref (4.5 uA at slow and slow_hot, 5.5 uA at fast and fast_cold). It is 16.47 uA at typ, 1.3 % above the sum of the units, from the pmos output conductance between the diode and the receivers.
+The current follows iref (4.5 uA at slow and slow_hot, 5.5 uA at fast and fast_cold). It is 17.74 uA at typ, 1.4 % above the sum of the units, from the pmos output conductance between the diode and the receivers.

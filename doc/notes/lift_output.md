@@ -9,7 +9,7 @@ lift_output maps the state voltage back to the signal level so that vout = vmid 
 | vdd, vss | supply | 1.2 V, 0 V | |
 | v2 | input | VT + 0.30 V | state node |
 | vmid | input | VDD/2 | reference from lift_taps |
-| ibias | input | 1.25 uA sunk | bias from lift_bias |
+| ibias | input | 2.5 uA sunk | bias from lift_bias |
 | vfb | input | vout | feedback input |
 | vout | output | VDD/2 | drives 1 pF, the averager and the comparator |
 
@@ -19,66 +19,58 @@ The replica is a unit state device (W = 1 um, L = 4 um) fed with I_rep into its 
 
 The two nmos pairs (W = 16 um, L = 1 um, 1.25 uA tails) share one pmos mirror load (W = 4 um, L = 2 um). The wide pairs keep a low VGS, so the tail under the v2 pair stays saturated at the v2 trough at slow. The mirror diode is on the side of vrep and vfb, so that the output node is on the side of v2 and vmid and the feedback is negative. The gain stage is twelve copies of the load device at 1.25 uA each, so its gate sits at the same current density as the load diode and the amplifier has no systematic offset. A 0.43 pF cap_cmim in series with about 5 kOhm of rppd is the Miller compensation.
 
-ibias is 1.25 uA into one unit diode (Mbias0). The first version took 2.5 uA into two units; every mirror keeps its unit current. The reference adds about 5.6 uA at typ (the feed, the level shift and Mpref, with I_rep 4.1 uA against 3.8 uA before), so the cell draws about 30 uA at typ, estimated from the first version's 24 uA and lift_input's measured change.
+ibias is 2.5 uA into two unit diodes (Mbias0, Mbias1), as in the first version. The reference adds about 5.6 uA at typ (the feed, the level shift and Mpref, with I_rep 4.1 uA against 3.8 uA before), so the cell draws about 30 uA at typ, estimated from the first version's 24 uA and lift_input's measured change. A single diode at 1.25 uA was tried (see lift_bias) and taken back.
 
-cells/lift_output.sch is drawn in two bands. The lower band runs from v2 on the left through the difference amplifier and the gain stage to vout on the right, with the Miller network drawn upward from vout to the gate line, wired as drawn wires. The upper band holds the bias diode, the Vov0 reference and the state replica, joined by labels as in lift_input. Labels in the lower band are used only for the ports, the supplies, ibias and vrep. When the reference replaced the upper band, the netlist was compared line for line with the previous one: it differs only in the devices of the reference and in Mbias1, which is gone.
+cells/lift_output.sch is drawn in two bands. The lower band runs from v2 on the left through the difference amplifier and the gain stage to vout on the right, with the Miller network drawn upward from vout to the gate line, wired as drawn wires. The upper band holds the bias diode, the Vov0 reference and the state replica, joined by labels as in lift_input. Labels in the lower band are used only for the ports, the supplies, ibias and vrep. When the reference replaced the upper band, the netlist was compared line for line with the previous one: it differs only in the devices of the reference.
 
 ## Layout
 
-layout/lift_output.tcl places the cell's devices in bands from its device tables, and layout/wiring.tcl wires them. For this version the tables follow the schematic: Mbias1 became a dummy (xsd4), Mpref (now the reference's unit at VT + Vov0) sits in the translinear reference band with the 16 near-VT units and two dummies, the eight level-shift segments get a band of their own, and the replica row holds the two diodes and two outputs at W = 8 um with the level shift's pmos diode and source. Each segment is turned end for end from its neighbour, so each joint between two segments has its terminals in one channel. The cell grew from 191.0 x 88.9 um to 180.4 x 176.2 um (31,786 um2), mostly for the 56 um segments. lift_biquad measures 567.6 x 336.8 um (191,146 um2, from the GDS that `make layout` writes).
+layout/lift_output.tcl places the cell's devices in bands from its device tables, and layout/wiring.tcl wires them. For this version the tables follow the schematic: Mpref (now the reference's unit at VT + Vov0) sits in the translinear reference band with the 16 near-VT units and two dummies, the eight level-shift segments get a band of their own, and the replica row holds the two diodes and two outputs at W = 8 um with the level shift's pmos diode and source. Each segment is turned end for end from its neighbour, so each joint between two segments has its terminals in one channel. The cell grew from 191.0 x 88.9 um to 180.4 x 176.2 um (31,786 um2), mostly for the 56 um segments. lift_biquad measures 567.6 x 336.8 um (191,146 um2, from the GDS that `make layout` writes).
 
 `signoff extract signoff/lift_core.toml lift_biquad` matches the schematic, and `signoff run signoff/lift_core.toml --only drc` passes.
 
 ## Operating point
 
-Node voltages in the biquad at rest (op deck in the development run, schematic).
-
-| Node | typ 1.2 V 27 C | slow 1.08 V -20 C | fast 1.32 V 85 C |
-|---|---|---|---|
-| vrep | 0.515 | 0.530 | 0.507 |
-| nd (replica drain) | 0.716 | 0.826 | 0.606 |
-| ta (tail of the v2 pair) | 0.349 | 0.287 | 0.423 |
-| tb (tail of the vmid pair) | 0.417 | 0.290 | 0.548 |
-| nl (gain stage gate) | 0.746 | 0.570 | 0.936 |
-| vout | 0.591 | 0.542 | 0.622 |
-
-Vds against Vdsat (V) of every device at rest, with vin selected at VDD/2, from the operating point of benches/headroom.sp at the code nearest below 1 MHz (38, 88, 28 and 10). Schematic runs of `signoff sim signoff/lift.toml headroom` with `--corner slow`, `--corner slow --at temp=85`, `--corner fast` and `--corner fast --at temp=-20`. Of each group of repeated devices one is listed (Mbias0, Mprep0, Mrep0, Mo0, Mos0). The pairs run in weak to moderate inversion, where Vdsat is the model's value.
+Vds against Vdsat (V) of every device at rest, with vin selected at VDD/2, from the operating point of benches/headroom.sp at the code nearest 1 MHz (39, 94, 30 and 10). Schematic, `signoff sim signoff/lift.toml headroom --corner slow,slow_hot,fast,fast_cold -j 2`. Of each group of repeated devices one is listed (Mprep0, Mrep0, Mo0, Mos0). The run was made with ibias at 1.25 uA into Mbias0 alone, before Mbias1 was restored, so every unit carries the same current as now. The pairs run in weak to moderate inversion, where Vdsat is the model's value. Mbias0 and Mprep0 are diodes.
 
 | Device | 1.08 V, slow, -20 C | 1.08 V, ss, 85 C | 1.32 V, fast, 85 C | 1.32 V, ff, -20 C |
 |---|---|---|---|---|
 | Mbias0 | 0.405 / 0.156 | 0.381 / 0.213 | 0.333 / 0.223 | 0.351 / 0.163 |
-| Mpref | 0.559 / 0.156 | 0.599 / 0.213 | 0.921 / 0.223 | 0.882 / 0.163 |
-| Mprep0 | 0.521 / 0.137 | 0.481 / 0.178 | 0.399 / 0.186 | 0.438 / 0.146 |
-| Mrep0 | 0.261 / 0.137 | 0.345 / 0.178 | 0.723 / 0.186 | 0.648 / 0.146 |
-| Mrep | 0.819 / 0.218 | 0.735 / 0.300 | 0.597 / 0.327 | 0.672 / 0.240 |
-| Mfol | 0.550 / 0.093 | 0.532 / 0.128 | 0.812 / 0.131 | 0.839 / 0.096 |
-| Mfolsink | 0.530 / 0.156 | 0.548 / 0.213 | 0.508 / 0.223 | 0.481 / 0.163 |
-| Ma1 | 0.289 / 0.092 | 0.229 / 0.128 | 0.507 / 0.129 | 0.576 / 0.094 |
-| Ma2 | 0.293 / 0.092 | 0.231 / 0.128 | 0.508 / 0.129 | 0.579 / 0.094 |
-| Mb1 | 0.280 / 0.092 | 0.236 / 0.128 | 0.374 / 0.130 | 0.418 / 0.094 |
-| Mb2 | 0.284 / 0.092 | 0.238 / 0.128 | 0.375 / 0.130 | 0.421 / 0.094 |
-| Mta | 0.281 / 0.156 | 0.385 / 0.213 | 0.428 / 0.223 | 0.314 / 0.163 |
-| Mtb | 0.289 / 0.156 | 0.378 / 0.213 | 0.561 / 0.223 | 0.473 / 0.163 |
+| Mpref | 0.525 / 0.246 | 0.609 / 0.271 | 0.920 / 0.294 | 0.830 / 0.272 |
+| Mprep0 | 0.555 / 0.155 | 0.471 / 0.173 | 0.400 / 0.183 | 0.490 / 0.171 |
+| Mrep0 | 0.223 / 0.155 | 0.398 / 0.173 | 0.771 / 0.183 | 0.592 / 0.171 |
+| Mrep | 0.857 / 0.240 | 0.682 / 0.270 | 0.549 / 0.299 | 0.728 / 0.274 |
+| Mfol | 0.516 / 0.093 | 0.579 / 0.128 | 0.854 / 0.131 | 0.788 / 0.096 |
+| Mfolsink | 0.564 / 0.156 | 0.501 / 0.213 | 0.466 / 0.223 | 0.532 / 0.163 |
+| Ma1 | 0.260 / 0.092 | 0.269 / 0.128 | 0.544 / 0.129 | 0.532 / 0.094 |
+| Ma2 | 0.263 / 0.092 | 0.272 / 0.128 | 0.545 / 0.129 | 0.534 / 0.094 |
+| Mb1 | 0.281 / 0.092 | 0.236 / 0.128 | 0.374 / 0.130 | 0.418 / 0.094 |
+| Mb2 | 0.284 / 0.092 | 0.238 / 0.128 | 0.375 / 0.130 | 0.420 / 0.094 |
+| Mta | 0.310 / 0.156 | 0.345 / 0.213 | 0.391 / 0.223 | 0.359 / 0.163 |
+| Mtb | 0.289 / 0.156 | 0.379 / 0.213 | 0.561 / 0.223 | 0.473 / 0.163 |
 | Ml1 | 0.510 / 0.128 | 0.466 / 0.168 | 0.385 / 0.175 | 0.429 / 0.135 |
-| Ml2 | 0.506 / 0.128 | 0.464 / 0.168 | 0.384 / 0.175 | 0.427 / 0.135 |
-| Mo0 | 0.541 / 0.130 | 0.540 / 0.169 | 0.661 / 0.175 | 0.661 / 0.136 |
-| Mos0 | 0.539 / 0.156 | 0.540 / 0.213 | 0.659 / 0.223 | 0.659 / 0.163 |
+| Ml2 | 0.507 / 0.128 | 0.463 / 0.168 | 0.384 / 0.175 | 0.427 / 0.135 |
+| Mo0 | 0.541 / 0.130 | 0.539 / 0.169 | 0.660 / 0.175 | 0.661 / 0.136 |
+| Mos0 | 0.539 / 0.156 | 0.541 / 0.213 | 0.660 / 0.223 | 0.659 / 0.163 |
 
-Over the calibration tone the least margin in lift_output is 142 mV at typ (Mta), 109 mV at slow (Mta), 110 mV at fast (Mbias0) and 134 mV at ff and -20 C (Mta). At ss and 85 C the v2 pair device Ma1 falls to 19 mV, because the pairs' tails sit at 0.23 V there and v2 swings below vrep with the tone (benches/headroom.sp, same runs). This stage is not the worst device at any crossing (see lift_geomean).
+At rest every saturated device keeps at least 68 mV (Mrep0 at 1.08 V and -20 C). Under the tone the v2 pair and its tail lose margin at ss and 85 C, as in the first version. That run's worst devices in the core are in lift_geomean (core_sat_margin -85 mV at slow_hot and -126 mV at fast, core_wi_vds 18 mV at slow_hot), which this version of lift_output does not change.
+
+The replica's devices sit within 1 mV of lift_input's at every corner (compare lift_input's table, from another bench at the same corners).
 
 ## Bench figures
 
-These are schematic figures. The loop margin is from benches/stability.sp, with the loop opened at vfb by a 1 MH inductor and a 1 F injection capacitor and with the real load on vout (1 pF, 800 kOhm rhigh to 2 pF, a comparator gate). The DC error is vout - (vmid + v2 - vrep) from benches/biquad.sp.
+The loop margin is from benches/stability.sp, with the loop opened at vfb by a 1 MH inductor and a 1 F injection capacitor and with the real load on vout (1 pF, 800 kOhm rhigh to 2 pF, a comparator gate). Schematic, `signoff sim signoff/lift.toml stability --corner typ,slow,fast,slow_hot,fast_cold -j 1`. The bench still sets v2 from a stand-in replica at 0.76 iref, which no longer equals vrep, so vout sits up to about 40 mV from vmid there.
 
-| Corner | Unity-gain frequency | Phase margin | DC error | vrep |
-|---|---|---|---|---|
-| typ | 5.42 MHz | 52.8 deg | -0.17 mV | 0.515 V |
-| slow | 5.04 MHz | 57.4 deg | -0.31 mV | 0.530 V |
-| fast | 5.53 MHz | 49.3 deg | 0.68 mV | 0.507 V |
+| Figure | typ | slow | fast | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| output_loop_ugf_mhz | 5.42 | 4.59 | 4.76 | 2.56 | 4.21 |
+| output_loop_pm_deg | 52.2 | 59.7 | 54.1 | 69.3 | 63.5 |
+
+The DC error vout - (vmid + v2 - vrep) of benches/biquad.sp was -0.17, -0.31 and 0.68 mV at typ, slow and fast for the first version and was not rerun.
 
 ## Open items
 
-- The match of vrep against the replica in lift_input has not been run in one deck. The two circuits are the same, so it rests on their bias pins sitting at the same level.
+- The match of vrep against the replica in lift_input has not been run in one deck. The two circuits are the same, and in separate benches at the same corners their devices agree within 1 mV.
 - The state replica loop has no margin figure of its own here. An ac current on ibias was tried as the stimulus, but the output loop coupled into vrep through the shared bias and gave no usable figure.
 - The lag of the closed stage at 1 MHz was not measured on its own. It is outside the biquad loop, so it is calibrated out, but it raises f3db_ratio, which the phase-lead resistors in lift_biquad offset.
 
