@@ -31,7 +31,7 @@ I_rep tracks beta, so Vov0 holds near 0.31 V at every corner. A pmos copy of ibi
 
 The reference of Vov0 is the rppd drop of a copy of iref, about 0.27 V, plus the small overdrive of the near-VT diode. On chip iref is a bandgap voltage over rppd, so the drop is a fixed fraction of a bandgap voltage. No loop sets the reference, so it needs no start-up circuit: it is a feed-forward chain from iref, and the only loop is the replica's follower, which was there before. The tolerance of Vov0 over the five corners is 0.277 to 0.334 V (0.309 V at typ). Of that spread, about +-12 mV is the bench's iref (4.5 or 5.5 uA from an ideal source) against the rppd corner, and about +-15 mV is the near-VT diode, whose overdrive follows the process corner. The replica's VT mismatch against the state devices enters the output DC one for one.
 
-The tone swings v1 by 1.7 times its half amplitude about the state level (ideal Q = 1 biquad). The input bench estimates the trough and the crest of v1 from Vov0 and the tone at u. The trough stays above 0.118 V and the crest reaches 0.517 V at fast, against 0.12 V and 0.50 V. The first version's reference gave 0.090 V at slow and 0.562 V at fast.
+The tone swings v1 by 1.7 times its half amplitude about the state level (ideal Q = 1 biquad). The input bench estimates the trough and the crest of v1 from Vov0 and the tone at u. The trough falls to 0.119 V at slow and the crest reaches 0.517 V at fast, against 0.12 V and 0.50 V, so both ends of the window are still missed by a few mV. The first version's reference, a copy of iref alone, gave 0.090 V at slow and 0.562 V at fast. The remaining spread follows iref against rppd in the benches and the near-VT diode's process dependence. A servo that forces Vgs(4I) - Vgs(I) of two unit devices to the rppd drop would remove the diode's part, but it is self-biased and needs a start-up circuit, start-up runs at -20 and 85 C and a loop margin, and it was not built.
 
 ### Level shift
 
@@ -136,22 +136,22 @@ Because the closed-loop gain is not exactly 1, -T/(1 + T) comes out negative at 
 
 ### Channel figures
 
-The whole channel at typ with this version's lift_bias, lift_taps, lift_input and lift_output, the core extracted (its layout follows the schematic), from `signoff sim signoff/lift.toml calibration --corner typ`:
+The whole channel at typ with this version's lift_bias, lift_taps, lift_input and lift_output, the core extracted (its layout follows the schematic) and the other blocks on their schematics, from `signoff sim signoff/lift.toml calibration --corner typ`:
 
 | Figure | Value |
 |---|---|
-| f0_cal_mhz | 0.991 |
-| f0_ac_mhz | 0.990 |
-| f3db_ratio | 1.246 |
+| f0_cal_mhz | 1.001 |
+| f0_ac_mhz | 1.001 |
+| f3db_ratio | 1.263 |
 | cal_time_us | 33.9 |
-| power_mw | 0.277 |
+| power_mw | 0.279 |
 | vmid_error_mv | 0.008 |
-| crossing_asymmetry_ns | 0.86 |
-| tone_error_pct | 0.027 |
+| crossing_asymmetry_ns | 0.73 |
+| tone_error_pct | -0.007 |
 
 Every row of that bench is met at typ. The other corners of the calibration bench were not run with this version.
 
-The same bench with the schematic core (`--schematic`) gives a crossing asymmetry far outside the 2 ns row, and the three runs below show that the Vov0 reference moves it. The two lower rows ran the reference's first drawing (one bent resistor, W=4u mirror units), which differs from this version by a few mV of Vov0. Its cause was not isolated in time. The extracted core, which CI judges, gives 0.86 ns.
+The same bench with the schematic core (`--schematic`) gives a crossing asymmetry far outside the 2 ns row, and the three runs below show that the Vov0 reference moves it. The two lower rows ran the reference's first drawing (one bent resistor, W=4u mirror units), which differs from this version by a few mV of Vov0. Its cause was not isolated in time. The extracted core, which CI judges, gives 0.73 ns.
 
 | Schematic channel at typ | crossing_asymmetry_ns | f0_cal_mhz |
 |---|---|---|
