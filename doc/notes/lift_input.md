@@ -90,7 +90,7 @@ Vds against Vdsat (V) at vin = vmid, cal low, with u loaded by four unit gates, 
 | MP_out1 | 0.516 / 0.132 | 0.579 / 0.171 | 0.854 / 0.177 | 0.788 / 0.139 |
 | MN_out1 | 0.564 / 0.156 | 0.501 / 0.213 | 0.466 / 0.223 | 0.532 / 0.163 |
 
-The least margin of a saturated device is sat_margin_mv below. It is set by MN_tailb1, the tail of the pair that takes u and vrep: 18 mV at slow_hot and 45 mV at fast, against the 50 mV rule. The first version's tails kept 16 mV at slow with vsel 100 mV below vmid. At fast the lower vrep (0.466 V against 0.508 V) lowers that tail by 36 mV. This is a miss of the 50 mV rule at two corners.
+The least margin of a saturated device is sat_margin_mv below. It is set by the amplifier's tails: MN_taila1 keeps 49 mV at slow, and MN_tailb1, the tail of the pair that takes u and vrep, keeps 18 mV at slow_hot and 45 mV at fast, against the 50 mV rule. The first version's tails kept 16 mV at slow with vsel 100 mV below vmid. At fast the lower vrep (0.466 V against 0.508 V) lowers that tail by 36 mV. This is a miss of the 50 mV rule at three corners.
 
 ## Bench figures
 
