@@ -149,7 +149,21 @@ The whole channel at typ with this version's lift_bias, lift_taps, lift_input an
 | crossing_asymmetry_ns | 0.73 |
 | tone_error_pct | -0.007 |
 
-Every row of that bench is met at typ. The other corners of the calibration bench were not run with this version.
+Every row of that bench is met at typ. At the two new corners (`signoff sim signoff/lift.toml calibration --corner slow_hot,fast_cold -j 2`, core extracted) the core's range sets the result: the loop ends at code 127 at slow_hot and at code 7 at fast_cold.
+
+| Figure | slow_hot | fast_cold |
+|---|---|---|
+| code_loop | 127 | 7 |
+| f0_cal_mhz | 1.026 | 0.952 |
+| f0_ac_mhz | 1.032 | 0.948 |
+| f3db_ratio | 1.605 | 1.020 |
+| cal_time_us | 34.1 | 33.9 |
+| power_mw | 0.238 | 0.340 |
+| vmid_error_mv | 0.033 | 0.013 |
+| crossing_asymmetry_ns | 3.44 | -2.08 |
+| tone_error_pct | -0.57 | 0.42 |
+
+The slow_hot and fast_cold corners of the typ, slow and fast rows were not run with this version.
 
 The same bench with the schematic core (`--schematic`) gives a crossing asymmetry far outside the 2 ns row, and the three runs below show that the Vov0 reference moves it. The two lower rows ran the reference's first drawing (one bent resistor, W=4u mirror units), which differs from this version by a few mV of Vov0. Its cause was not isolated in time. The extracted core, which CI judges, gives 0.73 ns.
 
