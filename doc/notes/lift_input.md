@@ -163,7 +163,7 @@ Every row of that bench is met at typ. At the two new corners (`signoff sim sign
 | crossing_asymmetry_ns | 3.44 | -2.08 |
 | tone_error_pct | -0.57 | 0.42 |
 
-The slow_hot and fast_cold corners of the typ, slow and fast rows were not run with this version.
+The slow and fast corners of the calibration bench were not run with this version.
 
 The same bench with the schematic core (`--schematic`) gives a crossing asymmetry far outside the 2 ns row, and the three runs below show that the Vov0 reference moves it. The two lower rows ran the reference's first drawing (one bent resistor, W=4u mirror units), which differs from this version by a few mV of Vov0. Its cause was not isolated in time. The extracted core, which CI judges, gives 0.73 ns.
 
