@@ -15,6 +15,11 @@ rdump5 ib_dac_m 0 100k
 rdump6 ib_q1_m 0 100k
 rdump7 ib_q2_m 0 100k
 rdump8 ib_in_m 0 100k
+* wire load on the DAC's bias pin, the size that the channel gives its other nets
+* With the comparator pair off balance (the planted fault) the bare ib_dac node stopped the run at
+* fast_cold with 'timestep too small', and 10 fF on that net lets it run.
+cw_dac ib_dac 0 10f
+cw_dac_m ib_dac_m 0 10f
 rdump9 ib_cmp_m 0 100k
 vmid vmid_src 0 {vdd/2}
 rmid vmid_src vmid 10k

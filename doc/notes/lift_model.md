@@ -237,3 +237,4 @@ The fault was applied to a copy of this version (`patch -p1`, `make netlist`) an
 - The sweep of the cells' output current, added at the end of the blocks deck, stopped with '&high: no such variable', because the vector was made in the plot of an earlier analysis. It is set again from the supply just before the sweep.
 - The first reading of the tone run took the strobe levels against the averager's output. The averager starts at tap_mid and is still settling toward vout's mean under the tone (about 0.5 mV a period at typ), so the two edges' levels came out unequal by about 2 mV. The levels are now read against vout's own mean over the period, and the ripple stays the model's. The filter itself settles within two tone periods (the second and third periods agree within 0.02 mV), so each transient is 3.25 us and the third period is read.
 - A 6 us transient of the blocks deck with the tone took 3 minutes, because it carries the comparator, the averager and both cells. The tone is read on the channel instead (about 20 s a code at typ).
+- The planted fault at fast_cold. With the five locked corners the fault comparator_pair_width reran the model bench at fast_cold, where benches/model_comparator.sp stopped at 8.6 us with 'timestep too small' on ib_dac, the DAC's bias pin that the deck ends in 100 kOhm. The fault therefore counted as not caught, although comparator_offset_mv read 6.3 to 8.3 mV at the other four corners. A 10 fF wire load on ib_dac and its copy lets the run finish (ngspice on the failed deck, with the fault), and the model bench without the fault gives the same figures as before to the digits printed at every corner (comparator_offset_mv -0.0127 / -0.109 / 0.0071 / -0.0247 / -0.0340 mV at typ / slow / fast / slow_hot / fast_cold, `signoff sim signoff/lift.toml model --corner typ,slow,fast,slow_hot,fast_cold -j 5`).
