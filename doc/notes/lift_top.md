@@ -43,8 +43,8 @@ Each time below is the CPU time (user and system) of one `signoff sim signoff/li
 
 | Bench | Corner | Before (min) | After (min) | Runs in CI | Before (core-min) | After (core-min) |
 |---|---|---|---|---|---|---|
-| calibration | typ | 7.80 | 7.80 | 3 | 23.4 | 23.4 |
-| calibration | slow_hot | 8.83 | 8.83 | 2 | 17.7 | 17.7 |
+| calibration | typ | 7.80 | 6.07 | 3 | 23.4 | 18.2 |
+| calibration | slow_hot | 8.83 | 5.89 | 2 | 17.7 | 11.8 |
 | mismatch, one sample | slow | 1.94 | 0.91 | 40 | 77.6 | 36.2 |
 | model | typ | 3.31 | 3.31 | 10 (5 with the fault comparator_pair_width) | 33.1 | 33.1 |
 | comparator | typ | 2.37 | 2.37 | 5 | 11.9 | 11.9 |
@@ -57,9 +57,9 @@ Each time below is the CPU time (user and system) of one `signoff sim signoff/li
 | logic | none | 0.27 | 0.27 | 2 (1 with the fault vote_edge) | 0.5 | 0.5 |
 | flow | none | 1.48 | 1.48 | 1 | 1.5 | 1.5 |
 | thd of lift_core.toml | typ | 0.49 | 0.49 | 5 | 2.5 | 2.5 |
-| Total | | | | | 204.1 | 155.8 |
+| Total | | | | | 204.1 | 144.7 |
 
-Of the calibration bench's corners, slow is counted at the slow_hot figure and fast and fast_cold at the typ figure, and every other bench is counted at its typ figure at each corner. The flow bench runs OpenROAD on two cores, 74 s of wall time. The benches with no row (biquad, geomean, input, stability_input, cosim, taps, averager, common_mode) are not run by `signoff run`. On 8 cores the longest chain is one calibration run (about 9 minutes at slow_hot) and the 40 mismatch samples, which take about 36 core-minutes spread over the free cores.
+Of the calibration bench's corners, slow is counted at the slow_hot figure and fast and fast_cold at the typ figure, and every other bench is counted at its typ figure at each corner. The flow bench runs OpenROAD on two cores, 74 s of wall time. The benches with no row (biquad, geomean, input, stability_input, cosim, taps, averager, common_mode) are not run by `signoff run`. The calibration rows' After column is with xtrtol at 7 (see Calibration bench below), measured with every core of the machine busy. On 8 cores the longest chain is one calibration run (about 6.5 minutes at fast_cold) and the 40 mismatch samples, which take about 36 core-minutes spread over the free cores.
 
 ### Search
 
@@ -77,16 +77,30 @@ At the crossing ff_85C_1v08_wcs_4u5 (`make crossings CROSSING_ONLY=ff_85C_1v08_w
 
 ### Calibration bench
 
-The calibration bench is still 7.8 minutes at typ and 8.8 minutes at slow_hot, above its 6 minutes. The first 10 us of its deck at typ, run alone in ngspice with rusage, took 6,836 accepted and 1,009 rejected time points and 24,553 iterations. Device evaluation (matrix load) took 94.2 s of 110.7 s and factoring 10.6 s. Over the whole run about 33,400 points are accepted. Away from the clock edges the step is the 2.5 ns maximum, and each clk edge adds about 20 points, where the input buffer switches and XSPICE backs up to its events, so the clock keeps costing after done. The transient cannot be shorter than power-up, the 32.5 us search, I0 settling and the 10 us window of the 100 kHz tone.
+ngspice lowers trtol from its default of 7 to 1 in any deck that holds an XSPICE device, unless `set xtrtol` gives another value, and it prints "Reducing trtol to 1 for xspice 'A' devices" in the log. The calibration deck is the only transient of the project with XSPICE devices, so its truncation error was held seven times tighter than in every other bench. The deck now sets xtrtol to 7. The first 10 us at typ, run alone in ngspice with rusage, then take 5,533 accepted and 419 rejected points and 18,107 iterations, against 6,836, 1,009 and 24,553 with trtol at 1. Of the remaining points about 4,000 are set by the 2.5 ns maximum step and most of the rest fall within 1 ns of a clk edge (about 30 at each rising edge, where the logic acts, and 15 at each falling edge).
+
+Each full run below is `signoff sim signoff/lift.toml calibration --corner CORNER -j 1` on the drawn core extracted, with every core of the machine busy with other simulations. The same deck with trtol at 1 took 8.7 minutes at typ under the same load.
+
+| Corner | CPU (min) | code_loop | f0_cal_mhz | f3db_ratio | crossing_asymmetry_ns | tone_error_pct |
+|---|---|---|---|---|---|---|
+| typ | 6.07 | 30 | 0.98755 | 1.2543 | 1.356 | 0.014 |
+| slow | 6.25 | 37 | 1.0087 | 1.2669 | 0.851 | -0.068 |
+| fast | 5.92 | 27 | 0.97312 | 1.2594 | 0.437 | 0.045 |
+| slow_hot | 5.89 | 106 | 1.0353 | 1.5623 | 0.481 | -0.495 |
+| fast_cold | 6.54 | 9 | 0.97682 | 1.1013 | 5.525 | 0.304 |
+
+Against trtol at 1 (the sign-off run of this version and a rerun at typ), code_loop, f0_cal_mhz, f3db_ratio, tone_error_pct and power_mw agree to the digits printed in the README. cal_time_us comes out 0.04 to 0.125 us shorter at slow, fast, slow_hot and fast_cold, because I0 is read at the accepted points and a step of half a clock period decides where it first stays within 0.5 %. crossing_asymmetry_ns moves by -0.03, -0.01, -0.29 and -0.08 ns at typ, slow, fast and slow_hot and by +0.33 ns at fast_cold (5.20 to 5.53 ns). That figure depends on the step itself: with trtol at 1 and a 1.25 ns maximum step (the deck run alone in ngspice, figures from scripts/post.py) it is 1.237 ns at typ and 4.594 ns at fast_cold, with f0_cal_mhz 0.987603 and 0.976881. The row is missed at fast_cold at every one of these settings.
 
 | Attempt | Run | Result |
 |---|---|---|
 | KLU in place of the default sparse solver | the 10 us prefix at typ | factoring 10.6 s to 4.9 s, iterations and points the same, 112.6 s to 107.1 s of CPU |
-| trtol of 20, then itl4 of 30 and of 100, with KLU | the 10 us prefix at typ | the same points and iterations as KLU alone, so neither truncation error nor the iteration limit sets the step here |
+| trtol of 20, then itl4 of 30 and of 100, with KLU | the 10 us prefix at typ | the same points and iterations as KLU alone. The trtol option had no effect, because ngspice sets trtol to 1 in a deck with XSPICE devices |
 | trapezoidal integration with KLU | the 10 us prefix at typ | 6,185 accepted and 782 rejected points, 22,985 iterations (7 % fewer); not taken, because the project keeps gear against 'timestep too small' on this kit |
 | KLU with the run ending at 46.5 us in place of 48 us | `signoff sim signoff/lift.toml calibration --corner typ` and `--corner slow_hot` | 511 s at typ and 482 s at slow_hot against 468 s and 530 s, no gain beyond the machine's spread. The tone window then opens 2 us after done, and f0_cal_mhz moved from 0.98755 to 0.98699 MHz (-0.057 %) and f3db_ratio from 1.2543 to 1.2518 at typ (code 30 and f0_ac_mhz 0.98741 unchanged), so the change was withdrawn |
-
-The calibration bench's limit is missed after these attempts, with 7.8 minutes at typ as its best figure.
+| xtrtol of 7 | the full run at the corners above | 6.07 minutes at typ against 8.7 under the same load, figures as above; taken |
+| xtrtol of 7 with KLU | `signoff sim signoff/lift.toml calibration --corner typ,slow_hot -j 2` | typ ran (figures as above), slow_hot stopped at 24.75 us with 'timestep too small' after singular-matrix warnings; withdrawn |
+| clk edges of 0.2 ns in place of 1 ns, with xtrtol of 7 | the 10 us prefix at typ | 15,593 iterations against 18,107 (14 % fewer), but the same CPU time within the machine's spread and about the same number of points at each edge; not taken |
+| xtrtol of 7 with a 5 ns maximum step | the deck run alone in ngspice at typ and fast_cold | 4.5 minutes at typ, but code_loop moved from 30 to 31 at typ (f0_cal_mhz 0.99884) and crossing_asymmetry_ns to 6.38 at fast_cold; not taken |
 
 ### Model bench
 
