@@ -100,6 +100,7 @@ Against trtol at 1 (the sign-off run of this version and a rerun at typ), code_l
 | xtrtol of 7 | the full run at the corners above | 6.07 minutes at typ against 8.7 under the same load, figures as above; taken |
 | xtrtol of 7 with KLU | `signoff sim signoff/lift.toml calibration --corner typ,slow_hot -j 2` | typ ran (figures as above), slow_hot stopped at 24.75 us with 'timestep too small' after singular-matrix warnings; withdrawn |
 | clk edges of 0.2 ns in place of 1 ns, with xtrtol of 7 | the 10 us prefix at typ | 15,593 iterations against 18,107 (14 % fewer), but the same CPU time within the machine's spread and about the same number of points at each edge; not taken |
+| xtrtol of 7 with clk from a 4 MHz rail-to-rail sine in place of the pulse, so no breakpoint restarts the step at each edge | the 10 us prefix at typ, then `signoff sim signoff/lift.toml calibration` at typ, slow, slow_hot and fast_cold | 4,657 accepted points and 15,326 iterations in the prefix (15 % fewer), 5.4 minutes at typ and 5.3 at fast_cold with every figure within the spread above (power_mw up by 0.002 at typ from the buffer's crossing current), but slow_hot stopped at 20.75 us with 'timestep too small'; withdrawn |
 | xtrtol of 7 with a 5 ns maximum step | the deck run alone in ngspice at typ and fast_cold | 4.5 minutes at typ, but code_loop moved from 30 to 31 at typ (f0_cal_mhz 0.99884) and crossing_asymmetry_ns to 6.38 at fast_cold; not taken |
 
 ### Model bench
