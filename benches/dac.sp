@@ -11,7 +11,7 @@ Vir iref_src iref 0
 Xbias vdd_bias 0 iref ib_dac ib_q1 ib_q2 ib_out ib_in ib_cmp lift_bias
 Xdut vdd_dac 0 ib_dac code6 code5 code4 code3 code2 code1 code0 done i0a i0b lift_dac
 
-* code sequence: 0, 64, 127, 32, then 32 with done
+* code sequence: 0, 64, 127, 32, then 32 with done, and done low again at 26.5 us
 .param tr=2n
 Vs6 s6 0 pwl(0 0 3u 0 {3u+tr} {vdd} 6u {vdd} {6u+tr} {vdd} 9u {vdd} {9u+tr} 0)
 Vs5 s5 0 pwl(0 0 6u 0 {6u+tr} {vdd} 9u {vdd} {9u+tr} {vdd})
@@ -20,7 +20,7 @@ Vs3 s3 0 pwl(0 0 6u 0 {6u+tr} {vdd} 9u {vdd} {9u+tr} 0)
 Vs2 s2 0 pwl(0 0 6u 0 {6u+tr} {vdd} 9u {vdd} {9u+tr} 0)
 Vs1 s1 0 pwl(0 0 6u 0 {6u+tr} {vdd} 9u {vdd} {9u+tr} 0)
 Vs0 s0 0 pwl(0 0 6u 0 {6u+tr} {vdd} 9u {vdd} {9u+tr} 0)
-Vsd sd 0 pwl(0 0 12u 0 {12u+tr} {vdd})
+Vsd sd 0 pwl(0 0 12u 0 {12u+tr} {vdd} 26.5u {vdd} {26.5u+tr} 0)
 R6 s6 a6 1k
 R5 s5 a5 1k
 R4 s4 a4 1k
@@ -59,14 +59,14 @@ XU2 g2 g2 0 0 sg13_lv_nmos w=1u l=4u
 
 .control
 set num_threads=1
-save i(va) i(vb) i(vdac) i(vbias) i(vir) xa done xdut.pref g1 g2
-tran 2n 26u
+save i(va) i(vb) i(vdac) i(vbias) i(vir) xa done ib_dac g1 g2
+tran 2n 50u
 let ia = i(va)
 let ib = i(vb)
 let idac = -i(vdac)
 let ibias = -i(vbias)
 let iref_in = i(vir)
-wrdata dac_wave.txt ia ib idac ibias iref_in v(xa) v(done) v(xdut.pref)
+wrdata dac_wave.txt ia ib idac ibias iref_in v(xa) v(done) v(ib_dac)
 
 * beta of the unit state device from -20 to 85 C
 dc temp -20 85 5

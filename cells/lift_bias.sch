@@ -88,27 +88,6 @@ C {lab_pin.sym} 1620 230 0 1 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 260 0 0 {name=l54 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 1620 290 0 1 {name=l55 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 1620 260 0 1 {name=l56 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 260 0 0 {name=MP_ib_dac1 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1940 230 0 1 {name=l57 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1900 260 0 0 {name=l58 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 1940 290 0 1 {name=l59 sig_type=std_logic lab=ib_dac}
-C {lab_pin.sym} 1940 260 0 1 {name=l60 sig_type=std_logic lab=vdd}
-T {4 units} 1960 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 260 0 0 {name=MP_ib_dac2 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2260 230 0 1 {name=l61 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2220 260 0 0 {name=l62 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 2260 290 0 1 {name=l63 sig_type=std_logic lab=ib_dac}
-C {lab_pin.sym} 2260 260 0 1 {name=l64 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MP_ib_dac3 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 490 0 1 {name=l65 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 520 0 0 {name=l66 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 20 550 0 1 {name=l67 sig_type=std_logic lab=ib_dac}
-C {lab_pin.sym} 20 520 0 1 {name=l68 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 520 0 0 {name=MP_ib_dac4 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 490 0 1 {name=l69 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 300 520 0 0 {name=l70 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 340 550 0 1 {name=l71 sig_type=std_logic lab=ib_dac}
-C {lab_pin.sym} 340 520 0 1 {name=l72 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 520 0 0 {name=MP_ib_q11 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 490 0 1 {name=l73 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 520 0 0 {name=l74 sig_type=std_logic lab=pref}
@@ -170,3 +149,34 @@ C {lab_pin.sym} 1280 810 0 1 {name=l114 sig_type=std_logic lab=vss}
 C {capa.sym} 1600 780 0 0 {name=Cw_pref m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1600 750 0 1 {name=l115 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 1600 810 0 1 {name=l116 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=MN_dac1t l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1010 0 1 {name=ld1 sig_type=std_logic lab=ib_dac}
+C {lab_pin.sym} -20 1040 0 0 {name=ld2 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 20 1070 0 1 {name=ld3 sig_type=std_logic lab=s_dac1}
+C {lab_pin.sym} 20 1040 0 1 {name=ld4 sig_type=std_logic lab=vss}
+T {3 units sink the dac reference, 3.75 uA} 40 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 1040 0 0 {name=MN_dac1b l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 1010 0 1 {name=ld5 sig_type=std_logic lab=s_dac1}
+C {lab_pin.sym} 300 1040 0 0 {name=ld6 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 340 1070 0 1 {name=ld7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 1040 0 1 {name=ld8 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 1040 0 0 {name=MN_dac2t l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 1010 0 1 {name=ld9 sig_type=std_logic lab=ib_dac}
+C {lab_pin.sym} 620 1040 0 0 {name=ld10 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 660 1070 0 1 {name=ld11 sig_type=std_logic lab=s_dac2}
+C {lab_pin.sym} 660 1040 0 1 {name=ld12 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1040 0 0 {name=MN_dac2b l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 1010 0 1 {name=ld13 sig_type=std_logic lab=s_dac2}
+C {lab_pin.sym} 940 1040 0 0 {name=ld14 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 980 1070 0 1 {name=ld15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 1040 0 1 {name=ld16 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1040 0 0 {name=MN_dac3t l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 1010 0 1 {name=ld17 sig_type=std_logic lab=ib_dac}
+C {lab_pin.sym} 1260 1040 0 0 {name=ld18 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1300 1070 0 1 {name=ld19 sig_type=std_logic lab=s_dac3}
+C {lab_pin.sym} 1300 1040 0 1 {name=ld20 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1040 0 0 {name=MN_dac3b l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1010 0 1 {name=ld21 sig_type=std_logic lab=s_dac3}
+C {lab_pin.sym} 1580 1040 0 0 {name=ld22 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1620 1070 0 1 {name=ld23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 1040 0 1 {name=ld24 sig_type=std_logic lab=vss}

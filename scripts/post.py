@@ -566,6 +566,7 @@ DAC_CODE64 = (5.5e-6, 6e-6)
 DAC_CODE127 = (8.5e-6, 9e-6)
 DAC_CODE32 = (11.5e-6, 12e-6)
 DAC_FINAL = (25.5e-6, 26e-6)
+DAC_END = 50e-6
 DAC_STEP64 = 3e-6
 DAC_STEP64_END = 5.9e-6
 DAC_SETTLE_BAND = 0.005
@@ -605,6 +606,10 @@ def dac(folder):
     after = (time >= t_done) & (time <= t_done + DAC_PREF_WINDOW)
     pref_step = float(np.max(np.abs(wave["pref"][after] - pref_before)))
 
+    # done falls again at the end: the lines that were off rejoin pref, and I0 at code 32 must recover
+    t_undone = crossing_time(time, wave["done"], vdd / 2, rising=False, after=t_done)
+    recover = last_outside(time, wave["ia"], ia["32"], DAC_SETTLE_BAND * ia["32"], t_undone, DAC_END) - t_undone
+
     figure("i0_code0_ua", ia["0"] * 1e6)
     figure("i0_code64_ua", ia["64"] * 1e6)
     figure("i0_code127_ua", ia["127"] * 1e6)
@@ -618,6 +623,8 @@ def dac(folder):
     figure("settle_ns", settle * 1e9)
     figure("pref_step_mv", pref_step * 1e3)
     figure("i0_settle_ns", i0_settle * 1e9)
+    figure("i0_recover_us", recover * 1e6)
+    figure("dac_supply_search_ua", mean_between(time, wave["idac"], *DAC_CODE32) * 1e6)
     figure("dac_supply_ua", mean_between(time, wave["idac"], *DAC_FINAL) * 1e6)
     figure("bias_supply_ua", mean_between(time, wave["ibias"], *DAC_FINAL) * 1e6)
     figure("vx_code127_v", mean_between(time, wave["vx"], *DAC_CODE127))

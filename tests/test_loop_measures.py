@@ -207,17 +207,22 @@ def test_unit_beta_of_a_square_law_diode():
         post.unit_beta(v_high, v_low)
 
 
-def dac_record(kick=0.0, recovery=1e-6, unit=62.5e-9):
-    time = np.arange(0, 26.001e-6, 2e-9)
+def dac_record(kick=0.0, recovery=1e-6, unit=62.5e-9, rejoin=0.3, rejoin_time=2e-6):
+    time = np.arange(0, 50.001e-6, 2e-9)
     code = np.select([time < 3e-6, time < 6e-6, time < 9e-6], [0, 64, 127], 32)
     ia = unit * (13 + 2 * code + 2.0)
-    done = np.where(time > 12e-6, VDD, 0.0)
-    after = time > 12e-6
+    done = np.where((time > 12e-6) & (time <= 26.5e-6), VDD, 0.0)
+    after = (time > 12e-6) & (time <= 26.5e-6)
     # at done the rounding unit joins the output and two correction units leave it
     ia = ia + np.where(after, -unit, 0.0)
     ia = ia * (1 - np.where(after, kick * np.exp(-(time - 12e-6) / recovery), 0.0))
+    # done low again: I0 starts low by rejoin and recovers with rejoin_time
+    undone = time > 26.5e-6
+    ia = ia * (1 - np.where(undone, rejoin * np.exp(-(time - 26.5e-6) / rejoin_time), 0.0))
     pref = 0.7 + np.where(after, kick * 0.1 * np.exp(-(time - 12e-6) / recovery), 0.0)
-    signals = [ia, ia, np.full_like(time, 14e-6), np.full_like(time, 20e-6), np.full_like(time, 5e-6),
+    # the array draws its full scale before done and only what it steers out after
+    idac = np.where(after | undone, 13.5e-6, 38e-6)
+    signals = [ia, ia, idac, np.full_like(time, 15e-6), np.full_like(time, 5e-6),
                np.full_like(time, 0.39), done, pref]
     return time, signals
 
@@ -239,6 +244,10 @@ def test_dac_figures_from_a_known_record(tmp_path, capsys):
     assert result["pref_step_mv"] == pytest.approx(0.0, abs=1e-9)
     assert result["i0_settle_ns"] == pytest.approx(0.0, abs=1e-9)
     assert result["beta_max_ua"] > result["beta_min_ua"]
+    assert result["i0_recover_us"] == pytest.approx(2 * math.log(0.3 / 0.005), rel=1e-2)
+    assert result["dac_supply_search_ua"] == pytest.approx(38.0, rel=1e-6)
+    assert result["dac_supply_ua"] == pytest.approx(13.5, rel=1e-6)
+    assert result["bias_supply_ua"] == pytest.approx(15.0, rel=1e-6)
 
 
 def test_dac_reads_a_kick_at_done(tmp_path, capsys):
@@ -249,6 +258,14 @@ def test_dac_reads_a_kick_at_done(tmp_path, capsys):
     result = figures_of(capsys)
     assert result["pref_step_mv"] == pytest.approx(3.0, rel=1e-2)
     assert result["i0_settle_ns"] == pytest.approx(1e3 * math.log(6), rel=1e-2)
+
+
+def test_dac_refuses_a_reference_that_never_recovers(tmp_path):
+    time, signals = dac_record(rejoin_time=40e-6)
+    write_wave(tmp_path / "dac_wave.txt", time, signals)
+    write_beta(tmp_path / "dac_beta.txt")
+    with pytest.raises(MeasureError):
+        post.dac(str(tmp_path))
 
 
 def test_dac_refuses_a_missing_beta_sweep(tmp_path):
