@@ -2,44 +2,50 @@
 
 lift_dac sets the bias I0 of both geometric-mean cells, and with it the filter's natural frequency (f0 follows sqrt(I0)). It is a 7-bit binary-weighted pmos current-steering DAC with two matched outputs.
 
-During the search I0 = I0(0) + code x ILSB, with ILSB = 0.125 uA (two units of 62.5 nA) and I0(0) = 13 + N units, where N is the size of the correction cell (N = 2, so I0(0) = 0.94 uA at 5 uA of ibias). After done, I0 = (14 + 2 code) units: the rounding unit joins each output and the N correction units leave it. Every current scales with ibias.
+During the search I0 = I0(0) + code x ILSB, with ILSB = 0.125 uA (two units of 62.5 nA) and I0(0) = 13 + N units, where N is the size of the correction cell (N = 2, so I0(0) = 0.94 uA at 5 uA of iref). After done, I0 = (14 + 2 code) units: the rounding unit joins each output and the N correction units leave it. Every current scales with iref.
 
 ## Circuit
 
-ibias (5 uA from lift_bias) flows into five stacked nmos units of 1 uA (see lift_bias for the stacked unit). Four more stacked units pull 4 uA out of a pmos reference diode of 64 unit devices, so each unit carries 62.5 nA. The unit device is pmos W=0.5u L=16u (Vov about 0.2 V), long so that its current hardly moves with Vds.
+lift_bias sinks 3.75 uA (three of its stacked nmos units of 1.25 uA) from the reference node pref, out of a pmos reference diode of 60 unit devices, so each unit carries 62.5 nA. The unit device is pmos W=0.5u L=16u (Vov about 0.2 V), long so that its current hardly moves with Vds.
 
 Each output has its own array. Bit k is one kit device with m=2^(k+1), the base current is 13 units, the rounding cell is one unit (half an LSB) and the correction cell is N units. Every cell is the same unit device as the reference, so the ratios hold without any width or length scaling. Every cell steers its current through a pmos pair (W=2u L=0.5u) either to the output or to a common dump node, which an always-on nmos switch ties to vss. The code bits and done arrive from kit buffers, and each is inverted twice inside the cell so that both switch gates swing rail to rail with matched edges. In the upper bits the output switch carries enough current to saturate, and it then works as a cascode on the cell.
 
-Every unit conducts at all times, into its output or into the dump, so the reference diode sees the same load during the search and after it. When done rises:
-
-- the rounding cell switches from the dump to the output (+0.5 ILSB),
-- the correction cell switches from the output to the dump (-N/2 ILSB).
-
-Only the drains of N + 1 units per output move, and pref does not, so I0 is final as soon as the switches have turned over.
+The base and rounding cells and the reference diode have their gates on pref. The cells of bit k of both outputs share a gate line gk, and both correction cells share gcorr. Each line is tied to pref through a transmission gate (nmos and pmos, W=0.5u L=0.13u) and can be pulled to vdd by a weak pmos (W=0.5u L=1u). During the search every transmission gate is closed, no current flows in it, and each line sits exactly at pref. After done, a line whose cells go to the dump (a bit at 0, and the correction cells) is cut from pref and pulled to vdd, so those units stop conducting. The cells that feed the outputs keep their gates on pref.
 
 | Port | Direction | Level |
 |---|---|---|
-| ibias | in | 5 uA sunk, pin at 0.43 V typ |
+| pref | in | reference node, 3.75 uA sunk by lift_bias at nominal iref, 0.50 V (slow) to 0.83 V (fast_cold) |
 | code6 ... code0 | in | CMOS, from kit buffers |
 | done | in | CMOS, high after calibration |
 | i0a, i0b | out | I0 sourced into the X input of each geomean cell (0.26 to 0.40 V) |
 
+## Switching off after done
+
+When done rises:
+
+- the rounding cell switches from the dump to the output (+0.5 ILSB),
+- the correction cell switches from the output to the dump (-N/2 ILSB),
+- each line whose cells dump opens its transmission gate, and its pull-up turns on one gate delay later, so pref is never tied to vdd.
+
+A NAND of done and the inverted bit drives the nmos half of each transmission gate, an inverter the pmos half, and a second inverter the pull-up. The two halves are equal, so their channel charge and gate overlap largely cancel on pref. The pull-up is weak so that the line rises slowly. The units stop while their current still flows into the dump, so I0 does not see them, and the dump switch stays on so that no drain moves at done.
+
+After done the DAC draws the 3.75 uA of its reference and the 2 x (14 + 2 code) units that it sources into the outputs. The units that were cut off leave pref 0.1 mV lower after done (typ), because their gate current, 9.5 pA a unit at Vsg = 0.534 V (an operating point of one unit device at tt, 27 C), no longer flows into pref. I0 then rises by 0.1 %, so done_step_lsb reads -0.46 to -0.50 against -0.50.
+
+A line that was off rejoins pref when done falls, at the reset that en low asserts. Its gate charge, up to about 20 pF swung by 0.5 V, then flows into pref, which jumps by up to 0.29 V and returns only through the 3.75 uA sink. I0 at code 32 is back within 0.5 % of its value 7.5 us after done falls at typ and 15.4 us at slow (dac bench, i0_recover_us). A recalibration is therefore only valid when en stays low for at least that long before it rises again (20 us covers every corner run). Calibration from power-up does not see this, because done starts low.
+
 ## Operating point
 
-Vds against Vdsat (V) at code 127, done low, outputs into the bench's stand-in diodes (0.39 V typical, 0.44 V slow, 0.35 V fast). Switches that are on and in the linear region by design are not listed.
+Vds against Vdsat (V) at code 127, done low, outputs into the bench's stand-in diodes (0.39 V typical, 0.44 V slow, 0.35 V fast). Switches that are on and in the linear region by design are not listed. These were read before the correction cell was added and before the reference came from lift_bias. pref sits at 0.666 V at typ and 0.497 V at slow in this version (dac bench), which leaves MP_ref1 within 2 mV of the levels below.
 
 | Device | typ Vds | typ Vdsat | slow Vds | slow Vdsat | fast Vds | fast Vdsat |
 |---|---|---|---|---|---|---|
-| MN_in1t (diode, upper) | 0.223 | 0.114 | 0.287 | 0.097 | 0.152 | 0.136 |
-| MN_sink1t | 0.453 | 0.113 | 0.321 | 0.096 | 0.590 | 0.134 |
-| MN_sink1b | 0.212 | 0.218 | 0.175 | 0.185 | 0.259 | 0.262 |
 | MP_ref1 (diode) | 0.535 | 0.200 | 0.584 | 0.173 | 0.471 | 0.230 |
 | MP_a6 (128 units) | 0.526 | 0.200 | 0.388 | 0.173 | 0.675 | 0.230 |
 | MS_a6o (switch, saturated) | 0.280 | 0.225 | 0.250 | 0.194 | 0.300 | 0.259 |
 | MP_a0 | 0.751 | 0.200 | 0.582 | 0.173 | 0.929 | 0.230 |
 | MP_abase | 0.685 | 0.200 | 0.525 | 0.173 | 0.857 | 0.230 |
 
-These were read before the correction cell was added, which adds two units to each output with done low. The worst source device is the MSB at slow, 0.21 V above Vdsat, and its switch keeps 56 mV above its own Vdsat. The lower device of each nmos stack sits at the edge of saturation by design (see lift_bias).
+The worst source device is the MSB at slow, 0.21 V above Vdsat, and its switch keeps 56 mV above its own Vdsat.
 
 ## Correction at done
 
@@ -61,7 +67,7 @@ The calibration bench at a 2.5 ns maximum step (`signoff sim signoff/lift.toml c
 
 The residual error in units of the correction is -1.2 (typ), +2.2 (slow) and +1.2 (fast), read from f0_cal and the unit's share of f0 at each corner. N = 2 gives the smallest worst case over the three corners (+1.16 % at slow). N = 3 would take slow and fast to +0.63 and +0.14 % but typ to -1.46 %. The spread between the corners comes from the core (the tone's large-signal residue and, at fast, the tie rule against a 16 ns rising/falling skew of vout's mean crossing), not from the correction, and any change of the core moves it. The sizing is then repeated with the same runs and only N is changed.
 
-With the reworked core drawn and extracted, the same bench (command bench with AC at the loop's code, extracted core, this version) gives the rows below. f0_ac_mhz is AC at the loop's own code with done high. The final I0 is (14 + 2 code_loop) units whatever N is, because N only sets where the search lands. N = 1 moved the typ run one code up and left slow and fast on the same codes, so the worst case stays at fast, 2.7 % under 1 MHz, against the 2.5 % aimed for. N stays 2 in this version, whose crossing runs (doc/crossings.md) were made with it.
+With the reworked core drawn and extracted, the same bench (command bench with AC at the loop's code, extracted core, the version before the gate lines) gives the rows below. f0_ac_mhz is AC at the loop's own code with done high. The final I0 is (14 + 2 code_loop) units whatever N is, because N only sets where the search lands. N = 1 moved the typ run one code up and left slow and fast on the same codes, so the worst case stays at fast, 2.7 % under 1 MHz, against the 2.5 % aimed for. N stays 2, and the crossing runs (doc/crossings.md) were made with it.
 
 | Corner | N | code_loop | f0_cal_mhz | f0_ac_mhz | crossing_asymmetry_ns |
 |---|---|---|---|---|---|
@@ -76,21 +82,32 @@ Before this change the reference lost one of 65 units at done (+1.5 % of I0) on 
 
 ## Bench figures
 
-benches/dac.sp drives lift_bias into lift_dac, with the code bits and done from kit buffers (sg13g2_buf_2) fed through 1 kOhm with 2 ns edges. The code runs 0, 64, 127 and 32, and done rises at code 32. Each output goes into an nmos diode (W=4u L=1u) that sits at 0.22 to 0.45 V over the code range and the corners, at or above the real flipped-follower input. The deck writes its waves and the temperature sweep, and scripts/post.py (dac) computes every figure, with tests in tests/test_loop_measures.py. pref_step_mv is the largest move of pref within 5 us of done against its mean over the microsecond before. i0_settle_ns is the time from done to the last instant at which I0 is outside 0.5 % of its final value (read 13.5 us after done). Figures are from `signoff sim signoff/lift.toml dac` (schematic).
+benches/dac.sp drives lift_bias into lift_dac, with the code bits and done from kit buffers (sg13g2_buf_2) fed through 1 kOhm with 2 ns edges. The code runs 0, 64, 127 and 32, done rises at code 32 (12 us) and falls again at 26.5 us. Each output goes into an nmos diode (W=4u L=1u) that sits at 0.22 to 0.45 V over the code range and the corners, at or above the real flipped-follower input. The deck writes its waves and the temperature sweep, and scripts/post.py (dac) computes every figure, with tests in tests/test_loop_measures.py. pref_step_mv is the largest move of pref within 5 us of done against its mean over the microsecond before. i0_settle_ns is the time from done to the last instant at which I0 is outside 0.5 % of its final value (read 13.5 us after done). i0_recover_us is the time from done falling to the last instant at which I0 is outside 0.5 % of its value at code 32 before done. The supply figures are the mean current from the DAC's own supply at code 32 before done and 13.5 us after it. Figures are from `signoff sim signoff/lift.toml dac --corner ...` (schematic).
 
-| Figure | typ | slow | fast |
-|---|---|---|---|
-| i0_code0_ua (done low) | 0.954 | 0.847 | 1.060 |
-| i0_code127_ua (done low) | 17.09 | 15.16 | 18.99 |
-| ilsb_ua | 0.1270 | 0.1127 | 0.1412 |
-| done_step_lsb (code 32) | -0.50 | -0.50 | -0.50 |
-| pref_step_mv | 0.007 | 0.007 | 0.007 |
-| i0_settle_ns | 1.3 | 1.6 | 1.1 |
-| settle_ns (0 to 64, to 0.5 ILSB) | 3.1 | 4.1 | 3.1 |
-| vx_code127_v (stand-in X input) | 0.395 | 0.443 | 0.346 |
-| dac_supply_ua (code 32, done high) | 38.4 | 34.1 | 42.7 |
+| Figure | typ | slow | fast | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| i0_code0_ua (done low) | 0.943 | 0.844 | 1.040 | 0.845 | 1.041 |
+| i0_code127_ua (done low) | 16.88 | 15.10 | 18.63 | 15.13 | 18.64 |
+| ilsb_ua | 0.1255 | 0.1122 | 0.1385 | 0.1125 | 0.1386 |
+| done_step_lsb (code 32) | -0.46 | -0.48 | -0.50 | -0.48 | -0.46 |
+| pref_step_mv | 0.30 | 0.32 | 0.28 | 0.29 | 0.30 |
+| i0_settle_ns | 1.7 | 2.2 | 1.7 | 2.3 | 1.4 |
+| i0_recover_us | 7.5 | 15.4 | 7.2 | SLOWHOT_RECOVER | FASTCOLD_RECOVER |
+| settle_ns (0 to 64, to 0.5 ILSB) | 3.1 | 4.1 | 3.1 | 3.6 | 2.7 |
+| vx_code127_v (stand-in X input) | 0.393 | 0.442 | 0.344 | 0.412 | 0.370 |
+| dac_supply_search_ua (code 32, done low) | 37.7 | 33.7 | 41.7 | 33.8 | 41.6 |
+| dac_supply_ua (code 32, done high) | 13.6 | 12.1 | 15.1 | 12.2 | 15.0 |
 
-The array draws its full current, 268 units a side and the 4 uA reference, at every code after done (38.4 uA at typ). That is 24 uA more than with the dump opened at done, and the channel's power after calibration is 0.262 mW at typ (calibration bench, schematic) against 0.3 mW. The mismatch of i0a against i0b is zero in these runs because they are nominal.
+The mismatch of i0a against i0b is zero in these runs because they are nominal. The same bench before the gate lines, with the 5 uA input stack and 64 reference units (`signoff sim signoff/lift.toml dac`, schematic), gave:
+
+| Figure | typ | slow | fast | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| i0_code127_ua | 17.09 | 15.16 | 18.99 | 15.21 | 19.00 |
+| pref_step_mv | 0.007 | 0.007 | 0.007 | 0.006 | 0.008 |
+| i0_settle_ns | 1.3 | 1.6 | 1.1 | 1.7 | 1.0 |
+| dac_supply_ua (before and after done) | 38.4 | 34.1 | 42.7 | 34.2 | 42.7 |
+
+The units now carry 1.3 % less than before, because the reference no longer passes through lift_bias's pmos mirror, which copied 1.2 % high.
 
 ## Tuning range
 
@@ -100,15 +117,18 @@ The same bench sweeps one unit state device (sg13_lv_nmos W=1u L=4u, diode-conne
 |---|---|---|---|
 | beta_max_ua (uA/V^2, over -20 to 85 C) | 56.2 | 54.1 | 58.4 |
 | beta_min_ua | 29.5 | 28.6 | 30.5 |
-| f0_code0_max_mhz | 0.678 | 0.661 | 0.695 |
-| f0_code127_min_mhz | 1.540 | 1.505 | 1.575 |
+| f0_code0_max_mhz | 0.674 | 0.660 | 0.688 |
+| f0_code127_min_mhz | 1.531 | 1.502 | 1.560 |
 
 The specification's limits (code 0 at most 0.75 MHz, code 127 at least 1.3 MHz) hold in this estimate. The rows are judged on the whole filter by the tuning bench.
 
 ## Design notes
 
 - The first nmos mirror used plain W=2u L=4u devices and gave 11 % too much current at typical, from the Vds difference between the diode (0.32 V) and the sink (0.7 V). Stacked units fixed it.
-- With the dump opened at done, every unused cell stopped conducting at once and disturbed pref through its gate charge. The review of the first cut read a 30 mV move of pref that recovered in about 1.25 us, and I0 came within 0.1 % only 8 us after done (dac bench, schematic). Keeping the dump on removed the step (7 uV at typ) at the cost of 24 uA.
+- With the dump opened at done, every unused cell stopped conducting at once and disturbed pref through its gate charge. The review of the first cut read a 30 mV move of pref that recovered in about 1.25 us, and I0 came within 0.1 % only 8 us after done (dac bench, schematic). Keeping the dump on removed the step (7 uV at typ) at the cost of 24 uA after done.
+- The dump current after done was then removed by the gate lines. The units that dump are cut from pref before they stop, so their gate charge goes to vdd and not to pref. This first attempt met the budget of 20 uA at every corner (13.6 uA at typ) with pref_step_mv at 0.29 to 0.32 mV against 1 mV. The step is set by the nmos half of each transmission gate, which opens about one gate delay before the pmos half (a spike of -0.3 mV for under 1 ns at typ, then -0.09 mV).
+- The price is the recovery when done falls, described above. Pre-charging the lines to pref before they rejoin it would need a buffer that can move some 20 pF within a microsecond, and was not built.
+- With the gate lines in, the planted fault dac_dump_at_done (the dump switch driven by doneb) no longer moves pref: pref_step_mv reads 0.28 to 0.32 mV with the fault at the five corners. It is caught by dac_final_at_done instead, with I0 final only 0.80 to 1.13 us after done (`signoff sim signoff/lift.toml dac` on a patched copy, schematic).
 - The earlier correction took one of 64 reference units out at done (+1.5 % of I0), which raised f0 while the loop already settled 3 to 5 LSB above the AC code nearest 1 MHz. The correction now lowers I0.
 - The earlier scale used a half unit of L=32u for the base and the rounding cell. Doubling the LSB to two units removed it, so every cell is a whole number of identical units.
 - A diode-connected unit state device as the output load would sit near 0.85 V at code 127 with the L=4u unit (square-law estimate), far above the real X input. The bench uses a W=4u L=1u diode in the 0.26 to 0.40 V range of the real input.
