@@ -92,7 +92,7 @@ benches/dac.sp drives lift_bias into lift_dac, with the code bits and done from 
 | done_step_lsb (code 32) | -0.46 | -0.48 | -0.50 | -0.48 | -0.46 |
 | pref_step_mv | 0.30 | 0.32 | 0.28 | 0.29 | 0.30 |
 | i0_settle_ns | 1.7 | 2.2 | 1.7 | 2.3 | 1.4 |
-| i0_recover_us | 7.5 | 15.4 | 7.2 | SLOWHOT_RECOVER | FASTCOLD_RECOVER |
+| i0_recover_us | 7.5 | 15.4 | 7.2 | 10.2 | 6.3 |
 | settle_ns (0 to 64, to 0.5 ILSB) | 3.1 | 4.1 | 3.1 | 3.6 | 2.7 |
 | vx_code127_v (stand-in X input) | 0.393 | 0.442 | 0.344 | 0.412 | 0.370 |
 | dac_supply_search_ua (code 32, done low) | 37.7 | 33.7 | 41.7 | 33.8 | 41.6 |
