@@ -19,7 +19,7 @@ The pmos units are W=4u L=4u at 1.25 uA (Vov about 0.17 V).
 | ib_in | out | 2.5 uA sourced (2 pmos units) | lift_input |
 | ib_cmp | out | 2.5 uA sourced (2 pmos units) | lift_comparator |
 
-Each pmos output expects an nmos diode at 0.3 to 0.8 V. ib_dac sits at pref, 0.50 V at slow to 0.83 V at fast_cold (dac bench), where the stacked sink keeps its upper device well above Vdsat. From vdd the block draws 2.5 uA in the pmos diode and 12.5 uA of pmos outputs, 15.2 uA at typ. iref itself comes from the receiver's supply, and the 3.75 uA of ib_dac flows from the DAC's supply.
+Each pmos output expects an nmos diode at 0.3 to 0.8 V. ib_dac sits at pref, 0.50 V at slow to 0.85 V at fast (dac bench), where the stacked sink keeps its upper device well above Vdsat. From vdd the block draws 2.5 uA in the pmos diode and 12.5 uA of pmos outputs, 15.2 uA at typ. iref itself comes from the receiver's supply, and the 3.75 uA of ib_dac flows from the DAC's supply.
 
 ## Supply current
 

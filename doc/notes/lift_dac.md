@@ -14,7 +14,7 @@ The base and rounding cells and the reference diode have their gates on pref. Th
 
 | Port | Direction | Level |
 |---|---|---|
-| pref | in | reference node, 3.75 uA sunk by lift_bias at nominal iref, 0.50 V (slow) to 0.83 V (fast_cold) |
+| pref | in | reference node, 3.75 uA sunk by lift_bias at nominal iref, 0.50 V (slow) to 0.85 V (fast) |
 | code6 ... code0 | in | CMOS, from kit buffers |
 | done | in | CMOS, high after calibration |
 | i0a, i0b | out | I0 sourced into the X input of each geomean cell (0.26 to 0.40 V) |
@@ -31,7 +31,30 @@ A NAND of done and the inverted bit drives the nmos half of each transmission ga
 
 After done the DAC draws the 3.75 uA of its reference and the 2 x (14 + 2 code) units that it sources into the outputs. The units that were cut off leave pref 0.1 mV lower after done (typ), because their gate current, 9.5 pA a unit at Vsg = 0.534 V (an operating point of one unit device at tt, 27 C), no longer flows into pref. I0 then rises by 0.1 %, so done_step_lsb reads -0.46 to -0.50 against -0.50.
 
-A line that was off rejoins pref when done falls, at the reset that en low asserts. Its gate charge, up to about 20 pF swung by 0.5 V, then flows into pref, which jumps by up to 0.29 V and returns only through the 3.75 uA sink. I0 at code 32 is back within 0.5 % of its value 7.5 us after done falls at typ and 15.4 us at slow (dac bench, i0_recover_us). A recalibration is therefore only valid when en stays low for at least that long before it rises again (20 us covers every corner run). Calibration from power-up does not see this, because done starts low.
+The whole channel after calibration (calibration bench, power_mw over the last 3 us, drawn core extracted, `signoff sim signoff/lift.toml calibration --corner ...`) draws:
+
+| Corner | code_loop | power_mw | supply current (uA) | power_mw before | supply current before (uA) |
+|---|---|---|---|---|---|
+| typ | 31 | 0.231 | 192 | 0.266 | 222 |
+| slow | 37 | 0.183 | 170 | 0.211 | 195 |
+| fast | 27 | 0.286 | 217 | 0.332 | 252 |
+| slow_hot | 107 | 0.238 | 221 | 0.249 | 230 |
+| fast_cold | 9 | 0.247 | 187 | 0.300 | 227 |
+
+The figures before are the same bench on the version with the dump kept on and the DAC's bias sourced by lift_bias. At typ the DAC and lift_bias together draw 29.9 uA less in the dac bench, and the channel 29.5 uA less.
+
+The same runs give the channel's rows below. f0_cal at fast falls from 0.973 to 0.966 MHz on the same code (27), because the units carry 1.3 % less than before. cal_time is now the instant of done at every corner, because I0 no longer leaves the 0.5 % band after done (33.13 to 33.50 us before, review case N4). The rows that slow_hot and fast_cold miss were missed before by the same margins.
+
+| Row figure | typ | slow | fast | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| f0_cal_mhz | 0.994 | 1.007 | 0.966 | 1.036 | 0.968 |
+| f0_ac_mhz | 0.994 | 1.008 | 0.965 | 1.041 | 0.965 |
+| f3db_ratio | 1.258 | 1.266 | 1.256 | 1.563 | 1.098 |
+| crossing_asymmetry_ns | 1.45 | 0.79 | 0.14 | 0.59 | 4.95 |
+| tone_error_pct | -0.002 | -0.063 | 0.059 | -0.493 | 0.307 |
+| cal_time_us | 32.50 | 32.50 | 32.50 | 32.50 | 32.50 |
+
+A line that was off rejoins pref when done falls, at the reset that en low asserts. Its gate charge, up to about 20 pF swung by 0.5 V, then flows into pref, which jumps by 0.21 V (fast) to 0.31 V (slow) and returns only through the 3.75 uA sink. I0 at code 32 is back within 0.5 % of its value 7.5 us after done falls at typ and 15.4 us at slow (dac bench, i0_recover_us). A recalibration is therefore only valid when en stays low for at least that long before it rises again (20 us covers every corner run). Calibration from power-up does not see this, because done starts low.
 
 ## Operating point
 
