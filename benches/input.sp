@@ -25,7 +25,7 @@ Xbcal cal acal vdd 0 sg13g2_buf_2
 Xbset settle aset vdd 0 sg13g2_buf_2
 Xbtone tone atone vdd 0 sg13g2_buf_2
 
-Xdut vdd_in 0 vin tap_hi tap_mid tap_lo vmid cal settle tone ib_in u lift_input
+Xdut vdd_in 0 vin tap_hi tap_mid tap_lo vmid cal settle tone ib_in u vcm lift_input
 
 * geomean p-input gates
 XLu1 vdd u 0 0 sg13_lv_nmos w=1u l=4u
@@ -33,6 +33,8 @@ XLu2 vdd u 0 0 sg13_lv_nmos w=1u l=4u
 XLu3 vdd u 0 0 sg13_lv_nmos w=1u l=4u
 XLu4 vdd u 0 0 sg13_lv_nmos w=1u l=4u
 CLu u 0 40f
+* lift_output's reference gate and the wire
+CLvcm vcm 0 150f
 
 * other bias outputs into their receivers
 XRdac ib_dac ib_dac 0 0 sg13_lv_nmos w=2u l=2u
@@ -41,24 +43,51 @@ XRq2 ib_q2 ib_q2 0 0 sg13_lv_nmos w=2u l=2u
 XRout ib_out ib_out 0 0 sg13_lv_nmos w=2u l=2u
 XRcmp ib_cmp ib_cmp 0 0 sg13_lv_nmos w=2u l=2u
 
+* a second copy from power-up: supply and vin ramped over 1 us, cal high from 2.5 to 34.5 us as the control
+* holds it, so vin's filtered dc is read where calibration ends
+Vdd_pu vdd_pu 0 pwl(0 0 1u {vdd})
+Iref_pu vdd_pu iref_pu pwl(0 0 1u {iref})
+Xbias_pu vdd_pu 0 iref_pu ibp_dac ibp_q1 ibp_q2 ibp_out ibp_in ibp_cmp lift_bias
+Xtaps_pu vdd_pu 0 cal_pu tapp_hi tapp_mid tapp_lo vmid_pu lift_taps
+Vin_pu vinp_src 0 pwl(0 0 1u {vdd/2+0.03})
+Rin_pu vinp_src vin_pu 1k
+Vscal_pu scal_pu 0 pwl(0 0 2.5u 0 {2.5u+tr} {vdd} 34.5u {vdd} {34.5u+tr} 0)
+Vsset_pu sset_pu 0 pwl(0 0 2.5u 0 {2.5u+tr} {vdd} 4.5u {vdd} {4.5u+tr} 0)
+Rcal_pu scal_pu acal_pu 1k
+Rset_pu sset_pu aset_pu 1k
+Xbcal_pu cal_pu acal_pu vdd_pu 0 sg13g2_buf_2
+Xbset_pu settle_pu aset_pu vdd_pu 0 sg13g2_buf_2
+Xpu vdd_pu 0 vin_pu tapp_hi tapp_mid tapp_lo vmid_pu cal_pu settle_pu 0 ibp_in u_pu vcm_pu lift_input
+XLp1 vdd_pu u_pu 0 0 sg13_lv_nmos w=1u l=4u
+XLp2 vdd_pu u_pu 0 0 sg13_lv_nmos w=1u l=4u
+XLp3 vdd_pu u_pu 0 0 sg13_lv_nmos w=1u l=4u
+XLp4 vdd_pu u_pu 0 0 sg13_lv_nmos w=1u l=4u
+CLp u_pu 0 40f
+XRp_dac ibp_dac ibp_dac 0 0 sg13_lv_nmos w=2u l=2u
+XRp_q1 ibp_q1 ibp_q1 0 0 sg13_lv_nmos w=2u l=2u
+XRp_q2 ibp_q2 ibp_q2 0 0 sg13_lv_nmos w=2u l=2u
+XRp_out ibp_out ibp_out 0 0 sg13_lv_nmos w=2u l=2u
+XRp_cmp ibp_cmp ibp_cmp 0 0 sg13_lv_nmos w=2u l=2u
+
 .control
 set num_threads=1
-save u vin vin_src vmid xdut.vrep i(vinp)
+save u vin vin_src vmid vcm xdut.vrep i(vinp) vin_pu xpu.vlp u_pu xpu.vrep
 
 * dc: vin path, cal low
 op
-wrdata in_op.txt v(u) v(xdut.vrep) v(vin) v(vmid)
+wrdata in_op.txt v(u) v(xdut.vrep) v(vin) v(vmid) v(vcm)
 let lo = v(vmid) - 0.05
 let hi = v(vmid) + 0.0501
 dc Vin $&lo $&hi 0.005
-wrdata in_dc.txt v(u) v(xdut.vrep) v(vin) v(vmid)
+wrdata in_dc.txt v(u) v(xdut.vrep) v(vin) v(vmid) v(vcm)
 
-* ac: lag of u behind vin at 1 MHz
-ac dec 20 10k 100meg
+* ac: the high-pass that vin's own dc leaves at u, and the lag of u behind vin at 1 MHz
+ac dec 20 10 100meg
 wrdata in_ac.txt v(u) v(vin_src)
 
-* transient: every mux state
-tran 1n 8u
+* transient: every mux state, and the copy from power-up to the end of its calibration
+tran 1n 36u
 wrdata in_wave.txt v(u) v(xdut.vrep) v(vin) v(vmid) i(vinp)
+wrdata in_powerup.txt v(vin_pu) v(xpu.vlp) v(u_pu) v(xpu.vrep)
 .endc
 .end

@@ -35,7 +35,10 @@ vsrc src 0 dc {vdd/2} ac 1
 rsrc src vin 1k
 vsettle settle 0 0
 vtone tone 0 0
-xinput vdd 0 vin tap_hi tap_mid tap_lo vmid cal settle tone ib_in u lift_input
+* the blocks are taken with lift_input's reference held at vmid, so the vin sweeps move the core; in the
+* channel the reference follows vin's own dc well below the band
+xinput vdd 0 vin tap_hi tap_mid tap_lo vmid cal settle tone ib_in u vcm lift_input
+vhold_vcm vcm vmid 0
 cw_u u 0 15f
 
 * cell 1: P input at u, N input and output held at the rest level; the output source reads the current
@@ -58,7 +61,7 @@ vout2 q2src out2 0
 * output stage from a source at v2's rest level, into the averager, an idle comparator and 1 pF
 vv2 v2src 0 {state} ac 1
 rv2 v2src v2 1k
-xout vdd 0 v2 vmid ib_out vout vout lift_output
+xout vdd 0 v2 vcm ib_out vout vout lift_output
 cload vout 0 1p
 vsettle_avg settle_avg 0 0
 xavg vdd 0 vout settle_avg mean lift_averager

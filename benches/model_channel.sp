@@ -41,8 +41,8 @@ xdac vdd 0 ib_dac code6 code5 code4 code3 code2 code1 code0 done_b i0a_dac i0b_d
 vsense_a i0a_dac i0a 0
 vsense_b i0b_dac i0b 0
 xtaps vdd 0 cal tap_hi tap_mid tap_lo vmid lift_taps
-xinput vdd 0 vin tap_hi tap_mid tap_lo vmid cal settle tone ib_in u lift_input
-xcore vdd 0 u i0a i0b ib_q1 ib_q2 ib_out vmid settle v1 v2 vout lift_biquad
+xinput vdd 0 vin tap_hi tap_mid tap_lo vmid cal settle tone ib_in u vcm lift_input
+xcore vdd 0 u i0a i0b ib_q1 ib_q2 ib_out vcm settle v1 v2 vout lift_biquad
 xavg vdd 0 vout settle mean lift_averager
 xcmp vdd 0 vout mean strobe cal ib_cmp cmp lift_comparator
 vstrobe strobe 0 0

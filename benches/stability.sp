@@ -52,13 +52,14 @@ Vdd_i vddi 0 {vdd}
 Iref_i vddi irefi {iref}
 Rref_i vddi irefi 100meg
 Xbias_i vddi 0 irefi ibi_dac ibi_q1 ibi_q2 ibi_out ibi_in ibi_cmp lift_bias
-Xtaps_i vddi 0 0 tapi_hi tapi_mid tapi_lo vmidi lift_taps
+Xtaps_i vddi 0 vddi tapi_hi tapi_mid tapi_lo vmidi lift_taps
 Vin_i vini_src 0 {vdd/2}
 Rin_i vini_src vini 1k
 
-* the ac probe sits in vmid, which enters the same pair side as the fed-back u
+* the ac probe sits in vmid, which enters the same pair side as the fed-back u; cal and settle are high so
+* that vmid is the reference and the centre tap the input
 Vprobe_i vmidi_in vmidi dc 0 ac 1
-Xdut_i vddi 0 vini tapi_hi tapi_mid tapi_lo vmidi_in 0 0 0 ibi_in ui lift_input
+Xdut_i vddi 0 vini tapi_hi tapi_mid tapi_lo vmidi_in vddi vddi 0 ibi_in ui vcmi lift_input
 
 * geomean p-input gates
 XLu1_i vddi ui 0 0 sg13_lv_nmos w=1u l=4u

@@ -6,13 +6,14 @@ Vdd vdd 0 {vdd}
 Iref vdd iref {iref}
 Rref vdd iref 100meg
 Xbias vdd 0 iref ib_dac ib_q1 ib_q2 ib_out ib_in ib_cmp lift_bias
-Xtaps vdd 0 0 tap_hi tap_mid tap_lo vmid lift_taps
+Xtaps vdd 0 vdd tap_hi tap_mid tap_lo vmid lift_taps
 Vin vin_src 0 {vdd/2}
 Rin vin_src vin 1k
 
-* the ac probe sits in vmid, which enters the same pair side as the fed-back u
+* the ac probe sits in vmid, which enters the same pair side as the fed-back u; cal and settle are high so
+* that vmid is the reference and the centre tap the input
 Vprobe vmid_in vmid dc 0 ac 1
-Xdut vdd 0 vin tap_hi tap_mid tap_lo vmid_in 0 0 0 ib_in u lift_input
+Xdut vdd 0 vin tap_hi tap_mid tap_lo vmid_in vdd vdd 0 ib_in u vcm lift_input
 
 * geomean p-input gates
 XLu1 vdd u 0 0 sg13_lv_nmos w=1u l=4u

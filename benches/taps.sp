@@ -24,7 +24,7 @@ Xbtone tone atone vdd 0 sg13g2_buf_2
 * the taps' load is the input stage's mux
 Vin vin_src 0 {vdd/2}
 Rin vin_src vin 1k
-Xin vdd 0 vin tap_hi tap_mid tap_lo vmid cal settle tone ib_in u lift_input
+Xin vdd 0 vin tap_hi tap_mid tap_lo vmid cal settle tone ib_in u vcm lift_input
 XLu1 vdd u 0 0 sg13_lv_nmos w=1u l=2u
 XLu2 vdd u 0 0 sg13_lv_nmos w=1u l=2u
 XLu3 vdd u 0 0 sg13_lv_nmos w=1u l=2u

@@ -16,6 +16,7 @@ C {ipin.sym} -400 -160 0 0 {name=p9 lab=settle}
 C {ipin.sym} -400 -130 0 0 {name=p10 lab=tone}
 C {ipin.sym} -400 -100 0 0 {name=p11 lab=ibias}
 C {opin.sym} -400 -70 0 0 {name=p12 lab=u}
+C {opin.sym} -400 -40 0 0 {name=p13 lab=vcm}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP_calb l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=cal}
@@ -381,7 +382,7 @@ C {lab_pin.sym} 1940 2080 0 1 {name=l282 sig_type=std_logic lab=vss}
 T {weak inversion pairs} 1960 2120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2240 2080 0 0 {name=MN_a2 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2260 2050 0 1 {name=l283 sig_type=std_logic lab=x}
-C {lab_pin.sym} 2220 2080 0 0 {name=l284 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 2220 2080 0 0 {name=l284 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 2260 2110 0 1 {name=l285 sig_type=std_logic lab=ta}
 C {lab_pin.sym} 2260 2080 0 1 {name=l286 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2340 0 0 {name=MN_b1 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -478,3 +479,50 @@ C {lab_pin.sym} 960 2890 0 1 {name=l352 sig_type=std_logic lab=vss}
 C {capa.sym} 1280 2860 0 0 {name=Cw_y m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1280 2830 0 1 {name=l353 sig_type=std_logic lab=y}
 C {lab_pin.sym} 1280 2890 0 1 {name=l354 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} 0 3120 0 0 {name=R_lp w=0.5u l=169u model=rhigh body=vss spiceprefix=X b=19 m=1}
+C {lab_pin.sym} 0 3090 0 1 {name=l355 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 0 3150 0 1 {name=l356 sig_type=std_logic lab=vlp}
+T {10 Mohm: 3 kHz with C_lp} 40 3160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 320 3120 0 0 {name=C_lp model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+C {lab_pin.sym} 320 3090 0 1 {name=l357 sig_type=std_logic lab=vlp}
+C {lab_pin.sym} 320 3150 0 1 {name=l358 sig_type=std_logic lab=vss}
+T {5 pF} 360 3160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 3120 0 0 {name=MN_fast l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 3090 0 1 {name=l359 sig_type=std_logic lab=nf}
+C {lab_pin.sym} 620 3120 0 0 {name=l360 sig_type=std_logic lab=cal}
+C {lab_pin.sym} 660 3150 0 1 {name=l361 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 660 3120 0 1 {name=l362 sig_type=std_logic lab=vss}
+T {fast path while cal is high} 660 3160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 3120 0 0 {name=MP_fast l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 3090 0 1 {name=l363 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 940 3120 0 0 {name=l364 sig_type=std_logic lab=calb}
+C {lab_pin.sym} 980 3150 0 1 {name=l365 sig_type=std_logic lab=nf}
+C {lab_pin.sym} 980 3120 0 1 {name=l366 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/rhigh.sym} 1280 3120 0 0 {name=R_fast w=0.5u l=100u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1280 3090 0 1 {name=l367 sig_type=std_logic lab=nf}
+C {lab_pin.sym} 1280 3150 0 1 {name=l368 sig_type=std_logic lab=vlp}
+T {300 kohm: 1.5 us with C_lp} 1320 3160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3120 0 0 {name=MN_ref_mid l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 3090 0 1 {name=l369 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1580 3120 0 0 {name=l370 sig_type=std_logic lab=cal}
+C {lab_pin.sym} 1620 3150 0 1 {name=l371 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 1620 3120 0 1 {name=l372 sig_type=std_logic lab=vss}
+T {as wide as the input mux} 1620 3160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 3120 0 0 {name=MP_ref_mid l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1940 3090 0 1 {name=l373 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 1900 3120 0 0 {name=l374 sig_type=std_logic lab=calb}
+C {lab_pin.sym} 1940 3150 0 1 {name=l375 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1940 3120 0 1 {name=l376 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 3120 0 0 {name=MN_ref_lp l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2260 3090 0 1 {name=l377 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 2220 3120 0 0 {name=l378 sig_type=std_logic lab=calb}
+C {lab_pin.sym} 2260 3150 0 1 {name=l379 sig_type=std_logic lab=vlp}
+C {lab_pin.sym} 2260 3120 0 1 {name=l380 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3380 0 0 {name=MP_ref_lp l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3350 0 1 {name=l381 sig_type=std_logic lab=vlp}
+C {lab_pin.sym} -20 3380 0 0 {name=l382 sig_type=std_logic lab=cal}
+C {lab_pin.sym} 20 3410 0 1 {name=l383 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 20 3380 0 1 {name=l384 sig_type=std_logic lab=vdd}
+C {capa.sym} 320 3380 0 0 {name=Cw_vcm m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 320 3350 0 1 {name=l385 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 320 3410 0 1 {name=l386 sig_type=std_logic lab=vss}

@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from measure import (MeasureError, ac_figures, crossing_delays, crossing_time, extreme_between, figure,
-                     last_outside, loop_margin, main, mean_between, peaking_margin, read_ac,
+                     last_outside, log_interpolate, loop_margin, main, mean_between, peaking_margin, read_ac,
                      read_columns, read_op, read_wave, settling_time, thd_percent, tone_response,
                      unity_crossing)
 
@@ -375,6 +375,12 @@ INPUT_SELECT = {"vin": (1.5e-6, 2.0e-6), "mid": (3.5e-6, 4.0e-6), "hi": (6.3e-6,
 INPUT_LAST_EDGE = 6.5e-6
 INPUT_SETTLE_MV = 2.0
 
+# the power-up copy of benches/input.sp: cal rises at 2.5 us and falls at 34.5 us
+POWERUP_CAL_RISE = 2.5e-6
+POWERUP_CAL_FALL = 34.5e-6
+POWERUP_SETTLE_MV = 1.0
+INPUT_BAND_HZ = 100e3
+
 
 def value_at_frequency(freq, values, at):
     if not freq[0] <= at <= freq[-1]:
@@ -382,20 +388,37 @@ def value_at_frequency(freq, values, at):
     return float(np.interp(np.log10(at), np.log10(freq), values))
 
 
-def input_stage(folder):
-    u, vrep, vin, vmid = read_op(os.path.join(folder, "in_op.txt"), 4)
-    figure("vrep_v", vrep)
-    figure("u_minus_vrep_mv", 1e3 * (u - vrep - (vin - vmid)))
+def high_pass_corner(freq, gain_db, band_hz):
+    """Highest frequency below band_hz where the gain is 3 dB under its value at band_hz."""
+    floor = value_at_frequency(freq, gain_db, band_hz) - 3.0
+    below = np.nonzero((freq < band_hz) & (gain_db <= floor))[0]
+    if len(below) == 0:
+        raise MeasureError(f"the gain never falls 3 dB below its value at {band_hz:.3g} Hz")
+    index = below[-1]
+    if index + 1 >= len(freq):
+        raise MeasureError("the 3 dB point is at the sweep's end")
+    return log_interpolate(freq, gain_db, floor, index)
 
-    _, (u, vrep, vin, vmid) = read_wave(os.path.join(folder, "in_dc.txt"), 4)
-    figure("u_error_max_mv", 1e3 * float(np.max(np.abs(u - vrep - (vin - vmid)))))
-    figure("gain", (u[-1] - u[0]) / (vin[-1] - vin[0]))
+
+def input_stage(folder):
+    u, vrep, vin, vmid, vcm = read_op(os.path.join(folder, "in_op.txt"), 5)
+    figure("vrep_v", vrep)
+    figure("u_minus_vrep_mv", 1e3 * (u - vrep - (vin - vcm)))
+    figure("vcm_error_mv", 1e3 * (vcm - vin))
+
+    _, (u, vrep, vin, vmid, vcm) = read_wave(os.path.join(folder, "in_dc.txt"), 5)
+    figure("u_error_max_mv", 1e3 * float(np.max(np.abs(u - vrep - (vin - vcm)))))
+    figure("u_drift_max_mv", 1e3 * float(np.max(np.abs(u - vrep))))
 
     freq, (u, source) = read_ac_vectors(os.path.join(folder, "in_ac.txt"), 2)
     response = u / source
+    gain_db = 20 * np.log10(np.abs(response))
     phase = np.degrees(np.unwrap(np.angle(response)))
+    figure("gain", 10 ** (value_at_frequency(freq, gain_db, INPUT_BAND_HZ) / 20))
+    figure("lp_corner_khz", high_pass_corner(freq, gain_db, INPUT_BAND_HZ) / 1e3)
+    phase -= 360.0 * round(value_at_frequency(freq, phase, INPUT_BAND_HZ) / 360.0)
     figure("lag_1mhz_deg", -value_at_frequency(freq, phase, 1e6))
-    figure("gain_1mhz_db", value_at_frequency(freq, 20 * np.log10(np.abs(response)), 1e6))
+    figure("gain_1mhz_db", value_at_frequency(freq, gain_db, 1e6))
 
     time, (u, vrep, vin, vmid, supply) = read_wave(os.path.join(folder, "in_wave.txt"), 5)
     shift = 1e3 * (u - vrep)
@@ -405,6 +428,14 @@ def input_stage(folder):
     settled = last_outside(time, shift, levels["lo"], INPUT_SETTLE_MV, INPUT_LAST_EDGE, INPUT_SELECT["lo"][1])
     figure("u_settle_ns", 1e9 * (settled - INPUT_LAST_EDGE))
     figure("input_supply_ua", -1e6 * mean_between(time, supply, *INPUT_SELECT["vin"]))
+
+    time, (vin, vlp, u, vrep) = read_wave(os.path.join(folder, "in_powerup.txt"), 4)
+    if time[-1] < POWERUP_CAL_FALL:
+        raise MeasureError(f"the power-up run ends at {time[-1] * 1e6:.1f} us, before cal falls")
+    error = 1e3 * (vlp - vin)
+    figure("vlp_error_cal_end_mv", float(np.interp(POWERUP_CAL_FALL, time, error)))
+    settled = last_outside(time, error, 0.0, POWERUP_SETTLE_MV, 0.0, POWERUP_CAL_FALL)
+    figure("vlp_settle_us", 1e6 * settled)
 
 
 def closed_to_loop(response):

@@ -26,8 +26,9 @@ xbcmp cmp_l cmp vdd vss sg13g2_buf_2
 xbias vdd vss iref ib_dac ib_q1 ib_q2 ib_out ib_in ib_cmp lift_bias
 xdac vdd vss ib_dac code6 code5 code4 code3 code2 code1 code0 done i0a i0b lift_dac
 xtaps vdd vss cal tap_hi tap_mid tap_lo vmid lift_taps
-xinput vdd vss vin tap_hi tap_mid tap_lo vmid cal settle tone ib_in u lift_input
-xcore vdd vss u i0a i0b ib_q1 ib_q2 ib_out vmid settle v1 v2 vout lift_biquad
+xinput vdd vss vin tap_hi tap_mid tap_lo vmid cal settle tone ib_in u vcm lift_input
+* lift_output adds back the level that lift_input takes off: vmid while cal is high, vin's own dc after it
+xcore vdd vss u i0a i0b ib_q1 ib_q2 ib_out vcm settle v1 v2 vout lift_biquad
 xavg vdd vss vout settle mean lift_averager
 xcmp vdd vss vout mean strobe cal ib_cmp cmp lift_comparator
 
@@ -36,6 +37,7 @@ cw_u u vss 15f
 cw_i0a i0a vss 10f
 cw_i0b i0b vss 10f
 cw_vmid vmid vss 20f
+cw_vcm vcm vss 15f
 cw_vout vout vss 15f
 cw_mean mean vss 10f
 cw_taphi tap_hi vss 10f

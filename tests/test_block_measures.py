@@ -221,22 +221,69 @@ def write_input_wave(path, lo_level=-100.0, settle=100e-9):
     np.savetxt(path, np.array(columns).T)
 
 
+def write_powerup(path, tau=1.5e-6, offset_mv=0.0, stop=36e-6):
+    time = np.arange(0, stop, 10e-9)
+    vin = np.minimum(time / 1e-6, 1.0) * 0.63
+    vlp = np.where(time < 2.5e-6, 0.0, 0.63 * (1 - np.exp(-(time - 2.5e-6) / tau))) + offset_mv / 1e3
+    columns = []
+    for wave in (vin, vlp, np.full_like(time, 0.515), np.full_like(time, 0.515)):
+        columns += [time, wave]
+    np.savetxt(path, np.array(columns).T)
+
+
+def write_input_stage(folder, corner_hz=3e3, tau=1.5e-6):
+    (folder / "in_op.txt").write_text("0 0.515 0 0.515 0 0.6 0 0.6 0 0.6002\n")
+    vin = np.linspace(0.55, 0.65, 21)
+    u = 0.515 - 1.01 * 0.0002 + 0.004 * ((vin - 0.6) / 0.05) ** 2
+    dc = np.array([vin, u, vin, 0.515 + 0 * vin, vin, vin, vin, 0.6 + 0 * vin, vin, vin + 0.0002]).T
+    np.savetxt(folder / "in_dc.txt", dc)
+    freq = np.logspace(1, 8, 141)
+    high_pass = 1j * freq / corner_hz / (1 + 1j * freq / corner_hz)
+    response = 1.01 * high_pass / (1 + 1j * freq / 40e6)
+    write_vectors(folder / "in_ac.txt", freq, [response, np.ones_like(response)])
+    write_input_wave(folder / "in_wave.txt")
+    write_powerup(folder / "in_powerup.txt", tau=tau)
+
+
 def test_input_stage_reads_every_mux_state(tmp_path, capsys):
     from post import input_stage
-    (tmp_path / "in_op.txt").write_text("0 0.53 0 0.515 0 0.615 0 0.6\n")
-    vin = np.linspace(0.55, 0.65, 21)
-    dc = np.array([vin, 0.515 + 1.01 * (vin - 0.6), vin, 0.515 + 0 * vin, vin, vin, vin, 0.6 + 0 * vin]).T
-    np.savetxt(tmp_path / "in_dc.txt", dc)
-    freq = np.logspace(4, 8, 81)
-    response = 1 / (1 + 1j * freq / 40e6)
-    write_vectors(tmp_path / "in_ac.txt", freq, [response, np.ones_like(response)])
-    write_input_wave(tmp_path / "in_wave.txt")
+    write_input_stage(tmp_path)
     input_stage(str(tmp_path))
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
-    assert float(printed["u_minus_vrep_mv"]) == pytest.approx(0.0, abs=1e-6)
-    assert float(printed["gain"]) == pytest.approx(1.01, rel=1e-6)
-    assert float(printed["lag_1mhz_deg"]) == pytest.approx(np.degrees(np.arctan(1 / 40)), rel=1e-2)
+    assert float(printed["u_minus_vrep_mv"]) == pytest.approx(0.2, abs=1e-6)
+    assert float(printed["vcm_error_mv"]) == pytest.approx(0.2, abs=1e-6)
+    assert float(printed["u_drift_max_mv"]) == pytest.approx(4.0, abs=0.3)
+    assert float(printed["gain"]) == pytest.approx(1.01, rel=1e-3)
+    assert float(printed["lp_corner_khz"]) == pytest.approx(3.0, rel=0.02)
+    lag = np.degrees(np.arctan(1 / 40)) - np.degrees(np.arctan(3e3 / 1e6))
+    assert float(printed["lag_1mhz_deg"]) == pytest.approx(lag, rel=1e-2)
     assert float(printed["sel_hi_mv"]) == pytest.approx(103.0, abs=1.0)
     assert float(printed["sel_lo_mv"]) == pytest.approx(-100.0, abs=0.1)
     assert float(printed["u_settle_ns"]) == pytest.approx(100, abs=10)
     assert float(printed["input_supply_ua"]) == pytest.approx(19.4)
+    # 630 mV from 2.5 us with tau 1.5 us is within 1 mV after 2.5 + 1.5 ln 630 us
+    assert float(printed["vlp_settle_us"]) == pytest.approx(2.5 + 1.5 * np.log(630), abs=0.05)
+    assert float(printed["vlp_error_cal_end_mv"]) == pytest.approx(0.0, abs=1e-3)
+
+
+def test_input_stage_tells_a_corner_twice_as_high(tmp_path, capsys):
+    from post import input_stage
+    write_input_stage(tmp_path, corner_hz=6e3)
+    input_stage(str(tmp_path))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    assert float(printed["lp_corner_khz"]) == pytest.approx(6.0, rel=0.02)
+
+
+def test_input_stage_fails_on_a_filter_that_never_settles(tmp_path):
+    from post import input_stage
+    write_input_stage(tmp_path, tau=20e-6)
+    with pytest.raises(MeasureError):
+        input_stage(str(tmp_path))
+
+
+def test_input_stage_fails_without_the_power_up_run(tmp_path):
+    from post import input_stage
+    write_input_stage(tmp_path)
+    (tmp_path / "in_powerup.txt").unlink()
+    with pytest.raises(MeasureError):
+        input_stage(str(tmp_path))

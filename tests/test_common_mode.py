@@ -51,14 +51,14 @@ def test_figures_are_read_and_a_failed_run_fails():
 
 
 def test_record_names_each_shift_and_a_missing_figure_fails():
-    figures = {"cm_low_mv": -20.0, "cm_high_mv": 40.0}
+    figures = {"cm_low_mv": -50.0, "cm_high_mv": 0.0}
     for shift in SHIFTS_MV:
         key = shift_name(shift)
         figures.update({f"f0_{key}_mhz": 1.0, f"thd_{key}_pct": 0.5, f"dc_error_{key}_mv": -1.0})
     text = record({"typ": figures}, "make common-mode")
-    assert "from -20 to +40 mV" in text
+    assert "from -50 to +0 mV" in text
     assert text.count("| 1.000 | 0.50 | -1.0 |") == len(SHIFTS_MV)
-    del figures["thd_p20_pct"]
+    del figures["thd_p50_pct"]
     with pytest.raises(MeasureError):
         record({"typ": figures}, "make common-mode")
 
