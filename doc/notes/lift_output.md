@@ -1,6 +1,8 @@
 # lift_output
 
-lift_output maps the state voltage back to the signal level so that vout = vmid + (v2 - vrep). Its state replica is the circuit of lift_input, so vrep of the two stages tracks over the corners. A differential difference amplifier compares v2 against vrep and vfb against vmid, and a pmos gain stage drives vout. vfb is tied to vout at the level above.
+lift_output maps the state voltage back to the signal level so that vout = vmid + (v2 - vrep), where vmid is the cell's reference pin. Its state replica is the circuit of lift_input, so vrep of the two stages tracks over the corners. A differential difference amplifier compares v2 against vrep and vfb against the reference, and a pmos gain stage drives vout. vfb is tied to vout at the level above.
+
+In the channel the reference pin is driven by lift_input's vcm, the level that lift_input takes off vin: the taps' centre vmid while cal is high, and vin's own DC through a 3 kHz low-pass after calibration. lift_output adds that level back, so vout follows vin at DC with a gain of one while the core runs at its calibrated level whatever vin's DC is (see lift_input). The cell itself is unchanged by this. Only the net on its reference pin is, so its layout and LVS are unchanged.
 
 ## Ports
 
@@ -8,7 +10,7 @@ lift_output maps the state voltage back to the signal level so that vout = vmid 
 |---|---|---|---|
 | vdd, vss | supply | 1.2 V, 0 V | |
 | v2 | input | VT + 0.30 V | state node |
-| vmid | input | VDD/2 | reference from lift_taps |
+| vmid | input | vin's DC (VDD/2 +- 50 mV) | reference: lift_input's vcm in the channel |
 | ibias | input | 2.5 uA sunk | bias from lift_bias |
 | vfb | input | vout | feedback input |
 | vout | output | VDD/2 | drives 1 pF, the averager and the comparator |
