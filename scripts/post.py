@@ -415,7 +415,14 @@ def input_stage(folder):
     gain_db = 20 * np.log10(np.abs(response))
     phase = np.degrees(np.unwrap(np.angle(response)))
     figure("gain", 10 ** (value_at_frequency(freq, gain_db, INPUT_BAND_HZ) / 20))
-    figure("lp_corner_khz", high_pass_corner(freq, gain_db, INPUT_BAND_HZ) / 1e3)
+    try:
+        corner = high_pass_corner(freq, gain_db, INPUT_BAND_HZ)
+    except MeasureError as error:
+        # the corner's row then fails as not measured, and the cause is logged here; the other figures still
+        # print, so that a reference that no longer follows vin shows as the core's drift
+        print(f"measure: no corner of vin's dc path ({error})", file=sys.stderr)
+    else:
+        figure("lp_corner_khz", corner / 1e3)
     phase -= 360.0 * round(value_at_frequency(freq, phase, INPUT_BAND_HZ) / 360.0)
     figure("lag_1mhz_deg", -value_at_frequency(freq, phase, 1e6))
     figure("gain_1mhz_db", value_at_frequency(freq, gain_db, 1e6))

@@ -231,14 +231,14 @@ def write_powerup(path, tau=1.5e-6, offset_mv=0.0, stop=36e-6):
     np.savetxt(path, np.array(columns).T)
 
 
-def write_input_stage(folder, corner_hz=3e3, tau=1.5e-6):
+def write_input_stage(folder, corner_hz=3e3, tau=1.5e-6, drift=0.004):
     (folder / "in_op.txt").write_text("0 0.515 0 0.515 0 0.6 0 0.6 0 0.6002\n")
     vin = np.linspace(0.55, 0.65, 21)
-    u = 0.515 - 1.01 * 0.0002 + 0.004 * ((vin - 0.6) / 0.05) ** 2
+    u = 0.515 - 1.01 * 0.0002 + drift * ((vin - 0.6) / 0.05) ** 2
     dc = np.array([vin, u, vin, 0.515 + 0 * vin, vin, vin, vin, 0.6 + 0 * vin, vin, vin + 0.0002]).T
     np.savetxt(folder / "in_dc.txt", dc)
     freq = np.logspace(1, 8, 141)
-    high_pass = 1j * freq / corner_hz / (1 + 1j * freq / corner_hz)
+    high_pass = 1j * freq / corner_hz / (1 + 1j * freq / corner_hz) if corner_hz else np.ones_like(freq)
     response = 1.01 * high_pass / (1 + 1j * freq / 40e6)
     write_vectors(folder / "in_ac.txt", freq, [response, np.ones_like(response)])
     write_input_wave(folder / "in_wave.txt")
@@ -287,3 +287,14 @@ def test_input_stage_fails_without_the_power_up_run(tmp_path):
     (tmp_path / "in_powerup.txt").unlink()
     with pytest.raises(MeasureError):
         input_stage(str(tmp_path))
+
+
+def test_input_stage_without_a_dc_path_prints_no_corner_but_the_drift(tmp_path, capsys):
+    from post import input_stage
+    write_input_stage(tmp_path, corner_hz=0, drift=0.05)
+    input_stage(str(tmp_path))
+    captured = capsys.readouterr()
+    printed = dict(line.split(" = ") for line in captured.out.split("\n") if line)
+    assert "lp_corner_khz" not in printed
+    assert "no corner of vin's dc path" in captured.err
+    assert float(printed["u_drift_max_mv"]) == pytest.approx(50.0, abs=3)

@@ -2,9 +2,9 @@
 
 lift_input selects the filter's input (vin, or a calibration tap) and shifts it onto the level of the square-law state devices, so that
 
-u = vrep + (vin_sel - vmid)
+u = vrep + (vsel - vcm)
 
-where vrep = VT + Vov0 is the gate voltage of a replica state device biased at Vov0 of about 0.3 V. lift_output maps the state back with the same replica, so vout = vin at DC.
+where vrep = VT + Vov0 is the gate voltage of a replica state device biased at Vov0 of about 0.3 V, and vcm is the level taken off the input: the taps' centre vmid while cal is high, and vin's own DC through a low-pass of about 3 kHz once calibration is done. The core therefore runs at the level at which it was calibrated whatever vin's DC is. vcm is also a port, and lift_output adds it back with the same replica, so vout = vin at DC with a gain of one.
 
 ## Circuit
 
@@ -61,7 +61,35 @@ All nmos current sources are W=2u L=8u units at 1.25 uA (Vdsat about 0.19 V), ch
 | vmid | in | vdd/2 from lift_taps |
 | cal, settle, tone | in | CMOS, from kit buffers |
 | ibias | in | 2.5 uA sunk, pin at 0.37 V typ |
-| u | out | vrep + (vsel - vmid), drives the P gates of one geomean cell |
+| u | out | vrep + (vsel - vcm), drives the P gates of one geomean cell |
+| vcm | out | vmid while cal is high, vin's DC after it; drives lift_output's reference pin (in lift_biquad, pin vmid) |
+
+### Reference level
+
+The reference pair of the amplifier (MN_a2) takes vcm in place of vmid. vcm comes from a mux of two transmission gates of the input mux's size (nmos W=4u, pmos W=8u): vmid while cal is high, and the node vlp while cal is low. The two gates share cal and calb with the input mux, so the input and the reference change over together.
+
+vlp is vin through R_lp, one rhigh resistor (W=0.5u, L=169u, 19 bends, 10 MOhm at typ), onto C_lp, a 5 pF cap_cmim (58 um square). Its corner is 2.7 kHz at typ as seen at u. While cal is high a second path, a transmission gate (nmos W=1u, pmos W=2u) in series with R_fast (rhigh, W=0.5u, L=100u, 0.3 MOhm), shortens the time constant to 1.5 us, so vlp follows vin during the 32.5 us of calibration and holds vin's DC when cal falls. No current flows in R_lp at DC, so vlp equals vin's DC to within the leakage of the gates on vlp (0.35 mV at fast, 85 C).
+
+Before en the control holds cal low, and vlp starts from 0 V on the slow path. Once cal rises (2.5 us after the supply in the bench), the fast path brings vlp within 1 mV of vin by 8.9 to 20.3 us from the start of the supply ramp (vlp_settle_us below), well before cal falls at 34.5 us. At the end of calibration vlp carries vin's content low-passed at 106 kHz, which for the calibration bench's seven 2 mV tones is a few mV. That residue leaves the core a few mV off its level and decays with the slow time constant (about 60 us).
+
+vout follows vin because lift_output adds vcm back. With the core's response H and the low-pass L,
+
+vout / vin = H + (1 - H) L
+
+so at DC vout = vin, and in the band the low-pass adds about fc/f0 to the gain (0.3 % at typ). At f0 the added term is real, so the 90 degree point (f0) moves only to second order.
+
+The DC path has no loop of its own. vcm is an open-loop input of both amplifiers, and its source impedance (the mux gate into 5 pF) lies outside their loops.
+
+#### Budget
+
+| Term | Figure | Effect on f0 |
+|---|---|---|
+| corner of the low-pass, fc | 1.76 to 4.50 kHz | none to first order, in-band gain up by 0.18 to 0.45 % |
+| u's move from vrep with vin's DC at +-50 mV | 0.12 to 1.33 mV | under 0.01 % |
+| vlp against vin's DC, at rest | -0.25 to 0.83 mV | under 0.01 % |
+| f0 by AC at +-50 mV against 0 mV | -0.07 to +0.20 % | the line's total |
+
+The first three lines are the input bench's figures over the five corners, the last is doc/records/common_mode.md. The largest move of f0 is +0.20 % at slow with vin's DC at +50 mV, so the line for vin's DC in the channel's error budget is -0.07 to +0.20 % of f0 over VDD/2 +- 50 mV, against -6.4 % at typ with the reference at vmid.
 
 ## Beta-tracking Vov0 and current-fed taps, tried and not kept
 
@@ -78,7 +106,7 @@ These are schematic runs of `signoff sim signoff/lift.toml input` and `taps` at 
 
 The whole channel with this input side, drawn core extracted (`signoff run signoff/lift.toml`, stopped after the calibration, stability, thd, noise and model benches had run), met every row at typ (f0_cal 1.001 MHz, f3db over f0 1.263, crossing asymmetry 0.73 ns, power 0.279 mW), but the mean crossings' asymmetry grew to 3.31 ns at slow and -2.14 ns at fast against 2 ns (0.86 and 0.73 ns with the first version), and f0 by AC at the loop's code fell to 0.948 MHz at fast_cold against 0.95 MHz (0.974 MHz with the first version). Those rows are met by the first version, so the trial is not in the product. With the core's schematic the asymmetry at typ was -3.05 ns with the taps and lift_bias alone and -11.5 ns once the reference was added, so the reference moves the tone's trough where the cells' rising and falling edges differ. Its schematics, benches and notes are kept in the history of this repository (branch merge "input side: beta-tracking Vov0 and current-fed taps, tried").
 
-Moving vin's DC by -50 and +50 mV at typ (`signoff sim signoff/lift.toml common_mode --corner typ --schematic`) gave f0 0.937 and 0.962 MHz and THD 2.00 and 1.96 % with the trial, against 0.936 and 0.961 MHz and 2.05 and 2.01 % with the first version, so the common-mode window is not widened by the reference. It needs the core to run at its calibrated level whatever vin's DC is (vin's own slow DC subtracted in lift_input and added back in lift_output), which is not built.
+Moving vin's DC by -50 and +50 mV at typ (`signoff sim signoff/lift.toml common_mode --corner typ --schematic`) gave f0 0.937 and 0.962 MHz and THD 2.00 and 1.96 % with the trial, against 0.936 and 0.961 MHz and 2.05 and 2.01 % with the first version, so the common-mode window is not widened by the reference. It needs the core to run at its calibrated level whatever vin's DC is, which the reference level above now does.
 
 ## Operating point
 
@@ -107,44 +135,55 @@ The tightest devices are the tails with vsel 100 mV below vmid, which is beyond 
 
 ## Bench figures
 
-benches/input.sp runs lift_bias, lift_taps and lift_input together. vin comes from a source through 1 kOhm at vdd/2 (30 mV above it in the transient), cal, settle and tone come through kit buffers, and u is loaded by four unit nmos gates (W=1u L=4u) and 40 fF. The figures are from `signoff sim signoff/lift.toml input --corner typ,slow,fast` of this version, schematic, computed by scripts/post.py (input_stage) from the vectors that the deck writes.
+benches/input.sp runs lift_bias, lift_taps and lift_input together. vin comes from a source through 1 kOhm at vdd/2 (30 mV above it in the transient), cal, settle and tone come through kit buffers, u is loaded by four unit nmos gates (W=1u L=4u) and 40 fF, and vcm by 150 fF for lift_output's reference gate and the wire. A second copy runs from power-up: its supply and vin ramp over 1 us, cal is high from 2.5 to 34.5 us as the control holds it, and vlp is read against vin. The figures are schematic runs of `signoff sim signoff/lift.toml input --corner CORNER`, one corner a run, computed by scripts/post.py (input_stage) from the vectors that the deck writes.
 
-| Figure | typ | slow | fast |
-|---|---|---|---|
-| vrep_v | 0.515 | 0.530 | 0.508 |
-| u_minus_vrep_mv (error at vin = vmid) | -0.13 | -0.40 | 0.17 |
-| u_error_max_mv (vin = vmid +-50 mV) | 0.97 | 0.51 | 1.20 |
-| gain (vin to u, DC) | 1.016 | 1.002 | 1.021 |
-| lag_1mhz_deg | 1.48 | 1.81 | 1.46 |
-| sel_vin_mv (u - vrep, vin at +30 mV) | 30.27 | 29.62 | 30.79 |
-| sel_mid_mv (cal, settle) | 0.72 | 0.44 | 1.20 |
-| sel_hi_mv (cal, tone high) | 103.1 | 90.2 | 114.6 |
-| sel_lo_mv (cal, tone low) | -102.2 | -89.7 | -112.7 |
-| u_settle_ns (tap step of 2 VDD/12, to 2 mV) | 102 | 82 | 107 |
-| input_supply_ua (cal low) | 19.4 | 16.9 | 21.8 |
+| Figure | typ | slow | fast | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| vrep_v | 0.515 | 0.530 | 0.508 | 0.548 | 0.482 |
+| u_minus_vrep_mv (u - vrep - (vin - vcm), cal low) | -0.13 | -0.40 | 0.16 | -0.38 | 0.05 |
+| vcm_error_mv (vcm - vin, cal low) | -0.09 | -0.02 | 0.35 | 0.83 | -0.25 |
+| u_error_max_mv (vin at vmid +-50 mV) | 0.16 | 0.43 | 0.19 | 0.41 | 0.08 |
+| u_drift_max_mv (u - vrep, vin at vmid +-50 mV) | 0.12 | 0.42 | 0.50 | 1.33 | 0.50 |
+| gain (vin to u at 100 kHz) | 1.010 | 0.999 | 1.015 | 0.995 | 1.021 |
+| lp_corner_khz (vin's DC path, seen at u) | 2.67 | 1.76 | 4.50 | 2.24 | 3.53 |
+| lag_1mhz_deg | 1.22 | 1.70 | 1.06 | 1.91 | 0.76 |
+| sel_vin_mv (u - vrep, vin at +30 mV, after cal) | 0.01 | -0.36 | 0.00 | -1.14 | 0.42 |
+| sel_mid_mv (cal, settle) | 0.72 | 0.42 | 1.19 | 0.56 | 0.92 |
+| sel_hi_mv (cal, tone high) | 103.1 | 90.2 | 114.6 | 89.8 | 123.0 |
+| sel_lo_mv (cal, tone low) | -102.2 | -89.7 | -112.7 | -88.6 | -125.1 |
+| u_settle_ns (tap step of 2 VDD/12, to 2 mV) | 100 | 80 | 105 | 87 | 95 |
+| input_supply_ua (cal low) | 19.3 | 16.9 | 21.7 | 17.1 | 21.6 |
+| vlp_settle_us (from the supply ramp, to 1 mV) | 13.2 | 20.3 | 8.9 | 15.4 | 10.6 |
+| vlp_error_cal_end_mv (power-up copy, as cal falls) | 0.00 | -0.01 | 0.01 | 0.01 | 0.00 |
 
-sel_mid_mv carries the centre tap's own 0.8 mV offset against vmid (see lift_taps). Of the lag at slow, about 0.4 degrees comes from the mux, the rest from the amplifier. The supply current stays under the 20 uA budget at typical.
+sel_mid_mv carries the centre tap's own 0.8 mV offset against vmid (see lift_taps). sel_vin_mv is now near zero, because vin's 30 mV above vmid is taken off with vin's DC. The gain at 100 kHz differs from one by the body effect between the pairs (vcm against vrep). The low-pass adds a lead of fc/f at u (0.15 degrees at 1 MHz, typ), which the lag figure includes. The supply current stays under the 20 uA budget at typical, because the new path carries no bias current.
+
+Three project rows judge the DC path at every corner: input_core_drift (u_drift_max_mv, at most 5 mV), input_dc_corner (lp_corner_khz, at most 10 kHz, so that the in-band gain rises by at most 1 %) and input_dc_settle (vlp_settle_us, at most 30 us, before cal falls at 34.5 us). The fault input_reference_at_vmid puts vmid back on the reference pair, which input_core_drift must catch at every corner.
 
 ### Stability
 
-The feedback from u to its pair is inside the cell, so benches/stability_input.sp takes the loop gain from the closed-loop response. It injects an AC probe in series with the vmid input, which drives the pair side that also takes u. If T is the response from vmid to u, the loop gain is -T/(1 + T). This holds when the vmid and u devices match, and a gain error of 1 to 2 % between the pairs only corrupts it at low frequency, far below the crossover.
+The feedback from u to its pair is inside the cell, so benches/stability_input.sp takes the loop gain from the closed-loop response. It injects an AC probe in series with the vmid input, with cal and settle high so that vmid reaches the reference pair through its mux gate and the centre tap is the input. The reference pair is on the side that also takes u. With cal low the same loop has vlp in place of vmid on that gate, which is outside the loop. If T is the response from vmid to u, the loop gain is -T/(1 + T). This holds when the vmid and u devices match, and a gain error of 1 to 2 % between the pairs only corrupts it at low frequency, far below the crossover.
 
 The replica loop passes through only two nodes, nd and vrep. The same bench drives an AC current into each of them in turn (through sources tied to the cell's internal nodes) and reads both node voltages each time. With the impedances zij so found, the loop gain is -z12 z21/(z11 z22).
 
-The figures below are from `signoff sim signoff/lift.toml stability_input --corner typ,slow,fast` of this version, schematic, computed by scripts/post.py (stability_input). Because the closed-loop gain is about 1.012 rather than 1, -T/(1 + T) comes out negative at low frequency, so the margin is read from the phase at the unity crossing alone, taken between -360 and 0 degrees.
+The figures below are schematic runs of `signoff sim signoff/lift.toml stability_input --corner CORNER` of this version, one corner a run, computed by scripts/post.py (stability_input). Because the closed-loop gain is about 1.012 rather than 1, -T/(1 + T) comes out negative at low frequency, so the margin is read from the phase at the unity crossing alone, taken between -360 and 0 degrees.
 
-| Figure | typ | slow | fast |
-|---|---|---|---|
-| phase_margin_deg | 57.2 | 62.8 | 51.4 |
-| ugf_mhz | 44.5 | 46.1 | 40.9 |
-| replica_pm_deg | 82.1 | 83.4 | 81.3 |
-| replica_ugf_mhz | 12.9 | 12.4 | 12.8 |
-| replica_dc_db | 31.3 | 30.2 | 30.3 |
+| Figure | typ | slow | fast | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| phase_margin_deg | 59.3 | 67.1 | 53.4 | 67.4 | 49.7 |
+| ugf_mhz | 43.3 | 37.7 | 40.3 | 29.4 | 59.2 |
+| replica_pm_deg | 82.1 | 83.4 | 81.4 | 84.0 | 80.3 |
+| replica_ugf_mhz | 12.9 | 12.4 | 12.8 | 8.9 | 18.1 |
+| replica_dc_db | 31.3 | 30.2 | 30.3 | 29.8 | 32.0 |
 
-The load on u is a stand-in while the geomean cell is reworked. With 100 fF more on u, a schematic run of the same two decks outside signoff (same models and corners) gave a lag of 1.50, 1.83 and 1.49 degrees and a phase margin of 51.4, 57.2 and 45.6 degrees (typ, slow, fast).
+With the probe on the vmid gate and cal low (before vcm was added) the same bench gave 57.2, 62.8 and 51.4 degrees at typ, slow and fast. The low-pass adds no loop. The load on u is a stand-in while the geomean cell is reworked. With 100 fF more on u, a schematic run of the same two decks outside signoff (same models and corners) gave a lag of 1.50, 1.83 and 1.49 degrees and a phase margin of 51.4, 57.2 and 45.6 degrees (typ, slow, fast).
 
 ## Design notes
 
+- Taking off vin's DC during calibration as well would have calibrated the core at vmid - vin's DC away from vrep and then run it at vrep, the same error the other way round. The reference therefore stays at vmid while cal is high and changes over to vlp with the input mux.
+- With the slow path alone (10 MOhm on 5 pF) vlp takes about six time constants, 360 us, to come within 1 mV of vin from power-up, ten times the calibration. The fast path while cal is high brings it within 1 mV 9 to 20 us after the supply ramp starts. A switch that shorted R_lp would have done the same, but it would hand over vin's value at the instant cal falls, with whatever signal vin carries then, while the 1.5 us path low-passes it.
+- The stability benches injected their probe in series with vmid with cal low. Once the reference pair took vcm, vmid no longer reached that pair with cal low, and the probe would have seen no loop. benches/stability_input.sp and lift_input's part of benches/stability.sp now hold cal and settle high, which passes vmid to the reference pair and leaves the loop as it was.
+- benches/model_blocks.sp sweeps vin to move the core over its swing. With the reference following vin's DC the sweep would no longer move the core, so that bench holds vcm at vmid with a 0 V source and takes its blocks as before.
 - The DDA was first built with W=10u L=1u pairs on W=4u L=4u tails. The error of u was -8 to +5 mV at +-110 mV, largely cubic (0.15 % HD3 at 50 mV amplitude), because the two tails sat at different voltages and copied different currents. Tails at W=2u L=8u and pairs at W=4u L=2u brought the cubic term to 0.095 %.
 - The first follower in the replica (W=4u L=0.5u) put nd at 0.94 V at slow, which left the I_rep source in the linear region. W=20u brings nd to 0.82 V.
 - Wider pmos loads (W=8u L=2u) for more gain cut the phase margin to 32 degrees at fast, through the larger capacitance on the mirror and on the output stage's gate.
