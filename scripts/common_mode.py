@@ -2,16 +2,21 @@
 record of several corners' runs from signoff's log.
 
     python3 scripts/common_mode.py
+    python3 scripts/common_mode.py calibration
     python3 scripts/common_mode.py record RUN_FOLDER COMMAND
 """
 
+import contextlib
+import io
 import os
 import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import post
 from bench import CODE_AC_DECK, Corner, search
+from deck import compose, simulate
 from measure import MeasureError, ac_figures, figure, read_ac, read_op, read_wave, thd_percent
 from measure import main as measure_main
 
@@ -63,6 +68,49 @@ def common_mode(corner):
     low, high = holding_range(holds)
     figure("cm_low_mv", low)
     figure("cm_high_mv", high)
+
+
+# the calibration bench's vin source, whose dc the shifted runs move
+CALIBRATION_DECK = "benches/calibration.sp"
+CALIBRATION_SOURCE = "vsrc src 0 pwl(0 0 1u {vdd/2})\n"
+CALIBRATION_SHIFTED = "vsrc src 0 pwl(0 0 1u {vdd/2+shift})\n"
+
+
+def shifted(lines):
+    """The calibration deck with vin's dc moved by the parameter shift."""
+    found = [index for index, line in enumerate(lines) if line == CALIBRATION_SOURCE]
+    if len(found) != 1:
+        raise MeasureError(f"{CALIBRATION_DECK} has {len(found)} lines '{CALIBRATION_SOURCE.strip()}', expected one")
+    return lines[:found[0]] + [CALIBRATION_SHIFTED] + lines[found[0] + 1:]
+
+
+def renamed(printed, suffix):
+    """Figures that a measure printed, each printed again with suffix added to its name."""
+    for line in printed.splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if not match:
+            raise MeasureError(f"not a figure line: {line[:60]}")
+        print(f"{match.group(1)}_{suffix} = {match.group(2)}")
+
+
+def calibration_shifted(corner):
+    """The calibration bench from power-up with vin's dc at each shift other than 0, with the tone reading
+    against AC at the loop's code; each figure carries the shift in its name."""
+    for shift in SHIFTS_MV:
+        if shift == 0:
+            continue
+        name = shift_name(shift)
+        lines = compose(CALIBRATION_DECK, corner.header, corner.netlist, {"shift": shift * 1e-3})
+        simulate(corner.folder, f"calibration_{name}", shifted(lines))
+        printed = io.StringIO()
+        with contextlib.redirect_stdout(printed):
+            loop = post.calibration(corner.folder)
+        renamed(printed.getvalue(), name)
+        corner.run(f"code_ac_{name}", CODE_AC_DECK, code=loop["code_loop"], final=0)
+        f0_ac = post.code_ac(corner.folder, loop["code_loop"])
+        figure(f"f0_ac_mhz_{name}", f0_ac / 1e6)
+        if "f0" in loop:
+            figure(f"tone_error_pct_{name}", 100.0 * (loop["f0"] / f0_ac - 1.0))
 
 
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
@@ -150,8 +198,10 @@ def main(argv):
     except KeyError as missing:
         print(f"common_mode: {missing} is not set; run this through signoff", file=sys.stderr)
         return 2
-    return measure_main(argv[:1] + ["common_mode"], {"common_mode": lambda folder: common_mode(
-        Corner(folder, header, netlist))})
+    mode = argv[1] if len(argv) == 2 else "common_mode"
+    return measure_main(argv[:1] + [mode], {
+        "common_mode": lambda folder: common_mode(Corner(folder, header, netlist)),
+        "calibration": lambda folder: calibration_shifted(Corner(folder, header, netlist))})
 
 
 if __name__ == "__main__":

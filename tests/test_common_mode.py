@@ -69,3 +69,21 @@ def test_missing_run_folder_fails(tmp_path):
     (tmp_path / "typ").mkdir()
     with pytest.raises(MeasureError):
         read_runs(str(tmp_path))
+
+
+def test_shifted_calibration_moves_only_vin_source():
+    from common_mode import CALIBRATION_SHIFTED, CALIBRATION_SOURCE, shifted
+    lines = ["title\n", "vclk clk 0 0\n", CALIBRATION_SOURCE, "rsrc t17 vin 1k\n"]
+    assert shifted(lines) == ["title\n", "vclk clk 0 0\n", CALIBRATION_SHIFTED, "rsrc t17 vin 1k\n"]
+    with pytest.raises(MeasureError):
+        shifted(lines[:2])
+    with pytest.raises(MeasureError):
+        shifted(lines + [CALIBRATION_SOURCE])
+
+
+def test_renamed_figures_carry_the_shift_and_garbage_fails(capsys):
+    from common_mode import renamed
+    renamed("f0_cal_mhz = 0.99\ncode_loop = 31\n", "m50")
+    assert capsys.readouterr().out == "f0_cal_mhz_m50 = 0.99\ncode_loop_m50 = 31\n"
+    with pytest.raises(MeasureError):
+        renamed("f0_cal_mhz = 0.99\nwarning: something\n", "p50")
