@@ -91,6 +91,32 @@ The DC path has no loop of its own. vcm is an open-loop input of both amplifiers
 
 The first three lines are the input bench's figures over the five corners, the last is doc/records/common_mode.md. The largest move of f0 is +0.20 % at slow with vin's DC at +50 mV, so the line for vin's DC in the channel's error budget is -0.07 to +0.20 % of f0 over VDD/2 +- 50 mV, against -6.4 % at typ with the reference at vmid.
 
+## Input common mode
+
+With vmid as the reference, the code was found with the core at the centre tap's level and the core then ran at vin's DC, 50 mV away from it. At typ that moved f0 by AC from 1.004 to 0.936 MHz (-6.7 %) and THD from 0.34 to 2.05 % at -50 mV, and to 0.961 MHz and 2.01 % at +50 mV (`signoff sim signoff/lift.toml common_mode --corner typ --schematic`, the version before vcm, shifts of -50, 0 and +50 mV).
+
+With vcm the core stays at its calibrated level, and every row holds from -50 to +50 mV at the five corners (doc/records/common_mode.md, `signoff sim signoff/lift.toml common_mode --corner typ,slow,fast,slow_hot,fast_cold -j 1`, drawn core extracted). Over that range f0 by AC moves by -0.07 to +0.20 %, THD stays at 0.27 to 0.55 % and vout - vin at -0.8 to +0.4 mV. With the core's schematic, as in the first measurement, the same shifts at typ give f0 1.003, 1.004 and 1.004 MHz and THD 0.33, 0.34 and 0.36 % (`signoff sim signoff/lift.toml common_mode --corner typ --schematic`).
+
+The channel at vin = VDD/2 keeps every row that the version before vcm met. The figures are from `signoff sim signoff/lift.toml calibration --corner CORNER -j 1` and `signoff sim signoff/lift.toml thd --corner CORNER -j 1`, one corner a run, drawn core extracted, against the same rows of that version (README, `signoff run signoff/lift.toml`).
+
+Each cell gives this version's figure, then the version before vcm in parentheses.
+
+| Row | Limit | typ | slow | fast | slow_hot | fast_cold |
+|---|---|---|---|---|---|---|
+| f0_cal (MHz) | 0.95 to 1.05 | 0.986 (0.988) | 1.006 (1.009) | 0.974 (0.973) | 1.034 (1.035) | 0.976 (0.977) |
+| f0_cal_by_ac (MHz) | 0.95 to 1.05 | 0.985 (0.987) | 1.006 (1.009) | 0.973 (0.973) | 1.038 (1.040) | 0.973 (0.974) |
+| tone_reading (%) | within 0.2 | 0.08 (0.01) | 0.01 (-0.07) | 0.11 (0.05) | -0.40 (-0.49) | 0.36 (0.30) |
+| f3db_ratio | 1.21 to 1.33 | 1.260 (1.254) | 1.269 (1.267) | 1.265 (1.259) | 1.565 (1.562) | 1.109 (1.101) |
+| cal_time (us) | at most 40 | 33.13 (33.13) | 33.13 (33.13) | 33.50 (33.50) | 33.25 (33.25) | 33.25 (33.25) |
+| crossing_asymmetry (ns) | within 2 | 1.39 (1.39) | 0.92 (0.86) | 0.72 (0.73) | 0.58 (0.56) | 5.22 (5.20) |
+| vmid_after_done (mV) | within 10 | 0.000 (0.005) | 0.000 (0.006) | 0.002 (0.004) | 0.002 (0.005) | 0.000 (0.005) |
+| power (mW) | at most 0.3 at typ | 0.266 (0.266) | | | | |
+| thd (%) | at most 2, 0.7 at typ | 0.34 (0.35) | 0.47 (0.47) | 0.28 (0.28) | 0.35 (0.36) | 0.48 (0.48) |
+
+The rows that the version before vcm missed at slow_hot and fast_cold (tone_reading, f3db_ratio, and crossing_asymmetry at fast_cold) are missed by about as much, since they belong to the core. tone_reading at typ moved from 0.01 to 0.08 % and at fast from 0.05 to 0.11 %, still inside 0.2 %. Its cause was not isolated by a run. One candidate is the low-pass, which raises the gain in the tone band by about fc/f0 (0.3 % at typ), another the change-over of the reference from vmid to vlp at done, a step of a few mV just before the tone window.
+
+At typ the rest of the channel was also run (`signoff sim signoff/lift.toml BENCH --corner typ -j 1`). The stability bench, on the cells' schematics, gives a worst phase margin of 52.8 degrees (52.8 before), with lift_input's amplifier at 64.4 degrees and its replica at 82.1 degrees. On the drawn core extracted, output noise to 1 MHz is 1242 uVrms (1240 before, against a stretch limit of 300 uVrms that neither meets). The model bench gives the model's f0 at code 64 within 0.66 % of the extracted channel's AC (0.68 % before) and a comparator offset of -0.012 mV (-0.013 mV before).
+
 ## Beta-tracking Vov0 and current-fed taps, tried and not kept
 
 A second version of the input side was built and run, and is not in the product. Its reference for Vov0 is the rppd drop of a 1.25 uA copy of iref (eight rppd segments, about 215 kOhm) over a near-VT diode of 16 unit state devices in parallel. The top of that resistor drives one unit state device, whose current is mirrored 1:1 into the replica, so I_rep follows beta. No loop sets it, so it needs no start-up circuit. The taps of lift_taps sit 100 mV either side of vmid across two rppd resistors of about 39 kOhm, carried by a 2.5 uA copy of iref that lift_input sources and sinks while cal is high, and lift_bias fell from 20.3 to 17.7 uA at typ.
