@@ -46,11 +46,11 @@ The tone swings v1 by +-1.7 VDD/12 around the state level (+-153 mV at 1.08 V, +
 
 ### Level shift
 
-A differential difference amplifier forces u - vrep = vsel - vmid. Two matched nmos pairs (W=4u L=2u, 1.25 uA a device, weak to moderate inversion) share one pmos mirror load (W=2u L=0.5u). vsel and vrep drive the devices on the output side of the mirror, vmid and u the devices on its diode side, so the fed-back u closes a negative loop. A pmos common-source stage (three load units, 7.5 uA) drives u, and a Miller capacitor of 84 fF (cap_cmim) in series with about 42 kOhm of rppd compensates the loop. The series resistor moves the Miller zero into the left half plane near the output pole. Each tail is two nmos units (2.5 uA), and the output stage's sink is six.
+A differential difference amplifier forces u - vrep = vsel - vcm. Two matched nmos pairs (W=4u L=2u, 1.25 uA a device, weak to moderate inversion) share one pmos mirror load (W=2u L=0.5u). vsel and vrep drive the devices on the output side of the mirror, vcm and u the devices on its diode side, so the fed-back u closes a negative loop. A pmos common-source stage (three load units, 7.5 uA) drives u, and a Miller capacitor of 84 fF (cap_cmim) in series with about 42 kOhm of rppd compensates the loop. The series resistor moves the Miller zero into the left half plane near the output pole. Each tail is two nmos units (2.5 uA), and the output stage's sink is six.
 
 The lag of u behind vin at 1 MHz is about 57 degrees times f/fu for this unity-gain loop, so it is set by the crossover fu. The short mirror and output devices keep the capacitance on x and y small, which moves the output pole up far enough for a crossover near 45 MHz.
 
-When the pairs match, the amplifier forces the same differential input on both, so the gain is one whatever their law. The pairs sit at different common modes (vmid against vrep, up to 0.15 V apart at fast), and the body effect then gives a gain error of up to 2 %.
+When the pairs match, the amplifier forces the same differential input on both, so the gain is one whatever their law. The pairs sit at different common modes (vcm against vrep, up to 0.15 V apart at fast), and the body effect then gives a gain error of up to 2 %.
 
 All nmos current sources are W=2u L=8u units at 1.25 uA (Vdsat about 0.19 V), chosen for a low Vdsat under the pairs' tails at slow.
 
@@ -70,7 +70,7 @@ The reference pair of the amplifier (MN_a2) takes vcm in place of vmid. vcm come
 
 vlp is vin through R_lp, one rhigh resistor (W=0.5u, L=169u, 19 bends, 10 MOhm at typ), onto C_lp, a 5 pF cap_cmim (58 um square). Its corner is 2.7 kHz at typ as seen at u. While cal is high a second path, a transmission gate (nmos W=1u, pmos W=2u) in series with R_fast (rhigh, W=0.5u, L=100u, 0.3 MOhm), shortens the time constant to 1.5 us, so vlp follows vin during the 32.5 us of calibration and holds vin's DC when cal falls. No current flows in R_lp at DC, so vlp equals vin's DC to within the leakage of the gates on vlp (0.35 mV at fast, 85 C).
 
-Before en the control holds cal low, and vlp starts from 0 V on the slow path. Once cal rises (2.5 us after the supply in the bench), the fast path brings vlp within 1 mV of vin by 8.9 to 20.3 us from the start of the supply ramp (vlp_settle_us below), well before cal falls at 34.5 us. At the end of calibration vlp carries vin's content low-passed at 106 kHz, which for the calibration bench's seven 2 mV tones is a few mV. That residue leaves the core a few mV off its level and decays with the slow time constant (about 60 us).
+Before en the control holds cal low, and vlp starts from 0 V on the slow path. Once cal rises (2.5 us after the supply in the bench), the fast path brings vlp within 1 mV of vin by 8.9 to 20.3 us from the start of the supply ramp (vlp_settle_us below), well before cal falls at 34.5 us. At the end of calibration vlp carries vin's content low-passed at 106 kHz, which for the calibration bench's seven 2 mV tones comes to at most about 3 mV by calculation. That residue leaves the core a few mV off its level and decays with the slow time constant (about 60 us).
 
 vout follows vin because lift_output adds vcm back. With the core's response H and the low-pass L,
 
@@ -89,7 +89,7 @@ The DC path has no loop of its own. vcm is an open-loop input of both amplifiers
 | vlp against vin's DC, at rest | -0.25 to 0.83 mV | under 0.01 % |
 | f0 by AC at +-50 mV against 0 mV | -0.07 to +0.20 % | the line's total |
 
-The first three lines are the input bench's figures over the five corners, the last is doc/records/common_mode.md. The largest move of f0 is +0.20 % at slow with vin's DC at +50 mV, so the line for vin's DC in the channel's error budget is -0.07 to +0.20 % of f0 over VDD/2 +- 50 mV, against -6.4 % at typ with the reference at vmid.
+The first three lines are the input bench's figures over the five corners, the last is doc/records/common_mode.md. The largest move of f0 is +0.20 % at slow with vin's DC at +50 mV, so the line for vin's DC in the channel's error budget is -0.07 to +0.20 % of f0 over VDD/2 +- 50 mV, against -6.7 % at typ with the reference at vmid.
 
 ## Input common mode
 
@@ -158,6 +158,8 @@ Vds against Vdsat (V) at vin = vmid, cal low, with u loaded by one unit gate. Al
 I_rep is 3.83 uA at typical, 3.27 uA at slow and 4.36 uA at fast, and vrep is 0.515 V, 0.530 V and 0.508 V.
 
 The tightest devices are the tails with vsel 100 mV below vmid, which is beyond the lowest tap at slow (89 mV below). There the tails keep 0.172 to 0.181 V against 0.156 V at slow (16 mV of margin). The I_rep source keeps 124 mV of margin at slow. With vsel 100 mV above vmid, the output sink has the least room at fast (0.611 V against 0.223 V), and the output pmos at slow (0.450 V against 0.133 V).
+
+With vin's DC at VDD/2 - 50 mV and a 50 mV trough on it, vsel again reaches 100 mV below vmid, while the reference pair now sits at vin's DC rather than at vmid. That case has not been run on its own at the operating point, but the common-mode runs hold every row there.
 
 ## Bench figures
 
