@@ -70,18 +70,25 @@ def common_mode(corner):
     figure("cm_high_mv", high)
 
 
-# the calibration bench's vin source, whose dc the shifted runs move
-CALIBRATION_DECK = "benches/calibration.sp"
-CALIBRATION_SOURCE = "vsrc src 0 pwl(0 0 1u {vdd/2})\n"
-CALIBRATION_SHIFTED = "vsrc src 0 pwl(0 0 1u {vdd/2+shift})\n"
+# vin's source in the calibration bench and in the AC deck of the loop's code, whose dc the shifted runs move
+SHIFTED_SOURCES = {
+    "benches/calibration.sp": ("vsrc src 0 pwl(0 0 1u {vdd/2})\n", "vsrc src 0 pwl(0 0 1u {vdd/2+shift})\n"),
+    CODE_AC_DECK: ("vsrc src 0 dc {vdd/2} ac 1\n", "vsrc src 0 dc {vdd/2+shift} ac 1\n"),
+}
 
 
-def shifted(lines):
-    """The calibration deck with vin's dc moved by the parameter shift."""
-    found = [index for index, line in enumerate(lines) if line == CALIBRATION_SOURCE]
+def shifted(deck, lines):
+    """The deck's lines with vin's dc moved by the parameter shift."""
+    source, moved = SHIFTED_SOURCES[deck]
+    found = [index for index, line in enumerate(lines) if line == source]
     if len(found) != 1:
-        raise MeasureError(f"{CALIBRATION_DECK} has {len(found)} lines '{CALIBRATION_SOURCE.strip()}', expected one")
-    return lines[:found[0]] + [CALIBRATION_SHIFTED] + lines[found[0] + 1:]
+        raise MeasureError(f"{deck} has {len(found)} lines '{source.strip()}', expected one")
+    return lines[:found[0]] + [moved] + lines[found[0] + 1:]
+
+
+def run_shifted(corner, name, deck, shift_mv, **params):
+    lines = compose(deck, corner.header, corner.netlist, dict(params, shift=shift_mv * 1e-3))
+    simulate(corner.folder, name, shifted(deck, lines))
 
 
 def renamed(printed, suffix):
@@ -94,19 +101,18 @@ def renamed(printed, suffix):
 
 
 def calibration_shifted(corner):
-    """The calibration bench from power-up with vin's dc at each shift other than 0, with the tone reading
-    against AC at the loop's code; each figure carries the shift in its name."""
+    """The calibration bench from power-up with vin's dc at each shift other than 0, and the tone reading
+    against AC at the loop's code with vin's dc at the same shift; each figure carries the shift in its name."""
     for shift in SHIFTS_MV:
         if shift == 0:
             continue
         name = shift_name(shift)
-        lines = compose(CALIBRATION_DECK, corner.header, corner.netlist, {"shift": shift * 1e-3})
-        simulate(corner.folder, f"calibration_{name}", shifted(lines))
+        run_shifted(corner, f"calibration_{name}", "benches/calibration.sp", shift)
         printed = io.StringIO()
         with contextlib.redirect_stdout(printed):
             loop = post.calibration(corner.folder)
         renamed(printed.getvalue(), name)
-        corner.run(f"code_ac_{name}", CODE_AC_DECK, code=loop["code_loop"], final=0)
+        run_shifted(corner, f"code_ac_{name}", CODE_AC_DECK, shift, code=loop["code_loop"], final=0)
         f0_ac = post.code_ac(corner.folder, loop["code_loop"])
         figure(f"f0_ac_mhz_{name}", f0_ac / 1e6)
         if "f0" in loop:

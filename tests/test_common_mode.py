@@ -71,14 +71,24 @@ def test_missing_run_folder_fails(tmp_path):
         read_runs(str(tmp_path))
 
 
-def test_shifted_calibration_moves_only_vin_source():
-    from common_mode import CALIBRATION_SHIFTED, CALIBRATION_SOURCE, shifted
-    lines = ["title\n", "vclk clk 0 0\n", CALIBRATION_SOURCE, "rsrc t17 vin 1k\n"]
-    assert shifted(lines) == ["title\n", "vclk clk 0 0\n", CALIBRATION_SHIFTED, "rsrc t17 vin 1k\n"]
-    with pytest.raises(MeasureError):
-        shifted(lines[:2])
-    with pytest.raises(MeasureError):
-        shifted(lines + [CALIBRATION_SOURCE])
+def test_shifted_decks_move_only_vin_source():
+    from common_mode import SHIFTED_SOURCES, shifted
+    for deck, (source, moved) in SHIFTED_SOURCES.items():
+        assert "{vdd/2+shift}" in moved
+        lines = ["title\n", "vclk clk 0 0\n", source, "rsrc t17 vin 1k\n"]
+        assert shifted(deck, lines) == ["title\n", "vclk clk 0 0\n", moved, "rsrc t17 vin 1k\n"]
+        with pytest.raises(MeasureError):
+            shifted(deck, lines[:2])
+        with pytest.raises(MeasureError):
+            shifted(deck, lines + [source])
+
+
+def test_shifted_sources_are_in_the_decks():
+    from common_mode import SHIFTED_SOURCES
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    for deck, (source, _) in SHIFTED_SOURCES.items():
+        with open(os.path.join(root, deck)) as handle:
+            assert list(handle).count(source) == 1
 
 
 def test_renamed_figures_carry_the_shift_and_garbage_fails(capsys):
