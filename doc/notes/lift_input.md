@@ -62,7 +62,7 @@ All nmos current sources are W=2u L=8u units at 1.25 uA (Vdsat about 0.19 V), ch
 | cal, settle, tone | in | CMOS, from kit buffers |
 | ibias | in | 2.5 uA sunk, pin at 0.37 V typ |
 | u | out | vrep + (vsel - vcm), drives the P gates of one geomean cell |
-| vcm | out | vmid while cal is high, vin's DC after it; drives lift_output's reference pin (in lift_biquad, pin vmid) |
+| vcm | out | vmid while cal is high, vin's DC after it, to lift_output's reference pin (pin vmid of lift_biquad) |
 
 ### Reference level
 
