@@ -97,6 +97,20 @@ With vmid as the reference, the code was found with the core at the centre tap's
 
 With vcm the core stays at its calibrated level, and every row holds from -50 to +50 mV at the five corners (doc/records/common_mode.md, `signoff sim signoff/lift.toml common_mode --corner typ,slow,fast,slow_hot,fast_cold -j 1`, drawn core extracted). Over that range f0 by AC moves by -0.07 to +0.20 %, THD stays at 0.27 to 0.55 % and vout - vin at -0.8 to +0.4 mV. With the core's schematic, as in the first measurement, the same shifts at typ give f0 1.003, 1.004 and 1.004 MHz and THD 0.33, 0.34 and 0.36 % (`signoff sim signoff/lift.toml common_mode --corner typ --schematic`).
 
+The calibration bench itself was also run from power-up with vin's DC moved, and the tone reading compared with AC at the loop's code and the same vin DC (`signoff sim signoff/lift.toml common_mode_calibration --corner typ -j 1` and `--corner slow`, drawn core extracted). The code found does not move, because the taps and vmid are the core's input and reference during calibration.
+
+| Figure | typ -50 mV | typ 0 mV | typ +50 mV | slow -50 mV | slow 0 mV | slow +50 mV |
+|---|---|---|---|---|---|---|
+| code_loop | 30 | 30 | 30 | 37 | 37 | 37 |
+| f0_cal (MHz) | 0.985 | 0.986 | 0.987 | 1.007 | 1.006 | 1.009 |
+| f0 by AC at the code (MHz) | 0.985 | 0.985 | 0.986 | 1.007 | 1.006 | 1.008 |
+| tone_reading (%) | 0.03 | 0.08 | 0.13 | -0.04 | 0.01 | 0.04 |
+| f3db_ratio | 1.262 | 1.260 | 1.258 | 1.271 | 1.269 | 1.266 |
+| crossing_asymmetry (ns) | 1.39 | 1.39 | 1.39 | 0.92 | 0.92 | 0.92 |
+| power (mW) | 0.266 | 0.266 | 0.267 | 0.210 | 0.211 | 0.212 |
+
+The 0 mV columns are the calibration runs below. The other three corners were not run with vin's DC moved.
+
 The channel at vin = VDD/2 keeps every row that the version before vcm met. The figures are from `signoff sim signoff/lift.toml calibration --corner CORNER -j 1` and `signoff sim signoff/lift.toml thd --corner CORNER -j 1`, one corner a run, drawn core extracted, against the same rows of that version (README, `signoff run signoff/lift.toml`).
 
 Each cell gives this version's figure, then the version before vcm in parentheses.
