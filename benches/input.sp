@@ -17,7 +17,8 @@ Rin vin_src vin 1k
 .param tr=2n
 Vscal scal 0 pwl(0 0 2u 0 {2u+tr} {vdd} 8u {vdd} {8u+tr} 0)
 Vsset sset 0 pwl(0 0 2u 0 {2u+tr} {vdd} 4u {vdd} {4u+tr} 0)
-Vstone stone 0 pulse(0 {vdd} 4u {tr} {tr} 0.5u 1u)
+* four tone periods, then quiet, so that the power-up copy runs on with long steps
+Vstone stone 0 pwl(0 0 4u 0 {4u+tr} {vdd} {4.5u+tr} {vdd} {4.5u+2*tr} 0 5u 0 {5u+tr} {vdd} {5.5u+tr} {vdd} {5.5u+2*tr} 0 6u 0 {6u+tr} {vdd} {6.5u+tr} {vdd} {6.5u+2*tr} 0 7u 0 {7u+tr} {vdd} {7.5u+tr} {vdd} {7.5u+2*tr} 0)
 Rcal scal acal 1k
 Rset sset aset 1k
 Rtone stone atone 1k
@@ -86,7 +87,7 @@ ac dec 20 10 100meg
 wrdata in_ac.txt v(u) v(vin_src)
 
 * transient: every mux state, and the copy from power-up to the end of its calibration
-tran 1n 36u
+tran 1n 36u 0 10n
 wrdata in_wave.txt v(u) v(xdut.vrep) v(vin) v(vmid) i(vinp)
 wrdata in_powerup.txt v(vin_pu) v(xpu.vlp) v(u_pu) v(xpu.vrep)
 .endc

@@ -177,7 +177,7 @@ With vin's DC at VDD/2 - 50 mV and a 50 mV trough on it, vsel again reaches 100 
 
 ## Bench figures
 
-benches/input.sp runs lift_bias, lift_taps and lift_input together. vin comes from a source through 1 kOhm at vdd/2 (30 mV above it in the transient), cal, settle and tone come through kit buffers, u is loaded by four unit nmos gates (W=1u L=4u) and 40 fF, and vcm by 150 fF for lift_output's reference gate and the wire. A second copy runs from power-up: its supply and vin ramp over 1 us, cal is high from 2.5 to 34.5 us as the control holds it, and vlp is read against vin. The figures are schematic runs of `signoff sim signoff/lift.toml input --corner CORNER`, one corner a run, computed by scripts/post.py (input_stage) from the vectors that the deck writes.
+benches/input.sp runs lift_bias, lift_taps and lift_input together. vin comes from a source through 1 kOhm at vdd/2 (30 mV above it in the transient), cal, settle and tone come through kit buffers, u is loaded by four unit nmos gates (W=1u L=4u) and 40 fF, and vcm by 150 fF for lift_output's reference gate and the wire. A second copy runs from power-up: its supply and vin ramp over 1 us, cal is high from 2.5 to 34.5 us as the control holds it, and vlp is read against vin. The tone stops after four periods, so that the rest of the run takes long steps. The figures are from `signoff sim signoff/lift.toml input --corner typ,slow,fast,slow_hot,fast_cold -j 2`, schematic, computed by scripts/post.py (input_stage) from the vectors that the deck writes. A corner takes about 25 s.
 
 | Figure | typ | slow | fast | slow_hot | fast_cold |
 |---|---|---|---|---|---|
@@ -193,7 +193,7 @@ benches/input.sp runs lift_bias, lift_taps and lift_input together. vin comes fr
 | sel_mid_mv (cal, settle) | 0.72 | 0.42 | 1.19 | 0.56 | 0.92 |
 | sel_hi_mv (cal, tone high) | 103.1 | 90.2 | 114.6 | 89.8 | 123.0 |
 | sel_lo_mv (cal, tone low) | -102.2 | -89.7 | -112.7 | -88.6 | -125.1 |
-| u_settle_ns (tap step of 2 VDD/12, to 2 mV) | 100 | 80 | 105 | 87 | 95 |
+| u_settle_ns (tap step of 2 VDD/12, to 2 mV) | 100 | 83 | 104 | 87 | 101 |
 | input_supply_ua (cal low) | 19.3 | 16.9 | 21.7 | 17.1 | 21.6 |
 | vlp_settle_us (from the supply ramp, to 1 mV) | 13.2 | 20.3 | 8.9 | 15.4 | 10.6 |
 | vlp_error_cal_end_mv (power-up copy, as cal falls) | 0.00 | -0.01 | 0.01 | 0.01 | 0.00 |
