@@ -68,7 +68,7 @@ All nmos current sources are W=2u L=8u units at 1.25 uA (Vdsat about 0.19 V), ch
 
 The reference pair of the amplifier (MN_a2) takes vcm in place of vmid. vcm comes from a mux of two transmission gates of the input mux's size (nmos W=4u, pmos W=8u): vmid while cal is high, and the node vlp while cal is low. The two gates share cal and calb with the input mux, so the input and the reference change over together.
 
-vlp is vin through R_lp, one rhigh resistor (W=0.5u, L=169u, 19 bends, 10 MOhm at typ), onto C_lp, a 5 pF cap_cmim (58 um square). Its corner is 2.7 kHz at typ as seen at u. While cal is high a second path, a transmission gate (nmos W=1u, pmos W=2u) in series with R_fast (rhigh, W=0.5u, L=100u, 0.3 MOhm), shortens the time constant to 1.5 us, so vlp follows vin during the 32.5 us of calibration and holds vin's DC when cal falls. No current flows in R_lp at DC, so vlp equals vin's DC to within the leakage of the gates on vlp (0.35 mV at fast, 85 C).
+vlp is vin through R_lp, one rhigh resistor (W=0.5u, L=169u, 19 bends, 10 MOhm at typ), onto C_lp, a 5 pF cap_cmim (58 um square). Its corner is 2.7 kHz at typ as seen at u. While cal is high a second path, a transmission gate (nmos W=1u, pmos W=2u) in series with R_fast (rhigh, W=0.5u, L=100u, 0.3 MOhm), shortens the time constant to 1.5 us, so vlp follows vin during the 32.5 us of calibration and holds vin's DC when cal falls. No current flows in R_lp at DC other than the leakage of the gates on vlp, so vlp equals vin's DC to within 0.83 mV at the five corners (vcm_error_mv below, largest at slow_hot).
 
 Before en the control holds cal low, and vlp starts from 0 V on the slow path. Once cal rises (2.5 us after the supply in the bench), the fast path brings vlp within 1 mV of vin by 8.9 to 20.3 us from the start of the supply ramp (vlp_settle_us below), well before cal falls at 34.5 us. At the end of calibration vlp carries vin's content low-passed at 106 kHz, which for the calibration bench's seven 2 mV tones comes to at most about 3 mV by calculation. That residue leaves the core a few mV off its level and decays with the slow time constant (about 60 us).
 
