@@ -482,17 +482,17 @@ C {lab_pin.sym} 1280 2890 0 1 {name=l354 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 0 3120 0 0 {name=R_lp w=0.5u l=169u model=rhigh body=vss spiceprefix=X b=19 m=1}
 C {lab_pin.sym} 0 3090 0 1 {name=l355 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 0 3150 0 1 {name=l356 sig_type=std_logic lab=vlp}
-T {10 Mohm: 3 kHz with C_lp} 40 3160 0 0 0.2 0.2 {}
+T {10 Mohm on C_lp: 3 kHz, 0.3 % in band} 40 3160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 320 3120 0 0 {name=C_lp model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
 C {lab_pin.sym} 320 3090 0 1 {name=l357 sig_type=std_logic lab=vlp}
 C {lab_pin.sym} 320 3150 0 1 {name=l358 sig_type=std_logic lab=vss}
-T {5 pF} 360 3160 0 0 0.2 0.2 {}
+T {5 pF: area against the length of R_lp} 360 3160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 3120 0 0 {name=MN_fast l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 3090 0 1 {name=l359 sig_type=std_logic lab=nf}
 C {lab_pin.sym} 620 3120 0 0 {name=l360 sig_type=std_logic lab=cal}
 C {lab_pin.sym} 660 3150 0 1 {name=l361 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 660 3120 0 1 {name=l362 sig_type=std_logic lab=vss}
-T {fast path while cal is high} 660 3160 0 0 0.2 0.2 {}
+T {small: in series with R_fast} 660 3160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 3120 0 0 {name=MP_fast l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 3090 0 1 {name=l363 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 940 3120 0 0 {name=l364 sig_type=std_logic lab=calb}
@@ -507,7 +507,7 @@ C {lab_pin.sym} 1620 3090 0 1 {name=l369 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1580 3120 0 0 {name=l370 sig_type=std_logic lab=cal}
 C {lab_pin.sym} 1620 3150 0 1 {name=l371 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 1620 3120 0 1 {name=l372 sig_type=std_logic lab=vss}
-T {as wide as the input mux} 1620 3160 0 0 0.2 0.2 {}
+T {as wide as the input mux, for slow} 1620 3160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1920 3120 0 0 {name=MP_ref_mid l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 3090 0 1 {name=l373 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 1900 3120 0 0 {name=l374 sig_type=std_logic lab=calb}
