@@ -51,14 +51,14 @@ def test_figures_are_read_and_a_failed_run_fails():
 
 
 def test_record_names_each_shift_and_a_missing_figure_fails():
-    figures = {"cm_low_mv": -20.0, "cm_high_mv": 40.0}
+    figures = {"cm_low_mv": -50.0, "cm_high_mv": 0.0}
     for shift in SHIFTS_MV:
         key = shift_name(shift)
         figures.update({f"f0_{key}_mhz": 1.0, f"thd_{key}_pct": 0.5, f"dc_error_{key}_mv": -1.0})
     text = record({"typ": figures}, "make common-mode")
-    assert "from -20 to +40 mV" in text
+    assert "from -50 to +0 mV" in text
     assert text.count("| 1.000 | 0.50 | -1.0 |") == len(SHIFTS_MV)
-    del figures["thd_p20_pct"]
+    del figures["thd_p50_pct"]
     with pytest.raises(MeasureError):
         record({"typ": figures}, "make common-mode")
 
@@ -69,3 +69,31 @@ def test_missing_run_folder_fails(tmp_path):
     (tmp_path / "typ").mkdir()
     with pytest.raises(MeasureError):
         read_runs(str(tmp_path))
+
+
+def test_shifted_decks_move_only_vin_source():
+    from common_mode import SHIFTED_SOURCES, shifted
+    for deck, (source, moved) in SHIFTED_SOURCES.items():
+        assert "{vdd/2+shift}" in moved
+        lines = ["title\n", "vclk clk 0 0\n", source, "rsrc t17 vin 1k\n"]
+        assert shifted(deck, lines) == ["title\n", "vclk clk 0 0\n", moved, "rsrc t17 vin 1k\n"]
+        with pytest.raises(MeasureError):
+            shifted(deck, lines[:2])
+        with pytest.raises(MeasureError):
+            shifted(deck, lines + [source])
+
+
+def test_shifted_sources_are_in_the_decks():
+    from common_mode import SHIFTED_SOURCES
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    for deck, (source, _) in SHIFTED_SOURCES.items():
+        with open(os.path.join(root, deck)) as handle:
+            assert list(handle).count(source) == 1
+
+
+def test_renamed_figures_carry_the_shift_and_garbage_fails(capsys):
+    from common_mode import renamed
+    renamed("f0_cal_mhz = 0.99\ncode_loop = 31\n", "m50")
+    assert capsys.readouterr().out == "f0_cal_mhz_m50 = 0.99\ncode_loop_m50 = 31\n"
+    with pytest.raises(MeasureError):
+        renamed("f0_cal_mhz = 0.99\nwarning: something\n", "p50")

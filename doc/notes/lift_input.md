@@ -2,9 +2,9 @@
 
 lift_input selects the filter's input (vin, or a calibration tap) and shifts it onto the level of the square-law state devices, so that
 
-u = vrep + (vin_sel - vmid)
+u = vrep + (vsel - vcm)
 
-where vrep = VT + Vov0 is the gate voltage of a replica state device biased at Vov0 of about 0.3 V. lift_output maps the state back with the same replica, so vout = vin at DC.
+where vrep = VT + Vov0 is the gate voltage of a replica state device biased at Vov0 of about 0.3 V, and vcm is the level taken off the input: the taps' centre vmid while cal is high, and vin's own DC through a low-pass of about 3 kHz once calibration is done. The core therefore runs at the level at which it was calibrated whatever vin's DC is. vcm is also a port, and lift_output adds it back with the same replica, so vout = vin at DC with a gain of one.
 
 ## Circuit
 
@@ -46,11 +46,11 @@ The tone swings v1 by +-1.7 VDD/12 around the state level (+-153 mV at 1.08 V, +
 
 ### Level shift
 
-A differential difference amplifier forces u - vrep = vsel - vmid. Two matched nmos pairs (W=4u L=2u, 1.25 uA a device, weak to moderate inversion) share one pmos mirror load (W=2u L=0.5u). vsel and vrep drive the devices on the output side of the mirror, vmid and u the devices on its diode side, so the fed-back u closes a negative loop. A pmos common-source stage (three load units, 7.5 uA) drives u, and a Miller capacitor of 84 fF (cap_cmim) in series with about 42 kOhm of rppd compensates the loop. The series resistor moves the Miller zero into the left half plane near the output pole. Each tail is two nmos units (2.5 uA), and the output stage's sink is six.
+A differential difference amplifier forces u - vrep = vsel - vcm. Two matched nmos pairs (W=4u L=2u, 1.25 uA a device, weak to moderate inversion) share one pmos mirror load (W=2u L=0.5u). vsel and vrep drive the devices on the output side of the mirror, vcm and u the devices on its diode side, so the fed-back u closes a negative loop. A pmos common-source stage (three load units, 7.5 uA) drives u, and a Miller capacitor of 84 fF (cap_cmim) in series with about 42 kOhm of rppd compensates the loop. The series resistor moves the Miller zero into the left half plane near the output pole. Each tail is two nmos units (2.5 uA), and the output stage's sink is six.
 
 The lag of u behind vin at 1 MHz is about 57 degrees times f/fu for this unity-gain loop, so it is set by the crossover fu. The short mirror and output devices keep the capacitance on x and y small, which moves the output pole up far enough for a crossover near 45 MHz.
 
-When the pairs match, the amplifier forces the same differential input on both, so the gain is one whatever their law. The pairs sit at different common modes (vmid against vrep, up to 0.15 V apart at fast), and the body effect then gives a gain error of up to 2 %.
+When the pairs match, the amplifier forces the same differential input on both, so the gain is one whatever their law. The pairs sit at different common modes (vcm against vrep, up to 0.15 V apart at fast), and the body effect then gives a gain error of up to 2 %.
 
 All nmos current sources are W=2u L=8u units at 1.25 uA (Vdsat about 0.19 V), chosen for a low Vdsat under the pairs' tails at slow.
 
@@ -61,7 +61,75 @@ All nmos current sources are W=2u L=8u units at 1.25 uA (Vdsat about 0.19 V), ch
 | vmid | in | vdd/2 from lift_taps |
 | cal, settle, tone | in | CMOS, from kit buffers |
 | ibias | in | 2.5 uA sunk, pin at 0.37 V typ |
-| u | out | vrep + (vsel - vmid), drives the P gates of one geomean cell |
+| u | out | vrep + (vsel - vcm), drives the P gates of one geomean cell |
+| vcm | out | vmid while cal is high, vin's DC after it, to lift_output's reference pin (pin vmid of lift_biquad) |
+
+### Reference level
+
+The reference pair of the amplifier (MN_a2) takes vcm in place of vmid. vcm comes from a mux of two transmission gates of the input mux's size (nmos W=4u, pmos W=8u): vmid while cal is high, and the node vlp while cal is low. The two gates share cal and calb with the input mux, so the input and the reference change over together.
+
+vlp is vin through R_lp, one rhigh resistor (W=0.5u, L=169u, 19 bends, 10 MOhm at typ), onto C_lp, a 5 pF cap_cmim (58 um square). Its corner is 2.7 kHz at typ as seen at u. While cal is high a second path, a transmission gate (nmos W=1u, pmos W=2u) in series with R_fast (rhigh, W=0.5u, L=100u, 0.3 MOhm), shortens the time constant to 1.5 us, so vlp follows vin during the 32.5 us of calibration and holds vin's DC when cal falls. No current flows in R_lp at DC other than the leakage of the gates on vlp, so vlp equals vin's DC to within 0.83 mV at the five corners (vcm_error_mv below, largest at slow_hot).
+
+Before en the control holds cal low, and vlp starts from 0 V on the slow path. Once cal rises (2.5 us after the supply in the bench), the fast path brings vlp within 1 mV of vin by 8.9 to 20.3 us from the start of the supply ramp (vlp_settle_us below), well before cal falls at 34.5 us. At the end of calibration vlp carries vin's content low-passed at 106 kHz, which for the calibration bench's seven 2 mV tones comes to at most about 3 mV by calculation. That residue leaves the core a few mV off its level and decays with the slow time constant (about 60 us).
+
+vout follows vin because lift_output adds vcm back. With the core's response H and the low-pass L,
+
+vout / vin = H + (1 - H) L
+
+so at DC vout = vin, and in the band the low-pass adds about fc/f0 to the gain (0.3 % at typ). At f0 the added term is real, so the 90 degree point (f0) moves only to second order.
+
+The DC path has no loop of its own. vcm is an open-loop input of both amplifiers, and its source impedance (the mux gate into 5 pF) lies outside their loops.
+
+#### Budget
+
+| Term | Figure | Effect on f0 |
+|---|---|---|
+| corner of the low-pass, fc | 1.76 to 4.50 kHz | none to first order, in-band gain up by 0.18 to 0.45 % |
+| u's move from vrep with vin's DC at +-50 mV | 0.12 to 1.33 mV | under 0.01 % |
+| vlp against vin's DC, at rest | -0.25 to 0.83 mV | under 0.01 % |
+| f0 by AC at +-50 mV against 0 mV | -0.07 to +0.20 % | the line's total |
+
+The first three lines are the input bench's figures over the five corners, the last is doc/records/common_mode.md. The largest move of f0 is +0.20 % at slow with vin's DC at +50 mV, so the line for vin's DC in the channel's error budget is -0.07 to +0.20 % of f0 over VDD/2 +- 50 mV, against -6.7 % at typ with the reference at vmid.
+
+## Input common mode
+
+With vmid as the reference, the code was found with the core at the centre tap's level and the core then ran at vin's DC, 50 mV away from it. At typ that moved f0 by AC from 1.004 to 0.936 MHz (-6.7 %) and THD from 0.34 to 2.05 % at -50 mV, and to 0.961 MHz and 2.01 % at +50 mV (`signoff sim signoff/lift.toml common_mode --corner typ --schematic`, the version before vcm, shifts of -50, 0 and +50 mV).
+
+With vcm the core stays at its calibrated level, and every row holds from -50 to +50 mV at the five corners (doc/records/common_mode.md, `signoff sim signoff/lift.toml common_mode --corner typ,slow,fast,slow_hot,fast_cold -j 1`, drawn core extracted). Over that range f0 by AC moves by -0.07 to +0.20 %, THD stays at 0.27 to 0.55 % and vout - vin at -0.8 to +0.4 mV. With the core's schematic, as in the first measurement, the same shifts at typ give f0 1.003, 1.004 and 1.004 MHz and THD 0.33, 0.34 and 0.36 % (`signoff sim signoff/lift.toml common_mode --corner typ --schematic`).
+
+The calibration bench itself was also run from power-up with vin's DC moved, and the tone reading compared with AC at the loop's code and the same vin DC (`signoff sim signoff/lift.toml common_mode_calibration --corner typ -j 1` and `--corner slow`, drawn core extracted). The code found does not move, because the taps and vmid are the core's input and reference during calibration.
+
+| Figure | typ -50 mV | typ 0 mV | typ +50 mV | slow -50 mV | slow 0 mV | slow +50 mV |
+|---|---|---|---|---|---|---|
+| code_loop | 30 | 30 | 30 | 37 | 37 | 37 |
+| f0_cal (MHz) | 0.985 | 0.986 | 0.987 | 1.007 | 1.006 | 1.009 |
+| f0 by AC at the code (MHz) | 0.985 | 0.985 | 0.986 | 1.007 | 1.006 | 1.008 |
+| tone_reading (%) | 0.03 | 0.08 | 0.13 | -0.04 | 0.01 | 0.04 |
+| f3db_ratio | 1.262 | 1.260 | 1.258 | 1.271 | 1.269 | 1.266 |
+| crossing_asymmetry (ns) | 1.39 | 1.39 | 1.39 | 0.92 | 0.92 | 0.92 |
+| power (mW) | 0.266 | 0.266 | 0.267 | 0.210 | 0.211 | 0.212 |
+
+The 0 mV columns are the calibration runs below. The other three corners were not run with vin's DC moved.
+
+The channel at vin = VDD/2 keeps every row that the version before vcm met. The figures are from `signoff sim signoff/lift.toml calibration --corner CORNER -j 1` and `signoff sim signoff/lift.toml thd --corner CORNER -j 1`, one corner a run, drawn core extracted, against the same rows of that version (README, `signoff run signoff/lift.toml`).
+
+Each cell gives this version's figure, then the version before vcm in parentheses.
+
+| Row | Limit | typ | slow | fast | slow_hot | fast_cold |
+|---|---|---|---|---|---|---|
+| f0_cal (MHz) | 0.95 to 1.05 | 0.986 (0.988) | 1.006 (1.009) | 0.974 (0.973) | 1.034 (1.035) | 0.976 (0.977) |
+| f0_cal_by_ac (MHz) | 0.95 to 1.05 | 0.985 (0.987) | 1.006 (1.009) | 0.973 (0.973) | 1.038 (1.040) | 0.973 (0.974) |
+| tone_reading (%) | within 0.2 | 0.08 (0.01) | 0.01 (-0.07) | 0.11 (0.05) | -0.40 (-0.49) | 0.36 (0.30) |
+| f3db_ratio | 1.21 to 1.33 | 1.260 (1.254) | 1.269 (1.267) | 1.265 (1.259) | 1.565 (1.562) | 1.109 (1.101) |
+| cal_time (us) | at most 40 | 33.13 (33.13) | 33.13 (33.13) | 33.50 (33.50) | 33.25 (33.25) | 33.25 (33.25) |
+| crossing_asymmetry (ns) | within 2 | 1.39 (1.39) | 0.92 (0.86) | 0.72 (0.73) | 0.58 (0.56) | 5.22 (5.20) |
+| vmid_after_done (mV) | within 10 | 0.000 (0.005) | 0.000 (0.006) | 0.002 (0.004) | 0.002 (0.005) | 0.000 (0.005) |
+| power (mW) | at most 0.3 at typ | 0.266 (0.266) | | | | |
+| thd (%) | at most 2, 0.7 at typ | 0.34 (0.35) | 0.47 (0.47) | 0.28 (0.28) | 0.35 (0.36) | 0.48 (0.48) |
+
+The rows that the version before vcm missed at slow_hot and fast_cold (tone_reading, f3db_ratio, and crossing_asymmetry at fast_cold) are missed by about as much, since they belong to the core. tone_reading at typ moved from 0.01 to 0.08 % and at fast from 0.05 to 0.11 %, still inside 0.2 %. Its cause was not isolated by a run. One candidate is the low-pass, which raises the gain in the tone band by about fc/f0 (0.3 % at typ), another the change-over of the reference from vmid to vlp at done, a step of a few mV just before the tone window.
+
+At typ the rest of the channel was also run (`signoff sim signoff/lift.toml BENCH --corner typ -j 1`). The stability bench, on the cells' schematics, gives a worst phase margin of 52.8 degrees (52.8 before), with lift_input's amplifier at 64.4 degrees and its replica at 82.1 degrees. On the drawn core extracted, output noise to 1 MHz is 1242 uVrms (1240 before, against a stretch limit of 300 uVrms that neither meets). The model bench gives the model's f0 at code 64 within 0.66 % of the extracted channel's AC (0.68 % before) and a comparator offset of -0.012 mV (-0.013 mV before).
 
 ## Beta-tracking Vov0 and current-fed taps, tried and not kept
 
@@ -78,7 +146,7 @@ These are schematic runs of `signoff sim signoff/lift.toml input` and `taps` at 
 
 The whole channel with this input side, drawn core extracted (`signoff run signoff/lift.toml`, stopped after the calibration, stability, thd, noise and model benches had run), met every row at typ (f0_cal 1.001 MHz, f3db over f0 1.263, crossing asymmetry 0.73 ns, power 0.279 mW), but the mean crossings' asymmetry grew to 3.31 ns at slow and -2.14 ns at fast against 2 ns (0.86 and 0.73 ns with the first version), and f0 by AC at the loop's code fell to 0.948 MHz at fast_cold against 0.95 MHz (0.974 MHz with the first version). Those rows are met by the first version, so the trial is not in the product. With the core's schematic the asymmetry at typ was -3.05 ns with the taps and lift_bias alone and -11.5 ns once the reference was added, so the reference moves the tone's trough where the cells' rising and falling edges differ. Its schematics, benches and notes are kept in the history of this repository (branch merge "input side: beta-tracking Vov0 and current-fed taps, tried").
 
-Moving vin's DC by -50 and +50 mV at typ (`signoff sim signoff/lift.toml common_mode --corner typ --schematic`) gave f0 0.937 and 0.962 MHz and THD 2.00 and 1.96 % with the trial, against 0.936 and 0.961 MHz and 2.05 and 2.01 % with the first version, so the common-mode window is not widened by the reference. It needs the core to run at its calibrated level whatever vin's DC is (vin's own slow DC subtracted in lift_input and added back in lift_output), which is not built.
+Moving vin's DC by -50 and +50 mV at typ (`signoff sim signoff/lift.toml common_mode --corner typ --schematic`) gave f0 0.937 and 0.962 MHz and THD 2.00 and 1.96 % with the trial, against 0.936 and 0.961 MHz and 2.05 and 2.01 % with the first version, so the common-mode window is not widened by the reference. It needs the core to run at its calibrated level whatever vin's DC is, which the reference level above now does.
 
 ## Operating point
 
@@ -105,46 +173,59 @@ I_rep is 3.83 uA at typical, 3.27 uA at slow and 4.36 uA at fast, and vrep is 0.
 
 The tightest devices are the tails with vsel 100 mV below vmid, which is beyond the lowest tap at slow (89 mV below). There the tails keep 0.172 to 0.181 V against 0.156 V at slow (16 mV of margin). The I_rep source keeps 124 mV of margin at slow. With vsel 100 mV above vmid, the output sink has the least room at fast (0.611 V against 0.223 V), and the output pmos at slow (0.450 V against 0.133 V).
 
+With vin's DC at VDD/2 - 50 mV and a 50 mV trough on it, vsel again reaches 100 mV below vmid, while the reference pair now sits at vin's DC rather than at vmid. That case has not been run on its own at the operating point, but the common-mode runs hold every row there.
+
 ## Bench figures
 
-benches/input.sp runs lift_bias, lift_taps and lift_input together. vin comes from a source through 1 kOhm at vdd/2 (30 mV above it in the transient), cal, settle and tone come through kit buffers, and u is loaded by four unit nmos gates (W=1u L=4u) and 40 fF. The figures are from `signoff sim signoff/lift.toml input --corner typ,slow,fast` of this version, schematic, computed by scripts/post.py (input_stage) from the vectors that the deck writes.
+benches/input.sp runs lift_bias, lift_taps and lift_input together. vin comes from a source through 1 kOhm at vdd/2 (30 mV above it in the transient), cal, settle and tone come through kit buffers, u is loaded by four unit nmos gates (W=1u L=4u) and 40 fF, and vcm by 150 fF for lift_output's reference gate and the wire. A second copy runs from power-up: its supply and vin ramp over 1 us, cal is high from 2.5 to 34.5 us as the control holds it, and vlp is read against vin. The tone stops after four periods, so that the rest of the run takes long steps. The figures are from `signoff sim signoff/lift.toml input --corner typ,slow,fast,slow_hot,fast_cold -j 2`, schematic, computed by scripts/post.py (input_stage) from the vectors that the deck writes. A corner takes about 25 s.
 
-| Figure | typ | slow | fast |
-|---|---|---|---|
-| vrep_v | 0.515 | 0.530 | 0.508 |
-| u_minus_vrep_mv (error at vin = vmid) | -0.13 | -0.40 | 0.17 |
-| u_error_max_mv (vin = vmid +-50 mV) | 0.97 | 0.51 | 1.20 |
-| gain (vin to u, DC) | 1.016 | 1.002 | 1.021 |
-| lag_1mhz_deg | 1.48 | 1.81 | 1.46 |
-| sel_vin_mv (u - vrep, vin at +30 mV) | 30.27 | 29.62 | 30.79 |
-| sel_mid_mv (cal, settle) | 0.72 | 0.44 | 1.20 |
-| sel_hi_mv (cal, tone high) | 103.1 | 90.2 | 114.6 |
-| sel_lo_mv (cal, tone low) | -102.2 | -89.7 | -112.7 |
-| u_settle_ns (tap step of 2 VDD/12, to 2 mV) | 102 | 82 | 107 |
-| input_supply_ua (cal low) | 19.4 | 16.9 | 21.8 |
+| Figure | typ | slow | fast | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| vrep_v | 0.515 | 0.530 | 0.508 | 0.548 | 0.482 |
+| u_minus_vrep_mv (u - vrep - (vin - vcm), cal low) | -0.13 | -0.40 | 0.16 | -0.38 | 0.05 |
+| vcm_error_mv (vcm - vin, cal low) | -0.09 | -0.02 | 0.35 | 0.83 | -0.25 |
+| u_error_max_mv (vin at vmid +-50 mV) | 0.16 | 0.43 | 0.19 | 0.41 | 0.08 |
+| u_drift_max_mv (u - vrep, vin at vmid +-50 mV) | 0.12 | 0.42 | 0.50 | 1.33 | 0.50 |
+| gain (vin to u at 100 kHz) | 1.010 | 0.999 | 1.015 | 0.995 | 1.021 |
+| lp_corner_khz (vin's DC path, seen at u) | 2.67 | 1.76 | 4.50 | 2.24 | 3.53 |
+| lag_1mhz_deg | 1.22 | 1.70 | 1.06 | 1.91 | 0.76 |
+| sel_vin_mv (u - vrep, vin at +30 mV, after cal) | 0.01 | -0.36 | 0.00 | -1.14 | 0.42 |
+| sel_mid_mv (cal, settle) | 0.72 | 0.42 | 1.19 | 0.56 | 0.92 |
+| sel_hi_mv (cal, tone high) | 103.1 | 90.2 | 114.6 | 89.8 | 123.0 |
+| sel_lo_mv (cal, tone low) | -102.2 | -89.7 | -112.7 | -88.6 | -125.1 |
+| u_settle_ns (tap step of 2 VDD/12, to 2 mV) | 100 | 83 | 104 | 87 | 101 |
+| input_supply_ua (cal low) | 19.3 | 16.9 | 21.7 | 17.1 | 21.6 |
+| vlp_settle_us (from the supply ramp, to 1 mV) | 13.2 | 20.3 | 8.9 | 15.4 | 10.6 |
+| vlp_error_cal_end_mv (power-up copy, as cal falls) | 0.00 | -0.01 | 0.01 | 0.01 | 0.00 |
 
-sel_mid_mv carries the centre tap's own 0.8 mV offset against vmid (see lift_taps). Of the lag at slow, about 0.4 degrees comes from the mux, the rest from the amplifier. The supply current stays under the 20 uA budget at typical.
+sel_mid_mv carries the centre tap's own 0.8 mV offset against vmid (see lift_taps). sel_vin_mv is now near zero, because vin's 30 mV above vmid is taken off with vin's DC. The gain at 100 kHz differs from one by the body effect between the pairs (vcm against vrep). The low-pass adds a lead of fc/f at u (0.15 degrees at 1 MHz, typ), which the lag figure includes. The supply current stays under the 20 uA budget at typical, because the new path carries no bias current.
+
+Three project rows judge the DC path at every corner: input_core_drift (u_drift_max_mv, at most 5 mV), input_dc_corner (lp_corner_khz, at most 10 kHz, so that the in-band gain rises by at most 1 %) and input_dc_settle (vlp_settle_us, at most 30 us, before cal falls at 34.5 us). The fault input_reference_at_vmid puts vmid back on the reference pair, which input_core_drift must catch at every corner.
 
 ### Stability
 
-The feedback from u to its pair is inside the cell, so benches/stability_input.sp takes the loop gain from the closed-loop response. It injects an AC probe in series with the vmid input, which drives the pair side that also takes u. If T is the response from vmid to u, the loop gain is -T/(1 + T). This holds when the vmid and u devices match, and a gain error of 1 to 2 % between the pairs only corrupts it at low frequency, far below the crossover.
+The feedback from u to its pair is inside the cell, so benches/stability_input.sp takes the loop gain from the closed-loop response. It injects an AC probe in series with the vmid input, with cal and settle high so that vmid reaches the reference pair through its mux gate and the centre tap is the input. The reference pair is on the side that also takes u. With cal low the same loop has vlp in place of vmid on that gate, which is outside the loop. If T is the response from vmid to u, the loop gain is -T/(1 + T). This holds when the vmid and u devices match, and a gain error of 1 to 2 % between the pairs only corrupts it at low frequency, far below the crossover.
 
 The replica loop passes through only two nodes, nd and vrep. The same bench drives an AC current into each of them in turn (through sources tied to the cell's internal nodes) and reads both node voltages each time. With the impedances zij so found, the loop gain is -z12 z21/(z11 z22).
 
-The figures below are from `signoff sim signoff/lift.toml stability_input --corner typ,slow,fast` of this version, schematic, computed by scripts/post.py (stability_input). Because the closed-loop gain is about 1.012 rather than 1, -T/(1 + T) comes out negative at low frequency, so the margin is read from the phase at the unity crossing alone, taken between -360 and 0 degrees.
+The figures below are schematic runs of `signoff sim signoff/lift.toml stability_input --corner CORNER` of this version, one corner a run, computed by scripts/post.py (stability_input). Because the closed-loop gain is about 1.012 rather than 1, -T/(1 + T) comes out negative at low frequency, so the margin is read from the phase at the unity crossing alone, taken between -360 and 0 degrees.
 
-| Figure | typ | slow | fast |
-|---|---|---|---|
-| phase_margin_deg | 57.2 | 62.8 | 51.4 |
-| ugf_mhz | 44.5 | 46.1 | 40.9 |
-| replica_pm_deg | 82.1 | 83.4 | 81.3 |
-| replica_ugf_mhz | 12.9 | 12.4 | 12.8 |
-| replica_dc_db | 31.3 | 30.2 | 30.3 |
+| Figure | typ | slow | fast | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| phase_margin_deg | 59.3 | 67.1 | 53.4 | 67.4 | 49.7 |
+| ugf_mhz | 43.3 | 37.7 | 40.3 | 29.4 | 59.2 |
+| replica_pm_deg | 82.1 | 83.4 | 81.4 | 84.0 | 80.3 |
+| replica_ugf_mhz | 12.9 | 12.4 | 12.8 | 8.9 | 18.1 |
+| replica_dc_db | 31.3 | 30.2 | 30.3 | 29.8 | 32.0 |
 
-The load on u is a stand-in while the geomean cell is reworked. With 100 fF more on u, a schematic run of the same two decks outside signoff (same models and corners) gave a lag of 1.50, 1.83 and 1.49 degrees and a phase margin of 51.4, 57.2 and 45.6 degrees (typ, slow, fast).
+With the probe on the vmid gate and cal low (before vcm was added) the same bench gave 57.2, 62.8 and 51.4 degrees at typ, slow and fast. The low-pass adds no loop. The load on u is a stand-in while the geomean cell is reworked. With 100 fF more on u, a schematic run of the same two decks outside signoff (same models and corners) gave a lag of 1.50, 1.83 and 1.49 degrees and a phase margin of 51.4, 57.2 and 45.6 degrees (typ, slow, fast).
 
 ## Design notes
 
+- Taking off vin's DC during calibration as well would have calibrated the core at vmid - vin's DC away from vrep and then run it at vrep, the same error the other way round. The reference therefore stays at vmid while cal is high and changes over to vlp with the input mux.
+- With the slow path alone (10 MOhm on 5 pF) vlp takes about six time constants, 360 us, to come within 1 mV of vin from power-up, ten times the calibration. The fast path while cal is high brings it within 1 mV 9 to 20 us after the supply ramp starts. A switch that shorted R_lp would have done the same, but it would hand over vin's value at the instant cal falls, with whatever signal vin carries then, while the 1.5 us path low-passes it.
+- The stability benches injected their probe in series with vmid with cal low. Once the reference pair took vcm, vmid no longer reached that pair with cal low, and the probe would have seen no loop. benches/stability_input.sp and lift_input's part of benches/stability.sp now hold cal and settle high, which passes vmid to the reference pair and leaves the loop as it was.
+- benches/model_blocks.sp sweeps vin to move the core over its swing. With the reference following vin's DC the sweep would no longer move the core, so that bench holds vcm at vmid with a 0 V source and takes its blocks as before.
 - The DDA was first built with W=10u L=1u pairs on W=4u L=4u tails. The error of u was -8 to +5 mV at +-110 mV, largely cubic (0.15 % HD3 at 50 mV amplitude), because the two tails sat at different voltages and copied different currents. Tails at W=2u L=8u and pairs at W=4u L=2u brought the cubic term to 0.095 %.
 - The first follower in the replica (W=4u L=0.5u) put nd at 0.94 V at slow, which left the I_rep source in the linear region. W=20u brings nd to 0.82 V.
 - Wider pmos loads (W=8u L=2u) for more gain cut the phase margin to 32 degrees at fast, through the larger capacitance on the mirror and on the output stage's gate.
