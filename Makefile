@@ -115,7 +115,7 @@ COMMON_MODE_RUN := build/signoff/lift.sim.common_mode/spec/common_mode
 
 # vin's common mode moved about VDD/2 at each corner; about 12 minutes a corner
 common-mode: netlist cosim-model layout
-	-signoff sim signoff/lift.toml common_mode --corner typ,slow,fast -j 2
+	-signoff sim signoff/lift.toml common_mode --corner typ,slow,fast,slow_hot,fast_cold -j 2
 	@mkdir -p doc/records
 	python3 scripts/common_mode.py record $(COMMON_MODE_RUN) "make common-mode" > doc/records/common_mode.md
 

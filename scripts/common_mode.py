@@ -184,9 +184,9 @@ def record(corners, command):
     for name in names:
         figures = corners[name]
         if "cm_low_mv" not in figures or "cm_high_mv" not in figures:
-            rows.append(f"At {name} the run printed no range, so the rows do not hold at VDD/2 there.")
+            rows.append(f"At {name} the run printed no range, so f0, THD and the output's dc error do not hold at VDD/2 there.")
         else:
-            rows.append(f"At {name} every row holds from {figures['cm_low_mv']:+.0f} to "
+            rows.append(f"At {name} f0, THD and the output's dc error hold from {figures['cm_low_mv']:+.0f} to "
                         f"{figures['cm_high_mv']:+.0f} mV about VDD/2.")
     return "\n".join(rows) + "\n"
 
