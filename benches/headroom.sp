@@ -64,8 +64,6 @@ save vdd vout vin v1 v2 u
 + @n.xcore.xcell1.xmpbd.nsg13_lv_pmos[vds] @n.xcore.xcell1.xmpbd.nsg13_lv_pmos[vdss]
 + @n.xcore.xcell1.xmcpb.nsg13_lv_pmos[vds] @n.xcore.xcell1.xmcpb.nsg13_lv_pmos[vdss]
 + @n.xcore.xcell1.xmcpn.nsg13_lv_nmos[vds] @n.xcore.xcell1.xmcpn.nsg13_lv_nmos[vdss]
-+ @n.xcore.xcell1.xmcnb.nsg13_lv_nmos[vds] @n.xcore.xcell1.xmcnb.nsg13_lv_nmos[vdss]
-+ @n.xcore.xcell1.xmcnp.nsg13_lv_pmos[vds] @n.xcore.xcell1.xmcnp.nsg13_lv_pmos[vdss]
 + @n.xcore.xcell1.xmx.nsg13_lv_nmos[vds] @n.xcore.xcell1.xmx.nsg13_lv_nmos[vdss]
 + @n.xcore.xcell1.xmfx.nsg13_lv_nmos[vds] @n.xcore.xcell1.xmfx.nsg13_lv_nmos[vdss]
 + @n.xcore.xcell1.xmfxp0.nsg13_lv_pmos[vds] @n.xcore.xcell1.xmfxp0.nsg13_lv_pmos[vdss]
@@ -108,17 +106,13 @@ save vdd vout vin v1 v2 u
 + @n.xcore.xcell1.xmoac.nsg13_lv_pmos[vds] @n.xcore.xcell1.xmoac.nsg13_lv_pmos[vdss]
 + @n.xcore.xcell1.xmobb.nsg13_lv_pmos[vds] @n.xcore.xcell1.xmobb.nsg13_lv_pmos[vdss]
 + @n.xcore.xcell1.xmobc.nsg13_lv_pmos[vds] @n.xcore.xcell1.xmobc.nsg13_lv_pmos[vdss]
-+ @n.xcore.xcell1.xmndb.nsg13_lv_nmos[vds] @n.xcore.xcell1.xmndb.nsg13_lv_nmos[vdss]
-+ @n.xcore.xcell1.xmndc.nsg13_lv_nmos[vds] @n.xcore.xcell1.xmndc.nsg13_lv_nmos[vdss]
-+ @n.xcore.xcell1.xmonb.nsg13_lv_nmos[vds] @n.xcore.xcell1.xmonb.nsg13_lv_nmos[vdss]
-+ @n.xcore.xcell1.xmonc.nsg13_lv_nmos[vds] @n.xcore.xcell1.xmonc.nsg13_lv_nmos[vdss]
++ @n.xcore.xcell1.xmfold.nsg13_lv_nmos[vds] @n.xcore.xcell1.xmfold.nsg13_lv_nmos[vdss]
++ @n.xcore.xcell1.xmsink.nsg13_lv_nmos[vds] @n.xcore.xcell1.xmsink.nsg13_lv_nmos[vdss]
 + @n.xcore.xcell2.xmbias0.nsg13_lv_nmos[vds] @n.xcore.xcell2.xmbias0.nsg13_lv_nmos[vdss]
 + @n.xcore.xcell2.xmpb.nsg13_lv_nmos[vds] @n.xcore.xcell2.xmpb.nsg13_lv_nmos[vdss]
 + @n.xcore.xcell2.xmpbd.nsg13_lv_pmos[vds] @n.xcore.xcell2.xmpbd.nsg13_lv_pmos[vdss]
 + @n.xcore.xcell2.xmcpb.nsg13_lv_pmos[vds] @n.xcore.xcell2.xmcpb.nsg13_lv_pmos[vdss]
 + @n.xcore.xcell2.xmcpn.nsg13_lv_nmos[vds] @n.xcore.xcell2.xmcpn.nsg13_lv_nmos[vdss]
-+ @n.xcore.xcell2.xmcnb.nsg13_lv_nmos[vds] @n.xcore.xcell2.xmcnb.nsg13_lv_nmos[vdss]
-+ @n.xcore.xcell2.xmcnp.nsg13_lv_pmos[vds] @n.xcore.xcell2.xmcnp.nsg13_lv_pmos[vdss]
 + @n.xcore.xcell2.xmx.nsg13_lv_nmos[vds] @n.xcore.xcell2.xmx.nsg13_lv_nmos[vdss]
 + @n.xcore.xcell2.xmfx.nsg13_lv_nmos[vds] @n.xcore.xcell2.xmfx.nsg13_lv_nmos[vdss]
 + @n.xcore.xcell2.xmfxp0.nsg13_lv_pmos[vds] @n.xcore.xcell2.xmfxp0.nsg13_lv_pmos[vdss]
@@ -161,10 +155,8 @@ save vdd vout vin v1 v2 u
 + @n.xcore.xcell2.xmoac.nsg13_lv_pmos[vds] @n.xcore.xcell2.xmoac.nsg13_lv_pmos[vdss]
 + @n.xcore.xcell2.xmobb.nsg13_lv_pmos[vds] @n.xcore.xcell2.xmobb.nsg13_lv_pmos[vdss]
 + @n.xcore.xcell2.xmobc.nsg13_lv_pmos[vds] @n.xcore.xcell2.xmobc.nsg13_lv_pmos[vdss]
-+ @n.xcore.xcell2.xmndb.nsg13_lv_nmos[vds] @n.xcore.xcell2.xmndb.nsg13_lv_nmos[vdss]
-+ @n.xcore.xcell2.xmndc.nsg13_lv_nmos[vds] @n.xcore.xcell2.xmndc.nsg13_lv_nmos[vdss]
-+ @n.xcore.xcell2.xmonb.nsg13_lv_nmos[vds] @n.xcore.xcell2.xmonb.nsg13_lv_nmos[vdss]
-+ @n.xcore.xcell2.xmonc.nsg13_lv_nmos[vds] @n.xcore.xcell2.xmonc.nsg13_lv_nmos[vdss]
++ @n.xcore.xcell2.xmfold.nsg13_lv_nmos[vds] @n.xcore.xcell2.xmfold.nsg13_lv_nmos[vdss]
++ @n.xcore.xcell2.xmsink.nsg13_lv_nmos[vds] @n.xcore.xcell2.xmsink.nsg13_lv_nmos[vdss]
 + @n.xcore.xout.xmbias0.nsg13_lv_nmos[vds] @n.xcore.xout.xmbias0.nsg13_lv_nmos[vdss]
 + @n.xcore.xout.xmpref.nsg13_lv_nmos[vds] @n.xcore.xout.xmpref.nsg13_lv_nmos[vdss]
 + @n.xcore.xout.xmprep0.nsg13_lv_pmos[vds] @n.xcore.xout.xmprep0.nsg13_lv_pmos[vdss]
@@ -241,8 +233,6 @@ wrdata hr_dc.txt
 + @n.xcore.xcell1.xmpbd.nsg13_lv_pmos[vds] @n.xcore.xcell1.xmpbd.nsg13_lv_pmos[vdss]
 + @n.xcore.xcell1.xmcpb.nsg13_lv_pmos[vds] @n.xcore.xcell1.xmcpb.nsg13_lv_pmos[vdss]
 + @n.xcore.xcell1.xmcpn.nsg13_lv_nmos[vds] @n.xcore.xcell1.xmcpn.nsg13_lv_nmos[vdss]
-+ @n.xcore.xcell1.xmcnb.nsg13_lv_nmos[vds] @n.xcore.xcell1.xmcnb.nsg13_lv_nmos[vdss]
-+ @n.xcore.xcell1.xmcnp.nsg13_lv_pmos[vds] @n.xcore.xcell1.xmcnp.nsg13_lv_pmos[vdss]
 + @n.xcore.xcell1.xmx.nsg13_lv_nmos[vds] @n.xcore.xcell1.xmx.nsg13_lv_nmos[vdss]
 + @n.xcore.xcell1.xmfx.nsg13_lv_nmos[vds] @n.xcore.xcell1.xmfx.nsg13_lv_nmos[vdss]
 + @n.xcore.xcell1.xmfxp0.nsg13_lv_pmos[vds] @n.xcore.xcell1.xmfxp0.nsg13_lv_pmos[vdss]
@@ -285,17 +275,13 @@ wrdata hr_dc.txt
 + @n.xcore.xcell1.xmoac.nsg13_lv_pmos[vds] @n.xcore.xcell1.xmoac.nsg13_lv_pmos[vdss]
 + @n.xcore.xcell1.xmobb.nsg13_lv_pmos[vds] @n.xcore.xcell1.xmobb.nsg13_lv_pmos[vdss]
 + @n.xcore.xcell1.xmobc.nsg13_lv_pmos[vds] @n.xcore.xcell1.xmobc.nsg13_lv_pmos[vdss]
-+ @n.xcore.xcell1.xmndb.nsg13_lv_nmos[vds] @n.xcore.xcell1.xmndb.nsg13_lv_nmos[vdss]
-+ @n.xcore.xcell1.xmndc.nsg13_lv_nmos[vds] @n.xcore.xcell1.xmndc.nsg13_lv_nmos[vdss]
-+ @n.xcore.xcell1.xmonb.nsg13_lv_nmos[vds] @n.xcore.xcell1.xmonb.nsg13_lv_nmos[vdss]
-+ @n.xcore.xcell1.xmonc.nsg13_lv_nmos[vds] @n.xcore.xcell1.xmonc.nsg13_lv_nmos[vdss]
++ @n.xcore.xcell1.xmfold.nsg13_lv_nmos[vds] @n.xcore.xcell1.xmfold.nsg13_lv_nmos[vdss]
++ @n.xcore.xcell1.xmsink.nsg13_lv_nmos[vds] @n.xcore.xcell1.xmsink.nsg13_lv_nmos[vdss]
 + @n.xcore.xcell2.xmbias0.nsg13_lv_nmos[vds] @n.xcore.xcell2.xmbias0.nsg13_lv_nmos[vdss]
 + @n.xcore.xcell2.xmpb.nsg13_lv_nmos[vds] @n.xcore.xcell2.xmpb.nsg13_lv_nmos[vdss]
 + @n.xcore.xcell2.xmpbd.nsg13_lv_pmos[vds] @n.xcore.xcell2.xmpbd.nsg13_lv_pmos[vdss]
 + @n.xcore.xcell2.xmcpb.nsg13_lv_pmos[vds] @n.xcore.xcell2.xmcpb.nsg13_lv_pmos[vdss]
 + @n.xcore.xcell2.xmcpn.nsg13_lv_nmos[vds] @n.xcore.xcell2.xmcpn.nsg13_lv_nmos[vdss]
-+ @n.xcore.xcell2.xmcnb.nsg13_lv_nmos[vds] @n.xcore.xcell2.xmcnb.nsg13_lv_nmos[vdss]
-+ @n.xcore.xcell2.xmcnp.nsg13_lv_pmos[vds] @n.xcore.xcell2.xmcnp.nsg13_lv_pmos[vdss]
 + @n.xcore.xcell2.xmx.nsg13_lv_nmos[vds] @n.xcore.xcell2.xmx.nsg13_lv_nmos[vdss]
 + @n.xcore.xcell2.xmfx.nsg13_lv_nmos[vds] @n.xcore.xcell2.xmfx.nsg13_lv_nmos[vdss]
 + @n.xcore.xcell2.xmfxp0.nsg13_lv_pmos[vds] @n.xcore.xcell2.xmfxp0.nsg13_lv_pmos[vdss]
@@ -338,10 +324,8 @@ wrdata hr_dc.txt
 + @n.xcore.xcell2.xmoac.nsg13_lv_pmos[vds] @n.xcore.xcell2.xmoac.nsg13_lv_pmos[vdss]
 + @n.xcore.xcell2.xmobb.nsg13_lv_pmos[vds] @n.xcore.xcell2.xmobb.nsg13_lv_pmos[vdss]
 + @n.xcore.xcell2.xmobc.nsg13_lv_pmos[vds] @n.xcore.xcell2.xmobc.nsg13_lv_pmos[vdss]
-+ @n.xcore.xcell2.xmndb.nsg13_lv_nmos[vds] @n.xcore.xcell2.xmndb.nsg13_lv_nmos[vdss]
-+ @n.xcore.xcell2.xmndc.nsg13_lv_nmos[vds] @n.xcore.xcell2.xmndc.nsg13_lv_nmos[vdss]
-+ @n.xcore.xcell2.xmonb.nsg13_lv_nmos[vds] @n.xcore.xcell2.xmonb.nsg13_lv_nmos[vdss]
-+ @n.xcore.xcell2.xmonc.nsg13_lv_nmos[vds] @n.xcore.xcell2.xmonc.nsg13_lv_nmos[vdss]
++ @n.xcore.xcell2.xmfold.nsg13_lv_nmos[vds] @n.xcore.xcell2.xmfold.nsg13_lv_nmos[vdss]
++ @n.xcore.xcell2.xmsink.nsg13_lv_nmos[vds] @n.xcore.xcell2.xmsink.nsg13_lv_nmos[vdss]
 + @n.xcore.xout.xmbias0.nsg13_lv_nmos[vds] @n.xcore.xout.xmbias0.nsg13_lv_nmos[vdss]
 + @n.xcore.xout.xmpref.nsg13_lv_nmos[vds] @n.xcore.xout.xmpref.nsg13_lv_nmos[vdss]
 + @n.xcore.xout.xmprep0.nsg13_lv_pmos[vds] @n.xcore.xout.xmprep0.nsg13_lv_pmos[vdss]
@@ -405,8 +389,6 @@ wrdata hr_code.txt
 + @n.xcore.xcell1.xmpbd.nsg13_lv_pmos[vds] @n.xcore.xcell1.xmpbd.nsg13_lv_pmos[vdss]
 + @n.xcore.xcell1.xmcpb.nsg13_lv_pmos[vds] @n.xcore.xcell1.xmcpb.nsg13_lv_pmos[vdss]
 + @n.xcore.xcell1.xmcpn.nsg13_lv_nmos[vds] @n.xcore.xcell1.xmcpn.nsg13_lv_nmos[vdss]
-+ @n.xcore.xcell1.xmcnb.nsg13_lv_nmos[vds] @n.xcore.xcell1.xmcnb.nsg13_lv_nmos[vdss]
-+ @n.xcore.xcell1.xmcnp.nsg13_lv_pmos[vds] @n.xcore.xcell1.xmcnp.nsg13_lv_pmos[vdss]
 + @n.xcore.xcell1.xmx.nsg13_lv_nmos[vds] @n.xcore.xcell1.xmx.nsg13_lv_nmos[vdss]
 + @n.xcore.xcell1.xmfx.nsg13_lv_nmos[vds] @n.xcore.xcell1.xmfx.nsg13_lv_nmos[vdss]
 + @n.xcore.xcell1.xmfxp0.nsg13_lv_pmos[vds] @n.xcore.xcell1.xmfxp0.nsg13_lv_pmos[vdss]
@@ -449,17 +431,13 @@ wrdata hr_code.txt
 + @n.xcore.xcell1.xmoac.nsg13_lv_pmos[vds] @n.xcore.xcell1.xmoac.nsg13_lv_pmos[vdss]
 + @n.xcore.xcell1.xmobb.nsg13_lv_pmos[vds] @n.xcore.xcell1.xmobb.nsg13_lv_pmos[vdss]
 + @n.xcore.xcell1.xmobc.nsg13_lv_pmos[vds] @n.xcore.xcell1.xmobc.nsg13_lv_pmos[vdss]
-+ @n.xcore.xcell1.xmndb.nsg13_lv_nmos[vds] @n.xcore.xcell1.xmndb.nsg13_lv_nmos[vdss]
-+ @n.xcore.xcell1.xmndc.nsg13_lv_nmos[vds] @n.xcore.xcell1.xmndc.nsg13_lv_nmos[vdss]
-+ @n.xcore.xcell1.xmonb.nsg13_lv_nmos[vds] @n.xcore.xcell1.xmonb.nsg13_lv_nmos[vdss]
-+ @n.xcore.xcell1.xmonc.nsg13_lv_nmos[vds] @n.xcore.xcell1.xmonc.nsg13_lv_nmos[vdss]
++ @n.xcore.xcell1.xmfold.nsg13_lv_nmos[vds] @n.xcore.xcell1.xmfold.nsg13_lv_nmos[vdss]
++ @n.xcore.xcell1.xmsink.nsg13_lv_nmos[vds] @n.xcore.xcell1.xmsink.nsg13_lv_nmos[vdss]
 + @n.xcore.xcell2.xmbias0.nsg13_lv_nmos[vds] @n.xcore.xcell2.xmbias0.nsg13_lv_nmos[vdss]
 + @n.xcore.xcell2.xmpb.nsg13_lv_nmos[vds] @n.xcore.xcell2.xmpb.nsg13_lv_nmos[vdss]
 + @n.xcore.xcell2.xmpbd.nsg13_lv_pmos[vds] @n.xcore.xcell2.xmpbd.nsg13_lv_pmos[vdss]
 + @n.xcore.xcell2.xmcpb.nsg13_lv_pmos[vds] @n.xcore.xcell2.xmcpb.nsg13_lv_pmos[vdss]
 + @n.xcore.xcell2.xmcpn.nsg13_lv_nmos[vds] @n.xcore.xcell2.xmcpn.nsg13_lv_nmos[vdss]
-+ @n.xcore.xcell2.xmcnb.nsg13_lv_nmos[vds] @n.xcore.xcell2.xmcnb.nsg13_lv_nmos[vdss]
-+ @n.xcore.xcell2.xmcnp.nsg13_lv_pmos[vds] @n.xcore.xcell2.xmcnp.nsg13_lv_pmos[vdss]
 + @n.xcore.xcell2.xmx.nsg13_lv_nmos[vds] @n.xcore.xcell2.xmx.nsg13_lv_nmos[vdss]
 + @n.xcore.xcell2.xmfx.nsg13_lv_nmos[vds] @n.xcore.xcell2.xmfx.nsg13_lv_nmos[vdss]
 + @n.xcore.xcell2.xmfxp0.nsg13_lv_pmos[vds] @n.xcore.xcell2.xmfxp0.nsg13_lv_pmos[vdss]
@@ -502,10 +480,8 @@ wrdata hr_code.txt
 + @n.xcore.xcell2.xmoac.nsg13_lv_pmos[vds] @n.xcore.xcell2.xmoac.nsg13_lv_pmos[vdss]
 + @n.xcore.xcell2.xmobb.nsg13_lv_pmos[vds] @n.xcore.xcell2.xmobb.nsg13_lv_pmos[vdss]
 + @n.xcore.xcell2.xmobc.nsg13_lv_pmos[vds] @n.xcore.xcell2.xmobc.nsg13_lv_pmos[vdss]
-+ @n.xcore.xcell2.xmndb.nsg13_lv_nmos[vds] @n.xcore.xcell2.xmndb.nsg13_lv_nmos[vdss]
-+ @n.xcore.xcell2.xmndc.nsg13_lv_nmos[vds] @n.xcore.xcell2.xmndc.nsg13_lv_nmos[vdss]
-+ @n.xcore.xcell2.xmonb.nsg13_lv_nmos[vds] @n.xcore.xcell2.xmonb.nsg13_lv_nmos[vdss]
-+ @n.xcore.xcell2.xmonc.nsg13_lv_nmos[vds] @n.xcore.xcell2.xmonc.nsg13_lv_nmos[vdss]
++ @n.xcore.xcell2.xmfold.nsg13_lv_nmos[vds] @n.xcore.xcell2.xmfold.nsg13_lv_nmos[vdss]
++ @n.xcore.xcell2.xmsink.nsg13_lv_nmos[vds] @n.xcore.xcell2.xmsink.nsg13_lv_nmos[vdss]
 + @n.xcore.xout.xmbias0.nsg13_lv_nmos[vds] @n.xcore.xout.xmbias0.nsg13_lv_nmos[vdss]
 + @n.xcore.xout.xmpref.nsg13_lv_nmos[vds] @n.xcore.xout.xmpref.nsg13_lv_nmos[vdss]
 + @n.xcore.xout.xmprep0.nsg13_lv_pmos[vds] @n.xcore.xout.xmprep0.nsg13_lv_pmos[vdss]
@@ -575,8 +551,6 @@ wrdata hr_top.txt
 + @n.xcore.xcell1.xmpbd.nsg13_lv_pmos[vds] @n.xcore.xcell1.xmpbd.nsg13_lv_pmos[vdss]
 + @n.xcore.xcell1.xmcpb.nsg13_lv_pmos[vds] @n.xcore.xcell1.xmcpb.nsg13_lv_pmos[vdss]
 + @n.xcore.xcell1.xmcpn.nsg13_lv_nmos[vds] @n.xcore.xcell1.xmcpn.nsg13_lv_nmos[vdss]
-+ @n.xcore.xcell1.xmcnb.nsg13_lv_nmos[vds] @n.xcore.xcell1.xmcnb.nsg13_lv_nmos[vdss]
-+ @n.xcore.xcell1.xmcnp.nsg13_lv_pmos[vds] @n.xcore.xcell1.xmcnp.nsg13_lv_pmos[vdss]
 + @n.xcore.xcell1.xmx.nsg13_lv_nmos[vds] @n.xcore.xcell1.xmx.nsg13_lv_nmos[vdss]
 + @n.xcore.xcell1.xmfx.nsg13_lv_nmos[vds] @n.xcore.xcell1.xmfx.nsg13_lv_nmos[vdss]
 + @n.xcore.xcell1.xmfxp0.nsg13_lv_pmos[vds] @n.xcore.xcell1.xmfxp0.nsg13_lv_pmos[vdss]
@@ -619,17 +593,13 @@ wrdata hr_top.txt
 + @n.xcore.xcell1.xmoac.nsg13_lv_pmos[vds] @n.xcore.xcell1.xmoac.nsg13_lv_pmos[vdss]
 + @n.xcore.xcell1.xmobb.nsg13_lv_pmos[vds] @n.xcore.xcell1.xmobb.nsg13_lv_pmos[vdss]
 + @n.xcore.xcell1.xmobc.nsg13_lv_pmos[vds] @n.xcore.xcell1.xmobc.nsg13_lv_pmos[vdss]
-+ @n.xcore.xcell1.xmndb.nsg13_lv_nmos[vds] @n.xcore.xcell1.xmndb.nsg13_lv_nmos[vdss]
-+ @n.xcore.xcell1.xmndc.nsg13_lv_nmos[vds] @n.xcore.xcell1.xmndc.nsg13_lv_nmos[vdss]
-+ @n.xcore.xcell1.xmonb.nsg13_lv_nmos[vds] @n.xcore.xcell1.xmonb.nsg13_lv_nmos[vdss]
-+ @n.xcore.xcell1.xmonc.nsg13_lv_nmos[vds] @n.xcore.xcell1.xmonc.nsg13_lv_nmos[vdss]
++ @n.xcore.xcell1.xmfold.nsg13_lv_nmos[vds] @n.xcore.xcell1.xmfold.nsg13_lv_nmos[vdss]
++ @n.xcore.xcell1.xmsink.nsg13_lv_nmos[vds] @n.xcore.xcell1.xmsink.nsg13_lv_nmos[vdss]
 + @n.xcore.xcell2.xmbias0.nsg13_lv_nmos[vds] @n.xcore.xcell2.xmbias0.nsg13_lv_nmos[vdss]
 + @n.xcore.xcell2.xmpb.nsg13_lv_nmos[vds] @n.xcore.xcell2.xmpb.nsg13_lv_nmos[vdss]
 + @n.xcore.xcell2.xmpbd.nsg13_lv_pmos[vds] @n.xcore.xcell2.xmpbd.nsg13_lv_pmos[vdss]
 + @n.xcore.xcell2.xmcpb.nsg13_lv_pmos[vds] @n.xcore.xcell2.xmcpb.nsg13_lv_pmos[vdss]
 + @n.xcore.xcell2.xmcpn.nsg13_lv_nmos[vds] @n.xcore.xcell2.xmcpn.nsg13_lv_nmos[vdss]
-+ @n.xcore.xcell2.xmcnb.nsg13_lv_nmos[vds] @n.xcore.xcell2.xmcnb.nsg13_lv_nmos[vdss]
-+ @n.xcore.xcell2.xmcnp.nsg13_lv_pmos[vds] @n.xcore.xcell2.xmcnp.nsg13_lv_pmos[vdss]
 + @n.xcore.xcell2.xmx.nsg13_lv_nmos[vds] @n.xcore.xcell2.xmx.nsg13_lv_nmos[vdss]
 + @n.xcore.xcell2.xmfx.nsg13_lv_nmos[vds] @n.xcore.xcell2.xmfx.nsg13_lv_nmos[vdss]
 + @n.xcore.xcell2.xmfxp0.nsg13_lv_pmos[vds] @n.xcore.xcell2.xmfxp0.nsg13_lv_pmos[vdss]
@@ -672,10 +642,8 @@ wrdata hr_top.txt
 + @n.xcore.xcell2.xmoac.nsg13_lv_pmos[vds] @n.xcore.xcell2.xmoac.nsg13_lv_pmos[vdss]
 + @n.xcore.xcell2.xmobb.nsg13_lv_pmos[vds] @n.xcore.xcell2.xmobb.nsg13_lv_pmos[vdss]
 + @n.xcore.xcell2.xmobc.nsg13_lv_pmos[vds] @n.xcore.xcell2.xmobc.nsg13_lv_pmos[vdss]
-+ @n.xcore.xcell2.xmndb.nsg13_lv_nmos[vds] @n.xcore.xcell2.xmndb.nsg13_lv_nmos[vdss]
-+ @n.xcore.xcell2.xmndc.nsg13_lv_nmos[vds] @n.xcore.xcell2.xmndc.nsg13_lv_nmos[vdss]
-+ @n.xcore.xcell2.xmonb.nsg13_lv_nmos[vds] @n.xcore.xcell2.xmonb.nsg13_lv_nmos[vdss]
-+ @n.xcore.xcell2.xmonc.nsg13_lv_nmos[vds] @n.xcore.xcell2.xmonc.nsg13_lv_nmos[vdss]
++ @n.xcore.xcell2.xmfold.nsg13_lv_nmos[vds] @n.xcore.xcell2.xmfold.nsg13_lv_nmos[vdss]
++ @n.xcore.xcell2.xmsink.nsg13_lv_nmos[vds] @n.xcore.xcell2.xmsink.nsg13_lv_nmos[vdss]
 + @n.xcore.xout.xmbias0.nsg13_lv_nmos[vds] @n.xcore.xout.xmbias0.nsg13_lv_nmos[vdss]
 + @n.xcore.xout.xmpref.nsg13_lv_nmos[vds] @n.xcore.xout.xmpref.nsg13_lv_nmos[vdss]
 + @n.xcore.xout.xmprep0.nsg13_lv_pmos[vds] @n.xcore.xout.xmprep0.nsg13_lv_pmos[vdss]

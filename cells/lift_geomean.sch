@@ -11,14 +11,12 @@ C {ipin.sym} 980 1960 0 0 {name=p4 lab=vp}
 C {ipin.sym} 980 760 0 0 {name=p5 lab=vn}
 C {ipin.sym} 0 -360 0 0 {name=p6 lab=ibias}
 C {opin.sym} 3580 200 0 0 {name=p7 lab=iout}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -300 0 0 {name=Mbias0 w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 -300 0 0 {name=Mbias1 w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -300 0 0 {name=Mpb w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -300 0 0 {name=Mbias0 w=4u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 -300 0 0 {name=Mbias1 w=4u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -300 0 0 {name=Mpb w=4u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -500 0 0 {name=Mpbd w=2u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -500 0 0 {name=Mcpb w=0.5u l=6.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -300 0 0 {name=Mcpn w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -300 0 0 {name=Mcnb w=0.5u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -500 0 0 {name=Mcnp w=2u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -500 0 0 {name=Mcpb w=0.5u l=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -300 0 0 {name=Mcpn w=4u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 460 0 0 {name=Mx w=1u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 260 0 0 {name=Mfx w=16u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 100 0 0 {name=Mfxp0 w=2u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -32,10 +30,10 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1600 160 0 0 {name=Ma3_pm w=4u l=1u ng=1 m=1 mode
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 160 0 0 {name=Ma4_pm w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1150 270 0 0 {name=Rd1_pm w=0.5e-6 l=88e-6 body=vss model=rhigh spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 1750 240 0 0 {name=Rd2_pm w=0.5e-6 l=88e-6 body=vss model=rhigh spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 380 0 0 {name=Mt1_pm w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 380 0 0 {name=Mt2_pm w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 380 0 0 {name=Mt3_pm w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 380 0 0 {name=Mt4_pm w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 380 0 0 {name=Mt1_pm w=4u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 380 0 0 {name=Mt2_pm w=4u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 380 0 0 {name=Mt3_pm w=4u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 380 0 0 {name=Mt4_pm w=4u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=Mm1_pm w=2u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=Mm3_pm w=2u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1960 0 0 {name=Ma1_pr w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -44,10 +42,10 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1960 0 0 {name=Ma3_pr w=4u l=1u ng=1 m=1 mod
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1960 0 0 {name=Ma4_pr w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1150 2070 0 0 {name=Rd1_pr w=0.5e-6 l=88e-6 body=vss model=rhigh spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 1750 2040 0 0 {name=Rd2_pr w=0.5e-6 l=88e-6 body=vss model=rhigh spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2180 0 0 {name=Mt1_pr w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2180 0 0 {name=Mt2_pr w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2180 0 0 {name=Mt3_pr w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 2180 0 0 {name=Mt4_pr w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2180 0 0 {name=Mt1_pr w=4u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2180 0 0 {name=Mt2_pr w=4u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2180 0 0 {name=Mt3_pr w=4u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 2180 0 0 {name=Mt4_pr w=4u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1800 0 0 {name=Mm1_pr w=2u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1800 0 0 {name=Mm3_pr w=2u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1360 0 0 {name=Ma1_nm w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -56,10 +54,10 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1360 0 0 {name=Ma3_nm w=4u l=1u ng=1 m=1 mod
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1360 0 0 {name=Ma4_nm w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1150 1470 0 0 {name=Rd1_nm w=0.5e-6 l=88e-6 body=vss model=rhigh spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 1750 1440 0 0 {name=Rd2_nm w=0.5e-6 l=88e-6 body=vss model=rhigh spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1580 0 0 {name=Mt1_nm w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1580 0 0 {name=Mt2_nm w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1580 0 0 {name=Mt3_nm w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1580 0 0 {name=Mt4_nm w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1580 0 0 {name=Mt1_nm w=4u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1580 0 0 {name=Mt2_nm w=4u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1580 0 0 {name=Mt3_nm w=4u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1580 0 0 {name=Mt4_nm w=4u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1200 0 0 {name=Mm1_nm w=2u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1200 0 0 {name=Mm3_nm w=2u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 760 0 0 {name=Ma1_nr w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -68,10 +66,10 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1600 760 0 0 {name=Ma3_nr w=4u l=1u ng=1 m=1 mode
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 760 0 0 {name=Ma4_nr w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1150 870 0 0 {name=Rd1_nr w=0.5e-6 l=88e-6 body=vss model=rhigh spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 1750 840 0 0 {name=Rd2_nr w=0.5e-6 l=88e-6 body=vss model=rhigh spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 980 0 0 {name=Mt1_nr w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 980 0 0 {name=Mt2_nr w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 980 0 0 {name=Mt3_nr w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 980 0 0 {name=Mt4_nr w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 980 0 0 {name=Mt1_nr w=4u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 980 0 0 {name=Mt2_nr w=4u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 980 0 0 {name=Mt3_nr w=4u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 980 0 0 {name=Mt4_nr w=4u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 600 0 0 {name=Mm1_nr w=2u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=Mm3_nr w=2u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 60 0 0 {name=Mxyp0 w=1u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -83,17 +81,15 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1980 0 0 {name=Myp1 w=1u l=4u ng=1 m=1 model
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 660 0 0 {name=Myn0 w=1u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 780 0 0 {name=Myn1 w=1u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2640 -500 0 1 {name=Mab w=32u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2640 -340 0 1 {name=Mac w=16u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2640 -340 0 1 {name=Mac w=16u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3080 -500 0 1 {name=Mbb w=32u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3080 -340 0 1 {name=Mbc w=16u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3080 -340 0 1 {name=Mbc w=16u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2840 -500 0 0 {name=Moab w=32u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2840 -340 0 0 {name=Moac w=16u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2840 -340 0 0 {name=Moac w=16u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3280 -500 0 0 {name=Mobb w=32u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3280 -340 0 0 {name=Mobc w=16u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3280 460 0 0 {name=Mndb w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3280 300 0 0 {name=Mndc w=32u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2880 460 0 1 {name=Monb w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2880 300 0 1 {name=Monc w=32u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3280 -340 0 0 {name=Mobc w=16u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3280 460 0 0 {name=Mfold w=20u l=32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2880 460 0 1 {name=Msink w=20u l=32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {capa.sym} 760 190 0 0 {name=Cw_vx m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {capa.sym} 2700 100 0 0 {name=Cw_na m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {capa.sym} 3140 1000 0 0 {name=Cw_nb m=1 value=10f footprint=1206 device="ceramic capacitor"}
@@ -101,12 +97,10 @@ C {capa.sym} 2040 90 0 0 {name=Cw_xyp m=1 value=5f footprint=1206 device="cerami
 C {capa.sym} 2040 1290 0 0 {name=Cw_xyn m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {capa.sym} 2040 1890 0 0 {name=Cw_yp m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {capa.sym} 2040 690 0 0 {name=Cw_yn m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {capa.sym} 3380 100 0 0 {name=Cw_nd m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/cap_cmim.sym} 1800 -550 0 0 {name=Ccp model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1800 -250 0 0 {name=Ccn model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 80 -330 0 0 {name=Cib model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 -300 0 0 {name=Mbias2 w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 -300 0 0 {name=Mbias3 w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 -300 0 0 {name=Mbias2 w=4u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 -300 0 0 {name=Mbias3 w=4u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 80 -300 80 -220 {lab=vss}
 N 220 -300 220 -270 {lab=vss}
 N 220 -330 220 -360 {lab=ibias}
@@ -160,31 +154,16 @@ N 960 -440 1020 -440 {lab=vcp}
 N 1020 -530 1020 -580 {lab=vdd}
 N 1020 -300 1020 -270 {lab=vss}
 N 1020 -270 1020 -220 {lab=vss}
-N 1420 -500 1420 -530 {lab=vdd}
-N 1420 -470 1420 -410 {lab=vcn}
-N 1420 -410 1420 -360 {lab=vcn}
-N 1420 -360 1420 -330 {lab=vcn}
-N 1420 -530 1420 -580 {lab=vdd}
-N 1420 -300 1420 -270 {lab=vss}
-N 1380 -300 1360 -300 {lab=vcn}
-N 1360 -300 1360 -360 {lab=vcn}
-N 1360 -360 1420 -360 {lab=vcn}
-N 1420 -270 1420 -220 {lab=vss}
 N 80 -220 220 -220 {lab=vss}
 N 220 -220 360 -220 {lab=vss}
 N 360 -220 500 -220 {lab=vss}
 N 500 -220 640 -220 {lab=vss}
 N 640 -220 820 -220 {lab=vss}
 N 820 -220 1020 -220 {lab=vss}
-N 1020 -220 1420 -220 {lab=vss}
 N 820 -410 900 -410 {lab=pbias}
 N 1020 -410 1100 -410 {lab=vcp}
-N 1420 -410 1500 -410 {lab=vcn}
 N 1800 -520 1800 -460 {lab=vcp}
 N 1800 -460 1740 -460 {lab=vcp}
-N 1800 -280 1800 -340 {lab=vcn}
-N 1800 -340 1740 -340 {lab=vcn}
-N 1800 -220 1420 -220 {lab=vss}
 N 320 100 320 70 {lab=vdd}
 N 320 70 320 30 {lab=vdd}
 N 320 130 320 160 {lab=vx}
@@ -551,42 +530,46 @@ N 3060 -280 3060 970 {lab=nb}
 N 3060 970 3060 1190 {lab=nb}
 N 3060 1190 3060 1790 {lab=nb}
 N 820 -580 1020 -580 {lab=vdd}
-N 1020 -580 1420 -580 {lab=vdd}
-N 1420 -580 1800 -580 {lab=vdd}
 N 1800 -580 2620 -580 {lab=vdd}
 N 2620 -580 2860 -580 {lab=vdd}
 N 2860 -580 3060 -580 {lab=vdd}
 N 3060 -580 3300 -580 {lab=vdd}
 N 720 -580 820 -580 {lab=vdd}
-N 3300 -310 3300 70 {lab=nd}
-N 3300 70 3300 230 {lab=nd}
-N 3300 230 3300 270 {lab=nd}
 N 3300 460 3300 490 {lab=vss}
-N 3300 330 3300 430 {lab=nds}
 N 2860 -310 2860 200 {lab=iout}
-N 2860 200 2860 270 {lab=iout}
 N 2860 460 2860 490 {lab=vss}
-N 2860 330 2860 430 {lab=nos}
-N 2900 460 3200 460 {lab=nd}
-N 3200 460 3260 460 {lab=nd}
-N 3200 460 3200 230 {lab=nd}
-N 3200 230 3300 230 {lab=nd}
 N 2860 490 2860 540 {lab=vss}
 N 2860 540 3300 540 {lab=vss}
 N 3300 540 3300 490 {lab=vss}
 N 2860 200 3580 200 {lab=iout}
 N 2620 70 2700 70 {lab=na}
 N 3060 970 3140 970 {lab=nb}
-N 3300 70 3380 70 {lab=nd}
 N 160 560 160 600 {lab=vss}
+N 1020 -580 1800 -580 {lab=vdd}
+N 3300 -310 3300 70 {lab=na}
+N 2860 200 2860 430 {lab=iout}
+N 3300 400 3300 430 {lab=na}
+C {lab_pin.sym} 3300 70 0 1 {name=l76 sig_type=std_logic lab=na}
+C {lab_pin.sym} 3300 400 0 1 {name=l77 sig_type=std_logic lab=na}
+C {lab_pin.sym} 3260 460 0 0 {name=l78 sig_type=std_logic lab=vfold}
+C {lab_pin.sym} 2900 460 0 1 {name=l79 sig_type=std_logic lab=vfold}
+T {fold sink at na: its current sets how hard iout can sink} 3310 505 0 0 0.2 0.2 {}
+T {only device under iout, matched to mfold} 2500 505 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 400 0 0 {name=Mfp w=2u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 370 0 1 {name=l80 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3620 400 0 1 {name=l81 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3580 400 0 0 {name=l82 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 3620 430 0 1 {name=l83 sig_type=std_logic lab=vfold}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 600 0 0 {name=Mfd w=2u l=32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 570 0 1 {name=l84 sig_type=std_logic lab=vfold}
+C {lab_pin.sym} 3580 600 0 0 {name=l85 sig_type=std_logic lab=vfold}
+C {lab_pin.sym} 3620 630 0 1 {name=l86 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3620 600 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 -300 0 0 {name=l1 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 1380 -500 0 0 {name=l2 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 80 -220 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 900 -410 0 1 {name=l4 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1100 -410 0 1 {name=l5 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 1500 -410 0 1 {name=l6 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1740 -460 0 0 {name=l7 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 1740 -340 0 0 {name=l8 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 280 100 0 0 {name=l9 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 320 260 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 100 0 1 {name=l11 sig_type=std_logic lab=pbias}
@@ -647,13 +630,9 @@ C {lab_pin.sym} 2660 -340 0 1 {name=l65 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 2860 -340 0 1 {name=l66 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2820 -340 0 0 {name=l67 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 3300 300 0 1 {name=l68 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3260 300 0 0 {name=l69 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 2860 300 0 0 {name=l70 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2900 300 0 1 {name=l71 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 2860 540 0 0 {name=l72 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2700 130 0 1 {name=l73 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3140 1030 0 1 {name=l74 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3380 130 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 1920 235 0 0 {name=w1 sig_type=std_logic lab=s4_pm}
 C {lab_wire.sym} 1920 835 0 0 {name=w2 sig_type=std_logic lab=s4_nr}
 C {lab_wire.sym} 1920 1435 0 0 {name=w3 sig_type=std_logic lab=s4_nm}
@@ -668,11 +647,8 @@ C {lab_wire.sym} 2470 -10 0 0 {name=w11 sig_type=std_logic lab=na}
 C {lab_wire.sym} 2620 -420 0 0 {name=w12 sig_type=std_logic lab=naa}
 C {lab_wire.sym} 2690 1190 0 0 {name=w13 sig_type=std_logic lab=nb}
 C {lab_wire.sym} 3060 -420 0 0 {name=w14 sig_type=std_logic lab=nbb}
-C {lab_wire.sym} 3080 460 0 0 {name=w15 sig_type=std_logic lab=nd}
-C {lab_wire.sym} 3300 380 0 0 {name=w16 sig_type=std_logic lab=nds}
 C {lab_wire.sym} 2860 -420 0 0 {name=w17 sig_type=std_logic lab=noa}
 C {lab_wire.sym} 3300 -420 0 0 {name=w18 sig_type=std_logic lab=nob}
-C {lab_wire.sym} 2860 380 0 0 {name=w19 sig_type=std_logic lab=nos}
 C {lab_wire.sym} 1080 1440 0 0 {name=w20 sig_type=std_logic lab=s1_nm}
 C {lab_wire.sym} 1080 840 0 0 {name=w21 sig_type=std_logic lab=s1_nr}
 C {lab_wire.sym} 1080 240 0 0 {name=w22 sig_type=std_logic lab=s1_pm}
@@ -699,10 +675,7 @@ T {0.625 uA into the pmos diode} 830 -255 0 0 0.2 0.2 {}
 T {pmos bias diode} 830 -562 0 0 0.2 0.2 {}
 T {wide-swing diode: cascode VSG plus the mirror vdsat} 1030 -562 0 0 0.2 0.2 {}
 T {0.625 uA} 1030 -255 0 0 0.2 0.2 {}
-T {0.625 uA} 1430 -455 0 0 0.2 0.2 {}
-T {wide-swing diode: cascode VGS plus the mirror vdsat} 1430 -255 0 0 0.2 0.2 {}
 T {holds vcp against the tone} 1820 -510 0 0 0.2 0.2 {}
-T {holds vcn against the tone} 1820 -190 0 0 0.2 0.2 {}
 T {current through mfx} 40 40 0 0 0.2 0.2 {}
 T {weak inversion: vgs below vt of mx} 40 300 0 0 0.2 0.2 {}
 T {l=4u: square-law unit} 40 505 0 0 0.2 0.2 {}
@@ -719,5 +692,3 @@ T {2 units: beta_xy = 2 beta} 2280 160 0 0 0.2 0.2 {}
 T {2 units in series: beta / 2} 2330 2028 0 0 0.2 0.2 {}
 T {w/l=32: low vdsat at 20 uA, same gate area} 2360 -560 0 0 0.2 0.2 {}
 T {cascode: mirror ratio sets dc gain} 2340 -300 0 0 0.2 0.2 {}
-T {l=1u: low vdsat above the mirror} 3310 345 0 0 0.2 0.2 {}
-T {w=2u: strong inversion, so the stack fits under VGS} 3310 505 0 0 0.2 0.2 {}

@@ -3,29 +3,29 @@
 
 set ports {vdd vss ix vp vn ibias iout}
 
-# output sinks, the X follower and its wide device
+# fold and output sinks in halves, interleaved, then the X follower
 set sinks {
-    {xdn0 sg13_lv_nmos 2 2 vss vss vss}
-    {xmndb sg13_lv_nmos 2 2 nds nd vss}
-    {xmonb sg13_lv_nmos 2 2 nos nd vss}
-    {xdn1 sg13_lv_nmos 2 2 vss vss vss}
-    {xmndc sg13_lv_nmos 32 1 nd vcn nds}
-    {xmonc sg13_lv_nmos 32 1 iout vcn nos}
+    {xdn0 sg13_lv_nmos 10 8 vss vss vss}
+    {xmfold0 sg13_lv_nmos 10 32 na vfold vss}
+    {xmsink0 sg13_lv_nmos 10 32 iout vfold vss}
+    {xmsink1 sg13_lv_nmos 10 32 iout vfold vss}
+    {xmfold1 sg13_lv_nmos 10 32 na vfold vss}
+    {xdn1 sg13_lv_nmos 10 8 vss vss vss}
     {xmfx sg13_lv_nmos 16 0.5 vx vx ix}
 }
 
 # bias mirrors and replicas
 set biases {
-    {xmbias0 sg13_lv_nmos 2 8 ibias ibias vss}
-    {xmbias1 sg13_lv_nmos 2 8 ibias ibias vss}
-    {xmbias2 sg13_lv_nmos 2 8 ibias ibias vss}
-    {xmbias3 sg13_lv_nmos 2 8 ibias ibias vss}
-    {xmpb sg13_lv_nmos 2 8 pbias ibias vss}
-    {xmcpn sg13_lv_nmos 2 8 vcp ibias vss}
-    {xmcnb sg13_lv_nmos 0.5 10 vcn vcn vss}
+    {xmbias0 sg13_lv_nmos 4 8 ibias ibias vss}
+    {xmbias1 sg13_lv_nmos 4 8 ibias ibias vss}
+    {xmbias2 sg13_lv_nmos 4 8 ibias ibias vss}
+    {xmbias3 sg13_lv_nmos 4 8 ibias ibias vss}
+    {xmpb sg13_lv_nmos 4 8 pbias ibias vss}
+    {xmcpn sg13_lv_nmos 4 8 vcp ibias vss}
     {xmx sg13_lv_nmos 1 4 ix vx vss}
     {xmfrd sg13_lv_nmos 4 16 vfr vfr vss}
     {xmfxn sg13_lv_nmos 4 16 ix vfr vss}
+    {xmfd sg13_lv_nmos 2 32 vfold vfold vss}
 }
 
 # averager inputs and tails: the four averagers interleaved about one centre
@@ -49,8 +49,8 @@ proc averager_row {kind w l order {dummies {0 1}}} {
     return $entries
 }
 set inputs [averager_row a 4 1 {pm 1 pr 1 pm 2 pr 2 nm 1 nr 1 nm 2 nr 2 nr 3 nm 3 nr 4 nm 4 pr 3 pm 3 pr 4 pm 4}]
-set tails12 [averager_row t 2 8 {pm 1 pr 1 nm 1 nr 1 nr 2 nm 2 pr 2 pm 2}]
-set tails34 [averager_row t 2 8 {pm 3 pr 3 nm 3 nr 3 nr 4 nm 4 pr 4 pm 4} {2 3}]
+set tails12 [averager_row t 4 8 {pm 1 pr 1 nm 1 nr 1 nr 2 nm 2 pr 2 pm 2}]
+set tails34 [averager_row t 4 8 {pm 3 pr 3 nm 3 nr 3 nr 4 nm 4 pr 4 pm 4} {2 3}]
 
 # translinear units: XY against Y, common centroid
 set translinear {
@@ -88,8 +88,8 @@ set loads {
     {xmfxp0 sg13_lv_pmos 2 4 vx pbias vdd}
     {xmfrp0 sg13_lv_pmos 2 4 vfr pbias vdd}
     {xmpbd sg13_lv_pmos 2 2 pbias pbias vdd}
-    {xmcnp sg13_lv_pmos 2 2 vcn pbias vdd}
-    {xmcpb sg13_lv_pmos 0.5 6.5 vcp vcp vdd}
+    {xmfp sg13_lv_pmos 2 2 vfold pbias vdd}
+    {xmcpb sg13_lv_pmos 0.5 4.5 vcp vcp vdd}
 }
 
 # output mirror with cascodes, common centroid
@@ -101,10 +101,10 @@ set mirror {
     {xmbb0 sg13_lv_pmos 16 1 nbb nb vdd}
     {xmobb0 sg13_lv_pmos 16 1 nob nb vdd}
     {xmoab0 sg13_lv_pmos 16 1 noa na vdd}
-    {xmoac sg13_lv_pmos 16 2 iout vcp noa}
-    {xmobc sg13_lv_pmos 16 2 nd vcp nob}
-    {xmbc sg13_lv_pmos 16 2 nb vcp nbb}
-    {xmac sg13_lv_pmos 16 2 na vcp naa}
+    {xmoac sg13_lv_pmos 16 0.5 iout vcp noa}
+    {xmobc sg13_lv_pmos 16 0.5 na vcp nob}
+    {xmbc sg13_lv_pmos 16 0.5 nb vcp nbb}
+    {xmac sg13_lv_pmos 16 0.5 na vcp naa}
     {xmoab1 sg13_lv_pmos 16 1 noa na vdd}
     {xmobb1 sg13_lv_pmos 16 1 nob nb vdd}
     {xmbb1 sg13_lv_pmos 16 1 nbb nb vdd}
@@ -122,7 +122,7 @@ set xcap 1.0
 set xplate [expr {$xcap + $side + 1.2}]
 
 # the averager outputs set the lag of the cell, so their trunks stand nearest the rows
-set nets {ibias - - ix - - vdd - - vp - - vss - - vn - - iout - - vx vfr vcp vcn pbias na nb naa nbb noa nob nd nds nos
+set nets {ibias - - ix - - vdd - - vp - - vss - - vn - - iout - - vx vfr vfold vcp pbias na nb naa nbb noa nob
     myp myn d1_pm d1_pr d1_nm d1_nr
     s1_pm s2_pm s3_pm s4_pm s1_pr s2_pr s3_pr s4_pr s1_nm s2_nm s3_nm s4_nm s1_nr s2_nr s3_nr s4_nr
     - - xyp - - yp - - xyn - - yn}
@@ -139,7 +139,6 @@ set xright [expr {$xrow + $widest + 1.5}]
 set y 0
 set y [band p $y $sinks]
 set y [band p $y $biases]
-set ybiases $row_y
 set y [band p $y $tails12]
 set ytails $y
 set y [band p $y $tails34]
@@ -153,13 +152,10 @@ set y [expr {$y + 1.5}]
 set y [band p $y $resistors 1.5]
 set geomean_resistor_y $row_y
 
-# Cfx at the foot by the X follower, Ccn by the nmos cascodes and their bias, Cib between the two rows
-# of tails, Ccp by the pmos cascodes
+# Cfx at the foot by the X follower, Cib between the two rows of tails, Ccp by the pmos cascodes
 set ycfx 1.0
-set yccn [expr {max($ycfx + $side + 2.0, $ybiases - $side / 2.0)}]
-set ycib [expr {max($yccn + $side + 2.0, $ytails - $side / 2.0)}]
+set ycib [expr {max($ycfx + $side + 2.0, $ytails - $side / 2.0)}]
 decap xcfx $side $xcap $ycfx ix vss
-decap xccn $side $xcap $yccn vcn vss
 decap xcib $side $xcap $ycib ibias vss
 decap xccp $side $xcap [expr {$ymirror - $side / 2.0}] vdd vcp
 

@@ -2,7 +2,7 @@
 
 lift_biquad is the Q = 1 square-root-domain biquad. It implements equation 19 of the reference paper "1V Square-Root Domain Low-Pass Filter using Translinear Loop Technology in Biomedical Engineering" (Section 2). Node v1 gets sqrt(I0 IU) - sqrt(I0 I2) from geomean cell 1 (vp = u, vn = v2) and node v2 gets sqrt(I0 I1) - sqrt(I0 I2) from geomean cell 2 (vp = v1, vn = v2). C1 and C2 are 2.0 pF cap_cmim (36.5 um square). lift_output maps v2 to vout with vfb tied to vout. At DC, v1 = v2 = u.
 
-Each capacitor is connected to its node through an rhigh resistor of about 7.6 kOhm (W = 1 um, L = 5.6 um). It puts a zero near 10 MHz into each integrator, whose lead at 1 MHz cancels the lag of the averagers, lift_output and lift_input. Without it f3db_ratio was 1.46 at typ. The resistor is rhigh because the lag it cancels comes mostly from the averagers, whose degeneration is rhigh (-2300 ppm/K). With an rppd lead (+170 ppm/K) the lead did not follow that lag, and f3db_ratio of the calibrated channel was 1.356 at slow. Wire loads of 10 to 20 fF are placed on the nets between instances.
+Each capacitor is connected to its node through an rhigh resistor of about 4.4 kOhm (W = 1 um, L = 3.2 um). It puts a zero near 18 MHz into each integrator, whose lead at 1 MHz cancels the lag of the averagers, lift_output and lift_input. The resistor is rhigh because the lag it cancels comes mostly from the averagers, whose degeneration is rhigh (-2300 ppm/K). With an rppd lead (+170 ppm/K) the lead did not follow that lag, and f3db_ratio of the calibrated channel was 1.356 at slow. The first version used L = 5.6 um (7.6 kOhm). The folded output of lift_geomean puts about 0.7 uS of sink conductance on each state node, which lowers Q, and the shorter lead takes f3db_ratio from 1.19 back to 1.27 at typ. Wire loads of 10 to 20 fF are placed on the nets between instances.
 
 ## Ports
 
@@ -21,37 +21,39 @@ Each capacitor is connected to its node through an rhigh resistor of about 7.6 k
 
 These are figures of benches/biquad.sp, computed by scripts/post.py (biquad). u is driven from eight unit replicas in parallel at 0.76 iref each, which sit at the state level as lift_input's replica does. The ac source is in series with the replicas' diode node and reaches u through 1 kOhm of rppd, with 1.3 pF of cap_cmim at u. With the replicas' 5 kOhm this gives the 20 MHz pole that stands for the lag of lift_input (about 3 degrees at 1 MHz). The response is taken from the ac source. I0 comes from pmos mirror outputs with 0.3 pF each at 0.76 iref (3.8 uA at typ). vmid comes from an rppd divider and settle is held low. vout carries 1 pF, the averager's first section and a comparator gate. f0 is the frequency of 90 degrees lag of vout against the source. f0_low and f0_high are at I0 = 0.16 iref and 3.34 iref (0.80 uA and 16.7 uA at typ), where the operating point of v1 and v2 against u is printed as well. The supply current is that of lift_biquad alone, I0 not included.
 
-| Figure | typ | slow | fast | typ, extracted | slow, extracted | fast, extracted |
-|---|---|---|---|---|---|---|
-| biquad_supply_ua | 131.2 | 112.9 | 148.9 | 132.3 | 114.1 | 149.9 |
-| f0_mhz | 0.880 | 0.816 | 0.917 | 0.885 | 0.835 | 0.903 |
-| f3db_ratio | 1.242 | 1.216 | 1.261 | 1.254 | 1.231 | 1.279 |
-| peaking_db | 0.70 | 0.63 | 0.75 | 0.83 | 0.78 | 0.88 |
-| dc_gain_db (u to v2) | -0.085 | -0.075 | -0.087 | -0.084 | -0.075 | -0.089 |
-| f0_low_mhz | 0.398 | 0.339 | 0.444 | 0.404 | 0.351 | 0.442 |
-| f0_high_mhz | 1.555 | 1.512 | 1.498 | 1.564 | 1.541 | 1.485 |
-| v1 - u at I0 = 0.16 iref (mV) | -0.03 | -0.02 | -0.10 | -0.03 | -0.02 | -0.09 |
-| v2 - u at I0 = 0.16 iref (mV) | -1.7 | -1.4 | -5.2 | -1.6 | -1.3 | -4.9 |
-| v1 - u at I0 = 3.34 iref (mV) | 0.19 | 0.10 | 0.39 | 0.20 | 0.11 | 0.41 |
-| v2 - u at I0 = 3.34 iref (mV) | 4.0 | 2.6 | 6.4 | 4.2 | 2.8 | 6.7 |
-| vrep (V) | 0.515 | 0.530 | 0.507 | 0.515 | 0.530 | 0.507 |
-| vout error (mV) | -0.24 | -0.32 | 0.05 | -0.24 | -0.32 | 0.05 |
+| Figure | typ | slow | fast | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| biquad_supply_ua | 135.1 | 118.2 | 150.8 | 115.7 | 156.8 |
+| f0_mhz | 0.884 | 0.813 | 0.934 | 0.606 | 1.274 |
+| f3db_ratio | 1.275 | 1.267 | 1.265 | 1.277 | 1.272 |
+| peaking_db | 0.59 | 0.58 | 0.55 | 0.60 | 0.55 |
+| dc_gain_db (u to v2) | -0.51 | -0.55 | -0.56 | -0.48 | -0.52 |
+| f0_low_mhz | 0.424 | 0.372 | 0.481 | 0.293 | 0.604 |
+| f0_high_mhz | 1.530 | 1.480 | 1.479 | 1.022 | 2.191 |
+| v1 - u at I0 = 0.16 iref (mV) | 3.4 | -3.8 | 7.4 | -1.7 | 8.1 |
+| v2 - u at I0 = 0.16 iref (mV) | 21.0 | -20.8 | 49.4 | -10.4 | 50.5 |
+| v1 - u at I0 = 3.34 iref (mV) | 0.40 | 0.06 | 0.81 | 0.12 | 0.61 |
+| v2 - u at I0 = 3.34 iref (mV) | 10.3 | 1.5 | 19.1 | 3.1 | 15.3 |
+| vrep (V) | 0.515 | 0.530 | 0.507 | 0.547 | 0.481 |
+| vout error (mV) | -0.44 | -0.30 | -0.54 | -0.22 | -0.92 |
 
-The schematic columns are from `signoff sim signoff/lift.toml biquad --corner typ,slow,fast --schematic`, the extracted ones from the same command without `--schematic`, which simulates the drawn core's extraction (capacitance only), both of this version. An earlier version of the bench made the state level with a voltage-controlled source from one replica and 7.8 pF at u. It gave f0 0.887 MHz and f3db_ratio 1.252 at typ on the extraction, against 0.885 MHz and 1.254 with the replicas. With the rppd lead resistors and the first-cut bias of lift_geomean the bench gave f3db_ratio 1.271, 1.293 and 1.240 and a DC gain of -0.18, -0.20 and -0.67 dB. With rhigh leads alone it gave 1.271, 1.235 and 1.291.
+These are schematic figures of the folded lift_geomean, from `signoff sim signoff/lift.toml biquad --corner CORNER --schematic`. The drawn core was not rerun on this bench. The first version gave f3db_ratio 1.242, 1.216 and 1.261 and a DC gain of -0.085, -0.075 and -0.087 dB at typ, slow and fast, and v2 - u at the lowest I0 of -1.7, -1.4 and -5.2 mV. The larger DC errors at the lowest I0 come from the fold's offset (see lift_geomean) over a smaller sqrt(beta I0). An earlier version of the bench made the state level with a voltage-controlled source from one replica and 7.8 pF at u. With the rppd lead resistors and the first-cut bias of lift_geomean the bench gave f3db_ratio 1.271, 1.293 and 1.240 and a DC gain of -0.18, -0.20 and -0.67 dB.
 
 ## Operating point
 
-The least Vds - Vdsat of the saturated devices of each block at rest, and the least Vds of the weak-inversion averager devices, with the device that sets it. vin is selected at VDD/2 and lift_dac sits at the code nearest below 1 MHz (38, 88, 28 and 10), from the operating point of benches/headroom.sp (schematic runs of `signoff sim signoff/lift.toml headroom` with `--corner slow`, `--corner slow --at temp=85`, `--corner fast` and `--corner fast --at temp=-20`). Mfx, a diode in weak inversion, is left out (see lift_geomean, which lists every device).
+The least Vds - Vdsat of the saturated devices of each block at rest, and the least Vds of the weak-inversion averager devices, with the device that sets it. vin is selected at VDD/2 and lift_dac sits at the code nearest 1 MHz (41, 94, 28 and 10), from the operating point of benches/headroom.sp (`signoff sim signoff/lift.toml headroom --corner CORNER --schematic` at slow, slow_hot, fast and fast_cold, each with its own passives and iref). Mfx, a diode in weak inversion, is left out (see lift_geomean, which lists every device).
 
-| Least margin at rest (mV) | 1.08 V, slow, -20 C | 1.08 V, ss, 85 C | 1.32 V, fast, 85 C | 1.32 V, ff, -20 C |
+| Least margin at rest (mV) | slow (1.08 V, -20 C) | slow_hot (1.08 V, 85 C) | fast (1.32 V, 85 C) | fast_cold (1.32 V, -20 C) |
 |---|---|---|---|---|
-| cell 1, saturated devices | 17 (Mndb) | -26 (Monb) | 11 (Mndc) | 45 (Mndb) |
-| cell 1, averager Vds | 247 (Ma1_nm) | 26 (Ma1_pm) | 171 (Ma3_nr) | 232 (Ma3_pm) |
-| cell 2, saturated devices | 17 (Mndb) | -26 (Monb) | 11 (Mndc) | 45 (Mndb) |
-| cell 2, averager Vds | 247 (Ma1_nm) | 26 (Ma1_pm) | 171 (Ma3_nr) | 232 (Ma3_pm) |
-| lift_output, saturated devices | 124 (Mrep0) | 101 (Ma1) | 110 (Mbias0) | 151 (Mta) |
+| cell 1, saturated devices | 62 (Moab) | 50 (Mobb) | 36 (Mac) | 50 (Mx) |
+| cell 1, averager Vds | 239 (Ma1_nm) | 21 (Ma1_pm) | 173 (Ma3_pr) | 232 (Ma3_nm) |
+| cell 2, saturated devices | 62 (Moab) | 50 (Mobb) | 36 (Mac) | 50 (Mx) |
+| cell 2, averager Vds | 239 (Ma1_nm) | 21 (Ma1_pm) | 173 (Ma3_pr) | 232 (Ma3_nm) |
+| lift_output, saturated devices | 124 (Mta) | 100 (Ma1) | 110 (Mbias0) | 168 (Mta) |
 
 ## Calibrated channel
+
+The figures of this section and of the crossings below are of the first version, with its cascoded nmos output in lift_geomean. They were not rerun on the folded cell.
 
 benches/calibration.sp, whole channel with the logic from power-up, schematic, `signoff sim signoff/lift.toml calibration --corner CORNER`:
 
@@ -66,21 +68,21 @@ With rhigh leads and the first-cut lift_geomean the slow corner gave code 40, f0
 
 ## Tuning range
 
-f0 of the whole channel (vin to vout) against the DAC code, from benches/tuning.sp, schematic. f0 rises monotonically with code at every corner, and code 32 is the nearest to 1 MHz at every corner.
+f0 of the whole channel (vin to vout) against the DAC code with done high, from benches/tuning.sp, `signoff sim signoff/lift.toml tuning --corner CORNER --schematic`, with the folded lift_geomean. The last column is the same run at typ without `--schematic`, which simulates the drawn core's extraction (capacitance only). f0 rises monotonically with code at every corner.
 
-| Code | typ (MHz) | slow (MHz) | fast (MHz) |
-|---|---|---|---|
-| 0 | 0.398 | 0.338 | 0.447 |
-| 16 | 0.769 | 0.703 | 0.814 |
-| 32 | 0.987 | 0.918 | 1.026 |
-| 48 | 1.147 | 1.078 | 1.180 |
-| 64 | 1.274 | 1.205 | 1.300 |
-| 80 | 1.378 | 1.311 | 1.392 |
-| 96 | 1.463 | 1.400 | 1.462 |
-| 112 | 1.533 | 1.478 | 1.507 |
-| 127 | 1.587 | 1.547 | 1.525 |
+| Code | typ | slow | fast | slow_hot | fast_cold | typ, extracted |
+|---|---|---|---|---|---|---|
+| 0 | 0.448 | 0.392 | 0.506 | 0.307 | 0.638 | 0.445 |
+| 16 | 0.798 | 0.722 | 0.851 | 0.544 | 1.152 | 0.792 |
+| 32 | 1.003 | 0.920 | 1.052 | 0.683 | 1.445 | 0.995 |
+| 48 | 1.153 | 1.068 | 1.197 | 0.786 | 1.661 | 1.144 |
+| 64 | 1.273 | 1.187 | 1.308 | 0.875 | 1.830 | 1.262 |
+| 80 | 1.371 | 1.286 | 1.394 | 0.959 | 1.970 | 1.360 |
+| 96 | 1.453 | 1.372 | 1.458 | 1.013 | 2.087 | 1.442 |
+| 112 | 1.522 | 1.452 | 1.501 | 1.036 | 2.184 | 1.511 |
+| 127 | 1.579 | 1.525 | 1.519 | 1.045 | 2.259 | 1.568 |
 
-The curve still flattens above code 96 at fast, where the pmos output mirrors of lift_geomean leave saturation at 20 uA and more (see lift_geomean). The tuning bench holds done low, so these codes carry neither the half-LSB rounding nor the fixed ratio.
+Row f0_lowest_code holds at every corner. Row f0_highest_code is missed at slow_hot (1.045 MHz against 1.3 MHz), where the curve flattens from code 96 because the averagers' VX device runs out of Vds. That is the Vov_x window, which the range switch of the architecture is meant to close and which was not built.
 
 ## Crossings of the box
 
@@ -103,6 +105,8 @@ The lever is beta_Y against C (the averaged Y device and the XY device against t
 
 ## Open items
 
-- f0_highest_code is missed at ss, 1.08 V, 85 C with wcs passives and iref 4.5 uA (1.049 MHz against 1.3 MHz, see the crossings).
+- f0_highest_code is missed at slow_hot (1.045 MHz against 1.3 MHz, schematic).
+- The drawn core matches the schematic in LVS and passes DRC (`signoff run signoff/lift_core.toml --only lvs` and `--only drc`), but its area grew to 214,850 um2 with the L = 32 um fold sinks. The extraction was rerun only on the tuning bench at typ.
+- DC gain is -0.48 to -0.56 dB because of the fold sinks' conductance (see lift_geomean).
 - Rows core_sat_margin and core_wi_vds are missed (see lift_geomean).
 - The transient from power-up at the highest codes has not been run.

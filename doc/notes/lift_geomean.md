@@ -26,132 +26,132 @@ I0 enters the drain of the unit device Mx. Mfx (W = 16 um, L = 0.5 um, weak inve
 
 Each of the four averagers (P main, P replica, N main, N replica) is two source-coupled pairs of matched devices (W = 4 um, L = 1 um). A pmos mirror (W = 2 um, L = 4 um) copies the current of the VX device into the VXY device of the other pair, which forces VXY = (VX + VY) / 2 (equations 27 to 31 of the paper). The VXY device is diode connected and its drain is the averager output.
 
-Every pair is degenerated. Each device has its own tail (W = 2 um, L = 8 um, 0.625 uA from the ibias gate), and an rhigh resistor of 240 kOhm (W = 0.5 um, L = 88 um) joins the two sources. The averaging stays exact because both pairs have the same characteristic, while the resistor widens the input range of each pair to about +-0.3 V. This covers half of the VX - VY span of the DAC range plus half of the tone, so no pair steers fully at any code. The tails must be the same size as each other. They run at half the current density of the W = 1 um tails of the first cut, so their Vdsat is 20 to 30 mV lower, and ibias is taken by four diodes of the same size (Mbias0 to Mbias3). A 0.49 pF cap_cmim (Cib) holds the tails' gate against the tone, which reaches it through the tails' drain capacitance.
+Every pair is degenerated. Each device has its own tail (W = 4 um, L = 8 um, 0.625 uA from the ibias gate), and an rhigh resistor of 240 kOhm (W = 0.5 um, L = 88 um) joins the two sources. The averaging stays exact because both pairs have the same characteristic, while the resistor widens the input range of each pair to about +-0.3 V. This covers half of the VX - VY span of the DAC range plus half of the tone, so no pair steers fully at any code. The tails must be the same size as each other. They run at a quarter of the current density of the W = 1 um tails of the first cut, and ibias is taken by four diodes of the same size (Mbias0 to Mbias3). Every device on the ibias gate (the diodes, the sixteen tails, Mpb and Mcpn) is W = 4 um, L = 8 um, so the unit current stays 0.625 uA. A 0.49 pF cap_cmim (Cib) holds the tails' gate against the tone, which reaches it through the tails' drain capacitance.
 
 The degeneration lowers the transconductance of each pair to about a third, so the output node carries no added capacitor. With the W = 4 um devices, which keep the gate load of the output small, f3db_ratio of lift_biquad stays inside its limits with the phase-lead resistors at their present length. Wider devices add lag that raises f3db_ratio (see the failures below).
 
-### Translinear devices and output
+### Translinear devices and folded output
 
 The XY device is two unit devices (beta_xy = 2 beta) and each Y replica is two unit devices in series (beta / 2), so
 
 IXY - IY/2 = beta (VovX + VovY)^2 / 2 - beta VovY^2 / 2 = I0/2 + sqrt(I0 IY)
 
-and the X terms cancel between the halves. Node na collects IXY_P and the N replica, node nb collects IXY_N and the P replica. Each feeds a cascoded pmos diode. One pmos copy of na sources into iout. One pmos copy of nb feeds a wide-swing cascoded nmos mirror that sinks from iout. The cascode biases are wide-swing diodes at 0.625 uA, each a device replica of its cascode at a higher current density, so that VDD - vcp is the cascode's VSG plus about the mirror's Vdsat and vcn is the cascode's VGS plus the same. The pmos diode Mcpb is W = 0.5 um, L = 6.5 um and the nmos diode Mcnb is W = 0.5 um, L = 10 um. Both diode voltages grow hot with the Vdsat they stand for, where an IR drop on rhigh shrinks. Each bias node has a 0.49 pF cap_cmim (Ccp from vcp to vdd, Ccn from vcn to vss), because in the first cut the tone moved the undecoupled vcp by 113 mVpp at slow through the cascodes' gate capacitance. The pmos mirror devices (Mab, Mbb, Moab, Mobb) are W = 32 um, L = 1 um, which keeps the gate area of W = 16 um, L = 2 um, and so the pole at na and nb, but has four times the W/L and so about half the Vdsat, because they carry up to 20 uA at the top code. In the wide-swing nmos mirror the diode side must fit both devices under the VGS of Mndb, so Mndb and Monb are W = 2 um, L = 2 um in strong inversion and the cascodes Mndc and Monc are W = 32 um, L = 1 um.
+and the X terms cancel between the halves. Node na collects IXY_P and the N replica (Ia), node nb collects IXY_N and the P replica (Ib). Each node is a cascoded pmos diode. The N half is folded into na: a pmos copy of nb (Mobb, Mobc) sources Ib into na, and a long nmos sink (Mfold) draws the fold current If from na. The diode of na therefore carries Ia - Ib + If, and its pmos copy (Moab, Moac) sources that into iout, where a matched sink (Msink) draws If. The net current into iout is Ia - Ib, and Msink is the only device under the state node.
+
+The state node can sink at most If, which flows through Msink when the pmos copy shuts off. If is 6.25 uA at typ by the ratio of Mfd to Mfold (5.6 and 6.9 uA at iref 4.5 and 5.5 uA), and Msink reads 10.6 uA in the headroom deck at typ. Either is above 1.3 times 4.6 uA (6.0 uA), the peak that the state node must sink on a falling tone edge at code 64 at fast_cold. The pmos stacks of na and iout carry If plus the signal current, not the full Ia of the first version, so their Vdsat no longer grows with the code.
+
+Mfold and Msink are W = 20 um, L = 32 um on their own gate (vfold), set by a diode Mfd (W = 2 um, L = 32 um) at 0.625 uA from a pmos copy of pbias (Mfp). The length is set by the state node's conductance, not by matching. A sink on the ibias gate at W = 20 um, L = 8 um sits in weak inversion, where DIBL gives it about 1.9 uS at 6.9 uA (typ model, Vds 0.5 V). Two of them (one on each state node) made both integrators lossy: f3db over f0 fell to 1.04 and the DC gain to -2.6 dB at typ (benches/biquad.sp). At W = 20 um, L = 32 um the sink is in strong inversion with about 0.7 uS and a Vdsat of 0.28 V at fast, which still fits under the tone's trough. The loss left lowers Q, which the shorter lead resistors of lift_biquad restore.
+
+The cascode biases come from one wide-swing pmos diode (Mcpb, W = 0.5 um, L = 4.5 um at 0.625 uA), a device replica of the cascodes at a higher current density, so that VDD - vcp is the cascode's VSG plus about the mirror's Vdsat. A 0.49 pF cap_cmim (Ccp) holds vcp against the tone. The mirror devices (Mab, Mbb, Moab, Mobb) are W = 32 um, L = 1 um and the cascodes (Mac, Mbc, Moac, Mobc) W = 16 um, L = 0.5 um. The short cascodes lower their Vdsat to the weak-inversion floor (about 0.15 V at 85 C), which the 1.08 V corners need above iout. The nmos mirror of the first version, its bias diode and Ccn are gone.
 
 ### Schematic
 
-cells/lift_geomean.sch is drawn in signal-flow order. The X input is on the left, the four averagers are stacked in the middle (P main, N replica, N main, P replica, so that each sits beside the translinear devices that it drives), the XY and Y devices are to their right, and the output mirrors are at the top right with iout at the right edge. The bias generator is at the top left. Mirror halves, the pairs of each averager and the XY devices are drawn side by side. Labels are used only for the ports, the supplies and the bias lines (ibias, pbias, vcp, vcn), and every other connection is a wire. The redraw changed no instance, size or connection: netgen finds the netlists before and after it equal (circuits match uniquely). After the redraw the drawn core still passes LVS (`signoff run signoff/lift_core.toml --only lvs`), and the stability bench, which simulates these schematics, gives the same 52.8 degrees at typ (`signoff sim signoff/lift.toml stability --corner typ`).
+cells/lift_geomean.sch is drawn in signal-flow order. The X input is on the left, the four averagers are stacked in the middle (P main, N replica, N main, P replica, so that each sits beside the translinear devices that it drives), the XY and Y devices are to their right, and the output mirrors are at the top right with iout at the right edge. The fold sinks sit below the mirrors, Mfold under the copy of nb and Msink under iout, with their bias diode at the far right. The bias generator is at the top left. Labels are used for the ports, the supplies, the bias lines (ibias, pbias, vcp, vfold) and the fold's connections to na.
 
 ## Operating point
 
-Vds against Vdsat (V) of cell 1 at rest, with vin selected at VDD/2, from the operating point of benches/headroom.sp (lift_bias, lift_dac at the code nearest below 1 MHz with done high, lift_input, lift_biquad with its real loads). The code is 38, 88, 28 and 10 at the four crossings. Weak-inversion averager devices (Ma1 to Ma4 of each averager) are given as Vds alone, and Vdsat is the model's value for every other device. Schematic runs of `signoff sim signoff/lift.toml headroom`, with `--corner slow`, `--corner slow --at temp=85`, `--corner fast` and `--corner fast --at temp=-20` (passives at the transistors' own end, iref 4.5 uA at slow and 5.5 uA at fast). Cell 2 differs by a few mV.
+Vds against Vdsat (V) of cell 1 at rest, with vin selected at VDD/2, from the operating point of benches/headroom.sp (lift_bias, lift_dac at the code nearest 1 MHz with done high, lift_input, lift_biquad with its real loads). The code is 41, 94, 28 and 10 at the four corners. Weak-inversion averager devices (Ma1 to Ma4 of each averager) are given as Vds alone, and Vdsat is the model's value for every other device. Schematic runs of `signoff sim signoff/lift.toml headroom --corner CORNER --schematic` at slow (ss, 1.08 V, -20 C), slow_hot (ss, 1.08 V, 85 C), fast (ff, 1.32 V, 85 C) and fast_cold (ff, 1.32 V, -20 C), each with its passives and iref. Cell 2 differs by a few mV.
 
-| Device | 1.08 V, slow, -20 C | 1.08 V, ss, 85 C | 1.32 V, fast, 85 C | 1.32 V, ff, -20 C |
+| Device | slow | slow_hot | fast | fast_cold |
 |---|---|---|---|---|
-| Mbias0 | 0.357 / 0.130 | 0.314 / 0.179 | 0.263 / 0.186 | 0.301 / 0.136 |
-| Mpb | 0.570 / 0.130 | 0.614 / 0.179 | 0.933 / 0.186 | 0.889 / 0.136 |
-| Mpbd | 0.510 / 0.130 | 0.466 / 0.170 | 0.387 / 0.177 | 0.431 / 0.138 |
-| Mcpb | 0.766 / 0.293 | 0.788 / 0.364 | 0.738 / 0.402 | 0.714 / 0.331 |
-| Mcpn | 0.314 / 0.130 | 0.292 / 0.179 | 0.582 / 0.186 | 0.606 / 0.136 |
-| Mcnb | 0.511 / 0.219 | 0.520 / 0.296 | 0.475 / 0.321 | 0.458 / 0.239 |
-| Mcnp | 0.569 / 0.130 | 0.560 / 0.170 | 0.845 / 0.177 | 0.862 / 0.138 |
-| Mx | 0.345 / 0.268 | 0.646 / 0.492 | 0.452 / 0.347 | 0.251 / 0.199 |
-| Mfx | 0.260 / 0.093 | 0.183 / 0.128 | 0.086 / 0.131 | 0.168 / 0.096 |
-| Mfxp0 | 0.476 / 0.131 | 0.251 / 0.171 | 0.782 / 0.178 | 0.901 / 0.140 |
-| Mfrp0 | 0.781 / 0.131 | 0.836 / 0.171 | 1.113 / 0.178 | 1.063 / 0.140 |
-| Mfrd | 0.299 / 0.116 | 0.244 / 0.160 | 0.207 / 0.167 | 0.257 / 0.122 |
-| Mfxn | 0.345 / 0.116 | 0.646 / 0.160 | 0.452 / 0.167 | 0.251 / 0.122 |
-| Mt1_pm | 0.277 / 0.130 | 0.498 / 0.179 | 0.376 / 0.186 | 0.202 / 0.136 |
-| Mt2_pm | 0.262 / 0.130 | 0.439 / 0.179 | 0.380 / 0.186 | 0.233 / 0.136 |
-| Mt3_pm | 0.246 / 0.130 | 0.399 / 0.179 | 0.357 / 0.186 | 0.225 / 0.136 |
-| Mt4_pm | 0.230 / 0.130 | 0.336 / 0.179 | 0.359 / 0.186 | 0.255 / 0.136 |
-| Mm1_pm | 0.556 / 0.156 | 0.556 / 0.217 | 0.440 / 0.205 | 0.451 / 0.151 |
-| Mm3_pm | 0.513 / 0.156 | 0.412 / 0.217 | 0.788 / 0.205 | 0.863 / 0.151 |
-| Mt1_pr | 0.216 / 0.130 | 0.306 / 0.179 | 0.353 / 0.186 | 0.253 / 0.136 |
-| Mt2_pr | 0.226 / 0.130 | 0.319 / 0.179 | 0.365 / 0.186 | 0.264 / 0.136 |
-| Mt3_pr | 0.216 / 0.130 | 0.306 / 0.179 | 0.346 / 0.186 | 0.249 / 0.136 |
-| Mt4_pr | 0.226 / 0.130 | 0.318 / 0.179 | 0.357 / 0.186 | 0.258 / 0.136 |
-| Mm1_pr | 0.545 / 0.150 | 0.513 / 0.193 | 0.432 / 0.201 | 0.465 / 0.159 |
-| Mm3_pr | 0.550 / 0.150 | 0.532 / 0.193 | 0.802 / 0.201 | 0.831 / 0.159 |
-| Mt1_nm | 0.277 / 0.130 | 0.499 / 0.179 | 0.376 / 0.186 | 0.202 / 0.136 |
-| Mt2_nm | 0.262 / 0.130 | 0.439 / 0.179 | 0.380 / 0.186 | 0.233 / 0.136 |
-| Mt3_nm | 0.246 / 0.130 | 0.399 / 0.179 | 0.356 / 0.186 | 0.224 / 0.136 |
-| Mt4_nm | 0.229 / 0.130 | 0.337 / 0.179 | 0.359 / 0.186 | 0.254 / 0.136 |
-| Mm1_nm | 0.556 / 0.156 | 0.556 / 0.217 | 0.440 / 0.205 | 0.452 / 0.151 |
-| Mm3_nm | 0.513 / 0.156 | 0.412 / 0.217 | 0.788 / 0.205 | 0.864 / 0.151 |
-| Mt1_nr | 0.216 / 0.130 | 0.307 / 0.179 | 0.352 / 0.186 | 0.253 / 0.136 |
-| Mt2_nr | 0.226 / 0.130 | 0.319 / 0.179 | 0.364 / 0.186 | 0.264 / 0.136 |
-| Mt3_nr | 0.216 / 0.130 | 0.306 / 0.179 | 0.345 / 0.186 | 0.249 / 0.136 |
-| Mt4_nr | 0.226 / 0.130 | 0.319 / 0.179 | 0.356 / 0.186 | 0.257 / 0.136 |
-| Mm1_nr | 0.545 / 0.150 | 0.513 / 0.193 | 0.432 / 0.201 | 0.465 / 0.159 |
-| Mm3_nr | 0.550 / 0.150 | 0.531 / 0.193 | 0.803 / 0.201 | 0.832 / 0.159 |
-| Mxyp0 | 0.481 / 0.243 | 0.507 / 0.380 | 0.858 / 0.343 | 0.822 / 0.224 |
-| Mxyn0 | 0.481 / 0.243 | 0.507 / 0.380 | 0.858 / 0.343 | 0.822 / 0.223 |
-| Myp0 | 0.416 / 0.172 | 0.417 / 0.237 | 0.753 / 0.258 | 0.745 / 0.189 |
-| Myn0 | 0.416 / 0.172 | 0.417 / 0.237 | 0.754 / 0.257 | 0.745 / 0.189 |
-| Mab | 0.165 / 0.118 | 0.176 / 0.164 | 0.223 / 0.160 | 0.202 / 0.117 |
-| Mac | 0.434 / 0.164 | 0.397 / 0.230 | 0.239 / 0.223 | 0.296 / 0.164 |
-| Mbb | 0.165 / 0.118 | 0.176 / 0.164 | 0.223 / 0.160 | 0.202 / 0.117 |
-| Mbc | 0.434 / 0.164 | 0.397 / 0.230 | 0.239 / 0.223 | 0.296 / 0.164 |
-| Moab | 0.165 / 0.118 | 0.176 / 0.164 | 0.226 / 0.160 | 0.204 / 0.117 |
-| Moac | 0.385 / 0.164 | 0.357 / 0.230 | 0.586 / 0.221 | 0.635 / 0.162 |
-| Mobb | 0.165 / 0.118 | 0.175 / 0.164 | 0.226 / 0.160 | 0.204 / 0.117 |
-| Mobc | 0.392 / 0.164 | 0.326 / 0.230 | 0.624 / 0.220 | 0.684 / 0.162 |
-| Mndb | 0.222 / 0.205 | 0.286 / 0.310 | 0.318 / 0.293 | 0.245 / 0.200 |
-| Mndc | 0.301 / 0.099 | 0.293 / 0.139 | 0.152 / 0.140 | 0.188 / 0.100 |
-| Monb | 0.222 / 0.205 | 0.285 / 0.310 | 0.320 / 0.293 | 0.246 / 0.200 |
-| Monc | 0.308 / 0.099 | 0.263 / 0.139 | 0.188 / 0.140 | 0.235 / 0.100 |
-| Ma1_pm | 0.247 | 0.026 | 0.505 | 0.666 |
-| Ma2_pm | 0.818 | 0.641 | 0.940 | 1.087 |
-| Ma3_pm | 0.321 | 0.269 | 0.176 | 0.232 |
-| Ma4_pm | 0.850 | 0.744 | 0.961 | 1.065 |
-| Ma1_pr | 0.319 | 0.261 | 0.535 | 0.602 |
-| Ma2_pr | 0.854 | 0.761 | 0.955 | 1.056 |
-| Ma3_pr | 0.314 | 0.242 | 0.172 | 0.240 |
-| Ma4_pr | 0.854 | 0.762 | 0.963 | 1.062 |
-| Ma1_nm | 0.247 | 0.026 | 0.504 | 0.666 |
-| Ma2_nm | 0.818 | 0.641 | 0.940 | 1.087 |
-| Ma3_nm | 0.321 | 0.269 | 0.176 | 0.232 |
-| Ma4_nm | 0.851 | 0.743 | 0.961 | 1.066 |
-| Ma1_nr | 0.319 | 0.261 | 0.536 | 0.603 |
-| Ma2_nr | 0.854 | 0.761 | 0.956 | 1.056 |
-| Ma3_nr | 0.314 | 0.242 | 0.171 | 0.240 |
-| Ma4_nr | 0.854 | 0.761 | 0.964 | 1.063 |
+| Mbias0 | 0.308 / 0.114 | 0.252 / 0.157 | 0.202 / 0.162 | 0.255 / 0.117 |
+| Mpb | 0.568 / 0.114 | 0.611 / 0.157 | 0.928 / 0.162 | 0.885 / 0.117 |
+| Mpbd | 0.512 / 0.131 | 0.469 / 0.171 | 0.392 / 0.180 | 0.435 / 0.140 |
+| Mcpb | 0.712 / 0.255 | 0.722 / 0.319 | 0.665 / 0.352 | 0.654 / 0.289 |
+| Mcpn | 0.368 / 0.114 | 0.358 / 0.157 | 0.655 / 0.162 | 0.666 / 0.117 |
+| Mx | 0.351 / 0.273 | 0.658 / 0.502 | 0.448 / 0.345 | 0.248 / 0.198 |
+| Mfx | 0.261 / 0.093 | 0.185 / 0.128 | 0.087 / 0.131 | 0.169 / 0.096 |
+| Mfxp0 | 0.468 / 0.132 | 0.237 / 0.172 | 0.785 / 0.181 | 0.903 / 0.142 |
+| Mfrp0 | 0.780 / 0.132 | 0.833 / 0.172 | 1.109 / 0.181 | 1.060 / 0.142 |
+| Mfrd | 0.300 / 0.117 | 0.247 / 0.161 | 0.211 / 0.169 | 0.260 / 0.123 |
+| Mfxn | 0.351 / 0.117 | 0.658 / 0.161 | 0.448 / 0.169 | 0.248 / 0.123 |
+| Mt1_pm | 0.282 / 0.114 | 0.500 / 0.157 | 0.372 / 0.162 | 0.201 / 0.117 |
+| Mt2_pm | 0.266 / 0.114 | 0.440 / 0.157 | 0.378 / 0.162 | 0.232 / 0.117 |
+| Mt3_pm | 0.249 / 0.114 | 0.400 / 0.157 | 0.355 / 0.162 | 0.223 / 0.117 |
+| Mt4_pm | 0.230 / 0.114 | 0.335 / 0.157 | 0.358 / 0.162 | 0.254 / 0.117 |
+| Mm1_pm | 0.558 / 0.157 | 0.560 / 0.219 | 0.442 / 0.207 | 0.452 / 0.152 |
+| Mm3_pm | 0.508 / 0.157 | 0.410 / 0.219 | 0.789 / 0.207 | 0.864 / 0.152 |
+| Mt1_pr | 0.216 / 0.114 | 0.305 / 0.157 | 0.352 / 0.162 | 0.253 / 0.117 |
+| Mt2_pr | 0.226 / 0.114 | 0.318 / 0.157 | 0.364 / 0.162 | 0.264 / 0.117 |
+| Mt3_pr | 0.216 / 0.114 | 0.305 / 0.157 | 0.345 / 0.162 | 0.249 / 0.117 |
+| Mt4_pr | 0.226 / 0.114 | 0.317 / 0.157 | 0.356 / 0.162 | 0.257 / 0.117 |
+| Mm1_pr | 0.546 / 0.150 | 0.515 / 0.195 | 0.435 / 0.203 | 0.466 / 0.159 |
+| Mm3_pr | 0.550 / 0.150 | 0.532 / 0.195 | 0.802 / 0.203 | 0.831 / 0.159 |
+| Mt1_nm | 0.282 / 0.114 | 0.500 / 0.157 | 0.374 / 0.162 | 0.203 / 0.117 |
+| Mt2_nm | 0.264 / 0.114 | 0.441 / 0.157 | 0.386 / 0.162 | 0.243 / 0.117 |
+| Mt3_nm | 0.248 / 0.114 | 0.401 / 0.157 | 0.366 / 0.162 | 0.238 / 0.117 |
+| Mt4_nm | 0.227 / 0.114 | 0.338 / 0.157 | 0.376 / 0.162 | 0.279 / 0.117 |
+| Mm1_nm | 0.559 / 0.158 | 0.559 / 0.219 | 0.437 / 0.204 | 0.447 / 0.148 |
+| Mm3_nm | 0.510 / 0.158 | 0.408 / 0.219 | 0.778 / 0.204 | 0.850 / 0.148 |
+| Mt1_nr | 0.213 / 0.114 | 0.307 / 0.157 | 0.371 / 0.162 | 0.278 / 0.117 |
+| Mt2_nr | 0.223 / 0.114 | 0.320 / 0.157 | 0.383 / 0.162 | 0.289 / 0.117 |
+| Mt3_nr | 0.213 / 0.114 | 0.307 / 0.157 | 0.365 / 0.162 | 0.274 / 0.117 |
+| Mt4_nr | 0.223 / 0.114 | 0.320 / 0.157 | 0.376 / 0.162 | 0.283 / 0.117 |
+| Mm1_nr | 0.546 / 0.150 | 0.515 / 0.195 | 0.436 / 0.203 | 0.467 / 0.160 |
+| Mm3_nr | 0.553 / 0.150 | 0.529 / 0.195 | 0.780 / 0.203 | 0.802 / 0.160 |
+| Mxyp0 | 0.479 / 0.245 | 0.539 / 0.382 | 0.867 / 0.342 | 0.808 / 0.223 |
+| Mxyn0 | 0.480 / 0.244 | 0.507 / 0.383 | 0.855 / 0.350 | 0.818 / 0.232 |
+| Myp0 | 0.415 / 0.172 | 0.418 / 0.237 | 0.751 / 0.258 | 0.741 / 0.189 |
+| Myn0 | 0.415 / 0.170 | 0.448 / 0.238 | 0.757 / 0.268 | 0.725 / 0.203 |
+| Mab | 0.181 / 0.118 | 0.238 / 0.152 | 0.257 / 0.157 | 0.200 / 0.124 |
+| Mac | 0.420 / 0.118 | 0.303 / 0.154 | 0.195 / 0.160 | 0.313 / 0.125 |
+| Mbb | 0.181 / 0.118 | 0.214 / 0.164 | 0.249 / 0.161 | 0.207 / 0.119 |
+| Mbc | 0.419 / 0.118 | 0.359 / 0.165 | 0.216 / 0.164 | 0.295 / 0.121 |
+| Moab | 0.180 / 0.118 | 0.238 / 0.152 | 0.262 / 0.157 | 0.203 / 0.124 |
+| Moac | 0.370 / 0.118 | 0.294 / 0.154 | 0.549 / 0.158 | 0.633 / 0.123 |
+| Mobb | 0.181 / 0.118 | 0.214 / 0.164 | 0.248 / 0.161 | 0.207 / 0.119 |
+| Mobc | 0.419 / 0.118 | 0.328 / 0.165 | 0.205 / 0.164 | 0.305 / 0.121 |
+| Mfold | 0.479 / 0.236 | 0.539 / 0.313 | 0.867 / 0.331 | 0.808 / 0.250 |
+| Msink | 0.530 / 0.236 | 0.547 / 0.313 | 0.510 / 0.331 | 0.484 / 0.250 |
+| Ma1_pm | 0.239 | 0.021 | 0.505 | 0.667 |
+| Ma2_pm | 0.814 | 0.640 | 0.942 | 1.088 |
+| Ma3_pm | 0.322 | 0.271 | 0.176 | 0.232 |
+| Ma4_pm | 0.850 | 0.745 | 0.962 | 1.066 |
+| Ma1_pr | 0.318 | 0.260 | 0.533 | 0.601 |
+| Ma2_pr | 0.854 | 0.762 | 0.956 | 1.056 |
+| Ma3_pr | 0.314 | 0.243 | 0.173 | 0.240 |
+| Ma4_pr | 0.854 | 0.763 | 0.964 | 1.063 |
+| Ma1_nm | 0.239 | 0.021 | 0.508 | 0.670 |
+| Ma2_nm | 0.816 | 0.639 | 0.934 | 1.077 |
+| Ma3_nm | 0.322 | 0.271 | 0.176 | 0.232 |
+| Ma4_nm | 0.853 | 0.742 | 0.944 | 1.041 |
+| Ma1_nr | 0.322 | 0.257 | 0.513 | 0.575 |
+| Ma2_nr | 0.857 | 0.760 | 0.937 | 1.031 |
+| Ma3_nr | 0.314 | 0.244 | 0.175 | 0.243 |
+| Ma4_nr | 0.857 | 0.760 | 0.944 | 1.037 |
 
-At rest every device meant to be saturated is saturated at these codes except Mfx at fast (86 mV against 131 mV), which is diode-connected in weak inversion, where the model's Vdsat overstates what the device needs, and the nmos mirror devices Mndb and Monb at ss and 85 C (0.286 against 0.310 V), where code 88 puts about 12 uA into them. The output mirrors keep saturation at rest at 1.08 V slow and at both 1.32 V crossings, with 11 to 48 mV of margin, which is below the 50 mV rule. At ss and 85 C the VX device of the main averager (Ma1_pm, Ma1_nm) has 26 mV of Vds, because the code there puts vx far above the state level (see the headroom section).
+Mfx is a diode in weak inversion, where the model's Vdsat (0.13 V at 85 C) is above the 87 mV of VGS that it has at fast. Mx and Mfx share one budget: Vds(Mx) = VX - VGS(Mfx), so a wider or weaker-biased Mfx gives Mx what it takes from Mfx, and at fast the two together are 58 mV short of two margins of 50 mV. At slow_hot the VX device of the main averager (Ma1_pm, Ma1_nm) keeps only 19 to 26 mV, because the code there puts vx far above the state level (see the Vov_x window in architecture.md).
 
 ## Headroom under the calibration tone
 
-benches/headroom.sp runs the core with the calibration tone (the taps' 200 mVpp square wave at 1 MHz through lift_input with cal high) at the code nearest 1 MHz, and again at code 127. It is a command bench (scripts/bench.py headroom), which finds that code by AC on the same deck and runs the core as its schematic copy, lift_biquad_schematic, because the device probes need the schematic's instance names. The tables in this note were made by an earlier form of the bench, which took the code nearest below 1 MHz. It prints the worst Vds - Vdsat over the tone of every saturated device of lift_geomean, lift_output and the state replica in lift_input (sat_margin_mv), and the lowest Vds of every weak-inversion averager device (wi_vds_mv), over 4 us after 4 us of settling. Rows core_sat_margin (at least 50 mV) and core_wi_vds (at least 100 mV) hold them. The figures below are schematic runs of `signoff sim signoff/lift.toml headroom` at each corner and crossing, for the first cut and for this version.
+benches/headroom.sp runs the core with the calibration tone (the taps' square wave at 1 MHz through lift_input with cal high) at the code nearest 1 MHz, and again at code 127. It is a command bench (scripts/bench.py headroom), which finds that code by AC on the same deck and runs the core as its schematic copy, lift_biquad_schematic, because the device probes need the schematic's instance names. It prints the worst Vds - Vdsat over the tone of every saturated device of lift_geomean, lift_output and the state replica in lift_input (sat_margin_mv), and the lowest Vds of every weak-inversion averager device (wi_vds_mv), over 4 us after 4 us of settling. Rows core_sat_margin (at least 50 mV) and core_wi_vds (at least 100 mV) hold them.
 
-| Crossing | code | sat_margin_mv, first cut | sat_margin_mv | worst device | wi_vds_mv | sat_margin_top_mv (code 127) | wi_vds_top_mv |
-|---|---|---|---|---|---|---|---|
-| typ (tt, 1.2 V, 27 C) | 32 | -98.9 | -34.4 | Mndb of cell 2 | 211.4 | -159.1 | 84.9 |
-| slow (ss, 1.08 V, -20 C) | 38 | -85.9 | -32.4 | tails of the replica averager of cell 2 | 198.3 | -124.0 | 37.7 |
-| ss, 1.08 V, 85 C, wcs | 88 | -92.1 | -75.4 | Mndb, Monb | 22.6 | -83.1 | 6.9 |
-| fast (ff, 1.32 V, 85 C) | 28 | -115.6 | -108.1 | Monc of cell 1 at the trough of v1 | 119.1 | -183.9 | 116.6 |
-| ff, 1.32 V, -20 C, bcs | 10 | -128.2 | -57.3 | Monc of cell 1 | 195.5 | -339.0 | 195.6 |
+Figures of the folded cell, schematic, `signoff sim signoff/lift.toml headroom --corner CORNER --schematic`:
 
-Both rows are missed. The margins over the tone improved by 8 to 71 mV, and the output mirrors are saturated at rest (see the operating point), but three limits remain:
+| Corner | code | sat_margin_mv | worst device | wi_vds_mv | sat_margin_top_mv (code 127) |
+|---|---|---|---|---|---|
+| typ | 33 | 3.7 | Mt3_pr of cell 2 (replica averager tail) | 213.1 | -21.4 |
+| slow | 41 | -19.0 | Mt3_pr of cell 2 | 194.0 | -28.7 |
+| fast | 28 | -44.4 | Mfx of cell 1, then Mac of cell 1 at -9.1 | 123.2 | -24.0 |
+| slow_hot | 94 | -14.1 | Moac of cell 1 at the crest of v1 | 18.6 | -30.2 |
+| fast_cold | 10 | -14.7 | Mt3_pr of cell 2 | 197.6 | -50.4 |
 
-- The nmos output cascode Monc needs Monb's Vds plus its own Vdsat below iout, and iout is the state node, which falls to VT + Vov0 - 1.7 VDD/12 at the tone's trough on v1. At fast that leaves 36 mV against 144 mV. It is the same node that the state replica sets, so it moves with Vov0 (lift_input).
-- The pmos mirror carries 20 uA or more at code 127, where its Vdsat (0.22 to 0.37 V) is far above what a fixed vcp leaves it. A vcp that tracks the mirror current would need a replica of the mirror current, which was not tried.
-- At ss and 85 C the code near 1 MHz is 88 and vx sits high, so the VX device of the main averager has 7 to 23 mV of Vds. This is the span of Vov_x of lift_biquad's crossings (see lift_biquad).
+Both rows are still missed, but the output stage no longer sets them. Msink, the only device under iout, keeps 16 mV or more at fast and 100 mV or more elsewhere (it set the first version's -108 mV as Monc). The replica averagers' tails set typ, slow and fast_cold: they hang under VY - VGS(Ma) less the degeneration's drop, and VY is the state node at the tone's trough. Mfx sets fast (see Operating point). At slow_hot the cascode of the output copy meets the crest of v1 at 1.08 V, where the two pmos devices above iout need about 0.40 V with their margins and have 0.39 V, and the averager's VX device is the Vov_x window's problem.
 
 ### Attempts at core_sat_margin
 
-The row has had three attempts. Each figure is sat_margin_mv from `signoff sim signoff/lift.toml headroom --corner CORNER`, schematic, where typ is tt, 1.2 V and 27 C, slow is ss, 1.08 V and -20 C, and fast is ff, 1.32 V and 85 C. Attempts 1 and 2 are the first cut and this version, from the table above. Attempt 3 was run as four trial changes to the schematic (3a to 3d), none of which is kept in cells/lift_geomean.sch, because the drawn core must match it in LVS.
+Attempts 1 to 3 belong to the first version, whose nmos output mirror was cascoded under iout. Each figure is sat_margin_mv from `signoff sim signoff/lift.toml headroom --corner CORNER`, schematic, where typ is tt, 1.2 V and 27 C, slow is ss, 1.08 V and -20 C, and fast is ff, 1.32 V and 85 C. Attempt 1 is the first cut and attempt 2 the first version. Attempt 3 was run as four trial changes to the schematic (3a to 3d), none of which is kept in cells/lift_geomean.sch, because the drawn core must match it in LVS.
 
 | Attempt | Change | typ | slow | fast | Worst device |
 |---|---|---|---|---|---|
 | 1 | first cut: IR-drop cascode biases | -98.9 | -85.9 | -115.6 | Monc of cell 1 (fast) |
-| 2 | this version: wide-swing cascode biases, Mndb and Monb W = 2 um, L = 2 um | -34.4 | -32.4 | -108.1 | Monc of cell 1 at the trough of v1 (fast) |
+| 2 | first version: wide-swing cascode biases, Mndb and Monb W = 2 um, L = 2 um | -34.4 | -32.4 | -108.1 | Monc of cell 1 at the trough of v1 (fast) |
 | 3a | Mndb and Monb W = 6 um, Mcnb L = 7 um, and every device on the ibias gate (Mbias0 to Mbias3, the sixteen tails, Mpb, Mcpn) W = 4 um | not run | -26.2 | -126.6 | Mndc (fast), Mab of cell 2 (slow) |
 | 3b | Mndb and Monb back at W = 2 um, Mcnb L = 7 um, the W = 4 um ibias devices of 3a | -72.0 | -60.0 | -85.0 | Mndb and Monb of cell 2, then Monc of cell 1 at -80.2 (fast) |
 | 3c | the W = 4 um ibias devices of 3a alone, Mcnb L = 10 um | -35.8 | -28.2 | -112.9 | Monc of cell 1 (fast), Mndb of cell 2 (typ, slow) |
 | 3d | 3b with Mndc and Monc W = 64 um, L = 1 um | not run | -28.7 | -103.8 | Monc of cell 1 (fast), pmos mirror of cell 2 (slow) |
 
-This version, rerun on the present bench, gives -108.0 mV at fast (code 29) and -32.4 mV at slow (code 39), so the bench's change of code does not move attempt 2. The best figure at the worst corner is -85.0 mV at fast (3b), against -108.1 mV for this version. 3b costs 38 mV at typ and 28 mV at slow, so no attempt is better at every corner. On 3b the loops hold (`signoff sim signoff/lift.toml stability --corner fast` and `--corner slow`, schematic: 49.3 and 57.4 degrees worst, both the output loop, with the main averager at 56.2 and the replica averager at 62.8 degrees at fast and no peaking at slow). The tuning range holds and stays monotonic (`signoff sim signoff/lift.toml tuning --corner fast --schematic`: 0.456 MHz at code 0 and 1.519 MHz at code 127 on 3b, 0.454 and 1.518 MHz on 3c).
+The first version, rerun on the bench with the code nearest 1 MHz, gives -108.0 mV at fast (code 29) and -32.4 mV at slow (code 39), so the bench's change of code does not move attempt 2. The best figure at the worst corner is -85.0 mV at fast (3b), against -108.1 mV for the first version. 3b costs 38 mV at typ and 28 mV at slow, so no attempt is better at every corner. On 3b the loops hold (`signoff sim signoff/lift.toml stability --corner fast` and `--corner slow`, schematic: 49.3 and 57.4 degrees worst, both the output loop, with the main averager at 56.2 and the replica averager at 62.8 degrees at fast and no peaking at slow). The tuning range holds and stays monotonic (`signoff sim signoff/lift.toml tuning --corner fast --schematic`: 0.456 MHz at code 0 and 1.519 MHz at code 127 on 3b, 0.454 and 1.518 MHz on 3c).
 
 What is left is set by the output stack under v1's trough. At fast, v1 falls to about 0.33 V at the trough (Monb plus Monc Vds of cell 1 in 3b, 0.269 + 0.060 V). A cascoded nmos mirror needs Vdsat(Monb) + Vdsat(Monc) + 100 mV there. The model's Vdsat of Monc is 0.14 V at W = 32 um, L = 1 um, which is the weak-inversion floor at 85 C (Mndc and Mfx read the same), and Monb reads 0.34 V at the crest current at W = 2 um and 0.23 V at W = 6 um. The stack therefore needs 0.58 or 0.47 V under 0.33 V, and vcn only moves the shortfall between Monb and Monc. 3b puts both near -80 mV, which is the balance point at fast. Doubling Monc and Mndc to W = 64 um (3d) moves their Vdsat only to 0.137 V, and the lower VGS of the wider cascode moves about 45 mV of Vds from Monc to Monb at the same vcn (Monb of cell 1 at -26.8 mV, Monc at -103.8 mV).
 
@@ -159,39 +159,26 @@ Monb cannot be widened further. The diode side needs VGS(Mndb) of at least Vdsat
 
 One vcn cannot serve every corner. Lowering it (Mcnb L = 10 to 7 um) takes fast from -112.9 to -85.0 mV but typ from -35.8 to -72.0 mV and slow from -28.2 to -60.0 mV (3c against 3b), where Monb and Mndb are the tighter pair. The wider ibias devices lower the tails' Vdsat at slow only from 0.130 to 0.114 V, which is the floor at -20 C. The replica tails of cell 2 move from -32 to -17 mV (3a, 3b), and slow is then set by Mndb and the pmos mirror of cell 2 (-28.2 and -26.2 mV at the trough, 3c).
 
-The row is out of reach at fast with a cascoded nmos output. Even at the model's floor of about 0.13 V per device, two devices need 0.36 V with their margins, and v1's trough is 0.33 V. A regulated cascode or a level-shifted diode side would cure the diode side but not the output stack. A lower Vov0 lowers the trough and makes Monc worse. Raising the trough by the 140 to 250 mV needed is not possible, because the crest must stay under 0.50 V and the tone is 1.7 VDD/12 on v1. The remaining way is a single wide nmos output device in weak inversion (about 0.18 V with its margin), at the cost of its output conductance on v1 and v2, which turns both cells into lossy integrators, moves Q and DC gain, and needs lift_biquad and the model refitted and the core redrawn. That was not tried.
+The row is out of reach at fast with a cascoded nmos output. Even at the model's floor of about 0.13 V per device, two devices need 0.36 V with their margins, and v1's trough is 0.33 V. A regulated cascode or a level-shifted diode side would cure the diode side but not the output stack. A lower Vov0 lowers the trough and makes Monc worse. Raising the trough by the 140 to 250 mV needed is not possible, because the crest must stay under 0.50 V and the tone is 1.7 VDD/12 on v1. The remaining way is a single wide nmos output device in weak inversion (about 0.18 V with its margin), at the cost of its output conductance on v1 and v2, which turns both cells into lossy integrators, moves Q and DC gain, and needs lift_biquad and the model refitted and the core redrawn. That was not tried in the first version, and the folded output below is that way.
 
-### Folded output stage, tried and not kept
-
-The folded output puts one device under iout. The N half's current is copied into na by a pmos copy of nb, a long nmos sink (Mfold) draws a fold current If from na, and a matched sink (Msink) is the only device under the state node, so the net current into iout is still Ia - Ib. By the mirror ratio If is 6.25 uA at typ, against 1.3 times the 4.6 uA that the state node must sink at code 64 at fast_cold (10.6 uA measured at Msink, see below). Attempts 4 to 13 below are schematic changes of that stage, each figure sat_margin_mv of `signoff sim signoff/lift.toml headroom --corner CORNER --schematic` at the five locked corners. Every attempt keeps the changes above it unless it says otherwise.
+The folded output (attempts 4 to 11) puts one device under iout. Each figure is sat_margin_mv from `signoff sim signoff/lift.toml headroom --corner CORNER --schematic` at the five corners (slow_hot is ss, 1.08 V, 85 C and fast_cold ff, 1.32 V, -20 C, each with its passives and iref). Every attempt keeps the changes of the ones above it unless it says otherwise.
 
 | Attempt | Change | typ | slow | fast | slow_hot | fast_cold | Worst devices |
 |---|---|---|---|---|---|---|---|
-| 4 | fold at na, Mfold and Msink W = 20 um, L = 8 um on the ibias gate, pmos cascodes W = 16 um, L = 2 um, Mcpb L = 6.5 um | 6.1 | not run | -47.1 | -33.7 | -2.8 | Mab (typ), Mfx (fast), Mbb and Mobb (slow_hot), Mt3_pr (fast_cold) |
-| 5 | pmos cascodes L = 0.5 um | not run | not run | -58.7 | -33.6 | not run | Mac (fast), Moac (slow_hot) |
-| 6 | Mcpb L = 3 um | not run | not run | -47.6 | -34.7 | not run | Mfx (fast), Mbb (slow_hot) |
-| 7 | Mcpb L = 4.5 um, Mbc and Mobc W = 32 um | not run | not run | -47.6 | -63.6 | not run | Mfx (fast), Mbb (slow_hot) |
+| 4 | fold at na, Mfold and Msink W = 20 um, L = 8 um on the ibias gate, cascodes W = 16 um, L = 2 um, Mcpb L = 6.5 um | 6.1 | not run | -47.1 | -33.7 | -2.8 | Mab (typ), Mfx (fast), Mbb and Mobb (slow_hot), Mt3_pr (fast_cold) |
+| 5 | cascodes L = 0.5 um | not run | not run | -58.7 | -33.6 | not run | Mac (fast), Moac (slow_hot) |
+| 6 | Mcpb L = 3 um | not run | not run | -47.6 | -34.7 | not run | Mfx, then Mbb at -17.0 (fast), Mbb (slow_hot) |
+| 7 | Mcpb L = 4.5 um, Mbc and Mobc W = 32 um | not run | not run | -47.6 | -63.6 | not run | Mfx, then Mbb at -32.0 (fast), Mbb (slow_hot) |
 | 8 | Mbc and Mobc back at W = 16 um | 12.8 | -10.4 | -47.1 | 17.5 | not run | Mt3_pr of cell 2 (typ, slow, slow_hot), Mfx (fast) |
 | 9 | every device on the ibias gate W = 4 um, Mfold and Msink W = 40 um | 30.4 | 7.6 | -44.3 | 28.8 | 14.8 | Mab (typ), Moab (slow), Mfx (fast), Mobb (slow_hot), Mt3_pr (fast_cold) |
-| 10 | Mfold and Msink W = 10 um, L = 32 um on their own diode | not run | not run | -44.9 | not run | -14.1 | Mfx and Msink (fast), Mt3_pr (fast_cold) |
-| 11 | Mfold and Msink W = 20 um, L = 32 um, lead resistors of lift_biquad L = 3.2 um | 3.7 | -19.0 | -44.4 | -14.1 | -14.7 | Mt3_pr of cell 2 (typ, slow, fast_cold), Mfx (fast), Moac at the crest of v1 (slow_hot) |
-| 12 | 11 with every averager input device W = 8 um | 33.4 | 6.9 | not run | -30.8 | 10.3 | code 127 needed at slow_hot |
+| 10 | Mfold and Msink W = 10 um, L = 32 um on their own diode | not run | not run | -44.9 | not run | -14.1 | Mfx and Msink at -44.7 (fast), Mt3_pr (fast_cold) |
+| 11 | Mfold and Msink W = 20 um, L = 32 um, lead resistors of lift_biquad L = 3.2 um (kept) | 3.7 | -19.0 | -44.4 | -14.1 | -14.7 | see the table above |
+| 12 | 11 with the averager devices (Ma1 to Ma4 of all four averagers) W = 8 um, L = 1 um | 33.4 | 6.9 | not run | -30.8 | 10.3 | code 127 needed at slow_hot, averager Vds 3.1 mV there |
 | 13 | 12 with the lead resistors at L = 4.0 um | not run | not run | not run | -30.8 | not run | as 12 |
 
-Msink is no longer the limit (16 mV or more of margin at fast, 100 mV or more elsewhere, where the first version's Monc gave -108 mV), so the stage does what it was meant to. What is left is the replica averagers' tails, which hang under the state node at the tone's trough, and Mx with Mfx at fast, which share VX and are 58 mV short of two margins together. The sinks at L = 8 um (attempt 9) sit in weak inversion, where DIBL gives each about 1.9 uS, and made both integrators lossy (benches/biquad.sp: f3db over f0 1.04 and DC gain -2.6 dB at typ), so attempt 9 is not a design. Attempt 11 holds the small-signal figures (benches/biquad.sp, schematic: f3db over f0 1.265 to 1.277 and DC gain -0.48 to -0.56 dB at the five corners; loop margin at least 45.2 degrees; f0 at code 0 at most 0.638 MHz and at code 127 at least 1.519 MHz except 1.045 MHz at slow_hot).
+Attempt 9 gives the best margins, but its sinks at L = 8 um made both integrators lossy (benches/biquad.sp, `signoff sim signoff/lift.toml biquad --corner CORNER --schematic`: f3db over f0 1.04 and DC gain -2.6 dB at typ, 1.14 and -2.4 dB at fast), so it is not kept. Attempt 10 brought f3db over f0 to 1.207 at typ (DC gain -0.29 dB) with Msink at -44.7 mV at fast, because its Vdsat reached 0.41 V. Attempt 11 trades 0.1 uS of sink conductance for 0.13 V of Vdsat. Its codes are higher than those of attempt 9 (33 against 26 at typ, 94 against 86 at slow_hot), because the shorter lead moves f0 at a given code down by about 7 %, and the higher I0 takes 25 to 40 mV from the replica averagers' tails. The best figure at the worst corner is -44.3 mV at fast (attempt 9), set by Mfx, which no attempt on the output stage moves.
 
-Attempt 11 is not in the product, because the whole channel misses rows that the first version meets. `signoff sim signoff/lift.toml calibration --corner typ,fast -j 2` with attempt 11 drawn and extracted gave:
-
-| Figure (limit) | first version typ / fast | attempt 11 typ / fast |
-|---|---|---|
-| crossing_asymmetry_ns (within 2) | 1.39 / 0.73 | -22.3 / -32.2 |
-| f3db_ratio (1.21 to 1.33) | 1.254 / 1.259 | 1.378 / 1.348 |
-| tone_error_pct (within 0.2) | 0.01 / 0.05 | -0.24 / -0.19 |
-| f0_cal_mhz (0.95 to 1.05) | 0.988 / 0.973 | 1.043 / 1.044 |
-
-The mean crossings after rising and falling tone edges split by 22 to 32 ns, although the biquad bench's small-signal ratio is 1.27. The cause is the fold's pair of sinks, not the diode of na, which carries 7.2 to 14.2 uA over the tone and never comes near zero. Mfold's drain sits at na (0.665 V at typ) and Msink's at the state level (0.515 V), so Mfold carries about 1.2 % more current, and the cell's offset (124 nA at typ) lifts v2 by 12 mV. These are schematic runs at typ and code 33 of the headroom bench's tone transient with more nodes saved, where the split of the mean crossings (rising less falling delay) is -17.0 ns with the folded cell and -2.2 ns with the first version. With both sinks replaced by ideal current sources (a diagnostic only) it is -4.4 ns, and with Msink alone replaced -19.5 ns. The split moves by about 12 ns for 1 % of mismatch between the two sinks, and the offset changes sign over the corners (-74, 268, 336 and -16 nA at slow, fast, fast_cold and slow_hot, geomean bench), so no fixed trim serves. The fold current measured at Msink is 10.6 uA at typ, not the 6.25 uA of the mirror ratio; 12.6 uA gave -13.3 ns and 6.4 uA -19.8 ns, and doubling it would pass 0.3 mW at typ. An nmos cascode on Mfold that held its drain at 0.64 V changed nothing (-17.5 ns). Mfold must see the state level at its drain, through a level shift, or the sinking side must return to a high-impedance mirror with one device under iout. The cell's DC gain also fell by 0.4 dB.
-
-The trial's schematic, layout tables and notes are kept in the history of this file's repository (branch merge "lift_geomean: folded output stage, tried") for that work.
+Wider averager devices (attempt 12) lower the pairs' VGS, which raises the replica tails' Vds by about 30 mV at typ, slow and fast_cold and also lowers the averagers' noise, but their gate load adds lag. f3db over f0 rose to 1.30 at typ (1.28 at fast), and f0 at code 127 at slow_hot fell from 1.045 to 0.993 MHz, so the code nearest 1 MHz there became 127. With the lead at L = 4.0 um (attempt 13) f3db over f0 is 1.27 at typ and at fast, but code 127 gives only 1.008 MHz at slow_hot (`signoff sim signoff/lift.toml tuning --corner slow_hot --schematic`), which leaves the calibration at slow_hot no room. Attempts 12 and 13 are not kept. They become the better choice once the range switch gives slow_hot a second range.
 
 ## Bench figures
 
@@ -199,32 +186,78 @@ These are schematic figures from benches/geomean.sp. vp - vn is swept over +-0.2
 
 | Corner | beta (uA/V^2) | gm_ratio at 0.16, 0.76, 3.34 iref | smallest slope ratio at 0.16, 0.76, 3.34 iref | linearity error | offset | cell current |
 |---|---|---|---|---|---|---|
-| typ | 41.1 | 0.872, 0.954, 0.921 | 0.670, 0.883, 0.750 | 0.5 % | -6 nA | 53.2 uA |
-| slow | 53.1 | 0.756, 0.897, 0.906 | 0.458, 0.717, 0.696 | 1.8 % | -4 nA | 45.6 uA |
-| fast | 29.9 | 0.997, 1.006, 0.903 | 0.892, 0.975, 0.351 | 1.5 % | -9 nA | 60.6 uA |
+| typ | 41.1 | 0.832, 0.938, 0.897 | 0.766, 0.911, 0.723 | 0.36 % | 124 nA | 54.8 uA |
+| slow | 53.1 | 0.715, 0.877, 0.892 | 0.530, 0.762, 0.743 | 1.66 % | -74 nA | 48.4 uA |
+| fast | 29.9 | 0.950, 0.993, 0.867 | 0.930, 0.969, 0.304 | 1.41 % | 268 nA | 60.8 uA |
+| slow_hot | 27.5 | 0.829, 0.924, 0.866 | 0.775, 0.901, 0.768 | 2.20 % | -16 nA | 46.9 uA |
+| fast_cold | 58.0 | 0.862, 0.963, 0.916 | 0.739, 0.894, 0.631 | 0.93 % | 336 nA | 63.5 uA |
 
-These are from `signoff sim signoff/lift.toml geomean --corner typ,slow,fast` of this version, schematic, with the figures computed by scripts/post.py (geomean). The slope is taken with numpy's gradient, whose one-sided ends read the smallest slope 0.01 to 0.02 above ngspice's deriv. The first cut gave an offset of -63, -41 and -313 nA. Most of it came from the nmos output mirror, whose diode-side cascode was out of saturation, and it is gone with the wide-swing biases.
+These are from `signoff sim signoff/lift.toml geomean --corner CORNER --schematic` of the folded cell (attempt 11), with the figures computed by scripts/post.py (geomean). gm_ratio at 0.76 iref, which is near the calibrated code at every corner, is within 15 % of 1 at all five corners. The slope is taken with numpy's gradient, whose one-sided ends read the smallest slope 0.01 to 0.02 above ngspice's deriv. The first version gave an offset of -6, -4 and -9 nA at typ, slow and fast. The fold's offset is the difference between the currents of Mfold and Msink, which stand at different drain voltages (na against the state level), and between the pmos copies of na and nb. With the sinks at L = 8 um it was 348, -438 and 847 nA at typ, slow and fast (attempt 9).
 
-The inner loops are covered by benches/stability.sp, where the margin is estimated from closed-loop peaking (vx for the X loop, xyp and yp for the averagers).
+The loops are covered by benches/stability.sp, where the averagers' margins are estimated from closed-loop peaking (vx for the X loop, xyp and yp for the averagers). Figures of `signoff sim signoff/lift.toml stability --corner CORNER --schematic` with the folded cell:
 
-| Corner | X loop | main averager | replica averager |
+| Corner | main averager | replica averager | worst loop of the channel (phase_margin_deg) |
 |---|---|---|---|
-| typ | no peaking | 61.6 deg | no peaking |
-| slow | no peaking | no peaking | no peaking |
-| fast | no peaking | 55.7 deg | 62.8 deg |
+| typ | 62.0 deg | no peaking | 52.8 deg (lift_output) |
+| slow | no peaking | no peaking | 57.4 deg (lift_output) |
+| fast | 56.1 deg | 62.8 deg | 49.3 deg (lift_output) |
+| slow_hot | 63.3 deg | 65.2 deg | 59.6 deg (lift_output) |
+| fast_cold | 59.9 deg | 64.8 deg | 45.2 deg (lift_output) |
 
-A response without peaking is reported as 65.5 degrees, which is the bench's floor for this method. The figures are from `signoff sim signoff/lift.toml stability --corner typ,slow,fast` on this version, schematic.
+A response without peaking is reported as 65.5 degrees, which is the bench's floor for this method. The X loop shows no peaking at any corner.
+
+## Channel figures with the folded cell
+
+benches/tuning.sp (AC of vin to vout at fixed codes, done high), `signoff sim signoff/lift.toml tuning --corner CORNER --schematic`:
+
+| Corner | f0 at code 0 (MHz) | f0 at code 64 (MHz) | f0 at code 127 (MHz) |
+|---|---|---|---|
+| typ | 0.448 | 1.273 | 1.579 |
+| slow | 0.392 | 1.187 | 1.525 |
+| fast | 0.506 | 1.308 | 1.519 |
+| slow_hot | 0.307 | 0.875 | 1.045 |
+| fast_cold | 0.638 | 1.830 | 2.259 |
+
+f0_code127 misses 1.3 MHz at slow_hot, where the curve flattens from code 96 up because the averagers' VX device leaves its range (the Vov_x window). The range switch on code[6] that the architecture gives for this was not built.
+
+### Crossing asymmetry and the fold offset
+
+With the folded cell the calibration bench on the extracted core gives crossing_asymmetry_ns of -22.3 ns at typ and -32.2 ns at fast, f3db_ratio of 1.378 and 1.348, tone_error_pct of -0.24 and -0.19 % and f0_cal_mhz of 1.043 and 1.044 (`signoff sim signoff/lift.toml calibration --corner typ,fast -j 2`, after `make netlist cosim-model layout`). The first version gave 1.39 and 0.73 ns, 1.254 and 1.259, 0.01 and 0.05 % and 0.988 and 0.973 MHz. The folded channel therefore misses rows that the first version met, and the folded cell is not ready for the product.
+
+The cause was found on the deck of `signoff sim signoff/lift.toml headroom --corner typ --schematic` (code 33), rerun with its tone transient alone and with vout, v1, v2, na and the currents of Mab, Moab, Mbb and Msink written out. The asymmetry is taken as the mean delay from the tone's rising edges to the next crossing of a node through its own mean over whole periods, less the same for the falling edges, over 4 us after 4 us of settling. This is not the calibration bench's figure, which uses lift_averager's mean and the last bit's code, but it reproduces the split. Each variant below changes only the copy of the netlist in that deck.
+
+| Variant | vout asymmetry (ns) | v2 asymmetry (ns) | v2 mean (V) | na diode current (uA) |
+|---|---|---|---|---|
+| folded cell as committed | -17.0 | -4.1 | 0.5268 | 7.2 to 14.2 |
+| first version, lead resistors L = 5.6 um | -2.2 | -6.2 | 0.5148 | |
+| Mfold and Msink W = 40 um, L = 64 um (If 12.6 uA) | -13.3 | -3.3 | 0.5246 | 9.2 to 16.2 |
+| Mfd W = 3.4 um (If 6.4 uA) | -19.8 | -5.1 | 0.5281 | 2.9 to 10.1 |
+| Mfold and Msink replaced by ideal 10.62 uA sinks (diagnostic only) | -4.4 | -5.6 | 0.5168 | |
+| Msink alone replaced by an ideal 10.62 uA sink (diagnostic only) | -19.5 | -5.6 | 0.5278 | |
+| Mfold W = 19.76 um | -2.2 | -4.1 | 0.5156 | |
+| Mfold W = 19.6 um | +7.6 | -4.1 | 0.5081 | |
+| Mfold under an nmos cascode (W = 20 um, L = 1 um) whose gate is vn plus the VSG of a pmos follower (W = 2 um, L = 2 um) at 0.625 uA | -17.5 | -7.1 | 0.5253 | |
+
+The fold current is 10.6 uA at typ in this run (the current of Msink), not the 6.25 uA that the ratio of Mfd to Mfold gives. The na diode carries 7.2 to 14.2 uA over the tone, so it never comes near zero, and a larger or smaller If moves the split only by a few ns. The split follows Mfold instead. Mfold stands at na (0.665 V) and Msink at the state level (0.515 V), and the 0.15 V of extra Vds makes Mfold carry about 1.2 % more than Msink. That difference is the cell's offset (124 nA at typ), which moves v2 about 12 mV above u and vout 10 mV above vmid, and vout then crosses its mean 17 ns later after a falling edge than after a rising one. The output conductance of Msink on the state node is not the cause (the ideal Msink leaves -19.5 ns).
+
+The split moves by about 12 ns for each 1 % of mismatch between Mfold and Msink, so the row needs the two within about 0.15 % (about 15 nA at typ), close to the first version's offset of under 10 nA. A narrower Mfold meets that at typ (W = 19.76 um), but the offset is -74 nA at slow, 268 nA at fast and 336 nA at fast_cold (geomean bench), so no fixed trim serves every corner, and none was committed. The fold sink must instead see the drain voltage of Msink, for example through an nmos cascode on Mfold whose gate tracks the state level plus its own VGS, or the sinking side must return to a high-impedance cascoded mirror. The one cascode tried held the drain of Mfold at 0.64 V instead of the state level, because the follower's VSG exceeds the cascode's VGS by about 0.12 V, so it changed nothing. A working level shift and its layout were not done in this version. The f3db_ratio and f0_cal rows were not rerun, and their move from the small-signal 1.27 of benches/biquad.sp is expected to follow the same offset, because the tones are read about the shifted operating point.
 
 ## Open items
 
-- Rows core_sat_margin and core_wi_vds are missed at every corner and crossing (see the headroom section). The worst devices are the nmos output cascode at the trough of v1 (fast), the nmos mirror at the high codes that ss and 85 C needs, and the replica-averager tails of cell 2 (slow, ff and -20 C). core_sat_margin has had three attempts (see Attempts at core_sat_margin). The best figure at fast is -85.0 mV, and the row is out of reach at fast with a cascoded nmos output.
-- gm_ratio at the lowest code is 0.756 at slow, outside the 15 % band (0.788 in the first cut). Every averager error reaches the cell gain multiplied by (VovX + VovY) / VovX, which is about 3 there, and Mx runs at an overdrive of about 0.12 V, where the square law starts to fail.
-- The pmos mirror leaves saturation at code 127 under the tone at every corner (sat_margin_top_mv -83 to -339 mV), because vcp is fixed while the mirror current grows about fourfold over the DAC range.
-- The VX device of the main averager has 7 to 26 mV of Vds at ss, 1.08 V and 85 C at the codes that crossing needs, because Vov_x is highest there (lift_biquad, crossings).
-- Mndb and Monb at W = 2 um, L = 2 um have an eighth of the first cut's gate area, so their mismatch reaches the output DC more strongly. Six samples of the mismatch bench at slow (`signoff sim signoff/lift.toml mismatch --corner slow --samples 6`, schematic) gave dc_error_mv from -22.1 to 14.0 mV (sigma 14.2 mV) and peaking from 0.48 to 0.99 dB. The 40-sample row was not rerun.
+- Rows core_sat_margin and core_wi_vds are missed at every corner (3.7, -19.0, -44.4, -14.1 and -14.7 mV, and 18.6 mV of averager Vds at slow_hot). core_sat_margin has had eleven recorded attempts, the last eight on the folded output, and its best figure at the worst corner is -44.3 mV at fast (Mfx, attempt 9). The replica averagers' tails need a higher source node under the tone's trough (wider averager devices, which also help noise, or less degeneration drop), Mfx and Mx need a lower Vov_x at fast, and the slow_hot figures need the Vov_x window.
+- The Vov_x window, the range switch on code[6] with its overlap row and planted fault, the noise sizing and its shares by device group, and the power of lift_dac after done were not done in this version.
+- Output noise of the channel with the folded cell is 1203 uVrms to 1 MHz at typ (`signoff sim signoff/lift.toml noise --corner typ --schematic`), against about 600 uVrms aimed at. The devices' shares were not printed.
+- The channel misses crossing_asymmetry, f3db_ratio, tone_reading and f0_cal at typ and fast, which the first version met (see Crossing asymmetry and the fold offset). The cause is the offset between Mfold and Msink, and the fix needs the fold sink at the drain voltage of Msink.
+- The cell's offset is 124, -74, 268, -16 and 336 nA at typ, slow, fast, slow_hot and fast_cold (geomean bench), against under 10 nA in the first version. The mismatch bench was not rerun on the folded cell.
+- The fold sinks add conductance on both state nodes. DC gain of lift_biquad is -0.48 to -0.56 dB (against -0.08 dB in the first version), and Q is restored by the lead resistors (see lift_biquad).
+- The pmos stacks leave saturation at code 127 under the tone (sat_margin_top_mv -21 to -50 mV).
 - The output falls with vp above about 0.85 V at every I0, where the XY devices leave saturation. This is above the tone crest.
 
 ## Design failures met
+
+- Fold sinks on the ibias gate. Mfold and Msink at W = 20 um, L = 8 um (and W = 40 um when the ibias devices were widened) sit in weak inversion, where DIBL gives each about 1.9 uS at 6.9 uA. On both state nodes that made the integrators lossy, and benches/biquad.sp gave f3db over f0 of 1.04 and a DC gain of -2.6 dB at typ. The sinks were moved to W = 20 um, L = 32 um in strong inversion on a diode of their own.
+- Wider nb cascodes. Mbc and Mobc at W = 32 um, L = 0.5 um lowered the Vds of Mbb and Mobb instead of raising it (-32.0 mV against -17.0 mV at fast, -63.6 against -34.7 mV at slow_hot), so they were left at W = 16 um.
+- Stale channel netlist. With --schematic the channel benches read build/netlist/lift_biquad.spice, which `make layout` writes and `make netlist` does not. The first tuning, stability and biquad runs of attempt 9 simulated the first version's cell for that reason and were discarded. Run `make netlist layout` after every change to the cell.
 
 - IR-drop cascode biases. vcp was a diode under 480 kOhm of rhigh and vcn a diode over 112 kOhm. The drops shrink hot while Vdsat grows, and at fast the diode-side nmos cascode Mndc kept 45 to 69 mV against 151 mV of Vdsat, DC gain of lift_biquad fell to -0.67 dB and vout sat 25 mV low. The resistors were replaced by wide-swing diodes (W = 0.5 um, L = 6.5 um pmos and L = 10 um nmos), and DC gain is now -0.05 to -0.09 dB.
 - Wide-swing diodes at the cascodes' own density. A first sizing with the pmos diode W = 1 um, L = 2.4 um and the mirror devices at W = 32 um, L = 1 um put the diode at nearly the cascode's current density, because all of them run in weak to moderate inversion at fast. VDD - vcp then equalled the cascode's VSG, the mirror devices Mab and Moab sat at 5 to 10 mV of Vds, and gm_ratio at 0.76 iref fell to 0.70 at fast. The diodes were lengthened until both stacks balance at 0.76 iref (development runs of the cell bench at the five crossings).
