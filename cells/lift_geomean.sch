@@ -88,8 +88,6 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2840 -500 0 0 {name=Moab w=32u l=1u ng=1 m=1 mode
 C {sg13g2_pr/sg13_lv_pmos.sym} 2840 -340 0 0 {name=Moac w=16u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3280 -500 0 0 {name=Mobb w=32u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3280 -340 0 0 {name=Mobc w=16u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3280 460 0 0 {name=Mfold w=20u l=32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2880 460 0 1 {name=Msink w=20u l=32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {capa.sym} 760 190 0 0 {name=Cw_vx m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {capa.sym} 2700 100 0 0 {name=Cw_na m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {capa.sym} 3140 1000 0 0 {name=Cw_nb m=1 value=10f footprint=1206 device="ceramic capacitor"}
@@ -535,36 +533,14 @@ N 2620 -580 2860 -580 {lab=vdd}
 N 2860 -580 3060 -580 {lab=vdd}
 N 3060 -580 3300 -580 {lab=vdd}
 N 720 -580 820 -580 {lab=vdd}
-N 3300 460 3300 490 {lab=vss}
 N 2860 -310 2860 200 {lab=iout}
-N 2860 460 2860 490 {lab=vss}
-N 2860 490 2860 540 {lab=vss}
-N 2860 540 3300 540 {lab=vss}
-N 3300 540 3300 490 {lab=vss}
 N 2860 200 3580 200 {lab=iout}
 N 2620 70 2700 70 {lab=na}
 N 3060 970 3140 970 {lab=nb}
 N 160 560 160 600 {lab=vss}
 N 1020 -580 1800 -580 {lab=vdd}
 N 3300 -310 3300 70 {lab=na}
-N 2860 200 2860 430 {lab=iout}
-N 3300 400 3300 430 {lab=na}
 C {lab_pin.sym} 3300 70 0 1 {name=l76 sig_type=std_logic lab=na}
-C {lab_pin.sym} 3300 400 0 1 {name=l77 sig_type=std_logic lab=na}
-C {lab_pin.sym} 3260 460 0 0 {name=l78 sig_type=std_logic lab=vfold}
-C {lab_pin.sym} 2900 460 0 1 {name=l79 sig_type=std_logic lab=vfold}
-T {fold sink at na: its current sets how hard iout can sink} 3310 505 0 0 0.2 0.2 {}
-T {only device under iout, matched to mfold} 2500 505 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 400 0 0 {name=Mfp w=2u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3620 370 0 1 {name=l80 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3620 400 0 1 {name=l81 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3580 400 0 0 {name=l82 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 3620 430 0 1 {name=l83 sig_type=std_logic lab=vfold}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 600 0 0 {name=Mfd w=2u l=32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3620 570 0 1 {name=l84 sig_type=std_logic lab=vfold}
-C {lab_pin.sym} 3580 600 0 0 {name=l85 sig_type=std_logic lab=vfold}
-C {lab_pin.sym} 3620 630 0 1 {name=l86 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3620 600 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 -300 0 0 {name=l1 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 80 -220 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 900 -410 0 1 {name=l4 sig_type=std_logic lab=pbias}
@@ -667,6 +643,210 @@ C {lab_wire.sym} 1950 1260 0 0 {name=w34 sig_type=std_logic lab=xyn}
 C {lab_wire.sym} 1950 60 0 0 {name=w35 sig_type=std_logic lab=xyp}
 C {lab_wire.sym} 1950 660 0 0 {name=w36 sig_type=std_logic lab=yn}
 C {lab_wire.sym} 1950 1860 0 0 {name=w37 sig_type=std_logic lab=yp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 300 0 0 {name=Msinkc w=48u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3920 270 0 1 {name=l101 sig_type=std_logic lab=iout}
+C {lab_pin.sym} 3880 300 0 0 {name=l102 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 3920 330 0 1 {name=l103 sig_type=std_logic lab=nsk}
+C {lab_pin.sym} 3920 300 0 1 {name=l104 sig_type=std_logic lab=vss}
+T {only stack under iout; w=48u l=2u: vdsat near the weak-inversion floor} 3960 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 500 0 0 {name=Msink0 w=8u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3920 470 0 1 {name=l105 sig_type=std_logic lab=nsk}
+C {lab_pin.sym} 3880 500 0 0 {name=l106 sig_type=std_logic lab=vfold}
+C {lab_pin.sym} 3920 530 0 1 {name=l107 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3920 500 0 1 {name=l108 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4060 500 0 0 {name=Msink1 w=8u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4080 470 0 1 {name=l109 sig_type=std_logic lab=nsk}
+C {lab_pin.sym} 4040 500 0 0 {name=l110 sig_type=std_logic lab=vfold}
+C {lab_pin.sym} 4080 530 0 1 {name=l111 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4080 500 0 1 {name=l112 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4220 500 0 0 {name=Msink2 w=8u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4240 470 0 1 {name=l113 sig_type=std_logic lab=nsk}
+C {lab_pin.sym} 4200 500 0 0 {name=l114 sig_type=std_logic lab=vfold}
+C {lab_pin.sym} 4240 530 0 1 {name=l115 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4240 500 0 1 {name=l116 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4380 500 0 0 {name=Msink3 w=8u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4400 470 0 1 {name=l117 sig_type=std_logic lab=nsk}
+C {lab_pin.sym} 4360 500 0 0 {name=l118 sig_type=std_logic lab=vfold}
+C {lab_pin.sym} 4400 530 0 1 {name=l119 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4400 500 0 1 {name=l120 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4540 500 0 0 {name=Msink4 w=8u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4560 470 0 1 {name=l121 sig_type=std_logic lab=nsk}
+C {lab_pin.sym} 4520 500 0 0 {name=l122 sig_type=std_logic lab=vfold}
+C {lab_pin.sym} 4560 530 0 1 {name=l123 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4560 500 0 1 {name=l124 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4700 500 0 0 {name=Msink5 w=8u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4720 470 0 1 {name=l125 sig_type=std_logic lab=nsk}
+C {lab_pin.sym} 4680 500 0 0 {name=l126 sig_type=std_logic lab=vfold}
+C {lab_pin.sym} 4720 530 0 1 {name=l127 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4720 500 0 1 {name=l128 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4860 500 0 0 {name=Msink6 w=8u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4880 470 0 1 {name=l129 sig_type=std_logic lab=nsk}
+C {lab_pin.sym} 4840 500 0 0 {name=l130 sig_type=std_logic lab=vfold}
+C {lab_pin.sym} 4880 530 0 1 {name=l131 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4880 500 0 1 {name=l132 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5020 500 0 0 {name=Msink7 w=8u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5040 470 0 1 {name=l133 sig_type=std_logic lab=nsk}
+C {lab_pin.sym} 5000 500 0 0 {name=l134 sig_type=std_logic lab=vfold}
+C {lab_pin.sym} 5040 530 0 1 {name=l135 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5040 500 0 1 {name=l136 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5180 500 0 0 {name=Msink8 w=8u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5200 470 0 1 {name=l137 sig_type=std_logic lab=nsk}
+C {lab_pin.sym} 5160 500 0 0 {name=l138 sig_type=std_logic lab=vfold}
+C {lab_pin.sym} 5200 530 0 1 {name=l139 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5200 500 0 1 {name=l140 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5340 500 0 0 {name=Msink9 w=8u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5360 470 0 1 {name=l141 sig_type=std_logic lab=nsk}
+C {lab_pin.sym} 5320 500 0 0 {name=l142 sig_type=std_logic lab=vfold}
+C {lab_pin.sym} 5360 530 0 1 {name=l143 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5360 500 0 1 {name=l144 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5500 500 0 0 {name=Msink10 w=8u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5520 470 0 1 {name=l145 sig_type=std_logic lab=nsk}
+C {lab_pin.sym} 5480 500 0 0 {name=l146 sig_type=std_logic lab=vfold}
+C {lab_pin.sym} 5520 530 0 1 {name=l147 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5520 500 0 1 {name=l148 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5660 500 0 0 {name=Msink11 w=8u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5680 470 0 1 {name=l149 sig_type=std_logic lab=nsk}
+C {lab_pin.sym} 5640 500 0 0 {name=l150 sig_type=std_logic lab=vfold}
+C {lab_pin.sym} 5680 530 0 1 {name=l151 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5680 500 0 1 {name=l152 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5820 500 0 0 {name=Msink12 w=8u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5840 470 0 1 {name=l153 sig_type=std_logic lab=nsk}
+C {lab_pin.sym} 5800 500 0 0 {name=l154 sig_type=std_logic lab=vfold}
+C {lab_pin.sym} 5840 530 0 1 {name=l155 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5840 500 0 1 {name=l156 sig_type=std_logic lab=vss}
+T {13 units of the fold reference: about Ib at balance, so na sits at nb} 3860 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 700 0 0 {name=Mfoldt w=48u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3920 670 0 1 {name=l157 sig_type=std_logic lab=na}
+C {lab_pin.sym} 3880 700 0 0 {name=l158 sig_type=std_logic lab=vcf}
+C {lab_pin.sym} 3920 730 0 1 {name=l159 sig_type=std_logic lab=nfc}
+C {lab_pin.sym} 3920 700 0 1 {name=l160 sig_type=std_logic lab=vss}
+T {holds nfc near the state level, so mfoldc sees the vds of msinkc} 3960 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 900 0 0 {name=Mfoldc w=48u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3920 870 0 1 {name=l161 sig_type=std_logic lab=nfc}
+C {lab_pin.sym} 3880 900 0 0 {name=l162 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 3920 930 0 1 {name=l163 sig_type=std_logic lab=nfl}
+C {lab_pin.sym} 3920 900 0 1 {name=l164 sig_type=std_logic lab=vss}
+T {matched to msinkc} 3960 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 1100 0 0 {name=Mfold0 w=8u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3920 1070 0 1 {name=l165 sig_type=std_logic lab=nfl}
+C {lab_pin.sym} 3880 1100 0 0 {name=l166 sig_type=std_logic lab=vfold}
+C {lab_pin.sym} 3920 1130 0 1 {name=l167 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3920 1100 0 1 {name=l168 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4060 1100 0 0 {name=Mfold1 w=8u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4080 1070 0 1 {name=l169 sig_type=std_logic lab=nfl}
+C {lab_pin.sym} 4040 1100 0 0 {name=l170 sig_type=std_logic lab=vfold}
+C {lab_pin.sym} 4080 1130 0 1 {name=l171 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4080 1100 0 1 {name=l172 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4220 1100 0 0 {name=Mfold2 w=8u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4240 1070 0 1 {name=l173 sig_type=std_logic lab=nfl}
+C {lab_pin.sym} 4200 1100 0 0 {name=l174 sig_type=std_logic lab=vfold}
+C {lab_pin.sym} 4240 1130 0 1 {name=l175 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4240 1100 0 1 {name=l176 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4380 1100 0 0 {name=Mfold3 w=8u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4400 1070 0 1 {name=l177 sig_type=std_logic lab=nfl}
+C {lab_pin.sym} 4360 1100 0 0 {name=l178 sig_type=std_logic lab=vfold}
+C {lab_pin.sym} 4400 1130 0 1 {name=l179 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4400 1100 0 1 {name=l180 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4540 1100 0 0 {name=Mfold4 w=8u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4560 1070 0 1 {name=l181 sig_type=std_logic lab=nfl}
+C {lab_pin.sym} 4520 1100 0 0 {name=l182 sig_type=std_logic lab=vfold}
+C {lab_pin.sym} 4560 1130 0 1 {name=l183 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4560 1100 0 1 {name=l184 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4700 1100 0 0 {name=Mfold5 w=8u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4720 1070 0 1 {name=l185 sig_type=std_logic lab=nfl}
+C {lab_pin.sym} 4680 1100 0 0 {name=l186 sig_type=std_logic lab=vfold}
+C {lab_pin.sym} 4720 1130 0 1 {name=l187 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4720 1100 0 1 {name=l188 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4860 1100 0 0 {name=Mfold6 w=8u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4880 1070 0 1 {name=l189 sig_type=std_logic lab=nfl}
+C {lab_pin.sym} 4840 1100 0 0 {name=l190 sig_type=std_logic lab=vfold}
+C {lab_pin.sym} 4880 1130 0 1 {name=l191 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4880 1100 0 1 {name=l192 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5020 1100 0 0 {name=Mfold7 w=8u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5040 1070 0 1 {name=l193 sig_type=std_logic lab=nfl}
+C {lab_pin.sym} 5000 1100 0 0 {name=l194 sig_type=std_logic lab=vfold}
+C {lab_pin.sym} 5040 1130 0 1 {name=l195 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5040 1100 0 1 {name=l196 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5180 1100 0 0 {name=Mfold8 w=8u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5200 1070 0 1 {name=l197 sig_type=std_logic lab=nfl}
+C {lab_pin.sym} 5160 1100 0 0 {name=l198 sig_type=std_logic lab=vfold}
+C {lab_pin.sym} 5200 1130 0 1 {name=l199 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5200 1100 0 1 {name=l200 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5340 1100 0 0 {name=Mfold9 w=8u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5360 1070 0 1 {name=l201 sig_type=std_logic lab=nfl}
+C {lab_pin.sym} 5320 1100 0 0 {name=l202 sig_type=std_logic lab=vfold}
+C {lab_pin.sym} 5360 1130 0 1 {name=l203 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5360 1100 0 1 {name=l204 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5500 1100 0 0 {name=Mfold10 w=8u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5520 1070 0 1 {name=l205 sig_type=std_logic lab=nfl}
+C {lab_pin.sym} 5480 1100 0 0 {name=l206 sig_type=std_logic lab=vfold}
+C {lab_pin.sym} 5520 1130 0 1 {name=l207 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5520 1100 0 1 {name=l208 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5660 1100 0 0 {name=Mfold11 w=8u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5680 1070 0 1 {name=l209 sig_type=std_logic lab=nfl}
+C {lab_pin.sym} 5640 1100 0 0 {name=l210 sig_type=std_logic lab=vfold}
+C {lab_pin.sym} 5680 1130 0 1 {name=l211 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5680 1100 0 1 {name=l212 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5820 1100 0 0 {name=Mfold12 w=8u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5840 1070 0 1 {name=l213 sig_type=std_logic lab=nfl}
+C {lab_pin.sym} 5800 1100 0 0 {name=l214 sig_type=std_logic lab=vfold}
+C {lab_pin.sym} 5840 1130 0 1 {name=l215 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5840 1100 0 1 {name=l216 sig_type=std_logic lab=vss}
+T {matched to msink0..12} 3860 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6140 300 0 0 {name=Mfp w=2u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 6160 330 0 1 {name=l217 sig_type=std_logic lab=vfold}
+C {lab_pin.sym} 6120 300 0 0 {name=l218 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 6160 270 0 1 {name=l219 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 6160 300 0 1 {name=l220 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6140 500 0 0 {name=Mfd w=8u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6160 470 0 1 {name=l221 sig_type=std_logic lab=vfold}
+C {lab_pin.sym} 6120 500 0 0 {name=l222 sig_type=std_logic lab=vfold}
+C {lab_pin.sym} 6160 530 0 1 {name=l223 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 6160 500 0 1 {name=l224 sig_type=std_logic lab=vss}
+T {one unit of the sinks} 6200 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6540 300 0 0 {name=Mcnp w=2u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 6560 330 0 1 {name=l225 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 6520 300 0 0 {name=l226 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 6560 270 0 1 {name=l227 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 6560 300 0 1 {name=l228 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6540 500 0 0 {name=Mcnd w=0.5u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6560 470 0 1 {name=l229 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 6520 500 0 0 {name=l230 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 6560 530 0 1 {name=l231 sig_type=std_logic lab=ncn}
+C {lab_pin.sym} 6560 500 0 1 {name=l232 sig_type=std_logic lab=vss}
+T {wide-swing diode: cascode vgs plus the sink's vdsat and margin} 6600 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6540 700 0 0 {name=Mcns0 w=8u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6560 670 0 1 {name=l233 sig_type=std_logic lab=ncn}
+C {lab_pin.sym} 6520 700 0 0 {name=l234 sig_type=std_logic lab=vfold}
+C {lab_pin.sym} 6560 730 0 1 {name=l235 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 6560 700 0 1 {name=l236 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6700 700 0 0 {name=Mcns1 w=8u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6720 670 0 1 {name=l237 sig_type=std_logic lab=ncn}
+C {lab_pin.sym} 6680 700 0 0 {name=l238 sig_type=std_logic lab=vfold}
+C {lab_pin.sym} 6720 730 0 1 {name=l239 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 6720 700 0 1 {name=l240 sig_type=std_logic lab=vss}
+T {two units at half density: a copy of the sink's drain below its vdsat} 6500 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 6940 500 0 0 {name=Ccn model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 6940 470 0 1 {name=l241 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 6940 530 0 1 {name=l242 sig_type=std_logic lab=vss}
+T {holds vcn against the tone} 6960 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7340 300 0 0 {name=Mcfp w=2u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 7360 330 0 1 {name=l243 sig_type=std_logic lab=vcf}
+C {lab_pin.sym} 7320 300 0 0 {name=l244 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 7360 270 0 1 {name=l245 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 7360 300 0 1 {name=l246 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7340 500 0 0 {name=Mcfd w=3u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 7360 470 0 1 {name=l247 sig_type=std_logic lab=vcf}
+C {lab_pin.sym} 7320 500 0 0 {name=l248 sig_type=std_logic lab=vcf}
+C {lab_pin.sym} 7360 530 0 1 {name=l249 sig_type=std_logic lab=nrep}
+C {lab_pin.sym} 7360 500 0 1 {name=l250 sig_type=std_logic lab=vss}
+T {mfoldt's density and source level} 7400 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7340 700 0 0 {name=Mcfr w=1u l=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 7360 670 0 1 {name=l251 sig_type=std_logic lab=nrep}
+C {lab_pin.sym} 7320 700 0 0 {name=l252 sig_type=std_logic lab=nrep}
+C {lab_pin.sym} 7360 730 0 1 {name=l253 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 7360 700 0 1 {name=l254 sig_type=std_logic lab=vss}
+T {state device at 0.625 uA: l=12u puts it near vt + vov0} 7400 730 0 0 0.2 0.2 {}
 T {holds the tails gate against the tone} 20 -270 0 0 0.2 0.2 {}
 T {0.625 uA unit at the tails density} 160 -240 0 0 0.2 0.2 {}
 T {0.625 uA unit} 440 -240 0 0 0.2 0.2 {}
