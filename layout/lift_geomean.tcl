@@ -3,14 +3,60 @@
 
 set ports {vdd vss ix vp vn ibias iout}
 
-# fold and output sinks in halves, interleaved, then the X follower
-set sinks {
-    {xdn0 sg13_lv_nmos 10 8 vss vss vss}
-    {xmfold0 sg13_lv_nmos 10 32 na vfold vss}
-    {xmsink0 sg13_lv_nmos 10 32 iout vfold vss}
-    {xmsink1 sg13_lv_nmos 10 32 iout vfold vss}
-    {xmfold1 sg13_lv_nmos 10 32 na vfold vss}
-    {xdn1 sg13_lv_nmos 10 8 vss vss vss}
+# fold and output sink units in two rows, interleaved in pairs, with the fold reference and the units of
+# the vcn stack at the end of the second
+set sinks_a {
+    {xdn0 sg13_lv_nmos 8 8 vss vss vss}
+    {xmfold0 sg13_lv_nmos 8 8 nfl vfold vss}
+    {xmsink0 sg13_lv_nmos 8 8 nsk vfold vss}
+    {xmsink1 sg13_lv_nmos 8 8 nsk vfold vss}
+    {xmfold1 sg13_lv_nmos 8 8 nfl vfold vss}
+    {xmfold2 sg13_lv_nmos 8 8 nfl vfold vss}
+    {xmsink2 sg13_lv_nmos 8 8 nsk vfold vss}
+    {xmsink3 sg13_lv_nmos 8 8 nsk vfold vss}
+    {xmfold3 sg13_lv_nmos 8 8 nfl vfold vss}
+    {xmfold4 sg13_lv_nmos 8 8 nfl vfold vss}
+    {xmsink4 sg13_lv_nmos 8 8 nsk vfold vss}
+    {xmsink5 sg13_lv_nmos 8 8 nsk vfold vss}
+    {xmfold5 sg13_lv_nmos 8 8 nfl vfold vss}
+    {xmfold6 sg13_lv_nmos 8 8 nfl vfold vss}
+    {xmsink6 sg13_lv_nmos 8 8 nsk vfold vss}
+    {xdn1 sg13_lv_nmos 8 8 vss vss vss}
+}
+set sinks_b {
+    {xdn2 sg13_lv_nmos 8 8 vss vss vss}
+    {xmsink7 sg13_lv_nmos 8 8 nsk vfold vss}
+    {xmfold7 sg13_lv_nmos 8 8 nfl vfold vss}
+    {xmfold8 sg13_lv_nmos 8 8 nfl vfold vss}
+    {xmsink8 sg13_lv_nmos 8 8 nsk vfold vss}
+    {xmsink9 sg13_lv_nmos 8 8 nsk vfold vss}
+    {xmfold9 sg13_lv_nmos 8 8 nfl vfold vss}
+    {xmfold10 sg13_lv_nmos 8 8 nfl vfold vss}
+    {xmsink10 sg13_lv_nmos 8 8 nsk vfold vss}
+    {xmsink11 sg13_lv_nmos 8 8 nsk vfold vss}
+    {xmfold11 sg13_lv_nmos 8 8 nfl vfold vss}
+    {xmfold12 sg13_lv_nmos 8 8 nfl vfold vss}
+    {xmsink12 sg13_lv_nmos 8 8 nsk vfold vss}
+    {xmfd sg13_lv_nmos 8 8 vfold vfold vss}
+    {xmcns0 sg13_lv_nmos 8 8 ncn vfold vss}
+    {xmcns1 sg13_lv_nmos 8 8 ncn vfold vss}
+    {xdn3 sg13_lv_nmos 8 8 vss vss vss}
+}
+
+# sink and fold cascodes in quarters, interleaved, then the X follower
+set cascodes {
+    {xmsinkc0 sg13_lv_nmos 12 2 iout vcn nsk}
+    {xmfoldc0 sg13_lv_nmos 12 2 nfc vcn nfl}
+    {xmfoldt0 sg13_lv_nmos 12 2 na vcf nfc}
+    {xmfoldt1 sg13_lv_nmos 12 2 na vcf nfc}
+    {xmfoldc1 sg13_lv_nmos 12 2 nfc vcn nfl}
+    {xmsinkc1 sg13_lv_nmos 12 2 iout vcn nsk}
+    {xmsinkc2 sg13_lv_nmos 12 2 iout vcn nsk}
+    {xmfoldc2 sg13_lv_nmos 12 2 nfc vcn nfl}
+    {xmfoldt2 sg13_lv_nmos 12 2 na vcf nfc}
+    {xmfoldt3 sg13_lv_nmos 12 2 na vcf nfc}
+    {xmfoldc3 sg13_lv_nmos 12 2 nfc vcn nfl}
+    {xmsinkc3 sg13_lv_nmos 12 2 iout vcn nsk}
     {xmfx sg13_lv_nmos 16 0.5 vx vx ix}
 }
 
@@ -25,7 +71,9 @@ set biases {
     {xmx sg13_lv_nmos 1 4 ix vx vss}
     {xmfrd sg13_lv_nmos 4 16 vfr vfr vss}
     {xmfxn sg13_lv_nmos 4 16 ix vfr vss}
-    {xmfd sg13_lv_nmos 2 32 vfold vfold vss}
+    {xmcnd sg13_lv_nmos 0.5 4 vcn vcn ncn}
+    {xmcfd sg13_lv_nmos 3 2 vcf vcf nrep}
+    {xmcfr sg13_lv_nmos 1 12 nrep nrep vss}
 }
 
 # averager inputs and tails: the four averagers interleaved about one centre
@@ -89,6 +137,8 @@ set loads {
     {xmfrp0 sg13_lv_pmos 2 4 vfr pbias vdd}
     {xmpbd sg13_lv_pmos 2 2 pbias pbias vdd}
     {xmfp sg13_lv_pmos 2 2 vfold pbias vdd}
+    {xmcnp sg13_lv_pmos 2 2 vcn pbias vdd}
+    {xmcfp sg13_lv_pmos 2 2 vcf pbias vdd}
     {xmcpb sg13_lv_pmos 0.5 4.5 vcp vcp vdd}
 }
 
@@ -122,7 +172,7 @@ set xcap 1.0
 set xplate [expr {$xcap + $side + 1.2}]
 
 # the averager outputs set the lag of the cell, so their trunks stand nearest the rows
-set nets {ibias - - ix - - vdd - - vp - - vss - - vn - - iout - - vx vfr vfold vcp pbias na nb naa nbb noa nob
+set nets {ibias - - ix - - vdd - - vp - - vss - - vn - - iout - - vx vfr vfold vcn vcf vcp pbias na nb naa nbb noa nob nsk nfl nfc ncn nrep
     myp myn d1_pm d1_pr d1_nm d1_nr
     s1_pm s2_pm s3_pm s4_pm s1_pr s2_pr s3_pr s4_pr s1_nm s2_nm s3_nm s4_nm s1_nr s2_nr s3_nr s4_nr
     - - xyp - - yp - - xyn - - yn}
@@ -130,14 +180,17 @@ set xtrunk [expr {$xplate + 4.0}]
 set xring [expr {$xtrunk + [llength $nets] * $pitch + 1.0}]
 set xrow [expr {$xring + 1.5}]
 set widest 0
-foreach group [list $sinks $biases $inputs $tails12 $tails34 $translinear $mirror $loads] {
+foreach group [list $sinks_a $sinks_b $cascodes $biases $inputs $tails12 $tails34 $translinear $mirror $loads] {
     set widest [expr {max($widest, [row_width 0.6 $group])}]
 }
 set widest [expr {max($widest, [row_width 1.5 $resistors])}]
 set xright [expr {$xrow + $widest + 1.5}]
 
 set y 0
-set y [band p $y $sinks]
+set y [band p $y $sinks_a]
+set y [band p $y $sinks_b]
+set ycascodes $y
+set y [band p $y $cascodes]
 set y [band p $y $biases]
 set y [band p $y $tails12]
 set ytails $y
@@ -152,10 +205,12 @@ set y [expr {$y + 1.5}]
 set y [band p $y $resistors 1.5]
 set geomean_resistor_y $row_y
 
-# Cfx at the foot by the X follower, Cib between the two rows of tails, Ccp by the pmos cascodes
+# Cfx at the foot, Ccn by the nmos cascodes, Cib between the two rows of tails, Ccp by the pmos cascodes
 set ycfx 1.0
-set ycib [expr {max($ycfx + $side + 2.0, $ytails - $side / 2.0)}]
+set yccn [expr {max($ycfx + $side + 2.0, $ycascodes)}]
+set ycib [expr {max($yccn + $side + 2.0, $ytails - $side / 2.0)}]
 decap xcfx $side $xcap $ycfx ix vss
+decap xccn $side $xcap $yccn vcn vss
 decap xcib $side $xcap $ycib ibias vss
 decap xccp $side $xcap [expr {$ymirror - $side / 2.0}] vdd vcp
 
