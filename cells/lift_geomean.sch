@@ -809,7 +809,7 @@ C {lab_pin.sym} 6560 330 0 1 {name=l225 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 6520 300 0 0 {name=l226 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 6560 270 0 1 {name=l227 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 6560 300 0 1 {name=l228 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6540 500 0 0 {name=Mcnd w=0.5u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6540 500 0 0 {name=Mcnd w=1u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6560 470 0 1 {name=l229 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 6520 500 0 0 {name=l230 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 6560 530 0 1 {name=l231 sig_type=std_logic lab=ncn}

@@ -36,8 +36,8 @@ foreach {name cellname trunkxs top right connections} $placements {
 set presets [list \
     {xsw1 sg13_lv_nmos 2 0.13 v1 settle u} \
     {xsw2 sg13_lv_nmos 2 0.13 v2 settle u} \
-    [list xrl1 $lead 1 3.2 v1 c1] \
-    [list xrl2 $lead 1 3.2 v2 c2]]
+    [list xrl1 $lead 1 5.6 v1 c1] \
+    [list xrl2 $lead 1 5.6 v2 c2]]
 set xright [expr {$origin(xcell1) - 1.0}]
 set xrow [expr {$xright - 1.5 - [row_width 2.0 $presets]}]
 set xring [expr {$xrow - 1.5}]

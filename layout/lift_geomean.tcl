@@ -71,7 +71,7 @@ set biases {
     {xmx sg13_lv_nmos 1 4 ix vx vss}
     {xmfrd sg13_lv_nmos 4 16 vfr vfr vss}
     {xmfxn sg13_lv_nmos 4 16 ix vfr vss}
-    {xmcnd sg13_lv_nmos 0.5 4 vcn vcn ncn}
+    {xmcnd sg13_lv_nmos 1 4 vcn vcn ncn}
     {xmcfd sg13_lv_nmos 3 2 vcf vcf nrep}
     {xmcfr sg13_lv_nmos 1 12 nrep nrep vss}
 }

@@ -12,8 +12,8 @@ xcell2 vdd vss i0b v1 v2 ib_q2 v2 lift_geomean
 * The series resistor puts a zero near 10 MHz (about 8 kOhm) into each integrator. Its lead at 1 MHz cancels the
 * lag of the averagers, lift_output and lift_input, which would otherwise raise the apparent Q. It is rhigh,
 * the material of the averagers' degeneration, so that the lead tracks the lag over temperature.
-xrl1 v1 c1 vss rhigh w=1e-6 l=3.2e-6 m=1 b=0
-xrl2 v2 c2 vss rhigh w=1e-6 l=3.2e-6 m=1 b=0
+xrl1 v1 c1 vss rhigh w=1e-6 l=5.6e-6 m=1 b=0
+xrl2 v2 c2 vss rhigh w=1e-6 l=5.6e-6 m=1 b=0
 xc1 c1 vss cap_cmim w=36.5e-6 l=36.5e-6 m=1
 xc2 c2 vss cap_cmim w=36.5e-6 l=36.5e-6 m=1
 
