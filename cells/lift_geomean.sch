@@ -841,12 +841,12 @@ C {lab_pin.sym} 7320 500 0 0 {name=l248 sig_type=std_logic lab=vcf}
 C {lab_pin.sym} 7360 530 0 1 {name=l249 sig_type=std_logic lab=nrep}
 C {lab_pin.sym} 7360 500 0 1 {name=l250 sig_type=std_logic lab=vss}
 T {mfoldt's density and source level} 7400 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7340 700 0 0 {name=Mcfr w=1u l=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7340 700 0 0 {name=Mcfr w=1u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 7360 670 0 1 {name=l251 sig_type=std_logic lab=nrep}
 C {lab_pin.sym} 7320 700 0 0 {name=l252 sig_type=std_logic lab=nrep}
 C {lab_pin.sym} 7360 730 0 1 {name=l253 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 7360 700 0 1 {name=l254 sig_type=std_logic lab=vss}
-T {state device at 0.625 uA: l=12u puts it near vt + vov0} 7400 730 0 0 0.2 0.2 {}
+T {state device at 0.625 uA: l=8u sits about 50 mV under the state level} 7400 730 0 0 0.2 0.2 {}
 T {holds the tails gate against the tone} 20 -270 0 0 0.2 0.2 {}
 T {0.625 uA unit at the tails density} 160 -240 0 0 0.2 0.2 {}
 T {0.625 uA unit} 440 -240 0 0 0.2 0.2 {}
