@@ -809,12 +809,12 @@ C {lab_pin.sym} 6560 330 0 1 {name=l225 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 6520 300 0 0 {name=l226 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 6560 270 0 1 {name=l227 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 6560 300 0 1 {name=l228 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6540 500 0 0 {name=Mcnd w=1u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6540 500 0 0 {name=Mcnd w=0.5u l=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6560 470 0 1 {name=l229 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 6520 500 0 0 {name=l230 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 6560 530 0 1 {name=l231 sig_type=std_logic lab=ncn}
 C {lab_pin.sym} 6560 500 0 1 {name=l232 sig_type=std_logic lab=vss}
-T {wide-swing diode: cascode vgs plus the sink's vdsat and margin} 6600 470 0 0 0.2 0.2 {}
+T {high density: the sinks keep their saturation when msinkc runs out of room at the trough} 6600 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6540 700 0 0 {name=Mcns0 w=8u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6560 670 0 1 {name=l233 sig_type=std_logic lab=ncn}
 C {lab_pin.sym} 6520 700 0 0 {name=l234 sig_type=std_logic lab=vfold}
@@ -841,12 +841,12 @@ C {lab_pin.sym} 7320 500 0 0 {name=l248 sig_type=std_logic lab=vcf}
 C {lab_pin.sym} 7360 530 0 1 {name=l249 sig_type=std_logic lab=nrep}
 C {lab_pin.sym} 7360 500 0 1 {name=l250 sig_type=std_logic lab=vss}
 T {mfoldt's density and source level} 7400 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7340 700 0 0 {name=Mcfr w=1u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7340 700 0 0 {name=Mcfr w=1u l=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 7360 670 0 1 {name=l251 sig_type=std_logic lab=nrep}
 C {lab_pin.sym} 7320 700 0 0 {name=l252 sig_type=std_logic lab=nrep}
 C {lab_pin.sym} 7360 730 0 1 {name=l253 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 7360 700 0 1 {name=l254 sig_type=std_logic lab=vss}
-T {state device at 0.625 uA: l=8u sits about 50 mV under the state level} 7400 730 0 0 0.2 0.2 {}
+T {state device at 0.625 uA: l=12u puts it near vt + vov0} 7400 730 0 0 0.2 0.2 {}
 T {holds the tails gate against the tone} 20 -270 0 0 0.2 0.2 {}
 T {0.625 uA unit at the tails density} 160 -240 0 0 0.2 0.2 {}
 T {0.625 uA unit} 440 -240 0 0 0.2 0.2 {}

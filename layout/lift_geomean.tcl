@@ -71,9 +71,9 @@ set biases {
     {xmx sg13_lv_nmos 1 4 ix vx vss}
     {xmfrd sg13_lv_nmos 4 16 vfr vfr vss}
     {xmfxn sg13_lv_nmos 4 16 ix vfr vss}
-    {xmcnd sg13_lv_nmos 1 4 vcn vcn ncn}
+    {xmcnd sg13_lv_nmos 0.5 6 vcn vcn ncn}
     {xmcfd sg13_lv_nmos 3 2 vcf vcf nrep}
-    {xmcfr sg13_lv_nmos 1 8 nrep nrep vss}
+    {xmcfr sg13_lv_nmos 1 12 nrep nrep vss}
 }
 
 # averager inputs and tails: the four averagers interleaved about one centre
