@@ -34,8 +34,8 @@ def probe_columns(first_margin, second_margin, weak_low):
     # a saturated nmos whose vds dips with the tone, a pmos reported with negative signs,
     # and two weak-inversion devices with vds alone
     return [
-        (NMOS.format("xmsink", "vds"), tone(TIME, 0.15 + first_margin + 0.04, 0.04)),
-        (NMOS.format("xmsink", "vdss"), np.full_like(TIME, 0.15)),
+        (NMOS.format("xmsinkc", "vds"), tone(TIME, 0.15 + first_margin + 0.04, 0.04)),
+        (NMOS.format("xmsinkc", "vdss"), np.full_like(TIME, 0.15)),
         (PMOS.format("xml1", "vds"), -np.full_like(TIME, 0.20 + second_margin)),
         (PMOS.format("xml1", "vdss"), -np.full_like(TIME, 0.20)),
         (NMOS.format("xma1_pm", "vds"), tone(TIME, weak_low + 0.05, 0.05)),
@@ -48,13 +48,13 @@ def test_worst_margin_over_the_tone(tmp_path):
     time, devices = post.read_probes(str(tmp_path / "hr.txt"))
     (sat, sat_device), (weak, weak_device) = post.worst_margins(devices)
     assert sat == pytest.approx(0.060, abs=1e-6)
-    assert sat_device == "xcore.xcell1.xmsink"
+    assert sat_device == "xcore.xcell1.xmsinkc"
     assert weak == pytest.approx(0.180, abs=1e-6)
     assert weak_device == "xcore.xcell1.xma1_pm"
 
 
 def test_worst_margin_picks_the_lower_in_both_orders(tmp_path):
-    for first, second, device in ((0.030, 0.090, "xcore.xcell1.xmsink"), (0.090, 0.030, "xcore.xout.xml1")):
+    for first, second, device in ((0.030, 0.090, "xcore.xcell1.xmsinkc"), (0.090, 0.030, "xcore.xout.xml1")):
         write_probes(tmp_path / "hr.txt", TIME, probe_columns(first, second, 0.2))
         _, devices = post.read_probes(str(tmp_path / "hr.txt"))
         (sat, sat_device), _ = post.worst_margins(devices)

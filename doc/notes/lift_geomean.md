@@ -36,17 +36,27 @@ The XY device is two unit devices (beta_xy = 2 beta) and each Y replica is two u
 
 IXY - IY/2 = beta (VovX + VovY)^2 / 2 - beta VovY^2 / 2 = I0/2 + sqrt(I0 IY)
 
-and the X terms cancel between the halves. Node na collects IXY_P and the N replica (Ia), node nb collects IXY_N and the P replica (Ib). Each node is a cascoded pmos diode. The N half is folded into na: a pmos copy of nb (Mobb, Mobc) sources Ib into na, and a long nmos sink (Mfold) draws the fold current If from na. The diode of na therefore carries Ia - Ib + If, and its pmos copy (Moab, Moac) sources that into iout, where a matched sink (Msink) draws If. The net current into iout is Ia - Ib, and Msink is the only device under the state node.
+and the X terms cancel between the halves. Node na collects IXY_P and the N replica (Ia), node nb collects IXY_N and the P replica (Ib). Each node is a cascoded pmos diode. The N half is folded into na: a pmos copy of nb (Mobb, Mobc) sources Ib into na, and a cascoded nmos sink (Mfold) draws the fold current If from na. The diode of na therefore carries Ia - Ib + If, and its pmos copy (Moab, Moac) sources that into iout, where a matched cascoded sink (Msink) draws If. The net current into iout is Ia - Ib, and the sink's stack is the only thing under the state node.
 
-The state node can sink at most If, which flows through Msink when the pmos copy shuts off. If is 6.25 uA at typ by the ratio of Mfd to Mfold (5.6 and 6.9 uA at iref 4.5 and 5.5 uA), and Msink reads 10.6 uA in the headroom deck at typ. Either is above 1.3 times 4.6 uA (6.0 uA), the peak that the state node must sink on a falling tone edge at code 64 at fast_cold. The pmos stacks of na and iout carry If plus the signal current, not the full Ia of the first version, so their Vdsat no longer grows with the code.
+### Fold sinks
 
-Mfold and Msink are W = 20 um, L = 32 um on their own gate (vfold), set by a diode Mfd (W = 2 um, L = 32 um) at 0.625 uA from a pmos copy of pbias (Mfp). The length is set by the state node's conductance, not by matching. A sink on the ibias gate at W = 20 um, L = 8 um sits in weak inversion, where DIBL gives it about 1.9 uS at 6.9 uA (typ model, Vds 0.5 V). Two of them (one on each state node) made both integrators lossy: f3db over f0 fell to 1.04 and the DC gain to -2.6 dB at typ (benches/biquad.sp). At W = 20 um, L = 32 um the sink is in strong inversion with about 0.7 uS and a Vdsat of 0.28 V at fast, which still fits under the tone's trough. The loss left lowers Q, which the shorter lead resistors of lift_biquad restore.
+Mfold and Msink are each thirteen units of W = 8 um, L = 8 um on one gate (vfold), which a fourteenth unit (Mfd) sets as a diode at 0.625 uA from a pmos copy of pbias (Mfp). The sinks are built from the same unit as their reference because in weak inversion a narrow device carries far less per micron than a wide one at the same gate voltage (a W = 4 um diode against one W = 36 um sink gave a ratio of 26 instead of 9). If is 9.6, 7.8, 11.5, 8.4 and 11.0 uA at typ, slow, fast, slow_hot and fast_cold (operating point of benches/geomean.sp at 0.76 iref), above 1.3 times 4.6 uA (6.0 uA), the peak that the state node must sink on a falling tone edge at code 64 at fast_cold.
 
-The cascode biases come from one wide-swing pmos diode (Mcpb, W = 0.5 um, L = 4.5 um at 0.625 uA), a device replica of the cascodes at a higher current density, so that VDD - vcp is the cascode's VSG plus about the mirror's Vdsat. A 0.49 pF cap_cmim (Ccp) holds vcp against the tone. The mirror devices (Mab, Mbb, Moab, Mobb) are W = 32 um, L = 1 um and the cascodes (Mac, Mbc, Moac, Mobc) W = 16 um, L = 0.5 um. The short cascodes lower their Vdsat to the weak-inversion floor (about 0.15 V at 85 C), which the 1.08 V corners need above iout. The nmos mirror of the first version, its bias diode and Ccn are gone.
+Thirteen units also make If close to Ib at balance, so the diodes of na (Ia - Ib + If) and nb (Ib) carry about the same current and sit at the same level, and the XY and Y devices of both halves see the same drain voltage. With eight units (If 6.3 uA at typ) na stood 27 mV above nb, and the output conductance of the translinear devices added 33 nA to the cell's offset. Scaling the na mirror instead does not work in this kit, because the pmos threshold rises with width at L = 1 um (a diode at 6.3 uA sits 65 mV lower at W = 20 um than at W = 32 um).
+
+Each sink works under its own nmos cascode (Msinkc, Mfoldc, W = 48 um, L = 2 um) on one gate, vcn, so the drains of the bottom units (nsk, nfl) sit at vcn less the same VGS. The cascode alone is not enough, because na stands up to 0.36 V above iout at 1.32 V and the cascode's gain is only about 40 at any length in this kit (the pocket implants set it). That left the units' drains 7 to 10 mV apart and the two sinks 0.3 to 0.4 % apart. A second cascode on the fold side (Mfoldt, W = 48 um, L = 2 um, gate vcf) therefore holds the drain of Mfoldc (nfc) at about the state level, close to the drain of Msinkc, whatever na does. vcf is the state level plus one VGS of Mfoldt: a diode at Mfoldt's current density (Mcfd, W = 3 um, L = 2 um) over a state-device replica (Mcfr, W = 1 um, L = 12 um), both at 0.625 uA from a pmos copy of pbias (Mcfp). At 1.08 V na falls to the state level, Mfoldt enters triode and nfc follows na, which is then within a few tens of mV of iout, so the match holds there as well. At 1.2 and 1.32 V Mfoldt is saturated.
+
+vcn comes from a wide-swing nmos diode (Mcnd, W = 0.5 um, L = 6 um) over two units on vfold (Mcns0, Mcns1), which carry 0.625 uA from a pmos copy (Mcnp) between them, half their saturation current, so that their drain (ncn) sits some 30 mV above vss. Mcnd runs at a far higher density than the cascodes, which puts the bottom units 115 to 160 mV above their Vdsat at rest. That is more than the units need at rest, and it is deliberate. The stack of Msinkc and the units needs about 0.39 V at fast with 50 mV for each device, and v1's trough there is 0.33 V. When Msinkc runs out of room at the trough it only loses output resistance, while a unit that leaves saturation drops the sink's current just as the falling edge needs it, which delays the falling crossings. A 0.49 pF cap_cmim (Ccn) holds vcn against the tone, which reaches it through the gate-drain capacitance of Msinkc.
+
+The cascoded sinks add almost no conductance on the state nodes, so the integrators are lossless again (DC gain of v2 over u +0.05 to +0.18 dB in benches/biquad.sp) and the lead resistors of lift_biquad are back at L = 5.6 um.
+
+### Output mirrors
+
+The cascode biases come from one wide-swing pmos diode (Mcpb, W = 0.5 um, L = 4.5 um at 0.625 uA), a device replica of the cascodes at a higher current density, so that VDD - vcp is the cascode's VSG plus about the mirror's Vdsat. A 0.49 pF cap_cmim (Ccp) holds vcp against the tone. The mirror devices (Mab, Mbb, Moab, Mobb) are W = 32 um, L = 1 um and the cascodes (Mac, Mbc, Moac, Mobc) W = 16 um, L = 0.5 um. The short cascodes lower their Vdsat to the weak-inversion floor (about 0.15 V at 85 C), which the 1.08 V corners need above iout. The pmos stacks of na and iout carry If plus the signal current, not the full Ia of the first version, so their Vdsat does not grow with the code. What is left of the copy's error is the pmos cascodes' own gain, with Mac at na and Moac at iout: Moab carries 4 nA more than Mab at typ and 9 to 11 nA more at 1.32 V.
 
 ### Schematic
 
-cells/lift_geomean.sch is drawn in signal-flow order. The X input is on the left, the four averagers are stacked in the middle (P main, N replica, N main, P replica, so that each sits beside the translinear devices that it drives), the XY and Y devices are to their right, and the output mirrors are at the top right with iout at the right edge. The fold sinks sit below the mirrors, Mfold under the copy of nb and Msink under iout, with their bias diode at the far right. The bias generator is at the top left. Labels are used for the ports, the supplies, the bias lines (ibias, pbias, vcp, vfold) and the fold's connections to na.
+cells/lift_geomean.sch is drawn in signal-flow order. The X input is on the left, the four averagers are stacked in the middle (P main, N replica, N main, P replica, so that each sits beside the translinear devices that it drives), the XY and Y devices are to their right, and the output mirrors are at the top right with iout at the right edge. The fold sinks are a block of their own to the right: Msinkc over the thirteen Msink units, Mfoldt and Mfoldc over the thirteen Mfold units below them, and a bias column with Mfp and Mfd, the vcn stack with Ccn, and the vcf stack. The bias generator is at the top left. Labels are used for the ports, the supplies, the bias lines (ibias, pbias, vcp, vfold, vcn, vcf) and every terminal of the fold block.
 
 ## Operating point
 
