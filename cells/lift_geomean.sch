@@ -714,7 +714,7 @@ C {lab_pin.sym} 5840 470 0 1 {name=l153 sig_type=std_logic lab=nsk}
 C {lab_pin.sym} 5800 500 0 0 {name=l154 sig_type=std_logic lab=vfold}
 C {lab_pin.sym} 5840 530 0 1 {name=l155 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5840 500 0 1 {name=l156 sig_type=std_logic lab=vss}
-T {13 units of the fold reference: about Ib at balance, so na sits at nb} 3860 560 0 0 0.2 0.2 {}
+T {15 units of the fold reference: a little above Ib at balance} 3860 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3900 700 0 0 {name=Mfoldt w=48u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3920 670 0 1 {name=l157 sig_type=std_logic lab=na}
 C {lab_pin.sym} 3880 700 0 0 {name=l158 sig_type=std_logic lab=vcf}
@@ -846,6 +846,26 @@ C {lab_pin.sym} 7360 670 0 1 {name=l251 sig_type=std_logic lab=nrep}
 C {lab_pin.sym} 7320 700 0 0 {name=l252 sig_type=std_logic lab=nrep}
 C {lab_pin.sym} 7360 730 0 1 {name=l253 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 7360 700 0 1 {name=l254 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3740 500 0 0 {name=Msink13 w=8u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3760 470 0 1 {name=l301 sig_type=std_logic lab=nsk}
+C {lab_pin.sym} 3720 500 0 0 {name=l302 sig_type=std_logic lab=vfold}
+C {lab_pin.sym} 3760 530 0 1 {name=l303 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3760 500 0 1 {name=l304 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3740 1100 0 0 {name=Mfold13 w=8u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3760 1070 0 1 {name=l305 sig_type=std_logic lab=nfl}
+C {lab_pin.sym} 3720 1100 0 0 {name=l306 sig_type=std_logic lab=vfold}
+C {lab_pin.sym} 3760 1130 0 1 {name=l307 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3760 1100 0 1 {name=l308 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3580 500 0 0 {name=Msink14 w=8u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3600 470 0 1 {name=l309 sig_type=std_logic lab=nsk}
+C {lab_pin.sym} 3560 500 0 0 {name=l310 sig_type=std_logic lab=vfold}
+C {lab_pin.sym} 3600 530 0 1 {name=l311 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3600 500 0 1 {name=l312 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3580 1100 0 0 {name=Mfold14 w=8u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3600 1070 0 1 {name=l313 sig_type=std_logic lab=nfl}
+C {lab_pin.sym} 3560 1100 0 0 {name=l314 sig_type=std_logic lab=vfold}
+C {lab_pin.sym} 3600 1130 0 1 {name=l315 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3600 1100 0 1 {name=l316 sig_type=std_logic lab=vss}
 T {state device at 0.625 uA: l=12u puts it near vt + vov0} 7400 730 0 0 0.2 0.2 {}
 T {holds the tails gate against the tone} 20 -270 0 0 0.2 0.2 {}
 T {0.625 uA unit at the tails density} 160 -240 0 0 0.2 0.2 {}

@@ -37,6 +37,10 @@ set sinks_b {
     {xmfold11 sg13_lv_nmos 8 8 nfl vfold vss}
     {xmfold12 sg13_lv_nmos 8 8 nfl vfold vss}
     {xmsink12 sg13_lv_nmos 8 8 nsk vfold vss}
+    {xmsink13 sg13_lv_nmos 8 8 nsk vfold vss}
+    {xmfold13 sg13_lv_nmos 8 8 nfl vfold vss}
+    {xmfold14 sg13_lv_nmos 8 8 nfl vfold vss}
+    {xmsink14 sg13_lv_nmos 8 8 nsk vfold vss}
     {xmfd sg13_lv_nmos 8 8 vfold vfold vss}
     {xmcns0 sg13_lv_nmos 8 8 ncn vfold vss}
     {xmcns1 sg13_lv_nmos 8 8 ncn vfold vss}

@@ -2,7 +2,7 @@
 
 lift_biquad is the Q = 1 square-root-domain biquad. It implements equation 19 of the reference paper "1V Square-Root Domain Low-Pass Filter using Translinear Loop Technology in Biomedical Engineering" (Section 2). Node v1 gets sqrt(I0 IU) - sqrt(I0 I2) from geomean cell 1 (vp = u, vn = v2) and node v2 gets sqrt(I0 I1) - sqrt(I0 I2) from geomean cell 2 (vp = v1, vn = v2). C1 and C2 are 2.0 pF cap_cmim (36.5 um square). lift_output maps v2 to vout with vfb tied to vout. At DC, v1 = v2 = u.
 
-Each capacitor is connected to its node through an rhigh resistor of about 4.4 kOhm (W = 1 um, L = 3.2 um). It puts a zero near 18 MHz into each integrator, whose lead at 1 MHz cancels the lag of the averagers, lift_output and lift_input. The resistor is rhigh because the lag it cancels comes mostly from the averagers, whose degeneration is rhigh (-2300 ppm/K). With an rppd lead (+170 ppm/K) the lead did not follow that lag, and f3db_ratio of the calibrated channel was 1.356 at slow. The first version used L = 5.6 um (7.6 kOhm). The folded output of lift_geomean puts about 0.7 uS of sink conductance on each state node, which lowers Q, and the shorter lead takes f3db_ratio from 1.19 back to 1.27 at typ. Wire loads of 10 to 20 fF are placed on the nets between instances.
+Each capacitor is connected to its node through an rhigh resistor of about 7.6 kOhm (W = 1 um, L = 5.6 um). It puts a zero near 10 MHz into each integrator, whose lead at 1 MHz cancels the lag of the averagers, lift_output and lift_input. The resistor is rhigh because the lag it cancels comes mostly from the averagers, whose degeneration is rhigh (-2300 ppm/K). With an rppd lead (+170 ppm/K) the lead did not follow that lag, and f3db_ratio of the calibrated channel was 1.356 at slow. The first folded output of lift_geomean put about 0.7 uS of sink conductance on each state node, and its lead was shortened to L = 3.2 um to restore Q. The cascoded fold sinks of the present cell add almost none, and with L = 3.2 um the calibrated channel gave f3db_ratio 1.410 at typ, so the lead is back at the first version's L = 5.6 um. Wire loads of 10 to 20 fF are placed on the nets between instances.
 
 ## Ports
 
