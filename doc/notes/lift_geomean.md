@@ -40,9 +40,9 @@ and the X terms cancel between the halves. Node na collects IXY_P and the N repl
 
 ### Fold sinks
 
-Mfold and Msink are each thirteen units of W = 8 um, L = 8 um on one gate (vfold), which a fourteenth unit (Mfd) sets as a diode at 0.625 uA from a pmos copy of pbias (Mfp). The sinks are built from the same unit as their reference because in weak inversion a narrow device carries far less per micron than a wide one at the same gate voltage (a W = 4 um diode against one W = 36 um sink gave a ratio of 26 instead of 9). If is 9.6, 7.8, 11.5, 8.4 and 11.0 uA at typ, slow, fast, slow_hot and fast_cold (operating point of benches/geomean.sp at 0.76 iref), above 1.3 times 4.6 uA (6.0 uA), the peak that the state node must sink on a falling tone edge at code 64 at fast_cold.
+Mfold and Msink are each fifteen units of W = 8 um, L = 8 um on one gate (vfold), which one more unit (Mfd) sets as a diode at 0.625 uA from a pmos copy of pbias (Mfp). The sinks are built from the same unit as their reference because in weak inversion a narrow device carries far less per micron than a wide one at the same gate voltage (a W = 4 um diode against one W = 36 um sink gave a ratio of 26 instead of 9). If is 9.6, 7.8, 11.5, 8.4 and 11.0 uA at typ, slow, fast, slow_hot and fast_cold (operating point of benches/geomean.sp at 0.76 iref), above 1.3 times 4.6 uA (6.0 uA), the peak that the state node must sink on a falling tone edge at code 64 at fast_cold.
 
-Thirteen units also make If close to Ib at balance, so the diodes of na (Ia - Ib + If) and nb (Ib) carry about the same current and sit at the same level, and the XY and Y devices of both halves see the same drain voltage. With eight units (If 6.3 uA at typ) na stood 27 mV above nb, and the output conductance of the translinear devices added 33 nA to the cell's offset. Scaling the na mirror instead does not work in this kit, because the pmos threshold rises with width at L = 1 um (a diode at 6.3 uA sits 65 mV lower at W = 20 um than at W = 32 um).
+If is set a little above Ib at balance for two reasons. The diodes of na (Ia - Ib + If) and nb (Ib) then carry about the same current and sit at about the same level, so the XY and Y devices of both halves see the same drain voltage. With eight units (If 6.3 uA at typ) na stood 27 mV above nb, and the output conductance of the translinear devices added 33 nA to the cell's offset. Scaling the na mirror instead does not work in this kit, because the pmos threshold rises with width at L = 1 um (a diode at 6.3 uA sits 65 mV lower at W = 20 um than at W = 32 um). The second reason is the falling tone edge. On it the cell sinks, and the na diode runs at its lowest current, so its pole is at its slowest just then. The crossing after a falling edge comes late by an amount that falls as If rises, and going from thirteen to fifteen units moved crossing_asymmetry_ns by about 1.8 ns at fast (see Crossing asymmetry and the fold offset).
 
 Each sink works under its own nmos cascode (Msinkc, Mfoldc, W = 48 um, L = 2 um) on one gate, vcn, so the drains of the bottom units (nsk, nfl) sit at vcn less the same VGS. The cascode alone is not enough, because na stands up to 0.36 V above iout at 1.32 V and the cascode's gain is only about 40 at any length in this kit (the pocket implants set it). That left the units' drains 7 to 10 mV apart and the two sinks 0.3 to 0.4 % apart. A second cascode on the fold side (Mfoldt, W = 48 um, L = 2 um, gate vcf) therefore holds the drain of Mfoldc (nfc) at about the state level, close to the drain of Msinkc, whatever na does. vcf is the state level plus one VGS of Mfoldt: a diode at Mfoldt's current density (Mcfd, W = 3 um, L = 2 um) over a state-device replica (Mcfr, W = 1 um, L = 12 um), both at 0.625 uA from a pmos copy of pbias (Mcfp). At 1.08 V na falls to the state level, Mfoldt enters triode and nfc follows na, which is then within a few tens of mV of iout, so the match holds there as well. At 1.2 and 1.32 V Mfoldt is saturated.
 
@@ -136,17 +136,17 @@ Mfx is a diode in weak inversion, where the model's Vdsat (0.13 V at 85 C) is ab
 
 benches/headroom.sp runs the core with the calibration tone (the taps' square wave at 1 MHz through lift_input with cal high) at the code nearest 1 MHz, and again at code 127. It is a command bench (scripts/bench.py headroom), which finds that code by AC on the same deck and runs the core as its schematic copy, lift_biquad_schematic, because the device probes need the schematic's instance names. It prints the worst Vds - Vdsat over the tone of every saturated device of lift_geomean, lift_output and the state replica in lift_input (sat_margin_mv), and the lowest Vds of every weak-inversion averager device (wi_vds_mv), over 4 us after 4 us of settling. Rows core_sat_margin (at least 50 mV) and core_wi_vds (at least 100 mV) hold them.
 
-Figures of the folded cell, schematic, `signoff sim signoff/lift.toml headroom --corner CORNER --schematic`:
+Figures of the cell with cascoded fold sinks (F9), schematic, `signoff sim signoff/lift.toml headroom --corner CORNER --schematic`:
 
-| Corner | code | sat_margin_mv | worst device | wi_vds_mv | sat_margin_top_mv (code 127) |
-|---|---|---|---|---|---|
-| typ | 33 | 3.7 | Mt3_pr of cell 2 (replica averager tail) | 213.1 | -21.4 |
-| slow | 41 | -19.0 | Mt3_pr of cell 2 | 194.0 | -28.7 |
-| fast | 28 | -44.4 | Mfx of cell 1, then Mac of cell 1 at -9.1 | 123.2 | -24.0 |
-| slow_hot | 94 | -14.1 | Moac of cell 1 at the crest of v1 | 18.6 | -30.2 |
-| fast_cold | 10 | -14.7 | Mt3_pr of cell 2 | 197.6 | -50.4 |
+| Corner | code | sat_margin_mv | worst device | next device outside the fold sinks | wi_vds_mv | sat_margin_top_mv (code 127) |
+|---|---|---|---|---|---|---|
+| typ | 34 | -22.6 | Msinkc of cell 1 at the trough of v1 | Mt3_pr of cell 2 at -2.3 | 213.1 | -29.3 |
+| slow | 43 | -105.7 | Mfoldt of cell 1 (triode at 1.08 V) | Mt3_pr of cell 2 at -23.0 | 190.4 | -106.6 |
+| fast | 30 | -87.5 | Msinkc of cell 1 at the trough of v1 | Mfx of cell 1 at -43.4 | 123.2 | -99.0 |
+| slow_hot | 99 | -109.7 | Mfoldt of cell 1 (triode at 1.08 V) | Moac of cell 1 at -10.2 | 15.6 | -109.8 |
+| fast_cold | 11 | -36.3 | Msinkc of cell 1 at the trough of v1 | Mt3_pr of cell 2 at -31.4 | 197.6 | -50.3 |
 
-Both rows are still missed, but the output stage no longer sets them. Msink, the only device under iout, keeps 16 mV or more at fast and 100 mV or more elsewhere (it set the first version's -108 mV as Monc). The replica averagers' tails set typ, slow and fast_cold: they hang under VY - VGS(Ma) less the degeneration's drop, and VY is the state node at the tone's trough. Mfx sets fast (see Operating point). At slow_hot the cascode of the output copy meets the crest of v1 at 1.08 V, where the two pmos devices above iout need about 0.40 V with their margins and have 0.39 V, and the averager's VX device is the Vov_x window's problem.
+Both rows are still missed, and the fold sinks now set core_sat_margin at every corner, on purpose. Msinkc and the bottom units need about 0.39 V at fast and v1's trough is 0.33 V there, so vcn gives the room to the bottom units, which keep 114 mV or more under the tone at every corner, and Msinkc runs out at the trough (see Fold sinks). Mfoldt is in triode at 1.08 V by design, because na falls to the state level there. With Msinkc given 50 mV at the trough instead (F6), the first run gave core_sat_margin of -3.9 mV at typ, but crossing_asymmetry_ns was -2.24 at typ and -4.90 at fast (run C2). The replica averagers' tails (Mt3_pr) and Mfx set the rest as before. The first folded cell gave 3.7, -19.0, -44.4, -14.1 and -14.7 mV and the first version -35, -32, -108, -76 and -57 mV.
 
 ### Attempts at core_sat_margin
 
@@ -196,13 +196,13 @@ These are schematic figures from benches/geomean.sp. vp - vn is swept over +-0.2
 
 | Corner | beta (uA/V^2) | gm_ratio at 0.16, 0.76, 3.34 iref | smallest slope ratio at 0.16, 0.76, 3.34 iref | linearity error | offset | cell current |
 |---|---|---|---|---|---|---|
-| typ | 41.1 | 0.832, 0.938, 0.897 | 0.766, 0.911, 0.723 | 0.36 % | 124 nA | 54.8 uA |
-| slow | 53.1 | 0.715, 0.877, 0.892 | 0.530, 0.762, 0.743 | 1.66 % | -74 nA | 48.4 uA |
-| fast | 29.9 | 0.950, 0.993, 0.867 | 0.930, 0.969, 0.304 | 1.41 % | 268 nA | 60.8 uA |
-| slow_hot | 27.5 | 0.829, 0.924, 0.866 | 0.775, 0.901, 0.768 | 2.20 % | -16 nA | 46.9 uA |
-| fast_cold | 58.0 | 0.862, 0.963, 0.916 | 0.739, 0.894, 0.631 | 0.93 % | 336 nA | 63.5 uA |
+| typ | 41.1 | 0.835, 0.942, 0.900 | 0.769, 0.916, 0.728 | 0.38 % | -10.2 nA | 57.8 uA |
+| slow | 53.1 | 0.721, 0.882, 0.897 | 0.534, 0.767, 0.748 | 1.72 % | -17.7 nA | 48.4 uA |
+| fast | 29.9 | 0.951, 0.996, 0.870 | 0.931, 0.972, 0.305 | 1.38 % | -6.9 nA | 67.3 uA |
+| slow_hot | 27.5 | 0.830, 0.927, 0.870 | 0.777, 0.905, 0.773 | 2.14 % | -23.9 nA | 50.4 uA |
+| fast_cold | 58.0 | 0.864, 0.967, 0.920 | 0.742, 0.898, 0.634 | 0.95 % | 2.8 nA | 66.0 uA |
 
-These are from `signoff sim signoff/lift.toml geomean --corner CORNER --schematic` of the folded cell (attempt 11), with the figures computed by scripts/post.py (geomean). gm_ratio at 0.76 iref, which is near the calibrated code at every corner, is within 15 % of 1 at all five corners. The slope is taken with numpy's gradient, whose one-sided ends read the smallest slope 0.01 to 0.02 above ngspice's deriv. The first version gave an offset of -6, -4 and -9 nA at typ, slow and fast. The fold's offset is the difference between the currents of Mfold and Msink, which stand at different drain voltages (na against the state level), and between the pmos copies of na and nb. With the sinks at L = 8 um it was 348, -438 and 847 nA at typ, slow and fast (attempt 9).
+These are from `signoff sim signoff/lift.toml geomean --corner CORNER --schematic` of the committed cell (F9 below), with the figures computed by scripts/post.py (geomean). gm_ratio at 0.76 iref, which is near the calibrated code at every corner, is within 12 % of 1 at all five corners. The slope is taken with numpy's gradient, whose one-sided ends read the smallest slope 0.01 to 0.02 above ngspice's deriv. The first version gave an offset of -6, -4 and -9 nA at typ, slow and fast, and the first folded cell 124, -74, 268, -16 and 336 nA. The offset of F9 is the small negative one that the two extra sink units bring: If stands above Ib, na sits below nb, and the XY and Y devices of the P half carry a little less. With thirteen units (F8) it was 1.7, -3.5, 3.7, -9.5 and 12.5 nA.
 
 The loops are covered by benches/stability.sp, where the averagers' margins are estimated from closed-loop peaking (vx for the X loop, xyp and yp for the averagers). Figures of `signoff sim signoff/lift.toml stability --corner CORNER --schematic` with the folded cell:
 
@@ -232,25 +232,43 @@ f0_code127 misses 1.3 MHz at slow_hot, where the curve flattens from code 96 up 
 
 ### Crossing asymmetry and the fold offset
 
-With the folded cell the calibration bench on the extracted core gives crossing_asymmetry_ns of -22.3 ns at typ and -32.2 ns at fast, f3db_ratio of 1.378 and 1.348, tone_error_pct of -0.24 and -0.19 % and f0_cal_mhz of 1.043 and 1.044 (`signoff sim signoff/lift.toml calibration --corner typ,fast -j 2`, after `make netlist cosim-model layout`). The first version gave 1.39 and 0.73 ns, 1.254 and 1.259, 0.01 and 0.05 % and 0.988 and 0.973 MHz. The folded channel therefore misses rows that the first version met, and the folded cell is not ready for the product.
+The first folded cell, with single sinks (Mfold and Msink, W = 20 um, L = 32 um) on a plain diode, gave crossing_asymmetry_ns of -22.3 ns at typ and -32.2 ns at fast on the extracted core, f3db_ratio of 1.378 and 1.348 and tone_error_pct of -0.24 and -0.19 % (`signoff sim signoff/lift.toml calibration --corner typ,fast -j 2`, after `make netlist cosim-model layout`), where the first version gave 1.39 and 0.73 ns, 1.254 and 1.259, and 0.01 and 0.05 %. The cause was found on the deck of `signoff sim signoff/lift.toml headroom --corner typ --schematic`, rerun with its tone transient alone and with variants of the cell. Mfold stood at na (0.665 V) and Msink at the state level (0.515 V), and the 0.15 V of extra Vds made Mfold carry about 1.2 % more than Msink. That is the cell's offset (124 nA at typ, -74, 268, -16 and 336 nA at slow, fast, slow_hot and fast_cold), which moved v2 about 12 mV above u and the crossing about 12 ns for each 1 %. An ideal pair of sinks in that deck left -4.4 ns against -2.2 ns for the first version, so the fold also had a smaller split of its own. A narrower Mfold (W = 19.76 um) cancelled the offset at typ only, and a cascode on Mfold whose gate was vn plus the VSG of a pmos follower held its drain 0.12 V too high and changed nothing.
 
-The cause was found on the deck of `signoff sim signoff/lift.toml headroom --corner typ --schematic` (code 33), rerun with its tone transient alone and with vout, v1, v2, na and the currents of Mab, Moab, Mbb and Msink written out. The asymmetry is taken as the mean delay from the tone's rising edges to the next crossing of a node through its own mean over whole periods, less the same for the falling edges, over 4 us after 4 us of settling. This is not the calibration bench's figure, which uses lift_averager's mean and the last bit's code, but it reproduces the split. Each variant below changes only the copy of the netlist in that deck.
+The attempts on the fold sinks follow. Each offset is the offset_na figure of benches/geomean.sp at 0.76 iref, schematic, at typ, slow, fast, slow_hot and fast_cold. Attempts F1 to F4 and F6 to F8 were run as copies of that deck (`signoff sim signoff/lift.toml geomean --corner CORNER --schematic`) with the variant's netlist in place of the cell, and F5 and F9 as the committed cell.
 
-| Variant | vout asymmetry (ns) | v2 asymmetry (ns) | v2 mean (V) | na diode current (uA) |
-|---|---|---|---|---|
-| folded cell as committed | -17.0 | -4.1 | 0.5268 | 7.2 to 14.2 |
-| first version, lead resistors L = 5.6 um | -2.2 | -6.2 | 0.5148 | |
-| Mfold and Msink W = 40 um, L = 64 um (If 12.6 uA) | -13.3 | -3.3 | 0.5246 | 9.2 to 16.2 |
-| Mfd W = 3.4 um (If 6.4 uA) | -19.8 | -5.1 | 0.5281 | 2.9 to 10.1 |
-| Mfold and Msink replaced by ideal 10.62 uA sinks (diagnostic only) | -4.4 | -5.6 | 0.5168 | |
-| Msink alone replaced by an ideal 10.62 uA sink (diagnostic only) | -19.5 | -5.6 | 0.5278 | |
-| Mfold W = 19.76 um | -2.2 | -4.1 | 0.5156 | |
-| Mfold W = 19.6 um | +7.6 | -4.1 | 0.5081 | |
-| Mfold under an nmos cascode (W = 20 um, L = 1 um) whose gate is vn plus the VSG of a pmos follower (W = 2 um, L = 2 um) at 0.625 uA | -17.5 | -7.1 | 0.5253 | |
+| Attempt | Change | Offset (nA) | Result |
+|---|---|---|---|
+| F1 | sinks W = 36 um, L = 2 um under cascodes W = 36 um, L = 1 um on vcn, reference Mfd under its own cascode with vfold at the cascode's drain | 36 at typ, others not run | the reference cascode sat in triode (vfold 0.27 V, below the units' Vds plus its Vdsat), and If was 21 uA against 7.6 uA by ratio |
+| F2 | eight units W = 8 um, L = 2 um per sink, Mfd one unit on a plain diode, cascodes W = 32 um, L = 1 um | 64, 35, 104, 30, 97 | na 27 mV above nb (If 6.3 uA against Ib 10.1 uA at typ), and the cascodes' finite gain |
+| F3 | F2 with the na mirror and its cascodes at W = 20 um and 10 um | 132 to 166 | na rose by 67 mV instead of falling, because the pmos threshold rises with width |
+| F4 | thirteen units W = 8 um, L = 8 um, cascodes W = 48 um, L = 2 um (If near Ib) | 22, -3, 50, -5, 52 | na within 4 mV of nb at every corner; nfl and nsk still 3 to 10 mV apart at 1.2 and 1.32 V |
+| F5 | F4 with the second fold cascode Mfoldt on vcf (Mcfr L = 12 um), Mcnd W = 0.5 um, L = 4 um | 2.9, -2.3, 5.0, -8.1, 13.5 | goal met; Msinkc at -7 mV under the trough at typ (headroom bench) |
+| F6 | F5 with Mcnd W = 1 um, L = 4 um | 4.9, 0.5, 6.7, -5.3, 14.9 | bottom units 56 to 63 mV above Vdsat, Msinkc at 54 mV under the trough at typ |
+| F7 | F6 with Mcfr L = 8 um (nfc 40 to 70 mV under the state level) | 0.3, -0.6, -0.5, -8.9, 10.2 | kept for a time; gives Mfoldt 96 mV at typ |
+| F8 | F6 with Mcnd W = 0.5 um, L = 6 um and Mcfr back at L = 12 um | 1.7, -3.5, 3.7, -9.5, 12.5 | bottom units 115 to 160 mV above Vdsat at rest |
+| F9 | F8 with fifteen units in each sink (committed) | see Bench figures | |
 
-The fold current is 10.6 uA at typ in this run (the current of Msink), not the 6.25 uA that the ratio of Mfd to Mfold gives. The na diode carries 7.2 to 14.2 uA over the tone, so it never comes near zero, and a larger or smaller If moves the split only by a few ns. The split follows Mfold instead. Mfold stands at na (0.665 V) and Msink at the state level (0.515 V), and the 0.15 V of extra Vds makes Mfold carry about 1.2 % more than Msink. That difference is the cell's offset (124 nA at typ), which moves v2 about 12 mV above u and vout 10 mV above vmid, and vout then crosses its mean 17 ns later after a falling edge than after a rising one. The output conductance of Msink on the state node is not the cause (the ideal Msink leaves -19.5 ns).
+A bottom length of 32 um with cascodes of L = 8 um instead of F4's 8 um and 2 um gave 13 and 25 nA at typ and fast, so length alone could not close the gap that the second cascode closes.
 
-The split moves by about 12 ns for each 1 % of mismatch between Mfold and Msink, so the row needs the two within about 0.15 % (about 15 nA at typ), close to the first version's offset of under 10 nA. A narrower Mfold meets that at typ (W = 19.76 um), but the offset is -74 nA at slow, 268 nA at fast and 336 nA at fast_cold (geomean bench), so no fixed trim serves every corner, and none was committed. The fold sink must instead see the drain voltage of Msink, for example through an nmos cascode on Mfold whose gate tracks the state level plus its own VGS, or the sinking side must return to a high-impedance cascoded mirror. The one cascode tried held the drain of Mfold at 0.64 V instead of the state level, because the follower's VSG exceeds the cascode's VGS by about 0.12 V, so it changed nothing. A working level shift and its layout were not done in this version. The f3db_ratio and f0_cal rows were not rerun, and their move from the small-signal 1.27 of benches/biquad.sp is expected to follow the same offset, because the tones are read about the shifted operating point.
+The channel was run on each candidate with the core drawn and extracted, `signoff sim signoff/lift.toml calibration --corner CORNERS -j 2` after `make netlist cosim-model layout` (C4, and C5 at fast and slow, on a copy of the build with the changed cell and its layout, through a copy of signoff/lift.toml that names them; the copy of C5 has the committed layout's GDS, timestamps aside):
+
+| Run | Cell | Corner | crossing_asymmetry_ns | f3db_ratio | tone_error_pct | f0_cal_mhz | f0_ac_mhz | power_mw |
+|---|---|---|---|---|---|---|---|---|
+| C1 | F5 with the lead resistors at L = 3.2 um | typ | -2.04 | 1.410 | -0.25 | 1.012 | 1.015 | 0.269 |
+| C2 | F6, leads at L = 5.6 um | typ | -2.24 | 1.298 | -0.06 | 1.007 | 1.007 | 0.266 |
+| C2 | | fast | -4.90 | 1.287 | -0.00 | 0.991 | 0.991 | |
+| C3 | F8 | typ | -1.87 | 1.296 | -0.06 | 1.006 | 1.007 | 0.267 |
+| C3 | | fast | -3.47 | 1.285 | 0.00 | 0.990 | 0.990 | |
+| C3 | | slow | -2.88 | 1.308 | -0.13 | 1.022 | 1.023 | |
+| C3 | | fast_cold | 2.21 | 1.097 | 0.32 | 0.959 | 0.956 | |
+| C4 | F8 with the units at L = 16 um | fast | -3.71 | 1.302 | -0.05 | 1.003 | 1.004 | |
+| C4 | | slow | -3.24 | 1.309 | -0.12 | 1.017 | 1.019 | |
+| C5 | F9 (fifteen units) | fast | -1.67 | 1.276 | 0.01 | 0.993 | 0.993 | |
+| C5 | | slow | -1.51 | 1.298 | -0.10 | 1.013 | 1.014 | |
+| C5 | | typ | -0.64 | 1.282 | -0.02 | 0.996 | 0.997 | 0.274 |
+| C5 | | slow_hot | -0.28 | 1.593 | -0.58 | 1.023 | 1.029 | |
+
+With the offset near zero the split was still 3 to 4 ns more negative than the first version's at every corner (C3 against 1.39, 0.86, 0.73 and 5.20 ns at typ, slow, fast and fast_cold). It follows If, not the sinks' match. The na diode carries If plus Ia - Ib, so a falling edge, on which the cell sinks, runs the diode of na at its lowest current and its pole at its slowest, while in the first version each direction had a diode of its own at its highest current. Two more units (If up 15 %) moved the split by about 1.8 ns at fast and 1.4 ns at slow, and the longer units of C4 moved it the other way. Raising vcn (F6 to F8), which keeps the bottom units saturated at the trough while Msinkc runs out of room, moved it by 0.4 ns at typ and 1.4 ns at fast.
 
 ## Open items
 
