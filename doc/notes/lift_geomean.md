@@ -60,7 +60,7 @@ cells/lift_geomean.sch is drawn in signal-flow order. The X input is on the left
 
 ## Operating point
 
-Vds against Vdsat (V) of cell 1 at rest, with vin selected at VDD/2, from the operating point of benches/headroom.sp (lift_bias, lift_dac at the code nearest 1 MHz with done high, lift_input, lift_biquad with its real loads). The code is 41, 94, 28 and 10 at the four corners. Weak-inversion averager devices (Ma1 to Ma4 of each averager) are given as Vds alone, and Vdsat is the model's value for every other device. Schematic runs of `signoff sim signoff/lift.toml headroom --corner CORNER --schematic` at slow (ss, 1.08 V, -20 C), slow_hot (ss, 1.08 V, 85 C), fast (ff, 1.32 V, 85 C) and fast_cold (ff, 1.32 V, -20 C), each with its passives and iref. Cell 2 differs by a few mV.
+Vds against Vdsat (V) of cell 1 at rest, with vin selected at VDD/2, from the operating point of benches/headroom.sp (lift_bias, lift_dac at the code nearest 1 MHz with done high, lift_input, lift_biquad with its real loads). The code is 43, 99, 30 and 11 at the four corners. Mfold0 and Msink0 stand for the fifteen units of each sink. Weak-inversion averager devices (Ma1 to Ma4 of each averager) are given as Vds alone, and Vdsat is the model's value for every other device. Schematic runs of `signoff sim signoff/lift.toml headroom --corner CORNER --schematic` at slow (ss, 1.08 V, -20 C), slow_hot (ss, 1.08 V, 85 C), fast (ff, 1.32 V, 85 C) and fast_cold (ff, 1.32 V, -20 C), each with its passives and iref. Cell 2 differs by a few mV.
 
 | Device | slow | slow_hot | fast | fast_cold |
 |---|---|---|---|---|
@@ -69,68 +69,78 @@ Vds against Vdsat (V) of cell 1 at rest, with vin selected at VDD/2, from the op
 | Mpbd | 0.512 / 0.131 | 0.469 / 0.171 | 0.392 / 0.180 | 0.435 / 0.140 |
 | Mcpb | 0.712 / 0.255 | 0.722 / 0.319 | 0.665 / 0.352 | 0.654 / 0.289 |
 | Mcpn | 0.368 / 0.114 | 0.358 / 0.157 | 0.655 / 0.162 | 0.666 / 0.117 |
-| Mx | 0.351 / 0.273 | 0.658 / 0.502 | 0.448 / 0.345 | 0.248 / 0.198 |
-| Mfx | 0.261 / 0.093 | 0.185 / 0.128 | 0.087 / 0.131 | 0.169 / 0.096 |
-| Mfxp0 | 0.468 / 0.132 | 0.237 / 0.172 | 0.785 / 0.181 | 0.903 / 0.142 |
+| Mx | 0.357 / 0.277 | 0.672 / 0.513 | 0.458 / 0.353 | 0.254 / 0.202 |
+| Mfx | 0.262 / 0.093 | 0.186 / 0.128 | 0.088 / 0.131 | 0.170 / 0.096 |
+| Mfxp0 | 0.462 / 0.132 | 0.222 / 0.172 | 0.774 / 0.181 | 0.897 / 0.142 |
 | Mfrp0 | 0.780 / 0.132 | 0.833 / 0.172 | 1.109 / 0.181 | 1.060 / 0.142 |
 | Mfrd | 0.300 / 0.117 | 0.247 / 0.161 | 0.211 / 0.169 | 0.260 / 0.123 |
-| Mfxn | 0.351 / 0.117 | 0.658 / 0.161 | 0.448 / 0.169 | 0.248 / 0.123 |
-| Mt1_pm | 0.282 / 0.114 | 0.500 / 0.157 | 0.372 / 0.162 | 0.201 / 0.117 |
-| Mt2_pm | 0.266 / 0.114 | 0.440 / 0.157 | 0.378 / 0.162 | 0.232 / 0.117 |
-| Mt3_pm | 0.249 / 0.114 | 0.400 / 0.157 | 0.355 / 0.162 | 0.223 / 0.117 |
-| Mt4_pm | 0.230 / 0.114 | 0.335 / 0.157 | 0.358 / 0.162 | 0.254 / 0.117 |
-| Mm1_pm | 0.558 / 0.157 | 0.560 / 0.219 | 0.442 / 0.207 | 0.452 / 0.152 |
-| Mm3_pm | 0.508 / 0.157 | 0.410 / 0.219 | 0.789 / 0.207 | 0.864 / 0.152 |
+| Mfxn | 0.357 / 0.117 | 0.672 / 0.161 | 0.458 / 0.169 | 0.254 / 0.123 |
+| Mt1_pm | 0.288 / 0.114 | 0.503 / 0.157 | 0.381 / 0.162 | 0.206 / 0.117 |
+| Mt2_pm | 0.269 / 0.114 | 0.442 / 0.157 | 0.383 / 0.162 | 0.235 / 0.117 |
+| Mt3_pm | 0.252 / 0.114 | 0.401 / 0.157 | 0.359 / 0.162 | 0.226 / 0.117 |
+| Mt4_pm | 0.230 / 0.114 | 0.336 / 0.157 | 0.359 / 0.162 | 0.255 / 0.117 |
+| Mm1_pm | 0.559 / 0.158 | 0.560 / 0.219 | 0.445 / 0.208 | 0.454 / 0.152 |
+| Mm3_pm | 0.505 / 0.158 | 0.408 / 0.219 | 0.783 / 0.208 | 0.861 / 0.152 |
 | Mt1_pr | 0.216 / 0.114 | 0.305 / 0.157 | 0.352 / 0.162 | 0.253 / 0.117 |
 | Mt2_pr | 0.226 / 0.114 | 0.318 / 0.157 | 0.364 / 0.162 | 0.264 / 0.117 |
 | Mt3_pr | 0.216 / 0.114 | 0.305 / 0.157 | 0.345 / 0.162 | 0.249 / 0.117 |
 | Mt4_pr | 0.226 / 0.114 | 0.317 / 0.157 | 0.356 / 0.162 | 0.257 / 0.117 |
 | Mm1_pr | 0.546 / 0.150 | 0.515 / 0.195 | 0.435 / 0.203 | 0.466 / 0.159 |
 | Mm3_pr | 0.550 / 0.150 | 0.532 / 0.195 | 0.802 / 0.203 | 0.831 / 0.159 |
-| Mt1_nm | 0.282 / 0.114 | 0.500 / 0.157 | 0.374 / 0.162 | 0.203 / 0.117 |
-| Mt2_nm | 0.264 / 0.114 | 0.441 / 0.157 | 0.386 / 0.162 | 0.243 / 0.117 |
-| Mt3_nm | 0.248 / 0.114 | 0.401 / 0.157 | 0.366 / 0.162 | 0.238 / 0.117 |
-| Mt4_nm | 0.227 / 0.114 | 0.338 / 0.157 | 0.376 / 0.162 | 0.279 / 0.117 |
-| Mm1_nm | 0.559 / 0.158 | 0.559 / 0.219 | 0.437 / 0.204 | 0.447 / 0.148 |
-| Mm3_nm | 0.510 / 0.158 | 0.408 / 0.219 | 0.778 / 0.204 | 0.850 / 0.148 |
-| Mt1_nr | 0.213 / 0.114 | 0.307 / 0.157 | 0.371 / 0.162 | 0.278 / 0.117 |
-| Mt2_nr | 0.223 / 0.114 | 0.320 / 0.157 | 0.383 / 0.162 | 0.289 / 0.117 |
-| Mt3_nr | 0.213 / 0.114 | 0.307 / 0.157 | 0.365 / 0.162 | 0.274 / 0.117 |
-| Mt4_nr | 0.223 / 0.114 | 0.320 / 0.157 | 0.376 / 0.162 | 0.283 / 0.117 |
-| Mm1_nr | 0.546 / 0.150 | 0.515 / 0.195 | 0.436 / 0.203 | 0.467 / 0.160 |
-| Mm3_nr | 0.553 / 0.150 | 0.529 / 0.195 | 0.780 / 0.203 | 0.802 / 0.160 |
-| Mxyp0 | 0.479 / 0.245 | 0.539 / 0.382 | 0.867 / 0.342 | 0.808 / 0.223 |
-| Mxyn0 | 0.480 / 0.244 | 0.507 / 0.383 | 0.855 / 0.350 | 0.818 / 0.232 |
-| Myp0 | 0.415 / 0.172 | 0.418 / 0.237 | 0.751 / 0.258 | 0.741 / 0.189 |
-| Myn0 | 0.415 / 0.170 | 0.448 / 0.238 | 0.757 / 0.268 | 0.725 / 0.203 |
-| Mab | 0.181 / 0.118 | 0.238 / 0.152 | 0.257 / 0.157 | 0.200 / 0.124 |
-| Mac | 0.420 / 0.118 | 0.303 / 0.154 | 0.195 / 0.160 | 0.313 / 0.125 |
-| Mbb | 0.181 / 0.118 | 0.214 / 0.164 | 0.249 / 0.161 | 0.207 / 0.119 |
-| Mbc | 0.419 / 0.118 | 0.359 / 0.165 | 0.216 / 0.164 | 0.295 / 0.121 |
-| Moab | 0.180 / 0.118 | 0.238 / 0.152 | 0.262 / 0.157 | 0.203 / 0.124 |
-| Moac | 0.370 / 0.118 | 0.294 / 0.154 | 0.549 / 0.158 | 0.633 / 0.123 |
-| Mobb | 0.181 / 0.118 | 0.214 / 0.164 | 0.248 / 0.161 | 0.207 / 0.119 |
-| Mobc | 0.419 / 0.118 | 0.328 / 0.165 | 0.205 / 0.164 | 0.305 / 0.121 |
-| Mfold | 0.479 / 0.236 | 0.539 / 0.313 | 0.867 / 0.331 | 0.808 / 0.250 |
-| Msink | 0.530 / 0.236 | 0.547 / 0.313 | 0.510 / 0.331 | 0.484 / 0.250 |
-| Ma1_pm | 0.239 | 0.021 | 0.505 | 0.667 |
-| Ma2_pm | 0.814 | 0.640 | 0.942 | 1.088 |
-| Ma3_pm | 0.322 | 0.271 | 0.176 | 0.232 |
-| Ma4_pm | 0.850 | 0.745 | 0.962 | 1.066 |
+| Mt1_nm | 0.288 / 0.114 | 0.503 / 0.157 | 0.381 / 0.162 | 0.206 / 0.117 |
+| Mt2_nm | 0.269 / 0.114 | 0.442 / 0.157 | 0.383 / 0.162 | 0.234 / 0.117 |
+| Mt3_nm | 0.252 / 0.114 | 0.402 / 0.157 | 0.359 / 0.162 | 0.225 / 0.117 |
+| Mt4_nm | 0.230 / 0.114 | 0.337 / 0.157 | 0.359 / 0.162 | 0.254 / 0.117 |
+| Mm1_nm | 0.559 / 0.158 | 0.560 / 0.219 | 0.445 / 0.208 | 0.454 / 0.152 |
+| Mm3_nm | 0.505 / 0.158 | 0.407 / 0.219 | 0.783 / 0.208 | 0.861 / 0.152 |
+| Mt1_nr | 0.216 / 0.114 | 0.307 / 0.157 | 0.351 / 0.162 | 0.252 / 0.117 |
+| Mt2_nr | 0.226 / 0.114 | 0.319 / 0.157 | 0.364 / 0.162 | 0.263 / 0.117 |
+| Mt3_nr | 0.216 / 0.114 | 0.306 / 0.157 | 0.345 / 0.162 | 0.248 / 0.117 |
+| Mt4_nr | 0.226 / 0.114 | 0.319 / 0.157 | 0.356 / 0.162 | 0.257 / 0.117 |
+| Mm1_nr | 0.546 / 0.150 | 0.515 / 0.195 | 0.435 / 0.203 | 0.466 / 0.159 |
+| Mm3_nr | 0.550 / 0.150 | 0.530 / 0.195 | 0.803 / 0.203 | 0.832 / 0.159 |
+| Mxyp0 | 0.484 / 0.248 | 0.530 / 0.383 | 0.850 / 0.346 | 0.804 / 0.225 |
+| Mxyn0 | 0.479 / 0.248 | 0.507 / 0.384 | 0.857 / 0.346 | 0.821 / 0.225 |
+| Myp0 | 0.414 / 0.172 | 0.417 / 0.237 | 0.753 / 0.258 | 0.745 / 0.189 |
+| Myn0 | 0.419 / 0.172 | 0.440 / 0.238 | 0.746 / 0.258 | 0.728 / 0.189 |
+| Mab | 0.184 / 0.116 | 0.232 / 0.155 | 0.245 / 0.163 | 0.197 / 0.125 |
+| Mac | 0.412 / 0.116 | 0.318 / 0.156 | 0.225 / 0.166 | 0.319 / 0.126 |
+| Mbb | 0.180 / 0.119 | 0.214 / 0.164 | 0.250 / 0.160 | 0.210 / 0.118 |
+| Mbc | 0.421 / 0.118 | 0.359 / 0.165 | 0.213 / 0.163 | 0.288 / 0.119 |
+| Moab | 0.183 / 0.116 | 0.231 / 0.155 | 0.249 / 0.163 | 0.200 / 0.125 |
+| Moac | 0.367 / 0.117 | 0.301 / 0.156 | 0.563 / 0.164 | 0.639 / 0.125 |
+| Mobb | 0.180 / 0.119 | 0.214 / 0.164 | 0.250 / 0.160 | 0.210 / 0.118 |
+| Mobc | 0.416 / 0.118 | 0.336 / 0.165 | 0.220 / 0.163 | 0.305 / 0.119 |
+| Mfoldt | 0.017 / 0.117 | 0.047 / 0.147 | 0.376 / 0.142 | 0.335 / 0.103 |
+| Mfoldc | 0.233 / 0.101 | 0.187 / 0.140 | 0.175 / 0.144 | 0.235 / 0.104 |
+| Mfold0 | 0.234 / 0.105 | 0.296 / 0.146 | 0.299 / 0.151 | 0.234 / 0.109 |
+| Msinkc | 0.294 / 0.100 | 0.250 / 0.139 | 0.208 / 0.144 | 0.247 / 0.104 |
+| Msink0 | 0.236 / 0.105 | 0.298 / 0.146 | 0.300 / 0.151 | 0.234 / 0.109 |
+| Mfd | 0.268 / 0.105 | 0.202 / 0.146 | 0.158 / 0.151 | 0.220 / 0.109 |
+| Mfp | 0.812 / 0.131 | 0.878 / 0.171 | 1.162 / 0.180 | 1.100 / 0.140 |
+| Mcnp | 0.580 / 0.131 | 0.581 / 0.171 | 0.875 / 0.180 | 0.882 / 0.140 |
+| Mcnd | 0.474 / 0.185 | 0.466 / 0.251 | 0.411 / 0.273 | 0.412 / 0.203 |
+| Mcfp | 0.277 / 0.131 | 0.349 / 0.171 | 0.690 / 0.180 | 0.629 / 0.140 |
+| Mcfd | 0.357 / 0.100 | 0.290 / 0.139 | 0.223 / 0.143 | 0.286 / 0.104 |
+| Mcfr | 0.446 / 0.182 | 0.440 / 0.250 | 0.407 / 0.271 | 0.405 / 0.200 |
+| Ma1_pm | 0.233 | 0.017 | 0.494 | 0.661 |
+| Ma2_pm | 0.811 | 0.638 | 0.937 | 1.085 |
+| Ma3_pm | 0.323 | 0.271 | 0.178 | 0.233 |
+| Ma4_pm | 0.850 | 0.744 | 0.961 | 1.065 |
 | Ma1_pr | 0.318 | 0.260 | 0.533 | 0.601 |
 | Ma2_pr | 0.854 | 0.762 | 0.956 | 1.056 |
 | Ma3_pr | 0.314 | 0.243 | 0.173 | 0.240 |
 | Ma4_pr | 0.854 | 0.763 | 0.964 | 1.063 |
-| Ma1_nm | 0.239 | 0.021 | 0.508 | 0.670 |
-| Ma2_nm | 0.816 | 0.639 | 0.934 | 1.077 |
-| Ma3_nm | 0.322 | 0.271 | 0.176 | 0.232 |
-| Ma4_nm | 0.853 | 0.742 | 0.944 | 1.041 |
-| Ma1_nr | 0.322 | 0.257 | 0.513 | 0.575 |
-| Ma2_nr | 0.857 | 0.760 | 0.937 | 1.031 |
-| Ma3_nr | 0.314 | 0.244 | 0.175 | 0.243 |
-| Ma4_nr | 0.857 | 0.760 | 0.944 | 1.037 |
+| Ma1_nm | 0.233 | 0.017 | 0.494 | 0.661 |
+| Ma2_nm | 0.811 | 0.638 | 0.937 | 1.086 |
+| Ma3_nm | 0.323 | 0.271 | 0.178 | 0.233 |
+| Ma4_nm | 0.850 | 0.743 | 0.961 | 1.066 |
+| Ma1_nr | 0.319 | 0.258 | 0.533 | 0.602 |
+| Ma2_nr | 0.854 | 0.761 | 0.956 | 1.057 |
+| Ma3_nr | 0.314 | 0.243 | 0.173 | 0.240 |
+| Ma4_nr | 0.854 | 0.761 | 0.964 | 1.063 |
 
-Mfx is a diode in weak inversion, where the model's Vdsat (0.13 V at 85 C) is above the 87 mV of VGS that it has at fast. Mx and Mfx share one budget: Vds(Mx) = VX - VGS(Mfx), so a wider or weaker-biased Mfx gives Mx what it takes from Mfx, and at fast the two together are 58 mV short of two margins of 50 mV. At slow_hot the VX device of the main averager (Ma1_pm, Ma1_nm) keeps only 19 to 26 mV, because the code there puts vx far above the state level (see the Vov_x window in architecture.md).
+Mfx is a diode in weak inversion, where the model's Vdsat (0.13 V at 85 C) is above the 87 mV of VGS that it has at fast. Mx and Mfx share one budget: Vds(Mx) = VX - VGS(Mfx), so a wider or weaker-biased Mfx gives Mx what it takes from Mfx, and at fast the two together are 58 mV short of two margins of 50 mV. At slow_hot the VX device of the main averager (Ma1_pm, Ma1_nm) keeps only 17 mV, because the code there puts vx far above the state level (see the Vov_x window in architecture.md).
 
 ## Headroom under the calibration tone
 
@@ -185,6 +195,9 @@ The folded output (attempts 4 to 11) puts one device under iout. Each figure is 
 | 11 | Mfold and Msink W = 20 um, L = 32 um, lead resistors of lift_biquad L = 3.2 um (kept) | 3.7 | -19.0 | -44.4 | -14.1 | -14.7 | see the table above |
 | 12 | 11 with the averager devices (Ma1 to Ma4 of all four averagers) W = 8 um, L = 1 um | 33.4 | 6.9 | not run | -30.8 | 10.3 | code 127 needed at slow_hot, averager Vds 3.1 mV there |
 | 13 | 12 with the lead resistors at L = 4.0 um | not run | not run | not run | -30.8 | not run | as 12 |
+| 14 | 11 with the cascoded fold sinks of F5 (Fold sinks, thirteen units) | -12.8 | not run | not run | not run | not run | Mt3_pr of cell 2, then Msinkc of cell 1 at -7.3 |
+| 15 | F7 (Mcnd W = 1 um, L = 4 um, Mcfr L = 8 um) | -3.9 | -87.7 | -43.4 | not run | not run | Mt3_pr (typ), Mfoldt (slow), Mfx and then Msinkc at -14.0 (fast) |
+| 16 | F9, committed (vcn for the sink units, fifteen units) | -22.6 | -105.7 | -87.5 | -109.7 | -36.3 | Msinkc (typ, fast, fast_cold), Mfoldt (slow, slow_hot) |
 
 Attempt 9 gives the best margins, but its sinks at L = 8 um made both integrators lossy (benches/biquad.sp, `signoff sim signoff/lift.toml biquad --corner CORNER --schematic`: f3db over f0 1.04 and DC gain -2.6 dB at typ, 1.14 and -2.4 dB at fast), so it is not kept. Attempt 10 brought f3db over f0 to 1.207 at typ (DC gain -0.29 dB) with Msink at -44.7 mV at fast, because its Vdsat reached 0.41 V. Attempt 11 trades 0.1 uS of sink conductance for 0.13 V of Vdsat. Its codes are higher than those of attempt 9 (33 against 26 at typ, 94 against 86 at slow_hot), because the shorter lead moves f0 at a given code down by about 7 %, and the higher I0 takes 25 to 40 mV from the replica averagers' tails. The best figure at the worst corner is -44.3 mV at fast (attempt 9), set by Mfx, which no attempt on the output stage moves.
 
@@ -204,7 +217,7 @@ These are schematic figures from benches/geomean.sp. vp - vn is swept over +-0.2
 
 These are from `signoff sim signoff/lift.toml geomean --corner CORNER --schematic` of the committed cell (F9 below), with the figures computed by scripts/post.py (geomean). gm_ratio at 0.76 iref, which is near the calibrated code at every corner, is within 12 % of 1 at all five corners. The slope is taken with numpy's gradient, whose one-sided ends read the smallest slope 0.01 to 0.02 above ngspice's deriv. The first version gave an offset of -6, -4 and -9 nA at typ, slow and fast, and the first folded cell 124, -74, 268, -16 and 336 nA. The offset of F9 is the small negative one that the two extra sink units bring: If stands above Ib, na sits below nb, and the XY and Y devices of the P half carry a little less. With thirteen units (F8) it was 1.7, -3.5, 3.7, -9.5 and 12.5 nA.
 
-The loops are covered by benches/stability.sp, where the averagers' margins are estimated from closed-loop peaking (vx for the X loop, xyp and yp for the averagers). Figures of `signoff sim signoff/lift.toml stability --corner CORNER --schematic` with the folded cell:
+The loops are covered by benches/stability.sp, where the averagers' margins are estimated from closed-loop peaking (vx for the X loop, xyp and yp for the averagers). Figures of `signoff sim signoff/lift.toml stability --corner typ,slow,fast,slow_hot,fast_cold --schematic` with the cascoded fold sinks (F9), the same to 0.1 degree as with the first folded cell:
 
 | Corner | main averager | replica averager | worst loop of the channel (phase_margin_deg) |
 |---|---|---|---|
@@ -272,17 +285,21 @@ With the offset near zero the split was still 3 to 4 ns more negative than the f
 
 ## Open items
 
-- Rows core_sat_margin and core_wi_vds are missed at every corner (3.7, -19.0, -44.4, -14.1 and -14.7 mV, and 18.6 mV of averager Vds at slow_hot). core_sat_margin has had eleven recorded attempts, the last eight on the folded output, and its best figure at the worst corner is -44.3 mV at fast (Mfx, attempt 9). The replica averagers' tails need a higher source node under the tone's trough (wider averager devices, which also help noise, or less degeneration drop), Mfx and Mx need a lower Vov_x at fast, and the slow_hot figures need the Vov_x window.
+- core_sat_margin is missed at every corner (-22.6, -105.7, -87.5, -109.7 and -36.3 mV at typ, slow, fast, slow_hot and fast_cold) and core_wi_vds at slow_hot (15.6 mV). The fold sinks set the first on purpose (see Headroom under the calibration tone). Without them the replica averagers' tails and Mfx set it at -2 to -43 mV, which needs a higher source node for the tails under the tone's trough and a lower Vov_x at fast, and slow_hot needs the Vov_x window.
+- crossing_asymmetry, f3db_ratio and tone_reading are met at typ, slow and fast and crossing_asymmetry at slow_hot (C5). f3db_ratio and tone_reading are missed at slow_hot (1.593, -0.58 %) and fast_cold (1.090, +0.33 %), and crossing_asymmetry at fast_cold (+2.90 ns), as in the first version (1.562 and 1.101, -0.49 and +0.30 %, 5.20 ns). f0_cal and f0_cal_by_ac hold at every corner, at fast_cold with 0.961 and 0.958 MHz against 0.977 and 0.974 MHz in the first version.
+- The cell's offset at 0.76 iref is -17.7 nA at slow and -23.9 nA at slow_hot, over the 15 nA that the fold's match was aimed at, because If now stands above Ib. Thirteen units met it at every corner (F8) but left crossing_asymmetry at -3.47 ns at fast. The na mirror scaled in units of the nb mirror's finger width would bring na back to nb and was not tried.
+- Mfoldt is in triode at 1.08 V by design and is counted by core_sat_margin.
+- The mismatch bench was not rerun on the cascoded sinks. Each sink is fifteen units of 64 um2 of gate.
 - The Vov_x window, the range switch on code[6] with its overlap row and planted fault, the noise sizing and its shares by device group, and the power of lift_dac after done were not done in this version.
-- Output noise of the channel with the folded cell is 1203 uVrms to 1 MHz at typ (`signoff sim signoff/lift.toml noise --corner typ --schematic`), against about 600 uVrms aimed at. The devices' shares were not printed.
-- The channel misses crossing_asymmetry, f3db_ratio, tone_reading and f0_cal at typ and fast, which the first version met (see Crossing asymmetry and the fold offset). The cause is the offset between Mfold and Msink, and the fix needs the fold sink at the drain voltage of Msink.
-- The cell's offset is 124, -74, 268, -16 and 336 nA at typ, slow, fast, slow_hot and fast_cold (geomean bench), against under 10 nA in the first version. The mismatch bench was not rerun on the folded cell.
-- The fold sinks add conductance on both state nodes. DC gain of lift_biquad is -0.48 to -0.56 dB (against -0.08 dB in the first version), and Q is restored by the lead resistors (see lift_biquad).
-- The pmos stacks leave saturation at code 127 under the tone (sat_margin_top_mv -21 to -50 mV).
+- The pmos stacks leave saturation at code 127 under the tone (sat_margin_top_mv, headroom table).
 - The output falls with vp above about 0.85 V at every I0, where the XY devices leave saturation. This is above the tone crest.
 
 ## Design failures met
 
+- Cascoded reference with a weak-inversion sink. The first cascoded fold had its reference diode under a cascode of its own with vfold at the cascode's drain. In weak inversion vfold (0.27 V at typ) is below the unit's Vds plus the cascode's Vdsat, the reference cascode sat in triode, and If came out at 21 uA instead of 7.6 uA. Mfd is a plain diode.
+- Sinks of one wide device against a narrow reference. A W = 36 um sink against a W = 4 um diode at the same L carried 26 times the reference instead of 9 times. The sinks and Mfd are now units of the same width.
+- na above nb. With If at 6.3 uA against Ib at 10.1 uA the diode of na sat 27 mV above nb, and the translinear devices' output conductance gave 33 nA of offset. Narrowing the na mirror raised na further (the pmos threshold rises with width at L = 1 um), so the sink units were raised to thirteen and then fifteen.
+- Sink units out of saturation at the trough. With vcn set for 56 to 63 mV on the bottom units and 50 mV on Msinkc at rest, Msinkc ran out of room under v1's trough at fast and took the units with it, and the calibrated channel gave -4.90 ns of crossing asymmetry at fast (C2). vcn now favours the units.
 - Fold sinks on the ibias gate. Mfold and Msink at W = 20 um, L = 8 um (and W = 40 um when the ibias devices were widened) sit in weak inversion, where DIBL gives each about 1.9 uS at 6.9 uA. On both state nodes that made the integrators lossy, and benches/biquad.sp gave f3db over f0 of 1.04 and a DC gain of -2.6 dB at typ. The sinks were moved to W = 20 um, L = 32 um in strong inversion on a diode of their own.
 - Wider nb cascodes. Mbc and Mobc at W = 32 um, L = 0.5 um lowered the Vds of Mbb and Mobb instead of raising it (-32.0 mV against -17.0 mV at fast, -63.6 against -34.7 mV at slow_hot), so they were left at W = 16 um.
 - Stale channel netlist. With --schematic the channel benches read build/netlist/lift_biquad.spice, which `make layout` writes and `make netlist` does not. The first tuning, stability and biquad runs of attempt 9 simulated the first version's cell for that reason and were discarded. Run `make netlist layout` after every change to the cell.
