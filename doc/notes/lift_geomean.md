@@ -40,7 +40,7 @@ and the X terms cancel between the halves. Node na collects IXY_P and the N repl
 
 ### Fold sinks
 
-Mfold and Msink are each fifteen units of W = 8 um, L = 8 um on one gate (vfold), which one more unit (Mfd) sets as a diode at 0.625 uA from a pmos copy of pbias (Mfp). The sinks are built from the same unit as their reference because in weak inversion a narrow device carries far less per micron than a wide one at the same gate voltage (a W = 4 um diode against one W = 36 um sink gave a ratio of 26 instead of 9). If is 9.6, 7.8, 11.5, 8.4 and 11.0 uA at typ, slow, fast, slow_hot and fast_cold (operating point of benches/geomean.sp at 0.76 iref), above 1.3 times 4.6 uA (6.0 uA), the peak that the state node must sink on a falling tone edge at code 64 at fast_cold.
+Mfold and Msink are each fifteen units of W = 8 um, L = 8 um on one gate (vfold), which one more unit (Mfd) sets as a diode at 0.625 uA from a pmos copy of pbias (Mfp). The sinks are built from the same unit as their reference because in weak inversion a narrow device carries far less per micron than a wide one at the same gate voltage (a W = 4 um diode against one W = 36 um sink gave a ratio of 26 instead of 9). If is 11.5, 9.3, 13.7, 10.1 and 13.1 uA at typ, slow, fast, slow_hot and fast_cold (operating point of benches/geomean.sp at 0.76 iref), above 1.3 times 4.6 uA (6.0 uA), the peak that the state node must sink on a falling tone edge at code 64 at fast_cold.
 
 If is set a little above Ib at balance for two reasons. The diodes of na (Ia - Ib + If) and nb (Ib) then carry about the same current and sit at about the same level, so the XY and Y devices of both halves see the same drain voltage. With eight units (If 6.3 uA at typ) na stood 27 mV above nb, and the output conductance of the translinear devices added 33 nA to the cell's offset. Scaling the na mirror instead does not work in this kit, because the pmos threshold rises with width at L = 1 um (a diode at 6.3 uA sits 65 mV lower at W = 20 um than at W = 32 um). The second reason is the falling tone edge. On it the cell sinks, and the na diode runs at its lowest current, so its pole is at its slowest just then. The crossing after a falling edge comes late by an amount that falls as If rises, and going from thirteen to fifteen units moved crossing_asymmetry_ns by about 1.8 ns at fast (see Crossing asymmetry and the fold offset).
 
@@ -229,19 +229,21 @@ The loops are covered by benches/stability.sp, where the averagers' margins are 
 
 A response without peaking is reported as 65.5 degrees, which is the bench's floor for this method. The X loop shows no peaking at any corner.
 
-## Channel figures with the folded cell
+## Channel figures
 
-benches/tuning.sp (AC of vin to vout at fixed codes, done high), `signoff sim signoff/lift.toml tuning --corner CORNER --schematic`:
+benches/tuning.sp (AC of vin to vout at fixed codes, done high) with the drawn core extracted, `signoff sim signoff/lift.toml tuning --corner typ,slow,fast,slow_hot,fast_cold`:
 
 | Corner | f0 at code 0 (MHz) | f0 at code 64 (MHz) | f0 at code 127 (MHz) |
 |---|---|---|---|
-| typ | 0.448 | 1.273 | 1.579 |
-| slow | 0.392 | 1.187 | 1.525 |
-| fast | 0.506 | 1.308 | 1.519 |
-| slow_hot | 0.307 | 0.875 | 1.045 |
-| fast_cold | 0.638 | 1.830 | 2.259 |
+| typ | 0.413 | 1.264 | 1.578 |
+| slow | 0.360 | 1.215 | 1.570 |
+| fast | 0.461 | 1.256 | 1.458 |
+| slow_hot | 0.280 | 0.862 | 1.029 |
+| fast_cold | 0.618 | 1.833 | 2.263 |
 
-f0_code127 misses 1.3 MHz at slow_hot, where the curve flattens from code 96 up because the averagers' VX device leaves its range (the Vov_x window). The range switch on code[6] that the architecture gives for this was not built.
+f0_code127 misses 1.3 MHz at slow_hot, where the curve flattens from code 96 up because the averagers' VX device leaves its range (the Vov_x window), as in the first version (1.056 MHz). The range switch on code[6] that the architecture gives for this was not built. At fast code 127 gives 1.458 MHz against 1.529 MHz in the first version.
+
+Output noise to 1 MHz from .noise at the code nearest 1 MHz, drawn core extracted, `signoff sim signoff/lift.toml noise --corner CORNER`, is 1295, 1434, 1155, 1275 and 1291 uVrms at typ, slow, fast, slow_hot and fast_cold, against 1.12 to 1.37 mVrms in the first version.
 
 ### Crossing asymmetry and the fold offset
 
