@@ -714,7 +714,7 @@ C {lab_pin.sym} 5840 470 0 1 {name=l153 sig_type=std_logic lab=nsk}
 C {lab_pin.sym} 5800 500 0 0 {name=l154 sig_type=std_logic lab=vfold}
 C {lab_pin.sym} 5840 530 0 1 {name=l155 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5840 500 0 1 {name=l156 sig_type=std_logic lab=vss}
-T {15 units of the fold reference: a little above Ib at balance} 3860 560 0 0 0.2 0.2 {}
+T {15 units of mfd: fold current a little above ib at balance, for the falling edge} 3860 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3900 700 0 0 {name=Mfoldt w=48u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3920 670 0 1 {name=l157 sig_type=std_logic lab=na}
 C {lab_pin.sym} 3880 700 0 0 {name=l158 sig_type=std_logic lab=vcf}
@@ -792,7 +792,7 @@ C {lab_pin.sym} 5840 1070 0 1 {name=l213 sig_type=std_logic lab=nfl}
 C {lab_pin.sym} 5800 1100 0 0 {name=l214 sig_type=std_logic lab=vfold}
 C {lab_pin.sym} 5840 1130 0 1 {name=l215 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5840 1100 0 1 {name=l216 sig_type=std_logic lab=vss}
-T {matched to msink0..12} 3860 1160 0 0 0.2 0.2 {}
+T {matched to msink0..14} 3860 1160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6140 300 0 0 {name=Mfp w=2u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6160 330 0 1 {name=l217 sig_type=std_logic lab=vfold}
 C {lab_pin.sym} 6120 300 0 0 {name=l218 sig_type=std_logic lab=pbias}
@@ -814,7 +814,7 @@ C {lab_pin.sym} 6560 470 0 1 {name=l229 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 6520 500 0 0 {name=l230 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 6560 530 0 1 {name=l231 sig_type=std_logic lab=ncn}
 C {lab_pin.sym} 6560 500 0 1 {name=l232 sig_type=std_logic lab=vss}
-T {high density: the sinks keep their saturation when msinkc runs out of room at the trough} 6600 470 0 0 0.2 0.2 {}
+T {high density: the units keep their saturation when msinkc runs out of room at the trough} 6600 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6540 700 0 0 {name=Mcns0 w=8u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6560 670 0 1 {name=l233 sig_type=std_logic lab=ncn}
 C {lab_pin.sym} 6520 700 0 0 {name=l234 sig_type=std_logic lab=vfold}
@@ -825,7 +825,7 @@ C {lab_pin.sym} 6720 670 0 1 {name=l237 sig_type=std_logic lab=ncn}
 C {lab_pin.sym} 6680 700 0 0 {name=l238 sig_type=std_logic lab=vfold}
 C {lab_pin.sym} 6720 730 0 1 {name=l239 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 6720 700 0 1 {name=l240 sig_type=std_logic lab=vss}
-T {two units at half density: a copy of the sink's drain below its vdsat} 6500 760 0 0 0.2 0.2 {}
+T {two units at half their saturation current: ncn a few tens of mV above vss} 6500 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 6940 500 0 0 {name=Ccn model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 6940 470 0 1 {name=l241 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 6940 530 0 1 {name=l242 sig_type=std_logic lab=vss}

@@ -23,37 +23,37 @@ These are figures of benches/biquad.sp, computed by scripts/post.py (biquad). u 
 
 | Figure | typ | slow | fast | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| biquad_supply_ua | 135.1 | 118.2 | 150.8 | 115.7 | 156.8 |
-| f0_mhz | 0.884 | 0.813 | 0.934 | 0.606 | 1.274 |
-| f3db_ratio | 1.275 | 1.267 | 1.265 | 1.277 | 1.272 |
-| peaking_db | 0.59 | 0.58 | 0.55 | 0.60 | 0.55 |
-| dc_gain_db (u to v2) | -0.51 | -0.55 | -0.56 | -0.48 | -0.52 |
-| f0_low_mhz | 0.424 | 0.372 | 0.481 | 0.293 | 0.604 |
-| f0_high_mhz | 1.530 | 1.480 | 1.479 | 1.022 | 2.191 |
-| v1 - u at I0 = 0.16 iref (mV) | 3.4 | -3.8 | 7.4 | -1.7 | 8.1 |
-| v2 - u at I0 = 0.16 iref (mV) | 21.0 | -20.8 | 49.4 | -10.4 | 50.5 |
-| v1 - u at I0 = 3.34 iref (mV) | 0.40 | 0.06 | 0.81 | 0.12 | 0.61 |
-| v2 - u at I0 = 3.34 iref (mV) | 10.3 | 1.5 | 19.1 | 3.1 | 15.3 |
+| biquad_supply_ua | 140.4 | 118.4 | 162.3 | 122.6 | 160.1 |
+| f0_mhz | 0.870 | 0.789 | 0.909 | 0.589 | 1.262 |
+| f3db_ratio | 1.245 | 1.248 | 1.260 | 1.278 | 1.233 |
+| peaking_db | 0.77 | 0.82 | 0.80 | 0.86 | 0.74 |
+| dc_gain_db (u to v2) | +0.06 | +0.12 | +0.00 | +0.05 | +0.06 |
+| f0_low_mhz | 0.388 | 0.326 | 0.440 | 0.265 | 0.574 |
+| f0_high_mhz | 1.540 | 1.481 | 1.466 | 1.013 | 2.212 |
+| v1 - u at I0 = 0.16 iref (mV) | -0.23 | -0.32 | -0.20 | -0.51 | -0.09 |
+| v2 - u at I0 = 0.16 iref (mV) | -6.5 | -9.2 | -5.3 | -12.0 | -2.9 |
+| v1 - u at I0 = 3.34 iref (mV) | 0.03 | 0.03 | 0.04 | 0.02 | 0.02 |
+| v2 - u at I0 = 3.34 iref (mV) | 4.2 | 4.1 | 4.6 | 2.3 | 3.8 |
 | vrep (V) | 0.515 | 0.530 | 0.507 | 0.547 | 0.481 |
-| vout error (mV) | -0.44 | -0.30 | -0.54 | -0.22 | -0.92 |
+| vout error (mV) | -0.23 | -0.32 | 0.05 | -0.22 | -0.06 |
 
-These are schematic figures of the folded lift_geomean, from `signoff sim signoff/lift.toml biquad --corner CORNER --schematic`. The drawn core was not rerun on this bench. The first version gave f3db_ratio 1.242, 1.216 and 1.261 and a DC gain of -0.085, -0.075 and -0.087 dB at typ, slow and fast, and v2 - u at the lowest I0 of -1.7, -1.4 and -5.2 mV. The larger DC errors at the lowest I0 come from the fold's offset (see lift_geomean) over a smaller sqrt(beta I0). An earlier version of the bench made the state level with a voltage-controlled source from one replica and 7.8 pF at u. With the rppd lead resistors and the first-cut bias of lift_geomean the bench gave f3db_ratio 1.271, 1.293 and 1.240 and a DC gain of -0.18, -0.20 and -0.67 dB.
+These are schematic figures of lift_geomean with its cascoded fold sinks, from `signoff sim signoff/lift.toml biquad --corner CORNER --schematic`. The drawn core was not rerun on this bench. The first version gave f3db_ratio 1.242, 1.216 and 1.261 and a DC gain of -0.085, -0.075 and -0.087 dB at typ, slow and fast, and v2 - u at the lowest I0 of -1.7, -1.4 and -5.2 mV. The first folded cell, whose single sinks added about 0.7 uS on each state node, gave a DC gain of -0.48 to -0.56 dB with the lead at L = 3.2 um. v2 - u at the lowest I0 (-3 to -12 mV) is the cell's small negative offset (see lift_geomean) over a smaller sqrt(beta I0). An earlier version of the bench made the state level with a voltage-controlled source from one replica and 7.8 pF at u. With the rppd lead resistors and the first-cut bias of lift_geomean the bench gave f3db_ratio 1.271, 1.293 and 1.240 and a DC gain of -0.18, -0.20 and -0.67 dB.
 
 ## Operating point
 
-The least Vds - Vdsat of the saturated devices of each block at rest, and the least Vds of the weak-inversion averager devices, with the device that sets it. vin is selected at VDD/2 and lift_dac sits at the code nearest 1 MHz (41, 94, 28 and 10), from the operating point of benches/headroom.sp (`signoff sim signoff/lift.toml headroom --corner CORNER --schematic` at slow, slow_hot, fast and fast_cold, each with its own passives and iref). Mfx, a diode in weak inversion, is left out (see lift_geomean, which lists every device).
+The least Vds - Vdsat of the saturated devices of each block at rest, and the least Vds of the weak-inversion averager devices, with the device that sets it. vin is selected at VDD/2 and lift_dac sits at the code nearest 1 MHz (43, 99, 30 and 11), from the operating point of benches/headroom.sp (`signoff sim signoff/lift.toml headroom --corner CORNER --schematic` at slow, slow_hot, fast and fast_cold, each with its own passives and iref). Mfx and Mfd, diodes in weak inversion, and Mfoldt, in triode at 1.08 V by design, are left out (see lift_geomean, which lists every device).
 
 | Least margin at rest (mV) | slow (1.08 V, -20 C) | slow_hot (1.08 V, 85 C) | fast (1.32 V, 85 C) | fast_cold (1.32 V, -20 C) |
 |---|---|---|---|---|
-| cell 1, saturated devices | 62 (Moab) | 50 (Mobb) | 36 (Mac) | 50 (Mx) |
-| cell 1, averager Vds | 239 (Ma1_nm) | 21 (Ma1_pm) | 173 (Ma3_pr) | 232 (Ma3_nm) |
-| cell 2, saturated devices | 62 (Moab) | 50 (Mobb) | 36 (Mac) | 50 (Mx) |
-| cell 2, averager Vds | 239 (Ma1_nm) | 21 (Ma1_pm) | 173 (Ma3_pr) | 232 (Ma3_nm) |
-| lift_output, saturated devices | 124 (Mta) | 100 (Ma1) | 110 (Mbias0) | 168 (Mta) |
+| cell 1, saturated devices | 61 (Mobb) | 47 (Mfoldc) | 31 (Mfoldc) | 52 (Mx) |
+| cell 1, averager Vds | 233 (Ma1_nm) | 17 (Ma1_pm) | 173 (Ma3_nr) | 233 (Ma3_pm) |
+| cell 2, saturated devices | 61 (Mobb) | 47 (Mfoldc) | 31 (Mfoldc) | 52 (Mx) |
+| cell 2, averager Vds | 233 (Ma1_nm) | 17 (Ma1_pm) | 173 (Ma3_nr) | 233 (Ma3_pm) |
+| lift_output, saturated devices | 124 (Mrep0) | 101 (Ma1) | 110 (Mbias0) | 151 (Mta) |
 
 ## Calibrated channel
 
-The figures of this section and of the crossings below are of the first version, with its cascoded nmos output in lift_geomean. They were not rerun on the folded cell.
+The figures of this section and of the crossings below are of the first version, with its cascoded nmos output in lift_geomean. The calibrated channel with the cascoded fold sinks is given in lift_geomean (Crossing asymmetry and the fold offset, run C5).
 
 benches/calibration.sp, whole channel with the logic from power-up, schematic, `signoff sim signoff/lift.toml calibration --corner CORNER`:
 
@@ -68,21 +68,21 @@ With rhigh leads and the first-cut lift_geomean the slow corner gave code 40, f0
 
 ## Tuning range
 
-f0 of the whole channel (vin to vout) against the DAC code with done high, from benches/tuning.sp, `signoff sim signoff/lift.toml tuning --corner CORNER --schematic`, with the folded lift_geomean. The last column is the same run at typ without `--schematic`, which simulates the drawn core's extraction (capacitance only). f0 rises monotonically with code at every corner.
+f0 of the whole channel (vin to vout) against the DAC code with done high, from benches/tuning.sp with the drawn core extracted (capacitance only) and lift_geomean's cascoded fold sinks, `signoff sim signoff/lift.toml tuning --corner typ,slow,fast,slow_hot,fast_cold`. f0 rises monotonically with code at every corner.
 
-| Code | typ | slow | fast | slow_hot | fast_cold | typ, extracted |
-|---|---|---|---|---|---|---|
-| 0 | 0.448 | 0.392 | 0.506 | 0.307 | 0.638 | 0.445 |
-| 16 | 0.798 | 0.722 | 0.851 | 0.544 | 1.152 | 0.792 |
-| 32 | 1.003 | 0.920 | 1.052 | 0.683 | 1.445 | 0.995 |
-| 48 | 1.153 | 1.068 | 1.197 | 0.786 | 1.661 | 1.144 |
-| 64 | 1.273 | 1.187 | 1.308 | 0.875 | 1.830 | 1.262 |
-| 80 | 1.371 | 1.286 | 1.394 | 0.959 | 1.970 | 1.360 |
-| 96 | 1.453 | 1.372 | 1.458 | 1.013 | 2.087 | 1.442 |
-| 112 | 1.522 | 1.452 | 1.501 | 1.036 | 2.184 | 1.511 |
-| 127 | 1.579 | 1.525 | 1.519 | 1.045 | 2.259 | 1.568 |
+| Code | typ | slow | fast | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| 0 | 0.413 | 0.360 | 0.461 | 0.280 | 0.618 |
+| 16 | 0.774 | 0.717 | 0.805 | 0.523 | 1.138 |
+| 32 | 0.986 | 0.930 | 1.003 | 0.666 | 1.439 |
+| 48 | 1.141 | 1.088 | 1.146 | 0.771 | 1.659 |
+| 64 | 1.264 | 1.215 | 1.256 | 0.862 | 1.833 |
+| 80 | 1.365 | 1.321 | 1.341 | 0.945 | 1.975 |
+| 96 | 1.449 | 1.413 | 1.403 | 0.998 | 2.092 |
+| 112 | 1.520 | 1.496 | 1.442 | 1.020 | 2.189 |
+| 127 | 1.578 | 1.570 | 1.458 | 1.029 | 2.263 |
 
-Row f0_lowest_code holds at every corner. Row f0_highest_code is missed at slow_hot (1.045 MHz against 1.3 MHz), where the curve flattens from code 96 because the averagers' VX device runs out of Vds. That is the Vov_x window, which the range switch of the architecture is meant to close and which was not built.
+Row f0_lowest_code holds at every corner. Row f0_highest_code is missed at slow_hot (1.029 MHz against 1.3 MHz), where the curve flattens from code 96 because the averagers' VX device runs out of Vds. That is the Vov_x window, which the range switch of the architecture is meant to close and which was not built.
 
 ## Crossings of the box
 
@@ -105,8 +105,7 @@ The lever is beta_Y against C (the averaged Y device and the XY device against t
 
 ## Open items
 
-- f0_highest_code is missed at slow_hot (1.045 MHz against 1.3 MHz, schematic).
-- The drawn core matches the schematic in LVS and passes DRC (`signoff run signoff/lift_core.toml --only lvs` and `--only drc`), but its area grew to 214,850 um2 with the L = 32 um fold sinks. The extraction was rerun only on the tuning bench at typ.
-- DC gain is -0.48 to -0.56 dB because of the fold sinks' conductance (see lift_geomean).
+- f0_highest_code is missed at slow_hot (1.029 MHz against 1.3 MHz, extracted core, see lift_geomean).
+- The drawn core with the cascoded fold sinks matches the schematic in LVS (`signoff extract signoff/lift_core.toml lift_biquad`), and its area grew to 276,060 um2 (760 by 363 um) with the two rows of sink units in each cell.
 - Rows core_sat_margin and core_wi_vds are missed (see lift_geomean).
 - The transient from power-up at the highest codes has not been run.

@@ -278,10 +278,11 @@ The channel was run on each candidate with the core drawn and extracted, `signof
 | C3 | | fast_cold | 2.21 | 1.097 | 0.32 | 0.959 | 0.956 | |
 | C4 | F8 with the units at L = 16 um | fast | -3.71 | 1.302 | -0.05 | 1.003 | 1.004 | |
 | C4 | | slow | -3.24 | 1.309 | -0.12 | 1.017 | 1.019 | |
-| C5 | F9 (fifteen units) | fast | -1.67 | 1.276 | 0.01 | 0.993 | 0.993 | |
+| C5 | F9 (fifteen units) | typ | -0.64 | 1.282 | -0.02 | 0.996 | 0.997 | 0.274 |
 | C5 | | slow | -1.51 | 1.298 | -0.10 | 1.013 | 1.014 | |
-| C5 | | typ | -0.64 | 1.282 | -0.02 | 0.996 | 0.997 | 0.274 |
+| C5 | | fast | -1.67 | 1.276 | 0.01 | 0.993 | 0.993 | |
 | C5 | | slow_hot | -0.28 | 1.593 | -0.58 | 1.023 | 1.029 | |
+| C5 | | fast_cold | 2.90 | 1.090 | 0.33 | 0.961 | 0.958 | |
 
 With the offset near zero the split was still 3 to 4 ns more negative than the first version's at every corner (C3 against 1.39, 0.86, 0.73 and 5.20 ns at typ, slow, fast and fast_cold). It follows If, not the sinks' match. The na diode carries If plus Ia - Ib, so a falling edge, on which the cell sinks, runs the diode of na at its lowest current and its pole at its slowest, while in the first version each direction had a diode of its own at its highest current. Two more units (If up 15 %) moved the split by about 1.8 ns at fast and 1.4 ns at slow, and the longer units of C4 moved it the other way. Raising vcn (F6 to F8), which keeps the bottom units saturated at the trough while Msinkc runs out of room, moved it by 0.4 ns at typ and 1.4 ns at fast.
 
