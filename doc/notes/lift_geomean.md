@@ -42,13 +42,13 @@ and the X terms cancel between the halves. Node na collects IXY_P and the N repl
 
 Mfold and Msink are each fifteen units of W = 8 um, L = 8 um on one gate (vfold), which one more unit (Mfd) sets as a diode at 0.625 uA from a pmos copy of pbias (Mfp). The sinks are built from the same unit as their reference because in weak inversion a narrow device carries far less per micron than a wide one at the same gate voltage (a W = 4 um diode against one W = 36 um sink gave a ratio of 26 instead of 9). If is 11.5, 9.3, 13.7, 10.1 and 13.1 uA at typ, slow, fast, slow_hot and fast_cold (operating point of benches/geomean.sp at 0.76 iref), above 1.3 times 4.6 uA (6.0 uA), the peak that the state node must sink on a falling tone edge at code 64 at fast_cold.
 
-If is set a little above Ib at balance for two reasons. The diodes of na (Ia - Ib + If) and nb (Ib) then carry about the same current and sit at about the same level, so the XY and Y devices of both halves see the same drain voltage. With eight units (If 6.3 uA at typ) na stood 27 mV above nb, and the output conductance of the translinear devices added 33 nA to the cell's offset. Scaling the na mirror instead does not work in this kit, because the pmos threshold rises with width at L = 1 um (a diode at 6.3 uA sits 65 mV lower at W = 20 um than at W = 32 um). The second reason is the falling tone edge. On it the cell sinks, and the na diode runs at its lowest current, so its pole is at its slowest just then. The crossing after a falling edge comes late by an amount that falls as If rises, and going from thirteen to fifteen units moved crossing_asymmetry_ns by about 1.8 ns at fast (see Crossing asymmetry and the fold offset).
+If is set a little above Ib at balance for two reasons. The diodes of na (Ia - Ib + If) and nb (Ib) then carry about the same current and sit within 4 to 13 mV of each other, so the XY and Y devices of both halves see nearly the same drain voltage. With eight units (If 6.3 uA at typ) na stood 27 mV above nb, and the output conductance of the translinear devices added 33 nA to the cell's offset. Scaling the na mirror instead does not work in this kit, because the pmos threshold rises with width at L = 1 um (a diode at 6.3 uA sits 65 mV lower at W = 20 um than at W = 32 um). The second reason is the falling tone edge. On it the cell sinks, and the na diode runs at its lowest current, so its pole is most likely at its slowest just then. The crossing after a falling edge comes late by an amount that falls as If rises, and going from thirteen to fifteen units moved crossing_asymmetry_ns by about 1.8 ns at fast (see Crossing asymmetry and the fold offset).
 
-Each sink works under its own nmos cascode (Msinkc, Mfoldc, W = 48 um, L = 2 um) on one gate, vcn, so the drains of the bottom units (nsk, nfl) sit at vcn less the same VGS. The cascode alone is not enough, because na stands up to 0.36 V above iout at 1.32 V and the cascode's gain is only about 40 at any length in this kit (the pocket implants set it). That left the units' drains 7 to 10 mV apart and the two sinks 0.3 to 0.4 % apart. A second cascode on the fold side (Mfoldt, W = 48 um, L = 2 um, gate vcf) therefore holds the drain of Mfoldc (nfc) at about the state level, close to the drain of Msinkc, whatever na does. vcf is the state level plus one VGS of Mfoldt: a diode at Mfoldt's current density (Mcfd, W = 3 um, L = 2 um) over a state-device replica (Mcfr, W = 1 um, L = 12 um), both at 0.625 uA from a pmos copy of pbias (Mcfp). At 1.08 V na falls to the state level, Mfoldt enters triode and nfc follows na, which is then within a few tens of mV of iout, so the match holds there as well. At 1.2 and 1.32 V Mfoldt is saturated.
+Each sink works under its own nmos cascode (Msinkc, Mfoldc, W = 48 um, L = 2 um) on one gate, vcn, so the drains of the bottom units (nsk, nfl) sit at vcn less the same VGS. The cascode alone is not enough, because na stands up to 0.36 V above iout at 1.32 V and the cascode's gain is only about 40 and hardly grows with its length (L = 1 to 8 um). That left the units' drains 7 to 10 mV apart and the two sinks 0.3 to 0.4 % apart. A second cascode on the fold side (Mfoldt, W = 48 um, L = 2 um, gate vcf) therefore holds the drain of Mfoldc (nfc) at about the state level, close to the drain of Msinkc, whatever na does. vcf is the state level plus one VGS of Mfoldt: a diode at Mfoldt's current density (Mcfd, W = 3 um, L = 2 um) over a state-device replica (Mcfr, W = 1 um, L = 12 um), both at 0.625 uA from a pmos copy of pbias (Mcfp). At 1.08 V na falls to the state level, Mfoldt enters triode and nfc follows na, which is then within a few tens of mV of iout, so the match holds there as well. At 1.2 and 1.32 V Mfoldt is saturated.
 
-vcn comes from a wide-swing nmos diode (Mcnd, W = 0.5 um, L = 6 um) over two units on vfold (Mcns0, Mcns1), which carry 0.625 uA from a pmos copy (Mcnp) between them, half their saturation current, so that their drain (ncn) sits some 30 mV above vss. Mcnd runs at a far higher density than the cascodes, which puts the bottom units 115 to 160 mV above their Vdsat at rest. That is more than the units need at rest, and it is deliberate. The stack of Msinkc and the units needs about 0.39 V at fast with 50 mV for each device, and v1's trough there is 0.33 V. When Msinkc runs out of room at the trough it only loses output resistance, while a unit that leaves saturation drops the sink's current just as the falling edge needs it, which delays the falling crossings. A 0.49 pF cap_cmim (Ccn) holds vcn against the tone, which reaches it through the gate-drain capacitance of Msinkc.
+vcn comes from a wide-swing nmos diode (Mcnd, W = 0.5 um, L = 6 um) over two units on vfold (Mcns0, Mcns1), which carry 0.625 uA from a pmos copy (Mcnp) between them, half their saturation current, so that their drain (ncn) sits some 30 mV above vss. Mcnd runs at a far higher density than the cascodes, which puts the bottom units 125 to 150 mV above their Vdsat at rest. That is more than the units need at rest, and it is deliberate. The stack of Msinkc and the units needs about 0.39 V at fast with 50 mV for each device, and v1's trough there is 0.33 V. When Msinkc runs out of room at the trough it only loses output resistance, while a unit that leaves saturation drops the sink's current just as the falling edge needs it. With the units at 56 to 63 mV (F6) the falling crossings came later by 1.4 ns more at fast than with F8 (runs C2 and C3). A 0.49 pF cap_cmim (Ccn) holds vcn against the tone, which reaches it through the gate-drain capacitance of Msinkc.
 
-The cascoded sinks add almost no conductance on the state nodes, so the integrators are lossless again (DC gain of v2 over u +0.05 to +0.18 dB in benches/biquad.sp) and the lead resistors of lift_biquad are back at L = 5.6 um.
+The cascoded sinks add almost no conductance on the state nodes, so the integrators are lossless again (DC gain of v2 over u 0.00 to +0.12 dB in benches/biquad.sp) and the lead resistors of lift_biquad are back at L = 5.6 um.
 
 ### Output mirrors
 
@@ -56,7 +56,7 @@ The cascode biases come from one wide-swing pmos diode (Mcpb, W = 0.5 um, L = 4.
 
 ### Schematic
 
-cells/lift_geomean.sch is drawn in signal-flow order. The X input is on the left, the four averagers are stacked in the middle (P main, N replica, N main, P replica, so that each sits beside the translinear devices that it drives), the XY and Y devices are to their right, and the output mirrors are at the top right with iout at the right edge. The fold sinks are a block of their own to the right: Msinkc over the thirteen Msink units, Mfoldt and Mfoldc over the thirteen Mfold units below them, and a bias column with Mfp and Mfd, the vcn stack with Ccn, and the vcf stack. The bias generator is at the top left. Labels are used for the ports, the supplies, the bias lines (ibias, pbias, vcp, vfold, vcn, vcf) and every terminal of the fold block.
+cells/lift_geomean.sch is drawn in signal-flow order. The X input is on the left, the four averagers are stacked in the middle (P main, N replica, N main, P replica, so that each sits beside the translinear devices that it drives), the XY and Y devices are to their right, and the output mirrors are at the top right with iout at the right edge. The fold sinks are a block of their own to the right: Msinkc over the fifteen Msink units, Mfoldt and Mfoldc over the fifteen Mfold units below them, and a bias column with Mfp and Mfd, the vcn stack with Ccn, and the vcf stack. The bias generator is at the top left. Labels are used for the ports, the supplies, the bias lines (ibias, pbias, vcp, vfold, vcn, vcf) and every terminal of the fold block.
 
 ## Operating point
 
@@ -284,7 +284,7 @@ The channel was run on each candidate with the core drawn and extracted, `signof
 | C5 | | slow_hot | -0.28 | 1.593 | -0.58 | 1.023 | 1.029 | |
 | C5 | | fast_cold | 2.90 | 1.090 | 0.33 | 0.961 | 0.958 | |
 
-With the offset near zero the split was still 3 to 4 ns more negative than the first version's at every corner (C3 against 1.39, 0.86, 0.73 and 5.20 ns at typ, slow, fast and fast_cold). It follows If, not the sinks' match. The na diode carries If plus Ia - Ib, so a falling edge, on which the cell sinks, runs the diode of na at its lowest current and its pole at its slowest, while in the first version each direction had a diode of its own at its highest current. Two more units (If up 15 %) moved the split by about 1.8 ns at fast and 1.4 ns at slow, and the longer units of C4 moved it the other way. Raising vcn (F6 to F8), which keeps the bottom units saturated at the trough while Msinkc runs out of room, moved it by 0.4 ns at typ and 1.4 ns at fast.
+With the offset near zero the split was still 3 to 4 ns more negative than the first version's at every corner (C3 against 1.39, 0.86, 0.73 and 5.20 ns at typ, slow, fast and fast_cold). It follows If, not the sinks' match. The likely cause is that the na diode carries If plus Ia - Ib, so a falling edge, on which the cell sinks, runs the diode of na at its lowest current and its pole at its slowest, while in the first version each direction had a diode of its own at its highest current. That mechanism was not isolated by a run of its own. Two more units (If up 15 %) moved the split by about 1.8 ns at fast and 1.4 ns at slow, and the longer units of C4 moved it the other way. Raising vcn (F6 to F8), which keeps the bottom units saturated at the trough while Msinkc runs out of room, moved it by 0.4 ns at typ and 1.4 ns at fast.
 
 ## Open items
 
