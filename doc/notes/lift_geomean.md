@@ -192,7 +192,7 @@ The folded output (attempts 4 to 11) puts one device under iout. Each figure is 
 | 8 | Mbc and Mobc back at W = 16 um | 12.8 | -10.4 | -47.1 | 17.5 | not run | Mt3_pr of cell 2 (typ, slow, slow_hot), Mfx (fast) |
 | 9 | every device on the ibias gate W = 4 um, Mfold and Msink W = 40 um | 30.4 | 7.6 | -44.3 | 28.8 | 14.8 | Mab (typ), Moab (slow), Mfx (fast), Mobb (slow_hot), Mt3_pr (fast_cold) |
 | 10 | Mfold and Msink W = 10 um, L = 32 um on their own diode | not run | not run | -44.9 | not run | -14.1 | Mfx and Msink at -44.7 (fast), Mt3_pr (fast_cold) |
-| 11 | Mfold and Msink W = 20 um, L = 32 um, lead resistors of lift_biquad L = 3.2 um (kept) | 3.7 | -19.0 | -44.4 | -14.1 | -14.7 | see the table above |
+| 11 | Mfold and Msink W = 20 um, L = 32 um, lead resistors of lift_biquad L = 3.2 um (kept until attempt 14) | 3.7 | -19.0 | -44.4 | -14.1 | -14.7 | see the table above |
 | 12 | 11 with the averager devices (Ma1 to Ma4 of all four averagers) W = 8 um, L = 1 um | 33.4 | 6.9 | not run | -30.8 | 10.3 | code 127 needed at slow_hot, averager Vds 3.1 mV there |
 | 13 | 12 with the lead resistors at L = 4.0 um | not run | not run | not run | -30.8 | not run | as 12 |
 | 14 | 11 with the cascoded fold sinks of F5 (Fold sinks, thirteen units) | -12.8 | not run | not run | not run | not run | Mt3_pr of cell 2, then Msinkc of cell 1 at -7.3 |
