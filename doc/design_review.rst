@@ -200,11 +200,12 @@ from the runs named in the README and the block notes.
      - medium
      - done kicked the DAC's reference by 30 mV, so I0 was final only 8 us after done, and
        cal_time was a count of clock periods.
-     - The dump path stays on after done, so the reference keeps its load. cal_time runs from en
-       to the instant after which I0 (the sum of the DAC's output switch currents) stays within
+     - The dump switches keep their state through done, and the cells that dump are turned off
+       through gate lines cut from pref, so pref moves by under 0.33 mV. cal_time runs from en to
+       the instant after which I0 (the sum of the DAC's output switch currents) stays within
        0.5 % of its final value.
      - dac bench, the project rows dac_reference_step and dac_final_at_done; calibration bench,
-       cal_time_us; the planted fault dac_dump_at_done
+       cal_time_us; the planted fault dac_dump_at_done (caught by dac_final_at_done)
    * - F10
      - medium
      - The preamplifier lagged vout's mean crossing by 3.7 to 4.9 ns, and at fast vout crossed its
@@ -378,7 +379,10 @@ run; each trial that is not in the product is described, with its figures, in th
      - Not fixed in the product. A folded output with one long sink under the state node was
        built and run (attempts 4 to 13 in lift_geomean's note): the sink is no longer the limit and
        the worst margin rose to -44 mV, but the channel's mean crossings then split by 22 to 32 ns
-       and f3db over f0 left its window at typ and fast, so the cell was not taken.
+       and f3db over f0 left its window at typ and fast, so the cell was not taken. A second fold
+       with matched, cascoded sinks held every row that the first version meets, but its worst
+       margin fell to -110 mV at slow_hot and the core grew to 276,060 um2, so it was not taken
+       either.
      - headroom bench at the five corners (row core_sat_margin, pending); calibration bench
        (crossing_asymmetry, f3db_ratio) on the trial
    * - K2
@@ -408,16 +412,23 @@ run; each trial that is not in the product is described, with its figures, in th
      - high
      - The power table left out the DAC's full scale kept in the dump after done (38.4 uA) and
        lift_bias's 20.3 uA, so a fold and more averager current pass 0.3 mW.
-     - Not fixed. The product stays at 0.266 mW at typ; the trial input side cut lift_bias to
-       17.7 uA.
-     - calibration bench at typ (row power)
+     - Fixed. After done, lift_dac cuts the gate lines of the cells that dump from pref and pulls
+       them to vdd, so those cells stop (13.6 uA after done at typ, 37.7 uA during the search).
+       lift_bias sinks the DAC's reference directly and draws 15.2 uA. The cut lines rejoin pref
+       when done falls and kick it, so en must stay low for 20 us before a recalibration.
+     - dac bench at the five corners (rows dac_supply_after_done, dac_reference_step,
+       dac_final_at_done, dac_recovery); calibration bench at typ (row power)
    * - V2
      - high
      - With vin's DC at VDD/2 - 50 mV the core runs away from its calibrated level: f0 -8 % and THD
        2.2 % at typ.
-     - Not fixed. The beta-tracking reference of the trial input side does not widen the window
-       (f0 0.937 MHz and THD 2.00 % at -50 mV at typ).
-     - make common-mode (record of the first version at three corners); listed in signoff/pending
+     - Fixed. lift_input low-passes vin (10 MOhm rhigh on 5 pF, a corner of 1.8 to 4.5 kHz, with a
+       faster path while cal is high) and uses that level in place of vmid after calibration, and
+       lift_output adds it back through the same node, so the core runs at its calibrated level
+       with vin's DC anywhere in VDD/2 +- 50 mV.
+     - make common-mode at the five corners (doc/records/common_mode.md); input bench (rows
+       input_core_drift, input_dc_corner, input_dc_settle) with the planted fault
+       input_reference_at_vmid
    * - V3
      - high
      - A folded output with a small bias slews on falling tone edges, so the rising and falling

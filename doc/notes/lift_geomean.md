@@ -193,6 +193,26 @@ The mean crossings after rising and falling tone edges split by 22 to 32 ns, alt
 
 The trial's schematic, layout tables and notes are kept in the history of this file's repository (branch merge "lift_geomean: folded output stage, tried") for that work.
 
+### Folded output with cascoded fold sinks, tried and not kept
+
+The second folded cell gives both fold sinks the same drain voltage. Each sink is fifteen units (W = 8 um, L = 8 um) on vfold, set by one more unit as a plain diode, under its own nmos cascode (W = 48 um, L = 2 um) on a shared gate vcn, and the fold side has a second cascode (Mfoldt) on a gate vcf that holds the lower cascode's drain at about the state level, so the two lower cascodes see the same voltage. vcn is a diode (W = 0.5 um, L = 6 um) over two sink units and is held by 0.49 pF, and vcf is a diode stacked on a replica of the state device. The lead resistors of lift_biquad return to L = 5.6 um, because the cascoded sinks leave the integrators lossless.
+
+The cell's offset (`signoff sim signoff/lift.toml geomean --corner CORNER --schematic`) is -10.2, -17.7, -6.9, -23.9 and +2.8 nA at typ, slow, fast, slow_hot and fast_cold, against 124 to 336 nA with the first folded cell. Thirteen units per sink gave 1.7 to 12.5 nA, but the channel then split its crossings by -3.47 ns at fast and -2.88 ns at slow, and two more units (about 15 % more fold current) brought them inside 2 ns. The split follows If once the sinks match, because the na diode runs at If minus the signal current on a falling edge.
+
+`signoff sim signoff/lift.toml calibration --corner CORNER` with the cell drawn and extracted and the calibration deck of that time (trtol of 1), the first version in brackets:
+
+| Corner | crossing_asymmetry_ns | f3db_ratio | tone_error_pct | f0_cal_mhz | f0_ac_mhz |
+|---|---|---|---|---|---|
+| typ | -0.64 [1.39] | 1.282 [1.254] | -0.02 [0.01] | 0.996 [0.988] | 0.997 [0.987] |
+| slow | -1.51 [0.86] | 1.298 [1.267] | -0.10 [-0.07] | 1.013 [1.009] | 1.014 [1.009] |
+| fast | -1.67 [0.73] | 1.276 [1.259] | 0.01 [0.05] | 0.993 [0.973] | 0.993 [0.973] |
+| slow_hot | -0.28 [0.56] | 1.593 [1.562] | -0.58 [-0.49] | 1.023 [1.035] | 1.029 [1.040] |
+| fast_cold | 2.90 [5.20] | 1.090 [1.101] | 0.33 [0.30] | 0.961 [0.977] | 0.958 [0.974] |
+
+Power was 0.274 mW at typ, loop margins were unchanged (45.2 degrees worst), f0 at code 127 was 1.029 MHz at slow_hot and 1.458 MHz at fast, and the noise was 1155 to 1434 uVrms. Every row that the first version met was still met, but the cell does not do what the fold is for. core_sat_margin (`signoff sim signoff/lift.toml headroom --corner CORNER --schematic`) is -22.6, -105.7, -87.5, -109.7 and -36.3 mV, worse than the first version at slow, slow_hot and fast_cold, because vcn gives the room under v1's trough to the sink units and leaves the sink cascode (Msinkc) short of it, and Mfoldt sits in triode at 1.08 V. Giving the cascode the room instead (vcn diode W = 1 um, L = 4 um) made crossing_asymmetry -4.90 ns at fast. The two cascoded sinks also took the drawn core from 194,709 to 276,060 um2 against the 80,000 um2 of the plan, and the DAC's unit current after done, 1.3 % lower in this version (lift_dac), lowers f0_cal at fast_cold by about 0.9 % on its own, so the two together would leave about 0.2 % to the 0.95 MHz limit (an estimate from the two separate runs, not a run of both). The cell was not taken. It shows that matched sinks remove the split, and that a fold needs a stack of two devices under the state node that fits under the trough with 50 mV to spare, which the cascoded sinks at 1.08 V do not.
+
+The trial is kept in this repository's history (branch merge "lift_geomean: cascoded fold sinks, tried").
+
 ## Bench figures
 
 These are schematic figures from benches/geomean.sp. vp - vn is swept over +-0.2 V around the state level from a unit replica at 0.76 iref. gm_ratio is the slope at vp = vn over sqrt(beta I0), with beta measured on a unit device and I0 measured at ix in the same run. It is given at I0 = 0.16, 0.76 and 3.34 iref (0.80, 3.8 and 16.7 uA at typ). The smallest slope over the sweep shows that the output is monotonic. The linearity error is the largest deviation from the tangent at vp = vn over the sweep, relative to the current at 0.2 V, at 0.76 iref.
