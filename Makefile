@@ -59,7 +59,7 @@ crossings: netlist cosim-model $(LAYOUT_GDS)
 	python3 scripts/crossings.py config > $(CROSSINGS)/crossings.toml
 	-signoff sim $(CROSSINGS)/crossings.toml tuning -j $(CROSSING_JOBS) --out $(CROSSINGS)/tuning \
 		--corner $(call CROSSING_NAMES,tuning) > $(CROSSINGS)/tuning.log 2>&1
-	-signoff sim $(CROSSINGS)/crossings.toml stability comparator dac headroom taps -j $(CROSSING_JOBS) \
+	-signoff sim $(CROSSINGS)/crossings.toml stability comparator dac headroom input taps -j $(CROSSING_JOBS) \
 		--out $(CROSSINGS)/blocks --corner $(call CROSSING_NAMES,blocks) > $(CROSSINGS)/blocks.log 2>&1
 	-if [ -n "$(call CROSSING_NAMES,calibration)" ]; then \
 		signoff sim $(CROSSINGS)/crossings.toml calibration -j $(CROSSING_JOBS) --out $(CROSSINGS)/calibration \

@@ -5,7 +5,8 @@ vsupply vdd 0 {vdd}
 * latch's kick settles between strobes
 xbiasc vdd 0 irefc ib_dac_c ib_q1_c ib_q2_c ib_out_c ib_in_c ib_cmp_c lift_bias
 irefc vdd irefc {iref}
-rdump1 ib_dac_c 0 100k
+* ib_dac sinks the DAC's reference, which sits about 0.5 V under vdd
+rdump1 vdd ib_dac_c 150k
 rdump2 ib_q1_c 0 100k
 rdump3 ib_q2_c 0 100k
 rdump4 ib_out_c 0 100k
@@ -18,6 +19,9 @@ xavgc vdd 0 meanref 0 inm lift_averager
 vstb stb_src 0 pulse(0 {vdd} 250n 1n 1n 124n 250n)
 xbstb stb stb_src vdd 0 sg13g2_buf_2
 xcmpc vdd 0 inp inm stb vdd ib_cmp_c outp lift_comparator
+
+* a strobe edge stopped sample 9 with 'timestep too small' at the default reltol, as in model_comparator
+.options reltol=1e-4
 
 .control
 set num_threads=1

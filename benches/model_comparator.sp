@@ -7,11 +7,12 @@ iref vdd iref {iref}
 iref_m vdd iref_m {iref}
 xbias vdd 0 iref ib_dac ib_q1 ib_q2 ib_out ib_in ib_cmp lift_bias
 xbias_m vdd 0 iref_m ib_dac_m ib_q1_m ib_q2_m ib_out_m ib_in_m ib_cmp_m lift_bias
-rdump1 ib_dac 0 100k
+* ib_dac sinks the DAC's reference, which sits about 0.5 V under vdd
+rdump1 vdd ib_dac 150k
 rdump2 ib_q1 0 100k
 rdump3 ib_q2 0 100k
 rdump4 ib_in 0 100k
-rdump5 ib_dac_m 0 100k
+rdump5 vdd ib_dac_m 150k
 rdump6 ib_q1_m 0 100k
 rdump7 ib_q2_m 0 100k
 rdump8 ib_in_m 0 100k

@@ -32,7 +32,7 @@ XLu4 vdd u 0 0 sg13_lv_nmos w=1u l=2u
 CLu u 0 40f
 
 * other bias outputs into their receivers
-XRdac ib_dac ib_dac 0 0 sg13_lv_nmos w=2u l=2u
+Rdac vdd ib_dac 150k
 XRq1 ib_q1 ib_q1 0 0 sg13_lv_nmos w=2u l=2u
 XRq2 ib_q2 ib_q2 0 0 sg13_lv_nmos w=2u l=2u
 XRout ib_out ib_out 0 0 sg13_lv_nmos w=2u l=2u

@@ -37,14 +37,18 @@ ROWS = {
     "mean_shift_mv": ("comparator", "at most", 1.0, IREF_LOW),
     "pref_step_mv": ("dac", "at most", 1.0, IREF_LOW),
     "i0_settle_ns": ("dac", "at most", 100.0, IREF_LOW),
+    "i0_recover_us": ("dac", "at most", 20.0, IREF_LOW),
     "sat_margin_mv": ("headroom", "at least", 50.0, IREF_LOW),
     "wi_vds_mv": ("headroom", "at least", 100.0, IREF_LOW),
+    "u_drift_max_mv": ("input", "at most", 5.0, IREF_LOW),
+    "lp_corner_khz": ("input", "at most", 10.0, IREF_LOW),
+    "vlp_settle_us": ("input", "at most", 30.0, IREF_LOW),
     "tap_spacing_mv": ("taps", "printed", None, IREF_LOW),
     "tap_mid_error_mv": ("taps", "printed", None, IREF_LOW),
 }
 
 # the short block benches run at every crossing with iref at 4.5 uA, the end that leaves them the least bias
-BLOCK_BENCHES = ("stability", "comparator", "dac", "headroom", "taps")
+BLOCK_BENCHES = ("stability", "comparator", "dac", "headroom", "input", "taps")
 
 
 def corner_name(process, temp, vdd, passives, iref):
@@ -188,7 +192,7 @@ The limits are those of the specification's rows and of the project's rows for t
 Each crossing is a process corner (ss, ff) at a temperature end (-20, 85 C) and a supply end (1.08, 1.32 V),
 with resistors, capacitors and HBTs at the transistors' own end (wcs with ss, bcs with ff) and at the other,
 and iref at the end that hurts the row. The tuning bench runs at both iref ends, and code 127 is judged at
-4.5 uA and code 0 at 5.5 uA. The short block benches (stability, comparator, dac, headroom and taps) run at
+4.5 uA and code 0 at 5.5 uA. The short block benches (stability, comparator, dac, headroom, input and taps) run at
 every crossing with iref at 4.5 uA. The taps' figures have no row and are printed for reference.
 
 The calibration bench runs at the four crossings named in the script. These are the tightest ones that the

@@ -89,6 +89,6 @@ def test_report_of_one_crossing_with_its_summary(tmp_path):
     assert rows["phase_margin_deg"] == "missed |" and rows["tap_spacing_mv"] == "printed |"
     assert rows["sat_margin_mv"] == "not measured |"
     assert failed == ["headroom ff_85C_1v08_wcs_4u5: the command of bench headroom failed"]
-    # one missed margin, the code 127 row and six more block rows not measured; the taps' figures count for nothing
-    assert misses == 1 + 1 + 6
-    assert crossings.summary(table)[2:] == ["| ff_85C_1v08_wcs_4u5 | 8 | 1 | 7 |"]
+    # one missed margin, the code 127 row and ten more block rows not measured; the taps' figures count for nothing
+    assert misses == 1 + 1 + 10
+    assert crossings.summary(table)[2:] == ["| ff_85C_1v08_wcs_4u5 | 12 | 1 | 11 |"]

@@ -10,8 +10,8 @@ LIFT is one channel of a self-tuning, second-order, square-root-domain low-pass 
    |                            | strobe                                     | cmp
    v                            v                                            |
  lift_taps --tap_hi/mid/lo--> lift_input --u--> lift_biquad --vout--+--> lift_comparator
- (rppd,  --vmid------------->  (mux, DDA       (2 lift_geomean,    |     (preamp, StrongARM)
-  vmid)  --vmid---------------------------->   C1, C2, lift_output)|         ^ inm
+ (rppd,  --vmid------------->  (mux, DDA, dc   (2 lift_geomean,    |     (preamp, StrongARM)
+  vmid)               low-pass) --vcm-->       C1, C2, lift_output)|         ^ inm
  iref --> lift_bias --> lift_dac --i0a, i0b--> lift_biquad          +--> lift_averager
                    \--> ibias of each block                              (rhigh, cmim)
 ```
@@ -20,38 +20,43 @@ Leaf cells are xschem schematics in cells/. lift_biquad (spice/lift_biquad.spice
 
 ## Results
 
-The channel is judged with the drawn core (lift_biquad, both geomean cells, lift_output, the state capacitors and lead resistors) on its extracted layout, capacitance only, and every other block on its schematic with junction areas and estimated wire loads. Every figure below is from the `signoff run signoff/lift.toml` that .ci/run makes of this version, at the five locked corners: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -20 C with resistors and capacitors at wcs and iref 4.5 uA; fast is ff, 1.32 V, 85 C at bcs with iref 5.5 uA; slow_hot is ss, 1.08 V, 85 C at wcs with iref 4.5 uA; fast_cold is ff, 1.32 V, -20 C at bcs with iref 5.5 uA. The filter core is still the first version, which was designed for the first three corners, and the rows that it misses at slow_hot and fast_cold stand in signoff/pending.
+The channel is judged with the drawn core (lift_biquad, both geomean cells, lift_output, the state capacitors and lead resistors) on its extracted layout, capacitance only, and every other block on its schematic with junction areas and estimated wire loads. Every figure below is from the `signoff run signoff/lift.toml` that .ci/run makes of this version, at the five locked corners: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -20 C with resistors and capacitors at wcs and iref 4.5 uA; fast is ff, 1.32 V, 85 C at bcs with iref 5.5 uA; slow_hot is ss, 1.08 V, 85 C at wcs with iref 4.5 uA; fast_cold is ff, 1.32 V, -20 C at bcs with iref 5.5 uA. The filter core is still the first version, which was designed for the first three corners, and the rows that it misses at slow_hot and fast_cold stand in signoff/pending. lift_dac, lift_bias and lift_input are of the second version: the DAC turns off the cells that it does not use after done, and the input stage runs the core at its calibrated level whatever vin's DC.
 
 | Row | Limit | typ | slow | fast | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|---|---|
-| calibrated f0, from the tones after calibration (whole channel with the logic from power-up) | 0.95 to 1.05 MHz | 0.988 | 1.009 | 0.973 | 1.035 | 0.977 | met |
-| f0 by AC at the loop's code, done high (project row f0_cal_by_ac) | 0.95 to 1.05 MHz | 0.987 | 1.009 | 0.973 | 1.040 | 0.974 | met |
-| tone reading against AC at the same code (project row tone_reading) | within 0.2 % | 0.01 | -0.07 | 0.05 | -0.49 | 0.30 | missed at slow_hot and fast_cold |
-| f3db over f0 after calibration | 1.21 to 1.33 | 1.254 | 1.267 | 1.259 | 1.562 | 1.101 | missed at slow_hot and fast_cold |
-| enable to I0 within 0.5 % of final | at most 40 us | 33.13 | 33.13 | 33.50 | 33.25 | 33.25 | met |
-| power after calibration | at most 0.3 mW at typ | 0.266 | | | | | met |
-| f0 at code 0 (tuning bench, done high) | at most 0.75 MHz | 0.426 | 0.371 | 0.468 | 0.290 | 0.630 | met |
-| f0 at code 127 (tuning bench, done high) | at least 1.3 MHz | 1.616 | 1.594 | 1.529 | 1.056 | 2.325 | missed at slow_hot |
-| THD, 100 mVpp at 100 kHz, channel at the code nearest 1 MHz | at most 2 % (0.7 % stretch at typ) | 0.35 | 0.47 | 0.28 | 0.36 | 0.48 | met |
-| mismatch yield, 40 samples, untrimmed offsets (mismatch bench) | at least 38 of 40 | | 39 of 40 | | | | met |
-| f0 of each mismatch sample at its own code (project row mismatch_trimmed) | 0.95 to 1.05 MHz | | 0.995 to 1.005 | | | | met |
+| calibrated f0, from the tones after calibration (whole channel with the logic from power-up) | 0.95 to 1.05 MHz | 0.993 | 1.005 | 0.978 | 1.034 | 0.968 | met |
+| f0 by AC at the loop's code, done high (project row f0_cal_by_ac) | 0.95 to 1.05 MHz | 0.992 | 1.005 | 0.977 | 1.038 | 0.965 | met |
+| tone reading against AC at the same code (project row tone_reading) | within 0.2 % | 0.07 | 0.01 | 0.10 | -0.40 | 0.37 | missed at slow_hot and fast_cold |
+| f3db over f0 after calibration | 1.21 to 1.33 | 1.264 | 1.269 | 1.267 | 1.566 | 1.105 | missed at slow_hot and fast_cold |
+| enable to I0 within 0.5 % of final | at most 40 us | 32.50 | 32.50 | 32.50 | 32.50 | 32.50 | met |
+| power after calibration | at most 0.3 mW at typ | 0.231 | | | | | met |
+| f0 at code 0 (tuning bench, done high) | at most 0.75 MHz | 0.425 | 0.371 | 0.467 | 0.291 | 0.626 | met |
+| f0 at code 127 (tuning bench, done high) | at least 1.3 MHz | 1.606 | 1.587 | 1.525 | 1.053 | 2.305 | missed at slow_hot |
+| THD, 100 mVpp at 100 kHz, channel at the code nearest 1 MHz | at most 2 % (0.7 % stretch at typ) | 0.34 | 0.47 | 0.28 | 0.35 | 0.48 | met |
+| mismatch yield, 40 samples, untrimmed offsets (mismatch bench) | at least 38 of 40 | | 38 of 40 | | | | met |
+| f0 of each mismatch sample at its own code (project row mismatch_trimmed) | 0.95 to 1.05 MHz | | 0.995 to 1.004 | | | | met |
 | worst loop phase margin (stability bench, the cells' schematics) | at least 45 deg | 52.8 | 57.4 | 49.3 | 59.6 | 45.2 | met |
-| rising less falling delay of vout's mean crossing (project row crossing_asymmetry) | within 2 ns | 1.39 | 0.86 | 0.73 | 0.56 | 5.20 | missed at fast_cold |
+| rising less falling delay of vout's mean crossing (project row crossing_asymmetry) | within 2 ns | 1.43 | 0.87 | 0.03 | 0.49 | 5.26 | missed at fast_cold |
 | preamplifier delay (comparator bench) | at most 0.6 ns | 0.38 | 0.48 | 0.30 | 0.44 | 0.32 | met |
 | the mean's kick at a strobe (comparator bench) | at most 1 mV | 0.48 | 0.23 | 0.70 | 0.27 | 0.74 | met |
-| DAC reference step at done, I0 final after done (dac bench) | at most 1 mV, 100 ns | 0.007, 1.3 | 0.008, 1.6 | 0.007, 1.1 | 0.006, 1.7 | 0.008, 1.0 | met |
-| vmid against VDD/2 after done (project row vmid_after_done) | within 10 mV | 0.005 | 0.006 | 0.004 | 0.005 | 0.005 | met |
-| worst saturation margin of the core under the tone (headroom bench, schematic core) | at least 50 mV | -35 | -32 | -108 | -76 | -57 | missed |
-| lowest Vds of the weak-inversion averager devices (headroom bench, schematic core) | at least 100 mV | 212 | 198 | 120 | 22 | 195 | missed at slow_hot |
-| output noise to 1 MHz, from .noise (stretch) | at most 300 uVrms | 1240 | 1371 | 1116 | 1228 | 1218 | missed |
+| DAC reference step at done, I0 final after done (dac bench) | at most 1 mV, 100 ns | 0.30, 1.7 | 0.32, 2.2 | 0.28, 1.7 | 0.29, 2.3 | 0.30, 1.4 | met |
+| I0 back within 0.5 % after done falls, the shortest en low before a recalibration (dac bench, project row dac_recovery) | at most 20 us | 7.5 | 15.4 | 7.2 | 10.2 | 6.3 | met |
+| DAC supply after done at code 32 (dac bench, project row dac_supply_after_done) | at most 20 uA at typ | 13.6 | | | | | met |
+| vmid against VDD/2 after done (project row vmid_after_done) | within 10 mV | 0.000 | 0.000 | 0.002 | 0.002 | 0.000 | met |
+| move of the core's input level with vin's DC over VDD/2 +- 50 mV (input bench, project row input_core_drift) | at most 5 mV | 0.12 | 0.42 | 0.50 | 1.33 | 0.50 | met |
+| corner of the low-pass that takes vin's DC (input bench, project row input_dc_corner) | at most 10 kHz | 2.67 | 1.76 | 4.50 | 2.24 | 3.53 | met |
+| that DC within 1 mV of vin from power-up (input bench, project row input_dc_settle) | at most 30 us | 13.2 | 20.3 | 8.9 | 15.4 | 10.6 | met |
+| worst saturation margin of the core under the tone (headroom bench, schematic core) | at least 50 mV | -34 | -32 | -108 | -76 | -57 | missed |
+| lowest Vds of the weak-inversion averager devices (headroom bench, schematic core) | at least 100 mV | 211 | 198 | 119 | 22 | 195 | missed at slow_hot |
+| output noise to 1 MHz, from .noise (stretch) | at most 300 uVrms | 1239 | 1366 | 1116 | 1224 | 1226 | missed |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | | met |
-| model f0 at code 64 against the extracted channel's AC (model bench, size of the error) | at most 3 % | 0.68 | 0.66 | 0.83 | 0.51 | 0.65 | met |
-| comparator systematic offset (model bench, project row comparator_offset) | within 0.78 mV | -0.013 | -0.109 | 0.007 | -0.025 | -0.034 | met |
+| model f0 at code 64 against the extracted channel's AC (model bench, size of the error) | at most 3 % | 0.64 | 0.62 | 0.73 | 0.48 | 0.61 | met |
+| comparator systematic offset (model bench, project row comparator_offset) | within 0.78 mV | -0.013 | -0.109 | 0.007 | -0.027 | -0.034 | met |
 | lift_control through OpenROAD on sg13g2_stdcell: violations, setup slack (slow, 5 % derate), hold slack (fast, 5 % derate) | 0, at least 0 ns, at least 0 ns | 0, 1.293, 0.133 | | | | | met |
 
-A second version of the core's cell (a folded output) and of the input side (a beta-tracking Vov0 with current-fed taps) was built and run at the five corners. Neither is in this version, because with either one the whole channel missed rows that the first version meets (doc/notes/lift_geomean.md and doc/notes/lift_input.md give the figures). The range switch on code[6], the common-mode fix, the power cuts and the hand-wired layout of that version are not built yet, and signoff/pending lists each of them.
+Two folded versions of the core's cell (the second with matched, cascoded fold sinks) and a beta-tracking Vov0 with current-fed taps were built and run at the five corners. None is in this version: the first fold and the Vov0 reference made the whole channel miss rows that the first version meets, and the second fold held those rows but left the saturation margin at -110 mV at slow_hot and grew the core to 276,060 um2 (doc/notes/lift_geomean.md and doc/notes/lift_input.md give the figures). The range switch on code[6], the noise sizing and the hand-wired layout of the second version are not built yet, and signoff/pending lists each of them.
 
-In the mismatch run the one failing sample fails on output DC error (69 mV against 60 mV); DC error has a sigma of 28.5 mV and comparator offset a sigma of 1.42 mV over the 40 samples. The model's calibrated f0 lands on the loop's own code at every corner and within 0.32 % of f0 by AC there (doc/notes/lift_model.md). The planted faults vote_edge (logic), dac_dump_at_done (DAC) and comparator_pair_width (the comparator's input pair, caught by comparator_offset at every corner) are caught, and so is the layout fault preset_lead_end of signoff/lift_core.toml.
+In the mismatch run the two failing samples fail on output DC error (71.3 and 71.6 mV against 60 mV), so the yield meets its row with no sample to spare; DC error has a sigma of 30.6 mV (28.5 mV with the first version's input stage) and comparator offset a sigma of 1.40 mV over the 40 samples. The model's calibrated f0 lands on the loop's own code at typ, slow and fast_cold, 0.07 to 0.87 % under f0 by AC there, one code lower at fast and 13 codes lower at slow_hot, where the core leaves its Vov_x window (doc/notes/lift_model.md). The planted faults vote_edge (logic), dac_dump_at_done (DAC, caught by dac_final_at_done), comparator_pair_width (the comparator's input pair, caught by comparator_offset at every corner) and input_reference_at_vmid (the input stage's reference left at vmid, caught by input_core_drift) are caught, and so is the layout fault preset_lead_end of signoff/lift_core.toml.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every parameter with its corner range and the run behind it. signoff/pending lists every row and part that is open, with its reason. The drawn core passes `signoff run signoff/lift_core.toml` (SIGNOFF PASS): zero DRC errors in the kit's KLayout deck, an LVS match of 246 devices and 13 ports, and THD of 0.39, 0.63 and 0.28 % (typ, slow, fast) on its extraction. Its layout, 194,709 um2, is described in doc/notes/lift_biquad_layout.md.
 
@@ -59,7 +64,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every parameter with 
 
 At the crossings of the specification's box (`make crossings`, outside CI, recorded in doc/crossings.md) calibrated f0 stays within 5 % and the code-0 row holds everywhere. f0 at code 127 misses 1.3 MHz at the six hot crossings with iref at 4.5 uA (review findings F5 and P1), and f3db_ratio leaves 1.21 to 1.33 at three of the four crossings where the calibration bench runs (1.56 and 1.44 hot with the passives at wcs, 1.10 cold at ff, 1.32 V, bcs). The stability, comparator and DAC rows hold at the sixteen crossings with iref at 4.5 uA where those benches run; the core's saturation margin under the tone is missed at every crossing, and its weak-inversion devices miss 100 mV at ss, 85 C, 1.08 V.
 
-The model carries the records that are too long for CI. They are make targets, recorded in doc/records/ with their failures, and each says that its figures come from the model. Over 10,000 mismatch draws a corner the model calibrates every draw within 5 % of 1 MHz, and 99.65 %, 99.74 % and 2.99 % of them within 2 % at typ, slow and fast (99.7th percentile of the error 2.01, 1.96 and 4.36 %, `make yield`). Its THD at 100 mVpp and 100 kHz is 0.57 to 0.76 times the extracted core's and passes 2 % only above 300 mVpp (`make thd-records`). Moving vin's DC about VDD/2 keeps every row only within -20 to +20 mV at slow (`make common-mode`, on transistors), which the datasheet gives as an operating condition.
+The model carries the records that are too long for CI. They are make targets, recorded in doc/records/ with their failures, and each says that its figures come from the model. Over 10,000 mismatch draws a corner the model calibrates every draw within 5 % of 1 MHz, and 99.65 %, 99.74 % and 2.99 % of them within 2 % at typ, slow and fast (99.7th percentile of the error 2.01, 1.96 and 4.36 %, `make yield`). Its THD at 100 mVpp and 100 kHz is 0.57 to 0.76 times the extracted core's and passes 2 % only above 300 mVpp (`make thd-records`). With vin's DC anywhere from VDD/2 - 50 mV to VDD/2 + 50 mV, f0 by AC at the code found at VDD/2 moves by -0.07 to +0.20 %, THD stays at most 0.55 % and vout follows vin's DC within 0.8 mV at the five corners (`make common-mode`, on transistors with the drawn core extracted, doc/records/common_mode.md).
 
 ![calibration at typical](doc/calibration_typ.png)
 
@@ -87,7 +92,7 @@ lift_control goes through the kit's stock OpenROAD flow into build/flow/ (about 
 
     make flow
 
-The records outside CI rewrite their files in doc/records/ and their plots in doc/: the tuning curves on transistors (`make curves`), the input common-mode range on transistors (`make common-mode`, about 12 minutes a corner), and the model's THD records, yield histogram and crossings (`make thd-records`, `make yield`, `make model-crossings`).
+The records outside CI rewrite their files in doc/records/ and their plots in doc/: the tuning curves on transistors (`make curves`), the input common-mode range on transistors (`make common-mode`, about 4 minutes a corner), and the model's THD records, yield histogram and crossings (`make thd-records`, `make yield`, `make model-crossings`).
 
 .ci/run builds every netlist, the Verilator model and the layout from source, runs `make test`, runs `signoff run` on each configuration in signoff/, and prints signoff/pending.
 

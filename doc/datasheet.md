@@ -20,8 +20,8 @@ LIFT is one channel of a second-order (Q = 1) low-pass filter for the baseband o
    |                            | strobe                                     | cmp
    v                            v                                            |
  lift_taps --tap_hi/mid/lo--> lift_input --u--> lift_biquad --vout--+--> lift_comparator
- (rppd,  --vmid------------->  (mux, V-to-I)    (2 lift_geomean,    |     (preamp, StrongARM)
-  vmid)  --vmid---------------------------->    C1, C2, lift_output)|         ^ inm
+ (rppd,  --vmid------------->  (mux, V-to-I,   (2 lift_geomean,    |     (preamp, StrongARM)
+  vmid)                   dc low-pass) --vcm--> C1, C2, lift_output)|         ^ inm
  iref --> lift_bias --> lift_dac --i0a, i0b--> lift_biquad          +--> lift_averager
                    \--> ibias of each block                              (rhigh, cmim)
 ```
@@ -35,7 +35,7 @@ LIFT is one channel of a second-order (Q = 1) low-pass filter for the baseband o
 | vout | output | VDD/2 | filtered output, drives 1 pF |
 | iref | input | 5 uA +-10 % into the pin | reference current from the receiver's bias block |
 | clk | input | 4 MHz CMOS | calibration clock |
-| en | input | CMOS, asynchronous | rising edge starts calibration, low holds the logic in reset |
+| en | input | CMOS, asynchronous | rising edge starts calibration, low holds the logic in reset; low for at least 20 us before a new calibration |
 | done | output | CMOS | high once the code is settled |
 | code[6:0] | output | CMOS | settled code, for test |
 
@@ -47,46 +47,51 @@ LIFT is one channel of a second-order (Q = 1) low-pass filter for the baseband o
 | temperature | -20 | 27 | 85 | C |
 | iref | 4.5 | 5.0 | 5.5 | uA |
 | clk frequency | | 4.0 | | MHz |
-| input common mode, vin's DC against VDD/2 | -20 | 0 | +20 | mV |
+| input common mode, vin's DC against VDD/2 | -50 | 0 | +50 | mV |
 | input amplitude for THD at most 2 % (max from the model) | | 100 | 300 | mVpp |
 | load on vout | | | 1 | pF |
 
-The input common-mode range is measured (`make common-mode`, doc/records/common_mode.md, drawn core extracted): it is the range of vin's DC about VDD/2 over which, at the code nearest 1 MHz found at VDD/2, f0 by AC stays within 0.95 to 1.05 MHz, THD of 100 mVpp at 100 kHz stays at most 2 % and vout follows vin's DC within 60 mV, at typ, slow and fast. The state devices take vin's DC one for one, so the range is narrow, and vin must be referred to the same VDD/2 as the channel (the vmid of the receiver's mixer).
+The input common-mode range is measured (`make common-mode`, doc/records/common_mode.md, drawn core extracted): at the code nearest 1 MHz found at VDD/2, f0 by AC stays within 0.95 to 1.05 MHz, THD of 100 mVpp at 100 kHz stays at most 2 % and vout follows vin's DC within 60 mV over the whole range at the five corners. lift_input takes vin's own DC through a low-pass (1.8 to 4.5 kHz) as the core's reference after calibration, and lift_output adds it back, so the core runs at its calibrated level. A new calibration needs en low for at least 20 us, because the DAC's cut gate lines rejoin its reference when done falls (dac bench, i0_recover_us).
 
 ## Electrical characteristics
 
-The corners are those of the sign-off: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -20 C with resistors and capacitors at wcs and iref 4.5 uA; fast is ff, 1.32 V, 85 C at bcs with iref 5.5 uA. Min and max are over those three corners. "Extracted" is the channel with lift_biquad on its extracted layout (capacitance only) and the other blocks on their schematics with junction areas and estimated wire loads. "CI" is the `signoff run signoff/lift.toml` that .ci/run makes of this version.
+The corners are those of the sign-off: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -20 C with resistors and capacitors at wcs and iref 4.5 uA; fast is ff, 1.32 V, 85 C at bcs with iref 5.5 uA; slow_hot is ss, 1.08 V, 85 C at wcs with iref 4.5 uA; fast_cold is ff, 1.32 V, -20 C at bcs with iref 5.5 uA. Min and max are over those five corners, and a parameter that misses its row at a corner says so in its conditions. "Extracted" is the channel with lift_biquad on its extracted layout (capacitance only) and the other blocks on their schematics with junction areas and estimated wire loads. "CI" is the `signoff run signoff/lift.toml` that .ci/run makes of this version.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Calibrated f0, read from tones after calibration | whole channel with the logic, from power-up | 0.973 | 0.988 | 1.009 | MHz | CI calibration, extracted |
-| f0 by AC at the loop's code | done high | 0.973 | 0.987 | 1.009 | MHz | CI calibration, extracted |
-| -3 dB frequency over f0, after calibration | | 1.254 | 1.254 | 1.267 | | CI calibration, extracted |
-| Enable to I0 within 0.5 % of final | | 33.13 | 33.13 | 33.50 | us | CI calibration, extracted |
-| Settled code | | 27 | 30 | 37 | | CI calibration, extracted |
-| Supply power after calibration | typ | | 0.266 | | mW | CI calibration, extracted |
-| f0 at code 0 | done high | 0.371 | 0.426 | 0.468 | MHz | CI tuning, extracted |
-| f0 at code 127 | done high | 1.529 | 1.616 | 1.616 | MHz | CI tuning, extracted |
-| Pass-band gain, vin to vout | 10 kHz, code 32 | -0.146 | -0.118 | -0.083 | dB | `make curves`, extracted |
-| Peaking | code 32 | 0.82 | 0.85 | 0.90 | dB | `make curves`, extracted |
-| THD | 100 mVpp, 100 kHz, code nearest 1 MHz | 0.28 | 0.35 | 0.47 | % | CI thd, extracted |
+| Calibrated f0, read from tones after calibration | whole channel with the logic, from power-up | 0.968 | 0.993 | 1.034 | MHz | CI calibration, extracted |
+| f0 by AC at the loop's code | done high | 0.965 | 0.992 | 1.038 | MHz | CI calibration, extracted |
+| -3 dB frequency over f0, after calibration | outside 1.21 to 1.33 at slow_hot and fast_cold | 1.105 | 1.264 | 1.566 | | CI calibration, extracted |
+| Enable to I0 within 0.5 % of final | | 32.50 | 32.50 | 32.51 | us | CI calibration, extracted |
+| Settled code | | 9 | 31 | 107 | | CI calibration, extracted |
+| Supply power after calibration | typ | | 0.231 | | mW | CI calibration, extracted |
+| f0 at code 0 | done high | 0.291 | 0.425 | 0.626 | MHz | CI tuning, extracted |
+| f0 at code 127 | done high, below 1.3 MHz at slow_hot | 1.053 | 1.606 | 2.305 | MHz | CI tuning, extracted |
+| Pass-band gain, vin to vout | 10 kHz, code 32, first version's input stage, three corners | -0.146 | -0.118 | -0.083 | dB | `make curves`, extracted |
+| Peaking | code 32, first version's input stage, three corners | 0.82 | 0.85 | 0.90 | dB | `make curves`, extracted |
+| THD | 100 mVpp, 100 kHz, code nearest 1 MHz | 0.28 | 0.34 | 0.48 | % | CI thd, extracted |
 | THD | 400 mVpp, 100 kHz | 1.53 | 3.60 | 3.60 | % | `make thd-records`, model |
-| Output noise, 1 kHz to 1 MHz | estimate from .noise | 1116 | 1240 | 1371 | uVrms | CI noise, extracted |
-| Worst loop phase margin | every flipped-voltage-follower loop | 49.3 | 52.8 | 57.4 | deg | CI stability, cells' schematics |
-| Rising less falling delay of vout's mean crossing | last bit of the search | 0.73 | 1.39 | 1.39 | ns | CI calibration, extracted |
+| Output noise, 1 kHz to 1 MHz | estimate from .noise | 1116 | 1239 | 1366 | uVrms | CI noise, extracted |
+| Worst loop phase margin | every flipped-voltage-follower loop | 45.2 | 52.8 | 59.6 | deg | CI stability, cells' schematics |
+| Rising less falling delay of vout's mean crossing | last bit of the search, above 2 ns at fast_cold | 0.03 | 1.43 | 5.26 | ns | CI calibration, extracted |
 | Comparator preamplifier delay | | 0.30 | 0.38 | 0.48 | ns | CI comparator, schematic |
 | Comparator systematic offset | | -0.109 | -0.013 | 0.007 | mV | CI model bench, schematic |
-| DAC reference step at done, I0 final after done | | 0.007, 1.1 | 0.007, 1.3 | 0.007, 1.6 | mV, ns | CI dac, schematic |
-| vmid against VDD/2 after done | | 0.004 | 0.005 | 0.006 | mV | CI calibration, extracted |
-| Mismatch: samples meeting peaking 0 to 3 dB, DC within 60 mV, offset within 6 mV | slow, 40 samples, untrimmed | | 39 of 40 | | | CI mismatch, schematic |
-| Mismatch: output DC error | slow, 40 samples | -53.8 | sigma 28.5 | 69.2 | mV | CI mismatch, schematic |
-| Mismatch: comparator offset | slow, 40 samples | -2.94 | sigma 1.42 | 3.47 | mV | CI mismatch, schematic |
-| Mismatch: peaking | slow, 40 samples | 0.21 | 0.78 (mean) | 1.70 | dB | CI mismatch, schematic |
-| Mismatch: f0 of each sample at its own code | slow, 40 samples | 0.995 | | 1.005 | MHz | CI mismatch, schematic |
+| DAC reference step at done, I0 final after done | | 0.28, 1.4 | 0.30, 1.7 | 0.32, 2.3 | mV, ns | CI dac, schematic |
+| I0 back within 0.5 % after done falls (shortest en low before a recalibration) | code 32 | 6.3 | 7.5 | 15.4 | us | CI dac, schematic |
+| DAC supply during the search, after done | code 32 | 33.7, 12.1 | 37.7, 13.6 | 41.7, 15.1 | uA | CI dac, schematic |
+| vmid against VDD/2 after done | | -0.000 | -0.000 | 0.002 | mV | CI calibration, extracted |
+| Move of the core's input level with vin's DC | VDD/2 - 50 to + 50 mV | 0.12 | 0.12 | 1.33 | mV | CI input, schematic |
+| Corner of the low-pass that takes vin's DC | | 1.76 | 2.67 | 4.50 | kHz | CI input, schematic |
+| That DC within 1 mV of vin from power-up | | 8.9 | 13.2 | 20.3 | us | CI input, schematic |
+| Mismatch: samples meeting peaking 0 to 3 dB, DC within 60 mV, offset within 6 mV | slow, 40 samples, untrimmed | | 38 of 40 | | | CI mismatch, schematic |
+| Mismatch: output DC error | slow, 40 samples | -56.7 | sigma 30.6 | 71.6 | mV | CI mismatch, schematic |
+| Mismatch: comparator offset | slow, 40 samples | -2.45 | sigma 1.40 | 3.49 | mV | CI mismatch, schematic |
+| Mismatch: peaking | slow, 40 samples | 0.18 | 0.79 (mean) | 1.58 | dB | CI mismatch, schematic |
+| Mismatch: f0 of each sample at its own code | slow, 40 samples | 0.995 | | 1.004 | MHz | CI mismatch, schematic |
 | Calibrated f0 within 5 % of 1 MHz | 10,000 mismatch draws a corner | 100.00 | 100.00 | 100.00 | % of draws | `make yield`, model |
 | Calibrated f0, 99.7th percentile of the error | 10,000 mismatch draws a corner | 1.96 | 2.01 | 4.36 | % | `make yield`, model |
-| Model f0 at code 64 against the transistors | | -0.83 | -0.68 | -0.66 | % | CI model bench, extracted channel |
-| Model's calibrated f0 against the transistors' | | -0.32 | -0.12 | -0.12 | % | CI model bench against the calibration bench, extracted |
+| Model f0 at code 64 against the transistors | | -0.73 | -0.64 | -0.48 | % | CI model bench, extracted channel |
+| Model's calibrated f0 against f0 by AC at the loop's code | at its own code: the loop's at typ, slow and fast_cold, one below at fast, 13 below at slow_hot | -2.57 | -0.07 | -0.07 | % | CI model bench against the calibration bench, extracted |
 | Control logic: routing and antenna violations | OpenROAD, sg13g2_stdcell | | 0 | | | CI flow |
 | Control logic: setup slack | slow Liberty, 1.08 V, 125 C, 5 % derate | | 1.293 | | ns | CI flow |
 | Control logic: hold slack | fast Liberty, 1.32 V, -40 C, 5 % derate | | 0.133 | | ns | CI flow |
@@ -148,7 +153,7 @@ The core, lift_biquad, is 578.2 x 336.8 um (194,709 um2), drawn by the Magic Tcl
 
 Every item below stands in signoff/pending or in the design review (doc/design_review.rst) with the runs behind it.
 
-- **Input common mode.** vin's DC reaches the state devices one for one. Every row holds only within -20 to +20 mV of VDD/2 at slow (-20 to +40 mV at typ, -40 to +60 mV at fast). Beyond that f0 falls and THD rises on both sides (doc/records/common_mode.md). The receiver must hold vin's common mode to the channel's VDD/2.
+- **Input common mode.** Beyond VDD/2 +- 50 mV the range is not measured. A step of vin's DC reaches the core's reference through the low-pass (time constant 35 to 90 us after calibration), so the core runs off its level for a few time constants after the step (lift_input's note gives the budget of the residual error).
 - **Saturation margin under the calibration tone.** The design rule of 50 mV of Vds - Vdsat for every saturated device of the core under the tone is missed at every corner (-34, -32 and -108 mV at typ, slow and fast, schematic core). At fast the nmos output cascode leaves saturation at the tone's trough on v1. Three attempts are recorded in doc/notes/lift_geomean.md, and the row stays open. The channel still calibrates and meets its rows at these corners.
 - **The two added corners.** The sign-off now runs five corners. At slow_hot (ss, 1.08 V, 85 C, wcs, iref 4.5 uA) f0 at code 127 reaches only 1.056 MHz against 1.3 MHz, f3db over f0 is 1.562 after calibration, the tone reading is 0.49 % off AC and the weak-inversion averager devices keep 22 mV of Vds. At fast_cold (ff, 1.32 V, -20 C, bcs, iref 5.5 uA) f3db over f0 is 1.101, the tone reading is 0.30 % off AC and the rising and falling mean crossings differ by 5.2 ns. Calibrated f0 stays within 5 % at both (1.035 and 0.977 MHz). These are `signoff sim signoff/lift.toml calibration`, `tuning` and `headroom` runs at those corners, drawn core extracted (headroom on the schematic core), and the rows stand in signoff/pending. The electrical characteristics above are over the first three corners. At the other crossings of the box (doc/crossings.md, first version) f0 at code 127 reaches 1.06 to 1.27 MHz at the six crossings at 85 C with iref at 4.5 uA.
 - **Bias of the state level.** Vov0 follows iref, not beta, so the tone's trough reaches moderate inversion at slow and its crest passes 0.50 V at fast. A beta-tracking reference is not built.

@@ -53,4 +53,8 @@ The output copies come out 1.2 % above 2.5 uA at typical (1.265 uA a unit agains
 
 lift_bias has no bench of its own. It drives lift_dac in benches/dac.sp, where the bias supply current is read, and feeds lift_input in benches/input.sp. Figures are from the schematic.
 
-Benches that load ib_dac with a receiver diode or a resistor to vss (input, taps, stability_input, model_comparator, mismatch_comparator) now hold that node near 0 V with no current, since the sink has nothing to draw from there. Their other outputs are unchanged.
+The benches that run lift_bias without lift_dac (input, taps, stability_input, model_comparator, model_mismatch_comparator, mismatch_comparator) load ib_dac with 150 kOhm from vdd, which holds the sink near the 0.5 V under vdd where the DAC's reference sits in the channel.
+
+## Design failures met
+
+- Sink with no source. With ib_dac sinking the DAC's reference, the benches that still tied ib_dac to vss through 100 kOhm or an nmos diode held the sink at 0 V in triode, and the mismatch run (`signoff sim signoff/lift.toml mismatch --corner slow --samples 40`) lost samples 6 and 9 in the comparator deck with 'timestep too small' at the second strobe edge. The benches now load ib_dac from vdd. Sample 9 still stopped there at the default reltol, and mismatch_comparator.sp now runs at reltol 1e-4, as the model's comparator deck already did for the same failure.

@@ -146,6 +146,19 @@ The tuning curves are doc/records/f0_code.md, by AC on the extracted core with d
 
 The model's THD is from `model.distortion.channel_thd_pct` on each run's params.json, the transient at the code nearest 1 MHz with 100 mVpp at 100 kHz at vin (harmonics 2 to 7 of the last 10 of 20 periods). It is under the transistors' at every corner, most at slow. With vin's DC moved by +-40 mV the model gives 0.57 and 0.94 % at typ, against 1.48 % both ways in the common-mode record, so the model carries the rise of THD with the level but not all of it. The cells' lag against the level, found in the development runs of the attempts below, is left out of the transient.
 
+### Five corners, with the second version's DAC and input stage
+
+`signoff sim signoff/lift.toml model calibration --corner typ,slow,fast,slow_hot,fast_cold` after lift_dac began to turn off its dumping cells after done and lift_input to take vin's own DC (the tables above are of the version before):
+
+| Figure | typ | slow | fast | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| f0_error_signed_pct, code 64 | -0.64 | -0.62 | -0.73 | -0.48 | -0.61 |
+| code_loop against code_model | 31 / 31 | 37 / 37 | 28 / 27 | 107 / 94 | 9 / 9 |
+| f0 by AC at code_loop against f0_cal_model_mhz | 0.9922 / 0.9915 | 1.0049 / 1.0018 | 0.9773 / 0.9627 | 1.0384 / 1.0117 | 0.9646 / 0.9562 |
+| error of f0_cal_model (%) | -0.07 | -0.31 | -1.49 | -2.57 | -0.87 |
+
+The row model_f0 holds at the five corners. The model's search lands on the loop's code at typ, slow and fast_cold, one code lower at fast and 13 codes lower at slow_hot, where the core leaves its Vov_x window and the tuning curve flattens above code 96 (rows f0_highest_code and core_wi_vds, pending). Why the model's calibrated f0 sits 0.9 to 1.5 % low at fast and fast_cold, against 0.3 % or less at the first three corners before, was not analysed.
+
 ## Error budget of calibrated f0
 
 The terms are computed by model.budget from the model's own transfer function, the transistors' residue under the tone and the model's search, at each corner's params.json of the runs above, and the bench prints them as budget_*. Each term is the move of f0 that it adds to the ones before it, in the order of the architecture's error table. The harmonics term is the strobe's zero against the sine's 90 degrees. The large-signal residue and the tie rule are the transistors' residue at the model's calibrated code, over the strobe level's slope. Under the tie rule the search ends where the later of the two edges' votes turns, so the tie term is the mean of the rising and falling residues less the smaller one. A table without a residue takes both terms from the model's transient under the tone against one of a twentieth of its size, as the first version did. The offsets and ripple take the search to where the level reaches the ripple plus the size of the offsets. Quantization is the search's code against that point, with done low, and the correction is done high against done low at the same code. The random term draws the comparator's and the mean's random offsets (4000 draws, fixed seed) about the systematic offset, one-sided under the tie rule. The strobe is taken at exactly a quarter tone period after each edge, so the strobe-timing part of the error table's line is not in the model. The tone and the strobe both leave the logic through kit buffers, whose delays are taken as equal.

@@ -51,15 +51,16 @@ Each time below is the CPU time (user and system) of one `signoff sim signoff/li
 | headroom | typ | 2.26 | 1.84 | 5 | 11.3 | 9.2 |
 | thd | typ | 1.84 | 1.30 | 5 | 9.2 | 6.5 |
 | noise | typ | 1.09 | 0.67 | 5 | 5.5 | 3.4 |
-| dac | typ | 0.66 | 0.66 | 10 (5 with the fault dac_dump_at_done) | 6.6 | 6.6 |
+| dac | typ | 0.66 | 1.43 | 10 (5 with the fault dac_dump_at_done) | 6.6 | 14.3 |
+| input | typ | | 0.42 | 10 (5 with the fault input_reference_at_vmid) | | 4.2 |
 | tuning | typ | 0.56 | 0.56 | 5 | 2.8 | 2.8 |
 | stability | typ | 0.10 | 0.10 | 5 | 0.5 | 0.5 |
 | logic | none | 0.27 | 0.27 | 2 (1 with the fault vote_edge) | 0.5 | 0.5 |
 | flow | none | 1.48 | 1.48 | 1 | 1.5 | 1.5 |
 | thd of lift_core.toml | typ | 0.49 | 0.49 | 5 | 2.5 | 2.5 |
-| Total | | | | | 204.1 | 144.7 |
+| Total | | | | | 204.1 | 156.6 |
 
-Of the calibration bench's corners, slow is counted at the slow_hot figure and fast and fast_cold at the typ figure, and every other bench is counted at its typ figure at each corner. The flow bench runs OpenROAD on two cores, 74 s of wall time. The benches with no row (biquad, geomean, input, stability_input, cosim, taps, averager, common_mode) are not run by `signoff run`. The calibration rows' After column is with xtrtol at 7 (see Calibration bench below), measured with every core of the machine busy. On 8 cores the longest chain is one calibration run (about 6.5 minutes at fast_cold) and the 40 mismatch samples, which take about 36 core-minutes spread over the free cores.
+Of the calibration bench's corners, slow is counted at the slow_hot figure and fast and fast_cold at the typ figure, and every other bench is counted at its typ figure at each corner. The flow bench runs OpenROAD on two cores, 74 s of wall time. The benches with no row (biquad, geomean, input, stability_input, cosim, taps, averager, common_mode) are not run by `signoff run`. The dac bench's After figure is for its present deck, which runs 50 us to show the DAC's recovery after done falls, and the input bench's for its run from power-up; both are from the runs of their notes. The calibration rows' After column is with xtrtol at 7 (see Calibration bench below), measured with every core of the machine busy. On 8 cores the longest chain is one calibration run (about 6.5 minutes at fast_cold) and the 40 mismatch samples, which take about 36 core-minutes spread over the free cores.
 
 ### Search
 
