@@ -62,7 +62,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every parameter with 
 
 ![lift_biquad layout](doc/lift_biquad_layout.png)
 
-At the crossings of the specification's box (`make crossings`, outside CI, recorded in doc/crossings.md) calibrated f0 stays within 5 % and the code-0 row holds everywhere. f0 at code 127 misses 1.3 MHz at the six hot crossings with iref at 4.5 uA (review findings F5 and P1), and f3db_ratio leaves 1.21 to 1.33 at three of the four crossings where the calibration bench runs (1.56 and 1.44 hot with the passives at wcs, 1.10 cold at ff, 1.32 V, bcs). The stability, comparator and DAC rows hold at the sixteen crossings with iref at 4.5 uA where those benches run; the core's saturation margin under the tone is missed at every crossing, and its weak-inversion devices miss 100 mV at ss, 85 C, 1.08 V.
+At the crossings of the specification's box (`make crossings`, outside CI, recorded in doc/crossings.md, this version) the code-0 row, the input stage's rows, the DAC's rows, the comparator's rows and the loop margins hold wherever they run. Calibrated f0 stays within 5 % at three of the four calibration crossings but is 0.944 MHz at ff, -20 C, 1.08 V, bcs, iref 5.5 uA. f3db_ratio leaves 1.21 to 1.33 at every calibration crossing, f0 at code 127 misses 1.3 MHz at the six hot crossings with iref at 4.5 uA (review findings F5 and P1), crossing_asymmetry reaches -2.47 ns at ss, 85 C, 1.32 V, wcs, and the core's saturation margin under the tone is missed at every crossing. At the two ff, 85 C crossings with the passives at wcs the calibration deck stopped with 'timestep too small'; those two were run again alone in ngspice at the default trtol of XSPICE decks (doc/notes/lift_top.md). signoff/pending lists each of these.
 
 The model carries the records that are too long for CI. They are make targets, recorded in doc/records/ with their failures, and each says that its figures come from the model. Over 10,000 mismatch draws a corner the model calibrates every draw within 5 % of 1 MHz, and 99.65 %, 99.74 % and 2.99 % of them within 2 % at typ, slow and fast (99.7th percentile of the error 2.01, 1.96 and 4.36 %, `make yield`). Its THD at 100 mVpp and 100 kHz is 0.57 to 0.76 times the extracted core's and passes 2 % only above 300 mVpp (`make thd-records`). With vin's DC anywhere from VDD/2 - 50 mV to VDD/2 + 50 mV, f0 by AC at the code found at VDD/2 moves by -0.07 to +0.20 %, THD stays at most 0.55 % and vout follows vin's DC within 0.8 mV at the five corners (`make common-mode`, on transistors with the drawn core extracted, doc/records/common_mode.md).
 

@@ -153,13 +153,14 @@ The core, lift_biquad, is 578.2 x 336.8 um (194,709 um2), drawn by the Magic Tcl
 
 Every item below stands in signoff/pending or in the design review (doc/design_review.rst) with the runs behind it.
 
+- **Recalibration.** When done falls, the DAC's gate lines that were cut after the last calibration rejoin its reference and kick it by 0.2 to 0.3 V. I0 is back within 0.5 % 6.3 to 15.4 us later (dac bench), so en must stay low for at least 20 us before it rises again.
 - **Input common mode.** Beyond VDD/2 +- 50 mV the range is not measured. A step of vin's DC reaches the core's reference through the low-pass (time constant 35 to 90 us after calibration), so the core runs off its level for a few time constants after the step (lift_input's note gives the budget of the residual error).
-- **Saturation margin under the calibration tone.** The design rule of 50 mV of Vds - Vdsat for every saturated device of the core under the tone is missed at every corner (-34, -32 and -108 mV at typ, slow and fast, schematic core). At fast the nmos output cascode leaves saturation at the tone's trough on v1. Three attempts are recorded in doc/notes/lift_geomean.md, and the row stays open. The channel still calibrates and meets its rows at these corners.
-- **The two added corners.** The sign-off now runs five corners. At slow_hot (ss, 1.08 V, 85 C, wcs, iref 4.5 uA) f0 at code 127 reaches only 1.056 MHz against 1.3 MHz, f3db over f0 is 1.562 after calibration, the tone reading is 0.49 % off AC and the weak-inversion averager devices keep 22 mV of Vds. At fast_cold (ff, 1.32 V, -20 C, bcs, iref 5.5 uA) f3db over f0 is 1.101, the tone reading is 0.30 % off AC and the rising and falling mean crossings differ by 5.2 ns. Calibrated f0 stays within 5 % at both (1.035 and 0.977 MHz). These are `signoff sim signoff/lift.toml calibration`, `tuning` and `headroom` runs at those corners, drawn core extracted (headroom on the schematic core), and the rows stand in signoff/pending. The electrical characteristics above are over the first three corners. At the other crossings of the box (doc/crossings.md, first version) f0 at code 127 reaches 1.06 to 1.27 MHz at the six crossings at 85 C with iref at 4.5 uA.
+- **Saturation margin under the calibration tone.** The design rule of 50 mV of Vds - Vdsat for every saturated device of the core under the tone is missed at every corner (-34, -32, -108, -76 and -57 mV at typ, slow, fast, slow_hot and fast_cold, schematic core). At fast the nmos output cascode leaves saturation at the tone's trough on v1. The attempts, two folded output stages among them, are recorded in doc/notes/lift_geomean.md, and the row stays open. The channel still calibrates and meets its rows at typ, slow and fast.
+- **The two added corners.** The sign-off runs five corners. At slow_hot (ss, 1.08 V, 85 C, wcs, iref 4.5 uA) f0 at code 127 reaches only 1.053 MHz against 1.3 MHz, f3db over f0 is 1.566 after calibration, the tone reading is 0.40 % off AC and the weak-inversion averager devices keep 22 mV of Vds. At fast_cold (ff, 1.32 V, -20 C, bcs, iref 5.5 uA) f3db over f0 is 1.105, the tone reading is 0.37 % off AC and the rising and falling mean crossings differ by 5.3 ns. Calibrated f0 stays within 5 % at both (1.034 and 0.968 MHz). These are `signoff sim signoff/lift.toml calibration`, `tuning` and `headroom` runs at those corners, drawn core extracted (headroom on the schematic core), and the rows stand in signoff/pending. The range switch on code[6] that the second version plans for them is not built.
 - **Bias of the state level.** Vov0 follows iref, not beta, so the tone's trough reaches moderate inversion at slow and its crest passes 0.50 V at fast. A beta-tracking reference is not built.
-- **Calibrated f0 at fast.** The calibration lands 2.7 % under 1 MHz at fast (0.973 MHz), so only 3 % of the model's mismatch draws there fall within 2 %, although all fall within 5 %.
+- **Calibrated f0 at fast and fast_cold.** The calibration lands 2.2 % and 3.2 % under 1 MHz at fast and fast_cold (0.978 and 0.968 MHz), inside 5 % but with the least margin of the five corners.
 - **Noise.** Output noise to 1 MHz is 1.1 to 1.4 mVrms, an estimate from .noise because ngspice has no periodic noise analysis, against the 300 uVrms aimed for. The averagers' mirror loads and tails set it.
 - **Figures judged on the core's schematic.** The headroom rows and the loop phase margins are taken on the cells' schematics, because their probes need the schematic's instance names or open a loop inside the drawn core.
 - **The model.** The model takes the extraction's shift of f0 and the tone's large-signal residue at the strobe from runs of the extracted channel at the same corner, so it predicts calibration only where those runs exist. Its THD reads 0.57 to 0.76 times the transistors'. It has been run at all 32 crossings of the box, but compared with a transistor calibration at only four of them.
-- **Layout.** Only lift_biquad is drawn. The other blocks are simulated on their schematics with estimated wire loads, and lift_control is placed and routed on its own by OpenROAD. The kit's KLayout deck flags 15 density and fill rules on the logic's block-level layout, which apply after chip fill.
+- **Layout.** Only lift_biquad is drawn, still by table-driven scripts with a wiring procedure, at 194,709 um2 against the 80,000 um2 of the plan. The other blocks are simulated on their schematics with estimated wire loads, and lift_control is placed and routed on its own by OpenROAD. The kit's KLayout deck flags 15 density and fill rules on the logic's block-level layout, which apply after chip fill.
 - **Scope.** This is the I channel alone, with one range. The Q channel and a second range for a wider channel mode are not built.

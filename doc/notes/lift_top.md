@@ -45,7 +45,7 @@ Each time below is the CPU time (user and system) of one `signoff sim signoff/li
 |---|---|---|---|---|---|---|
 | calibration | typ | 7.80 | 6.07 | 3 | 23.4 | 18.2 |
 | calibration | slow_hot | 8.83 | 5.89 | 2 | 17.7 | 11.8 |
-| mismatch, one sample | slow | 1.94 | 0.91 | 40 | 77.6 | 36.2 |
+| mismatch, one sample | slow | 1.94 | 1.00 | 40 | 77.6 | 40.0 |
 | model | typ | 3.31 | 3.31 | 10 (5 with the fault comparator_pair_width) | 33.1 | 33.1 |
 | comparator | typ | 2.37 | 2.37 | 5 | 11.9 | 11.9 |
 | headroom | typ | 2.26 | 1.84 | 5 | 11.3 | 9.2 |
@@ -58,9 +58,9 @@ Each time below is the CPU time (user and system) of one `signoff sim signoff/li
 | logic | none | 0.27 | 0.27 | 2 (1 with the fault vote_edge) | 0.5 | 0.5 |
 | flow | none | 1.48 | 1.48 | 1 | 1.5 | 1.5 |
 | thd of lift_core.toml | typ | 0.49 | 0.49 | 5 | 2.5 | 2.5 |
-| Total | | | | | 204.1 | 156.6 |
+| Total | | | | | 204.1 | 160.4 |
 
-Of the calibration bench's corners, slow is counted at the slow_hot figure and fast and fast_cold at the typ figure, and every other bench is counted at its typ figure at each corner. The flow bench runs OpenROAD on two cores, 74 s of wall time. The benches with no row (biquad, geomean, input, stability_input, cosim, taps, averager, common_mode) are not run by `signoff run`. The dac bench's After figure is for its present deck, which runs 50 us to show the DAC's recovery after done falls, and the input bench's for its run from power-up; both are from the runs of their notes. The calibration rows' After column is with xtrtol at 7 (see Calibration bench below), measured with every core of the machine busy. On 8 cores the longest chain is one calibration run (about 6.5 minutes at fast_cold) and the 40 mismatch samples, which take about 36 core-minutes spread over the free cores.
+Of the calibration bench's corners, slow is counted at the slow_hot figure and fast and fast_cold at the typ figure, and every other bench is counted at its typ figure at each corner. The flow bench runs OpenROAD on two cores, 74 s of wall time. The benches with no row (biquad, geomean, input, stability_input, cosim, taps, averager, common_mode) are not run by `signoff run`. The mismatch sample's After figure is the 0.91 minutes of the search and channel decks with the comparator deck's 5 s more at reltol 1e-4 (10.9 s against 5.7 s for sample 1, run alone in ngspice). The dac bench's After figure is for its present deck, which runs 50 us to show the DAC's recovery after done falls, and the input bench's for its run from power-up; both are from the runs of their notes. The calibration rows' After column is with xtrtol at 7 (see Calibration bench below), measured with every core of the machine busy. On 8 cores the longest chain is one calibration run (about 6.5 minutes at fast_cold) and the 40 mismatch samples, which take about 36 core-minutes spread over the free cores.
 
 ### Search
 
@@ -99,6 +99,7 @@ Against trtol at 1 (the sign-off run of this version and a rerun at typ), code_l
 | trapezoidal integration with KLU | the 10 us prefix at typ | 6,185 accepted and 782 rejected points, 22,985 iterations (7 % fewer); not taken, because the project keeps gear against 'timestep too small' on this kit |
 | KLU with the run ending at 46.5 us in place of 48 us | `signoff sim signoff/lift.toml calibration --corner typ` and `--corner slow_hot` | 511 s at typ and 482 s at slow_hot against 468 s and 530 s, no gain beyond the machine's spread. The tone window then opens 2 us after done, and f0_cal_mhz moved from 0.98755 to 0.98699 MHz (-0.057 %) and f3db_ratio from 1.2543 to 1.2518 at typ (code 30 and f0_ac_mhz 0.98741 unchanged), so the change was withdrawn |
 | xtrtol of 7 | the full run at the corners above | 6.07 minutes at typ against 8.7 under the same load, figures as above; taken |
+| the same, at the four calibration crossings of `make crossings` | `make crossings CROSSING_JOBS=7` | runs at ss_85C_1v32_wcs_4u5 and ff_m20C_1v08_bcs_5u5, but stops with 'timestep too small' at ff_85C_1v08_wcs_4u5 (28.3 us) and ff_85C_1v32_wcs_4u5 (19.8 us). The same decks run alone in ngspice with trtol 1 (436 and 459 s of CPU) and with xtrtol 3 (392 and 417 s) both run through, with code_loop 81 and 73, f0_cal_mhz 1.0127 and 1.0195 and f3db_ratio 1.449 and 1.408 either way, and crossing_asymmetry_ns -1.69 and -1.19 (trtol 1) against -1.73 and -1.13 (xtrtol 3). xtrtol 7 stays in the deck, because the locked corners run and a CI run at trtol 1 passed the 12-minute time-out; the two crossings stand in signoff/pending |
 | xtrtol of 7 with KLU | `signoff sim signoff/lift.toml calibration --corner typ,slow_hot -j 2` | typ ran (figures as above), slow_hot stopped at 24.75 us with 'timestep too small' after singular-matrix warnings; withdrawn |
 | clk edges of 0.2 ns in place of 1 ns, with xtrtol of 7 | the 10 us prefix at typ | 15,593 iterations against 18,107 (14 % fewer), but the same CPU time within the machine's spread and about the same number of points at each edge; not taken |
 | xtrtol of 7 with clk from a 4 MHz rail-to-rail sine in place of the pulse, so no breakpoint restarts the step at each edge | the 10 us prefix at typ, then `signoff sim signoff/lift.toml calibration` at typ, slow, slow_hot and fast_cold | 4,657 accepted points and 15,326 iterations in the prefix (15 % fewer), 5.4 minutes at typ and 5.3 at fast_cold with every figure within the spread above (power_mw up by 0.002 at typ from the buffer's crossing current), but slow_hot stopped at 20.75 us with 'timestep too small'; withdrawn |
