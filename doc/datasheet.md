@@ -158,7 +158,7 @@ Every item below stands in signoff/pending or in the design review (doc/design_r
 - **Saturation margin under the calibration tone.** The design rule of 50 mV of Vds - Vdsat for every saturated device of the core under the tone is missed at every corner (-34, -32, -108, -76 and -57 mV at typ, slow, fast, slow_hot and fast_cold, schematic core). At fast the nmos output cascode leaves saturation at the tone's trough on v1. The attempts, two folded output stages among them, are recorded in doc/notes/lift_geomean.md, and the row stays open. The channel still calibrates and meets its rows at typ, slow and fast.
 - **The two added corners.** The sign-off runs five corners. At slow_hot (ss, 1.08 V, 85 C, wcs, iref 4.5 uA) f0 at code 127 reaches only 1.053 MHz against 1.3 MHz, f3db over f0 is 1.566 after calibration, the tone reading is 0.40 % off AC and the weak-inversion averager devices keep 22 mV of Vds. At fast_cold (ff, 1.32 V, -20 C, bcs, iref 5.5 uA) f3db over f0 is 1.105, the tone reading is 0.37 % off AC and the rising and falling mean crossings differ by 5.3 ns. Calibrated f0 stays within 5 % at both (1.034 and 0.968 MHz). These are `signoff sim signoff/lift.toml calibration`, `tuning` and `headroom` runs at those corners, drawn core extracted (headroom on the schematic core), and the rows stand in signoff/pending. The range switch on code[6] that the second version plans for them is not built.
 - **Bias of the state level.** Vov0 follows iref, not beta, so the tone's trough reaches moderate inversion at slow and its crest passes 0.50 V at fast. A beta-tracking reference is not built.
-- **Calibrated f0 at fast and fast_cold.** The calibration lands 2.2 % and 3.2 % under 1 MHz at fast and fast_cold (0.978 and 0.968 MHz), inside 5 % but with the least margin of the five corners.
+- **Calibrated f0 at fast and fast_cold.** The calibration lands 2.2 % and 3.2 % under 1 MHz at fast and fast_cold (0.978 and 0.968 MHz), inside 5 % but with the least margin of the five corners. At the crossing ff, -20 C, 1.08 V, bcs with iref 5.5 uA it lands at 0.944 MHz, outside 5 % (`make crossings`, doc/crossings.md).
 - **Noise.** Output noise to 1 MHz is 1.1 to 1.4 mVrms, an estimate from .noise because ngspice has no periodic noise analysis, against the 300 uVrms aimed for. The averagers' mirror loads and tails set it.
 - **Figures judged on the core's schematic.** The headroom rows and the loop phase margins are taken on the cells' schematics, because their probes need the schematic's instance names or open a loop inside the drawn core.
 - **The model.** The model takes the extraction's shift of f0 and the tone's large-signal residue at the strobe from runs of the extracted channel at the same corner, so it predicts calibration only where those runs exist. Its THD reads 0.57 to 0.76 times the transistors'. It has been run at all 32 crossings of the box, but compared with a transistor calibration at only four of them.
