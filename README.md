@@ -35,7 +35,7 @@ The channel is judged with the drawn core (lift_biquad, both geomean cells, lift
 | THD, 100 mVpp at 100 kHz, channel at the code nearest 1 MHz | at most 2 % (0.7 % stretch at typ) | 0.34 | 0.47 | 0.28 | 0.35 | 0.48 | met |
 | mismatch yield, 40 samples, untrimmed offsets (mismatch bench) | at least 38 of 40 | | 38 of 40 | | | | met |
 | f0 of each mismatch sample at its own code (project row mismatch_trimmed) | 0.95 to 1.05 MHz | | 0.995 to 1.004 | | | | met |
-| worst loop phase margin (stability bench, the cells' schematics) | at least 45 deg | 52.8 | 57.4 | 49.3 | 59.6 | 45.2 | met |
+| worst loop phase margin (stability bench, the cells' schematics) | at least 45 deg | 52.8 | 57.4 | 49.3 | 59.6 | 45.2 | met on the cells' schematics; on the extracted core with 1 pF on vout, lift_output's loop fails 45 deg at fast_cold |
 | rising less falling delay of vout's mean crossing (project row crossing_asymmetry) | within 2 ns | 1.43 | 0.87 | 0.03 | 0.49 | 5.26 | missed at fast_cold |
 | preamplifier delay (comparator bench) | at most 0.6 ns | 0.38 | 0.48 | 0.30 | 0.44 | 0.32 | met |
 | the mean's kick at a strobe (comparator bench) | at most 1 mV | 0.48 | 0.23 | 0.70 | 0.27 | 0.74 | met |
@@ -62,7 +62,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every parameter with 
 
 ![lift_biquad layout](doc/lift_biquad_layout.png)
 
-At the crossings of the specification's box (`make crossings`, outside CI, recorded in doc/crossings.md, this version) the code-0 row, the input stage's rows, the DAC's rows, the comparator's rows and the loop margins hold wherever they run. Calibrated f0 stays within 5 % at three of the four calibration crossings but is 0.944 MHz at ff, -20 C, 1.08 V, bcs, iref 5.5 uA. f3db_ratio leaves 1.21 to 1.33 at every calibration crossing, f0 at code 127 misses 1.3 MHz at the six hot crossings with iref at 4.5 uA (review findings F5 and P1), crossing_asymmetry reaches -2.47 ns at ss, 85 C, 1.32 V, wcs, and the core's saturation margin under the tone is missed at every crossing. At the two ff, 85 C crossings with the passives at wcs the calibration deck stopped with 'timestep too small'; those two were run again alone in ngspice at the default trtol of XSPICE decks (doc/notes/lift_top.md). signoff/pending lists each of these.
+At the crossings of the specification's box (`make crossings`, outside CI, recorded in doc/crossings.md, this version) the code-0 row, the input stage's rows, the DAC's rows, the comparator's rows and the loop margins hold wherever they run. Calibrated f0 stays within 5 % at three of the four calibration crossings but is 0.944 MHz at ff, -20 C, 1.08 V, bcs, iref 5.5 uA. f3db_ratio leaves 1.21 to 1.33 at every calibration crossing, f0 at code 127 misses 1.3 MHz at the hot crossings at either end of iref (review findings F5 and P1; `make crossings` judges code 127 at 4.5 uA, where six hot crossings miss), crossing_asymmetry reaches -2.47 ns at ss, 85 C, 1.32 V, wcs, and the core's saturation margin under the tone is missed at every crossing. At the two ff, 85 C crossings with the passives at wcs the calibration deck stopped with 'timestep too small'; those two were run again alone in ngspice at the default trtol of XSPICE decks (doc/notes/lift_top.md). signoff/pending lists each of these.
 
 The model carries the records that are too long for CI. They are make targets, recorded in doc/records/ with their failures, and each says that its figures come from the model. Over 10,000 mismatch draws a corner the model calibrates every draw within 5 % of 1 MHz, and 99.65 %, 99.74 % and 2.99 % of them within 2 % at typ, slow and fast (99.7th percentile of the error 2.01, 1.96 and 4.36 %, `make yield`). Its THD at 100 mVpp and 100 kHz is 0.57 to 0.76 times the extracted core's and passes 2 % only above 300 mVpp (`make thd-records`). With vin's DC anywhere from VDD/2 - 50 mV to VDD/2 + 50 mV, f0 by AC at the code found at VDD/2 moves by -0.07 to +0.20 %, THD stays at most 0.55 % and vout follows vin's DC within 0.8 mV at the five corners (`make common-mode`, on transistors with the drawn core extracted, doc/records/common_mode.md).
 

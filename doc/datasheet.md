@@ -72,7 +72,7 @@ The corners are those of the sign-off: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 
 | THD | 100 mVpp, 100 kHz, code nearest 1 MHz | 0.28 | 0.34 | 0.48 | % | CI thd, extracted |
 | THD | 400 mVpp, 100 kHz | 1.53 | 3.60 | 3.60 | % | `make thd-records`, model |
 | Output noise, 1 kHz to 1 MHz | estimate from .noise | 1116 | 1239 | 1366 | uVrms | CI noise, extracted |
-| Worst loop phase margin | every flipped-voltage-follower loop | 45.2 | 52.8 | 59.6 | deg | CI stability, cells' schematics |
+| Worst loop phase margin | every flipped-voltage-follower loop, cells' schematics; on the extracted core with 1 pF on vout, lift_output's loop fails 45 deg at fast_cold | 45.2 | 52.8 | 59.6 | deg | CI stability, cells' schematics |
 | Rising less falling delay of vout's mean crossing | last bit of the search, above 2 ns at fast_cold | 0.03 | 1.43 | 5.26 | ns | CI calibration, extracted |
 | Comparator preamplifier delay | | 0.30 | 0.38 | 0.48 | ns | CI comparator, schematic |
 | Comparator systematic offset | | -0.109 | -0.013 | 0.007 | mV | CI model bench, schematic |
@@ -110,6 +110,8 @@ The calibration starts when en rises and is synchronised to clk. All outputs are
 | 128 | done | done high, cal, tone and strobe low, the correction and the half-LSB rounding applied |
 
 The comparator is strobed one clk period (250 ns, a quarter tone period) after each tone edge. After a rising edge, vout above its mean means the lag is less than 90 degrees, so f0 is too high and the trial bit is cleared; after a falling edge the sense is inverted. Three or four clear votes clear the bit and a 2:2 tie keeps it. Calibration takes 130 to 131 clk periods from en (32.5 to 32.75 us); I0 is final within 0.5 % of its settled value by 33.5 us after en at every corner (CI). en low returns every output to zero at once and the mux to vin.
+
+The code is held from done until en falls, so f0 then moves with temperature and supply as at a fixed code. It is within 5 % of 1.0 MHz at the temperature and supply of the calibration, and a change of either needs a new calibration (en low for at least 20 us, then high). A channel calibrated at typ and held leaves the 5 % window when the temperature moves to either end of -20 to 85 C, a calibration at one end of the range held at the other lands far outside it, and a change of supply alone moves f0 too, so a channel whose en stays high while the chip warms up leaves its band.
 
 ![calibration at typical](calibration_typ.png)
 
@@ -153,6 +155,7 @@ The core, lift_biquad, is 578.2 x 336.8 um (194,709 um2), drawn by the Magic Tcl
 
 Every item below stands in signoff/pending or in the design review (doc/design_review.rst) with the runs behind it.
 
+- **Held code.** The code is held from done until en falls, so f0 then moves with temperature and supply as at a fixed code; after a change of either, the channel needs a new calibration.
 - **Recalibration.** When done falls, the DAC's gate lines that were cut after the last calibration rejoin its reference and kick it by 0.2 to 0.3 V. I0 is back within 0.5 % 6.3 to 15.4 us later (dac bench), so en must stay low for at least 20 us before it rises again.
 - **Input common mode.** Beyond VDD/2 +- 50 mV the range is not measured. A step of vin's DC reaches the core's reference through the low-pass (time constant 35 to 90 us after calibration), so the core runs off its level for a few time constants after the step (lift_input's note gives the budget of the residual error).
 - **Saturation margin under the calibration tone.** The design rule of 50 mV of Vds - Vdsat for every saturated device of the core under the tone is missed at every corner (-34, -32, -108, -76 and -57 mV at typ, slow, fast, slow_hot and fast_cold, schematic core). At fast the nmos output cascode leaves saturation at the tone's trough on v1. The attempts, two folded output stages among them, are recorded in doc/notes/lift_geomean.md, and the row stays open. The channel still calibrates and meets its rows at typ, slow and fast.
@@ -160,7 +163,7 @@ Every item below stands in signoff/pending or in the design review (doc/design_r
 - **Bias of the state level.** Vov0 follows iref, not beta, so the tone's trough reaches moderate inversion at slow and its crest passes 0.50 V at fast. A beta-tracking reference is not built.
 - **Calibrated f0 at fast and fast_cold.** The calibration lands 2.2 % and 3.2 % under 1 MHz at fast and fast_cold (0.978 and 0.968 MHz), inside 5 % but with the least margin of the five corners. At the crossing ff, -20 C, 1.08 V, bcs with iref 5.5 uA it lands at 0.944 MHz, outside 5 % (`make crossings`, doc/crossings.md).
 - **Noise.** Output noise to 1 MHz is 1.1 to 1.4 mVrms, an estimate from .noise because ngspice has no periodic noise analysis, against the 300 uVrms aimed for. The averagers' mirror loads and tails set it.
-- **Figures judged on the core's schematic.** The headroom rows and the loop phase margins are taken on the cells' schematics, because their probes need the schematic's instance names or open a loop inside the drawn core.
+- **Figures judged on the core's schematic.** The headroom rows and the loop phase margins are taken on the cells' schematics, because their probes need the schematic's instance names or open a loop inside the drawn core. On the extracted core, with 1 pF on vout and the averager and comparator that it drives, lift_output's loop, opened at the gate of its vfb input device, fails 45 deg at fast_cold, so the loop-margin row is not met on the extraction.
 - **The model.** The model takes the extraction's shift of f0 and the tone's large-signal residue at the strobe from runs of the extracted channel at the same corner, so it predicts calibration only where those runs exist. Its THD reads 0.57 to 0.76 times the transistors'. It has been run at all 32 crossings of the box, but compared with a transistor calibration at only four of them.
 - **Layout.** Only lift_biquad is drawn, still by table-driven scripts with a wiring procedure, at 194,709 um2 against the 80,000 um2 of the plan. The other blocks are simulated on their schematics with estimated wire loads, and lift_control is placed and routed on its own by OpenROAD. The kit's KLayout deck flags 15 density and fill rules on the logic's block-level layout, which apply after chip fill.
 - **Scope.** This is the I channel alone, with one range. The Q channel and a second range for a wider channel mode are not built.
