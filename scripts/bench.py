@@ -1,6 +1,6 @@
 """Command benches of the channel: each runs its decks at one corner through signoff and prints its figures.
 
-    python3 scripts/bench.py calibration|thd|noise|mismatch|headroom|model
+    python3 scripts/bench.py calibration|calibration_mismatch|thd|noise|mismatch|headroom|model
 """
 
 import functools
@@ -73,6 +73,13 @@ def calibration(corner):
         figure("tone_error_pct", 100.0 * (loop["f0"] / f0_ac - 1.0))
 
 
+def calibration_mismatch(corner):
+    # a mismatch sample belongs to its deck, so f0 is read from the tones of the same transient and no AC
+    # deck follows
+    corner.run("calibration", "benches/calibration.sp")
+    post.calibration(corner.folder)
+
+
 def thd(corner):
     code = search(corner, CODE_AC_DECK, drop=("op",))
     corner.run("thd", "benches/thd.sp", code=code)
@@ -141,7 +148,7 @@ def model(corner):
         raise MeasureError(f"model fit: {error}")
 
 
-BENCHES = {"calibration": calibration, "thd": thd, "noise": noise, "mismatch": mismatch, "headroom": headroom,
+BENCHES = {"calibration": calibration, "calibration_mismatch": calibration_mismatch, "thd": thd, "noise": noise, "mismatch": mismatch, "headroom": headroom,
            "model": model}
 
 
