@@ -34,6 +34,7 @@ The channel is judged with the drawn core (lift_biquad, both geomean cells, lift
 | f0 at code 127 (tuning bench, done high) | at least 1.3 MHz | 1.606 | 1.587 | 1.525 | 1.053 | 2.305 | missed at slow_hot |
 | THD, 100 mVpp at 100 kHz, channel at the code nearest 1 MHz | at most 2 % (0.7 % stretch at typ) | 0.34 | 0.47 | 0.28 | 0.35 | 0.48 | met |
 | mismatch yield, 40 samples, untrimmed offsets (mismatch bench) | at least 38 of 40 | | 38 of 40 | | | | met |
+| calibrated f0 of each mismatch sample, read from the tones after done (calibration_mismatch bench, project row f0_cal_mismatch) | 0.95 to 1.05 MHz | 1.032 to 1.107 (samples 1, 3, 4, 5, 7 and 8) | | | | | missed: samples 1 and 7 above 1.05 MHz |
 | f0 of each mismatch sample at its own code (project row mismatch_trimmed) | 0.95 to 1.05 MHz | | 0.995 to 1.004 | | | | met |
 | worst loop phase margin (stability bench, the cells' schematics) | at least 45 deg | 52.8 | 57.4 | 49.3 | 59.6 | 45.2 | met on the cells' schematics; on the extracted core with 1 pF on vout, lift_output's loop fails 45 deg at fast_cold |
 | rising less falling delay of vout's mean crossing (project row crossing_asymmetry) | within 2 ns | 1.43 | 0.87 | 0.03 | 0.49 | 5.26 | missed at fast_cold |

@@ -155,6 +155,7 @@ The core, lift_biquad, is 578.2 x 336.8 um (194,709 um2), drawn by the Magic Tcl
 
 Every item below stands in signoff/pending or in the design review (doc/design_review.rst) with the runs behind it.
 
+- **Calibration with mismatch.** With the kit's mismatch on, the whole channel calibrates to 1.032 to 1.107 MHz at typ in samples 1, 3, 4, 5, 7 and 8 of the calibration_mismatch bench (drawn core extracted, `signoff sim signoff/lift.toml calibration_mismatch --corner typ`, run before its time-out was raised, so samples 2 and 6 did not finish), and samples 1 and 7 land above 1.05 MHz. lift_output's input pairs steer fully under the tone, so a chip's offset turns into a second harmonic that shifts vout against its mean at both strobes. The model's yield above does not carry that shift. The row stands in signoff/pending.
 - **Held code.** The code is held from done until en falls, so f0 then moves with temperature and supply as at a fixed code; after a change of either, the channel needs a new calibration.
 - **Recalibration.** When done falls, the DAC's gate lines that were cut after the last calibration rejoin its reference and kick it by 0.2 to 0.3 V. I0 is back within 0.5 % 6.3 to 15.4 us later (dac bench), so en must stay low for at least 20 us before it rises again.
 - **Input common mode.** Beyond VDD/2 +- 50 mV the range is not measured. A step of vin's DC reaches the core's reference through the low-pass (time constant 35 to 90 us after calibration), so the core runs off its level for a few time constants after the step (lift_input's note gives the budget of the residual error).
