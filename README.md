@@ -35,7 +35,7 @@ The channel is judged with the drawn core (lift_biquad, both geomean cells, lift
 | THD, 100 mVpp at 100 kHz, channel at the code nearest 1 MHz | at most 2 % (0.7 % stretch at typ) | 0.34 | 0.47 | 0.28 | 0.35 | 0.48 | met |
 | mismatch yield, 40 samples, untrimmed offsets (mismatch bench) | at least 38 of 40 | | 38 of 40 | | | | met |
 | f0 of each mismatch sample at its own code (project row mismatch_trimmed) | 0.95 to 1.05 MHz | | 0.995 to 1.004 | | | | met |
-| worst loop phase margin (stability bench, the cells' schematics) | at least 45 deg | 52.8 | 57.4 | 49.3 | 59.6 | 45.2 | met on the cells' schematics; on the extracted core with 1 pF on vout, lift_output's loop fails 45 deg at fast_cold |
+| worst loop phase margin (stability bench, the cells' schematics) | at least 45 deg | 52.8 | 57.4 | 49.3 | 59.6 | 45.2 | met on the cells' schematics; not measured on the extracted core, where the first version's lift_output failed 45 deg at fast_cold with 1 pF on vout |
 | rising less falling delay of vout's mean crossing (project row crossing_asymmetry) | within 2 ns | 1.43 | 0.87 | 0.03 | 0.49 | 5.26 | missed at fast_cold |
 | preamplifier delay (comparator bench) | at most 0.6 ns | 0.38 | 0.48 | 0.30 | 0.44 | 0.32 | met |
 | the mean's kick at a strobe (comparator bench) | at most 1 mV | 0.48 | 0.23 | 0.70 | 0.27 | 0.74 | met |

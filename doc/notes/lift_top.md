@@ -27,6 +27,8 @@ I0 is read in the same run as the drain current of cell 1's X device. cal_time_u
 
 benches/code_ac.sp then runs the channel by AC at code_loop with done high, as the filter runs after calibration, and checks from its operating point that the channel saw that code. f0_ac_mhz is its 90 degree point, and tone_error_pct compares the tone reading with it (project row tone_reading, within 0.2 %).
 
+The calibration_mismatch bench runs benches/calibration.sp alone with the kit's mismatch sections on, one run a sample (scripts/bench.py calibration_mismatch), so each sample calibrates with its own untrimmed offsets and its f0 is read from the tones of the same transient after done. No AC deck follows, because a sample's draws belong to its deck. Row f0_cal_mismatch holds every sample to 0.95 to 1.05 MHz, with eight samples at typ, because each transient takes 6 to 12 minutes. doc/records/yield.md sets the samples beside the model's draws.
+
 The thd, noise and mismatch benches are command benches too. Each finds the code nearest 1 MHz by AC with done high (scripts/search.py) and runs its own deck at that code. The search first tries code 64, as the loop decides code[6], and then looks for the last code at or below 1 MHz within the range that bit selects. Because f0 squared is close to linear in the code, each further trial is the code that a straight line through the two nearest known points of f0 squared predicts, and the search ends at the nearer of that code and the one above it. Within each range f0 must rise with the code, as the loop's own binary search assumes, and the result is then that of a bit-by-bit search from the MSB in 4 or 5 trials instead of 7 or 8 (tests/test_search.py compares both over a square-root curve and a curve with a range switch). The thd and mismatch trials run the AC analysis alone, because the operating point that a separate op computes is the one that the AC analysis computes again. A mismatch sample runs the same channel deck for every trial, so every run of a sample has the same devices in the same order and the same mismatch draws. Its last run therefore computes only the operating point for the output's DC error and takes the response of the search's trial at the final code. The sample's comparator is drawn in a deck of its own (benches/mismatch_comparator.sp) with the sample's seed, because ramping it across its offset takes a 12 us transient that the whole channel need not run. Its offset is the midpoint of inp - inm at the last low and the first high strobe of a ramp of 0.5 mV a strobe, read just before each strobe.
 
 lift_biquad ties v1 and v2 to u through two nmos switches while settle is high. From power-up, or after a large disturbance, the biquad can otherwise stall with v1 near the rail and v2 near 0 V, where cell 2's averagers are out of range and its output current is almost zero, and v2 then recovers at only about 6 mV/us.
