@@ -20,7 +20,7 @@ Leaf cells are xschem schematics in cells/. lift_biquad (spice/lift_biquad.spice
 
 ## Results
 
-The channel is judged with the drawn core (lift_biquad, both geomean cells, lift_output, the state capacitors and lead resistors) on its extracted layout, capacitance only, and every other block on its schematic with junction areas and estimated wire loads. Every figure below is from the `signoff run signoff/lift.toml` that .ci/run makes of this version, at the five locked corners: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -20 C with resistors and capacitors at wcs and iref 4.5 uA; fast is ff, 1.32 V, 85 C at bcs with iref 5.5 uA; slow_hot is ss, 1.08 V, 85 C at wcs with iref 4.5 uA; fast_cold is ff, 1.32 V, -20 C at bcs with iref 5.5 uA. The filter core is still the first version, which was designed for the first three corners, and the rows that it misses at slow_hot and fast_cold stand in signoff/pending. lift_dac, lift_bias and lift_input are of the second version: the DAC turns off the cells that it does not use after done, and the input stage runs the core at its calibrated level whatever vin's DC.
+The channel is judged with the drawn core (lift_biquad, both geomean cells, lift_output, the state capacitors and lead resistors) on its extracted layout, capacitance only, and every other block on its schematic with junction areas and estimated wire loads. Every figure below is from the `signoff run signoff/lift.toml` that .ci/run makes of this version, at the five locked corners: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -20 C with resistors and capacitors at wcs and iref 4.5 uA; fast is ff, 1.32 V, 85 C at bcs with iref 5.5 uA; slow_hot is ss, 1.08 V, 85 C at wcs with iref 4.5 uA; fast_cold is ff, 1.32 V, -20 C at bcs with iref 5.5 uA. The geomean cells are still the first version's, which was designed for the first three corners, and the rows that they miss at slow_hot and fast_cold stand in signoff/pending. lift_output, lift_dac, lift_bias and lift_input are of the second version: lift_output's input pairs are degenerated, so the output stage stays linear under the calibration tone whatever a chip's offsets, the DAC adds two correction units at done and turns off the cells that it does not use, and the input stage runs the core at its calibrated level whatever vin's DC.
 
 | Row | Limit | typ | slow | fast | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|---|---|

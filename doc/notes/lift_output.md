@@ -68,9 +68,13 @@ These are schematic figures. The loop margin is from benches/stability.sp, with 
 
 | Corner | Unity-gain frequency | Phase margin | DC error | vrep |
 |---|---|---|---|---|
-| typ | 5.42 MHz | 52.8 deg | -0.17 mV | 0.515 V |
-| slow | 5.04 MHz | 57.4 deg | -0.31 mV | 0.530 V |
-| fast | 5.53 MHz | 49.3 deg | 0.68 mV | 0.507 V |
+| typ | 5.05 MHz | 64.7 deg | -0.30 mV | 0.515 V |
+| slow | 3.79 MHz | 74.4 deg | -0.42 mV | 0.530 V |
+| fast | 6.68 MHz | 51.6 deg | -0.14 mV | 0.507 V |
+| slow_hot | 3.98 MHz | 67.7 deg | -0.34 mV | |
+| fast_cold | 6.71 MHz | 59.0 deg | -0.24 mV | |
+
+The unity-gain frequency and margin are from `signoff sim signoff/lift.toml stability --corner typ,slow,fast,slow_hot,fast_cold`, the DC error from `signoff sim signoff/lift.toml biquad --schematic` at the same corners. The first cut gave 5.42, 5.04 and 5.53 MHz with 52.8, 57.4 and 49.3 degrees at typ, slow and fast, and 45.2 degrees at fast_cold.
 
 ## Open items
 

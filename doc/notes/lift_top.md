@@ -80,7 +80,7 @@ At the crossing ff_85C_1v08_wcs_4u5 (`make crossings CROSSING_ONLY=ff_85C_1v08_w
 
 ### Calibration bench
 
-ngspice lowers trtol from its default of 7 to 1 in any deck that holds an XSPICE device, unless `set xtrtol` gives another value, and it prints "Reducing trtol to 1 for xspice 'A' devices" in the log. The calibration deck is the only transient of the project with XSPICE devices, so its truncation error was held seven times tighter than in every other bench. The deck now sets xtrtol to 7. The first 10 us at typ, run alone in ngspice with rusage, then take 5,533 accepted and 419 rejected points and 18,107 iterations, against 6,836, 1,009 and 24,553 with trtol at 1. Of the remaining points about 4,000 are set by the 2.5 ns maximum step and most of the rest fall within 1 ns of a clk edge (about 30 at each rising edge, where the logic acts, and 15 at each falling edge).
+ngspice lowers trtol from its default of 7 to 1 in any deck that holds an XSPICE device, unless `set xtrtol` gives another value, and it prints "Reducing trtol to 1 for xspice 'A' devices" in the log. The calibration deck is the only transient of the project with XSPICE devices, so its truncation error was held seven times tighter than in every other bench. The deck set xtrtol to 7 for the runs below and now sets it to 3, because 7 stopped at slow and slow_hot after the change of lift_output and of the DAC's correction (last row of the attempts). The first 10 us at typ, run alone in ngspice with rusage, then take 5,533 accepted and 419 rejected points and 18,107 iterations, against 6,836, 1,009 and 24,553 with trtol at 1. Of the remaining points about 4,000 are set by the 2.5 ns maximum step and most of the rest fall within 1 ns of a clk edge (about 30 at each rising edge, where the logic acts, and 15 at each falling edge).
 
 Each full run below is `signoff sim signoff/lift.toml calibration --corner CORNER -j 1` on the drawn core extracted, with every core of the machine busy with other simulations. The same deck with trtol at 1 took 8.7 minutes at typ under the same load.
 
@@ -106,6 +106,7 @@ Against trtol at 1 (the sign-off run of this version and a rerun at typ), code_l
 | clk edges of 0.2 ns in place of 1 ns, with xtrtol of 7 | the 10 us prefix at typ | 15,593 iterations against 18,107 (14 % fewer), but the same CPU time within the machine's spread and about the same number of points at each edge; not taken |
 | xtrtol of 7 with clk from a 4 MHz rail-to-rail sine in place of the pulse, so no breakpoint restarts the step at each edge | the 10 us prefix at typ, then `signoff sim signoff/lift.toml calibration` at typ, slow, slow_hot and fast_cold | 4,657 accepted points and 15,326 iterations in the prefix (15 % fewer), 5.4 minutes at typ and 5.3 at fast_cold with every figure within the spread above (power_mw up by 0.002 at typ from the buffer's crossing current), but slow_hot stopped at 20.75 us with 'timestep too small'; withdrawn |
 | xtrtol of 7 with a 5 ns maximum step | the deck run alone in ngspice at typ and fast_cold | 4.5 minutes at typ, but code_loop moved from 30 to 31 at typ (f0_cal_mhz 0.99884) and crossing_asymmetry_ns to 6.38 at fast_cold; not taken |
+| xtrtol of 3, after lift_output's pairs were degenerated and the DAC's correction became -2 units | `signoff run signoff/lift.toml` of that version, then `signoff sim signoff/lift.toml calibration --corner slow,slow_hot -j 2` | at xtrtol 7 slow and slow_hot stopped with 'timestep too small' at 32.75 us, near the end of the search; at xtrtol 3 both ran through in about 13 minutes of CPU each on a machine where xtrtol 7 took about 12 at typ (code_loop 40 and 87, f0_cal_mhz 0.99844 and 0.99637); taken |
 
 ### Model bench
 
