@@ -84,3 +84,4 @@ These are schematic figures. The loop margin is from benches/stability.sp, with 
 - Systematic offset. A gain stage of W = 40 um, L = 0.5 um against a W = 4 um, L = 2 um load left vout 17 to 35 mV off. The gain stage is now made of copies of the load device at the load's density.
 - Margin. Four gain-stage copies (5 uA) with 0.15 pF gave 11 degrees, because the output pole on 1 pF sat below the unity-gain frequency. Twelve copies with 0.43 pF give 49 to 57 degrees.
 - Connections lost in the redraw. The first redrawn netlist left the gate of Mrep off vrep, because its wire stopped 20 units short of the follower's source line, and the Miller network's middle node open, because Rz and Cc did not touch. Both were caught by comparing the netlists line for line, and the netlist is now the same line for line.
+- Input pairs at full steering under the tone (open). Each pair is undegenerated in weak inversion, linear over about +-70 mV, under about +-0.15 V of tone on v2 at f0. With a sample's state offset the steering becomes one-sided, and in sample 1 of the calibration_mismatch bench (typ, drawn core extracted) vout carried 22.4 mV of second harmonic against 5.4 mV on v2, so the loop calibrated to 1.107 MHz. A degenerated stage (70 kOhm of rhigh, a tail per device) was built and brings every sample within 5 %, but it exposes the core's own second harmonic (crossing_asymmetry missed at every corner) and the calibration deck stopped with 'timestep too small' on it; it is not in this version (row f0_cal_mismatch in signoff/pending).
