@@ -86,8 +86,12 @@ thd-records: records-model
 	python3 scripts/records.py thd --command "make thd-records" --runs $(MODEL_RUNS) --log $(RECORDS)/thd.log \
 		--doc doc/records/thd.md --png doc/thd_records.png
 
+SAMPLE_RUNS := build/signoff/lift.sim.calibration_mismatch/spec/calibration_mismatch
+
+# the model's draws beside the transistors' mismatch samples at typ, about 12 core-minutes a sample
 yield: records-model
-	python3 scripts/records.py yield --command "make yield" --runs $(MODEL_RUNS) \
+	-signoff sim signoff/lift.toml calibration_mismatch --corner typ -j $(RECORD_JOBS) > $(RECORDS)/samples.log 2>&1
+	python3 scripts/records.py yield --command "make yield" --runs $(MODEL_RUNS) --samples $(SAMPLE_RUNS) \
 		--doc doc/records/yield.md --png doc/yield.png
 
 model-crossings: netlist cosim-model $(LAYOUT_GDS)

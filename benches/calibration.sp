@@ -25,8 +25,9 @@ xtop vdd 0 vin vout iref clk en done code6 code5 code4 code3 code2 code1 code0 l
 * I0 is the sum of the drain currents of every switch that feeds i0a, so the drawn core needs no probe
 .control
 set num_threads=1
-* ngspice lowers trtol from 7 to 1 in any deck with XSPICE devices; keep its default
-set xtrtol=7
+* ngspice lowers trtol from 7 to 1 in any deck with XSPICE devices; 7 stopped with a timestep too small
+* at slow and slow_hot near the end of the search, 3 runs through
+set xtrtol=3
 save @n.xtop.xch.xdac.xms_a6o.nsg13_lv_pmos[ids] @n.xtop.xch.xdac.xms_a5o.nsg13_lv_pmos[ids] @n.xtop.xch.xdac.xms_a4o.nsg13_lv_pmos[ids] @n.xtop.xch.xdac.xms_a3o.nsg13_lv_pmos[ids] @n.xtop.xch.xdac.xms_a2o.nsg13_lv_pmos[ids] @n.xtop.xch.xdac.xms_a1o.nsg13_lv_pmos[ids] @n.xtop.xch.xdac.xms_a0o.nsg13_lv_pmos[ids] @n.xtop.xch.xdac.xms_abase.nsg13_lv_pmos[ids] @n.xtop.xch.xdac.xms_aroundo.nsg13_lv_pmos[ids] @n.xtop.xch.xdac.xms_acorro.nsg13_lv_pmos[ids]
 save vdd en done xtop.xch.vmid code6 code5 code4 code3 code2 code1 code0 vin vout vsupply#branch
 + xtop.xch.mean xtop.xch.tone xtop.xch.strobe xtop.xch.cmp xtop.xch.cal

@@ -45,10 +45,24 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 200 1300 0 0 {name=Ma1 w=16u l=1u ng=1 m=1 model=
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 1300 0 0 {name=Ma2 w=16u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 1300 0 0 {name=Mb1 w=16u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 1300 0 0 {name=Mb2 w=16u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 1440 0 0 {name=Mta w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1440 0 0 {name=Mtb w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 540 1100 0 1 {name=Ml1 w=4u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 1100 0 0 {name=Ml2 w=4u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 1440 0 0 {name=Mtsa1_0 w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1440 0 0 {name=Mtsa1_1 w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 1440 0 0 {name=Mtsa2_0 w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1440 0 0 {name=Mtsa2_1 w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1440 0 0 {name=Mtsb1_0 w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 1440 0 0 {name=Mtsb1_1 w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 1440 0 0 {name=Mtsb2_0 w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1440 0 0 {name=Mtsb2_1 w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 340 1360 3 1 {name=Rda w=0.5e-6 l=25.5e-6 body=vss model=rhigh spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 860 1360 1 0 {name=Rdb w=0.5e-6 l=25.5e-6 body=vss model=rhigh spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 1100 0 1 {name=Ml1_0 w=4u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1100 0 1 {name=Ml1_1 w=4u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1100 0 1 {name=Ml1_2 w=4u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 540 1100 0 1 {name=Ml1_3 w=4u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 1100 0 0 {name=Ml2_0 w=4u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 1100 0 0 {name=Ml2_1 w=4u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1100 0 0 {name=Ml2_2 w=4u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 1100 0 0 {name=Ml2_3 w=4u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1100 0 0 {name=Mo0 w=4u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1420 1100 0 0 {name=Mo1 w=4u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1540 1100 0 0 {name=Mo2 w=4u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -73,7 +87,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2260 1440 0 0 {name=Mos8 w=2u l=8u ng=1 m=1 model
 C {sg13g2_pr/sg13_lv_nmos.sym} 2380 1440 0 0 {name=Mos9 w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1440 0 0 {name=Mos10 w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2620 1440 0 0 {name=Mos11 w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2880 1200 2 1 {name=Rz w=0.5e-6 l=10e-6 body=vss model=rppd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2880 1200 2 1 {name=Rz w=0.5e-6 l=40e-6 body=vss model=rppd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 2880 1090 2 1 {name=Cc model=cap_cmim w=17e-6 l=17e-6 m=1 spiceprefix=X}
 C {capa.sym} 1080 1260 0 0 {name=Cw_nl m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {capa.sym} 4100 500 0 0 {name=Cw_vrep m=1 value=10f footprint=1206 device="ceramic capacitor"}
@@ -314,40 +328,135 @@ N 80 680 220 680 {lab=vss}
 N 220 680 380 680 {lab=vss}
 N 380 680 3500 680 {lab=vss}
 N 3500 680 3940 680 {lab=vss}
-N 220 1330 220 1360 {lab=ta}
 N 220 1270 220 1200 {lab=nl}
-N 460 1330 460 1360 {lab=ta}
 N 460 1270 460 1240 {lab=nr}
-N 740 1330 740 1360 {lab=tb}
 N 740 1270 740 1240 {lab=nr}
-N 980 1330 980 1360 {lab=tb}
 N 980 1270 980 1200 {lab=nl}
 N -40 1300 180 1300 {lab=v2}
-N 220 1360 340 1360 {lab=ta}
-N 340 1360 460 1360 {lab=ta}
-N 740 1360 860 1360 {lab=tb}
-N 860 1360 980 1360 {lab=tb}
-N 340 1440 340 1470 {lab=vss}
-N 340 1410 340 1360 {lab=ta}
-N 340 1470 340 1540 {lab=vss}
-N 860 1440 860 1470 {lab=vss}
-N 860 1410 860 1360 {lab=tb}
-N 860 1470 860 1540 {lab=vss}
-N 220 1200 520 1200 {lab=nl}
-N 520 1200 980 1200 {lab=nl}
-N 460 1240 680 1240 {lab=nr}
-N 680 1240 740 1240 {lab=nr}
+N 220 1330 220 1360 {lab=sa1}
+N 220 1360 220 1380 {lab=sa1}
+N 220 1360 310 1360 {lab=sa1}
+N 160 1380 220 1380 {lab=sa1}
+N 220 1380 280 1380 {lab=sa1}
+N 160 1380 160 1410 {lab=sa1}
+N 160 1440 160 1470 {lab=vss}
+N 160 1470 160 1540 {lab=vss}
+N 280 1380 280 1410 {lab=sa1}
+N 280 1440 280 1470 {lab=vss}
+N 280 1470 280 1540 {lab=vss}
+N 460 1330 460 1360 {lab=sa2}
+N 460 1360 460 1380 {lab=sa2}
+N 370 1360 460 1360 {lab=sa2}
+N 400 1380 460 1380 {lab=sa2}
+N 460 1380 520 1380 {lab=sa2}
+N 400 1380 400 1410 {lab=sa2}
+N 400 1440 400 1470 {lab=vss}
+N 400 1470 400 1540 {lab=vss}
+N 520 1380 520 1410 {lab=sa2}
+N 520 1440 520 1470 {lab=vss}
+N 520 1470 520 1540 {lab=vss}
+N 740 1330 740 1360 {lab=sb2}
+N 740 1360 740 1380 {lab=sb2}
+N 740 1360 830 1360 {lab=sb2}
+N 680 1380 740 1380 {lab=sb2}
+N 740 1380 800 1380 {lab=sb2}
+N 680 1380 680 1410 {lab=sb2}
+N 680 1440 680 1470 {lab=vss}
+N 680 1470 680 1540 {lab=vss}
+N 800 1380 800 1410 {lab=sb2}
+N 800 1440 800 1470 {lab=vss}
+N 800 1470 800 1540 {lab=vss}
+N 980 1330 980 1360 {lab=sb1}
+N 980 1360 980 1380 {lab=sb1}
+N 890 1360 980 1360 {lab=sb1}
+N 920 1380 980 1380 {lab=sb1}
+N 980 1380 1040 1380 {lab=sb1}
+N 920 1380 920 1410 {lab=sb1}
+N 920 1440 920 1470 {lab=vss}
+N 920 1470 920 1540 {lab=vss}
+N 1040 1380 1040 1410 {lab=sb1}
+N 1040 1440 1040 1470 {lab=vss}
+N 1040 1470 1040 1540 {lab=vss}
+N 160 1100 160 1070 {lab=vdd}
+N 160 1070 160 1020 {lab=vdd}
+N 280 1100 280 1070 {lab=vdd}
+N 280 1070 280 1020 {lab=vdd}
+N 400 1100 400 1070 {lab=vdd}
+N 400 1070 400 1020 {lab=vdd}
 N 520 1100 520 1070 {lab=vdd}
+N 520 1070 520 1020 {lab=vdd}
 N 680 1100 680 1070 {lab=vdd}
+N 680 1070 680 1020 {lab=vdd}
+N 800 1100 800 1070 {lab=vdd}
+N 800 1070 800 1020 {lab=vdd}
+N 920 1100 920 1070 {lab=vdd}
+N 920 1070 920 1020 {lab=vdd}
+N 1040 1100 1040 1070 {lab=vdd}
+N 1040 1070 1040 1020 {lab=vdd}
+N 160 1130 160 1200 {lab=nl}
+N 280 1130 280 1200 {lab=nl}
+N 400 1130 400 1200 {lab=nl}
+N 520 1130 520 1200 {lab=nl}
+N 680 1130 680 1160 {lab=nr}
+N 800 1130 800 1160 {lab=nr}
+N 920 1130 920 1160 {lab=nr}
+N 1040 1130 1040 1160 {lab=nr}
+N 200 1100 210 1100 {lab=nr}
+N 210 1100 210 1160 {lab=nr}
+N 320 1100 330 1100 {lab=nr}
+N 330 1100 330 1160 {lab=nr}
+N 440 1100 450 1100 {lab=nr}
+N 450 1100 450 1160 {lab=nr}
 N 560 1100 600 1100 {lab=nr}
 N 600 1100 640 1100 {lab=nr}
 N 600 1100 600 1160 {lab=nr}
+N 760 1100 750 1100 {lab=nr}
+N 750 1100 750 1160 {lab=nr}
+N 880 1100 870 1100 {lab=nr}
+N 870 1100 870 1160 {lab=nr}
+N 1000 1100 990 1100 {lab=nr}
+N 990 1100 990 1160 {lab=nr}
+N 210 1160 330 1160 {lab=nr}
+N 330 1160 450 1160 {lab=nr}
+N 450 1160 600 1160 {lab=nr}
 N 600 1160 680 1160 {lab=nr}
-N 680 1130 680 1160 {lab=nr}
+N 680 1160 750 1160 {lab=nr}
+N 750 1160 800 1160 {lab=nr}
+N 800 1160 870 1160 {lab=nr}
+N 870 1160 920 1160 {lab=nr}
+N 920 1160 990 1160 {lab=nr}
+N 990 1160 1040 1160 {lab=nr}
 N 680 1160 680 1240 {lab=nr}
-N 520 1130 520 1200 {lab=nl}
-N 520 1070 520 1020 {lab=vdd}
-N 680 1070 680 1020 {lab=vdd}
+N 460 1240 680 1240 {lab=nr}
+N 680 1240 740 1240 {lab=nr}
+N 160 1200 220 1200 {lab=nl}
+N 220 1200 280 1200 {lab=nl}
+N 280 1200 400 1200 {lab=nl}
+N 400 1200 520 1200 {lab=nl}
+N 520 1200 980 1200 {lab=nl}
+N 120 1440 110 1440 {lab=ibias}
+N 110 1440 110 1500 {lab=ibias}
+N 240 1440 230 1440 {lab=ibias}
+N 230 1440 230 1500 {lab=ibias}
+N 360 1440 350 1440 {lab=ibias}
+N 350 1440 350 1500 {lab=ibias}
+N 480 1440 470 1440 {lab=ibias}
+N 470 1440 470 1500 {lab=ibias}
+N 640 1440 630 1440 {lab=ibias}
+N 630 1440 630 1500 {lab=ibias}
+N 760 1440 750 1440 {lab=ibias}
+N 750 1440 750 1500 {lab=ibias}
+N 880 1440 870 1440 {lab=ibias}
+N 870 1440 870 1500 {lab=ibias}
+N 1000 1440 990 1440 {lab=ibias}
+N 990 1440 990 1500 {lab=ibias}
+N 110 1500 230 1500 {lab=ibias}
+N 230 1500 350 1500 {lab=ibias}
+N 350 1500 470 1500 {lab=ibias}
+N 470 1500 630 1500 {lab=ibias}
+N 630 1500 750 1500 {lab=ibias}
+N 750 1500 870 1500 {lab=ibias}
+N 870 1500 990 1500 {lab=ibias}
 N 980 1200 1080 1200 {lab=nl}
 N 1080 1200 1080 1230 {lab=nl}
 N 1320 1100 1320 1070 {lab=vdd}
@@ -539,9 +648,15 @@ N 2110 1500 2230 1500 {lab=ibias}
 N 2230 1500 2350 1500 {lab=ibias}
 N 2350 1500 2470 1500 {lab=ibias}
 N 2470 1500 2590 1500 {lab=ibias}
-N 40 1020 520 1020 {lab=vdd}
+N 40 1020 160 1020 {lab=vdd}
+N 160 1020 280 1020 {lab=vdd}
+N 280 1020 400 1020 {lab=vdd}
+N 400 1020 520 1020 {lab=vdd}
 N 520 1020 680 1020 {lab=vdd}
-N 680 1020 1320 1020 {lab=vdd}
+N 680 1020 800 1020 {lab=vdd}
+N 800 1020 920 1020 {lab=vdd}
+N 920 1020 1040 1020 {lab=vdd}
+N 1040 1020 1320 1020 {lab=vdd}
 N 1320 1020 1440 1020 {lab=vdd}
 N 1440 1020 1560 1020 {lab=vdd}
 N 1560 1020 1680 1020 {lab=vdd}
@@ -553,9 +668,15 @@ N 2160 1020 2280 1020 {lab=vdd}
 N 2280 1020 2400 1020 {lab=vdd}
 N 2400 1020 2520 1020 {lab=vdd}
 N 2520 1020 2640 1020 {lab=vdd}
-N 100 1540 340 1540 {lab=vss}
-N 340 1540 860 1540 {lab=vss}
-N 860 1540 1320 1540 {lab=vss}
+N 100 1540 160 1540 {lab=vss}
+N 160 1540 280 1540 {lab=vss}
+N 280 1540 400 1540 {lab=vss}
+N 400 1540 520 1540 {lab=vss}
+N 520 1540 680 1540 {lab=vss}
+N 680 1540 800 1540 {lab=vss}
+N 800 1540 920 1540 {lab=vss}
+N 920 1540 1040 1540 {lab=vss}
+N 1040 1540 1320 1540 {lab=vss}
 N 1320 1540 1440 1540 {lab=vss}
 N 1440 1540 1560 1540 {lab=vss}
 N 1560 1540 1680 1540 {lab=vss}
@@ -586,8 +707,7 @@ C {lab_pin.sym} 460 1300 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 1300 0 1 {name=l9 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 1300 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 1300 0 0 {name=l11 sig_type=std_logic lab=vrep}
-C {lab_pin.sym} 300 1440 0 0 {name=l12 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 820 1440 0 0 {name=l13 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 110 1500 0 0 {name=l12 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1080 1290 0 1 {name=l14 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1270 1500 0 0 {name=l15 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 40 1020 0 0 {name=l16 sig_type=std_logic lab=vdd}
@@ -597,8 +717,10 @@ C {lab_wire.sym} 2240 300 0 0 {name=w2 sig_type=std_logic lab=nd}
 C {lab_wire.sym} 1930 1160 0 0 {name=w3 sig_type=std_logic lab=nl}
 C {lab_wire.sym} 600 1240 0 0 {name=w4 sig_type=std_logic lab=nr}
 C {lab_wire.sym} 2190 260 0 0 {name=w5 sig_type=std_logic lab=prep}
-C {lab_wire.sym} 340 1360 0 0 {name=w6 sig_type=std_logic lab=ta}
-C {lab_wire.sym} 860 1360 0 0 {name=w7 sig_type=std_logic lab=tb}
+C {lab_wire.sym} 260 1360 0 0 {name=w6 sig_type=std_logic lab=sa1}
+C {lab_wire.sym} 420 1360 0 0 {name=w7 sig_type=std_logic lab=sa2}
+C {lab_wire.sym} 780 1360 0 0 {name=w8 sig_type=std_logic lab=sb2}
+C {lab_wire.sym} 940 1360 0 0 {name=w9 sig_type=std_logic lab=sb1}
 T {l=8u: 1.25 uA unit} 20 530 0 0 0.2 0.2 {}
 T {feeds the replica mirror} 320 530 0 0 0.2 0.2 {}
 T {6 to 17 as in lift_input: I_rep 3.8 uA} 470 40 0 0 0.2 0.2 {}
@@ -608,9 +730,10 @@ T {dominant pole of the replica loop} 3650 375 0 0 0.2 0.2 {}
 T {weak inversion: nd above vrep} 3950 445 0 0 0.2 0.2 {}
 T {follower current} 3950 605 0 0 0.2 0.2 {}
 T {w=16u: low vgs at the v2 trough} -30 1240 0 0 0.2 0.2 {}
-T {1.25 uA tails} 350 1485 0 0 0.2 0.2 {}
-T {mirror load, density of the gain stage} 340 1050 0 0 0.2 0.2 {}
+T {1.25 uA unit tails} 140 1560 0 0 0.2 0.2 {}
+T {mirror load, density of the gain stage} 140 960 0 0 0.2 0.2 {}
 T {12 x 1.25 uA} 1260 940 0 0 0.2 0.2 {}
 T {sink of the gain stage} 1260 1580 0 0 0.2 0.2 {}
-T {nulling zero} 3030 1195 0 0 0.2 0.2 {}
+T {l=40u: zero in the lhp, margin at fast} 3030 1195 0 0 0.2 0.2 {}
 T {miller compensation} 2980 1055 0 0 0.2 0.2 {}
+T {l=25.5u: 70k, pairs linear over the tone and offset} 300 1590 0 0 0.2 0.2 {}

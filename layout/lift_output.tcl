@@ -15,8 +15,6 @@ set sinks [concat \
     {{xsd0 sg13_lv_nmos 2 8 vss vss vss}} \
     [numbered xmos 0 3 sg13_lv_nmos 2 8 vout ibias vss] \
     {{xmbias0 sg13_lv_nmos 2 8 ibias ibias vss}
-     {xmta sg13_lv_nmos 2 8 ta ibias vss}
-     {xmtb sg13_lv_nmos 2 8 tb ibias vss}
      {xmbias1 sg13_lv_nmos 2 8 ibias ibias vss}} \
     [numbered xmos 4 7 sg13_lv_nmos 2 8 vout ibias vss] \
     {{xsd1 sg13_lv_nmos 2 8 vss vss vss}}]
@@ -28,25 +26,47 @@ set sinks2 [concat \
     [numbered xmos 10 11 sg13_lv_nmos 2 8 vout ibias vss] \
     {{xsd3 sg13_lv_nmos 2 8 vss vss vss}}]
 
-# DDA input quad, common centroid, then the replica follower and the zero resistor
+# DDA tails, two for each input device, common centroid
+set tails {
+    {xsd4 sg13_lv_nmos 2 8 vss vss vss}
+    {xmtsa1_0 sg13_lv_nmos 2 8 sa1 ibias vss}
+    {xmtsb1_0 sg13_lv_nmos 2 8 sb1 ibias vss}
+    {xmtsb2_0 sg13_lv_nmos 2 8 sb2 ibias vss}
+    {xmtsa2_0 sg13_lv_nmos 2 8 sa2 ibias vss}
+    {xmtsa2_1 sg13_lv_nmos 2 8 sa2 ibias vss}
+    {xmtsb2_1 sg13_lv_nmos 2 8 sb2 ibias vss}
+    {xmtsb1_1 sg13_lv_nmos 2 8 sb1 ibias vss}
+    {xmtsa1_1 sg13_lv_nmos 2 8 sa1 ibias vss}
+    {xsd5 sg13_lv_nmos 2 8 vss vss vss}
+}
+
+# DDA input quad, common centroid, its degeneration resistors, then the replica follower and the zero resistor
 set quad {
     {xqd0 sg13_lv_nmos 16 1 vss vss vss}
-    {xma1 sg13_lv_nmos 16 1 nl v2 ta}
-    {xmb1 sg13_lv_nmos 16 1 nl vmid tb}
-    {xmb2 sg13_lv_nmos 16 1 nr vfb tb}
-    {xma2 sg13_lv_nmos 16 1 nr vrep ta}
+    {xma1 sg13_lv_nmos 16 1 nl v2 sa1}
+    {xmb1 sg13_lv_nmos 16 1 nl vmid sb1}
+    {xmb2 sg13_lv_nmos 16 1 nr vfb sb2}
+    {xma2 sg13_lv_nmos 16 1 nr vrep sa2}
     {xqd1 sg13_lv_nmos 16 1 vss vss vss}
+    {xrda rhigh 0.5 25.5 sa1 sa2}
     {xmfol sg13_lv_nmos 20 0.5 vdd nd vrep}
+    {xrdb rhigh 0.5 25.5 sb1 sb2}
     {xmrep sg13_lv_nmos 1 4 nd vrep vss}
-    {xrz rppd 0.5 10 vout cz}
+    {xrz rppd 0.5 40 vout cz}
 }
 
 # DDA loads and the output source
 set sources [concat \
     {{xld0 sg13_lv_pmos 4 2 vdd vdd vdd}} \
     [numbered xmo 0 5 sg13_lv_pmos 4 2 vout nl vdd] \
-    {{xml1 sg13_lv_pmos 4 2 nl nr vdd}
-     {xml2 sg13_lv_pmos 4 2 nr nr vdd}} \
+    {{xml1_0 sg13_lv_pmos 4 2 nl nr vdd}
+     {xml2_0 sg13_lv_pmos 4 2 nr nr vdd}
+     {xml1_1 sg13_lv_pmos 4 2 nl nr vdd}
+     {xml2_1 sg13_lv_pmos 4 2 nr nr vdd}
+     {xml2_2 sg13_lv_pmos 4 2 nr nr vdd}
+     {xml1_2 sg13_lv_pmos 4 2 nl nr vdd}
+     {xml2_3 sg13_lv_pmos 4 2 nr nr vdd}
+     {xml1_3 sg13_lv_pmos 4 2 nl nr vdd}} \
     [numbered xmo 6 11 sg13_lv_pmos 4 2 vout nl vdd] \
     {{xld1 sg13_lv_pmos 4 2 vdd vdd vdd}}]
 
@@ -80,12 +100,12 @@ strap nl 21.5 $xplate
 top_plate_strap [expr {$xcap + 8.5}] [expr {$xplate + 3.0}] 34.0
 strap cz 34.0 [expr {$xplate + 1.5}]
 
-set nets {vdd vss - - v2 - - vmid ibias - - vfb vout - - nd vrep prep ta tb nl nr cz}
+set nets {vdd vss - - v2 - - vmid ibias - - vfb vout - - nd vrep prep sa1 sa2 sb1 sb2 nl nr cz}
 set xtrunk [expr {$xcap + 23.0}]
 set xring [expr {$xtrunk + [llength $nets] * $pitch + 1.0}]
 set xrow [expr {$xring + 1.5}]
 set widest 0
-foreach group [list $sinks $sinks2 $quad $sources $replica] {
+foreach group [list $sinks $sinks2 $tails $quad $sources $replica] {
     set widest [expr {max($widest, [row_width 0.6 $group])}]
 }
 set xright [expr {$xrow + $widest + 1.5}]
@@ -93,6 +113,7 @@ set xright [expr {$xrow + $widest + 1.5}]
 set y 0
 set y [band p $y $sinks]
 set y [band p $y $sinks2]
+set y [band p $y $tails]
 set y [band p $y $quad]
 set y [expr {$y + 1.5}]
 set y [band n $y $sources]

@@ -6,7 +6,7 @@ CODES = 128
 BITS = 7
 
 # units of 62.5 nA at 5 uA of iref: bit k is 2^(k+1) units, the base 13, the rounding cell 1 and the
-# correction cell N, which leaves at done
+# correction cell N, which leaves at done (N > 0) or joins at done (N < 0)
 BASE_UNITS = 13
 ROUNDING_UNITS = 1
 
@@ -37,14 +37,17 @@ class Dac:
 
 def draw_errors(dac, rng):
     """I0 error of each output in uA, done low and done high at each code, with every unit cell drawn
-    on its own: the base, each bit, the rounding cell (done high) and the correction cell (done low)."""
+    on its own: the base, each bit, the rounding cell (done high) and the correction cell (done low, or
+    done high where the correction is negative)."""
     codes = np.arange(CODES)
     errors = []
     for _ in range(2):
         sigma = dac.sigma_unit * dac.unit_ua
         base = rng.normal(0.0, sigma * np.sqrt(BASE_UNITS))
         rounding = rng.normal(0.0, sigma * np.sqrt(ROUNDING_UNITS))
-        correction = rng.normal(0.0, sigma * np.sqrt(max(dac.correction_units, 0)))
+        correction = rng.normal(0.0, sigma * np.sqrt(abs(dac.correction_units)))
         bits = sum(((codes >> bit) & 1) * rng.normal(0.0, sigma * np.sqrt(2 ** (bit + 1))) for bit in range(BITS))
-        errors.append(np.stack([base + correction + bits, base + rounding + bits]))
+        # a negative correction feeds the output after done instead of before it
+        low, high = (correction, 0.0) if dac.correction_units >= 0 else (0.0, correction)
+        errors.append(np.stack([base + low + bits, base + rounding + high + bits]))
     return errors

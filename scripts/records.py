@@ -1,10 +1,11 @@
 """Long records of the channel from the model, run outside CI by make.
 
     python3 scripts/records.py thd --runs DIR --log THD_LOG --doc MD --png PNG --command TEXT
-    python3 scripts/records.py yield --runs DIR --doc MD --png PNG --command TEXT
+    python3 scripts/records.py yield --runs DIR [--samples SAMPLES] --doc MD --png PNG --command TEXT
     python3 scripts/records.py crossings --runs DIR --transistors doc/crossings.md --doc MD --png PNG --command TEXT
 
-DIR holds one folder a corner with the params.json that the model bench wrote there.
+DIR holds one folder a corner with the params.json that the model bench wrote there. SAMPLES holds the
+typ_sample_N folders of the calibration_mismatch bench, each with the command.log of its run.
 """
 
 import argparse
@@ -119,6 +120,34 @@ def yield_figures(f0_hz, target_hz=TARGET_HZ):
     figures["mean_pct"] = float(signed.mean()) if signed.size else float("nan")
     figures["sigma_pct"] = float(signed.std()) if signed.size else float("nan")
     return figures
+
+
+SAMPLE_FOLDER = re.compile(r"^typ_sample_(\d+)$")
+F0_LINE = re.compile(r"^\s*f0_cal_mhz\s*=\s*(\S+)\s*$")
+
+
+def transistor_samples(folder):
+    """Calibrated f0 in Hz of each mismatch sample of the transistors, by sample number, from the
+    f0_cal_mhz line of its command.log. A sample whose run printed no f0 is None, so it counts as outside
+    every band."""
+    if not os.path.isdir(folder):
+        raise RecordError(f"{folder}: no such folder")
+    numbers = sorted(int(match.group(1)) for match in map(SAMPLE_FOLDER.match, os.listdir(folder)) if match)
+    if not numbers:
+        raise RecordError(f"{folder}: no typ_sample_N folders")
+    samples = {}
+    for number in numbers:
+        log = os.path.join(folder, f"typ_sample_{number}", "command.log")
+        if not os.path.isfile(log):
+            raise RecordError(f"{log}: no such file")
+        values = [match.group(1) for match in map(F0_LINE.match, open(log)) if match]
+        if len(values) > 1:
+            raise RecordError(f"{log}: {len(values)} f0_cal_mhz lines")
+        try:
+            samples[number] = float(values[0]) * 1e6 if values else None
+        except ValueError:
+            raise RecordError(f"{log}: f0_cal_mhz is not a number: {values[0]}")
+    return samples
 
 
 def read_crossings_table(path):
@@ -334,11 +363,43 @@ def yield_record(args):
                 failures.append(f"{corner} ({'with' if mode == 'noise' else 'without'} noise): "
                                 f"{round((1 - figures['within_5']) * figures['draws'])} of {figures['draws']} "
                                 "draws calibrate outside 5 %")
+    if args.samples:
+        lines += transistor_comparison(args.samples, results.get("typ"), failures)
     lines += ["", "![calibrated f0 over the mismatch draws](../yield.png)", "", "## Misses and failures", ""]
     lines += [f"- {entry}" for entry in failures] if failures else ["None."]
     write(args.doc, lines)
     plot_yield(args.png, {corner: results[corner]["noise"][1] for corner in results})
     return 1 if any("failed" in entry or "no model" in entry for entry in failures) else 0
+
+
+def transistor_comparison(folder, typ, failures):
+    """The transistors' mismatch samples at typ beside the model's noiseless draws at typ."""
+    lines = ["", "## Against the transistors' mismatch samples", "",
+             f"The transistors' samples are the runs of the calibration_mismatch bench in {folder}: the whole "
+             "channel with the drawn core extracted, the logic in the loop, and the kit's mismatch sections on, "
+             "each sample calibrating with its own offsets and its f0 read from the tones after done. The model's "
+             "column is the noiseless row of typ above.", "",
+             "| | Samples | Within 5 % | Least f0 (MHz) | Greatest f0 (MHz) | Mean error (%) | Sigma (%) |",
+             "|---|---|---|---|---|---|---|"]
+    try:
+        samples = transistor_samples(folder)
+    except RecordError as error:
+        failures.append(f"transistor samples: {error}")
+        return lines + ["| transistors | failed | | | | | |"]
+    f0 = np.array([np.nan if value is None else value for value in samples.values()])
+    rows = [("transistors", f0)]
+    if typ is not None:
+        rows.append(("model", np.asarray(typ["quiet"][1], float)))
+    for name, values in rows:
+        figures = yield_figures(values)
+        found = values[np.isfinite(values)]
+        least, greatest = (f"{found.min() / 1e6:.4f}", f"{found.max() / 1e6:.4f}") if found.size else ("", "")
+        lines.append(f"| {name} | {figures['draws']} | {100 * figures['within_5']:.1f} % | {least} | {greatest} | "
+                     f"{figures['mean_pct']:+.2f} | {figures['sigma_pct']:.2f} |")
+    missing = [number for number, value in samples.items() if value is None]
+    if missing:
+        failures.append("transistor samples without f0: " + ", ".join(str(number) for number in missing))
+    return lines
 
 
 def calibrated(channel, draws, noise):
@@ -505,6 +566,7 @@ def main(argv):
     parser.add_argument("--command", required=True)
     parser.add_argument("--log")
     parser.add_argument("--transistors")
+    parser.add_argument("--samples")
     parser.add_argument("--draws", type=int, default=DRAWS)
     args = parser.parse_args(argv[1:])
     if args.record == "thd" and not args.log:

@@ -262,6 +262,20 @@ def test_dac_draws_have_the_spread_of_their_units():
     assert np.std(draws[:, 0, 0]) == pytest.approx(0.01 * 0.0625 * math.sqrt(15), rel=0.05)
 
 
+def test_a_negative_correction_is_drawn_after_done():
+    import dataclasses
+    from model.dac import draw_errors
+    rough = model.load(ROUGH).dac
+    taken = dataclasses.replace(rough, sigma_unit=0.01, unit_ua=0.0625, correction_units=2)
+    added = dataclasses.replace(taken, correction_units=-2)
+    low_taken, high_taken = draw_errors(taken, np.random.default_rng(5))[0]
+    low_added, high_added = draw_errors(added, np.random.default_rng(5))[0]
+    # the same two correction units, before done in one case and after it in the other
+    correction = low_taken - low_added
+    assert correction == pytest.approx(np.full_like(correction, correction[0])) and abs(correction[0]) > 1e-6
+    assert high_added - high_taken == pytest.approx(correction)
+
+
 # terms carried from the transistors
 
 def write_rows(path, columns):

@@ -183,3 +183,43 @@ def test_model_runs_at_every_crossing_or_at_the_short_set():
            if temp == 85 and abs(iref - crossings.IREF_LOW) < 1e-9]
     assert len(hot) == 8 and set(hot) <= set(names)
     assert len(names) == len(set(names)) == 10
+
+
+def write_sample(folder, number, text):
+    os.makedirs(folder / f"typ_sample_{number}")
+    (folder / f"typ_sample_{number}" / "command.log").write_text(text)
+
+
+def test_transistor_samples_read_each_f0_by_number(tmp_path):
+    write_sample(tmp_path, 2, "code_loop = 31\nf0_cal_mhz = 1.107\n")
+    write_sample(tmp_path, 10, "f0_cal_mhz = 0.986\nf3db_ratio = 1.25\n")
+    samples = records.transistor_samples(str(tmp_path))
+    assert samples == {2: pytest.approx(1.107e6), 10: pytest.approx(0.986e6)}
+    figures = records.yield_figures(list(samples.values()))
+    assert figures["within_5"] == 0.5
+
+
+def test_a_transistor_sample_without_f0_counts_as_outside(tmp_path):
+    write_sample(tmp_path, 1, "code_loop = 31\n")
+    write_sample(tmp_path, 2, "f0_cal_mhz = 1.0\n")
+    samples = records.transistor_samples(str(tmp_path))
+    assert samples[1] is None
+    f0 = [float("nan") if value is None else value for value in samples.values()]
+    assert records.yield_figures(f0)["within_5"] == 0.5
+
+
+@pytest.mark.parametrize("text", ["f0_cal_mhz = fast\n", "f0_cal_mhz = 1.0\nf0_cal_mhz = 1.1\n"])
+def test_a_garbled_transistor_sample_fails(tmp_path, text):
+    write_sample(tmp_path, 1, text)
+    with pytest.raises(records.RecordError):
+        records.transistor_samples(str(tmp_path))
+
+
+def test_transistor_samples_need_their_folders(tmp_path):
+    with pytest.raises(records.RecordError):
+        records.transistor_samples(str(tmp_path / "missing"))
+    with pytest.raises(records.RecordError):
+        records.transistor_samples(str(tmp_path))
+    os.makedirs(tmp_path / "typ_sample_3")
+    with pytest.raises(records.RecordError):
+        records.transistor_samples(str(tmp_path))

@@ -20,7 +20,7 @@ Leaf cells are xschem schematics in cells/. lift_biquad (spice/lift_biquad.spice
 
 ## Results
 
-The channel is judged with the drawn core (lift_biquad, both geomean cells, lift_output, the state capacitors and lead resistors) on its extracted layout, capacitance only, and every other block on its schematic with junction areas and estimated wire loads. Every figure below is from the `signoff run signoff/lift.toml` that .ci/run makes of this version, at the five locked corners: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -20 C with resistors and capacitors at wcs and iref 4.5 uA; fast is ff, 1.32 V, 85 C at bcs with iref 5.5 uA; slow_hot is ss, 1.08 V, 85 C at wcs with iref 4.5 uA; fast_cold is ff, 1.32 V, -20 C at bcs with iref 5.5 uA. The filter core is still the first version, which was designed for the first three corners, and the rows that it misses at slow_hot and fast_cold stand in signoff/pending. lift_dac, lift_bias and lift_input are of the second version: the DAC turns off the cells that it does not use after done, and the input stage runs the core at its calibrated level whatever vin's DC.
+The channel is judged with the drawn core (lift_biquad, both geomean cells, lift_output, the state capacitors and lead resistors) on its extracted layout, capacitance only, and every other block on its schematic with junction areas and estimated wire loads. Every figure below is from the `signoff run signoff/lift.toml` that .ci/run makes of this version, at the five locked corners: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -20 C with resistors and capacitors at wcs and iref 4.5 uA; fast is ff, 1.32 V, 85 C at bcs with iref 5.5 uA; slow_hot is ss, 1.08 V, 85 C at wcs with iref 4.5 uA; fast_cold is ff, 1.32 V, -20 C at bcs with iref 5.5 uA. The geomean cells are still the first version's, which was designed for the first three corners, and the rows that they miss at slow_hot and fast_cold stand in signoff/pending. lift_output, lift_dac, lift_bias and lift_input are of the second version: lift_output's input pairs are degenerated, so the output stage stays linear under the calibration tone whatever a chip's offsets, the DAC adds two correction units at done and turns off the cells that it does not use, and the input stage runs the core at its calibrated level whatever vin's DC.
 
 | Row | Limit | typ | slow | fast | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|---|---|
@@ -36,7 +36,7 @@ The channel is judged with the drawn core (lift_biquad, both geomean cells, lift
 | mismatch yield, 40 samples, untrimmed offsets (mismatch bench) | at least 38 of 40 | | 38 of 40 | | | | met |
 | calibrated f0 of each mismatch sample, read from the tones after done (calibration_mismatch bench, project row f0_cal_mismatch) | 0.95 to 1.05 MHz | 1.032 to 1.107 (samples 1, 3, 4, 5, 7 and 8) | | | | | missed: samples 1 and 7 above 1.05 MHz |
 | f0 of each mismatch sample at its own code (project row mismatch_trimmed) | 0.95 to 1.05 MHz | | 0.995 to 1.004 | | | | met |
-| worst loop phase margin (stability bench, the cells' schematics) | at least 45 deg | 52.8 | 57.4 | 49.3 | 59.6 | 45.2 | met on the cells' schematics; on the extracted core with 1 pF on vout, lift_output's loop fails 45 deg at fast_cold |
+| worst loop phase margin (stability bench, the cells' schematics) | at least 45 deg | 52.8 | 57.4 | 49.3 | 59.6 | 45.2 | met on the cells' schematics; not measured on the extracted core, where the first version's lift_output failed 45 deg at fast_cold with 1 pF on vout |
 | rising less falling delay of vout's mean crossing (project row crossing_asymmetry) | within 2 ns | 1.43 | 0.87 | 0.03 | 0.49 | 5.26 | missed at fast_cold |
 | preamplifier delay (comparator bench) | at most 0.6 ns | 0.38 | 0.48 | 0.30 | 0.44 | 0.32 | met |
 | the mean's kick at a strobe (comparator bench) | at most 1 mV | 0.48 | 0.23 | 0.70 | 0.27 | 0.74 | met |

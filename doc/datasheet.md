@@ -72,7 +72,7 @@ The corners are those of the sign-off: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 
 | THD | 100 mVpp, 100 kHz, code nearest 1 MHz | 0.28 | 0.34 | 0.48 | % | CI thd, extracted |
 | THD | 400 mVpp, 100 kHz | 1.53 | 3.60 | 3.60 | % | `make thd-records`, model |
 | Output noise, 1 kHz to 1 MHz | estimate from .noise | 1116 | 1239 | 1366 | uVrms | CI noise, extracted |
-| Worst loop phase margin | every flipped-voltage-follower loop, cells' schematics; on the extracted core with 1 pF on vout, lift_output's loop fails 45 deg at fast_cold | 45.2 | 52.8 | 59.6 | deg | CI stability, cells' schematics |
+| Worst loop phase margin | every flipped-voltage-follower loop, cells' schematics; not measured on the extracted core, where the first version's lift_output failed 45 deg at fast_cold | 45.2 | 52.8 | 59.6 | deg | CI stability, cells' schematics |
 | Rising less falling delay of vout's mean crossing | last bit of the search, above 2 ns at fast_cold | 0.03 | 1.43 | 5.26 | ns | CI calibration, extracted |
 | Comparator preamplifier delay | | 0.30 | 0.38 | 0.48 | ns | CI comparator, schematic |
 | Comparator systematic offset | | -0.109 | -0.013 | 0.007 | mV | CI model bench, schematic |
@@ -164,7 +164,7 @@ Every item below stands in signoff/pending or in the design review (doc/design_r
 - **Bias of the state level.** Vov0 follows iref, not beta, so the tone's trough reaches moderate inversion at slow and its crest passes 0.50 V at fast. A beta-tracking reference is not built.
 - **Calibrated f0 at fast and fast_cold.** The calibration lands 2.2 % and 3.2 % under 1 MHz at fast and fast_cold (0.978 and 0.968 MHz), inside 5 % but with the least margin of the five corners. At the crossing ff, -20 C, 1.08 V, bcs with iref 5.5 uA it lands at 0.944 MHz, outside 5 % (`make crossings`, doc/crossings.md).
 - **Noise.** Output noise to 1 MHz is 1.1 to 1.4 mVrms, an estimate from .noise because ngspice has no periodic noise analysis, against the 300 uVrms aimed for. The averagers' mirror loads and tails set it.
-- **Figures judged on the core's schematic.** The headroom rows and the loop phase margins are taken on the cells' schematics, because their probes need the schematic's instance names or open a loop inside the drawn core. On the extracted core, with 1 pF on vout and the averager and comparator that it drives, lift_output's loop, opened at the gate of its vfb input device, fails 45 deg at fast_cold, so the loop-margin row is not met on the extraction.
+- **Figures judged on the core's schematic.** The headroom rows and the loop phase margins are taken on the cells' schematics, because their probes need the schematic's instance names or open a loop inside the drawn core. On the extracted core, with 1 pF on vout and the averager and comparator that it drives, the first version's lift_output loop, opened at the gate of its vfb input device, failed 45 deg at fast_cold. This version's degenerated stage has not been measured on the extraction, so the loop-margin row is not met there.
 - **The model.** The model takes the extraction's shift of f0 and the tone's large-signal residue at the strobe from runs of the extracted channel at the same corner, so it predicts calibration only where those runs exist. Its THD reads 0.57 to 0.76 times the transistors'. It has been run at all 32 crossings of the box, but compared with a transistor calibration at only four of them.
 - **Layout.** Only lift_biquad is drawn, still by table-driven scripts with a wiring procedure, at 194,709 um2 against the 80,000 um2 of the plan. The other blocks are simulated on their schematics with estimated wire loads, and lift_control is placed and routed on its own by OpenROAD. The kit's KLayout deck flags 15 density and fill rules on the logic's block-level layout, which apply after chip fill.
 - **Scope.** This is the I channel alone, with one range. The Q channel and a second range for a wider channel mode are not built.

@@ -2,15 +2,15 @@
 
 lift_dac sets the bias I0 of both geometric-mean cells, and with it the filter's natural frequency (f0 follows sqrt(I0)). It is a 7-bit binary-weighted pmos current-steering DAC with two matched outputs.
 
-During the search I0 = I0(0) + code x ILSB, with ILSB = 0.125 uA (two units of 62.5 nA) and I0(0) = 13 + N units, where N is the size of the correction cell (N = 2, so I0(0) = 0.94 uA at 5 uA of iref). After done, I0 = (14 + 2 code) units: the rounding unit joins each output and the N correction units leave it. Every current scales with iref.
+During the search I0 = I0(0) + code x ILSB, with ILSB = 0.125 uA (two units of 62.5 nA) and I0(0) = 13 units (0.81 uA at 5 uA of iref). After done, I0 = (16 + 2 code) units: the rounding unit and the two correction units join each output. The correction is N = -2 units in the notation of the sizing below (I0(0) = 13 + N units while searching, units that leave at done counted positive). Every current scales with iref.
 
 ## Circuit
 
 lift_bias sinks 3.75 uA (three of its stacked nmos units of 1.25 uA) from the reference node pref, out of a pmos reference diode of 60 unit devices, so each unit carries 62.5 nA. The unit device is pmos W=0.5u L=16u (Vov about 0.2 V), long so that its current hardly moves with Vds.
 
-Each output has its own array. Bit k is one kit device with m=2^(k+1), the base current is 13 units, the rounding cell is one unit (half an LSB) and the correction cell is N units. Every cell is the same unit device as the reference, so the ratios hold without any width or length scaling. Every cell steers its current through a pmos pair (W=2u L=0.5u) either to the output or to a common dump node, which an always-on nmos switch ties to vss. The code bits and done arrive from kit buffers, and each is inverted twice inside the cell so that both switch gates swing rail to rail with matched edges. In the upper bits the output switch carries enough current to saturate, and it then works as a cascode on the cell.
+Each output has its own array. Bit k is one kit device with m=2^(k+1), the base current is 13 units, the rounding cell is one unit (half an LSB) and the correction cell is two units. Every cell is the same unit device as the reference, so the ratios hold without any width or length scaling. Every cell steers its current through a pmos pair (W=2u L=0.5u) either to the output or to a common dump node, which an always-on nmos switch ties to vss. The code bits and done arrive from kit buffers, and each is inverted twice inside the cell so that both switch gates swing rail to rail with matched edges. In the upper bits the output switch carries enough current to saturate, and it then works as a cascode on the cell.
 
-The base and rounding cells and the reference diode have their gates on pref. The cells of bit k of both outputs share a gate line gk, and both correction cells share gcorr. Each line is tied to pref through a transmission gate (nmos and pmos, W=0.5u L=0.13u) and can be pulled to vdd by a weak pmos (W=0.5u L=1u). During the search every transmission gate is closed, no current flows in it, and each line sits exactly at pref. After done, a line whose cells go to the dump (a bit at 0, and the correction cells) is cut from pref and pulled to vdd, so those units stop conducting. The cells that feed the outputs keep their gates on pref.
+The base, rounding and correction cells and the reference diode have their gates on pref. The cells of bit k of both outputs share a gate line gk. Each line is tied to pref through a transmission gate (nmos and pmos, W=0.5u L=0.13u) and can be pulled to vdd by a weak pmos (W=0.5u L=1u). During the search every transmission gate is closed, no current flows in it, and each line sits exactly at pref. After done, a line whose cells go to the dump (a bit at 0) is cut from pref and pulled to vdd, so those units stop conducting. The cells that feed the outputs keep their gates on pref.
 
 | Port | Direction | Level |
 |---|---|---|
@@ -24,7 +24,7 @@ The base and rounding cells and the reference diode have their gates on pref. Th
 When done rises:
 
 - the rounding cell switches from the dump to the output (+0.5 ILSB),
-- the correction cell switches from the output to the dump (-N/2 ILSB),
+- the correction cell switches from the dump to the output (+1 ILSB),
 - each line whose cells dump opens its transmission gate, and its pull-up turns on one gate delay later, so pref is never tied to vdd.
 
 A NAND of done and the inverted bit drives the nmos half of each transmission gate, an inverter the pmos half, and a second inverter the pull-up. The two halves are equal, so their channel charge and gate overlap largely cancel on pref. The pull-up is weak so that the line rises slowly. The units stop while their current still flows into the dump, so I0 does not see them, and the dump switch stays on so that no drain moves at done.
@@ -134,7 +134,7 @@ The units now carry 1.3 % less than before, because the reference no longer pass
 
 ## Tuning range
 
-The same bench sweeps one unit state device (sg13_lv_nmos W=1u L=4u, diode-connected at 2 uA and 8 uA) from -20 to 85 C at the corner's process and takes beta from the two points. It then combines the largest beta with I0(0) scaled to iref +10 % and C = 1.8 pF, and the smallest beta with I0(127) scaled to iref -10 % and C = 2.2 pF. I0 is taken with done low, so I0(0) includes the correction cell.
+The same bench sweeps one unit state device (sg13_lv_nmos W=1u L=4u, diode-connected at 2 uA and 8 uA) from -20 to 85 C at the corner's process and takes beta from the two points. It then combines the largest beta with I0(0) scaled to iref +10 % and C = 1.8 pF, and the smallest beta with I0(127) scaled to iref -10 % and C = 2.2 pF. I0 is taken with done low, so I0(0) leaves out the correction cell.
 
 | Figure | typ (tt) | slow (ss) | fast (ff) |
 |---|---|---|---|
@@ -152,6 +152,6 @@ The specification's limits (code 0 at most 0.75 MHz, code 127 at least 1.3 MHz) 
 - The dump current after done was then removed by the gate lines. The units that dump are cut from pref before they stop, so their gate charge goes to vdd and not to pref. This first attempt met the budget of 20 uA at every corner (13.6 uA at typ) with pref_step_mv at 0.29 to 0.32 mV against 1 mV. The step is set by the nmos half of each transmission gate, which opens about one gate delay before the pmos half (a spike of -0.3 mV for under 1 ns at typ, then -0.09 mV).
 - The price is the recovery when done falls, described above. Pre-charging the lines to pref before they rejoin it would need a buffer that can move some 20 pF within a microsecond, and was not built.
 - With the gate lines in, the planted fault dac_dump_at_done (the dump switch driven by doneb) no longer moves pref: pref_step_mv reads 0.28 to 0.32 mV with the fault at the five corners. It is caught by dac_final_at_done instead, with I0 final only 0.80 to 1.13 us after done (`signoff sim signoff/lift.toml dac` on a patched copy, schematic).
-- The earlier correction took one of 64 reference units out at done (+1.5 % of I0), which raised f0 while the loop already settled 3 to 5 LSB above the AC code nearest 1 MHz. The correction now lowers I0.
+- The earlier correction took one of 64 reference units out at done (+1.5 % of I0), which raised f0 while the loop already settled 3 to 5 LSB above the AC code nearest 1 MHz. The first version's correction lowered I0 at done, and this version's raises it (Correction at done).
 - The earlier scale used a half unit of L=32u for the base and the rounding cell. Doubling the LSB to two units removed it, so every cell is a whole number of identical units.
 - A diode-connected unit state device as the output load would sit near 0.85 V at code 127 with the L=4u unit (square-law estimate), far above the real X input. The bench uses a W=4u L=1u diode in the 0.26 to 0.40 V range of the real input.

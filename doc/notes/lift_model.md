@@ -28,9 +28,9 @@ C dv1/dt = G(u - os1) - G(v2) + E(v1), C dv2/dt = G(v1 - os2) - G(v2) + E(v2)
 
 with a fourth-order Runge-Kutta step of 5 ns or less. E(v) is the current that a cell delivers with its P input, N input and output all at v, less its value at the state level, a cubic in v - Vq. It is not a term of the square-root domain, but it is what moves the output DC with the level and what sets most of the THD: with the output conductance and its bend, the cell cannot hold v2 = u exactly. u and vout are taken through the DC curves of lift_input and lift_output, each a cubic about its centre, u = Vq + g (x + a2 x^2 + a3 x^3) with x = vin - vmid, and likewise for vout against v2 - Vq.
 
-The DAC gives I0 = (13 + N + 2 code) units while the loop searches (done low) and (14 + 2 code) units after done, so done rounds by half an LSB and removes the correction of N units. The model uses the fitted straight lines of I0 against code with done low and high. In a mismatch draw every cell of the DAC (the base, each bit, the rounding and the correction cell) gets an error of sigma_unit times the unit current times sqrt(units), each output its own.
+The DAC gives I0 = (13 + N + 2 code) units while the loop searches (done low) and (14 + 2 code) units after done for a correction N of zero or more, so done rounds by half an LSB and removes the N units. This version has N = -2: the two correction units dump during the search and join at done, so I0 is (13 + 2 code) and then (16 + 2 code) units. A mismatch draw puts the correction cell's error on the side of done where it conducts. The model uses the fitted straight lines of I0 against code with done low and high. In a mismatch draw every cell of the DAC (the base, each bit, the rounding and the correction cell) gets an error of sigma_unit times the unit current times sqrt(units), each output its own.
 
-The tone is a square wave of half step h at vin, so vout at the strobe is the sum of its odd harmonics through the response, (4 h / pi k) |H(k f)| sin(2 pi k f t + arg H(k f)), for 64 harmonics. This is computed from the transfer function, not fitted. The comparator sees vout a quarter tone period after each edge, less its preamplifier's delay, against the mean, which is vout's DC plus the averager's offset plus its ripple. The ripple is the same harmonic sum through the response times the averager's response, which is fitted as a rational response of lift_averager driven by lift_output. To the linear level at each strobe the search adds the residue of the transistors under the tone: vout at the strobes of the whole channel on the extracted core, driven by the tone at codes 24, 32 and 40 (done low), against vout's own mean over the period, less the model's linear level at the same code. The residue is linear in the code between the codes read and held beyond them. cmp is high when vout - mean + offset > 0. After a rising edge a high cmp votes to clear the trial bit and after a falling edge a low cmp does. Three or four clear votes of the four strobes of the last two tone periods clear the bit, and a 2:2 tie keeps it. A bit is therefore cleared only where both edges' votes agree, which makes every offset one-sided: the search ends where vout - mean at the strobe reaches the ripple plus the size of the offsets.
+The tone is a square wave of half step h at vin, so vout at the strobe is the sum of its odd harmonics through the response, (4 h / pi k) |H(k f)| sin(2 pi k f t + arg H(k f)), for 64 harmonics. This is computed from the transfer function, not fitted. The comparator sees vout a quarter tone period after each edge, less its preamplifier's delay, against the mean, which is vout's DC plus the averager's offset plus its ripple. The ripple is the same harmonic sum through the response times the averager's response, which is fitted as a rational response of lift_averager driven by lift_output. To the linear level at each strobe the search adds the residue of the transistors under the tone: vout at the strobes of the whole channel on the extracted core, driven by the tone at codes 24, 32 and 40 (done low), against vout's own mean over the period, less the model's linear level at the same code. The residue is linear in the code between the codes read and held beyond them. It is read on the nominal channel and held for every mismatch draw. That holds because lift_output's degenerated pairs keep the residue from following a sample's offsets; the first version's output stage steered its pairs fully under the tone and made the residue follow each sample's output DC error, which the model did not carry (finding V6). doc/records/yield.md sets the model's draws beside the transistors' samples. cmp is high when vout - mean + offset > 0. After a rising edge a high cmp votes to clear the trial bit and after a falling edge a low cmp does. Three or four clear votes of the four strobes of the last two tone periods clear the bit, and a 2:2 tie keeps it. A bit is therefore cleared only where both edges' votes agree, which makes every offset one-sided: the search ends where vout - mean at the strobe reaches the ripple plus the size of the offsets.
 
 Output noise is taken from .noise of the channel at the model's calibrated code (benches/noise.sp, 1 kHz to 1 MHz). ngspice has no periodic noise analysis, so for the clocked comparator path this is an estimate. `loop.calibrate` with an rng adds it as a random sample at each strobe.
 

@@ -27,6 +27,8 @@ I0 is read in the same run as the drain current of cell 1's X device. cal_time_u
 
 benches/code_ac.sp then runs the channel by AC at code_loop with done high, as the filter runs after calibration, and checks from its operating point that the channel saw that code. f0_ac_mhz is its 90 degree point, and tone_error_pct compares the tone reading with it (project row tone_reading, within 0.2 %).
 
+The calibration_mismatch bench runs benches/calibration.sp alone with the kit's mismatch sections on, one run a sample (scripts/bench.py calibration_mismatch), so each sample calibrates with its own untrimmed offsets and its f0 is read from the tones of the same transient after done. No AC deck follows, because a sample's draws belong to its deck. Row f0_cal_mismatch holds every sample to 0.95 to 1.05 MHz, with eight samples at typ, because each transient takes 6 to 12 minutes. doc/records/yield.md sets the samples beside the model's draws.
+
 The thd, noise and mismatch benches are command benches too. Each finds the code nearest 1 MHz by AC with done high (scripts/search.py) and runs its own deck at that code. The search first tries code 64, as the loop decides code[6], and then looks for the last code at or below 1 MHz within the range that bit selects. Because f0 squared is close to linear in the code, each further trial is the code that a straight line through the two nearest known points of f0 squared predicts, and the search ends at the nearer of that code and the one above it. Within each range f0 must rise with the code, as the loop's own binary search assumes, and the result is then that of a bit-by-bit search from the MSB in 4 or 5 trials instead of 7 or 8 (tests/test_search.py compares both over a square-root curve and a curve with a range switch). The thd and mismatch trials run the AC analysis alone, because the operating point that a separate op computes is the one that the AC analysis computes again. A mismatch sample runs the same channel deck for every trial, so every run of a sample has the same devices in the same order and the same mismatch draws. Its last run therefore computes only the operating point for the output's DC error and takes the response of the search's trial at the final code. The sample's comparator is drawn in a deck of its own (benches/mismatch_comparator.sp) with the sample's seed, because ramping it across its offset takes a 12 us transient that the whole channel need not run. Its offset is the midpoint of inp - inm at the last low and the first high strobe of a ramp of 0.5 mV a strobe, read just before each strobe.
 
 lift_biquad ties v1 and v2 to u through two nmos switches while settle is high. From power-up, or after a large disturbance, the biquad can otherwise stall with v1 near the rail and v2 near 0 V, where cell 2's averagers are out of range and its output current is almost zero, and v2 then recovers at only about 6 mV/us.
@@ -78,7 +80,7 @@ At the crossing ff_85C_1v08_wcs_4u5 (`make crossings CROSSING_ONLY=ff_85C_1v08_w
 
 ### Calibration bench
 
-ngspice lowers trtol from its default of 7 to 1 in any deck that holds an XSPICE device, unless `set xtrtol` gives another value, and it prints "Reducing trtol to 1 for xspice 'A' devices" in the log. The calibration deck is the only transient of the project with XSPICE devices, so its truncation error was held seven times tighter than in every other bench. The deck now sets xtrtol to 7. The first 10 us at typ, run alone in ngspice with rusage, then take 5,533 accepted and 419 rejected points and 18,107 iterations, against 6,836, 1,009 and 24,553 with trtol at 1. Of the remaining points about 4,000 are set by the 2.5 ns maximum step and most of the rest fall within 1 ns of a clk edge (about 30 at each rising edge, where the logic acts, and 15 at each falling edge).
+ngspice lowers trtol from its default of 7 to 1 in any deck that holds an XSPICE device, unless `set xtrtol` gives another value, and it prints "Reducing trtol to 1 for xspice 'A' devices" in the log. The calibration deck is the only transient of the project with XSPICE devices, so its truncation error was held seven times tighter than in every other bench. The deck set xtrtol to 7 for the runs below and now sets it to 3, because 7 stopped at slow and slow_hot after the change of lift_output and of the DAC's correction (last row of the attempts). The first 10 us at typ, run alone in ngspice with rusage, then take 5,533 accepted and 419 rejected points and 18,107 iterations, against 6,836, 1,009 and 24,553 with trtol at 1. Of the remaining points about 4,000 are set by the 2.5 ns maximum step and most of the rest fall within 1 ns of a clk edge (about 30 at each rising edge, where the logic acts, and 15 at each falling edge).
 
 Each full run below is `signoff sim signoff/lift.toml calibration --corner CORNER -j 1` on the drawn core extracted, with every core of the machine busy with other simulations. The same deck with trtol at 1 took 8.7 minutes at typ under the same load.
 
@@ -104,6 +106,7 @@ Against trtol at 1 (the sign-off run of this version and a rerun at typ), code_l
 | clk edges of 0.2 ns in place of 1 ns, with xtrtol of 7 | the 10 us prefix at typ | 15,593 iterations against 18,107 (14 % fewer), but the same CPU time within the machine's spread and about the same number of points at each edge; not taken |
 | xtrtol of 7 with clk from a 4 MHz rail-to-rail sine in place of the pulse, so no breakpoint restarts the step at each edge | the 10 us prefix at typ, then `signoff sim signoff/lift.toml calibration` at typ, slow, slow_hot and fast_cold | 4,657 accepted points and 15,326 iterations in the prefix (15 % fewer), 5.4 minutes at typ and 5.3 at fast_cold with every figure within the spread above (power_mw up by 0.002 at typ from the buffer's crossing current), but slow_hot stopped at 20.75 us with 'timestep too small'; withdrawn |
 | xtrtol of 7 with a 5 ns maximum step | the deck run alone in ngspice at typ and fast_cold | 4.5 minutes at typ, but code_loop moved from 30 to 31 at typ (f0_cal_mhz 0.99884) and crossing_asymmetry_ns to 6.38 at fast_cold; not taken |
+| xtrtol of 3, after lift_output's pairs were degenerated and the DAC's correction became -2 units | `signoff run signoff/lift.toml` of that version, then `signoff sim signoff/lift.toml calibration --corner slow,slow_hot -j 2` | at xtrtol 7 slow and slow_hot stopped with 'timestep too small' at 32.75 us, near the end of the search; at xtrtol 3 both ran through in about 13 minutes of CPU each on a machine where xtrtol 7 took about 12 at typ (code_loop 40 and 87, f0_cal_mhz 0.99844 and 0.99637); taken |
 
 ### Model bench
 
