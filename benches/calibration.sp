@@ -22,11 +22,16 @@ rsrc t17 vin 1k
 cload vout 0 1p
 xtop vdd 0 vin vout iref clk en done code6 code5 code4 code3 code2 code1 code0 lift_top
 
+* a 1 TOhm and a 0.1 fF shunt on every node (0.6 pA at mid-rail against microamps in every branch, and
+* 0.1 fF against 5 fF or more on every node) keep the step from collapsing where the comparator's latch
+* resolves a difference of a fraction of a millivolt near the end of the search (doc/notes/lift_top.md)
+.option rshunt=1e12 cshunt=1e-16
+
 * I0 is the sum of the drain currents of every switch that feeds i0a, so the drawn core needs no probe
 .control
 set num_threads=1
-* ngspice lowers trtol from 7 to 1 in any deck with XSPICE devices; 7 stopped with a timestep too small
-* at slow and slow_hot near the end of the search, 3 runs through
+* ngspice lowers trtol from 7 to 1 in any deck with XSPICE devices; at 1 d_cosim reports XSPICE's time
+* behind its own after rejected steps, and 7 let the step collapse at slow and slow_hot
 set xtrtol=3
 save @n.xtop.xch.xdac.xms_a6o.nsg13_lv_pmos[ids] @n.xtop.xch.xdac.xms_a5o.nsg13_lv_pmos[ids] @n.xtop.xch.xdac.xms_a4o.nsg13_lv_pmos[ids] @n.xtop.xch.xdac.xms_a3o.nsg13_lv_pmos[ids] @n.xtop.xch.xdac.xms_a2o.nsg13_lv_pmos[ids] @n.xtop.xch.xdac.xms_a1o.nsg13_lv_pmos[ids] @n.xtop.xch.xdac.xms_a0o.nsg13_lv_pmos[ids] @n.xtop.xch.xdac.xms_abase.nsg13_lv_pmos[ids] @n.xtop.xch.xdac.xms_aroundo.nsg13_lv_pmos[ids] @n.xtop.xch.xdac.xms_acorro.nsg13_lv_pmos[ids]
 save vdd en done xtop.xch.vmid code6 code5 code4 code3 code2 code1 code0 vin vout vsupply#branch

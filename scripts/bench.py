@@ -30,8 +30,45 @@ class Corner:
     def __init__(self, folder, header, netlist):
         self.folder, self.header, self.netlist = folder, header, netlist
 
-    def run(self, name, deck, drop=(), **params):
-        simulate(self.folder, name, compose(deck, self.header, self.netlist, params, drop))
+    def run(self, name, deck, drop=(), edit=None, **params):
+        lines = compose(deck, self.header, self.netlist, params, drop)
+        if edit:
+            lines = edited(lines, *edit)
+        simulate(self.folder, name, lines)
+
+
+def edited(lines, old, new):
+    """The deck with the one line that holds old changed to hold new; any other count fails."""
+    found = [index for index, line in enumerate(lines) if old in line]
+    if len(found) != 1:
+        raise MeasureError(f"expected one line with '{old}' in the deck, found {len(found)}")
+    lines = list(lines)
+    lines[found[0]] = lines[found[0]].replace(old, new)
+    return lines
+
+
+# The logic's input bridge in spice/lift_top.spice, and the same 40 ps slower. ngspice's step can collapse
+# ('timestep too small') where the comparator's latch flips a few ns after a clk edge, at an instant that
+# the whole trajectory sets (doc/notes/lift_top.md). A calibration deck that stops so is run once more with
+# the slower bridge, which moves every logic event by 40 ps; the 250 ns clock and the tones do not see it.
+BRIDGE = "rise_delay=10p fall_delay=10p"
+BRIDGE_RERUN = "rise_delay=50p fall_delay=50p"
+
+
+def run_calibration(corner):
+    """The calibration deck, run once more with the slower bridge if ngspice's step collapsed; prints
+    calibration_rerun, 1 if the figures come from the second run."""
+    try:
+        corner.run("calibration", "benches/calibration.sp")
+        figure("calibration_rerun", 0)
+        return
+    except MeasureError:
+        log = os.path.join(corner.folder, "calibration.log")
+        if not os.path.isfile(log) or "timestep too small" not in open(log).read().lower():
+            raise
+    os.replace(log, os.path.join(corner.folder, "calibration_stopped.log"))
+    corner.run("calibration", "benches/calibration.sp", edit=(BRIDGE, BRIDGE_RERUN))
+    figure("calibration_rerun", 1)
 
 
 def f0_or_none(path):
@@ -64,7 +101,7 @@ def search(corner, deck, drop=(), **params):
 
 
 def calibration(corner):
-    corner.run("calibration", "benches/calibration.sp")
+    run_calibration(corner)
     loop = post.calibration(corner.folder)
     corner.run("code_ac", CODE_AC_DECK, code=loop["code_loop"], final=0)
     f0_ac = post.code_ac(corner.folder, loop["code_loop"])
@@ -76,7 +113,7 @@ def calibration(corner):
 def calibration_mismatch(corner):
     # a mismatch sample belongs to its deck, so f0 is read from the tones of the same transient and no AC
     # deck follows
-    corner.run("calibration", "benches/calibration.sp")
+    run_calibration(corner)
     post.calibration(corner.folder)
 
 

@@ -85,3 +85,53 @@ def test_search_trials_of_the_mismatch_deck_keep_its_ac_and_drop_its_op(tmp_path
     text = "".join(deck.compose("benches/mismatch.sp", "h", str(netlist), {"code": 5}, ("op",)))
     assert "wrdata code_ac.txt" in text and "mm_op.txt" not in text
     assert "\nop\n" not in text and "\nac dec" in text
+
+
+def test_edited_changes_the_one_line_and_fails_on_none_or_two():
+    lines = ["a x=1\n", "b y=2\n"]
+    assert bench.edited(lines, "y=2", "y=3") == ["a x=1\n", "b y=3\n"]
+    assert lines[1] == "b y=2\n"
+    with pytest.raises(MeasureError):
+        bench.edited(lines, "z=9", "z=8")
+    with pytest.raises(MeasureError):
+        bench.edited(lines + ["c y=2\n"], "y=2", "y=3")
+
+
+def test_the_calibration_deck_holds_the_bridge_that_a_rerun_slows(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    lines = deck.compose("benches/calibration.sp", "h", str(netlist), {})
+    slower = "".join(bench.edited(lines, bench.BRIDGE, bench.BRIDGE_RERUN))
+    assert "adc_bridge" in slower and bench.BRIDGE_RERUN in slower and bench.BRIDGE not in slower
+
+
+class StoppingCorner:
+    """A corner whose first calibration run writes the given log and fails."""
+
+    def __init__(self, folder, first_log):
+        self.folder, self.first_log, self.edits = folder, first_log, []
+
+    def run(self, name, deck, drop=(), edit=None, **params):
+        self.edits.append(edit)
+        log = os.path.join(self.folder, f"{name}.log")
+        if len(self.edits) == 1:
+            with open(log, "w") as handle:
+                handle.write(self.first_log)
+            raise MeasureError(f"ngspice exited with 1 on {name}.sp")
+        with open(log, "w") as handle:
+            handle.write("done\n")
+
+
+def test_a_collapsed_step_is_run_once_more_with_the_slower_bridge(tmp_path, capsys):
+    corner = StoppingCorner(str(tmp_path), "doAnalyses: TRAN:  Timestep too small; time = 2.7e-05\n")
+    bench.run_calibration(corner)
+    assert corner.edits == [None, (bench.BRIDGE, bench.BRIDGE_RERUN)]
+    assert (tmp_path / "calibration_stopped.log").exists()
+    assert "calibration_rerun = 1" in capsys.readouterr().out
+
+
+def test_any_other_failure_of_the_calibration_deck_is_not_run_again(tmp_path):
+    corner = StoppingCorner(str(tmp_path), "Error: unknown subckt: lift_top\n")
+    with pytest.raises(MeasureError):
+        bench.run_calibration(corner)
+    assert corner.edits == [None]

@@ -89,3 +89,4 @@ The unity-gain frequency and margin are from `signoff sim signoff/lift.toml stab
 - Margin. Four gain-stage copies (5 uA) with 0.15 pF gave 11 degrees, because the output pole on 1 pF sat below the unity-gain frequency. Twelve copies with 0.43 pF give 49 to 57 degrees.
 - Connections lost in the redraw. The first redrawn netlist left the gate of Mrep off vrep, because its wire stopped 20 units short of the follower's source line, and the Miller network's middle node open, because Rz and Cc did not touch. Both were caught by comparing the netlists line for line, and the netlist is now the same line for line.
 - Input pairs at full steering under the tone. In the first cut each pair was undegenerated in weak inversion with one 1.25 uA tail, linear over only about +-70 mV. The tone puts about +-0.15 V on v2 at f0, so the amplifier steered both pairs close to fully at every crest and trough, its gain fell and vout lost about a quarter of its fundamental. With the state level off by a sample's offset the steering became one-sided. In sample 1 of the calibration_mismatch bench on the first cut (drawn core extracted, typ) v2 carried a second harmonic of 5.4 mV against 22.4 mV on vout, so vout sat off its mean in the same direction at both strobes and the loop calibrated to 1.107 MHz. In a development deck of the cell alone (schematic, typ, v2 a 160 mV sine at 1 MHz on vrep + offset, not kept) the first cut gave 0.9 mV of second harmonic at zero offset and 28.5 mV at -60 mV, and the degenerated pairs give 0.2 and 0.9 mV (at most 1.5 mV at +-60 mV over the five corners), with the output DC following the offset within 1 mV. The lag of the closed stage at 1 MHz in the same deck is 10.9, 14.9, 7.6, 14.0 and 8.0 degrees at typ, slow, fast, slow_hot and fast_cold, against 9.6, 10.2, 9.1, 14.1 and 6.5 for the first cut. Attempts on the way: 100 kOhm with 2.5 uA a device gave about 14 degrees of lag at 1 MHz at typ and 20 at slow, against 10 for the first cut; 80 kOhm with a smaller capacitor (13 um) left 29 degrees of margin at fast; 80 kOhm with the first cut's capacitor and a 20 kOhm nulling resistor gave 54 degrees at fast; 70 kOhm with the same compensation is the cell (stability bench on the schematics).
+- The core's own second harmonic passed to vout (open, row crossing_asymmetry). The compression of the first cut had shrunk the second harmonic that v2 carries under the tone (3.1 mV against 116 mV of fundamental at typ, schematic core) and turned its phase, which met crossing_asymmetry at typ, slow, fast and slow_hot. The degenerated stage passes it at a gain of one, and rising tone edges now cross vout's mean 2.9 to 4.5 ns earlier than falling ones over the five corners against 2 ns (calibration bench, drawn core extracted). The calibration absorbs the fixed part in the DAC's correction of -2 units, and calibrated f0 stays within 1 % of 1 MHz at every corner. Three attempts on the degeneration, schematic core at typ (`signoff sim signoff/lift.toml calibration --corner typ --schematic`): 70 kOhm gave -6.64 ns (the cell), 80 kOhm -6.33 ns and 40 kOhm -5.99 ns, with f3db_ratio 1.201 at 40 kOhm. The stage does not set the figure; the source is the core's trough on v1 outside square law (findings P3, V4 and F8 in doc/design_review.rst), which is not mended.

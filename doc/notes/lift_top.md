@@ -80,7 +80,7 @@ At the crossing ff_85C_1v08_wcs_4u5 (`make crossings CROSSING_ONLY=ff_85C_1v08_w
 
 ### Calibration bench
 
-ngspice lowers trtol from its default of 7 to 1 in any deck that holds an XSPICE device, unless `set xtrtol` gives another value, and it prints "Reducing trtol to 1 for xspice 'A' devices" in the log. The calibration deck is the only transient of the project with XSPICE devices, so its truncation error was held seven times tighter than in every other bench. The deck set xtrtol to 7 for the runs below and now sets it to 3, because 7 stopped at slow and slow_hot after the change of lift_output and of the DAC's correction (last row of the attempts). The first 10 us at typ, run alone in ngspice with rusage, then take 5,533 accepted and 419 rejected points and 18,107 iterations, against 6,836, 1,009 and 24,553 with trtol at 1. Of the remaining points about 4,000 are set by the 2.5 ns maximum step and most of the rest fall within 1 ns of a clk edge (about 30 at each rising edge, where the logic acts, and 15 at each falling edge).
+ngspice lowers trtol from its default of 7 to 1 in any deck that holds an XSPICE device, unless `set xtrtol` gives another value, and it prints "Reducing trtol to 1 for xspice 'A' devices" in the log. The calibration deck is the only transient of the project with XSPICE devices, so its truncation error was held seven times tighter than in every other bench. The deck set xtrtol to 7 for the runs below and now sets it to 3 with a 1 TOhm and a 0.1 fF shunt on every node, because 7 stopped at slow and slow_hot, 3 alone at typ and 3 with the resistive shunt alone at slow_hot after the change of lift_output and of the DAC's correction (last rows of the attempts). The first 10 us at typ, run alone in ngspice with rusage, then take 5,533 accepted and 419 rejected points and 18,107 iterations, against 6,836, 1,009 and 24,553 with trtol at 1. Of the remaining points about 4,000 are set by the 2.5 ns maximum step and most of the rest fall within 1 ns of a clk edge (about 30 at each rising edge, where the logic acts, and 15 at each falling edge).
 
 Each full run below is `signoff sim signoff/lift.toml calibration --corner CORNER -j 1` on the drawn core extracted, with every core of the machine busy with other simulations. The same deck with trtol at 1 took 8.7 minutes at typ under the same load.
 
@@ -106,7 +106,13 @@ Against trtol at 1 (the sign-off run of this version and a rerun at typ), code_l
 | clk edges of 0.2 ns in place of 1 ns, with xtrtol of 7 | the 10 us prefix at typ | 15,593 iterations against 18,107 (14 % fewer), but the same CPU time within the machine's spread and about the same number of points at each edge; not taken |
 | xtrtol of 7 with clk from a 4 MHz rail-to-rail sine in place of the pulse, so no breakpoint restarts the step at each edge | the 10 us prefix at typ, then `signoff sim signoff/lift.toml calibration` at typ, slow, slow_hot and fast_cold | 4,657 accepted points and 15,326 iterations in the prefix (15 % fewer), 5.4 minutes at typ and 5.3 at fast_cold with every figure within the spread above (power_mw up by 0.002 at typ from the buffer's crossing current), but slow_hot stopped at 20.75 us with 'timestep too small'; withdrawn |
 | xtrtol of 7 with a 5 ns maximum step | the deck run alone in ngspice at typ and fast_cold | 4.5 minutes at typ, but code_loop moved from 30 to 31 at typ (f0_cal_mhz 0.99884) and crossing_asymmetry_ns to 6.38 at fast_cold; not taken |
-| xtrtol of 3, after lift_output's pairs were degenerated and the DAC's correction became -2 units | `signoff run signoff/lift.toml` of that version, then `signoff sim signoff/lift.toml calibration --corner slow,slow_hot -j 2` | at xtrtol 7 slow and slow_hot stopped with 'timestep too small' at 32.75 us, near the end of the search; at xtrtol 3 both ran through in about 13 minutes of CPU each on a machine where xtrtol 7 took about 12 at typ (code_loop 40 and 87, f0_cal_mhz 0.99844 and 0.99637); taken |
+| xtrtol of 3, after lift_output's pairs were degenerated and the DAC's correction became -2 units | `signoff run signoff/lift.toml` of that version, then `signoff sim signoff/lift.toml calibration --corner slow,slow_hot -j 2` | at xtrtol 7 slow and slow_hot stopped with 'timestep too small' at 32.75 us, near the end of the search; at xtrtol 3 both ran through in about 13 minutes of CPU each on a machine where xtrtol 7 took about 12 at typ (code_loop 40 and 87, f0_cal_mhz 0.99844 and 0.99637); taken, then joined by the shunt below |
+| xtrtol of 3 alone, on a clean clone and again here | `signoff sim signoff/lift.toml calibration --corner typ,slow,fast,slow_hot,fast_cold -j 5` | slow, fast, slow_hot and fast_cold ran through, typ stopped with 'timestep too small' at 31.7515 us (timestep 3.1e-21 s, cause unrecorded), 1.5 ns after a clk edge in the last bit. The deck run alone again with the comparator's nodes saved stopped at the same instant: the strobe had risen on preamplifier outputs 4 mV apart, the latch was resolving (xp 0.46 V, xm 0.72 V) and the inverter on xp was half-way up (0.56 V), the SR latch about to flip. Nothing in the logic moved there, so the step collapsed in the analog solution of the latch's flip; where that falls on a step depends on the whole trajectory, which is why each tolerance stopped at another corner |
+| xtrtol of 1 | the deck run alone in ngspice at typ | ran through (about 19 minutes with two other runs beside it), but d_cosim reported 'XSPICE time is behind vtime' at almost every microsecond, where a rejected step took XSPICE's time back behind the logic's; not taken |
+| xtrtol of 3 with a 1 TOhm shunt on every node (.option rshunt=1e12) | the deck run alone in ngspice at typ, then `signoff run signoff/lift.toml` | ran through at typ alone with no message from d_cosim (about 19 minutes beside two other runs), and in the sign-off run at typ, slow, fast and fast_cold, but slow_hot stopped at 26.752 us, 2 ns after a clk edge of the fourth bit, with the same timestep of 3.1e-21 s. vout was 0.3 mV under its mean at the strobe and crossed it 0.6 ns later, while the latch was still resolving; kept with the shunt below |
+| the same with 40 iterations a step in place of 10 (itl4), or with d_cosim's input queue at 4,096 events in place of 128 | the slow_hot deck of that run, alone in ngspice to 28 us, beside the unchanged deck, which stopped again at 26.752 us | both stopped at the same instant; not taken |
+| the same with a 0.1 fF shunt on every node as well (cshunt=1e-16) | the same, then `signoff sim signoff/lift.toml calibration` at the five corners and `signoff sim signoff/lift.toml calibration_mismatch --corner typ` | ran through at slow_hot, and at the five corners (14 to 16 minutes of one core, 22 to 25 minutes with the machine overloaded); samples 1 to 3 and 5 to 8 ran through, but sample 4 stopped at 27.7514 us, 1.5 ns after a clk edge, with vout 1.4 mV above its mean at the strobe and cmp starting to rise; taken, with the rerun below |
+| sample 4's deck to 28.5 us with gmin at 1e-10 S in place of 1e-12 S, with reltol 1e-4, and with the logic's input bridge at 50 ps in place of 10 ps | the deck alone in ngspice, beside the unchanged deck, which stopped again at 27.7514 us | gmin stopped at the same instant; reltol 1e-4 and the 50 ps bridge ran past it. The bench now runs a calibration deck whose step collapses once more with the 50 ps bridge (scripts/bench.py run_calibration), which moves every logic event by 40 ps and changes nothing that the 250 ns clock or the tones see, and prints calibration_rerun = 1 when its figures come from that run |
 
 ### Model bench
 
