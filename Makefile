@@ -88,7 +88,7 @@ thd-records: records-model
 
 SAMPLE_RUNS := build/signoff/lift.sim.calibration_mismatch/spec/calibration_mismatch
 
-# the model's draws beside the transistors' mismatch samples at typ, about 12 core-minutes a sample
+# the model's draws beside the transistors' mismatch samples at typ, about 15 core-minutes a sample
 yield: records-model
 	-signoff sim signoff/lift.toml calibration_mismatch --corner typ -j $(RECORD_JOBS) > $(RECORDS)/samples.log 2>&1
 	python3 scripts/records.py yield --command "make yield" --runs $(MODEL_RUNS) --samples $(SAMPLE_RUNS) \

@@ -400,7 +400,7 @@ run; each trial that is not in the product is described, with its figures, in th
      - noise bench at the five corners (stretch row noise, pending)
    * - K4
      - high
-     - The layout's wiring procedure is a channel router, and the core is 194,709 um2.
+     - The layout's wiring procedure is a channel router, and the core is 195,180 um2.
      - Not fixed. The core is still drawn by the table-driven scripts.
      - signoff/lift_core.toml (area); listed in signoff/pending
    * - K5

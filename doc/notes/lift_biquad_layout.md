@@ -20,7 +20,7 @@ lift_geomean is built from the bottom up: output sinks and the X follower, bias 
 
 | Block | Size (um) | Matching |
 |---|---|---|
-| lift_biquad | 578.2 x 336.8 | both geomean cells from one drawing, same orientation |
+| lift_biquad | 579.6 x 336.8 | both geomean cells from one drawing, same orientation |
 | lift_geomean (twice) | 182.7 x 315.6 | see the rows below |
 | averager inputs (16 and 2 dummies) | one row | the four averagers interleaved about one centre (pm 1, pr 1, pm 2, pr 2, nm 1, nr 1, nm 2, nr 2, then mirrored) |
 | averager tails (16 and 4 dummies) | two rows | each row common centroid for the four averagers (pm, pr, nm, nr, nr, nm, pr, pm) |
@@ -30,11 +30,11 @@ lift_geomean is built from the bottom up: output sinks and the X follower, bias 
 | output mirror (8 halves, 4 cascodes and 2 dummies) | one row | halves ab bb obb oab, cascodes oac obc bc ac, halves oab obb bb ab, so the mirror halves are common centroid about the cascodes |
 | output sinks (2 and 2 dummies) | one row | Mndb and Monb between dummies of their size, the cascodes beside them |
 | degeneration rhigh (8) | one row | side by side in the averager order |
-| lift_output | 191.0 x 88.9 | DDA quad common centroid (a1 b1 b2 a2) with dummies, replica diodes spread among the 17 source units |
+| lift_output | 192.4 x 122.6 | DDA quad common centroid (a1 b1 b2 a2) with dummies and the two degeneration rhigh in the same row, the eight tail sinks in a band of their own, replica diodes spread among the 17 source units |
 | C1, C2 | 38.9 x 38.9 each | four 18.25 um cap_cmim units in parallel for each, same orientation, bottom plates on vss |
 | lead resistors and preset switches | one band | lead resistors side by side, in the same orientation as the degeneration |
 
-The area of lift_biquad is 194,709 um2 (lift_biquad.area_um2 of `signoff run signoff/lift_core.toml`).
+The area of lift_biquad is 195,180 um2 (lift_biquad.area_um2 of `signoff run signoff/lift_core.toml`).
 
 Each mirror device of the output mirror (W = 32 um, L = 1 um) is drawn as two halves of 16 um in parallel, which LVS merges. The nmos cascodes (W = 32 um, L = 1 um) are single fingers, because the latch-up rule (LU.a) bears only on P+ diffusion in an nwell.
 

@@ -43,6 +43,8 @@ The whole channel after calibration (calibration bench, power_mw over the last 3
 
 The figures before are the same bench on the version with the dump kept on and the DAC's bias sourced by lift_bias. At typ the DAC and lift_bias together draw 29.9 uA less in the dac bench, and the channel 29.5 uA less.
 
+With lift_output's degenerated pairs (7.5 uA more at typ) and the correction of two units added at done, the same bench gives power_mw of 0.241, 0.195, 0.299, 0.238 and 0.263 at typ, slow, fast, slow_hot and fast_cold, at codes 31, 40, 27, 87 and 10 (CI of this version).
+
 The same runs give the channel's rows below. f0_cal at fast falls from 0.973 to 0.966 MHz on the same code (27), because the units carry 1.3 % less than before. cal_time is now the instant of done at every corner, because I0 no longer leaves the 0.5 % band after done (33.13 to 33.50 us before, review case N4). The rows that slow_hot and fast_cold miss were missed before by the same margins.
 
 | Row figure | typ | slow | fast | slow_hot | fast_cold |
@@ -100,6 +102,16 @@ With the reworked core drawn and extracted, the same bench (command bench with A
 | typ | 1 | 31 | 0.9991 | 0.9992 | 1.44 |
 | slow | 1 | 37 | 1.0087 | 1.0094 | 1.04 |
 | fast | 1 | 27 | 0.9731 | 0.9727 | 0.16 |
+
+With lift_output's pairs degenerated (doc/notes/lift_output.md), N = 2 left every corner low, with f0_cal_by_ac 0.949 MHz at fast_cold against 0.95 (`signoff run signoff/lift.toml` of that version, drawn core extracted), because the linear stage passes the core's second harmonic (crossing_asymmetry negative at every corner), which moves where the search lands. The mismatch samples then gave 0.959 to 0.996 MHz. N = -2, two units that dump during the search and join the outputs at done, gives the rows below (CI of this version, drawn core extracted); the final I0 is (16 + 2 code_loop) units.
+
+| Corner | N | code_loop | f0_cal_mhz | f0_ac_mhz | crossing_asymmetry_ns |
+|---|---|---|---|---|---|
+| typ | -2 | 31 | 0.9914 | 0.9913 | -2.92 |
+| slow | -2 | 40 | 0.9980 | 0.9993 | -3.97 |
+| fast | -2 | 27 | 0.9937 | 0.9927 | -3.20 |
+| slow_hot | -2 | 87 | 0.9960 | 0.9999 | -2.81 |
+| fast_cold | -2 | 10 | 1.0070 | 1.0045 | -4.48 |
 
 Before this change the reference lost one of 65 units at done (+1.5 % of I0) on top of the rounding, and the typ run gave code_loop 32 and f0_cal 1.0197 MHz (calibration bench at 2.5 ns, the earlier comparator with a 3.5 ns preamplifier delay, schematic).
 

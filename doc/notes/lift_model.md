@@ -92,44 +92,46 @@ params.json holds corner, vdd and temp, and the tables dac, geomean, biquad (wit
 
 ## Results
 
-The figures below are from `signoff sim signoff/lift.toml model --corner CORNER` of this version: the channel runs on the extracted core, and the blocks on their schematics. typ is tt, 1.2 V, 27 C, slow is ss, 1.08 V, -20 C with the passives at wcs and iref 4.5 uA, and fast is ff, 1.32 V, 85 C with the passives at bcs and iref 5.5 uA. The bench takes 3 to 3.5 minutes a corner on one thread (2 min 59 s at typ, 3 min 32 s at slow, 2 min 54 s at fast).
+The figures in the first table below are from the model bench (`signoff sim signoff/lift.toml model`) in the CI run of this version, with lift_output's degenerated pairs and the DAC's correction of two units added at done: the channel runs on the extracted core, and the blocks on their schematics. typ is tt, 1.2 V, 27 C, slow is ss, 1.08 V, -20 C with the passives at wcs and iref 4.5 uA, and fast is ff, 1.32 V, 85 C with the passives at bcs and iref 5.5 uA. The bench takes 3 to 3.5 minutes a corner on one thread (2 min 59 s at typ, 3 min 32 s at slow, 2 min 54 s at fast).
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| f0_ac_mhz, code 64, done high (extracted core) | 1.2989 | 1.2465 | 1.3026 |
-| f0_model_mhz, code 64 | 1.2900 | 1.2382 | 1.2918 |
-| f0_error_signed_pct | -0.68 | -0.66 | -0.83 |
-| q_model, code 64 | 1.006 | 0.965 | 1.035 |
-| code_model (the model's search) | 30 | 37 | 27 |
-| f0_cal_model_mhz | 0.9862 | 1.0062 | 0.9700 |
-| thd_code_model, thd_model_pct | 31, 0.262 | 36, 0.271 | 29, 0.214 |
-| dac.unit_ua | 0.0634 | 0.0563 | 0.0703 |
-| dac.correction_units | 2.06 | 2.01 | 2.12 |
-| dac.linearity_pct | 0.16 | 0.14 | 0.44 |
-| dac.sigma_unit (%) | 11.46 | 12.09 | 10.72 |
+| f0_ac_mhz, code 64, done high (extracted core) | 1.2779 | 1.1858 | 1.3223 |
+| f0_model_mhz, code 64 | 1.2700 | 1.1793 | 1.3125 |
+| f0_error_signed_pct | -0.62 | -0.55 | -0.74 |
+| q_model, code 64 | 1.002 | 0.973 | 1.016 |
+| code_model (the model's search) | 32 | 41 | 27 |
+| f0_cal_model_mhz | 1.0020 | 1.0041 | 0.9900 |
+| thd_code_model, thd_model_pct | 32, 0.293 | 41, 0.251 | 28, 0.140 |
+| dac.unit_ua | 0.0626 | 0.0560 | 0.0690 |
+| dac.correction_units | 0.05 | -0.00 | 0.10 |
+| dac.linearity_pct | 0.27 | 0.30 | 0.42 |
+| dac.sigma_unit (%) | 7.62 | 8.08 | 7.08 |
 | gm_us at code 64, schematic cell (with the extraction's scale) | 18.31 (18.39) | 18.83 (19.22) | 16.96 (16.68) |
 | gm / sqrt(I0) code 0, 64, 127 (uS/sqrt(uA)), schematic cell | 5.74 / 6.10 / 5.90 | 5.73 / 6.66 / 6.63 | 5.57 / 5.37 / 4.92 |
-| geomean.extraction_scale, codes 0, 32, 127 | 0.989, 1.014, 0.994 | 1.015, 1.032, 1.009 | 0.943, 0.990, 0.976 |
-| geomean.shape k2, k3 (1/V, 1/V^2) | 0.024, -0.143 | -0.005, -0.659 | 0.104, -0.143 |
-| geomean.output_current_ua (uA/V, uA/V^2, uA/V^3) | -0.12, -1.04, -5.2 | -0.08, -1.11, -7.3 | -0.14, -0.59, -9.1 |
-| biquad.input_shape (1/V, 1/V^2) | -0.035, 1.98 | -0.027, 0.56 | -0.017, 1.34 |
-| biquad.output_shape (1/V, 1/V^2) | 0.033, -3.75 | 0.003, -0.99 | 0.028, -3.22 |
-| tone.residue_rising_mv, codes 24, 32, 40 | -12.5, -4.9, +4.8 | -14.7, -13.4, -4.5 | -5.2, +3.9, +11.7 |
-| tone.residue_falling_mv, codes 24, 32, 40 | +6.8, +4.8, +0.6 | +8.9, +9.9, +5.6 | +2.3, +0.4, -2.3 |
-| geomean.state_v | 0.5154 | 0.5303 | 0.5086 |
-| geomean.offset_mv, sigma_mv | -0.41, 23.4 | -0.31, 26.2 | -0.56, 21.4 |
+| geomean.extraction_scale, codes 0, 32, 127 | 0.994, 1.013, 0.994 | 1.018, 1.030, 1.012 | 0.956, 0.991, 0.975 |
+| geomean.shape k2, k3 (1/V, 1/V^2) | 0.022, -0.127 | 0.008, -0.823 | 0.102, -0.136 |
+| geomean.output_current_ua (uA/V, uA/V^2, uA/V^3) | -0.12, -1.05, -5.2 | -0.08, -1.13, -7.4 | -0.14, -0.58, -9.1 |
+| biquad.input_shape (1/V, 1/V^2) | -0.031, 1.90 | -0.020, 0.51 | -0.011, 1.26 |
+| biquad.output_shape (1/V, 1/V^2) | 0.003, -0.03 | -0.003, 0.03 | 0.010, -0.11 |
+| tone.residue_rising_mv, codes 24, 32, 40 | -0.3, +0.5, +3.1 | -0.5, -1.1, +0.0 | +1.1, +2.6, +5.5 |
+| tone.residue_falling_mv, codes 24, 32, 40 | +0.0, +2.6, +3.3 | -0.3, +2.0, +3.0 | -0.2, +2.6, +3.8 |
+| geomean.state_v | 0.5155 | 0.5303 | 0.5082 |
+| geomean.offset_mv, sigma_mv | -0.41, 23.6 | -0.32, 25.8 | -0.54, 22.0 |
 | biquad.c_f (pF), r_lead_ohm | 2.0051, 8434 | 2.2045, 11687 | 1.8057, 5561 |
-| biquad.c_node_f, load1_f, load2_f (fF) | 49.7, 22.6, 79.9 | 49.7, 22.2, 79.0 | 50.4, 23.1, 81.1 |
+| biquad.c_node_f, load1_f, load2_f (fF) | 49.7, 22.6, 76.5 | 49.8, 22.2, 74.8 | 50.4, 23.1, 78.9 |
 | tone.half_step_v | 0.0999 | 0.0899 | 0.1098 |
-| comparator.offset_mv, sigma_mv | -0.013, 1.26 | -0.109, 1.05 | 0.007, 1.55 |
-| comparator.delay_ns | 0.384 | 0.476 | 0.303 |
-| averager.offset_mv, sigma_mv | 0.0065, 0.00001 | 0.0011, 0.00000 | 0.0682, 0.00013 |
-| averager.ripple_mv | -0.324 | -0.085 | -1.160 |
-| noise.uvrms (estimate) | 1247 | 1365 | 1128 |
+| comparator.offset_mv, sigma_mv | -0.014, 2.12 | -0.103, 2.00 | 0.004, 2.28 |
+| comparator.delay_ns | 0.384 | 0.475 | 0.304 |
+| averager.offset_mv, sigma_mv | 0.0065, 0.00001 | 0.0011, 0.00000 | 0.0683, 0.00013 |
+| averager.ripple_mv | -0.317 | -0.073 | -1.129 |
+| noise.uvrms (estimate) | 1253 | 1336 | 1150 |
 
 f0_error_pct = |100 (f0_model(64) - f0_ac(64)) / f0_ac(64)| is printed as a size, because the locked row model_f0 has a lone maximum of 3 % and would let any negative error pass. The signed figure is printed beside it as f0_error_signed_pct, positive where the model's f0 is the higher. The row is met at the three corners. Code 64 is not one of the codes at which the extraction's scale is fitted, so the row still checks the model. gm / sqrt(I0) against the code is the square-law residue over the code range, which the model takes from the six fitted codes.
 
-### Against the transistors
+### Against the transistors, first version
+
+This table and the next section are of earlier versions, before lift_output's pairs were degenerated.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
@@ -148,7 +150,7 @@ The model's THD is from `model.distortion.channel_thd_pct` on each run's params.
 
 ### Five corners, with the second version's DAC and input stage
 
-`signoff sim signoff/lift.toml model calibration --corner typ,slow,fast,slow_hot,fast_cold` after lift_dac began to turn off its dumping cells after done and lift_input to take vin's own DC (the tables above are of the version before):
+`signoff sim signoff/lift.toml model calibration --corner typ,slow,fast,slow_hot,fast_cold` after lift_dac began to turn off its dumping cells after done and lift_input to take vin's own DC, before lift_output's pairs were degenerated:
 
 | Figure | typ | slow | fast | slow_hot | fast_cold |
 |---|---|---|---|---|---|
@@ -159,25 +161,40 @@ The model's THD is from `model.distortion.channel_thd_pct` on each run's params.
 
 The row model_f0 holds at the five corners. The model's search lands on the loop's code at typ, slow and fast_cold, one code lower at fast and 13 codes lower at slow_hot, where the core leaves its Vov_x window and the tuning curve flattens above code 96 (rows f0_highest_code and core_wi_vds, pending). Why the model's calibrated f0 sits 0.9 to 1.5 % low at fast and fast_cold, against 0.3 % or less at the first three corners before, was not analysed.
 
+### Five corners, with lift_output's degenerated pairs and the correction of -2 units
+
+The model and calibration benches in the CI run of this version (drawn core extracted):
+
+| Figure | typ | slow | fast | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| f0_error_signed_pct, code 64 | -0.62 | -0.55 | -0.74 | -0.48 | -0.56 |
+| code_loop against code_model | 31 / 32 | 40 / 41 | 27 / 27 | 87 / 87 | 10 / 10 |
+| f0 by AC at code_loop against f0_cal_model_mhz | 0.9913 / 1.0020 | 0.9993 / 1.0041 | 0.9927 / 0.9900 | 0.9999 / 0.9882 | 1.0045 / 0.9976 |
+| error of f0_cal_model (%) | +1.08 | +0.48 | -0.27 | -1.17 | -0.69 |
+
+The model's search lands on the loop's code at fast, slow_hot and fast_cold and one code above it at typ and slow. Its residue under the tone is now a few mV at codes 24 to 40, against up to 15 mV with the first version's output stage, whose compression it carried.
+
+The model's fit reads the DAC's correction from the intercept with done low alone (model.fit.dac_tables), so with this version's correction, which joins at done, it finds about 0 units and a base of 15 units with done high in place of 13 + 2. Its nominal I0 tables are the measured lines and are right; its mismatch draws leave out the error of the two correction units on their own (2 of about 78 units at the calibrated code at typ) and draw a base of 13 units. This is listed in signoff/pending (model_correction_fit).
+
 ## Error budget of calibrated f0
 
 The terms are computed by model.budget from the model's own transfer function, the transistors' residue under the tone and the model's search, at each corner's params.json of the runs above, and the bench prints them as budget_*. Each term is the move of f0 that it adds to the ones before it, in the order of the architecture's error table. The harmonics term is the strobe's zero against the sine's 90 degrees. The large-signal residue and the tie rule are the transistors' residue at the model's calibrated code, over the strobe level's slope. Under the tie rule the search ends where the later of the two edges' votes turns, so the tie term is the mean of the rising and falling residues less the smaller one. A table without a residue takes both terms from the model's transient under the tone against one of a twentieth of its size, as the first version did. The offsets and ripple take the search to where the level reaches the ripple plus the size of the offsets. Quantization is the search's code against that point, with done low, and the correction is done high against done low at the same code. The random term draws the comparator's and the mean's random offsets (4000 draws, fixed seed) about the systematic offset, one-sided under the tie rule. The strobe is taken at exactly a quarter tone period after each edge, so the strobe-timing part of the error table's line is not in the model. The tone and the strobe both leave the logic through kit buffers, whose delays are taken as equal.
 
 | Term (%) | typ | slow | fast |
 |---|---|---|---|
-| square-wave harmonics at the strobe | -2.34 | -2.43 | -2.36 |
-| large-signal residue of the tone (transistors) | +2.91 | +4.06 | +0.74 |
-| preamplifier delay | +0.13 | +0.16 | +0.10 |
-| tie rule against the rising/falling asymmetry | +0.35 | +0.17 | +0.04 |
-| comparator and averager offsets, averager ripple | -0.15 | +0.01 | -0.49 |
-| quantization of the search | -1.48 | -0.61 | -0.39 |
-| rounding and correction at done | -0.62 | -0.50 | -0.64 |
-| sum of the systematic terms | -1.20 | +0.86 | -3.00 |
-| random offset, mean | +0.48 | +0.40 | +0.52 |
-| random offset, 95th percentile | +1.18 | +1.07 | +1.32 |
-| strobe level's slope (mV per %) | 2.08 | 1.85 | 2.25 |
+| square-wave harmonics at the strobe | -2.32 | -2.35 | -2.36 |
+| large-signal residue of the tone (transistors) | +0.47 | +0.74 | -0.18 |
+| preamplifier delay | +0.13 | +0.15 | +0.10 |
+| tie rule against the rising/falling asymmetry | +0.71 | +0.74 | +0.57 |
+| comparator and averager offsets, averager ripple | -0.14 | +0.01 | -0.50 |
+| quantization of the search | -0.37 | -0.16 | -0.54 |
+| rounding and correction at done | +1.77 | +1.34 | +1.94 |
+| sum of the systematic terms | +0.26 | +0.47 | -0.96 |
+| random offset, mean | +0.77 | +0.75 | +0.80 |
+| random offset, 95th percentile | +1.91 | +1.91 | +2.02 |
+| strobe level's slope (mV per %) | 2.16 | 2.00 | 2.19 |
 
-The harmonics term is -2.4 % at each corner, larger than the -1.5 % of an ideal Q = 1 biquad (the test of model.budget checks that case), because the stages' and cells' lags change the response at the tone's harmonics. The large-signal residue is the largest term after it, and it changes the most over the corners. It is +4.1 % at slow, where the tone's trough takes the state devices nearest weak inversion, and +0.7 % at fast. The model's own transient gives only +0.3 to +1.1 % for it. The residue is taken at the calibrated code while the search's point lies between codes, so the quantization term also carries the residue's change over that step. The random offset's mean and 95th percentile are close to the error table's estimate (+0.4 % and +1.0 % at 2.6 mV per %).
+The harmonics term is -2.3 to -2.4 % at each corner, larger than the -1.5 % of an ideal Q = 1 biquad (the test of model.budget checks that case), because the stages' and cells' lags change the response at the tone's harmonics. With lift_output's degenerated pairs the large-signal residue of the tone is +0.5, +0.7 and -0.2 % at typ, slow and fast, against +2.9, +4.1 and +0.7 % with the first version's output stage, and the tie rule against the rising/falling asymmetry gives +0.6 to +0.7 %. The correction at done, now two units added, gives +1.3 to +1.9 % and takes out most of the harmonics term. The residue is taken at the calibrated code while the search's point lies between codes, so the quantization term also carries the residue's change over that step. The random offset's mean and 95th percentile are +0.8 % and +1.9 to +2.0 %, with the comparator's sigma of 2.0 to 2.3 mV from this run's mismatch deck against 1.1 to 1.6 mV in the earlier run.
 
 ## Attempts at model_f0
 

@@ -27,7 +27,7 @@ I0 is read in the same run as the drain current of cell 1's X device. cal_time_u
 
 benches/code_ac.sp then runs the channel by AC at code_loop with done high, as the filter runs after calibration, and checks from its operating point that the channel saw that code. f0_ac_mhz is its 90 degree point, and tone_error_pct compares the tone reading with it (project row tone_reading, within 0.2 %).
 
-The calibration_mismatch bench runs benches/calibration.sp alone with the kit's mismatch sections on, one run a sample (scripts/bench.py calibration_mismatch), so each sample calibrates with its own untrimmed offsets and its f0 is read from the tones of the same transient after done. No AC deck follows, because a sample's draws belong to its deck. Row f0_cal_mismatch holds every sample to 0.95 to 1.05 MHz, with eight samples at typ, because each transient takes 6 to 12 minutes. doc/records/yield.md sets the samples beside the model's draws.
+The calibration_mismatch bench runs benches/calibration.sp alone with the kit's mismatch sections on, one run a sample (scripts/bench.py calibration_mismatch), so each sample calibrates with its own untrimmed offsets and its f0 is read from the tones of the same transient after done. No AC deck follows, because a sample's draws belong to its deck. Row f0_cal_mismatch holds every sample to 0.95 to 1.05 MHz, with eight samples at typ, because each transient takes 14 to 16 minutes of one core. doc/records/yield.md sets the samples beside the model's draws.
 
 The thd, noise and mismatch benches are command benches too. Each finds the code nearest 1 MHz by AC with done high (scripts/search.py) and runs its own deck at that code. The search first tries code 64, as the loop decides code[6], and then looks for the last code at or below 1 MHz within the range that bit selects. Because f0 squared is close to linear in the code, each further trial is the code that a straight line through the two nearest known points of f0 squared predicts, and the search ends at the nearer of that code and the one above it. Within each range f0 must rise with the code, as the loop's own binary search assumes, and the result is then that of a bit-by-bit search from the MSB in 4 or 5 trials instead of 7 or 8 (tests/test_search.py compares both over a square-root curve and a curve with a range switch). The thd and mismatch trials run the AC analysis alone, because the operating point that a separate op computes is the one that the AC analysis computes again. A mismatch sample runs the same channel deck for every trial, so every run of a sample has the same devices in the same order and the same mismatch draws. Its last run therefore computes only the operating point for the output's DC error and takes the response of the search's trial at the final code. The sample's comparator is drawn in a deck of its own (benches/mismatch_comparator.sp) with the sample's seed, because ramping it across its offset takes a 12 us transient that the whole channel need not run. Its offset is the midpoint of inp - inm at the last low and the first high strobe of a ramp of 0.5 mV a strobe, read just before each strobe.
 
@@ -112,7 +112,7 @@ Against trtol at 1 (the sign-off run of this version and a rerun at typ), code_l
 | xtrtol of 3 with a 1 TOhm shunt on every node (.option rshunt=1e12) | the deck run alone in ngspice at typ, then `signoff run signoff/lift.toml` | ran through at typ alone with no message from d_cosim (about 19 minutes beside two other runs), and in the sign-off run at typ, slow, fast and fast_cold, but slow_hot stopped at 26.752 us, 2 ns after a clk edge of the fourth bit, with the same timestep of 3.1e-21 s. vout was 0.3 mV under its mean at the strobe and crossed it 0.6 ns later, while the latch was still resolving; kept with the shunt below |
 | the same with 40 iterations a step in place of 10 (itl4), or with d_cosim's input queue at 4,096 events in place of 128 | the slow_hot deck of that run, alone in ngspice to 28 us, beside the unchanged deck, which stopped again at 26.752 us | both stopped at the same instant; not taken |
 | the same with a 0.1 fF shunt on every node as well (cshunt=1e-16) | the same, then `signoff sim signoff/lift.toml calibration` at the five corners and `signoff sim signoff/lift.toml calibration_mismatch --corner typ` | ran through at slow_hot, and at the five corners (14 to 16 minutes of one core, 22 to 25 minutes with the machine overloaded); samples 1 to 3 and 5 to 8 ran through, but sample 4 stopped at 27.7514 us, 1.5 ns after a clk edge, with vout 1.4 mV above its mean at the strobe and cmp starting to rise; taken, with the rerun below |
-| sample 4's deck to 28.5 us with gmin at 1e-10 S in place of 1e-12 S, with reltol 1e-4, and with the logic's input bridge at 50 ps in place of 10 ps | the deck alone in ngspice, beside the unchanged deck, which stopped again at 27.7514 us | gmin stopped at the same instant; reltol 1e-4 and the 50 ps bridge ran past it. The bench now runs a calibration deck whose step collapses once more with the 50 ps bridge (scripts/bench.py run_calibration), which moves every logic event by 40 ps and changes nothing that the 250 ns clock or the tones see, and prints calibration_rerun = 1 when its figures come from that run |
+| sample 4's deck to 28.5 us with gmin at 1e-10 S in place of 1e-12 S, with reltol 1e-4, and with the logic's input bridge at 50 ps in place of 10 ps | the deck alone in ngspice, beside the unchanged deck, which stopped again at 27.7514 us | gmin stopped at the same instant; reltol 1e-4 and the 50 ps bridge ran past it. The bench now runs a calibration deck whose step collapses once more with the 50 ps bridge (scripts/bench.py run_calibration), which moves every logic event by 40 ps and changes nothing that the 250 ns clock or the tones see, and prints calibration_rerun = 1 when its figures come from that run. Sample 4's whole deck with the 50 ps bridge (alone in ngspice, post.calibration on its files) ran through, with code_loop 29 and f0_cal_mhz 0.98394, but d_cosim printed 'XSPICE time is behind vtime' 24 times, each 0.78 ns after a clk edge where the logic's outputs change, with the logic 36 ps ahead of the analog solution after a rejected step; no input of the logic changes within those 36 ps (cmp moves 1.5 to 2 ns after the edge), but a rerun is not as clean as a first run, so each one is named |
 
 ### Model bench
 
