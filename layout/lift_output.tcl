@@ -41,6 +41,8 @@ set tails {
 }
 
 # DDA input quad, common centroid, its degeneration resistors, then the replica follower and the zero resistor
+# The band is as tall as its 25.5 um resistors, so its ring is over 20 um from the replica sink in the
+# middle: a substrate tap column beside that sink keeps all of its N+ Activ within 20 um of a tie (LU.b).
 set quad {
     {xqd0 sg13_lv_nmos 16 1 vss vss vss}
     {xma1 sg13_lv_nmos 16 1 nl v2 sa1}
@@ -52,6 +54,7 @@ set quad {
     {xmfol sg13_lv_nmos 20 0.5 vdd nd vrep}
     {xrdb rhigh 0.5 25.5 sb1 sb2}
     {xmrep sg13_lv_nmos 1 4 nd vrep vss}
+    {xtap ptap 0.5 20 vss}
     {xrz rppd 0.5 40 vout cz}
 }
 

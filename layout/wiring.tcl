@@ -108,6 +108,16 @@ proc res {name type w l x y top bottom} {
     terminal $bottom $x [expr {$y - $l / 2.0 - 0.28}] down
 }
 
+# a substrate tap column w wide and l tall centred at x y, tied to net through a metal2 stub at its head
+proc tap_column {x y w l net} {
+    set half [expr {$w / 2.0}]
+    set ytop [expr {$y + $l / 2.0}]
+    tap psc [expr {$x - $half}] [expr {$y - $l / 2.0}] [expr {$x + $half}] $ytop
+    rect metal1 [expr {$x - $half}] [expr {$ytop - 0.5}] [expr {$x + $half}] [expr {$ytop + 0.65}]
+    via via1 $x [expr {$ytop + 0.35}]
+    terminal $net $x [expr {$ytop + 0.35}] up
+}
+
 proc half_width {type l} {
     switch -glob $type {
         *pmos { return [expr {$l / 2.0 + 0.65}] }
@@ -117,7 +127,7 @@ proc half_width {type l} {
 }
 
 # a row of devices from x0, centred on y; returns the x after the row
-# each entry is: name type w l net net net (mos: drain gate source, resistor: top bottom)
+# each entry is: name type w l net net net (mos: drain gate source, resistor: top bottom, ptap: its tie)
 proc row {x0 y gap entries} {
     set x $x0
     foreach entry $entries {
@@ -127,6 +137,8 @@ proc row {x0 y gap entries} {
         set x [expr {$x + $half}]
         if {[string match *mos $type]} {
             mos $name $type $w $l $x $y {*}$nets
+        } elseif {$type eq "ptap"} {
+            tap_column $x $y $w $l {*}$nets
         } else {
             res $name $type $w $l $x $y {*}$nets
         }
@@ -311,6 +323,8 @@ proc band_nets {entries side} {
                 if {![is_diode $drain $gate]} { lappend nets $drain }
                 lappend nets $source
             }
+        } elseif {$type eq "ptap"} {
+            if {$side eq "up"} { lappend nets [lindex $pins 0] }
         } else {
             if {$side eq "up"} { lappend nets [lindex $pins 0] } else { lappend nets [lindex $pins 1] }
         }

@@ -10,7 +10,7 @@ Every cell is a stack of bands. A band is one row of upright devices inside its 
 
 The order of the trunks, and of the tracks in a channel, is given in each script. Each "-" there leaves one pitch empty. The pitch is 0.7 um. Tracks are drawn at the minimum metal3 width (0.2 um). Trunks are 0.3 um wide, except those of the averager outputs and the state nets, which are 0.2 um. The diode-connected averager devices (Ma3) join their drain to their own gate on metal3 just below the device, so the averager outputs need no track in the channel above the input row. The averager outputs (xyp, yp, xyn, yn) have the trunks nearest the rows, with two empty pitches between them in the trunks and in every channel. The state nets are spaced the same way: vp, vn and iout of lift_geomean, v2 and vout of lift_output, and u, v1, v2 and vout in the top cell. ix and ibias of lift_geomean, and i0a, i0b, ib_q1 and ib_q2 in the top cell, have empty pitches between them too, because ix (i0a, i0b) carries the dominant pole of the X follower loop.
 
-nmos bands sit in the substrate inside a ptap ring tied to vss. pmos bands sit in one nwell for each band with an ntap ring tied to vdd. vss is the only net that taps the substrate, and every well is tied inside the block, as a LEF CLASS BLOCK needs.
+nmos bands sit in the substrate inside a ptap ring tied to vss. lift_output's quad band is as tall as its 25.5 um degeneration resistors, so it also has a ptap column, 0.5 um wide and 20 um tall, beside the replica sink in the middle of its row, tied to vss through its own track; it keeps every part of that sink's N+ diffusion within 20 um of a substrate tie (LU.b). pmos bands sit in one nwell for each band with an ntap ring tied to vdd. vss is the only net that taps the substrate, and every well is tied inside the block, as a LEF CLASS BLOCK needs.
 
 ## Floorplan
 
@@ -30,13 +30,13 @@ lift_geomean is built from the bottom up: output sinks and the X follower, bias 
 | output mirror (8 halves, 4 cascodes and 2 dummies) | one row | halves ab bb obb oab, cascodes oac obc bc ac, halves oab obb bb ab, so the mirror halves are common centroid about the cascodes |
 | output sinks (2 and 2 dummies) | one row | Mndb and Monb between dummies of their size, the cascodes beside them |
 | degeneration rhigh (8) | one row | side by side in the averager order |
-| lift_output | 192.4 x 122.6 | DDA quad common centroid (a1 b1 b2 a2) with dummies and the two degeneration rhigh in the same row, the eight tail sinks in a band of their own, replica diodes spread among the 17 source units |
+| lift_output | 192.4 x 122.6 | DDA quad common centroid (a1 b1 b2 a2) with dummies and the two degeneration rhigh in the same row, the eight tail sinks in a band of their own, a ptap column beside the replica sink, replica diodes spread among the 17 source units |
 | C1, C2 | 38.9 x 38.9 each | four 18.25 um cap_cmim units in parallel for each, same orientation, bottom plates on vss |
 | lead resistors and preset switches | one band | lead resistors side by side, in the same orientation as the degeneration |
 
 The area of lift_biquad is 195,180 um2 (lift_biquad.area_um2 of `signoff run signoff/lift_core.toml`).
 
-Each mirror device of the output mirror (W = 32 um, L = 1 um) is drawn as two halves of 16 um in parallel, which LVS merges. The nmos cascodes (W = 32 um, L = 1 um) are single fingers, because the latch-up rule (LU.a) bears only on P+ diffusion in an nwell.
+Each mirror device of the output mirror (W = 32 um, L = 1 um) is drawn as two halves of 16 um in parallel, which LVS merges. The nmos cascodes (W = 32 um, L = 1 um) are single fingers: LU.a (20 um from P+ diffusion in an nwell to an ntap) does not bear on them, and every part of them is within the 20 um of LU.b from their ptap ring.
 
 Each state capacitor is one 36.5 um square unit in the netlist (2.0 pF), larger than the 30 um that the generator draws, so it is drawn as four units of 18.25 um whose total area is the same. LVS merges the parallel units.
 
@@ -53,8 +53,9 @@ All figures below are from `signoff run signoff/lift_core.toml` of this version 
 | Check | State |
 |---|---|
 | DRC, the kit's KLayout deck | 0 errors (density is not run on the block, antenna rules are not run) |
+| LU.b read for every part of the N+ diffusion | no part farther than 20 um from a ptap (a KLayout reading of build/layout/lift_biquad.gds: N+ Activ in PWell less the ptaps grown by 20 um; it is not part of CI) |
 | LVS, Magic extraction and netgen | match |
-| pex | 4048 fF of wiring in the extracted netlist (lift_biquad.wiring_fF) |
+| pex | 4179 fF of wiring in the extracted netlist (lift_biquad.wiring_fF) |
 | planted fault preset_lead_end | caught by lvs |
 
 The planted fault (tests/faults/preset_lead_end.patch) wires the first preset switch to c1, the capacitor end of the lead resistor, instead of v1.
@@ -63,10 +64,10 @@ The planted fault (tests/faults/preset_lead_end.patch) wires the first preset sw
 
 benches/thd_core.sp drives lift_biquad alone on its extracted netlist. u comes from a unit-device replica (sg13_lv_nmos W = 1 um, L = 4 um) at 0.76 iref from a pmos mirror, with the 100 kHz tone of 100 mVpp in series with the replica's diode and 1 kOhm of rppd ahead of u. I0 comes from pmos mirror outputs at 0.76 iref, the current of the code nearest 1 MHz. vout is loaded with 1 pF, the averager's first section (rhigh and cap_cmim) and a comparator input device on its tail. THD is computed from the last two periods of a 30 us record by scripts/post.py thd.
 
-| Netlist | typ | slow | fast | Run |
-|---|---|---|---|---|
-| extracted layout | 0.392 % | 0.633 % | 0.283 % | `signoff run signoff/lift_core.toml` |
-| schematic, no wire loads | 0.393 % | 0.672 % | 0.273 % | `signoff sim signoff/lift_core.toml thd --corner CORNER --schematic` |
+| Netlist | typ | slow | fast | slow_hot | fast_cold | Run |
+|---|---|---|---|---|---|---|
+| extracted layout | 0.185 % | 0.209 % | 0.190 % | 0.271 % | 0.152 % | `signoff sim signoff/lift_core.toml thd --corner CORNER` |
+| schematic, no wire loads | 0.179 % | 0.222 % | 0.180 % | 0.256 % | 0.151 % | `signoff sim signoff/lift_core.toml thd --corner CORNER --schematic` |
 
 The limit is 2.0 % at every corner.
 
@@ -134,3 +135,4 @@ In the first drawing of this netlist, with the state nets' trunks at the left ed
 - Every trunk at the minimum metal4 width removed another 205 fF of wiring, but raised f3db_ratio at typ from 1.256 to 1.267 and lowered f0 by 1.3 %. The averager source nodes (s1 to s4, about 60 fF each) lost 8 fF each, and that capacitance across the degeneration resistors gives the pairs a lead near f0. Only the trunks of the averager outputs and the state nets are narrow.
 - Trunks of 0.2 um for the averager outputs and the state nets, and the diode joint of Ma3, took the averager outputs to 21 to 22 fF and f3db_ratio at typ to 1.252.
 - i0a and i0b carried 143 and 157 fF, 40 fF of it to ib_q1 and ib_q2 next to them, on top of the 0.5 pF of Cfx that sets the X follower's loop. Empty pitches between ix and ibias in lift_geomean and between the I0 and bias nets in the top cell took them to 76 and 84 fF. f0 and f3db_ratio did not move.
+- LU.b, read for every part of the N+ diffusion as the rule is written: the replica sink (W = 1 um, L = 4 um) in the middle of lift_output's quad band was up to 23 um from the band's ptap ring, because the band is as tall as its 25.5 um resistors. The kit's deck passed it, as it judges a diffusion shape by its nearest part. A ptap column beside the sink brings every part within 20 um.
