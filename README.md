@@ -35,7 +35,7 @@ The channel is judged with the drawn core (lift_biquad, both geomean cells, lift
 | THD, 100 mVpp at 100 kHz, channel at the code nearest 1 MHz | at most 2 % (0.7 % stretch at typ) | 0.23 | 0.21 | 0.21 | 0.21 | 0.32 | met |
 | mismatch yield, 40 samples, untrimmed offsets (mismatch bench) | at least 38 of 40 |  | 38 of 40 |  |  |  | met |
 | f0 of each mismatch sample at its own code (project row mismatch_trimmed) | 0.95 to 1.05 MHz |  | 0.995 to 1.005 |  |  |  | met |
-| calibrated f0 of each mismatch sample, read from the tones after done (calibration_mismatch bench, project row f0_cal_mismatch) | 0.95 to 1.05 MHz | 0.984 to 1.019 (8 of 8) |  |  |  |  | met |
+| calibrated f0 of each mismatch sample, read from the tones after done (calibration_mismatch bench, project row f0_cal_mismatch) | 0.95 to 1.05 MHz | 0.991 to 1.016 (8 of 8) |  |  |  |  | met |
 | worst loop phase margin (stability bench, the cells' schematics) | at least 45 deg | 61.6 | 65.5 | 51.6 | 62.9 | 50.5 | met on the cells' schematics; not measured on the extracted core, where the first version's lift_output failed 45 deg at fast_cold with 1 pF on vout |
 | rising less falling delay of vout's mean crossing (project row crossing_asymmetry) | within 2 ns | -2.92 | -3.97 | -3.20 | -2.81 | -4.48 | missed at every corner |
 | preamplifier delay (comparator bench) | at most 0.6 ns | 0.38 | 0.48 | 0.30 | 0.44 | 0.32 | met |
@@ -57,7 +57,7 @@ The channel is judged with the drawn core (lift_biquad, both geomean cells, lift
 
 Two folded versions of the core's cell (the second with matched, cascoded fold sinks) and a beta-tracking Vov0 with current-fed taps were built and run at the five corners. None is in this version: the first fold and the Vov0 reference made the whole channel miss rows that the first version meets, and the second fold held those rows but left the saturation margin at -110 mV at slow_hot and grew the core to 276,060 um2 (doc/notes/lift_geomean.md and doc/notes/lift_input.md give the figures). The range switch on code[6], the noise sizing and the hand-wired layout of the second version are not built yet, and signoff/pending lists each of them.
 
-lift_output's input pairs are degenerated in this version (review finding V6). Before, they steered fully under the calibration tone, so a chip's offsets turned into a second harmonic at vout that moved vout against its mean at both strobes, and mismatch samples calibrated as high as 1.107 MHz. The eight samples of the calibration_mismatch bench now calibrate to 0.984 to 1.019 MHz. The linear stage passes the core's own second harmonic under the tone at a gain of one, so crossing_asymmetry, which the first version's stage met at four corners, is missed at all five; the DAC's correction, now two units added at done, takes out its fixed part, and calibrated f0 is 0.991 to 1.007 MHz over the corners. The cause and three attempts on the degeneration are in doc/notes/lift_output.md. The calibration deck runs at xtrtol 3 with a 1 TOhm and a 0.1 fF shunt on every node. Where ngspice's step still collapses as the comparator's latch flips, the bench runs the deck once more with the logic's input bridge 40 ps slower and prints calibration_rerun = 1; in the CI run of this version only mismatch sample 4 needed it (doc/notes/lift_top.md).
+lift_output's input pairs are degenerated in this version (review finding V6). Before, they steered fully under the calibration tone, so a chip's offsets turned into a second harmonic at vout that moved vout against its mean at both strobes, and mismatch samples calibrated as high as 1.107 MHz. The eight samples of the calibration_mismatch bench now calibrate to 0.991 to 1.016 MHz. The linear stage passes the core's own second harmonic under the tone at a gain of one, so crossing_asymmetry, which the first version's stage met at four corners, is missed at all five; the DAC's correction, now two units added at done, takes out its fixed part, and calibrated f0 is 0.991 to 1.007 MHz over the corners. The cause and three attempts on the degeneration are in doc/notes/lift_output.md. The calibration deck runs at xtrtol 3 with a 1 TOhm and a 0.1 fF shunt on every node. Where ngspice's step still collapses as the comparator's latch flips, the bench runs the deck once more with the logic's input bridge 40 ps slower and prints calibration_rerun = 1; in the CI run of this version no deck needed it, so the rerun ran only in the bench's own tests (tests/test_bench.py) and in the attempts recorded in doc/notes/lift_top.md.
 
 In the mismatch run the two failing samples fail on output DC error (-66.2 and -65.8 mV against 60 mV), so the yield meets its row with no sample to spare; DC error has a sigma of 30.2 mV and comparator offset a sigma of 1.39 mV over the 40 samples. The model's calibrated f0 lands on the loop's own code at fast, slow_hot and fast_cold and one code above it at typ and slow, and it lies -1.17 to +1.08 % off f0 by AC at the loop's code (doc/notes/lift_model.md). The planted faults vote_edge (logic), dac_dump_at_done (DAC, caught by dac_final_at_done), comparator_pair_width (the comparator's input pair, caught by comparator_offset at every corner) and input_reference_at_vmid (the input stage's reference left at vmid, caught by input_core_drift) are caught, and so is the layout fault preset_lead_end of signoff/lift_core.toml.
 
@@ -67,7 +67,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every parameter with 
 
 At the crossings of the specification's box (`make crossings`, outside CI, recorded in doc/crossings.md, run before lift_output's pairs were degenerated and the DAC's correction changed, and not run again) the code-0 row, the input stage's rows, the DAC's rows, the comparator's rows and the loop margins hold wherever they run. Calibrated f0 stays within 5 % at three of the four calibration crossings but is 0.944 MHz at ff, -20 C, 1.08 V, bcs, iref 5.5 uA. f3db_ratio leaves 1.21 to 1.33 at every calibration crossing, f0 at code 127 misses 1.3 MHz at the hot crossings at either end of iref (review findings F5 and P1; `make crossings` judges code 127 at 4.5 uA, where six hot crossings miss), crossing_asymmetry reaches -2.47 ns at ss, 85 C, 1.32 V, wcs, and the core's saturation margin under the tone is missed at every crossing. At the two ff, 85 C crossings with the passives at wcs the calibration deck stopped with 'timestep too small'; those two were run again alone in ngspice at the default trtol of XSPICE decks (doc/notes/lift_top.md). signoff/pending lists each of these.
 
-The model carries the records that are too long for CI. They are make targets, recorded in doc/records/ with their failures, and each says that its figures come from the model. Over 10,000 mismatch draws a corner the model calibrates every draw within 5 % of 1 MHz, and 98.49 %, 98.35 % and 91.49 % of them within 2 % at typ, slow and fast (99.7th percentile of the error 2.50, 2.73 and 2.68 %). At typ its noiseless draws have a mean error of +0.18 % and a sigma of 0.77 %, against +0.02 % and 0.92 % for the eight transistor samples of calibration_mismatch (doc/records/yield.md, written by scripts/records.py from the model bench and calibration_mismatch runs of CI for this version, the command that `make yield` gives). Before lift_output's pairs were degenerated, its THD at 100 mVpp and 100 kHz was 0.57 to 0.76 times the extracted core's and passed 2 % only above 300 mVpp (`make thd-records`). On that earlier version, with vin's DC anywhere from VDD/2 - 50 mV to VDD/2 + 50 mV, f0 by AC at the code found at VDD/2 moves by -0.07 to +0.20 %, THD stays at most 0.55 % and vout follows vin's DC within 0.8 mV at the five corners (`make common-mode`, on transistors with the drawn core extracted, doc/records/common_mode.md).
+The model carries the records that are too long for CI. They are make targets, recorded in doc/records/ with their failures, and each says that its figures come from the model. Over 10,000 mismatch draws a corner the model calibrates every draw within 5 % of 1 MHz, and 98.49 %, 98.35 % and 91.49 % of them within 2 % at typ, slow and fast (99.7th percentile of the error 2.50, 2.73 and 2.68 %). At typ its noiseless draws have a mean error of +0.18 % and a sigma of 0.77 %, against +0.21 % and 0.98 % for the eight transistor samples of calibration_mismatch (doc/records/yield.md, written by scripts/records.py from the model bench and calibration_mismatch runs of CI for this version, the command that `make yield` gives). Before lift_output's pairs were degenerated, its THD at 100 mVpp and 100 kHz was 0.57 to 0.76 times the extracted core's and passed 2 % only above 300 mVpp (`make thd-records`). On that earlier version, with vin's DC anywhere from VDD/2 - 50 mV to VDD/2 + 50 mV, f0 by AC at the code found at VDD/2 moves by -0.07 to +0.20 %, THD stays at most 0.55 % and vout follows vin's DC within 0.8 mV at the five corners (`make common-mode`, on transistors with the drawn core extracted, doc/records/common_mode.md).
 
 ![calibration at typical](doc/calibration_typ.png)
 

@@ -88,7 +88,7 @@ The corners are those of the sign-off: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 
 | Mismatch: comparator offset | slow, 40 samples | -2.45 | sigma 1.39 | 3.49 | mV | CI mismatch, schematic |
 | Mismatch: peaking | slow, 40 samples | 0.17 | 0.80 (mean) | 1.41 | dB | CI mismatch, schematic |
 | Mismatch: f0 of each sample at its own code | slow, 40 samples | 0.995 | | 1.005 | MHz | CI mismatch, schematic |
-| Mismatch: calibrated f0 of each sample | typ, 8 samples, whole channel with the logic, untrimmed offsets | 0.984 | 1.000 (mean) | 1.019 | MHz | CI calibration_mismatch, extracted |
+| Mismatch: calibrated f0 of each sample | typ, 8 samples, whole channel with the logic, untrimmed offsets | 0.991 | 1.002 (mean) | 1.016 | MHz | CI calibration_mismatch, extracted |
 | Calibrated f0 within 5 % of 1 MHz | 10,000 mismatch draws a corner | 100.00 | 100.00 | 100.00 | % of draws | `make yield`, model |
 | Calibrated f0, 99.7th percentile of the error | 10,000 mismatch draws a corner | 2.50 | 2.50 | 2.73 | % | `make yield`, model |
 | Model f0 at code 64 against the transistors | | -0.74 | -0.62 | -0.48 | % | CI model bench, extracted channel |
@@ -142,7 +142,7 @@ Calibrated f0 over 10,000 mismatch draws of the model at each corner, with the s
 | slow | 100.00 % | 98.35 % | 2.73 % | +0.08 % |
 | fast | 100.00 % | 91.49 % | 2.68 % | -0.93 % |
 
-Against the eight mismatch samples of the transistors at typ (calibration_mismatch bench, drawn core extracted, the logic in the loop), which calibrate to 0.984 to 1.019 MHz with a mean error of +0.02 % and a sigma of 0.92 %, the model's noiseless draws at typ give 0.982 to 1.036 MHz with a mean error of +0.18 % and a sigma of 0.77 % (doc/records/yield.md, from the model bench and calibration_mismatch runs of CI for this version).
+Against the eight mismatch samples of the transistors at typ (calibration_mismatch bench, drawn core extracted, the logic in the loop), which calibrate to 0.991 to 1.016 MHz with a mean error of +0.21 % and a sigma of 0.98 %, the model's noiseless draws at typ give 0.982 to 1.036 MHz with a mean error of +0.18 % and a sigma of 0.77 % (doc/records/yield.md, from the model bench and calibration_mismatch runs of CI for this version).
 
 The model has run at all 32 crossings of the box (`make model-crossings MODEL_CROSSINGS=model`, doc/records/model_crossings.md, run before lift_output's pairs were degenerated and the DAC's correction became two units added at done, and not run again). Its f0 at codes 0 and 127 lies within 0.08 % of the transistors' AC at the 32 crossings where the transistors give one of them, and its calibrated f0 within 1.91 % of the transistors' calibration at the four crossings where the calibration bench runs (drawn core extracted, other blocks on their schematics). Every comparison is within the 3 % bound.
 
@@ -158,7 +158,7 @@ The core, lift_biquad, is 579.6 x 336.8 um (195,180 um2), drawn by the Magic Tcl
 
 Every item below stands in signoff/pending or in the design review (doc/design_review.rst) with the runs behind it.
 
-- **Calibration with mismatch.** With the kit's mismatch on, the whole channel calibrates to 0.984 to 1.019 MHz at typ in the eight samples of the calibration_mismatch bench (CI, drawn core extracted). Eight samples are few for a yield; the model's 10,000 draws above agree with them in mean and spread. Before lift_output's pairs were degenerated, samples calibrated as high as 1.107 MHz (review finding V6, doc/notes/lift_output.md).
+- **Calibration with mismatch.** With the kit's mismatch on, the whole channel calibrates to 0.991 to 1.016 MHz at typ in the eight samples of the calibration_mismatch bench (CI, drawn core extracted). Eight samples are few for a yield; the model's 10,000 draws above agree with them in mean and spread. Before lift_output's pairs were degenerated, samples calibrated as high as 1.107 MHz (review finding V6, doc/notes/lift_output.md).
 - **Held code.** The code is held from done until en falls, so f0 then moves with temperature and supply as at a fixed code; after a change of either, the channel needs a new calibration.
 - **Recalibration.** When done falls, the DAC's gate lines that were cut after the last calibration rejoin its reference and kick it by 0.2 to 0.3 V. I0 is back within 0.5 % 6.3 to 15.4 us later (dac bench), so en must stay low for at least 20 us before it rises again.
 - **Input common mode.** Beyond VDD/2 +- 50 mV the range is not measured. A step of vin's DC reaches the core's reference through the low-pass (time constant 35 to 90 us after calibration), so the core runs off its level for a few time constants after the step (lift_input's note gives the budget of the residual error).

@@ -21,7 +21,7 @@ The transistors' samples are the runs of the calibration_mismatch bench in build
 
 | | Samples | Within 5 % | Least f0 (MHz) | Greatest f0 (MHz) | Mean error (%) | Sigma (%) |
 |---|---|---|---|---|---|---|
-| transistors | 8 | 100.0 % | 0.9839 | 1.0195 | +0.02 | 0.92 |
+| transistors | 8 | 100.0 % | 0.9912 | 1.0165 | +0.21 | 0.98 |
 | model | 10000 | 100.0 % | 0.9821 | 1.0359 | +0.18 | 0.77 |
 
 ![calibrated f0 over the mismatch draws](../yield.png)
